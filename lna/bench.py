@@ -1,0 +1,121 @@
+"""LNA benches: operating point + S-parameters/noise, and two-tone IIP3.
+
+All sources, ports and loads are test harness (lna/netlist.harness); the block
+itself holds kit devices and spiral models only."""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from orla import ngspice, twoport
+from orla.ngspice import SimulationError
+from lna import netlist
+
+BAND_HZ = (5.15e9, 5.35e9)
+F0_HZ = 5.25e9
+OP_VECS = {
+    "ivdd": "-vdd#branch", "iref": "-vref#branch",
+    "m1_vds": "@n.xdut.xm1.nsg13_lv_nmos[vds]", "m1_vdss": "@n.xdut.xm1.nsg13_lv_nmos[vdss]",
+    "m1_vgs": "@n.xdut.xm1.nsg13_lv_nmos[vgs]", "m1_vth": "@n.xdut.xm1.nsg13_lv_nmos[vth]",
+    "m1_ids": "@n.xdut.xm1.nsg13_lv_nmos[ids]",
+    "m2_vds": "@n.xdut.xm2.nsg13_lv_nmos[vds]", "m2_vdss": "@n.xdut.xm2.nsg13_lv_nmos[vdss]",
+    "m2_vgs": "@n.xdut.xm2.nsg13_lv_nmos[vgs]",
+}
+
+
+def _op_lines():
+    lets = "".join(f"let {k} = {v}\n" for k, v in OP_VECS.items())
+    return f"op\n{lets}write op.raw {' '.join(OP_VECS)}\n"
+
+
+def sp(sz: dict, workdir, corner="tt", f_hz=(BAND_HZ[0], BAND_HZ[1]), n=21, vdd=None,
+       temp_c=27.0, extra_sp=None) -> dict:
+    """Operating point and S-parameters with noise over f_hz (lin, n points).
+    extra_sp=(f1, f2, n) adds a log sweep (stability) without noise."""
+    ctl = [_op_lines(), f"sp lin {n} {f_hz[0]} {f_hz[1]} 1\nwrite sp.raw\n"]
+    if extra_sp:
+        ctl.append(f"sp dec {extra_sp[2]} {extra_sp[0]} {extra_sp[1]} 0\nwrite spw.raw\n")
+    deck = netlist.harness(sz, corner, vdd, temp_c) + ".control\n" + "".join(ctl) + "quit\n.endc\n.end\n"
+    wd = ngspice.run(deck, workdir, "sp")
+    raw = ngspice.load(Path(wd) / "op.raw")
+    op = {k: float(np.real(raw[k][0])) for k in OP_VECS}
+    v = ngspice.load(Path(wd) / "sp.raw")
+    res = {"op": op, "f_hz": np.real(v["frequency"]), "s": twoport.s_matrix(v),
+           "nf_db": np.real(v["nf"]), "nfmin_db": np.real(v["nfmin"]), "rn_ohm": np.real(v["rn"]),
+           "sopt": v["sopt"]}
+    if extra_sp:
+        w = ngspice.load(Path(wd) / "spw.raw")
+        res["wide"] = {"f_hz": np.real(w["frequency"]), "s": twoport.s_matrix(w)}
+    return res
+
+
+def in_band(res: dict) -> dict:
+    """Worst-in-band figures from an sp() result."""
+    f, s = res["f_hz"], res["s"]
+    m = (f >= BAND_HZ[0] - 1) & (f <= BAND_HZ[1] + 1)
+    if not m.any():
+        raise SimulationError("sp result holds no point in band")
+    db = lambda x: 20 * np.log10(np.abs(x[m]))
+    out = {"s11": float(db(s[:, 0, 0]).max()), "gain": float(db(s[:, 1, 0]).min()),
+           "s12": float(db(s[:, 0, 1]).max()), "s22": float(db(s[:, 1, 1]).max()),
+           "nf": float(res["nf_db"][m].max()), "nfmin": float(res["nfmin_db"][m].max()),
+           "supply_current": (res["op"]["ivdd"] + res["op"]["iref"]) * 1e3}
+    for k, val in out.items():
+        if not math.isfinite(val):
+            raise SimulationError(f"in-band {k} is not a number")
+    return out
+
+
+def zin(res: dict, f0=F0_HZ) -> complex:
+    i = int(np.argmin(abs(res["f_hz"] - f0)))
+    return complex(twoport.gamma2z(res["s"][i, 0, 0]))
+
+
+# ---------------------------------------------------------------- two-tone IIP3
+DF_HZ = 100e6                 # tone spacing
+T_SETTLE_NS, T_WIN_NS, T_STEP_PS = 5.0, 10.0, 2.0
+
+
+def two_tone(sz: dict, workdir, pin_dbm: float, corner="tt", vdd=None, temp_c=27.0) -> dict:
+    """Two tones f0 -/+ 50 MHz, each pin_dbm available from 50 ohm; output
+    powers of a fundamental and the IM3 products by a coherent DFT over 10 ns
+    (an integer number of cycles of every tone and product)."""
+    f1, f2 = F0_HZ - DF_HZ / 2, F0_HZ + DF_HZ / 2
+    va = math.sqrt(8 * 50 * 10 ** (pin_dbm / 10) * 1e-3)       # open-circuit amplitude per tone
+    deck = (netlist.harness(sz, corner, vdd, temp_c, ports=False) +
+            f"VS src 0 dc 0 sin(0 {va} {f1}) \nVS2 src2 src dc 0 sin(0 {va} {f2})\n"
+            "RS src2 rfin 50\nRL rfout 0 50\n"
+            f".options reltol=1e-5 abstol=1e-13 vntol=1e-9\n"
+            ".control\n"
+            f"tran {T_STEP_PS}p {T_SETTLE_NS + T_WIN_NS}n {T_SETTLE_NS}n {T_STEP_PS}p\n"
+            f"linearize v(rfout)\nwrite tt.raw v(rfout)\nquit\n.endc\n.end\n")
+    wd = ngspice.run(deck, workdir, "twotone")
+    v = ngspice.load(Path(wd) / "tt.raw")
+    t, y = np.real(v["time"]), np.real(v["rfout"])
+    m = t >= T_SETTLE_NS * 1e-9 - 1e-15
+    t, y = t[m][:-1], y[m][:-1]                                   # one window, last point excluded
+    if t.size < 100:
+        raise SimulationError("two-tone: transient window too short")
+
+    def p_dbm(f):
+        a = 2 * abs(np.mean(y * np.exp(-2j * math.pi * f * t)))  # amplitude of the tone at f
+        return 10 * math.log10(a ** 2 / (2 * 50) / 1e-3)
+    fund = 0.5 * (p_dbm(f1) + p_dbm(f2))
+    im3 = max(p_dbm(2 * f1 - f2), p_dbm(2 * f2 - f1))
+    return {"pin_dbm": pin_dbm, "pout_fund_dbm": fund, "pout_im3_dbm": im3,
+            "iip3_dbm": pin_dbm + (fund - im3) / 2}
+
+
+def iip3(sz: dict, workdir, corner="tt", levels=(-50.0, -40.0), vdd=None, temp_c=27.0) -> dict:
+    """IIP3 at two input levels; the IM3 slope must be close to 3 or the
+    figure is refused."""
+    pts = [two_tone(sz, Path(workdir) / f"pin{p:+.0f}", p, corner, vdd, temp_c) for p in levels]
+    slope = (pts[1]["pout_im3_dbm"] - pts[0]["pout_im3_dbm"]) / (levels[1] - levels[0])
+    fslope = (pts[1]["pout_fund_dbm"] - pts[0]["pout_fund_dbm"]) / (levels[1] - levels[0])
+    if not (2.5 <= slope <= 3.5) or not (0.8 <= fslope <= 1.2):
+        raise SimulationError(f"IIP3: IM3 slope {slope:.2f} dB/dB, fundamental slope {fslope:.2f}: "
+                              "not in the weakly nonlinear region; no IIP3 reported")
+    return {"iip3_dbm": pts[0]["iip3_dbm"], "iip3_hi_dbm": pts[1]["iip3_dbm"], "im3_slope": slope,
+            "fund_slope": fslope, "points": pts}

@@ -1,0 +1,109 @@
+"""Bad input gets a clear error naming what is wrong, and changes nothing."""
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from orla import env, ngspice
+from orla.ngspice import SimulationError
+from lna.spec import load_spec
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def run_flow(tmp_path, env_over):
+    e = dict(os.environ, PYTHONPATH=str(ROOT), **env_over)
+    return subprocess.run([sys.executable, "-m", "lna.flow", "--no-publish"], cwd=tmp_path, env=e,
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_missing_tool_is_named(tmp_path):
+    # a PATH with python only: ngspice, klayout, xschem are all missing
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    p = run_flow(tmp_path, {"PATH": str(bindir)})
+    assert p.returncode == 2
+    assert "required tool 'ngspice' is not on PATH" in p.stderr
+    assert not (tmp_path / "build").exists()
+
+
+def test_missing_kit_is_named(tmp_path):
+    p = run_flow(tmp_path, {"PDK_ROOT": str(tmp_path / "nokit")})
+    assert p.returncode == 2
+    assert "IHP kit not found" in p.stderr and "ihp-sg13g2" in p.stderr
+
+
+def test_unset_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(env.SetupError, match="PDK_ROOT is not set"):
+        env.require()
+
+
+def test_wrong_pdk_variable_is_overridden(monkeypatch):
+    """The machine exports PDK=sky130A; child tools must get the IHP kit."""
+    monkeypatch.setenv("PDK", "sky130A")
+    assert env.tool_env()["PDK"] == "ihp-sg13g2"
+
+
+def test_make_check_names_missing_kit(tmp_path):
+    e = dict(os.environ, PDK_ROOT=str(tmp_path))
+    p = subprocess.run(["make", "-s", "check"], cwd=ROOT, env=e, capture_output=True, text=True)
+    assert p.returncode != 0 and "ihp-sg13g2" in p.stdout + p.stderr
+
+
+def test_spice_error_raises(tmp_path):
+    deck = "* bad\nX1 a 0 no_such_subckt\nV1 a 0 1\n.control\nop\nquit\n.endc\n.end\n"
+    with pytest.raises(SimulationError):
+        ngspice.run(deck, tmp_path, "bad")
+
+
+def test_nan_vector_raises(tmp_path):
+    raw = tmp_path / "o.raw"
+    raw.write_text("Title: t\nDate: x\nPlotname: Operating Point\nFlags: real\nNo. Variables: 2\n"
+                   "No. Points: 1\nVariables:\n\t0\tv(a)\tvoltage\n\t1\ti(vdd)\tcurrent\n"
+                   "Values:\n 0\t1.0\n\tnan\n")
+    with pytest.raises(SimulationError, match="NaN"):
+        ngspice.load(raw)
+
+
+def test_raw_reader_names(tmp_path):
+    raw = tmp_path / "o.raw"
+    raw.write_text("Title: t\nDate: x\nPlotname: Operating Point\nFlags: real\nNo. Variables: 2\n"
+                   "No. Points: 1\nVariables:\n\t0\tv(a)\tvoltage\n\t1\ti(vdd)\tcurrent\n"
+                   "Values:\n 0\t1.0\n\t-2e-3\n")
+    v = ngspice.load(raw)
+    assert v["a"][0] == 1.0 and v["vdd#branch"][0] == -2e-3 and v["vdd"][0] == -2e-3
+
+
+@pytest.mark.parametrize("mutation,msg", [
+    (lambda t: t.replace("  iip3:", "  iip3_x:"), "row 'iip3' is missing"),
+    (lambda t: t.replace("kind: min", "kind: atleast", 1), "kind must be min or max"),
+    (lambda t: t.replace("limit: 12", "limit: twelve"), "must be a number"),
+    (lambda t: t.replace("rows:", "rows: [", 1), "cannot read"),
+])
+def test_malformed_spec(tmp_path, mutation, msg):
+    src = (ROOT / "lna" / "spec.yaml").read_text()
+    bad = tmp_path / "spec.yaml"
+    bad.write_text(mutation(src))
+    with pytest.raises(env.SetupError, match=msg):
+        load_spec(bad)
+
+
+def test_limit_change_needs_reason(tmp_path):
+    import yaml
+    doc = yaml.safe_load((ROOT / "lna" / "spec.yaml").read_text())
+    doc["rows"]["nf"]["limit"] = 4.0
+    doc["rows"]["nf"]["reason"] = ""
+    p = tmp_path / "spec.yaml"
+    p.write_text(yaml.safe_dump(doc))
+    with pytest.raises(env.SetupError, match="without a reason"):
+        load_spec(p)
+
+
+def test_committed_spec_is_valid_and_fixed():
+    rows = load_spec()
+    assert {r: rows[r]["brief"] for r in rows} == {
+        "s11": -10, "gain": 12, "nf": 3.5, "s12": -30, "iip3": -10, "supply_current": 5, "area": 0.15}
