@@ -17,12 +17,20 @@ BAND_HZ = (5.15e9, 5.35e9)
 F0_HZ = 5.25e9
 OP_VECS = {
     "ivdd": "-vdd#branch", "iref": "-vref#branch",
-    "m1_vds": "@n.xdut.xm1.nsg13_lv_nmos[vds]", "m1_vdss": "@n.xdut.xm1.nsg13_lv_nmos[vdss]",
-    "m1_vgs": "@n.xdut.xm1.nsg13_lv_nmos[vgs]", "m1_vth": "@n.xdut.xm1.nsg13_lv_nmos[vth]",
-    "m1_ids": "@n.xdut.xm1.nsg13_lv_nmos[ids]",
-    "m2_vds": "@n.xdut.xm2.nsg13_lv_nmos[vds]", "m2_vdss": "@n.xdut.xm2.nsg13_lv_nmos[vdss]",
-    "m2_vgs": "@n.xdut.xm2.nsg13_lv_nmos[vgs]",
+    "m1_vds": "@n.xdut.xm1.x1.nsg13_lv_nmos[vds]", "m1_vdss": "@n.xdut.xm1.x1.nsg13_lv_nmos[vdss]",
+    "m1_vgs": "@n.xdut.xm1.x1.nsg13_lv_nmos[vgs]", "m1_vth": "@n.xdut.xm1.x1.nsg13_lv_nmos[vth]",
+    "m1_ids": "@n.xdut.xm1.x1.nsg13_lv_nmos[ids]",
+    "m2_vds": "@n.xdut.xm2.x1.nsg13_lv_nmos[vds]", "m2_vdss": "@n.xdut.xm2.x1.nsg13_lv_nmos[vdss]",
+    "m2_vgs": "@n.xdut.xm2.x1.nsg13_lv_nmos[vgs]",
 }
+
+
+def nf_290(nf_db, temp_c):
+    """ngspice refers NF to the analysis temperature T; refer it to the
+    standard T0 = 290 K through the equivalent noise temperature
+    T_e = (F_T - 1) T:  F_290 = 1 + T_e / 290."""
+    t = temp_c + 273.15
+    return 10 * np.log10(1 + (10 ** (np.asarray(nf_db) / 10) - 1) * t / 290.0)
 
 
 def _op_lines():
@@ -31,19 +39,20 @@ def _op_lines():
 
 
 def sp(sz: dict, workdir, corner="tt", f_hz=(BAND_HZ[0], BAND_HZ[1]), n=21, vdd=None,
-       temp_c=27.0, extra_sp=None) -> dict:
+       temp_c=27.0, extra_sp=None, sch=None) -> dict:
     """Operating point and S-parameters with noise over f_hz (lin, n points).
     extra_sp=(f1, f2, n) adds a log sweep (stability) without noise."""
     ctl = [_op_lines(), f"sp lin {n} {f_hz[0]} {f_hz[1]} 1\nwrite sp.raw\n"]
     if extra_sp:
         ctl.append(f"sp dec {extra_sp[2]} {extra_sp[0]} {extra_sp[1]} 0\nwrite spw.raw\n")
-    deck = netlist.harness(sz, corner, vdd, temp_c) + ".control\n" + "".join(ctl) + "quit\n.endc\n.end\n"
+    deck = netlist.harness(sz, workdir, corner, vdd, temp_c, sch=sch) + ".control\n" + "".join(ctl) + "quit\n.endc\n.end\n"
     wd = ngspice.run(deck, workdir, "sp")
     raw = ngspice.load(Path(wd) / "op.raw")
     op = {k: float(np.real(raw[k][0])) for k in OP_VECS}
     v = ngspice.load(Path(wd) / "sp.raw")
     res = {"op": op, "f_hz": np.real(v["frequency"]), "s": twoport.s_matrix(v),
-           "nf_db": np.real(v["nf"]), "nfmin_db": np.real(v["nfmin"]), "rn_ohm": np.real(v["rn"]),
+           "nf_db": nf_290(np.real(v["nf"]), temp_c), "nfmin_db": nf_290(np.real(v["nfmin"]), temp_c),
+           "rn_ohm": np.real(v["rn"]),
            "sopt": v["sopt"]}
     if extra_sp:
         w = ngspice.load(Path(wd) / "spw.raw")
@@ -78,21 +87,25 @@ DF_HZ = 100e6                 # tone spacing
 T_SETTLE_NS, T_WIN_NS, T_STEP_PS = 5.0, 10.0, 2.0
 
 
-def two_tone(sz: dict, workdir, pin_dbm: float, corner="tt", vdd=None, temp_c=27.0) -> dict:
-    """Two tones f0 -/+ 50 MHz, each pin_dbm available from 50 ohm; output
-    powers of a fundamental and the IM3 products by a coherent DFT over 10 ns
-    (an integer number of cycles of every tone and product)."""
+def two_tone_deck(harness: str, pin_dbm: float, pre: str = "") -> str:
+    """Two tones f0 -/+ 50 MHz, each pin_dbm available from 50 ohm, into the
+    harness (ports=False); `pre` is control text run first (MC reseeding)."""
     f1, f2 = F0_HZ - DF_HZ / 2, F0_HZ + DF_HZ / 2
     va = math.sqrt(8 * 50 * 10 ** (pin_dbm / 10) * 1e-3)       # open-circuit amplitude per tone
-    deck = (netlist.harness(sz, corner, vdd, temp_c, ports=False) +
-            f"VS src 0 dc 0 sin(0 {va} {f1}) \nVS2 src2 src dc 0 sin(0 {va} {f2})\n"
+    return (harness +
+            f"VS src 0 dc 0 sin(0 {va} {f1})\nVS2 src2 src dc 0 sin(0 {va} {f2})\n"
             "RS src2 rfin 50\nRL rfout 0 50\n"
-            f".options reltol=1e-5 abstol=1e-13 vntol=1e-9\n"
-            ".control\n"
+            ".options reltol=1e-5 abstol=1e-13 vntol=1e-9\n"
+            ".control\n" + pre +
             f"tran {T_STEP_PS}p {T_SETTLE_NS + T_WIN_NS}n {T_SETTLE_NS}n {T_STEP_PS}p\n"
-            f"linearize v(rfout)\nwrite tt.raw v(rfout)\nquit\n.endc\n.end\n")
-    wd = ngspice.run(deck, workdir, "twotone")
-    v = ngspice.load(Path(wd) / "tt.raw")
+            "linearize v(rfout)\nwrite tt.raw v(rfout)\nquit\n.endc\n.end\n")
+
+
+def two_tone_result(v: dict, pin_dbm: float) -> dict:
+    """Output powers of a fundamental and the IM3 products by a coherent DFT
+    over the 10 ns window (an integer number of cycles of every tone and
+    product), and the extrapolated IIP3."""
+    f1, f2 = F0_HZ - DF_HZ / 2, F0_HZ + DF_HZ / 2
     t, y = np.real(v["time"]), np.real(v["rfout"])
     m = t >= T_SETTLE_NS * 1e-9 - 1e-15
     t, y = t[m][:-1], y[m][:-1]                                   # one window, last point excluded
@@ -108,10 +121,16 @@ def two_tone(sz: dict, workdir, pin_dbm: float, corner="tt", vdd=None, temp_c=27
             "iip3_dbm": pin_dbm + (fund - im3) / 2}
 
 
-def iip3(sz: dict, workdir, corner="tt", levels=(-50.0, -40.0), vdd=None, temp_c=27.0) -> dict:
+def two_tone(sz: dict, workdir, pin_dbm: float, corner="tt", vdd=None, temp_c=27.0, sch=None) -> dict:
+    deck = two_tone_deck(netlist.harness(sz, workdir, corner, vdd, temp_c, ports=False, sch=sch), pin_dbm)
+    wd = ngspice.run(deck, workdir, "twotone")
+    return two_tone_result(ngspice.load(Path(wd) / "tt.raw"), pin_dbm)
+
+
+def iip3(sz: dict, workdir, corner="tt", levels=(-50.0, -40.0), vdd=None, temp_c=27.0, sch=None) -> dict:
     """IIP3 at two input levels; the IM3 slope must be close to 3 or the
     figure is refused."""
-    pts = [two_tone(sz, Path(workdir) / f"pin{p:+.0f}", p, corner, vdd, temp_c) for p in levels]
+    pts = [two_tone(sz, Path(workdir) / f"pin{p:+.0f}", p, corner, vdd, temp_c, sch) for p in levels]
     slope = (pts[1]["pout_im3_dbm"] - pts[0]["pout_im3_dbm"]) / (levels[1] - levels[0])
     fslope = (pts[1]["pout_fund_dbm"] - pts[0]["pout_fund_dbm"]) / (levels[1] - levels[0])
     if not (2.5 <= slope <= 3.5) or not (0.8 <= fslope <= 1.2):

@@ -23,7 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
-from orla import ngspice, twoport
+from orla import env, ngspice, twoport
 from lna import device
 
 F0_HZ = 5.25e9
@@ -112,9 +112,9 @@ def point(w_um: float, vgs: float, root: Path, corner: str = "tt") -> dict:
     }
 
 
-def sweep(root: Path, widths=WIDTHS_UM, vgss=VGS_V, corner="tt", jobs=8) -> list[dict]:
+def sweep(root: Path, widths=WIDTHS_UM, vgss=VGS_V, corner="tt", jobs=None) -> list[dict]:
     pts = [(w, v) for w in widths for v in vgss]
-    with ThreadPoolExecutor(jobs) as ex:
+    with ThreadPoolExecutor(jobs or env.jobs()) as ex:
         rows = list(ex.map(lambda p: point(p[0], p[1], root, corner), pts))
         cold = dict(zip(widths, ex.map(lambda w: cold_fet(w, root, corner), widths)))
     for r in rows:

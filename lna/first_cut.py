@@ -191,6 +191,8 @@ def main(argv=None):
                                            "ft_eff_ghz", "cin", "cout", "cb", "cdec", "rb", "rd", "hand")},
               "spirals": {k: netlist.spiral_of(v).summary() for k, v in sz["spirals"].items()},
               "seconds": {r["corner"]: r["seconds"] for r in runs}}
+    (b / "area.json").write_text(json.dumps({"mm2": h["area"]["estimate_mm2"],
+                                             "source": "hand estimate, milestone 1 (device areas x 3)"}))
     (b / "first_cut.json").write_text(json.dumps(result, indent=1, default=float))
     plot(runs, b / "first_cut_sparams.png")
     from lna import report

@@ -15,20 +15,57 @@ from orla.ngspice import SimulationError
 HERE = Path(__file__).parent
 
 
-def stages(short: bool):
-    from lna import characterise, fit, sizing, first_cut
-    return [("characterise", lambda: characterise.main(["--short"] if short else [])),
+BUILD = Path("build/lna")
+
+
+def _ok(rc, what):
+    if rc:
+        raise env.SetupError(f"{what} failed (exit {rc})")
+
+
+def stages(n_mc: int):
+    from lna import benches, characterise, check, datasheet, fit, schematic, sizing, first_cut
+    import json
+
+    def sch():
+        schematic.write(json.loads((BUILD / "sizes.json").read_text()), BUILD / "xschem" / "lna.sch")
+
+    def spec_check():
+        rc = check.main(["--results", str(BUILD / "benches/results.json"), "--area", str(BUILD / "area.json"),
+                         "--out", str(BUILD / "check.json")])
+        if rc == 2:
+            raise env.SetupError("specification check: a bench did not produce its figure")
+        return rc
+
+    return [("characterise", lambda: characterise.main([])),
             ("fit", lambda: fit.main([])),
             ("size", lambda: sizing.main([])),
-            ("first cut", lambda: first_cut.main([]))]
+            ("first cut", lambda: first_cut.main([])),
+            ("schematic", sch),
+            ("benches", lambda: _ok(benches.main(["--sizes", str(BUILD / "sizes.json"),
+                                                  "--sch", str(BUILD / "xschem/lna.sch"),
+                                                  "--mc", str(n_mc), "--out", str(BUILD / "benches")]), "benches")),
+            ("spec check", spec_check),
+            ("datasheet", lambda: datasheet.write(BUILD / "benches/results.json", BUILD / "sizes.json",
+                                                  BUILD / "area.json", BUILD / "datasheet"))]
 
 
-def publish(build=Path("build/lna")):
-    """Copy the milestone report and its figures next to the block."""
+def publish(build=BUILD):
+    """Copy the reports, small views and figures next to the block."""
     fig = HERE / "figures"
     fig.mkdir(exist_ok=True)
+    ds = build / "datasheet"
+    shutil.copy(ds / "datasheet.md", HERE / "datasheet.md")
+    shutil.copy(ds / "datasheet_results.json", HERE / "datasheet_results.json")
+    for p in (ds / "figures").glob("*.png"):
+        shutil.copy(p, fig / p.name)
+    (HERE / "s2p").mkdir(exist_ok=True)
+    for c in ("tt", "ff", "ss"):
+        shutil.copy(build / "benches/s2p" / f"lna_{c}.s2p", HERE / "s2p" / f"lna_{c}.s2p")
+    shutil.copy(build / "xschem/lna.sch", HERE / "xschem/lna.sch")
     shutil.copy(build / "first_cut.md", HERE / "milestone1_report.md")
     shutil.copy(build / "first_cut.json", HERE / "milestone1_results.json")
+    shutil.copy(build / "sizes.json", HERE / "sizes.json")
     shutil.copy(build / "char" / "pucel_fit.png", fig / "pucel_fit.png")
     shutil.copy(build / "first_cut_sparams.png", fig / "first_cut_sparams.png")
 
@@ -36,23 +73,32 @@ def publish(build=Path("build/lna")):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--no-publish", action="store_true", help="leave lna/ untouched")
+    ap.add_argument("--mc", type=int, default=500, help="Monte Carlo samples")
+    ap.add_argument("--until", default=None, help="stop after this stage (e.g. 'first cut')")
     a = ap.parse_args(argv)
     times = []
+    spec_rc = 0
     try:
         env.require("ngspice", "klayout", "xschem")
-        for name, fn in stages(False):
+        for name, fn in stages(a.mc):
             t0 = time.time()
-            fn()
+            rc = fn()
+            if name == "spec check":
+                spec_rc = rc
             times.append((name, time.time() - t0))
+            if name == a.until:
+                break
     except (env.SetupError, SimulationError, ValueError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    if not a.no_publish:
+    if not a.no_publish and a.until is None:
         publish()
     print("\n| stage | seconds |\n|---|---|")
     for n, t in times:
         print(f"| {n} | {t:.1f} |")
-    return 0
+    if spec_rc:
+        print("the design misses its specification (see the check above)", file=sys.stderr)
+    return 1 if spec_rc else 0
 
 
 if __name__ == "__main__":

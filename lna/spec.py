@@ -34,3 +34,14 @@ def load_spec(path=SPEC_PATH) -> dict:
         if r["limit"] != r["brief"] and not str(r.get("reason", "")).strip():
             raise SetupError(f"spec {path}: row '{name}' limit differs from the brief without a reason")
     return rows
+
+
+def load_checks(path=SPEC_PATH) -> dict:
+    """The spec file's extra `checks` (limits every result must meet)."""
+    doc = yaml.safe_load(Path(path).read_text())
+    checks = doc.get("checks") or {}
+    for name, r in checks.items():
+        if r.get("kind") not in ("min", "max") or isinstance(r.get("limit"), bool) \
+                or not isinstance(r.get("limit"), (int, float)):
+            raise SetupError(f"spec {path}: check '{name}' needs kind min/max and a numeric limit")
+    return checks

@@ -39,10 +39,16 @@ CORNERS = {  # name -> (mos lib section, cap section, res section)
 }
 
 
-def models(corner: str) -> str:
+def models(corner: str, mismatch: bool = False) -> str:
+    """Model library sections for a corner; mismatch=True picks the kit's
+    *_mismatch sections (local variation, for Monte Carlo)."""
     if corner not in CORNERS:
         raise SimulationError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)})")
     mos, cap, res = CORNERS[corner]
+    if mismatch:
+        if corner != "tt":
+            raise SimulationError("mismatch Monte Carlo is defined on tt only")
+        mos, cap, res = mos + "_mismatch", cap + "_mismatch", res + "_mismatch"
     return MODELS_HEADER.format(mos=mos, cap=cap, res=res)
 
 

@@ -107,3 +107,14 @@ def test_committed_spec_is_valid_and_fixed():
     rows = load_spec()
     assert {r: rows[r]["brief"] for r in rows} == {
         "s11": -10, "gain": 12, "nf": 3.5, "s12": -30, "iip3": -10, "supply_current": 5, "area": 0.15}
+
+
+def test_nf_referred_to_290k():
+    """A matched resistive pad of loss L at physical temperature T has
+    T_e = (L-1) T; ngspice reports F_T = L (reference T).  Referred to 290 K
+    the pad reads 1 + (L-1) T/290: at 290 K exactly L."""
+    import numpy as np
+    from lna.bench import nf_290
+    assert nf_290(6.0, 290 - 273.15) == pytest.approx(6.0, abs=1e-9)
+    l = 10 ** 0.6
+    assert nf_290(6.0, 85.0) == pytest.approx(10 * np.log10(1 + (l - 1) * 358.15 / 290), abs=1e-9)

@@ -12,6 +12,7 @@ import pytest
 
 from lna.report import passes
 from lna.spec import load_spec
+from timing import TIMES
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -20,12 +21,13 @@ ROOT = Path(__file__).resolve().parents[1]
 def flow(tmp_path_factory):
     wd = tmp_path_factory.mktemp("m1")
     t0 = time.time()
-    p = subprocess.run([sys.executable, "-m", "lna.flow", "--no-publish"], cwd=wd,
+    p = subprocess.run([sys.executable, "-m", "lna.flow", "--no-publish", "--until", "schematic"], cwd=wd,
                        env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True,
                        timeout=900)
     print(p.stdout[-1500:], p.stderr[-1500:])
     assert p.returncode == 0, p.stderr
     b = wd / "build" / "lna"
+    TIMES.append(("milestone-1 flow: sweep, fit, size, first cut, schematic", time.time() - t0))
     return {"b": b, "seconds": time.time() - t0,
             "fit": json.loads((b / "char" / "fit.json").read_text()),
             "sizes": json.loads((b / "sizes.json").read_text()),
@@ -82,3 +84,20 @@ def test_committed_report_is_this_run(flow):
     assert fresh["fit"]["K_g"] == pytest.approx(committed["fit"]["K_g"], rel=1e-3)
     for k in ("lg", "ls", "ld"):
         assert fresh["spirals"][k]["l_nh"] == pytest.approx(committed["spirals"][k]["l_nh"], rel=1e-3)
+
+
+def test_committed_sizes_and_schematic_are_this_run(flow):
+    """lna/sizes.json and lna/xschem/lna.sch (the design CI simulates) are what
+    the sizing code gives: compare every number with a small tolerance."""
+    import re
+    committed = json.loads((ROOT / "lna" / "sizes.json").read_text())
+    for k in ("ibias_ua", "id1_ma"):
+        assert flow["sizes"][k] == pytest.approx(committed[k], rel=1e-3)
+    num = re.compile(r"-?\d+\.?\d*(?:e[-+]?\d+)?")
+    fresh = (flow["b"] / "xschem" / "lna.sch").read_text().splitlines()
+    comm = (ROOT / "lna" / "xschem" / "lna.sch").read_text().splitlines()
+    assert len(fresh) == len(comm)
+    for a, b in zip(fresh, comm):
+        assert num.sub("#", a) == num.sub("#", b)
+        for x, y in zip(num.findall(a), num.findall(b)):
+            assert float(x) == pytest.approx(float(y), rel=2e-3, abs=1e-9), (a, b)

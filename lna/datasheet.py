@@ -1,0 +1,188 @@
+"""LNA datasheet (Markdown + figures) from the bench results and the spec check."""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import numpy as np
+
+from lna import check
+from lna.spec import load_checks, load_spec
+
+PRIMARY = ("tt", "ff", "ss")
+
+
+def _c(z):
+    z = np.array(z)
+    return z[:, 0] + 1j * z[:, 1]
+
+
+def plots(res: dict, figdir: Path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from orla import twoport
+    figdir.mkdir(parents=True, exist_ok=True)
+    cond = {c["name"]: c for c in res["conditions"]}
+    col = {"tt": "C0", "ff": "C1", "ss": "C2"}
+    # S-parameters and NF, wide and band
+    fig, ax = plt.subplots(1, 3, figsize=(15, 4))
+    for n in PRIMARY:
+        w, b = cond[n]["wide"], cond[n]["band"]
+        for k, ls in (("s11", "-"), ("s21", "--"), ("s22", ":"), ("s12", "-.")):
+            ax[0].semilogx(w["f_ghz"], twoport.db20(_c(w[k])), ls, color=col[n], label=f"{k.upper()} {n}")
+            ax[1].plot(b["f_ghz"], twoport.db20(_c(b[k])), ls, color=col[n], label=f"{k.upper()} {n}")
+        ax[2].plot(b["f_ghz"], b["nf_db"], "-", color=col[n], label=f"NF {n}")
+        ax[2].plot(b["f_ghz"], b["nfmin_db"], ":", color=col[n], label=f"NF_min {n}")
+    ax[0].set_xlim(0.1, 20)
+    ax[0].set_ylim(-60, 20)
+    ax[0].set_title("S-parameters 0.1-20 GHz")
+    ax[1].set_title("S-parameters in band")
+    ax[2].set_title("NF in band (T0 = 290 K)")
+    for a in ax:
+        a.grid(alpha=.3, which="both")
+        a.set_xlabel("f [GHz]")
+        a.set_ylabel("dB")
+        a.legend(fontsize=6, ncol=3)
+    fig.tight_layout()
+    fig.savefig(figdir / "sparams_nf.png", dpi=100)
+    plt.close(fig)
+    # Smith chart of S11 (and S22)
+    fig, ax = plt.subplots(figsize=(5.2, 5.2))
+    t = np.linspace(0, 2 * np.pi, 400)
+    ax.plot(np.cos(t), np.sin(t), "k", lw=.8)
+    for r in (0.2, 0.5, 1, 2, 5):
+        c, rad = r / (1 + r), 1 / (1 + r)
+        ax.plot(c + rad * np.cos(t), rad * np.sin(t), color="0.8", lw=.5)
+    for x in (0.2, 0.5, 1, 2, 5):
+        for sgn in (1, -1):
+            g = twoport.gamma2z  # noqa: F841
+            z = 1j * sgn * x + np.linspace(0, 50, 2000)
+            gm = (z - 1) / (z + 1)
+            ax.plot(gm.real, gm.imag, color="0.8", lw=.5)
+    ax.plot([-1, 1], [0, 0], color="0.8", lw=.5)
+    for n in PRIMARY:
+        w, b = cond[n]["wide"], cond[n]["band"]
+        f = np.array(w["f_ghz"])
+        m = (f > 2) & (f < 10)
+        s11 = _c(w["s11"])[m]
+        ax.plot(s11.real, s11.imag, color=col[n], lw=1, label=f"S11 {n} 2-10 GHz")
+        sb = _c(b["s11"])
+        ax.plot(sb.real, sb.imag, "o", color=col[n], ms=3)
+    ax.add_patch(matplotlib.patches.Circle((0, 0), 10 ** (-10 / 20), fill=False, ls="--", color="r",
+                                           label="|S11| = -10 dB"))
+    ax.set_aspect("equal")
+    ax.set_xlim(-1.05, 1.05)
+    ax.set_ylim(-1.05, 1.05)
+    ax.axis("off")
+    ax.legend(fontsize=7, loc="lower left")
+    ax.set_title("S11 (dots: 5.15-5.35 GHz)")
+    fig.tight_layout()
+    fig.savefig(figdir / "smith_s11.png", dpi=100)
+    plt.close(fig)
+    # stability
+    fig, ax = plt.subplots(figsize=(6, 3.5))
+    for n in PRIMARY:
+        s = np.stack([np.stack([_c(cond[n]["wide"]["s11"]), _c(cond[n]["wide"]["s12"])], -1),
+                      np.stack([_c(cond[n]["wide"]["s21"]), _c(cond[n]["wide"]["s22"])], -1)], -2)
+        k, d = twoport.rollett(s)
+        ax.semilogx(cond[n]["wide"]["f_ghz"], k, color=col[n], label=f"K {n}")
+        ax.semilogx(cond[n]["wide"]["f_ghz"], d, ":", color=col[n], label=f"|Δ| {n}")
+        ax.semilogx(cond[n]["wide"]["f_ghz"], twoport.mu(s), "--", color=col[n], label=f"μ {n}")
+    ax.axhline(1, color="k", lw=.6)
+    ax.set_yscale("log")
+    ax.set_xlabel("f [GHz]")
+    ax.grid(alpha=.3, which="both")
+    ax.legend(fontsize=6, ncol=3)
+    ax.set_title("stability 0.1-20 GHz")
+    fig.tight_layout()
+    fig.savefig(figdir / "stability.png", dpi=100)
+    plt.close(fig)
+    # Monte Carlo histograms
+    mc = res.get("mc")
+    if mc:
+        spec = {**load_spec(), **load_checks()}
+        keys = ["s11", "gain", "nf", "s12", "iip3", "supply_current"]
+        fig, ax = plt.subplots(2, 3, figsize=(13, 6))
+        for a, k in zip(ax.flat, keys):
+            v = [s["figures"][k] for s in mc["samples"]]
+            a.hist(v, bins=30, color="C0", alpha=.8)
+            a.axvline(spec[k]["limit"], color="r", label=f"limit {spec[k]['limit']}")
+            a.set_title(f"{k} [{spec[k]['unit']}]  μ={np.mean(v):.2f} σ={np.std(v, ddof=1):.3f}")
+            a.legend(fontsize=7)
+        fig.suptitle(f"Monte Carlo, mismatch, tt, n = {mc['n']} (seeds {mc['seed0']}..)")
+        fig.tight_layout()
+        fig.savefig(figdir / "mc_hist.png", dpi=100)
+        plt.close(fig)
+
+
+def markdown(res: dict, ev: dict, sz: dict, area: dict, timing: dict | None = None) -> str:
+    cond = {c["name"]: c for c in res["conditions"]}
+    L = []
+    a = L.append
+    a("# ORLA LNA — datasheet (schematic level)\n")
+    a("5.15–5.35 GHz inductively degenerated cascode LNA, IHP SG13G2, `sg13_lv_nmos`, 1.2 V.  "
+      "Generated by `make all` (lna/datasheet.py) from lna/benches.py; the spec check is lna/check.py.\n")
+    a("| pin | function |\n|---|---|\n| RFIN | 50 Ω input (DC blocked on chip) |\n"
+      "| RFOUT | 50 Ω output (DC blocked on chip) |\n| VDD | 1.2 V supply |\n| VSS | ground, substrate |\n"
+      f"| IBIAS | reference current **{sz['ibias_ua']:.1f} µA** into the pin (diode-connected mirror, 1:{sz['m1']['ng'] // sz['m3']['ng']}) |\n")
+    a("Test conditions: 50 Ω ports; NF referred to T0 = 290 K; IIP3 from two tones at 5.20/5.30 GHz at "
+      "−50 and −40 dBm (IM3 slope checked); the reference current is ideal and constant over temperature "
+      "and supply; supply current counts I(VDD) + I(IBIAS).  Area: " + area.get("source", "") + ".\n")
+    a("![S-parameters and NF](figures/sparams_nf.png)\n")
+    a("![Smith chart](figures/smith_s11.png) ![stability](figures/stability.png)\n")
+    a(f"## Specification check ({len(cond)} conditions: 5 process corners × −40/27/85 °C × 1.14/1.20/1.26 V)\n")
+    a(check.table(ev))
+    a("\n![Monte Carlo](figures/mc_hist.png)\n")
+    a("## Every condition\n")
+    a("| condition | S11 | gain | NF | S12 | S22 | IIP3 (slope) | P1dB in | I [mA] | K min | V_DS margin [V] |\n"
+      "|---|---|---|---|---|---|---|---|---|---|---|")
+    for n, c in cond.items():
+        f = c["figures"]
+        p1 = f"{f['p1db_in']:.1f}" if "p1db_in" in f else "–"
+        a(f"| {n} | {f['s11']:.1f} | {f['gain']:.2f} | {f['nf']:.2f} | {f['s12']:.1f} | {f['s22']:.1f} | "
+          f"{f['iip3']:.1f} ({f['im3_slope']:.2f}) | {p1} | {f['supply_current']:.2f} | {f['rollett_k_min']:.2f} | "
+          f"{f['vds_margin']:.3f} |")
+    a("\n## Operating point (tt, 27 °C, 1.2 V)\n")
+    op = cond["tt"]["op"]
+    a("| device | V_GS [V] | V_DS [V] | V_DSsat [V] | margin [V] |\n|---|---|---|---|---|")
+    a(f"| M1 | {op['m1_vgs']:.3f} | {op['m1_vds']:.3f} | {op['m1_vdss']:.3f} | {op['m1_vds'] - op['m1_vdss']:.3f} |")
+    a(f"| M2 | {op['m2_vgs']:.3f} | {op['m2_vds']:.3f} | {op['m2_vdss']:.3f} | {op['m2_vds'] - op['m2_vdss']:.3f} |")
+    a(f"\nI(VDD) = {op['ivdd']*1e3:.3f} mA, I(IBIAS) = {op['iref']*1e3:.3f} mA.\n")
+    a("Touchstone files (0.1–20 GHz, schematic): `lna/s2p/lna_tt.s2p`, `lna_ff.s2p`, `lna_ss.s2p`; all "
+      "45 conditions under `build/lna/benches/s2p/`.\n")
+    if timing:
+        a("## Bench timing (main job)\n\n| bench | seconds |\n|---|---|")
+        for k, v in timing.items():
+            a(f"| {k} | {v:.1f} |")
+    return "\n".join(L) + "\n"
+
+
+def _round(x):
+    if isinstance(x, float):
+        return float(f"{x:.6g}")
+    if isinstance(x, dict):
+        return {k: _round(v) for k, v in x.items()}
+    if isinstance(x, list):
+        return [_round(v) for v in x]
+    return x
+
+
+def compact(res: dict) -> dict:
+    """What the committed datasheet rests on: figures per condition and per
+    Monte Carlo sample (CI compares its own run with this)."""
+    return {"conditions": {c["name"]: c["figures"] for c in res["conditions"]},
+            "mc": {"n": res["mc"]["n"], "seed0": res["mc"]["seed0"], "stats": res["mc"]["stats"],
+                   "samples": {str(s["seed"]): s["figures"] for s in res["mc"]["samples"]}} if res.get("mc") else None}
+
+
+def write(res_path: Path, sizes_path: Path, area_path: Path, out: Path) -> dict:
+    res = json.loads(Path(res_path).read_text())
+    sz = json.loads(Path(sizes_path).read_text())
+    area = json.loads(Path(area_path).read_text())
+    ev = check.evaluate(res, load_spec(), load_checks(), area)
+    out.mkdir(parents=True, exist_ok=True)
+    plots(res, out / "figures")
+    (out / "datasheet.md").write_text(markdown(res, ev, sz, area, res.get("timing_s")))
+    (out / "datasheet_results.json").write_text(json.dumps(_round(compact(res)), indent=0))
+    return ev

@@ -1,0 +1,433 @@
+"""LNA layout as code: kit SG13_dev PCells placed and wired with klayout.db.
+Sizes come from lna/sizes.json (the sizing code); nothing is typed twice.
+
+Floorplan (um): L_g (top left) and L_D (top right) with ports facing down;
+L_s (bottom, rotated 180 deg) right under M1 so the degeneration path is a
+few um; M1 and M2 side by side in the band between, each in a closed p+
+guard ring tied to VSS; passives around them.  RF routing on TopMetal1/2.
+
+Run: python -m lna.layout [--out build/lna/layout/lna.gds]"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).parent
+
+
+def _klayout():
+    k = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/klayout/python"
+    for p in (k, k / "pycell4klayout-api/source/python"):
+        if str(p) not in sys.path:
+            sys.path.append(str(p))
+    import klayout.db as db
+    import sg13g2_pycell_lib  # noqa: F401
+    return db
+
+
+L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "Metal1": (8, 0), "Via1": (19, 0),
+     "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+     "TopMetal1.pin": (126, 2), "TopMetal1.text": (126, 25)}
+
+# finger pitch of the nmos PCell with L = 0.13 um
+PITCH, SD_W, SD_X0, POLY_X0, POLY_L = 0.51, 0.16, 0.07, 0.34, 0.13
+
+
+class Builder:
+    def __init__(self, db, name="lna"):
+        self.db = db
+        self.ly = db.Layout()
+        self.ly.technology_name = "sg13g2"
+        self.ly.dbu = 0.001
+        self.top = self.ly.create_cell(name)
+        self.cache = {}
+
+    def li(self, name):
+        return self.ly.layer(*L[name])
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.li(layer)).insert(self.db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def pcell(self, name, params, x, y, rot=0, mirror=False):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cache:
+            self.cache[key] = self.ly.create_cell(name, "SG13_dev", params)
+        c = self.cache[key]
+        t = self.db.DCplxTrans(1.0, rot, mirror, x, y)
+        self.top.insert(self.db.DCellInstArray(c.cell_index(), t))
+        return c, t
+
+    def stack(self, x, y, bottom, top, n=1):
+        p = {"b_layer": bottom, "t_layer": top, "vn_columns": n, "vn_rows": n,
+             "vt1_columns": 1, "vt1_rows": 1, "vt2_columns": 1, "vt2_rows": 1}
+        r = self.pcell("via_stack", p, x, y)
+        # the stack's intermediate landing pads are below the minimum metal area
+        order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+        for m in order[order.index(bottom):order.index(top) + 1]:
+            if m in ("Metal2", "Metal3", "Metal4", "Metal5") or (m == "Metal1" and m == bottom):
+                self.box(m, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+        return r
+
+    def vias(self, via, x1, y1, x2, y2, size, space, enc):
+        """Array of square vias inside the box shrunk by enc."""
+        x1, y1, x2, y2 = x1 + enc, y1 + enc, x2 - enc, y2 - enc
+        nx = max(1, int((x2 - x1 + space) // (size + space)))
+        ny = max(1, int((y2 - y1 + space) // (size + space)))
+        ox = x1 + (x2 - x1 - (nx * size + (nx - 1) * space)) / 2
+        oy = y1 + (y2 - y1 - (ny * size + (ny - 1) * space)) / 2
+        for i in range(nx):
+            for j in range(ny):
+                self.box(via, ox + i * (size + space), oy + j * (size + space),
+                         ox + i * (size + space) + size, oy + j * (size + space) + size)
+
+    def label(self, text, x, y, layer="TopMetal1"):
+        self.top.shapes(self.li(f"{layer}.text")).insert(self.db.DText(text, self.db.DTrans(x, y)))
+        self.box(f"{layer}.pin", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+
+
+def guard_ring(b: Builder, x1, y1, x2, y2, w=0.6):
+    """Closed p+ substrate ring (Activ + pSD + Cont + Metal1), inner edge at
+    the given box; returns the outer box."""
+    for (a1, b1, a2, b2) in ((x1 - w, y1 - w, x2 + w, y1), (x1 - w, y2, x2 + w, y2 + w),
+                             (x1 - w, y1, x1, y2), (x2, y1, x2 + w, y2)):
+        b.box("Activ", a1, b1, a2, b2)
+        b.box("Metal1", a1, b1, a2, b2)
+        b.vias("Cont", a1, b1, a2, b2, 0.16, 0.2, 0.07 + 0.15)
+    b.box("pSD", x1 - w - 0.1, y1 - w - 0.1, x2 + w + 0.1, y1 + 0.1)
+    b.box("pSD", x1 - w - 0.1, y2 - 0.1, x2 + w + 0.1, y2 + w + 0.1)
+    b.box("pSD", x1 - w - 0.1, y1 - w - 0.1, x1 + 0.1, y2 + w + 0.1)
+    b.box("pSD", x2 - 0.1, y1 - w - 0.1, x2 + w + 0.1, y2 + w + 0.1)
+    return (x1 - w, y1 - w, x2 + w, y2 + w)
+
+
+def mos(b: Builder, m: dict, x0, y0, n_tabs=None):
+    """nmos PCell with gate bar (top, Metal1), source bar (bottom, Metal1)
+    and drain bar (Metal2 over the fingers).  Returns anchor boxes."""
+    ng, wf = m["ng"], m["w_um"] / m["ng"]
+    b.pcell("nmos", {"w": f"{m['w_um']}u", "l": "0.13u", "ng": str(ng)}, x0, y0)
+    xs = [x0 + SD_X0 + k * PITCH for k in range(ng + 1)]          # S/D strip left edges
+    xp = [x0 + POLY_X0 + k * PITCH for k in range(ng)]             # poly finger left edges
+    top_poly = y0 + wf + 0.18
+    # gate: poly bar over the finger ends, contacts, Metal1 bar
+    b.box("GatPoly", xp[0] - 0.1, top_poly, xp[-1] + POLY_L + 0.1, top_poly + 0.44)
+    for x in xp:
+        cx = x + POLY_L / 2
+        b.box("Cont", cx - 0.08, top_poly + 0.14, cx + 0.08, top_poly + 0.30)
+    g = (xp[0] - 0.02, top_poly + 0.06, xp[-1] + POLY_L + 0.02, top_poly + 0.38)
+    b.box("Metal1", *g)
+    # source: even strips extended down to a Metal1 bar
+    sb = (xs[0], y0 - 0.75, xs[-1] + SD_W, y0 - 0.45)
+    for k in range(0, ng + 1, 2):
+        b.box("Metal1", xs[k], sb[1], xs[k] + SD_W, y0 + 0.1)
+    b.box("Metal1", *sb)
+    # drain: odd strips widened locally, Via1 column, Metal2 bar
+    for k in range(1, ng + 1, 2):
+        cx = xs[k] + SD_W / 2
+        b.box("Metal1", cx - 0.145, y0 + 0.2, cx + 0.145, y0 + wf - 0.2)
+        b.vias("Via1", cx - 0.145, y0 + 0.2, cx + 0.145, y0 + wf - 0.2, 0.19, 0.22, 0.05)
+    d = (xs[1] - 0.07, y0 + 0.15, xs[-2] + SD_W + 0.07, y0 + wf - 0.15)
+    b.box("Metal2", *d)
+    return {"gate": g, "source": sb, "drain": d, "x1": x0, "x2": xs[-1] + SD_W + SD_X0, "y1": y0 - 0.75,
+            "y2": top_poly + 0.44, "xs": xs}
+
+
+def tabs(b: Builder, bar, direction, y_stack, bottom, top, pitch=4.0):
+    """Metal1 tabs from a bar up/down to a row of via stacks; returns the
+    x positions of the stacks."""
+    x1, y1, x2, y2 = bar
+    n = max(1, int((x2 - x1 - 1.0) // pitch) + 1)
+    span = (n - 1) * pitch
+    xs = [x1 + (x2 - x1 - span) / 2 + i * pitch for i in range(n)]
+    for x in xs:
+        ya = y2 if direction > 0 else y1
+        b.box("Metal1", x - 0.35, min(ya, y_stack) - (0 if direction > 0 else 0.35),
+              x + 0.35, max(ya, y_stack) + (0.35 if direction > 0 else 0))
+        b.stack(x, y_stack, bottom, top)
+    return xs
+
+
+def mim(b: Builder, c: dict, x, y):
+    """cmim PCell with its lower-left MIM corner at (x, y).  Returns the top
+    plate box (TopMetal1, inside the MIM) and the bottom plate (Metal5) box."""
+    w, l = c["w_um"], c["l_um"]
+    b.pcell("cmim", {"w": f"{w}u", "l": f"{l}u"}, x, y)
+    return {"top": (x + 0.345, y + 0.345, x + w - 0.345, y + l - 0.345),
+            "bot": (x - 0.6, y - 0.6, x + w + 0.6, y + l + 0.6)}
+
+
+def mim_bottom_tab(b: Builder, cap, side, length=6.0):
+    """Bring the Metal5 bottom plate out on one side to a TopMetal1 pad
+    (TopVia1 array) 3 um clear of the top plate; returns the TopMetal1 pad."""
+    x1, y1, x2, y2 = cap["bot"]
+    cy = (y1 + y2) / 2
+    if side == "left":
+        tab = (x1 - length, cy - 2.5, x1 + 0.6, cy + 2.5)
+        pad = (x1 - length, cy - 2.5, x1 - 1.4, cy + 2.5)
+    elif side == "right":
+        tab = (x2 - 0.6, cy - 2.5, x2 + length, cy + 2.5)
+        pad = (x2 + 1.4, cy - 2.5, x2 + length, cy + 2.5)
+    else:  # bottom
+        cx = (x1 + x2) / 2
+        tab = (cx - 2.5, y1 - length, cx + 2.5, y1 + 0.6)
+        pad = (cx - 2.5, y1 - length, cx + 2.5, y1 - 1.4)
+    b.box("Metal5", *tab)
+    b.box("TopMetal1", *pad)
+    b.vias("TopVia1", *pad, 0.42, 0.42, 0.45)
+    return pad
+
+
+def rppd(b: Builder, r: dict, x, y):
+    """rppd PCell (vertical body from y to y + l); returns its two Metal1
+    contact pads (bottom, top)."""
+    w, l = r["w_um"], r["l_um"]
+    b.pcell("rppd", {"w": f"{w}u", "l": f"{l}u", "b": "0"}, x, y)
+    return {"bot": (x + 0.02, y - 0.43, x + w - 0.02, y - 0.07), "top": (x + 0.02, y + l + 0.07, x + w - 0.02, y + l + 0.43)}
+
+
+def tm2_to_tm1(b: Builder, x1, y1, x2, y2):
+    """Overlap of a TopMetal2 and a TopMetal1 shape: TopVia2 array there."""
+    b.box("TopMetal1", x1, y1, x2, y2)
+    b.box("TopMetal2", x1, y1, x2, y2)
+    b.vias("TopVia2", x1, y1, x2, y2, 0.9, 1.06, 0.5)
+
+
+def build(sz: dict, db=None):
+    db = db or _klayout()
+    b = Builder(db)
+    sp = sz["spirals"]
+    info = {}
+
+    def ind(key, x, y, rot):
+        g = sp[key]
+        c, t = b.pcell("inductor2", {"w": f"{g['w_um']}u", "s": f"{g['s_um']}u", "d": f"{g['d_um']}u",
+                                     "nr_r": g["nr_r"]}, x, y, rot)
+        ports = {}
+        for text in c.each_shape(b.ly.layer(27, 25)):
+            for s in c.each_shape(b.ly.layer(27, 2)):
+                if s.box.contains(text.text_pos):
+                    bx = s.dbox.transformed(t)
+                    ports[text.text_string] = (bx.left, bx.bottom, bx.right, bx.top)
+        layer = "TopMetal1" if g["nr_r"] > 1 else "TopMetal2"
+        return ports, layer, c.dbbox().transformed(t)
+
+    # ---------------- transistors and their guard rings ---------------------
+    X1, Y0 = 200.0, 270.0
+    m1 = mos(b, sz["m1"], X1, Y0)
+    X2 = m1["x2"] + 6.0
+    m2 = mos(b, sz["m2"], X2, Y0)
+    ring1 = guard_ring(b, m1["x1"] - 1.2, Y0 - 3.4, m1["x2"] + 1.2, Y0 + 6.4)
+    ring2 = guard_ring(b, m2["x1"] - 1.2, Y0 - 3.4, m2["x2"] + 1.2, Y0 + 6.4)
+    info["ring_m1"] = ring1
+    # join the two rings in Metal1 along their bottoms
+    b.box("Metal1", ring1[2] - 0.6, ring1[1], ring2[0] + 0.6, ring1[1] + 0.6)
+    y_gate_st = Y0 + 4.8          # TopMetal1 of the gate stacks: y 3.85..5.75 above Y0
+    y_src_st = Y0 - 1.9
+
+    # M1 gate -> TopMetal1 plate (g1)
+    tabs(b, m1["gate"], +1, y_gate_st, "Metal1", "TopMetal1")
+    g1_plate = (m1["x1"], y_gate_st - 0.95, m1["x2"], y_gate_st + 0.95)
+    b.box("TopMetal1", *g1_plate)
+    # M1 source -> TopMetal2 plate (ns)
+    tabs(b, m1["source"], -1, y_src_st, "Metal1", "TopMetal2")
+    ns_plate = (m1["x1"], y_src_st - 1.0, m1["x2"], y_src_st + 1.0)
+    b.box("TopMetal2", *ns_plate)
+    # M1 drain (Metal2 bar) -> Metal3 bar -> down the gap -> under M2 (nc)
+    d = m1["drain"]
+    b.box("Metal3", *d)
+    b.vias("Via2", *d, 0.19, 0.29, 0.06)
+    gap_x = (ring1[2] + ring2[0]) / 2
+    b.box("Metal3", d[2] - 0.5, d[1], gap_x + 0.6, d[3])
+    b.box("Metal3", gap_x - 0.6, Y0 - 2.4, gap_x + 0.6, d[3])
+    b.box("Metal3", gap_x - 0.6, Y0 - 2.4, m2["x2"], Y0 - 1.4)
+    # M2 source (nc) -> Metal3 via stacks on tabs
+    tabs(b, m2["source"], -1, Y0 - 1.9, "Metal1", "Metal3")
+    # M2 gate -> TopMetal1 plate (VDD)
+    tabs(b, m2["gate"], +1, y_gate_st, "Metal1", "TopMetal1")
+    vdd_plate = (m2["x1"], y_gate_st - 0.95, m2["x2"], y_gate_st + 0.95)
+    b.box("TopMetal1", *vdd_plate)
+    # M2 drain (Metal2 bar) -> stacks to TopMetal2 plate (nd)
+    dd = m2["drain"]
+    n = int((dd[2] - dd[0] - 2) // 4) + 1
+    for i in range(n):
+        b.stack(dd[0] + 1.5 + i * 4, Y0 + 1.0, "Metal2", "TopMetal2")
+    nd_plate = (dd[0] + 0.5, Y0, dd[2], Y0 + 2.0)
+    b.box("TopMetal2", *nd_plate)
+
+    # ---------------- spirals --------------------------------------------
+    # L_g: port LB centred over M1's gate plate
+    p0, _, _ = ind("lg", 0, -1000, 0)
+    off_lb = (p0["LB"][0] + p0["LB"][2]) / 2
+    lg_x = m1["x1"] + 11.0 - off_lb
+    lg, lg_layer, lg_bb = ind("lg", lg_x, 330.0, 0)
+    # L_s rotated 180 deg under M1: port LA (ns) under M1's source plate
+    p0, _, _ = ind("ls", 0, -2000, 180)
+    off_la = (p0["LA"][0] + p0["LA"][2]) / 2
+    ls_x = (m1["x1"] + m1["x2"]) / 2 + 4.0 - off_la
+    ls, ls_layer, ls_bb = ind("ls", ls_x, 255.0, 180)
+    # L_D to the right of L_g
+    p0, _, bb0 = ind("ld", 0, -3000, 0)
+    ld_x = lg_bb.right + 20.0 + bb0.width() / 2
+    ld, ld_layer, ld_bb = ind("ld", ld_x, 330.0, 0)
+    # remove the throw-away placements used to read port offsets
+    for inst in list(b.top.each_inst()):
+        if inst.dcplx_trans.disp.y < -500:
+            inst.delete()
+    info.update(lg=lg, ls=ls, ld=ld)
+
+    # g1: L_g LB (TopMetal1) straight down onto the gate plate
+    x1, y1, x2, y2 = lg["LB"]
+    b.box("TopMetal1", x1, g1_plate[1], x2, y2)
+    # ns: L_s LA (TopMetal2) straight up onto the source plate
+    x1, y1, x2, y2 = ls["LA"]
+    b.box("TopMetal2", x1, y1, x2, ns_plate[3])
+    # VSS: L_s LB (TopMetal2) -> left along a VSS trunk
+    x1, y1, x2, y2 = ls["LB"]
+    vss_y = (y1 - 0.0, y1 + 4.0)
+    b.box("TopMetal2", 5.0, vss_y[0], x2, vss_y[1])
+    # guard rings -> VSS: a stack on the left edge of M1's ring, TopMetal1
+    # strap down to the TopMetal2 trunk
+    xr = ring1[0] + 0.3
+    b.stack(xr, Y0 + 1.0, "Metal1", "TopMetal1")
+    b.box("TopMetal1", xr - 2.5, vss_y[0], xr + 0.95, Y0 + 1.95)
+    tm2_to_tm1(b, xr - 2.5, vss_y[0], xr + 0.95, vss_y[1])
+
+    # nd: plate -> right -> up to L_D LB (TopMetal1 port)
+    x1, y1, x2, y2 = ld["LB"]
+    b.box("TopMetal2", nd_plate[0], nd_plate[1], x2, nd_plate[3])
+    b.box("TopMetal2", x1, nd_plate[1], x2, y2 - 4.0)
+    tm2_to_tm1(b, x1, y2 - 10.0, x2, y2)
+    # VDD: L_D LA (TopMetal1) down to a trunk, trunk left to the M2 gate plate
+    x1, y1, x2, y2 = ld["LA"]
+    vdd_y = (300.0, 304.0)
+    b.box("TopMetal1", x1, vdd_y[0], x2, y2)
+    b.box("TopMetal1", vdd_plate[0], vdd_y[0], x2 + 60.0, vdd_y[1])
+    b.box("TopMetal1", vdd_plate[0], vdd_plate[1], vdd_plate[0] + 4.0, vdd_y[1])
+
+    # ---------------- input: C_in, RFIN ------------------------------------
+    x1, y1, x2, y2 = lg["LA"]
+    cin_c = sz["cin"]
+    cin = mim(b, cin_c, (x1 + x2) / 2 - cin_c["w_um"] / 2, 283.0)
+    b.box("TopMetal1", x1, cin["top"][3] - 3.0, x2, y2)           # L_g LA onto the top plate
+    pad = mim_bottom_tab(b, cin, "left")
+    rfin_y = ((pad[1] + pad[3]) / 2 - 2.0, (pad[1] + pad[3]) / 2 + 2.0)
+    b.box("TopMetal1", 0.0, rfin_y[0], pad[2], rfin_y[1])
+    b.label("RFIN", 1.0, (rfin_y[0] + rfin_y[1]) / 2)
+
+    # ---------------- bias: R_B, M3, C_b, IBIAS -----------------------------
+    rb = rppd(b, sz["rb"], 190.0, 262.0)
+    cx = 190.0 + sz["rb"]["w_um"] / 2
+    yt = (rb["top"][1] + rb["top"][3]) / 2
+    b.stack(cx, yt, "Metal1", "TopMetal1")
+    b.box("TopMetal1", cx - 0.95, yt - 0.95, lg["LB"][0] + 1.0, yt + 0.95)     # to g1 (L_g LB strip)
+    yb = (rb["bot"][1] + rb["bot"][3]) / 2
+    b.stack(cx, yb, "Metal1", "Metal4")
+    m3 = mos(b, sz["m3"], 150.0, 264.0)
+    ring3 = guard_ring(b, m3["x1"] - 1.2, 264.0 - 3.4, m3["x2"] + 1.2, 264.0 + 6.4)
+    info["ring_m3"] = ring3
+    # M3 gate and drain -> Metal4 (IBIAS)
+    gx = tabs(b, m3["gate"], +1, 264.0 + 4.8, "Metal1", "Metal4")
+    dx = (m3["drain"][0] + m3["drain"][2]) / 2
+    b.stack(dx, 265.0, "Metal2", "Metal4")
+    b.box("Metal4", min(gx) - 0.3, 264.7, max(gx[-1], dx) + 0.3, 264.0 + 5.1)
+    # IBIAS Metal4 bus: from M3 (left of its ring) to R_B's bottom stack, and left to the pin
+    xb = ring3[0] - 1.5
+    b.box("Metal4", xb - 0.3, 264.0 + 4.5, min(gx) + 0.3, 264.0 + 5.1)
+    b.box("Metal4", xb - 0.3, yb - 0.3, xb + 0.3, 264.0 + 5.1)
+    b.box("Metal4", xb - 0.3, yb - 0.3, 137.4, yb + 0.3)
+    b.box("Metal4", ring3[2] + 1.5, yb - 0.3, cx + 0.3, yb + 0.3)
+    b.box("Metal4", ring3[2] + 1.2, 264.0 + 4.5, ring3[2] + 1.8, 264.0 + 5.1)
+    b.box("Metal4", max(gx[-1], dx) - 0.3, 264.0 + 4.5, ring3[2] + 1.8, 264.0 + 5.1)
+    b.box("Metal4", ring3[2] + 1.2, yb - 0.3, ring3[2] + 1.8, 264.0 + 5.1)
+    # M3 source -> TopMetal2 down to the VSS trunk
+    sx = tabs(b, m3["source"], -1, 264.0 - 1.9, "Metal1", "TopMetal2")
+    b.box("TopMetal2", min(sx) - 1.0, vss_y[0], max(sx) + 1.0, 264.0 - 0.9)
+    # M3's ring joins its source bar in Metal1 (both VSS)
+    b.box("Metal1", m3["source"][0], ring3[1], m3["source"][2], m3["source"][3])
+    # C_b: top plate (IBIAS) out to the right, stack down to Metal4; bottom plate to VSS
+    cb_c = sz["cb"]
+    cb = mim(b, cb_c, 100.0, 268.0)
+    ty = (cb["top"][1] + cb["top"][3]) / 2
+    b.box("TopMetal1", cb["top"][2] - 1.0, ty - 1.0, 138.0, ty + 1.0)
+    b.stack(137.0, ty, "Metal4", "TopMetal1")
+    b.box("Metal4", 136.6, min(ty, yb) - 0.3, 137.4, max(ty, yb) + 0.3)
+    bpad = mim_bottom_tab(b, cb, "bottom", length=10.0)
+    b.box("TopMetal1", bpad[0], vss_y[0], bpad[2], bpad[3])
+    tm2_to_tm1(b, bpad[0], vss_y[0], bpad[2], vss_y[1])
+    # IBIAS pin: Metal4 -> TopMetal1 at the left edge
+    b.box("Metal4", 60.0, yb - 0.3, 136.6, yb + 0.3)
+    b.stack(60.0, yb, "Metal4", "TopMetal1")
+    b.box("TopMetal1", 0.0, yb - 0.95, 60.9, yb + 0.95)
+    b.label("IBIAS", 1.0, yb)
+
+    # ---------------- output: R_D, C_out, RFOUT ------------------------------
+    rdx = 470.0
+    rd = rppd(b, sz["rd"], rdx, 285.0)
+    cx = rdx + sz["rd"]["w_um"] / 2
+    yt = (rd["top"][1] + rd["top"][3]) / 2
+    b.stack(cx, yt, "Metal1", "TopMetal1")
+    b.box("TopMetal1", cx - 0.95, yt - 0.95, cx + 0.95, vdd_y[1])
+    yb2 = (rd["bot"][1] + rd["bot"][3]) / 2
+    b.stack(cx, yb2, "Metal1", "TopMetal2")
+    b.box("TopMetal2", cx - 1.0, yb2 - 1.0, ld["LB"][2], yb2 + 1.0)
+    cout_c = sz["cout"]
+    cout = mim(b, cout_c, ld["LB"][2] + 10.0, 262.0)
+    ov = (cout["top"][0] + 0.5, cout["top"][1] + 0.5, cout["top"][2] - 0.5, cout["top"][3] - 0.5)
+    b.box("TopMetal2", ld["LB"][0], ov[1], ov[2], nd_plate[3])
+    b.box("TopMetal2", *ov)
+    b.vias("TopVia2", *ov, 0.9, 1.06, 0.5)
+    opad = mim_bottom_tab(b, cout, "right")
+    xe = 620.0
+    tm2_to_tm1(b, opad[0], opad[1], opad[2], opad[3])
+    oy = (opad[1] + opad[3]) / 2
+    b.box("TopMetal2", opad[0], oy - 2.0, xe, oy + 2.0)
+    tm2_to_tm1(b, xe - 5.0, oy - 2.0, xe, oy + 2.0)
+    b.label("RFOUT", xe - 1.0, oy)
+
+    # ---------------- supply: C_dec, VDD, VSS ---------------------------------
+    cd_c = sz["cdec"]
+    cdec = mim(b, cd_c, xe - 12.0 - cd_c["w_um"], 180.0)
+    b.box("TopMetal1", cdec["top"][0] + 5.0, cdec["top"][3] - 2.0, cdec["top"][0] + 11.0, vdd_y[1])
+    b.box("TopMetal1", vdd_plate[0], vdd_y[0], xe, vdd_y[1])
+    b.label("VDD", xe - 1.0, (vdd_y[0] + vdd_y[1]) / 2)
+    dpad = mim_bottom_tab(b, cdec, "bottom", length=8.0)
+    tm2_to_tm1(b, *dpad)
+    vb = (5.0, 9.0)                                              # VSS trunk along the bottom
+    b.box("TopMetal2", dpad[0], vb[0], dpad[2], dpad[3])
+    b.box("TopMetal2", 5.0, vb[0], dpad[2], vb[1])
+    b.box("TopMetal2", 5.0, vb[0], 9.0, vss_y[1])
+    tm2_to_tm1(b, 5.0, 100.0, 11.0, 106.0)
+    b.box("TopMetal1", 0.0, 100.0, 11.0, 106.0)
+    b.label("VSS", 1.0, 103.0)
+    clip_inductor_areas(b)
+    return b, info
+
+
+def clip_inductor_areas(b: Builder):
+    """Routing drawn in the top cell stops at the IND marker: the kit's LVS
+    measures the spiral from the TopMetal inside the marker."""
+    ind = b.db.Region(b.top.begin_shapes_rec(b.ly.layer(27, 0)))
+    for name in ("TopMetal1", "TopMetal2", "TopVia2"):
+        sh = b.top.shapes(b.li(name))
+        r = b.db.Region(sh)
+        sh.clear()
+        sh.insert((r - ind).merged() if name != "TopVia2" else r.not_interacting(ind))
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--sizes", default=str(HERE / "sizes.json"))
+    ap.add_argument("--out", default="build/lna/layout/lna.gds")
+    a = ap.parse_args(argv)
+    sz = json.loads(Path(a.sizes).read_text())
+    b, info = build(sz)
+    Path(a.out).parent.mkdir(parents=True, exist_ok=True)
+    b.ly.write(a.out)
+    print(info)
+
+
+if __name__ == "__main__":
+    main()

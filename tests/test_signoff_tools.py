@@ -1,0 +1,126 @@
+"""orla.signoff on a tiny generated layout: one sg13_lv_nmos PCell (w=2u l=0.13u
+ng=2) with a contacted gate, sources strapped in Metal1, a substrate tap and
+Metal1 labels D G S B.  Checks DRC parsing (a too-narrow Metal1 shape must
+give M1.a), an LVS match / mismatch (W changed), and a kpex RC extraction."""
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from orla import signoff
+from orla.env import SetupError, kit
+from timing import TIMES
+
+ROOT = Path(__file__).resolve().parents[1]
+WORK = ROOT / "build" / "test_signoff"
+CDL = """.subckt top D G S B
+M1 D G S B sg13_lv_nmos w={w} l=0.13u ng=2 m=1
+.ends
+"""
+
+
+def _make_gds(path: Path, narrow_m1: bool = False) -> Path:
+    """Write the test cell 'top'.  Coordinates in um; the nmos PCell spans
+    x 0..1.32 (S at 0.07-0.23, D at 0.58-0.74, S at 1.09-1.25), y 0..1."""
+    pylib = kit() / "libs.tech" / "klayout" / "python"
+    for p in (pylib, pylib / "pycell4klayout-api" / "source" / "python"):
+        if str(p) not in sys.path:
+            sys.path.append(str(p))
+    import klayout.db as db
+    import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+
+    ly = db.Layout()
+    ly.technology_name = "sg13g2"
+    top = ly.create_cell("top")
+    m = ly.create_cell("nmos", "SG13_dev", {"w": "2u", "l": "0.13u", "ng": "2"})
+    top.insert(db.CellInstArray(m.cell_index(), db.Trans()))
+    M1, PO, CO, AC, PSD, TXT = (ly.layer(8, 0), ly.layer(5, 0), ly.layer(6, 0), ly.layer(1, 0),
+                                ly.layer(14, 0), ly.layer(8, 25))
+
+    def box(layer, x1, y1, x2, y2):
+        top.shapes(layer).insert(db.DBox(x1, y1, x2, y2))
+
+    # gate: GatPoly bar joining both fingers below the active, contact pad at the left
+    box(PO, -0.9, -0.48, 0.98, -0.18)
+    box(CO, -0.83, -0.41, -0.67, -0.25)
+    box(M1, -0.95, -0.50, -0.55, -0.16)          # >= 0.09 um2 (M1.d)
+    # sources strapped above, drain led out below (over the poly bar)
+    box(M1, 0.07, 1.0, 0.23, 1.55)
+    box(M1, 1.09, 1.0, 1.25, 1.55)
+    box(M1, 0.07, 1.25, 1.25, 1.55)
+    box(M1, 0.58, -1.0, 0.74, 0.0)
+    # substrate tap: Activ + pSD + Cont + Metal1
+    box(AC, 2.0, 0.2, 2.6, 0.8)
+    box(PSD, 1.9, 0.1, 2.7, 0.9)
+    box(CO, 2.22, 0.42, 2.38, 0.58)
+    box(M1, 2.1, 0.3, 2.5, 0.7)
+    for name, x, y in (("S", 0.66, 1.4), ("D", 0.66, -0.8), ("G", -0.75, -0.33), ("B", 2.3, 0.5)):
+        top.shapes(TXT).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+    if narrow_m1:
+        box(M1, 4.0, 0.0, 4.1, 2.0)              # 0.10 um wide < M1.a 0.16 um
+    path.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(path))
+    return path
+
+
+@pytest.fixture(scope="module")
+def cell():
+    try:
+        kit()
+    except SetupError as e:
+        pytest.skip(str(e))
+    gds = _make_gds(WORK / "top.gds")
+    good = WORK / "top.cdl"
+    good.write_text(CDL.format(w="2u"))
+    bad = WORK / "top_w3.cdl"
+    bad.write_text(CDL.format(w="3u"))
+    return {"gds": gds, "cdl": good, "bad_cdl": bad}
+
+
+def _timed(name, fn, *a):
+    t0 = time.time()
+    r = fn(*a)
+    TIMES.append((name, time.time() - t0))
+    return r
+
+
+def test_lyrdb_parser(tmp_path):
+    db = tmp_path / "x.lyrdb"
+    db.write_text("<?xml version='1.0' encoding='utf-8'?><report-database><items>"
+                  "<item><category>'M1.a'</category></item><item><category>'M1.a'</category></item>"
+                  "<item><category>'Slt.i1'</category></item></items></report-database>")
+    assert signoff.parse_lyrdb(db) == {"M1.a": 2, "Slt.i1": 1}
+
+
+def test_drc_clean_and_narrow_metal1(cell):
+    clean = _timed("drc clean nmos", signoff.run_drc, cell["gds"], "top", WORK / "drc_clean")
+    assert clean["main"] == {} and clean["slit"] == {} and clean["errors"] == 0, clean
+    assert clean["density"], "density/fill rules should fire on a tiny block"
+    narrow = _make_gds(WORK / "narrow.gds", narrow_m1=True)
+    r = _timed("drc narrow M1", signoff.run_drc, narrow, "top", WORK / "drc_narrow")
+    assert r["main"].get("M1.a", 0) >= 1, r
+    assert r["errors"] >= 1
+
+
+def test_lvs_match_and_width_mismatch(cell):
+    ok = _timed("lvs match", signoff.run_lvs, cell["gds"], cell["cdl"], "top", WORK / "lvs_ok")
+    assert ok["match"], ok["details"]
+    assert Path(ok["log"]).is_file()
+    bad = _timed("lvs W mismatch", signoff.run_lvs, cell["gds"], cell["bad_cdl"], "top", WORK / "lvs_bad")
+    assert not bad["match"]
+    assert any("device" in d and "W=3" in d for d in bad["details"]), bad["details"]
+
+
+def test_kpex_rc_extraction(cell):
+    venv = ROOT / "build" / "kpex_venv"
+    try:
+        signoff.python312()
+    except SetupError as e:
+        pytest.skip(f"cannot create the Python 3.12 venv klayout-pex needs: {e}")
+    kpex = signoff.setup_kpex_venv(venv)   # a failing pip install is a failure, not a skip
+    out = _timed("kpex 2.5D RC", signoff.run_pex, cell["gds"], cell["cdl"], "top", WORK / "pex", kpex)
+    text = out.read_text()
+    assert ".subckt top" in text.lower()
+    assert "sg13_lv_nmos" in text
+    assert any(ln.startswith("C") for ln in text.splitlines()), "no parasitic capacitors"

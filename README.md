@@ -9,9 +9,14 @@ its serial register.
 ## Two commands (fresh machine)
 
 ```sh
-make all     # main job: characterise M1, Pucel fit, size, first cut at tt/ff/ss, report -> lna/
-make test    # the tests (CI runs this through .ci/run)
+make all     # main job: characterise M1, Pucel fit, size, first cut, schematic, benches over
+             # 45 corners + Monte Carlo 500, spec check, datasheet -> lna/
+make test    # the tests (CI runs this through .ci/run): all corners, Monte Carlo 50,
+             # spec check, planted fault, sizing flow; about 1 min on 8 cores
 ```
+
+The datasheet is `lna/datasheet.md`; the milestone-1 sizing report is
+`lna/milestone1_report.md`.
 
 Both create `.venv` (pinned packages from `requirements.txt`) on first use.
 They need `PDK_ROOT` pointing at a folder that holds `ihp-sg13g2`, and
@@ -30,8 +35,12 @@ every tool call force `PDK=ihp-sg13g2`.  Generated files go to `build/`
 | `lna/characterise.py` | width × bias sweep of M1: g_m, C_gs, C_gd, f_T, NF_min, R_n, Z_opt; cold-FET R_g, R_s |
 | `lna/fit.py` | the paper's plot, K_g and K_r, held-out validation |
 | `lna/sizing.py` | every sizing equation beside its number, then simulation trims |
-| `lna/netlist.py`, `lna/bench.py` | the block's netlist and its benches (S-parameters + noise, two-tone IIP3) |
+| `lna/schematic.py`, `lna/xschem/` | the xschem schematic written from the sizes (kit symbols + own spiral symbol) and its sim/LVS netlisting by xschem |
+| `lna/bench.py`, `lna/benches.py` | benches: S-parameters + NF, stability 0.1-20 GHz, two-tone IIP3 (slope-checked), P1dB, DC margins; corners and Monte Carlo |
+| `lna/check.py` | the specification check (exit 1 on a failure, 2 on a missing figure) |
+| `lna/datasheet.md`, `lna/s2p/` | generated datasheet, Touchstone files at tt/ff/ss |
 | `lna/milestone1_report.md` | generated report: fit, sizes, spirals, spec decision row by row, FOM |
+| `lna/sizes.json`, `lna/xschem/lna.sch` | the design as generated (CI checks they are what the code gives) |
 
 ## Design decisions worth knowing
 
@@ -57,6 +66,13 @@ every tool call force `PDK=ihp-sg13g2`.  Generated files go to `build/`
   Tests check the model's outer diameter and track length against the PCell
   itself, and that a too-small opening (which the PCell silently enlarges) is
   never used.
+* **NF** is referred to T0 = 290 K (ngspice refers it to the analysis
+  temperature) through T_e = (F_T − 1)·T.
+* **Monte Carlo** uses the kit's `*_mismatch` sections, reseeded per sample
+  with `setseed` + `mc_source` (seeds 1000…); CI's 50 samples are the first 50
+  of the main job's 500 and must reproduce them.
+* **Parallel runs**: at most 4 ngspice processes at once; 8 concurrent runs on
+  an 8-core machine here ran ~40× slower each.
 * Only ideal elements in test harnesses: ports, supplies, the reference
   current source.  The block is kit devices and spiral models.
 

@@ -54,9 +54,9 @@ All three spirals forced to one Q (series R scaled), tt:
 
 | Q | NF [dB] | gain [dB] | S11 [dB] |
 |---|---|---|---|
-| 8 | 2.08 | 13.45 | -22.6 |
-| 10 | 1.84 | 14.18 | -24.7 |
-| 15 | 1.51 | 15.21 | -23.1 |
+| 8 | 2.14 | 13.45 | -22.6 |
+| 10 | 1.89 | 14.18 | -24.7 |
+| 15 | 1.56 | 15.21 | -23.1 |
 
 ## 4. Specification, row by row (the milestone's decision)
 
@@ -65,8 +65,8 @@ All three spirals forced to one Q (series R scaled), tt:
 | row | equation | inputs | hand | tt | ff | ss | brief | limit | decision |
 |---|---|---|---|---|---|---|---|---|---|
 | s11 [dB] | Re Z_in = ω_T,eff L_s + R_g + R_s + R_Lg + R_Ls (R_L = ωL/Q); Im Z_in = 0 (L_g) | Re Z_in = 64.2 Ω | -18.12 | -25.75 | -22.90 | -22.42 | -10 | -10 | confirmed at milestone 1: hand Re Z_in ~64 ohm gives -18 dB and the first cut is below -21 dB at tt/ff/ss; -10 dB leaves room for the pad, ESD and layout parasitics still to come |
-| gain [dB] | G_T = G_m² R_p R_0, G_m = ω_T,eff/(2 R_0 ω) | R_p set by R_D | 17.00 | 14.26 | 14.13 | 14.44 | 12 | 12 | confirmed at milestone 1: 17 dB by hand, ~14.4 dB first cut; R_D sets the gain ~2.5 dB above 12 dB on purpose (IIP3 and S12 use the rest) |
-| nf [dB] | F = 1 + (R_Lg+R_Ls+R_g+R_s)/R_0, R_L = ωL/Q, + γ g_m R_0 (ω/ω_T,eff)² | γ = 1 (γ = 2: 1.57 dB) | 1.33 | 1.75 | 1.74 | 1.74 | 3.5 | 3.5 | confirmed at milestone 1: hand 1.3-1.5 dB (gamma 1-2), first cut 1.7 dB; the L_g spiral loss dominates and PSP channel noise may be optimistic, so 3.5 dB keeps >1.5 dB for both |
+| gain [dB] | G_T = G_m² R_p R_0, G_m = ω_T,eff/(2 R_0 ω) | R_p set by R_D | 17.00 | 14.26 | 14.13 | 14.44 | 12 | 12 | confirmed at milestone 1: 17 dB by hand, 14.1-14.4 dB first cut; R_D sets the gain ~2.5 dB above 12 dB on purpose (IIP3 and S12 use the rest) |
+| nf [dB] | F = 1 + (R_Lg+R_Ls+R_g+R_s)/R_0, R_L = ωL/Q, + γ g_m R_0 (ω/ω_T,eff)² | γ = 1 (γ = 2: 1.57 dB) | 1.33 | 1.80 | 1.79 | 1.79 | 3.5 | 2.5 | revised at milestone 1 (tightened): hand estimate 1.5 dB with a pessimistic gamma = 2 (first cut 1.8 dB), plus 1 dB for spiral Q below the model (Q = 8 costs 0.35 dB), layout routing and the optimistic PSP channel noise. The brief's 3.5 dB would accept an LNA that has lost its noise match: M1 at half width still gives 2.7 dB, so 3.5 dB would not verify the Pucel sizing this block is built on |
 | s12 [dB] | \|S12\| ≈ 2 ω C_gd1 R_0 / (g_m2 r_o2) | g_m2 r_o2 = 17.1 | -38.72 | -34.58 | -34.43 | -35.54 | -30 | -30 | confirmed at milestone 1: hand -39 dB, first cut below -34 dB (cascode) |
 | iip3 [dBm] | A_IIP3 = √(4/3 · g_m/g_m3) at the gate; V_s = A_IIP3 · 2 R_0 ω C_eff | A_IIP3 = 367 mV | -7.25 | 0.86 | -0.49 | -0.14 | -10 | -10 | confirmed at milestone 1: hand -7 dBm (g_m3 of M1 alone), first cut above -1 dBm with the cascode at 2 x W1 |
 | supply_current [mA] | I_D1 + I_BIAS |  | 4.24 | 4.24 | 4.44 | 4.07 | 5 | 5 | confirmed at milestone 1: sized for I_D1 + I_BIAS = 4.24 mA at tt |
@@ -87,4 +87,4 @@ Area is a hand estimate at this milestone; the layout (issue 4) measures it.
 | CMOS [6] | 5.0 | 5.5 | 3.6 | 18.0 | – | – | – | – |
 | CMOS [7] | 5.0 | 3.5 | 12.0 | 9.72 | -1.5 | 0.73 | 0.73 | 2.23 |
 | CMOS [8] | 5.0 | 5.3 | 6.0 | 5.4 | -3.5 | 0.29 | 0.29 | 0.54 |
-| **ORLA LNA (tt, first cut)** | 5.25 | 1.75 | 5.09 | 14.26 | 0.9 | – | 13.12 | 67.76 |
+| **ORLA LNA (tt, first cut)** | 5.25 | 1.80 | 5.09 | 14.26 | 0.9 | – | 12.67 | 65.47 |
