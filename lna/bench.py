@@ -15,14 +15,6 @@ from lna import netlist
 
 BAND_HZ = (5.15e9, 5.35e9)
 F0_HZ = 5.25e9
-OP_VECS = {
-    "ivdd": "-vdd#branch", "iref": "-vref#branch",
-    "m1_vds": "@n.xdut.xm1.x1.nsg13_lv_nmos[vds]", "m1_vdss": "@n.xdut.xm1.x1.nsg13_lv_nmos[vdss]",
-    "m1_vgs": "@n.xdut.xm1.x1.nsg13_lv_nmos[vgs]", "m1_vth": "@n.xdut.xm1.x1.nsg13_lv_nmos[vth]",
-    "m1_ids": "@n.xdut.xm1.x1.nsg13_lv_nmos[ids]",
-    "m2_vds": "@n.xdut.xm2.x1.nsg13_lv_nmos[vds]", "m2_vdss": "@n.xdut.xm2.x1.nsg13_lv_nmos[vdss]",
-    "m2_vgs": "@n.xdut.xm2.x1.nsg13_lv_nmos[vgs]",
-}
 
 
 def nf_290(nf_db, temp_c):
@@ -33,22 +25,36 @@ def nf_290(nf_db, temp_c):
     return 10 * np.log10(1 + (10 ** (np.asarray(nf_db) / 10) - 1) * t / 290.0)
 
 
-def _op_lines():
-    lets = "".join(f"let {k} = {v}\n" for k, v in OP_VECS.items())
-    return f"op\n{lets}write op.raw {' '.join(OP_VECS)}\n"
+def op_vecs(m1="xdut.xm1.x1", m2="xdut.xm2.x1") -> dict:
+    """Operating-point vectors; m1/m2 name the instance path of (a finger of) M1/M2."""
+    v = {"ivdd": "-vdd#branch", "iref": "-vref#branch"}
+    for tag, path in (("m1", m1), ("m2", m2)):
+        for q in ("vds", "vdss", "vgs", "vth", "ids"):
+            v[f"{tag}_{q}"] = f"@n.{path}.nsg13_lv_nmos[{q}]"
+    return v
+
+
+OP_VECS = op_vecs()
+
+
+def _op_lines(vecs=None):
+    vecs = vecs or OP_VECS
+    lets = "".join(f"let {k} = {v}\n" for k, v in vecs.items())
+    return f"op\n{lets}write op.raw {' '.join(vecs)}\n"
 
 
 def sp(sz: dict, workdir, corner="tt", f_hz=(BAND_HZ[0], BAND_HZ[1]), n=21, vdd=None,
-       temp_c=27.0, extra_sp=None, sch=None) -> dict:
+       temp_c=27.0, extra_sp=None, sch=None, netlist_file=None, op_devices=None) -> dict:
     """Operating point and S-parameters with noise over f_hz (lin, n points).
     extra_sp=(f1, f2, n) adds a log sweep (stability) without noise."""
-    ctl = [_op_lines(), f"sp lin {n} {f_hz[0]} {f_hz[1]} 1\nwrite sp.raw\n"]
+    vecs = op_vecs(*op_devices) if op_devices else OP_VECS
+    ctl = [_op_lines(vecs), f"sp lin {n} {f_hz[0]} {f_hz[1]} 1\nwrite sp.raw\n"]
     if extra_sp:
         ctl.append(f"sp dec {extra_sp[2]} {extra_sp[0]} {extra_sp[1]} 0\nwrite spw.raw\n")
-    deck = netlist.harness(sz, workdir, corner, vdd, temp_c, sch=sch) + ".control\n" + "".join(ctl) + "quit\n.endc\n.end\n"
+    deck = netlist.harness(sz, workdir, corner, vdd, temp_c, sch=sch, netlist=netlist_file) + ".control\n" + "".join(ctl) + "quit\n.endc\n.end\n"
     wd = ngspice.run(deck, workdir, "sp")
     raw = ngspice.load(Path(wd) / "op.raw")
-    op = {k: float(np.real(raw[k][0])) for k in OP_VECS}
+    op = {k: float(np.real(raw[k][0])) for k in vecs}
     v = ngspice.load(Path(wd) / "sp.raw")
     res = {"op": op, "f_hz": np.real(v["frequency"]), "s": twoport.s_matrix(v),
            "nf_db": nf_290(np.real(v["nf"]), temp_c), "nfmin_db": nf_290(np.real(v["nfmin"]), temp_c),
@@ -87,7 +93,7 @@ DF_HZ = 100e6                 # tone spacing
 T_SETTLE_NS, T_WIN_NS, T_STEP_PS = 5.0, 10.0, 2.0
 
 
-def two_tone_deck(harness: str, pin_dbm: float, pre: str = "") -> str:
+def two_tone_deck(harness: str, pin_dbm: float, pre: str = "", klu: bool = False) -> str:
     """Two tones f0 -/+ 50 MHz, each pin_dbm available from 50 ohm, into the
     harness (ports=False); `pre` is control text run first (MC reseeding)."""
     f1, f2 = F0_HZ - DF_HZ / 2, F0_HZ + DF_HZ / 2
@@ -95,7 +101,7 @@ def two_tone_deck(harness: str, pin_dbm: float, pre: str = "") -> str:
     return (harness +
             f"VS src 0 dc 0 sin(0 {va} {f1})\nVS2 src2 src dc 0 sin(0 {va} {f2})\n"
             "RS src2 rfin 50\nRL rfout 0 50\n"
-            ".options reltol=1e-5 abstol=1e-13 vntol=1e-9\n"
+            ".options reltol=1e-5 abstol=1e-13 vntol=1e-9" + (" klu" if klu else "") + "\n"
             ".control\n" + pre +
             f"tran {T_STEP_PS}p {T_SETTLE_NS + T_WIN_NS}n {T_SETTLE_NS}n {T_STEP_PS}p\n"
             "linearize v(rfout)\nwrite tt.raw v(rfout)\nquit\n.endc\n.end\n")
@@ -121,16 +127,21 @@ def two_tone_result(v: dict, pin_dbm: float) -> dict:
             "iip3_dbm": pin_dbm + (fund - im3) / 2}
 
 
-def two_tone(sz: dict, workdir, pin_dbm: float, corner="tt", vdd=None, temp_c=27.0, sch=None) -> dict:
-    deck = two_tone_deck(netlist.harness(sz, workdir, corner, vdd, temp_c, ports=False, sch=sch), pin_dbm)
+def two_tone(sz: dict, workdir, pin_dbm: float, corner="tt", vdd=None, temp_c=27.0, sch=None,
+             netlist_file=None) -> dict:
+    # KLU for the extracted view (10k nodes): same result as the default
+    # solver on the schematic to 1e-8 dB, 5x faster on the extracted netlist
+    deck = two_tone_deck(netlist.harness(sz, workdir, corner, vdd, temp_c, ports=False, sch=sch,
+                                         netlist=netlist_file), pin_dbm, klu=netlist_file is not None)
     wd = ngspice.run(deck, workdir, "twotone")
     return two_tone_result(ngspice.load(Path(wd) / "tt.raw"), pin_dbm)
 
 
-def iip3(sz: dict, workdir, corner="tt", levels=(-50.0, -40.0), vdd=None, temp_c=27.0, sch=None) -> dict:
+def iip3(sz: dict, workdir, corner="tt", levels=(-50.0, -40.0), vdd=None, temp_c=27.0, sch=None,
+         netlist_file=None) -> dict:
     """IIP3 at two input levels; the IM3 slope must be close to 3 or the
     figure is refused."""
-    pts = [two_tone(sz, Path(workdir) / f"pin{p:+.0f}", p, corner, vdd, temp_c, sch) for p in levels]
+    pts = [two_tone(sz, Path(workdir) / f"pin{p:+.0f}", p, corner, vdd, temp_c, sch, netlist_file) for p in levels]
     slope = (pts[1]["pout_im3_dbm"] - pts[0]["pout_im3_dbm"]) / (levels[1] - levels[0])
     fslope = (pts[1]["pout_fund_dbm"] - pts[0]["pout_fund_dbm"]) / (levels[1] - levels[0])
     if not (2.5 <= slope <= 3.5) or not (0.8 <= fslope <= 1.2):

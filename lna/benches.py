@@ -72,11 +72,12 @@ def p1db(sz, wd: Path, cond, sch=None, tol_db=0.1) -> float:
     return 0.5 * (lo + hi)
 
 
-def run_condition(sz, root: Path, cond, sch=None, with_p1db=True) -> dict:
+def run_condition(sz, root: Path, cond, sch=None, with_p1db=True, netlist_file=None, op_devices=None,
+                  with_iip3=True) -> dict:
     t0 = time.time()
     wd = root / cond["name"]
     r = bench.sp(sz, wd / "sp", cond["corner"], n=21, vdd=cond["vdd"], temp_c=cond["temp_c"],
-                 extra_sp=STAB_F, sch=sch)
+                 extra_sp=STAB_F, sch=sch, netlist_file=netlist_file, op_devices=op_devices)
     fig = bench.in_band(r)
     op = r["op"]
     fig["vds_margin"] = min(op["m1_vds"] - op["m1_vdss"], op["m2_vds"] - op["m2_vdss"])
@@ -85,8 +86,10 @@ def run_condition(sz, root: Path, cond, sch=None, with_p1db=True) -> dict:
     fig["stability_mu"] = float(twoport.mu(sw).min())
     fig["rollett_k_min"] = float(k.min())
     fig["delta_max"] = float(delta.max())
-    ip = bench.iip3(sz, wd / "ip3", cond["corner"], vdd=cond["vdd"], temp_c=cond["temp_c"], sch=sch)
-    fig.update(iip3=ip["iip3_dbm"], im3_slope=ip["im3_slope"], iip3_hi=ip["iip3_hi_dbm"])
+    if with_iip3:
+        ip = bench.iip3(sz, wd / "ip3", cond["corner"], vdd=cond["vdd"], temp_c=cond["temp_c"], sch=sch,
+                        netlist_file=netlist_file)
+        fig.update(iip3=ip["iip3_dbm"], im3_slope=ip["im3_slope"], iip3_hi=ip["iip3_hi_dbm"])
     if with_p1db and cond["name"] in ("tt", "ff", "ss"):
         fig["p1db_in"] = p1db(sz, wd / "p1db", cond, sch)
     for key, val in fig.items():
@@ -100,6 +103,25 @@ def run_condition(sz, root: Path, cond, sch=None, with_p1db=True) -> dict:
                      **{f"s{i+1}{j+1}": [[z.real, z.imag] for z in sw[:, i, j]] for i in range(2) for j in range(2)}}}
 
 
+def mc_sample_sp(sz, root: Path, seed: int, netlist_file, op_devices) -> dict:
+    """One mismatch sample of the extracted view: op + band S-parameters and
+    NF (no two-tone: a transient of the extracted netlist takes minutes)."""
+    wd = root / f"s{seed}"
+    vecs = bench.op_vecs(*op_devices)
+    deck = (netlist.harness(sz, wd, "tt", mc=True, netlist=netlist_file) + ".control\n"
+            f"setseed {seed}\nmc_source\n" + bench._op_lines(vecs) +
+            "sp lin 3 5.15e9 5.35e9 1\nwrite sp.raw\nquit\n.endc\n.end\n")
+    d = ngspice.run(deck, wd, "mc")
+    raw = ngspice.load(d / "op.raw")
+    op = {k: float(np.real(raw[k][0])) for k in vecs}
+    v = ngspice.load(d / "sp.raw")
+    res = {"op": op, "f_hz": np.real(v["frequency"]), "s": twoport.s_matrix(v),
+           "nf_db": bench.nf_290(np.real(v["nf"]), 27.0), "nfmin_db": bench.nf_290(np.real(v["nfmin"]), 27.0)}
+    fig = bench.in_band(res)
+    fig["vds_margin"] = min(op["m1_vds"] - op["m1_vdss"], op["m2_vds"] - op["m2_vdss"])
+    return {"seed": seed, "figures": fig}
+
+
 def mc_sample(sz, root: Path, seed: int, sch=None) -> dict:
     """One mismatch sample (tt): the kit's *_mismatch libraries, reseeded with
     `setseed` + `mc_source` (reproducible), op + band S-parameters + NF, then
@@ -110,7 +132,7 @@ def mc_sample(sz, root: Path, seed: int, sch=None) -> dict:
             "sp lin 3 5.15e9 5.35e9 1\nwrite sp.raw\nquit\n.endc\n.end\n")
     d = ngspice.run(deck, wd, "mc")
     raw = ngspice.load(d / "op.raw")
-    op = {k: float(np.real(raw[k][0])) for k in bench.OP_VECS}
+    op = {k: float(np.real(raw[k][0])) for k in bench.OP_VECS}  # schematic view
     v = ngspice.load(d / "sp.raw")
     res = {"op": op, "f_hz": np.real(v["frequency"]), "s": twoport.s_matrix(v),
            "nf_db": bench.nf_290(np.real(v["nf"]), 27.0), "nfmin_db": bench.nf_290(np.real(v["nfmin"]), 27.0)}

@@ -24,15 +24,22 @@ def _ok(rc, what):
 
 
 def stages(n_mc: int):
-    from lna import benches, characterise, check, datasheet, fit, schematic, sizing, first_cut
+    from lna import benches, characterise, check, datasheet, fit, schematic, signoff_flow, sizing, first_cut
     import json
 
     def sch():
         schematic.write(json.loads((BUILD / "sizes.json").read_text()), BUILD / "xschem" / "lna.sch")
 
+    def sign_off():
+        rc = signoff_flow.main(["--sizes", str(BUILD / "sizes.json"), "--sch", str(BUILD / "xschem/lna.sch"),
+                                "--out", str(BUILD / "signoff"), "--mc", "20"])
+        if rc == 2:
+            raise env.SetupError("sign-off: a tool did not produce its result")
+        return rc
+
     def spec_check():
-        rc = check.main(["--results", str(BUILD / "benches/results.json"), "--area", str(BUILD / "area.json"),
-                         "--out", str(BUILD / "check.json")])
+        rc = check.main(["--results", str(BUILD / "benches/results.json"),
+                         "--area", str(BUILD / "signoff/area.json"), "--out", str(BUILD / "check.json")])
         if rc == 2:
             raise env.SetupError("specification check: a bench did not produce its figure")
         return rc
@@ -45,9 +52,11 @@ def stages(n_mc: int):
             ("benches", lambda: _ok(benches.main(["--sizes", str(BUILD / "sizes.json"),
                                                   "--sch", str(BUILD / "xschem/lna.sch"),
                                                   "--mc", str(n_mc), "--out", str(BUILD / "benches")]), "benches")),
+            ("sign-off", sign_off),
             ("spec check", spec_check),
             ("datasheet", lambda: datasheet.write(BUILD / "benches/results.json", BUILD / "sizes.json",
-                                                  BUILD / "area.json", BUILD / "datasheet"))]
+                                                  BUILD / "signoff/area.json", BUILD / "datasheet",
+                                                  BUILD / "signoff"))]
 
 
 def publish(build=BUILD):
@@ -63,6 +72,7 @@ def publish(build=BUILD):
     for c in ("tt", "ff", "ss"):
         shutil.copy(build / "benches/s2p" / f"lna_{c}.s2p", HERE / "s2p" / f"lna_{c}.s2p")
     shutil.copy(build / "xschem/lna.sch", HERE / "xschem/lna.sch")
+    shutil.copy(build / "signoff/layout.png", fig / "layout.png")
     shutil.copy(build / "first_cut.md", HERE / "milestone1_report.md")
     shutil.copy(build / "first_cut.json", HERE / "milestone1_results.json")
     shutil.copy(build / "sizes.json", HERE / "sizes.json")
@@ -83,8 +93,8 @@ def main(argv=None):
         for name, fn in stages(a.mc):
             t0 = time.time()
             rc = fn()
-            if name == "spec check":
-                spec_rc = rc
+            if name in ("spec check", "sign-off"):
+                spec_rc = spec_rc or rc
             times.append((name, time.time() - t0))
             if name == a.until:
                 break

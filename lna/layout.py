@@ -31,7 +31,8 @@ def _klayout():
 L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "Metal1": (8, 0), "Via1": (19, 0),
      "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
      "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
-     "TopMetal1.pin": (126, 2), "TopMetal1.text": (126, 25)}
+     "TopMetal1.pin": (126, 2), "TopMetal1.text": (126, 25), "TopMetal2.pin": (134, 2),
+     "TopMetal2.text": (134, 25)}
 
 # finger pitch of the nmos PCell with L = 0.13 um
 PITCH, SD_W, SD_X0, POLY_X0, POLY_L = 0.51, 0.16, 0.07, 0.34, 0.13
@@ -87,6 +88,27 @@ class Builder:
     def label(self, text, x, y, layer="TopMetal1"):
         self.top.shapes(self.li(f"{layer}.text")).insert(self.db.DText(text, self.db.DTrans(x, y)))
         self.box(f"{layer}.pin", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+
+
+VIA_RULES = {  # via: (size, space in arrays, enclosure by the metals)
+    "Via1": (0.19, 0.29, 0.06), "Via2": (0.19, 0.29, 0.06), "Via3": (0.19, 0.29, 0.06),
+    "Via4": (0.19, 0.29, 0.06), "TopVia1": (0.42, 0.42, 0.45), "TopVia2": (0.9, 1.06, 0.5)}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+
+
+def ladder(b: Builder, box, bottom: str, top: str, top_box=None):
+    """Full-width via arrays on every level from `bottom` to `top` metal over
+    `box` (one plate per metal): milliohms where a single via stack is tens of
+    ohms.  `top_box` may restrict the last via level and the top plate."""
+    i0, i1 = METALS.index(bottom), METALS.index(top)
+    for k in range(i0, i1 + 1):
+        bx = top_box if (k == i1 and top_box) else box
+        b.box(METALS[k], *bx)
+    for k in range(i0, i1):
+        bx = top_box if (k == i1 - 1 and top_box) else box
+        size, space, enc = VIA_RULES[VIAS[k]]
+        b.vias(VIAS[k], *bx, size, space, enc)
 
 
 def guard_ring(b: Builder, x1, y1, x2, y2, w=0.6):
@@ -195,7 +217,14 @@ def tm2_to_tm1(b: Builder, x1, y1, x2, y2):
     b.vias("TopVia2", x1, y1, x2, y2, 0.9, 1.06, 0.5)
 
 
-def build(sz: dict, db=None):
+CORE_PORTS = {("lg", "LA"): "nlg", ("lg", "LB"): "g1", ("ls", "LA"): "ns", ("ld", "LB"): "nd"}
+
+
+def build(sz: dict, db=None, spirals: bool = True, fault: str | None = None):
+    """The whole block.  spirals=False leaves the three spirals out and labels
+    their terminals (nlg, g1, ns, nd) as extra pins: the copy used for
+    parasitic extraction, whose spirals are then re-attached as lumped models
+    at exactly those terminals."""
     db = db or _klayout()
     b = Builder(db)
     sp = sz["spirals"]
@@ -216,46 +245,56 @@ def build(sz: dict, db=None):
 
     # ---------------- transistors and their guard rings ---------------------
     X1, Y0 = 200.0, 270.0
-    m1 = mos(b, sz["m1"], X1, Y0)
+    FAULTS = (None, "no_guard_ring", "m1_missized", "short", "open", "spacing")
+    if fault not in FAULTS:
+        raise ValueError(f"unknown layout fault {fault!r} (known: {FAULTS[1:]})")
+    m1_sz = dict(sz["m1"])
+    if fault == "m1_missized":                     # two fingers short: W 144 -> 140 um
+        m1_sz["ng"] -= 2
+        m1_sz["w_um"] = m1_sz["ng"] * m1_sz["w_um"] / sz["m1"]["ng"]
+    m1 = mos(b, m1_sz, X1, Y0)
     X2 = m1["x2"] + 6.0
     m2 = mos(b, sz["m2"], X2, Y0)
-    ring1 = guard_ring(b, m1["x1"] - 1.2, Y0 - 3.4, m1["x2"] + 1.2, Y0 + 6.4)
+    if fault == "no_guard_ring":
+        ring1 = (m1["x1"] - 1.8, Y0 - 4.0, m1["x2"] + 1.8, Y0 + 7.0)
+    else:
+        ring1 = guard_ring(b, m1["x1"] - 1.2, Y0 - 3.4, m1["x2"] + 1.2, Y0 + 6.4)
     ring2 = guard_ring(b, m2["x1"] - 1.2, Y0 - 3.4, m2["x2"] + 1.2, Y0 + 6.4)
     info["ring_m1"] = ring1
     # join the two rings in Metal1 along their bottoms
     b.box("Metal1", ring1[2] - 0.6, ring1[1], ring2[0] + 0.6, ring1[1] + 0.6)
-    y_gate_st = Y0 + 4.8          # TopMetal1 of the gate stacks: y 3.85..5.75 above Y0
-    y_src_st = Y0 - 1.9
 
-    # M1 gate -> TopMetal1 plate (g1)
-    tabs(b, m1["gate"], +1, y_gate_st, "Metal1", "TopMetal1")
-    g1_plate = (m1["x1"], y_gate_st - 0.95, m1["x2"], y_gate_st + 0.95)
-    b.box("TopMetal1", *g1_plate)
-    # M1 source -> TopMetal2 plate (ns)
-    tabs(b, m1["source"], -1, y_src_st, "Metal1", "TopMetal2")
-    ns_plate = (m1["x1"], y_src_st - 1.0, m1["x2"], y_src_st + 1.0)
-    b.box("TopMetal2", *ns_plate)
+    # gate ladders: Metal1 plate over the gate bar up to Y0+5.5, via arrays to
+    # Metal5, TopVia1 + TopMetal1 plate only in the upper part (clear of M2's
+    # drain TopMetal1 plate over the fingers)
+    def gate_ladder(m):
+        box = (m["gate"][0], m["gate"][1], m["gate"][2], Y0 + 5.5)
+        ladder(b, box, "Metal1", "TopMetal1", top_box=(box[0], Y0 + 3.5, box[2], Y0 + 5.5))
+        return (box[0], Y0 + 3.5, box[2], Y0 + 5.5)
+    g1_plate = gate_ladder(m1)
+    vdd_plate = gate_ladder(m2)
+    # M1 source (ns): Metal1 plate under the source bar, ladder to TopMetal2
+    ns_plate = (m1["source"][0], Y0 - 2.95, m1["source"][2], m1["source"][3])
+    ladder(b, ns_plate, "Metal1", "TopMetal2")
     # M1 drain (Metal2 bar) -> Metal3 bar -> down the gap -> under M2 (nc)
     d = m1["drain"]
     b.box("Metal3", *d)
     b.vias("Via2", *d, 0.19, 0.29, 0.06)
     gap_x = (ring1[2] + ring2[0]) / 2
     b.box("Metal3", d[2] - 0.5, d[1], gap_x + 0.6, d[3])
-    b.box("Metal3", gap_x - 0.6, Y0 - 2.4, gap_x + 0.6, d[3])
-    b.box("Metal3", gap_x - 0.6, Y0 - 2.4, m2["x2"], Y0 - 1.4)
-    # M2 source (nc) -> Metal3 via stacks on tabs
-    tabs(b, m2["source"], -1, Y0 - 1.9, "Metal1", "Metal3")
-    # M2 gate -> TopMetal1 plate (VDD)
-    tabs(b, m2["gate"], +1, y_gate_st, "Metal1", "TopMetal1")
-    vdd_plate = (m2["x1"], y_gate_st - 0.95, m2["x2"], y_gate_st + 0.95)
-    b.box("TopMetal1", *vdd_plate)
-    # M2 drain (Metal2 bar) -> stacks to TopMetal2 plate (nd)
+    b.box("Metal3", gap_x - 0.6, Y0 - 2.95, gap_x + 0.6, d[3])
+    # M2 source (nc): plate under its source bar, ladder to Metal3, joined to the gap strip
+    nc_plate = (m2["source"][0], Y0 - 2.95, m2["source"][2], m2["source"][3])
+    ladder(b, nc_plate, "Metal1", "Metal3")
+    b.box("Metal3", gap_x - 0.6, Y0 - 2.95, nc_plate[2], Y0 - 1.6)
+    # M2 drain (nd): ladder Metal2 -> TopMetal1 over the fingers, TopMetal1 out
+    # to the right of the ring, TopVia2 there up to TopMetal2
     dd = m2["drain"]
-    n = int((dd[2] - dd[0] - 2) // 4) + 1
-    for i in range(n):
-        b.stack(dd[0] + 1.5 + i * 4, Y0 + 1.0, "Metal2", "TopMetal2")
-    nd_plate = (dd[0] + 0.5, Y0, dd[2], Y0 + 2.0)
-    b.box("TopMetal2", *nd_plate)
+    ladder(b, dd, "Metal2", "TopMetal1")
+    xt = ring2[2] + 3.0
+    b.box("TopMetal1", dd[0], dd[1], xt + 4.0, dd[3])
+    nd_plate = (xt, Y0 - 0.5, xt + 4.0, Y0 + 2.5)
+    tm2_to_tm1(b, *nd_plate)
 
     # ---------------- spirals --------------------------------------------
     # L_g: port LB centred over M1's gate plate
@@ -290,15 +329,17 @@ def build(sz: dict, db=None):
     b.box("TopMetal2", 5.0, vss_y[0], x2, vss_y[1])
     # guard rings -> VSS: a stack on the left edge of M1's ring, TopMetal1
     # strap down to the TopMetal2 trunk
-    xr = ring1[0] + 0.3
-    b.stack(xr, Y0 + 1.0, "Metal1", "TopMetal1")
-    b.box("TopMetal1", xr - 2.5, vss_y[0], xr + 0.95, Y0 + 1.95)
+    xr = ring1[0] - 1.6
+    b.box("Metal1", xr - 0.4, Y0 - 1.4, ring1[0] + 0.3, Y0 - 0.6)
+    b.stack(xr, Y0 - 1.0, "Metal1", "TopMetal1", n=2)
+    b.box("TopMetal1", xr - 2.5, vss_y[0], xr + 0.95, Y0 - 0.05)
     tm2_to_tm1(b, xr - 2.5, vss_y[0], xr + 0.95, vss_y[1])
 
     # nd: plate -> right -> up to L_D LB (TopMetal1 port)
     x1, y1, x2, y2 = ld["LB"]
     b.box("TopMetal2", nd_plate[0], nd_plate[1], x2, nd_plate[3])
-    b.box("TopMetal2", x1, nd_plate[1], x2, y2 - 4.0)
+    if fault != "open":                           # the open: L_D's LB lead left unconnected
+        b.box("TopMetal2", x1, nd_plate[1], x2, y2 - 4.0)
     tm2_to_tm1(b, x1, y2 - 10.0, x2, y2)
     # VDD: L_D LA (TopMetal1) down to a trunk, trunk left to the M2 gate plate
     x1, y1, x2, y2 = ld["LA"]
@@ -306,6 +347,11 @@ def build(sz: dict, db=None):
     b.box("TopMetal1", x1, vdd_y[0], x2, y2)
     b.box("TopMetal1", vdd_plate[0], vdd_y[0], x2 + 60.0, vdd_y[1])
     b.box("TopMetal1", vdd_plate[0], vdd_plate[1], vdd_plate[0] + 4.0, vdd_y[1])
+    if fault == "short":                          # g1 (M1 gate plate) bridged to VDD
+        b.box("TopMetal1", g1_plate[2] - 1.0, g1_plate[1], vdd_plate[0] + 1.0, g1_plate[3])
+    if fault == "spacing":                        # a VDD tab 1.0 um from L_D's VDD lead (TM1.b: 1.64 um)
+        lx1 = ld["LA"][0]
+        b.box("TopMetal1", lx1 - 1.0 - 3.0, vdd_y[1], lx1 - 1.0, vdd_y[1] + 6.0)
 
     # ---------------- input: C_in, RFIN ------------------------------------
     x1, y1, x2, y2 = lg["LA"]
@@ -368,10 +414,10 @@ def build(sz: dict, db=None):
     rd = rppd(b, sz["rd"], rdx, 285.0)
     cx = rdx + sz["rd"]["w_um"] / 2
     yt = (rd["top"][1] + rd["top"][3]) / 2
-    b.stack(cx, yt, "Metal1", "TopMetal1")
+    b.stack(cx, yt, "Metal1", "TopMetal1", n=2)
     b.box("TopMetal1", cx - 0.95, yt - 0.95, cx + 0.95, vdd_y[1])
     yb2 = (rd["bot"][1] + rd["bot"][3]) / 2
-    b.stack(cx, yb2, "Metal1", "TopMetal2")
+    b.stack(cx, yb2, "Metal1", "TopMetal2", n=2)
     b.box("TopMetal2", cx - 1.0, yb2 - 1.0, ld["LB"][2], yb2 + 1.0)
     cout_c = sz["cout"]
     cout = mim(b, cout_c, ld["LB"][2] + 10.0, 262.0)
@@ -403,6 +449,14 @@ def build(sz: dict, db=None):
     b.box("TopMetal1", 0.0, 100.0, 11.0, 106.0)
     b.label("VSS", 1.0, 103.0)
     clip_inductor_areas(b)
+    if not spirals:
+        for inst in list(b.top.each_inst()):
+            if inst.cell.basic_name() == "inductor2" or inst.cell.name.startswith("inductor2"):
+                inst.delete()
+        for (key, port), net in CORE_PORTS.items():
+            x1, y1, x2, y2 = info[key][port]
+            layer = "TopMetal1" if sp[key]["nr_r"] > 1 else "TopMetal2"
+            b.label(net, (x1 + x2) / 2, (y1 + y2) / 2, layer)
     return b, info
 
 
@@ -421,9 +475,10 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--sizes", default=str(HERE / "sizes.json"))
     ap.add_argument("--out", default="build/lna/layout/lna.gds")
+    ap.add_argument("--core", action="store_true", help="without spirals, for extraction")
     a = ap.parse_args(argv)
     sz = json.loads(Path(a.sizes).read_text())
-    b, info = build(sz)
+    b, info = build(sz, spirals=not a.core)
     Path(a.out).parent.mkdir(parents=True, exist_ok=True)
     b.ly.write(a.out)
     print(info)

@@ -13,7 +13,7 @@ def spiral_of(d: dict) -> Spiral:
 
 
 def harness(sz: dict, workdir, corner: str = "tt", vdd: float | None = None, temp_c: float = 27.0,
-            ports: bool = True, sch=None, mc: bool = False) -> str:
+            ports: bool = True, sch=None, mc: bool = False, netlist=None) -> str:
     """Test harness (ideal sources belong here only): supply, reference
     current, 50-ohm ports, around the xschem netlist of the block.  The
     schematic is written from `sz` unless `sch` (a schematic file, e.g. a
@@ -23,9 +23,12 @@ def harness(sz: dict, workdir, corner: str = "tt", vdd: float | None = None, tem
     from lna import schematic
     xs = Path(workdir).resolve() / "xs"
     xs.mkdir(parents=True, exist_ok=True)
-    if sch is None:
-        sch = schematic.write(sz, xs / "lna.sch")
-    sim = schematic.netlist(sch, xs / "lna_sim.spice")
+    if netlist is not None:                   # e.g. the post-layout (extracted) view
+        sim = Path(netlist).resolve()
+    else:
+        if sch is None:
+            sch = schematic.write(sz, xs / "lna.sch")
+        sim = schematic.netlist(sch, xs / "lna_sim.spice")
     (xs / "lna_models.spice").write_text(schematic.models_spice(sz))
     vdd = sz["vdd_v"] if vdd is None else vdd
     p = [f"* LNA bench, corner {corner}{' mismatch' if mc else ''}, VDD={vdd}, T={temp_c}C\n",

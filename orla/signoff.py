@@ -101,13 +101,19 @@ def run_drc(gds: Path, cell: str, run_dir: Path, timeout: float = 1800) -> dict:
     density: dict = {}
     for sub, flag, target in (("main", "--no_density", main), ("density", "--density_only", density)):
         d = run_dir / sub
-        if d.exists():
-            shutil.rmtree(d)
-        p = _run([py, deck, f"--path={gds}", f"--topcell={cell}", f"--run_dir={d}", flag],
-                 run_dir, f"drc_{sub}.out", timeout)
-        dbs = sorted(d.glob("*.lyrdb"))
+        want = "*_full.lyrdb" if sub == "main" else "*_density.lyrdb"
+        # the merged report exists only when every part of the deck ran; KLayout
+        # crashed here once (exit 11) in the maximal deck: one retry, then an error
+        for attempt in (1, 2):
+            if d.exists():
+                shutil.rmtree(d)
+            p = _run([py, deck, f"--path={gds}", f"--topcell={cell}", f"--run_dir={d}", flag],
+                     run_dir, f"drc_{sub}.out", timeout)
+            dbs = sorted(d.glob(want))
+            if dbs:
+                break
         if not dbs:
-            raise SignoffError(f"DRC ({flag}) wrote no .lyrdb in {d} (exit {p.returncode}); "
+            raise SignoffError(f"DRC ({flag}) wrote no {want} in {d} (exit {p.returncode}); "
                                f"see {run_dir / f'drc_{sub}.out'}")
         for db in dbs:
             for rule, n in parse_lyrdb(db).items():

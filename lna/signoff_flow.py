@@ -1,0 +1,146 @@
+"""LNA sign-off: layout -> DRC (full deck, and the density deck's Slt.i slit
+rules) -> LVS against the xschem LVS netlist -> guard-ring and area checks ->
+RC extraction -> the benches and the spec check on the extracted view.
+
+    python -m lna.signoff_flow [--out build/lna/signoff] [--mc 20]
+
+Writes <out>/signoff.json and prints a timing table per stage; exits 1 when
+any sign-off check fails, 2 when a tool did not produce its result."""
+from __future__ import annotations
+
+import argparse
+import json
+import shutil
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from orla import env, signoff
+from orla.ngspice import SimulationError
+from lna import benches, check, layout, layout_checks, postlayout, schematic
+from lna.spec import load_checks, load_spec
+
+HERE = Path(__file__).parent
+KPEX_VENV = Path("build/kpex_venv")
+POST_NOT_MEASURED = ("iip3",)       # see run(): stated in the datasheet
+
+
+def write_layout(sz, out: Path, fault=None) -> Path:
+    b, info = layout.build(sz, fault=fault)
+    gds = out / "lna.gds"
+    out.mkdir(parents=True, exist_ok=True)
+    b.ly.write(str(gds))
+    return gds
+
+
+def drc(gds: Path, out: Path) -> dict:
+    r = signoff.run_drc(gds, "lna", out)
+    r["errors_total"] = sum(r["main"].values()) + sum(r["slit"].values())
+    r["pass"] = r["errors_total"] == 0
+    return r
+
+
+def lvs(gds: Path, sch: Path, out: Path) -> dict:
+    if out.exists():
+        shutil.rmtree(out)
+    cdl = schematic.netlist(sch, out / "lna_lvs.spice", lvs=True)
+    r = signoff.run_lvs(gds, cdl, "lna", out / "run")
+    r["cdl"] = str(cdl)
+    return r
+
+
+def png(gds: Path, path: Path):
+    """A picture of the layout for the datasheet."""
+    import klayout.lay as lay
+    v = lay.LayoutView()
+    v.load_layout(str(gds), True)
+    v.load_layer_props(str(env.kit() / "libs.tech/klayout/tech/sg13g2.lyp"))
+    v.max_hier()
+    v.zoom_fit()
+    v.save_image(str(path), 1200, 1100)
+
+
+def run(sz: dict, sch: Path, out: Path, n_mc: int = 20, corners=("tt", "ff", "ss")) -> dict:
+    out.mkdir(parents=True, exist_ok=True)
+    t = {}
+    res = {}
+    t0 = time.time()
+    gds = write_layout(sz, out / "layout")
+    png(gds, out / "layout.png")
+    t["layout"] = time.time() - t0
+    t0 = time.time()
+    res["drc"] = drc(gds, out / "drc")
+    t["drc"] = time.time() - t0
+    t0 = time.time()
+    res["lvs"] = lvs(gds, sch, out / "lvs")
+    t["lvs"] = time.time() - t0
+    t0 = time.time()
+    res["guard_ring"] = layout_checks.guard_ring(gds, "lna", sz["m1"])
+    res["area"] = layout_checks.area(gds, "lna")
+    (out / "area.json").write_text(json.dumps(res["area"]))
+    t["layout checks"] = time.time() - t0
+    t0 = time.time()
+    kpex = signoff.setup_kpex_venv(KPEX_VENV)
+    pex = postlayout.extract(sz, Path(res["lvs"]["cdl"]), out / "pex", kpex)
+    res["pex"] = {k: str(v) if isinstance(v, Path) else v for k, v in pex.items()}
+    t["extraction"] = time.time() - t0
+    t0 = time.time()
+    ops = (pex["m1_finger"], pex["m2_finger"])
+    conds = [c for c in benches.conditions(True) if c["name"] in corners]
+    # Post-layout IIP3 is not measured: a two-tone transient of the extracted
+    # netlist (~10k nodes) took 7 min per level here, and at -50 dBm its IM3
+    # sat on the numerical floor (slope 1.75, refused by the slope check).
+    with ThreadPoolExecutor(min(env.jobs(), len(conds))) as ex:
+        cr = list(ex.map(lambda c: benches.run_condition(sz, out / "post", c, with_p1db=False,
+                                                         netlist_file=pex["netlist"], op_devices=ops,
+                                                         with_iip3=False), conds))
+    t["post-layout corners"] = time.time() - t0
+    t0 = time.time()
+    mc = None
+    if n_mc:
+        with ThreadPoolExecutor(env.jobs()) as ex:
+            samples = list(ex.map(lambda s: benches.mc_sample_sp(sz, out / "post_mc", s, pex["netlist"], ops),
+                                  range(benches.MC_SEED0, benches.MC_SEED0 + n_mc)))
+        mc = {"n": n_mc, "seed0": benches.MC_SEED0, "samples": samples,
+              "stats": benches.mc_stats(samples, {**load_spec(), **load_checks()})}
+    t["post-layout Monte Carlo"] = time.time() - t0
+    post = {"mode": "post-layout", "conditions": cr, "mc": mc}
+    (out / "post_results.json").write_text(json.dumps(post))
+    spec_post = {k: v for k, v in load_spec().items() if k not in POST_NOT_MEASURED}
+    ev = check.evaluate(post, spec_post, load_checks(), res["area"])
+    ev["not_measured"] = list(POST_NOT_MEASURED)
+    res["post_check"] = ev
+    res["timing_s"] = t
+    res["pass"] = bool(res["drc"]["pass"] and res["lvs"]["match"] and res["guard_ring"]["pass"] and ev["pass"])
+    (out / "signoff.json").write_text(json.dumps(res, indent=1, default=str))
+    return res
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--sizes", default=str(HERE / "sizes.json"))
+    ap.add_argument("--sch", default=str(HERE / "xschem/lna.sch"))
+    ap.add_argument("--out", default="build/lna/signoff")
+    ap.add_argument("--mc", type=int, default=20)
+    a = ap.parse_args(argv)
+    try:
+        r = run(json.loads(Path(a.sizes).read_text()), Path(a.sch), Path(a.out), a.mc)
+    except (env.SetupError, SimulationError, signoff.SignoffError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    print(f"DRC: {r['drc']['errors_total']} errors (main deck {sum(r['drc']['main'].values())}, "
+          f"Slt.i {sum(r['drc']['slit'].values())}); density/fill (not applicable to a block): "
+          f"{sum(r['drc']['density'].values())}")
+    print(f"LVS: {'match' if r['lvs']['match'] else 'NO MATCH'}; guard ring: "
+          f"{'closed, VSS' if r['guard_ring']['pass'] else r['guard_ring']['reason']}; "
+          f"area {r['area']['mm2']:.4f} mm2")
+    print(check.table(r["post_check"]))
+    print("\n| sign-off stage | seconds |\n|---|---|")
+    for k, v in r["timing_s"].items():
+        print(f"| {k} | {v:.1f} |")
+    return 0 if r["pass"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

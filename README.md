@@ -10,9 +10,10 @@ its serial register.
 
 ```sh
 make all     # main job: characterise M1, Pucel fit, size, first cut, schematic, benches over
-             # 45 corners + Monte Carlo 500, spec check, datasheet -> lna/
+             # 45 corners + Monte Carlo 500, layout, DRC, LVS, extraction, post-layout
+             # benches, spec check, datasheet -> lna/
 make test    # the tests (CI runs this through .ci/run): all corners, Monte Carlo 50,
-             # spec check, planted fault, sizing flow; about 1 min on 8 cores
+             # spec check, sign-off and post-layout benches, planted faults
 ```
 
 The datasheet is `lna/datasheet.md`; the milestone-1 sizing report is
@@ -39,6 +40,10 @@ every tool call force `PDK=ihp-sg13g2`.  Generated files go to `build/`
 | `lna/bench.py`, `lna/benches.py` | benches: S-parameters + NF, stability 0.1-20 GHz, two-tone IIP3 (slope-checked), P1dB, DC margins; corners and Monte Carlo |
 | `lna/check.py` | the specification check (exit 1 on a failure, 2 on a missing figure) |
 | `lna/datasheet.md`, `lna/s2p/` | generated datasheet, Touchstone files at tt/ff/ss |
+| `lna/layout.py` | the whole block from SG13_dev PCells (nmos, cmim, rppd, inductor2, via_stack), wired with klayout.db |
+| `lna/layout_checks.py` | M1 enclosed by a closed p+ guard ring on VSS; active area excluding spirals |
+| `lna/signoff_flow.py`, `orla/signoff.py` | DRC (full deck + Slt.i), LVS (verdict parsed from the log), kpex RC extraction, post-layout benches |
+| `lna/postlayout.py` | extracted core + MIM models + spiral models = the post-layout netlist |
 | `lna/milestone1_report.md` | generated report: fit, sizes, spirals, spec decision row by row, FOM |
 | `lna/sizes.json`, `lna/xschem/lna.sch` | the design as generated (CI checks they are what the code gives) |
 
@@ -76,7 +81,21 @@ every tool call force `PDK=ihp-sg13g2`.  Generated files go to `build/`
 * Only ideal elements in test harnesses: ports, supplies, the reference
   current source.  The block is kit devices and spiral models.
 
+* **Extraction.** kpex stops on the `inductor` device class, so the block is
+  extracted without its spirals: their lead ends carry the labels `nlg`, `g1`,
+  `ns`, `nd`, and the lumped spiral models are attached there.  kpex also
+  drops the MIM capacitors; the kit's `cap_cmim` model is attached at their
+  nets.  kpex extracts the poly gate resistance of every finger (lumped, so
+  ~1.5x the distributed R_g of the schematic model); the post-layout view uses
+  it instead of the schematic's geometric R_g.  Two-tone transients of the
+  extracted netlist (~10k nodes) use ngspice's KLU solver (same IIP3 as the
+  default solver to 1e-8 dB on the schematic, 5x faster here).
+* **Area** is the bounding box of every device except the spirals (guard
+  rings included), measured on the GDS.
+
 ## Packages
 
 Python 3.11 venv: numpy, scipy, matplotlib, PyYAML, pytest, and the PyPI
 `klayout` module (with psutil) for the kit's PCells in plain Python.
+Extraction: `klayout-pex` 0.6.12 in its own Python 3.12 venv
+(`build/kpex_venv`, created on first use; needs pyenv's 3.12.1).
