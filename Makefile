@@ -1,5 +1,6 @@
 # ORLA - IHP SG13G2 receive input.  Two commands (see README):
-#   make all    main job: characterise, fit, size, first cut, report (lna/)
+#   make all    main job: LNA (size, benches, layout, sign-off, datasheet -> lna/), then the
+#               attenuator + register (size, chain benches, co-simulation, datasheet -> atten/)
 #   make test   the test suite (what CI runs)
 override PDK := ihp-sg13g2
 export PDK
@@ -12,6 +13,7 @@ STAMP   := $(VENV)/.installed
 .PHONY: all test venv check clean
 all: $(STAMP) check
 	PYTHONPATH=. $(PY) -m lna.flow
+	PYTHONPATH=. $(PY) -m atten.flow
 
 test: $(STAMP) check
 	PYTHONPATH=. $(PY) -m pytest -ra tests
@@ -19,7 +21,7 @@ test: $(STAMP) check
 check:
 	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set (IHP SG13G2 open PDK needed)"; exit 2; }
 	@test -f "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" || { echo "error: IHP kit 'ihp-sg13g2' not found under PDK_ROOT=$$PDK_ROOT"; exit 2; }
-	@for t in ngspice klayout xschem; do command -v $$t >/dev/null || { echo "error: required tool '$$t' is not on PATH"; exit 2; }; done
+	@for t in ngspice klayout xschem iverilog vvp verilator; do command -v $$t >/dev/null || { echo "error: required tool '$$t' is not on PATH"; exit 2; }; done
 
 venv: $(STAMP)
 $(STAMP): requirements.txt

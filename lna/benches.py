@@ -73,7 +73,7 @@ def p1db(sz, wd: Path, cond, sch=None, tol_db=0.1) -> float:
 
 
 def run_condition(sz, root: Path, cond, sch=None, with_p1db=True, netlist_file=None, op_devices=None,
-                  with_iip3=True) -> dict:
+                  with_iip3=True, iip3_levels=(-50.0, -40.0)) -> dict:
     t0 = time.time()
     wd = root / cond["name"]
     r = bench.sp(sz, wd / "sp", cond["corner"], n=21, vdd=cond["vdd"], temp_c=cond["temp_c"],
@@ -87,8 +87,8 @@ def run_condition(sz, root: Path, cond, sch=None, with_p1db=True, netlist_file=N
     fig["rollett_k_min"] = float(k.min())
     fig["delta_max"] = float(delta.max())
     if with_iip3:
-        ip = bench.iip3(sz, wd / "ip3", cond["corner"], vdd=cond["vdd"], temp_c=cond["temp_c"], sch=sch,
-                        netlist_file=netlist_file)
+        ip = bench.iip3(sz, wd / "ip3", cond["corner"], levels=iip3_levels, vdd=cond["vdd"],
+                        temp_c=cond["temp_c"], sch=sch, netlist_file=netlist_file)
         fig.update(iip3=ip["iip3_dbm"], im3_slope=ip["im3_slope"], iip3_hi=ip["iip3_hi_dbm"])
     if with_p1db and cond["name"] in ("tt", "ff", "ss"):
         fig["p1db_in"] = p1db(sz, wd / "p1db", cond, sch)

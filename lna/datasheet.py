@@ -4,6 +4,8 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
+HERE = Path(__file__).parent
+
 import numpy as np
 
 from lna import check
@@ -198,16 +200,31 @@ def signoff_md(so: dict, post: dict, res: dict) -> str:
       "models attached at the spiral terminals (lna/postlayout.py) |\n")
     a("Largest extracted capacitances between nets (fF): " +
       ", ".join(f"{k} {v:.1f}" for k, v in so["pex"].get("net_caps_ff", {}).items()) + "\n")
-    a("Schematic vs post-layout (worst in band):\n")
-    keys = ["s11", "gain", "nf", "s12", "s22", "supply_current", "rollett_k_min"]
+    a("How the extracted view is built: kpex writes every transistor finger as its own one-finger "
+      "device; the kit model is not additive over fingers (outer fringe cfrw/ng, end-strip diffusion "
+      f"on every ng = 1 device), so each of the {so['pex'].get('fingers', '?')} fingers is written as 1/ng "
+      "of its drawn device at its own extracted terminals (lna/postlayout.py).\n")
+    ec = so.get("estimate_check", {})
+    a("The schematic view carries the layout's wiring capacitance as an estimate (test-harness "
+      "capacitors between schematic nets, `lna/layout_parasitics.json`, written by an earlier "
+      "extraction); the sizing trims L_g, L_D and C_out with it.  This run's extraction "
+      + ("agrees with it (every pair within 15 % or 1 fF)." if ec.get("pass") else
+         "DIFFERS from it: " + "; ".join(ec.get("mismatches", []))) + "\n")
+    a("| net pair | estimate (fF) | this extraction (fF) |\n|---|---|---|")
+    est = json.loads((HERE / "layout_parasitics.json").read_text())["caps_ff"]
+    ext = so["pex"].get("estimate_ff", {})
+    for k in sorted(set(est) | set(ext)):
+        a(f"| {k} | {est.get(k, 0.0):.2f} | {ext.get(k, 0.0):.2f} |")
+    a("\nSchematic (with the estimate) vs post-layout (worst in band):\n")
+    keys = ["s11", "gain", "nf", "s12", "s22", "iip3", "supply_current", "rollett_k_min"]
     a("| corner | view | " + " | ".join(keys) + " |\n|" + "---|" * (len(keys) + 2))
     sch = {c["name"]: c["figures"] for c in res["conditions"]}
     for c in post["conditions"]:
         n = c["name"]
         a(f"| {n} | schematic | " + " | ".join(f"{sch[n][k]:.2f}" for k in keys) + " |")
         a(f"| {n} | post-layout | " + " | ".join(f"{c['figures'][k]:.2f}" for k in keys) + " |")
-    a("\nPost-layout specification check (IIP3 not measured post-layout: a two-tone transient of the "
-      "extracted netlist took 7 min per level and its IM3 at -50 dBm sat on the numerical floor):\n")
+    a("\nPost-layout specification check.  IIP3 post-layout from two tones at -40 and -30 dBm (slope-checked): "
+      "at -50 dBm the extracted netlist's IM3 sits on the transient's numerical floor.\n")
     a(check.table(so["post_check"]))
     return "\n".join(L) + "\n"
 

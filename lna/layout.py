@@ -31,7 +31,7 @@ def _klayout():
 L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "Metal1": (8, 0), "Via1": (19, 0),
      "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
      "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
-     "TopMetal1.pin": (126, 2), "TopMetal1.text": (126, 25), "TopMetal2.pin": (134, 2),
+     "Metal3.text": (30, 25), "TopMetal1.pin": (126, 2), "TopMetal1.text": (126, 25), "TopMetal2.pin": (134, 2),
      "TopMetal2.text": (134, 25)}
 
 # finger pitch of the nmos PCell with L = 0.13 um
@@ -267,10 +267,15 @@ def build(sz: dict, db=None, spirals: bool = True, fault: str | None = None):
     # gate ladders: Metal1 plate over the gate bar up to Y0+5.5, via arrays to
     # Metal5, TopVia1 + TopMetal1 plate only in the upper part (clear of M2's
     # drain TopMetal1 plate over the fingers)
+    # gate ladders: a Metal1 plate from the gate bar up to Y0+5.5; the via
+    # arrays and the Metal2..TopMetal1 plates only in its upper part
+    # (Y0+3.5..5.5), 1.65 um clear of the drain's Metal2 bar: stacked plates
+    # right beside the drain put ~30 fF on the output node
     def gate_ladder(m):
-        box = (m["gate"][0], m["gate"][1], m["gate"][2], Y0 + 5.5)
-        ladder(b, box, "Metal1", "TopMetal1", top_box=(box[0], Y0 + 3.5, box[2], Y0 + 5.5))
-        return (box[0], Y0 + 3.5, box[2], Y0 + 5.5)
+        b.box("Metal1", m["gate"][0], m["gate"][1], m["gate"][2], Y0 + 5.5)
+        top = (m["gate"][0], Y0 + 3.5, m["gate"][2], Y0 + 5.5)
+        ladder(b, top, "Metal1", "TopMetal1")
+        return top
     g1_plate = gate_ladder(m1)
     vdd_plate = gate_ladder(m2)
     # M1 source (ns): Metal1 plate under the source bar, ladder to TopMetal2
@@ -287,14 +292,16 @@ def build(sz: dict, db=None, spirals: bool = True, fault: str | None = None):
     nc_plate = (m2["source"][0], Y0 - 2.95, m2["source"][2], m2["source"][3])
     ladder(b, nc_plate, "Metal1", "Metal3")
     b.box("Metal3", gap_x - 0.6, Y0 - 2.95, nc_plate[2], Y0 - 1.6)
-    # M2 drain (nd): ladder Metal2 -> TopMetal1 over the fingers, TopMetal1 out
-    # to the right of the ring, TopVia2 there up to TopMetal2
+    # name the cascode node (text only, no pin) so the extraction reports it as nc
+    b.top.shapes(b.li("Metal3.text")).insert(db.DText("nc", db.DTrans(gap_x, Y0 - 2.3)))
+    # M2 drain (nd): the Metal2 bar alone (a few ohms against R_D = 732 ohm),
+    # run out to the right of the ring, laddered up to TopMetal2 there: no
+    # plates stacked over the fingers, where they coupled to nc and VDD
     dd = m2["drain"]
-    ladder(b, dd, "Metal2", "TopMetal1")
     xt = ring2[2] + 3.0
-    b.box("TopMetal1", dd[0], dd[1], xt + 4.0, dd[3])
+    b.box("Metal2", dd[0], dd[1], xt + 4.0, dd[3])
     nd_plate = (xt, Y0 - 0.5, xt + 4.0, Y0 + 2.5)
-    tm2_to_tm1(b, *nd_plate)
+    ladder(b, nd_plate, "Metal2", "TopMetal2")
 
     # ---------------- spirals --------------------------------------------
     # L_g: port LB centred over M1's gate plate
@@ -367,8 +374,12 @@ def build(sz: dict, db=None, spirals: bool = True, fault: str | None = None):
     rb = rppd(b, sz["rb"], 190.0, 262.0)
     cx = 190.0 + sz["rb"]["w_um"] / 2
     yt = (rb["top"][1] + rb["top"][3]) / 2
-    b.stack(cx, yt, "Metal1", "TopMetal1")
-    b.box("TopMetal1", cx - 0.95, yt - 0.95, lg["LB"][0] + 1.0, yt + 0.95)     # to g1 (L_g LB strip)
+    # R_B's top (g1) in Metal2: down beside the ring and across into the
+    # Metal2 plate of M1's gate ladder; TopMetal1 here would crowd C_in,
+    # whose position follows L_g's ports
+    b.stack(cx, yt, "Metal1", "Metal2")
+    b.box("Metal2", cx - 0.3, g1_plate[1] + 0.5, cx + 0.3, yt + 0.3)
+    b.box("Metal2", cx - 0.3, g1_plate[1] + 0.5, g1_plate[0] + 2.0, g1_plate[1] + 1.1)
     yb = (rb["bot"][1] + rb["bot"][3]) / 2
     b.stack(cx, yb, "Metal1", "Metal4")
     m3 = mos(b, sz["m3"], 150.0, 264.0)
@@ -388,9 +399,12 @@ def build(sz: dict, db=None, spirals: bool = True, fault: str | None = None):
     b.box("Metal4", ring3[2] + 1.2, 264.0 + 4.5, ring3[2] + 1.8, 264.0 + 5.1)
     b.box("Metal4", max(gx[-1], dx) - 0.3, 264.0 + 4.5, ring3[2] + 1.8, 264.0 + 5.1)
     b.box("Metal4", ring3[2] + 1.2, yb - 0.3, ring3[2] + 1.8, 264.0 + 5.1)
-    # M3 source -> TopMetal2 down to the VSS trunk
-    sx = tabs(b, m3["source"], -1, 264.0 - 1.9, "Metal1", "TopMetal2")
-    b.box("TopMetal2", min(sx) - 1.0, vss_y[0], max(sx) + 1.0, 264.0 - 0.9)
+    # M3 source: plate under its source bar, laddered to TopMetal2, down to
+    # the VSS trunk.  A single via stack here put ~40 ohm in M3's source:
+    # 10 mV of degeneration at 240 uA, +8 % on M1's mirrored current
+    s3_plate = (m3["source"][0], 264.0 - 2.95, m3["source"][2], m3["source"][3])
+    ladder(b, s3_plate, "Metal1", "TopMetal2")
+    b.box("TopMetal2", s3_plate[0], vss_y[0], s3_plate[2], s3_plate[3])
     # M3's ring joins its source bar in Metal1 (both VSS)
     b.box("Metal1", m3["source"][0], ring3[1], m3["source"][2], m3["source"][3])
     # C_b: top plate (IBIAS) out to the right, stack down to Metal4; bottom plate to VSS

@@ -13,11 +13,14 @@ def spiral_of(d: dict) -> Spiral:
 
 
 def harness(sz: dict, workdir, corner: str = "tt", vdd: float | None = None, temp_c: float = 27.0,
-            ports: bool = True, sch=None, mc: bool = False, netlist=None) -> str:
+            ports: bool = True, sch=None, mc: bool = False, netlist=None, parasitics: bool = True) -> str:
     """Test harness (ideal sources belong here only): supply, reference
     current, 50-ohm ports, around the xschem netlist of the block.  The
     schematic is written from `sz` unless `sch` (a schematic file, e.g. a
-    copy with a planted fault) is given."""
+    copy with a planted fault) is given.  The schematic view carries the
+    layout's wiring capacitance as an estimate (parasitics=True): capacitors
+    between its nets, values from lna/layout_parasitics.json (written by the
+    extraction, checked against every new extraction by the sign-off)."""
     from pathlib import Path
     from orla import ngspice
     from lna import schematic
@@ -29,6 +32,8 @@ def harness(sz: dict, workdir, corner: str = "tt", vdd: float | None = None, tem
         if sch is None:
             sch = schematic.write(sz, xs / "lna.sch")
         sim = schematic.netlist(sch, xs / "lna_sim.spice")
+        if parasitics:
+            sim = with_estimate(sim, xs / "lna_sim_est.spice")
     (xs / "lna_models.spice").write_text(schematic.models_spice(sz))
     vdd = sz["vdd_v"] if vdd is None else vdd
     p = [f"* LNA bench, corner {corner}{' mismatch' if mc else ''}, VDD={vdd}, T={temp_c}C\n",
@@ -42,3 +47,23 @@ def harness(sz: dict, workdir, corner: str = "tt", vdd: float | None = None, tem
         p += ["V1 rfin 0 dc 0 ac 1 portnum 1 z0 50\n",
               "V2 rfout 0 dc 0 ac 1 portnum 2 z0 50\n"]
     return "".join(p)
+
+
+def with_estimate(sim, out):
+    """Copy of the schematic netlist with the layout capacitance estimate
+    (test-harness capacitors, named Cest_*) inside subckt lna."""
+    import json
+    from pathlib import Path
+    from lna.postlayout import ESTIMATE_FILE
+    caps = json.loads(ESTIMATE_FILE.read_text())["caps_ff"]
+    lines, inside = [], False
+    for l in Path(sim).read_text().splitlines():
+        if l.lower().startswith(".subckt lna "):
+            inside = True
+        elif inside and l.lower().startswith(".ends"):
+            lines += [f"Cest_{k.replace('-', '_')} {k.split('-')[0]} {k.split('-')[1]} {v}f"
+                      for k, v in caps.items()]
+            inside = False
+        lines.append(l)
+    Path(out).write_text("\n".join(lines) + "\n")
+    return Path(out)

@@ -12,6 +12,7 @@ resistance, rppd resistors) + the spirals' lumped models at the spiral
 terminals (the end of their leads on the IND marker edge)."""
 from __future__ import annotations
 
+import json
 import re
 import shutil
 from pathlib import Path
@@ -49,6 +50,45 @@ def sanitize(text: str) -> tuple[str, list[str]]:
     return text, ports
 
 
+def as_drawn_fingers(text: str, sz: dict) -> tuple[str, int]:
+    """kpex writes each finger of a multi-finger transistor as its own
+    sg13_lv_nmos (w = 2 um, ng = 1).  The kit model is not additive over
+    fingers: its outer-fringe capacitance goes as cfrw/ng and its diffusion
+    geometry assumes end strips on every ng = 1 device, so 72 one-finger
+    devices carry 57 fF more gate and 28 fF more gate-drain capacitance than
+    the drawn ng = 72 device (measured here at 5.25 GHz: C_gg 235 vs 178 fF,
+    C_gd 88 vs 60 fF).  Every finger is therefore written as 1/ng of the
+    drawn device (w, l, ng as drawn, m = 1/ng) at its own extracted
+    terminals: the kit's model of the drawn transistor, distributed over the
+    extracted finger nodes.  (m = 1/ng also keeps the mismatch sigma of one
+    finger's area.)  Returns the text and the number of fingers rewritten."""
+    dev = {"g1": sz["m1"], "VDD": sz["m2"], "IBIAS": sz["m3"]}
+    n = 0
+    out = []
+    lines = text.splitlines()
+    i = 0
+    while i < len(lines):
+        l = lines[i]
+        m = re.match(r"^(X\S+ \S+ (\S+) \S+ \S+) sg13_lv_nmos (.*)$", l)
+        if m:
+            gate = m.group(2).split(".")[0]
+            if gate not in dev:
+                raise signoff.SignoffError(f"extracted transistor with gate net {gate}: not a drawn device")
+            d = dev[gate]
+            wf = float(re.search(r"\bw=(\S+)", m.group(3)).group(1)) * 1e6
+            if abs(wf - d["w_um"] / d["ng"]) > 1e-3:
+                raise signoff.SignoffError(f"finger of {gate} with w={wf} um, drawn {d['w_um'] / d['ng']} um")
+            out.append(f"{m.group(1)} sg13_lv_nmos w={d['w_um']}u l={d['l_um']}u ng={d['ng']} m={1 / d['ng']:.9g}")
+            n += 1
+            i += 1
+            while i < len(lines) and lines[i].startswith("+"):   # kpex's per-finger as/ad/ps/pd
+                i += 1
+            continue
+        out.append(l)
+        i += 1
+    return "\n".join(out) + "\n", n
+
+
 def finger_of(text: str, gate_prefix: str) -> str:
     """Instance name of one transistor finger whose gate node starts with gate_prefix."""
     for m in re.finditer(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) sg13_lv_nmos", text, re.M):
@@ -73,6 +113,44 @@ def net_caps(text: str) -> dict:
     return dict(sorted(tot.items(), key=lambda kv: -kv[1]))
 
 
+# nets of the schematic whose wiring capacitance the schematic view carries
+# as an estimate (lna/layout_parasitics.json); the capacitors that are devices
+# (C_in, C_out, C_b, C_dec as whiteboxed MIM plates) and pairs of supply/bias
+# nets are left out.
+SIGNAL_NETS = ("RFIN", "nlg", "g1", "ns", "nc", "nd", "RFOUT")
+DEVICE_PAIRS = {("RFIN", "nlg"), ("RFOUT", "nd")}
+ESTIMATE_MIN_FF = 0.5
+ESTIMATE_FILE = Path(__file__).parent / "layout_parasitics.json"
+
+
+def estimate(text: str) -> dict:
+    """Lumped estimate of the layout's wiring capacitance between schematic
+    nets (fF): substrate (VSUBS) counts as VSS; pairs below 0.5 fF dropped."""
+    tot = {}
+    for k, v in net_caps(text).items():
+        a, b = ("VSS" if n in ("VSUBS", "VSS") else n for n in k.split("-"))
+        if a == b or not ({a, b} & set(SIGNAL_NETS)) or tuple(sorted((a, b))) in DEVICE_PAIRS:
+            continue
+        known = SIGNAL_NETS + ("VSS", "VDD", "IBIAS")
+        if not all(n in known for n in (a, b)):
+            raise signoff.SignoffError(f"extracted net {a if a not in known else b} "
+                                       "has no schematic name: label it in lna/layout.py")
+        key = "-".join(sorted((a, b)))
+        tot[key] = tot.get(key, 0.0) + v
+    return {k: round(v, 2) for k, v in sorted(tot.items()) if v >= ESTIMATE_MIN_FF}
+
+
+def compare_estimate(extracted: dict, committed: dict, rel=0.15, abs_ff=1.0) -> list[str]:
+    """Pairs where the committed estimate (used by the schematic view and the
+    sizing trims) and this extraction disagree by more than rel and abs_ff."""
+    bad = []
+    for k in sorted(set(extracted) | set(committed)):
+        a, b = extracted.get(k, 0.0), committed.get(k, 0.0)
+        if abs(a - b) > max(abs_ff, rel * max(a, b)):
+            bad.append(f"{k}: extracted {a:.2f} fF, estimate {b:.2f} fF")
+    return bad
+
+
 def extract(sz: dict, lvs_netlist: Path, out: Path, kpex: Path) -> dict:
     """Core layout -> kpex RC -> post-layout netlist file (subckt `lna`)."""
     out.mkdir(parents=True, exist_ok=True)
@@ -82,10 +160,13 @@ def extract(sz: dict, lvs_netlist: Path, out: Path, kpex: Path) -> dict:
     cdl = core_cdl(lvs_netlist, out / "lna_core.cdl")
     raw = signoff.run_pex(gds, cdl, "lna", out / "kpex", kpex)
     text, ports = sanitize(raw.read_text())
+    text, n_fix = as_drawn_fingers(text, sz)
     net = out / "lna_postlayout.spice"
     net.write_text(text + "\n" + wrapper(sz, ports))
     n_r = len(re.findall(r"^R", text, re.M))
     n_c = len(re.findall(r"^C", text, re.M))
     caps = {k: round(v, 2) for k, v in list(net_caps(text).items())[:12]}
-    return {"netlist": net, "m1_finger": f"xdut.xcore.{finger_of(text, 'g1')}",
+    est = estimate(text)
+    (out / "layout_parasitics.json").write_text(json.dumps({"caps_ff": est}, indent=1))
+    return {"estimate_ff": est, "fingers": n_fix, "netlist": net, "m1_finger": f"xdut.xcore.{finger_of(text, 'g1')}",
             "m2_finger": f"xdut.xcore.{finger_of(text, 'VDD')}", "n_r": n_r, "n_c": n_c, "net_caps_ff": caps}

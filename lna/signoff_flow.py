@@ -23,7 +23,11 @@ from lna.spec import load_checks, load_spec
 
 HERE = Path(__file__).parent
 KPEX_VENV = Path("build/kpex_venv")
-POST_NOT_MEASURED = ("iip3",)       # see run(): stated in the datasheet
+POST_NOT_MEASURED = ()
+# Two-tone levels on the extracted view: at -50 dBm its IM3 sat on the
+# transient's numerical floor (slope 1.75, refused by the slope check); at
+# -40/-30 dBm, still 30 dB below the intercept, the IM3 slope is 3.0.
+POST_IIP3_LEVELS = (-40.0, -30.0)
 
 
 def write_layout(sz, out: Path, fault=None) -> Path:
@@ -84,17 +88,21 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int = 20, corners=("tt", "ff", "ss
     kpex = signoff.setup_kpex_venv(KPEX_VENV)
     pex = postlayout.extract(sz, Path(res["lvs"]["cdl"]), out / "pex", kpex)
     res["pex"] = {k: str(v) if isinstance(v, Path) else v for k, v in pex.items()}
+    # the schematic view and the sizing trims carry the committed estimate of
+    # the layout's wiring capacitance: it must still describe this layout
+    committed = json.loads(postlayout.ESTIMATE_FILE.read_text())["caps_ff"]
+    bad = postlayout.compare_estimate(pex["estimate_ff"], committed)
+    res["estimate_check"] = {"pass": not bad, "mismatches": bad,
+                             "hint": "" if not bad else
+                             f"copy {out / 'pex/layout_parasitics.json'} to lna/ and re-run the main job"}
     t["extraction"] = time.time() - t0
     t0 = time.time()
     ops = (pex["m1_finger"], pex["m2_finger"])
     conds = [c for c in benches.conditions(True) if c["name"] in corners]
-    # Post-layout IIP3 is not measured: a two-tone transient of the extracted
-    # netlist (~10k nodes) took 7 min per level here, and at -50 dBm its IM3
-    # sat on the numerical floor (slope 1.75, refused by the slope check).
     with ThreadPoolExecutor(min(env.jobs(), len(conds))) as ex:
         cr = list(ex.map(lambda c: benches.run_condition(sz, out / "post", c, with_p1db=False,
                                                          netlist_file=pex["netlist"], op_devices=ops,
-                                                         with_iip3=False), conds))
+                                                         iip3_levels=POST_IIP3_LEVELS), conds))
     t["post-layout corners"] = time.time() - t0
     t0 = time.time()
     mc = None
@@ -112,7 +120,8 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int = 20, corners=("tt", "ff", "ss
     ev["not_measured"] = list(POST_NOT_MEASURED)
     res["post_check"] = ev
     res["timing_s"] = t
-    res["pass"] = bool(res["drc"]["pass"] and res["lvs"]["match"] and res["guard_ring"]["pass"] and ev["pass"])
+    res["pass"] = bool(res["drc"]["pass"] and res["lvs"]["match"] and res["guard_ring"]["pass"] and ev["pass"]
+                       and res["estimate_check"]["pass"])
     (out / "signoff.json").write_text(json.dumps(res, indent=1, default=str))
     return res
 
@@ -135,6 +144,9 @@ def main(argv=None):
     print(f"LVS: {'match' if r['lvs']['match'] else 'NO MATCH'}; guard ring: "
           f"{'closed, VSS' if r['guard_ring']['pass'] else r['guard_ring']['reason']}; "
           f"area {r['area']['mm2']:.4f} mm2")
+    ec = r["estimate_check"]
+    print("layout capacitance estimate: " + ("matches the extraction" if ec["pass"] else
+          "DIFFERS from the extraction: " + "; ".join(ec["mismatches"]) + f" ({ec['hint']})"))
     print(check.table(r["post_check"]))
     print("\n| sign-off stage | seconds |\n|---|---|")
     for k, v in r["timing_s"].items():

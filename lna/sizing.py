@@ -164,7 +164,11 @@ def trim(s: dict, workdir) -> dict:
       1. I_BIAS so that M1 carries I_D1 at tt;
       2. L_g (its inner opening d) so that Im Z_in(f0) = 0;
       3. L_D (its d) and C_out so that S22(f0) = 0 (output conjugate match).
-    L_s, M1 and M2 stay as the Pucel sizing set them."""
+    L_s, M1 and M2 stay as the Pucel sizing set them.  The bench harness
+    carries the layout's wiring capacitance between schematic nets
+    (lna/layout_parasitics.json, from an extraction of lna/layout.py; e.g.
+    ~25 fF g1-VSS, ~70 fF on nd), so L_g, L_D and C_out absorb it: without
+    it the extracted block resonated at 4.5 GHz (S11 -7 dB, gain 9 dB)."""
     from scipy.optimize import brentq, least_squares
     from lna import bench
     wd = Path(workdir)

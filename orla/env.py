@@ -53,6 +53,7 @@ def tool_env() -> dict:
     e["KLAYOUT_PATH"] = str(kit() / "libs.tech" / "klayout")
     # parallel benches run one ngspice per core: keep each single-threaded
     e.setdefault("OMP_NUM_THREADS", "1")
+    e.setdefault("OMP_WAIT_POLICY", "passive")   # idle OpenMP threads must not spin on shared cores
     return e
 
 

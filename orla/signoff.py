@@ -4,7 +4,7 @@ decks, and klayout-pex (kpex) parasitic extraction.
 All tools run as child processes with `orla.env.tool_env()` (PDK=ihp-sg13g2,
 PDK_ROOT, KLAYOUT_PATH); the machine-wide PDK=sky130A is overridden.
 
-Facts these wrappers rely on (see /work/shared/TOOLCHAIN.md):
+Facts these wrappers rely on (see TOOLCHAIN.md in the shared folder beside the repo):
   * `run_drc.py --no_density` runs main + extra (sg13g2_maximal) + recommended
     rules into one `<gds>_<cell>_full.lyrdb`; `--density_only` runs
     `density.drc` into `<gds>_<cell>_density.lyrdb`.  The `Slt.*` slit rules
@@ -25,9 +25,11 @@ from pathlib import Path
 
 from orla.env import SetupError, kit, tool_env
 
-DEFAULT_PYTHON_EXE = "/opt/eda/bin/python3"
 PY312 = "3.12.1"
-PY312_FALLBACK = Path("/root/.pyenv/versions/3.12.1/bin/python")
+
+
+def _pyenv_root() -> Path:
+    return Path(os.environ.get("PYENV_ROOT") or Path.home() / ".pyenv")
 KPEX_VERSION = "0.6.12"          # `pip index versions klayout-pex` with Python 3.12 here
 
 
@@ -37,7 +39,7 @@ class SignoffError(RuntimeError):
 
 # --------------------------------------------------------------------------- helpers
 def _python_exe() -> str:
-    exe = os.environ.get("PYTHON_EXE") or DEFAULT_PYTHON_EXE
+    exe = os.environ.get("PYTHON_EXE") or shutil.which("python3") or "python3"
     if not Path(exe).is_file() and shutil.which(exe) is None:
         raise SetupError(f"Python for the kit's KLayout tools not found: '{exe}' "
                          "(set PYTHON_EXE to a python with the klayout module).")
@@ -266,10 +268,11 @@ def run_lvs(gds: Path, netlist: Path, cell: str, run_dir: Path, timeout: float =
 # --------------------------------------------------------------------------- PEX
 def python312() -> Path:
     """The Python 3.12 that klayout-pex needs: `pyenv prefix 3.12.1`, else
-    /root/.pyenv/versions/3.12.1/bin/python.  Raises SetupError naming it."""
+    $PYENV_ROOT (default ~/.pyenv)/versions/3.12.1/bin/python, else
+    python3.12 on PATH.  Raises SetupError naming it."""
     cands = []
-    pyenv = shutil.which("pyenv") or ("/root/.pyenv/bin/pyenv" if Path("/root/.pyenv/bin/pyenv").exists()
-                                      else None)
+    root_pyenv = _pyenv_root() / "bin" / "pyenv"
+    pyenv = shutil.which("pyenv") or (str(root_pyenv) if root_pyenv.exists() else None)
     if pyenv:
         try:
             pre = subprocess.run([pyenv, "prefix", PY312], text=True, capture_output=True, timeout=30)
@@ -277,12 +280,15 @@ def python312() -> Path:
                 cands.append(Path(pre.stdout.strip().splitlines()[0]) / "bin" / "python")
         except (OSError, subprocess.TimeoutExpired):
             pass
-    cands.append(PY312_FALLBACK)
+    fallback = _pyenv_root() / "versions" / PY312 / "bin" / "python"
+    cands.append(fallback)
+    if shutil.which("python3.12"):
+        cands.append(Path(shutil.which("python3.12")))
     for c in cands:
         if c.is_file():
             return c
     raise SetupError(f"Python {PY312} for klayout-pex not found (looked at `pyenv prefix {PY312}` and "
-                     f"{PY312_FALLBACK}); install it with `pyenv install {PY312}`.")
+                     f"{fallback} and python3.12 on PATH); install it with `pyenv install {PY312}`.")
 
 
 def setup_kpex_venv(venv: Path) -> Path:

@@ -64,6 +64,15 @@ def test_post_layout_benches_produce_every_figure(signoff):
     assert (signoff["rc"] == 0) == (not failed and signoff["r"]["pass"])
 
 
+def test_extraction_matches_the_schematic_views_assumptions(signoff):
+    """Every extracted finger was rewritten as 1/ng of its drawn device, and
+    the committed layout-capacitance estimate (carried by the schematic view
+    and the sizing trims) still describes this layout."""
+    assert signoff["r"]["pex"]["fingers"] == sum(SZ[k]["ng"] for k in ("m1", "m2", "m3"))
+    ec = signoff["r"]["estimate_check"]
+    assert ec["pass"], ec["mismatches"]
+
+
 def test_committed_post_layout_figures_are_this_run(signoff):
     ds = json.loads((ROOT / "lna/datasheet_results.json").read_text())["post_layout"]
     post = json.loads((signoff["wd"] / "s" / "post_results.json").read_text())

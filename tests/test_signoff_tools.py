@@ -124,3 +124,36 @@ def test_kpex_rc_extraction(cell):
     assert ".subckt top" in text.lower()
     assert "sg13_lv_nmos" in text
     assert any(ln.startswith("C") for ln in text.splitlines()), "no parasitic capacitors"
+
+
+# ------------------------------------------- post-layout netlist rewriting
+def _fingers():
+    return (Path(__file__).parent / "cases/kpex_fingers.spice").read_text()
+
+
+def test_fingers_become_one_ng_th_of_the_drawn_device():
+    from lna import postlayout
+    sz = {"m1": {"w_um": 6.0, "ng": 3, "l_um": 0.13}, "m2": {"w_um": 4.0, "ng": 2, "l_um": 0.13},
+          "m3": {"w_um": 8.0, "ng": 4, "l_um": 0.13}}
+    text, n = postlayout.as_drawn_fingers(_fingers(), sz)
+    assert n == 3
+    assert text.count("sg13_lv_nmos w=6.0u l=0.13u ng=3 m=0.333333333") == 3
+    assert "+ as=" not in text and "Rext_1 g1 g1.P0.GatPoly 17" in text
+
+
+def test_finger_rewrite_refuses_a_finger_of_another_width():
+    from lna import postlayout
+    from orla.signoff import SignoffError
+    sz = {"m1": {"w_um": 9.0, "ng": 3, "l_um": 0.13}, "m2": {"w_um": 4.0, "ng": 2, "l_um": 0.13},
+          "m3": {"w_um": 8.0, "ng": 4, "l_um": 0.13}}
+    with pytest.raises(SignoffError, match="w=2.0 um, drawn 3.0 um"):
+        postlayout.as_drawn_fingers(_fingers(), sz)
+
+
+def test_capacitance_estimate_and_its_comparison():
+    from lna import postlayout
+    est = postlayout.estimate(_fingers())
+    assert est == {"VSS-g1": 14.0}                       # substrate counts as VSS; 0.3 fF pair dropped
+    assert postlayout.compare_estimate(est, {"VSS-g1": 14.5}) == []
+    bad = postlayout.compare_estimate(est, {"VSS-g1": 20.0, "nc-nd": 3.0})
+    assert len(bad) == 2 and bad[0].startswith("VSS-g1")

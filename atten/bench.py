@@ -1,0 +1,346 @@
+"""Benches of the stepped attenuator: alone between 50-ohm ports, and the
+receive chain LNA + attenuator (the issue-5 figures).
+
+Chain harness (ideal elements only here): the LNA exactly as lna/bench.py
+builds it (lna/sizes.json, the committed lna/xschem/lna.sch netlisted by
+xschem, supply, reference current), the attenuator's xschem netlist between
+the LNA's RFOUT and port 2, 50-ohm ports, and ideal DC sources on
+sw6_on/sw6_off/sw12_on/sw12_off.  One deck per condition runs the four
+settings in turn (`alter` of the control sources; in Monte Carlo the same
+mismatch draw serves all four, as on one chip): sp + noise over 5.15-5.35 GHz.
+
+Per setting: gain at 5.15/5.25/5.35 GHz, step vs setting 0 over the band,
+step error (worst |step - 6k dB| over the band), S11 max, S22 max, NF max.
+
+Run: python -m atten.bench [--mc N] [--iip3]  -> build/atten/bench/results.json"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import yaml
+
+from orla import env, ngspice, twoport
+from orla.ngspice import SimulationError
+from lna import bench as lna_bench
+from lna import netlist as lna_netlist
+from lna import schematic as lna_schematic
+from atten import schematic
+
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build" / "atten"
+SPEC_PATH = Path(__file__).with_name("spec.yaml")
+LNA_SIZES = ROOT / "lna" / "sizes.json"
+LNA_SCH = ROOT / "lna" / "xschem" / "lna.sch"
+
+BAND_HZ = (5.15e9, 5.35e9)
+F0_HZ = 5.25e9
+N_F = 11                                   # band points (20 MHz apart)
+VDD_V = 1.2
+MC_SEED0 = 2000
+# setting k -> (sw6_on, sw12_on); attenuation 6k dB relative to setting 0
+SETTINGS = {0: (0, 0), 1: (1, 0), 2: (0, 1), 3: (1, 1)}
+NOMINAL_DB = {k: 6.0 * k for k in SETTINGS}
+
+
+# ------------------------------------------------------------------ netlists
+def prepare(workdir, sz_att: dict | None = None, sch=None) -> dict:
+    """xschem netlists, made once per bench run: the attenuator (written
+    from `sz_att`, or the schematic `sch` as given, e.g. a planted fault)
+    and the LNA's committed schematic."""
+    wd = Path(workdir).resolve()
+    xs = wd / "xs"
+    if sch is None:
+        sch = schematic.write(sz_att, xs / "atten.sch")
+    att = schematic.netlist(Path(sch), xs / "atten_sim.spice")
+    lna = lna_schematic.netlist(LNA_SCH, xs / "lna_sim.spice")
+    return {"atten": att, "lna": lna, "pins": schematic.subckt_pins(att)}
+
+
+def _controls(vdd: float, setting: int) -> dict:
+    on6, on12 = SETTINGS[setting]
+    return {"sw6_on": vdd * on6, "sw6_off": vdd * (1 - on6), "sw12_on": vdd * on12, "sw12_off": vdd * (1 - on12)}
+
+
+def _atten_instance(pins: list[str], inn: str, out: str) -> str:
+    nets = {"in": inn, "out": out, "vss": "0", "sw6_on": "sw6_on", "sw6_off": "sw6_off",
+            "sw12_on": "sw12_on", "sw12_off": "sw12_off"}
+    return f"XATT {' '.join(nets[p.lower()] for p in pins)} atten\n"
+
+
+def _control_sources(vdd: float) -> str:
+    c = _controls(vdd, 0)
+    return "".join(f"V{n} {n} 0 dc {v}\n" for n, v in c.items())
+
+
+def _settings_control(vdd, settings, noise=True, pre="") -> str:
+    out = [".control\n", pre]
+    for k in settings:
+        out += [f"alter v{n} dc = {v}\n" for n, v in _controls(vdd, k).items()]
+        out.append(f"sp lin {N_F} {BAND_HZ[0]} {BAND_HZ[1]} {1 if noise else 0}\nwrite sp{k}.raw\n")
+    out.append("quit\n.endc\n.end\n")
+    return "".join(out)
+
+
+def chain_deck(nl: dict, workdir, corner="tt", mc_seed=None, vdd=VDD_V, settings=tuple(SETTINGS),
+               ports=True, controls=True) -> str:
+    """Deck text of the chain (no .control unless ports: the sp sweep).
+    controls=False leaves the switch-control nodes undriven (the co-simulated
+    register drives them, atten/cosim_bench.py)."""
+    sz_lna = json.loads(LNA_SIZES.read_text())
+    h = lna_netlist.harness(sz_lna, workdir, corner, vdd=vdd, ports=False, mc=mc_seed is not None,
+                            netlist=nl["lna"])
+    if "XDUT rfin rfout " not in h:
+        raise SimulationError("LNA harness changed: no 'XDUT rfin rfout' line to re-route")
+    h = h.replace("XDUT rfin rfout ", "XDUT rfin lnaout ")
+    h += f".include {nl['atten']}\n" + _atten_instance(nl["pins"], "lnaout", "rfout") + (_control_sources(vdd) if controls else "")
+    if not ports:
+        return h
+    h += "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50\nV2 rfout 0 dc 0 ac 1 portnum 2 z0 50\n"
+    pre = f"setseed {mc_seed}\nmc_source\n" if mc_seed is not None else ""
+    return h + _settings_control(vdd, settings, True, pre)
+
+
+def atten_deck(nl: dict, corner="tt", vdd=VDD_V, settings=tuple(SETTINGS), mc_seed=None) -> str:
+    """The attenuator alone between 50-ohm ports (sizing trims, S-parameters)."""
+    h = (f"* attenuator alone, corner {corner}\n" + ngspice.models(corner, mismatch=mc_seed is not None) +
+         f".include {nl['atten']}\n" + _atten_instance(nl["pins"], "rfin", "rfout") + _control_sources(vdd) +
+         "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50\nV2 rfout 0 dc 0 ac 1 portnum 2 z0 50\n")
+    pre = f"setseed {mc_seed}\nmc_source\n" if mc_seed is not None else ""
+    return h + _settings_control(vdd, settings, False, pre)
+
+
+def _read_settings(wd: Path, settings, noise: bool) -> dict:
+    out = {}
+    for k in settings:
+        v = ngspice.load(wd / f"sp{k}.raw")
+        r = {"f_hz": np.real(v["frequency"]), "s": twoport.s_matrix(v)}
+        if noise:
+            r["nf_db"] = lna_bench.nf_290(np.real(v["nf"]), 27.0)
+        out[k] = r
+    return out
+
+
+def run_atten(nl: dict, workdir, corner="tt", settings=tuple(SETTINGS), mc_seed=None) -> dict:
+    wd = ngspice.run(atten_deck(nl, corner, settings=settings, mc_seed=mc_seed), workdir, "atten")
+    return _read_settings(Path(wd), settings, noise=False)
+
+
+def run_chain(nl: dict, workdir, corner="tt", mc_seed=None, settings=tuple(SETTINGS)) -> dict:
+    wd = ngspice.run(chain_deck(nl, workdir, corner, mc_seed, settings=settings), workdir, "chain")
+    return _read_settings(Path(wd), settings, noise=True)
+
+
+# ------------------------------------------------------------------ figures
+def figures(per_setting: dict) -> dict:
+    """Per setting: gain at band edges/centre, step vs setting 0 (band), step
+    error (worst over band), S11/S22 max in band, NF max (if simulated)."""
+    ref = per_setting[0]
+    g0 = twoport.db20(ref["s"][:, 1, 0])
+    out = {}
+    for k, r in per_setting.items():
+        f, s = r["f_hz"], r["s"]
+        g = twoport.db20(s[:, 1, 0])
+        step = g0 - g
+        err = step - NOMINAL_DB[k]
+        at = lambda x, fx: float(np.interp(fx, f, x))
+        fig = {"nominal_db": NOMINAL_DB[k],
+               "gain_db": {"5.15": at(g, 5.15e9), "5.25": at(g, 5.25e9), "5.35": at(g, 5.35e9)},
+               "step_db": {"5.15": at(step, 5.15e9), "5.25": at(step, 5.25e9), "5.35": at(step, 5.35e9)},
+               "step_error_db": float(err[np.argmax(abs(err))]),
+               "s11_max_db": float(twoport.db20(s[:, 0, 0]).max()),
+               "s22_max_db": float(twoport.db20(s[:, 1, 1]).max())}
+        if "nf_db" in r:
+            fig["nf_max_db"] = float(np.max(r["nf_db"]))
+        for key, val in fig.items():
+            vals = val.values() if isinstance(val, dict) else [val]
+            if not all(math.isfinite(x) for x in vals):
+                raise SimulationError(f"setting {k}: {key} is not a number")
+        out[k] = fig
+    return out
+
+
+def step_errors(results: dict) -> dict:
+    """Worst (signed, largest magnitude) step error per setting over every
+    condition and Monte Carlo sample of a results dict from run()."""
+    out = {}
+    for c in results["conditions"] + (results.get("mc") or {}).get("samples", []):
+        for k, fig in c["figures"].items():
+            e = fig["step_error_db"]
+            if abs(e) > abs(out.get(int(k), 0.0)):
+                out[int(k)] = e
+            out.setdefault(int(k), e)
+    return dict(sorted(out.items()))
+
+
+# ------------------------------------------------------------------ spec
+def load_spec(path=SPEC_PATH) -> dict:
+    doc = yaml.safe_load(Path(path).read_text())
+    rows = doc.get("rows") if isinstance(doc, dict) else None
+    if not isinstance(rows, dict):
+        raise env.SetupError(f"spec {path}: no 'rows' mapping")
+    for name in ("step_error", "s11"):
+        r = rows.get(name)
+        if not r or r.get("kind") not in ("abs_max", "max") or not isinstance(r.get("limit"), (int, float)):
+            raise env.SetupError(f"spec {path}: row '{name}' needs kind and a numeric limit")
+    return rows
+
+
+def check(results: dict, spec: dict | None = None) -> dict:
+    """Pass/fail of every spec row over every condition, sample and setting.
+    A missing figure is a failure."""
+    spec = spec or load_spec()
+    field = {"step_error": "step_error_db", "s11": "s11_max_db"}
+    rows = {}
+    for name, row in spec.items():
+        key = field.get(name, name)
+        worst, where, missing = None, None, []
+        for c in results["conditions"] + (results.get("mc") or {}).get("samples", []):
+            cname = c.get("name", f"mc{c.get('seed')}")
+            for k, fig in c["figures"].items():
+                v = fig.get(key)
+                if v is None or not math.isfinite(v):
+                    missing.append(f"{cname}/{k}")
+                    continue
+                m = abs(v) if row["kind"] == "abs_max" else v
+                if worst is None or m > worst:
+                    worst, where = m, f"{cname}, setting {k}"
+        ok = worst is not None and not missing and worst <= row["limit"]
+        rows[name] = {"limit": row["limit"], "worst": worst, "worst_at": where, "missing": missing,
+                      "margin": None if worst is None else row["limit"] - worst, "pass": ok}
+    return {"rows": rows, "pass": all(r["pass"] for r in rows.values())}
+
+
+# ------------------------------------------------------------------ runs
+def _cond_result(name, corner, per_setting, t0):
+    return {"name": name, "corner": corner, "seconds": time.time() - t0,
+            "figures": {k: v for k, v in figures(per_setting).items()},
+            "band": {k: {"f_ghz": (r["f_hz"] / 1e9).tolist(),
+                         "s21_db": twoport.db20(r["s"][:, 1, 0]).tolist(),
+                         "s11_db": twoport.db20(r["s"][:, 0, 0]).tolist(),
+                         "s22_db": twoport.db20(r["s"][:, 1, 1]).tolist(),
+                         "nf_db": r["nf_db"].tolist()} for k, r in per_setting.items()}}
+
+
+def run(out: Path = BUILD / "bench", sz_att: dict | None = None, sch=None, corners=("tt", "ff", "ss"),
+        n_mc: int = 0, jobs: int | None = None, iip3: bool = False) -> dict:
+    """Chain benches at the corners and n_mc mismatch samples (tt) in a
+    thread pool of orla.env.jobs() ngspice processes."""
+    out = Path(out)
+    if sz_att is None and sch is None:
+        sz_att = json.loads((Path(__file__).with_name("sizes.json")).read_text())
+    nl = prepare(out, sz_att, sch)
+    jobs = jobs or env.jobs()
+    t0 = time.time()
+
+    def corner(c):
+        t = time.time()
+        return _cond_result(c, c, run_chain(nl, out / "cond" / c, c), t)
+
+    def sample(seed):
+        t = time.time()
+        r = _cond_result(f"mc{seed}", "tt", run_chain(nl, out / "mc" / f"s{seed}", "tt", mc_seed=seed), t)
+        r["seed"] = seed
+        return r
+
+    seeds = list(range(MC_SEED0, MC_SEED0 + n_mc))
+    with ThreadPoolExecutor(jobs) as ex:
+        fc = [ex.submit(corner, c) for c in corners]
+        fm = [ex.submit(sample, s) for s in seeds]
+        ip = [ex.submit(chain_iip3, nl, out / "ip3" / f"set{k}", k) for k in SETTINGS] if iip3 else []
+        conds = [f.result() for f in fc]
+        samples = [f.result() for f in fm]
+        ip3 = {k: f.result() for k, f in zip(SETTINGS, ip)}
+    res = {"conditions": conds, "mc": {"n": n_mc, "seed0": MC_SEED0, "samples": samples} if n_mc else None,
+           "iip3_tt": ip3 or None, "seconds": time.time() - t0}
+    res["step_errors"] = step_errors(res)
+    res["check"] = check(res)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "results.json").write_text(json.dumps(res, indent=1))
+    return res
+
+
+# ------------------------------------------------------------------ IIP3
+def chain_iip3(nl: dict, workdir, setting: int, corner="tt", levels=(-50.0, -40.0)) -> dict:
+    """Chain IIP3 at one setting: the LNA's two-tone bench (5.20/5.30 GHz,
+    coherent DFT, IM3 slope checked) with the attenuator after the LNA."""
+    wd = Path(workdir)
+    pts = []
+    for p in levels:
+        d = wd / f"pin{p:+.0f}"
+        h = chain_deck(nl, d, corner, ports=False)
+        # control levels of this setting (replace the setting-0 values)
+        lines = []
+        for line in h.splitlines(keepends=True):
+            name = line.split(" ", 1)[0].lower()[1:]
+            if line[:1].upper() == "V" and name in _controls(VDD_V, setting):
+                line = f"{line.rsplit('dc', 1)[0]}dc {_controls(VDD_V, setting)[name]}\n"
+            lines.append(line)
+        run_dir = ngspice.run(lna_bench.two_tone_deck("".join(lines), p), d, "twotone")
+        pts.append(lna_bench.two_tone_result(ngspice.load(run_dir / "tt.raw"), p))
+    slope = (pts[1]["pout_im3_dbm"] - pts[0]["pout_im3_dbm"]) / (levels[1] - levels[0])
+    if not 2.5 <= slope <= 3.5:
+        raise SimulationError(f"chain IIP3 setting {setting}: IM3 slope {slope:.2f}, no IIP3")
+    return {"iip3_dbm": pts[0]["iip3_dbm"], "im3_slope": slope}
+
+
+# ------------------------------------------------------------------ report
+def table(res: dict) -> str:
+    conds = {c["name"]: c for c in res["conditions"]}
+    names = [n for n in ("tt", "ff", "ss") if n in conds]
+    samples = (res.get("mc") or {}).get("samples", [])
+    head = (["setting", "nominal dB"] + [f"step {n}" for n in names] + ["worst err (corners)"] +
+            (["worst err (MC)"] if samples else []) + ["S11 max", "S22 max", "gain tt 5.15/5.25/5.35", "NF tt"] +
+            (["IIP3 tt"] if res.get("iip3_tt") else []))
+    out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for k in SETTINGS:
+        k_ = k if k in conds[names[0]]["figures"] else str(k)
+        fig = lambda c: c["figures"][k_]
+        steps = [f"{fig(conds[n])['step_db']['5.25']:.2f}" for n in names]
+        werr = max((fig(c)["step_error_db"] for c in res["conditions"]), key=abs)
+        row = [str(k), f"{NOMINAL_DB[k]:.0f}"] + steps + [f"{werr:+.2f}"]
+        if samples:
+            row.append(f"{max((fig(s)['step_error_db'] for s in samples), key=abs):+.2f}")
+        allc = res["conditions"] + samples
+        g = fig(conds["tt"])["gain_db"] if "tt" in conds else None
+        row += [f"{max(fig(c)['s11_max_db'] for c in allc):.1f}", f"{max(fig(c)['s22_max_db'] for c in allc):.1f}",
+                "/".join(f"{g[x]:.2f}" for x in ("5.15", "5.25", "5.35")) if g else "–",
+                f"{fig(conds['tt'])['nf_max_db']:.2f}" if "tt" in conds else "–"]
+        if res.get("iip3_tt"):
+            ip = res["iip3_tt"].get(k, res["iip3_tt"].get(str(k)))
+            row.append(f"{ip['iip3_dbm']:.1f} ({ip['im3_slope']:.2f})")
+        out.append("| " + " | ".join(row) + " |")
+    return "\n".join(out)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--sizes", default=str(Path(__file__).with_name("sizes.json")))
+    ap.add_argument("--sch", default=None, help="attenuator schematic to simulate (default: from the sizes)")
+    ap.add_argument("--mc", type=int, default=20)
+    ap.add_argument("--iip3", action="store_true", help="two-tone chain IIP3 per setting at tt")
+    ap.add_argument("--out", default=str(BUILD / "bench"))
+    a = ap.parse_args(argv)
+    try:
+        sz = json.loads(Path(a.sizes).read_text())
+        res = run(Path(a.out), sz, Path(a.sch).resolve() if a.sch else None, n_mc=a.mc, iip3=a.iip3)
+    except (env.SetupError, SimulationError, OSError, ValueError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    print(table(res))
+    print(f"\nstep errors (worst per setting): {res['step_errors']}")
+    for n, r in res["check"]["rows"].items():
+        print(f"{n}: worst {r['worst']:.3f} at {r['worst_at']}, limit {r['limit']} -> {'PASS' if r['pass'] else 'FAIL'}")
+    print(f"\nRESULT: {'PASS' if res['check']['pass'] else 'FAIL'}  ({res['seconds']:.1f} s)")
+    return 0 if res["check"]["pass"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

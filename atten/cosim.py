@@ -1,0 +1,279 @@
+"""Co-simulation of the attenuator's serial register in ngspice (XSPICE
+d_cosim + Verilator).
+
+* `build()` compiles atten/rtl/atten_reg.v with ngspice's `vlnggen` script
+  into build/atten/cosim/atten_reg.so (+ atten_reg_obj_dir/).  vlnggen exits 0
+  even when Verilator fails, so the .so is deleted first and must exist after.
+* The d_cosim port order is Verilator's: it is read from the generated
+  `atten_reg_obj_dir/inputs.h` / `outputs.h`, never assumed.  A vector port
+  (gain_sel[1:0]) occupies msb..lsb consecutive digital pins.
+* `write_sequence(codes)` gives the PWL stimulus of ideal harness sources on
+  the analog nodes clk, rst_n, sdata, load: a reset, then for every code two
+  data bits (MSB first), one load cycle and `settle` idle cycles.
+* `deck(...)` is the transient netlist: the PWL sources, adc_bridges, ONE
+  d_cosim instance (two instances crashed ngspice here) and dac_bridges back
+  to 0 / vdd analog nodes  sw6_on sw6_off sw12_on sw12_off gain_sel1 gain_sel0.
+  A caller adds the analog attenuator with `extra_netlist` (e.g. `.include`
+  of its subckt and an instance wired to the node names above, RF sources and
+  probes) and names further vectors to save with `extra_save`.
+* `run(codes, ...)` runs it and returns, for every write, its load-edge time
+  and the analog control levels just before the load edge and after it
+  settled, plus all saved vectors (for RF measurements after each write).
+
+Timing (period T): data and load change at n*T, clk rises at (n+1/2)*T.
+adc_bridge + d_cosim + dac_bridge delay the outputs by ~2 ns after the edge,
+so T >= 10 ns leaves margin.  Only tran sees the register state: ac/sp/noise
+analyses see the digital state at t = 0 (see ../shared/TOOLCHAIN.md)."""
+from __future__ import annotations
+
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from orla import env, ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "atten" / "rtl" / "atten_reg.v"
+TOP = "atten_reg"
+BUILD = ROOT / "build" / "atten" / "cosim"
+
+IN_PORTS = ("clk", "rst_n", "sdata", "load")          # harness-driven inputs
+CONTROLS = ("sw6_on", "sw6_off", "sw12_on", "sw12_off")
+VDD = 1.2
+
+
+# --------------------------------------------------------------- build
+def vlnggen_script() -> Path:
+    """ngspice's vlnggen, found beside the ngspice on PATH."""
+    ng = Path(env.require_tool("ngspice")).resolve()
+    script = ng.parent.parent / "share" / "ngspice" / "scripts" / "vlnggen"
+    if not script.is_file():
+        raise env.SetupError(f"ngspice's 'vlnggen' script not found at share/ngspice/scripts beside "
+                             f"the ngspice on PATH ({ng}): an ngspice built with XSPICE/d_cosim is needed.")
+    return script
+
+
+def build(builddir=BUILD, rtl=RTL, force: bool = False) -> Path:
+    """Compile `rtl` (top module = file stem) into builddir/<stem>.so with
+    vlnggen; reuse a previous build of the identical source unless force."""
+    env.require_tool("verilator")
+    script = vlnggen_script()
+    rtl = Path(rtl).resolve()
+    bd = Path(builddir)
+    bd.mkdir(parents=True, exist_ok=True)
+    stem = rtl.stem
+    so = bd / f"{stem}.so"
+    stamp = bd / f"{stem}.sha256"
+    digest = hashlib.sha256(rtl.read_bytes()).hexdigest()
+    if not force and so.is_file() and stamp.is_file() and stamp.read_text() == digest:
+        return so
+    so.unlink(missing_ok=True)
+    stamp.unlink(missing_ok=True)
+    shutil.rmtree(bd / f"{stem}_obj_dir", ignore_errors=True)
+    # the `--` stops ngspice from taking the Verilator options as its own
+    p = subprocess.run(["ngspice", "--", str(script), "-j", "0", str(rtl)], cwd=bd,
+                       env=env.tool_env(), capture_output=True, text=True, timeout=600)
+    (bd / "vlnggen.log").write_text(p.stdout + p.stderr)
+    if not so.is_file():   # vlnggen exits 0 even when Verilator failed
+        tail = "\n".join((p.stdout + p.stderr).splitlines()[-15:])
+        raise env.SetupError(f"vlnggen did not produce {so.name} (Verilator/g++ failed?), "
+                             f"see {bd / 'vlnggen.log'}:\n{tail}")
+    stamp.write_text(digest)
+    return so
+
+
+_VL = re.compile(r"VL_DATA\(\s*\d+\s*,\s*(\w+)\s*,\s*(\d+)\s*,\s*(\d+)\s*\)")
+
+
+def ports(so) -> tuple[list[str], list[str]]:
+    """d_cosim pin names in Verilator's order from <stem>_obj_dir/inputs.h and
+    outputs.h; a vector port name[msb:lsb] gives pins name<msb> .. name<lsb>."""
+    obj = Path(so).with_name(Path(so).stem + "_obj_dir")
+    out = []
+    for h in ("inputs.h", "outputs.h"):
+        f = obj / h
+        if not f.is_file():
+            raise env.SetupError(f"{f} missing: rebuild the co-simulation library")
+        pins = []
+        for name, msb, lsb in _VL.findall(f.read_text()):
+            msb, lsb = int(msb), int(lsb)
+            if msb == 0 and lsb == 0:
+                pins.append(name)
+            else:
+                pins += [f"{name}{i}" for i in range(msb, lsb - 1, -1)]
+        out.append(pins)
+    if (obj / "inouts.h").is_file() and _VL.search((obj / "inouts.h").read_text()):
+        raise env.SetupError("the register has inout ports: not supported by this harness")
+    return out[0], out[1]
+
+
+# --------------------------------------------------------------- stimulus
+@dataclass
+class Sequence:
+    codes: list[int]
+    period: float
+    text: str                       # netlist lines of the harness sources
+    t_load: list[float]             # rising clk edge with load = 1, per write
+    t_before: list[float]           # sample time just before that edge
+    t_after: list[float]            # sample time after the write settled
+    t_stop: float
+    waves: dict = field(default_factory=dict)   # port -> [(t, v)]
+
+    def __str__(self):
+        return self.text
+
+
+def _pwl(points, vdd, tr):
+    """PWL from a list of (time, level 0/1) steps with edge time tr."""
+    pts = [(0.0, points[0][1] * vdd)]
+    for t, b in points[1:]:
+        v_prev = pts[-1][1]
+        if b * vdd == v_prev:
+            continue
+        pts.append((t, v_prev))
+        pts.append((t + tr, b * vdd))
+    return pts
+
+
+def write_sequence(codes, period: float = 10e-9, vdd: float = VDD, settle: int = 2,
+                   reset_cycles: int = 2, t_edge: float = 100e-12) -> Sequence:
+    """PWL harness for serial writes of `codes` (each 0..3).
+
+    Cycle n spans [n*T, (n+1)*T); sdata/load are set at n*T, clk rises at
+    (n+1/2)*T and falls at (n+1)*T.  rst_n starts high, falls at 0.2*T (a real
+    negedge: the asynchronous reset) and rises at reset_cycles*T.  Each write:
+    cycle 1 sdata = bit1, cycle 2 sdata = bit0, cycle 3 load = 1 (sdata 0),
+    then `settle` idle cycles.  The "after" sample is 0.1*T before the end of
+    the last idle cycle, the "before" sample 0.1*T before the load edge."""
+    codes = [int(c) for c in codes]
+    if not codes or any(c not in (0, 1, 2, 3) for c in codes):
+        raise ValueError(f"codes must be a non-empty list of 0..3, got {codes}")
+    T = float(period)
+    sd, ld = [(0.0, 0)], [(0.0, 0)]
+    t_load, t_before, t_after = [], [], []
+    n = reset_cycles
+    for c in codes:
+        for bit in ((c >> 1) & 1, c & 1):
+            sd.append((n * T, bit)); ld.append((n * T, 0)); n += 1
+        sd.append((n * T, 0)); ld.append((n * T, 1))
+        t_load.append((n + 0.5) * T)
+        t_before.append((n + 0.4) * T)
+        n += 1
+        ld.append((n * T, 0))
+        n += settle
+        t_after.append((n - 0.1) * T)
+    n_cycles = n
+    clk = [(0.0, 0)]
+    for k in range(n_cycles):
+        clk += [((k + 0.5) * T, 1), ((k + 1) * T, 0)]
+    rst = [(0.0, 1), (0.2 * T, 0), (reset_cycles * T, 1)]
+    waves = {"clk": clk, "rst_n": rst, "sdata": sd, "load": ld}
+    lines = ["* serial-write harness (ideal sources): codes " + " ".join(map(str, codes))]
+    for name, steps in waves.items():
+        pts = _pwl(steps, vdd, t_edge)
+        body = " ".join(f"{t:.6g} {v:.6g}" for t, v in pts)
+        lines.append(f"V_{name} {name} 0 PWL({body})")
+    return Sequence(codes, T, "\n".join(lines) + "\n", t_load, t_before, t_after,
+                    n_cycles * T, waves)
+
+
+# --------------------------------------------------------------- deck
+def deck(seq: Sequence, so, workdir, extra_netlist: str = "", extra_save=(),
+         vdd: float = VDD, tstep: float | None = None, tmax: float | None = None,
+         header: str = "") -> str:
+    """Transient netlist: harness -> adc_bridge -> one d_cosim -> dac_bridge.
+    `header` goes first (e.g. model .lib lines for the analog part)."""
+    ins, outs = ports(so)
+    if sorted(ins) != sorted(IN_PORTS):
+        raise env.SetupError(f"register inputs {ins} do not match the harness {IN_PORTS}")
+    so_rel = os.path.relpath(Path(so).resolve(), Path(workdir).resolve())
+    tstep = tstep or seq.period / 100
+    tmax = tmax or seq.period / 50
+    save = ["clk", "rst_n", "sdata", "load"] + outs + list(extra_save)
+    save = list(dict.fromkeys(save))
+    dac_lines = "\n".join(f"A_dac_{p} [d_{p}] [{p}] dac_ctl" for p in outs)
+    return f"""* atten_reg co-simulation (d_cosim + Verilator)
+{header}
+{seq.text}
+* digital side: d_cosim pin order as Verilator's inputs.h / outputs.h
+A_adc [{' '.join(ins)}] [{' '.join('d_' + p for p in ins)}] adc_h
+.model adc_h adc_bridge(in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g})
+A_reg [{' '.join('d_' + p for p in ins)}] [{' '.join('d_' + p for p in outs)}] reg_model
+.model reg_model d_cosim(simulation="{so_rel}")
+{dac_lines}
+.model dac_ctl dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} t_rise=100p t_fall=100p)
+* ---- caller's analog circuit and probes
+{extra_netlist}
+* ----
+.control
+set noaskquit
+save {' '.join(save)}
+tran {tstep:.4g} {seq.t_stop:.6g} 0 {tmax:.4g}
+write cosim.raw
+quit
+.endc
+.end
+"""
+
+
+@dataclass
+class Write:
+    code: int
+    t_load: float
+    before: dict      # control node -> V just before the load edge
+    after: dict       # control node -> V after the write settled
+
+
+@dataclass
+class Result:
+    sequence: Sequence
+    writes: list[Write]
+    vectors: dict     # all saved vectors; 'time' is the axis
+    workdir: Path
+
+    def at(self, name: str, t: float) -> float:
+        return float(np.interp(t, self.vectors["time"], self.vectors[name]))
+
+
+def run(codes, workdir=None, period: float = 10e-9, extra_netlist: str = "", extra_save=(),
+        header: str = "", vdd: float = VDD, settle: int = 2, tstep=None, tmax=None,
+        timeout: float = 600, so=None, reset_cycles: int = 2) -> Result:
+    """Build (if needed), write the deck, run the tran, sample each write.
+    reset_cycles: idle cycles in reset before the first write (time for an
+    analog circuit on the control nodes to settle)."""
+    so = Path(so) if so else build()
+    wd = Path(workdir) if workdir else BUILD / "run"
+    wd.mkdir(parents=True, exist_ok=True)
+    seq = write_sequence(codes, period, vdd, settle, reset_cycles)
+    text = deck(seq, so, wd, extra_netlist, extra_save, vdd, tstep, tmax, header)
+    ngspice.run(text, wd, "cosim", timeout=timeout)
+    vecs = ngspice.load(wd / "cosim.raw")
+    vecs = {k.lower(): np.real(v) if k.lower() == "time" else v for k, v in vecs.items()}
+    # plain node names: v(sw6_on) -> sw6_on
+    for k in list(vecs):
+        m = re.fullmatch(r"v\((.+)\)", k)
+        if m:
+            vecs.setdefault(m.group(1), vecs[k])
+    res = Result(seq, [], vecs, wd)
+    missing = [n for n in CONTROLS if n not in vecs]
+    if missing:
+        raise ngspice.SimulationError(f"co-simulation saved no vector for {missing}")
+    for i, c in enumerate(seq.codes):
+        res.writes.append(Write(
+            c, seq.t_load[i],
+            {n: res.at(n, seq.t_before[i]) for n in CONTROLS},
+            {n: res.at(n, seq.t_after[i]) for n in CONTROLS}))
+    return res
+
+
+def expected_levels(code: int, vdd: float = VDD) -> dict:
+    """Control levels the decode must give for setting `code`."""
+    b0, b1 = code & 1, (code >> 1) & 1
+    return {"sw6_on": b0 * vdd, "sw6_off": (1 - b0) * vdd,
+            "sw12_on": b1 * vdd, "sw12_off": (1 - b1) * vdd}

@@ -1,0 +1,182 @@
+"""Attenuator sign-off: layout (atten/layout.py) -> DRC (the kit's full deck,
+and the density deck's Slt.i slit rules) -> LVS against the xschem LVS
+netlist of atten/xschem/atten.sch -> device check (every nmos PCell's finger
+count and width against the sizes: the kit's LVS compares W and L, not ng)
+-> active area -> PNG and JSON summary.
+
+    python -m atten.signoff [--out build/atten]
+
+Writes <out>/layout/atten.gds, <out>/layout.png and <out>/signoff.json (tool runs
+under <out>/signoff/);
+exits 1 when a sign-off check fails, 2 when a tool did not produce its result."""
+from __future__ import annotations
+
+import argparse
+import json
+import shutil
+import sys
+import time
+from pathlib import Path
+
+from orla import env, signoff
+from atten import layout, schematic
+from lna.layout import _klayout
+from lna.signoff_flow import png
+
+HERE = Path(__file__).parent
+CELL = layout.CELL
+SCH = HERE / "xschem" / "atten.sch"
+DEVICE_KINDS = ("nmos", "rppd", "rhigh")
+
+
+def write_layout(sz: dict, out: Path, fault=None) -> Path:
+    return layout.write(sz, Path(out) / f"{CELL}.gds", fault=fault)
+
+
+def drc(gds: Path, out: Path) -> dict:
+    r = signoff.run_drc(gds, CELL, out)
+    r["errors_total"] = sum(r["main"].values()) + sum(r["slit"].values())
+    r["pass"] = r["errors_total"] == 0
+    return r
+
+
+def lvs(gds: Path, sch: Path, out: Path) -> dict:
+    out = Path(out)
+    if out.exists():
+        shutil.rmtree(out)
+    cdl = schematic.netlist(sch, out / f"{CELL}_lvs.spice", lvs=True)
+    r = signoff.run_lvs(gds, cdl, CELL, out / "run")
+    r["cdl"] = str(cdl)
+    return r
+
+
+def _kind(cell) -> str:
+    return cell.name.split("$")[0]
+
+
+def devices(gds: Path, sz: dict) -> dict:
+    """Finger count and total gate width of every nmos PCell in the layout,
+    matched one to one against the switches of the sizes."""
+    db = _klayout()
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(CELL)
+    found = []
+    for inst in top.each_inst():
+        if _kind(inst.cell) != "nmos":
+            continue
+        c = inst.cell
+        act = db.Region(c.begin_shapes_rec(ly.layer(1, 0)))
+        gates = (db.Region(c.begin_shapes_rec(ly.layer(5, 0))) & act).merged()
+        found.append({"ng": gates.count(),
+                      "w_um": round(sum(g.bbox().height() for g in gates.each()) * ly.dbu, 4),
+                      "l_um": round(min(g.bbox().width() for g in gates.each()) * ly.dbu, 4)})
+    want = [{"name": f"{n}{k[1:]}", "ng": sec[m]["ng"], "w_um": sec[m]["w_um"], "l_um": sec[m]["l_um"]}
+            for k, sec in sz["sections"].items() for n, m in (("MSER", "m_ser"), ("MSH", "m_sh"))]
+    left = list(found)
+    rows = []
+    for w in want:
+        hit = next((f for f in left if f["ng"] == w["ng"] and abs(f["w_um"] - w["w_um"]) < 1e-3
+                    and abs(f["l_um"] - w["l_um"]) < 1e-3), None)
+        if hit:
+            left.remove(hit)
+        rows.append({**w, "found": hit is not None})
+    ok = all(r["found"] for r in rows) and not left
+    return {"pass": ok, "switches": rows, "unexpected": left}
+
+
+def area(gds: Path) -> dict:
+    """Active area: bounding box of every device (nmos, rppd, rhigh PCells)
+    and the guard rings (pSD drawn in the top cell); the sum of the device
+    footprints beside it, and the block's bounding box."""
+    db = _klayout()
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(CELL)
+    box = db.DBox()
+    fsum = 0.0
+    for inst in top.each_inst():
+        if _kind(inst.cell) in DEVICE_KINDS:
+            bb = inst.dbbox()
+            box += bb
+            fsum += bb.area()
+    for p in db.Region(top.shapes(ly.layer(14, 0))).each():
+        box += p.bbox().to_dtype(ly.dbu)
+    blk = top.dbbox()
+    return {"mm2": box.area() * 1e-6, "bbox_um": [round(v, 3) for v in (box.left, box.bottom, box.right, box.top)],
+            "width_um": round(box.width(), 3), "height_um": round(box.height(), 3),
+            "device_sum_mm2": fsum * 1e-6, "block_mm2": blk.area() * 1e-6,
+            "source": "layout: bounding box of all devices (nmos, rppd, rhigh) and the guard rings"}
+
+
+def _rel(v):
+    """Paths in the summary relative to the working folder (no machine paths)."""
+    if isinstance(v, dict):
+        return {k: _rel(x) for k, x in v.items()}
+    if isinstance(v, list):
+        return [_rel(x) for x in v]
+    if isinstance(v, str):
+        cwd = str(Path.cwd().resolve())
+        return v.replace(cwd + "/", "").replace(cwd, ".")
+    return v
+
+
+def run(sz: dict, sch: Path, out: Path, fault=None) -> dict:
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    t, res = {}, {}
+    t0 = time.time()
+    gds = write_layout(sz, out / "layout", fault)
+    png(gds, out / "layout.png")
+    res["gds"], res["png"] = str(gds), str(out / "layout.png")
+    t["layout + png"] = time.time() - t0
+    t0 = time.time()
+    res["drc"] = drc(gds, out / "signoff" / "drc")
+    t["drc"] = time.time() - t0
+    t0 = time.time()
+    res["lvs"] = lvs(gds, sch, out / "signoff" / "lvs")
+    t["lvs"] = time.time() - t0
+    t0 = time.time()
+    res["devices"] = devices(gds, sz)
+    res["area"] = area(gds)
+    t["layout checks"] = time.time() - t0
+    res["timing_s"] = t
+    res["pass"] = bool(res["drc"]["pass"] and res["lvs"]["match"] and res["devices"]["pass"])
+    (out / "signoff.json").write_text(json.dumps(_rel(res), indent=1, default=str))
+    return res
+
+
+def summary(r: dict) -> str:
+    d = r["drc"]
+    a = r["area"]
+    lines = [f"DRC: {d['errors_total']} errors (main deck {sum(d['main'].values())}, Slt.i {sum(d['slit'].values())})"
+             + (f" {d['main']} {d['slit']}" if d["errors_total"] else "")
+             + f"; density/fill (not applicable to a block): {sum(d['density'].values())} {sorted(d['density'])}",
+             f"LVS: {'match' if r['lvs']['match'] else 'NO MATCH'}"
+             + ("" if r["lvs"]["match"] else "\n  " + "\n  ".join(r["lvs"]["details"][:15])),
+             f"switch sizes (ng, W, L per PCell): {'as sized' if r['devices']['pass'] else r['devices']}",
+             f"active area {a['mm2']:.5f} mm2 ({a['width_um']:.1f} x {a['height_um']:.1f} um; "
+             f"device footprints {a['device_sum_mm2']:.5f} mm2)",
+             "", "| sign-off stage | seconds |", "|---|---|"]
+    lines += [f"| {k} | {v:.1f} |" for k, v in r["timing_s"].items()]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--sizes", default=str(HERE / "sizes.json"))
+    ap.add_argument("--sch", default=str(SCH))
+    ap.add_argument("--out", default="build/atten")
+    ap.add_argument("--fault", default=None, choices=[f for f in layout.FAULTS if f])
+    a = ap.parse_args(argv)
+    try:
+        r = run(json.loads(Path(a.sizes).read_text()), Path(a.sch), Path(a.out), a.fault)
+    except (env.SetupError, signoff.SignoffError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    print(summary(r))
+    return 0 if r["pass"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

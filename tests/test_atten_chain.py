@@ -1,0 +1,96 @@
+"""Stepped attenuator after the LNA (issue 5): the chain LNA + attenuator at
+tt/ff/ss and a short mismatch Monte Carlo meets atten/spec.yaml (every step
+within +-1 dB of 6k dB over 5.15-5.35 GHz, S11 < -10 dB at every setting),
+and planted faults (a shrunk switch) make the step check fail."""
+import json
+import time
+from pathlib import Path
+
+import pytest
+
+from atten import bench, faults, schematic
+from timing import TIMES
+
+ROOT = Path(__file__).resolve().parents[1]
+N_MC = 20
+
+
+@pytest.fixture(scope="module")
+def chain(tmp_path_factory):
+    t0 = time.time()
+    res = bench.run(tmp_path_factory.mktemp("atten_chain"), corners=("tt", "ff", "ss"), n_mc=N_MC)
+    TIMES.append((f"atten chain: tt/ff/ss + MC {N_MC}", time.time() - t0))
+    return res
+
+
+def test_committed_schematic_is_what_the_sizes_give(tmp_path):
+    sz = json.loads((ROOT / "atten/sizes.json").read_text())
+    new = schematic.write(sz, tmp_path / "atten.sch")
+    assert new.read_text() == (ROOT / "atten/xschem/atten.sch").read_text()
+
+
+def test_every_step_within_tolerance(chain):
+    spec = bench.load_spec()
+    tol = spec["step_error"]["limit"]
+    assert tol == 1.0
+    conds = chain["conditions"] + chain["mc"]["samples"]
+    assert {c["name"] for c in chain["conditions"]} == {"tt", "ff", "ss"}
+    assert len(chain["mc"]["samples"]) == N_MC
+    for c in conds:
+        assert set(map(int, c["figures"])) == {0, 1, 2, 3}
+        for k, fig in c["figures"].items():
+            steps = fig["step_db"].values()
+            assert all(abs(s - 6 * int(k)) <= tol for s in steps), (c["name"], k, fig["step_db"])
+            assert abs(fig["step_error_db"]) <= tol, (c["name"], k, fig["step_error_db"])
+    errs = bench.step_errors(chain)
+    assert set(errs) == {0, 1, 2, 3} and all(abs(e) <= tol for e in errs.values()), errs
+    assert chain["check"]["rows"]["step_error"]["pass"]
+
+
+def test_s11_below_limit_at_every_setting(chain):
+    lim = bench.load_spec()["s11"]["limit"]
+    for c in chain["conditions"] + chain["mc"]["samples"]:
+        for k, fig in c["figures"].items():
+            assert fig["s11_max_db"] < lim, (c["name"], k, fig["s11_max_db"])
+    assert chain["check"]["rows"]["s11"]["pass"] and chain["check"]["pass"]
+
+
+@pytest.mark.parametrize("section,switch,factor", [("a12", "m_ser", 8), ("a12", "m_sh", 4)])
+def test_shrunk_switch_is_caught(tmp_path, section, switch, factor):
+    t0 = time.time()
+    sch = faults.shrunk_switch(section, switch, factor, dst=tmp_path / "design")
+    committed = (ROOT / "atten/xschem/atten.sch").read_text()
+    assert sch.read_text() != committed                                  # the copy carries the fault
+    res = bench.run(tmp_path / "b", sch=sch, corners=("tt", "ff", "ss"), n_mc=0)
+    TIMES.append((f"atten planted fault: {section}.{switch} W/{factor}", time.time() - t0))
+    assert not res["check"]["rows"]["step_error"]["pass"]
+    assert not res["check"]["pass"]
+    errs = bench.step_errors(res)
+    assert abs(errs[2]) > 1.0 and abs(errs[3]) > 1.0, errs                # the 12 dB section's settings
+    assert abs(errs[1]) <= 1.0, errs                                     # the 6 dB step is untouched
+
+
+def test_bypass_switch_quarter_width_is_visible(chain, tmp_path):
+    """The brief's example fault (12 dB bypass switch W/4) costs the 12 dB
+    step ~0.7 dB: the bench sees it, but it stays inside +-1 dB (the smaller
+    switch also has less junction capacitance), so it is not a spec failure."""
+    sch = faults.shrunk_switch("a12", "m_ser", 4, dst=tmp_path / "design")
+    res = bench.run(tmp_path / "b", sch=sch, corners=("tt",), n_mc=0)
+    good = next(c for c in chain["conditions"] if c["name"] == "tt")["figures"]
+    bad = res["conditions"][0]["figures"]
+    shift = good[2]["step_db"]["5.25"] - bad[2]["step_db"]["5.25"]
+    assert shift > 0.5, shift
+
+
+def test_committed_datasheet_figures_are_this_run(chain):
+    """The committed atten/datasheet.md rests on atten/datasheet_results.json;
+    CI's run must reproduce its tt per-setting figures."""
+    ds = json.loads((ROOT / "atten/datasheet_results.json").read_text())["per_setting_tt"]
+    tt = next(c for c in chain["conditions"] if c["name"] == "tt")["figures"]
+    for k, ref in ds.items():
+        fig = tt[int(k)] if int(k) in tt else tt[k]
+        for f, v in ref["step_db"].items():
+            assert fig["step_db"][f] == pytest.approx(v, abs=0.02), (k, f)
+        for f, v in ref["gain_db"].items():
+            assert fig["gain_db"][f] == pytest.approx(v, abs=0.02), (k, f)
+        assert fig["s11_max_db"] == pytest.approx(ref["s11_max_db"], abs=0.1), k

@@ -1,0 +1,63 @@
+"""Sign-off of the attenuator layout (issue 5): atten/layout.py generated
+from atten/sizes.json is clean under the kit's full DRC deck (Slt.i slit
+rules included), matches the xschem LVS netlist of atten/xschem/atten.sch,
+every switch PCell has the sized ng/W/L; and planted faults (a mis-sized
+bypass switch, a mis-sized bridge resistor) are caught by LVS."""
+import json
+import time
+from pathlib import Path
+
+import pytest
+
+from atten import signoff as so
+from timing import TIMES
+
+ROOT = Path(__file__).resolve().parents[1]
+SZ = json.loads((ROOT / "atten/sizes.json").read_text())
+SCH = ROOT / "atten/xschem/atten.sch"
+
+
+@pytest.fixture(scope="module")
+def signoff(tmp_path_factory):
+    out = tmp_path_factory.mktemp("atten_signoff")
+    t0 = time.time()
+    r = so.run(SZ, SCH, out)
+    for k, v in r["timing_s"].items():
+        TIMES.append((f"atten sign-off: {k}", v))
+    TIMES.append(("atten sign-off: total", time.time() - t0))
+    print(so.summary(r))
+    return {"r": r, "out": out}
+
+
+def test_drc_full_deck_clean(signoff):
+    d = signoff["r"]["drc"]
+    assert d["main"] == {} and d["slit"] == {}, (d["main"], d["slit"])
+    assert d["errors_total"] == 0 and d["pass"]
+
+
+def test_lvs_matches(signoff):
+    lv = signoff["r"]["lvs"]
+    assert lv["match"], lv["details"][:20]
+    text = Path(lv["extracted"]).read_text()
+    assert text.count("sg13_lv_nmos") == 4 and text.count(" rppd ") == 8 and text.count(" rhigh ") == 5
+
+
+def test_switch_sizes_and_outputs(signoff):
+    r, out = signoff["r"], signoff["out"]
+    assert r["devices"]["pass"], r["devices"]
+    assert 0 < r["area"]["mm2"] < 0.02
+    assert (out / "layout.png").stat().st_size > 10000
+    assert json.loads((out / "signoff.json").read_text())["pass"] is True
+
+
+@pytest.mark.parametrize("fault,layout_dev,sch_dev", [
+    ("mser12_missized", "W=138", "W=142"),        # bypass switch two fingers short
+    ("r1_6_missized", "w=5.6", "w=6.1"),          # bridge resistor 0.5 um narrow
+])
+def test_lvs_catches(fault, layout_dev, sch_dev, tmp_path):
+    t0 = time.time()
+    gds = so.write_layout(SZ, tmp_path / "l", fault=fault)
+    r = so.lvs(gds, SCH, tmp_path / "lvs")
+    TIMES.append((f"atten planted fault {fault}: LVS", time.time() - t0))
+    assert r["match"] is False
+    assert any(layout_dev in d and sch_dev in d for d in r["details"]), r["details"][:10]

@@ -12,16 +12,19 @@ its serial register.
 make all     # main job: characterise M1, Pucel fit, size, first cut, schematic, benches over
              # 45 corners + Monte Carlo 500, layout, DRC, LVS, extraction, post-layout
              # benches, spec check, datasheet -> lna/
+             # then the attenuator + serial register: sizing, chain benches
+             # (tt/ff/ss + Monte Carlo), co-simulation, datasheet -> atten/
 make test    # the tests (CI runs this through .ci/run): all corners, Monte Carlo 50,
-             # spec check, sign-off and post-layout benches, planted faults
+             # spec check, sign-off and post-layout benches, planted faults,
+             # register (Icarus), co-simulation (Verilator + d_cosim), chain benches
 ```
 
-The datasheet is `lna/datasheet.md`; the milestone-1 sizing report is
+The datasheets are `lna/datasheet.md` and `atten/datasheet.md`; the milestone-1 sizing report is
 `lna/milestone1_report.md`.
 
 Both create `.venv` (pinned packages from `requirements.txt`) on first use.
 They need `PDK_ROOT` pointing at a folder that holds `ihp-sg13g2`, and
-`ngspice`, `klayout` and `xschem` on `PATH`; anything missing stops with an
+`ngspice`, `klayout`, `xschem`, `iverilog`/`vvp` and `verilator` on `PATH`; anything missing stops with an
 error that names it.  The machine may export `PDK=sky130A`: the Makefile and
 every tool call force `PDK=ihp-sg13g2`.  Generated files go to `build/`
 (git-ignored); the main job copies the short report and its figures into
@@ -44,6 +47,10 @@ every tool call force `PDK=ihp-sg13g2`.  Generated files go to `build/`
 | `lna/layout_checks.py` | M1 enclosed by a closed p+ guard ring on VSS; active area excluding spirals |
 | `lna/signoff_flow.py`, `orla/signoff.py` | DRC (full deck + Slt.i), LVS (verdict parsed from the log), kpex RC extraction, post-layout benches |
 | `lna/postlayout.py` | extracted core + MIM models + spiral models = the post-layout netlist |
+| `lna/layout_parasitics.json` | layout wiring capacitance between schematic nets (from an extraction), carried by the schematic view |
+| `atten/` | next release: stepped attenuator (two bridged-T sections, 6 + 12 dB) sized as code (`sizing.py`), xschem schematic, chain bench LNA + attenuator (`bench.py`), spec (`spec.yaml`), datasheet |
+| `atten/rtl/` | serial control register (Verilog) and its Icarus self-checking test bench |
+| `atten/cosim.py`, `atten/cosim_bench.py` | register built by Verilator for XSPICE d_cosim; one transient writes each setting serially and measures the chain gain after each write |
 | `lna/milestone1_report.md` | generated report: fit, sizes, spirals, spec decision row by row, FOM |
 | `lna/sizes.json`, `lna/xschem/lna.sch` | the design as generated (CI checks they are what the code gives) |
 
@@ -83,13 +90,29 @@ every tool call force `PDK=ihp-sg13g2`.  Generated files go to `build/`
 
 * **Extraction.** kpex stops on the `inductor` device class, so the block is
   extracted without its spirals: their lead ends carry the labels `nlg`, `g1`,
-  `ns`, `nd`, and the lumped spiral models are attached there.  kpex also
-  drops the MIM capacitors; the kit's `cap_cmim` model is attached at their
-  nets.  kpex extracts the poly gate resistance of every finger (lumped, so
-  ~1.5x the distributed R_g of the schematic model); the post-layout view uses
-  it instead of the schematic's geometric R_g.  Two-tone transients of the
-  extracted netlist (~10k nodes) use ngspice's KLU solver (same IIP3 as the
-  default solver to 1e-8 dB on the schematic, 5x faster here).
+  `ns`, `nd`, and the lumped spiral models are attached there.  kpex keeps the
+  MIM capacitors as plate capacitance (C_in, C_out within 0.5 % of drawn), so
+  they are not attached again.  kpex extracts the poly gate resistance of every
+  finger; the post-layout view uses it instead of the schematic's geometric R_g.
+* **Fingers of the extracted view.**  kpex writes every finger as a separate
+  one-finger `sg13_lv_nmos`.  The kit model is not additive over fingers (outer
+  fringe `cfrw/ng`, end-strip diffusion on every ng = 1 device): 72 one-finger
+  devices carry C_gg 235 fF where the drawn ng = 72 device has 178 fF, and
+  C_gd 88 fF against 60 fF (5.25 GHz, measured here).  Each extracted finger is
+  therefore written as 1/ng of its drawn device (w, l, ng as drawn, m = 1/ng)
+  at its own extracted terminals.
+* **Layout capacitance in the schematic view.**  The schematic benches and the
+  sizing trims carry the layout's wiring capacitance between schematic nets as
+  test-harness capacitors (`lna/layout_parasitics.json`, written by an
+  extraction).  Every sign-off compares a fresh extraction with it (15 % or
+  1 fF per net pair) and fails when they differ: after a layout change, copy
+  `build/lna/signoff/pex/layout_parasitics.json` into `lna/` and re-run.
+* **Two-tone post-layout** at -40/-30 dBm: at -50 dBm the extracted view's
+  IM3 sits on the transient's numerical floor; two-tone transients of the
+  extracted netlist (~10k nodes) use ngspice's KLU solver.
+* **OpenMP** in the kit's OSDI models: every ngspice runs with
+  `OMP_NUM_THREADS=1` and `OMP_WAIT_POLICY=passive` (two runs sharing two
+  cores otherwise spin: 2-14 s instead of 0.25 s per chain run).
 * **Area** is the bounding box of every device except the spirals (guard
   rings included), measured on the GDS.
 
