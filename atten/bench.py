@@ -60,7 +60,10 @@ def prepare(workdir, sz_att: dict | None = None, sch=None) -> dict:
     if sch is None:
         sch = schematic.write(sz_att, xs / "atten.sch")
     att = schematic.netlist(Path(sch), xs / "atten_sim.spice")
-    lna = lna_schematic.netlist(LNA_SCH, xs / "lna_sim.spice")
+    # the LNA's schematic view: its netlist plus the layout-capacitance
+    # estimate its sizing was trimmed with (lna/layout_parasitics.json)
+    lna = lna_netlist.with_estimate(lna_schematic.netlist(LNA_SCH, xs / "lna_sim.spice"),
+                                    xs / "lna_sim_est.spice")
     return {"atten": att, "lna": lna, "pins": schematic.subckt_pins(att)}
 
 
