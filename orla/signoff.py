@@ -105,12 +105,15 @@ def run_drc(gds: Path, cell: str, run_dir: Path, timeout: float = 1800) -> dict:
         d = run_dir / sub
         want = "*_full.lyrdb" if sub == "main" else "*_density.lyrdb"
         # the merged report exists only when every part of the deck ran; KLayout
-        # crashed here once (exit 11) in the maximal deck: one retry, then an error
-        for attempt in (1, 2):
+        # crashed here (exit 11, in the maximal deck, twice in a row once, on
+        # 8 threads; the same GDS then ran clean): at most 4 threads, two
+        # retries, then an error
+        from orla.env import jobs
+        for attempt in (1, 2, 3):
             if d.exists():
                 shutil.rmtree(d)
-            p = _run([py, deck, f"--path={gds}", f"--topcell={cell}", f"--run_dir={d}", flag],
-                     run_dir, f"drc_{sub}.out", timeout)
+            p = _run([py, deck, f"--path={gds}", f"--topcell={cell}", f"--run_dir={d}", flag,
+                      f"--density_thr={jobs()}"], run_dir, f"drc_{sub}.out", timeout)
             dbs = sorted(d.glob(want))
             if dbs:
                 break

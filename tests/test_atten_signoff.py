@@ -50,11 +50,18 @@ def test_switch_sizes_and_outputs(signoff):
     assert json.loads((out / "signoff.json").read_text())["pass"] is True
 
 
-@pytest.mark.parametrize("fault,layout_dev,sch_dev", [
-    ("mser12_missized", "W=138", "W=142"),        # bypass switch two fingers short
-    ("r1_6_missized", "w=5.6", "w=6.1"),          # bridge resistor 0.5 um narrow
-])
-def test_lvs_catches(fault, layout_dev, sch_dev, tmp_path):
+def _expected(fault):
+    """(layout, schematic) size strings LVS must name, from the sizes."""
+    if fault == "mser12_missized":                # bypass switch two fingers short
+        m = SZ["sections"]["a12"]["m_ser"]
+        return f"W={m['w_um'] - 2 * m['w_um'] / m['ng']:g}", f"W={m['w_um']:g}"
+    w = SZ["sections"]["a6"]["r1"]["w_um"]         # bridge resistor 0.5 um narrow
+    return f"w={w - 0.5:g}", f"w={w:g}"
+
+
+@pytest.mark.parametrize("fault", ["mser12_missized", "r1_6_missized"])
+def test_lvs_catches(fault, tmp_path):
+    layout_dev, sch_dev = _expected(fault)
     t0 = time.time()
     gds = so.write_layout(SZ, tmp_path / "l", fault=fault)
     r = so.lvs(gds, SCH, tmp_path / "lvs")
