@@ -16,10 +16,9 @@ resistors (the RF sees a floating gate: lower on-state loss, smaller off-state
 capacitance, better large-signal behaviour)."""
 from __future__ import annotations
 
-import subprocess
 from pathlib import Path
 
-from orla import env
+from orla import env, xschem
 from lna.schematic import _kit_sym, _pins, _um
 
 HERE = Path(__file__).parent
@@ -93,22 +92,9 @@ def write(sz: dict, path: Path = SCH) -> Path:
 
 
 def netlist(sch: Path, out: Path, lvs: bool = False) -> Path:
-    """Netlist with xschem (kit xschemrc) as subcircuit `atten`."""
-    env.require("xschem")
-    sch, out = Path(sch).resolve(), Path(out).resolve()
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.unlink(missing_ok=True)
-    tcl = "set top_is_subckt 1" + ("; set lvs_netlist 1" if lvs else "")
-    rc = env.kit() / "libs.tech/xschem/xschemrc"
-    p = subprocess.run(["xschem", "--rcfile", str(rc), "-n", "-s", "-q", "-x", "--tcl", tcl,
-                        "-o", str(out.parent), "-N", out.name, str(sch)],
-                       cwd=sch.parent, env=env.tool_env(), capture_output=True, text=True, timeout=120)
-    if p.returncode != 0 or not out.exists():
-        raise env.SetupError(f"xschem could not netlist {sch}: {p.stderr[-800:]}")
-    text = out.read_text()
-    head = next((l for l in text.splitlines() if l.lower().startswith(".subckt")), "")
-    if head.split()[1:2] != [sch.stem]:
-        raise env.SetupError(f"xschem netlist {out} has no subcircuit '{sch.stem}'")
+    """Netlist with xschem (kit xschemrc) as subcircuit `atten`; its pins checked."""
+    out = xschem.netlist(sch, out, lvs)
+    head = next(l for l in out.read_text().splitlines() if l.lower().startswith(".subckt"))
     pins = head.split()[2:]
     if sorted(p.lower() for p in pins) != sorted(p.lower() for p in SUBCKT_PINS):
         raise env.SetupError(f"{out}: subcircuit pins {pins}, expected {SUBCKT_PINS}")

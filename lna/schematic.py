@@ -10,10 +10,9 @@ written from the sizes, and its two netlists written by xschem itself.
 from __future__ import annotations
 
 import re
-import subprocess
 from pathlib import Path
 
-from orla import env, process
+from orla import xschem, env, process
 from lna import device
 from lna.netlist import spiral_of
 
@@ -111,22 +110,7 @@ def write(sz: dict, path: Path) -> Path:
 
 def netlist(sch: Path, out: Path, lvs: bool = False) -> Path:
     """Netlist a schematic with xschem (the kit's xschemrc); subcircuit `lna`."""
-    env.require("xschem")
-    sch, out = Path(sch).resolve(), Path(out).resolve()
-    out.parent.mkdir(parents=True, exist_ok=True)
-    if out.exists():
-        out.unlink()
-    tcl = "set top_is_subckt 1" + ("; set lvs_netlist 1" if lvs else "")
-    rc = env.kit() / "libs.tech/xschem/xschemrc"
-    p = subprocess.run(["xschem", "--rcfile", str(rc), "-n", "-s", "-q", "-x", "--tcl", tcl,
-                        "-o", str(out.parent), "-N", out.name, str(sch)],
-                       cwd=sch.parent, env=env.tool_env(), capture_output=True, text=True, timeout=120)
-    if p.returncode != 0 or not out.exists():
-        raise env.SetupError(f"xschem could not netlist {sch}: {p.stderr[-800:]}")
-    text = out.read_text()
-    if ".subckt lna " not in text.lower().replace("\n", " ") and ".subckt lna" not in text.lower():
-        raise env.SetupError(f"xschem netlist {out} has no subcircuit 'lna'")
-    return out
+    return xschem.netlist(sch, out, lvs)
 
 
 def models_spice(sz: dict) -> str:
