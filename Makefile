@@ -1,6 +1,8 @@
 # ORLA - IHP SG13G2 receive input.  Two commands (see README):
 #   make all    main job: LNA (size, benches, layout, sign-off, datasheet -> lna/), then the
-#               attenuator + register (size, chain benches, co-simulation, datasheet -> atten/)
+#               attenuator + register (size, chain benches, co-simulation, datasheet -> atten/),
+#               then the whole receive input (register cells + layout, rx_in layout, DRC, LVS,
+#               extraction, post-layout step/S11 checks, datasheet -> rx/)
 #   make test   the test suite (what CI runs)
 override PDK := ihp-sg13g2
 export PDK
@@ -14,6 +16,7 @@ STAMP   := $(VENV)/.installed
 all: $(STAMP) check
 	PYTHONPATH=. $(PY) -m lna.flow
 	PYTHONPATH=. $(PY) -m atten.flow
+	PYTHONPATH=. $(PY) -m rx.flow
 
 test: $(STAMP) check
 	PYTHONPATH=. $(PY) -m pytest -ra tests

@@ -138,9 +138,9 @@ def write(bench_results, cosim_results, sizes, out, cosim_fig=None, signoff_dir=
               f"| switch ng/W/L in the GDS | {'as sized' if so['devices']['pass'] else 'DIFFERS'} |",
               f"| area (bounding box of devices and rings) | {a['mm2']:.5f} mm² ({a['width_um']:.1f} × "
               f"{a['height_um']:.1f} µm) |", "",
-              "Not yet done for this release: the register's layout, the whole receive input (LNA + "
-              "attenuator + register) as one block, and the attenuator's extraction and post-layout step "
-              "and S11 checks.", ""]
+              "The register's layout, the whole receive input (LNA + attenuator + register) as one block "
+              "with its DRC/LVS, and the post-layout step and S11 checks at tt/ff/ss (each setting written "
+              "serially into the extracted register) are in `rx/datasheet.md`.", ""]
     md = out / "datasheet.md"
     md.write_text("\n".join(L))
     (out / "datasheet_results.json").write_text(json.dumps(

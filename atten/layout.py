@@ -34,7 +34,7 @@ import json
 import sys
 from pathlib import Path
 
-from lna.layout import L, PITCH, POLY_L, POLY_X0, SD_W, SD_X0, Builder, _klayout, guard_ring, ladder
+from lna.layout import L, PITCH, POLY_L, POLY_X0, SD_W, SD_X0, VIA_RULES, Builder, _klayout, guard_ring, ladder
 
 HERE = Path(__file__).parent
 CELL = "atten"
@@ -45,6 +45,7 @@ RING_IN = 1.0       # device box to guard ring inner edge
 RING_W = 0.6
 TERM = 2.4          # resistor terminal ladder: length beyond the PCell's Metal1 strip
 CTRL_W = 0.5        # control lines (Metal2)
+VSS_COL_W = 2.8     # shunt-switch VSS columns beside the ring (Metal3..Metal5)
 FAULTS = (None, "mser12_missized", "r1_6_missized")
 
 
@@ -273,9 +274,22 @@ def section(b: AttBuilder, sec: dict, sz: dict, xa: float, y_ser: float, fault=N
     dd = sh["drain"]
     sx1, sx2 = max(t_s[0], dd[0]), min(t_s[2], dd[2])
     b.box("TopMetal1", sx1, dd[1], sx2, t_s[3])
-    # VSS: source plate joined to the ring in Metal1
+    # VSS: source plate joined to the ring in Metal1, and (the low-ohm path)
+    # run out on both sides beyond the ring as a Metal1..Metal5 ladder to two
+    # Metal3..Metal5 columns down to the trunk (drawn in build()).  Through
+    # the Metal1 ring alone the shunt leg saw 3.2 ohm to the VSS pin
+    # (extracted), against a 9.9 ohm R2 in the 12 dB section.
     ss = sh["source"]
     b.box("Metal1", ss[0], ss[1], ss[2], ring_h[3])
+    cols = [(ring_h[0] - VSS_COL_W, ring_h[0]), (ring_h[2], ring_h[2] + VSS_COL_W)]
+    for x1, x2, xv1, xv2 in ((cols[0][0], ss[0] + 0.5, cols[0][0], ss[0] - 0.4),
+                             (ss[2] - 0.5, cols[1][1], ss[2] + 0.4, cols[1][1])):
+        # plates overlap the source ladder; via arrays stay clear of its own
+        for m in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
+            b.box(m, x1, ss[1], x2, ss[3])
+        for v in ("Via1", "Via2", "Via3", "Via4"):
+            b.vias(v, xv1, ss[1], xv2, ss[3], *VIA_RULES[v])
+    info["vss_cols"] = [(x1, x2, ss[3]) for x1, x2 in cols]
     # gate -> RGH (below the ring) -> control pin at the bottom edge
     g2 = gate_via(b, sh["gate"], xc, -1)
     r_gh = resistor(b, "rhigh", sz["r_gate"], xc - sz["r_gate"]["w_um"] / 2,
@@ -343,6 +357,15 @@ def build(sz: dict, db=None, fault: str | None = None):
             b.box("Metal2", cx1, y_trunk[0], cx2, y_trunk[1])
             b.vias("Via1", cx1, y_trunk[0], cx2, y_trunk[1], 0.19, 0.29, 0.06)
             b.vias("Via2", cx1, y_trunk[0], cx2, y_trunk[1], 0.19, 0.29, 0.06)
+    # shunt-switch source plates -> trunk: Metal3..Metal5 columns beside the rings
+    for s in (s6, s12):
+        for x1, x2, y_col in s["vss_cols"]:
+            # plates from the trunk up into the source run-out; vias only in
+            # between (the trunk and the run-out have arrays of their own)
+            for m in ("Metal3", "Metal4", "Metal5"):
+                b.box(m, x1, y_trunk[0], x2, y_col)
+            for v in ("Via3", "Via4"):
+                b.vias(v, x1, y_trunk[1] + 0.4, x2, s["sh"]["source"][1] - 0.4, *VIA_RULES[v])
     # ---- bleed resistor RBL (X-VSS) under the X bus
     xx = s6["xb"] + WB / 2
     y_rbl_top = s6["y_r0"] - 3.0

@@ -223,8 +223,10 @@ def run_lvs(gds: Path, netlist: Path, cell: str, run_dir: Path, timeout: float =
         if not f.is_file():
             raise SetupError(f"LVS input not found: {f}")
     if run_dir.exists():
-        for old in list(run_dir.glob("lvs_run_*.log")) + list(run_dir.glob("*.lvsdb")):
-            old.unlink()
+        # the kit's deck appends to <cell>.log, and its summary reads that
+        # file: a stale "Netlists match" from an earlier run in the same
+        # folder turned a mismatch into "Status | PASS" (seen here)
+        shutil.rmtree(run_dir)
     deck = kit() / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
     p = _run([_python_exe(), deck, f"--layout={gds}", f"--netlist={netlist}", f"--topcell={cell}",
               f"--run_dir={run_dir}", "--run_mode=deep", *extra_args], run_dir, "lvs.out", timeout)
@@ -235,7 +237,9 @@ def run_lvs(gds: Path, netlist: Path, cell: str, run_dir: Path, timeout: float =
     log = logs[-1]
     text = log.read_text(errors="replace")
     detail_log = "\n".join(f.read_text(errors="replace") for f in run_dir.glob("*.log") if f != log)
-    if re.search(r"Status\s*\|\s*PASS", text):
+    if "Netlists don't match" in detail_log or "Netlists don't match" in text:
+        match = False
+    elif re.search(r"Status\s*\|\s*PASS", text):
         match = True
     elif re.search(r"Status\s*\|\s*FAIL", text):
         match = False

@@ -2,9 +2,6 @@
 area, RC extraction and the spec check on the extracted view; and the
 planted layout faults, each caught by the check that must catch it."""
 import json
-import os
-import subprocess
-import sys
 import time
 from pathlib import Path
 
@@ -20,18 +17,8 @@ SCH = ROOT / "lna/xschem/lna.sch"
 
 
 @pytest.fixture(scope="module")
-def signoff(tmp_path_factory):
-    wd = tmp_path_factory.mktemp("signoff")
-    t0 = time.time()
-    p = subprocess.run([sys.executable, "-m", "lna.signoff_flow", "--out", str(wd / "s"), "--mc", "8"],
-                       cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True,
-                       timeout=3000)
-    print(p.stdout[-4000:], p.stderr[-3000:])
-    r = json.loads((wd / "s" / "signoff.json").read_text())
-    for k, v in r["timing_s"].items():
-        TIMES.append((f"sign-off: {k}", v))
-    TIMES.append(("sign-off: total", time.time() - t0))
-    return {"rc": p.returncode, "r": r, "wd": wd}
+def signoff(lna_signoff):
+    return lna_signoff
 
 
 def test_drc_full_deck_clean(signoff):

@@ -1,0 +1,160 @@
+"""The whole receive input rx_in (issue 5): the register as kit standard
+cells (gate-level bench, layout, DRC, LVS), the block LNA + attenuator +
+register (full-deck DRC, LVS), and the post-layout step and S11 checks at
+tt/ff/ss with each setting written serially into the extracted register.
+Planted faults: a register wiring error (bench and LVS), a mis-sized
+attenuator switch in the whole block (LVS), a different LNA layout (the
+post-layout view refuses it)."""
+import json
+import time
+from pathlib import Path
+
+import pytest
+
+from atten import reg_cells, reg_layout
+from orla import signoff
+from rx import flow, layout, postlayout, schematic
+from timing import TIMES
+
+ROOT = Path(__file__).resolve().parents[1]
+LNA_SZ = json.loads((ROOT / "lna/sizes.json").read_text())
+ATT_SZ = json.loads((ROOT / "atten/sizes.json").read_text())
+
+
+@pytest.fixture(scope="module")
+def rx(lna_signoff, tmp_path_factory):
+    out = tmp_path_factory.mktemp("rx")
+    t0 = time.time()
+    res = flow.run(LNA_SZ, ATT_SZ, lna_signoff["dir"], out)
+    for part in ("register", "block", "post"):
+        for k, v in res[part]["timing_s"].items():
+            TIMES.append((f"rx_in {part}: {k}", v))
+    TIMES.append(("rx_in: total", time.time() - t0))
+    print(flow.summary(res))
+    return {"res": res, "out": out}
+
+
+# ------------------------------------------------------------------ register
+def test_register_cells_pass_the_rtl_bench(rx):
+    tb = rx["res"]["register"]["tb"]
+    assert tb["pass"] and tb["checks"] == 15 and tb["failures"] == 0
+
+
+def test_register_wiring_fault_fails_the_bench(tmp_path):
+    r = reg_cells.simulate(tmp_path, fault="mx0_swapped")
+    assert r["pass"] is False and r["failures"] > 0
+
+
+def test_register_layout_drc_and_lvs(rx):
+    rg = rx["res"]["register"]
+    assert rg["drc"]["main"] == {} and rg["drc"]["slit"] == {}
+    assert rg["lvs"]["match"], rg["lvs"]["details"][:10]
+    text = Path(rg["lvs"]["extracted"]).read_text()
+    assert text.count("sg13g2_dfrbp_1") >= 4 and text.count("sg13g2_mux2_1") >= 2
+
+
+def test_register_layout_fault_caught_by_lvs(tmp_path):
+    gds = reg_layout.write(tmp_path / "reg.gds", fault="swapped_mux_inputs")
+    cdl = reg_cells.netlist(reg_cells.SCH, tmp_path / "reg_lvs.spice", lvs=True)
+    r = signoff.run_lvs(gds, cdl, reg_layout.CELL, tmp_path / "lvs")
+    assert r["match"] is False
+
+
+# ------------------------------------------------------------------ whole block
+def test_block_drc_full_deck_clean(rx):
+    d = rx["res"]["block"]["drc"]
+    assert d["main"] == {} and d["slit"] == {}, (d["main"], d["slit"])
+    assert d["errors"] == 0
+
+
+def test_block_lvs_matches(rx):
+    lv = rx["res"]["block"]["lvs"]
+    assert lv["match"], lv["details"][:20]
+    text = Path(lv["extracted"]).read_text()
+    # the register's six kit cells are matched as subcircuits
+    assert text.count("sg13g2_dfrbp_1") >= 4 and text.count("sg13g2_mux2_1") >= 2
+
+
+def test_block_lvs_catches_missized_switch(tmp_path):
+    gds = layout.write(LNA_SZ, ATT_SZ, tmp_path / "rx_in.gds", fault="mser12_missized")
+    cdl = schematic.netlist(schematic.SCH, tmp_path / "n" / "rx_in_lvs.spice", lvs=True)
+    r = signoff.run_lvs(gds, cdl, layout.CELL, tmp_path / "lvs")
+    assert r["match"] is False
+    m = ATT_SZ["sections"]["a12"]["m_ser"]
+    assert any(f"W={m['w_um'] - 2 * m['w_um'] / m['ng']:g}" in d for d in r["details"]), r["details"][:10]
+
+
+def test_committed_schematics_are_generated(tmp_path):
+    assert schematic.write(tmp_path / "rx_in.sch").read_text() == schematic.SCH.read_text()
+    for name in schematic.BLOCKS:
+        assert (tmp_path / f"{name}.sym").read_text() == (schematic.SCH.parent / f"{name}.sym").read_text()
+    assert reg_cells.write_sch(tmp_path / "atten_reg.sch").read_text() == reg_cells.SCH.read_text()
+
+
+# ------------------------------------------------------------------ post-layout
+def test_post_layout_step_and_s11_checks_ran(rx):
+    """Every corner and setting has its figures; S11 meets its limit; the
+    step check's verdict is the comparison of its worst value with the limit
+    and the block's verdict follows it (the datasheet reports it; the
+    post-layout step error is issue 5's open finding)."""
+    b = rx["res"]["post"]["bench"]
+    assert [c["name"] for c in b["conditions"]] == ["tt", "ff", "ss"]
+    for c in b["conditions"]:
+        assert sorted(int(k) for k in c["figures"]) == [0, 1, 2, 3]
+    rows = b["check"]["rows"]
+    assert not rows["step_error"]["missing"] and not rows["s11"]["missing"]
+    assert rows["s11"]["pass"] and rows["s11"]["worst"] < -10.0
+    se = rows["step_error"]
+    assert se["pass"] == (se["worst"] <= se["limit"])
+    assert rx["res"]["pass"] == (rx["res"]["register"]["pass"] and rx["res"]["block"]["pass"] and b["check"]["pass"])
+
+
+def test_post_layout_register_held_each_setting(rx):
+    for c in rx["res"]["post"]["bench"]["conditions"]:
+        for k, lv in c["levels"].items():
+            on6, on12 = {0: (0, 0), 1: (1, 0), 2: (0, 1), 3: (1, 1)}[int(k)]
+            assert lv["sw6_on"] == pytest.approx(1.2 * on6, abs=0.05)
+            assert lv["sw6_off"] == pytest.approx(1.2 * (1 - on6), abs=0.05)
+            assert lv["sw12_on"] == pytest.approx(1.2 * on12, abs=0.05)
+            assert lv["sw12_off"] == pytest.approx(1.2 * (1 - on12), abs=0.05)
+
+
+def test_post_layout_view_is_extracted(rx):
+    po = rx["res"]["post"]
+    assert po["same_lna_layout"] is True
+    assert po["pex"]["n_c"] > 100 and po["pex"]["n_r"] > 1000
+    assert po["pex"]["register_mos_removed"] == 160        # 4 x dfrbp_1 (34) + 2 x mux2_1 (12)
+    assert po["pex"]["fingers"] == sum(sec[m]["ng"] for sec in ATT_SZ["sections"].values()
+                                       for m in ("m_ser", "m_sh"))
+    assert po["pex"]["n_mos"] >= po["pex"]["fingers"] + 100          # switches + register transistors
+
+
+def test_committed_datasheet_is_this_run(rx):
+    ds = json.loads((ROOT / "rx/datasheet_results.json").read_text())["post"]["figures"]
+    for c in rx["res"]["post"]["bench"]["conditions"]:
+        for k, fig in c["figures"].items():
+            want = ds[c["name"]][str(k)]
+            assert fig["step_error_db"] == pytest.approx(want["step_error_db"], abs=0.02), (c["name"], k)
+            assert fig["s11_max_db"] == pytest.approx(want["s11_max_db"], abs=0.05), (c["name"], k)
+            assert fig["gain_db"]["5.25"] == pytest.approx(want["gain_db"]["5.25"], abs=0.02), (c["name"], k)
+
+
+# ------------------------------------------------------------------ the checks can fail
+def test_other_lna_layout_is_refused(tmp_path):
+    from lna import layout as lna_layout
+    b, _ = lna_layout.build(LNA_SZ, spirals=False, fault="m1_missized")
+    gds = tmp_path / "lna_core.gds"
+    b.ly.write(str(gds))
+    assert postlayout.same_lna_layout(gds, LNA_SZ) is False
+
+
+def test_switch_finger_rewrite_refuses_an_unknown_switch():
+    text = ".SUBCKT rx_rest a b VSS\n" + "".join(
+        f"X_{i} d g s VSS sg13_lv_nmos w=2e-06 l=1.3e-07\n" for i in range(7)) + ".ENDS rx_rest\n"
+    with pytest.raises(signoff.SignoffError, match="no drawn switch"):
+        postlayout.switches_as_drawn(text, ATT_SZ)
+    drawn = ATT_SZ["sections"]["a6"]["m_sh"]
+    good = ".SUBCKT rx_rest a b VSS\n" + "".join(
+        f"X_{i} d g.{i} s VSS sg13_lv_nmos w=2e-06 l=1.3e-07\n+ as=1e-13\n" for i in range(drawn["ng"])) + ".ENDS\n"
+    out, n = postlayout.switches_as_drawn(good, ATT_SZ)
+    assert n == drawn["ng"] and f"ng={drawn['ng']} m={1 / drawn['ng']:.9g}" in out and "as=" not in out

@@ -14,13 +14,17 @@ make all     # main job: characterise M1, Pucel fit, size, first cut, schematic,
              # benches, spec check, datasheet -> lna/
              # then the attenuator + serial register: sizing, chain benches
              # (tt/ff/ss + Monte Carlo), co-simulation, datasheet -> atten/
+             # then the whole receive input rx_in (LNA + attenuator + register):
+             # register cells + layout, block layout, DRC, LVS, extraction,
+             # post-layout step/S11 checks at tt/ff/ss, datasheet -> rx/
 make test    # the tests (CI runs this through .ci/run): all corners, Monte Carlo 50,
              # spec check, sign-off and post-layout benches, planted faults,
-             # register (Icarus), co-simulation (Verilator + d_cosim), chain benches
+             # register (Icarus), co-simulation (Verilator + d_cosim), chain benches,
+             # register cells/layout, rx_in DRC/LVS/extraction/post-layout
 ```
 
-The datasheets are `lna/datasheet.md` and `atten/datasheet.md`; the milestone-1 sizing report is
-`lna/milestone1_report.md`.
+The datasheets are `lna/datasheet.md`, `atten/datasheet.md` and `rx/datasheet.md` (the whole
+receive input, post-layout); the milestone-1 sizing report is `lna/milestone1_report.md`.
 
 Both create `.venv` (pinned packages from `requirements.txt`) on first use.
 They need `PDK_ROOT` pointing at a folder that holds `ihp-sg13g2`, and
@@ -51,6 +55,12 @@ every tool call force `PDK=ihp-sg13g2`.  Generated files go to `build/`
 | `atten/` | next release: stepped attenuator (two bridged-T sections, 6 + 12 dB) sized as code (`sizing.py`), xschem schematic, chain bench LNA + attenuator (`bench.py`), spec (`spec.yaml`), datasheet |
 | `atten/rtl/` | serial control register (Verilog) and its Icarus self-checking test bench |
 | `atten/cosim.py`, `atten/cosim_bench.py` | register built by Verilator for XSPICE d_cosim; one transient writes each setting serially and measures the chain gain after each write |
+| `atten/reg_cells.py`, `atten/xschem/atten_reg.sch` | the register as kit standard cells (4 × sg13g2_dfrbp_1, 2 × sg13g2_mux2_1): one netlist written as structural Verilog (run through the RTL's own Icarus bench with the kit's cell models), as an xschem schematic (kit symbols) and placed by the layout |
+| `atten/reg_layout.py` | the register's layout: kit cells placed by reference in one row, wired on Metal2/Metal3 |
+| `rx/layout.py` | the whole receive input `rx_in`: the LNA and attenuator generators pasted flat, the register, RF strip, VSS trunk, control lanes, pins |
+| `rx/schematic.py`, `rx/xschem/` | `rx_in.sch` with generated symbols of the three blocks; xschem netlists it hierarchically |
+| `rx/postlayout.py`, `rx/bench.py` | post-layout view (the LNA's own extraction + the rest extracted R-only and C-only, merged) and its benches: each setting written serially into the extracted register, then S-parameters and NF |
+| `rx/flow.py`, `rx/datasheet.py`, `rx/datasheet.md` | the whole block's main job and its datasheet |
 | `lna/milestone1_report.md` | generated report: fit, sizes, spirals, spec decision row by row, FOM |
 | `lna/sizes.json`, `lna/xschem/lna.sch` | the design as generated (CI checks they are what the code gives) |
 
@@ -115,6 +125,54 @@ every tool call force `PDK=ihp-sg13g2`.  Generated files go to `build/`
   cores otherwise spin: 2-14 s instead of 0.25 s per chain run).
 * **Area** is the bounding box of every device except the spirals (guard
   rings included), measured on the GDS.
+* **Register cells.**  The register is laid out from the kit's sg13g2
+  standard cells, read from the kit's GDS and placed by reference (never
+  edited); LVS matches them against the kit's CDL at transistor level.  The
+  same gate-level netlist passes the RTL's self-checking bench with the kit's
+  Verilog cell models, and a swapped mux input is caught by both the bench
+  and LVS.
+* **Whole-block post-layout.**  The LNA inside `rx_in` is the signed-off LNA
+  layout, unchanged; its post-layout view is the LNA sign-off's own RC
+  extraction (the flow checks by XOR that it is the same layout).  The rest
+  (attenuator, register, wiring) is extracted separately.  kpex's RC mode
+  spends its time distributing capacitance over the resistor nodes (511 s
+  for the attenuator alone here), so the rest is extracted R-only and
+  C-only and merged (each net's capacitance lumped at one node of its
+  resistor network): 0.013 dB from full RC on the attenuator's S21, measured
+  once here.  Capacitance alone is not enough: without the wiring R the
+  attenuator's 18 dB step came out 1.0 dB larger than with it (before the
+  VSS columns below).
+* **Shunt-switch VSS return.**  Through the Metal1 guard ring alone the shunt
+  switches saw 3.2 ohm to VSS (extracted), against a 9.9 ohm shunt resistor
+  in the 12 dB section; Metal3..Metal5 columns beside the rings now take it
+  to the trunk (0.7 ohm).  In `rx_in` the attenuator's VSS reaches the
+  LNA's trunk through a 12 um TopMetal2 riser (4 um cost 0.26 dB of the
+  18 dB step).
+* **Open: post-layout step error.**  After extraction the attenuator's steps
+  come out short, most at 18 dB (`rx/datasheet.md`: the step check FAILS,
+  S11 passes).  The attenuator was trimmed on its schematic without layout
+  parasitics; its own wiring R and C and the VSS return take 0.4-1.5 dB off
+  the steps (the LNA's post-layout output impedance does not: with the
+  LNA's schematic view in its place the steps moved by < 0.05 dB).  The
+  next step is to trim R1/R2 with the layout's parasitics carried by the
+  schematic view, as the LNA's sizing does with its capacitance.  `make
+  all` ends with exit 1 until then.
+* **Register state in an S-parameter run.**  ac/sp keep no state of a
+  transient, and a flop has two DC solutions.  Each setting is written
+  serially into the extracted register in a transient; all its node
+  voltages at the end (clock idle) plus the LNA's operating point become
+  `.nodeset`s of the S-parameter run, whose operating point is checked to
+  hold the setting on all four control nets.  With the register's nodes
+  alone ngspice fell into gmin stepping and lost the state.
+* **KLU vs Sparse.**  KLU runs the extracted chain's S-parameters 8× faster
+  and agrees with Sparse within 2e-7 on S21, but its noise figure on the
+  extracted LNA was 0.6 dB lower than Sparse's and below the schematic's:
+  NF runs on Sparse.
+* **LVS verdict.**  The kit's deck appends to `<cell>.log` and its summary
+  reads that file: a stale "Netlists match" from an earlier run in the same
+  folder turned a mismatch into "Status | PASS".  `orla.signoff.run_lvs`
+  clears its run folder and treats any "Netlists don't match" as a
+  mismatch.
 
 ## Packages
 

@@ -60,7 +60,7 @@ One ngspice transient (tt): the serial register `atten/rtl/atten_reg.v` (Verilat
 | 3 | 3 | 165.0 | 205.0-213.0 | -5.267 | -5.275 | +0.009 | 18.039 | 18.032 | +0.006 | 18 | yes |
 | 4 | 0 | 215.0 | 230.0-238.0 | 12.771 | 12.757 | +0.014 | 0.001 | 0.000 | +0.001 | 0 | yes |
 
-Co-simulation result: **PASS**; largest |gain diff| 0.015 dB, largest |half-window gain difference| (settling) 0.0012 dB; transient 240 ns simulated in 35 s.
+Co-simulation result: **PASS**; largest |gain diff| 0.015 dB, largest |half-window gain difference| (settling) 0.0012 dB; transient 240 ns simulated in 43 s.
 
 ![co-simulation trace](figures/atten_cosim_trace.png)
 
@@ -77,4 +77,4 @@ Co-simulation result: **PASS**; largest |gain diff| 0.015 dB, largest |half-wind
 | switch ng/W/L in the GDS | as sized |
 | area (bounding box of devices and rings) | 0.00502 mm² (90.6 × 55.4 µm) |
 
-Not yet done for this release: the register's layout, the whole receive input (LNA + attenuator + register) as one block, and the attenuator's extraction and post-layout step and S11 checks.
+The register's layout, the whole receive input (LNA + attenuator + register) as one block with its DRC/LVS, and the post-layout step and S11 checks at tt/ff/ss (each setting written serially into the extracted register) are in `rx/datasheet.md`.
