@@ -27,7 +27,9 @@ HOW = """\
   net's resistor network, with the net's capacitance to the other nets lumped at one node of it
   (`rx/postlayout.py: merge_r_c`).  Each switch finger is written as 1/ng of its drawn switch, as in the LNA.
 * **Not in this view**: the coupling between the LNA and the rest (the attenuator sits 10 um beyond the
-  LNA's edge; the RF strip continues the LNA's RFOUT lead)."""
+  LNA's edge; the RF strip continues the LNA's RFOUT lead), and wiring inductance (kpex 2.5D extracts R
+  and C; no field solver is installed): the attenuator's shunt legs return to VSS through a 12 um wide
+  TopMetal2 riser about 230 um long to the LNA's trunk, whose inductance this view does not see."""
 
 
 def band_plot(res: dict, path: Path) -> Path:
