@@ -118,7 +118,7 @@ def _levels(k, vdd):
 
 def sp_deck(lna_net, rest_net, ports, corner, levels: dict, workdir, vdd=VDD_V) -> str:
     """The chain (extracted LNA + extracted rest without the register's
-    transistors) with the control nets at `levels`; op then sp in band (KLU:
+    transistors) with the control nets at `levels`; sp in band (KLU:
     8x faster than Sparse here, S21 within 2e-7 of it)."""
     sz_lna = json.loads(LNA_SIZES.read_text())
     h = lna_netlist.harness(sz_lna, workdir, corner, vdd=vdd, ports=False, netlist=lna_net)
@@ -129,10 +129,9 @@ def sp_deck(lna_net, rest_net, ports, corner, levels: dict, workdir, vdd=VDD_V) 
     h += "".join(f"V{n} {n} 0 dc {v:g}\n" for n, v in (("clk", 0), ("rst_n", vdd), ("sdata", 0), ("load", 0)))
     h += "".join(f"VC{n} {n} 0 dc {v:.6g}\n" for n, v in levels.items())
     h += "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50\nV2 rfout 0 dc 0 ac 1 portnum 2 z0 50\n.options klu\n"
-    ctl = [".control\n", "op\n", "let i_vdd = -i(vdd)\nlet i_vref = -i(vref)\n",
-           "write op.raw i_vdd i_vref\n",
-           f"sp lin {att_bench.N_F} {att_bench.BAND_HZ[0]} {att_bench.BAND_HZ[1]} 0\n", "write sp.raw\n",
-           "quit\n.endc\n.end\n"]
+    # no separate op: it cost 19 of the 47 s of a run on the 24k-node chain
+    ctl = [".control\n", f"sp lin {att_bench.N_F} {att_bench.BAND_HZ[0]} {att_bench.BAND_HZ[1]} 0\n",
+           "write sp.raw\n", "quit\n.endc\n.end\n"]
     return h + "".join(ctl)
 
 
@@ -146,13 +145,9 @@ def run_setting(lna_net, rest_net, ports, corner, k, workdir, write_net, write_p
     t = {"write": time.time() - t0}
     t0 = time.time()
     run_ = ngspice.run(sp_deck(lna_net, rest_net, ports, corner, levels, wd / "sp"), wd / "sp", "chain")
-    op = ngspice.load(Path(run_) / "op.raw")
     v = ngspice.load(Path(run_) / "sp.raw")
-    # LNA supply current as the LNA's own bench counts it: VDD + the reference branch
-    i_lna = float(np.real(op["i_vdd"][0]) + np.real(op["i_vref"][0]))
     t["sp"] = time.time() - t0
-    return {"f_hz": np.real(v["frequency"]), "s": twoport.s_matrix(v), "levels": levels,
-            "i_vdd_ma": i_lna * 1e3, "seconds": t}
+    return {"f_hz": np.real(v["frequency"]), "s": twoport.s_matrix(v), "levels": levels, "seconds": t}
 
 
 def _condition(corner: str, per: dict) -> dict:
@@ -165,7 +160,6 @@ def _condition(corner: str, per: dict) -> dict:
                    "s11_db": twoport.db20(p["s"][:, 0, 0]).tolist(), "s22_db": twoport.db20(p["s"][:, 1, 1]).tolist()}
     return {"name": corner, "corner": corner, "figures": figs, "band": band,
             "levels": {k: p["levels"] for k, p in per.items()},
-            "i_vdd_ma": {k: p["i_vdd_ma"] for k, p in per.items()},
             "seconds": {k: p["seconds"] for k, p in per.items()}}
 
 

@@ -126,16 +126,14 @@ def write(res: dict, out: Path, build: Path = BUILD) -> Path:
          "S11/S22 max over the band and corners.", "",
          bench.table(b), "",
          "![post-layout S21, S11, S22](figures/rx_post_band.png)", "",
-         "Control-net levels written by the serial transient (V, sw6_on / sw6_off / sw12_on / sw12_off) and the "
-         "LNA's supply current in the S-parameter runs:", "",
-         "| corner | setting 0 | setting 1 | setting 2 | setting 3 | LNA supply (mA) |",
-         "|---|---|---|---|---|---|"]
+         "Control-net levels written by the serial transient (V, sw6_on / sw6_off / sw12_on / sw12_off):", "",
+         "| corner | setting 0 | setting 1 | setting 2 | setting 3 |",
+         "|---|---|---|---|---|"]
     for c in conds:
         lv = [" / ".join(f"{_k(c['levels'], k)[n]:.2f}" for n in ("sw6_on", "sw6_off", "sw12_on", "sw12_off"))
               for k in att_bench.SETTINGS]
-        iv = max(_k(c["i_vdd_ma"], k) for k in att_bench.SETTINGS)
-        L.append(f"| {c['name']} | " + " | ".join(lv) + f" | {iv:.3f} |")
-    L += ["", "LNA supply = VDD plus the reference-current branch, as the LNA's own bench counts it.", "",
+        L.append(f"| {c['name']} | " + " | ".join(lv) + " |")
+    L += ["",
           "## Specification (atten/spec.yaml, post-layout)", "",
           "| row | limit | worst | at | margin | result |", "|---|---|---|---|---|---|"]
     for name, r in chk["rows"].items():

@@ -145,8 +145,11 @@ def extract_rest(lna_sz: dict, att_sz: dict, rx_lvs: Path, out: Path, kpex: Path
     out.mkdir(parents=True, exist_ok=True)
     gds = layout.write(lna_sz, att_sz, out / f"{REST}.gds", rest=True, flat_cells=True)
     cdl = schematic.rest_netlist(rx_lvs, out / f"{REST}.cdl")
-    raw_r = signoff.run_pex(gds, cdl, REST, out / "kpex_r", kpex, mode="R")
-    raw_c = signoff.run_pex(gds, cdl, REST, out / "kpex_c", kpex, mode="CC")
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(2) as ex:        # two single-threaded kpex runs side by side
+        fr = ex.submit(signoff.run_pex, gds, cdl, REST, out / "kpex_r", kpex, mode="R")
+        fc = ex.submit(signoff.run_pex, gds, cdl, REST, out / "kpex_c", kpex, mode="CC")
+        raw_r, raw_c = fr.result(), fc.result()
     text, ports = merge_r_c(raw_r.read_text(), raw_c.read_text())
     text, n_fix = switches_as_drawn(text, att_sz)
     missing = [p for p in schematic.REST_PORTS if p not in ports]

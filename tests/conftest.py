@@ -15,32 +15,55 @@ def root():
     return ROOT
 
 
-@pytest.fixture(scope="session")
-def lna_signoff(tmp_path_factory):
-    """The LNA's sign-off flow (layout, DRC, LVS, RC extraction, post-layout
-    benches, MC 8) run once: tests/test_signoff_lna.py checks it, and the
-    whole block's post-layout view (tests/test_rx.py) uses its extraction."""
-    import json
+_LNA_SIGNOFF = {}
+
+
+def pytest_collection_modifyitems(session, config, items):
+    """Start the LNA's sign-off flow (layout, DRC, LVS, RC extraction,
+    post-layout benches, MC 8) right after collection, in the background,
+    when a collected test needs it: its extraction runs single-threaded for
+    about 20 minutes on a 2-core runner, and the other tests use the second
+    core meanwhile (measured on 2 cores: 68 min for the suite with the flow
+    run in line)."""
+    import shutil
     import subprocess
     import time
+    if config.getoption("collectonly") or not any("lna_signoff" in getattr(it, "fixturenames", ())
+                                                   for it in items):
+        return
+    wd = ROOT / "build" / "tests" / "lna_signoff"
+    if wd.exists():
+        shutil.rmtree(wd)
+    wd.mkdir(parents=True)
+    log = open(wd / "flow.log", "w")
+    _LNA_SIGNOFF.update(wd=wd, log=log, t0=time.time(), p=subprocess.Popen(
+        [sys.executable, "-m", "lna.signoff_flow", "--out", str(wd / "s"), "--mc", "8"],
+        cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)), stdout=log, stderr=subprocess.STDOUT))
+
+
+def pytest_sessionfinish(session, exitstatus):
+    p = _LNA_SIGNOFF.get("p")
+    if p is not None and p.poll() is None:
+        p.kill()
+
+
+@pytest.fixture(scope="session")
+def lna_signoff():
+    """The LNA's sign-off flow started at session start: tests/test_signoff_lna.py
+    checks it, and the whole block's post-layout view (tests/test_rx.py) uses
+    its extraction."""
+    import json
+    import time
     from timing import TIMES
-    wd = tmp_path_factory.mktemp("signoff")
-    t0 = time.time()
-    p = subprocess.run([sys.executable, "-m", "lna.signoff_flow", "--out", str(wd / "s"), "--mc", "8"],
-                       cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True,
-                       timeout=3000)
-    print(p.stdout[-4000:], p.stderr[-3000:])
+    if "p" not in _LNA_SIGNOFF:
+        pytest.fail("the LNA sign-off flow was not started")
+    p, wd = _LNA_SIGNOFF["p"], _LNA_SIGNOFF["wd"]
+    rc = p.wait(timeout=4000)
+    _LNA_SIGNOFF["log"].close()
+    out = (wd / "flow.log").read_text()
+    print(out[-6000:])
     r = json.loads((wd / "s" / "signoff.json").read_text())
     for k, v in r["timing_s"].items():
         TIMES.append((f"sign-off: {k}", v))
-    TIMES.append(("sign-off: total", time.time() - t0))
-    return {"rc": p.returncode, "r": r, "wd": wd, "dir": wd / "s"}
-
-
-def pytest_terminal_summary(terminalreporter):
-    from timing import TIMES
-    if TIMES:
-        terminalreporter.write_line("\n| bench (CI) | seconds |")
-        terminalreporter.write_line("|---|---|")
-        for name, t in TIMES:
-            terminalreporter.write_line(f"| {name} | {t:.1f} |")
+    TIMES.append(("sign-off: total (started at session start)", time.time() - _LNA_SIGNOFF["t0"]))
+    return {"rc": rc, "r": r, "wd": wd, "dir": wd / "s"}

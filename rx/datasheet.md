@@ -54,15 +54,13 @@ The extracted LNA (its own sign-off's RC extraction, spirals as lumped models) a
 
 ![post-layout S21, S11, S22](figures/rx_post_band.png)
 
-Control-net levels written by the serial transient (V, sw6_on / sw6_off / sw12_on / sw12_off) and the LNA's supply current in the S-parameter runs:
+Control-net levels written by the serial transient (V, sw6_on / sw6_off / sw12_on / sw12_off):
 
-| corner | setting 0 | setting 1 | setting 2 | setting 3 | LNA supply (mA) |
-|---|---|---|---|---|---|
-| tt | 0.00 / 1.20 / 0.00 / 1.20 | 1.20 / 0.00 / 0.00 / 1.20 | 0.00 / 1.20 / 1.20 / 0.00 | 1.20 / 0.00 / 1.20 / 0.00 | 4.241 |
-| ff | 0.00 / 1.20 / 0.00 / 1.20 | 1.20 / 0.00 / 0.00 / 1.20 | 0.00 / 1.20 / 1.20 / 0.00 | 1.20 / 0.00 / 1.20 / 0.00 | 4.436 |
-| ss | 0.00 / 1.20 / 0.00 / 1.20 | 1.20 / 0.00 / 0.00 / 1.20 | 0.00 / 1.20 / 1.20 / 0.00 | 1.20 / 0.00 / 1.20 / 0.00 | 4.068 |
-
-LNA supply = VDD plus the reference-current branch, as the LNA's own bench counts it.
+| corner | setting 0 | setting 1 | setting 2 | setting 3 |
+|---|---|---|---|---|
+| tt | 0.00 / 1.20 / 0.00 / 1.20 | 1.20 / 0.00 / 0.00 / 1.20 | 0.00 / 1.20 / 1.20 / 0.00 | 1.20 / 0.00 / 1.20 / 0.00 |
+| ff | 0.00 / 1.20 / 0.00 / 1.20 | 1.20 / 0.00 / 0.00 / 1.20 | 0.00 / 1.20 / 1.20 / 0.00 | 1.20 / 0.00 / 1.20 / 0.00 |
+| ss | 0.00 / 1.20 / 0.00 / 1.20 | 1.20 / 0.00 / 0.00 / 1.20 | 0.00 / 1.20 / 1.20 / 0.00 | 1.20 / 0.00 / 1.20 / 0.00 |
 
 ## Specification (atten/spec.yaml, post-layout)
 
@@ -92,11 +90,11 @@ Run times of this run:
 
 | stage | seconds |
 |---|---|
-| register: gate-level bench | 0.0 |
-| register: drc | 21.0 |
-| register: lvs | 5.5 |
-| block: layout + pictures + netlist | 2.0 |
-| block: drc | 53.6 |
+| register: gate-level bench | 0.1 |
+| register: drc | 25.8 |
+| register: lvs | 6.3 |
+| block: layout + pictures + netlist | 2.8 |
+| block: drc | 54.6 |
 | block: lvs | 8.9 |
-| post: extraction (rest) | 205.1 |
-| post: post-layout benches | 176.1 |
+| post: extraction (rest) | 211.3 |
+| post: post-layout benches | 121.7 |
