@@ -37,6 +37,9 @@ from atten import schematic
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "atten"
 SPEC_PATH = Path(__file__).with_name("spec.yaml")
+# layout-resistance estimate carried by the schematic view (rx/estimate.py fits
+# it to the whole block's post-layout steps; rx.flow checks it every run)
+ESTIMATE_FILE = Path(__file__).with_name("layout_parasitics.json")
 LNA_SIZES = ROOT / "lna" / "sizes.json"
 LNA_SCH = ROOT / "lna" / "xschem" / "lna.sch"
 
@@ -51,20 +54,64 @@ NOMINAL_DB = {k: 6.0 * k for k in SETTINGS}
 
 
 # ------------------------------------------------------------------ netlists
-def prepare(workdir, sz_att: dict | None = None, sch=None) -> dict:
+def load_estimate(path=ESTIMATE_FILE) -> dict:
+    """The committed layout-resistance estimate: {"r_ohm": {"vss_sh6": .., "vss_sh12": ..}}."""
+    try:
+        r = json.loads(Path(path).read_text())["r_ohm"]
+        out = {k: float(r[k]) for k in ESTIMATE_KEYS}
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        raise env.SetupError(f"layout estimate {path}: {e!r} (needs r_ohm: {list(ESTIMATE_KEYS)})")
+    if not all(0 <= v < 50 for v in out.values()):
+        raise env.SetupError(f"layout estimate {path}: resistances {out} outside 0..50 ohm")
+    return out
+
+
+# estimate element -> (device whose source it feeds, its source node)
+ESTIMATE_KEYS = {"vss_sh6": "XMSH6", "vss_sh12": "XMSH12"}
+
+
+def with_estimate(sim: Path, out: Path, est: dict) -> Path:
+    """Copy of the attenuator's netlist with the layout's shunt-leg return
+    resistance (everything between a shunt switch's source fingers and the
+    VSS pin: source straps, guard ring, columns, riser; harness resistors
+    Rest_*) in series with each shunt switch's source.  Only the simulation
+    view carries it; the signed-off block has no such element."""
+    lines, done = [], set()
+    for l in Path(sim).read_text().splitlines():
+        tok = l.split()
+        for key, dev in ESTIMATE_KEYS.items():
+            if tok and tok[0].upper() == dev and len(tok) > 4 and tok[3].upper() == "VSS":
+                tok[3] = f"nest_{key}"
+                l = " ".join(tok)
+                done.add(key)
+        if l.lower().startswith(".ends"):
+            lines += [f"Rest_{k} nest_{k} VSS {est[k]:.6g}" for k in ESTIMATE_KEYS]
+        lines.append(l)
+    if done != set(ESTIMATE_KEYS):
+        raise SimulationError(f"{sim}: no shunt switch source at VSS for {sorted(set(ESTIMATE_KEYS) - done)}")
+    Path(out).write_text("\n".join(lines) + "\n")
+    return Path(out)
+
+
+def prepare(workdir, sz_att: dict | None = None, sch=None, estimate: dict | None | bool = True) -> dict:
     """xschem netlists, made once per bench run: the attenuator (written
     from `sz_att`, or the schematic `sch` as given, e.g. a planted fault)
-    and the LNA's committed schematic."""
+    with the layout-resistance estimate (the committed one if True, none
+    if False, or the dict given), and the LNA's committed schematic."""
     wd = Path(workdir).resolve()
     xs = wd / "xs"
     if sch is None:
         sch = schematic.write(sz_att, xs / "atten.sch")
     att = schematic.netlist(Path(sch), xs / "atten_sim.spice")
+    if estimate is True:
+        estimate = load_estimate()
+    if estimate:
+        att = with_estimate(att, xs / "atten_sim_est.spice", estimate)
     # the LNA's schematic view: its netlist plus the layout-capacitance
     # estimate its sizing was trimmed with (lna/layout_parasitics.json)
     lna = lna_netlist.with_estimate(lna_schematic.netlist(LNA_SCH, xs / "lna_sim.spice"),
                                     xs / "lna_sim_est.spice")
-    return {"atten": att, "lna": lna, "pins": schematic.subckt_pins(att)}
+    return {"atten": att, "lna": lna, "pins": schematic.subckt_pins(att), "estimate": estimate or None}
 
 
 def _controls(vdd: float, setting: int) -> dict:
@@ -93,7 +140,7 @@ def _settings_control(vdd, settings, noise=True, pre="") -> str:
 
 
 def chain_deck(nl: dict, workdir, corner="tt", mc_seed=None, vdd=VDD_V, settings=tuple(SETTINGS),
-               ports=True, controls=True) -> str:
+               ports=True, controls=True, noise=True) -> str:
     """Deck text of the chain (no .control unless ports: the sp sweep).
     controls=False leaves the switch-control nodes undriven (the co-simulated
     register drives them, atten/cosim_bench.py)."""
@@ -108,7 +155,7 @@ def chain_deck(nl: dict, workdir, corner="tt", mc_seed=None, vdd=VDD_V, settings
         return h
     h += "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50\nV2 rfout 0 dc 0 ac 1 portnum 2 z0 50\n"
     pre = f"setseed {mc_seed}\nmc_source\n" if mc_seed is not None else ""
-    return h + _settings_control(vdd, settings, True, pre)
+    return h + _settings_control(vdd, settings, noise, pre)
 
 
 def atten_deck(nl: dict, corner="tt", vdd=VDD_V, settings=tuple(SETTINGS), mc_seed=None) -> str:
@@ -136,9 +183,9 @@ def run_atten(nl: dict, workdir, corner="tt", settings=tuple(SETTINGS), mc_seed=
     return _read_settings(Path(wd), settings, noise=False)
 
 
-def run_chain(nl: dict, workdir, corner="tt", mc_seed=None, settings=tuple(SETTINGS)) -> dict:
-    wd = ngspice.run(chain_deck(nl, workdir, corner, mc_seed, settings=settings), workdir, "chain")
-    return _read_settings(Path(wd), settings, noise=True)
+def run_chain(nl: dict, workdir, corner="tt", mc_seed=None, settings=tuple(SETTINGS), noise=True) -> dict:
+    wd = ngspice.run(chain_deck(nl, workdir, corner, mc_seed, settings=settings, noise=noise), workdir, "chain")
+    return _read_settings(Path(wd), settings, noise=noise)
 
 
 # ------------------------------------------------------------------ figures

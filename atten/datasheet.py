@@ -91,6 +91,11 @@ def write(bench_results, cosim_results, sizes, out, cosim_fig=None, signoff_dir=
                  f"{sec['m_sh']['w_um']:g} / {sec['m_sh']['ng']} |")
     L += ["", f"Switches sg13_lv_nmos, L = {sz['sections']['a6']['m_ser']['l_um']} um; gate resistors "
           f"{sz['r_gate']['r_ohm'] / 1e3:.1f} kohm (rhigh), bleed {sz['r_bleed']['r_ohm'] / 1e3:.1f} kohm (rhigh).", "",
+          "R1 is trimmed so the chain's band-mean step at tt is 6 / 12 dB (R2 follows R1 R2 = Z0^2), with the "
+          "schematic view carrying the layout estimate the trim used: "
+          + ", ".join(f"{k} = {v:.2f} ohm" for k, v in (sz.get("trim", {}).get("layout_estimate_ohm") or {}).items())
+          + " in series with the shunt switches' sources (`atten/layout_parasitics.json`, fitted to the extracted "
+          "block and checked by `rx.flow`; see `rx/datasheet.md`).  Every figure below carries it.", "",
           "## Per setting (small-signal chain benches)", "",
           f"Steps at 5.25 GHz relative to setting 0 at each corner; worst step error = worst signed "
           f"(step - 6k dB) over 5.15-5.35 GHz, over the corners tt/ff/ss"

@@ -208,7 +208,10 @@ def section(b: AttBuilder, sec: dict, sz: dict, xa: float, y_ser: float, fault=N
     x1 = xa + WB + 2.0 + RING_W + RING_IN
     ser = switch(b, m_ser, x1, y_ser, False, "Metal5", "TopMetal1")
     ring_s = guard_ring(b, *ser["inner"], w=RING_W)
-    xb = ring_s[2] + 2.0                           # output bus left edge
+    # output bus left edge: 2 um beyond the switch's ring, and far enough
+    # that R2's TopMetal1 terminal plates (as wide as R2) keep 2.5 um to
+    # both buses (TM1.b 1.64 um; the 12 dB section's R2 is 42 um wide)
+    xb = max(ring_s[2] + 2.0, xa + WB + sec["r2"]["w_um"] + 2 * 2.5)
     xc = (xa + WB + xb) / 2                        # section centre line
     info.update(ser=ser, ring_ser=ring_s, xb=xb, xc=xc)
     wf = ser["wf"]

@@ -156,12 +156,19 @@ def trim(s: dict, workdir, tol_db=0.01, max_iter=12) -> dict:
     the interaction with the LNA's output impedance (0.05-0.1 dB) which a trim
     of the attenuator alone leaves.  R2 follows the match condition
     R1 R2 = Z0^2 minus the shunt switch's R_on.  Newton with the ideal slope
-    dA/dR1 = 20/ln10 / (Z0 + R1)."""
+    dA/dR1 = 20/ln10 / (Z0 + R1).
+
+    The schematic view carries the layout's effective shunt-leg resistance
+    (atten/layout_parasitics.json, fitted to the whole block's post-layout
+    steps by rx/estimate.py and checked by rx.flow on every run): without
+    it the trim centres the schematic steps and the extracted block comes
+    out 0.4 / 0.8 / 1.3 dB short of the 6 / 12 / 18 dB steps at tt."""
     from atten import bench
     wd = Path(workdir)
     hist = []
+    est = bench.load_estimate()
     for it in range(max_iter):
-        nl = bench.prepare(wd / f"it{it}", s)
+        nl = bench.prepare(wd / f"it{it}", s, estimate=est)
         r = bench.run_chain(nl, wd / f"it{it}", "tt", settings=(0, 1, 2))
         fig = bench.figures(r)
         g = {k: twoport.db20(r[k]["s"][:, 1, 0]) for k in r}
@@ -180,7 +187,8 @@ def trim(s: dict, workdir, tol_db=0.01, max_iter=12) -> dict:
             sec["r2"] = rppd(Z0_OHM ** 2 / r1_new - sec["ron_sh_ohm"])
     else:
         raise SimulationError(f"attenuator trim did not converge: {hist[-1]}")
-    s["trim"] = {"target": "chain step (LNA + attenuator, tt) averaged over 5.15-5.35 GHz", "tol_db": tol_db, "history": hist}
+    s["trim"] = {"target": "chain step (LNA + attenuator, tt) averaged over 5.15-5.35 GHz",
+                 "layout_estimate_ohm": est, "tol_db": tol_db, "history": hist}
     return s
 
 

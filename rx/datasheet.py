@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 from atten import bench as att_bench
-from rx import bench
+from rx import bench, estimate
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "rx"
@@ -139,6 +139,24 @@ def write(res: dict, out: Path, build: Path = BUILD) -> Path:
     for name, r in chk["rows"].items():
         L.append(f"| {name} | {r['limit']} | {r['worst']:.3f} | {r['worst_at']} | {r['margin']:.3f} | "
                  f"{'PASS' if r['pass'] else 'FAIL'} |")
+    es = po["estimate"]
+    L += ["", "## Layout estimate in the schematic view", "",
+          "The attenuator is trimmed (`atten/sizing.py`) on its schematic with a lumped resistance in series "
+          "with each shunt switch's source (`atten/layout_parasitics.json`), the layout's effective shunt-leg "
+          "resistance (`rx/estimate.py` says why).  This run checks it: the schematic chain with the committed "
+          "estimate against the post-layout steps above (band mean), and fits a new one.", "",
+          "| corner | setting | post-layout step (dB) | schematic + estimate (dB) | difference | limit | result |",
+          "|---|---|---|---|---|---|---|"]
+    for row in es["rows"]:
+        L.append(f"| {row['corner']} | {row['setting']} | {row['post_db']:.3f} | {row['schematic_est_db']:.3f} | "
+                 f"{row['diff_db']:+.3f} | {row['tol_db']} | {'PASS' if row['pass'] else 'FAIL'} |")
+    L += ["", "The limit is tighter at tt, where the estimate was fitted (three steps, two resistances), than at "
+          "ff/ss, where a fixed resistor does not follow the switches' corners exactly.", "",
+          "| estimate | committed (ohm) | refit by this run (ohm) |", "|---|---|---|"]
+    L += [f"| {k} | {v:.3f} | {es['fitted']['r_ohm'][k]:.3f} |" for k, v in es["estimate"].items()]
+    L += ["", f"Refit within {int(estimate.REFIT_REL * 100)} % or {estimate.REFIT_ABS_OHM} ohm of the committed "
+          f"values: {'yes' if not es['stale'] else 'NO (' + '; '.join(es['stale']) + ')'}.  "
+          f"Estimate check: **{'PASS' if es['pass'] else 'STALE'}**.", ""]
     L += ["", f"Overall: **{'PASS' if chk['pass'] and res['pass'] else 'FAIL'}**.", "",
           "## How the post-layout view is built", "", HOW, "",
           "Run times of this run:", "", "| stage | seconds |", "|---|---|"]
@@ -152,6 +170,8 @@ def write(res: dict, out: Path, build: Path = BUILD) -> Path:
                       "lvs_match": rg["lvs"]["match"]},
          "block": {"drc_errors": d["errors"], "lvs_match": bl["lvs"]["match"], "bbox_um": bl["bbox_um"]},
          "post": {"step_errors": b["step_errors"], "check": chk,
+                  "estimate": {"committed_ohm": es["estimate"], "fitted_ohm": es["fitted"]["r_ohm"],
+                               "worst_diff_db": es["worst_diff_db"], "pass": es["pass"]},
                   "figures": {c["name"]: c["figures"] for c in conds}}}, indent=1) + "\n")
     return md
 

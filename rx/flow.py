@@ -31,7 +31,7 @@ from orla import env, signoff
 from orla.ngspice import SimulationError
 from atten import reg_cells, reg_layout
 from atten import signoff as att_signoff
-from rx import bench, layout, postlayout, schematic
+from rx import bench, estimate, layout, postlayout, schematic
 
 HERE = Path(__file__).parent
 ROOT = HERE.parent
@@ -139,8 +139,13 @@ def post_layout(lna_sz: dict, att_sz: dict, lna_signoff: Path, cdl: Path, out: P
                     corners=corners)
     r["bench"] = res
     t["post-layout benches"] = time.time() - t0
+    # the schematic view's layout estimate (atten/layout_parasitics.json)
+    # against these post-layout steps; a fitted one is written beside it
+    t0 = time.time()
+    r["estimate"] = estimate.run(att_sz, res, out / "estimate")
+    t["layout estimate check + fit"] = time.time() - t0
     r["timing_s"] = t
-    r["pass"] = bool(res["check"]["pass"])
+    r["pass"] = bool(res["check"]["pass"] and r["estimate"]["pass"])
     return r
 
 
@@ -182,6 +187,12 @@ def summary(res: dict) -> str:
     for n, r in po["bench"]["check"]["rows"].items():
         lines.append(f"{n}: worst {r['worst']:.3f} at {r['worst_at']}, limit {r['limit']} -> "
                      f"{'PASS' if r['pass'] else 'FAIL'}")
+    es = po["estimate"]
+    lines.append(f"layout estimate (atten/layout_parasitics.json {es['estimate']}): schematic view within "
+                 f"{es['worst_diff_db']:.3f} dB of the post-layout steps (limits {es['tol_db']}), refit "
+                 f"{es['fitted']['r_ohm']} -> "
+                 + ("PASS" if es["pass"] else f"STALE: copy {es['fitted_file']} ({es['fitted']['r_ohm']}) "
+                    "to atten/ and re-run the main job"))
     lines += ["", "| stage | seconds |", "|---|---|"]
     for part in ("register", "block", "post"):
         lines += [f"| {part}: {k} | {v:.1f} |" for k, v in res[part]["timing_s"].items()]

@@ -94,3 +94,26 @@ def test_committed_datasheet_figures_are_this_run(chain):
         for f, v in ref["gain_db"].items():
             assert fig["gain_db"][f] == pytest.approx(v, abs=0.02), (k, f)
         assert fig["s11_max_db"] == pytest.approx(ref["s11_max_db"], abs=0.1), k
+
+
+def test_layout_estimate_sits_in_the_shunt_legs(tmp_path):
+    """The simulation view carries the committed layout estimate as one
+    resistor from each shunt switch's source to VSS, and nowhere else; a
+    netlist without the shunt switch or a malformed estimate file is refused."""
+    sch = schematic.write(json.loads((ROOT / "atten/sizes.json").read_text()), tmp_path / "atten.sch")
+    plain = schematic.netlist(sch, tmp_path / "atten_sim.spice")
+    est = bench.load_estimate()
+    out = bench.with_estimate(plain, tmp_path / "est.spice", est).read_text().splitlines()
+    assert [l for l in out if l.startswith("Rest_")] == [f"Rest_{k} nest_{k} VSS {v:.6g}" for k, v in est.items()]
+    msh = {l.split()[0]: l.split() for l in out if l.startswith("XMSH")}
+    assert msh["XMSH6"][3] == "nest_vss_sh6" and msh["XMSH12"][3] == "nest_vss_sh12"
+    assert msh["XMSH6"][4] == "VSS"                                      # the body stays at VSS
+    assert len(out) == len(plain.read_text().splitlines()) + 2
+    broken = tmp_path / "no_msh12.spice"
+    broken.write_text("\n".join(l for l in plain.read_text().splitlines() if not l.startswith("XMSH12")) + "\n")
+    with pytest.raises(bench.SimulationError, match="vss_sh12"):
+        bench.with_estimate(broken, tmp_path / "x.spice", est)
+    bad = tmp_path / "bad.json"
+    bad.write_text('{"r_ohm": {"vss_sh6": 1.0}}')
+    with pytest.raises(bench.env.SetupError, match="vss_sh12"):
+        bench.load_estimate(bad)

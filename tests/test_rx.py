@@ -92,11 +92,10 @@ def test_committed_schematics_are_generated(tmp_path):
 
 
 # ------------------------------------------------------------------ post-layout
-def test_post_layout_step_and_s11_checks_ran(rx):
-    """Every corner and setting has its figures; S11 meets its limit; the
-    step check's verdict is the comparison of its worst value with the limit
-    and the block's verdict follows it (the datasheet reports it; the
-    post-layout step error is issue 5's open finding)."""
+def test_post_layout_step_and_s11_checks_pass(rx):
+    """Every corner and setting has its figures; the step error and S11 meet
+    atten/spec.yaml on the extracted block at tt/ff/ss; the block's verdict
+    follows its checks."""
     b = rx["res"]["post"]["bench"]
     assert [c["name"] for c in b["conditions"]] == ["tt", "ff", "ss"]
     for c in b["conditions"]:
@@ -105,8 +104,30 @@ def test_post_layout_step_and_s11_checks_ran(rx):
     assert not rows["step_error"]["missing"] and not rows["s11"]["missing"]
     assert rows["s11"]["pass"] and rows["s11"]["worst"] < -10.0
     se = rows["step_error"]
-    assert se["pass"] == (se["worst"] <= se["limit"])
-    assert rx["res"]["pass"] == (rx["res"]["register"]["pass"] and rx["res"]["block"]["pass"] and b["check"]["pass"])
+    assert se["pass"] and se["worst"] <= se["limit"] == 1.0, se
+    assert rx["res"]["pass"] == (rx["res"]["register"]["pass"] and rx["res"]["block"]["pass"]
+                                 and b["check"]["pass"] and rx["res"]["post"]["estimate"]["pass"])
+
+
+def test_layout_estimate_matches_post_layout(rx):
+    """The schematic view with the committed layout estimate (what the
+    attenuator is trimmed with) predicts every post-layout step within
+    0.15 dB at tt/ff/ss, and a refit lands on the committed values."""
+    es = rx["res"]["post"]["estimate"]
+    assert {(r["corner"], r["setting"]) for r in es["rows"]} == {(c, k) for c in ("tt", "ff", "ss") for k in (1, 2, 3)}
+    assert es["tol_db"] == {"tt": 0.10, "ff": 0.25, "ss": 0.25}
+    for r in es["rows"]:
+        assert abs(r["diff_db"]) <= es["tol_db"][r["corner"]], r
+    assert es["stale"] == [] and es["pass"]
+    for k, v in es["fitted"]["r_ohm"].items():
+        assert v == pytest.approx(es["estimate"][k], abs=max(0.5, 0.1 * es["estimate"][k])), (k, v)
+
+
+def test_stale_estimate_is_named():
+    from rx import estimate
+    assert estimate.stale({"vss_sh6": 9.6, "vss_sh12": 4.4}, {"vss_sh6": 9.2, "vss_sh12": 4.5}) == []
+    bad = estimate.stale({"vss_sh6": 9.6, "vss_sh12": 4.4}, {"vss_sh6": 9.6, "vss_sh12": 1.0})
+    assert len(bad) == 1 and bad[0].startswith("vss_sh12")
 
 
 def test_post_layout_register_held_each_setting(rx):

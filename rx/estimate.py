@@ -1,0 +1,134 @@
+"""The attenuator's layout-resistance estimate, fitted to the whole block's
+post-layout steps and checked against them.
+
+Why: the attenuator's bridged-T sections are trimmed (atten/sizing.py) on
+the schematic view.  Measured on the extracted block (rx/datasheet.md), the
+layout takes 0.4 / 0.8 / 1.3 dB off the 6 / 12 / 18 dB steps at tt, and
+almost all of it is resistance in series with the shunt legs: the shunt
+switches' source straps, guard rings, VSS columns and the riser to the
+LNA's VSS trunk (the 12 dB section's shunt leg is only R2 = 9.9 ohm +
+R_on = 5.5 ohm, so 1 ohm there moves its step by ~0.5 dB).  A lumped
+resistor per section between the shunt switch's source and VSS
+(atten/bench.py with_estimate) carries that into the schematic view, so
+the trim centres the *post-layout* steps, in the way lna/layout_parasitics.json
+carries the LNA's wiring capacitance.
+
+fit():   two resistances (vss_sh6, vss_sh12), least squares on the band-mean
+         steps of settings 1, 2, 3 at tt (post-layout view vs schematic
+         view + estimate), Gauss-Newton with finite differences.
+check(): the schematic view with the committed estimate against the
+         post-layout steps at every corner and setting (band mean), within
+         TOL_DB: 0.10 dB at tt, where it was fitted (three steps, two
+         resistances: the fit itself leaves up to 0.08 dB), 0.25 dB at ff/ss
+         (a fixed resistor does not follow the corners exactly: measured up
+         to 0.19 dB); and the refit within REFIT_REL (or REFIT_ABS_OHM) of the
+         committed values.  Otherwise the estimate is stale: the flow fails
+         and says to copy the fitted one into atten/ and re-run the main job."""
+from __future__ import annotations
+
+import json
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from orla import env, twoport
+from orla.ngspice import SimulationError
+from atten import bench as att_bench
+
+TOL_DB = {"tt": 0.10, "ff": 0.25, "ss": 0.25}   # schematic + estimate vs post-layout, band-mean step
+REFIT_REL, REFIT_ABS_OHM = 0.10, 0.5             # committed vs refitted estimate
+STEP_OHM = 0.2         # finite-difference step of the fit
+START_OHM = 0.5
+
+
+def _band_mean_steps(per_setting: dict) -> dict:
+    """Band-mean step (dB below setting 0) per setting from sp results or
+    from a results dict's band traces."""
+    def s21(p):
+        return np.asarray(p["s21_db"]) if "s21_db" in p else twoport.db20(p["s"][:, 1, 0])
+    g0 = s21(per_setting[0] if 0 in per_setting else per_setting["0"])
+    out = {}
+    for k, p in per_setting.items():
+        if int(k):
+            out[int(k)] = float(np.mean(g0 - s21(p)))
+    return out
+
+
+def post_steps(post_res: dict) -> dict:
+    """{corner: {setting: band-mean step}} of the post-layout bench results."""
+    return {c["name"]: _band_mean_steps(c["band"]) for c in post_res["conditions"]}
+
+
+def schematic_steps(att_sz: dict, est: dict, workdir, corners=("tt",)) -> dict:
+    nl = att_bench.prepare(workdir, att_sz, estimate=est)
+    with ThreadPoolExecutor(len(corners)) as ex:
+        f = {c: ex.submit(att_bench.run_chain, nl, Path(workdir) / c, c, noise=False) for c in corners}
+        return {c: _band_mean_steps(v.result()) for c, v in f.items()}
+
+
+def fit(att_sz: dict, post: dict, workdir, iters: int = 3) -> dict:
+    """Gauss-Newton on (vss_sh6, vss_sh12) to the tt post-layout steps."""
+    wd = Path(workdir)
+    keys = list(att_bench.ESTIMATE_KEYS)
+    target = np.array([post["tt"][k] for k in (1, 2, 3)])
+    x = np.array([START_OHM, START_OHM])
+    hist = []
+    for it in range(iters):
+        trials = [x] + [x + STEP_OHM * np.eye(2)[j] for j in range(2)]
+        with ThreadPoolExecutor(3) as ex:
+            fs = [ex.submit(schematic_steps, att_sz, dict(zip(keys, t.tolist())), wd / f"it{it}" / f"p{j}")
+                  for j, t in enumerate(trials)]
+            st = [np.array([f.result()["tt"][k] for k in (1, 2, 3)]) for f in fs]
+        resid = st[0] - target
+        hist.append({"iter": it, **dict(zip(keys, x.tolist())), "residual_db": resid.tolist()})
+        if np.max(abs(resid)) < 0.005:
+            break
+        jac = np.stack([(st[j + 1] - st[0]) / STEP_OHM for j in range(2)], axis=1)
+        dx, *_ = np.linalg.lstsq(jac, -resid, rcond=None)
+        x = np.clip(x + dx, 0.0, 20.0)
+    if np.max(abs(resid)) > TOL_DB["tt"]:
+        raise SimulationError(f"layout estimate fit left {resid.round(3).tolist()} dB at tt: "
+                              "two shunt-leg resistances do not describe this layout")
+    return {"r_ohm": {k: round(hist[-1][k], 4) for k in keys},
+            "fitted_to": {"view": "rx_in post-layout (extracted LNA + extracted rest), tt, band-mean steps",
+                          "steps_db": {str(k): round(post["tt"][k], 4) for k in (1, 2, 3)}},
+            "history": hist}
+
+
+def check(att_sz: dict, post: dict, workdir, est: dict | None = None) -> dict:
+    """The schematic view + estimate against the post-layout steps at every
+    corner in `post`."""
+    est = est or att_bench.load_estimate()
+    sch = schematic_steps(att_sz, est, workdir, tuple(post))
+    rows = []
+    for c in post:
+        for k in sorted(post[c]):
+            d = sch[c][k] - post[c][k]
+            rows.append({"corner": c, "setting": k, "post_db": post[c][k], "schematic_est_db": sch[c][k],
+                         "diff_db": d, "tol_db": TOL_DB[c], "pass": abs(d) <= TOL_DB[c]})
+    worst = max(abs(r["diff_db"]) for r in rows)
+    return {"estimate": est, "rows": rows, "worst_diff_db": worst, "tol_db": TOL_DB,
+            "pass": all(r["pass"] for r in rows)}
+
+
+def stale(committed: dict, fitted: dict) -> list[str]:
+    """Estimate entries whose refit moved beyond REFIT_REL / REFIT_ABS_OHM."""
+    return [f"{k}: committed {committed[k]:.3f}, refit {fitted[k]:.3f} ohm" for k in committed
+            if abs(fitted[k] - committed[k]) > max(REFIT_ABS_OHM, REFIT_REL * committed[k])]
+
+
+def run(att_sz: dict, post_res: dict, workdir) -> dict:
+    """check() with the committed estimate; fit() a new one (written to
+    workdir/layout_parasitics.json) whatever the outcome, for the designer."""
+    wd = Path(workdir)
+    post = post_steps(post_res)
+    chk = check(att_sz, post, wd / "check")
+    new = fit(att_sz, post, wd / "fit")
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / "layout_parasitics.json").write_text(json.dumps(new, indent=1) + "\n")
+    chk["fitted"] = new
+    chk["fitted_file"] = str(wd / "layout_parasitics.json")
+    chk["stale"] = stale(chk["estimate"], new["r_ohm"])
+    chk["pass"] = chk["pass"] and not chk["stale"]
+    return chk

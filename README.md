@@ -148,22 +148,30 @@ every tool call force `PDK=ihp-sg13g2`.  Generated files go to `build/`
   to the trunk (0.7 ohm).  In `rx_in` the attenuator's VSS reaches the
   LNA's trunk through a 12 um TopMetal2 riser (4 um cost 0.26 dB of the
   18 dB step).
-* **Open: post-layout step error.**  After extraction the attenuator's steps
-  come out short, most at 18 dB (`rx/datasheet.md`: the step check FAILS,
-  S11 passes).  The attenuator was trimmed on its schematic without layout
-  parasitics; its own wiring R and C and the VSS return take 0.4-1.5 dB off
-  the steps (the LNA's post-layout output impedance does not: with the
-  LNA's schematic view in its place the steps moved by < 0.05 dB).  The
-  next step is to trim R1/R2 with the layout's parasitics carried by the
-  schematic view, as the LNA's sizing does with its capacitance.  `make
-  all` ends with exit 1 until then.
+* **Layout estimate in the attenuator's trim.**  Trimmed on its bare
+  schematic, the attenuator came out 0.4 / 0.8 / 1.3 dB short of its 6 / 12 /
+  18 dB steps after extraction (tt; 1.5 dB at ff: the post-layout step check
+  failed).  The LNA's schematic view in place of its extracted view moved the
+  steps by < 0.05 dB, so the loss is the attenuator's own wiring.  A DC probe
+  of the extracted view (1 mA into the input with only the 6 dB shunt leg on)
+  reads 84.8 ohm against the schematic's 79.3: 1.2 ohm of VSS return, ~2 ohm
+  from R2 to the switch fingers, ~2 ohm in the arms; the rest of the step
+  shortfall at 5.25 GHz is capacitance across the sections.  The schematic
+  view now carries one lumped resistor per section in series with the shunt
+  switch's source (`atten/layout_parasitics.json`), *fitted* to the extracted
+  block's band-mean steps at tt (`rx/estimate.py`; an effective value, larger
+  than the DC wiring because it also stands for the capacitance), and the trim
+  runs with it.  Every `rx.flow` checks the committed estimate against the
+  post-layout steps at tt/ff/ss (0.15 dB) and writes a newly fitted one
+  beside it; a stale estimate fails the flow with the file to copy.
 * **Register state in an S-parameter run.**  ac/sp keep no state of a
   transient, and a flop has two DC solutions.  Each setting is written
-  serially into the extracted register in a transient; all its node
-  voltages at the end (clock idle) plus the LNA's operating point become
-  `.nodeset`s of the S-parameter run, whose operating point is checked to
-  hold the setting on all four control nets.  With the register's nodes
-  alone ngspice fell into gmin stepping and lost the state.
+  serially into the extracted register in a transient (C-only view) and
+  the four control nets must end at the setting's levels; the S-parameter
+  run (R + C view) then holds the register's outputs at those levels with
+  harness sources, its transistors taken out.  Seeding the register's nodes
+  with `.nodeset`s held on the C-only view but not on the R + C view
+  (ngspice fell into gmin stepping and came back with another setting).
 * **KLU vs Sparse.**  KLU runs the extracted chain's S-parameters 8× faster
   and agrees with Sparse within 2e-7 on S21, but its noise figure on the
   extracted LNA was 0.6 dB lower than Sparse's and below the schematic's:

@@ -21,8 +21,8 @@ Bodies at VSS. RBL (rhigh) ties the RF nodes to VSS so every RF node sits at 0 V
 
 | section | R0a/R0b (ohm) | R1 bridge (ohm) | R2 shunt res. (ohm) | bypass switch W (um) / ng | shunt switch W (um) / ng |
 |---|---|---|---|---|---|
-| 6 dB | 49.96 | 54.96 | 28.91 | 142 / 71 | 40 / 20 |
-| 12 dB | 49.96 | 161.73 | 9.94 | 142 / 71 | 120 / 60 |
+| 6 dB | 49.96 | 61.30 | 24.27 | 142 / 71 | 40 / 20 |
+| 12 dB | 49.96 | 187.89 | 7.80 | 142 / 71 | 120 / 60 |
 
 Switches sg13_lv_nmos, L = 0.13 um; gate resistors 10.0 kohm (rhigh), bleed 20.0 kohm (rhigh).
 
@@ -32,10 +32,10 @@ Steps at 5.25 GHz relative to setting 0 at each corner; worst step error = worst
 
 | setting | nominal dB | step tt | step ff | step ss | worst err (corners) | worst err (MC) | S11 max | S22 max | gain tt 5.15/5.25/5.35 | NF tt | IIP3 tt |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 0 | 0.00 | 0.00 | 0.00 | +0.00 | +0.00 | -18.3 | -8.5 | 12.67/12.76/12.74 | 1.90 | 0.3 (2.99) |
-| 1 | 6 | 6.00 | 5.89 | 6.11 | -0.18 | +0.11 | -18.8 | -14.5 | 6.75/6.76/6.68 | 2.34 | 0.8 (2.99) |
-| 2 | 12 | 12.00 | 11.91 | 12.06 | -0.13 | +0.13 | -18.5 | -23.3 | 0.70/0.75/0.71 | 3.76 | 0.6 (2.99) |
-| 3 | 18 | 18.03 | 17.84 | 18.18 | -0.24 | +0.22 | -18.8 | -23.8 | -5.28/-5.28/-5.36 | 7.03 | 0.8 (2.99) |
+| 0 | 0 | 0.00 | 0.00 | 0.00 | +0.00 | +0.00 | -18.3 | -8.4 | 12.66/12.75/12.74 | 1.90 | 0.3 (2.99) |
+| 1 | 6 | 5.99 | 5.82 | 6.16 | -0.24 | +0.10 | -18.6 | -14.1 | 6.74/6.76/6.69 | 2.34 | 0.9 (2.99) |
+| 2 | 12 | 11.99 | 11.81 | 12.13 | -0.22 | +0.11 | -18.3 | -21.5 | 0.69/0.76/0.73 | 3.75 | 0.6 (2.99) |
+| 3 | 18 | 18.03 | 17.70 | 18.29 | -0.37 | +0.21 | -18.6 | -21.7 | -5.30/-5.28/-5.35 | 7.02 | 0.9 (2.99) |
 
 ![chain S21, S11, NF per setting](figures/atten_chain_band.png)
 
@@ -43,8 +43,8 @@ Steps at 5.25 GHz relative to setting 0 at each corner; worst step error = worst
 
 | row | limit | worst | at | margin | result |
 |---|---|---|---|---|---|
-| step_error | 1.0 | 0.239 | ff, setting 3 | 0.761 | PASS |
-| s11 | -10 | -18.265 | mc2064, setting 0 | 8.265 | PASS |
+| step_error | 1.0 | 0.371 | ff, setting 3 | 0.629 | PASS |
+| s11 | -10 | -18.262 | mc2064, setting 0 | 8.262 | PASS |
 
 Overall: **PASS**.
 
@@ -54,13 +54,13 @@ One ngspice transient (tt): the serial register `atten/rtl/atten_reg.v` (Verilat
 
 | window | code | load edge (ns) | window (ns) | gain co-sim (dB) | S21 sp (dB) | diff | step co-sim | step sp | step diff | nominal | pass |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 0 | reset | 55.0-63.0 | 12.772 | 12.757 | +0.015 | 0.000 | 0.000 | +0.000 | 0 | yes |
-| 1 | 1 | 65.0 | 105.0-113.0 | 6.769 | 6.758 | +0.011 | 6.003 | 5.999 | +0.004 | 6 | yes |
-| 2 | 2 | 115.0 | 155.0-163.0 | 0.765 | 0.754 | +0.011 | 12.007 | 12.003 | +0.004 | 12 | yes |
-| 3 | 3 | 165.0 | 205.0-213.0 | -5.267 | -5.275 | +0.009 | 18.039 | 18.032 | +0.006 | 18 | yes |
-| 4 | 0 | 215.0 | 230.0-238.0 | 12.771 | 12.757 | +0.014 | 0.001 | 0.000 | +0.001 | 0 | yes |
+| 0 | 0 | reset | 55.0-63.0 | 12.764 | 12.749 | +0.015 | 0.000 | 0.000 | +0.000 | 0 | yes |
+| 1 | 1 | 65.0 | 105.0-113.0 | 6.768 | 6.756 | +0.012 | 5.996 | 5.992 | +0.003 | 6 | yes |
+| 2 | 2 | 115.0 | 155.0-163.0 | 0.767 | 0.755 | +0.012 | 11.996 | 11.993 | +0.003 | 12 | yes |
+| 3 | 3 | 165.0 | 205.0-213.0 | -5.269 | -5.279 | +0.009 | 18.033 | 18.028 | +0.006 | 18 | yes |
+| 4 | 0 | 215.0 | 230.0-238.0 | 12.763 | 12.749 | +0.014 | 0.001 | 0.000 | +0.001 | 0 | yes |
 
-Co-simulation result: **PASS**; largest |gain diff| 0.015 dB, largest |half-window gain difference| (settling) 0.0012 dB; transient 240 ns simulated in 43 s.
+Co-simulation result: **PASS**; largest |gain diff| 0.015 dB, largest |half-window gain difference| (settling) 0.0012 dB; transient 240 ns simulated in 156 s.
 
 ![co-simulation trace](figures/atten_cosim_trace.png)
 
@@ -75,6 +75,6 @@ Co-simulation result: **PASS**; largest |gain diff| 0.015 dB, largest |half-wind
 | DRC, density/fill (finished tile only, not applicable) | 8 hits |
 | LVS vs xschem LVS netlist | match |
 | switch ng/W/L in the GDS | as sized |
-| area (bounding box of devices and rings) | 0.00502 mm² (90.6 × 55.4 µm) |
+| area (bounding box of devices and rings) | 0.00517 mm² (94.2 × 54.8 µm) |
 
 The register's layout, the whole receive input (LNA + attenuator + register) as one block with its DRC/LVS, and the post-layout step and S11 checks at tt/ff/ss (each setting written serially into the extracted register) are in `rx/datasheet.md`.

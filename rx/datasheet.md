@@ -39,7 +39,7 @@ Register alone (`atten/reg_layout.py`: kit cells sg13g2_dfrbp_1 x4, sg13g2_mux2_
 | rx_in: DRC density/fill (finished tile only, not applicable to a block) | 9 hits (AFil.g, GFil.g, M1.j, M2.j, M3.j, M4.j, M5.j, TM1.c, TM2.c) |
 | rx_in: LVS vs `rx/xschem/rx_in.sch` (LNA, attenuator, register; standard cells at transistor level) | match |
 | extracted LNA core is this block's LNA (XOR of every layer) | yes |
-| extraction of the rest (kpex 2.5D, R only + C only, merged) | 18377 resistors, 664 capacitors, 382 transistors (222 switch fingers written as 1/ng of the drawn switch) |
+| extraction of the rest (kpex 2.5D, R only + C only, merged) | 18827 resistors, 664 capacitors, 382 transistors (222 switch fingers written as 1/ng of the drawn switch) |
 
 ## Post-layout, per setting
 
@@ -47,10 +47,10 @@ The extracted LNA (its own sign-off's RC extraction, spirals as lumped models) a
 
 | setting | nominal dB | step tt | step ff | step ss | worst err | S11 max | S22 max | gain tt 5.15/5.25/5.35 |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 0 | 0.00 | 0.00 | 0.00 | +0.00 | -18.6 | -8.0 | 11.26/11.34/11.30 |
-| 1 | 6 | 5.61 | 5.55 | 5.66 | -0.52 | -18.9 | -10.8 | 5.72/5.73/5.65 |
-| 2 | 12 | 11.20 | 11.13 | 11.24 | -0.89 | -18.5 | -18.3 | 0.07/0.14/0.11 |
-| 3 | 18 | 16.71 | 16.57 | 16.80 | -1.50 | -18.8 | -18.6 | -5.39/-5.38/-5.45 |
+| 0 | 0 | 0.00 | 0.00 | 0.00 | +0.00 | -18.6 | -7.9 | 11.21/11.29/11.25 |
+| 1 | 6 | 6.07 | 6.00 | 6.13 | +0.18 | -18.9 | -10.8 | 5.21/5.22/5.13 |
+| 2 | 12 | 12.05 | 11.97 | 12.11 | +0.11 | -18.5 | -18.4 | -0.83/-0.76/-0.79 |
+| 3 | 18 | 17.99 | 17.82 | 18.10 | -0.24 | -18.8 | -18.6 | -6.72/-6.71/-6.78 |
 
 ![post-layout S21, S11, S22](figures/rx_post_band.png)
 
@@ -66,10 +66,36 @@ Control-net levels written by the serial transient (V, sw6_on / sw6_off / sw12_o
 
 | row | limit | worst | at | margin | result |
 |---|---|---|---|---|---|
-| step_error | 1.0 | 1.496 | ff, setting 3 | -0.496 | FAIL |
-| s11 | -10 | -18.503 | ss, setting 2 | 8.503 | PASS |
+| step_error | 1.0 | 0.241 | ff, setting 3 | 0.759 | PASS |
+| s11 | -10 | -18.496 | ss, setting 2 | 8.496 | PASS |
 
-Overall: **FAIL**.
+## Layout estimate in the schematic view
+
+The attenuator is trimmed (`atten/sizing.py`) on its schematic with a lumped resistance in series with each shunt switch's source (`atten/layout_parasitics.json`), the layout's effective shunt-leg resistance (`rx/estimate.py` says why).  This run checks it: the schematic chain with the committed estimate against the post-layout steps above (band mean), and fits a new one.
+
+| corner | setting | post-layout step (dB) | schematic + estimate (dB) | difference | limit | result |
+|---|---|---|---|---|---|---|
+| tt | 1 | 6.066 | 5.991 | -0.076 | 0.1 | PASS |
+| tt | 2 | 12.050 | 11.992 | -0.058 | 0.1 | PASS |
+| tt | 3 | 17.990 | 18.025 | +0.035 | 0.1 | PASS |
+| ff | 1 | 5.994 | 5.819 | -0.175 | 0.25 | PASS |
+| ff | 2 | 11.967 | 11.811 | -0.156 | 0.25 | PASS |
+| ff | 3 | 17.820 | 17.696 | -0.124 | 0.25 | PASS |
+| ss | 1 | 6.121 | 6.154 | +0.032 | 0.25 | PASS |
+| ss | 2 | 12.107 | 12.131 | +0.025 | 0.25 | PASS |
+| ss | 3 | 18.099 | 18.285 | +0.186 | 0.25 | PASS |
+
+The limit is tighter at tt, where the estimate was fitted (three steps, two resistances), than at ff/ss, where a fixed resistor does not follow the switches' corners exactly.
+
+| estimate | committed (ohm) | refit by this run (ohm) |
+|---|---|---|
+| vss_sh6 | 9.645 | 9.226 |
+| vss_sh12 | 4.404 | 4.393 |
+
+Refit within 10 % or 0.5 ohm of the committed values: yes.  Estimate check: **PASS**.
+
+
+Overall: **PASS**.
 
 ## How the post-layout view is built
 
@@ -91,10 +117,11 @@ Run times of this run:
 | stage | seconds |
 |---|---|
 | register: gate-level bench | 0.1 |
-| register: drc | 25.8 |
-| register: lvs | 6.3 |
-| block: layout + pictures + netlist | 2.8 |
-| block: drc | 54.6 |
-| block: lvs | 8.9 |
-| post: extraction (rest) | 211.3 |
-| post: post-layout benches | 121.7 |
+| register: drc | 37.8 |
+| register: lvs | 8.1 |
+| block: layout + pictures + netlist | 3.3 |
+| block: drc | 107.0 |
+| block: lvs | 10.8 |
+| post: extraction (rest) | 135.6 |
+| post: post-layout benches | 100.4 |
+| post: layout estimate check + fit | 2.1 |
