@@ -19,7 +19,7 @@ all: $(STAMP) check
 	PYTHONPATH=. $(PY) -m rx.flow
 
 test: $(STAMP) check
-	PYTHONPATH=. $(PY) -m pytest -ra tests
+	PYTHONPATH=. $(PY) -m pytest -ra --durations=12 tests
 
 check:
 	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set (IHP SG13G2 open PDK needed)"; exit 2; }

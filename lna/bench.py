@@ -5,6 +5,7 @@ itself holds kit devices and spiral models only."""
 from __future__ import annotations
 
 import math
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -141,7 +142,12 @@ def iip3(sz: dict, workdir, corner="tt", levels=(-50.0, -40.0), vdd=None, temp_c
          netlist_file=None) -> dict:
     """IIP3 at two input levels; the IM3 slope must be close to 3 or the
     figure is refused."""
-    pts = [two_tone(sz, Path(workdir) / f"pin{p:+.0f}", p, corner, vdd, temp_c, sch, netlist_file) for p in levels]
+    # the levels are independent transients: run side by side (the extracted
+    # view's take minutes each; in a pool of conditions the slowest corner
+    # would otherwise run its two levels one after the other alone)
+    with ThreadPoolExecutor(len(levels)) as ex:
+        pts = list(ex.map(lambda p: two_tone(sz, Path(workdir) / f"pin{p:+.0f}", p, corner, vdd, temp_c, sch,
+                                             netlist_file), levels))
     slope = (pts[1]["pout_im3_dbm"] - pts[0]["pout_im3_dbm"]) / (levels[1] - levels[0])
     fslope = (pts[1]["pout_fund_dbm"] - pts[0]["pout_fund_dbm"]) / (levels[1] - levels[0])
     if not (2.5 <= slope <= 3.5) or not (0.8 <= fslope <= 1.2):

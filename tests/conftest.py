@@ -67,3 +67,15 @@ def lna_signoff():
         TIMES.append((f"sign-off: {k}", v))
     TIMES.append(("sign-off: total (started at session start)", time.time() - _LNA_SIGNOFF["t0"]))
     return {"rc": rc, "r": r, "wd": wd, "dir": wd / "s"}
+
+
+def pytest_terminal_summary(terminalreporter):
+    """The bench and flow timings the tests collected (tests/timing.py), as
+    one table after the run: where CI's minutes go."""
+    from timing import TIMES
+    if not TIMES:
+        return
+    tr = terminalreporter
+    tr.section("bench timings (s)")
+    for name, sec in sorted(TIMES, key=lambda x: -x[1]):
+        tr.write_line(f"{sec:9.1f}  {name}")
