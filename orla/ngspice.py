@@ -9,6 +9,7 @@ from __future__ import annotations
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -52,9 +53,16 @@ def models(corner: str, mismatch: bool = False) -> str:
     return MODELS_HEADER.format(mos=mos, cap=cap, res=res)
 
 
+# at most env.jobs() ngspice processes of this Python process at once, however
+# the thread pools above nest (a pool of conditions whose IIP3 runs its levels
+# side by side): more only share the cores, and the timeout counts wall time
+_SLOTS = threading.BoundedSemaphore(env.jobs())
+
+
 def run(deck: str, workdir, name: str = "deck", timeout: float = 600) -> Path:
     """Write `deck` into workdir/name.cir, run ngspice in batch, return workdir.
-    Raises SimulationError on a fatal message, non-zero exit or timeout."""
+    Raises SimulationError on a fatal message, non-zero exit or timeout
+    (counted from the process start, not from the wait for a free slot)."""
     root = env.require("ngspice")
     wd = Path(workdir)
     wd.mkdir(parents=True, exist_ok=True)
@@ -62,8 +70,9 @@ def run(deck: str, workdir, name: str = "deck", timeout: float = 600) -> Path:
     cir = wd / f"{name}.cir"
     cir.write_text(deck)
     try:
-        p = subprocess.run(["ngspice", "-b", cir.name], cwd=wd, env=env.tool_env(),
-                           capture_output=True, text=True, timeout=timeout)
+        with _SLOTS:
+            p = subprocess.run(["ngspice", "-b", cir.name], cwd=wd, env=env.tool_env(),
+                               capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as e:
         raise SimulationError(f"ngspice timed out after {timeout} s on {cir}") from e
     log = p.stdout + p.stderr
