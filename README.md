@@ -23,6 +23,10 @@ make test    # the tests (CI runs this through .ci/run): all corners, Monte Carl
              # register cells/layout, rx_in DRC/LVS/extraction/post-layout
 ```
 
+`make test` took 48 min on 2 cores here (125 tests; the LNA sign-off runs in the
+background from the start, its extraction alone ~19 min); it ends with a table of the
+bench timings and the slowest tests.
+
 The datasheets are `lna/datasheet.md`, `atten/datasheet.md` and `rx/datasheet.md` (the whole
 receive input, post-layout); the milestone-1 sizing report is `lna/milestone1_report.md`.
 
