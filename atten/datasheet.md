@@ -26,6 +26,8 @@ Bodies at VSS. RBL (rhigh) ties the RF nodes to VSS so every RF node sits at 0 V
 
 Switches sg13_lv_nmos, L = 0.13 um; gate resistors 10.0 kohm (rhigh), bleed 20.0 kohm (rhigh).
 
+R1 is trimmed so the chain's band-mean step at tt is 6 / 12 dB (R2 follows R1 R2 = Z0^2), with the schematic view carrying the layout estimate the trim used: vss_sh6 = 9.64 ohm, vss_sh12 = 4.40 ohm in series with the shunt switches' sources (`atten/layout_parasitics.json`, fitted to the extracted block and checked by `rx.flow`; see `rx/datasheet.md`).  Every figure below carries it.
+
 ## Per setting (small-signal chain benches)
 
 Steps at 5.25 GHz relative to setting 0 at each corner; worst step error = worst signed (step - 6k dB) over 5.15-5.35 GHz, over the corners tt/ff/ss and over 100 mismatch Monte Carlo samples (tt, seeds 2000...); S11/S22 max over the band and every corner and sample; NF max over the band at tt; IIP3 at tt (two tones 5.20/5.30 GHz, IM3 slope in brackets).
