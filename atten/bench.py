@@ -158,13 +158,14 @@ def chain_deck(nl: dict, workdir, corner="tt", mc_seed=None, vdd=VDD_V, settings
     return h + _settings_control(vdd, settings, noise, pre)
 
 
-def atten_deck(nl: dict, corner="tt", vdd=VDD_V, settings=tuple(SETTINGS), mc_seed=None) -> str:
-    """The attenuator alone between 50-ohm ports (sizing trims, S-parameters)."""
+def atten_deck(nl: dict, corner="tt", vdd=VDD_V, settings=tuple(SETTINGS), mc_seed=None, noise=False) -> str:
+    """The attenuator alone between 50-ohm ports (sizing trims, S-parameters;
+    noise for the check of the noise cascade)."""
     h = (f"* attenuator alone, corner {corner}\n" + ngspice.models(corner, mismatch=mc_seed is not None) +
          f".include {nl['atten']}\n" + _atten_instance(nl["pins"], "rfin", "rfout") + _control_sources(vdd) +
          "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50\nV2 rfout 0 dc 0 ac 1 portnum 2 z0 50\n")
     pre = f"setseed {mc_seed}\nmc_source\n" if mc_seed is not None else ""
-    return h + _settings_control(vdd, settings, False, pre)
+    return h + _settings_control(vdd, settings, noise, pre)
 
 
 def _read_settings(wd: Path, settings, noise: bool) -> dict:
@@ -178,9 +179,9 @@ def _read_settings(wd: Path, settings, noise: bool) -> dict:
     return out
 
 
-def run_atten(nl: dict, workdir, corner="tt", settings=tuple(SETTINGS), mc_seed=None) -> dict:
-    wd = ngspice.run(atten_deck(nl, corner, settings=settings, mc_seed=mc_seed), workdir, "atten")
-    return _read_settings(Path(wd), settings, noise=False)
+def run_atten(nl: dict, workdir, corner="tt", settings=tuple(SETTINGS), mc_seed=None, noise=False) -> dict:
+    wd = ngspice.run(atten_deck(nl, corner, settings=settings, mc_seed=mc_seed, noise=noise), workdir, "atten")
+    return _read_settings(Path(wd), settings, noise=noise)
 
 
 def run_chain(nl: dict, workdir, corner="tt", mc_seed=None, settings=tuple(SETTINGS), noise=True) -> dict:
@@ -304,17 +305,62 @@ def run(out: Path = BUILD / "bench", sz_att: dict | None = None, sch=None, corne
     with ThreadPoolExecutor(jobs) as ex:
         fc = [ex.submit(corner, c) for c in corners]
         fm = [ex.submit(sample, s) for s in seeds]
-        ip = [ex.submit(chain_iip3, nl, out / "ip3" / f"set{k}", k) for k in SETTINGS] if iip3 else []
+        ip = {(c, k): ex.submit(chain_iip3, nl, out / "ip3" / c / f"set{k}", k, c)
+              for c in (corners if iip3 else ()) for k in SETTINGS}
+        nc = ex.submit(noise_cascade_check, nl, out / "noise_cascade") if "tt" in corners else None
         conds = [f.result() for f in fc]
         samples = [f.result() for f in fm]
-        ip3 = {k: f.result() for k, f in zip(SETTINGS, ip)}
+        ip3 = {c: {k: ip[(c, k)].result() for k in SETTINGS} for c in corners} if iip3 else None
+        nc = nc.result() if nc else None
     res = {"conditions": conds, "mc": {"n": n_mc, "seed0": MC_SEED0, "samples": samples} if n_mc else None,
-           "iip3_tt": ip3 or None, "seconds": time.time() - t0}
+           "iip3": ip3, "seconds": time.time() - t0}
+    if nc:
+        tt = next(c for c in conds if c["name"] == "tt")
+        res["noise_cascade"] = noise_cascade_compare(nc, tt)
     res["step_errors"] = step_errors(res)
     res["check"] = check(res)
     out.mkdir(parents=True, exist_ok=True)
     (out / "results.json").write_text(json.dumps(res, indent=1))
     return res
+
+
+# ------------------------------------------------------------------ noise cascade
+# The whole block's post-layout NF is computed by cascading the extracted
+# LNA's noise parameters with the extracted rest's S-parameters
+# (orla/noise.py, rx/bench.py).  Here, on the schematic view, where ngspice
+# can simulate the chain's NF directly, the same cascade must reproduce it.
+NOISE_CASCADE_TOL_DB = 0.05
+
+
+def noise_cascade_check(nl: dict, workdir) -> dict:
+    """tt: the LNA alone (its noise parameters, S) and the attenuator alone
+    (S, and its simulated NF for the passive-noise check), as the schematic
+    chain uses them."""
+    wd = Path(workdir)
+    sz = json.loads(LNA_SIZES.read_text())
+    lna = lna_bench.sp(sz, wd / "lna", "tt", f_hz=BAND_HZ, n=N_F, netlist_file=nl["lna"])
+    att = run_atten(nl, wd / "atten", "tt", noise=True)
+    return {"lna": lna, "atten": att}
+
+
+def noise_cascade_compare(nc: dict, tt_cond: dict) -> dict:
+    """Per setting: the cascaded chain NF against the chain NF ngspice
+    simulated (tt_cond from run()), and the attenuator's Twiss noise
+    (kT(1 - |S|^2) of a passive two-port) against its simulated NF."""
+    from orla import noise
+    lna, out = nc["lna"], {}
+    for k, a in nc["atten"].items():
+        nf = lna_bench.nf_290(noise.chain_nf_db(lna["s"], lna_bench.nf_at(lna["nfmin_db"], 27.0), lna["rn_ohm"],
+                                                lna["sopt"], a["s"]), 27.0)
+        direct = np.asarray(tt_cond["band"][k]["nf_db"])
+        twiss = lna_bench.nf_290(noise.passive_nf_db(a["s"]), 27.0)
+        out[k] = {"nf_cascade_db": nf.tolist(), "nf_direct_db": direct.tolist(),
+                  "max_abs_diff_db": float(np.max(abs(nf - direct))),
+                  "atten_nf_sim_db": a["nf_db"].tolist(), "atten_nf_twiss_db": twiss.tolist(),
+                  "atten_max_abs_diff_db": float(np.max(abs(twiss - a["nf_db"])))}
+    worst = max(max(v["max_abs_diff_db"], v["atten_max_abs_diff_db"]) for v in out.values())
+    return {"settings": out, "tol_db": NOISE_CASCADE_TOL_DB, "worst_db": worst,
+            "pass": bool(worst <= NOISE_CASCADE_TOL_DB)}
 
 
 # ------------------------------------------------------------------ IIP3
@@ -337,7 +383,7 @@ def chain_iip3(nl: dict, workdir, setting: int, corner="tt", levels=(-50.0, -40.
         pts.append(lna_bench.two_tone_result(ngspice.load(run_dir / "tt.raw"), p))
     slope = (pts[1]["pout_im3_dbm"] - pts[0]["pout_im3_dbm"]) / (levels[1] - levels[0])
     if not 2.5 <= slope <= 3.5:
-        raise SimulationError(f"chain IIP3 setting {setting}: IM3 slope {slope:.2f}, no IIP3")
+        raise SimulationError(f"chain IIP3 setting {setting} ({corner}): IM3 slope {slope:.2f}, no IIP3")
     return {"iip3_dbm": pts[0]["iip3_dbm"], "im3_slope": slope}
 
 
@@ -347,8 +393,8 @@ def table(res: dict) -> str:
     names = [n for n in ("tt", "ff", "ss") if n in conds]
     samples = (res.get("mc") or {}).get("samples", [])
     head = (["setting", "nominal dB"] + [f"step {n}" for n in names] + ["worst err (corners)"] +
-            (["worst err (MC)"] if samples else []) + ["S11 max", "S22 max", "gain tt 5.15/5.25/5.35", "NF tt"] +
-            (["IIP3 tt"] if res.get("iip3_tt") else []))
+            (["worst err (MC)"] if samples else []) + ["S11 max", "S22 max", "gain tt 5.15/5.25/5.35"] +
+            [f"NF {n}" for n in names] + ([f"IIP3 {n}" for n in names] if res.get("iip3") else []))
     out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for k in SETTINGS:
         k_ = k if k in conds[names[0]]["figures"] else str(k)
@@ -361,10 +407,10 @@ def table(res: dict) -> str:
         allc = res["conditions"] + samples
         g = fig(conds["tt"])["gain_db"] if "tt" in conds else None
         row += [f"{max(fig(c)['s11_max_db'] for c in allc):.1f}", f"{max(fig(c)['s22_max_db'] for c in allc):.1f}",
-                "/".join(f"{g[x]:.2f}" for x in ("5.15", "5.25", "5.35")) if g else "–",
-                f"{fig(conds['tt'])['nf_max_db']:.2f}" if "tt" in conds else "–"]
-        if res.get("iip3_tt"):
-            ip = res["iip3_tt"].get(k, res["iip3_tt"].get(str(k)))
+                "/".join(f"{g[x]:.2f}" for x in ("5.15", "5.25", "5.35")) if g else "–"]
+        row += [f"{fig(conds[n])['nf_max_db']:.2f}" for n in names]
+        for n in (names if res.get("iip3") else ()):
+            ip = res["iip3"][n].get(k, res["iip3"][n].get(str(k)))
             row.append(f"{ip['iip3_dbm']:.1f} ({ip['im3_slope']:.2f})")
         out.append("| " + " | ".join(row) + " |")
     return "\n".join(out)
@@ -375,7 +421,7 @@ def main(argv=None):
     ap.add_argument("--sizes", default=str(Path(__file__).with_name("sizes.json")))
     ap.add_argument("--sch", default=None, help="attenuator schematic to simulate (default: from the sizes)")
     ap.add_argument("--mc", type=int, default=20)
-    ap.add_argument("--iip3", action="store_true", help="two-tone chain IIP3 per setting at tt")
+    ap.add_argument("--iip3", action="store_true", help="two-tone chain IIP3 per setting at every corner")
     ap.add_argument("--out", default=str(BUILD / "bench"))
     a = ap.parse_args(argv)
     try:

@@ -101,10 +101,29 @@ def write(bench_results, cosim_results, sizes, out, cosim_fig=None, signoff_dir=
           f"(step - 6k dB) over 5.15-5.35 GHz, over the corners tt/ff/ss"
           + (f" and over {mc.get('n')} mismatch Monte Carlo samples (tt, seeds {mc.get('seed0')}...)" if mc else "")
           + "; S11/S22 max over the band and every corner"
-          + (" and sample" if mc else "") + "; NF max over the band at tt"
-          + ("; IIP3 at tt (two tones 5.20/5.30 GHz, IM3 slope in brackets)" if res.get("iip3_tt") else "") + ".", "",
+          + (" and sample" if mc else "") + "; NF max over the band at each corner (T0 = 290 K)"
+          + ("; IIP3 at each corner (two tones 5.20/5.30 GHz at -50/-40 dBm, IM3 slope in brackets)"
+             if res.get("iip3") else "") + ".", "",
           bench.table(res), "",
-          "![chain S21, S11, NF per setting](figures/atten_chain_band.png)", "",
+          "![chain S21, S11, NF per setting](figures/atten_chain_band.png)", ""]
+    nc = res.get("noise_cascade")
+    if nc:
+        L += ["### Noise cascade (the method of the whole block's post-layout NF)", "",
+              "`rx/datasheet.md` gives the extracted block's NF per setting by cascading the extracted LNA's noise "
+              "parameters (NF_min, R_n, Gamma_opt) with the extracted rest's S-parameters, the rest being passive "
+              "at thermal equilibrium (Twiss: C_Y = 4kT Re Y; `orla/noise.py`).  On the schematic view, where "
+              "ngspice simulates the chain's NF directly, the same cascade (LNA alone + attenuator alone, tt) "
+              "must reproduce it, and the attenuator's simulated NF must be its Twiss noise "
+              f"(limit {nc['tol_db']} dB, worst over 5.15-5.35 GHz):", "",
+              "| setting | chain NF simulated (max, dB) | chain NF cascaded (max, dB) | worst difference | "
+              "attenuator NF simulated (max, dB) | Twiss (max, dB) | worst difference |",
+              "|---|---|---|---|---|---|---|"]
+        for k, v in nc["settings"].items():
+            L.append(f"| {k} | {max(v['nf_direct_db']):.3f} | {max(v['nf_cascade_db']):.3f} | "
+                     f"{v['max_abs_diff_db']:.4f} | {max(v['atten_nf_sim_db']):.3f} | {max(v['atten_nf_twiss_db']):.3f} | "
+                     f"{v['atten_max_abs_diff_db']:.4f} |")
+        L += ["", f"Noise cascade check: **{'PASS' if nc['pass'] else 'FAIL'}** (worst {nc['worst_db']:.4f} dB).", ""]
+    L += [
           "## Specification (atten/spec.yaml)", "",
           "| row | limit | worst | at | margin | result |", "|---|---|---|---|---|---|"]
     for name, r in chk["rows"].items():
@@ -150,8 +169,9 @@ def write(bench_results, cosim_results, sizes, out, cosim_fig=None, signoff_dir=
     md.write_text("\n".join(L))
     (out / "datasheet_results.json").write_text(json.dumps(
         {"step_errors": res["step_errors"], "check": chk,
-         "per_setting_tt": next(c["figures"] for c in res["conditions"] if c["name"] == "tt"),
-         "iip3_tt": res.get("iip3_tt"), "cosim": {k: co[k] for k in ("corner", "codes", "tol_db", "rows", "pass")},
+         "per_setting": {c["name"]: c["figures"] for c in res["conditions"]},
+         "iip3": res.get("iip3"),
+         "noise_cascade": None if not nc else {"worst_db": nc["worst_db"], "pass": nc["pass"]}, "cosim": {k: co[k] for k in ("corner", "codes", "tol_db", "rows", "pass")},
          "signoff": None if so is None else {"drc_errors": so["drc"]["errors_total"], "lvs_match": so["lvs"]["match"],
                                              "area_mm2": so["area"]["mm2"]}},
         indent=1) + "\n")

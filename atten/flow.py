@@ -1,5 +1,5 @@
 """The attenuator main job: size -> schematic -> chain benches (tt/ff/ss +
-Monte Carlo + IIP3) -> co-simulated bench (register + chain, one transient)
+Monte Carlo + IIP3 per corner + the noise-cascade check) -> co-simulated bench (register + chain, one transient)
 -> datasheet -> publish into atten/.  Everything is generated under
 build/atten/; publish copies datasheet.md, its figures, sizes.json and the
 xschem schematic next to the block.  A SetupError/SimulationError stops with
@@ -41,6 +41,7 @@ def stages(n_mc: int, build: Path = BUILD):
         r = bench.run(build / "bench", sch=sch, corners=("tt", "ff", "ss"), n_mc=n_mc, iip3=True)
         print(bench.table(r))
         state["spec"] = r["check"]["pass"]
+        state["noise_cascade"] = bool((r.get("noise_cascade") or {}).get("pass"))
 
     def cosim():
         r = cosim_bench.run(build / "cosim" / "bench", sch=sch)
@@ -95,9 +96,10 @@ def main(argv=None):
     print("\n| stage | seconds |\n|---|---|")
     for n, t in times:
         print(f"| {n} | {t:.1f} |")
-    ok = state.get("spec") and state.get("cosim") and state.get("signoff")
+    ok = state.get("spec") and state.get("noise_cascade") and state.get("cosim") and state.get("signoff")
     if not ok:
         print(f"FAIL: spec {'PASS' if state.get('spec') else 'FAIL'}, "
+              f"noise cascade {'PASS' if state.get('noise_cascade') else 'FAIL'}, "
               f"co-sim {'PASS' if state.get('cosim') else 'FAIL'}, "
               f"layout sign-off {'PASS' if state.get('signoff') else 'FAIL'}", file=sys.stderr)
     return 0 if ok else 1

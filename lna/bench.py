@@ -26,6 +26,13 @@ def nf_290(nf_db, temp_c):
     return 10 * np.log10(1 + (10 ** (np.asarray(nf_db) / 10) - 1) * t / 290.0)
 
 
+def nf_at(nf290_db, temp_c):
+    """Inverse of nf_290: a noise figure referred to T0 = 290 K, referred back
+    to the analysis temperature (F_T = 1 + (F_290 - 1) 290 / T)."""
+    t = temp_c + 273.15
+    return 10 * np.log10(1 + (10 ** (np.asarray(nf290_db) / 10) - 1) * 290.0 / t)
+
+
 def op_vecs(m1="xdut.xm1.x1", m2="xdut.xm2.x1") -> dict:
     """Operating-point vectors; m1/m2 name the instance path of (a finger of) M1/M2."""
     v = {"ivdd": "-vdd#branch", "iref": "-vref#branch"}

@@ -98,7 +98,10 @@ def run_condition(sz, root: Path, cond, sch=None, with_p1db=True, netlist_file=N
     return {**cond, "figures": fig, "op": op, "seconds": time.time() - t0,
             "band": {"f_ghz": (r["f_hz"] / 1e9).tolist(),
                      **{f"s{i+1}{j+1}": [[z.real, z.imag] for z in r["s"][:, i, j]] for i in range(2) for j in range(2)},
-                     "nf_db": r["nf_db"].tolist(), "nfmin_db": r["nfmin_db"].tolist()},
+                     "nf_db": r["nf_db"].tolist(), "nfmin_db": r["nfmin_db"].tolist(),
+                     # noise parameters (NF_min above at T0 = 290 K; R_n at the analysis temperature):
+                     # the whole block's post-layout NF cascades them (rx/bench.py)
+                     "rn_ohm": np.real(r["rn_ohm"]).tolist(), "sopt": [[z.real, z.imag] for z in r["sopt"]]},
             "wide": {"f_ghz": (r["wide"]["f_hz"] / 1e9).tolist(),
                      **{f"s{i+1}{j+1}": [[z.real, z.imag] for z in sw[:, i, j]] for i in range(2) for j in range(2)}}}
 

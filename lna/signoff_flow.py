@@ -54,15 +54,7 @@ def lvs(gds: Path, sch: Path, out: Path) -> dict:
     return r
 
 
-def png(gds: Path, path: Path):
-    """A picture of the layout for the datasheet."""
-    import klayout.lay as lay
-    v = lay.LayoutView()
-    v.load_layout(str(gds), True)
-    v.load_layer_props(str(env.kit() / "libs.tech/klayout/tech/sg13g2.lyp"))
-    v.max_hier()
-    v.zoom_fit()
-    v.save_image(str(path), 1200, 1100)
+png = signoff.layout_png                 # the layout picture for the datasheet
 
 
 def run(sz: dict, sch: Path, out: Path, n_mc: int = 20, corners=("tt", "ff", "ss")) -> dict:

@@ -28,6 +28,23 @@ from orla.env import SetupError, kit, tool_env
 PY312 = "3.12.1"
 
 
+def layout_png(gds: Path, path: Path, box=None, size=(1200, 1100)) -> Path:
+    """Picture of a layout with the kit's layer colours (optionally zoomed on
+    `box`, (x1, y1, x2, y2) in um)."""
+    import klayout.db as kdb
+    import klayout.lay as lay
+    v = lay.LayoutView()
+    v.load_layout(str(gds), True)
+    v.load_layer_props(str(kit() / "libs.tech/klayout/tech/sg13g2.lyp"))
+    v.max_hier()
+    if box:
+        v.zoom_box(kdb.DBox(*box))
+    else:
+        v.zoom_fit()
+    v.save_image(str(path), *size)
+    return Path(path)
+
+
 def _pyenv_root() -> Path:
     return Path(os.environ.get("PYENV_ROOT") or Path.home() / ".pyenv")
 KPEX_VERSION = "0.6.12"          # `pip index versions klayout-pex` with Python 3.12 here

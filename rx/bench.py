@@ -2,7 +2,7 @@
 extracted rest (attenuator + register + wiring, rx/postlayout.py) between
 50-ohm ports, at tt/ff/ss, 27 C, 1.2 V, for each of the four settings.
 
-Two benches per corner and setting:
+Three benches per corner and setting:
 
   write   a transient of the extracted rest (C-only view, register
           transistors included): reset, the two bits clocked in serially
@@ -17,6 +17,14 @@ Two benches per corner and setting:
           the R + C view (ngspice fell into gmin stepping and came back with
           another setting; measured), so the register is represented by what
           it drives, DC levels through the 10 kohm gate resistors.
+  rest    S-parameters of the rest alone (R + C view, the same held levels)
+          between 50-ohm ports at the LNA's output and RFOUT.  With the
+          extracted LNA's noise parameters from its own sign-off (Sparse),
+          they give the chain's noise figure by the noise-correlation cascade
+          of orla/noise.py (the rest is passive at thermal equilibrium); the
+          cascade's S21 must agree with the chain's simulated S21.  ngspice's
+          own NF of the extracted chain is not used: Sparse takes minutes per
+          run of it, and KLU's noise was not credible (README: KLU vs Sparse).
 
 Harness only (ideal): supply and reference current as the LNA's own bench,
 VDDD, the register's input sources, the control-level sources of the sp
@@ -30,7 +38,7 @@ from pathlib import Path
 
 import numpy as np
 
-from orla import env, ngspice, twoport
+from orla import env, ngspice, noise, twoport
 from orla.ngspice import SimulationError
 from atten import bench as att_bench
 from lna import bench as lna_bench
@@ -116,6 +124,14 @@ def _levels(k, vdd):
     return {"sw6_on": vdd * on6, "sw6_off": vdd * (1 - on6), "sw12_on": vdd * on12, "sw12_off": vdd * (1 - on12)}
 
 
+def _held_register(levels: dict, vdd=VDD_V) -> str:
+    """Harness of the rest in an S-parameter run: VDDD, the register's
+    inputs idle, its four outputs held at the levels a serial write left."""
+    return (f"VDDD vddd 0 dc {vdd}\n"
+            + "".join(f"V{n} {n} 0 dc {v:g}\n" for n, v in (("clk", 0), ("rst_n", vdd), ("sdata", 0), ("load", 0)))
+            + "".join(f"VC{n} {n} 0 dc {v:.6g}\n" for n, v in levels.items()))
+
+
 def sp_deck(lna_net, rest_net, ports, corner, levels: dict, workdir, vdd=VDD_V) -> str:
     """The chain (extracted LNA + extracted rest without the register's
     transistors) with the control nets at `levels`; sp in band (KLU:
@@ -125,14 +141,54 @@ def sp_deck(lna_net, rest_net, ports, corner, levels: dict, workdir, vdd=VDD_V) 
     if "XDUT rfin rfout " not in h:
         raise SimulationError("LNA harness changed: no 'XDUT rfin rfout' line to re-route")
     h = h.replace("XDUT rfin rfout ", "XDUT rfin lnaout ")
-    h += f".include {Path(rest_net).resolve()}\n" + _rest_instance(ports) + f"VDDD vddd 0 dc {vdd}\n"
-    h += "".join(f"V{n} {n} 0 dc {v:g}\n" for n, v in (("clk", 0), ("rst_n", vdd), ("sdata", 0), ("load", 0)))
-    h += "".join(f"VC{n} {n} 0 dc {v:.6g}\n" for n, v in levels.items())
+    h += f".include {Path(rest_net).resolve()}\n" + _rest_instance(ports) + _held_register(levels, vdd)
     h += "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50\nV2 rfout 0 dc 0 ac 1 portnum 2 z0 50\n.options klu\n"
     # no separate op: it cost 19 of the 47 s of a run on the 24k-node chain
     ctl = [".control\n", f"sp lin {att_bench.N_F} {att_bench.BAND_HZ[0]} {att_bench.BAND_HZ[1]} 0\n",
            "write sp.raw\n", "quit\n.endc\n.end\n"]
     return h + "".join(ctl)
+
+
+def rest_sp_deck(rest_net, ports, corner, levels: dict, vdd=VDD_V) -> str:
+    """The extracted rest alone (register transistors out, control nets held
+    at `levels`) between 50-ohm ports at the LNA's output and RFOUT."""
+    d = [f"* rx_rest alone, corner {corner}\n", _models_and_rest(corner, rest_net), _rest_instance(ports),
+         _held_register(levels, vdd),
+         "V1 lnaout 0 dc 0 ac 1 portnum 1 z0 50\nV2 rfout 0 dc 0 ac 1 portnum 2 z0 50\n.options klu\n",
+         ".control\n", f"sp lin {att_bench.N_F} {att_bench.BAND_HZ[0]} {att_bench.BAND_HZ[1]} 0\n",
+         "write sp.raw\n", "quit\n.endc\n.end\n"]
+    return "".join(d)
+
+
+def lna_noise(post_results: Path) -> dict:
+    """The extracted LNA's S-parameters and noise parameters per corner from
+    its sign-off (lna/signoff_flow.py: post_results.json)."""
+    try:
+        conds = json.loads(Path(post_results).read_text())["conditions"]
+        out = {}
+        for c in conds:
+            b = c["band"]
+            cx = lambda key: np.array([complex(*z) for z in b[key]])
+            s = np.stack([np.stack([cx("s11"), cx("s12")], -1), np.stack([cx("s21"), cx("s22")], -1)], -2)
+            out[c["name"]] = {"f_hz": np.array(b["f_ghz"]) * 1e9, "s": s, "nfmin_db": np.array(b["nfmin_db"]),
+                              "rn_ohm": np.array(b["rn_ohm"]), "sopt": cx("sopt"), "temp_c": c["temp_c"]}
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        raise env.SetupError(f"LNA noise parameters in {post_results}: {e!r} (re-run the LNA sign-off, "
+                             "python -m lna.signoff_flow)")
+    return out
+
+
+def chain_noise(lna: dict, f_hz: np.ndarray, s_rest: np.ndarray) -> dict:
+    """NF (T0 = 290 K) of the extracted LNA followed by the extracted rest,
+    and the cascade's S-parameters, at the rest's frequencies."""
+    if f_hz.min() < lna["f_hz"].min() - 1 or f_hz.max() > lna["f_hz"].max() + 1:
+        raise SimulationError("the LNA's noise parameters do not cover the band of the rest")
+    at = lambda x: np.interp(f_hz, lna["f_hz"], np.real(x)) + 1j * np.interp(f_hz, lna["f_hz"], np.imag(x))
+    s_lna = np.stack([np.stack([at(lna["s"][:, i, j]) for j in range(2)], -1) for i in range(2)], -2)
+    nfmin = lna_bench.nf_at(np.real(at(lna["nfmin_db"])), lna["temp_c"])
+    nf = noise.chain_nf_db(s_lna, nfmin, np.real(at(lna["rn_ohm"])), at(lna["sopt"]), s_rest)
+    s = noise.abcd2s(noise.s2abcd(s_lna) @ noise.s2abcd(s_rest))
+    return {"nf_db": lna_bench.nf_290(nf, lna["temp_c"]), "s": s}
 
 
 def run_setting(lna_net, rest_net, ports, corner, k, workdir, write_net, write_ports) -> dict:
@@ -147,24 +203,44 @@ def run_setting(lna_net, rest_net, ports, corner, k, workdir, write_net, write_p
     run_ = ngspice.run(sp_deck(lna_net, rest_net, ports, corner, levels, wd / "sp"), wd / "sp", "chain")
     v = ngspice.load(Path(run_) / "sp.raw")
     t["sp"] = time.time() - t0
-    return {"f_hz": np.real(v["frequency"]), "s": twoport.s_matrix(v), "levels": levels, "seconds": t}
+    t0 = time.time()
+    run_ = ngspice.run(rest_sp_deck(rest_net, ports, corner, levels), wd / "rest", "rest")
+    w = ngspice.load(Path(run_) / "sp.raw")
+    t["rest sp"] = time.time() - t0
+    return {"f_hz": np.real(v["frequency"]), "s": twoport.s_matrix(v), "s_rest": twoport.s_matrix(w),
+            "levels": levels, "seconds": t}
 
 
-def _condition(corner: str, per: dict) -> dict:
+CASCADE_TOL_DB = 0.05     # |S21| and |S11| of the cascade against the simulated chain
+
+
+def _condition(corner: str, per: dict, lna: dict) -> dict:
     """Figures of one corner (atten/bench.py's figures: gain, step, step
-    error, S11/S22 max; NF where it was simulated) and the band traces."""
-    figs = att_bench.figures({k: {"f_hz": p["f_hz"], "s": p["s"]} for k, p in per.items()})
+    error, S11/S22 max, NF max by the noise cascade) and the band traces;
+    per setting the cascade's largest |S21| and |S11| difference (dB) from
+    the simulated chain."""
+    casc = {k: chain_noise(lna, p["f_hz"], p["s_rest"]) for k, p in per.items()}
+    figs = att_bench.figures({k: {"f_hz": p["f_hz"], "s": p["s"], "nf_db": casc[k]["nf_db"]} for k, p in per.items()})
     band = {}
     for k, p in per.items():
         band[k] = {"f_ghz": (p["f_hz"] / 1e9).tolist(), "s21_db": twoport.db20(p["s"][:, 1, 0]).tolist(),
-                   "s11_db": twoport.db20(p["s"][:, 0, 0]).tolist(), "s22_db": twoport.db20(p["s"][:, 1, 1]).tolist()}
+                   "s11_db": twoport.db20(p["s"][:, 0, 0]).tolist(), "s22_db": twoport.db20(p["s"][:, 1, 1]).tolist(),
+                   "nf_db": casc[k]["nf_db"].tolist()}
+        figs[k]["cascade_diff_db"] = {
+            "s21": float(np.max(abs(twoport.db20(casc[k]["s"][:, 1, 0]) - twoport.db20(p["s"][:, 1, 0])))),
+            "s11": float(np.max(abs(twoport.db20(casc[k]["s"][:, 0, 0]) - twoport.db20(p["s"][:, 0, 0]))))}
     return {"name": corner, "corner": corner, "figures": figs, "band": band,
             "levels": {k: p["levels"] for k, p in per.items()},
             "seconds": {k: p["seconds"] for k, p in per.items()}}
 
 
-def run(lna_net, rest_net, ports, out, write_net, write_ports, corners=("tt", "ff", "ss"), jobs=None) -> dict:
-    """Every corner and setting in a thread pool; results.json in `out`."""
+def run(lna_net, rest_net, ports, out, write_net, write_ports, lna_noise_file, corners=("tt", "ff", "ss"),
+        jobs=None) -> dict:
+    """Every corner and setting in a thread pool; results.json in `out`.
+    lna_noise_file: the LNA sign-off's post_results.json (lna_noise())."""
+    lna = lna_noise(lna_noise_file)
+    if missing := [c for c in corners if c not in lna]:
+        raise env.SetupError(f"{lna_noise_file}: no LNA post-layout results at {missing}")
     out = Path(out)
     jobs = jobs or env.jobs()
     t0 = time.time()
@@ -173,8 +249,10 @@ def run(lna_net, rest_net, ports, out, write_net, write_ports, corners=("tt", "f
         futs = {t: ex.submit(run_setting, lna_net, rest_net, ports, t[0], t[1], out / t[0] / f"set{t[1]}",
                              write_net, write_ports) for t in tasks}
         per = {t: f.result() for t, f in futs.items()}
-    conds = [_condition(c, {k: per[(c, k)] for k in SETTINGS}) for c in corners]
+    conds = [_condition(c, {k: per[(c, k)] for k in SETTINGS}, lna[c]) for c in corners]
     res = {"mode": "post-layout", "conditions": conds, "mc": None, "seconds": time.time() - t0}
+    worst = max(v for c in conds for f in c["figures"].values() for v in f["cascade_diff_db"].values())
+    res["cascade"] = {"worst_db": worst, "tol_db": CASCADE_TOL_DB, "pass": bool(worst <= CASCADE_TOL_DB)}
     res["step_errors"] = att_bench.step_errors(res)
     res["check"] = att_bench.check(res)
     out.mkdir(parents=True, exist_ok=True)
@@ -188,7 +266,7 @@ def table(res: dict) -> str:
     conds = {c["name"]: c for c in res["conditions"]}
     names = [n for n in ("tt", "ff", "ss") if n in conds]
     head = (["setting", "nominal dB"] + [f"step {n}" for n in names] + ["worst err", "S11 max", "S22 max"]
-            + ([f"gain {n} 5.15/5.25/5.35" for n in names[:1]]))
+            + ([f"gain {n} 5.15/5.25/5.35" for n in names[:1]]) + [f"NF {n}" for n in names])
     out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for k in SETTINGS:
         def fig(c):
@@ -199,5 +277,6 @@ def table(res: dict) -> str:
                 f"{max(fig(c)['s22_max_db'] for c in res['conditions']):.1f}"]
         g = fig(conds[names[0]])["gain_db"]
         row.append("/".join(f"{g[x]:.2f}" for x in ("5.15", "5.25", "5.35")))
+        row += [f"{fig(conds[n])['nf_max_db']:.2f}" for n in names]
         out.append("| " + " | ".join(row) + " |")
     return "\n".join(out)

@@ -36,7 +36,7 @@ def band_plot(res: dict, path: Path) -> Path:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(1, 3, figsize=(14, 4))
+    fig, ax = plt.subplots(1, 4, figsize=(18, 4))
     for c, ls in zip(res["conditions"], ("-", "--", ":")):
         for k in att_bench.SETTINGS:
             b = c["band"][str(k)] if str(k) in c["band"] else c["band"][k]
@@ -44,7 +44,8 @@ def band_plot(res: dict, path: Path) -> Path:
             ax[0].plot(b["f_ghz"], b["s21_db"], ls, color=col, label=f"{6 * k} dB {c['name']}")
             ax[1].plot(b["f_ghz"], b["s11_db"], ls, color=col, label=f"{6 * k} dB {c['name']}")
             ax[2].plot(b["f_ghz"], b["s22_db"], ls, color=col, label=f"{6 * k} dB {c['name']}")
-    for a, t in zip(ax, ("S21", "S11", "S22")):
+            ax[3].plot(b["f_ghz"], b["nf_db"], ls, color=col, label=f"{6 * k} dB {c['name']}")
+    for a, t in zip(ax, ("S21", "S11", "S22", "NF (cascade, T0 = 290 K)")):
         a.set_title(f"rx_in post-layout {t}")
         a.grid(alpha=.3)
         a.set_xlabel("f [GHz]")
@@ -123,9 +124,21 @@ def write(res: dict, out: Path, build: Path = BUILD) -> Path:
          "The S-parameter run then uses the R + C view of the rest with the register's transistors taken out "
          "and its outputs held at the levels the write produced (`rx/bench.py` says why).  Steps at 5.25 GHz "
          "relative to setting 0; worst error = worst signed (step - 6k dB) over 5.15-5.35 GHz and tt/ff/ss; "
-         "S11/S22 max over the band and corners.", "",
+         "S11/S22 max over the band and corners; NF max over the band (T0 = 290 K).", "",
          bench.table(b), "",
-         "![post-layout S21, S11, S22](figures/rx_post_band.png)", "",
+         "![post-layout S21, S11, S22, NF](figures/rx_post_band.png)", "",
+         "**NF** is the noise-correlation cascade (`orla/noise.py`) of the extracted LNA's noise parameters "
+         "(NF_min, R_n, Gamma_opt from its own sign-off, ngspice Sparse) with the S-parameters of the extracted "
+         "rest alone (the same held levels, KLU), the rest being passive at thermal equilibrium (Twiss).  "
+         "ngspice's own NF of the 24k-node chain is not used: Sparse takes minutes per noise run of it, and "
+         "KLU's noise on the extracted LNA alone disagreed with Sparse's (README: KLU vs Sparse).  On the "
+         "schematic view the same cascade reproduces the simulated chain NF (`atten/datasheet.md`, noise "
+         f"cascade); here the cascade's S21 and S11 agree with the simulated chain within "
+         f"{b['cascade']['worst_db']:.4f} dB (limit {b['cascade']['tol_db']} dB): "
+         f"**{'PASS' if b['cascade']['pass'] else 'FAIL'}**.", "",
+         "**IIP3** is not simulated on the extracted block (a two-tone transient of the 24k-node chain); the "
+         "chain's IIP3 per setting and corner is in `atten/datasheet.md` (schematic view) and the extracted "
+         "LNA's in `lna/datasheet.md`.", "",
          "Control-net levels written by the serial transient (V, sw6_on / sw6_off / sw12_on / sw12_off):", "",
          "| corner | setting 0 | setting 1 | setting 2 | setting 3 |",
          "|---|---|---|---|---|"]
@@ -169,7 +182,7 @@ def write(res: dict, out: Path, build: Path = BUILD) -> Path:
         {"register": {"tb_checks": rg["tb"]["checks"], "tb_pass": rg["tb"]["pass"], "drc_errors": rg["drc"]["errors"],
                       "lvs_match": rg["lvs"]["match"]},
          "block": {"drc_errors": d["errors"], "lvs_match": bl["lvs"]["match"], "bbox_um": bl["bbox_um"]},
-         "post": {"step_errors": b["step_errors"], "check": chk,
+         "post": {"step_errors": b["step_errors"], "check": chk, "cascade": b["cascade"],
                   "estimate": {"committed_ohm": es["estimate"], "fitted_ohm": es["fitted"]["r_ohm"],
                                "worst_diff_db": es["worst_diff_db"], "pass": es["pass"]},
                   "figures": {c["name"]: c["figures"] for c in conds}}}, indent=1) + "\n")

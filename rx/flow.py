@@ -8,7 +8,8 @@
              xschem netlist of rx/xschem/rx_in.sch
   post-layout  the LNA's own extraction (lna sign-off) + the extraction of
              the rest (rx/postlayout.py), the four settings written serially
-             into the extracted register at tt/ff/ss, step / S11 / S22 / NF
+             into the extracted register at tt/ff/ss, step / S11 / S22, NF by
+             the noise cascade of the extracted LNA and the extracted rest
              (rx/bench.py), checked against atten/spec.yaml
   datasheet  rx/datasheet.md, its figures and rx/datasheet_results.json
 
@@ -43,20 +44,7 @@ def _rel(v):
     return att_signoff._rel(v)
 
 
-def png(gds: Path, path: Path, box=None, size=(1200, 1100)):
-    """Picture of a layout (optionally zoomed on `box` in um)."""
-    import klayout.lay as lay
-    import klayout.db as kdb
-    v = lay.LayoutView()
-    v.load_layout(str(gds), True)
-    v.load_layer_props(str(env.kit() / "libs.tech/klayout/tech/sg13g2.lyp"))
-    v.max_hier()
-    if box:
-        v.zoom_box(kdb.DBox(*box))
-    else:
-        v.zoom_fit()
-    v.save_image(str(path), *size)
-    return path
+png = signoff.layout_png
 
 
 def register(out: Path) -> dict:
@@ -121,7 +109,8 @@ def post_layout(lna_sz: dict, att_sz: dict, lna_signoff: Path, cdl: Path, out: P
     lna_signoff = Path(lna_signoff)
     lna_net = lna_signoff / "pex" / "lna_postlayout.spice"
     lna_gds = lna_signoff / "pex" / "lna_core.gds"
-    for f in (lna_net, lna_gds):
+    lna_post = lna_signoff / "post_results.json"          # its noise parameters per corner
+    for f in (lna_net, lna_gds, lna_post):
         if not f.is_file():
             raise env.SetupError(f"LNA post-layout view missing: {f} (run `python -m lna.flow` first, "
                                  "or pass --lna-signoff)")
@@ -136,7 +125,7 @@ def post_layout(lna_sz: dict, att_sz: dict, lna_signoff: Path, cdl: Path, out: P
     t["extraction (rest)"] = time.time() - t0
     t0 = time.time()
     res = bench.run(lna_net.resolve(), ex["netlist"], ex["ports"], out / "bench", ex["netlist_c"], ex["ports_c"],
-                    corners=corners)
+                    lna_post, corners=corners)
     r["bench"] = res
     t["post-layout benches"] = time.time() - t0
     # the schematic view's layout estimate (atten/layout_parasitics.json)
@@ -145,7 +134,7 @@ def post_layout(lna_sz: dict, att_sz: dict, lna_signoff: Path, cdl: Path, out: P
     r["estimate"] = estimate.run(att_sz, res, out / "estimate")
     t["layout estimate check + fit"] = time.time() - t0
     r["timing_s"] = t
-    r["pass"] = bool(res["check"]["pass"] and r["estimate"]["pass"])
+    r["pass"] = bool(res["check"]["pass"] and res["cascade"]["pass"] and r["estimate"]["pass"])
     return r
 
 
@@ -187,6 +176,9 @@ def summary(res: dict) -> str:
     for n, r in po["bench"]["check"]["rows"].items():
         lines.append(f"{n}: worst {r['worst']:.3f} at {r['worst_at']}, limit {r['limit']} -> "
                      f"{'PASS' if r['pass'] else 'FAIL'}")
+    ca = po["bench"]["cascade"]
+    lines.append(f"noise cascade: LNA + rest S21/S11 within {ca['worst_db']:.4f} dB of the simulated chain "
+                 f"(limit {ca['tol_db']}) -> {'PASS' if ca['pass'] else 'FAIL'}")
     es = po["estimate"]
     lines.append(f"layout estimate (atten/layout_parasitics.json {es['estimate']}): schematic view within "
                  f"{es['worst_diff_db']:.3f} dB of the post-layout steps (limits {es['tol_db']}), refit "

@@ -18,8 +18,8 @@ N_MC = 20
 @pytest.fixture(scope="module")
 def chain(tmp_path_factory):
     t0 = time.time()
-    res = bench.run(tmp_path_factory.mktemp("atten_chain"), corners=("tt", "ff", "ss"), n_mc=N_MC)
-    TIMES.append((f"atten chain: tt/ff/ss + MC {N_MC}", time.time() - t0))
+    res = bench.run(tmp_path_factory.mktemp("atten_chain"), corners=("tt", "ff", "ss"), n_mc=N_MC, iip3=True)
+    TIMES.append((f"atten chain: tt/ff/ss + MC {N_MC} + IIP3 per corner", time.time() - t0))
     return res
 
 
@@ -84,16 +84,53 @@ def test_bypass_switch_quarter_width_is_visible(chain, tmp_path):
 
 def test_committed_datasheet_figures_are_this_run(chain):
     """The committed atten/datasheet.md rests on atten/datasheet_results.json;
-    CI's run must reproduce its tt per-setting figures."""
-    ds = json.loads((ROOT / "atten/datasheet_results.json").read_text())["per_setting_tt"]
-    tt = next(c for c in chain["conditions"] if c["name"] == "tt")["figures"]
-    for k, ref in ds.items():
-        fig = tt[int(k)] if int(k) in tt else tt[k]
-        for f, v in ref["step_db"].items():
-            assert fig["step_db"][f] == pytest.approx(v, abs=0.02), (k, f)
-        for f, v in ref["gain_db"].items():
-            assert fig["gain_db"][f] == pytest.approx(v, abs=0.02), (k, f)
-        assert fig["s11_max_db"] == pytest.approx(ref["s11_max_db"], abs=0.1), k
+    CI's run must reproduce its per-setting figures at every corner: steps,
+    gain, S11, S22, NF and the two-tone IIP3."""
+    ds = json.loads((ROOT / "atten/datasheet_results.json").read_text())
+    assert set(ds["per_setting"]) == set(ds["iip3"]) == {"tt", "ff", "ss"}
+    for cond in chain["conditions"]:
+        figs = cond["figures"]
+        for k, ref in ds["per_setting"][cond["name"]].items():
+            fig = figs[int(k)]
+            where = (cond["name"], k)
+            for f, v in ref["step_db"].items():
+                assert fig["step_db"][f] == pytest.approx(v, abs=0.02), (where, f)
+            for f, v in ref["gain_db"].items():
+                assert fig["gain_db"][f] == pytest.approx(v, abs=0.02), (where, f)
+            assert fig["s11_max_db"] == pytest.approx(ref["s11_max_db"], abs=0.1), where
+            assert fig["s22_max_db"] == pytest.approx(ref["s22_max_db"], abs=0.1), where
+            assert fig["nf_max_db"] == pytest.approx(ref["nf_max_db"], abs=0.02), where
+            ip, ip_ref = chain["iip3"][cond["name"]][int(k)], ds["iip3"][cond["name"]][k]
+            assert ip["iip3_dbm"] == pytest.approx(ip_ref["iip3_dbm"], abs=0.1), where
+            assert 2.8 < ip["im3_slope"] < 3.2, where
+
+
+def test_noise_cascade_reproduces_the_simulated_chain_nf(chain):
+    """The method of the whole block's post-layout NF (rx/bench.py): the LNA's
+    noise parameters cascaded with the attenuator's S-parameters (passive,
+    Twiss) give the chain NF ngspice simulates, on the schematic view."""
+    nc = chain["noise_cascade"]
+    assert set(nc["settings"]) == {0, 1, 2, 3} and nc["tol_db"] == 0.05
+    for k, v in nc["settings"].items():
+        assert len(v["nf_cascade_db"]) == len(v["nf_direct_db"]) == bench.N_F
+        assert v["max_abs_diff_db"] <= 0.05 and v["atten_max_abs_diff_db"] <= 0.05, (k, v)
+    # NF grows with the attenuation after the LNA
+    nf = [max(nc["settings"][k]["nf_cascade_db"]) for k in range(4)]
+    assert nf == sorted(nf) and nf[3] - nf[0] > 3.0, nf
+    assert nc["pass"]
+
+
+def test_noise_cascade_check_can_fail(chain, tmp_path):
+    """The same comparison with the LNA's R_n doubled (a wrong noise model of
+    the first stage) fails: the check sees the LNA's share of the noise."""
+    import numpy as np
+    nl = bench.prepare(tmp_path, json.loads((ROOT / "atten/sizes.json").read_text()))
+    nc = bench.noise_cascade_check(nl, tmp_path / "nc")
+    tt = next(c for c in chain["conditions"] if c["name"] == "tt")
+    assert bench.noise_cascade_compare(nc, tt)["pass"]
+    nc["lna"] = {**nc["lna"], "rn_ohm": 2 * np.asarray(nc["lna"]["rn_ohm"])}
+    bad = bench.noise_cascade_compare(nc, tt)
+    assert not bad["pass"] and bad["worst_db"] > 0.1, bad["worst_db"]
 
 
 def test_layout_estimate_sits_in_the_shunt_legs(tmp_path):

@@ -106,7 +106,57 @@ def test_post_layout_step_and_s11_checks_pass(rx):
     se = rows["step_error"]
     assert se["pass"] and se["worst"] <= se["limit"] == 1.0, se
     assert rx["res"]["pass"] == (rx["res"]["register"]["pass"] and rx["res"]["block"]["pass"]
-                                 and b["check"]["pass"] and rx["res"]["post"]["estimate"]["pass"])
+                                 and b["check"]["pass"] and b["cascade"]["pass"]
+                                 and rx["res"]["post"]["estimate"]["pass"])
+
+
+def test_post_layout_noise_figure_per_setting(rx, lna_signoff):
+    """NF of the extracted block per setting and corner (the extracted LNA's
+    noise parameters cascaded with the extracted rest): setting 0 sits just
+    above the extracted LNA's own NF (the rest's loss after 13 dB of gain),
+    every 6 dB step raises it, and the cascade's S-parameters are the
+    simulated chain's."""
+    import numpy as np
+    b = rx["res"]["post"]["bench"]
+    lna_post = json.loads((lna_signoff["dir"] / "post_results.json").read_text())
+    lna_nf = {c["name"]: max(c["band"]["nf_db"]) for c in lna_post["conditions"]}
+    for c in b["conditions"]:
+        nf = [c["figures"][k]["nf_max_db"] for k in range(4)]
+        assert all(np.isfinite(nf)), (c["name"], nf)
+        assert 0.0 < nf[0] - lna_nf[c["name"]] < 0.3, (c["name"], nf[0], lna_nf[c["name"]])
+        assert nf == sorted(nf) and nf[3] - nf[0] > 3.0, (c["name"], nf)
+        for k in range(4):
+            assert len(c["band"][k]["nf_db"]) == len(c["band"][k]["s21_db"])
+            assert max(c["figures"][k]["cascade_diff_db"].values()) <= b["cascade"]["tol_db"] == 0.05, (c["name"], k)
+    assert b["cascade"]["pass"]
+
+
+def test_cascade_check_sees_a_wrong_rest():
+    """The cascade's S21 is compared with the simulated chain's: a rest that is
+    not the one in the chain (a 7 dB pad where the chain holds a 6 dB pad)
+    fails the comparison."""
+    import numpy as np
+    from orla import noise
+    from rx import bench as rx_bench
+
+    def pad(db):
+        k = 10 ** (db / 20)
+        r_sh, r_se = 50 * (k + 1) / (k - 1), 50 * (k * k - 1) / (2 * k)
+        m = np.array([[1, 0], [1 / r_sh, 1]]) @ np.array([[1, r_se], [0, 1]]) @ np.array([[1, 0], [1 / r_sh, 1]])
+        return noise.abcd2s(np.repeat(m[None].astype(complex), 3, 0))
+
+    f = np.array([5.15e9, 5.25e9, 5.35e9])
+    s_amp = np.repeat(np.array([[[0.1, 0.02], [4.0, 0.1]]], complex), 3, 0)
+    lna = {"f_hz": f, "s": s_amp, "nfmin_db": np.full(3, 1.8), "rn_ohm": np.full(3, 10.0),
+           "sopt": np.full(3, 0.2 + 0.1j), "temp_c": 27.0}
+    chain = lambda s_rest: noise.abcd2s(noise.s2abcd(s_amp) @ noise.s2abcd(s_rest))
+    per = {0: {"f_hz": f, "s": chain(pad(0.5)), "s_rest": pad(0.5), "levels": {}, "seconds": {}},
+           1: {"f_hz": f, "s": chain(pad(6.0)), "s_rest": pad(6.0), "levels": {}, "seconds": {}}}
+    good = rx_bench._condition("tt", per, lna)["figures"]
+    assert max(good[1]["cascade_diff_db"].values()) < 1e-9
+    per[1]["s_rest"] = pad(7.0)
+    bad = rx_bench._condition("tt", per, lna)["figures"]
+    assert bad[1]["cascade_diff_db"]["s21"] > 0.9
 
 
 def test_layout_estimate_matches_post_layout(rx):
@@ -158,6 +208,7 @@ def test_committed_datasheet_is_this_run(rx):
             assert fig["step_error_db"] == pytest.approx(want["step_error_db"], abs=0.02), (c["name"], k)
             assert fig["s11_max_db"] == pytest.approx(want["s11_max_db"], abs=0.05), (c["name"], k)
             assert fig["gain_db"]["5.25"] == pytest.approx(want["gain_db"]["5.25"], abs=0.02), (c["name"], k)
+            assert fig["nf_max_db"] == pytest.approx(want["nf_max_db"], abs=0.02), (c["name"], k)
 
 
 # ------------------------------------------------------------------ the checks can fail

@@ -42,7 +42,7 @@ every tool call force `PDK=ihp-sg13g2`.  Generated files go to `build/`
 
 | path | what |
 |---|---|
-| `orla/` | shared Python: tool/kit checks, ngspice runner and raw reader, two-port maths, Pucel fit, spiral model, FOM |
+| `orla/` | shared Python: tool/kit checks, ngspice runner and raw reader, two-port maths, noise-correlation cascade (`noise.py`), Pucel fit, spiral model, FOM, sign-off tool wrappers |
 | `lna/spec.yaml` | the LNA specification (fixed at milestone 1, brief's figure beside every limit) |
 | `lna/characterise.py` | width × bias sweep of M1: g_m, C_gs, C_gd, f_T, NF_min, R_n, Z_opt; cold-FET R_g, R_s |
 | `lna/fit.py` | the paper's plot, K_g and K_r, held-out validation |
@@ -56,14 +56,14 @@ every tool call force `PDK=ihp-sg13g2`.  Generated files go to `build/`
 | `lna/signoff_flow.py`, `orla/signoff.py` | DRC (full deck + Slt.i), LVS (verdict parsed from the log), kpex RC extraction, post-layout benches |
 | `lna/postlayout.py` | extracted core + MIM models + spiral models = the post-layout netlist |
 | `lna/layout_parasitics.json` | layout wiring capacitance between schematic nets (from an extraction), carried by the schematic view |
-| `atten/` | next release: stepped attenuator (two bridged-T sections, 6 + 12 dB) sized as code (`sizing.py`), xschem schematic, chain bench LNA + attenuator (`bench.py`), spec (`spec.yaml`), datasheet |
+| `atten/` | next release: stepped attenuator (two bridged-T sections, 6 + 12 dB) sized as code (`sizing.py`), xschem schematic, chain bench LNA + attenuator (`bench.py`: S-parameters, NF, two-tone IIP3 per setting at tt/ff/ss, Monte Carlo, the noise-cascade check), spec (`spec.yaml`), datasheet |
 | `atten/rtl/` | serial control register (Verilog) and its Icarus self-checking test bench |
 | `atten/cosim.py`, `atten/cosim_bench.py` | register built by Verilator for XSPICE d_cosim; one transient writes each setting serially and measures the chain gain after each write |
 | `atten/reg_cells.py`, `atten/xschem/atten_reg.sch` | the register as kit standard cells (4 × sg13g2_dfrbp_1, 2 × sg13g2_mux2_1): one netlist written as structural Verilog (run through the RTL's own Icarus bench with the kit's cell models), as an xschem schematic (kit symbols) and placed by the layout |
 | `atten/reg_layout.py` | the register's layout: kit cells placed by reference in one row, wired on Metal2/Metal3 |
 | `rx/layout.py` | the whole receive input `rx_in`: the LNA and attenuator generators pasted flat, the register, RF strip, VSS trunk, control lanes, pins |
 | `rx/schematic.py`, `rx/xschem/` | `rx_in.sch` with generated symbols of the three blocks; xschem netlists it hierarchically |
-| `rx/postlayout.py`, `rx/bench.py` | post-layout view (the LNA's own extraction + the rest extracted R-only and C-only, merged) and its benches: each setting written serially into the extracted register, then S-parameters and NF |
+| `rx/postlayout.py`, `rx/bench.py` | post-layout view (the LNA's own extraction + the rest extracted R-only and C-only, merged) and its benches: each setting written serially into the extracted register, then the chain's S-parameters, the rest's alone, and the NF by the noise cascade |
 | `rx/flow.py`, `rx/datasheet.py`, `rx/datasheet.md` | the whole block's main job and its datasheet |
 | `lna/milestone1_report.md` | generated report: fit, sizes, spirals, spec decision row by row, FOM |
 | `lna/sizes.json`, `lna/xschem/lna.sch` | the design as generated (CI checks they are what the code gives) |
@@ -168,6 +168,20 @@ every tool call force `PDK=ihp-sg13g2`.  Generated files go to `build/`
   runs with it.  Every `rx.flow` checks the committed estimate against the
   post-layout steps at tt/ff/ss (0.15 dB) and writes a newly fitted one
   beside it; a stale estimate fails the flow with the file to copy.
+* **Post-layout NF of the whole block.**  ngspice's noise on the 24k-node
+  extracted chain is out of reach (Sparse > 8 min a run; KLU's NF is not
+  credible, below).  The chain is two two-ports on one ground, so its NF
+  follows from the extracted LNA's noise parameters (NF_min, R_n, Γ_opt from
+  its own sign-off, Sparse) and the extracted rest's S-parameters: the rest
+  is passive and at thermal equilibrium (no DC current), so its noise is
+  Twiss's C_Y = 4kT Re Y, and the two cascade as noise-correlation matrices
+  (Hillbrand & Russer; `orla/noise.py`).  On the schematic view, where
+  ngspice simulates the chain's NF directly, the cascade must reproduce it
+  and the attenuator's simulated NF must be its Twiss noise, each within
+  0.05 dB (this run's differences are in `atten/datasheet.md`); post-layout,
+  the cascade's S21/S11 must equal the simulated chain's within 0.05 dB.
+  Both comparisons run every time, and tests show they fail when the
+  first stage's R_n or the rest is wrong.
 * **Register state in an S-parameter run.**  ac/sp keep no state of a
   transient, and a flop has two DC solutions.  Each setting is written
   serially into the extracted register in a transient (C-only view) and

@@ -30,16 +30,29 @@ R1 is trimmed so the chain's band-mean step at tt is 6 / 12 dB (R2 follows R1 R2
 
 ## Per setting (small-signal chain benches)
 
-Steps at 5.25 GHz relative to setting 0 at each corner; worst step error = worst signed (step - 6k dB) over 5.15-5.35 GHz, over the corners tt/ff/ss and over 100 mismatch Monte Carlo samples (tt, seeds 2000...); S11/S22 max over the band and every corner and sample; NF max over the band at tt; IIP3 at tt (two tones 5.20/5.30 GHz, IM3 slope in brackets).
+Steps at 5.25 GHz relative to setting 0 at each corner; worst step error = worst signed (step - 6k dB) over 5.15-5.35 GHz, over the corners tt/ff/ss and over 100 mismatch Monte Carlo samples (tt, seeds 2000...); S11/S22 max over the band and every corner and sample; NF max over the band at each corner (T0 = 290 K); IIP3 at each corner (two tones 5.20/5.30 GHz at -50/-40 dBm, IM3 slope in brackets).
 
-| setting | nominal dB | step tt | step ff | step ss | worst err (corners) | worst err (MC) | S11 max | S22 max | gain tt 5.15/5.25/5.35 | NF tt | IIP3 tt |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 0 | 0.00 | 0.00 | 0.00 | +0.00 | +0.00 | -18.3 | -8.4 | 12.66/12.75/12.74 | 1.90 | 0.3 (2.99) |
-| 1 | 6 | 5.99 | 5.82 | 6.16 | -0.24 | +0.10 | -18.6 | -14.1 | 6.74/6.76/6.69 | 2.34 | 0.9 (2.99) |
-| 2 | 12 | 11.99 | 11.81 | 12.13 | -0.22 | +0.11 | -18.3 | -21.5 | 0.69/0.76/0.73 | 3.75 | 0.6 (2.99) |
-| 3 | 18 | 18.03 | 17.70 | 18.29 | -0.37 | +0.21 | -18.6 | -21.7 | -5.30/-5.28/-5.35 | 7.02 | 0.9 (2.99) |
+| setting | nominal dB | step tt | step ff | step ss | worst err (corners) | worst err (MC) | S11 max | S22 max | gain tt 5.15/5.25/5.35 | NF tt | NF ff | NF ss | IIP3 tt | IIP3 ff | IIP3 ss |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 0 | 0.00 | 0.00 | 0.00 | +0.00 | +0.00 | -18.3 | -8.4 | 12.66/12.75/12.74 | 1.90 | 1.89 | 1.89 | 0.3 (2.99) | -0.8 (3.00) | -0.7 (2.99) |
+| 1 | 6 | 5.99 | 5.82 | 6.16 | -0.24 | +0.10 | -18.6 | -14.1 | 6.74/6.76/6.69 | 2.34 | 2.34 | 2.31 | 0.9 (2.99) | -0.5 (3.00) | -0.1 (2.99) |
+| 2 | 12 | 11.99 | 11.81 | 12.13 | -0.22 | +0.11 | -18.3 | -21.5 | 0.69/0.76/0.73 | 3.75 | 3.84 | 3.66 | 0.6 (2.99) | -0.7 (3.00) | -0.4 (2.99) |
+| 3 | 18 | 18.03 | 17.70 | 18.29 | -0.37 | +0.21 | -18.6 | -21.7 | -5.30/-5.28/-5.35 | 7.02 | 7.05 | 6.93 | 0.9 (2.99) | -0.5 (3.00) | -0.0 (2.99) |
 
 ![chain S21, S11, NF per setting](figures/atten_chain_band.png)
+
+### Noise cascade (the method of the whole block's post-layout NF)
+
+`rx/datasheet.md` gives the extracted block's NF per setting by cascading the extracted LNA's noise parameters (NF_min, R_n, Gamma_opt) with the extracted rest's S-parameters, the rest being passive at thermal equilibrium (Twiss: C_Y = 4kT Re Y; `orla/noise.py`).  On the schematic view, where ngspice simulates the chain's NF directly, the same cascade (LNA alone + attenuator alone, tt) must reproduce it, and the attenuator's simulated NF must be its Twiss noise (limit 0.05 dB, worst over 5.15-5.35 GHz):
+
+| setting | chain NF simulated (max, dB) | chain NF cascaded (max, dB) | worst difference | attenuator NF simulated (max, dB) | Twiss (max, dB) | worst difference |
+|---|---|---|---|---|---|---|
+| 0 | 1.900 | 1.899 | 0.0005 | 0.864 | 0.849 | 0.0153 |
+| 1 | 2.336 | 2.334 | 0.0021 | 7.045 | 7.028 | 0.0162 |
+| 2 | 3.755 | 3.752 | 0.0027 | 13.147 | 13.140 | 0.0071 |
+| 3 | 7.021 | 7.016 | 0.0051 | 19.211 | 19.204 | 0.0071 |
+
+Noise cascade check: **PASS** (worst 0.0162 dB).
 
 ## Specification (atten/spec.yaml)
 
@@ -62,7 +75,7 @@ One ngspice transient (tt): the serial register `atten/rtl/atten_reg.v` (Verilat
 | 3 | 3 | 165.0 | 205.0-213.0 | -5.269 | -5.279 | +0.009 | 18.033 | 18.028 | +0.006 | 18 | yes |
 | 4 | 0 | 215.0 | 230.0-238.0 | 12.763 | 12.749 | +0.014 | 0.001 | 0.000 | +0.001 | 0 | yes |
 
-Co-simulation result: **PASS**; largest |gain diff| 0.015 dB, largest |half-window gain difference| (settling) 0.0012 dB; transient 240 ns simulated in 156 s.
+Co-simulation result: **PASS**; largest |gain diff| 0.015 dB, largest |half-window gain difference| (settling) 0.0012 dB; transient 240 ns simulated in 32 s.
 
 ![co-simulation trace](figures/atten_cosim_trace.png)
 

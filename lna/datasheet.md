@@ -110,8 +110,8 @@ Touchstone files (0.1–20 GHz, schematic): `lna/s2p/lna_tt.s2p`, `lna_ff.s2p`, 
 
 | bench | seconds |
 |---|---|
-| corners | 37.7 |
-| monte_carlo | 313.4 |
+| corners | 51.7 |
+| monte_carlo | 368.0 |
 
 ## Layout and sign-off
 

@@ -43,16 +43,20 @@ Register alone (`atten/reg_layout.py`: kit cells sg13g2_dfrbp_1 x4, sg13g2_mux2_
 
 ## Post-layout, per setting
 
-The extracted LNA (its own sign-off's RC extraction, spirals as lumped models) and the extracted rest (attenuator, register, wiring) between 50-ohm ports, 27 C, 1.2 V.  For each setting and corner a transient of the extracted register (C-only view) resets it, clocks the two bits in serially (MSB first, 100 MHz) and strobes `load`; the four switch-control nets must end at the setting's levels.  The S-parameter run then uses the R + C view of the rest with the register's transistors taken out and its outputs held at the levels the write produced (`rx/bench.py` says why).  Steps at 5.25 GHz relative to setting 0; worst error = worst signed (step - 6k dB) over 5.15-5.35 GHz and tt/ff/ss; S11/S22 max over the band and corners.
+The extracted LNA (its own sign-off's RC extraction, spirals as lumped models) and the extracted rest (attenuator, register, wiring) between 50-ohm ports, 27 C, 1.2 V.  For each setting and corner a transient of the extracted register (C-only view) resets it, clocks the two bits in serially (MSB first, 100 MHz) and strobes `load`; the four switch-control nets must end at the setting's levels.  The S-parameter run then uses the R + C view of the rest with the register's transistors taken out and its outputs held at the levels the write produced (`rx/bench.py` says why).  Steps at 5.25 GHz relative to setting 0; worst error = worst signed (step - 6k dB) over 5.15-5.35 GHz and tt/ff/ss; S11/S22 max over the band and corners; NF max over the band (T0 = 290 K).
 
-| setting | nominal dB | step tt | step ff | step ss | worst err | S11 max | S22 max | gain tt 5.15/5.25/5.35 |
-|---|---|---|---|---|---|---|---|---|
-| 0 | 0 | 0.00 | 0.00 | 0.00 | +0.00 | -18.6 | -7.9 | 11.21/11.29/11.25 |
-| 1 | 6 | 6.07 | 6.00 | 6.13 | +0.18 | -18.9 | -10.8 | 5.21/5.22/5.13 |
-| 2 | 12 | 12.05 | 11.97 | 12.11 | +0.11 | -18.5 | -18.4 | -0.83/-0.76/-0.79 |
-| 3 | 18 | 17.99 | 17.82 | 18.10 | -0.24 | -18.8 | -18.6 | -6.72/-6.71/-6.78 |
+| setting | nominal dB | step tt | step ff | step ss | worst err | S11 max | S22 max | gain tt 5.15/5.25/5.35 | NF tt | NF ff | NF ss |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 0 | 0.00 | 0.00 | 0.00 | +0.00 | -18.6 | -7.9 | 11.21/11.29/11.25 | 2.08 | 2.06 | 2.07 |
+| 1 | 6 | 6.07 | 6.00 | 6.13 | +0.18 | -18.9 | -10.8 | 5.21/5.22/5.13 | 2.65 | 2.64 | 2.61 |
+| 2 | 12 | 12.05 | 11.97 | 12.11 | +0.11 | -18.5 | -18.4 | -0.83/-0.76/-0.79 | 4.45 | 4.45 | 4.39 |
+| 3 | 18 | 17.99 | 17.82 | 18.10 | -0.24 | -18.8 | -18.6 | -6.72/-6.71/-6.78 | 8.08 | 8.04 | 7.96 |
 
-![post-layout S21, S11, S22](figures/rx_post_band.png)
+![post-layout S21, S11, S22, NF](figures/rx_post_band.png)
+
+**NF** is the noise-correlation cascade (`orla/noise.py`) of the extracted LNA's noise parameters (NF_min, R_n, Gamma_opt from its own sign-off, ngspice Sparse) with the S-parameters of the extracted rest alone (the same held levels, KLU), the rest being passive at thermal equilibrium (Twiss).  ngspice's own NF of the 24k-node chain is not used: Sparse takes minutes per noise run of it, and KLU's noise on the extracted LNA alone disagreed with Sparse's (README: KLU vs Sparse).  On the schematic view the same cascade reproduces the simulated chain NF (`atten/datasheet.md`, noise cascade); here the cascade's S21 and S11 agree with the simulated chain within 0.0128 dB (limit 0.05 dB): **PASS**.
+
+**IIP3** is not simulated on the extracted block (a two-tone transient of the 24k-node chain); the chain's IIP3 per setting and corner is in `atten/datasheet.md` (schematic view) and the extracted LNA's in `lna/datasheet.md`.
 
 Control-net levels written by the serial transient (V, sw6_on / sw6_off / sw12_on / sw12_off):
 
@@ -116,12 +120,12 @@ Run times of this run:
 
 | stage | seconds |
 |---|---|
-| register: gate-level bench | 0.1 |
-| register: drc | 37.8 |
-| register: lvs | 8.1 |
-| block: layout + pictures + netlist | 3.3 |
-| block: drc | 107.0 |
-| block: lvs | 10.8 |
-| post: extraction (rest) | 135.6 |
-| post: post-layout benches | 100.4 |
-| post: layout estimate check + fit | 2.1 |
+| register: gate-level bench | 0.0 |
+| register: drc | 11.0 |
+| register: lvs | 2.7 |
+| block: layout + pictures + netlist | 1.3 |
+| block: drc | 24.0 |
+| block: lvs | 4.3 |
+| post: extraction (rest) | 64.8 |
+| post: post-layout benches | 65.9 |
+| post: layout estimate check + fit | 1.0 |
