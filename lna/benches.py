@@ -170,14 +170,22 @@ def mc_stats(samples, spec_rows) -> dict:
     return out
 
 
-def write_s2p(path: Path, cond: dict):
+def write_s2p(path: Path, cond: dict, view: str = "schematic simulation", with_noise: bool = False):
+    """Touchstone of one condition: the wide sweep's S-parameters and, with
+    with_noise, the in-band noise parameters (NF_min and R_n referred to
+    T0 = 290 K)."""
     w = cond["wide"]
-    lines = [f"! ORLA LNA, condition {cond['name']} (corner {cond['corner']}, {cond['temp_c']} C, "
-             f"VDD {cond['vdd']} V), schematic simulation", "# GHZ S RI R 50"]
-    for i, f in enumerate(w["f_ghz"]):
-        vals = [w[k][i] for k in ("s11", "s21", "s12", "s22")]
-        lines.append(f"{f:.6f} " + " ".join(f"{v[0]:.6e} {v[1]:.6e}" for v in vals))
-    path.write_text("\n".join(lines) + "\n")
+    s = np.stack([np.stack([np.array([complex(*z) for z in w[f"s{i}{j}"]]) for j in (1, 2)], -1)
+                  for i in (1, 2)], -2)
+    nz = None
+    if with_noise:
+        b = cond["band"]
+        to_t0 = (cond["temp_c"] + 273.15) / 290.0
+        nz = {"f_hz": np.array(b["f_ghz"]) * 1e9, "nfmin_db": b["nfmin_db"],
+              "rn_ohm": [r * to_t0 for r in b["rn_ohm"]], "gamma_opt": [complex(*z) for z in b["sopt"]]}
+    return twoport.write_touchstone(path, np.array(w["f_ghz"]) * 1e9, s,
+                                    f"ORLA LNA, condition {cond['name']} (corner {cond['corner']}, {cond['temp_c']} C, "
+                                    f"VDD {cond['vdd']} V), {view}", nz)
 
 
 def run(sz, out: Path, primary_only: bool = False, n_mc: int = 50, sch=None, jobs=None, with_mc=True,

@@ -152,7 +152,9 @@ def markdown(res: dict, ev: dict, sz: dict, area: dict, timing: dict | None = No
     a(f"| M2 | {op['m2_vgs']:.3f} | {op['m2_vds']:.3f} | {op['m2_vdss']:.3f} | {op['m2_vds'] - op['m2_vdss']:.3f} |")
     a(f"\nI(VDD) = {op['ivdd']*1e3:.3f} mA, I(IBIAS) = {op['iref']*1e3:.3f} mA.\n")
     a("Touchstone files (0.1–20 GHz, schematic): `lna/s2p/lna_tt.s2p`, `lna_ff.s2p`, `lna_ss.s2p`; all "
-      "45 conditions under `build/lna/benches/s2p/`.\n")
+      "45 conditions under `build/lna/benches/s2p/`.  Post-layout (extracted core + spiral models, "
+      "0.1–20 GHz, with the in-band noise parameters at T0 = 290 K): `lna/s2p/lna_post_tt.s2p`, "
+      "`lna_post_ff.s2p`, `lna_post_ss.s2p`.\n")
     if timing:
         a("## Bench timing (main job)\n\n| bench | seconds |\n|---|---|")
         for k, v in timing.items():

@@ -71,6 +71,7 @@ def publish(build=BUILD):
     (HERE / "s2p").mkdir(exist_ok=True)
     for c in ("tt", "ff", "ss"):
         shutil.copy(build / "benches/s2p" / f"lna_{c}.s2p", HERE / "s2p" / f"lna_{c}.s2p")
+        shutil.copy(build / "signoff/s2p" / f"lna_post_{c}.s2p", HERE / "s2p" / f"lna_post_{c}.s2p")
     shutil.copy(build / "xschem/lna.sch", HERE / "xschem/lna.sch")
     shutil.copy(build / "signoff/layout.png", fig / "layout.png")
     shutil.copy(build / "first_cut.md", HERE / "milestone1_report.md")

@@ -107,6 +107,9 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int = 20, corners=("tt", "ff", "ss
     t["post-layout Monte Carlo"] = time.time() - t0
     post = {"mode": "post-layout", "conditions": cr, "mc": mc}
     (out / "post_results.json").write_text(json.dumps(post))
+    (out / "s2p").mkdir(exist_ok=True)
+    res["s2p"] = [str(benches.write_s2p(out / "s2p" / f"lna_post_{c['name']}.s2p", c,
+                                        "post-layout (extracted core + spiral models)", with_noise=True)) for c in cr]
     spec_post = {k: v for k, v in load_spec().items() if k not in POST_NOT_MEASURED}
     ev = check.evaluate(post, spec_post, load_checks(), res["area"])
     ev["not_measured"] = list(POST_NOT_MEASURED)

@@ -180,15 +180,21 @@ def lna_noise(post_results: Path) -> dict:
 
 def chain_noise(lna: dict, f_hz: np.ndarray, s_rest: np.ndarray) -> dict:
     """NF (T0 = 290 K) of the extracted LNA followed by the extracted rest,
-    and the cascade's S-parameters, at the rest's frequencies."""
+    the cascade's S-parameters and its noise parameters (T0 = 290 K), at the
+    rest's frequencies."""
     if f_hz.min() < lna["f_hz"].min() - 1 or f_hz.max() > lna["f_hz"].max() + 1:
         raise SimulationError("the LNA's noise parameters do not cover the band of the rest")
     at = lambda x: np.interp(f_hz, lna["f_hz"], np.real(x)) + 1j * np.interp(f_hz, lna["f_hz"], np.imag(x))
     s_lna = np.stack([np.stack([at(lna["s"][:, i, j]) for j in range(2)], -1) for i in range(2)], -2)
-    nfmin = lna_bench.nf_at(np.real(at(lna["nfmin_db"])), lna["temp_c"])
-    nf = noise.chain_nf_db(s_lna, nfmin, np.real(at(lna["rn_ohm"])), at(lna["sopt"]), s_rest)
-    s = noise.abcd2s(noise.s2abcd(s_lna) @ noise.s2abcd(s_rest))
-    return {"nf_db": lna_bench.nf_290(nf, lna["temp_c"]), "s": s}
+    t_c = lna["temp_c"]
+    fmin = 10 ** (lna_bench.nf_at(np.real(at(lna["nfmin_db"])), t_c) / 10)
+    ca_lna = noise.ca_from_params(fmin, np.real(at(lna["rn_ohm"])), at(lna["sopt"]))
+    s, ca = noise.cascade(s_lna, ca_lna, s_rest, noise.ca_passive(s_rest))
+    p = noise.params_from_ca(ca)
+    to_t0 = (t_c + 273.15) / 290.0                  # noise powers referred from T to T0 = 290 K
+    return {"nf_db": lna_bench.nf_290(10 * np.log10(noise.noise_factor(ca)), t_c), "s": s,
+            "params": {"nfmin_db": lna_bench.nf_290(10 * np.log10(p["fmin"]), t_c),
+                       "rn_ohm": p["rn_ohm"] * to_t0, "gamma_opt": p["gamma_opt"]}}
 
 
 def run_setting(lna_net, rest_net, ports, corner, k, workdir, write_net, write_ports) -> dict:
@@ -225,7 +231,12 @@ def _condition(corner: str, per: dict, lna: dict) -> dict:
     for k, p in per.items():
         band[k] = {"f_ghz": (p["f_hz"] / 1e9).tolist(), "s21_db": twoport.db20(p["s"][:, 1, 0]).tolist(),
                    "s11_db": twoport.db20(p["s"][:, 0, 0]).tolist(), "s22_db": twoport.db20(p["s"][:, 1, 1]).tolist(),
-                   "nf_db": casc[k]["nf_db"].tolist()}
+                   "nf_db": casc[k]["nf_db"].tolist(),
+                   # the view of the block: simulated S and the cascade's noise parameters (Touchstone)
+                   "s": [[[[z.real, z.imag] for z in row] for row in m] for m in p["s"]],
+                   "nfmin_db": casc[k]["params"]["nfmin_db"].tolist(),
+                   "rn_ohm": casc[k]["params"]["rn_ohm"].tolist(),
+                   "gamma_opt": [[z.real, z.imag] for z in casc[k]["params"]["gamma_opt"]]}
         figs[k]["cascade_diff_db"] = {
             "s21": float(np.max(abs(twoport.db20(casc[k]["s"][:, 1, 0]) - twoport.db20(p["s"][:, 1, 0])))),
             "s11": float(np.max(abs(twoport.db20(casc[k]["s"][:, 0, 0]) - twoport.db20(p["s"][:, 0, 0]))))}
@@ -280,3 +291,22 @@ def table(res: dict) -> str:
         row += [f"{fig(conds[n])['nf_max_db']:.2f}" for n in names]
         out.append("| " + " | ".join(row) + " |")
     return "\n".join(out)
+
+
+def write_s2p(res: dict, out: Path) -> list[Path]:
+    """Touchstone per corner and setting (5.15-5.35 GHz): the extracted
+    block's simulated S-parameters and the cascade's noise parameters."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    files = []
+    for c in res["conditions"]:
+        for k, b in c["band"].items():
+            s = np.array([[[complex(*z) for z in row] for row in m] for m in b["s"]])
+            noise_ = {"nfmin_db": b["nfmin_db"], "rn_ohm": b["rn_ohm"],
+                      "gamma_opt": [complex(*z) for z in b["gamma_opt"]]}
+            files.append(twoport.write_touchstone(
+                out / f"rx_in_{c['name']}_set{k}.s2p", np.array(b["f_ghz"]) * 1e9, s,
+                f"ORLA rx_in (LNA + attenuator + register), setting {k} ({6 * int(k)} dB), corner {c['name']}, "
+                "27 C, 1.2 V, post-layout\nS: extracted block (rx/bench.py); noise parameters (T0 = 290 K): "
+                "cascade of the extracted LNA and the extracted rest (orla/noise.py)", noise_))
+    return files

@@ -136,6 +136,8 @@ def write(res: dict, out: Path, build: Path = BUILD) -> Path:
          f"cascade); here the cascade's S21 and S11 agree with the simulated chain within "
          f"{b['cascade']['worst_db']:.4f} dB (limit {b['cascade']['tol_db']} dB): "
          f"**{'PASS' if b['cascade']['pass'] else 'FAIL'}**.", "",
+         "Touchstone views (5.15-5.35 GHz, S-parameters of the extracted block with the cascade's noise "
+         "parameters, T0 = 290 K): `rx/s2p/rx_in_<corner>_set<k>.s2p` for tt/ff/ss and settings 0-3.", "",
          "**IIP3** is not simulated on the extracted block (a two-tone transient of the 24k-node chain); the "
          "chain's IIP3 per setting and corner is in `atten/datasheet.md` (schematic view) and the extracted "
          "LNA's in `lna/datasheet.md`.", "",

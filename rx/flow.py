@@ -11,7 +11,8 @@
              into the extracted register at tt/ff/ss, step / S11 / S22, NF by
              the noise cascade of the extracted LNA and the extracted rest
              (rx/bench.py), checked against atten/spec.yaml
-  datasheet  rx/datasheet.md, its figures and rx/datasheet_results.json
+  datasheet  rx/datasheet.md, its figures, rx/datasheet_results.json and the
+             post-layout Touchstone files rx/s2p/rx_in_<corner>_set<k>.s2p
 
 Needs the LNA's sign-off output (`--lna-signoff`, default build/lna/signoff,
 written by lna.flow): its extracted netlist and the core layout it came
@@ -127,6 +128,7 @@ def post_layout(lna_sz: dict, att_sz: dict, lna_signoff: Path, cdl: Path, out: P
     res = bench.run(lna_net.resolve(), ex["netlist"], ex["ports"], out / "bench", ex["netlist_c"], ex["ports_c"],
                     lna_post, corners=corners)
     r["bench"] = res
+    r["s2p"] = [str(f) for f in bench.write_s2p(res, out / "s2p")]
     t["post-layout benches"] = time.time() - t0
     # the schematic view's layout estimate (atten/layout_parasitics.json)
     # against these post-layout steps; a fitted one is written beside it
@@ -159,6 +161,9 @@ def publish(out=BUILD):
     shutil.copy(ds.with_name("datasheet_results.json"), HERE / "datasheet_results.json")
     for p in (ds.parent / "figures").glob("*.png"):
         shutil.copy(p, fig / p.name)
+    (HERE / "s2p").mkdir(exist_ok=True)
+    for p in (Path(out) / "post" / "s2p").glob("*.s2p"):
+        shutil.copy(p, HERE / "s2p" / p.name)
 
 
 def summary(res: dict) -> str:

@@ -67,3 +67,18 @@ def test_cascade_s_matches_abcd_product():
     s1, s2 = pad(6.0), noise.abcd2s(abcd(("s", 20.0), ("p", 0.01)))
     s, _ = noise.cascade(s1, noise.ca_passive(s1), s2, noise.ca_passive(s2))
     assert np.allclose(noise.s2abcd(s), noise.s2abcd(s1) @ noise.s2abcd(s2))
+
+
+def test_touchstone_round_trip(tmp_path):
+    from orla import twoport
+    f = np.array([5.15e9, 5.25e9, 5.35e9])
+    s = np.repeat(pad(6.0), 3, 0) * np.exp(1j * np.array([0.1, 0.2, 0.3]))[:, None, None]
+    nz = {"nfmin_db": np.array([2.0, 2.1, 2.2]), "rn_ohm": np.array([11.0, 12.0, 13.0]),
+          "gamma_opt": np.array([0.3 + 0.2j, 0.25 - 0.1j, -0.1 + 0.05j])}
+    back = twoport.read_touchstone(twoport.write_touchstone(tmp_path / "x.s2p", f, s, "test", nz))
+    assert np.allclose(back["f_hz"], f) and np.allclose(back["s"], s, atol=1e-6)
+    assert np.allclose(back["noise"]["nfmin_db"], nz["nfmin_db"]) and np.allclose(back["noise"]["rn_ohm"], nz["rn_ohm"])
+    assert np.allclose(back["noise"]["gamma_opt"], nz["gamma_opt"], atol=1e-4)
+    (tmp_path / "bad.s2p").write_text("# GHZ S MA R 50\n5.0 1 0 0 0 0 0 1 0\n")
+    with pytest.raises(ValueError, match="GHZ S RI"):
+        twoport.read_touchstone(tmp_path / "bad.s2p")

@@ -131,6 +131,31 @@ def test_post_layout_noise_figure_per_setting(rx, lna_signoff):
     assert b["cascade"]["pass"]
 
 
+def test_touchstone_views_are_this_run(rx):
+    """rx_in_<corner>_set<k>.s2p per corner and setting: S-parameters of the
+    extracted block and the cascade's noise parameters, whose NF at 50 ohm is
+    the datasheet's NF; the committed files are this run's."""
+    import numpy as np
+    from orla import noise, twoport
+    b = rx["res"]["post"]["bench"]
+    files = {Path(f).name: Path(f) for f in rx["res"]["post"]["s2p"]}
+    assert len(files) == 12
+    for c in b["conditions"]:
+        for k in range(4):
+            name = f"rx_in_{c['name']}_set{k}.s2p"
+            ts = twoport.read_touchstone(files[name])
+            s21 = twoport.db20(ts["s"][:, 1, 0])
+            assert np.allclose(s21, c["band"][k]["s21_db"], atol=1e-4), name
+            n = ts["noise"]
+            ca = noise.ca_from_params(10 ** (n["nfmin_db"] / 10), n["rn_ohm"], n["gamma_opt"])
+            nf = 10 * np.log10(noise.noise_factor(ca))
+            assert np.allclose(nf, c["band"][k]["nf_db"], atol=0.01), (name, nf, c["band"][k]["nf_db"])
+            assert all(n["nfmin_db"] <= nf + 1e-3)
+            committed = twoport.read_touchstone(ROOT / "rx" / "s2p" / name)
+            assert np.allclose(twoport.db20(committed["s"][:, 1, 0]), s21, atol=0.02), name
+            assert np.allclose(committed["noise"]["nfmin_db"], n["nfmin_db"], atol=0.02), name
+
+
 def test_cascade_check_sees_a_wrong_rest():
     """The cascade's S21 is compared with the simulated chain's: a rest that is
     not the one in the chain (a 7 dB pad where the chain holds a 6 dB pad)

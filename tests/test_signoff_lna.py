@@ -68,6 +68,28 @@ def test_committed_post_layout_figures_are_this_run(signoff):
             assert c["figures"][k] == pytest.approx(v, rel=0.01, abs=0.05), f"{k}@{c['name']}"
 
 
+def test_post_layout_touchstone_is_this_run(signoff):
+    """lna_post_<corner>.s2p: the extracted view's S-parameters 0.1-20 GHz and
+    its in-band noise parameters, whose NF at 50 ohm is the bench's NF; the
+    committed files are this run's."""
+    import numpy as np
+    from orla import noise, twoport
+    post = json.loads((signoff["wd"] / "s" / "post_results.json").read_text())
+    assert sorted(Path(f).name for f in signoff["r"]["s2p"]) == [f"lna_post_{c}.s2p" for c in ("ff", "ss", "tt")]
+    for c in post["conditions"]:
+        name = f"lna_post_{c['name']}.s2p"
+        ts = twoport.read_touchstone(signoff["wd"] / "s" / "s2p" / name)
+        assert ts["f_hz"][0] == pytest.approx(1e8) and ts["f_hz"][-1] == pytest.approx(2e10, rel=0.01)
+        n = ts["noise"]
+        assert np.allclose(n["f_hz"] / 1e9, c["band"]["f_ghz"])
+        nf = 10 * np.log10(noise.noise_factor(noise.ca_from_params(10 ** (n["nfmin_db"] / 10), n["rn_ohm"],
+                                                                   n["gamma_opt"])))
+        assert np.allclose(nf, c["band"]["nf_db"], atol=0.01), (name, nf)
+        committed = twoport.read_touchstone(ROOT / "lna" / "s2p" / name)
+        assert np.allclose(committed["s"], ts["s"], atol=2e-3), name
+        assert np.allclose(committed["noise"]["nfmin_db"], n["nfmin_db"], atol=0.02), name
+
+
 # ------------------------------------------------------------- planted faults
 @pytest.mark.parametrize("fault", ["m1_missized", "short", "open"])
 def test_lvs_catches(fault, tmp_path):

@@ -23,9 +23,10 @@ make test    # the tests (CI runs this through .ci/run): all corners, Monte Carl
              # register cells/layout, rx_in DRC/LVS/extraction/post-layout
 ```
 
-`make test` took 48 min on 2 cores here (125 tests; the LNA sign-off runs in the
-background from the start, its extraction alone ~19 min); it ends with a table of the
-bench timings and the slowest tests.
+`make test` took 33 min on 2 cores here (138 tests, measured on a clean clone pinned
+to 2 cores; an earlier 2-core machine took 48 min for 125).  The LNA sign-off runs in
+the background from the start and is the critical path (27 min, its extraction alone
+13 min); the suite ends with a table of the bench timings and the slowest tests.
 
 The datasheets are `lna/datasheet.md`, `atten/datasheet.md` and `rx/datasheet.md` (the whole
 receive input, post-layout); the milestone-1 sizing report is `lna/milestone1_report.md`.
@@ -50,7 +51,7 @@ every tool call force `PDK=ihp-sg13g2`.  Generated files go to `build/`
 | `lna/schematic.py`, `lna/xschem/` | the xschem schematic written from the sizes (kit symbols + own spiral symbol) and its sim/LVS netlisting by xschem |
 | `lna/bench.py`, `lna/benches.py` | benches: S-parameters + NF, stability 0.1-20 GHz, two-tone IIP3 (slope-checked), P1dB, DC margins; corners and Monte Carlo |
 | `lna/check.py` | the specification check (exit 1 on a failure, 2 on a missing figure) |
-| `lna/datasheet.md`, `lna/s2p/` | generated datasheet, Touchstone files at tt/ff/ss |
+| `lna/datasheet.md`, `lna/s2p/` | generated datasheet, Touchstone files at tt/ff/ss: schematic (`lna_<corner>.s2p`) and post-layout with the in-band noise parameters (`lna_post_<corner>.s2p`) |
 | `lna/layout.py` | the whole block from SG13_dev PCells (nmos, cmim, rppd, inductor2, via_stack), wired with klayout.db |
 | `lna/layout_checks.py` | M1 enclosed by a closed p+ guard ring on VSS; active area excluding spirals |
 | `lna/signoff_flow.py`, `orla/signoff.py` | DRC (full deck + Slt.i), LVS (verdict parsed from the log), kpex RC extraction, post-layout benches |
@@ -64,7 +65,7 @@ every tool call force `PDK=ihp-sg13g2`.  Generated files go to `build/`
 | `rx/layout.py` | the whole receive input `rx_in`: the LNA and attenuator generators pasted flat, the register, RF strip, VSS trunk, control lanes, pins |
 | `rx/schematic.py`, `rx/xschem/` | `rx_in.sch` with generated symbols of the three blocks; xschem netlists it hierarchically |
 | `rx/postlayout.py`, `rx/bench.py` | post-layout view (the LNA's own extraction + the rest extracted R-only and C-only, merged) and its benches: each setting written serially into the extracted register, then the chain's S-parameters, the rest's alone, and the NF by the noise cascade |
-| `rx/flow.py`, `rx/datasheet.py`, `rx/datasheet.md` | the whole block's main job and its datasheet |
+| `rx/flow.py`, `rx/datasheet.py`, `rx/datasheet.md`, `rx/s2p/` | the whole block's main job, its datasheet, and its post-layout Touchstone views per corner and setting (S-parameters + noise parameters, 5.15-5.35 GHz) |
 | `lna/milestone1_report.md` | generated report: fit, sizes, spirals, spec decision row by row, FOM |
 | `lna/sizes.json`, `lna/xschem/lna.sch` | the design as generated (CI checks they are what the code gives) |
 

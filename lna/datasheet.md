@@ -104,14 +104,14 @@ Monte Carlo (mismatch, tt, n = 500):
 
 I(VDD) = 4.000 mA, I(IBIAS) = 0.239 mA.
 
-Touchstone files (0.1–20 GHz, schematic): `lna/s2p/lna_tt.s2p`, `lna_ff.s2p`, `lna_ss.s2p`; all 45 conditions under `build/lna/benches/s2p/`.
+Touchstone files (0.1–20 GHz, schematic): `lna/s2p/lna_tt.s2p`, `lna_ff.s2p`, `lna_ss.s2p`; all 45 conditions under `build/lna/benches/s2p/`.  Post-layout (extracted core + spiral models, 0.1–20 GHz, with the in-band noise parameters at T0 = 290 K): `lna/s2p/lna_post_tt.s2p`, `lna_post_ff.s2p`, `lna_post_ss.s2p`.
 
 ## Bench timing (main job)
 
 | bench | seconds |
 |---|---|
-| corners | 51.7 |
-| monte_carlo | 368.0 |
+| corners | 50.1 |
+| monte_carlo | 386.8 |
 
 ## Layout and sign-off
 

@@ -56,6 +56,8 @@ The extracted LNA (its own sign-off's RC extraction, spirals as lumped models) a
 
 **NF** is the noise-correlation cascade (`orla/noise.py`) of the extracted LNA's noise parameters (NF_min, R_n, Gamma_opt from its own sign-off, ngspice Sparse) with the S-parameters of the extracted rest alone (the same held levels, KLU), the rest being passive at thermal equilibrium (Twiss).  ngspice's own NF of the 24k-node chain is not used: Sparse takes minutes per noise run of it, and KLU's noise on the extracted LNA alone disagreed with Sparse's (README: KLU vs Sparse).  On the schematic view the same cascade reproduces the simulated chain NF (`atten/datasheet.md`, noise cascade); here the cascade's S21 and S11 agree with the simulated chain within 0.0128 dB (limit 0.05 dB): **PASS**.
 
+Touchstone views (5.15-5.35 GHz, S-parameters of the extracted block with the cascade's noise parameters, T0 = 290 K): `rx/s2p/rx_in_<corner>_set<k>.s2p` for tt/ff/ss and settings 0-3.
+
 **IIP3** is not simulated on the extracted block (a two-tone transient of the 24k-node chain); the chain's IIP3 per setting and corner is in `atten/datasheet.md` (schematic view) and the extracted LNA's in `lna/datasheet.md`.
 
 Control-net levels written by the serial transient (V, sw6_on / sw6_off / sw12_on / sw12_off):
@@ -121,11 +123,11 @@ Run times of this run:
 | stage | seconds |
 |---|---|
 | register: gate-level bench | 0.0 |
-| register: drc | 11.0 |
-| register: lvs | 2.7 |
-| block: layout + pictures + netlist | 1.3 |
-| block: drc | 24.0 |
-| block: lvs | 4.3 |
-| post: extraction (rest) | 64.8 |
-| post: post-layout benches | 65.9 |
-| post: layout estimate check + fit | 1.0 |
+| register: drc | 12.9 |
+| register: lvs | 3.0 |
+| block: layout + pictures + netlist | 1.5 |
+| block: drc | 26.8 |
+| block: lvs | 4.7 |
+| post: extraction (rest) | 71.5 |
+| post: post-layout benches | 91.7 |
+| post: layout estimate check + fit | 1.6 |
