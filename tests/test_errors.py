@@ -118,3 +118,22 @@ def test_nf_referred_to_290k():
     assert nf_290(6.0, 290 - 273.15) == pytest.approx(6.0, abs=1e-9)
     l = 10 ** 0.6
     assert nf_290(6.0, 85.0) == pytest.approx(10 * np.log10(1 + (l - 1) * 358.15 / 290), abs=1e-9)
+
+
+def test_lna_noise_parameters_missing_is_named(tmp_path):
+    """A sign-off result without the LNA's noise parameters (an older run)
+    stops the whole block's post-layout benches with a message that says
+    what to re-run."""
+    import json
+    from orla.env import SetupError
+    from rx import bench as rx_bench
+    f = tmp_path / "post_results.json"
+    band = {"f_ghz": [5.15, 5.25], "s11": [[0, 0]] * 2, "s12": [[0, 0]] * 2, "s21": [[4, 0]] * 2,
+            "s22": [[0, 0]] * 2, "nf_db": [2.0, 2.0], "nfmin_db": [1.8, 1.8]}
+    f.write_text(json.dumps({"conditions": [{"name": "tt", "temp_c": 27.0, "band": band}]}))
+    with pytest.raises(SetupError, match="re-run the LNA sign-off"):
+        rx_bench.lna_noise(f)
+    band.update(rn_ohm=[10.0, 10.0], sopt=[[0.2, 0.1]] * 2)
+    f.write_text(json.dumps({"conditions": [{"name": "tt", "temp_c": 27.0, "band": band}]}))
+    got = rx_bench.lna_noise(f)["tt"]
+    assert got["s"].shape == (2, 2, 2) and got["s"][0, 1, 0] == 4 and got["sopt"][1] == 0.2 + 0.1j
