@@ -23,7 +23,7 @@ make test    # the tests (CI runs this through .ci/run): all corners, Monte Carl
              # register cells/layout, rx_in DRC/LVS/extraction/post-layout
 ```
 
-`make test` took 33 min on 2 cores here (138 tests, measured on a clean clone pinned
+`make test` took 32 min on 2 cores here (142 tests, measured on a clean clone pinned
 to 2 cores; an earlier 2-core machine took 48 min for 125).  The LNA sign-off runs in
 the background from the start and is the critical path (27 min, its extraction alone
 13 min); the suite ends with a table of the bench timings and the slowest tests.
