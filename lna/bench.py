@@ -33,6 +33,12 @@ def nf_at(nf290_db, temp_c):
     return 10 * np.log10(1 + (10 ** (np.asarray(nf290_db) / 10) - 1) * 290.0 / t)
 
 
+def rn_290(rn_ohm, temp_c):
+    """R_n (a noise power in units of 4kT) referred from the analysis
+    temperature T to T0 = 290 K, like NF in nf_290: R_n,290 = R_n T / 290."""
+    return np.asarray(rn_ohm, float) * (temp_c + 273.15) / 290.0
+
+
 def op_vecs(m1="xdut.xm1.x1", m2="xdut.xm2.x1") -> dict:
     """Operating-point vectors; m1/m2 name the instance path of (a finger of) M1/M2."""
     v = {"ivdd": "-vdd#branch", "iref": "-vref#branch"}

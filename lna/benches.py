@@ -180,9 +180,8 @@ def write_s2p(path: Path, cond: dict, view: str = "schematic simulation", with_n
     nz = None
     if with_noise:
         b = cond["band"]
-        to_t0 = (cond["temp_c"] + 273.15) / 290.0
         nz = {"f_hz": np.array(b["f_ghz"]) * 1e9, "nfmin_db": b["nfmin_db"],
-              "rn_ohm": [r * to_t0 for r in b["rn_ohm"]], "gamma_opt": [complex(*z) for z in b["sopt"]]}
+              "rn_ohm": bench.rn_290(b["rn_ohm"], cond["temp_c"]), "gamma_opt": [complex(*z) for z in b["sopt"]]}
     return twoport.write_touchstone(path, np.array(w["f_ghz"]) * 1e9, s,
                                     f"ORLA LNA, condition {cond['name']} (corner {cond['corner']}, {cond['temp_c']} C, "
                                     f"VDD {cond['vdd']} V), {view}", nz)

@@ -93,12 +93,17 @@ def params_from_ca(ca: np.ndarray, z0: float = Z0) -> dict:
     return {"fmin": fmin, "rn_ohm": rn, "gamma_opt": (zopt - z0) / (zopt + z0)}
 
 
-def chain_nf_db(s_amp: np.ndarray, nfmin_db, rn_ohm, gamma_opt, s_passive: np.ndarray, z0: float = Z0) -> np.ndarray:
-    """NF (dB, at the noise parameters' temperature, 50-ohm source) of an
-    amplifier given by S and noise parameters (NF_min in dB) followed by a
-    passive two-port at the same temperature."""
+def amp_then_passive(s_amp: np.ndarray, nfmin_db, rn_ohm, gamma_opt, s_passive: np.ndarray, z0: float = Z0):
+    """(S, C_A / 4kT) of an amplifier given by S and noise parameters (NF_min
+    in dB) followed by a passive two-port at the same temperature."""
     fmin = 10 ** (np.asarray(nfmin_db, float) / 10)
-    _, ca = cascade(s_amp, ca_from_params(fmin, rn_ohm, gamma_opt, z0), s_passive, ca_passive(s_passive, z0), z0)
+    return cascade(s_amp, ca_from_params(fmin, rn_ohm, gamma_opt, z0), s_passive, ca_passive(s_passive, z0), z0)
+
+
+def chain_nf_db(s_amp: np.ndarray, nfmin_db, rn_ohm, gamma_opt, s_passive: np.ndarray, z0: float = Z0) -> np.ndarray:
+    """NF (dB, at the noise parameters' temperature, 50-ohm source) of
+    amp_then_passive()."""
+    _, ca = amp_then_passive(s_amp, nfmin_db, rn_ohm, gamma_opt, s_passive, z0)
     return 10 * np.log10(noise_factor(ca, z0))
 
 

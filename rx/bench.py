@@ -187,14 +187,12 @@ def chain_noise(lna: dict, f_hz: np.ndarray, s_rest: np.ndarray) -> dict:
     at = lambda x: np.interp(f_hz, lna["f_hz"], np.real(x)) + 1j * np.interp(f_hz, lna["f_hz"], np.imag(x))
     s_lna = np.stack([np.stack([at(lna["s"][:, i, j]) for j in range(2)], -1) for i in range(2)], -2)
     t_c = lna["temp_c"]
-    fmin = 10 ** (lna_bench.nf_at(np.real(at(lna["nfmin_db"])), t_c) / 10)
-    ca_lna = noise.ca_from_params(fmin, np.real(at(lna["rn_ohm"])), at(lna["sopt"]))
-    s, ca = noise.cascade(s_lna, ca_lna, s_rest, noise.ca_passive(s_rest))
+    s, ca = noise.amp_then_passive(s_lna, lna_bench.nf_at(np.real(at(lna["nfmin_db"])), t_c),
+                                   np.real(at(lna["rn_ohm"])), at(lna["sopt"]), s_rest)
     p = noise.params_from_ca(ca)
-    to_t0 = (t_c + 273.15) / 290.0                  # noise powers referred from T to T0 = 290 K
     return {"nf_db": lna_bench.nf_290(10 * np.log10(noise.noise_factor(ca)), t_c), "s": s,
             "params": {"nfmin_db": lna_bench.nf_290(10 * np.log10(p["fmin"]), t_c),
-                       "rn_ohm": p["rn_ohm"] * to_t0, "gamma_opt": p["gamma_opt"]}}
+                       "rn_ohm": lna_bench.rn_290(p["rn_ohm"], t_c), "gamma_opt": p["gamma_opt"]}}
 
 
 def run_setting(lna_net, rest_net, ports, corner, k, workdir, write_net, write_ports) -> dict:
