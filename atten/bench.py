@@ -24,9 +24,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
-import yaml
 
-from orla import env, ngspice, twoport
+from orla import env, ngspice, opcheck, twoport
+from orla import spec as spec_mod
 from orla.ngspice import SimulationError
 from lna import bench as lna_bench
 from lna import netlist as lna_netlist
@@ -131,9 +131,12 @@ def _control_sources(vdd: float) -> str:
 
 
 def _settings_control(vdd, settings, noise=True, pre="") -> str:
+    """Per setting: the control levels (`alter`), an op (every vector in
+    op<k>.raw, for the operating-point check), sp in band."""
     out = [".control\n", pre]
     for k in settings:
         out += [f"alter v{n} dc = {v}\n" for n, v in _controls(vdd, k).items()]
+        out.append(f"op\nwrite op{k}.raw\n")
         out.append(f"sp lin {N_F} {BAND_HZ[0]} {BAND_HZ[1]} {1 if noise else 0}\nwrite sp{k}.raw\n")
     out.append("quit\n.endc\n.end\n")
     return "".join(out)
@@ -179,13 +182,37 @@ def _read_settings(wd: Path, settings, noise: bool) -> dict:
     return out
 
 
+def _mc(mc_seed) -> str:
+    return "" if mc_seed is None else f", MC seed {mc_seed}"
+
+
+def check_ops(wd: Path, settings, where: str, vdd=VDD_V, ref_ma=None) -> dict:
+    """Operating-point sanity of every setting's op (orla/opcheck.py):
+    every node within [0, VDD]; with ref_ma (a chain: the LNA's reference
+    current) I(VDD) + I(IBIAS) against it as well."""
+    sup = lna_bench.SUPPLIES if ref_ma is not None else ()
+    return {k: opcheck.check_raw(Path(wd) / f"op{k}.raw", (0.0, vdd), f"{where}, setting {k}", sup, ref_ma)
+            for k in settings}
+
+
+def lna_reference_ma() -> float:
+    """The chain's reference supply current: the LNA's schematic view's
+    design current (the chain holds the LNA's schematic view)."""
+    return lna_bench.design_current_ma(json.loads(LNA_SIZES.read_text()))
+
+
 def run_atten(nl: dict, workdir, corner="tt", settings=tuple(SETTINGS), mc_seed=None, noise=False) -> dict:
     wd = ngspice.run(atten_deck(nl, corner, settings=settings, mc_seed=mc_seed, noise=noise), workdir, "atten")
+    # the attenuator alone draws no supply current (its only sources are the
+    # ports and the control levels): the rails alone are checked
+    check_ops(Path(wd), settings, f"attenuator alone {corner} 27 C {VDD_V:g} V{_mc(mc_seed)}")
     return _read_settings(Path(wd), settings, noise=noise)
 
 
 def run_chain(nl: dict, workdir, corner="tt", mc_seed=None, settings=tuple(SETTINGS), noise=True) -> dict:
     wd = ngspice.run(chain_deck(nl, workdir, corner, mc_seed, settings=settings, noise=noise), workdir, "chain")
+    check_ops(Path(wd), settings, f"chain (LNA schematic + attenuator) {corner} 27 C {VDD_V:g} V{_mc(mc_seed)}",
+              ref_ma=lna_reference_ma())
     return _read_settings(Path(wd), settings, noise=noise)
 
 
@@ -233,40 +260,43 @@ def step_errors(results: dict) -> dict:
 
 # ------------------------------------------------------------------ spec
 def load_spec(path=SPEC_PATH) -> dict:
-    doc = yaml.safe_load(Path(path).read_text())
-    rows = doc.get("rows") if isinstance(doc, dict) else None
-    if not isinstance(rows, dict):
-        raise env.SetupError(f"spec {path}: no 'rows' mapping")
-    for name in ("step_error", "s11"):
-        r = rows.get(name)
-        if not r or r.get("kind") not in ("abs_max", "max") or not isinstance(r.get("limit"), (int, float)):
-            raise env.SetupError(f"spec {path}: row '{name}' needs kind and a numeric limit")
-    return rows
+    """atten/spec.yaml as {row: orla.spec.Limit} (the one checker)."""
+    return spec_mod.load(path, required=REQUIRED_ROWS, block_fields=("band_ghz", "vdd_v", "settings_db"))
+
+
+REQUIRED_ROWS = ("step_error", "s11")
+FIELD = {"step_error": "step_error_db", "s11": "s11_max_db"}     # spec row -> figure of a setting
 
 
 def check(results: dict, spec: dict | None = None) -> dict:
-    """Pass/fail of every spec row over every condition, sample and setting.
-    A missing figure is a failure."""
+    """Pass/fail of every spec row over every condition, Monte Carlo sample
+    and setting (orla.spec: the one checker).  A missing figure is a failure."""
     spec = spec or load_spec()
-    field = {"step_error": "step_error_db", "s11": "s11_max_db"}
     rows = {}
-    for name, row in spec.items():
-        key = field.get(name, name)
-        worst, where, missing = None, None, []
+    for name, lim in spec.items():
+        key = FIELD.get(name, name)
+        vals = {}
         for c in results["conditions"] + (results.get("mc") or {}).get("samples", []):
             cname = c.get("name", f"mc{c.get('seed')}")
             for k, fig in c["figures"].items():
-                v = fig.get(key)
-                if v is None or not math.isfinite(v):
-                    missing.append(f"{cname}/{k}")
-                    continue
-                m = abs(v) if row["kind"] == "abs_max" else v
-                if worst is None or m > worst:
-                    worst, where = m, f"{cname}, setting {k}"
-        ok = worst is not None and not missing and worst <= row["limit"]
-        rows[name] = {"limit": row["limit"], "worst": worst, "worst_at": where, "missing": missing,
-                      "margin": None if worst is None else row["limit"] - worst, "pass": ok}
+                vals[f"{cname}, setting {k}"] = fig.get(key)
+        r = spec_mod.evaluate_row(lim, vals)
+        rows[name] = {"limit": lim.limit, "rule": r["rule"], "worst": r["worst"], "worst_at": r["worst_at"],
+                      "missing": r["missing"], "margin": r["margin"], "pass": r["pass"]}
     return {"rows": rows, "pass": all(r["pass"] for r in rows.values())}
+
+
+def mc_yield(results: dict, spec: dict | None = None) -> dict:
+    """Yield and Cpk per row and setting over the Monte Carlo samples."""
+    spec = spec or load_spec()
+    samples = (results.get("mc") or {}).get("samples", [])
+    out = {}
+    for name, lim in spec.items():
+        for k in SETTINGS:
+            v = [s["figures"].get(k, s["figures"].get(str(k)))[FIELD.get(name, name)] for s in samples]
+            if v:
+                out[f"{name}, setting {k}"] = spec_mod.mc_stats(lim, v)
+    return out
 
 
 # ------------------------------------------------------------------ runs
@@ -329,7 +359,7 @@ def run(out: Path = BUILD / "bench", sz_att: dict | None = None, sch=None, corne
 # LNA's noise parameters with the extracted rest's S-parameters
 # (orla/noise.py, rx/bench.py).  Here, on the schematic view, where ngspice
 # can simulate the chain's NF directly, the same cascade must reproduce it.
-NOISE_CASCADE_TOL_DB = 0.05
+NOISE_CASCADE_TOL_DB = spec_mod.gate("noise_cascade_db").limit
 
 
 def noise_cascade_check(nl: dict, workdir) -> dict:
@@ -338,7 +368,7 @@ def noise_cascade_check(nl: dict, workdir) -> dict:
     chain uses them."""
     wd = Path(workdir)
     sz = json.loads(LNA_SIZES.read_text())
-    lna = lna_bench.sp(sz, wd / "lna", "tt", f_hz=BAND_HZ, n=N_F, netlist_file=nl["lna"])
+    lna = lna_bench.sp(sz, wd / "lna", "tt", f_hz=BAND_HZ, n=N_F, netlist_file=nl["lna"], post_layout=False)
     att = run_atten(nl, wd / "atten", "tt", noise=True)
     return {"lna": lna, "atten": att}
 
@@ -358,9 +388,15 @@ def noise_cascade_compare(nc: dict, tt_cond: dict) -> dict:
                   "max_abs_diff_db": float(np.max(abs(nf - direct))),
                   "atten_nf_sim_db": a["nf_db"].tolist(), "atten_nf_twiss_db": twiss.tolist(),
                   "atten_max_abs_diff_db": float(np.max(abs(twiss - a["nf_db"])))}
-    worst = max(max(v["max_abs_diff_db"], v["atten_max_abs_diff_db"]) for v in out.values())
-    return {"settings": out, "tol_db": NOISE_CASCADE_TOL_DB, "worst_db": worst,
-            "pass": bool(worst <= NOISE_CASCADE_TOL_DB)}
+    return {"settings": out, **noise_cascade_verdict(out)}
+
+
+def noise_cascade_verdict(per_setting: dict) -> dict:
+    """The worst cascade-vs-simulated and Twiss-vs-simulated NF difference
+    over the settings against the noise_cascade_db gate (orla/gates.yaml)."""
+    g = spec_mod.gate("noise_cascade_db")
+    worst = max(max(v["max_abs_diff_db"], v["atten_max_abs_diff_db"]) for v in per_setting.values())
+    return {"tol_db": g.limit, "worst_db": worst, "pass": g.passes(worst)}
 
 
 # ------------------------------------------------------------------ IIP3
@@ -380,11 +416,14 @@ def chain_iip3(nl: dict, workdir, setting: int, corner="tt", levels=(-50.0, -40.
                 line = f"{line.rsplit('dc', 1)[0]}dc {_controls(VDD_V, setting)[name]}\n"
             lines.append(line)
         run_dir = ngspice.run(lna_bench.two_tone_deck("".join(lines), p), d, "twotone")
+        opcheck.check_raw(run_dir / "op.raw", (0.0, VDD_V),
+                          f"chain (LNA schematic + attenuator) {corner} 27 C {VDD_V:g} V, setting {setting}, "
+                          f"two-tone {p:+g} dBm", lna_bench.SUPPLIES, lna_reference_ma())
         pts.append(lna_bench.two_tone_result(ngspice.load(run_dir / "tt.raw"), p))
     slope = (pts[1]["pout_im3_dbm"] - pts[0]["pout_im3_dbm"]) / (levels[1] - levels[0])
-    if not 2.5 <= slope <= 3.5:
-        raise SimulationError(f"chain IIP3 setting {setting} ({corner}): IM3 slope {slope:.2f}, no IIP3")
-    return {"iip3_dbm": pts[0]["iip3_dbm"], "im3_slope": slope}
+    fslope = (pts[1]["pout_fund_dbm"] - pts[0]["pout_fund_dbm"]) / (levels[1] - levels[0])
+    lna_bench.slopes_ok(slope, fslope, f"chain IIP3 setting {setting} ({corner})")
+    return {"iip3_dbm": pts[0]["iip3_dbm"], "im3_slope": slope, "fund_slope": fslope}
 
 
 # ------------------------------------------------------------------ report

@@ -36,7 +36,7 @@ from pathlib import Path
 
 import numpy as np
 
-from orla import env, ngspice
+from orla import env, ngspice, opcheck
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "atten" / "rtl" / "atten_reg.v"
@@ -186,9 +186,11 @@ def write_sequence(codes, period: float = 10e-9, vdd: float = VDD, settle: int =
 # --------------------------------------------------------------- deck
 def deck(seq: Sequence, so, workdir, extra_netlist: str = "", extra_save=(),
          vdd: float = VDD, tstep: float | None = None, tmax: float | None = None,
-         header: str = "") -> str:
+         header: str = "", op: bool = True) -> str:
     """Transient netlist: harness -> adc_bridge -> one d_cosim -> dac_bridge.
-    `header` goes first (e.g. model .lib lines for the analog part)."""
+    `header` goes first (e.g. model .lib lines for the analog part).
+    op: an op before the transient (its t = 0 point), every vector in op.raw
+    (the operating-point check), run before `save` narrows what is kept."""
     ins, outs = ports(so)
     if sorted(ins) != sorted(IN_PORTS):
         raise env.SetupError(f"register inputs {ins} do not match the harness {IN_PORTS}")
@@ -198,6 +200,7 @@ def deck(seq: Sequence, so, workdir, extra_netlist: str = "", extra_save=(),
     save = ["clk", "rst_n", "sdata", "load"] + outs + list(extra_save)
     save = list(dict.fromkeys(save))
     dac_lines = "\n".join(f"A_dac_{p} [d_{p}] [{p}] dac_ctl" for p in outs)
+    op_lines = "op\nwrite op.raw\n" if op else ""
     return f"""* atten_reg co-simulation (d_cosim + Verilator)
 {header}
 {seq.text}
@@ -213,7 +216,7 @@ A_reg [{' '.join('d_' + p for p in ins)}] [{' '.join('d_' + p for p in outs)}] r
 * ----
 .control
 set noaskquit
-save {' '.join(save)}
+{op_lines}save {' '.join(save)}
 tran {tstep:.4g} {seq.t_stop:.6g} 0 {tmax:.4g}
 write cosim.raw
 quit
@@ -243,16 +246,23 @@ class Result:
 
 def run(codes, workdir=None, period: float = 10e-9, extra_netlist: str = "", extra_save=(),
         header: str = "", vdd: float = VDD, settle: int = 2, tstep=None, tmax=None,
-        timeout: float = 600, so=None, reset_cycles: int = 2) -> Result:
+        timeout: float = 600, so=None, reset_cycles: int = 2, where: str = "register co-simulation",
+        supplies=(), ref_ma=None) -> Result:
     """Build (if needed), write the deck, run the tran, sample each write.
     reset_cycles: idle cycles in reset before the first write (time for an
-    analog circuit on the control nodes to settle)."""
+    analog circuit on the control nodes to settle).  The operating point
+    (the op before the transient: every node; the transient's own t = 0:
+    the saved nodes) is checked first (orla/opcheck.py): within [0, vdd],
+    and the current of the `supplies` sources against ref_ma when given
+    (the register alone has no supply current: rails only)."""
     so = Path(so) if so else build()
     wd = Path(workdir) if workdir else BUILD / "run"
     wd.mkdir(parents=True, exist_ok=True)
     seq = write_sequence(codes, period, vdd, settle, reset_cycles)
     text = deck(seq, so, wd, extra_netlist, extra_save, vdd, tstep, tmax, header)
     ngspice.run(text, wd, "cosim", timeout=timeout)
+    opcheck.check_raw(wd / "op.raw", (0.0, vdd), f"{where}, op before the transient", supplies, ref_ma)
+    opcheck.check_raw(wd / "cosim.raw", (0.0, vdd), f"{where}, transient t = 0")
     vecs = ngspice.load(wd / "cosim.raw")
     vecs = {k.lower(): np.real(v) if k.lower() == "time" else v for k, v in vecs.items()}
     # plain node names: v(sw6_on) -> sw6_on

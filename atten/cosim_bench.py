@@ -52,8 +52,10 @@ from pathlib import Path
 import numpy as np
 
 from orla import env, twoport
+from orla.spec import gate
 from orla.ngspice import SimulationError
 from atten import bench, cosim
+from lna import bench as lna_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "atten" / "cosim" / "bench"
@@ -68,8 +70,8 @@ TMAX = T_RF / 40                    # max. time step (<= T_RF/20 asked)
 PERIOD = 10e-9                      # register clock period
 SETTLE_CYCLES = 2                   # idle cycles after each load
 RESET_CYCLES = 4                    # chain settles in reset before the first write
-TOL_DB = 0.3                        # co-sim vs small-signal (gain and step), see module doc
-STEP_TOL_DB = 1.0                   # step vs nominal 6k dB (atten/spec.yaml step_error)
+TOL_DB = gate("cosim_gain_db").limit   # co-sim vs small-signal (gain and step), see module doc
+STEP_TOL_DB = bench.load_spec()["step_error"].limit   # step vs nominal 6k dB (atten/spec.yaml step_error)
 CODES = (1, 2, 3, 0)
 OPTIONS = ".options reltol=1e-5 abstol=1e-13 vntol=1e-9\n"   # as the LNA's two-tone bench
 
@@ -135,9 +137,29 @@ def transient(nl: dict, workdir, codes=CODES, corner: str = "tt", so=None, pin_d
     extra = (f"* RF harness: 50-ohm source, {pin_dbm} dBm available at {F0_HZ / 1e9} GHz, 50-ohm load\n"
              f"VS src 0 dc 0 sin(0 {source_amplitude(pin_dbm):.6g} {F0_HZ:.6g})\n"
              "RS src rfin 50\nRL rfout 0 50\n" + OPTIONS)
+    # operating point: the chain's LNA current against the LNA schematic
+    # view's design current, as the small-signal chain bench checks it
     return cosim.run(list(codes), workdir=wd, period=PERIOD, settle=SETTLE_CYCLES, reset_cycles=RESET_CYCLES,
                      header=header, extra_netlist=extra, extra_save=["rfout", "src", "lnaout"],
-                     tstep=TMAX, tmax=TMAX, timeout=timeout, so=so)
+                     tstep=TMAX, tmax=TMAX, timeout=timeout, so=so,
+                     where=f"co-simulated chain (LNA schematic + attenuator + register) {corner} 27 C "
+                           f"{bench.VDD_V:g} V", supplies=lna_bench.SUPPLIES, ref_ma=bench.lna_reference_ma())
+
+
+def row_pass(r: dict) -> bool:
+    """One window's verdict: gain and step against the small-signal bench
+    (cosim_gain_db, cosim_step_db), the window settled (cosim_settled_db),
+    and the step within the spec's step_error row."""
+    return bool(gate("cosim_gain_db").passes(r["gain_diff_db"]) and gate("cosim_step_db").passes(r["step_diff_db"])
+                and gate("cosim_settled_db").passes(r["half_window_diff_db"])
+                and bench.load_spec()["step_error"].passes(r["step_error_db"]))
+
+
+def levels_pass(after: dict, expected: dict) -> bool:
+    """The control nets after a write at the expected 0 / VDD levels
+    (register_level_v gate; expected in volts, atten/cosim.py expected_levels)."""
+    g = gate("register_level_v")
+    return all(g.passes(after[n] - v) for n, v in expected.items())
 
 
 def run(out=BUILD, codes=CODES, corner: str = "tt", sz_att: dict | None = None, sch=None, rtl=None,
@@ -169,12 +191,9 @@ def run(out=BUILD, codes=CODES, corner: str = "tt", sz_att: dict | None = None, 
         r["gain_diff_db"] = r["gain_db"] - r["s21_db"]
         r["step_diff_db"] = r["step_db"] - r["s21_step_db"]
         r["step_error_db"] = r["step_db"] - r["nominal_db"]
-        r["pass"] = bool(abs(r["gain_diff_db"]) <= TOL_DB and abs(r["step_diff_db"]) <= TOL_DB
-                         and abs(r["step_error_db"]) <= STEP_TOL_DB)
+        r["pass"] = row_pass(r)
     # the register itself: levels after each write (the control nodes as the switches see them)
-    levels_ok = all(
-        all((w.after[n] > 1.1) if v > 0 else (w.after[n] < 0.1) for n, v in cosim.expected_levels(w.code).items())
-        for w in res.writes)
+    levels_ok = all(levels_pass(w.after, cosim.expected_levels(w.code)) for w in res.writes)
     result = {"corner": corner, "codes": list(codes), "pin_dbm": PIN_DBM, "f0_hz": F0_HZ,
               "tmax_s": TMAX, "period_s": PERIOD, "t_stop_s": res.sequence.t_stop,
               "window_cycles": WIN_CYCLES, "tol_db": TOL_DB, "step_tol_db": STEP_TOL_DB,

@@ -125,11 +125,23 @@ def write(bench_results, cosim_results, sizes, out, cosim_fig=None, signoff_dir=
         L += ["", f"Noise cascade check: **{'PASS' if nc['pass'] else 'FAIL'}** (worst {nc['worst_db']:.4f} dB).", ""]
     L += [
           "## Specification (atten/spec.yaml)", "",
-          "| row | limit | worst | at | margin | result |", "|---|---|---|---|---|---|"]
+          "Every row over every setting, corner and Monte Carlo sample; pass rules as `orla/spec.py` states them.", "",
+          "| row | pass rule | worst | at | margin | result |", "|---|---|---|---|---|---|"]
     for name, r in chk["rows"].items():
-        L.append(f"| {name} | {r['limit']} | {r['worst']:.3f} | {r['worst_at']} | {r['margin']:.3f} | "
+        L.append(f"| {name} | {r.get('rule', r['limit'])} | {r['worst']:.3f} | {r['worst_at']} | {r['margin']:.3f} | "
                  f"{'PASS' if r['pass'] else 'FAIL'} |")
-    L += ["", f"Overall: **{'PASS' if chk['pass'] else 'FAIL'}**.", "",
+    L += ["", f"Overall: **{'PASS' if chk['pass'] else 'FAIL'}**.", ""]
+    mcy = bench.mc_yield(res)
+    if mcy:
+        L += [f"Monte Carlo (mismatch, tt, n = {mc.get('n')}, seeds {mc.get('seed0')}...): yield and Cpk per row "
+              "and setting (Cpk = distance from the mean to the nearer limit / 3σ).", "",
+              "| row, setting | pass rule | mean | σ | worst | yield | Cpk |", "|---|---|---|---|---|---|---|"]
+        for name, st in mcy.items():
+            cpk = "–" if st["cpk"] is None else f"{st['cpk']:.2f}"
+            L.append(f"| {name} | {st['rule']} | {st['mean']:.3f} | {st['sigma']:.3f} | {st['worst']:.3f} | "
+                     f"{st['yield_pct']:.1f} % | {cpk} |")
+        L.append("")
+    L += [
           "## Co-simulation: register writes switching the chain", "",
           f"One ngspice transient ({co['corner']}): the serial register `atten/rtl/atten_reg.v` (Verilator, "
           "XSPICE d_cosim, ideal PWL harness on clk/rst_n/sdata/load through adc_bridge) is reset and then written "
@@ -168,7 +180,7 @@ def write(bench_results, cosim_results, sizes, out, cosim_fig=None, signoff_dir=
     md = out / "datasheet.md"
     md.write_text("\n".join(L))
     (out / "datasheet_results.json").write_text(json.dumps(
-        {"step_errors": res["step_errors"], "check": chk,
+        {"step_errors": res["step_errors"], "check": chk, "mc_yield": mcy,
          "per_setting": {c["name"]: c["figures"] for c in res["conditions"]},
          "iip3": res.get("iip3"),
          "noise_cascade": None if not nc else {"worst_db": nc["worst_db"], "pass": nc["pass"]}, "cosim": {k: co[k] for k in ("corner", "codes", "tol_db", "rows", "pass")},

@@ -24,7 +24,7 @@ from pathlib import Path
 
 import numpy as np
 
-from orla import env, ngspice, twoport
+from orla import env, ngspice, opcheck, twoport
 from orla.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -55,19 +55,29 @@ def bridged_t(a_db: float) -> dict:
 
 
 # ------------------------------------------------------------ 2. switch figures
+def switch_deck(w_um: float, ng: int, op: bool = True) -> str:
+    """The switch between 50-ohm ports, gate through 10 kohm: sp on (gate
+    at VDD), then off (gate at 0); op: an op before each sp, every vector in
+    on_op.raw / off_op.raw (the operating-point check)."""
+    o = (lambda state: f"op\nwrite {state}_op.raw\n") if op else (lambda state: "")
+    return (f"* switch characterisation\n{ngspice.models('tt')}"
+            f"X1 d g s 0 sg13_lv_nmos w={w_um}u l={L_SW_UM}u ng={ng}\nRG g gc 10k\nVG gc 0 dc {VDD_V}\n"
+            "V1 d 0 dc 0 ac 1 portnum 1 z0 50\nV2 s 0 dc 0 ac 1 portnum 2 z0 50\n"
+            f".control\n{o('on')}sp lin 1 {F0_HZ} {F0_HZ} 0\nwrite on.raw\nalter vg dc = 0\n"
+            f"{o('off')}sp lin 1 {F0_HZ} {F0_HZ} 0\nwrite off.raw\nquit\n.endc\n.end\n")
+
+
 def characterise_switch(workdir, w_um=20.0) -> dict:
     """R_on, C_off (series) and C_j (shunt to VSS per side) per um of a
     sg13_lv_nmos switch at V_DS = 0, gate through 10 kohm at 1.2 V / 0 V,
     body at VSS, from its Y-parameters at 5.25 GHz (tt)."""
     ng = max(1, round(w_um / WF_SW_UM))
-    deck = (f"* switch characterisation\n{ngspice.models('tt')}"
-            f"X1 d g s 0 sg13_lv_nmos w={w_um}u l={L_SW_UM}u ng={ng}\nRG g gc 10k\nVG gc 0 dc {VDD_V}\n"
-            "V1 d 0 dc 0 ac 1 portnum 1 z0 50\nV2 s 0 dc 0 ac 1 portnum 2 z0 50\n"
-            f".control\nsp lin 1 {F0_HZ} {F0_HZ} 0\nwrite on.raw\nalter vg dc = 0\n"
-            f"sp lin 1 {F0_HZ} {F0_HZ} 0\nwrite off.raw\nquit\n.endc\n.end\n")
-    wd = ngspice.run(deck, workdir, "switch")
+    wd = ngspice.run(switch_deck(w_um, ng), workdir, "switch")
     out = {"w_char_um": w_um}
     for state in ("on", "off"):
+        # no supply current (the gate's 10 kohm and the ports only): the rails alone
+        opcheck.check_raw(Path(wd) / f"{state}_op.raw", (0.0, VDD_V),
+                          f"switch characterisation tt 27 C W={w_um:g} um, gate {state}")
         y = twoport.s2y(twoport.s_matrix(ngspice.load(Path(wd) / f"{state}.raw")))[0]
         y_ser, y_sh = -y[1, 0], y[0, 0] + y[1, 0]
         if state == "on":

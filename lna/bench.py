@@ -4,13 +4,17 @@ All sources, ports and loads are test harness (lna/netlist.harness); the block
 itself holds kit devices and spiral models only."""
 from __future__ import annotations
 
+import hashlib
+import json
 import math
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from orla import ngspice, twoport
+from orla import ngspice, opcheck, twoport
+from orla.spec import gate
 from orla.ngspice import SimulationError
 from lna import netlist
 
@@ -52,28 +56,109 @@ OP_VECS = op_vecs()
 
 
 def _op_lines(vecs=None):
+    """op, the named vectors as `let`s, and op.raw with every vector of the
+    op (node voltages and branch currents too: orla/opcheck.py checks them)."""
     vecs = vecs or OP_VECS
     lets = "".join(f"let {k} = {v}\n" for k, v in vecs.items())
-    return f"op\n{lets}write op.raw {' '.join(vecs)}\n"
+    return f"op\n{lets}write op.raw\n"
+
+
+# ---------------------------------------------------------------- operating-point sanity
+SUPPLIES = ("vdd", "vref")          # harness sources whose current is the LNA's supply current
+
+
+def design_current_ma(sz: dict) -> float:
+    """The schematic view's reference: the sized design current
+    I(VDD) + I(IBIAS) (lna/sizes.json i_total_ma)."""
+    return float(sz["i_total_ma"])
+
+
+_REF_OPS: dict = {}
+_REF_LOCK = threading.RLock()
+
+
+def schematic_op_ma(sz: dict, workdir, corner="tt", vdd=None, temp_c=27.0, sch=None) -> float:
+    """The extracted view's reference: I(VDD) + I(IBIAS) of the schematic
+    view's own op at the same corner, supply and temperature (an op-only
+    ngspice run of the schematic netlist, itself checked against the rails
+    and the design current), cached per condition in this process."""
+    vdd = sz["vdd_v"] if vdd is None else vdd
+    key = (hashlib.sha256(json.dumps(sz, sort_keys=True, default=str).encode()).hexdigest(),
+           str(Path(sch).resolve()) if sch else None, corner, float(vdd), float(temp_c))
+    with _REF_LOCK:
+        if key not in _REF_OPS:
+            wd = Path(workdir) / "schematic_op"
+            deck = netlist.harness(sz, wd, corner, vdd, temp_c, sch=sch) + ".control\nop\nwrite op.raw\nquit\n.endc\n.end\n"
+            ngspice.run(deck, wd, "op")
+            ref = design_current_ma(sz) if sch is None or is_sized_schematic(sz, sch, wd) else None
+            chk = opcheck.check_raw(wd / "op.raw", (0.0, vdd), f"LNA schematic (reference op) {_cond(corner, temp_c, vdd)}",
+                                    SUPPLIES, ref)
+            _REF_OPS[key] = chk["supply_ma"]
+        return _REF_OPS[key]
+
+
+_SIZED: dict = {}
+
+
+def is_sized_schematic(sz: dict, sch, workdir) -> bool:
+    """Whether the schematic file `sch` is the one lna/schematic.py writes
+    from the sizes `sz` (the flow's and the committed one are; a planted
+    fault's copy is not), cached per file content in this process."""
+    text = Path(sch).read_text()
+    key = (hashlib.sha256(json.dumps(sz, sort_keys=True, default=str).encode()).hexdigest(),
+           hashlib.sha256(text.encode()).hexdigest())
+    with _REF_LOCK:
+        if key not in _SIZED:
+            from lna import schematic
+            _SIZED[key] = schematic.write(sz, Path(workdir) / "sized_sch" / "lna.sch").read_text() == text
+        return _SIZED[key]
+
+
+def _cond(corner, temp_c, vdd) -> str:
+    return f"{corner} {temp_c:g} C {vdd:g} V"
+
+
+def op_check(raw, sz: dict, workdir, corner="tt", vdd=None, temp_c=27.0, sch=None, post_layout=False,
+             ref_ma=None, what="") -> dict:
+    """Operating-point sanity of an LNA bench's op (orla/opcheck.py): every
+    node within [0, VDD] and I(VDD) + I(IBIAS) against the reference, the
+    design current for the schematic view or the schematic view's op at the
+    same condition for an extracted view (post_layout) unless ref_ma is
+    given.  A schematic other than the one written from `sz` (a planted
+    fault, another design) has no reference: its supply current is recorded
+    and only the rails are checked.  An error names the condition."""
+    vdd = sz["vdd_v"] if vdd is None else vdd
+    if ref_ma is None:
+        if post_layout:
+            ref_ma = schematic_op_ma(sz, workdir, corner, vdd, temp_c, sch)
+        elif sch is None or is_sized_schematic(sz, sch, workdir):
+            ref_ma = design_current_ma(sz)
+    where = f"LNA {'post-layout' if post_layout else 'schematic'} {_cond(corner, temp_c, vdd)}{what}"
+    return opcheck.check_raw(raw, (0.0, vdd), where, SUPPLIES, ref_ma)
 
 
 def sp(sz: dict, workdir, corner="tt", f_hz=(BAND_HZ[0], BAND_HZ[1]), n=21, vdd=None,
-       temp_c=27.0, extra_sp=None, sch=None, netlist_file=None, op_devices=None) -> dict:
+       temp_c=27.0, extra_sp=None, sch=None, netlist_file=None, op_devices=None, post_layout=None,
+       ref_ma=None) -> dict:
     """Operating point and S-parameters with noise over f_hz (lin, n points).
-    extra_sp=(f1, f2, n) adds a log sweep (stability) without noise."""
+    extra_sp=(f1, f2, n) adds a log sweep (stability) without noise.  The
+    op is checked first (op_check; post_layout: the netlist_file is an
+    extracted view, by default when one is given)."""
     vecs = op_vecs(*op_devices) if op_devices else OP_VECS
     ctl = [_op_lines(vecs), f"sp lin {n} {f_hz[0]} {f_hz[1]} 1\nwrite sp.raw\n"]
     if extra_sp:
         ctl.append(f"sp dec {extra_sp[2]} {extra_sp[0]} {extra_sp[1]} 0\nwrite spw.raw\n")
     deck = netlist.harness(sz, workdir, corner, vdd, temp_c, sch=sch, netlist=netlist_file) + ".control\n" + "".join(ctl) + "quit\n.endc\n.end\n"
     wd = ngspice.run(deck, workdir, "sp")
+    chk = op_check(Path(wd) / "op.raw", sz, workdir, corner, vdd, temp_c, sch,
+                   netlist_file is not None if post_layout is None else post_layout, ref_ma)
     raw = ngspice.load(Path(wd) / "op.raw")
     op = {k: float(np.real(raw[k][0])) for k in vecs}
     v = ngspice.load(Path(wd) / "sp.raw")
     res = {"op": op, "f_hz": np.real(v["frequency"]), "s": twoport.s_matrix(v),
            "nf_db": nf_290(np.real(v["nf"]), temp_c), "nfmin_db": nf_290(np.real(v["nfmin"]), temp_c),
            "rn_ohm": np.real(v["rn"]),
-           "sopt": v["sopt"]}
+           "sopt": v["sopt"], "op_check": chk}
     if extra_sp:
         w = ngspice.load(Path(wd) / "spw.raw")
         res["wide"] = {"f_hz": np.real(w["frequency"]), "s": twoport.s_matrix(w)}
@@ -107,16 +192,17 @@ DF_HZ = 100e6                 # tone spacing
 T_SETTLE_NS, T_WIN_NS, T_STEP_PS = 5.0, 10.0, 2.0
 
 
-def two_tone_deck(harness: str, pin_dbm: float, pre: str = "", klu: bool = False) -> str:
+def two_tone_deck(harness: str, pin_dbm: float, pre: str = "", klu: bool = False, op: bool = True) -> str:
     """Two tones f0 -/+ 50 MHz, each pin_dbm available from 50 ohm, into the
-    harness (ports=False); `pre` is control text run first (MC reseeding)."""
+    harness (ports=False); `pre` is control text run first (MC reseeding).
+    op: an op first, every vector in op.raw (the operating-point check)."""
     f1, f2 = F0_HZ - DF_HZ / 2, F0_HZ + DF_HZ / 2
     va = math.sqrt(8 * 50 * 10 ** (pin_dbm / 10) * 1e-3)       # open-circuit amplitude per tone
     return (harness +
             f"VS src 0 dc 0 sin(0 {va} {f1})\nVS2 src2 src dc 0 sin(0 {va} {f2})\n"
             "RS src2 rfin 50\nRL rfout 0 50\n"
             ".options reltol=1e-5 abstol=1e-13 vntol=1e-9" + (" klu" if klu else "") + "\n"
-            ".control\n" + pre +
+            ".control\n" + pre + ("op\nwrite op.raw\n" if op else "") +
             f"tran {T_STEP_PS}p {T_SETTLE_NS + T_WIN_NS}n {T_SETTLE_NS}n {T_STEP_PS}p\n"
             "linearize v(rfout)\nwrite tt.raw v(rfout)\nquit\n.endc\n.end\n")
 
@@ -150,7 +236,21 @@ def two_tone(sz: dict, workdir, pin_dbm: float, corner="tt", vdd=None, temp_c=27
     # the extracted view's transient takes ~6 min alone on a runner core;
     # a shared 2-core runner (sign-off + other tests) may double it
     wd = ngspice.run(deck, workdir, "twotone", timeout=600 if netlist_file is None else 1800)
+    op_check(Path(wd) / "op.raw", sz, workdir, corner, vdd, temp_c, sch, netlist_file is not None,
+             what=f", two-tone {pin_dbm:+g} dBm")
     return two_tone_result(ngspice.load(Path(wd) / "tt.raw"), pin_dbm)
+
+
+def slopes_ok(im3_slope: float, fund_slope, where: str):
+    """The two-tone's weakly nonlinear region: IM3 slope and fundamental
+    slope (None: not measured) inside their windows (orla/gates.yaml), or the
+    IIP3 is refused with an error naming both."""
+    ok = gate("im3_slope").passes(im3_slope) and (fund_slope is None or gate("fund_slope").passes(fund_slope))
+    if not ok:
+        fs = "not measured" if fund_slope is None else f"{fund_slope:.3f}"
+        raise SimulationError(f"{where}: IM3 slope {im3_slope:.3f} dB/dB ({gate('im3_slope').text()}), "
+                              f"fundamental slope {fs} ({gate('fund_slope').text()}): "
+                              "not in the weakly nonlinear region; no IIP3 reported")
 
 
 def iip3(sz: dict, workdir, corner="tt", levels=(-50.0, -40.0), vdd=None, temp_c=27.0, sch=None,
@@ -165,8 +265,6 @@ def iip3(sz: dict, workdir, corner="tt", levels=(-50.0, -40.0), vdd=None, temp_c
                                              netlist_file), levels))
     slope = (pts[1]["pout_im3_dbm"] - pts[0]["pout_im3_dbm"]) / (levels[1] - levels[0])
     fslope = (pts[1]["pout_fund_dbm"] - pts[0]["pout_fund_dbm"]) / (levels[1] - levels[0])
-    if not (2.5 <= slope <= 3.5) or not (0.8 <= fslope <= 1.2):
-        raise SimulationError(f"IIP3: IM3 slope {slope:.2f} dB/dB, fundamental slope {fslope:.2f}: "
-                              "not in the weakly nonlinear region; no IIP3 reported")
+    slopes_ok(slope, fslope, "IIP3")
     return {"iip3_dbm": pts[0]["iip3_dbm"], "iip3_hi_dbm": pts[1]["iip3_dbm"], "im3_slope": slope,
             "fund_slope": fslope, "points": pts}

@@ -23,6 +23,7 @@ from pathlib import Path
 import numpy as np
 
 from orla import env, ngspice, twoport
+from orla import spec as spec_mod
 from orla.ngspice import SimulationError
 from lna import bench, netlist
 
@@ -52,9 +53,11 @@ def p1db(sz, wd: Path, cond, sch=None, tol_db=0.1) -> float:
         deck = (netlist.harness(sz, wd / f"p{pin:+.2f}", cond["corner"], cond["vdd"], cond["temp_c"],
                                 ports=False, sch=sch) +
                 f"VS src 0 dc 0 sin(0 {va} {f0})\nRS src rfin 50\nRL rfout 0 50\n"
-                ".options reltol=1e-5\n.control\ntran 2p 9n 5n 2p\nlinearize v(rfout)\n"
+                ".options reltol=1e-5\n.control\nop\nwrite op.raw\ntran 2p 9n 5n 2p\nlinearize v(rfout)\n"
                 "write p.raw v(rfout)\nquit\n.endc\n.end\n")
         d = ngspice.run(deck, wd / f"p{pin:+.2f}", "p1db")
+        bench.op_check(d / "op.raw", sz, wd, cond["corner"], cond["vdd"], cond["temp_c"], sch,
+                       what=f", P1dB {pin:+.2f} dBm")
         v = ngspice.load(d / "p.raw")
         t, y = np.real(v["time"])[:-1], np.real(v["rfout"])[:-1]
         a = 2 * abs(np.mean(y * np.exp(-2j * math.pi * f0 * t)))
@@ -115,6 +118,8 @@ def mc_sample_sp(sz, root: Path, seed: int, netlist_file, op_devices) -> dict:
             f"setseed {seed}\nmc_source\n" + bench._op_lines(vecs) +
             "sp lin 3 5.15e9 5.35e9 1\nwrite sp.raw\nquit\n.endc\n.end\n")
     d = ngspice.run(deck, wd, "mc")
+    # reference: the schematic view's op at tt, 27 C, design VDD (no mismatch)
+    bench.op_check(d / "op.raw", sz, wd, "tt", post_layout=True, what=f", MC seed {seed}")
     raw = ngspice.load(d / "op.raw")
     op = {k: float(np.real(raw[k][0])) for k in vecs}
     v = ngspice.load(d / "sp.raw")
@@ -134,6 +139,7 @@ def mc_sample(sz, root: Path, seed: int, sch=None) -> dict:
     deck = (netlist.harness(sz, wd, "tt", sch=sch, mc=True) + ".control\n" + pre + bench._op_lines() +
             "sp lin 3 5.15e9 5.35e9 1\nwrite sp.raw\nquit\n.endc\n.end\n")
     d = ngspice.run(deck, wd, "mc")
+    bench.op_check(d / "op.raw", sz, wd, "tt", sch=sch, what=f", MC seed {seed}")
     raw = ngspice.load(d / "op.raw")
     op = {k: float(np.real(raw[k][0])) for k in bench.OP_VECS}  # schematic view
     v = ngspice.load(d / "sp.raw")
@@ -144,10 +150,11 @@ def mc_sample(sz, root: Path, seed: int, sch=None) -> dict:
     pts = []
     for pin in (-50.0, -40.0):
         dd = ngspice.run(_mc_two_tone_deck(sz, wd / f"ip{pin:+.0f}", pin, pre, sch), wd / f"ip{pin:+.0f}", "tt")
+        bench.op_check(dd / "op.raw", sz, wd, "tt", sch=sch, what=f", MC seed {seed}, two-tone {pin:+g} dBm")
         pts.append(bench.two_tone_result(ngspice.load(dd / "tt.raw"), pin))
     slope = (pts[1]["pout_im3_dbm"] - pts[0]["pout_im3_dbm"]) / 10.0
-    if not 2.5 <= slope <= 3.5:
-        raise SimulationError(f"MC seed {seed}: IM3 slope {slope:.2f}, no IIP3")
+    fslope = (pts[1]["pout_fund_dbm"] - pts[0]["pout_fund_dbm"]) / 10.0
+    bench.slopes_ok(slope, fslope, f"MC seed {seed}")
     fig["iip3"] = pts[0]["iip3_dbm"]
     fig["im3_slope"] = slope
     return {"seed": seed, "figures": fig}
@@ -158,15 +165,12 @@ def _mc_two_tone_deck(sz, wd, pin, pre, sch):
 
 
 def mc_stats(samples, spec_rows) -> dict:
+    """Yield and Cpk per spec row over the Monte Carlo samples (orla.spec)."""
     out = {}
-    for row, spec in spec_rows.items():
-        vals = np.array([s["figures"][row] for s in samples if row in s["figures"]])
-        if vals.size == 0:
-            continue
-        ok = vals <= spec["limit"] if spec["kind"] == "max" else vals >= spec["limit"]
-        worst = vals.max() if spec["kind"] == "max" else vals.min()
-        out[row] = {"n": int(vals.size), "mean": float(vals.mean()), "sigma": float(vals.std(ddof=1)),
-                    "worst": float(worst), "yield_pct": float(100 * ok.mean())}
+    for row, lim in spec_rows.items():
+        vals = [s["figures"][row] for s in samples if row in s["figures"]]
+        if vals:
+            out[row] = spec_mod.mc_stats(lim, vals)
     return out
 
 

@@ -23,7 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
-from orla import env, ngspice, twoport
+from orla import env, ngspice, opcheck, twoport
 from lna import device
 
 F0_HZ = 5.25e9
@@ -63,6 +63,15 @@ quit
 COLD_VGS_V = [0.8, 1.0, 1.2]
 
 
+def check_op(wd: Path, w_um: float, vgs: float, vds: float, corner: str) -> dict:
+    """Operating-point sanity (orla/opcheck.py) of a characterisation point:
+    every node within [0, max(V_GS, V_DS)].  The drain current is what this
+    bench measures, so there is no reference to hold it against: the rails
+    alone are checked."""
+    return opcheck.check_raw(wd / "op.raw", (0.0, max(vgs, vds)),
+                             f"M1 characterisation {corner} W={w_um:g} um VGS={vgs:g} V VDS={vds:g} V")
+
+
 def cold_fet(w_um: float, root: Path, corner: str = "tt") -> dict:
     """Cold-FET (V_DS = 0) extraction of R_g and R_s for one width."""
     inv, z12, z11m12 = [], [], []
@@ -71,6 +80,7 @@ def cold_fet(w_um: float, root: Path, corner: str = "tt") -> dict:
         d = deck(w_um, vgs, corner, vds=0.0).replace(
             "op\n", "op\nlet vth = @n.xm1.nsg13_lv_nmos[vth]\nwrite vth.raw vth\n", 1)
         ngspice.run(d, wd, "cold")
+        check_op(wd, w_um, vgs, 0.0, corner)
         vth = float(np.real(ngspice.load(wd / "vth.raw")["vth"][0]))
         rf = ngspice.load(wd / "rf.raw")
         i0 = int(np.argmin(abs(np.real(rf["frequency"]) - F0_HZ)))
@@ -86,6 +96,7 @@ def cold_fet(w_um: float, root: Path, corner: str = "tt") -> dict:
 def point(w_um: float, vgs: float, root: Path, corner: str = "tt") -> dict:
     wd = root / f"{corner}_w{w_um:g}_v{vgs:.3f}"
     ngspice.run(deck(w_um, vgs, corner), wd, "char")
+    check_op(wd, w_um, vgs, VDS_V, corner)
     op = ngspice.load(wd / "op.raw")
     lf = ngspice.load(wd / "lf.raw")
     rf = ngspice.load(wd / "rf.raw")

@@ -11,37 +11,43 @@ import sys
 from pathlib import Path
 
 from lna.spec import load_checks, load_spec
+from orla import spec as spec_mod
 
 PRIMARY = ("tt", "ff", "ss")
 
 
 def evaluate(results: dict, spec: dict, checks: dict, area: dict | None = None) -> dict:
+    """Every row of the spec and its checks over every condition of a
+    results file (orla.spec: the one checker; a missing or non-finite figure
+    is never a pass), and the Monte Carlo samples' yield and Cpk per row: a
+    sample outside a limit fails the evaluation too."""
     conds = results["conditions"]
     rows, missing = [], []
-    for name, row in {**spec, **checks}.items():
-        vals = {}
-        for c in conds:
-            if name == "area":
-                v = (area or {}).get("mm2")
-            else:
-                v = c.get("figures", {}).get(name)
-            if v is None or not isinstance(v, (int, float)) or not math.isfinite(v):
-                missing.append(f"{name}@{c['name']}")
-                continue
-            vals[c["name"]] = float(v)
-        if not vals:
-            rows.append({"row": name, "unit": row.get("unit", ""), "brief": row.get("brief"),
-                         "limit": row["limit"], "values": {}, "worst": None, "margin": None, "pass": False})
-            continue
-        worst = max(vals.values()) if row["kind"] == "max" else min(vals.values())
-        margin = (row["limit"] - worst) if row["kind"] == "max" else (worst - row["limit"])
-        rows.append({"row": name, "unit": row.get("unit", ""), "brief": row.get("brief"), "limit": row["limit"],
-                     "kind": row["kind"], "values": vals, "worst": worst, "margin": margin,
-                     "pass": margin >= 0, "worst_at": min(vals, key=lambda k: (row["limit"] - vals[k])
-                                                         if row["kind"] == "max" else (vals[k] - row["limit"]))})
     mc = results.get("mc")
-    return {"rows": rows, "missing": missing, "mc": mc["stats"] if mc else None,
-            "mc_n": mc["n"] if mc else 0, "pass": not missing and all(r["pass"] for r in rows)}
+    mc_stats = {}
+    for name, lim in {**spec, **checks}.items():
+        if name == "area":
+            vals = {c["name"]: (area or {}).get("mm2") for c in conds}
+        else:
+            vals = {c["name"]: c.get("figures", {}).get(name) for c in conds}
+        r = spec_mod.evaluate_row(lim, vals)
+        missing += [f"{name}@{c}" for c in r["missing"]]
+        rows.append(r)
+        if mc and name != "area":
+            v = [s["figures"][name] for s in mc["samples"] if name in s["figures"]]
+            if v:
+                mc_stats[name] = spec_mod.mc_stats(lim, v)
+    mc_fail = [k for k, st in mc_stats.items() if st["n_fail"]]
+    return {"rows": rows, "missing": missing, "mc": mc_stats or None, "mc_n": mc["n"] if mc else 0,
+            "mc_fail": mc_fail,
+            "pass": not missing and all(r["pass"] for r in rows) and not mc_fail}
+
+
+def _margin(r: dict, v: float) -> float:
+    """Margin of value v under the evaluated row r's rule (for a table cell)."""
+    return spec_mod.Limit.from_row(r["row"], {"kind": r["kind"], "bound": r["bound"],
+                                              "limit": list(r["limit"]) if r["kind"] == "window" else r["limit"]}
+                                   ).margin(v)
 
 
 def table(ev: dict, area_note: str = "") -> str:
@@ -53,18 +59,17 @@ def table(ev: dict, area_note: str = "") -> str:
                 conds.append(c)
     shown = [c for c in PRIMARY if c in conds]
     others = [c for c in conds if c not in PRIMARY]
-    head = ["row", "unit", "brief", "limit"] + shown + (["other corners (worst)"] if others else []) + \
+    head = ["row", "unit", "brief", "pass rule"] + shown + (["other corners (worst)"] if others else []) + \
            ["worst", "margin", "pass"]
     out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     f = lambda v: "–" if v is None else f"{v:.3g}" if abs(v) < 0.1 else f"{v:.2f}"
     for r in rows:
-        cells = [r["row"], r["unit"], "–" if r["brief"] is None else str(r["brief"]), str(r["limit"])]
+        cells = [r["row"], r["unit"], "–" if r["brief"] is None else str(r["brief"]), r.get("rule", str(r["limit"]))]
         cells += [f(r["values"].get(c)) for c in shown]
         if others:
             ov = [r["values"][c] for c in others if c in r["values"]]
             if ov:
-                w = max(ov) if r.get("kind") == "max" else min(ov)
-                cells.append(f(w))
+                cells.append(f(min(ov, key=lambda v: _margin(r, v))))
             else:
                 cells.append("–")
         cells += [f(r["worst"]) + (f" ({r['worst_at']})" if r.get("worst_at") else ""), f(r["margin"]),
@@ -73,10 +78,15 @@ def table(ev: dict, area_note: str = "") -> str:
     if ev["missing"]:
         out.append(f"\nMISSING figures (not produced by a bench): {', '.join(ev['missing'])}")
     if ev["mc"]:
-        out.append(f"\nMonte Carlo (mismatch, tt, n = {ev['mc_n']}):\n")
-        out.append("| row | mean | σ | worst | yield |\n|---|---|---|---|---|")
+        out.append(f"\nMonte Carlo (mismatch, tt, n = {ev['mc_n']}): yield and Cpk per row "
+                   "(Cpk = distance from the mean to the limit / 3σ):\n")
+        out.append("| row | pass rule | mean | σ | worst | yield | Cpk |\n|---|---|---|---|---|---|---|")
         for k, s in ev["mc"].items():
-            out.append(f"| {k} | {s['mean']:.3f} | {s['sigma']:.3f} | {s['worst']:.3f} | {s['yield_pct']:.1f} % |")
+            cpk = "–" if s.get("cpk") is None else f"{s['cpk']:.2f}"
+            out.append(f"| {k} | {s.get('rule', '')} | {s['mean']:.3f} | {s['sigma']:.3f} | {s['worst']:.3f} | "
+                       f"{s['yield_pct']:.1f} % | {cpk} |")
+        if ev.get("mc_fail"):
+            out.append(f"\nMonte Carlo samples outside a limit: {', '.join(ev['mc_fail'])}")
     return "\n".join(out)
 
 
@@ -103,7 +113,7 @@ def main(argv=None):
     if ev["missing"]:
         print("\nRESULT: ERROR (missing figures)")
         return 2
-    failed = [r["row"] for r in ev["rows"] if not r["pass"]]
+    failed = [r["row"] for r in ev["rows"] if not r["pass"]] + [f"{k} (Monte Carlo)" for k in ev["mc_fail"]]
     print(f"\nRESULT: {'PASS' if not failed else 'FAIL: ' + ', '.join(failed)}")
     return 0 if not failed else 1
 

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from orla import fom, ngspice
+from orla import fom, ngspice, opcheck, rawfile
 from orla.spiral import Spiral
 from lna import bench, netlist
 from lna.spec import load_spec
@@ -36,6 +36,7 @@ Vd d 0 dc {vds}
 XM1 d g 0 0 sg13_lv_nmos w={m1['w_um']}u l=0.13u ng={m1['ng']} rfmode=0
 .control
 dc vg {vgs - 0.05:.4f} {vgs + 0.05:.4f} 0.0025
+write dcop.raw
 let id = -vd#branch
 write dc.raw id
 quit
@@ -43,6 +44,14 @@ quit
 .end
 """
     wd = ngspice.run(deck, workdir, "gm3")
+    # every point of the sweep is an operating point: every node within
+    # [0, max(V_GS, V_DS)] (orla/opcheck.py); the drain current is the
+    # measurand, so the rails alone are checked
+    sweep = rawfile.read(Path(wd) / "dcop.raw")[-1]
+    scale = next(iter(sweep["vectors"].values()))            # the swept V_GS
+    for i, vg in enumerate(np.real(scale)):
+        opcheck.check(opcheck.plot_voltages(sweep, i), (0.0, max(vgs + 0.05, vds)),
+                      f"M1 g_m3 sweep tt VGS={vg:.4f} V VDS={vds:g} V")
     v = ngspice.load(Path(wd) / "dc.raw")
     x, y = np.real(v["v-sweep"] if "v-sweep" in v else v["g"]), np.real(v["id"])
     p = np.polyfit(x - vgs, y, 5)
@@ -198,7 +207,7 @@ def main(argv=None):
     from lna import report
     (b / "first_cut.md").write_text(report.first_cut_md(result, spec))
     bad = [f"{r}@{c}" for c, v in result["corners"].items() for r, row in spec.items()
-           if r in v and not report.passes(v[r], row)]
+           if r in v and not row.passes(v[r])]
     print("first cut:", "; ".join(f"{c}: S11 {v['s11']:.1f} G {v['gain']:.1f} NF {v['nf']:.2f} "
                                   f"S12 {v['s12']:.1f} IIP3 {v['iip3']:.1f} I {v['supply_current']:.2f}"
                                   for c, v in result["corners"].items()))

@@ -140,14 +140,16 @@ def estimate(text: str) -> dict:
     return {k: round(v, 2) for k, v in sorted(tot.items()) if v >= ESTIMATE_MIN_FF}
 
 
-def compare_estimate(extracted: dict, committed: dict, rel=0.15, abs_ff=1.0) -> list[str]:
+def compare_estimate(extracted: dict, committed: dict) -> list[str]:
     """Pairs where the committed estimate (used by the schematic view and the
-    sizing trims) and this extraction disagree by more than rel and abs_ff."""
-    bad = []
+    sizing trims) and this extraction disagree beyond the lna_layout_estimate
+    gate (orla/gates.yaml: 15 % or 1 fF, whichever is larger)."""
+    from orla.spec import gate
+    g, bad = gate("lna_layout_estimate"), []
     for k in sorted(set(extracted) | set(committed)):
         a, b = extracted.get(k, 0.0), committed.get(k, 0.0)
-        if abs(a - b) > max(abs_ff, rel * max(a, b)):
-            bad.append(f"{k}: extracted {a:.2f} fF, estimate {b:.2f} fF")
+        if not g.passes(a, b):
+            bad.append(f"{k}: extracted {a:.2f} fF, estimate {b:.2f} fF ({g.text()})")
     return bad
 
 

@@ -2,10 +2,6 @@
 from __future__ import annotations
 
 
-def passes(value: float, row: dict) -> bool:
-    return value <= row["limit"] if row["kind"] == "max" else value >= row["limit"]
-
-
 def _f(x, n=2):
     return "–" if x is None else f"{x:.{n}f}"
 

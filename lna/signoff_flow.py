@@ -17,6 +17,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from orla import env, signoff
+from orla.spec import gate
 from orla.ngspice import SimulationError
 from lna import benches, check, layout, layout_checks, postlayout, schematic
 from lna.spec import load_checks, load_spec
@@ -55,6 +56,23 @@ def lvs(gds: Path, sch: Path, out: Path) -> dict:
 
 
 png = signoff.layout_png                 # the layout picture for the datasheet
+
+
+def post_gate(post: dict, area: dict) -> dict:
+    """The post-layout specification check (the gate CI applies): every row
+    of lna/spec.yaml and its checks at every condition of the extracted view,
+    and every Monte Carlo sample inside every limit (orla/spec.py)."""
+    spec_post = {k: v for k, v in load_spec().items() if k not in POST_NOT_MEASURED}
+    ev = check.evaluate(post, spec_post, load_checks(), area)
+    ev["not_measured"] = list(POST_NOT_MEASURED)
+    return ev
+
+
+def verdict(res: dict) -> bool:
+    """The LNA sign-off passes when DRC, LVS, the guard ring, the layout
+    estimate, the MIM extraction and the post-layout spec check all pass."""
+    return bool(res["drc"]["pass"] and res["lvs"]["match"] and res["guard_ring"]["pass"]
+                and res["estimate_check"]["pass"] and res["mim_check"]["pass"] and res["post_check"]["pass"])
 
 
 def run(sz: dict, sch: Path, out: Path, n_mc: int = 20, corners=("tt", "ff", "ss")) -> dict:
@@ -110,13 +128,12 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int = 20, corners=("tt", "ff", "ss
     (out / "s2p").mkdir(exist_ok=True)
     res["s2p"] = [str(benches.write_s2p(out / "s2p" / f"lna_post_{c['name']}.s2p", c,
                                         "post-layout (extracted core + spiral models)", with_noise=True)) for c in cr]
-    spec_post = {k: v for k, v in load_spec().items() if k not in POST_NOT_MEASURED}
-    ev = check.evaluate(post, spec_post, load_checks(), res["area"])
-    ev["not_measured"] = list(POST_NOT_MEASURED)
-    res["post_check"] = ev
+    res["post_check"] = post_gate(post, res["area"])
+    c_mim = res["pex"]["net_caps_ff"].get("RFOUT-nd")
+    res["mim_check"] = {"extracted_ff": c_mim, "drawn_ff": sz["cout"]["c_ff"], "rule": gate("mim_extracted_once").text(),
+                        "pass": gate("mim_extracted_once").passes(c_mim, sz["cout"]["c_ff"])}
     res["timing_s"] = t
-    res["pass"] = bool(res["drc"]["pass"] and res["lvs"]["match"] and res["guard_ring"]["pass"] and ev["pass"]
-                       and res["estimate_check"]["pass"])
+    res["pass"] = verdict(res)
     (out / "signoff.json").write_text(json.dumps(res, indent=1, default=str))
     return res
 

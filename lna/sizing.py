@@ -175,7 +175,11 @@ def trim(s: dict, workdir) -> dict:
     s = json.loads(json.dumps(s))
     s["hand"] = {"ibias_ua": s["ibias_ua"], "lg_nh": s["spirals"]["lg"]["l_nh"],
                  "ld_nh": s["spirals"]["ld"]["l_nh"], "cout_ff": s["cout"]["c_ff"]}
-    run = lambda tag: bench.sp(s, wd / tag, "tt", (F0_HZ, F0_HZ), 1)
+    # operating-point check (lna/bench.py op_check): the bias search tries
+    # I_BIAS from 0.7 to 1.5 x its hand value, so the reference current is the
+    # design current at the I_BIAS tried, (1 + mirror ratio) x I_BIAS
+    run = lambda tag: bench.sp(s, wd / tag, "tt", (F0_HZ, F0_HZ), 1,
+                               ref_ma=(1 + s["n_mirror"]) * s["ibias_ua"] * 1e-3)
 
     def set_spiral(key, l_nh):
         g = s["spirals"][key]

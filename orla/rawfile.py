@@ -1,4 +1,11 @@
-"""Reader for ngspice binary/ascii raw files (one or more plots per file)."""
+"""Reader for ngspice binary/ascii raw files (one or more plots per file).
+
+Each plot is {"title", "vectors": {name: array}, "types": {name: type}}: the
+type is the raw file's own word for the variable (ngspice writes "voltage"
+for a node, "current" for a branch or a `let` derived from one, "notype"
+for a device parameter read into a `let`, "time"/"frequency" for a scale).
+Names are normalised as ngspice names them in memory (v(n) -> n,
+i(src) -> src#branch)."""
 from __future__ import annotations
 
 import numpy as np
@@ -19,7 +26,7 @@ def read(path) -> list[dict]:
     plots, pos = [], 0
     while pos < len(data):
         hdr = {}
-        names = []
+        names, types = [], []
         while True:
             end = data.index(b"\n", pos)
             line = data[pos:end].decode("latin-1")
@@ -31,6 +38,7 @@ def read(path) -> list[dict]:
                     parts = data[pos:end].decode("latin-1").split()
                     pos = end + 1
                     names.append(_norm(parts[1]))
+                    types.append(parts[2].lower() if len(parts) > 2 else "notype")
                 continue
             if line.startswith("Binary:") or line.startswith("Values:"):
                 kind = line[:-1]
@@ -69,5 +77,6 @@ def read(path) -> list[dict]:
                 rows.append(row)
             vals = np.array(rows)
         plots.append({"title": hdr.get("Plotname", ""),
-                      "vectors": {name.lower(): vals[:, i] for i, name in enumerate(names)}})
+                      "vectors": {name.lower(): vals[:, i] for i, name in enumerate(names)},
+                      "types": {name.lower(): types[i] for i, name in enumerate(names)}})
     return plots

@@ -38,7 +38,8 @@ from pathlib import Path
 
 import numpy as np
 
-from orla import env, ngspice, noise, twoport
+from orla import env, ngspice, noise, opcheck, twoport
+from orla.spec import gate
 from orla.ngspice import SimulationError
 from atten import bench as att_bench
 from lna import bench as lna_bench
@@ -106,17 +107,27 @@ def state_after_write(rest_net, ports, corner, k, workdir) -> dict:
     (an error if the register did not take the word)."""
     deck, _ = write_deck(rest_net, ports, corner, k)
     wd = ngspice.run(deck, workdir, "write")
+    # the transient's t = 0 is its DC operating point; the rest alone has no
+    # supply current to compare (VDDD feeds the register's leakage only)
+    opcheck.check_raw(Path(wd) / "write.raw", (0.0, VDD_V),
+                      f"rx rest post-layout (C view) {corner} 27 C {VDD_V:g} V, serial write of setting {k}, t = 0")
     v = ngspice.load(Path(wd) / "write.raw")
     got = {}
     for n in CONTROL_NETS:
         vec = v.get(n, v.get(f"v({n})"))
         got[n] = None if vec is None else float(np.real(vec[-1]))
-    want = _levels(k, VDD_V)
-    for n in CONTROL_NETS:
-        if got[n] is None or abs(got[n] - want[n]) > 0.05 * VDD_V:
-            raise SimulationError(f"serial write of setting {k} ({corner}): {n} = {got[n]} V, "
-                                  f"expected {want[n]} V (register did not take the word)")
+    if bad := level_errors(got, k):
+        raise SimulationError(f"serial write of setting {k} ({corner}): " + "; ".join(bad)
+                              + " (register did not take the word)")
     return got
+
+
+def level_errors(got: dict, k: int, vdd=VDD_V) -> list[str]:
+    """Control nets whose level after writing code k is not the setting's
+    (0 or VDD) within the register_level_v gate (orla/gates.yaml)."""
+    g, want = gate("register_level_v"), _levels(k, vdd)
+    return [f"{n} = {got.get(n)} V, expected {want[n]} V ({g.text()})" for n in CONTROL_NETS
+            if got.get(n) is None or not g.passes(got[n] - want[n])]
 
 
 def _levels(k, vdd):
@@ -132,6 +143,20 @@ def _held_register(levels: dict, vdd=VDD_V) -> str:
             + "".join(f"VC{n} {n} 0 dc {v:.6g}\n" for n, v in levels.items()))
 
 
+# The operating point of the extracted decks (orla/opcheck.py): an op after
+# the sp, so that the sp runs exactly as it did without one.  The extracted
+# rest holds nodes with no DC path (register nets whose transistors are taken
+# out: "singular matrix, check node xrest.n_61"), so every DC solve of these
+# decks ends in ngspice's fallback (gmin and source stepping fail, then a
+# transient op), and an op run before the sp moved the rest's S-parameters by
+# up to 4e-7 (5e-6 dB; measured, tt setting 1) through the state the sp's own
+# solve starts from; after the sp it changes nothing.  The floating nodes
+# themselves settle wherever the solve leaves them (0 or 0.64 V seen), within
+# the rails.  Cost on the 24k-node chain: about 20 s per run (the sp alone
+# about 14 s), on the rest alone under 1 s.
+OP_AFTER_SP = "op\nwrite op.raw\n"
+
+
 def sp_deck(lna_net, rest_net, ports, corner, levels: dict, workdir, vdd=VDD_V) -> str:
     """The chain (extracted LNA + extracted rest without the register's
     transistors) with the control nets at `levels`; sp in band (KLU:
@@ -143,10 +168,21 @@ def sp_deck(lna_net, rest_net, ports, corner, levels: dict, workdir, vdd=VDD_V) 
     h = h.replace("XDUT rfin rfout ", "XDUT rfin lnaout ")
     h += f".include {Path(rest_net).resolve()}\n" + _rest_instance(ports) + _held_register(levels, vdd)
     h += "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50\nV2 rfout 0 dc 0 ac 1 portnum 2 z0 50\n.options klu\n"
-    # no separate op: it cost 19 of the 47 s of a run on the 24k-node chain
+    # then an op, every vector in op.raw, checked before any figure is taken
+    # (OP_AFTER_SP says why after the sp)
     ctl = [".control\n", f"sp lin {att_bench.N_F} {att_bench.BAND_HZ[0]} {att_bench.BAND_HZ[1]} 0\n",
-           "write sp.raw\n", "quit\n.endc\n.end\n"]
+           "write sp.raw\n", OP_AFTER_SP, "quit\n.endc\n.end\n"]
     return h + "".join(ctl)
+
+
+def check_chain_op(raw, corner: str, k: int, workdir, vdd=VDD_V) -> dict:
+    """Operating-point sanity of the extracted chain's op (orla/opcheck.py):
+    every node within [0, VDD], and the LNA's I(VDD) + I(IBIAS) against the
+    LNA's schematic view's op at the same corner, 27 C and supply."""
+    sz = json.loads(LNA_SIZES.read_text())
+    ref = lna_bench.schematic_op_ma(sz, Path(workdir), corner, vdd, 27.0)
+    return opcheck.check_raw(raw, (0.0, vdd), f"rx chain post-layout {corner} 27 C {vdd:g} V, setting {k}",
+                             lna_bench.SUPPLIES, ref)
 
 
 def rest_sp_deck(rest_net, ports, corner, levels: dict, vdd=VDD_V) -> str:
@@ -156,7 +192,7 @@ def rest_sp_deck(rest_net, ports, corner, levels: dict, vdd=VDD_V) -> str:
          _held_register(levels, vdd),
          "V1 lnaout 0 dc 0 ac 1 portnum 1 z0 50\nV2 rfout 0 dc 0 ac 1 portnum 2 z0 50\n.options klu\n",
          ".control\n", f"sp lin {att_bench.N_F} {att_bench.BAND_HZ[0]} {att_bench.BAND_HZ[1]} 0\n",
-         "write sp.raw\n", "quit\n.endc\n.end\n"]
+         "write sp.raw\n", OP_AFTER_SP, "quit\n.endc\n.end\n"]
     return "".join(d)
 
 
@@ -205,17 +241,22 @@ def run_setting(lna_net, rest_net, ports, corner, k, workdir, write_net, write_p
     t = {"write": time.time() - t0}
     t0 = time.time()
     run_ = ngspice.run(sp_deck(lna_net, rest_net, ports, corner, levels, wd / "sp"), wd / "sp", "chain")
+    check_chain_op(Path(run_) / "op.raw", corner, k, wd)
     v = ngspice.load(Path(run_) / "sp.raw")
     t["sp"] = time.time() - t0
     t0 = time.time()
     run_ = ngspice.run(rest_sp_deck(rest_net, ports, corner, levels), wd / "rest", "rest")
+    # the rest alone draws no supply current (ports, VDDD and the held
+    # control levels only): the rails alone are checked
+    opcheck.check_raw(Path(run_) / "op.raw", (0.0, VDD_V),
+                      f"rx rest post-layout (R + C view) {corner} 27 C {VDD_V:g} V, setting {k}")
     w = ngspice.load(Path(run_) / "sp.raw")
     t["rest sp"] = time.time() - t0
     return {"f_hz": np.real(v["frequency"]), "s": twoport.s_matrix(v), "s_rest": twoport.s_matrix(w),
             "levels": levels, "seconds": t}
 
 
-CASCADE_TOL_DB = 0.05     # |S21| and |S11| of the cascade against the simulated chain
+CASCADE_TOL_DB = gate("rx_cascade_db").limit   # |S21| and |S11| of the cascade against the simulated chain
 
 
 def _condition(corner: str, per: dict, lna: dict) -> dict:
@@ -243,6 +284,14 @@ def _condition(corner: str, per: dict, lna: dict) -> dict:
             "seconds": {k: p["seconds"] for k, p in per.items()}}
 
 
+def cascade_verdict(conds: list) -> dict:
+    """The cascade's worst |S21| / |S11| difference from the simulated chain
+    over every corner and setting against the rx_cascade_db gate."""
+    g = gate("rx_cascade_db")
+    worst = max(v for c in conds for f in c["figures"].values() for v in f["cascade_diff_db"].values())
+    return {"worst_db": worst, "tol_db": g.limit, "pass": g.passes(worst)}
+
+
 def run(lna_net, rest_net, ports, out, write_net, write_ports, lna_noise_file, corners=("tt", "ff", "ss"),
         jobs=None) -> dict:
     """Every corner and setting in a thread pool; results.json in `out`.
@@ -260,8 +309,7 @@ def run(lna_net, rest_net, ports, out, write_net, write_ports, lna_noise_file, c
         per = {t: f.result() for t, f in futs.items()}
     conds = [_condition(c, {k: per[(c, k)] for k in SETTINGS}, lna[c]) for c in corners]
     res = {"mode": "post-layout", "conditions": conds, "mc": None, "seconds": time.time() - t0}
-    worst = max(v for c in conds for f in c["figures"].values() for v in f["cascade_diff_db"].values())
-    res["cascade"] = {"worst_db": worst, "tol_db": CASCADE_TOL_DB, "pass": bool(worst <= CASCADE_TOL_DB)}
+    res["cascade"] = cascade_verdict(conds)
     res["step_errors"] = att_bench.step_errors(res)
     res["check"] = att_bench.check(res)
     out.mkdir(parents=True, exist_ok=True)

@@ -150,9 +150,9 @@ def write(res: dict, out: Path, build: Path = BUILD) -> Path:
         L.append(f"| {c['name']} | " + " | ".join(lv) + " |")
     L += ["",
           "## Specification (atten/spec.yaml, post-layout)", "",
-          "| row | limit | worst | at | margin | result |", "|---|---|---|---|---|---|"]
+          "| row | pass rule | worst | at | margin | result |", "|---|---|---|---|---|---|"]
     for name, r in chk["rows"].items():
-        L.append(f"| {name} | {r['limit']} | {r['worst']:.3f} | {r['worst_at']} | {r['margin']:.3f} | "
+        L.append(f"| {name} | {r.get('rule', r['limit'])} | {r['worst']:.3f} | {r['worst_at']} | {r['margin']:.3f} | "
                  f"{'PASS' if r['pass'] else 'FAIL'} |")
     es = po["estimate"]
     L += ["", "## Layout estimate in the schematic view", "",

@@ -33,11 +33,20 @@ from pathlib import Path
 import numpy as np
 
 from orla import env, twoport
+from orla.spec import gate
 from orla.ngspice import SimulationError
 from atten import bench as att_bench
 
-TOL_DB = {"tt": 0.10, "ff": 0.25, "ss": 0.25}   # schematic + estimate vs post-layout, band-mean step
-REFIT_REL, REFIT_ABS_OHM = 0.10, 0.5             # committed vs refitted estimate
+def _tol_gate(corner: str):
+    """Schematic + estimate vs post-layout band-mean step (orla/gates.yaml):
+    atten_estimate_tt_db at tt, where it was fitted; atten_estimate_corner_db
+    at every other corner."""
+    return gate("atten_estimate_tt_db" if corner == "tt" else "atten_estimate_corner_db")
+
+
+TOL_DB = {c: _tol_gate(c).limit for c in ("tt", "ff", "ss")}
+REFIT = gate("atten_estimate_refit")                 # committed vs refitted estimate
+REFIT_REL, REFIT_ABS_OHM = REFIT.limit["rel"], REFIT.limit["abs"]
 STEP_OHM = 0.2         # finite-difference step of the fit
 START_OHM = 0.5
 
@@ -87,7 +96,7 @@ def fit(att_sz: dict, post: dict, workdir, iters: int = 3) -> dict:
         jac = np.stack([(st[j + 1] - st[0]) / STEP_OHM for j in range(2)], axis=1)
         dx, *_ = np.linalg.lstsq(jac, -resid, rcond=None)
         x = np.clip(x + dx, 0.0, 20.0)
-    if np.max(abs(resid)) > TOL_DB["tt"]:
+    if not all(_tol_gate("tt").passes(r) for r in resid):
         raise SimulationError(f"layout estimate fit left {resid.round(3).tolist()} dB at tt: "
                               "two shunt-leg resistances do not describe this layout")
     return {"r_ohm": {k: round(hist[-1][k], 4) for k in keys},
@@ -106,16 +115,16 @@ def check(att_sz: dict, post: dict, workdir, est: dict | None = None) -> dict:
         for k in sorted(post[c]):
             d = sch[c][k] - post[c][k]
             rows.append({"corner": c, "setting": k, "post_db": post[c][k], "schematic_est_db": sch[c][k],
-                         "diff_db": d, "tol_db": TOL_DB[c], "pass": abs(d) <= TOL_DB[c]})
+                         "diff_db": d, "tol_db": _tol_gate(c).limit, "pass": _tol_gate(c).passes(d)})
     worst = max(abs(r["diff_db"]) for r in rows)
-    return {"estimate": est, "rows": rows, "worst_diff_db": worst, "tol_db": TOL_DB,
+    return {"estimate": est, "rows": rows, "worst_diff_db": worst, "tol_db": {c: _tol_gate(c).limit for c in post},
             "pass": all(r["pass"] for r in rows)}
 
 
 def stale(committed: dict, fitted: dict) -> list[str]:
     """Estimate entries whose refit moved beyond REFIT_REL / REFIT_ABS_OHM."""
-    return [f"{k}: committed {committed[k]:.3f}, refit {fitted[k]:.3f} ohm" for k in committed
-            if abs(fitted[k] - committed[k]) > max(REFIT_ABS_OHM, REFIT_REL * committed[k])]
+    return [f"{k}: committed {committed[k]:.3f}, refit {fitted[k]:.3f} ohm ({REFIT.text()})" for k in committed
+            if not REFIT.passes(fitted[k], committed[k])]
 
 
 def run(att_sz: dict, post_res: dict, workdir) -> dict:

@@ -9,6 +9,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).parent))
 os.environ["PDK"] = "ihp-sg13g2"
 
+pytest_plugins = ["orla.ci_plugin"]     # covers markers, no test left without a verdict, the UNMET list
+
 
 @pytest.fixture(scope="session")
 def root():

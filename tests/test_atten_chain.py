@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from atten import bench, faults, schematic
+from orla.spec import gate
 from timing import TIMES
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,6 +30,8 @@ def test_committed_schematic_is_what_the_sizes_give(tmp_path):
     assert new.read_text() == (ROOT / "atten/xschem/atten.sch").read_text()
 
 
+@pytest.mark.covers("spec:atten:step_error:schematic", "mc:atten:schematic",
+                    *[f"setting:atten:{k}:schematic" for k in range(4)])
 def test_every_step_within_tolerance(chain):
     spec = bench.load_spec()
     tol = spec["step_error"]["limit"]
@@ -47,6 +50,7 @@ def test_every_step_within_tolerance(chain):
     assert chain["check"]["rows"]["step_error"]["pass"]
 
 
+@pytest.mark.covers("spec:atten:s11:schematic")
 def test_s11_below_limit_at_every_setting(chain):
     lim = bench.load_spec()["s11"]["limit"]
     for c in chain["conditions"] + chain["mc"]["samples"]:
@@ -55,6 +59,7 @@ def test_s11_below_limit_at_every_setting(chain):
     assert chain["check"]["rows"]["s11"]["pass"] and chain["check"]["pass"]
 
 
+@pytest.mark.covers("fault:atten_switch_shrunk")
 @pytest.mark.parametrize("section,switch,factor", [("a12", "m_ser", 8), ("a12", "m_sh", 4)])
 def test_shrunk_switch_is_caught(tmp_path, section, switch, factor):
     t0 = time.time()
@@ -94,15 +99,15 @@ def test_committed_datasheet_figures_are_this_run(chain):
             fig = figs[int(k)]
             where = (cond["name"], k)
             for f, v in ref["step_db"].items():
-                assert fig["step_db"][f] == pytest.approx(v, abs=0.02), (where, f)
+                assert gate("repro_db").passes(fig["step_db"][f], v), (where, f)
             for f, v in ref["gain_db"].items():
-                assert fig["gain_db"][f] == pytest.approx(v, abs=0.02), (where, f)
-            assert fig["s11_max_db"] == pytest.approx(ref["s11_max_db"], abs=0.1), where
-            assert fig["s22_max_db"] == pytest.approx(ref["s22_max_db"], abs=0.1), where
-            assert fig["nf_max_db"] == pytest.approx(ref["nf_max_db"], abs=0.02), where
+                assert gate("repro_db").passes(fig["gain_db"][f], v), (where, f)
+            assert gate("repro_return_loss_db").passes(fig["s11_max_db"], ref["s11_max_db"]), where
+            assert gate("repro_return_loss_db").passes(fig["s22_max_db"], ref["s22_max_db"]), where
+            assert gate("repro_db").passes(fig["nf_max_db"], ref["nf_max_db"]), where
             ip, ip_ref = chain["iip3"][cond["name"]][int(k)], ds["iip3"][cond["name"]][k]
-            assert ip["iip3_dbm"] == pytest.approx(ip_ref["iip3_dbm"], abs=0.1), where
-            assert 2.8 < ip["im3_slope"] < 3.2, where
+            assert gate("repro_iip3_db").passes(ip["iip3_dbm"], ip_ref["iip3_dbm"]), where
+            assert gate("im3_slope").passes(ip["im3_slope"]) and gate("fund_slope").passes(ip["fund_slope"]), where
 
 
 def test_noise_cascade_reproduces_the_simulated_chain_nf(chain):

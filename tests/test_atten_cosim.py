@@ -21,7 +21,7 @@ def result():
         env.require("ngspice", "verilator")
         cosim.vlnggen_script()
     except env.SetupError as e:
-        pytest.skip(str(e))
+        pytest.fail(str(e))
     t0 = time.time()
     r = cosim.run(CODES, workdir=cosim.BUILD / "test_run", period=10e-9)
     TIMES.append(("atten register co-sim (4 writes, + Verilator build if RTL changed)", time.time() - t0))

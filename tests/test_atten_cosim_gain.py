@@ -22,7 +22,7 @@ def tools():
         env.require("ngspice", "xschem", "verilator")
         cosim.vlnggen_script()
     except env.SetupError as e:
-        pytest.skip(str(e))
+        pytest.fail(str(e))
 
 
 @pytest.fixture(scope="module")

@@ -17,7 +17,7 @@ N_CHECKS = 15          # the numbered checks in tb_atten_reg.v
 def icarus():
     missing = [t for t in ("iverilog", "vvp") if shutil.which(t) is None]
     if missing:
-        pytest.skip(f"required tool '{missing[0]}' is not on PATH: install Icarus Verilog "
+        pytest.fail(f"required tool '{missing[0]}' is not on PATH: install Icarus Verilog "
                     "to run the atten_reg testbench.")
 
 

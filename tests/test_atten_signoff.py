@@ -29,12 +29,14 @@ def signoff(tmp_path_factory):
     return {"r": r, "out": out}
 
 
+@pytest.mark.covers("signoff:atten:drc")
 def test_drc_full_deck_clean(signoff):
     d = signoff["r"]["drc"]
     assert d["main"] == {} and d["slit"] == {}, (d["main"], d["slit"])
     assert d["errors_total"] == 0 and d["pass"]
 
 
+@pytest.mark.covers("signoff:atten:lvs")
 def test_lvs_matches(signoff):
     lv = signoff["r"]["lvs"]
     assert lv["match"], lv["details"][:20]

@@ -80,7 +80,10 @@ def test_raw_reader_names(tmp_path):
 
 @pytest.mark.parametrize("mutation,msg", [
     (lambda t: t.replace("  iip3:", "  iip3_x:"), "row 'iip3' is missing"),
-    (lambda t: t.replace("kind: min", "kind: atleast", 1), "kind must be min or max"),
+    (lambda t: t.replace("kind: min", "kind: atleast", 1), "kind must be one of min, max, abs_max, window"),
+    (lambda t: t.replace("bound: strict ", "bound: below ", 1), "bound must be strict or inclusive"),
+    (lambda t: t.replace("    bound: inclusive     # \"at least 12 dB", "    # \"at least 12 dB", 1),
+     "row 'gain' bound must be strict or inclusive"),
     (lambda t: t.replace("limit: 12", "limit: twelve"), "must be a number"),
     (lambda t: t.replace("rows:", "rows: [", 1), "cannot read"),
 ])

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+from orla.spec import gate
 from timing import TIMES
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,6 +37,9 @@ def run(tmp_path_factory):
     return {"wd": wd, "res": res}
 
 
+@pytest.mark.covers(*[f"spec:lna:{r}:schematic" for r in ("s11", "gain", "nf", "s12", "iip3", "supply_current",
+                                                          "rollett_k_min", "delta_max", "vds_margin")],
+                    "mc:lna:schematic")
 def test_spec_check_passes_every_condition(run):
     wd = run["wd"]
     # the area figure: the committed milestone-1 hand estimate until the layout measures it
@@ -50,7 +54,7 @@ def test_spec_check_passes_every_condition(run):
 
 def test_iip3_slopes_and_p1db(run):
     for c in run["res"]["conditions"]:
-        assert 2.5 <= c["figures"]["im3_slope"] <= 3.5, c["name"]
+        assert gate("im3_slope").passes(c["figures"]["im3_slope"]), c["name"]
     prim = {c["name"]: c["figures"] for c in run["res"]["conditions"] if c["name"] in ("tt", "ff", "ss")}
     for n, f in prim.items():
         assert -30 < f["p1db_in"] < f["iip3"], n
@@ -68,14 +72,30 @@ def test_committed_datasheet_is_this_run(run):
     ds = json.loads((ROOT / "lna/datasheet_results.json").read_text())
     fresh = {c["name"]: c["figures"] for c in run["res"]["conditions"]}
     assert set(ds["conditions"]) == set(fresh)
+    g = gate("mc_repro")
     for n, figs in ds["conditions"].items():
         for k, v in figs.items():
             if k in fresh[n]:
-                assert fresh[n][k] == pytest.approx(v, rel=0.01, abs=0.05), f"{k}@{n}"
-    for s in run["res"]["mc"]["samples"]:
-        ref = ds["mc"]["samples"][str(s["seed"])]
-        for k, v in s["figures"].items():
-            assert v == pytest.approx(ref[k], rel=0.01, abs=0.05), f"{k}@seed{s['seed']}"
+                assert g.passes(fresh[n][k], v), f"{k}@{n}: {fresh[n][k]} vs {v} ({g.text()})"
+    assert mc_mismatches(run["res"]["mc"]["samples"], ds["mc"]["samples"]) == []
+
+
+def mc_mismatches(samples, ref_samples, shift=0) -> list:
+    """Figures of CI's Monte Carlo samples that differ from the main job's
+    sample of the same seed (+ shift) beyond the mc_repro gate."""
+    g = gate("mc_repro")
+    return [f"{k}@seed{s['seed']}" for s in samples for k, v in s["figures"].items()
+            if not g.passes(v, ref_samples[str(s["seed"] + shift)][k])]
+
+
+def test_mc_reproduction_sees_a_shifted_seed(run):
+    """The reproduction check is not blind: CI's samples compared with the
+    main job's samples one seed further on differ (mismatch draws of other
+    seeds), in most samples."""
+    ds = json.loads((ROOT / "lna/datasheet_results.json").read_text())
+    s = run["res"]["mc"]["samples"]
+    bad = mc_mismatches(s[:-1], ds["mc"]["samples"], shift=1)
+    assert len({b.split("@")[1] for b in bad}) >= 0.8 * (len(s) - 1), bad
 
 
 def test_mc_is_reproducible_and_varies(run):

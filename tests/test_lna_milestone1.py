@@ -10,7 +10,6 @@ from pathlib import Path
 
 import pytest
 
-from lna.report import passes
 from lna.spec import load_spec
 from timing import TIMES
 
@@ -62,9 +61,9 @@ def test_first_cut_meets_spec_at_tt_ff_ss(flow):
     assert set(res) == {"tt", "ff", "ss"}
     for c, v in res.items():
         for row in ("s11", "gain", "nf", "s12", "iip3", "supply_current"):
-            assert passes(v[row], spec[row]), f"{row} at {c}: {v[row]}"
+            assert spec[row].passes(v[row]), f"{row} at {c}: {v[row]}"
         assert 2.5 <= v["im3_slope"] <= 3.5
-    assert passes(flow["res"]["hand"]["area"]["estimate_mm2"], spec["area"])
+    assert spec["area"].passes(flow["res"]["hand"]["area"]["estimate_mm2"])
 
 
 def test_q_sweep_is_monotonic(flow):

@@ -7,6 +7,8 @@ import sys
 import time
 from pathlib import Path
 
+import pytest
+
 from lna import faults
 from timing import TIMES
 
@@ -14,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 ENV = dict(os.environ, PYTHONPATH=str(ROOT))
 
 
+@pytest.mark.covers("fault:m1_width_halved")
 def test_m1_width_halved_is_caught(tmp_path):
     t0 = time.time()
     sch = faults.m1_width_halved(faults.copy_design(tmp_path / "design"))

@@ -14,6 +14,7 @@ import pytest
 from atten import reg_cells, reg_layout
 from orla import signoff
 from rx import flow, layout, postlayout, schematic
+from orla.spec import gate
 from timing import TIMES
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -45,6 +46,7 @@ def test_register_wiring_fault_fails_the_bench(tmp_path):
     assert r["pass"] is False and r["failures"] > 0
 
 
+@pytest.mark.covers("signoff:atten_reg:drc", "signoff:atten_reg:lvs")
 def test_register_layout_drc_and_lvs(rx):
     rg = rx["res"]["register"]
     assert rg["drc"]["main"] == {} and rg["drc"]["slit"] == {}
@@ -61,12 +63,14 @@ def test_register_layout_fault_caught_by_lvs(tmp_path):
 
 
 # ------------------------------------------------------------------ whole block
+@pytest.mark.covers("signoff:rx_in:drc")
 def test_block_drc_full_deck_clean(rx):
     d = rx["res"]["block"]["drc"]
     assert d["main"] == {} and d["slit"] == {}, (d["main"], d["slit"])
     assert d["errors"] == 0
 
 
+@pytest.mark.covers("signoff:rx_in:lvs")
 def test_block_lvs_matches(rx):
     lv = rx["res"]["block"]["lvs"]
     assert lv["match"], lv["details"][:20]
@@ -92,19 +96,33 @@ def test_committed_schematics_are_generated(tmp_path):
 
 
 # ------------------------------------------------------------------ post-layout
-def test_post_layout_step_and_s11_checks_pass(rx):
-    """Every corner and setting has its figures; the step error and S11 meet
-    atten/spec.yaml on the extracted block at tt/ff/ss; the block's verdict
-    follows its checks."""
-    b = rx["res"]["post"]["bench"]
+def assert_block_meets_spec(b: dict) -> dict:
+    """The gate: every row of atten/spec.yaml (step error, S11) at every
+    corner and setting of the extracted rx_in (orla/spec.py)."""
+    from atten import bench as att_bench
     assert [c["name"] for c in b["conditions"]] == ["tt", "ff", "ss"]
     for c in b["conditions"]:
         assert sorted(int(k) for k in c["figures"]) == [0, 1, 2, 3]
-    rows = b["check"]["rows"]
+    chk = att_bench.check(b)
+    rows = chk["rows"]
+    assert set(rows) == {"step_error", "s11"}
     assert not rows["step_error"]["missing"] and not rows["s11"]["missing"]
-    assert rows["s11"]["pass"] and rows["s11"]["worst"] < -10.0
-    se = rows["step_error"]
-    assert se["pass"] and se["worst"] <= se["limit"] == 1.0, se
+    failed = {n: (r["worst"], r["worst_at"], r["rule"]) for n, r in rows.items() if not r["pass"]}
+    assert not failed, f"post-layout rows missing their limits: {failed}"
+    assert chk["pass"]
+    return chk
+
+
+@pytest.mark.covers("spec:atten:step_error:post_layout", "spec:atten:s11:post_layout",
+                    *[f"setting:atten:{k}:post_layout" for k in range(4)],
+                    "signoff:atten:post_layout", "signoff:rx_in:post_layout")
+def test_post_layout_step_and_s11_checks_pass(rx):
+    """Post-layout is a gate: every corner and setting has its figures; the
+    step error and S11 meet atten/spec.yaml on the extracted block at
+    tt/ff/ss; the block's verdict follows its checks."""
+    b = rx["res"]["post"]["bench"]
+    chk = assert_block_meets_spec(b)
+    assert chk == b["check"]
     assert rx["res"]["pass"] == (rx["res"]["register"]["pass"] and rx["res"]["block"]["pass"]
                                  and b["check"]["pass"] and b["cascade"]["pass"]
                                  and rx["res"]["post"]["estimate"]["pass"])
@@ -149,7 +167,8 @@ def test_touchstone_views_are_this_run(rx):
             n = ts["noise"]
             ca = noise.ca_from_params(10 ** (n["nfmin_db"] / 10), n["rn_ohm"], n["gamma_opt"])
             nf = 10 * np.log10(noise.noise_factor(ca))
-            assert np.allclose(nf, c["band"][k]["nf_db"], atol=0.01), (name, nf, c["band"][k]["nf_db"])
+            assert all(gate("touchstone_nf_db").passes(d) for d in nf - np.asarray(c["band"][k]["nf_db"])), \
+                (name, nf, c["band"][k]["nf_db"])
             assert all(n["nfmin_db"] <= nf + 1e-3)
             committed = twoport.read_touchstone(ROOT / "rx" / "s2p" / name)
             assert np.allclose(twoport.db20(committed["s"][:, 1, 0]), s21, atol=0.02), name
@@ -195,7 +214,7 @@ def test_layout_estimate_matches_post_layout(rx):
         assert abs(r["diff_db"]) <= es["tol_db"][r["corner"]], r
     assert es["stale"] == [] and es["pass"]
     for k, v in es["fitted"]["r_ohm"].items():
-        assert v == pytest.approx(es["estimate"][k], abs=max(0.5, 0.1 * es["estimate"][k])), (k, v)
+        assert gate("atten_estimate_refit").passes(v, es["estimate"][k]), (k, v)
 
 
 def test_stale_estimate_is_named():
@@ -205,16 +224,16 @@ def test_stale_estimate_is_named():
     assert len(bad) == 1 and bad[0].startswith("vss_sh12")
 
 
+@pytest.mark.covers("signoff:atten_reg:post_layout")
 def test_post_layout_register_held_each_setting(rx):
+    from rx import bench as rx_bench
     for c in rx["res"]["post"]["bench"]["conditions"]:
+        assert sorted(int(k) for k in c["levels"]) == [0, 1, 2, 3]
         for k, lv in c["levels"].items():
-            on6, on12 = {0: (0, 0), 1: (1, 0), 2: (0, 1), 3: (1, 1)}[int(k)]
-            assert lv["sw6_on"] == pytest.approx(1.2 * on6, abs=0.05)
-            assert lv["sw6_off"] == pytest.approx(1.2 * (1 - on6), abs=0.05)
-            assert lv["sw12_on"] == pytest.approx(1.2 * on12, abs=0.05)
-            assert lv["sw12_off"] == pytest.approx(1.2 * (1 - on12), abs=0.05)
+            assert rx_bench.level_errors(lv, int(k)) == [], (c["name"], k)
 
 
+@pytest.mark.covers("signoff:atten:extraction", "signoff:atten_reg:extraction", "signoff:rx_in:extraction")
 def test_post_layout_view_is_extracted(rx):
     po = rx["res"]["post"]
     assert po["same_lna_layout"] is True
@@ -230,10 +249,27 @@ def test_committed_datasheet_is_this_run(rx):
     for c in rx["res"]["post"]["bench"]["conditions"]:
         for k, fig in c["figures"].items():
             want = ds[c["name"]][str(k)]
-            assert fig["step_error_db"] == pytest.approx(want["step_error_db"], abs=0.02), (c["name"], k)
-            assert fig["s11_max_db"] == pytest.approx(want["s11_max_db"], abs=0.05), (c["name"], k)
-            assert fig["gain_db"]["5.25"] == pytest.approx(want["gain_db"]["5.25"], abs=0.02), (c["name"], k)
-            assert fig["nf_max_db"] == pytest.approx(want["nf_max_db"], abs=0.02), (c["name"], k)
+            assert gate("repro_db").passes(fig["step_error_db"], want["step_error_db"]), (c["name"], k)
+            assert gate("repro_return_loss_db").passes(fig["s11_max_db"], want["s11_max_db"]), (c["name"], k)
+            assert gate("repro_db").passes(fig["gain_db"]["5.25"], want["gain_db"]["5.25"]), (c["name"], k)
+            assert gate("repro_db").passes(fig["nf_max_db"], want["nf_max_db"]), (c["name"], k)
+
+
+def test_post_layout_gate_fails_a_step_error_0p01_db_over_its_limit(rx):
+    """Done means of the gates issue: one post-layout step error forced
+    0.01 dB over its limit (+-1 dB) makes the CI gate fail, on either side;
+    forced exactly to the limit ("each step +-1 dB") it passes."""
+    import copy
+    b = rx["res"]["post"]["bench"]
+    for value, ok in ((1.0, True), (-1.0, True), (1.01, False), (-1.01, False)):
+        p = copy.deepcopy(b)
+        figs = next(c for c in p["conditions"] if c["name"] == "ff")["figures"]
+        figs[3 if 3 in figs else "3"]["step_error_db"] = value
+        if ok:
+            assert_block_meets_spec(p)
+        else:
+            with pytest.raises(AssertionError, match="step_error"):
+                assert_block_meets_spec(p)
 
 
 # ------------------------------------------------------------------ the checks can fail

@@ -9,6 +9,7 @@ import pytest
 
 from lna import layout_checks, signoff_flow as sf
 from lna.spec import load_spec
+from orla.spec import gate
 from timing import TIMES
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,36 +22,95 @@ def signoff(lna_signoff):
     return lna_signoff
 
 
+@pytest.mark.covers("signoff:lna:drc")
 def test_drc_full_deck_clean(signoff):
     d = signoff["r"]["drc"]
     assert d["main"] == {} and d["slit"] == {}, d
     assert d["errors_total"] == 0
 
 
+@pytest.mark.covers("signoff:lna:lvs")
 def test_lvs_matches(signoff):
     assert signoff["r"]["lvs"]["match"], signoff["r"]["lvs"]["details"][:20]
 
 
 def test_guard_ring_and_area(signoff):
     assert signoff["r"]["guard_ring"]["pass"] and signoff["r"]["guard_ring"]["net"] == "VSS"
-    assert signoff["r"]["area"]["mm2"] < load_spec()["area"]["limit"]
+    assert load_spec()["area"].passes(signoff["r"]["area"]["mm2"])
 
 
-def test_post_layout_benches_produce_every_figure(signoff):
-    """The spec check on the extracted view ran with every figure present at
-    tt/ff/ss; its verdict is reported in the datasheet (and the flow's exit
-    code), not assumed here."""
-    ev = signoff["r"]["post_check"]
-    assert not ev["missing"]
+POST_ROWS = ("s11", "gain", "nf", "s12", "iip3", "supply_current", "area", "rollett_k_min", "delta_max", "vds_margin")
+
+
+def assert_post_layout_meets_spec(post: dict, area: dict) -> dict:
+    """The gate: every row of lna/spec.yaml and its checks at tt/ff/ss on the
+    extracted view, and every Monte Carlo sample CI runs inside every limit."""
+    ev = sf.post_gate(post, area)
+    assert not ev["missing"], ev["missing"]
+    assert {r["row"] for r in ev["rows"]} == set(POST_ROWS)
     assert {c for r in ev["rows"] for c in r["values"]} == {"tt", "ff", "ss"}
+    failed = {r["row"]: (r["worst"], r["worst_at"], r["rule"]) for r in ev["rows"] if not r["pass"]}
+    assert not failed, f"post-layout rows missing their limits: {failed}"
+    assert post["mc"]["n"] == len(post["mc"]["samples"]) >= 8
+    assert not ev["mc_fail"], f"Monte Carlo samples outside a limit: {ev['mc_fail']}"
+    assert ev["pass"]
+    return ev
+
+
+def _post(signoff):
+    return json.loads((signoff["dir"] / "post_results.json").read_text())
+
+
+@pytest.mark.covers(*[f"spec:lna:{r}:post_layout" for r in POST_ROWS], "mc:lna:post_layout",
+                    "signoff:lna:post_layout")
+def test_post_layout_meets_the_spec(signoff):
+    """Post-layout is a gate: the extracted LNA meets every row at every
+    condition and in every Monte Carlo sample, and the sign-off flow's own
+    verdict (and exit code) agrees."""
+    ev = assert_post_layout_meets_spec(_post(signoff), signoff["r"]["area"])
+    assert signoff["r"]["post_check"]["pass"] == ev["pass"]
     assert signoff["r"]["pex"]["n_r"] > 100 and signoff["r"]["pex"]["n_c"] > 100   # parasitics are there
-    caps = signoff["r"]["pex"]["net_caps_ff"]
-    assert caps["RFOUT-nd"] == pytest.approx(SZ["cout"]["c_ff"], rel=0.05)         # MIM plate extracted once
-    assert signoff["rc"] in (0, 1)
-    failed = {r["row"] for r in ev["rows"] if not r["pass"]}
-    assert (signoff["rc"] == 0) == (not failed and signoff["r"]["pass"])
+    assert signoff["r"]["mim_check"]["pass"], signoff["r"]["mim_check"]           # MIM plate extracted once
+    assert signoff["r"]["pass"] and sf.verdict(signoff["r"]) and signoff["rc"] == 0
 
 
+def _forced(post, row, value, where="ss"):
+    """A copy of the post-layout results with one figure forced (its in-band
+    worst value at one condition)."""
+    import copy
+    p = copy.deepcopy(post)
+    next(c for c in p["conditions"] if c["name"] == where)["figures"][row] = value
+    return p
+
+
+def test_post_layout_gate_fails_a_gain_0p01_db_under_its_limit(signoff):
+    """Done means of the gates issue: the extracted LNA's gain forced 0.01 dB
+    under its limit makes the CI gate fail; forced exactly to the limit
+    ("at least 12 dB") it passes."""
+    post, area = _post(signoff), signoff["r"]["area"]
+    lim = load_spec()["gain"].limit
+    assert_post_layout_meets_spec(_forced(post, "gain", lim), area)
+    with pytest.raises(AssertionError, match="gain"):
+        assert_post_layout_meets_spec(_forced(post, "gain", lim - 0.01), area)
+    bad = dict(signoff["r"], post_check=sf.post_gate(_forced(post, "gain", lim - 0.01), area))
+    assert sf.verdict(bad) is False
+
+
+def test_post_layout_gate_fails_a_monte_carlo_sample_outside(signoff):
+    """One CI Monte Carlo sample with S11 at the limit (strict: "below
+    -10 dB") fails the gate; 0.01 dB inside it passes."""
+    import copy
+    post, area = _post(signoff), signoff["r"]["area"]
+    lim = load_spec()["s11"].limit
+    p = copy.deepcopy(post)
+    p["mc"]["samples"][3]["figures"]["s11"] = lim - 0.01
+    assert_post_layout_meets_spec(p, area)
+    p["mc"]["samples"][3]["figures"]["s11"] = lim
+    with pytest.raises(AssertionError, match="Monte Carlo"):
+        assert_post_layout_meets_spec(p, area)
+
+
+@pytest.mark.covers("signoff:lna:extraction")
 def test_extraction_matches_the_schematic_views_assumptions(signoff):
     """Every extracted finger was rewritten as 1/ng of its drawn device, and
     the committed layout-capacitance estimate (carried by the schematic view
@@ -65,7 +125,7 @@ def test_committed_post_layout_figures_are_this_run(signoff):
     post = json.loads((signoff["wd"] / "s" / "post_results.json").read_text())
     for c in post["conditions"]:
         for k, v in ds["conditions"][c["name"]].items():
-            assert c["figures"][k] == pytest.approx(v, rel=0.01, abs=0.05), f"{k}@{c['name']}"
+            assert gate("mc_repro").passes(c["figures"][k], v), f"{k}@{c['name']}"
 
 
 def test_post_layout_touchstone_is_this_run(signoff):
@@ -84,14 +144,16 @@ def test_post_layout_touchstone_is_this_run(signoff):
         assert np.allclose(n["f_hz"] / 1e9, c["band"]["f_ghz"])
         nf = 10 * np.log10(noise.noise_factor(noise.ca_from_params(10 ** (n["nfmin_db"] / 10), n["rn_ohm"],
                                                                    n["gamma_opt"])))
-        assert np.allclose(nf, c["band"]["nf_db"], atol=0.01), (name, nf)
+        assert all(gate("touchstone_nf_db").passes(d) for d in nf - np.asarray(c["band"]["nf_db"])), (name, nf)
         committed = twoport.read_touchstone(ROOT / "lna" / "s2p" / name)
         assert np.allclose(committed["s"], ts["s"], atol=2e-3), name
         assert np.allclose(committed["noise"]["nfmin_db"], n["nfmin_db"], atol=0.02), name
 
 
 # ------------------------------------------------------------- planted faults
-@pytest.mark.parametrize("fault", ["m1_missized", "short", "open"])
+@pytest.mark.parametrize("fault", [pytest.param("m1_missized", marks=pytest.mark.covers("fault:key_device_missized")),
+                                   pytest.param("short", marks=pytest.mark.covers("fault:net_shorted")),
+                                   pytest.param("open", marks=pytest.mark.covers("fault:net_opened"))])
 def test_lvs_catches(fault, tmp_path):
     t0 = time.time()
     gds = sf.write_layout(SZ, tmp_path / "l", fault=fault)
@@ -102,12 +164,14 @@ def test_lvs_catches(fault, tmp_path):
         assert any("W=140" in d and "W=144" in d for d in r["details"]), r["details"][:10]
 
 
+@pytest.mark.covers("fault:guard_ring_deleted")
 def test_guard_ring_check_catches_deleted_ring(tmp_path):
     gds = sf.write_layout(SZ, tmp_path / "l", fault="no_guard_ring")
     r = layout_checks.guard_ring(gds, "lna", SZ["m1"])
     assert r["pass"] is False and "no closed p+ ring" in r["reason"]
 
 
+@pytest.mark.covers("fault:spacing_cut")
 def test_drc_catches_spacing_cut(tmp_path):
     t0 = time.time()
     gds = sf.write_layout(SZ, tmp_path / "l", fault="spacing")

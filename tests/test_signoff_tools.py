@@ -69,7 +69,7 @@ def cell():
     try:
         kit()
     except SetupError as e:
-        pytest.skip(str(e))
+        pytest.fail(str(e))
     gds = _make_gds(WORK / "top.gds")
     good = WORK / "top.cdl"
     good.write_text(CDL.format(w="2u"))
@@ -117,8 +117,8 @@ def test_kpex_rc_extraction(cell):
     try:
         signoff.python312()
     except SetupError as e:
-        pytest.skip(f"cannot create the Python 3.12 venv klayout-pex needs: {e}")
-    kpex = signoff.setup_kpex_venv(venv)   # a failing pip install is a failure, not a skip
+        pytest.fail(f"cannot create the Python 3.12 venv klayout-pex needs: {e}")
+    kpex = signoff.setup_kpex_venv(venv)   # a failing pip install is a failure too
     out = _timed("kpex 2.5D RC", signoff.run_pex, cell["gds"], cell["cdl"], "top", WORK / "pex", kpex)
     text = out.read_text()
     assert ".subckt top" in text.lower()

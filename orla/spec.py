@@ -1,0 +1,325 @@
+"""The one specification checker of ORLA.
+
+Every block's specification (`lna/spec.yaml`, `atten/spec.yaml`) and every
+internal gate (`orla/gates.yaml`: slope windows, tolerances of comparisons
+between two measurements, operating-point sanity) is a table of rows read by
+`load()` into `Limit`s, and every pass/fail in the flows and tests is
+`Limit.passes()`.  A row states its kind and its bound; nothing is implied.
+
+Pass rules (the semantics of `kind` and `bound`):
+
+  kind     bound       passes when              as the brief says it
+  -------  ----------  -----------------------  ------------------------------
+  max      strict      value <  limit           "below -10 dB"  (-10.00 fails)
+  max      inclusive   value <= limit           "at most 5 mA"  (5.00 passes)
+  min      inclusive   value >= limit           "at least 12 dB" (12.00 passes)
+  min      strict      value >  limit           "above 1"       (1.00 fails)
+  abs_max  inclusive   |value| <= limit         "within +-1 dB" (+-1.00 passes)
+  abs_max  strict      |value| <  limit
+  window   inclusive   lo <= value <= hi        "between 2.5 and 3.5"
+  window   strict      lo <  value <  hi
+  match    inclusive   |a - b| <= max(abs, rel * max(|a|, |b|))
+                       two measurements of one quantity agree ("within 15 %
+                       or 1 fF"); limit is {rel: .., abs: ..}
+  match    strict      |a - b| <  max(abs, rel * max(|a|, |b|))
+
+"At the limit" means within floating-point rounding (1e-12 of the limit's
+size).  A missing, non-numeric or non-finite value never passes.  `margin()` is the
+distance to the limit in the row's unit, positive inside; a strict row fails
+at margin 0.  `cpk()` is the process capability of a Monte Carlo sample
+against the row's limit(s)."""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from orla.env import SetupError
+
+KINDS = ("min", "max", "abs_max", "window", "match")
+BOUNDS = ("strict", "inclusive")
+GATES_PATH = Path(__file__).with_name("gates.yaml")
+ROUNDING = 1e-12          # relative: a value at the limit up to rounding is at the limit
+
+
+def _num(x) -> bool:
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+
+
+def finite(v) -> bool:
+    return _num(v)
+
+
+@dataclass(frozen=True)
+class Limit:
+    name: str
+    kind: str
+    limit: object                 # number; [lo, hi] for window; {rel, abs} for match
+    bound: str
+    unit: str = ""
+    description: str = ""
+    brief: object = None
+    extra: dict = field(default_factory=dict, compare=False)
+
+    # ------------------------------------------------------------ construction
+    @classmethod
+    def from_row(cls, name: str, row: dict, where: str = "spec") -> "Limit":
+        if not isinstance(row, dict):
+            raise SetupError(f"{where}: row '{name}' is not a mapping")
+        kind, bound = row.get("kind"), row.get("bound")
+        if kind not in KINDS:
+            raise SetupError(f"{where}: row '{name}' kind must be one of {', '.join(KINDS)}, not {kind!r}")
+        if bound not in BOUNDS:
+            raise SetupError(f"{where}: row '{name}' bound must be strict or inclusive, not {bound!r} "
+                             "(say whether a value exactly at the limit passes)")
+        lim = row.get("limit")
+        if kind == "window":
+            if not (isinstance(lim, (list, tuple)) and len(lim) == 2 and all(_num(x) for x in lim)
+                    and lim[0] < lim[1]):
+                raise SetupError(f"{where}: window row '{name}' limit must be [lo, hi] numbers with lo < hi, "
+                                 f"not {lim!r}")
+            lim = (float(lim[0]), float(lim[1]))
+        elif kind == "match":
+            if not (isinstance(lim, dict) and set(lim) <= {"rel", "abs"} and lim
+                    and all(_num(v) and v >= 0 for v in lim.values())):
+                raise SetupError(f"{where}: match row '{name}' limit must be {{rel: .., abs: ..}} (>= 0), "
+                                 f"not {lim!r}")
+            lim = {"rel": float(lim.get("rel", 0.0)), "abs": float(lim.get("abs", 0.0))}
+        else:
+            if not _num(lim):
+                raise SetupError(f"{where}: row '{name}' limit must be a number, not {lim!r}")
+            if kind == "abs_max" and lim <= 0:
+                raise SetupError(f"{where}: abs_max row '{name}' needs a positive limit, not {lim!r}")
+        return cls(name, kind, lim, bound, str(row.get("unit", "")), str(row.get("description", "")),
+                   row.get("brief"), {k: v for k, v in row.items()
+                                      if k not in ("kind", "bound", "limit", "unit", "description", "brief")})
+
+    def __getitem__(self, key):
+        """Read like the spec file's row (row["limit"], row["unit"], ...)."""
+        if key in ("name", "kind", "limit", "bound", "unit", "description", "brief"):
+            return getattr(self, key)
+        return self.extra[key]
+
+    def get(self, key, default=None):
+        try:
+            return self[key]
+        except KeyError:
+            return default
+
+    def views(self) -> tuple:
+        """Where the row is measured: the schematic and the post-layout view
+        unless the row says otherwise (`views:`)."""
+        return tuple(self.extra.get("views", ("schematic", "post_layout")))
+
+    # ------------------------------------------------------------ the pass rule
+    def margin(self, value, ref=None) -> float:
+        """Distance to the limit, positive inside (for match: the allowed
+        difference minus the difference of value and ref)."""
+        v = float(value)
+        if self.kind == "max":
+            return self.limit - v
+        if self.kind == "min":
+            return v - self.limit
+        if self.kind == "abs_max":
+            return self.limit - abs(v)
+        if self.kind == "window":
+            return min(v - self.limit[0], self.limit[1] - v)
+        if ref is None:
+            raise ValueError(f"match row '{self.name}' needs the value it is compared with")
+        r = float(ref)
+        return self.tolerance(v, r) - abs(v - r)
+
+    def tolerance(self, a: float, b: float) -> float:
+        """Allowed |a - b| of a match row."""
+        return max(self.limit["abs"], self.limit["rel"] * max(abs(a), abs(b)))
+
+    def passes(self, value, ref=None) -> bool:
+        if not _num(value) or (self.kind == "match" and not _num(ref)):
+            return False
+        m = self.margin(value, ref)
+        # "at the limit" holds to floating-point rounding (1.25 - 1.2 is
+        # 0.05000000000000004): 1e-12 of the limit's size
+        r = ROUNDING * (self.tolerance(float(value), float(ref)) if self.kind == "match" else self.eps() * 1e3)
+        return m > r if self.bound == "strict" else m >= -r
+
+    def text(self) -> str:
+        """The pass rule in words of the unit, e.g. '< -10 dB'."""
+        u = f" {self.unit}" if self.unit else ""
+        s = self.bound == "strict"
+        if self.kind == "max":
+            return f"{'<' if s else '<='} {self.limit:g}{u}"
+        if self.kind == "min":
+            return f"{'>' if s else '>='} {self.limit:g}{u}"
+        if self.kind == "abs_max":
+            return f"|x| {'<' if s else '<='} {self.limit:g}{u}"
+        if self.kind == "window":
+            op = "<" if s else "<="
+            return f"{self.limit[0]:g} {op} x {op} {self.limit[1]:g}{u}"
+        parts = [f"{100 * self.limit['rel']:g} %" if self.limit["rel"] else "",
+                 f"{self.limit['abs']:g}{u}" if self.limit["abs"] else ""]
+        return "|a - b| " + ("<" if s else "<=") + " max(" + ", ".join(p for p in parts if p) + ")"
+
+    def worst(self, values: dict):
+        """(key, value) of the value with the smallest margin (match rows:
+        values are (value, ref) pairs)."""
+        if self.kind == "match":
+            return min(values.items(), key=lambda kv: self.margin(*kv[1]))
+        return min(values.items(), key=lambda kv: self.margin(kv[1]))
+
+    def cpk(self, mean: float, sigma: float):
+        """Process capability of a sample with this mean and sigma against the
+        row's limit(s): distance from the mean to the nearer limit over 3
+        sigma (None when sigma is 0)."""
+        if not sigma or sigma <= 0:
+            return None
+        if self.kind == "max":
+            d = self.limit - mean
+        elif self.kind == "min":
+            d = mean - self.limit
+        elif self.kind == "abs_max":
+            d = min(self.limit - mean, mean + self.limit)
+        elif self.kind == "window":
+            d = min(mean - self.limit[0], self.limit[1] - mean)
+        else:
+            raise ValueError("Cpk of a match row is not defined")
+        return d / (3 * sigma)
+
+    def just_inside(self, eps: float | None = None) -> list:
+        """Values just inside the limit on each side it has (synthetic pass
+        cases): at the limit for an inclusive bound, eps inside for a strict one."""
+        e = self.eps() if eps is None else eps
+        if self.kind == "max":
+            return [self.limit if self.bound == "inclusive" else self.limit - e]
+        if self.kind == "min":
+            return [self.limit if self.bound == "inclusive" else self.limit + e]
+        d = 0.0 if self.bound == "inclusive" else e
+        if self.kind == "abs_max":
+            return [self.limit - d, -(self.limit - d)]
+        if self.kind == "window":
+            return [self.limit[0] + d, self.limit[1] - d]
+        raise ValueError("use match_cases() for a match row")
+
+    def just_past(self, eps: float | None = None) -> list:
+        """Values just past the limit on each side (synthetic fail cases); for
+        a strict bound the limit itself is one of them."""
+        e = self.eps() if eps is None else eps
+        if self.kind == "max":
+            return [self.limit + e] + ([self.limit] if self.bound == "strict" else [])
+        if self.kind == "min":
+            return [self.limit - e] + ([self.limit] if self.bound == "strict" else [])
+        if self.kind == "abs_max":
+            return [self.limit + e, -(self.limit + e)] + \
+                ([self.limit, -self.limit] if self.bound == "strict" else [])
+        if self.kind == "window":
+            return [self.limit[0] - e, self.limit[1] + e] + \
+                (list(self.limit) if self.bound == "strict" else [])
+        raise ValueError("use match_cases() for a match row")
+
+    def match_cases(self, eps: float = 1e-3) -> dict:
+        """Synthetic (a, b) pairs of a match row on each side of its
+        relative part and of its absolute part: {'inside': [...], 'past': [...]}."""
+        rel, ab = self.limit["rel"], self.limit["abs"]
+        out = {"inside": [], "past": []}
+        if rel:      # large values: rel * max(|a|, |b|) is the tolerance
+            big = max(1.0, 10 * ab / rel)
+            for f, key in ((1 - eps, "inside"), (1 + eps, "past")):
+                b = big * (1 - rel * f)
+                out[key] += [(big, b), (b, big)]
+        if ab:       # small values: the absolute part is the tolerance
+            small = 0.1 * ab
+            for f, key in ((1 - eps, "inside"), (1 + eps, "past")):
+                out[key] += [(small, small + ab * f), (small + ab * f, small)]
+        return out
+
+    def eps(self) -> float:
+        """'Just' for this row: 0.1 % of the limit's size, at least 0.001 of
+        the unit (0.01 dB at -10 dB, 0.001 at K = 1)."""
+        size = max(abs(x) for x in self.limit) if self.kind == "window" else abs(self.limit)
+        return 1e-3 * max(size, 1.0)
+
+
+# --------------------------------------------------------------------------- files
+def load(path, section: str = "rows", required=(), block_fields=()) -> dict:
+    """Rows of a spec/gates file as {name: Limit}; a malformed file is a
+    SetupError that names the file and the row."""
+    path = Path(path)
+    try:
+        doc = yaml.safe_load(path.read_text())
+    except (OSError, yaml.YAMLError) as e:
+        raise SetupError(f"spec {path}: cannot read ({e})") from e
+    if not isinstance(doc, dict) or not isinstance(doc.get(section), dict):
+        raise SetupError(f"spec {path}: no '{section}' mapping")
+    for k in block_fields:
+        if k not in doc:
+            raise SetupError(f"spec {path}: '{k}' is missing")
+    rows = doc[section]
+    for name in required:
+        if name not in rows:
+            raise SetupError(f"spec {path}: row '{name}' is missing")
+    out = {}
+    for name, r in rows.items():
+        lim = Limit.from_row(name, r, f"spec {path}")
+        if "brief" in r and r["brief"] is not None:
+            if not _num(r["brief"]) and not isinstance(r["brief"], list):
+                raise SetupError(f"spec {path}: row '{name}' brief must be a number, not {r['brief']!r}")
+            if r["brief"] != r["limit"] and not str(r.get("reason", "")).strip():
+                raise SetupError(f"spec {path}: row '{name}' limit differs from the brief without a reason")
+        out[name] = lim
+    return out
+
+
+_GATES: dict | None = None
+
+
+def gates(path=GATES_PATH) -> dict:
+    """The internal gates (orla/gates.yaml) as {name: Limit}."""
+    global _GATES
+    if path != GATES_PATH:
+        return load(path, "gates")
+    if _GATES is None:
+        _GATES = load(GATES_PATH, "gates")
+    return _GATES
+
+
+def gate(name: str) -> Limit:
+    g = gates()
+    if name not in g:
+        raise SetupError(f"orla/gates.yaml: no gate '{name}'")
+    return g[name]
+
+
+# --------------------------------------------------------------------------- evaluation
+def evaluate_row(lim: Limit, values: dict, missing=()) -> dict:
+    """One row over {where: value}: worst value, its place, margin, pass.  A
+    value that is not a finite number is missing, and a row with anything
+    missing (or nothing at all) fails."""
+    good, miss = {}, list(missing)
+    for k, v in values.items():
+        if _num(v):
+            good[k] = float(v)
+        else:
+            miss.append(k)
+    out = {"row": lim.name, "unit": lim.unit, "brief": lim.brief, "limit": lim.limit, "kind": lim.kind,
+           "bound": lim.bound, "rule": lim.text(), "values": good, "missing": miss}
+    if not good:
+        return {**out, "worst": None, "worst_at": None, "margin": None, "pass": False}
+    where, worst = lim.worst(good)
+    ok = not miss and all(lim.passes(v) for v in good.values())
+    return {**out, "worst": worst, "worst_at": where, "margin": lim.margin(worst), "pass": bool(ok)}
+
+
+def mc_stats(lim: Limit, values) -> dict:
+    """Yield and Cpk of a Monte Carlo sample against one row."""
+    import numpy as np
+    v = np.asarray([float(x) for x in values], float)
+    if v.size == 0:
+        raise ValueError(f"no Monte Carlo values for '{lim.name}'")
+    ok = np.array([lim.passes(float(x)) for x in v])
+    mean = float(v.mean())
+    sigma = float(v.std(ddof=1)) if v.size > 1 else 0.0
+    _, worst = lim.worst({i: float(x) for i, x in enumerate(v)})
+    return {"n": int(v.size), "mean": mean, "sigma": sigma, "worst": float(worst),
+            "yield_pct": float(100 * ok.mean()), "n_fail": int((~ok).sum()), "cpk": lim.cpk(mean, sigma),
+            "rule": lim.text()}

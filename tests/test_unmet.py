@@ -1,0 +1,104 @@
+"""The UNMET list (UNMET.yaml) is the only place an item of the brief may be
+left unchecked: every item of orla/brief.yaml is exercised by a test CI runs
+(its `covers` marker) or listed there, never both; the list is well formed
+and printed by .ci/run; and no test anywhere ends without a verdict."""
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from orla import unmet
+from orla.env import SetupError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def covered(tmp_path_factory):
+    """{item: [test ids]} of the whole suite, from pytest's own collection."""
+    out = tmp_path_factory.mktemp("covers") / "covers.json"
+    p = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", f"--covers-out={out}",
+                        str(ROOT / "tests")], cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
+    return json.loads(out.read_text())
+
+
+def test_every_brief_item_is_exercised_or_unmet(covered):
+    listed = {e["id"] for e in unmet.load()}
+    req = unmet.required()
+    missing = sorted(req - set(covered) - listed)
+    assert not missing, f"neither exercised by a test (covers marker) nor in UNMET.yaml: {missing}"
+
+
+def test_nothing_unmet_is_exercised(covered):
+    both = sorted({e["id"] for e in unmet.load()} & set(covered))
+    assert not both, f"exercised by CI but still in UNMET.yaml (remove them): {both} -> {[covered[b] for b in both]}"
+
+
+def test_covers_markers_name_brief_items(covered):
+    """A covers marker names an item of the brief (a typo would cover nothing)."""
+    unknown = sorted(set(covered) - unmet.required())
+    assert not unknown, unknown
+
+
+def test_required_items_are_the_brief(covered):
+    req = unmet.required()
+    # every spec row at both views (area: post-layout only), every setting at both views
+    assert "spec:lna:gain:post_layout" in req and "spec:lna:gain:schematic" in req
+    assert "spec:lna:area:post_layout" in req and "spec:lna:area:schematic" not in req
+    assert "spec:lna:rollett_k_min:post_layout" in req and "spec:atten:step_error:post_layout" in req
+    assert {f"setting:atten:{k}:post_layout" for k in range(4)} <= req
+    assert {f"fault:{f}" for f in ("m1_width_halved", "atten_switch_shrunk", "guard_ring_deleted",
+                                   "key_device_missized", "net_shorted", "net_opened", "spacing_cut")} <= req
+    assert {f"signoff:{b}:{s}" for b in ("lna", "atten", "atten_reg", "rx_in")
+            for s in ("drc", "lvs", "extraction", "post_layout")} <= req
+    # LNA: 6 rows x 2 views + area x 1 + 3 checks x 2 views; attenuator: 2 rows x 2 views;
+    # 4 settings x 2 views; 4 Monte Carlo runs; 7 faults; 4 blocks x 4 sign-off steps
+    assert len(req) == (6 * 2 + 1 + 3 * 2) + 2 * 2 + 4 * 2 + 4 + 7 + 4 * 4 == 58
+
+
+def test_unmet_entries_are_complete(tmp_path):
+    entries = unmet.load()
+    for e in entries:
+        assert all(str(e[f]).strip() for f in unmet.FIELDS), e
+    bad = tmp_path / "UNMET.yaml"
+    bad.write_text("unmet:\n  - id: x\n    block: lna\n    what: y\n    why: ''\n    closes: z\n")
+    with pytest.raises(SetupError, match="lacks 'why'"):
+        unmet.load(bad)
+    bad.write_text("unmet:\n" + "".join(f"  - {{id: x, block: b, what: w, why: y, closes: c}}\n" for _ in range(2)))
+    with pytest.raises(SetupError, match="listed twice"):
+        unmet.load(bad)
+
+
+def test_printed_list(tmp_path):
+    assert unmet.text([]) == "UNMET: none"
+    t = unmet.text(unmet.load())
+    assert t.startswith(f"UNMET: {len(unmet.load())} item")
+    ci = (ROOT / ".ci" / "run").read_text()
+    assert "orla.unmet" in ci                         # .ci/run prints it on every run
+
+
+def test_no_test_is_left_without_a_verdict():
+    """No pytest marker or call that ends a test without a verdict, in any
+    test file (the plugin also fails a session that has such an outcome)."""
+    words = ["sk" + "ip", "xf" + "ail"]
+    hits = []
+    for f in sorted((ROOT / "tests").rglob("*.py")):
+        for i, line in enumerate(f.read_text().splitlines(), 1):
+            if any(w in line.lower() for w in words):
+                hits.append(f"{f.relative_to(ROOT)}:{i}: {line.strip()}")
+    assert not hits, hits
+
+
+def test_plugin_fails_a_session_with_an_unfinished_test(tmp_path):
+    t = tmp_path / "test_x.py"
+    t.write_text("import pytest\n\ndef test_a():\n    pytest." + "sk" + "ip('no tool')\n\ndef test_b():\n    pass\n")
+    p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "orla.ci_plugin", str(t)], cwd=tmp_path,
+                       env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True)
+    assert p.returncode == 1, p.stdout
+    assert "did not run to a verdict" in p.stdout and "test_x.py::test_a" in p.stdout

@@ -39,10 +39,51 @@ every tool call force `PDK=ihp-sg13g2`.  Generated files go to `build/`
 (git-ignored); the main job copies the short report and its figures into
 `lna/`.
 
+## Gates and the UNMET list
+
+* **One checker.**  Every block's spec (`lna/spec.yaml`, `atten/spec.yaml`)
+  and every internal gate (`orla/gates.yaml`: two-tone slope windows, the
+  tolerances of comparisons between two measurements, the layout-estimate
+  checks, the register's levels, the operating-point sanity) is a table of
+  rows with a `kind` (min, max, abs_max, window, match) and a `bound`
+  (strict or inclusive), read and applied by `orla/spec.py`, where the pass
+  rules are written: "below -10 dB" is strict (-10.00 fails), "at least
+  12 dB" inclusive (12.00 passes).  A missing or non-finite figure never
+  passes.  Monte Carlo runs report yield and Cpk per row.
+* **Post-layout is a gate.**  CI fails when any row of the LNA misses its
+  limit on the extracted view at tt/ff/ss or in any of its 8 post-layout
+  Monte Carlo samples, and when the attenuator's step error or S11 misses at
+  any corner and setting of the extracted `rx_in`
+  (`tests/test_signoff_lna.py`, `tests/test_rx.py`; forced 0.01 dB past the
+  limit they fail).
+* **Just-past cases.**  Every spec row and gate has a synthetic case just
+  inside its limit (passes) and just past it (fails) on every side
+  (`tests/test_gates.py`); the layout gates (DRC spacing and slit rules, LVS
+  width and spiral tolerances, the guard ring) in
+  `tests/test_gates_layout.py`; the operating-point gates in
+  `tests/test_opcheck.py`.
+* **Operating point.**  Before any figure is taken, every bench checks its
+  DC point: every node within the rails +- 0.1 V and the supply current
+  within a factor 1.5 of the reference at the same condition (the sized
+  design current for the schematic view, the schematic view's own op for an
+  extracted view); otherwise the run is an error naming the condition
+  (`orla/opcheck.py`).
+* **UNMET.yaml** lists every figure not met and every item of the brief not
+  built, with why and what closes it; `.ci/run` prints it on every run
+  ("UNMET: none" when empty).  `tests/test_unmet.py` holds that every item
+  of `orla/brief.yaml` (each spec row at each view, each attenuator setting,
+  each Monte Carlo run, each planted fault, each sign-off step of each block)
+  is either exercised by a test CI runs (its `covers` marker) or listed, and
+  never both.  No test may end without a verdict: a missing tool fails with
+  its name, and the suite's plugin (`orla/ci_plugin.py`) fails a session in
+  which any test did not run to one.
+
 ## Layout of the repository
 
 | path | what |
 |---|---|
+| `orla/spec.py`, `orla/gates.yaml` | the one specification checker and the internal gates |
+| `UNMET.yaml`, `orla/brief.yaml`, `orla/unmet.py` | the list of what is not met or not built, and the brief's items it is held against |
 | `orla/` | shared Python: tool/kit checks, ngspice runner and raw reader, two-port maths, noise-correlation cascade (`noise.py`), Pucel fit, spiral model, FOM, sign-off tool wrappers |
 | `lna/spec.yaml` | the LNA specification (fixed at milestone 1, brief's figure beside every limit) |
 | `lna/characterise.py` | width × bias sweep of M1: g_m, C_gs, C_gd, f_T, NF_min, R_n, Z_opt; cold-FET R_g, R_s |
@@ -50,7 +91,7 @@ every tool call force `PDK=ihp-sg13g2`.  Generated files go to `build/`
 | `lna/sizing.py` | every sizing equation beside its number, then simulation trims |
 | `lna/schematic.py`, `lna/xschem/` | the xschem schematic written from the sizes (kit symbols + own spiral symbol) and its sim/LVS netlisting by xschem |
 | `lna/bench.py`, `lna/benches.py` | benches: S-parameters + NF, stability 0.1-20 GHz, two-tone IIP3 (slope-checked), P1dB, DC margins; corners and Monte Carlo |
-| `lna/check.py` | the specification check (exit 1 on a failure, 2 on a missing figure) |
+| `lna/check.py` | the LNA's specification check through `orla/spec.py` (exit 1 on a failure, 2 on a missing figure) |
 | `lna/datasheet.md`, `lna/s2p/` | generated datasheet, Touchstone files at tt/ff/ss: schematic (`lna_<corner>.s2p`) and post-layout with the in-band noise parameters (`lna_post_<corner>.s2p`) |
 | `lna/layout.py` | the whole block from SG13_dev PCells (nmos, cmim, rppd, inductor2, via_stack), wired with klayout.db |
 | `lna/layout_checks.py` | M1 enclosed by a closed p+ guard ring on VSS; active area excluding spirals |
