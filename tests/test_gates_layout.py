@@ -234,30 +234,20 @@ def _rel(a, b):
     return abs(a - b) / ((a + b) / 2)
 
 
-def test_lvs_spiral_d_tol_minus_0p1pct_above_passes(spiral):
-    assert _rel(spiral["d"]["upper_inside"], spiral["d_layout"]) == pytest.approx(IND_TOL - 0.001)
-    r = spiral["upper_inside"]
-    assert r["match"], r["details"]
-
-
-def test_lvs_spiral_d_tol_plus_0p1pct_above_fails(spiral):
-    assert _rel(spiral["d"]["upper_outside"], spiral["d_layout"]) == pytest.approx(IND_TOL + 0.001)
-    r = spiral["upper_outside"]
-    assert not r["match"]
-    assert any("device" in d and "inductor" in d.lower() for d in r["details"]), r["details"]
-
-
-def test_lvs_spiral_d_tol_minus_0p1pct_below_passes(spiral):
-    assert _rel(spiral["d"]["lower_inside"], spiral["d_layout"]) == pytest.approx(IND_TOL - 0.001)
-    r = spiral["lower_inside"]
-    assert r["match"], r["details"]
-
-
-def test_lvs_spiral_d_tol_plus_0p1pct_below_fails(spiral):
-    assert _rel(spiral["d"]["lower_outside"], spiral["d_layout"]) == pytest.approx(IND_TOL + 0.001)
-    r = spiral["lower_outside"]
-    assert not r["match"]
-    assert any("device" in d and "inductor" in d.lower() for d in r["details"]), r["details"]
+@pytest.mark.parametrize("case,tol,ok", [("upper_inside", IND_TOL - 0.001, True),
+                                          ("upper_outside", IND_TOL + 0.001, False),
+                                          ("lower_inside", IND_TOL - 0.001, True),
+                                          ("lower_outside", IND_TOL + 0.001, False)])
+def test_lvs_spiral_d_just_inside_passes_just_past_fails(spiral, case, tol, ok):
+    """d 0.1 % (of the deck's average-based measure) inside the spiral
+    tolerance matches, 0.1 % past it does not, above and below the layout."""
+    assert _rel(spiral["d"][case], spiral["d_layout"]) == pytest.approx(tol)
+    r = spiral[case]
+    if ok:
+        assert r["match"], r["details"]
+    else:
+        assert not r["match"]
+        assert any("device" in d and "inductor" in d.lower() for d in r["details"]), r["details"]
 
 
 # ======================================================== guard ring
