@@ -128,7 +128,7 @@ def write(bench_results, cosim_results, sizes, out, cosim_fig=None, signoff_dir=
           "Every row over every setting, corner and Monte Carlo sample; pass rules as `orla/spec.py` states them.", "",
           "| row | pass rule | worst | at | margin | result |", "|---|---|---|---|---|---|"]
     for name, r in chk["rows"].items():
-        L.append(f"| {name} | {r.get('rule', r['limit'])} | {r['worst']:.3f} | {r['worst_at']} | {r['margin']:.3f} | "
+        L.append(f"| {name} | {bench.load_spec()[name].text()} | {r['worst']:.3f} | {r['worst_at']} | {r['margin']:.3f} | "
                  f"{'PASS' if r['pass'] else 'FAIL'} |")
     L += ["", f"Overall: **{'PASS' if chk['pass'] else 'FAIL'}**.", ""]
     mcy = bench.mc_yield(res)

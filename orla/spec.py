@@ -152,14 +152,14 @@ class Limit:
             return f"{'<' if s else '<='} {self.limit:g}{u}"
         if self.kind == "min":
             return f"{'>' if s else '>='} {self.limit:g}{u}"
-        if self.kind == "abs_max":
-            return f"|x| {'<' if s else '<='} {self.limit:g}{u}"
+        if self.kind == "abs_max":            # no '|' (the text goes into Markdown tables)
+            return f"{'strictly ' if s else ''}within ±{self.limit:g}{u}"
         if self.kind == "window":
             op = "<" if s else "<="
             return f"{self.limit[0]:g} {op} x {op} {self.limit[1]:g}{u}"
         parts = [f"{100 * self.limit['rel']:g} %" if self.limit["rel"] else "",
                  f"{self.limit['abs']:g}{u}" if self.limit["abs"] else ""]
-        return "|a - b| " + ("<" if s else "<=") + " max(" + ", ".join(p for p in parts if p) + ")"
+        return "abs(a - b) " + ("<" if s else "<=") + " max(" + ", ".join(p for p in parts if p) + ")"
 
     def worst(self, values: dict):
         """(key, value) of the value with the smallest margin (match rows:

@@ -152,7 +152,7 @@ def write(res: dict, out: Path, build: Path = BUILD) -> Path:
           "## Specification (atten/spec.yaml, post-layout)", "",
           "| row | pass rule | worst | at | margin | result |", "|---|---|---|---|---|---|"]
     for name, r in chk["rows"].items():
-        L.append(f"| {name} | {r.get('rule', r['limit'])} | {r['worst']:.3f} | {r['worst_at']} | {r['margin']:.3f} | "
+        L.append(f"| {name} | {att_bench.load_spec()[name].text()} | {r['worst']:.3f} | {r['worst_at']} | {r['margin']:.3f} | "
                  f"{'PASS' if r['pass'] else 'FAIL'} |")
     es = po["estimate"]
     L += ["", "## Layout estimate in the schematic view", "",

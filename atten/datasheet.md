@@ -56,12 +56,27 @@ Noise cascade check: **PASS** (worst 0.0162 dB).
 
 ## Specification (atten/spec.yaml)
 
-| row | limit | worst | at | margin | result |
+Every row over every setting, corner and Monte Carlo sample; pass rules as `orla/spec.py` states them.
+
+| row | pass rule | worst | at | margin | result |
 |---|---|---|---|---|---|
-| step_error | 1.0 | 0.371 | ff, setting 3 | 0.629 | PASS |
-| s11 | -10 | -18.262 | mc2064, setting 0 | 8.262 | PASS |
+| step_error | within ±1 dB | -0.371 | ff, setting 3 | 0.629 | PASS |
+| s11 | < -10 dB | -18.262 | mc2064, setting 0 | 8.262 | PASS |
 
 Overall: **PASS**.
+
+Monte Carlo (mismatch, tt, n = 100, seeds 2000...): yield and Cpk per row and setting (Cpk = distance from the mean to the nearer limit / 3σ).
+
+| row, setting | pass rule | mean | σ | worst | yield | Cpk |
+|---|---|---|---|---|---|---|
+| step_error, setting 0 | within ±1 dB | 0.000 | 0.000 | 0.000 | 100.0 % | – |
+| step_error, setting 1 | within ±1 dB | 0.014 | 0.070 | 0.096 | 100.0 % | 4.72 |
+| step_error, setting 2 | within ±1 dB | 0.030 | 0.047 | 0.111 | 100.0 % | 6.82 |
+| step_error, setting 3 | within ±1 dB | 0.123 | 0.054 | 0.211 | 100.0 % | 5.42 |
+| s11, setting 0 | < -10 dB | -19.161 | 0.398 | -18.262 | 100.0 % | 7.68 |
+| s11, setting 1 | < -10 dB | -19.619 | 0.469 | -18.585 | 100.0 % | 6.84 |
+| s11, setting 2 | < -10 dB | -19.302 | 0.431 | -18.339 | 100.0 % | 7.19 |
+| s11, setting 3 | < -10 dB | -19.657 | 0.479 | -18.605 | 100.0 % | 6.72 |
 
 ## Co-simulation: register writes switching the chain
 
@@ -75,7 +90,7 @@ One ngspice transient (tt): the serial register `atten/rtl/atten_reg.v` (Verilat
 | 3 | 3 | 165.0 | 205.0-213.0 | -5.269 | -5.279 | +0.009 | 18.033 | 18.028 | +0.006 | 18 | yes |
 | 4 | 0 | 215.0 | 230.0-238.0 | 12.763 | 12.749 | +0.014 | 0.001 | 0.000 | +0.001 | 0 | yes |
 
-Co-simulation result: **PASS**; largest |gain diff| 0.015 dB, largest |half-window gain difference| (settling) 0.0012 dB; transient 240 ns simulated in 35 s.
+Co-simulation result: **PASS**; largest |gain diff| 0.015 dB, largest |half-window gain difference| (settling) 0.0012 dB; transient 240 ns simulated in 50 s.
 
 ![co-simulation trace](figures/atten_cosim_trace.png)
 

@@ -18,30 +18,30 @@ Test conditions: 50 Ω ports; NF referred to T0 = 290 K; IIP3 from two tones at 
 
 ## Specification check (45 conditions: 5 process corners × −40/27/85 °C × 1.14/1.20/1.26 V)
 
-| row | unit | brief | limit | tt | ff | ss | other corners (worst) | worst | margin | pass |
+| row | unit | brief | pass rule | tt | ff | ss | other corners (worst) | worst | margin | pass |
 |---|---|---|---|---|---|---|---|---|---|---|
-| s11 | dB | -10 | -10 | -20.20 | -20.27 | -19.46 | -18.45 | -18.45 (sf_+85C_1.14V) | 8.45 | PASS |
-| gain | dB | 12 | 12 | 13.70 | 13.54 | 13.91 | 13.02 | 13.02 (ff_+85C_1.14V) | 1.02 | PASS |
-| nf | dB | 3.5 | 2.5 | 1.88 | 1.87 | 1.87 | 2.24 | 2.24 (sf_+85C_1.14V) | 0.26 | PASS |
-| s12 | dB | -30 | -30 | -33.84 | -33.79 | -34.60 | -32.58 | -32.58 (fs_+85C_1.26V) | 2.58 | PASS |
-| iip3 | dBm | -10 | -10 | 1.23 | -0.0596 | 0.16 | -1.09 | -1.09 (ff_-40C_1.14V) | 8.91 | PASS |
-| supply_current | mA | 5 | 5 | 4.24 | 4.44 | 4.07 | 4.67 | 4.67 (ff_+85C_1.26V) | 0.33 | PASS |
-| area | mm2 | 0.15 | 0.15 | 0.0716 | 0.0716 | 0.0716 | 0.0716 | 0.0716 (tt_-40C_1.14V) | 0.0784 | PASS |
-| rollett_k_min |  | – | 1.0 | 4.96 | 5.00 | 4.32 | 3.83 | 3.83 (ss_-40C_1.26V) | 2.83 | PASS |
-| delta_max |  | – | 1.0 | 0.99 | 0.99 | 0.99 | 0.99 | 0.99 (ss_+85C_1.14V) | 0.00687 | PASS |
-| vds_margin | V | – | 0.05 | 0.37 | 0.38 | 0.34 | 0.27 | 0.27 (ss_-40C_1.14V) | 0.22 | PASS |
+| s11 | dB | -10 | < -10 dB | -20.20 | -20.27 | -19.46 | -18.45 | -18.45 (sf_+85C_1.14V) | 8.45 | PASS |
+| gain | dB | 12 | >= 12 dB | 13.70 | 13.54 | 13.91 | 13.02 | 13.02 (ff_+85C_1.14V) | 1.02 | PASS |
+| nf | dB | 3.5 | <= 2.5 dB | 1.88 | 1.87 | 1.87 | 2.24 | 2.24 (sf_+85C_1.14V) | 0.26 | PASS |
+| s12 | dB | -30 | < -30 dB | -33.84 | -33.79 | -34.60 | -32.58 | -32.58 (fs_+85C_1.26V) | 2.58 | PASS |
+| iip3 | dBm | -10 | >= -10 dBm | 1.23 | -0.0596 | 0.16 | -1.09 | -1.09 (ff_-40C_1.14V) | 8.91 | PASS |
+| supply_current | mA | 5 | <= 5 mA | 4.24 | 4.44 | 4.07 | 4.67 | 4.67 (ff_+85C_1.26V) | 0.33 | PASS |
+| area | mm2 | 0.15 | <= 0.15 mm2 | 0.0716 | 0.0716 | 0.0716 | 0.0716 | 0.0716 (tt_-40C_1.14V) | 0.0784 | PASS |
+| rollett_k_min |  | – | > 1 | 4.96 | 5.00 | 4.32 | 3.83 | 3.83 (ss_-40C_1.26V) | 2.83 | PASS |
+| delta_max |  | – | < 1 | 0.99 | 0.99 | 0.99 | 0.99 | 0.99 (ss_+85C_1.14V) | 0.00687 | PASS |
+| vds_margin | V | – | >= 0.05 V | 0.37 | 0.38 | 0.34 | 0.27 | 0.27 (ss_-40C_1.14V) | 0.22 | PASS |
 
-Monte Carlo (mismatch, tt, n = 500):
+Monte Carlo (mismatch, tt, n = 500): yield and Cpk per row (Cpk = distance from the mean to the limit / 3σ):
 
-| row | mean | σ | worst | yield |
-|---|---|---|---|---|
-| s11 | -20.185 | 0.482 | -18.580 | 100.0 % |
-| gain | 13.707 | 0.152 | 13.260 | 100.0 % |
-| nf | 1.876 | 0.020 | 1.946 | 100.0 % |
-| s12 | -33.831 | 0.116 | -33.476 | 100.0 % |
-| iip3 | 1.356 | 0.771 | -0.559 | 100.0 % |
-| supply_current | 4.246 | 0.164 | 4.826 | 100.0 % |
-| vds_margin | 0.373 | 0.006 | 0.353 | 100.0 % |
+| row | pass rule | mean | σ | worst | yield | Cpk |
+|---|---|---|---|---|---|---|
+| s11 | < -10 dB | -20.185 | 0.482 | -18.580 | 100.0 % | 7.04 |
+| gain | >= 12 dB | 13.707 | 0.152 | 13.260 | 100.0 % | 3.75 |
+| nf | <= 2.5 dB | 1.876 | 0.020 | 1.946 | 100.0 % | 10.15 |
+| s12 | < -30 dB | -33.831 | 0.116 | -33.476 | 100.0 % | 11.05 |
+| iip3 | >= -10 dBm | 1.356 | 0.771 | -0.559 | 100.0 % | 4.91 |
+| supply_current | <= 5 mA | 4.246 | 0.164 | 4.826 | 100.0 % | 1.53 |
+| vds_margin | >= 0.05 V | 0.373 | 0.006 | 0.353 | 100.0 % | 18.47 |
 
 ![Monte Carlo](figures/mc_hist.png)
 
@@ -110,8 +110,8 @@ Touchstone files (0.1–20 GHz, schematic): `lna/s2p/lna_tt.s2p`, `lna_ff.s2p`, 
 
 | bench | seconds |
 |---|---|
-| corners | 50.1 |
-| monte_carlo | 386.8 |
+| corners | 43.5 |
+| monte_carlo | 433.2 |
 
 ## Layout and sign-off
 
@@ -163,26 +163,26 @@ Schematic (with the estimate) vs post-layout (worst in band):
 
 Post-layout specification check.  IIP3 post-layout from two tones at -40 and -30 dBm (slope-checked): at -50 dBm the extracted netlist's IM3 sits on the transient's numerical floor.
 
-| row | unit | brief | limit | tt | ff | ss | worst | margin | pass |
+| row | unit | brief | pass rule | tt | ff | ss | worst | margin | pass |
 |---|---|---|---|---|---|---|---|---|---|
-| s11 | dB | -10 | -10 | -21.36 | -21.18 | -19.44 | -19.44 (ss) | 9.44 | PASS |
-| gain | dB | 12 | 12 | 13.06 | 12.96 | 13.34 | 12.96 (ff) | 0.96 | PASS |
-| nf | dB | 3.5 | 2.5 | 2.03 | 2.02 | 2.03 | 2.03 (tt) | 0.47 | PASS |
-| s12 | dB | -30 | -30 | -33.82 | -33.73 | -34.44 | -33.73 (ff) | 3.73 | PASS |
-| iip3 | dBm | -10 | -10 | 0.32 | -0.28 | -0.78 | -0.78 (ss) | 9.22 | PASS |
-| supply_current | mA | 5 | 5 | 4.24 | 4.43 | 4.07 | 4.43 (ff) | 0.57 | PASS |
-| area | mm2 | 0.15 | 0.15 | 0.0716 | 0.0716 | 0.0716 | 0.0716 (tt) | 0.0784 | PASS |
-| rollett_k_min |  | – | 1.0 | 5.36 | 5.33 | 5.52 | 5.33 (ff) | 4.33 | PASS |
-| delta_max |  | – | 1.0 | 0.99 | 0.99 | 0.99 | 0.99 (ss) | 0.00673 | PASS |
-| vds_margin | V | – | 0.05 | 0.36 | 0.36 | 0.33 | 0.33 (ss) | 0.28 | PASS |
+| s11 | dB | -10 | < -10 dB | -21.36 | -21.18 | -19.44 | -19.44 (ss) | 9.44 | PASS |
+| gain | dB | 12 | >= 12 dB | 13.06 | 12.96 | 13.34 | 12.96 (ff) | 0.96 | PASS |
+| nf | dB | 3.5 | <= 2.5 dB | 2.03 | 2.02 | 2.03 | 2.03 (tt) | 0.47 | PASS |
+| s12 | dB | -30 | < -30 dB | -33.82 | -33.73 | -34.44 | -33.73 (ff) | 3.73 | PASS |
+| iip3 | dBm | -10 | >= -10 dBm | 0.32 | -0.28 | -0.78 | -0.78 (ss) | 9.22 | PASS |
+| supply_current | mA | 5 | <= 5 mA | 4.24 | 4.43 | 4.07 | 4.43 (ff) | 0.57 | PASS |
+| area | mm2 | 0.15 | <= 0.15 mm2 | 0.0716 | 0.0716 | 0.0716 | 0.0716 (tt) | 0.0784 | PASS |
+| rollett_k_min |  | – | > 1 | 5.36 | 5.33 | 5.52 | 5.33 (ff) | 4.33 | PASS |
+| delta_max |  | – | < 1 | 0.99 | 0.99 | 0.99 | 0.99 (ss) | 0.00673 | PASS |
+| vds_margin | V | – | >= 0.05 V | 0.36 | 0.36 | 0.33 | 0.33 (ss) | 0.28 | PASS |
 
-Monte Carlo (mismatch, tt, n = 20):
+Monte Carlo (mismatch, tt, n = 20): yield and Cpk per row (Cpk = distance from the mean to the limit / 3σ):
 
-| row | mean | σ | worst | yield |
-|---|---|---|---|---|
-| s11 | -21.299 | 0.372 | -20.864 | 100.0 % |
-| gain | 13.041 | 0.166 | 12.855 | 100.0 % |
-| nf | 2.036 | 0.023 | 2.063 | 100.0 % |
-| s12 | -33.808 | 0.085 | -33.690 | 100.0 % |
-| supply_current | 4.222 | 0.170 | 4.516 | 100.0 % |
-| vds_margin | 0.364 | 0.008 | 0.352 | 100.0 % |
+| row | pass rule | mean | σ | worst | yield | Cpk |
+|---|---|---|---|---|---|---|
+| s11 | < -10 dB | -21.299 | 0.372 | -20.864 | 100.0 % | 10.13 |
+| gain | >= 12 dB | 13.041 | 0.166 | 12.855 | 100.0 % | 2.09 |
+| nf | <= 2.5 dB | 2.036 | 0.023 | 2.063 | 100.0 % | 6.69 |
+| s12 | < -30 dB | -33.808 | 0.085 | -33.690 | 100.0 % | 14.94 |
+| supply_current | <= 5 mA | 4.222 | 0.170 | 4.516 | 100.0 % | 1.53 |
+| vds_margin | >= 0.05 V | 0.364 | 0.008 | 0.352 | 100.0 % | 13.71 |

@@ -70,10 +70,10 @@ Control-net levels written by the serial transient (V, sw6_on / sw6_off / sw12_o
 
 ## Specification (atten/spec.yaml, post-layout)
 
-| row | limit | worst | at | margin | result |
+| row | pass rule | worst | at | margin | result |
 |---|---|---|---|---|---|
-| step_error | 1.0 | 0.241 | ff, setting 3 | 0.759 | PASS |
-| s11 | -10 | -18.496 | ss, setting 2 | 8.496 | PASS |
+| step_error | within ±1 dB | -0.241 | ff, setting 3 | 0.759 | PASS |
+| s11 | < -10 dB | -18.496 | ss, setting 2 | 8.496 | PASS |
 
 ## Layout estimate in the schematic view
 
@@ -123,11 +123,11 @@ Run times of this run:
 | stage | seconds |
 |---|---|
 | register: gate-level bench | 0.0 |
-| register: drc | 12.9 |
-| register: lvs | 3.0 |
-| block: layout + pictures + netlist | 1.5 |
-| block: drc | 26.8 |
-| block: lvs | 4.7 |
-| post: extraction (rest) | 71.5 |
-| post: post-layout benches | 91.7 |
-| post: layout estimate check + fit | 1.6 |
+| register: drc | 18.3 |
+| register: lvs | 4.6 |
+| block: layout + pictures + netlist | 1.8 |
+| block: drc | 40.9 |
+| block: lvs | 6.1 |
+| post: extraction (rest) | 99.6 |
+| post: post-layout benches | 149.1 |
+| post: layout estimate check + fit | 1.9 |
