@@ -46,7 +46,13 @@ def layout_png(gds: Path, path: Path, box=None, size=(1200, 1100)) -> Path:
 
 
 def _pyenv_root() -> Path:
-    return Path(os.environ.get("PYENV_ROOT") or Path.home() / ".pyenv")
+    """$PYENV_ROOT, else ~/.pyenv; with HOME empty or elsewhere (CI), the
+    user's own home directory from the password database."""
+    if os.environ.get("PYENV_ROOT"):
+        return Path(os.environ["PYENV_ROOT"])
+    import pwd
+    homes = [Path.home(), Path(pwd.getpwuid(os.getuid()).pw_dir)]
+    return next((h / ".pyenv" for h in homes if (h / ".pyenv").is_dir()), homes[0] / ".pyenv")
 KPEX_VERSION = "0.6.12"          # `pip index versions klayout-pex` with Python 3.12 here
 
 
