@@ -125,6 +125,16 @@ def _atten_instance(pins: list[str], inn: str, out: str) -> str:
     return f"XATT {' '.join(nets[p.lower()] for p in pins)} atten\n"
 
 
+def level_errors(got: dict, setting: int, vdd: float = VDD_V) -> list[str]:
+    """Control nets whose level after a register write of `setting` is not
+    the setting's (0 or VDD) within the register_level_v gate
+    (orla/gates.yaml): the extracted register (rx/bench.py) and the
+    co-simulated one (atten/cosim_bench.py) alike."""
+    g, want = spec_mod.gate("register_level_v"), _controls(vdd, setting)
+    return [f"{n} = {got.get(n)} V, expected {want[n]} V ({g.text()})" for n in want
+            if got.get(n) is None or not g.passes(got[n] - want[n])]
+
+
 def _control_sources(vdd: float) -> str:
     c = _controls(vdd, 0)
     return "".join(f"V{n} {n} 0 dc {v}\n" for n, v in c.items())
@@ -359,7 +369,6 @@ def run(out: Path = BUILD / "bench", sz_att: dict | None = None, sch=None, corne
 # LNA's noise parameters with the extracted rest's S-parameters
 # (orla/noise.py, rx/bench.py).  Here, on the schematic view, where ngspice
 # can simulate the chain's NF directly, the same cascade must reproduce it.
-NOISE_CASCADE_TOL_DB = spec_mod.gate("noise_cascade_db").limit
 
 
 def noise_cascade_check(nl: dict, workdir) -> dict:
@@ -420,9 +429,7 @@ def chain_iip3(nl: dict, workdir, setting: int, corner="tt", levels=(-50.0, -40.
                           f"chain (LNA schematic + attenuator) {corner} 27 C {VDD_V:g} V, setting {setting}, "
                           f"two-tone {p:+g} dBm", lna_bench.SUPPLIES, lna_reference_ma())
         pts.append(lna_bench.two_tone_result(ngspice.load(run_dir / "tt.raw"), p))
-    slope = (pts[1]["pout_im3_dbm"] - pts[0]["pout_im3_dbm"]) / (levels[1] - levels[0])
-    fslope = (pts[1]["pout_fund_dbm"] - pts[0]["pout_fund_dbm"]) / (levels[1] - levels[0])
-    lna_bench.slopes_ok(slope, fslope, f"chain IIP3 setting {setting} ({corner})")
+    slope, fslope = lna_bench.two_tone_slopes(pts, f"chain IIP3 setting {setting} ({corner})")
     return {"iip3_dbm": pts[0]["iip3_dbm"], "im3_slope": slope, "fund_slope": fslope}
 
 

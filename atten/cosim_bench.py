@@ -155,11 +155,10 @@ def row_pass(r: dict) -> bool:
                 and bench.load_spec()["step_error"].passes(r["step_error_db"]))
 
 
-def levels_pass(after: dict, expected: dict) -> bool:
-    """The control nets after a write at the expected 0 / VDD levels
-    (register_level_v gate; expected in volts, atten/cosim.py expected_levels)."""
-    g = gate("register_level_v")
-    return all(g.passes(after[n] - v) for n, v in expected.items())
+def levels_pass(after: dict, code: int) -> bool:
+    """The control nets after a write of `code` at its 0 / VDD levels
+    (atten/bench.py level_errors)."""
+    return not bench.level_errors(after, code)
 
 
 def run(out=BUILD, codes=CODES, corner: str = "tt", sz_att: dict | None = None, sch=None, rtl=None,
@@ -193,7 +192,7 @@ def run(out=BUILD, codes=CODES, corner: str = "tt", sz_att: dict | None = None, 
         r["step_error_db"] = r["step_db"] - r["nominal_db"]
         r["pass"] = row_pass(r)
     # the register itself: levels after each write (the control nodes as the switches see them)
-    levels_ok = all(levels_pass(w.after, cosim.expected_levels(w.code)) for w in res.writes)
+    levels_ok = all(levels_pass(w.after, w.code) for w in res.writes)
     result = {"corner": corner, "codes": list(codes), "pin_dbm": PIN_DBM, "f0_hz": F0_HZ,
               "tmax_s": TMAX, "period_s": PERIOD, "t_stop_s": res.sequence.t_stop,
               "window_cycles": WIN_CYCLES, "tol_db": TOL_DB, "step_tol_db": STEP_TOL_DB,

@@ -253,6 +253,16 @@ def slopes_ok(im3_slope: float, fund_slope, where: str):
                               "not in the weakly nonlinear region; no IIP3 reported")
 
 
+def two_tone_slopes(pts: list, where: str) -> tuple:
+    """IM3 and fundamental output slopes (dB/dB) between two two-tone
+    levels (two_tone_result()s), checked by slopes_ok()."""
+    d = pts[1]["pin_dbm"] - pts[0]["pin_dbm"]
+    im3 = (pts[1]["pout_im3_dbm"] - pts[0]["pout_im3_dbm"]) / d
+    fund = (pts[1]["pout_fund_dbm"] - pts[0]["pout_fund_dbm"]) / d
+    slopes_ok(im3, fund, where)
+    return im3, fund
+
+
 def iip3(sz: dict, workdir, corner="tt", levels=(-50.0, -40.0), vdd=None, temp_c=27.0, sch=None,
          netlist_file=None) -> dict:
     """IIP3 at two input levels; the IM3 slope must be close to 3 or the
@@ -263,8 +273,6 @@ def iip3(sz: dict, workdir, corner="tt", levels=(-50.0, -40.0), vdd=None, temp_c
     with ThreadPoolExecutor(len(levels)) as ex:
         pts = list(ex.map(lambda p: two_tone(sz, Path(workdir) / f"pin{p:+.0f}", p, corner, vdd, temp_c, sch,
                                              netlist_file), levels))
-    slope = (pts[1]["pout_im3_dbm"] - pts[0]["pout_im3_dbm"]) / (levels[1] - levels[0])
-    fslope = (pts[1]["pout_fund_dbm"] - pts[0]["pout_fund_dbm"]) / (levels[1] - levels[0])
-    slopes_ok(slope, fslope, "IIP3")
+    slope, fslope = two_tone_slopes(pts, "IIP3")
     return {"iip3_dbm": pts[0]["iip3_dbm"], "iip3_hi_dbm": pts[1]["iip3_dbm"], "im3_slope": slope,
             "fund_slope": fslope, "points": pts}

@@ -152,9 +152,7 @@ def mc_sample(sz, root: Path, seed: int, sch=None) -> dict:
         dd = ngspice.run(_mc_two_tone_deck(sz, wd / f"ip{pin:+.0f}", pin, pre, sch), wd / f"ip{pin:+.0f}", "tt")
         bench.op_check(dd / "op.raw", sz, wd, "tt", sch=sch, what=f", MC seed {seed}, two-tone {pin:+g} dBm")
         pts.append(bench.two_tone_result(ngspice.load(dd / "tt.raw"), pin))
-    slope = (pts[1]["pout_im3_dbm"] - pts[0]["pout_im3_dbm"]) / 10.0
-    fslope = (pts[1]["pout_fund_dbm"] - pts[0]["pout_fund_dbm"]) / 10.0
-    bench.slopes_ok(slope, fslope, f"MC seed {seed}")
+    slope, _ = bench.two_tone_slopes(pts, f"MC seed {seed}")
     fig["iip3"] = pts[0]["iip3_dbm"]
     fig["im3_slope"] = slope
     return {"seed": seed, "figures": fig}
@@ -162,16 +160,6 @@ def mc_sample(sz, root: Path, seed: int, sch=None) -> dict:
 
 def _mc_two_tone_deck(sz, wd, pin, pre, sch):
     return bench.two_tone_deck(netlist.harness(sz, wd, "tt", ports=False, sch=sch, mc=True), pin, pre)
-
-
-def mc_stats(samples, spec_rows) -> dict:
-    """Yield and Cpk per spec row over the Monte Carlo samples (orla.spec)."""
-    out = {}
-    for row, lim in spec_rows.items():
-        vals = [s["figures"][row] for s in samples if row in s["figures"]]
-        if vals:
-            out[row] = spec_mod.mc_stats(lim, vals)
-    return out
 
 
 def write_s2p(path: Path, cond: dict, view: str = "schematic simulation", with_noise: bool = False):
@@ -207,7 +195,7 @@ def run(sz, out: Path, primary_only: bool = False, n_mc: int = 50, sch=None, job
         t0 = time.time()
         with ThreadPoolExecutor(jobs) as ex:
             samples = list(ex.map(lambda s: mc_sample(sz, out / "mc", s, sch), range(MC_SEED0, MC_SEED0 + n_mc)))
-        mc = {"n": n_mc, "seed0": MC_SEED0, "samples": samples, "stats": mc_stats(samples, {**spec, **checks})}
+        mc = {"n": n_mc, "seed0": MC_SEED0, "samples": samples, "stats": spec_mod.mc_table({**spec, **checks}, samples)}
         timing["monte_carlo"] = time.time() - t0
     s2p = out / "s2p"
     s2p.mkdir(parents=True, exist_ok=True)

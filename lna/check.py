@@ -6,7 +6,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import math
 import sys
 from pathlib import Path
 
@@ -24,7 +23,6 @@ def evaluate(results: dict, spec: dict, checks: dict, area: dict | None = None) 
     conds = results["conditions"]
     rows, missing = [], []
     mc = results.get("mc")
-    mc_stats = {}
     for name, lim in {**spec, **checks}.items():
         if name == "area":
             vals = {c["name"]: (area or {}).get("mm2") for c in conds}
@@ -33,21 +31,12 @@ def evaluate(results: dict, spec: dict, checks: dict, area: dict | None = None) 
         r = spec_mod.evaluate_row(lim, vals)
         missing += [f"{name}@{c}" for c in r["missing"]]
         rows.append(r)
-        if mc and name != "area":
-            v = [s["figures"][name] for s in mc["samples"] if name in s["figures"]]
-            if v:
-                mc_stats[name] = spec_mod.mc_stats(lim, v)
+    rows_mc = {k: v for k, v in {**spec, **checks}.items() if k != "area"}
+    mc_stats = spec_mod.mc_table(rows_mc, mc["samples"]) if mc else {}
     mc_fail = [k for k, st in mc_stats.items() if st["n_fail"]]
     return {"rows": rows, "missing": missing, "mc": mc_stats or None, "mc_n": mc["n"] if mc else 0,
             "mc_fail": mc_fail,
             "pass": not missing and all(r["pass"] for r in rows) and not mc_fail}
-
-
-def _margin(r: dict, v: float) -> float:
-    """Margin of value v under the evaluated row r's rule (for a table cell)."""
-    return spec_mod.Limit.from_row(r["row"], {"kind": r["kind"], "bound": r["bound"],
-                                              "limit": list(r["limit"]) if r["kind"] == "window" else r["limit"]}
-                                   ).margin(v)
 
 
 def table(ev: dict, area_note: str = "") -> str:
@@ -67,9 +56,9 @@ def table(ev: dict, area_note: str = "") -> str:
         cells = [r["row"], r["unit"], "–" if r["brief"] is None else str(r["brief"]), r.get("rule", str(r["limit"]))]
         cells += [f(r["values"].get(c)) for c in shown]
         if others:
-            ov = [r["values"][c] for c in others if c in r["values"]]
+            ov = [c for c in others if c in r["values"]]
             if ov:
-                cells.append(f(min(ov, key=lambda v: _margin(r, v))))
+                cells.append(f(r["values"][min(ov, key=r["margins"].get)]))
             else:
                 cells.append("–")
         cells += [f(r["worst"]) + (f" ({r['worst_at']})" if r.get("worst_at") else ""), f(r["margin"]),

@@ -17,6 +17,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from orla import env, signoff
+from orla import spec as spec_mod
 from orla.spec import gate
 from orla.ngspice import SimulationError
 from lna import benches, check, layout, layout_checks, postlayout, schematic
@@ -121,7 +122,7 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int = 20, corners=("tt", "ff", "ss
             samples = list(ex.map(lambda s: benches.mc_sample_sp(sz, out / "post_mc", s, pex["netlist"], ops),
                                   range(benches.MC_SEED0, benches.MC_SEED0 + n_mc)))
         mc = {"n": n_mc, "seed0": benches.MC_SEED0, "samples": samples,
-              "stats": benches.mc_stats(samples, {**load_spec(), **load_checks()})}
+              "stats": spec_mod.mc_table({**load_spec(), **load_checks()}, samples)}
     t["post-layout Monte Carlo"] = time.time() - t0
     post = {"mode": "post-layout", "conditions": cr, "mc": mc}
     (out / "post_results.json").write_text(json.dumps(post))

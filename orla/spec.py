@@ -18,10 +18,13 @@ Pass rules (the semantics of `kind` and `bound`):
   abs_max  strict      |value| <  limit
   window   inclusive   lo <= value <= hi        "between 2.5 and 3.5"
   window   strict      lo <  value <  hi
-  match    inclusive   |a - b| <= max(abs, rel * max(|a|, |b|))
+  match    inclusive   |a - b| <= max(abs, rel * |ref|)
                        two measurements of one quantity agree ("within 15 %
-                       or 1 fF"); limit is {rel: .., abs: ..}
-  match    strict      |a - b| <  max(abs, rel * max(|a|, |b|))
+                       or 1 fF"); limit is {rel: .., abs: ..} and
+                       `relative_to` says what ref is: `larger`, max(|a|, |b|)
+                       (two measurements alike), or `second`, |b| (a value b
+                       that a is held against: committed, drawn, written)
+  match    strict      |a - b| <  max(abs, rel * |ref|)
 
 "At the limit" means within floating-point rounding (1e-12 of the limit's
 size).  A missing, non-numeric or non-finite value never passes.  `margin()` is the
@@ -46,10 +49,6 @@ ROUNDING = 1e-12          # relative: a value at the limit up to rounding is at 
 
 def _num(x) -> bool:
     return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
-
-
-def finite(v) -> bool:
-    return _num(v)
 
 
 @dataclass(frozen=True)
@@ -86,7 +85,11 @@ class Limit:
                     and all(_num(v) and v >= 0 for v in lim.values())):
                 raise SetupError(f"{where}: match row '{name}' limit must be {{rel: .., abs: ..}} (>= 0), "
                                  f"not {lim!r}")
-            lim = {"rel": float(lim.get("rel", 0.0)), "abs": float(lim.get("abs", 0.0))}
+            if row.get("relative_to") not in ("larger", "second"):
+                raise SetupError(f"{where}: match row '{name}' relative_to must be larger or second, "
+                                 f"not {row.get('relative_to')!r}")
+            lim = {"rel": float(lim.get("rel", 0.0)), "abs": float(lim.get("abs", 0.0)),
+                   "relative_to": row["relative_to"]}
         else:
             if not _num(lim):
                 raise SetupError(f"{where}: row '{name}' limit must be a number, not {lim!r}")
@@ -133,7 +136,8 @@ class Limit:
 
     def tolerance(self, a: float, b: float) -> float:
         """Allowed |a - b| of a match row."""
-        return max(self.limit["abs"], self.limit["rel"] * max(abs(a), abs(b)))
+        ref = max(abs(a), abs(b)) if self.limit["relative_to"] == "larger" else abs(b)
+        return max(self.limit["abs"], self.limit["rel"] * ref)
 
     def passes(self, value, ref=None) -> bool:
         if not _num(value) or (self.kind == "match" and not _num(ref)):
@@ -162,29 +166,18 @@ class Limit:
         return "abs(a - b) " + ("<" if s else "<=") + " max(" + ", ".join(p for p in parts if p) + ")"
 
     def worst(self, values: dict):
-        """(key, value) of the value with the smallest margin (match rows:
-        values are (value, ref) pairs)."""
-        if self.kind == "match":
-            return min(values.items(), key=lambda kv: self.margin(*kv[1]))
+        """(key, value) of the value with the smallest margin."""
         return min(values.items(), key=lambda kv: self.margin(kv[1]))
 
     def cpk(self, mean: float, sigma: float):
         """Process capability of a sample with this mean and sigma against the
         row's limit(s): distance from the mean to the nearer limit over 3
         sigma (None when sigma is 0)."""
+        if self.kind == "match":
+            raise ValueError("Cpk of a match row is not defined")
         if not sigma or sigma <= 0:
             return None
-        if self.kind == "max":
-            d = self.limit - mean
-        elif self.kind == "min":
-            d = mean - self.limit
-        elif self.kind == "abs_max":
-            d = min(self.limit - mean, mean + self.limit)
-        elif self.kind == "window":
-            d = min(mean - self.limit[0], self.limit[1] - mean)
-        else:
-            raise ValueError("Cpk of a match row is not defined")
-        return d / (3 * sigma)
+        return self.margin(mean) / (3 * sigma)
 
     def just_inside(self, eps: float | None = None) -> list:
         """Values just inside the limit on each side it has (synthetic pass
@@ -222,11 +215,14 @@ class Limit:
         relative part and of its absolute part: {'inside': [...], 'past': [...]}."""
         rel, ab = self.limit["rel"], self.limit["abs"]
         out = {"inside": [], "past": []}
-        if rel:      # large values: rel * max(|a|, |b|) is the tolerance
+        if rel:      # large values: rel * |ref| is the tolerance
             big = max(1.0, 10 * ab / rel)
             for f, key in ((1 - eps, "inside"), (1 + eps, "past")):
-                b = big * (1 - rel * f)
-                out[key] += [(big, b), (b, big)]
+                if self.limit["relative_to"] == "larger":     # the smaller one below the larger, either order
+                    b = big * (1 - rel * f)
+                    out[key] += [(big, b), (b, big)]
+                else:                                          # a above and below the reference b
+                    out[key] += [(big * (1 + rel * f), big), (big * (1 - rel * f), big)]
         if ab:       # small values: the absolute part is the tolerance
             small = 0.1 * ab
             for f, key in ((1 - eps, "inside"), (1 + eps, "past")):
@@ -302,7 +298,8 @@ def evaluate_row(lim: Limit, values: dict, missing=()) -> dict:
         else:
             miss.append(k)
     out = {"row": lim.name, "unit": lim.unit, "brief": lim.brief, "limit": lim.limit, "kind": lim.kind,
-           "bound": lim.bound, "rule": lim.text(), "values": good, "missing": miss}
+           "bound": lim.bound, "rule": lim.text(), "values": good, "missing": miss,
+           "margins": {k: lim.margin(v) for k, v in good.items()}}
     if not good:
         return {**out, "worst": None, "worst_at": None, "margin": None, "pass": False}
     where, worst = lim.worst(good)
@@ -323,3 +320,13 @@ def mc_stats(lim: Limit, values) -> dict:
     return {"n": int(v.size), "mean": mean, "sigma": sigma, "worst": float(worst),
             "yield_pct": float(100 * ok.mean()), "n_fail": int((~ok).sum()), "cpk": lim.cpk(mean, sigma),
             "rule": lim.text()}
+
+
+def mc_table(limits: dict, samples: list) -> dict:
+    """mc_stats() of every row that the Monte Carlo samples carry a figure for."""
+    out = {}
+    for name, lim in limits.items():
+        vals = [s["figures"][name] for s in samples if name in s["figures"]]
+        if vals:
+            out[name] = mc_stats(lim, vals)
+    return out

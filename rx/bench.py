@@ -116,23 +116,10 @@ def state_after_write(rest_net, ports, corner, k, workdir) -> dict:
     for n in CONTROL_NETS:
         vec = v.get(n, v.get(f"v({n})"))
         got[n] = None if vec is None else float(np.real(vec[-1]))
-    if bad := level_errors(got, k):
+    if bad := att_bench.level_errors(got, k):
         raise SimulationError(f"serial write of setting {k} ({corner}): " + "; ".join(bad)
                               + " (register did not take the word)")
     return got
-
-
-def level_errors(got: dict, k: int, vdd=VDD_V) -> list[str]:
-    """Control nets whose level after writing code k is not the setting's
-    (0 or VDD) within the register_level_v gate (orla/gates.yaml)."""
-    g, want = gate("register_level_v"), _levels(k, vdd)
-    return [f"{n} = {got.get(n)} V, expected {want[n]} V ({g.text()})" for n in CONTROL_NETS
-            if got.get(n) is None or not g.passes(got[n] - want[n])]
-
-
-def _levels(k, vdd):
-    on6, on12 = SETTINGS[k]
-    return {"sw6_on": vdd * on6, "sw6_off": vdd * (1 - on6), "sw12_on": vdd * on12, "sw12_off": vdd * (1 - on12)}
 
 
 def _held_register(levels: dict, vdd=VDD_V) -> str:
@@ -256,7 +243,6 @@ def run_setting(lna_net, rest_net, ports, corner, k, workdir, write_net, write_p
             "levels": levels, "seconds": t}
 
 
-CASCADE_TOL_DB = gate("rx_cascade_db").limit   # |S21| and |S11| of the cascade against the simulated chain
 
 
 def _condition(corner: str, per: dict, lna: dict) -> dict:

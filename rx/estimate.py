@@ -18,7 +18,7 @@ fit():   two resistances (vss_sh6, vss_sh12), least squares on the band-mean
          view + estimate), Gauss-Newton with finite differences.
 check(): the schematic view with the committed estimate against the
          post-layout steps at every corner and setting (band mean), within
-         TOL_DB: 0.10 dB at tt, where it was fitted (three steps, two
+         the atten_estimate_* gates: 0.10 dB at tt, where it was fitted (three steps, two
          resistances: the fit itself leaves up to 0.08 dB), 0.25 dB at ff/ss
          (a fixed resistor does not follow the corners exactly: measured up
          to 0.19 dB); and the refit within REFIT_REL (or REFIT_ABS_OHM) of the
@@ -44,7 +44,6 @@ def _tol_gate(corner: str):
     return gate("atten_estimate_tt_db" if corner == "tt" else "atten_estimate_corner_db")
 
 
-TOL_DB = {c: _tol_gate(c).limit for c in ("tt", "ff", "ss")}
 REFIT = gate("atten_estimate_refit")                 # committed vs refitted estimate
 REFIT_REL, REFIT_ABS_OHM = REFIT.limit["rel"], REFIT.limit["abs"]
 STEP_OHM = 0.2         # finite-difference step of the fit

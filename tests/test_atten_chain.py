@@ -107,7 +107,7 @@ def test_committed_datasheet_figures_are_this_run(chain):
             assert gate("repro_db").passes(fig["nf_max_db"], ref["nf_max_db"]), where
             ip, ip_ref = chain["iip3"][cond["name"]][int(k)], ds["iip3"][cond["name"]][k]
             assert gate("repro_iip3_db").passes(ip["iip3_dbm"], ip_ref["iip3_dbm"]), where
-            assert gate("im3_slope").passes(ip["im3_slope"]) and gate("fund_slope").passes(ip["fund_slope"]), where
+            assert gate("im3_slope_reported").passes(ip["im3_slope"]) and gate("fund_slope").passes(ip["fund_slope"]), where
 
 
 def test_noise_cascade_reproduces_the_simulated_chain_nf(chain):

@@ -36,10 +36,9 @@ def test_every_row_and_gate_just_inside_passes_just_past_fails(name, row):
         assert row.margin(v) >= 0
     for v in past:
         assert not row.passes(v), (name, v, row.text())
-    # "just": the cases are a hair from the limit
-    lim = max(map(abs, row.limit)) if row.kind == "window" else abs(row.limit)
-    assert all(abs(abs(v) - lim) <= 1e-3 * max(lim, 1) + 1e-12 for v in ins + past
-               if row.kind != "window") or row.kind == "window"
+    # "just": every case lies within eps of the limit (of the nearer end of a window)
+    ends = row.limit if row.kind == "window" else (row.limit, -row.limit) if row.kind == "abs_max" else (row.limit,)
+    assert all(min(abs(v - e) for e in ends) <= row.eps() * (1 + 1e-9) for v in ins + past), (ins, past)
 
 
 @pytest.mark.parametrize("name,row", MATCH, ids=[n for n, _ in MATCH])
@@ -126,6 +125,8 @@ def test_kinds_and_bounds_are_stated(tmp_path):
         spec_mod.Limit.from_row("x", {"kind": "window", "bound": "inclusive", "limit": [3.5, 2.5]})
     with pytest.raises(SetupError, match="rel"):
         spec_mod.Limit.from_row("x", {"kind": "match", "bound": "inclusive", "limit": 0.1})
+    with pytest.raises(SetupError, match="relative_to must be larger or second"):
+        spec_mod.Limit.from_row("x", {"kind": "match", "bound": "inclusive", "limit": {"rel": 0.1}})
     w = spec_mod.Limit.from_row("x", {"kind": "window", "bound": "strict", "limit": [2.5, 3.5]})
     assert not w.passes(2.5) and w.passes(2.51) and not w.passes(3.5)
     assert w.text() == "2.5 < x < 3.5"
@@ -190,11 +191,11 @@ def test_attenuator_layout_estimate_tolerance(corner, diff, ok):
     assert estimate._tol_gate(corner).passes(diff) is ok
 
 
-@pytest.mark.parametrize("committed,refit,ok", [(10.0, 11.11, True), (10.0, 11.12, False), (10.0, 9.0, True),
+@pytest.mark.parametrize("committed,refit,ok", [(10.0, 11.0, True), (10.0, 11.01, False), (10.0, 9.0, True),
                                                 (10.0, 8.99, False), (2.0, 2.5, True), (2.0, 2.51, False),
                                                 (2.0, 1.5, True), (2.0, 1.49, False)])
 def test_attenuator_estimate_refit_tolerance(committed, refit, ok):
-    """10 % of the larger value, or 0.5 ohm where that is more."""
+    """10 % of the committed value, or 0.5 ohm where that is more."""
     from rx import estimate
     assert (estimate.stale({"vss_sh6": committed}, {"vss_sh6": refit}) == []) is ok
 
@@ -223,14 +224,13 @@ def test_register_written_levels(off, ok):
     from rx import bench as rx_bench
     from atten import cosim_bench, cosim
     for k in range(4):
-        want = rx_bench._levels(k, 1.2)
+        want = cosim.expected_levels(k)
         for net in rx_bench.CONTROL_NETS:
             got = dict(want)
             got[net] = want[net] + off
-            bad = rx_bench.level_errors(got, k)
+            bad = att_bench.level_errors(got, k)
             assert (bad == []) is ok, (k, net, bad)
-            exp = cosim.expected_levels(k)
-            assert cosim_bench.levels_pass({n: exp[n] + (off if n == net else 0.0) for n in exp}, exp) is ok
+            assert cosim_bench.levels_pass(got, k) is ok
 
 
 @pytest.mark.parametrize("field,value,ok", [
@@ -270,5 +270,5 @@ def test_touchstone_round_trip_of_non_reciprocal_data(tmp_path):
 
 def test_mim_extracted_once_tolerance():
     g = GATES["mim_extracted_once"]
-    assert g.passes(210.0, 200.0) and g.passes(190.5, 200.0)
-    assert not g.passes(210.6, 200.0) and not g.passes(189.9, 200.0)
+    assert g.passes(210.0, 200.0) and g.passes(190.0, 200.0)
+    assert not g.passes(210.1, 200.0) and not g.passes(189.9, 200.0)

@@ -226,11 +226,11 @@ def test_stale_estimate_is_named():
 
 @pytest.mark.covers("signoff:atten_reg:post_layout")
 def test_post_layout_register_held_each_setting(rx):
-    from rx import bench as rx_bench
+    from atten import bench as att_bench
     for c in rx["res"]["post"]["bench"]["conditions"]:
         assert sorted(int(k) for k in c["levels"]) == [0, 1, 2, 3]
         for k, lv in c["levels"].items():
-            assert rx_bench.level_errors(lv, int(k)) == [], (c["name"], k)
+            assert att_bench.level_errors(lv, int(k)) == [], (c["name"], k)
 
 
 @pytest.mark.covers("signoff:atten:extraction", "signoff:atten_reg:extraction", "signoff:rx_in:extraction")
