@@ -12,8 +12,15 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 STAMP   := $(VENV)/.installed
 
-.PHONY: all test venv check clean
+.PHONY: all main-job test venv check clean
+# The main job writes build/lna, build/atten, build/rx and publishes into the
+# block folders: one at a time per clone (a second one stops at once).
 all: $(STAMP) check
+	@mkdir -p build
+	@flock -n -E 75 build/.main_job.lock $(MAKE) --no-print-directory main-job; rc=$$?; \
+	  if [ $$rc = 75 ]; then echo "error: another main job is running in this clone (build/.main_job.lock)"; exit 2; fi; exit $$rc
+
+main-job:
 	PYTHONPATH=. $(PY) -m lna.flow
 	PYTHONPATH=. $(PY) -m atten.flow
 	PYTHONPATH=. $(PY) -m rx.flow
@@ -26,13 +33,16 @@ check:
 	@test -f "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" || { echo "error: IHP kit 'ihp-sg13g2' not found under PDK_ROOT=$$PDK_ROOT"; exit 2; }
 	@for t in ngspice klayout xschem iverilog vvp verilator; do command -v $$t >/dev/null || { echo "error: required tool '$$t' is not on PATH"; exit 2; }; done
 
+# pip is bounded by counts: 5 retries per download; its 60 s socket timeout
+# only guards a stalled connection.  Two runs in one clone build the venv
+# one after the other (flock), the second finds it built.
+PIP_BOUNDS := --retries 5 --timeout 60 --disable-pip-version-check
 venv: $(STAMP)
 $(STAMP): requirements.txt
 	@command -v $(PYTHON) >/dev/null || { echo "error: $(PYTHON) not found (Python >= 3.11 needed)"; exit 2; }
-	$(PYTHON) -m venv $(VENV)
-	$(PY) -m pip install -q --upgrade pip
-	$(PY) -m pip install -q -r requirements.txt
-	touch $(STAMP)
+	@command -v flock >/dev/null || { echo "error: required tool 'flock' (util-linux) is not on PATH"; exit 2; }
+	flock $(VENV).lock -c 'test $(STAMP) -nt requirements.txt || { $(PYTHON) -m venv $(VENV) && \
+	    $(PY) -m pip install -q $(PIP_BOUNDS) -r requirements.txt && touch $(STAMP); }'
 
 clean:
 	rm -rf build

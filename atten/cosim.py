@@ -2,8 +2,8 @@
 d_cosim + Verilator).
 
 * `build()` compiles atten/rtl/atten_reg.v with ngspice's `vlnggen` script
-  into build/atten/cosim/atten_reg.so (+ atten_reg_obj_dir/).  vlnggen exits 0
-  even when Verilator fails, so the .so is deleted first and must exist after.
+  into build/atten/cosim/<source hash>/atten_reg.so (+ atten_reg_obj_dir/).
+  vlnggen exits 0 even when Verilator fails, so the .so must exist after.
 * The d_cosim port order is Verilator's: it is read from the generated
   `atten_reg_obj_dir/inputs.h` / `outputs.h`, never assumed.  A vector port
   (gain_sel[1:0]) occupies msb..lsb consecutive digital pins.
@@ -30,7 +30,7 @@ import hashlib
 import os
 import re
 import shutil
-import subprocess
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -59,32 +59,37 @@ def vlnggen_script() -> Path:
     return script
 
 
-def build(builddir=BUILD, rtl=RTL, force: bool = False) -> Path:
-    """Compile `rtl` (top module = file stem) into builddir/<stem>.so with
-    vlnggen; reuse a previous build of the identical source unless force."""
+def build(builddir=BUILD, rtl=RTL) -> Path:
+    """Compile `rtl` (top module = file stem) with vlnggen into
+    builddir/<sha256 of the source, 16 hex>/<stem>.so and return it; a
+    finished build of the identical source is reused.  Runs in one clone
+    share builddir: each builds in a folder of its own and renames it into
+    place when finished (an entry, once there, never changes), so a run
+    never sees another's half-built library."""
     env.require_tool("verilator")
     script = vlnggen_script()
     rtl = Path(rtl).resolve()
-    bd = Path(builddir)
-    bd.mkdir(parents=True, exist_ok=True)
     stem = rtl.stem
-    so = bd / f"{stem}.so"
-    stamp = bd / f"{stem}.sha256"
-    digest = hashlib.sha256(rtl.read_bytes()).hexdigest()
-    if not force and so.is_file() and stamp.is_file() and stamp.read_text() == digest:
+    digest = hashlib.sha256(rtl.read_bytes()).hexdigest()[:16]
+    final = Path(builddir).resolve() / digest
+    so = final / f"{stem}.so"
+    if so.is_file():
         return so
-    so.unlink(missing_ok=True)
-    stamp.unlink(missing_ok=True)
-    shutil.rmtree(bd / f"{stem}_obj_dir", ignore_errors=True)
-    # the `--` stops ngspice from taking the Verilator options as its own
-    p = subprocess.run(["ngspice", "--", str(script), "-j", "0", str(rtl)], cwd=bd,
-                       env=env.tool_env(), capture_output=True, text=True, timeout=600)
-    (bd / "vlnggen.log").write_text(p.stdout + p.stderr)
-    if not so.is_file():   # vlnggen exits 0 even when Verilator failed
+    final.parent.mkdir(parents=True, exist_ok=True)
+    bd = Path(tempfile.mkdtemp(prefix=f".{digest}-", dir=final.parent))
+    # the `--` stops ngspice from taking the Verilator options as its own;
+    # -j: Verilator's build threads, one per run (orla/env.py)
+    p = env.run_tool(["ngspice", "--", script, "-j", str(env.threads()), rtl], bd, log=bd / "vlnggen.log")
+    if not (bd / so.name).is_file():   # vlnggen exits 0 even when Verilator failed
         tail = "\n".join((p.stdout + p.stderr).splitlines()[-15:])
         raise env.SetupError(f"vlnggen did not produce {so.name} (Verilator/g++ failed?), "
                              f"see {bd / 'vlnggen.log'}:\n{tail}")
-    stamp.write_text(digest)
+    try:
+        os.rename(bd, final)
+    except OSError:                    # another run finished the same build first: use it
+        if not so.is_file():
+            raise
+        shutil.rmtree(bd, ignore_errors=True)
     return so
 
 
@@ -244,9 +249,9 @@ class Result:
         return float(np.interp(t, self.vectors["time"], self.vectors[name]))
 
 
-def run(codes, workdir=None, period: float = 10e-9, extra_netlist: str = "", extra_save=(),
+def run(codes, workdir, period: float = 10e-9, extra_netlist: str = "", extra_save=(),
         header: str = "", vdd: float = VDD, settle: int = 2, tstep=None, tmax=None,
-        timeout: float = 600, so=None, reset_cycles: int = 2, where: str = "register co-simulation",
+        so=None, reset_cycles: int = 2, where: str = "register co-simulation",
         supplies=(), ref_ma=None) -> Result:
     """Build (if needed), write the deck, run the tran, sample each write.
     reset_cycles: idle cycles in reset before the first write (time for an
@@ -256,11 +261,11 @@ def run(codes, workdir=None, period: float = 10e-9, extra_netlist: str = "", ext
     and the current of the `supplies` sources against ref_ma when given
     (the register alone has no supply current: rails only)."""
     so = Path(so) if so else build()
-    wd = Path(workdir) if workdir else BUILD / "run"
+    wd = Path(workdir)
     wd.mkdir(parents=True, exist_ok=True)
     seq = write_sequence(codes, period, vdd, settle, reset_cycles)
     text = deck(seq, so, wd, extra_netlist, extra_save, vdd, tstep, tmax, header)
-    ngspice.run(text, wd, "cosim", timeout=timeout)
+    ngspice.run(text, wd, "cosim")
     opcheck.check_raw(wd / "op.raw", (0.0, vdd), f"{where}, op before the transient", supplies, ref_ma)
     opcheck.check_raw(wd / "cosim.raw", (0.0, vdd), f"{where}, transient t = 0")
     vecs = ngspice.load(wd / "cosim.raw")

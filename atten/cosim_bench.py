@@ -130,8 +130,8 @@ def small_signal(nl: dict, workdir, corner: str, mc_seed=None) -> dict:
     return {k: float(np.interp(F0_HZ, r["f_hz"], twoport.db20(r["s"][:, 1, 0]))) for k, r in per.items()}
 
 
-def transient(nl: dict, workdir, codes=CODES, corner: str = "tt", so=None, pin_dbm: float = PIN_DBM,
-              timeout: float = 900) -> cosim.Result:
+def transient(nl: dict, workdir, codes=CODES, corner: str = "tt", so=None,
+              pin_dbm: float = PIN_DBM) -> cosim.Result:
     wd = Path(workdir)
     header = bench.chain_deck(nl, wd, corner, ports=False, controls=False)
     extra = (f"* RF harness: 50-ohm source, {pin_dbm} dBm available at {F0_HZ / 1e9} GHz, 50-ohm load\n"
@@ -141,7 +141,7 @@ def transient(nl: dict, workdir, codes=CODES, corner: str = "tt", so=None, pin_d
     # view's design current, as the small-signal chain bench checks it
     return cosim.run(list(codes), workdir=wd, period=PERIOD, settle=SETTLE_CYCLES, reset_cycles=RESET_CYCLES,
                      header=header, extra_netlist=extra, extra_save=["rfout", "src", "lnaout"],
-                     tstep=TMAX, tmax=TMAX, timeout=timeout, so=so,
+                     tstep=TMAX, tmax=TMAX, so=so,
                      where=f"co-simulated chain (LNA schematic + attenuator + register) {corner} 27 C "
                            f"{bench.VDD_V:g} V", supplies=lna_bench.SUPPLIES, ref_ma=bench.lna_reference_ma())
 

@@ -34,7 +34,8 @@ import json
 import sys
 from pathlib import Path
 
-from lna.layout import L, PITCH, POLY_L, POLY_X0, SD_W, SD_X0, VIA_RULES, Builder, _klayout, guard_ring, ladder
+from lna.layout import L, PITCH, POLY_L, POLY_X0, SD_W, SD_X0, VIA_RULES, Builder, guard_ring, ladder
+from orla.pcells import klayout_db
 
 HERE = Path(__file__).parent
 CELL = "atten"
@@ -311,7 +312,7 @@ def build(sz: dict, db=None, fault: str | None = None):
     138 um), 'r1_6_missized' (the 6 dB bridge resistor 0.5 um narrower)."""
     if fault not in FAULTS:
         raise ValueError(f"unknown layout fault {fault!r} (known: {FAULTS[1:]})")
-    db = db or _klayout()
+    db = db or klayout_db()
     b = AttBuilder(db, CELL)
     secs = sz["sections"]
     X0 = 4.0                                       # left VSS rail 0..2, IN bus from X0

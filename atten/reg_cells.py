@@ -22,6 +22,7 @@ are the Q/Q_N of one flop, exact complements."""
 from __future__ import annotations
 
 import re
+import subprocess
 from pathlib import Path
 
 from orla import env, xschem
@@ -103,25 +104,31 @@ def write_verilog(path: Path, fault: str | None = None) -> Path:
 TB = HERE / "rtl" / "tb_atten_reg.v"
 
 
+def icarus(wd: Path, sources, flags=()) -> subprocess.CompletedProcess:
+    """Compile `sources` with iverilog (-g2005) into wd/tb.vvp and run it with
+    vvp; the bench's output is kept in wd/vvp.log.  No wall-clock limit: the
+    bench has no free-running clock, so it ends when its stimulus does.  A
+    compile error raises SetupError."""
+    for t in ("iverilog", "vvp"):
+        env.require_tool(t)
+    wd = Path(wd)
+    wd.mkdir(parents=True, exist_ok=True)
+    c = env.run_tool(["iverilog", "-g2005", *flags, "-o", "tb.vvp", *sources], wd)
+    if c.returncode or not (wd / "tb.vvp").exists():
+        raise env.SetupError(f"iverilog failed:\n{c.stdout[-1500:]}{c.stderr[-1500:]}")
+    return env.run_tool(["vvp", "-n", "tb.vvp"], wd, log=wd / "vvp.log")
+
+
 def simulate(workdir: Path, fault: str | None = None) -> dict:
     """The register's Icarus self-checking bench (atten/rtl/tb_atten_reg.v,
     the same one the RTL passes) on the standard-cell netlist with the kit's
     cell models.  Returns {"pass", "checks", "failures", "log"}; a compile
     error raises SetupError."""
-    import shutil
-    import subprocess
-    for t in ("iverilog", "vvp"):
-        env.require_tool(t)
     wd = Path(workdir).resolve()
     wd.mkdir(parents=True, exist_ok=True)
     v = write_verilog(wd / "atten_reg_cells.v", fault)
-    c = subprocess.run(["iverilog", "-g2005", "-o", "tb.vvp", str(TB), str(v), *map(str, cell_models())],
-                       cwd=wd, capture_output=True, text=True, timeout=120)
-    if c.returncode or not (wd / "tb.vvp").exists():
-        raise env.SetupError(f"iverilog failed on the cell netlist:\n{c.stdout[-1500:]}{c.stderr[-1500:]}")
-    p = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=wd, capture_output=True, text=True, timeout=120)
+    p = icarus(wd, [TB, v, *cell_models()])
     log = p.stdout + p.stderr
-    (wd / "vvp.log").write_text(log)
     ok = re.search(r"^PASS: (\d+) checks$", p.stdout, re.M)
     bad = re.search(r"^FAIL: (\d+) failures in (\d+) checks$", p.stdout, re.M)
     if not ok and not bad:

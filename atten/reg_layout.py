@@ -125,9 +125,9 @@ def build(db=None, fault=None):
     """The register alone as top cell `atten_reg`, with pins: signals on
     Metal3 at the track ends, VSS/VDDD on TopMetal1."""
     from atten.layout import AttBuilder, LAYERS
-    from lna.layout import _klayout
+    from orla.pcells import klayout_db
     LAYERS.setdefault("Metal3.pin", (30, 2))
-    db = db or _klayout()
+    db = db or klayout_db()
     b = AttBuilder(db, CELL)
     info = draw(b, 10.0, 10.0, fault)
     for net, (ty, xl, xr) in info["tracks"].items():

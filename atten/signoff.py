@@ -20,7 +20,7 @@ from pathlib import Path
 
 from orla import env, signoff
 from atten import layout, schematic
-from lna.layout import _klayout
+from orla.pcells import klayout_db
 from lna.signoff_flow import png
 
 HERE = Path(__file__).parent
@@ -57,7 +57,7 @@ def _kind(cell) -> str:
 def devices(gds: Path, sz: dict) -> dict:
     """Finger count and total gate width of every nmos PCell in the layout,
     matched one to one against the switches of the sizes."""
-    db = _klayout()
+    db = klayout_db()
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(CELL)
@@ -89,7 +89,7 @@ def area(gds: Path) -> dict:
     """Active area: bounding box of every device (nmos, rppd, rhigh PCells)
     and the guard rings (pSD drawn in the top cell); the sum of the device
     footprints beside it, and the block's bounding box."""
-    db = _klayout()
+    db = klayout_db()
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(CELL)

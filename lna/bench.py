@@ -235,7 +235,7 @@ def two_tone(sz: dict, workdir, pin_dbm: float, corner="tt", vdd=None, temp_c=27
                                          netlist=netlist_file), pin_dbm, klu=netlist_file is not None)
     # the extracted view's transient takes ~6 min alone on a runner core;
     # a shared 2-core runner (sign-off + other tests) may double it
-    wd = ngspice.run(deck, workdir, "twotone", timeout=600 if netlist_file is None else 1800)
+    wd = ngspice.run(deck, workdir, "twotone")
     op_check(Path(wd) / "op.raw", sz, workdir, corner, vdd, temp_c, sch, netlist_file is not None,
              what=f", two-tone {pin_dbm:+g} dBm")
     return two_tone_result(ngspice.load(Path(wd) / "tt.raw"), pin_dbm)

@@ -11,21 +11,11 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
-import sys
 from pathlib import Path
 
+from orla.pcells import klayout_db
+
 HERE = Path(__file__).parent
-
-
-def _klayout():
-    k = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/klayout/python"
-    for p in (k, k / "pycell4klayout-api/source/python"):
-        if str(p) not in sys.path:
-            sys.path.append(str(p))
-    import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401
-    return db
 
 
 L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "Metal1": (8, 0), "Via1": (19, 0),
@@ -225,7 +215,7 @@ def build(sz: dict, db=None, spirals: bool = True, fault: str | None = None):
     their terminals (nlg, g1, ns, nd) as extra pins: the copy used for
     parasitic extraction, whose spirals are then re-attached as lumped models
     at exactly those terminals."""
-    db = db or _klayout()
+    db = db or klayout_db()
     b = Builder(db)
     sp = sz["spirals"]
     info = {}

@@ -6,7 +6,7 @@ import json
 import sys
 from pathlib import Path
 
-from lna.layout import _klayout
+from orla.pcells import klayout_db
 
 CONDUCTORS = [("Cont", (6, 0)), ("Metal1", (8, 0)), ("Via1", (19, 0)), ("Metal2", (10, 0)),
               ("Via2", (29, 0)), ("Metal3", (30, 0)), ("Via3", (49, 0)), ("Metal4", (50, 0)), ("Via4", (66, 0)),
@@ -22,7 +22,7 @@ def _kind(cell) -> str:
 def _m1_device(ly, top, w_um: float, ng: int):
     """The Activ region of the transistor that is M1, found by measuring every
     nmos cell: gate count = ng and total gate width = W."""
-    db = _klayout()
+    db = klayout_db()
     for inst in top.each_inst():
         c = inst.cell
         if _kind(c) != "nmos":
@@ -38,7 +38,7 @@ def _m1_device(ly, top, w_um: float, ng: int):
 def guard_ring(gds: Path, cell: str, m1: dict) -> dict:
     """M1's Activ must lie inside a hole of one closed ptap (Activ and pSD)
     polygon, and that ring's Metal1 must be on the net labelled VSS."""
-    db = _klayout()
+    db = klayout_db()
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(cell)
@@ -90,7 +90,7 @@ def area(gds: Path, cell: str) -> dict:
     device other than the spirals (transistors with their guard rings, MIM
     capacitors, resistors): the core a second block could not overlap.  The
     sum of the device footprints is reported beside it."""
-    db = _klayout()
+    db = klayout_db()
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(cell)

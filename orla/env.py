@@ -1,9 +1,31 @@
-"""Tool and PDK checks.  Every flow entry point calls `require()` first so a
-missing tool or kit stops with a message that names what is missing."""
+"""Tool and PDK checks, and how every tool process is run.
+
+Every flow entry point calls `require()` first so a missing tool or kit
+stops with a message that names what is missing.
+
+Every simulator and sign-off process (ngspice, xschem, KLayout DRC/LVS,
+kpex, Verilator, Icarus) is started by `run_tool()`:
+  * with `tool_env()`: the IHP kit forced, and one thread per run forced
+    (OMP_NUM_THREADS=1 whatever the caller inherited: the kit's OSDI models
+    are OpenMP code, and two runs sharing two cores otherwise spin);
+  * inside one of `slots()` machine-wide slots (`slot()`: a lock file per
+    slot in one folder of the system's temporary directory, so pytest, the
+    background sign-off, the main job and a second clone all count against
+    the same cap; a process that dies releases its slot with its file);
+  * without a wall-clock limit: a result is never decided by how long a run
+    took.  What bounds a run is counted: ngspice's iteration limits and
+    sweep points (`orla/ngspice.py`), retry counts, sample counts; a tool
+    that hangs is bounded by CI's own job limit.
+Tools that take a thread count get `threads()`."""
 from __future__ import annotations
 
+import contextlib
+import fcntl
 import os
 import shutil
+import subprocess
+import tempfile
+import time
 from pathlib import Path
 
 PDK_NAME = "ihp-sg13g2"
@@ -51,17 +73,103 @@ def tool_env() -> dict:
     e["PDK_ROOT"] = str(pdk_root())
     e["PDK"] = PDK_NAME
     e["KLAYOUT_PATH"] = str(kit() / "libs.tech" / "klayout")
-    # parallel benches run one ngspice per core: keep each single-threaded
-    e.setdefault("OMP_NUM_THREADS", "1")
-    e.setdefault("OMP_WAIT_POLICY", "passive")   # idle OpenMP threads must not spin on shared cores
+    # one thread per run, forced: an inherited OMP_NUM_THREADS must not win
+    n = str(threads())
+    e["OMP_NUM_THREADS"] = n
+    e["OPENBLAS_NUM_THREADS"] = n                # numpy inside kpex's Python
+    e["OMP_WAIT_POLICY"] = "passive"             # idle OpenMP threads must not spin on shared cores
     return e
 
 
-def jobs() -> int:
-    """Parallel simulator processes.  Measured here: up to 4 concurrent
-    ngspice runs scale; 8 on an 8-core machine ran 40x slower per run."""
+THREADS_PER_RUN = 1
+MAX_SLOTS = 4          # measured here: up to 4 concurrent ngspice runs scale on 8 cores
+
+
+def threads() -> int:
+    """Threads one tool run may use (ngspice's OpenMP, KLayout DRC's
+    `threads`, Verilator's build, kpex): one; the machine's cores are shared
+    out as slots, one run each."""
+    return THREADS_PER_RUN
+
+
+def cores() -> int:
+    """Cores this process may run on (its affinity mask, e.g. `taskset`)."""
     try:
-        n = len(os.sched_getaffinity(0))
+        return len(os.sched_getaffinity(0))
     except AttributeError:
-        n = os.cpu_count() or 2
-    return max(1, min(n, 4))
+        return os.cpu_count() or 1
+
+
+def slots() -> int:
+    """Machine-wide cap on concurrent simulator and sign-off processes: one
+    per core, at most MAX_SLOTS."""
+    return max(1, min(cores(), MAX_SLOTS))
+
+
+def jobs() -> int:
+    """Worker threads of a Python pool of tool runs: as many as there are
+    slots (the slots, not the pool, cap the processes)."""
+    return slots()
+
+
+def slot_dir() -> Path:
+    """The folder of the slot lock files: one per user on the machine
+    ($ORLA_SLOT_DIR overrides it, for a test that needs a cap of its own)."""
+    d = Path(os.environ.get("ORLA_SLOT_DIR") or Path(tempfile.gettempdir()) / f"orla-slots-{os.getuid()}")
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+POLL_S = 0.005         # how often the waiting run looks for a free slot (not a limit)
+
+
+@contextlib.contextmanager
+def slot(n: int | None = None):
+    """Hold one of the machine's `slots()` while the body runs.  A slot is an
+    exclusive flock on `slot_dir()/slot<k>`; the kernel drops it when the
+    holder's file is closed or its process dies, so no slot is ever leaked.
+    Waits without limit until one is free.
+
+    Fair between processes: a run that finds no free slot waits inside a
+    turnstile (a blocking flock on `slot_dir()/turnstile`), and every run
+    passes the turnstile before it takes a slot.  A pool that frees a slot
+    and at once wants another therefore queues behind the run already
+    waiting (the background sign-off behind pytest's pools, or the other
+    way round) instead of taking the slot back before the waiter looks."""
+    n = n or slots()
+    d = slot_dir()
+    with open(d / "turnstile", "a") as turn:
+        fcntl.flock(turn, fcntl.LOCK_EX)
+        held = None
+        while held is None:
+            for k in range(n):
+                f = open(d / f"slot{k}", "a")
+                try:
+                    fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    f.close()
+                    continue
+                held = (k, f)
+                break
+            else:
+                time.sleep(POLL_S)
+        fcntl.flock(turn, fcntl.LOCK_UN)
+    k, f = held
+    try:
+        yield k
+    finally:
+        fcntl.flock(f, fcntl.LOCK_UN)
+        f.close()
+
+
+def run_tool(cmd: list, cwd, log: Path | None = None, merge_stderr: bool = False,
+             env: dict | None = None) -> subprocess.CompletedProcess:
+    """Run one simulator or sign-off process: `tool_env()` (or `env`), inside
+    a machine-wide slot, no wall-clock limit.  stdout and stderr are captured
+    (merged into stdout with merge_stderr); `log` gets them too."""
+    with slot():
+        p = subprocess.run([str(c) for c in cmd], cwd=cwd, env=env or tool_env(), text=True,
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT if merge_stderr else subprocess.PIPE)
+    if log is not None:
+        Path(log).write_text(p.stdout + (p.stderr or ""))
+    return p

@@ -6,10 +6,10 @@ SimulationError with the log tail, so no bench can report a number it did not
 measure."""
 from __future__ import annotations
 
+import contextlib
+import fcntl
 import re
 import shutil
-import subprocess
-import threading
 from pathlib import Path
 
 import numpy as np
@@ -53,35 +53,67 @@ def models(corner: str, mismatch: bool = False) -> str:
     return MODELS_HEADER.format(mos=mos, cap=cap, res=res)
 
 
-# at most env.jobs() ngspice processes of this Python process at once, however
-# the thread pools above nest (a pool of conditions whose IIP3 runs its levels
-# side by side): more only share the cores, and the timeout counts wall time
-_SLOTS = threading.BoundedSemaphore(env.jobs())
+# What bounds a run is counted, never timed (orla/env.py): every deck gets
+# ngspice's iteration limits written out (the values are ngspice 45's own
+# defaults, so results are those of a deck without the line), and its sweeps
+# set their own point counts.  A DC point that needs more than ITL1 Newton
+# iterations falls to gmin stepping (GMINSTEPS) and source stepping
+# (SRCSTEPS), then fails ("gmin/source stepping failed"); a transient time
+# point that needs more than ITL4 iterations halves its step, and below
+# ngspice's minimum step the run stops ("timestep too small").  Both are
+# fatal below.  No deck may set these itself.
+LIMITS = {"itl1": 100, "itl2": 50, "itl4": 10, "gminsteps": 1, "srcsteps": 1}
+LIMITS_LINE = ".options " + " ".join(f"{k}={v}" for k, v in LIMITS.items())
+_OWN_LIMIT = re.compile(r"^\s*\.?options?\b.*\b(" + "|".join(LIMITS) + r")\s*=", re.I | re.M)
 
 
-def run(deck: str, workdir, name: str = "deck", timeout: float = 600) -> Path:
-    """Write `deck` into workdir/name.cir, run ngspice in batch, return workdir.
-    Raises SimulationError on a fatal message, non-zero exit or timeout
-    (counted from the process start, not from the wait for a free slot)."""
+def with_limits(deck: str) -> str:
+    """The deck with LIMITS_LINE after its title line (a SPICE deck's first
+    line is its title, whatever it holds)."""
+    if _OWN_LIMIT.search(deck):
+        raise SimulationError("a deck sets an ngspice iteration limit itself: "
+                              f"the limits are orla.ngspice.LIMITS ({LIMITS_LINE})")
+    title, _, rest = deck.partition("\n")
+    return f"{title}\n{LIMITS_LINE}\n{rest}"
+
+
+def run(deck: str, workdir, name: str = "deck") -> Path:
+    """Write `deck` (with the iteration limits) into workdir/name.cir, run
+    ngspice in batch in a machine-wide slot (orla/env.py), return workdir.
+    Raises SimulationError on a fatal message or a non-zero exit, and when
+    another run is using the same folder (each worker has its own)."""
     root = env.require("ngspice")
     wd = Path(workdir)
     wd.mkdir(parents=True, exist_ok=True)
-    shutil.copy(root / env.PDK_NAME / "libs.tech/ngspice/.spiceinit", wd / ".spiceinit")
-    cir = wd / f"{name}.cir"
-    cir.write_text(deck)
-    try:
-        with _SLOTS:
-            p = subprocess.run(["ngspice", "-b", cir.name], cwd=wd, env=env.tool_env(),
-                               capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        raise SimulationError(f"ngspice timed out after {timeout} s on {cir}") from e
-    log = p.stdout + p.stderr
-    (wd / f"{name}.log").write_text(log)
+    with _own_folder(wd):
+        shutil.copy(root / env.PDK_NAME / "libs.tech/ngspice/.spiceinit", wd / ".spiceinit")
+        cir = wd / f"{name}.cir"
+        cir.write_text(with_limits(deck))
+        p = env.run_tool(["ngspice", "-b", cir.name], wd)
+        log = p.stdout + p.stderr
+        (wd / f"{name}.log").write_text(log)
     bad = [l for l in log.splitlines() if _FATAL.search(l) and "warning" not in l.lower()]
     if p.returncode != 0 or bad:
         tail = "\n".join((bad or log.splitlines())[-15:])
         raise SimulationError(f"ngspice failed on {cir} (exit {p.returncode}):\n{tail}")
     return wd
+
+
+@contextlib.contextmanager
+def _own_folder(wd: Path):
+    """An exclusive lock on wd/.run.lock for the run: a second run in the
+    same folder at the same time (two workers sharing a run folder, in this
+    process or another) is an error, not a silent overwrite."""
+    f = open(wd / ".run.lock", "a")
+    try:
+        try:
+            fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            raise SimulationError(f"run folder {wd} is in use by another run: every worker needs a "
+                                  "folder of its own") from None
+        yield
+    finally:
+        f.close()
 
 
 def load(path) -> dict:

@@ -15,6 +15,7 @@ Facts these wrappers rely on (see TOOLCHAIN.md in the shared folder beside the r
 """
 from __future__ import annotations
 
+import fcntl
 import os
 import re
 import shutil
@@ -23,9 +24,8 @@ import time
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
-from orla.env import SetupError, kit, tool_env
+from orla.env import SetupError, kit, run_tool, threads
 
-PY312 = "3.12.1"
 
 
 def layout_png(gds: Path, path: Path, box=None, size=(1200, 1100)) -> Path:
@@ -45,14 +45,7 @@ def layout_png(gds: Path, path: Path, box=None, size=(1200, 1100)) -> Path:
     return Path(path)
 
 
-def _pyenv_root() -> Path:
-    """$PYENV_ROOT, else ~/.pyenv; with HOME empty or elsewhere (CI), the
-    user's own home directory from the password database."""
-    if os.environ.get("PYENV_ROOT"):
-        return Path(os.environ["PYENV_ROOT"])
-    import pwd
-    homes = [Path.home(), Path(pwd.getpwuid(os.getuid()).pw_dir)]
-    return next((h / ".pyenv" for h in homes if (h / ".pyenv").is_dir()), homes[0] / ".pyenv")
+DRC_RETRIES = 2                   # a KLayout crash (no merged report) is retried this often
 KPEX_VERSION = "0.6.12"          # `pip index versions klayout-pex` with Python 3.12 here
 
 
@@ -69,12 +62,12 @@ def _python_exe() -> str:
     return exe
 
 
-def _run(cmd: list, run_dir: Path, log_name: str, timeout: float) -> subprocess.CompletedProcess:
-    """Run `cmd` in `run_dir` with the IHP environment; keep stdout+stderr in a log."""
+def _run(cmd: list, run_dir: Path, log_name: str) -> subprocess.CompletedProcess:
+    """Run `cmd` in `run_dir` with the IHP environment, in a machine-wide slot
+    and without a wall-clock limit (orla/env.py); keep stdout+stderr in a log."""
     run_dir.mkdir(parents=True, exist_ok=True)
     t0 = time.time()
-    p = subprocess.run([str(c) for c in cmd], cwd=run_dir, env=tool_env(), text=True,
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=timeout)
+    p = run_tool(cmd, run_dir, merge_stderr=True)
     (run_dir / log_name).write_text(f"$ {' '.join(map(str, cmd))}\n{p.stdout}\n"
                                     f"# exit {p.returncode} after {time.time() - t0:.1f} s\n")
     return p
@@ -99,7 +92,7 @@ def parse_lyrdb(path: Path) -> dict:
 
 
 # --------------------------------------------------------------------------- DRC
-def run_drc(gds: Path, cell: str, run_dir: Path, timeout: float = 1800) -> dict:
+def run_drc(gds: Path, cell: str, run_dir: Path) -> dict:
     """Run the kit's full KLayout DRC deck on `cell` of `gds`.
 
     Two runs of `libs.tech/klayout/tech/drc/run_drc.py` with $PYTHON_EXE:
@@ -129,14 +122,14 @@ def run_drc(gds: Path, cell: str, run_dir: Path, timeout: float = 1800) -> dict:
         want = "*_full.lyrdb" if sub == "main" else "*_density.lyrdb"
         # the merged report exists only when every part of the deck ran; KLayout
         # crashed here (exit 11, in the maximal deck, twice in a row once, on
-        # 8 threads; the same GDS then ran clean): at most 4 threads, two
-        # retries, then an error
-        from orla.env import jobs
-        for attempt in (1, 2, 3):
+        # 8 threads; the same GDS then ran clean): DRC_RETRIES more tries,
+        # then an error.  `--density_thr` is the thread count of every part
+        # of the deck (not only density): one run, one slot, threads().
+        for attempt in range(1 + DRC_RETRIES):
             if d.exists():
                 shutil.rmtree(d)
             p = _run([py, deck, f"--path={gds}", f"--topcell={cell}", f"--run_dir={d}", flag,
-                      f"--density_thr={jobs()}"], run_dir, f"drc_{sub}.out", timeout)
+                      f"--density_thr={threads()}", "--mp=1"], run_dir, f"drc_{sub}.out")
             dbs = sorted(d.glob(want))
             if dbs:
                 break
@@ -227,8 +220,7 @@ def _subckt_ports(path: Path, cell: str):
     return None
 
 
-def run_lvs(gds: Path, netlist: Path, cell: str, run_dir: Path, timeout: float = 1800,
-            extra_args: tuple = ()) -> dict:
+def run_lvs(gds: Path, netlist: Path, cell: str, run_dir: Path, extra_args: tuple = ()) -> dict:
     """Run the kit's LVS (`libs.tech/klayout/tech/lvs/run_lvs.py`) with $PYTHON_EXE:
     ``--layout=GDS --netlist=NETLIST --topcell=CELL --run_dir=RUN_DIR --run_mode=deep``
     (+ `extra_args`, e.g. ``("--ignore_top_ports_mismatch",)``).
@@ -252,7 +244,7 @@ def run_lvs(gds: Path, netlist: Path, cell: str, run_dir: Path, timeout: float =
         shutil.rmtree(run_dir)
     deck = kit() / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
     p = _run([_python_exe(), deck, f"--layout={gds}", f"--netlist={netlist}", f"--topcell={cell}",
-              f"--run_dir={run_dir}", "--run_mode=deep", *extra_args], run_dir, "lvs.out", timeout)
+              f"--run_dir={run_dir}", "--run_mode=deep", *extra_args], run_dir, "lvs.out")
     logs = sorted(run_dir.glob("lvs_run_*.log"))
     if not logs:
         raise SignoffError(f"LVS wrote no lvs_run_*.log in {run_dir} (exit {p.returncode}); "
@@ -296,54 +288,89 @@ def run_lvs(gds: Path, netlist: Path, cell: str, run_dir: Path, timeout: float =
 
 
 # --------------------------------------------------------------------------- PEX
-def python312() -> Path:
-    """The Python 3.12 that klayout-pex needs: `pyenv prefix 3.12.1`, else
-    $PYENV_ROOT (default ~/.pyenv)/versions/3.12.1/bin/python, else
-    python3.12 on PATH.  Raises SetupError naming it."""
+KPEX_PY_MIN = (3, 12)     # klayout-pex needs Python 3.12 or newer
+PIP_BOUNDS = ("--retries", "5", "--timeout", "60")   # pip: 5 retries; 60 s guards a stalled connection only
+
+
+def _version(py) -> tuple | None:
+    """(major, minor) of a Python executable, None if it does not run."""
+    try:
+        r = subprocess.run([str(py), "-c", "import sys, venv, ensurepip; print(*sys.version_info[:2])"],
+                           text=True, capture_output=True)
+    except OSError:
+        return None
+    return tuple(map(int, r.stdout.split())) if r.returncode == 0 and r.stdout.strip() else None
+
+
+def _pyenv_roots() -> list:
+    """pyenv installations found without HOME or PYENV_ROOT: $PYENV_ROOT when
+    it is set, and the root of every pyenv whose `shims` or `bin` folder is on
+    PATH (the shims hold their root themselves, so a user's PATH names it)."""
+    roots = [Path(os.environ["PYENV_ROOT"])] if os.environ.get("PYENV_ROOT") else []
+    for entry in os.environ.get("PATH", "").split(os.pathsep):
+        e = Path(entry)
+        if e.name in ("shims", "bin") and (e.parent / "versions").is_dir():
+            roots.append(e.parent)
+    exe = shutil.which("pyenv")
+    if exe and (Path(exe).resolve().parent.parent / "versions").is_dir():
+        roots.append(Path(exe).resolve().parent.parent)
+    return list(dict.fromkeys(r.resolve() for r in roots))
+
+
+def kpex_python() -> Path:
+    """A Python for klayout-pex (3.12 or newer), found from PATH alone:
+    pyenv's 3.12.x first (the version the extraction was set up with), then
+    `python3.12`, then any newer one (pyenv's, `python3.13`, `python3`).  The
+    attenuator's extraction (R and CC) was identical line for line under
+    pyenv's 3.12.1 and Debian 13's 3.13.5 with the same kpex.  `.ci/run`
+    installs Debian's python3 and python3-venv when none is found.  Raises
+    SetupError naming what was looked at."""
     cands = []
-    root_pyenv = _pyenv_root() / "bin" / "pyenv"
-    pyenv = shutil.which("pyenv") or (str(root_pyenv) if root_pyenv.exists() else None)
-    if pyenv:
-        try:
-            pre = subprocess.run([pyenv, "prefix", PY312], text=True, capture_output=True, timeout=30)
-            if pre.returncode == 0 and pre.stdout.strip():
-                cands.append(Path(pre.stdout.strip().splitlines()[0]) / "bin" / "python")
-        except (OSError, subprocess.TimeoutExpired):
-            pass
-    fallback = _pyenv_root() / "versions" / PY312 / "bin" / "python"
-    cands.append(fallback)
-    if shutil.which("python3.12"):
-        cands.append(Path(shutil.which("python3.12")))
+    for root in _pyenv_roots():
+        for v in sorted((root / "versions").glob("3.*"),
+                        key=lambda d: [int(x) if x.isdigit() else -1 for x in d.name.split(".")]):
+            cands.append(v / "bin" / "python")
+    cands += [Path(w) for w in (shutil.which(n) for n in ("python3.12", "python3.13", "python3")) if w]
+    found = []
     for c in cands:
-        if c.is_file():
-            return c
-    raise SetupError(f"Python {PY312} for klayout-pex not found (looked at `pyenv prefix {PY312}` and "
-                     f"{fallback} and python3.12 on PATH); install it with `pyenv install {PY312}`.")
+        if c.is_file() and (v := _version(c)) and v >= KPEX_PY_MIN:
+            found.append((v != KPEX_PY_MIN, c))
+    if found:
+        return min(found, key=lambda x: x[0])[1]
+    raise SetupError("no Python >= 3.12 with venv for klayout-pex: looked at pyenv's versions "
+                     f"({', '.join(map(str, _pyenv_roots())) or 'no pyenv on PATH'}) and python3.12, "
+                     "python3.13, python3 on PATH; install one (Debian: apt-get install python3 python3-venv).")
 
 
 def setup_kpex_venv(venv: Path) -> Path:
-    """Create (if missing) a Python 3.12 venv at `venv` with
-    klayout-pex==KPEX_VERSION and return the path of its `kpex` executable.
-    Idempotent: an existing venv with `kpex` is reused (about 30 s to build)."""
+    """Create (if missing) a venv at `venv` with klayout-pex==KPEX_VERSION
+    and return the path of its `kpex` executable.  An existing venv with
+    `kpex` is reused (about 30 s to build); runs in one clone share it, so
+    it is built under an exclusive lock (`venv`.lock), and only a finished
+    build leaves `kpex` in place."""
     venv = Path(venv).resolve()
     kpex = venv / "bin" / "kpex"
-    if kpex.is_file():
-        return kpex
-    py = python312()
-    if not (venv / "bin" / "python").is_file():
-        r = subprocess.run([str(py), "-m", "venv", str(venv)], text=True, capture_output=True)
-        if r.returncode:
-            raise SetupError(f"could not create venv {venv} with {py}: {r.stderr.strip()}")
-    r = subprocess.run([str(venv / "bin" / "python"), "-m", "pip", "install", "-q",
-                        f"klayout-pex=={KPEX_VERSION}"], text=True, capture_output=True)
-    if r.returncode or not kpex.is_file():
-        raise SetupError(f"pip install klayout-pex=={KPEX_VERSION} into {venv} failed:\n"
-                         f"{r.stdout[-2000:]}{r.stderr[-2000:]}")
+    venv.parent.mkdir(parents=True, exist_ok=True)
+    with open(venv.with_name(venv.name + ".lock"), "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)           # another run building it: wait for it
+        if kpex.is_file():
+            return kpex
+        py = kpex_python()
+        if not (venv / "bin" / "python").is_file():
+            r = subprocess.run([str(py), "-m", "venv", str(venv)], text=True, capture_output=True)
+            if r.returncode:
+                raise SetupError(f"could not create venv {venv} with {py}: {r.stderr.strip()}")
+        r = subprocess.run([str(venv / "bin" / "python"), "-m", "pip", "install", "-q", *PIP_BOUNDS,
+                            "--disable-pip-version-check", f"klayout-pex=={KPEX_VERSION}"],
+                           text=True, capture_output=True)
+        if r.returncode or not kpex.is_file():
+            raise SetupError(f"pip install klayout-pex=={KPEX_VERSION} into {venv} failed:\n"
+                             f"{r.stdout[-2000:]}{r.stderr[-2000:]}")
     return kpex
 
 
 def run_pex(gds: Path, cdl: Path, cell: str, out_dir: Path, kpex: Path,
-            mode: str = "RC", timeout: float = 1800) -> Path:
+            mode: str = "RC") -> Path:
     """Run kpex's 2.5D engine:
     ``kpex extract --pdk ihp-sg13g2 --gds GDS --schematic CDL --cell CELL
     --out-dir OUT_DIR --2.5D --mode RC -o OUT_DIR/CELL.pex.spice``.
@@ -357,8 +384,9 @@ def run_pex(gds: Path, cdl: Path, cell: str, out_dir: Path, kpex: Path,
     if out.exists():
         out.unlink()
     env_cmd = [str(kpex), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--schematic", str(cdl),
-               "--cell", cell, "--out-dir", str(out_dir), "--2.5D", "--mode", mode, "-o", str(out)]
-    p = _run(env_cmd, out_dir, "kpex.out", timeout)
+               "--cell", cell, "--out-dir", str(out_dir), "--2.5D", "--mode", mode, "-o", str(out),
+               "--threads", str(threads())]
+    p = _run(env_cmd, out_dir, "kpex.out")
     if not out.is_file() or out.stat().st_size == 0:
         tail = "\n".join(p.stdout.splitlines()[-15:])
         raise SignoffError(f"kpex wrote no netlist {out} (exit {p.returncode}); log {out_dir / 'kpex.out'}:"

@@ -31,7 +31,8 @@ from pathlib import Path
 from atten import layout as att_layout, reg_cells, reg_layout
 from atten.layout import LAYERS, AttBuilder
 from lna import layout as lna_layout
-from lna.layout import _klayout, tm2_to_tm1
+from lna.layout import tm2_to_tm1
+from orla.pcells import klayout_db
 
 HERE = Path(__file__).parent
 ROOT = HERE.parent
@@ -91,7 +92,7 @@ def build(lna_sz: dict, att_sz: dict, core: bool = False, fault: str | None = No
     LNA's edge with pin `lna_out`, the VSS trunk there with pin `VSS`."""
     if fault not in FAULTS:
         raise ValueError(f"unknown layout fault {fault!r} (known: {FAULTS[1:]})")
-    db = _klayout()
+    db = klayout_db()
     b = AttBuilder(db, REST_CELL if rest else CELL)
     # ---- LNA at the origin, its RFOUT pin becomes an internal node
     lb, linfo = lna_layout.build(lna_sz, db, spirals=not core)

@@ -20,47 +20,45 @@ def root():
 _LNA_SIGNOFF = {}
 
 
-def pytest_collection_modifyitems(session, config, items):
+@pytest.fixture(scope="session", autouse=True)
+def _start_lna_signoff(request, tmp_path_factory):
     """Start the LNA's sign-off flow (layout, DRC, LVS, RC extraction,
-    post-layout benches, MC 8) right after collection, in the background,
-    when a collected test needs it: its extraction runs single-threaded for
-    about 20 minutes on a 2-core runner, and the other tests use the second
-    core meanwhile (measured on 2 cores: 68 min for the suite with the flow
-    run in line)."""
-    import shutil
+    post-layout benches, MC 8) at the start of the session, in the
+    background, when a collected test needs it: its extraction runs
+    single-threaded for about 20 minutes on a 2-core runner, and the other
+    tests use the second core meanwhile (measured on 2 cores: 68 min for the
+    suite with the flow run in line).  It writes into this session's own
+    folder (pytest's numbered temporary folder), and its tool runs share the
+    machine-wide slots with the tests' (orla/env.py)."""
     import subprocess
     import time
-    if config.getoption("collectonly") or not any("lna_signoff" in getattr(it, "fixturenames", ())
-                                                   for it in items):
+    if not any("lna_signoff" in getattr(it, "fixturenames", ()) for it in request.session.items):
+        yield
         return
-    wd = ROOT / "build" / "tests" / "lna_signoff"
-    if wd.exists():
-        shutil.rmtree(wd)
-    wd.mkdir(parents=True)
+    wd = tmp_path_factory.mktemp("lna_signoff")
     log = open(wd / "flow.log", "w")
     _LNA_SIGNOFF.update(wd=wd, log=log, t0=time.time(), p=subprocess.Popen(
         [sys.executable, "-m", "lna.signoff_flow", "--out", str(wd / "s"), "--mc", "8"],
         cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)), stdout=log, stderr=subprocess.STDOUT))
-
-
-def pytest_sessionfinish(session, exitstatus):
-    p = _LNA_SIGNOFF.get("p")
-    if p is not None and p.poll() is None:
+    yield
+    p = _LNA_SIGNOFF["p"]
+    if p.poll() is None:
         p.kill()
+        p.wait()
 
 
 @pytest.fixture(scope="session")
 def lna_signoff():
     """The LNA's sign-off flow started at session start: tests/test_signoff_lna.py
     checks it, and the whole block's post-layout view (tests/test_rx.py) uses
-    its extraction."""
+    its extraction.  Waited for without a limit: CI's job limit bounds it."""
     import json
     import time
     from timing import TIMES
     if "p" not in _LNA_SIGNOFF:
         pytest.fail("the LNA sign-off flow was not started")
     p, wd = _LNA_SIGNOFF["p"], _LNA_SIGNOFF["wd"]
-    rc = p.wait(timeout=4000)
+    rc = p.wait()
     _LNA_SIGNOFF["log"].close()
     out = (wd / "flow.log").read_text()
     print(out[-6000:])

@@ -8,41 +8,16 @@ from __future__ import annotations
 
 import json
 import re
-import sys
 from pathlib import Path
 
 from orla.env import kit
+from orla.pcells import klayout_db
 
 # layers (GDS layer, datatype) of IHP SG13G2
 ACTIV, GATPOLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
 METAL1, METAL1_TXT, METAL1_SLIT = (8, 0), (8, 25), (8, 24)
 TM1, TM1_PIN, TM1_TXT = (126, 0), (126, 2), (126, 25)
 IND_PIN, IND_TXT = (27, 2), (27, 25)
-
-
-def klayout_db():
-    """klayout.db with the kit's SG13_dev PCell library registered.
-
-    The kit's library writes each preprocessed PCell module to a fixed name
-    in the temporary folder (`<tmp>/<module>_pre.py`) and deletes it again on
-    import: two processes importing it at once were seen here to fail with
-    FileNotFoundError.  The first import is therefore done with a private
-    temporary folder."""
-    pylib = kit() / "libs.tech" / "klayout" / "python"
-    for p in (pylib, pylib / "pycell4klayout-api" / "source" / "python"):
-        if str(p) not in sys.path:
-            sys.path.append(str(p))
-    import klayout.db as db
-    if "sg13g2_pycell_lib" not in sys.modules:
-        import tempfile
-        saved = tempfile.tempdir
-        with tempfile.TemporaryDirectory(prefix="sg13g2_pycell_") as private:
-            tempfile.tempdir = private
-            try:
-                import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
-            finally:
-                tempfile.tempdir = saved
-    return db
 
 
 class Cell:

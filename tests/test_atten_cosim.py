@@ -16,14 +16,14 @@ HI, LO = 1.1, 0.1
 
 
 @pytest.fixture(scope="module")
-def result():
+def result(tmp_path_factory):
     try:
         env.require("ngspice", "verilator")
         cosim.vlnggen_script()
     except env.SetupError as e:
         pytest.fail(str(e))
     t0 = time.time()
-    r = cosim.run(CODES, workdir=cosim.BUILD / "test_run", period=10e-9)
+    r = cosim.run(CODES, workdir=tmp_path_factory.mktemp("cosim_run"), period=10e-9)
     TIMES.append(("atten register co-sim (4 writes, + Verilator build if RTL changed)", time.time() - t0))
     return r
 
@@ -77,18 +77,19 @@ def test_missing_verilator_is_named(monkeypatch, tmp_path):
         cosim.build(tmp_path / "b")
 
 
-def test_failed_build_is_an_error(result):
-    bad = cosim.BUILD / "bad_src" / "atten_reg.v"
+def test_failed_build_is_an_error(result, tmp_path):
+    bad = tmp_path / "src" / "atten_reg.v"
     bad.parent.mkdir(parents=True, exist_ok=True)
     bad.write_text("module atten_reg(input clk); this is not verilog\nendmodule\n")
     with pytest.raises(env.SetupError, match="did not produce atten_reg.so"):
-        cosim.build(cosim.BUILD / "bad", rtl=bad, force=True)
+        cosim.build(tmp_path / "bad", rtl=bad)
+    assert not list((tmp_path / "bad").glob("*/atten_reg.so")), "a failed build left a library in the cache"
 
 
-def test_caller_netlist_and_vectors(result):
+def test_caller_netlist_and_vectors(result, tmp_path):
     """The hook the RF bench will use: extra analog netlist on the control
     nodes plus extra saved vectors (here a divider loading sw12_on)."""
-    r = cosim.run([2, 0], workdir=cosim.BUILD / "test_extra",
+    r = cosim.run([2, 0], workdir=tmp_path,
                   extra_netlist="R_a sw12_on mid 1k\nR_b mid 0 1k\n", extra_save=["mid"])
     assert r.at("mid", r.sequence.t_after[0]) == pytest.approx(0.6, abs=0.01)
     assert r.at("mid", r.sequence.t_after[1]) == pytest.approx(0.0, abs=0.01)

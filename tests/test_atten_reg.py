@@ -7,9 +7,11 @@ from pathlib import Path
 
 import pytest
 
+from atten import reg_cells
+from orla.env import SetupError
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "atten" / "rtl"
-WORK = ROOT / "build" / "atten" / "reg"
 N_CHECKS = 15          # the numbered checks in tb_atten_reg.v
 
 
@@ -22,18 +24,14 @@ def icarus():
 
 
 def simulate(rtl: Path, wd: Path) -> subprocess.CompletedProcess:
-    wd.mkdir(parents=True, exist_ok=True)
-    c = subprocess.run(["iverilog", "-g2005", "-Wall", "-o", "tb.vvp",
-                        str(RTL / "tb_atten_reg.v"), str(rtl)],
-                       cwd=wd, capture_output=True, text=True, timeout=60)
-    assert c.returncode == 0, f"iverilog failed:\n{c.stdout}{c.stderr}"
-    p = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=wd, capture_output=True, text=True, timeout=60)
-    (wd / "vvp.log").write_text(p.stdout + p.stderr)
-    return p
+    try:
+        return reg_cells.icarus(wd, [RTL / "tb_atten_reg.v", rtl], flags=("-Wall",))
+    except SetupError as e:
+        pytest.fail(str(e))
 
 
-def test_testbench_passes(icarus):
-    p = simulate(RTL / "atten_reg.v", WORK)
+def test_testbench_passes(icarus, tmp_path):
+    p = simulate(RTL / "atten_reg.v", tmp_path)
     assert p.returncode == 0, p.stdout + p.stderr
     m = re.search(r"^PASS: (\d+) checks$", p.stdout, re.M)
     assert m, p.stdout
@@ -52,11 +50,10 @@ FAULTS = [
 
 
 @pytest.mark.parametrize("name,old,new", FAULTS, ids=[f[0] for f in FAULTS])
-def test_planted_fault_fails(icarus, name, old, new):
+def test_planted_fault_fails(icarus, name, old, new, tmp_path):
     src = (RTL / "atten_reg.v").read_text()
     assert src.count(old) == 1, f"fault '{name}': anchor text not found once in atten_reg.v"
-    wd = WORK / "faults" / name
-    wd.mkdir(parents=True, exist_ok=True)
+    wd = tmp_path
     bad = wd / "atten_reg.v"
     bad.write_text(src.replace(old, new))
     p = simulate(bad, wd)

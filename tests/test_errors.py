@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 def run_flow(tmp_path, env_over):
     e = dict(os.environ, PYTHONPATH=str(ROOT), **env_over)
     return subprocess.run([sys.executable, "-m", "lna.flow", "--no-publish"], cwd=tmp_path, env=e,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
 
 
 def test_missing_tool_is_named(tmp_path):

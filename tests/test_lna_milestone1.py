@@ -21,8 +21,7 @@ def flow(tmp_path_factory):
     wd = tmp_path_factory.mktemp("m1")
     t0 = time.time()
     p = subprocess.run([sys.executable, "-m", "lna.flow", "--no-publish", "--until", "schematic"], cwd=wd,
-                       env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True,
-                       timeout=900)
+                       env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True)
     print(p.stdout[-1500:], p.stderr[-1500:])
     assert p.returncode == 0, p.stderr
     b = wd / "build" / "lna"

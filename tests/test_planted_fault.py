@@ -24,7 +24,7 @@ def test_m1_width_halved_is_caught(tmp_path):
     assert " ng=72 " in (ROOT / "lna/xschem/lna.sch").read_text()          # committed design untouched
     p = subprocess.run([sys.executable, "-m", "lna.benches", "--primary", "--no-mc", "--no-p1db",
                         "--sizes", str(ROOT / "lna/sizes.json"), "--sch", str(sch), "--out", str(tmp_path / "b")],
-                       cwd=tmp_path, env=ENV, capture_output=True, text=True, timeout=900)
+                       cwd=tmp_path, env=ENV, capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
     (tmp_path / "area.json").write_text(json.dumps({"mm2": 0.02}))
     c = subprocess.run([sys.executable, "-m", "lna.check", "--results", str(tmp_path / "b/results.json"),

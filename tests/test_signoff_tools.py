@@ -2,7 +2,6 @@
 ng=2) with a contacted gate, sources strapped in Metal1, a substrate tap and
 Metal1 labels D G S B.  Checks DRC parsing (a too-narrow Metal1 shape must
 give M1.a), an LVS match / mismatch (W changed), and a kpex RC extraction."""
-import sys
 import time
 from pathlib import Path
 
@@ -10,10 +9,10 @@ import pytest
 
 from orla import signoff
 from orla.env import SetupError, kit
+from orla.pcells import klayout_db
 from timing import TIMES
 
 ROOT = Path(__file__).resolve().parents[1]
-WORK = ROOT / "build" / "test_signoff"
 CDL = """.subckt top D G S B
 M1 D G S B sg13_lv_nmos w={w} l=0.13u ng=2 m=1
 .ends
@@ -23,12 +22,7 @@ M1 D G S B sg13_lv_nmos w={w} l=0.13u ng=2 m=1
 def _make_gds(path: Path, narrow_m1: bool = False) -> Path:
     """Write the test cell 'top'.  Coordinates in um; the nmos PCell spans
     x 0..1.32 (S at 0.07-0.23, D at 0.58-0.74, S at 1.09-1.25), y 0..1."""
-    pylib = kit() / "libs.tech" / "klayout" / "python"
-    for p in (pylib, pylib / "pycell4klayout-api" / "source" / "python"):
-        if str(p) not in sys.path:
-            sys.path.append(str(p))
-    import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+    db = klayout_db()
 
     ly = db.Layout()
     ly.technology_name = "sg13g2"
@@ -65,17 +59,18 @@ def _make_gds(path: Path, narrow_m1: bool = False) -> Path:
 
 
 @pytest.fixture(scope="module")
-def cell():
+def cell(tmp_path_factory):
     try:
         kit()
     except SetupError as e:
         pytest.fail(str(e))
-    gds = _make_gds(WORK / "top.gds")
-    good = WORK / "top.cdl"
+    work = tmp_path_factory.mktemp("signoff_tools")
+    gds = _make_gds(work / "top.gds")
+    good = work / "top.cdl"
     good.write_text(CDL.format(w="2u"))
-    bad = WORK / "top_w3.cdl"
+    bad = work / "top_w3.cdl"
     bad.write_text(CDL.format(w="3u"))
-    return {"gds": gds, "cdl": good, "bad_cdl": bad}
+    return {"gds": gds, "cdl": good, "bad_cdl": bad, "work": work}
 
 
 def _timed(name, fn, *a):
@@ -94,20 +89,20 @@ def test_lyrdb_parser(tmp_path):
 
 
 def test_drc_clean_and_narrow_metal1(cell):
-    clean = _timed("drc clean nmos", signoff.run_drc, cell["gds"], "top", WORK / "drc_clean")
+    clean = _timed("drc clean nmos", signoff.run_drc, cell["gds"], "top", cell["work"] / "drc_clean")
     assert clean["main"] == {} and clean["slit"] == {} and clean["errors"] == 0, clean
     assert clean["density"], "density/fill rules should fire on a tiny block"
-    narrow = _make_gds(WORK / "narrow.gds", narrow_m1=True)
-    r = _timed("drc narrow M1", signoff.run_drc, narrow, "top", WORK / "drc_narrow")
+    narrow = _make_gds(cell["work"] / "narrow.gds", narrow_m1=True)
+    r = _timed("drc narrow M1", signoff.run_drc, narrow, "top", cell["work"] / "drc_narrow")
     assert r["main"].get("M1.a", 0) >= 1, r
     assert r["errors"] >= 1
 
 
 def test_lvs_match_and_width_mismatch(cell):
-    ok = _timed("lvs match", signoff.run_lvs, cell["gds"], cell["cdl"], "top", WORK / "lvs_ok")
+    ok = _timed("lvs match", signoff.run_lvs, cell["gds"], cell["cdl"], "top", cell["work"] / "lvs_ok")
     assert ok["match"], ok["details"]
     assert Path(ok["log"]).is_file()
-    bad = _timed("lvs W mismatch", signoff.run_lvs, cell["gds"], cell["bad_cdl"], "top", WORK / "lvs_bad")
+    bad = _timed("lvs W mismatch", signoff.run_lvs, cell["gds"], cell["bad_cdl"], "top", cell["work"] / "lvs_bad")
     assert not bad["match"]
     assert any("device" in d and "W=3" in d for d in bad["details"]), bad["details"]
 
@@ -115,11 +110,11 @@ def test_lvs_match_and_width_mismatch(cell):
 def test_kpex_rc_extraction(cell):
     venv = ROOT / "build" / "kpex_venv"
     try:
-        signoff.python312()
+        signoff.kpex_python()
     except SetupError as e:
-        pytest.fail(f"cannot create the Python 3.12 venv klayout-pex needs: {e}")
+        pytest.fail(f"cannot create the Python >= 3.12 venv klayout-pex needs: {e}")
     kpex = signoff.setup_kpex_venv(venv)   # a failing pip install is a failure too
-    out = _timed("kpex 2.5D RC", signoff.run_pex, cell["gds"], cell["cdl"], "top", WORK / "pex", kpex)
+    out = _timed("kpex 2.5D RC", signoff.run_pex, cell["gds"], cell["cdl"], "top", cell["work"] / "pex", kpex)
     text = out.read_text()
     assert ".subckt top" in text.lower()
     assert "sg13_lv_nmos" in text

@@ -3,12 +3,12 @@ geometry of the kit's own inductor2 PCell."""
 import json
 import math
 import os
-import sys
 from pathlib import Path
 
 import pytest
 import yaml
 
+from orla.pcells import klayout_db
 from orla.spiral import MU0, Spiral, d_min_um_of, design
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -64,13 +64,7 @@ def _pcell_lib():
     root = os.environ.get("PDK_ROOT")
     if not root or not Path(root, "ihp-sg13g2").is_dir():
         pytest.fail("PDK_ROOT with ihp-sg13g2 is required for the PCell geometry test")
-    k = Path(root) / "ihp-sg13g2/libs.tech/klayout/python"
-    for p in (k, k / "pycell4klayout-api/source/python"):
-        if str(p) not in sys.path:
-            sys.path.append(str(p))
-    import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
-    return db
+    return klayout_db()
 
 
 @pytest.mark.parametrize("c", CASES + HAND, ids=lambda c: f"w{c['w']}_n{c['nr']}")

@@ -41,6 +41,40 @@ every tool call force `PDK=ihp-sg13g2`.  Generated files go to `build/`
 (git-ignored); the main job copies the short report and its figures into
 `lna/`.
 
+## How every run is bounded and shared (any machine of this kind)
+
+* **Counts, not seconds.**  No wall-clock limit decides a result
+  (`tests/test_ci_rules.py` greps for one).  Every ngspice deck carries
+  its iteration limits written out (`orla/ngspice.py` `LIMITS`: ITL1 100,
+  ITL2 50, ITL4 10, GMINSTEPS 1, SRCSTEPS 1, ngspice 45's own defaults, so
+  figures are unchanged); a DC point past them fails by gmin and source
+  stepping, a transient point past ITL4 halves its step down to ngspice's
+  minimum and the run stops ("timestep too small"); sweeps set their point
+  counts, Monte Carlo its sample count, the DRC its retry count (2), P1dB
+  its bisection to 0.1 dB.  A tool that hangs is bounded by CI's own job
+  limit.
+* **One thread per run, one cap per machine.**  Every tool process
+  (ngspice, xschem, KLayout DRC/LVS, kpex, Verilator, Icarus) is started by
+  `orla.env.run_tool`: `OMP_NUM_THREADS=1` (and OpenBLAS's) and
+  `OMP_WAIT_POLICY=passive` forced over any inherited value (the kit's OSDI
+  models are OpenMP code: two runs sharing two cores otherwise spin, 2-14 s
+  instead of 0.25 s per chain run), inside one of min(cores, 4)
+  machine-wide slots (flock'ed files in one folder of the system's
+  temporary directory, shared by pytest, the background sign-off, the main
+  job and any other clone; 8 concurrent runs on an 8-core machine here ran
+  ~40x slower each).  Tools that take a thread count get one: the DRC deck's
+  `threads` (`--density_thr=1 --mp=1`), kpex `--threads 1`, Verilator `-j 1`.
+* **Own run folders.**  Every test writes into its pytest folder (numbered
+  per session), the background LNA sign-off into the session's own, every
+  condition and Monte Carlo sample into its own sub-folder.  Two ngspice
+  runs in one folder at once are an error (`.run.lock`); the shared installs
+  (`.venv`, `build/kpex_venv`) are built under a lock; the co-simulation's
+  Verilator library is cached by source hash and renamed into place when
+  finished; a second main job in one clone stops at once.
+* **No HOME.**  `.ci/run` installs what the base machine lacks (Debian
+  packages, only when missing), then runs the tests with `HOME` an empty
+  folder and `PYENV_ROOT` unset, and prints the time per stage.
+
 ## Gates and the UNMET list
 
 * **One checker.**  Every block's spec (`lna/spec.yaml`, `atten/spec.yaml`)
@@ -141,8 +175,6 @@ every tool call force `PDK=ihp-sg13g2`.  Generated files go to `build/`
 * **Monte Carlo** uses the kit's `*_mismatch` sections, reseeded per sample
   with `setseed` + `mc_source` (seeds 1000…); CI's 50 samples are the first 50
   of the main job's 500 and must reproduce them.
-* **Parallel runs**: at most 4 ngspice processes at once; 8 concurrent runs on
-  an 8-core machine here ran ~40× slower each.
 * Only ideal elements in test harnesses: ports, supplies, the reference
   current source.  The block is kit devices and spiral models.
 
@@ -168,9 +200,6 @@ every tool call force `PDK=ihp-sg13g2`.  Generated files go to `build/`
 * **Two-tone post-layout** at -40/-30 dBm: at -50 dBm the extracted view's
   IM3 sits on the transient's numerical floor; two-tone transients of the
   extracted netlist (~10k nodes) use ngspice's KLU solver.
-* **OpenMP** in the kit's OSDI models: every ngspice runs with
-  `OMP_NUM_THREADS=1` and `OMP_WAIT_POLICY=passive` (two runs sharing two
-  cores otherwise spin: 2-14 s instead of 0.25 s per chain run).
 * **Area** is the bounding box of every device except the spirals (guard
   rings included), measured on the GDS.
 * **Register cells.**  The register is laid out from the kit's sg13g2
@@ -248,5 +277,10 @@ every tool call force `PDK=ihp-sg13g2`.  Generated files go to `build/`
 
 Python 3.11 venv: numpy, scipy, matplotlib, PyYAML, pytest, and the PyPI
 `klayout` module (with psutil) for the kit's PCells in plain Python.
-Extraction: `klayout-pex` 0.6.12 in its own Python 3.12 venv
-(`build/kpex_venv`, created on first use; needs pyenv's 3.12.1).
+Extraction: `klayout-pex` 0.6.12 in its own venv (`build/kpex_venv`, created
+on first use, under a lock) on a Python 3.12 or newer found from `PATH`
+alone: pyenv's 3.12.x (its root read from the `shims` or `bin` folder on
+`PATH`, not from `HOME` or `PYENV_ROOT`), else `python3.12`, `python3.13` or
+`python3`.  The attenuator's R and CC extractions were identical line for
+line under pyenv's 3.12.1 and Debian 13's 3.13.5.  pip runs with 5 retries;
+its 60 s socket timeout only guards a stalled download.
