@@ -23,12 +23,13 @@ make test    # the tests (CI runs this through .ci/run): all corners, Monte Carl
              # register cells/layout, rx_in DRC/LVS/extraction/post-layout
 ```
 
-`make test` took 46 min on 2 cores here (298 tests, measured on a clean clone pinned
-to 2 cores with `taskset -c 0,1`; 34 min on 8 cores).  The LNA sign-off runs in the
-background from the start and is the critical path (35 min on 2 cores: extraction
-16 min, post-layout corners 16 min); rx_in follows it (9 min, of which the operating-point
-checks of the 12 extracted chain runs are about 2).  The suite ends with a table of the
-bench timings, the slowest tests and the UNMET list.
+`make test` took 31 min on 2 cores here (312 tests, `.ci/run` on a clean clone pinned to
+2 cores with `taskset -c 0,1`, `HOME` empty, `PYENV_ROOT` unset; 46 min at the commit
+before the machine-wide tool slots, when pytest and the background sign-off could run four
+tool processes on the two cores).  The LNA sign-off runs in the background from the start and is the
+critical path (24 min on 2 cores: extraction 12 min, post-layout corners 10 min); rx_in
+follows it (7 min).  The suite ends with a table of the bench timings, the slowest tests
+and the UNMET list; `.ci/run` then prints its time per stage.
 
 The datasheets are `lna/datasheet.md`, `atten/datasheet.md` and `rx/datasheet.md` (the whole
 receive input, post-layout); the milestone-1 sizing report is `lna/milestone1_report.md`.

@@ -110,8 +110,8 @@ Touchstone files (0.1–20 GHz, schematic): `lna/s2p/lna_tt.s2p`, `lna_ff.s2p`, 
 
 | bench | seconds |
 |---|---|
-| corners | 43.5 |
-| monte_carlo | 433.2 |
+| corners | 55.4 |
+| monte_carlo | 483.1 |
 
 ## Layout and sign-off
 

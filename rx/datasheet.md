@@ -123,11 +123,11 @@ Run times of this run:
 | stage | seconds |
 |---|---|
 | register: gate-level bench | 0.0 |
-| register: drc | 18.3 |
-| register: lvs | 4.6 |
-| block: layout + pictures + netlist | 1.8 |
-| block: drc | 40.9 |
+| register: drc | 15.2 |
+| register: lvs | 3.4 |
+| block: layout + pictures + netlist | 1.4 |
+| block: drc | 30.7 |
 | block: lvs | 6.1 |
-| post: extraction (rest) | 99.6 |
-| post: post-layout benches | 149.1 |
-| post: layout estimate check + fit | 1.9 |
+| post: extraction (rest) | 74.6 |
+| post: post-layout benches | 120.4 |
+| post: layout estimate check + fit | 2.0 |
