@@ -2,7 +2,7 @@
 
 * the `covers` marker: the brief items (orla/brief.yaml ids) a test
   exercises; `--covers-out FILE` writes {item: [test ids]} after collection
-  (tests/test_unmet.py holds them against UNMET.yaml);
+  (tests/test_unmet.py holds them against UNMET);
 * nothing may be left out: a test that ends without running to a verdict
   (pytest's skip or xfail outcomes) fails the session, since the UNMET list
   is the only place where an item may be left unchecked;
@@ -48,7 +48,7 @@ def pytest_sessionfinish(session, exitstatus):
 def pytest_terminal_summary(terminalreporter):
     tr = terminalreporter
     if _NOT_RUN:
-        tr.section("tests that did not run to a verdict (not allowed outside UNMET.yaml)", red=True)
+        tr.section("tests that did not run to a verdict (not allowed outside UNMET)", red=True)
         for n in _NOT_RUN:
             tr.write_line(n)
     from orla import unmet
@@ -56,4 +56,4 @@ def pytest_terminal_summary(terminalreporter):
     try:
         tr.write_line(unmet.text(unmet.load()))
     except Exception as e:          # a malformed list is reported, and tests/test_unmet.py fails on it
-        tr.write_line(f"UNMET.yaml unreadable: {e}")
+        tr.write_line(f"UNMET unreadable: {e}")

@@ -1,4 +1,4 @@
-"""The UNMET list (UNMET.yaml at the repository root) and the items of the
+"""The UNMET list (the file `UNMET` at the repository root, YAML) and the items of the
 brief it is held against (orla/brief.yaml).
 
     python -m orla.unmet          print the list ("UNMET: none" when empty)
@@ -17,7 +17,7 @@ import yaml
 from orla.env import SetupError
 
 ROOT = Path(__file__).resolve().parents[1]
-UNMET_PATH = ROOT / "UNMET.yaml"
+UNMET_PATH = ROOT / "UNMET"
 BRIEF_PATH = Path(__file__).with_name("brief.yaml")
 FIELDS = ("id", "block", "what", "why", "closes")
 
@@ -51,7 +51,7 @@ def brief(path=BRIEF_PATH) -> dict:
 
 
 def required(root=ROOT) -> set[str]:
-    """Every item of the brief that CI exercises or UNMET.yaml lists."""
+    """Every item of the brief that CI exercises or UNMET lists."""
     from orla import spec as spec_mod
     b = brief()
     items = set()
@@ -79,7 +79,7 @@ def required(root=ROOT) -> set[str]:
 def text(entries: list[dict]) -> str:
     if not entries:
         return "UNMET: none"
-    out = [f"UNMET: {len(entries)} item(s) not met or not built (UNMET.yaml)"]
+    out = [f"UNMET: {len(entries)} item(s) not met or not built (file UNMET at the repository root)"]
     for e in entries:
         out.append(f"  - {e['id']} [{e['block']}]: {e['what']}")
         out.append(f"      why: {e['why']}")

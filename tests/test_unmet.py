@@ -1,4 +1,4 @@
-"""The UNMET list (UNMET.yaml) is the only place an item of the brief may be
+"""The UNMET list (UNMET) is the only place an item of the brief may be
 left unchecked: every item of orla/brief.yaml is exercised by a test CI runs
 (its `covers` marker) or listed there, never both; the list is well formed
 and printed by .ci/run; and no test anywhere ends without a verdict."""
@@ -32,12 +32,12 @@ def test_every_brief_item_is_exercised_or_unmet(covered):
     listed = {e["id"] for e in unmet.load()}
     req = unmet.required()
     missing = sorted(req - set(covered) - listed)
-    assert not missing, f"neither exercised by a test (covers marker) nor in UNMET.yaml: {missing}"
+    assert not missing, f"neither exercised by a test (covers marker) nor in UNMET: {missing}"
 
 
 def test_nothing_unmet_is_exercised(covered):
     both = sorted({e["id"] for e in unmet.load()} & set(covered))
-    assert not both, f"exercised by CI but still in UNMET.yaml (remove them): {both} -> {[covered[b] for b in both]}"
+    assert not both, f"exercised by CI but still in UNMET (remove them): {both} -> {[covered[b] for b in both]}"
 
 
 def test_covers_markers_name_brief_items(covered):
@@ -66,7 +66,7 @@ def test_unmet_entries_are_complete(tmp_path):
     entries = unmet.load()
     for e in entries:
         assert all(str(e[f]).strip() for f in unmet.FIELDS), e
-    bad = tmp_path / "UNMET.yaml"
+    bad = tmp_path / "UNMET"
     bad.write_text("unmet:\n  - id: x\n    block: lna\n    what: y\n    why: ''\n    closes: z\n")
     with pytest.raises(SetupError, match="lacks 'why'"):
         unmet.load(bad)
@@ -79,6 +79,7 @@ def test_printed_list(tmp_path):
     assert unmet.text([]) == "UNMET: none"
     t = unmet.text(unmet.load())
     assert t.startswith(f"UNMET: {len(unmet.load())} item")
+    assert unmet.UNMET_PATH == ROOT / "UNMET" and unmet.UNMET_PATH.is_file()   # the list at the root
     ci = (ROOT / ".ci" / "run").read_text()
     assert "orla.unmet" in ci                         # .ci/run prints it on every run
 

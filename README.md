@@ -105,7 +105,7 @@ every tool call force `PDK=ihp-sg13g2`.  Generated files go to `build/`
   design current for the schematic view, the schematic view's own op for an
   extracted view); otherwise the run is an error naming the condition
   (`orla/opcheck.py`).
-* **UNMET.yaml** lists every figure not met and every item of the brief not
+* **`UNMET`** (the file at the repository root, YAML) lists every figure not met and every item of the brief not
   built, with why and what closes it; `.ci/run` prints it on every run
   ("UNMET: none" when empty).  `tests/test_unmet.py` holds that every item
   of `orla/brief.yaml` (each spec row at each view, each attenuator setting,
@@ -120,7 +120,7 @@ every tool call force `PDK=ihp-sg13g2`.  Generated files go to `build/`
 | path | what |
 |---|---|
 | `orla/spec.py`, `orla/gates.yaml` | the one specification checker and the internal gates |
-| `UNMET.yaml`, `orla/brief.yaml`, `orla/unmet.py` | the list of what is not met or not built, and the brief's items it is held against |
+| `UNMET`, `orla/brief.yaml`, `orla/unmet.py` | the list of what is not met or not built, and the brief's items it is held against |
 | `orla/` | shared Python: tool/kit checks, ngspice runner and raw reader, two-port maths, noise-correlation cascade (`noise.py`), Pucel fit, spiral model, FOM, sign-off tool wrappers |
 | `lna/spec.yaml` | the LNA specification (fixed at milestone 1, brief's figure beside every limit) |
 | `lna/characterise.py` | width × bias sweep of M1: g_m, C_gs, C_gd, f_T, NF_min, R_n, Z_opt; cold-FET R_g, R_s |
