@@ -233,8 +233,6 @@ def two_tone(sz: dict, workdir, pin_dbm: float, corner="tt", vdd=None, temp_c=27
     # solver on the schematic to 1e-8 dB, 5x faster on the extracted netlist
     deck = two_tone_deck(netlist.harness(sz, workdir, corner, vdd, temp_c, ports=False, sch=sch,
                                          netlist=netlist_file), pin_dbm, klu=netlist_file is not None)
-    # the extracted view's transient takes ~6 min alone on a runner core;
-    # a shared 2-core runner (sign-off + other tests) may double it
     wd = ngspice.run(deck, workdir, "twotone")
     op_check(Path(wd) / "op.raw", sz, workdir, corner, vdd, temp_c, sch, netlist_file is not None,
              what=f", two-tone {pin_dbm:+g} dBm")

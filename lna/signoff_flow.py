@@ -24,7 +24,6 @@ from lna import benches, check, layout, layout_checks, postlayout, schematic
 from lna.spec import load_checks, load_spec
 
 HERE = Path(__file__).parent
-KPEX_VENV = Path("build/kpex_venv")
 POST_NOT_MEASURED = ()
 # Two-tone levels on the extracted view: at -50 dBm its IM3 sat on the
 # transient's numerical floor (slope 1.75, refused by the slope check); at
@@ -96,7 +95,7 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int = 20, corners=("tt", "ff", "ss
     (out / "area.json").write_text(json.dumps(res["area"]))
     t["layout checks"] = time.time() - t0
     t0 = time.time()
-    kpex = signoff.setup_kpex_venv(KPEX_VENV)
+    kpex = signoff.setup_kpex_venv()
     pex = postlayout.extract(sz, Path(res["lvs"]["cdl"]), out / "pex", kpex)
     res["pex"] = {k: str(v) if isinstance(v, Path) else v for k, v in pex.items()}
     # the schematic view and the sizing trims carry the committed estimate of

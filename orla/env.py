@@ -162,13 +162,12 @@ def slot(n: int | None = None):
         f.close()
 
 
-def run_tool(cmd: list, cwd, log: Path | None = None, merge_stderr: bool = False,
-             env: dict | None = None) -> subprocess.CompletedProcess:
-    """Run one simulator or sign-off process: `tool_env()` (or `env`), inside
+def run_tool(cmd: list, cwd, log: Path | None = None, merge_stderr: bool = False) -> subprocess.CompletedProcess:
+    """Run one simulator or sign-off process: `tool_env()`, inside
     a machine-wide slot, no wall-clock limit.  stdout and stderr are captured
     (merged into stdout with merge_stderr); `log` gets them too."""
     with slot():
-        p = subprocess.run([str(c) for c in cmd], cwd=cwd, env=env or tool_env(), text=True,
+        p = subprocess.run([str(c) for c in cmd], cwd=cwd, env=tool_env(), text=True,
                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT if merge_stderr else subprocess.PIPE)
     if log is not None:
         Path(log).write_text(p.stdout + (p.stderr or ""))

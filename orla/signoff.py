@@ -26,6 +26,7 @@ from pathlib import Path
 
 from orla.env import SetupError, kit, run_tool, threads
 
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def layout_png(gds: Path, path: Path, box=None, size=(1200, 1100)) -> Path:
@@ -342,7 +343,10 @@ def kpex_python() -> Path:
                      "python3.13, python3 on PATH; install one (Debian: apt-get install python3 python3-venv).")
 
 
-def setup_kpex_venv(venv: Path) -> Path:
+KPEX_VENV = ROOT / "build" / "kpex_venv"     # one per clone, shared by its runs (built under a lock)
+
+
+def setup_kpex_venv(venv: Path = KPEX_VENV) -> Path:
     """Create (if missing) a venv at `venv` with klayout-pex==KPEX_VERSION
     and return the path of its `kpex` executable.  An existing venv with
     `kpex` is reused (about 30 s to build); runs in one clone share it, so

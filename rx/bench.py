@@ -243,8 +243,6 @@ def run_setting(lna_net, rest_net, ports, corner, k, workdir, write_net, write_p
             "levels": levels, "seconds": t}
 
 
-
-
 def _condition(corner: str, per: dict, lna: dict) -> dict:
     """Figures of one corner (atten/bench.py's figures: gain, step, step
     error, S11/S22 max, NF max by the noise cascade) and the band traces;

@@ -38,7 +38,6 @@ from rx import bench, estimate, layout, postlayout, schematic
 HERE = Path(__file__).parent
 ROOT = HERE.parent
 BUILD = ROOT / "build" / "rx"
-KPEX_VENV = ROOT / "build" / "kpex_venv"
 
 
 def _rel(v):
@@ -120,7 +119,7 @@ def post_layout(lna_sz: dict, att_sz: dict, lna_signoff: Path, cdl: Path, out: P
     if not postlayout.same_lna_layout(lna_gds, lna_sz):
         raise env.SetupError(f"{lna_gds} is not the LNA of lna/sizes.json: re-run the LNA sign-off")
     r["same_lna_layout"] = True
-    kpex = signoff.setup_kpex_venv(KPEX_VENV)
+    kpex = signoff.setup_kpex_venv()
     ex = postlayout.extract_rest(lna_sz, att_sz, cdl, out / "pex", kpex)
     r["pex"] = {k: str(v) if isinstance(v, Path) else v for k, v in ex.items()}
     t["extraction (rest)"] = time.time() - t0

@@ -92,8 +92,18 @@ def test_one_thread_per_run_is_forced(monkeypatch, tmp_path):
 
 
 def test_slots_are_sized_from_the_cores():
-    assert env.slots() == max(1, min(env.cores(), env.MAX_SLOTS))
-    assert env.jobs() == env.slots() and env.threads() == 1
+    """A process allowed k cores (its affinity, as `taskset` sets it) gets
+    min(k, MAX_SLOTS) slots and one thread per run."""
+    allowed = sorted(os.sched_getaffinity(0))
+    for k in sorted({1, 2, len(allowed)}):
+        if k > len(allowed):
+            continue
+        code = (f"import os; os.sched_setaffinity(0, {allowed[:k]!r}); from orla import env; "
+                "print(env.cores(), env.slots(), env.jobs(), env.threads())")
+        p = subprocess.run([sys.executable, "-c", code], cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
+                           capture_output=True, text=True)
+        assert p.returncode == 0, p.stderr
+        assert p.stdout.split() == [str(k), str(min(k, env.MAX_SLOTS)), str(min(k, env.MAX_SLOTS)), "1"], (k, p.stdout)
 
 
 def test_tools_that_take_a_thread_count_get_one(monkeypatch, tmp_path):
@@ -101,7 +111,7 @@ def test_tools_that_take_a_thread_count_get_one(monkeypatch, tmp_path):
     get env.threads()."""
     cmds = []
 
-    def fake(cmd, cwd, log=None, merge_stderr=False, env=None):
+    def fake(cmd, cwd, log=None, merge_stderr=False):
         cmds.append([str(c) for c in cmd])
         return subprocess.CompletedProcess(cmd, 0, "", "")
 

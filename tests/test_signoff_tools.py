@@ -12,7 +12,6 @@ from orla.env import SetupError, kit
 from orla.pcells import klayout_db
 from timing import TIMES
 
-ROOT = Path(__file__).resolve().parents[1]
 CDL = """.subckt top D G S B
 M1 D G S B sg13_lv_nmos w={w} l=0.13u ng=2 m=1
 .ends
@@ -108,12 +107,11 @@ def test_lvs_match_and_width_mismatch(cell):
 
 
 def test_kpex_rc_extraction(cell):
-    venv = ROOT / "build" / "kpex_venv"
     try:
         signoff.kpex_python()
     except SetupError as e:
         pytest.fail(f"cannot create the Python >= 3.12 venv klayout-pex needs: {e}")
-    kpex = signoff.setup_kpex_venv(venv)   # a failing pip install is a failure too
+    kpex = signoff.setup_kpex_venv()   # a failing pip install is a failure too
     out = _timed("kpex 2.5D RC", signoff.run_pex, cell["gds"], cell["cdl"], "top", cell["work"] / "pex", kpex)
     text = out.read_text()
     assert ".subckt top" in text.lower()
