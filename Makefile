@@ -2,7 +2,8 @@
 #   make all    main job: LNA (size, benches, layout, sign-off, datasheet -> lna/), then the
 #               attenuator + register (size, chain benches, co-simulation, datasheet -> atten/),
 #               then the whole receive input (register cells + layout, rx_in layout, DRC, LVS,
-#               extraction, post-layout step/S11 checks, datasheet -> rx/)
+#               extraction, post-layout step/S11 checks, datasheet -> rx/), then the
+#               conformance check: every deck the main job ran against orla/conditions.yaml
 #   make test   the test suite (what CI runs)
 override PDK := ihp-sg13g2
 export PDK
@@ -20,10 +21,15 @@ all: $(STAMP) check
 	@flock -n -E 75 build/.main_job.lock $(MAKE) --no-print-directory main-job; rc=$$?; \
 	  if [ $$rc = 75 ]; then echo "error: another main job is running in this clone (build/.main_job.lock)"; exit 2; fi; exit $$rc
 
+# Each flow exits 1 when its block misses a limit (its datasheet says FAIL and
+# UNMET lists the figure) and 2 when a tool or simulation failed: the main
+# job goes on past 1, so every datasheet is written, stops at 2, and exits
+# with the worst code.
 main-job:
-	PYTHONPATH=. $(PY) -m lna.flow
-	PYTHONPATH=. $(PY) -m atten.flow
-	PYTHONPATH=. $(PY) -m rx.flow
+	@rc=0; for m in lna.flow atten.flow rx.flow; do \
+	  echo "== $$m"; PYTHONPATH=. $(PY) -m $$m; r=$$?; \
+	  if [ $$r -ge 2 ]; then exit $$r; fi; if [ $$r -gt $$rc ]; then rc=$$r; fi; done; \
+	set -o pipefail; PYTHONPATH=. $(PY) -m orla.conformance build | tee build/conformance.txt || exit 1; exit $$rc
 
 test: $(STAMP) check
 	PYTHONPATH=. $(PY) -m pytest -ra --durations=12 tests

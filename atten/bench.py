@@ -25,6 +25,7 @@ from pathlib import Path
 
 import numpy as np
 
+from orla import conditions as cond_mod
 from orla import env, ngspice, opcheck, twoport
 from orla import spec as spec_mod
 from orla.ngspice import SimulationError
@@ -43,14 +44,42 @@ ESTIMATE_FILE = Path(__file__).with_name("layout_parasitics.json")
 LNA_SIZES = ROOT / "lna" / "sizes.json"
 LNA_SCH = ROOT / "lna" / "xschem" / "lna.sch"
 
-BAND_HZ = (5.15e9, 5.35e9)
-F0_HZ = 5.25e9
-N_F = 11                                   # band points (20 MHz apart)
-VDD_V = 1.2
-MC_SEED0 = 2000
-# setting k -> (sw6_on, sw12_on); attenuation 6k dB relative to setting 0
-SETTINGS = {0: (0, 0), 1: (1, 0), 2: (0, 1), 3: (1, 1)}
-NOMINAL_DB = {k: 6.0 * k for k in SETTINGS}
+BAND_HZ = cond_mod.band_hz()               # orla/conditions.yaml
+F0_HZ = cond_mod.f0_hz()
+N_F = cond_mod.band_points("chain")        # band points (20 MHz apart)
+VDD_V = cond_mod.vdd_nominal()
+JOBS = ("main", "ci", "primary")
+# the band's edges and centre, where the per-setting gain and step are reported ("5.15", "5.25", "5.35")
+POINTS = {f"{fx / 1e9:g}": fx for fx in (BAND_HZ[0], F0_HZ, BAND_HZ[1])}
+
+
+def _settings_db(path=SPEC_PATH) -> list:
+    import yaml
+    try:
+        v = yaml.safe_load(Path(path).read_text())["settings_db"]
+    except (OSError, KeyError, TypeError, yaml.YAMLError) as e:
+        raise env.SetupError(f"spec {path}: settings_db unreadable ({e!r})") from e
+    if not isinstance(v, list) or [float(x) for x in v] != [6.0 * k for k in range(len(v))] or len(v) != 4:
+        raise env.SetupError(f"spec {path}: settings_db {v!r} must be 0, 6, 12, 18 dB (two binary sections)")
+    return v
+
+
+# setting k -> (sw6_on, sw12_on); attenuation 6k dB relative to setting 0 (atten/spec.yaml settings_db)
+SETTINGS = {k: (k & 1, (k >> 1) & 1) for k in range(len(_settings_db()))}
+NOMINAL_DB = {k: float(db) for k, db in enumerate(_settings_db())}
+
+
+def conditions(job: str) -> list[dict]:
+    """The chain's conditions of a job (orla/conditions.py): main the whole
+    space, ci the brief's corners plus the file's ci_conditions for the
+    chain, primary the brief's corners."""
+    if job == "main":
+        return cond_mod.space()
+    if job == "ci":
+        return cond_mod.ci_subset("chain")
+    if job == "primary":
+        return cond_mod.brief()
+    raise ValueError(f"unknown job '{job}' (known: {', '.join(JOBS)})")
 
 
 # ------------------------------------------------------------------ netlists
@@ -153,12 +182,12 @@ def _settings_control(vdd, settings, noise=True, pre="") -> str:
 
 
 def chain_deck(nl: dict, workdir, corner="tt", mc_seed=None, vdd=VDD_V, settings=tuple(SETTINGS),
-               ports=True, controls=True, noise=True) -> str:
+               ports=True, controls=True, noise=True, temp_c=None) -> str:
     """Deck text of the chain (no .control unless ports: the sp sweep).
     controls=False leaves the switch-control nodes undriven (the co-simulated
     register drives them, atten/cosim_bench.py)."""
     sz_lna = json.loads(LNA_SIZES.read_text())
-    h = lna_netlist.harness(sz_lna, workdir, corner, vdd=vdd, ports=False, mc=mc_seed is not None,
+    h = lna_netlist.harness(sz_lna, workdir, corner, vdd=vdd, temp_c=temp_c, ports=False, mc=mc_seed is not None,
                             netlist=nl["lna"])
     if "XDUT rfin rfout " not in h:
         raise SimulationError("LNA harness changed: no 'XDUT rfin rfout' line to re-route")
@@ -171,23 +200,27 @@ def chain_deck(nl: dict, workdir, corner="tt", mc_seed=None, vdd=VDD_V, settings
     return h + _settings_control(vdd, settings, noise, pre)
 
 
-def atten_deck(nl: dict, corner="tt", vdd=VDD_V, settings=tuple(SETTINGS), mc_seed=None, noise=False) -> str:
+def atten_deck(nl: dict, corner="tt", vdd=VDD_V, settings=tuple(SETTINGS), mc_seed=None, noise=False,
+               temp_c=None) -> str:
     """The attenuator alone between 50-ohm ports (sizing trims, S-parameters;
     noise for the check of the noise cascade)."""
+    temp_c = lna_bench.nominal_t(temp_c)
     h = (f"* attenuator alone, corner {corner}\n" + ngspice.models(corner, mismatch=mc_seed is not None) +
+         f".temp {temp_c}\n" +
          f".include {nl['atten']}\n" + _atten_instance(nl["pins"], "rfin", "rfout") + _control_sources(vdd) +
          "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50\nV2 rfout 0 dc 0 ac 1 portnum 2 z0 50\n")
     pre = f"setseed {mc_seed}\nmc_source\n" if mc_seed is not None else ""
     return h + _settings_control(vdd, settings, noise, pre)
 
 
-def _read_settings(wd: Path, settings, noise: bool) -> dict:
+def _read_settings(wd: Path, settings, noise: bool, temp_c=None) -> dict:
     out = {}
+    temp_c = lna_bench.nominal_t(temp_c)
     for k in settings:
         v = ngspice.load(wd / f"sp{k}.raw")
         r = {"f_hz": np.real(v["frequency"]), "s": twoport.s_matrix(v)}
         if noise:
-            r["nf_db"] = lna_bench.nf_290(np.real(v["nf"]), 27.0)
+            r["nf_db"] = lna_bench.nf_290(np.real(v["nf"]), temp_c)
         out[k] = r
     return out
 
@@ -207,23 +240,32 @@ def check_ops(wd: Path, settings, where: str, vdd=VDD_V, ref_ma=None) -> dict:
 
 def lna_reference_ma() -> float:
     """The chain's reference supply current: the LNA's schematic view's
-    design current (the chain holds the LNA's schematic view)."""
+    design current (the chain holds the LNA's schematic view; the LNA's own
+    benches hold its schematic view's op against the same figure at every
+    condition, within the op_supply_ratio gate)."""
     return lna_bench.design_current_ma(json.loads(LNA_SIZES.read_text()))
 
 
 def run_atten(nl: dict, workdir, corner="tt", settings=tuple(SETTINGS), mc_seed=None, noise=False) -> dict:
+    """The attenuator alone at `corner`, the nominal temperature and supply."""
     wd = ngspice.run(atten_deck(nl, corner, settings=settings, mc_seed=mc_seed, noise=noise), workdir, "atten")
     # the attenuator alone draws no supply current (its only sources are the
     # ports and the control levels): the rails alone are checked
-    check_ops(Path(wd), settings, f"attenuator alone {corner} 27 C {VDD_V:g} V{_mc(mc_seed)}")
+    check_ops(Path(wd), settings, f"attenuator alone {corner} {lna_bench.nominal_t(None):g} C {VDD_V:g} V"
+                                  f"{_mc(mc_seed)}")
     return _read_settings(Path(wd), settings, noise=noise)
 
 
-def run_chain(nl: dict, workdir, corner="tt", mc_seed=None, settings=tuple(SETTINGS), noise=True) -> dict:
-    wd = ngspice.run(chain_deck(nl, workdir, corner, mc_seed, settings=settings, noise=noise), workdir, "chain")
-    check_ops(Path(wd), settings, f"chain (LNA schematic + attenuator) {corner} 27 C {VDD_V:g} V{_mc(mc_seed)}",
-              ref_ma=lna_reference_ma())
-    return _read_settings(Path(wd), settings, noise=noise)
+def run_chain(nl: dict, workdir, corner="tt", mc_seed=None, settings=tuple(SETTINGS), noise=True, vdd=None,
+              temp_c=None) -> dict:
+    """The chain at a corner, supply and temperature (default: nominal)."""
+    vdd = VDD_V if vdd is None else vdd
+    t = lna_bench.nominal_t(temp_c)
+    wd = ngspice.run(chain_deck(nl, workdir, corner, mc_seed, vdd=vdd, settings=settings, noise=noise, temp_c=t),
+                     workdir, "chain")
+    check_ops(Path(wd), settings, f"chain (LNA schematic + attenuator) {corner} {t:g} C {vdd:g} V{_mc(mc_seed)}",
+              vdd=vdd, ref_ma=lna_reference_ma())
+    return _read_settings(Path(wd), settings, noise=noise, temp_c=t)
 
 
 # ------------------------------------------------------------------ figures
@@ -240,8 +282,8 @@ def figures(per_setting: dict) -> dict:
         err = step - NOMINAL_DB[k]
         at = lambda x, fx: float(np.interp(fx, f, x))
         fig = {"nominal_db": NOMINAL_DB[k],
-               "gain_db": {"5.15": at(g, 5.15e9), "5.25": at(g, 5.25e9), "5.35": at(g, 5.35e9)},
-               "step_db": {"5.15": at(step, 5.15e9), "5.25": at(step, 5.25e9), "5.35": at(step, 5.35e9)},
+               "gain_db": {key: at(g, fx) for key, fx in POINTS.items()},
+               "step_db": {key: at(step, fx) for key, fx in POINTS.items()},
                "step_error_db": float(err[np.argmax(abs(err))]),
                "s11_max_db": float(twoport.db20(s[:, 0, 0]).max()),
                "s22_max_db": float(twoport.db20(s[:, 1, 1]).max())}
@@ -259,7 +301,7 @@ def step_errors(results: dict) -> dict:
     """Worst (signed, largest magnitude) step error per setting over every
     condition and Monte Carlo sample of a results dict from run()."""
     out = {}
-    for c in results["conditions"] + (results.get("mc") or {}).get("samples", []):
+    for c in results["conditions"] + mc_samples(results):
         for k, fig in c["figures"].items():
             e = fig["step_error_db"]
             if abs(e) > abs(out.get(int(k), 0.0)):
@@ -271,7 +313,7 @@ def step_errors(results: dict) -> dict:
 # ------------------------------------------------------------------ spec
 def load_spec(path=SPEC_PATH) -> dict:
     """atten/spec.yaml as {row: orla.spec.Limit} (the one checker)."""
-    return spec_mod.load(path, required=REQUIRED_ROWS, block_fields=("band_ghz", "vdd_v", "settings_db"))
+    return spec_mod.load(path, required=REQUIRED_ROWS, block_fields=("conditions", "settings_db"))
 
 
 REQUIRED_ROWS = ("step_error", "s11")
@@ -286,7 +328,7 @@ def check(results: dict, spec: dict | None = None) -> dict:
     for name, lim in spec.items():
         key = FIELD.get(name, name)
         vals = {}
-        for c in results["conditions"] + (results.get("mc") or {}).get("samples", []):
+        for c in results["conditions"] + mc_samples(results):
             cname = c.get("name", f"mc{c.get('seed')}")
             for k, fig in c["figures"].items():
                 vals[f"{cname}, setting {k}"] = fig.get(key)
@@ -296,10 +338,23 @@ def check(results: dict, spec: dict | None = None) -> dict:
     return {"rows": rows, "pass": all(r["pass"] for r in rows.values())}
 
 
-def mc_yield(results: dict, spec: dict | None = None) -> dict:
-    """Yield and Cpk per row and setting over the Monte Carlo samples."""
+def worst_rows(results: dict, spec: dict | None = None) -> list:
+    """Every spec row over the conditions alone (no Monte Carlo), worst_at
+    = (condition name, "setting k"): the datasheet's worst-condition table."""
     spec = spec or load_spec()
-    samples = (results.get("mc") or {}).get("samples", [])
+    out = []
+    for name, lim in spec.items():
+        vals = {(c["name"], f"setting {k}"): fig.get(FIELD.get(name, name))
+                for c in results["conditions"] for k, fig in c["figures"].items()}
+        out.append(spec_mod.evaluate_row(lim, vals))
+    return out
+
+
+def mc_yield(results: dict, spec: dict | None = None, samples: list | None = None) -> dict:
+    """Yield and Cpk per row and setting over Monte Carlo samples (default:
+    the tt samples of a results dict)."""
+    spec = spec or load_spec()
+    samples = (results.get("mc") or {}).get("samples", []) if samples is None else samples
     out = {}
     for name, lim in spec.items():
         for k in SETTINGS:
@@ -310,8 +365,8 @@ def mc_yield(results: dict, spec: dict | None = None) -> dict:
 
 
 # ------------------------------------------------------------------ runs
-def _cond_result(name, corner, per_setting, t0):
-    return {"name": name, "corner": corner, "seconds": time.time() - t0,
+def _cond_result(cond: dict, per_setting, t0):
+    return {**cond, "seconds": time.time() - t0,
             "figures": {k: v for k, v in figures(per_setting).items()},
             "band": {k: {"f_ghz": (r["f_hz"] / 1e9).tolist(),
                          "s21_db": twoport.db20(r["s"][:, 1, 0]).tolist(),
@@ -320,48 +375,95 @@ def _cond_result(name, corner, per_setting, t0):
                          "nf_db": r["nf_db"].tolist()} for k, r in per_setting.items()}}
 
 
-def run(out: Path = BUILD / "bench", sz_att: dict | None = None, sch=None, corners=("tt", "ff", "ss"),
-        n_mc: int = 0, jobs: int | None = None, iip3: bool = False) -> dict:
-    """Chain benches at the corners and n_mc mismatch samples (tt) in a
-    thread pool of orla.env.jobs() ngspice processes."""
+def worst_conditions(conds: list, spec: dict | None = None) -> dict:
+    """{row: condition name where the row is worst (over every setting)}."""
+    spec = spec or load_spec()
+    out = {}
+    for name, lim in spec.items():
+        vals = {(c["name"], k): fig.get(FIELD.get(name, name)) for c in conds for k, fig in c["figures"].items()}
+        out[name] = spec_mod.evaluate_row(lim, vals)["worst_at"][0]
+    return out
+
+
+def iip3_conditions(conds: list) -> list[str]:
+    """Where the chain's IIP3 is measured: the brief's corners and where the
+    setting-0 gain is highest (the largest swing at the LNA's output and at
+    the switches)."""
+    names = [c["name"] for c in cond_mod.brief() if c["name"] in {x["name"] for x in conds}]
+    g = lambda c: min(c["figures"][0]["gain_db"].values())
+    top = max(conds, key=g)["name"]
+    return names + ([top] if top not in names else [])
+
+
+def run(out: Path = BUILD / "bench", sz_att: dict | None = None, sch=None, job: str = "ci", conds=None,
+        n_mc: int | None = None, jobs: int | None = None, iip3: bool = False) -> dict:
+    """Chain benches at the conditions of `job` (main, ci, primary; or the
+    condition dicts `conds`), Monte Carlo at tt and at every row's worst
+    condition (counts from orla/conditions.yaml; n_mc overrides the tt
+    count), IIP3 per setting where iip3_conditions() says, in a thread pool
+    of orla.env.jobs() ngspice processes."""
     out = Path(out)
     if sz_att is None and sch is None:
         sz_att = json.loads((Path(__file__).with_name("sizes.json")).read_text())
     nl = prepare(out, sz_att, sch)
     jobs = jobs or env.jobs()
     t0 = time.time()
+    conds = conds or conditions(job)
+    by_name = {c["name"]: c for c in conds}
+    mc_job = "main" if job == "main" else "ci"
+    seed0, n_tt = cond_mod.mc("chain", mc_job)
+    n_tt = n_tt if n_mc is None else n_mc
+    _, n_w = cond_mod.mc("chain", f"worst_{mc_job}")
 
-    def corner(c):
+    def condition(c):
         t = time.time()
-        return _cond_result(c, c, run_chain(nl, out / "cond" / c, c), t)
+        return _cond_result(c, run_chain(nl, out / "cond" / c["name"], c["corner"], vdd=c["vdd"], temp_c=c["temp_c"]), t)
 
-    def sample(seed):
+    def sample(c, seed):
         t = time.time()
-        r = _cond_result(f"mc{seed}", "tt", run_chain(nl, out / "mc" / f"s{seed}", "tt", mc_seed=seed), t)
-        r["seed"] = seed
+        r = _cond_result(c, run_chain(nl, out / "mc" / c["name"] / f"s{seed}", c["corner"], mc_seed=seed,
+                                      vdd=c["vdd"], temp_c=c["temp_c"]), t)
+        r["name"], r["condition"], r["seed"] = f"mc{seed}@{c['name']}", c["name"], seed
         return r
 
-    seeds = list(range(MC_SEED0, MC_SEED0 + n_mc))
     with ThreadPoolExecutor(jobs) as ex:
-        fc = [ex.submit(corner, c) for c in corners]
-        fm = [ex.submit(sample, s) for s in seeds]
-        ip = {(c, k): ex.submit(chain_iip3, nl, out / "ip3" / c / f"set{k}", k, c)
-              for c in (corners if iip3 else ()) for k in SETTINGS}
-        nc = ex.submit(noise_cascade_check, nl, out / "noise_cascade") if "tt" in corners else None
-        conds = [f.result() for f in fc]
+        fc = [ex.submit(condition, c) for c in conds]
+        tt = cond_mod.named("tt")
+        fm = [ex.submit(sample, tt, s) for s in range(seed0, seed0 + n_tt)] if n_tt else []
+        nc = ex.submit(noise_cascade_check, nl, out / "noise_cascade") if "tt" in by_name else None
+        res_conds = [f.result() for f in fc]
+        worst = worst_conditions(res_conds)
+        at_w = sorted({w for w in worst.values() if w != "tt"})
+        fw = {w: [ex.submit(sample, by_name[w], s) for s in range(seed0, seed0 + n_w)] for w in at_w} if n_tt else {}
+        ip_at = iip3_conditions(res_conds) if iip3 else []
+        ip = {(c, k): ex.submit(chain_iip3, nl, out / "ip3" / c / f"set{k}", k, by_name[c])
+              for c in ip_at for k in SETTINGS}
         samples = [f.result() for f in fm]
-        ip3 = {c: {k: ip[(c, k)].result() for k in SETTINGS} for c in corners} if iip3 else None
+        mc_worst = {w: {"n": n_w, "seed0": seed0, "condition": w,
+                        "rows": sorted(r for r, x in worst.items() if x == w),
+                        "samples": [f.result() for f in fs]} for w, fs in fw.items()}
+        ip3 = {c: {k: ip[(c, k)].result() for k in SETTINGS} for c in ip_at} if iip3 else None
         nc = nc.result() if nc else None
-    res = {"conditions": conds, "mc": {"n": n_mc, "seed0": MC_SEED0, "samples": samples} if n_mc else None,
-           "iip3": ip3, "seconds": time.time() - t0}
+    res = {"mode": job, "conditions": res_conds, "worst": worst,
+           "mc": {"n": n_tt, "seed0": seed0, "condition": "tt", "samples": samples} if n_tt else None,
+           "mc_worst": mc_worst, "iip3": ip3, "iip3_at": ip_at, "seconds": time.time() - t0}
     if nc:
-        tt = next(c for c in conds if c["name"] == "tt")
-        res["noise_cascade"] = noise_cascade_compare(nc, tt)
+        res["noise_cascade"] = noise_cascade_compare(nc, by_name_res(res_conds)["tt"])
     res["step_errors"] = step_errors(res)
     res["check"] = check(res)
     out.mkdir(parents=True, exist_ok=True)
     (out / "results.json").write_text(json.dumps(res, indent=1))
     return res
+
+
+def by_name_res(conds: list) -> dict:
+    return {c["name"]: c for c in conds}
+
+
+def mc_samples(results: dict) -> list:
+    """Every Monte Carlo sample of a results dict: at tt and at the worst conditions."""
+    return (results.get("mc") or {}).get("samples", []) + \
+        [s for b in (results.get("mc_worst") or {}).values() for s in b["samples"]]
 
 
 # ------------------------------------------------------------------ noise cascade
@@ -409,34 +511,37 @@ def noise_cascade_verdict(per_setting: dict) -> dict:
 
 
 # ------------------------------------------------------------------ IIP3
-def chain_iip3(nl: dict, workdir, setting: int, corner="tt", levels=(-50.0, -40.0)) -> dict:
-    """Chain IIP3 at one setting: the LNA's two-tone bench (5.20/5.30 GHz,
-    coherent DFT, IM3 slope checked) with the attenuator after the LNA."""
+def chain_iip3(nl: dict, workdir, setting: int, cond=None, levels=(-50.0, -40.0)) -> dict:
+    """Chain IIP3 at one setting and condition (default tt): the LNA's
+    two-tone bench (5.20/5.30 GHz, coherent DFT, IM3 slope checked) with the
+    attenuator after the LNA."""
+    cond = cond or cond_mod.named("tt")
+    corner, vdd, t = cond["corner"], cond["vdd"], cond["temp_c"]
     wd = Path(workdir)
     pts = []
     for p in levels:
         d = wd / f"pin{p:+.0f}"
-        h = chain_deck(nl, d, corner, ports=False)
+        h = chain_deck(nl, d, corner, vdd=vdd, ports=False, temp_c=t)
         # control levels of this setting (replace the setting-0 values)
         lines = []
         for line in h.splitlines(keepends=True):
             name = line.split(" ", 1)[0].lower()[1:]
-            if line[:1].upper() == "V" and name in _controls(VDD_V, setting):
-                line = f"{line.rsplit('dc', 1)[0]}dc {_controls(VDD_V, setting)[name]}\n"
+            if line[:1].upper() == "V" and name in _controls(vdd, setting):
+                line = f"{line.rsplit('dc', 1)[0]}dc {_controls(vdd, setting)[name]}\n"
             lines.append(line)
         run_dir = ngspice.run(lna_bench.two_tone_deck("".join(lines), p), d, "twotone")
-        opcheck.check_raw(run_dir / "op.raw", (0.0, VDD_V),
-                          f"chain (LNA schematic + attenuator) {corner} 27 C {VDD_V:g} V, setting {setting}, "
+        opcheck.check_raw(run_dir / "op.raw", (0.0, vdd),
+                          f"chain (LNA schematic + attenuator) {corner} {t:g} C {vdd:g} V, setting {setting}, "
                           f"two-tone {p:+g} dBm", lna_bench.SUPPLIES, lna_reference_ma())
         pts.append(lna_bench.two_tone_result(ngspice.load(run_dir / "tt.raw"), p))
-    slope, fslope = lna_bench.two_tone_slopes(pts, f"chain IIP3 setting {setting} ({corner})")
+    slope, fslope = lna_bench.two_tone_slopes(pts, f"chain IIP3 setting {setting} ({cond['name']})")
     return {"iip3_dbm": pts[0]["iip3_dbm"], "im3_slope": slope, "fund_slope": fslope}
 
 
 # ------------------------------------------------------------------ report
 def table(res: dict) -> str:
     conds = {c["name"]: c for c in res["conditions"]}
-    names = [n for n in ("tt", "ff", "ss") if n in conds]
+    names = [n for n in cond_mod.named_brief() if n in conds]
     samples = (res.get("mc") or {}).get("samples", [])
     head = (["setting", "nominal dB"] + [f"step {n}" for n in names] + ["worst err (corners)"] +
             (["worst err (MC)"] if samples else []) + ["S11 max", "S22 max", "gain tt 5.15/5.25/5.35"] +
@@ -453,7 +558,7 @@ def table(res: dict) -> str:
         allc = res["conditions"] + samples
         g = fig(conds["tt"])["gain_db"] if "tt" in conds else None
         row += [f"{max(fig(c)['s11_max_db'] for c in allc):.1f}", f"{max(fig(c)['s22_max_db'] for c in allc):.1f}",
-                "/".join(f"{g[x]:.2f}" for x in ("5.15", "5.25", "5.35")) if g else "–"]
+                "/".join(f"{g[x]:.2f}" for x in POINTS) if g else "–"]
         row += [f"{fig(conds[n])['nf_max_db']:.2f}" for n in names]
         for n in (names if res.get("iip3") else ()):
             ip = res["iip3"][n].get(k, res["iip3"][n].get(str(k)))

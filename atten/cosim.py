@@ -20,7 +20,8 @@ d_cosim + Verilator).
   and the analog control levels just before the load edge and after it
   settled, plus all saved vectors (for RF measurements after each write).
 
-Timing (period T): data and load change at n*T, clk rises at (n+1/2)*T.
+Timing (period T, orla/conditions.yaml serial_interface): data and load
+change at n*T, clk rises a setup time later ((n+1/2)*T).
 adc_bridge + d_cosim + dac_bridge delay the outputs by ~2 ns after the edge,
 so T >= 10 ns leaves margin.  Only tran sees the register state: ac/sp/noise
 analyses see the digital state at t = 0 (see ../shared/TOOLCHAIN.md)."""
@@ -36,7 +37,7 @@ from pathlib import Path
 
 import numpy as np
 
-from orla import env, ngspice, opcheck
+from orla import conditions, env, ngspice, opcheck
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "atten" / "rtl" / "atten_reg.v"
@@ -45,7 +46,11 @@ BUILD = ROOT / "build" / "atten" / "cosim"
 
 IN_PORTS = ("clk", "rst_n", "sdata", "load")          # harness-driven inputs
 CONTROLS = ("sw6_on", "sw6_off", "sw12_on", "sw12_off")
-VDD = 1.2
+VDD = conditions.vdd_nominal()                         # orla/conditions.yaml
+SERIAL = conditions.serial()                            # the serial interface's timing (SDC equivalent)
+PERIOD_S = SERIAL["clock_period_ns"] * 1e-9
+SETUP_S = SERIAL["data_setup_ns"] * 1e-9
+EDGE_S = SERIAL["edge_ns"] * 1e-9
 
 
 # --------------------------------------------------------------- build
@@ -146,12 +151,14 @@ def _pwl(points, vdd, tr):
     return pts
 
 
-def write_sequence(codes, period: float = 10e-9, vdd: float = VDD, settle: int = 2,
-                   reset_cycles: int = 2, t_edge: float = 100e-12) -> Sequence:
+def write_sequence(codes, period: float = PERIOD_S, vdd: float = VDD, settle: int = 2,
+                   reset_cycles: int = 2, t_edge: float = EDGE_S, setup: float | None = None) -> Sequence:
     """PWL harness for serial writes of `codes` (each 0..3).
 
-    Cycle n spans [n*T, (n+1)*T); sdata/load are set at n*T, clk rises at
-    (n+1/2)*T and falls at (n+1)*T.  rst_n starts high, falls at 0.2*T (a real
+    Cycle n spans [n*T, (n+1)*T); sdata/load are set at n*T, clk rises
+    `setup` later (default: the conditions file's data setup, as a fraction
+    of its clock period: T/2) and falls at (n+1)*T, when the data change
+    again (hold T - setup).  rst_n starts high, falls at 0.2*T (a real
     negedge: the asynchronous reset) and rises at reset_cycles*T.  Each write:
     cycle 1 sdata = bit1, cycle 2 sdata = bit0, cycle 3 load = 1 (sdata 0),
     then `settle` idle cycles.  The "after" sample is 0.1*T before the end of
@@ -160,6 +167,9 @@ def write_sequence(codes, period: float = 10e-9, vdd: float = VDD, settle: int =
     if not codes or any(c not in (0, 1, 2, 3) for c in codes):
         raise ValueError(f"codes must be a non-empty list of 0..3, got {codes}")
     T = float(period)
+    f = SETUP_S / PERIOD_S if setup is None else float(setup) / T     # rising edge at (n + f) T
+    if not 0 < f < 1:
+        raise ValueError(f"setup {setup} outside the clock period {T}")
     sd, ld = [(0.0, 0)], [(0.0, 0)]
     t_load, t_before, t_after = [], [], []
     n = reset_cycles
@@ -167,8 +177,8 @@ def write_sequence(codes, period: float = 10e-9, vdd: float = VDD, settle: int =
         for bit in ((c >> 1) & 1, c & 1):
             sd.append((n * T, bit)); ld.append((n * T, 0)); n += 1
         sd.append((n * T, 0)); ld.append((n * T, 1))
-        t_load.append((n + 0.5) * T)
-        t_before.append((n + 0.4) * T)
+        t_load.append((n + f) * T)
+        t_before.append((n + f - 0.1) * T)
         n += 1
         ld.append((n * T, 0))
         n += settle
@@ -176,7 +186,7 @@ def write_sequence(codes, period: float = 10e-9, vdd: float = VDD, settle: int =
     n_cycles = n
     clk = [(0.0, 0)]
     for k in range(n_cycles):
-        clk += [((k + 0.5) * T, 1), ((k + 1) * T, 0)]
+        clk += [((k + f) * T, 1), ((k + 1) * T, 0)]
     rst = [(0.0, 1), (0.2 * T, 0), (reset_cycles * T, 1)]
     waves = {"clk": clk, "rst_n": rst, "sdata": sd, "load": ld}
     lines = ["* serial-write harness (ideal sources): codes " + " ".join(map(str, codes))]
@@ -249,7 +259,7 @@ class Result:
         return float(np.interp(t, self.vectors["time"], self.vectors[name]))
 
 
-def run(codes, workdir, period: float = 10e-9, extra_netlist: str = "", extra_save=(),
+def run(codes, workdir, period: float = PERIOD_S, extra_netlist: str = "", extra_save=(),
         header: str = "", vdd: float = VDD, settle: int = 2, tstep=None, tmax=None,
         so=None, reset_cycles: int = 2, where: str = "register co-simulation",
         supplies=(), ref_ma=None) -> Result:

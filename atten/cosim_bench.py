@@ -67,9 +67,9 @@ WIN_CYCLES = 42                     # 42 / 5.25 GHz = 8.0 ns
 T_GUARD = 2e-9                      # window ends this long before the next load edge
 T_MIN_SETTLE = 10e-9                # window must start at least this long after its load edge
 TMAX = T_RF / 40                    # max. time step (<= T_RF/20 asked)
-PERIOD = 10e-9                      # register clock period
-SETTLE_CYCLES = 2                   # idle cycles after each load
-RESET_CYCLES = 4                    # chain settles in reset before the first write
+PERIOD = cosim.PERIOD_S             # register clock period (orla/conditions.yaml serial_interface)
+SETTLE_CYCLES = cosim.SERIAL["settle_cycles"]   # idle cycles after each load
+RESET_CYCLES = cosim.SERIAL["reset_cycles"]     # chain settles in reset before the first write
 TOL_DB = gate("cosim_gain_db").limit   # co-sim vs small-signal (gain and step), see module doc
 STEP_TOL_DB = bench.load_spec()["step_error"].limit   # step vs nominal 6k dB (atten/spec.yaml step_error)
 CODES = (1, 2, 3, 0)

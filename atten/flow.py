@@ -1,5 +1,6 @@
-"""The attenuator main job: size -> schematic -> chain benches (tt/ff/ss +
-Monte Carlo + IIP3 per corner + the noise-cascade check) -> co-simulated bench (register + chain, one transient)
+"""The attenuator main job: size -> schematic -> chain benches (the whole
+condition space of orla/conditions.yaml, Monte Carlo at tt and at each row's
+worst condition, IIP3 per setting, the noise-cascade check) -> co-simulated bench (register + chain, one transient)
 -> datasheet -> publish into atten/.  Everything is generated under
 build/atten/; publish copies datasheet.md, its figures, sizes.json and the
 xschem schematic next to the block.  A SetupError/SimulationError stops with
@@ -38,7 +39,7 @@ def stages(n_mc: int, build: Path = BUILD):
         schematic.write(json.loads(sizes.read_text()), sch)
 
     def benches():
-        r = bench.run(build / "bench", sch=sch, corners=("tt", "ff", "ss"), n_mc=n_mc, iip3=True)
+        r = bench.run(build / "bench", sch=sch, job="main", n_mc=n_mc, iip3=True)
         print(bench.table(r))
         state["spec"] = r["check"]["pass"]
         state["noise_cascade"] = bool((r.get("noise_cascade") or {}).get("pass"))
@@ -78,7 +79,8 @@ def publish(build: Path = BUILD):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--no-publish", action="store_true", help="leave atten/ untouched")
-    ap.add_argument("--mc", type=int, default=100, help="Monte Carlo samples (tt)")
+    ap.add_argument("--mc", type=int, default=None,
+                    help="Monte Carlo samples at tt (default: orla/conditions.yaml, main job)")
     a = ap.parse_args(argv)
     times = []
     try:

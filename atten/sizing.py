@@ -24,17 +24,17 @@ from pathlib import Path
 
 import numpy as np
 
-from orla import env, ngspice, opcheck, twoport
+from orla import conditions, env, ngspice, opcheck, twoport
 from orla.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "atten"
 PUBLISHED = Path(__file__).with_name("sizes.json")
 
-F0_HZ = 5.25e9
+F0_HZ = conditions.f0_hz()                   # design centre (orla/conditions.yaml)
 W0_RAD_S = 2 * math.pi * F0_HZ
 Z0_OHM = 50.0
-VDD_V = 1.2
+VDD_V = conditions.vdd_nominal()             # switch gates driven to the nominal supply
 STEPS_DB = {"a6": 6.0, "a12": 12.0}          # the two sections
 L_SW_UM = 0.13                               # switch length: minimum (lowest R_on * C_off)
 WF_SW_UM = 2.0                               # switch finger width (as the LNA's characterised devices)

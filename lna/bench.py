@@ -13,13 +13,13 @@ from pathlib import Path
 
 import numpy as np
 
-from orla import ngspice, opcheck, twoport
+from orla import conditions, ngspice, opcheck, twoport
 from orla.spec import gate
 from orla.ngspice import SimulationError
 from lna import netlist
 
-BAND_HZ = (5.15e9, 5.35e9)
-F0_HZ = 5.25e9
+BAND_HZ = conditions.band_hz()
+F0_HZ = conditions.f0_hz()
 
 
 def nf_290(nf_db, temp_c):
@@ -77,12 +77,13 @@ _REF_OPS: dict = {}
 _REF_LOCK = threading.RLock()
 
 
-def schematic_op_ma(sz: dict, workdir, corner="tt", vdd=None, temp_c=27.0, sch=None) -> float:
+def schematic_op_ma(sz: dict, workdir, corner="tt", vdd=None, temp_c=None, sch=None) -> float:
     """The extracted view's reference: I(VDD) + I(IBIAS) of the schematic
     view's own op at the same corner, supply and temperature (an op-only
     ngspice run of the schematic netlist, itself checked against the rails
     and the design current), cached per condition in this process."""
     vdd = sz["vdd_v"] if vdd is None else vdd
+    temp_c = nominal_t(temp_c)
     key = (hashlib.sha256(json.dumps(sz, sort_keys=True, default=str).encode()).hexdigest(),
            str(Path(sch).resolve()) if sch else None, corner, float(vdd), float(temp_c))
     with _REF_LOCK:
@@ -114,11 +115,16 @@ def is_sized_schematic(sz: dict, sch, workdir) -> bool:
         return _SIZED[key]
 
 
+def nominal_t(temp_c) -> float:
+    """The temperature of a bench: temp_c, or the nominal one of orla/conditions.yaml."""
+    return conditions.temp_nominal() if temp_c is None else float(temp_c)
+
+
 def _cond(corner, temp_c, vdd) -> str:
     return f"{corner} {temp_c:g} C {vdd:g} V"
 
 
-def op_check(raw, sz: dict, workdir, corner="tt", vdd=None, temp_c=27.0, sch=None, post_layout=False,
+def op_check(raw, sz: dict, workdir, corner="tt", vdd=None, temp_c=None, sch=None, post_layout=False,
              ref_ma=None, what="") -> dict:
     """Operating-point sanity of an LNA bench's op (orla/opcheck.py): every
     node within [0, VDD] and I(VDD) + I(IBIAS) against the reference, the
@@ -128,6 +134,7 @@ def op_check(raw, sz: dict, workdir, corner="tt", vdd=None, temp_c=27.0, sch=Non
     fault, another design) has no reference: its supply current is recorded
     and only the rails are checked.  An error names the condition."""
     vdd = sz["vdd_v"] if vdd is None else vdd
+    temp_c = nominal_t(temp_c)
     if ref_ma is None:
         if post_layout:
             ref_ma = schematic_op_ma(sz, workdir, corner, vdd, temp_c, sch)
@@ -138,13 +145,14 @@ def op_check(raw, sz: dict, workdir, corner="tt", vdd=None, temp_c=27.0, sch=Non
 
 
 def sp(sz: dict, workdir, corner="tt", f_hz=(BAND_HZ[0], BAND_HZ[1]), n=21, vdd=None,
-       temp_c=27.0, extra_sp=None, sch=None, netlist_file=None, op_devices=None, post_layout=None,
+       temp_c=None, extra_sp=None, sch=None, netlist_file=None, op_devices=None, post_layout=None,
        ref_ma=None) -> dict:
     """Operating point and S-parameters with noise over f_hz (lin, n points).
     extra_sp=(f1, f2, n) adds a log sweep (stability) without noise.  The
     op is checked first (op_check; post_layout: the netlist_file is an
     extracted view, by default when one is given)."""
     vecs = op_vecs(*op_devices) if op_devices else OP_VECS
+    temp_c = nominal_t(temp_c)
     ctl = [_op_lines(vecs), f"sp lin {n} {f_hz[0]} {f_hz[1]} 1\nwrite sp.raw\n"]
     if extra_sp:
         ctl.append(f"sp dec {extra_sp[2]} {extra_sp[0]} {extra_sp[1]} 0\nwrite spw.raw\n")
@@ -227,7 +235,7 @@ def two_tone_result(v: dict, pin_dbm: float) -> dict:
             "iip3_dbm": pin_dbm + (fund - im3) / 2}
 
 
-def two_tone(sz: dict, workdir, pin_dbm: float, corner="tt", vdd=None, temp_c=27.0, sch=None,
+def two_tone(sz: dict, workdir, pin_dbm: float, corner="tt", vdd=None, temp_c=None, sch=None,
              netlist_file=None) -> dict:
     # KLU for the extracted view (10k nodes): same result as the default
     # solver on the schematic to 1e-8 dB, 5x faster on the extracted netlist
@@ -261,7 +269,7 @@ def two_tone_slopes(pts: list, where: str) -> tuple:
     return im3, fund
 
 
-def iip3(sz: dict, workdir, corner="tt", levels=(-50.0, -40.0), vdd=None, temp_c=27.0, sch=None,
+def iip3(sz: dict, workdir, corner="tt", levels=(-50.0, -40.0), vdd=None, temp_c=None, sch=None,
          netlist_file=None) -> dict:
     """IIP3 at two input levels; the IM3 slope must be close to 3 or the
     figure is refused."""

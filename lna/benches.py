@@ -1,13 +1,17 @@
-"""The LNA's benches over corners and Monte Carlo -> build/lna/results.json.
+"""The LNA's benches over the condition space and Monte Carlo -> build/lna/results.json.
 
-  corners:  {tt, ff, ss, sf, fs} x {-40, 27, 85 C} x {1.14, 1.20, 1.26 V}
-            (--primary: tt, ff, ss at 27 C, 1.2 V only)
-  Monte Carlo (mismatch, tt): seeds 1000.. ; 50 in CI, 500 in the main job,
-            so CI's samples are the first 50 of the main job's.
+Conditions (orla/conditions.yaml, the one conditions file):
+  main job: the whole space, MOS x cap x res corners x temperatures x supplies
+            (5 x 3 x 3 x 3 x 3 = 405), crossed by the file's rule;
+  ci:       the brief's corners plus the file's ci_conditions for the LNA,
+            which hold each row's worst condition of the main job;
+  primary:  the brief's corners (tt, ff, ss at the nominal temperature and supply).
 Per condition: operating point, S-parameters and NF over the band, S-parameters
 0.1-20 GHz (stability, Touchstone), two-tone IIP3 at two levels with the IM3
-slope check; input P1dB at tt, ff, ss.  MOS corners go with the capacitor/resistor corners
-of orla.ngspice.CORNERS.  The reference current IBIAS is an ideal harness
+slope check.  Input P1dB at the brief's corners and where IIP3 is lowest and
+gain highest.  Monte Carlo (mismatch; seeds and counts from the conditions
+file, CI's samples the first of the main job's) at tt and at the worst
+condition of every row.  The reference current IBIAS is an ideal harness
 source, constant over temperature and supply (stated in the datasheet)."""
 from __future__ import annotations
 
@@ -22,31 +26,36 @@ from pathlib import Path
 
 import numpy as np
 
+from orla import conditions as cond_mod
 from orla import env, ngspice, twoport
 from orla import spec as spec_mod
 from orla.ngspice import SimulationError
 from lna import bench, netlist
 
-MC_SEED0 = 1000
 STAB_F = (0.1e9, 20e9, 20)          # log sweep, points per decade
+JOBS = ("main", "ci", "primary")
 
 
-def conditions(primary_only: bool) -> list[dict]:
-    if primary_only:
-        return [{"name": c, "corner": c, "temp_c": 27.0, "vdd": 1.2} for c in ("tt", "ff", "ss")]
-    out = []
-    for c in ("tt", "ff", "ss", "sf", "fs"):
-        for t in (-40.0, 27.0, 85.0):
-            for v in (1.14, 1.2, 1.26):
-                name = c if (t == 27.0 and v == 1.2) else f"{c}_{t:+.0f}C_{v:.2f}V"
-                out.append({"name": name, "corner": c, "temp_c": t, "vdd": v})
-    return out
+def conditions(job: str) -> list[dict]:
+    """The conditions a job runs (orla/conditions.py)."""
+    if job == "main":
+        return cond_mod.space()
+    if job == "ci":
+        return cond_mod.ci_subset("lna")
+    if job == "primary":
+        return cond_mod.brief()
+    raise ValueError(f"unknown job '{job}' (known: {', '.join(JOBS)})")
+
+
+def _band_sp() -> str:
+    f1, f2 = bench.BAND_HZ
+    return f"sp lin 3 {f1} {f2} 1\nwrite sp.raw\n"
 
 
 def p1db(sz, wd: Path, cond, sch=None, tol_db=0.1) -> float:
     """Input P1dB: single tone at 5.25 GHz, gain by coherent DFT over 4 ns
-    (21 cycles); bisection on the input power."""
-    f0 = 5.25e9
+    (21 cycles at 5.25 GHz); bisection on the input power."""
+    f0 = bench.F0_HZ
 
     def gain(pin):
         va = math.sqrt(8 * 50 * 10 ** (pin / 10) * 1e-3)
@@ -75,12 +84,14 @@ def p1db(sz, wd: Path, cond, sch=None, tol_db=0.1) -> float:
     return 0.5 * (lo + hi)
 
 
-def run_condition(sz, root: Path, cond, sch=None, with_p1db=True, netlist_file=None, op_devices=None,
+def run_condition(sz, root: Path, cond, sch=None, with_p1db=False, netlist_file=None, op_devices=None,
                   with_iip3=True, iip3_levels=(-50.0, -40.0)) -> dict:
+    """One condition (orla/conditions.py): op, band sp + noise, wide sp
+    (stability), two-tone IIP3 (with_iip3) and input P1dB (with_p1db)."""
     t0 = time.time()
     wd = root / cond["name"]
-    r = bench.sp(sz, wd / "sp", cond["corner"], n=21, vdd=cond["vdd"], temp_c=cond["temp_c"],
-                 extra_sp=STAB_F, sch=sch, netlist_file=netlist_file, op_devices=op_devices)
+    r = bench.sp(sz, wd / "sp", cond["corner"], n=cond_mod.band_points("lna"), vdd=cond["vdd"],
+                 temp_c=cond["temp_c"], extra_sp=STAB_F, sch=sch, netlist_file=netlist_file, op_devices=op_devices)
     fig = bench.in_band(r)
     op = r["op"]
     fig["vds_margin"] = min(op["m1_vds"] - op["m1_vdss"], op["m2_vds"] - op["m2_vdss"])
@@ -93,7 +104,7 @@ def run_condition(sz, root: Path, cond, sch=None, with_p1db=True, netlist_file=N
         ip = bench.iip3(sz, wd / "ip3", cond["corner"], levels=iip3_levels, vdd=cond["vdd"],
                         temp_c=cond["temp_c"], sch=sch, netlist_file=netlist_file)
         fig.update(iip3=ip["iip3_dbm"], im3_slope=ip["im3_slope"], iip3_hi=ip["iip3_hi_dbm"])
-    if with_p1db and cond["name"] in ("tt", "ff", "ss"):
+    if with_p1db:
         fig["p1db_in"] = p1db(sz, wd / "p1db", cond, sch)
     for key, val in fig.items():
         if not math.isfinite(val):
@@ -109,57 +120,64 @@ def run_condition(sz, root: Path, cond, sch=None, with_p1db=True, netlist_file=N
                      **{f"s{i+1}{j+1}": [[z.real, z.imag] for z in sw[:, i, j]] for i in range(2) for j in range(2)}}}
 
 
-def mc_sample_sp(sz, root: Path, seed: int, netlist_file, op_devices) -> dict:
-    """One mismatch sample of the extracted view: op + band S-parameters and
-    NF (no two-tone: a transient of the extracted netlist takes minutes)."""
-    wd = root / f"s{seed}"
-    vecs = bench.op_vecs(*op_devices)
-    deck = (netlist.harness(sz, wd, "tt", mc=True, netlist=netlist_file) + ".control\n"
-            f"setseed {seed}\nmc_source\n" + bench._op_lines(vecs) +
-            "sp lin 3 5.15e9 5.35e9 1\nwrite sp.raw\nquit\n.endc\n.end\n")
-    d = ngspice.run(deck, wd, "mc")
-    # reference: the schematic view's op at tt, 27 C, design VDD (no mismatch)
-    bench.op_check(d / "op.raw", sz, wd, "tt", post_layout=True, what=f", MC seed {seed}")
+def _mc_figures(sz, d: Path, vecs, cond) -> dict:
     raw = ngspice.load(d / "op.raw")
     op = {k: float(np.real(raw[k][0])) for k in vecs}
     v = ngspice.load(d / "sp.raw")
     res = {"op": op, "f_hz": np.real(v["frequency"]), "s": twoport.s_matrix(v),
-           "nf_db": bench.nf_290(np.real(v["nf"]), 27.0), "nfmin_db": bench.nf_290(np.real(v["nfmin"]), 27.0)}
+           "nf_db": bench.nf_290(np.real(v["nf"]), cond["temp_c"]),
+           "nfmin_db": bench.nf_290(np.real(v["nfmin"]), cond["temp_c"])}
     fig = bench.in_band(res)
     fig["vds_margin"] = min(op["m1_vds"] - op["m1_vdss"], op["m2_vds"] - op["m2_vdss"])
-    return {"seed": seed, "figures": fig}
+    return fig
 
 
-def mc_sample(sz, root: Path, seed: int, sch=None) -> dict:
-    """One mismatch sample (tt): the kit's *_mismatch libraries, reseeded with
-    `setseed` + `mc_source` (reproducible), op + band S-parameters + NF, then
-    two-tone IIP3 at the same seed."""
+def mc_sample_sp(sz, root: Path, seed: int, netlist_file, op_devices, cond=None) -> dict:
+    """One mismatch sample of the extracted view at `cond` (default tt): op +
+    band S-parameters and NF (no two-tone: a transient of the extracted
+    netlist takes minutes)."""
+    cond = cond or cond_mod.named("tt")
+    wd = root / f"s{seed}"
+    vecs = bench.op_vecs(*op_devices)
+    deck = (netlist.harness(sz, wd, cond["corner"], cond["vdd"], cond["temp_c"], mc=True, netlist=netlist_file) +
+            ".control\n" f"setseed {seed}\nmc_source\n" + bench._op_lines(vecs) + _band_sp() +
+            "quit\n.endc\n.end\n")
+    d = ngspice.run(deck, wd, "mc")
+    # reference: the schematic view's op at the same condition (no mismatch)
+    bench.op_check(d / "op.raw", sz, wd, cond["corner"], cond["vdd"], cond["temp_c"], post_layout=True,
+                   what=f", MC seed {seed}")
+    return {"seed": seed, "figures": _mc_figures(sz, d, vecs, cond)}
+
+
+def mc_sample(sz, root: Path, seed: int, sch=None, cond=None) -> dict:
+    """One mismatch sample at `cond` (default tt): the kit's *_mismatch
+    libraries of the condition's corner, reseeded with `setseed` +
+    `mc_source` (reproducible), op + band S-parameters + NF, then two-tone
+    IIP3 at the same seed."""
+    cond = cond or cond_mod.named("tt")
     wd = root / f"s{seed}"
     pre = f"setseed {seed}\nmc_source\n"
-    deck = (netlist.harness(sz, wd, "tt", sch=sch, mc=True) + ".control\n" + pre + bench._op_lines() +
-            "sp lin 3 5.15e9 5.35e9 1\nwrite sp.raw\nquit\n.endc\n.end\n")
+    deck = (netlist.harness(sz, wd, cond["corner"], cond["vdd"], cond["temp_c"], sch=sch, mc=True) + ".control\n" +
+            pre + bench._op_lines() + _band_sp() + "quit\n.endc\n.end\n")
     d = ngspice.run(deck, wd, "mc")
-    bench.op_check(d / "op.raw", sz, wd, "tt", sch=sch, what=f", MC seed {seed}")
-    raw = ngspice.load(d / "op.raw")
-    op = {k: float(np.real(raw[k][0])) for k in bench.OP_VECS}  # schematic view
-    v = ngspice.load(d / "sp.raw")
-    res = {"op": op, "f_hz": np.real(v["frequency"]), "s": twoport.s_matrix(v),
-           "nf_db": bench.nf_290(np.real(v["nf"]), 27.0), "nfmin_db": bench.nf_290(np.real(v["nfmin"]), 27.0)}
-    fig = bench.in_band(res)
-    fig["vds_margin"] = min(op["m1_vds"] - op["m1_vdss"], op["m2_vds"] - op["m2_vdss"])
+    bench.op_check(d / "op.raw", sz, wd, cond["corner"], cond["vdd"], cond["temp_c"], sch=sch,
+                   what=f", MC seed {seed}")
+    fig = _mc_figures(sz, d, bench.OP_VECS, cond)
     pts = []
     for pin in (-50.0, -40.0):
-        dd = ngspice.run(_mc_two_tone_deck(sz, wd / f"ip{pin:+.0f}", pin, pre, sch), wd / f"ip{pin:+.0f}", "tt")
-        bench.op_check(dd / "op.raw", sz, wd, "tt", sch=sch, what=f", MC seed {seed}, two-tone {pin:+g} dBm")
+        dd = ngspice.run(_mc_two_tone_deck(sz, wd / f"ip{pin:+.0f}", pin, pre, sch, cond), wd / f"ip{pin:+.0f}", "tt")
+        bench.op_check(dd / "op.raw", sz, wd, cond["corner"], cond["vdd"], cond["temp_c"], sch=sch,
+                       what=f", MC seed {seed}, two-tone {pin:+g} dBm")
         pts.append(bench.two_tone_result(ngspice.load(dd / "tt.raw"), pin))
-    slope, _ = bench.two_tone_slopes(pts, f"MC seed {seed}")
+    slope, _ = bench.two_tone_slopes(pts, f"MC seed {seed} ({cond['name']})")
     fig["iip3"] = pts[0]["iip3_dbm"]
     fig["im3_slope"] = slope
     return {"seed": seed, "figures": fig}
 
 
-def _mc_two_tone_deck(sz, wd, pin, pre, sch):
-    return bench.two_tone_deck(netlist.harness(sz, wd, "tt", ports=False, sch=sch, mc=True), pin, pre)
+def _mc_two_tone_deck(sz, wd, pin, pre, sch, cond):
+    return bench.two_tone_deck(netlist.harness(sz, wd, cond["corner"], cond["vdd"], cond["temp_c"], ports=False,
+                                               sch=sch, mc=True), pin, pre)
 
 
 def write_s2p(path: Path, cond: dict, view: str = "schematic simulation", with_noise: bool = False):
@@ -179,38 +197,92 @@ def write_s2p(path: Path, cond: dict, view: str = "schematic simulation", with_n
                                     f"VDD {cond['vdd']} V), {view}", nz)
 
 
-def run(sz, out: Path, primary_only: bool = False, n_mc: int = 50, sch=None, jobs=None, with_mc=True,
-        with_p1db=True) -> dict:
+def worst_conditions(conds: list, limits: dict) -> dict:
+    """{row: name of the condition where the row is worst} over a run's
+    conditions (orla/spec.py's worst: the least margin); rows no condition
+    carries a figure for are left out."""
+    out = {}
+    for name, lim in limits.items():
+        vals = {c["name"]: c["figures"][name] for c in conds if name in c["figures"]}
+        if vals:
+            out[name] = spec_mod.evaluate_row(lim, vals)["worst_at"]
+    return out
+
+
+def p1db_conditions(conds: list) -> list[str]:
+    """Where input P1dB is measured: the brief's corners, where IIP3 is
+    lowest and where gain is highest (compression comes first where the
+    signal at the output is largest and the device most nonlinear)."""
+    names = [c["name"] for c in cond_mod.brief() if c["name"] in {x["name"] for x in conds}]
+    with_ip3 = [c for c in conds if "iip3" in c["figures"]]
+    extra = ([min(with_ip3, key=lambda c: c["figures"]["iip3"])["name"]] if with_ip3 else []) + \
+            [max(conds, key=lambda c: c["figures"]["gain"])["name"]]
+    return names + [n for i, n in enumerate(extra) if n not in names and n not in extra[:i]]
+
+
+def run(sz, out: Path, job: str = "ci", sch=None, jobs=None, with_mc=True, with_p1db=True, n_mc=None) -> dict:
+    """The conditions of `job` (main, ci, primary), P1dB where
+    p1db_conditions() says, Monte Carlo at tt and at every row's worst
+    condition (counts from orla/conditions.yaml for the job; n_mc
+    overrides the tt count)."""
     from lna.spec import load_spec, load_checks
     spec, checks = load_spec(), load_checks()
+    limits = {k: v for k, v in {**spec, **checks}.items() if k != "area"}
     jobs = jobs or env.jobs()
     timing = {}
     t0 = time.time()
-    conds = conditions(primary_only)
+    conds = conditions(job)
     with ThreadPoolExecutor(jobs) as ex:
-        res = list(ex.map(lambda c: run_condition(sz, out / "cond", c, sch, with_p1db), conds))
-    timing["corners"] = time.time() - t0
-    mc = None
-    if with_mc and n_mc:
+        res = list(ex.map(lambda c: run_condition(sz, out / "cond", c, sch), conds))
+    timing["conditions"] = time.time() - t0
+    t0 = time.time()
+    by_name = {c["name"]: c for c in res}
+    p1_at = p1db_conditions(res) if with_p1db else []
+    with ThreadPoolExecutor(jobs) as ex:
+        p1 = list(ex.map(lambda n: p1db(sz, out / "cond" / n / "p1db", by_name[n], sch), p1_at))
+    for n, v in zip(p1_at, p1):
+        by_name[n]["figures"]["p1db_in"] = v
+    timing["p1db"] = time.time() - t0
+    worst = worst_conditions(res, limits)
+    mc, mc_worst = None, {}
+    mc_job = "main" if job == "main" else "ci"
+    if with_mc:
         t0 = time.time()
+        seed0, n_tt = cond_mod.mc("lna", mc_job)
+        n_tt = n_tt if n_mc is None else n_mc
+        _, n_w = cond_mod.mc("lna", f"worst_{mc_job}")
+        at = {"tt": n_tt}
+        for row, name in worst.items():
+            if name != "tt":
+                at.setdefault(name, n_w)
+        tasks = [(name, seed) for name, n in at.items() for seed in range(seed0, seed0 + n)]
         with ThreadPoolExecutor(jobs) as ex:
-            samples = list(ex.map(lambda s: mc_sample(sz, out / "mc", s, sch), range(MC_SEED0, MC_SEED0 + n_mc)))
-        mc = {"n": n_mc, "seed0": MC_SEED0, "samples": samples, "stats": spec_mod.mc_table({**spec, **checks}, samples)}
+            done = list(ex.map(lambda t: mc_sample(sz, out / "mc" / t[0], t[1], sch, by_name[t[0]]), tasks))
+        for name, n in at.items():
+            samples = [d for (nm, _), d in zip(tasks, done) if nm == name]
+            block = {"n": n, "seed0": seed0, "condition": name, "rows": sorted(r for r, w in worst.items() if w == name),
+                     "samples": samples, "stats": spec_mod.mc_table(limits, samples) if samples else {}}
+            if name == "tt":
+                mc = block
+            else:
+                mc_worst[name] = block
         timing["monte_carlo"] = time.time() - t0
     s2p = out / "s2p"
     s2p.mkdir(parents=True, exist_ok=True)
     for c in res:
         write_s2p(s2p / f"lna_{c['name']}.s2p", c)
-    result = {"mode": "primary" if primary_only else "all corners", "conditions": res, "mc": mc, "timing_s": timing,
-              "ibias_ua": sz["ibias_ua"]}
+    result = {"mode": job, "conditions": res, "worst": worst, "p1db_at": p1_at, "mc": mc, "mc_worst": mc_worst,
+              "timing_s": timing, "ibias_ua": sz["ibias_ua"]}
     (out / "results.json").write_text(json.dumps(result, indent=1))
     return result
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--primary", action="store_true", help="tt, ff, ss only")
-    ap.add_argument("--mc", type=int, default=50, help="Monte Carlo samples (50 CI, 500 main job)")
+    ap.add_argument("--job", choices=JOBS, default="ci",
+                    help="main: the whole condition space; ci: CI's subset; primary: the brief's corners "
+                         "(orla/conditions.yaml)")
+    ap.add_argument("--mc", type=int, default=None, help="Monte Carlo samples at tt (default: the conditions file's)")
     ap.add_argument("--sizes", default="build/lna/sizes.json")
     ap.add_argument("--sch", default=None, help="schematic to simulate (default: written from the sizes)")
     ap.add_argument("--out", default="build/lna/benches")
@@ -219,8 +291,8 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         sz = json.loads(Path(a.sizes).read_text())
-        r = run(sz, Path(a.out), a.primary, a.mc, Path(a.sch).resolve() if a.sch else None,
-                with_mc=not a.no_mc, with_p1db=not a.no_p1db)
+        r = run(sz, Path(a.out), a.job, Path(a.sch).resolve() if a.sch else None,
+                with_mc=not a.no_mc, with_p1db=not a.no_p1db, n_mc=a.mc)
     except (env.SetupError, SimulationError, OSError, ValueError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

@@ -23,10 +23,11 @@ from pathlib import Path
 
 import numpy as np
 
-from orla import env, ngspice, opcheck, twoport
+from orla import conditions, env, ngspice, opcheck, twoport
 from lna import device
 
-F0_HZ = 5.25e9
+F0_HZ = conditions.f0_hz()
+BAND_HZ = conditions.band_hz()
 F_LF_HZ = 1.0e9
 VDS_V = 0.6             # M1's V_DS under the cascode (VDD - V_GS2)
 WIDTHS_UM = [40, 60, 80, 100, 120, 160, 200, 240]
@@ -52,7 +53,7 @@ op
 write op.raw
 sp lin 1 {F_LF_HZ} {F_LF_HZ} 0
 write lf.raw
-sp lin 3 5.15e9 5.35e9 1
+sp lin 3 {BAND_HZ[0]} {BAND_HZ[1]} 1
 write rf.raw
 quit
 .endc

@@ -10,9 +10,10 @@ import sys
 from pathlib import Path
 
 from lna.spec import load_checks, load_spec
+from orla import conditions
 from orla import spec as spec_mod
 
-PRIMARY = ("tt", "ff", "ss")
+PRIMARY = tuple(conditions.named_brief())      # the brief's corners, shown one column each
 
 
 def evaluate(results: dict, spec: dict, checks: dict, area: dict | None = None) -> dict:
@@ -34,8 +35,14 @@ def evaluate(results: dict, spec: dict, checks: dict, area: dict | None = None) 
     rows_mc = {k: v for k, v in {**spec, **checks}.items() if k != "area"}
     mc_stats = spec_mod.mc_table(rows_mc, mc["samples"]) if mc else {}
     mc_fail = [k for k, st in mc_stats.items() if st["n_fail"]]
+    # Monte Carlo at each row's worst condition: every sample inside every limit too
+    mc_worst = {}
+    for name, blk in (results.get("mc_worst") or {}).items():
+        st = spec_mod.mc_table(rows_mc, blk["samples"]) if blk.get("samples") else {}
+        mc_worst[name] = {"n": blk["n"], "rows": blk.get("rows", []), "stats": st}
+        mc_fail += [f"{k}@{name}" for k, v in st.items() if v["n_fail"]]
     return {"rows": rows, "missing": missing, "mc": mc_stats or None, "mc_n": mc["n"] if mc else 0,
-            "mc_fail": mc_fail,
+            "mc_worst": mc_worst, "mc_fail": mc_fail,
             "pass": not missing and all(r["pass"] for r in rows) and not mc_fail}
 
 
@@ -48,7 +55,7 @@ def table(ev: dict, area_note: str = "") -> str:
                 conds.append(c)
     shown = [c for c in PRIMARY if c in conds]
     others = [c for c in conds if c not in PRIMARY]
-    head = ["row", "unit", "brief", "pass rule"] + shown + (["other corners (worst)"] if others else []) + \
+    head = ["row", "unit", "brief", "pass rule"] + shown + (["other conditions (worst)"] if others else []) + \
            ["worst", "margin", "pass"]
     out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     f = lambda v: "–" if v is None else f"{v:.3g}" if abs(v) < 0.1 else f"{v:.2f}"
@@ -74,8 +81,19 @@ def table(ev: dict, area_note: str = "") -> str:
             cpk = "–" if s.get("cpk") is None else f"{s['cpk']:.2f}"
             out.append(f"| {k} | {s.get('rule', '')} | {s['mean']:.3f} | {s['sigma']:.3f} | {s['worst']:.3f} | "
                        f"{s['yield_pct']:.1f} % | {cpk} |")
-        if ev.get("mc_fail"):
-            out.append(f"\nMonte Carlo samples outside a limit: {', '.join(ev['mc_fail'])}")
+    if ev.get("mc_worst"):
+        out.append("\nMonte Carlo (mismatch) at each row's worst condition: yield and Cpk of the rows that "
+                   "are worst there:\n")
+        out.append("| condition | worst for | n | row | mean | σ | worst | yield | Cpk |\n|---|---|---|---|---|---|---|---|---|")
+        for name, blk in ev["mc_worst"].items():
+            for k in blk["rows"]:
+                s = blk["stats"].get(k)
+                if s:
+                    cpk = "–" if s.get("cpk") is None else f"{s['cpk']:.2f}"
+                    out.append(f"| {name} | {', '.join(blk['rows'])} | {blk['n']} | {k} | {s['mean']:.3f} | "
+                               f"{s['sigma']:.3f} | {s['worst']:.3f} | {s['yield_pct']:.1f} % | {cpk} |")
+    if ev.get("mc_fail"):
+        out.append(f"\nMonte Carlo samples outside a limit: {', '.join(ev['mc_fail'])}")
     return "\n".join(out)
 
 

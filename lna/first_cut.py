@@ -13,14 +13,14 @@ from pathlib import Path
 
 import numpy as np
 
-from orla import fom, ngspice, opcheck, rawfile
+from orla import conditions, fom, ngspice, opcheck, rawfile
 from orla.spiral import Spiral
 from lna import bench, netlist
 from lna.spec import load_spec
 
 HERE = Path(__file__).parent
-CORNERS = ("tt", "ff", "ss")
-W0 = 2 * math.pi * 5.25e9
+CORNERS = tuple(c["name"] for c in conditions.brief())   # the brief's corners
+W0 = 2 * math.pi * conditions.f0_hz()
 R0 = 50.0
 K_BOLTZ_T = 1.380649e-23 * 300.15
 
@@ -74,7 +74,7 @@ def hand(sz, rows_char, g3) -> dict:
     out = {"re_zin_ohm": re_zin, "s11_db": 20 * math.log10(abs(gam))}
     out["gain_db"] = sz["g_hand_db"]
     for g in (1.0, 2.0):
-        f = 1 + (r_lg + r_ls + m1["rg_ohm"] + m1["rs_ohm"]) / R0 + g * gm1 * R0 * (5.25e9 * 2 * math.pi / wt) ** 2
+        f = 1 + (r_lg + r_ls + m1["rg_ohm"] + m1["rs_ohm"]) / R0 + g * gm1 * R0 * (W0 / wt) ** 2
         out[f"nf_db_gamma{g:g}"] = 10 * math.log10(f)
     # S12 ~ 2 w C_gd1 R0 / (g_m2 r_o2): output -> cascode node through r_o2,
     # cascode node -> gate through C_gd1
@@ -145,7 +145,7 @@ def plot(runs, png):
         ax[1].plot(c["f_ghz"], c["nf_db"], label=f"NF {r['corner']}")
         ax[1].plot(c["f_ghz"], c["nfmin_db"], ":", label=f"NFmin {r['corner']}")
     for a in ax:
-        a.axvspan(5.15, 5.35, color="g", alpha=.1)
+        a.axvspan(*(f / 1e9 for f in conditions.band_hz()), color="g", alpha=.1)
         a.grid(alpha=.3)
         a.set_xlabel("f [GHz]")
         a.legend(fontsize=6, ncol=3)
@@ -175,7 +175,7 @@ def main(argv=None):
     g3 = gm3_at(sz, root / "gm3")
     from lna import characterise
     dev = characterise.point(sz["m1"]["w_um"], round(sz["op_tt"]["m1_vgs"], 4), root / "m1_alone")
-    f_ft = 5.25 / dev["ft_ghz"]
+    f_ft = conditions.f0_hz() / 1e9 / dev["ft_ghz"]
     rsum = dev["rg_geom_ohm"] + dev["rs_model_ohm"]
     dev["nfmin_fukui_db"] = 10 * math.log10(1 + 2.5 * f_ft * math.sqrt(dev["gm_ms"] * 1e-3 * rsum))
     # long-channel van der Ziel/Lee: F_min = 1 + 2/sqrt(5) (w/w_T) sqrt(gamma delta (1-|c|^2)),
@@ -185,10 +185,11 @@ def main(argv=None):
     qs = q_sweep(sz, root)
     tt = runs[0]["inband"]
     p_mw = sz["vdd_v"] * tt["supply_current"]
+    f0_ghz = conditions.f0_hz() / 1e9
     ref = fom.table(HERE / "reference" / "chiu_lu_table1.csv")
     orla_fom = {"gain_db": tt["gain"], "iip3_dbm": tt["iip3"], "pdc_mw": p_mw, "nf_db": tt["nf"],
-                "f_ghz": 5.25, "fom_amplitude": fom.fom(tt["gain"], tt["iip3"], p_mw, tt["nf"], 5.25),
-                "fom_power": fom.fom(tt["gain"], tt["iip3"], p_mw, tt["nf"], 5.25, "power")}
+                "f_ghz": f0_ghz, "fom_amplitude": fom.fom(tt["gain"], tt["iip3"], p_mw, tt["nf"], f0_ghz),
+                "fom_power": fom.fom(tt["gain"], tt["iip3"], p_mw, tt["nf"], f0_ghz, "power")}
     result = {"corners": {r["corner"]: r["inband"] for r in runs},
               "op": {r["corner"]: r["op"] for r in runs},
               "hand": h, "gm3": g3, "m1_alone": {k: v for k, v in dev.items() if k != "nfmin_band_db"}, "q_sweep": qs, "fom_table": ref, "fom_orla": orla_fom,

@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from orla import env
+from orla import conditions, env
 from orla.ngspice import SimulationError
 
 HERE = Path(__file__).parent
@@ -23,7 +23,7 @@ def _ok(rc, what):
         raise env.SetupError(f"{what} failed (exit {rc})")
 
 
-def stages(n_mc: int):
+def stages(n_mc: int | None):
     from lna import benches, characterise, check, datasheet, fit, schematic, signoff_flow, sizing, first_cut
     import json
 
@@ -32,7 +32,7 @@ def stages(n_mc: int):
 
     def sign_off():
         rc = signoff_flow.main(["--sizes", str(BUILD / "sizes.json"), "--sch", str(BUILD / "xschem/lna.sch"),
-                                "--out", str(BUILD / "signoff"), "--mc", "20"])
+                                "--out", str(BUILD / "signoff")])
         if rc == 2:
             raise env.SetupError("sign-off: a tool did not produce its result")
         return rc
@@ -44,15 +44,27 @@ def stages(n_mc: int):
             raise env.SetupError("specification check: a bench did not produce its figure")
         return rc
 
+    def bench_runs():
+        return _ok(benches.main(["--sizes", str(BUILD / "sizes.json"), "--sch", str(BUILD / "xschem/lna.sch"),
+                                 "--job", "main", "--out", str(BUILD / "benches")] +
+                                (["--mc", str(n_mc)] if n_mc is not None else [])), "benches")
+
+    def benches_and_sign_off():
+        """The schematic view's benches and the sign-off need only the sizes
+        and the schematic: side by side, the sign-off's single-threaded
+        extractions use the slots the benches leave (orla/env.py caps both)."""
+        from concurrent.futures import ThreadPoolExecutor
+        with ThreadPoolExecutor(2) as ex:
+            fb, fs = ex.submit(bench_runs), ex.submit(sign_off)
+            fb.result()
+            return fs.result()
+
     return [("characterise", lambda: characterise.main([])),
             ("fit", lambda: fit.main([])),
             ("size", lambda: sizing.main([])),
             ("first cut", lambda: first_cut.main([])),
             ("schematic", sch),
-            ("benches", lambda: _ok(benches.main(["--sizes", str(BUILD / "sizes.json"),
-                                                  "--sch", str(BUILD / "xschem/lna.sch"),
-                                                  "--mc", str(n_mc), "--out", str(BUILD / "benches")]), "benches")),
-            ("sign-off", sign_off),
+            ("benches + sign-off", benches_and_sign_off),
             ("spec check", spec_check),
             ("datasheet", lambda: datasheet.write(BUILD / "benches/results.json", BUILD / "sizes.json",
                                                   BUILD / "signoff/area.json", BUILD / "datasheet",
@@ -69,7 +81,7 @@ def publish(build=BUILD):
     for p in (ds / "figures").glob("*.png"):
         shutil.copy(p, fig / p.name)
     (HERE / "s2p").mkdir(exist_ok=True)
-    for c in ("tt", "ff", "ss"):
+    for c in conditions.named_brief():
         shutil.copy(build / "benches/s2p" / f"lna_{c}.s2p", HERE / "s2p" / f"lna_{c}.s2p")
         shutil.copy(build / "signoff/s2p" / f"lna_post_{c}.s2p", HERE / "s2p" / f"lna_post_{c}.s2p")
     shutil.copy(build / "xschem/lna.sch", HERE / "xschem/lna.sch")
@@ -84,7 +96,8 @@ def publish(build=BUILD):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--no-publish", action="store_true", help="leave lna/ untouched")
-    ap.add_argument("--mc", type=int, default=500, help="Monte Carlo samples")
+    ap.add_argument("--mc", type=int, default=None,
+                    help="Monte Carlo samples at tt (default: orla/conditions.yaml, main job)")
     ap.add_argument("--until", default=None, help="stop after this stage (e.g. 'first cut')")
     a = ap.parse_args(argv)
     times = []
@@ -94,7 +107,7 @@ def main(argv=None):
         for name, fn in stages(a.mc):
             t0 = time.time()
             rc = fn()
-            if name in ("spec check", "sign-off"):
+            if name in ("spec check", "benches + sign-off"):
                 spec_rc = spec_rc or rc
             times.append((name, time.time() - t0))
             if name == a.until:

@@ -12,7 +12,7 @@ def spiral_of(d: dict) -> Spiral:
     return Spiral(d["w_um"], d["s_um"], d["d_um"], d["nr_r"], d.get("r_scale", 1.0))
 
 
-def harness(sz: dict, workdir, corner: str = "tt", vdd: float | None = None, temp_c: float = 27.0,
+def harness(sz: dict, workdir, corner: str = "tt", vdd: float | None = None, temp_c: float | None = None,
             ports: bool = True, sch=None, mc: bool = False, netlist=None, parasitics: bool = True) -> str:
     """Test harness (ideal sources belong here only): supply, reference
     current, 50-ohm ports, around the xschem netlist of the block.  The
@@ -22,7 +22,7 @@ def harness(sz: dict, workdir, corner: str = "tt", vdd: float | None = None, tem
     between its nets, values from lna/layout_parasitics.json (written by the
     extraction, checked against every new extraction by the sign-off)."""
     from pathlib import Path
-    from orla import ngspice
+    from orla import conditions, ngspice
     from lna import schematic
     xs = Path(workdir).resolve() / "xs"
     xs.mkdir(parents=True, exist_ok=True)
@@ -36,6 +36,7 @@ def harness(sz: dict, workdir, corner: str = "tt", vdd: float | None = None, tem
             sim = with_estimate(sim, xs / "lna_sim_est.spice")
     (xs / "lna_models.spice").write_text(schematic.models_spice(sz))
     vdd = sz["vdd_v"] if vdd is None else vdd
+    temp_c = conditions.temp_nominal() if temp_c is None else temp_c
     p = [f"* LNA bench, corner {corner}{' mismatch' if mc else ''}, VDD={vdd}, T={temp_c}C\n",
          ngspice.models(corner, mismatch=mc), f".temp {temp_c}\n",
          f".include {xs / 'lna_models.spice'}\n.include {sim}\n",

@@ -1,6 +1,8 @@
 """Markdown for the milestone report (generated; the main job copies it to lna/)."""
 from __future__ import annotations
 
+from orla import conditions
+
 
 def _f(x, n=2):
     return "–" if x is None else f"{x:.{n}f}"
@@ -70,7 +72,7 @@ def first_cut_md(r: dict, spec: dict) -> str:
     a("| row | equation | inputs | hand | tt | ff | ss | brief | limit | decision |\n|---|---|---|---|---|---|---|---|---|---|")
     for name, row in spec.items():
         e, inp, est = eq[name]
-        vals = [r["corners"][c].get(name) for c in ("tt", "ff", "ss")]
+        vals = [r["corners"][c].get(name) for c in conditions.named_brief()]
         n = 3 if name == "area" else 2
         a(f"| {name} [{row['unit']}] | {e} | {inp} | {_f(est, n)} | " + " | ".join(_f(v) for v in vals) +
           f" | {row['brief']} | {row['limit']} | {row.get('reason', '')} |")

@@ -16,7 +16,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from orla import env, signoff
+from orla import conditions, env, signoff
 from orla import spec as spec_mod
 from orla.spec import gate
 from orla.ngspice import SimulationError
@@ -75,7 +75,12 @@ def verdict(res: dict) -> bool:
                 and res["estimate_check"]["pass"] and res["mim_check"]["pass"] and res["post_check"]["pass"])
 
 
-def run(sz: dict, sch: Path, out: Path, n_mc: int = 20, corners=("tt", "ff", "ss")) -> dict:
+def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None) -> dict:
+    """The sign-off; post-layout benches at the brief's corners (or `corners`,
+    named corners of orla/conditions.yaml) and n_mc mismatch samples (default:
+    the conditions file's main-job count for the sign-off)."""
+    n_mc = conditions.mc("lna", "signoff_main")[1] if n_mc is None else n_mc
+    corners = corners or [c["name"] for c in conditions.brief()]
     out.mkdir(parents=True, exist_ok=True)
     t = {}
     res = {}
@@ -108,7 +113,7 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int = 20, corners=("tt", "ff", "ss
     t["extraction"] = time.time() - t0
     t0 = time.time()
     ops = (pex["m1_finger"], pex["m2_finger"])
-    conds = [c for c in benches.conditions(True) if c["name"] in corners]
+    conds = [conditions.named(c) for c in corners]
     with ThreadPoolExecutor(min(env.jobs(), len(conds))) as ex:
         cr = list(ex.map(lambda c: benches.run_condition(sz, out / "post", c, with_p1db=False,
                                                          netlist_file=pex["netlist"], op_devices=ops,
@@ -117,10 +122,11 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int = 20, corners=("tt", "ff", "ss
     t0 = time.time()
     mc = None
     if n_mc:
+        seed0 = conditions.mc("lna", "signoff_main")[0]
         with ThreadPoolExecutor(env.jobs()) as ex:
             samples = list(ex.map(lambda s: benches.mc_sample_sp(sz, out / "post_mc", s, pex["netlist"], ops),
-                                  range(benches.MC_SEED0, benches.MC_SEED0 + n_mc)))
-        mc = {"n": n_mc, "seed0": benches.MC_SEED0, "samples": samples,
+                                  range(seed0, seed0 + n_mc)))
+        mc = {"n": n_mc, "seed0": seed0, "samples": samples,
               "stats": spec_mod.mc_table({**load_spec(), **load_checks()}, samples)}
     t["post-layout Monte Carlo"] = time.time() - t0
     post = {"mode": "post-layout", "conditions": cr, "mc": mc}
@@ -143,7 +149,8 @@ def main(argv=None):
     ap.add_argument("--sizes", default=str(HERE / "sizes.json"))
     ap.add_argument("--sch", default=str(HERE / "xschem/lna.sch"))
     ap.add_argument("--out", default="build/lna/signoff")
-    ap.add_argument("--mc", type=int, default=20)
+    ap.add_argument("--mc", type=int, default=None,
+                    help="post-layout Monte Carlo samples (default: orla/conditions.yaml, main job)")
     a = ap.parse_args(argv)
     try:
         r = run(json.loads(Path(a.sizes).read_text()), Path(a.sch), Path(a.out), a.mc)

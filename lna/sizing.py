@@ -10,14 +10,14 @@ from pathlib import Path
 
 import numpy as np
 
-from orla import pucel, spiral
+from orla import conditions, pucel, spiral
 from lna import device
 from lna.spec import load_spec
 
-F0_HZ = 5.25e9
+F0_HZ = conditions.f0_hz()                     # design centre (orla/conditions.yaml)
 W0 = 2 * math.pi * F0_HZ
 R0_OHM = 50.0
-VDD_V = 1.2
+VDD_V = conditions.vdd_nominal()               # sized at the nominal supply
 
 
 def per_um_curves(rows):
@@ -215,11 +215,14 @@ def trim(s: dict, workdir) -> dict:
     return s
 
 
+MIM_SIDE_MIN_UM = 1.14            # cmim minimum side (kit PCell)
+
+
 def mim(c_ff: float) -> dict:
     """Square cmim of capacitance c_ff (C_A = 1.5 fF/um^2 plus 40 aF/um perimeter)."""
     a, p = 1.5, 0.04
     side = (-4 * p + math.sqrt(16 * p * p + 4 * a * c_ff)) / (2 * a)
-    side = max(round(side, 2), 1.14)
+    side = max(round(side, 2), MIM_SIDE_MIN_UM)
     return {"c_ff": c_ff, "w_um": side, "l_um": side}
 
 

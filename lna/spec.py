@@ -13,7 +13,7 @@ REQUIRED_CHECKS = ("rollett_k_min", "delta_max", "vds_margin")
 
 def load_spec(path=SPEC_PATH) -> dict:
     """The specification rows as {name: orla.spec.Limit}."""
-    return spec_mod.load(path, "rows", REQUIRED_ROWS, block_fields=("band_ghz", "vdd_v"))
+    return spec_mod.load(path, "rows", REQUIRED_ROWS, block_fields=("conditions",))
 
 
 def load_checks(path=SPEC_PATH) -> dict:

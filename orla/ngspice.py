@@ -31,24 +31,16 @@ MODELS_HEADER = """\
 .lib cornerRES.lib {res}
 """
 
-CORNERS = {  # name -> (mos lib section, cap section, res section)
-    "tt": ("mos_tt", "cap_typ", "res_typ"),
-    "ff": ("mos_ff", "cap_bcs", "res_bcs"),
-    "ss": ("mos_ss", "cap_wcs", "res_wcs"),
-    "sf": ("mos_sf", "cap_typ", "res_typ"),
-    "fs": ("mos_fs", "cap_typ", "res_typ"),
-}
-
-
 def models(corner: str, mismatch: bool = False) -> str:
-    """Model library sections for a corner; mismatch=True picks the kit's
-    *_mismatch sections (local variation, for Monte Carlo)."""
-    if corner not in CORNERS:
-        raise SimulationError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)})")
-    mos, cap, res = CORNERS[corner]
+    """Model library sections of a corner key (orla/conditions.py: a named
+    corner such as tt, or mos_cap_res such as ff_bcs_wcs); mismatch=True picks
+    the kit's *_mismatch sections (local variation, for Monte Carlo)."""
+    from . import conditions
+    try:
+        mos, cap, res = conditions.corner_sections(corner)
+    except env.SetupError as e:
+        raise SimulationError(str(e)) from None
     if mismatch:
-        if corner != "tt":
-            raise SimulationError("mismatch Monte Carlo is defined on tt only")
         mos, cap, res = mos + "_mismatch", cap + "_mismatch", res + "_mismatch"
     return MODELS_HEADER.format(mos=mos, cap=cap, res=res)
 

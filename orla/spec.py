@@ -330,3 +330,28 @@ def mc_table(limits: dict, samples: list) -> dict:
         if vals:
             out[name] = mc_stats(lim, vals)
     return out
+
+
+def results_json(obj, max_depth: int = 3) -> str:
+    """A committed results file (datasheet_results.json) that stays readable
+    and diffable at hundreds of conditions: a mapping that holds mappings is
+    written one key per line down to max_depth, anything below on one line,
+    floats to 6 significant digits."""
+    import json
+
+    def rnd(x):
+        if isinstance(x, float):
+            return float(f"{x:.6g}")
+        if isinstance(x, dict):
+            return {str(k): rnd(v) for k, v in x.items()}
+        if isinstance(x, (list, tuple)):
+            return [rnd(v) for v in x]
+        return x
+
+    def dump(x, depth, ind):
+        if depth < max_depth and isinstance(x, dict) and x and any(isinstance(v, dict) for v in x.values()):
+            pad = " " * (ind + 1)
+            return "{\n" + ",\n".join(f"{pad}{json.dumps(k)}: {dump(v, depth + 1, ind + 1)}" for k, v in x.items()) + \
+                "\n" + " " * ind + "}"
+        return json.dumps(x, separators=(", ", ": "))
+    return dump(rnd(obj), 0, 0) + "\n"

@@ -27,13 +27,13 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, replace
 
-from . import process
+from . import conditions, process
 
 MU0 = 4e-7 * math.pi
 EPS0 = 8.854e-12
 TAN22 = math.tan(math.pi / 8)
 H_EFF_SUB_UM = 20.0
-F_EVAL_HZ = 5.25e9
+F_EVAL_HZ = conditions.f0_hz()      # the band centre (orla/conditions.yaml)
 LEAD_UM = 30.0             # PCell lead from the coil to each port
 
 

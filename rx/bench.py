@@ -38,7 +38,7 @@ from pathlib import Path
 
 import numpy as np
 
-from orla import env, ngspice, noise, opcheck, twoport
+from orla import conditions, env, ngspice, noise, opcheck, twoport
 from orla.spec import gate
 from orla.ngspice import SimulationError
 from atten import bench as att_bench
@@ -47,9 +47,12 @@ from lna import netlist as lna_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 LNA_SIZES = ROOT / "lna" / "sizes.json"
-VDD_V = 1.2
-T_CLK_NS = 10.0                # 100 MHz serial clock
-T_EDGE_NS = 0.1
+VDD_V = conditions.vdd_nominal()                     # orla/conditions.yaml
+SERIAL = conditions.serial()                         # the serial interface's timing (SDC equivalent)
+T_CLK_NS = SERIAL["clock_period_ns"]
+T_EDGE_NS = SERIAL["edge_ns"]
+T_SETUP_NS, T_HOLD_NS = SERIAL["data_setup_ns"], SERIAL["data_hold_ns"]
+TEMP_C = conditions.temp_nominal()                   # post-layout: nominal temperature (issue 17: the space)
 SETTINGS = att_bench.SETTINGS  # k -> (sw6_on, sw12_on)
 CONTROL_NETS = ("sw6_on", "sw6_off", "sw12_on", "sw12_off")
 
@@ -61,10 +64,11 @@ def _rest_instance(ports: list[str]) -> str:
 
 def write_sequence(k: int, vdd: float = VDD_V) -> tuple[dict, float]:
     """PWL sources (clk, rst_n, sdata, load) that reset the register and
-    write code k serially, and the end time (ns).  Data and load change on
-    the falling clock edge, half a period before the rising edge."""
+    write code k serially, and the end time (ns).  Data and load change a
+    setup time before a rising edge and hold until a hold time after it
+    (the conditions file: 5 ns each at 10 ns, the falling edges)."""
     b1, b0 = (k >> 1) & 1, k & 1
-    T, e = T_CLK_NS, T_EDGE_NS
+    T, e, su, ho = T_CLK_NS, T_EDGE_NS, T_SETUP_NS, T_HOLD_NS
     t_end = 5 * T
 
     def pwl(steps):
@@ -80,13 +84,13 @@ def write_sequence(k: int, vdd: float = VDD_V) -> tuple[dict, float]:
     clk = [(x, s) for n in (1, 2, 3) for x, s in ((n * T, 1), (n * T + T / 2, 0))]
     src = {"clk": pwl(clk),                                       # rising edges at T, 2T, 3T
            "rst_n": pwl([(T / 4, 1)]),                            # reset released after T/4
-           "sdata": pwl([(T / 2, b1), (1.5 * T, b0), (2.5 * T, 0)]),
-           "load": pwl([(2.5 * T, 1), (3.5 * T, 0)])}             # strobe on the third edge
+           "sdata": pwl([(T - su, b1), (2 * T - su, b0), (3 * T - su, 0)]),
+           "load": pwl([(3 * T - su, 1), (3 * T + ho, 0)])}       # strobe on the third edge
     return src, t_end
 
 
 def _models_and_rest(corner, rest_net) -> str:
-    return ngspice.models(corner) + ".temp 27\n" + f".include {Path(rest_net).resolve()}\n"
+    return ngspice.models(corner) + f".temp {TEMP_C}\n" + f".include {Path(rest_net).resolve()}\n"
 
 
 def write_deck(rest_net, ports, corner: str, k: int, vdd=VDD_V) -> tuple[str, float]:
@@ -110,7 +114,7 @@ def state_after_write(rest_net, ports, corner, k, workdir) -> dict:
     # the transient's t = 0 is its DC operating point; the rest alone has no
     # supply current to compare (VDDD feeds the register's leakage only)
     opcheck.check_raw(Path(wd) / "write.raw", (0.0, VDD_V),
-                      f"rx rest post-layout (C view) {corner} 27 C {VDD_V:g} V, serial write of setting {k}, t = 0")
+                      f"rx rest post-layout (C view) {corner} {TEMP_C:g} C {VDD_V:g} V, serial write of setting {k}, t = 0")
     v = ngspice.load(Path(wd) / "write.raw")
     got = {}
     for n in CONTROL_NETS:
@@ -165,10 +169,10 @@ def sp_deck(lna_net, rest_net, ports, corner, levels: dict, workdir, vdd=VDD_V) 
 def check_chain_op(raw, corner: str, k: int, workdir, vdd=VDD_V) -> dict:
     """Operating-point sanity of the extracted chain's op (orla/opcheck.py):
     every node within [0, VDD], and the LNA's I(VDD) + I(IBIAS) against the
-    LNA's schematic view's op at the same corner, 27 C and supply."""
+    LNA's schematic view's op at the same corner, temperature and supply."""
     sz = json.loads(LNA_SIZES.read_text())
-    ref = lna_bench.schematic_op_ma(sz, Path(workdir), corner, vdd, 27.0)
-    return opcheck.check_raw(raw, (0.0, vdd), f"rx chain post-layout {corner} 27 C {vdd:g} V, setting {k}",
+    ref = lna_bench.schematic_op_ma(sz, Path(workdir), corner, vdd, TEMP_C)
+    return opcheck.check_raw(raw, (0.0, vdd), f"rx chain post-layout {corner} {TEMP_C:g} C {vdd:g} V, setting {k}",
                              lna_bench.SUPPLIES, ref)
 
 
@@ -236,7 +240,7 @@ def run_setting(lna_net, rest_net, ports, corner, k, workdir, write_net, write_p
     # the rest alone draws no supply current (ports, VDDD and the held
     # control levels only): the rails alone are checked
     opcheck.check_raw(Path(run_) / "op.raw", (0.0, VDD_V),
-                      f"rx rest post-layout (R + C view) {corner} 27 C {VDD_V:g} V, setting {k}")
+                      f"rx rest post-layout (R + C view) {corner} {TEMP_C:g} C {VDD_V:g} V, setting {k}")
     w = ngspice.load(Path(run_) / "sp.raw")
     t["rest sp"] = time.time() - t0
     return {"f_hz": np.real(v["frequency"]), "s": twoport.s_matrix(v), "s_rest": twoport.s_matrix(w),
@@ -276,7 +280,7 @@ def cascade_verdict(conds: list) -> dict:
     return {"worst_db": worst, "tol_db": g.limit, "pass": g.passes(worst)}
 
 
-def run(lna_net, rest_net, ports, out, write_net, write_ports, lna_noise_file, corners=("tt", "ff", "ss"),
+def run(lna_net, rest_net, ports, out, write_net, write_ports, lna_noise_file, corners=tuple(conditions.named_brief()),
         jobs=None) -> dict:
     """Every corner and setting in a thread pool; results.json in `out`.
     lna_noise_file: the LNA sign-off's post_results.json (lna_noise())."""
@@ -305,7 +309,7 @@ def table(res: dict) -> str:
     """Per setting: steps at 5.25 GHz per corner, worst step error over the
     band and corners, S11/S22 max, gain at tt."""
     conds = {c["name"]: c for c in res["conditions"]}
-    names = [n for n in ("tt", "ff", "ss") if n in conds]
+    names = [n for n in conditions.named_brief() if n in conds]
     head = (["setting", "nominal dB"] + [f"step {n}" for n in names] + ["worst err", "S11 max", "S22 max"]
             + ([f"gain {n} 5.15/5.25/5.35" for n in names[:1]]) + [f"NF {n}" for n in names])
     out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
@@ -317,7 +321,7 @@ def table(res: dict) -> str:
         row += [f"{max(fig(c)['s11_max_db'] for c in res['conditions']):.1f}",
                 f"{max(fig(c)['s22_max_db'] for c in res['conditions']):.1f}"]
         g = fig(conds[names[0]])["gain_db"]
-        row.append("/".join(f"{g[x]:.2f}" for x in ("5.15", "5.25", "5.35")))
+        row.append("/".join(f"{g[x]:.2f}" for x in att_bench.POINTS))
         row += [f"{fig(conds[n])['nf_max_db']:.2f}" for n in names]
         out.append("| " + " | ".join(row) + " |")
     return "\n".join(out)
@@ -337,6 +341,6 @@ def write_s2p(res: dict, out: Path) -> list[Path]:
             files.append(twoport.write_touchstone(
                 out / f"rx_in_{c['name']}_set{k}.s2p", np.array(b["f_ghz"]) * 1e9, s,
                 f"ORLA rx_in (LNA + attenuator + register), setting {k} ({6 * int(k)} dB), corner {c['name']}, "
-                "27 C, 1.2 V, post-layout\nS: extracted block (rx/bench.py); noise parameters (T0 = 290 K): "
+                f"{TEMP_C:g} C, {VDD_V:g} V, post-layout\nS: extracted block (rx/bench.py); noise parameters (T0 = 290 K): "
                 "cascade of the extracted LNA and the extracted rest (orla/noise.py)", noise_))
     return files

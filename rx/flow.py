@@ -29,7 +29,7 @@ import sys
 import time
 from pathlib import Path
 
-from orla import env, signoff
+from orla import conditions, env, signoff
 from orla.ngspice import SimulationError
 from atten import reg_cells, reg_layout
 from atten import signoff as att_signoff
@@ -103,7 +103,7 @@ def block(lna_sz: dict, att_sz: dict, out: Path, fault=None) -> dict:
 
 
 def post_layout(lna_sz: dict, att_sz: dict, lna_signoff: Path, cdl: Path, out: Path,
-                corners=("tt", "ff", "ss")) -> dict:
+                corners=tuple(conditions.named_brief())) -> dict:
     """Extraction of the rest + the post-layout benches of the whole block."""
     out = Path(out)
     lna_signoff = Path(lna_signoff)
@@ -139,7 +139,7 @@ def post_layout(lna_sz: dict, att_sz: dict, lna_signoff: Path, cdl: Path, out: P
     return r
 
 
-def run(lna_sz, att_sz, lna_signoff, out=BUILD, corners=("tt", "ff", "ss")) -> dict:
+def run(lna_sz, att_sz, lna_signoff, out=BUILD, corners=tuple(conditions.named_brief())) -> dict:
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     res = {"register": register(out / "register")}

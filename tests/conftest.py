@@ -23,7 +23,7 @@ _LNA_SIGNOFF = {}
 @pytest.fixture(scope="session", autouse=True)
 def _start_lna_signoff(request, tmp_path_factory):
     """Start the LNA's sign-off flow (layout, DRC, LVS, RC extraction,
-    post-layout benches, MC 8) at the start of the session, in the
+    post-layout benches, CI's Monte Carlo count) at the start of the session, in the
     background, when a collected test needs it: its extraction runs
     single-threaded for about 20 minutes on a 2-core runner, and the other
     tests use the second core meanwhile (measured on 2 cores: 68 min for the
@@ -32,13 +32,15 @@ def _start_lna_signoff(request, tmp_path_factory):
     machine-wide slots with the tests' (orla/env.py)."""
     import subprocess
     import time
+    from orla import conditions
     if not any("lna_signoff" in getattr(it, "fixturenames", ()) for it in request.session.items):
         yield
         return
     wd = tmp_path_factory.mktemp("lna_signoff")
     log = open(wd / "flow.log", "w")
     _LNA_SIGNOFF.update(wd=wd, log=log, t0=time.time(), p=subprocess.Popen(
-        [sys.executable, "-m", "lna.signoff_flow", "--out", str(wd / "s"), "--mc", "8"],
+        [sys.executable, "-m", "lna.signoff_flow", "--out", str(wd / "s"),
+         "--mc", str(conditions.mc("lna", "signoff_ci")[1])],
         cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)), stdout=log, stderr=subprocess.STDOUT))
     yield
     p = _LNA_SIGNOFF["p"]

@@ -1,6 +1,8 @@
 """Benches on the committed design (lna/sizes.json + lna/xschem/lna.sch):
-all 45 corner conditions and Monte Carlo 50, the specification check, and
-that the committed datasheet's figures are what this run measures."""
+CI's conditions (orla/conditions.yaml: the brief's corners and each row's
+worst condition of the main job's whole space), Monte Carlo at tt and at
+each row's worst condition, the specification check, and that the committed
+datasheet's figures are what this run measures."""
 import json
 import os
 import subprocess
@@ -10,6 +12,7 @@ from pathlib import Path
 
 import pytest
 
+from orla import conditions
 from orla.spec import gate
 from timing import TIMES
 
@@ -26,7 +29,7 @@ def run(tmp_path_factory):
     wd = tmp_path_factory.mktemp("benches")
     t0 = time.time()
     p = py(["lna.benches", "--sizes", str(ROOT / "lna/sizes.json"), "--sch", str(ROOT / "lna/xschem/lna.sch"),
-            "--mc", "50", "--out", str(wd / "b")], wd)
+            "--job", "ci", "--out", str(wd / "b")], wd)
     print(p.stdout, p.stderr[-2000:])
     assert p.returncode == 0, p.stderr
     res = json.loads((wd / "b" / "results.json").read_text())
@@ -48,14 +51,19 @@ def test_spec_check_passes_every_condition(run):
     print(p.stdout)
     assert p.returncode == 0, p.stdout + p.stderr
     assert "RESULT: PASS" in p.stdout
-    assert len(run["res"]["conditions"]) == 45
+    assert [c["name"] for c in run["res"]["conditions"]] == [c["name"] for c in conditions.ci_subset("lna")]
+    assert run["res"]["mc"]["n"] == conditions.mc("lna", "ci")[1]
+    assert set(run["res"]["mc_worst"]) == set(run["res"]["worst"].values()) - {"tt"}
 
 
 def test_iip3_slopes_and_p1db(run):
     for c in run["res"]["conditions"]:
         assert gate("im3_slope").passes(c["figures"]["im3_slope"]), c["name"]
-    prim = {c["name"]: c["figures"] for c in run["res"]["conditions"] if c["name"] in ("tt", "ff", "ss")}
-    for n, f in prim.items():
+    at = run["res"]["p1db_at"]
+    assert at[:3] == conditions.named_brief() and len(at) >= 3
+    p1 = {c["name"]: c["figures"] for c in run["res"]["conditions"] if c["name"] in at}
+    assert set(p1) == set(at)
+    for n, f in p1.items():
         assert -30 < f["p1db_in"] < f["iip3"], n
 
 
@@ -66,17 +74,24 @@ def test_touchstone_written(run):
 
 
 def test_committed_datasheet_is_this_run(run):
-    """Every corner figure of lna/datasheet.md, and the Monte Carlo samples CI
-    repeats (the first 50 seeds of the main job's 500), match this run."""
+    """The committed datasheet ran the whole space (main job); each of CI's
+    conditions, which hold every row's worst condition of it, reproduces its
+    figures, and the Monte Carlo samples CI repeats (the first seeds of the
+    main job's, at tt and at each worst condition) match this run."""
     ds = json.loads((ROOT / "lna/datasheet_results.json").read_text())
     fresh = {c["name"]: c["figures"] for c in run["res"]["conditions"]}
-    assert set(ds["conditions"]) == set(fresh)
+    assert ds["mode"] == "main" and set(ds["conditions"]) == {c["name"] for c in conditions.space()}
+    assert set(ds["worst"].values()) <= set(fresh) and ds["worst"] == run["res"]["worst"]
+    assert ds["p1db_at"] == run["res"]["p1db_at"]
     g = gate("mc_repro")
-    for n, figs in ds["conditions"].items():
-        for k, v in figs.items():
-            if k in fresh[n]:
-                assert g.passes(fresh[n][k], v), f"{k}@{n}: {fresh[n][k]} vs {v} ({g.text()})"
+    for n, figs in fresh.items():
+        for k, v in ds["conditions"][n].items():
+            if k in figs:
+                assert g.passes(figs[k], v), f"{k}@{n}: {figs[k]} vs {v} ({g.text()})"
     assert mc_mismatches(run["res"]["mc"]["samples"], ds["mc"]["samples"]) == []
+    assert set(run["res"]["mc_worst"]) == set(ds["mc_worst"])
+    for n, blk in run["res"]["mc_worst"].items():
+        assert mc_mismatches(blk["samples"], ds["mc_worst"][n]["samples"]) == [], n
 
 
 def mc_mismatches(samples, ref_samples, shift=0) -> list:
@@ -103,3 +118,24 @@ def test_mc_is_reproducible_and_varies(run):
     assert len(set(round(v, 6) for v in i)) > 40          # samples differ
     st = run["res"]["mc"]["stats"]
     assert st["supply_current"]["sigma"] > 0.01 and st["supply_current"]["yield_pct"] == 100.0
+
+
+def test_the_decks_run_what_the_conditions_file_says(run):
+    """Every deck CI's benches wrote (conditions, P1dB, two-tone, Monte Carlo)
+    sets the model sections, temperature, supply, band and seed of its
+    condition (orla/conformance.py), and the spec check ran with the spec
+    file's limits."""
+    from orla import conformance
+    from lna.spec import load_checks, load_spec
+    r = conformance.check_tree(run["wd"] / "b")
+    n_mc = run["res"]["mc"]["n"] + sum(b["n"] for b in run["res"]["mc_worst"].values())
+    assert r["errors"] == [] and r["kinds"]["unnamed"] == 0
+    assert r["kinds"]["monte_carlo"] == 3 * n_mc                 # op/sp + two two-tone levels per sample
+    assert r["kinds"]["condition"] >= 3 * len(run["res"]["conditions"])
+    m1 = json.loads((ROOT / "lna/milestone1_results.json").read_text())
+    (run["wd"] / "area_c.json").write_text(json.dumps({"mm2": m1["hand"]["area"]["estimate_mm2"]}))
+    py(["lna.check", "--results", str(run["wd"] / "b/results.json"), "--area", str(run["wd"] / "area_c.json"),
+        "--out", str(run["wd"] / "check.json")], run["wd"])
+    ev = json.loads((run["wd"] / "check.json").read_text())
+    assert conformance.check_limits(ev["rows"], {**load_spec(), **load_checks()}) == []
+

@@ -22,7 +22,7 @@ def test_m1_width_halved_is_caught(tmp_path):
     sch = faults.m1_width_halved(faults.copy_design(tmp_path / "design"))
     assert "name=M1 " in sch.read_text() and " ng=36 " in sch.read_text()
     assert " ng=72 " in (ROOT / "lna/xschem/lna.sch").read_text()          # committed design untouched
-    p = subprocess.run([sys.executable, "-m", "lna.benches", "--primary", "--no-mc", "--no-p1db",
+    p = subprocess.run([sys.executable, "-m", "lna.benches", "--job", "primary", "--no-mc", "--no-p1db",
                         "--sizes", str(ROOT / "lna/sizes.json"), "--sch", str(sch), "--out", str(tmp_path / "b")],
                        cwd=tmp_path, env=ENV, capture_output=True, text=True)
     assert p.returncode == 0, p.stderr

@@ -120,6 +120,20 @@ def test_extraction_matches_the_schematic_views_assumptions(signoff):
     assert ec["pass"], ec["mismatches"]
 
 
+def test_sign_off_ran_what_the_conditions_file_says(signoff):
+    """The extraction's kpex command lines (engine, one thread, the kit, the
+    mode of the conditions file's CI job) and every post-layout deck
+    (corners, temperature, supply, band, seeds) agree with
+    orla/conditions.yaml (orla/conformance.py)."""
+    from orla import conditions, conformance
+    r = conformance.check_tree(signoff["dir"])
+    assert r["errors"] == []
+    assert r["kinds"]["kpex"] >= 2                  # the merged view: one R and one C run
+    assert r["kinds"]["monte_carlo"] == conditions.mc("lna", "signoff_ci")[1]
+    assert r["kinds"]["condition"] >= len(conditions.brief())
+    assert signoff["r"]["pex"]["mode"] == conditions.load()["extraction"]["lna_mode"]["ci"]
+
+
 def test_committed_post_layout_figures_are_this_run(signoff):
     ds = json.loads((ROOT / "lna/datasheet_results.json").read_text())["post_layout"]
     post = json.loads((signoff["wd"] / "s" / "post_results.json").read_text())

@@ -1,0 +1,319 @@
+"""The one conditions file (orla/conditions.yaml): band, supply, temperatures,
+process corners and how they cross, Monte Carlo seeds and counts, the
+extraction stack, the serial interface's timing.  Every bench, trim and flow
+reads these values from here.
+
+A condition is a dict {name, corner, mos, cap, res, temp_c, vdd}; `corner`
+is the model key orla.ngspice.models() takes: a named corner (tt, ff, ...)
+or mos_cap_res (ff_bcs_wcs).  A malformed file is a SetupError that names
+the file and the field, and nothing is run."""
+from __future__ import annotations
+
+import itertools
+import re
+from pathlib import Path
+
+import yaml
+
+from .env import SetupError
+
+PATH = Path(__file__).with_name("conditions.yaml")
+_CACHE: dict = {}
+
+
+def load(path=PATH) -> dict:
+    """The conditions file, checked (cached per path)."""
+    path = Path(path)
+    key = str(path.resolve())
+    if key not in _CACHE:
+        _CACHE[key] = _check(path)
+    return _CACHE[key]
+
+
+def _bad(path, what):
+    raise SetupError(f"conditions {path}: {what}")
+
+
+def _num_list(path, doc, key, n=None):
+    v = doc.get(key)
+    if not isinstance(v, list) or not v or not all(isinstance(x, (int, float)) and not isinstance(x, bool) for x in v):
+        _bad(path, f"'{key}' must be a list of numbers, not {v!r}")
+    if n is not None and len(v) != n:
+        _bad(path, f"'{key}' must hold {n} numbers, not {len(v)}")
+    return [float(x) for x in v]
+
+
+def _check(path: Path) -> dict:
+    try:
+        doc = yaml.safe_load(path.read_text())
+    except (OSError, yaml.YAMLError) as e:
+        raise SetupError(f"conditions {path}: cannot read ({e})") from e
+    if not isinstance(doc, dict):
+        _bad(path, "not a mapping")
+    band = _num_list(path, doc, "band_ghz", 2)
+    if not 0 < band[0] < band[1]:
+        _bad(path, f"band_ghz {band} is not an increasing pair of positive frequencies")
+    f0 = doc.get("f0_ghz")
+    if not isinstance(f0, (int, float)) or not band[0] <= f0 <= band[1]:
+        _bad(path, f"f0_ghz {f0!r} is not inside band_ghz {band}")
+    sup = doc.get("supply")
+    if not isinstance(sup, dict) or not isinstance(sup.get("nominal_v"), (int, float)) \
+            or not isinstance(sup.get("tolerance"), (int, float)) or not 0 <= sup["tolerance"] < 0.5 \
+            or sup["nominal_v"] <= 0:
+        _bad(path, f"supply must hold nominal_v > 0 and 0 <= tolerance < 0.5, not {sup!r}")
+    temps = _num_list(path, doc, "temperatures_c")
+    if doc.get("nominal_temperature_c") not in temps:
+        _bad(path, f"nominal_temperature_c {doc.get('nominal_temperature_c')!r} is not one of {temps}")
+    for key, allowed in (("mos_corners", ("tt", "ff", "ss", "sf", "fs")), ("cap_corners", ("typ", "bcs", "wcs")),
+                         ("res_corners", ("typ", "bcs", "wcs"))):
+        v = doc.get(key)
+        if not isinstance(v, list) or not v or any(x not in allowed for x in v) or len(set(v)) != len(v):
+            _bad(path, f"'{key}' must be distinct kit sections of {allowed}, not {v!r}")
+    cr = doc.get("crossing")
+    if not isinstance(cr, dict) or cr.get("rule") != "full" or not str(cr.get("reason", "")).strip():
+        _bad(path, "crossing must state rule: full and its reason (a narrower rule needs a measured argument "
+                   "and code that reads it)")
+    named = doc.get("named_corners")
+    if not isinstance(named, dict) or not named:
+        _bad(path, "named_corners is missing")
+    for n, c in named.items():
+        if not isinstance(c, dict) or c.get("mos") not in doc["mos_corners"] or c.get("cap") not in doc["cap_corners"] \
+                or c.get("res") not in doc["res_corners"]:
+            _bad(path, f"named corner {n!r} must name a mos, cap and res corner of the lists, not {c!r}")
+    if any(b not in named for b in doc.get("brief_corners") or [None]):
+        _bad(path, f"brief_corners {doc.get('brief_corners')!r} must be named corners")
+    mc = doc.get("monte_carlo")
+    if not isinstance(mc, dict) or not isinstance(mc.get("seed0"), int):
+        _bad(path, "monte_carlo.seed0 must be an integer")
+    for blk in ("lna", "chain"):
+        b = mc.get(blk)
+        if not isinstance(b, dict) or not b or not all(isinstance(v, int) and v >= 0 for v in b.values()):
+            _bad(path, f"monte_carlo.{blk} must map jobs to sample counts, not {b!r}")
+        for job in ("", "worst_", "signoff_"):
+            if f"{job}ci" in b and b[f"{job}ci"] > b.get(f"{job}main", -1):
+                _bad(path, f"monte_carlo.{blk}: {job}ci exceeds {job}main (CI repeats the main job's first samples)")
+    ci = doc.get("ci_conditions")
+    if not isinstance(ci, dict):
+        _bad(path, "ci_conditions must map blocks to condition names")
+    for blk, names in ci.items():
+        for n in names or []:
+            try:
+                parse_name(n, doc)
+            except SetupError as e:
+                _bad(path, f"ci_conditions.{blk}: {e}")
+    ex = doc.get("extraction")
+    if not isinstance(ex, dict) or ex.get("stack") != "typical" or not isinstance(ex.get("omits"), list) \
+            or not isinstance(ex.get("threads"), int):
+        _bad(path, "extraction must state the stack (the kit ships 'typical' only), threads and what it omits")
+    si = doc.get("serial_interface")
+    need = ("clock_period_ns", "edge_ns", "data_setup_ns", "data_hold_ns", "settle_cycles", "reset_cycles")
+    if not isinstance(si, dict) or any(not isinstance(si.get(k), (int, float)) for k in need):
+        _bad(path, f"serial_interface must hold {need}")
+    if si["data_setup_ns"] + si["data_hold_ns"] > si["clock_period_ns"] + 1e-12 or si["edge_ns"] <= 0:
+        _bad(path, "serial_interface: setup + hold exceed the clock period, or the edge is not positive")
+    return doc
+
+
+# ---------------------------------------------------------------- values
+def band_hz(doc=None) -> tuple[float, float]:
+    d = doc or load()
+    return (d["band_ghz"][0] * 1e9, d["band_ghz"][1] * 1e9)
+
+
+def f0_hz(doc=None) -> float:
+    return (doc or load())["f0_ghz"] * 1e9
+
+
+def band_points(block: str, doc=None) -> int:
+    return int((doc or load())["band_points"][block])
+
+
+def vdd_nominal(doc=None) -> float:
+    return float((doc or load())["supply"]["nominal_v"])
+
+
+def supplies(doc=None) -> list[float]:
+    """Low, nominal, high supply (V), rounded to 10 mV."""
+    s = (doc or load())["supply"]
+    v, t = s["nominal_v"], s["tolerance"]
+    return [round(v * (1 - t), 2), round(v, 2), round(v * (1 + t), 2)]
+
+
+def temperatures(doc=None) -> list[float]:
+    return [float(t) for t in (doc or load())["temperatures_c"]]
+
+
+def temp_nominal(doc=None) -> float:
+    return float((doc or load())["nominal_temperature_c"])
+
+
+def serial(doc=None) -> dict:
+    return dict((doc or load())["serial_interface"])
+
+
+def mc(block: str, job: str, doc=None) -> tuple[int, int]:
+    """(seed0, n) of a block's Monte Carlo for a job (main, ci, worst_main, ...)."""
+    d = doc or load()
+    return int(d["monte_carlo"]["seed0"]), int(d["monte_carlo"][block][job])
+
+
+def seeds(block: str, job: str, doc=None) -> list[int]:
+    s0, n = mc(block, job, doc)
+    return list(range(s0, s0 + n))
+
+
+# ---------------------------------------------------------------- corners and conditions
+def corner_sections(corner: str, doc=None) -> tuple[str, str, str]:
+    """Kit sections (mos_x, cap_x, res_x) of a corner key: a named corner or
+    mos_cap_res."""
+    d = doc or load()
+    if corner in d["named_corners"]:
+        c = d["named_corners"][corner]
+        return f"mos_{c['mos']}", f"cap_{c['cap']}", f"res_{c['res']}"
+    parts = corner.split("_")
+    if len(parts) == 3 and parts[0] in d["mos_corners"] and parts[1] in d["cap_corners"] \
+            and parts[2] in d["res_corners"]:
+        return f"mos_{parts[0]}", f"cap_{parts[1]}", f"res_{parts[2]}"
+    raise SetupError(f"unknown corner '{corner}' (named: {', '.join(d['named_corners'])}; "
+                     f"or mos_cap_res from {d['mos_corners']} x {d['cap_corners']} x {d['res_corners']})")
+
+
+def _named_of(mos, cap, res, d) -> str | None:
+    for n, c in d["named_corners"].items():
+        if (c["mos"], c["cap"], c["res"]) == (mos, cap, res):
+            return n
+    return None
+
+
+def condition(mos: str, cap: str, res: str, temp_c: float, vdd: float, doc=None) -> dict:
+    """One condition; its name is the named corner's at the nominal
+    temperature and supply, else mos_cap_res_<T>C_<VDD>V."""
+    d = doc or load()
+    named = _named_of(mos, cap, res, d)
+    nominal = abs(temp_c - temp_nominal(d)) < 1e-9 and abs(vdd - vdd_nominal(d)) < 1e-9
+    name = named if (named and nominal) else f"{mos}_{cap}_{res}_{temp_c:+.0f}C_{vdd:.2f}V"
+    return {"name": name, "corner": named or f"{mos}_{cap}_{res}", "mos": mos, "cap": cap, "res": res,
+            "temp_c": float(temp_c), "vdd": float(vdd)}
+
+
+_NAME = re.compile(r"^([a-z]+)_([a-z]+)_([a-z]+)_([+-]\d+)C_(\d+\.\d\d)V$")
+
+
+def parse_name(name: str, doc=None) -> dict:
+    """The condition a name stands for (inverse of condition())."""
+    d = doc or load()
+    if name in d["named_corners"]:
+        c = d["named_corners"][name]
+        return condition(c["mos"], c["cap"], c["res"], temp_nominal(d), vdd_nominal(d), d)
+    m = _NAME.match(str(name))
+    if not m:
+        raise SetupError(f"'{name}' is not a condition name (a named corner, or mos_cap_res_<T>C_<VDD>V)")
+    mos, cap, res, t, v = m.groups()
+    if mos not in d["mos_corners"] or cap not in d["cap_corners"] or res not in d["res_corners"]:
+        raise SetupError(f"'{name}': corner not in the conditions file")
+    if float(t) not in temperatures(d) or float(v) not in supplies(d):
+        raise SetupError(f"'{name}': temperature or supply not in the conditions file "
+                         f"({temperatures(d)} C, {supplies(d)} V)")
+    c = condition(mos, cap, res, float(t), float(v), d)
+    if c["name"] != name:
+        raise SetupError(f"'{name}' is named '{c['name']}'")
+    return c
+
+
+def named(name: str, doc=None) -> dict:
+    """A named corner at the nominal temperature and supply."""
+    d = doc or load()
+    if name not in d["named_corners"]:
+        raise SetupError(f"'{name}' is not a named corner ({', '.join(d['named_corners'])})")
+    return parse_name(name, d)
+
+
+def brief(doc=None) -> list[dict]:
+    """The brief's corners (tt, ff, ss) at the nominal temperature and supply."""
+    d = doc or load()
+    return [named(n, d) for n in d["brief_corners"]]
+
+
+def named_brief(doc=None) -> list[str]:
+    """Names of the brief's corners (tt, ff, ss)."""
+    return list((doc or load())["brief_corners"])
+
+
+def space(doc=None) -> list[dict]:
+    """The whole condition space, crossed by the file's rule (full): MOS x
+    cap x res x temperature x supply, brief corners first."""
+    d = doc or load()
+    out = [condition(m, c, r, t, v, d) for m, c, r, t, v in itertools.product(
+        d["mos_corners"], d["cap_corners"], d["res_corners"], temperatures(d), supplies(d))]
+    first = [c["name"] for c in brief(d)]
+    return sorted(out, key=lambda c: (first.index(c["name"]) if c["name"] in first else len(first)))
+
+
+def ci_subset(block: str, doc=None) -> list[dict]:
+    """CI's conditions of a block: the brief's corners plus ci_conditions."""
+    d = doc or load()
+    out = brief(d)
+    for n in d["ci_conditions"].get(block) or []:
+        c = parse_name(n, d)
+        if c["name"] not in [x["name"] for x in out]:
+            out.append(c)
+    return out
+
+
+def describe(c: dict) -> str:
+    """Human text of a condition: MOS ff, cap bcs, res wcs, -40 C, 1.14 V."""
+    return f"MOS {c['mos']}, cap {c['cap']}, res {c['res']}, {c['temp_c']:g} C, {c['vdd']:g} V"
+
+
+# ---------------------------------------------------------------- datasheet text
+def space_markdown(n_main: int | None = None, ci_names=None, doc=None) -> str:
+    """The condition space as a datasheet states it."""
+    d = doc or load()
+    b = d["band_ghz"]
+    sup = supplies(d)
+    n = len(d["mos_corners"]) * len(d["cap_corners"]) * len(d["res_corners"]) * len(d["temperatures_c"]) * len(sup)
+    L = [f"Band {b[0]:g}–{b[1]:g} GHz.  Supply {sup[1]:g} V ± {100 * d['supply']['tolerance']:g} % "
+         f"({', '.join(f'{v:.2f}' for v in sup)} V).  Temperatures {', '.join(f'{t:g}' for t in d['temperatures_c'])} °C.  "
+         f"Process corners: MOS {', '.join(d['mos_corners'])} × MIM capacitor {', '.join(d['cap_corners'])} × "
+         f"rppd resistor {', '.join(d['res_corners'])}, crossed ({d['crossing']['rule']}): "
+         f"{d['crossing']['reason']}  The whole space: {n} conditions"
+         + (f"; the main job ran {n_main}." if n_main is not None else ".")]
+    if ci_names is not None:
+        L.append(f"CI runs {len(ci_names)} of them (the brief's corners and each row's worst condition of the "
+                 f"main job): {', '.join(ci_names)}.")
+    L.append("Brief's corner names: " + "; ".join(
+        f"{k} = MOS {c['mos']}, cap {c['cap']}, res {c['res']} at {d['nominal_temperature_c']} °C, {sup[1]:g} V"
+        for k, c in d["named_corners"].items() if k in d["brief_corners"]) + ".  Source: `orla/conditions.yaml`.")
+    return "\n\n".join(L) + "\n"
+
+
+def worst_markdown(rows: list, label=lambda r: r["row"]) -> str:
+    """Row | worst condition (MOS, cap, res, T, VDD) | value | margin | pass,
+    from evaluated rows (orla.spec.evaluate_row: worst_at is a condition
+    name, or (condition name, extra))."""
+    out = ["| row | pass rule | worst condition | MOS | cap | res | T [°C] | VDD [V] | value | margin | pass |",
+           "|---|---|---|---|---|---|---|---|---|---|---|"]
+    f = lambda v: "–" if v is None else f"{v:.3g}" if abs(v) < 0.1 else f"{v:.2f}"
+    for r in rows:
+        at = r.get("worst_at")
+        name = at[0] if isinstance(at, (list, tuple)) else at
+        extra = f" ({at[1]})" if isinstance(at, (list, tuple)) and len(at) > 1 else ""
+        try:
+            c = parse_name(name)
+            cells = [c["mos"], c["cap"], c["res"], f"{c['temp_c']:g}", f"{c['vdd']:.2f}"]
+        except (SetupError, TypeError):
+            cells = ["–"] * 5
+        out.append(f"| {label(r)} | {r.get('rule', '')} | {name}{extra} | " + " | ".join(cells) +
+                   f" | {f(r.get('worst'))} | {f(r.get('margin'))} | {'PASS' if r.get('pass') else 'FAIL'} |")
+    return "\n".join(out) + "\n"
+
+
+def band_text(doc=None, dash: str = "-") -> str:
+    """'5.15-5.35 GHz', for datasheet text."""
+    b = (doc or load())["band_ghz"]
+    return f"{b[0]:g}{dash}{b[1]:g} GHz"
+
+
+def nominal_text(doc=None) -> str:
+    """'27 C, 1.2 V': the nominal temperature and supply, for datasheet text."""
+    return f"{temp_nominal(doc):g} C, {vdd_nominal(doc):g} V"

@@ -1,0 +1,188 @@
+"""The one conditions file (orla/conditions.yaml): what it holds, that a
+malformed one is refused, that no module restates its values, that the
+conformance check (orla/conformance.py) passes good decks and fails each
+planted one (tests/cases/conformance/), and that CI's subset holds every
+row's worst condition of the main job (the committed results)."""
+import json
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+import yaml
+
+from orla import conditions, conformance, ngspice
+from orla.env import SetupError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "conformance"
+
+
+def test_the_file_holds_the_condition_space():
+    d = conditions.load()
+    assert conditions.band_hz() == (5.15e9, 5.35e9) and conditions.f0_hz() == 5.25e9
+    assert conditions.supplies() == [1.14, 1.2, 1.26] and conditions.vdd_nominal() == 1.2
+    assert conditions.temperatures() == [-40.0, 27.0, 85.0] and conditions.temp_nominal() == 27.0
+    sp = conditions.space()
+    assert len(sp) == 5 * 3 * 3 * 3 * 3 == len({c["name"] for c in sp})
+    assert [c["name"] for c in sp[:3]] == ["tt", "ff", "ss"] == conditions.named_brief()
+    assert d["crossing"]["rule"] == "full" and "separate process" in d["crossing"]["reason"]
+    for c in sp:                                       # names and conditions are one-to-one
+        assert conditions.parse_name(c["name"]) == c
+    crossed = [c for c in sp if c["cap"] != c["res"]]
+    assert len(crossed) == 5 * 6 * 9                   # the crossed cap/res pairs are in the space
+    assert conditions.seeds("lna", "ci") == conditions.seeds("lna", "main")[:conditions.mc("lna", "ci")[1]]
+    assert conditions.mc("lna", "main")[0] == conditions.mc("chain", "main")[0]     # one seed base
+
+
+def test_corner_keys_give_the_kit_sections():
+    assert ngspice.models("ff_bcs_wcs").split() == [".lib", "cornerMOSlv.lib", "mos_ff", ".lib", "cornerCAP.lib",
+                                                    "cap_bcs", ".lib", "cornerRES.lib", "res_wcs"]
+    assert "mos_ss_mismatch" in ngspice.models("ss", mismatch=True)
+    assert "cap_wcs_mismatch" in ngspice.models("ss", mismatch=True)
+    for bad in ("xx", "ff_bcs", "ff_bcs_xyz", "nokit"):
+        with pytest.raises(ngspice.SimulationError, match="unknown corner"):
+            ngspice.models(bad)
+    for bad in ("ff_bcs_wcs_+30C_1.14V", "ff_bcs_wcs_-40C_1.10V", "tt_typ_typ_+27C_1.20V", "ff"[:1]):
+        with pytest.raises(SetupError):
+            conditions.parse_name(bad)
+
+
+def _mutated(tmp_path, fn) -> Path:
+    d = yaml.safe_load(conditions.PATH.read_text())
+    fn(d)
+    p = tmp_path / "conditions.yaml"
+    p.write_text(yaml.safe_dump(d))
+    return p
+
+
+@pytest.mark.parametrize("what,fn,match", [
+    ("band reversed", lambda d: d.update(band_ghz=[5.35, 5.15]), "band_ghz"),
+    ("f0 outside", lambda d: d.update(f0_ghz=6.0), "f0_ghz"),
+    ("no tolerance", lambda d: d["supply"].pop("tolerance"), "supply"),
+    ("nominal T not listed", lambda d: d.update(nominal_temperature_c=25), "nominal_temperature_c"),
+    ("unknown MOS corner", lambda d: d.update(mos_corners=["tt", "nokit"]), "mos_corners"),
+    ("crossing without reason", lambda d: d["crossing"].update(reason=""), "crossing"),
+    ("crossing narrowed", lambda d: d["crossing"].update(rule="aligned"), "crossing"),
+    ("CI repeats more than main", lambda d: d["monte_carlo"]["lna"].update(ci=600), "ci exceeds main"),
+    ("bad CI condition", lambda d: d["ci_conditions"].update(lna=["ff_bcs_wcs_+30C_1.14V"]), "ci_conditions"),
+    ("extraction stack", lambda d: d["extraction"].update(stack="cbest"), "extraction"),
+    ("setup + hold > period", lambda d: d["serial_interface"].update(data_setup_ns=8.0), "serial_interface"),
+])
+def test_a_malformed_file_is_refused(tmp_path, what, fn, match):
+    with pytest.raises(SetupError, match=match):
+        conditions.load(_mutated(tmp_path, fn))
+
+
+def test_an_unreadable_file_is_refused(tmp_path):
+    p = tmp_path / "c.yaml"
+    p.write_text("band_ghz: [5.15, \n")
+    with pytest.raises(SetupError, match="cannot read"):
+        conditions.load(p)
+    with pytest.raises(SetupError, match="cannot read"):
+        conditions.load(tmp_path / "missing.yaml")
+
+
+# values the conditions file holds, as a module would restate them
+RESTATED = [r"5\.1[5]e9", r"5\.35e9", r"5\.25e9", r"\b1\.14\s*,", r",\s*1\.26\b", r"MC_SEED0\s*=",
+            r"SEED0\s*=\s*\d", r"VDD(_V)?\s*=\s*1\.2\b", r"\.temp 27", r"temp_c\s*=\s*27", r"\(-40\.0, 27\.0, 85\.0\)",
+            r"\(\"tt\", \"ff\", \"ss\"\)", r"T_CLK_NS\s*=\s*\d", r"PERIOD\s*=\s*\d", r"band_ghz:"]
+
+
+def test_no_module_restates_a_condition():
+    files = subprocess.run(["git", "ls-files", "*.py", "*.yaml", "Makefile"], cwd=ROOT, capture_output=True,
+                           text=True, check=True).stdout.split()
+    hits = []
+    for f in files:
+        if f in ("orla/conditions.yaml", "orla/conditions.py") or f.startswith("tests/"):
+            continue
+        for n, line in enumerate((ROOT / f).read_text().splitlines(), 1):
+            code = line.split("#", 1)[0] if f.endswith((".py", ".yaml")) else line
+            for pat in RESTATED:
+                if re.search(pat, code):
+                    hits.append(f"{f}:{n}: {line.strip()}")
+    assert hits == []
+
+
+def test_the_restated_value_check_is_not_blind():
+    for text in ('BAND_HZ = (5.15e9, 5.35e9)', 'VDD_V = 1.2', 'MC_SEED0 = 2000', '".temp 27\\n"',
+                 'for v in (1.14, 1.2, 1.26):', 'VDDS = [1.2, 1.26]', 'corners=("tt", "ff", "ss")', 'PERIOD = 10e-9'):
+        assert any(re.search(p, text) for p in RESTATED), text
+
+
+def test_spec_files_and_sizes_name_the_conditions_file():
+    for spec in ("lna/spec.yaml", "atten/spec.yaml"):
+        d = yaml.safe_load((ROOT / spec).read_text())
+        assert d["conditions"] == "orla/conditions.yaml"
+        assert not {"band_ghz", "vdd_v", "corners"} & set(d), spec
+    for sizes in ("lna/sizes.json", "atten/sizes.json"):
+        sz = json.loads((ROOT / sizes).read_text())
+        assert sz["vdd_v"] == conditions.vdd_nominal() and sz["f0_hz"] == conditions.f0_hz(), sizes
+
+
+# ---------------------------------------------------------------- conformance
+def test_conformance_passes_good_decks():
+    r = conformance.check_tree(CASES / "good")
+    assert r["errors"] == [] and r["kinds"] == {"condition": 2, "monte_carlo": 1, "unnamed": 0, "kpex": 0}
+
+
+@pytest.mark.parametrize("case,match", [
+    ("wrong_cap", "cap section cap_typ, condition ff_bcs_wcs_-40C_1.14V needs cap_bcs"),
+    ("wrong_temp", ".temp 27, condition ff_bcs_wcs_-40C_1.14V needs -40"),
+    ("wrong_supply", "VDD = 1.2 V, condition ff_bcs_wcs_-40C_1.14V needs 1.14 V"),
+    ("wrong_seed", "setseed [1004], folder s1003 needs [1003]"),
+    ("wrong_band", "does not span the band"),
+    ("no_mismatch", "needs mos_tt_mismatch"),
+    ("off_file", ".temp 25 is not a temperature of the file"),
+])
+def test_conformance_fails_each_planted_deck(case, match):
+    r = conformance.check_tree(CASES / case)
+    assert r["decks"] == 1 and len(r["errors"]) >= 1
+    assert any(match in e for e in r["errors"]), r["errors"]
+
+
+def test_conformance_reads_the_extraction_command_line(tmp_path):
+    argv = ["kpex", "extract", "--pdk", "ihp-sg13g2", "--gds", "a.gds", "--2.5D", "--mode", "R", "--threads", "1"]
+    assert conformance.check_kpex({"argv": argv}) == []
+    two = argv[:-1] + ["2"]
+    assert any("--threads 2" in e for e in conformance.check_kpex({"argv": two}))
+    assert any("--pdk nokit" in e for e in conformance.check_kpex({"argv": [a if a != "ihp-sg13g2" else "nokit"
+                                                                            for a in argv]}))
+    assert any("2.5D" in e for e in conformance.check_kpex({"argv": [a for a in argv if a != "--2.5D"]}))
+    (tmp_path / "x").mkdir()
+    (tmp_path / "x" / "kpex_cmd.json").write_text(json.dumps({"argv": two}))
+    r = conformance.check_tree(tmp_path)
+    assert r["kinds"]["kpex"] == 1 and r["errors"]
+
+
+def test_conformance_command_exit_codes(tmp_path):
+    import sys
+    py = lambda d: subprocess.run([sys.executable, "-m", "orla.conformance", str(d)], cwd=ROOT,
+                                  capture_output=True, text=True).returncode
+    assert py(CASES / "good") == 0
+    assert py(CASES / "wrong_cap") == 1
+    assert py(tmp_path) == 1                 # no deck at all is not a pass
+
+
+def test_limits_checked_against_the_spec():
+    from lna.spec import load_spec
+    spec = load_spec()
+    rows = [{"row": "nf", "limit": 2.5, "kind": "max", "bound": "inclusive"}]
+    assert conformance.check_limits(rows, spec) == []
+    rows = [{"row": "nf", "limit": 3.5, "kind": "max", "bound": "inclusive"}]
+    assert conformance.check_limits(rows, spec)
+
+
+# ---------------------------------------------------------------- CI's subset
+def test_ci_subset_holds_every_worst_condition_of_the_main_job():
+    """CI runs the brief's corners and ci_conditions; the main job's
+    committed results (the whole space) name each row's worst condition,
+    where P1dB (LNA) and IIP3 (chain) were measured: all are in CI's subset."""
+    lna = json.loads((ROOT / "lna/datasheet_results.json").read_text())
+    att = json.loads((ROOT / "atten/datasheet_results.json").read_text())
+    ci_lna = {c["name"] for c in conditions.ci_subset("lna")}
+    ci_chain = {c["name"] for c in conditions.ci_subset("chain")}
+    assert lna["mode"] == att["mode"] == "main"
+    assert len(lna["conditions"]) == len(att["per_setting"]) == len(conditions.space())
+    assert set(lna["worst"].values()) | set(lna["p1db_at"]) <= ci_lna
+    assert set(att["worst"].values()) | set(att["iip3_at"]) <= ci_chain

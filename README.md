@@ -10,14 +10,18 @@ its serial register.
 
 ```sh
 make all     # main job: characterise M1, Pucel fit, size, first cut, schematic, benches over
-             # 45 corners + Monte Carlo 500, layout, DRC, LVS, extraction, post-layout
-             # benches, spec check, datasheet -> lna/
-             # then the attenuator + serial register: sizing, chain benches
-             # (tt/ff/ss + Monte Carlo), co-simulation, datasheet -> atten/
+             # the whole condition space (405 conditions of orla/conditions.yaml) + Monte
+             # Carlo at tt and at each row's worst condition, layout, DRC, LVS, extraction
+             # (R + C merged, and full RC to compare), post-layout benches, spec check,
+             # datasheet -> lna/
+             # then the attenuator + serial register: sizing, chain benches (the whole
+             # space + Monte Carlo), co-simulation, datasheet -> atten/
              # then the whole receive input rx_in (LNA + attenuator + register):
              # register cells + layout, block layout, DRC, LVS, extraction,
-             # post-layout step/S11 checks at tt/ff/ss, datasheet -> rx/
-make test    # the tests (CI runs this through .ci/run): all corners, Monte Carlo 50,
+             # post-layout step/S11 checks at tt/ff/ss, datasheet -> rx/; then every deck
+             # it ran is checked against the conditions file (orla/conformance.py)
+make test    # the tests (CI runs this through .ci/run): CI's conditions (the brief's corners
+             # and each row's worst condition of the main job), Monte Carlo,
              # spec check, sign-off and post-layout benches, planted faults,
              # register (Icarus), co-simulation (Verilator + d_cosim), chain benches,
              # register cells/layout, rx_in DRC/LVS/extraction/post-layout
@@ -41,6 +45,27 @@ error that names it.  The machine may export `PDK=sky130A`: the Makefile and
 every tool call force `PDK=ihp-sg13g2`.  Generated files go to `build/`
 (git-ignored); the main job copies the short report and its figures into
 `lna/`.
+
+## One conditions file
+
+`orla/conditions.yaml` holds every condition the blocks are specified over and
+every bench, trim and flow reads it through `orla/conditions.py` (no module
+restates a value: `tests/test_conditions.py` greps for them): the band and its
+centre; the supply, 1.2 V ± 5 %; the temperatures −40/27/85 °C; the MOS,
+MIM-capacitor and rppd-resistor corners and the rule that crosses them (all
+combinations: the three are separate process modules; the reason is in the
+file); the brief's named corners (tt, ff, ss = MOS corner with cap/res corners
+in the same direction); which conditions CI runs; Monte Carlo seeds (one base,
+1000, for every block and condition) and sample counts for CI and the main job;
+the extraction (kpex 2.5D, the kit's one typical stack, one thread, and what it
+leaves out); the serial interface's timing (clock period, data setup and hold,
+edges: the SDC equivalent of the block).  A condition is named by its corners,
+temperature and supply (`ff_bcs_wcs_-40C_1.14V`; a named corner at 27 °C and
+1.2 V is just `tt`).  `orla/conformance.py` reads what was actually run (model
+sections, `.temp`, supply sources, band sweeps, seeds of every deck; kpex's
+command lines) against the file; the main job ends with it, CI runs it on its
+own decks, and planted decks (`tests/cases/conformance/`) with a wrong cap
+corner, temperature, supply, seed or band must fail it.
 
 ## How every run is bounded and shared (any machine of this kind)
 
@@ -127,7 +152,8 @@ every tool call force `PDK=ihp-sg13g2`.  Generated files go to `build/`
 | `lna/fit.py` | the paper's plot, K_g and K_r, held-out validation |
 | `lna/sizing.py` | every sizing equation beside its number, then simulation trims |
 | `lna/schematic.py`, `lna/xschem/` | the xschem schematic written from the sizes (kit symbols + own spiral symbol) and its sim/LVS netlisting by xschem |
-| `lna/bench.py`, `lna/benches.py` | benches: S-parameters + NF, stability 0.1-20 GHz, two-tone IIP3 (slope-checked), P1dB, DC margins; corners and Monte Carlo |
+| `orla/conditions.yaml`, `orla/conditions.py`, `orla/conformance.py` | the one conditions file, its loader, and the check of what the benches and the extraction actually ran against it |
+| `lna/bench.py`, `lna/benches.py` | benches: S-parameters + NF, stability 0.1-20 GHz, two-tone IIP3 (slope-checked), P1dB, DC margins; the condition space and Monte Carlo |
 | `lna/check.py` | the LNA's specification check through `orla/spec.py` (exit 1 on a failure, 2 on a missing figure) |
 | `lna/datasheet.md`, `lna/s2p/` | generated datasheet, Touchstone files at tt/ff/ss: schematic (`lna_<corner>.s2p`) and post-layout with the in-band noise parameters (`lna_post_<corner>.s2p`) |
 | `lna/layout.py` | the whole block from SG13_dev PCells (nmos, cmim, rppd, inductor2, via_stack), wired with klayout.db |
@@ -173,9 +199,10 @@ every tool call force `PDK=ihp-sg13g2`.  Generated files go to `build/`
   never used.
 * **NF** is referred to T0 = 290 K (ngspice refers it to the analysis
   temperature) through T_e = (F_T − 1)·T.
-* **Monte Carlo** uses the kit's `*_mismatch` sections, reseeded per sample
-  with `setseed` + `mc_source` (seeds 1000…); CI's 50 samples are the first 50
-  of the main job's 500 and must reproduce them.
+* **Monte Carlo** uses the kit's `*_mismatch` sections of the condition's
+  corners, reseeded per sample with `setseed` + `mc_source` (seeds 1000…, one
+  base for every block and condition), at tt and at each row's worst condition;
+  CI's samples are the first of the main job's and must reproduce them.
 * Only ideal elements in test harnesses: ports, supplies, the reference
   current source.  The block is kit devices and spiral models.
 
