@@ -48,7 +48,7 @@ BAND_HZ = cond_mod.band_hz()               # orla/conditions.yaml
 F0_HZ = cond_mod.f0_hz()
 N_F = cond_mod.band_points("chain")        # band points (20 MHz apart)
 VDD_V = cond_mod.vdd_nominal()
-JOBS = ("main", "ci", "primary")
+JOBS = cond_mod.JOBS
 # the band's edges and centre, where the per-setting gain and step are reported ("5.15", "5.25", "5.35")
 POINTS = {f"{fx / 1e9:g}": fx for fx in (BAND_HZ[0], F0_HZ, BAND_HZ[1])}
 
@@ -70,16 +70,8 @@ NOMINAL_DB = {k: float(db) for k, db in enumerate(_settings_db())}
 
 
 def conditions(job: str) -> list[dict]:
-    """The chain's conditions of a job (orla/conditions.py): main the whole
-    space, ci the brief's corners plus the file's ci_conditions for the
-    chain, primary the brief's corners."""
-    if job == "main":
-        return cond_mod.space()
-    if job == "ci":
-        return cond_mod.ci_subset("chain")
-    if job == "primary":
-        return cond_mod.brief()
-    raise ValueError(f"unknown job '{job}' (known: {', '.join(JOBS)})")
+    """The chain's conditions of a job (orla/conditions.py for_job)."""
+    return cond_mod.for_job("chain", job)
 
 
 # ------------------------------------------------------------------ netlists
@@ -205,8 +197,7 @@ def atten_deck(nl: dict, corner="tt", vdd=VDD_V, settings=tuple(SETTINGS), mc_se
     """The attenuator alone between 50-ohm ports (sizing trims, S-parameters;
     noise for the check of the noise cascade)."""
     temp_c = lna_bench.nominal_t(temp_c)
-    h = (f"* attenuator alone, corner {corner}\n" + ngspice.models(corner, mismatch=mc_seed is not None) +
-         f".temp {temp_c}\n" +
+    h = (f"* attenuator alone, corner {corner}\n" + ngspice.models(corner, mismatch=mc_seed is not None, temp_c=temp_c) +
          f".include {nl['atten']}\n" + _atten_instance(nl["pins"], "rfin", "rfout") + _control_sources(vdd) +
          "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50\nV2 rfout 0 dc 0 ac 1 portnum 2 z0 50\n")
     pre = f"setseed {mc_seed}\nmc_source\n" if mc_seed is not None else ""

@@ -33,18 +33,12 @@ from orla.ngspice import SimulationError
 from lna import bench, netlist
 
 STAB_F = (0.1e9, 20e9, 20)          # log sweep, points per decade
-JOBS = ("main", "ci", "primary")
+JOBS = cond_mod.JOBS
 
 
 def conditions(job: str) -> list[dict]:
-    """The conditions a job runs (orla/conditions.py)."""
-    if job == "main":
-        return cond_mod.space()
-    if job == "ci":
-        return cond_mod.ci_subset("lna")
-    if job == "primary":
-        return cond_mod.brief()
-    raise ValueError(f"unknown job '{job}' (known: {', '.join(JOBS)})")
+    """The conditions a job runs (orla/conditions.py for_job)."""
+    return cond_mod.for_job("lna", job)
 
 
 def _band_sp() -> str:

@@ -38,7 +38,7 @@ def harness(sz: dict, workdir, corner: str = "tt", vdd: float | None = None, tem
     vdd = sz["vdd_v"] if vdd is None else vdd
     temp_c = conditions.temp_nominal() if temp_c is None else temp_c
     p = [f"* LNA bench, corner {corner}{' mismatch' if mc else ''}, VDD={vdd}, T={temp_c}C\n",
-         ngspice.models(corner, mismatch=mc), f".temp {temp_c}\n",
+         ngspice.models(corner, mismatch=mc, temp_c=temp_c),
          f".include {xs / 'lna_models.spice'}\n.include {sim}\n",
          "XDUT rfin rfout vdd 0 ibias lna\n",
          f"VDD vdd 0 dc {vdd}\n",

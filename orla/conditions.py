@@ -260,6 +260,22 @@ def ci_subset(block: str, doc=None) -> list[dict]:
     return out
 
 
+JOBS = ("main", "ci", "primary")
+
+
+def for_job(block: str, job: str, doc=None) -> list[dict]:
+    """The conditions a job runs for a block (lna, chain): main the whole
+    space, ci the brief's corners plus the file's ci_conditions of the
+    block, primary the brief's corners."""
+    if job == "main":
+        return space(doc)
+    if job == "ci":
+        return ci_subset(block, doc)
+    if job == "primary":
+        return brief(doc)
+    raise ValueError(f"unknown job '{job}' (known: {', '.join(JOBS)})")
+
+
 def describe(c: dict) -> str:
     """Human text of a condition: MOS ff, cap bcs, res wcs, -40 C, 1.14 V."""
     return f"MOS {c['mos']}, cap {c['cap']}, res {c['res']}, {c['temp_c']:g} C, {c['vdd']:g} V"

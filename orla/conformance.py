@@ -28,7 +28,7 @@ from .env import SetupError
 
 _LIB = re.compile(r"^\s*\.lib\s+(\S+)\s+(\S+)\s*$", re.I | re.M)
 _TEMP = re.compile(r"^\s*\.temp\s+(\S+)", re.I | re.M)
-_SRC = re.compile(r"^\s*(VDD|VREF)\s+\S+\s+\S+\s+dc\s+(\S+)", re.I | re.M)
+_SRC = re.compile(r"^\s*(VDDD|VDD|VREF)\s+\S+\s+\S+\s+dc\s+(\S+)", re.I | re.M)
 _SEED = re.compile(r"^\s*setseed\s+(\d+)", re.I | re.M)
 _SP = re.compile(r"^\s*sp\s+lin\s+(\d+)\s+(\S+)\s+(\S+)", re.I | re.M)
 _KIND = {"cornermoslv.lib": "mos", "cornercap.lib": "cap", "cornerres.lib": "res"}

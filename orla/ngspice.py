@@ -29,12 +29,15 @@ MODELS_HEADER = """\
 .lib cornerMOSlv.lib {mos}
 .lib cornerCAP.lib {cap}
 .lib cornerRES.lib {res}
+.temp {temp}
 """
 
-def models(corner: str, mismatch: bool = False) -> str:
+def models(corner: str, mismatch: bool = False, temp_c: float | None = None) -> str:
     """Model library sections of a corner key (orla/conditions.py: a named
-    corner such as tt, or mos_cap_res such as ff_bcs_wcs); mismatch=True picks
-    the kit's *_mismatch sections (local variation, for Monte Carlo)."""
+    corner such as tt, or mos_cap_res such as ff_bcs_wcs) and the deck's
+    temperature (default: the nominal one); mismatch=True picks the kit's
+    *_mismatch sections (local variation, for Monte Carlo).  Every deck gets
+    its model sections and its temperature here, once."""
     from . import conditions
     try:
         mos, cap, res = conditions.corner_sections(corner)
@@ -42,7 +45,8 @@ def models(corner: str, mismatch: bool = False) -> str:
         raise SimulationError(str(e)) from None
     if mismatch:
         mos, cap, res = mos + "_mismatch", cap + "_mismatch", res + "_mismatch"
-    return MODELS_HEADER.format(mos=mos, cap=cap, res=res)
+    temp = conditions.temp_nominal() if temp_c is None else float(temp_c)
+    return MODELS_HEADER.format(mos=mos, cap=cap, res=res, temp=temp)
 
 
 # What bounds a run is counted, never timed (orla/env.py): every deck gets

@@ -90,7 +90,7 @@ def write_sequence(k: int, vdd: float = VDD_V) -> tuple[dict, float]:
 
 
 def _models_and_rest(corner, rest_net) -> str:
-    return ngspice.models(corner) + f".temp {TEMP_C}\n" + f".include {Path(rest_net).resolve()}\n"
+    return ngspice.models(corner, temp_c=TEMP_C) + f".include {Path(rest_net).resolve()}\n"
 
 
 def write_deck(rest_net, ports, corner: str, k: int, vdd=VDD_V) -> tuple[str, float]:

@@ -37,7 +37,8 @@ def test_the_file_holds_the_condition_space():
 
 def test_corner_keys_give_the_kit_sections():
     assert ngspice.models("ff_bcs_wcs").split() == [".lib", "cornerMOSlv.lib", "mos_ff", ".lib", "cornerCAP.lib",
-                                                    "cap_bcs", ".lib", "cornerRES.lib", "res_wcs"]
+                                                    "cap_bcs", ".lib", "cornerRES.lib", "res_wcs", ".temp", "27.0"]
+    assert ngspice.models("tt", temp_c=-40).splitlines()[-1] == ".temp -40.0"
     assert "mos_ss_mismatch" in ngspice.models("ss", mismatch=True)
     assert "cap_wcs_mismatch" in ngspice.models("ss", mismatch=True)
     for bad in ("xx", "ff_bcs", "ff_bcs_xyz", "nokit"):

@@ -40,9 +40,10 @@ def run(tmp_path_factory):
 
 
 @pytest.mark.covers(*[f"spec:lna:{r}:schematic" for r in ("s11", "gain", "nf", "s12", "iip3", "supply_current",
-                                                          "rollett_k_min", "delta_max", "vds_margin")],
-                    "mc:lna:schematic")
+                                                          "rollett_k_min", "delta_max", "vds_margin")])
 def test_spec_check_passes_every_condition(run):
+    """Every row at each of CI's conditions (which hold each row's worst
+    condition of the whole space), and CI's Monte Carlo samples."""
     wd = run["wd"]
     # the area figure: the committed milestone-1 hand estimate until the layout measures it
     m1 = json.loads((ROOT / "lna/milestone1_results.json").read_text())
@@ -138,4 +139,33 @@ def test_the_decks_run_what_the_conditions_file_says(run):
         "--out", str(run["wd"] / "check.json")], run["wd"])
     ev = json.loads((run["wd"] / "check.json").read_text())
     assert conformance.check_limits(ev["rows"], {**load_spec(), **load_checks()}) == []
+
+
+# Monte Carlo samples of the main job outside a limit, as UNMET (mc:lna:schematic) records them
+MC_MISSES = {("ff_typ_bcs_+85C_1.26V", "supply_current"): 3, ("ff_typ_wcs_+85C_1.20V", "supply_current"): 1}
+
+
+def test_monte_carlo_misses_only_where_unmet_says(run):
+    """The main job's Monte Carlo (the committed results: 500 at tt, 50 at
+    each row's worst condition) misses the supply-current limit in a few
+    samples at the hot fast corners and nowhere else; UNMET holds the item
+    with its worst figure.  CI's samples (the first of the same seeds) lie
+    inside every limit.  When a re-bias meets it, this fails and the UNMET
+    entry must go."""
+    from orla import spec as spec_mod, unmet
+    from lna.spec import load_checks, load_spec
+    lim = {k: v for k, v in {**load_spec(), **load_checks()}.items() if k != "area"}
+    ds = json.loads((ROOT / "lna/datasheet_results.json").read_text())
+    misses, worst = {}, None
+    for name, blk in [("tt", ds["mc"])] + list(ds["mc_worst"].items()):
+        for s in blk["samples"].values():
+            for k, v in s.items():
+                if k in lim and not lim[k].passes(v):
+                    misses[(name, k)] = misses.get((name, k), 0) + 1
+                    worst = v if k == "supply_current" and (worst is None or v > worst) else worst
+    assert misses == MC_MISSES
+    entry = {e["id"]: e for e in unmet.load()}["mc:lna:schematic"]
+    assert f"worst {worst:.2f} mA" in entry["why"]
+    for blk in [run["res"]["mc"]] + list(run["res"]["mc_worst"].values()):
+        assert all(spec_mod.mc_table(lim, blk["samples"])[k]["n_fail"] == 0 for k in lim if k in blk["samples"][0]["figures"])
 
