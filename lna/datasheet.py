@@ -244,7 +244,8 @@ def signoff_md(so: dict, post: dict, res: dict) -> str:
     ar = so["area"]
     a(f"| active area excluding spirals | {ar['mm2']:.4f} mm² ({ar['source']}; device footprints alone "
       f"{ar['device_sum_mm2']:.4f} mm²) |")
-    a(f"| extraction | kpex 2.5D RC: {so['pex']['n_r']} R, {so['pex']['n_c']} C (MIM plates included); spiral "
+    how = {"merged": "R only + C only, merged", "RC": "RC"}.get(so["pex"].get("mode", "RC"), so["pex"].get("mode"))
+    a(f"| extraction | kpex 2.5D {how}: {so['pex']['n_r']} R, {so['pex']['n_c']} C (MIM plates included); spiral "
       "models attached at the spiral terminals (lna/postlayout.py) |\n")
     a("Largest extracted capacitances between nets (fF): " +
       ", ".join(f"{k} {v:.1f}" for k, v in so["pex"].get("net_caps_ff", {}).items()) + "\n")
@@ -271,6 +272,21 @@ def signoff_md(so: dict, post: dict, res: dict) -> str:
         n = c["name"]
         a(f"| {n} | schematic | " + " | ".join(f"{sch[n][k]:.2f}" for k in keys) + " |")
         a(f"| {n} | post-layout | " + " | ".join(f"{c['figures'][k]:.2f}" for k in keys) + " |")
+    pc = so.get("pex_compare")
+    if pc:
+        from lna.signoff_flow import compare_table
+        a("\n### Faster extraction: R-only + C-only merged, against full RC\n")
+        a("kpex's RC mode distributes every net's capacitance over its resistor network's nodes (Python, "
+          "single-threaded: the slow part).  Its R-only and C-only runs, merged with each net's capacitance "
+          "lumped at the node carrying the net's name (`orla/pex.py`), are an order of magnitude faster and "
+          "serve the rest of rx_in (0.013 dB from RC on the attenuator).  On this block they are compared "
+          "every main-job run at tt and at the slow extreme:\n")
+        a(compare_table(pc))
+        a("\nThe signed-off view is " + ("the merged one." if so["pex"].get("mode") == "merged" else
+          "full RC: the merged view " + ("agrees and may replace it." if pc["pass"] else
+                                         "does not agree (series resistance of the MIM plates and leads and the "
+                                         "distribution along the 72-finger drain wiring are lost by lumping; "
+                                         "UNMET check:lna:fast_extraction).")) + "\n")
     a("\nPost-layout specification check.  IIP3 post-layout from two tones at -40 and -30 dBm (slope-checked): "
       "at -50 dBm the extracted netlist's IM3 sits on the transient's numerical floor.\n")
     a(check.table(so["post_check"]))
@@ -291,7 +307,10 @@ def write(res_path: Path, sizes_path: Path, area_path: Path, out: Path, signoff_
         post = json.loads((Path(signoff_dir) / "post_results.json").read_text())
         md += signoff_md(so, post, res)
         comp["post_layout"] = {"conditions": {c["name"]: c["figures"] for c in post["conditions"]},
-                               "mc_stats": post["mc"]["stats"] if post.get("mc") else None}
+                               "mc_stats": post["mc"]["stats"] if post.get("mc") else None,
+                               "pex_mode": so["pex"].get("mode"),
+                               "pex_compare": {k: so["pex_compare"][k] for k in ("pass", "conditions", "kpex_s")}
+                               if so.get("pex_compare") else None}
     (out / "datasheet.md").write_text(md)
     (out / "datasheet_results.json").write_text(results_json(comp))
     return ev

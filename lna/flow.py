@@ -32,7 +32,7 @@ def stages(n_mc: int | None):
 
     def sign_off():
         rc = signoff_flow.main(["--sizes", str(BUILD / "sizes.json"), "--sch", str(BUILD / "xschem/lna.sch"),
-                                "--out", str(BUILD / "signoff")])
+                                "--out", str(BUILD / "signoff"), "--compare-rc"])
         if rc == 2:
             raise env.SetupError("sign-off: a tool did not produce its result")
         return rc

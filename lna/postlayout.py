@@ -1,23 +1,40 @@
 """Post-layout view of the LNA.
 
-kpex (2.5D, RC) extracts the block without its spirals (lna.layout with
-spirals=False, whose spiral terminals carry the labels nlg, g1, ns, nd).  kpex
-"whiteboxes" the MIM capacitors: it removes the device but extracts the plate
-capacitance as wiring capacitance (measured: C_in 2003.7 fF for 2000 fF drawn,
-C_out 268.7 fF for 267.5 fF), so the MIM capacitors are NOT attached again.
-Stated approximation: the post-layout MIM values do not follow the kit's
-capacitor corners.  The post-layout netlist is the extracted core (wiring R
-and C, MIM plates, transistors per finger with their extracted poly gate
-resistance, rppd resistors) + the spirals' lumped models at the spiral
-terminals (the end of their leads on the IND marker edge)."""
+kpex (2.5D) extracts the block without its spirals (lna.layout with
+spirals=False, whose spiral terminals carry the labels nlg, g1, ns, nd), in
+one of two modes (`extract`, the mode from orla/conditions.yaml
+extraction.lna_mode):
+  * "merged": kpex's R-only and C-only runs side by side (36-61 s and
+    42-79 s on one core, measured on two machines of this kind), joined by
+    orla/pex.py merge_r_c: every net's resistor network with the net's
+    capacitance lumped at the node carrying its own name.
+  * "RC": kpex's full RC mode, the capacitance distributed over every net's
+    resistor nodes (919-1821 s on one core, the same two machines).
+The sign-off runs on the CI job's view; lna/signoff_flow.py --compare-rc
+extracts both and compares the benches' figures (gates pex_merged_* in
+orla/gates.yaml; the merged view's error on this block is in orla/pex.py).
+kpex "whiteboxes" the MIM capacitors: it removes the device but extracts the
+plate capacitance as wiring capacitance (measured, the same in both modes:
+C_in 2003.6 fF for 2000 fF drawn, C_out 256.2 fF for 254.3 fF), so the MIM
+capacitors are NOT attached again.  Stated approximation: the post-layout
+MIM values do not follow the kit's capacitor corners.  The post-layout
+netlist is the extracted core (wiring R and C, MIM plates, transistors per
+finger with their extracted poly gate resistance, rppd resistors) + the
+spirals' lumped models at the spiral terminals (the end of their leads on
+the IND marker edge)."""
 from __future__ import annotations
 
 import json
 import re
-import shutil
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from orla import signoff
+import numpy as np
+
+from orla import conditions, pex, signoff
+from orla.env import SetupError
 from lna import layout, schematic
 
 CORE_EXTRA_PORTS = ["nlg", "g1", "ns", "nd"]
@@ -37,14 +54,11 @@ def core_cdl(lvs_netlist: Path, out: Path) -> Path:
 
 
 def sanitize(text: str) -> tuple[str, list[str]]:
-    """kpex names: `X$12`, nodes like `\\$22.P1.nSD`.  Rename to plain
-    ngspice-safe tokens; the core subcircuit becomes lna_core.  Returns the
-    text and the core's port order."""
-    text = text.replace("\\$", "n_").replace("$", "_")
-    m = re.search(r"^\.SUBCKT lna (.*)$", text, re.M | re.I)
-    if not m:
-        raise signoff.SignoffError("extracted netlist has no .SUBCKT lna")
-    ports = m.group(1).split()
+    """kpex names made ngspice-safe and continuation lines joined
+    (orla/pex.py sanitize; a merged text passes through unchanged); the core
+    subcircuit `lna` becomes lna_core.  Returns the text and the core's port
+    order."""
+    text, ports = pex.sanitize(text, "lna")
     text = re.sub(r"^\.SUBCKT lna ", ".SUBCKT lna_core ", text, flags=re.M | re.I)
     text = re.sub(r"^\.ENDS lna\b", ".ENDS lna_core", text, flags=re.M | re.I)
     return text, ports
@@ -153,15 +167,40 @@ def compare_estimate(extracted: dict, committed: dict) -> list[str]:
     return bad
 
 
-def extract(sz: dict, lvs_netlist: Path, out: Path, kpex: Path) -> dict:
-    """Core layout -> kpex RC -> post-layout netlist file (subckt `lna`)."""
+# kpex runs (--mode) of each post-layout view (orla/conditions.py PEX_MODES)
+KPEX_RUNS = {"merged": ("R", "CC"), "RC": ("RC",)}
+# the sign-off extracts two views at once (--compare-rc): one layout build
+# (KLayout PCells) at a time
+_BUILD = threading.Lock()
+
+
+def _run_pex(gds: Path, cdl: Path, out_dir: Path, kpex: Path, kmode: str) -> tuple[Path, float]:
+    t0 = time.time()
+    return signoff.run_pex(gds, cdl, "lna", out_dir, kpex, mode=kmode), time.time() - t0
+
+
+def extract(sz: dict, lvs_netlist: Path, out: Path, kpex: Path, mode: str | None = None) -> dict:
+    """Core layout -> kpex -> post-layout netlist file (subckt `lna`).
+    mode "merged": kpex R and CC side by side (two threads, each run holds
+    one machine slot), joined by orla/pex.py merge_r_c; "RC": kpex's full RC
+    mode.  Default: the CI job's mode (orla/conditions.yaml
+    extraction.lna_mode).  Returns the view's figures, its "mode" and the
+    seconds of each kpex run ("kpex_s", by kpex --mode)."""
+    mode = mode or conditions.pex_modes("lna", "ci")[0]
+    if mode not in KPEX_RUNS:
+        raise SetupError(f"extraction mode {mode!r}: one of {', '.join(KPEX_RUNS)}")
     out.mkdir(parents=True, exist_ok=True)
-    b, _ = layout.build(sz, spirals=False)
-    gds = out / "lna_core.gds"
-    b.ly.write(str(gds))
+    with _BUILD:
+        b, _ = layout.build(sz, spirals=False)
+        gds = out / "lna_core.gds"
+        b.ly.write(str(gds))
     cdl = core_cdl(lvs_netlist, out / "lna_core.cdl")
-    raw = signoff.run_pex(gds, cdl, "lna", out / "kpex", kpex)
-    text, ports = sanitize(raw.read_text())
+    runs = KPEX_RUNS[mode]
+    with ThreadPoolExecutor(len(runs)) as ex:        # single-threaded kpex runs side by side
+        done = dict(zip(runs, ex.map(lambda k: _run_pex(gds, cdl, out / f"kpex_{k.lower()}", kpex, k), runs)))
+    raw = {k: p.read_text() for k, (p, _) in done.items()}
+    text = pex.merge_r_c(raw["R"], raw["CC"], "lna")[0] if mode == "merged" else raw["RC"]
+    text, ports = sanitize(text)
     text, n_fix = as_drawn_fingers(text, sz)
     net = out / "lna_postlayout.spice"
     net.write_text(text + "\n" + wrapper(sz, ports))
@@ -170,5 +209,55 @@ def extract(sz: dict, lvs_netlist: Path, out: Path, kpex: Path) -> dict:
     caps = {k: round(v, 2) for k, v in list(net_caps(text).items())[:12]}
     est = estimate(text)
     (out / "layout_parasitics.json").write_text(json.dumps({"caps_ff": est}, indent=1))
-    return {"estimate_ff": est, "fingers": n_fix, "netlist": net, "m1_finger": f"xdut.xcore.{finger_of(text, 'g1')}",
+    return {"mode": mode, "kpex_s": {k: round(s, 1) for k, (_, s) in done.items()},
+            "estimate_ff": est, "fingers": n_fix, "netlist": net, "m1_finger": f"xdut.xcore.{finger_of(text, 'g1')}",
             "m2_finger": f"xdut.xcore.{finger_of(text, 'VDD')}", "n_r": n_r, "n_c": n_c, "net_caps_ff": caps}
+
+
+# ---------------------------------------------------------------- merged vs full RC
+# Figures of one condition's bench result (lna.benches.run_condition) compared
+# between the merged view and kpex's full RC view, and the gate of each
+# (orla/gates.yaml).  S-parameters and NF: the worst |difference| over the
+# band's points (not of the worst-in-band figures, which may sit at different
+# frequencies); the rest: the figure of each view.
+PEX_COMPARE = (("s11", "pex_merged_reflection_db"), ("s21", "pex_merged_transmission_db"),
+               ("s12", "pex_merged_transmission_db"), ("s22", "pex_merged_reflection_db"),
+               ("nf", "pex_merged_nf_db"), ("supply_current", "pex_merged_current"),
+               ("vds_margin", "pex_merged_vds_margin_v"), ("rollett_k_min", "pex_merged_stability"),
+               ("stability_mu", "pex_merged_stability"))
+BAND_FIGURE = {"s11": "s11", "s21": "gain", "s12": "s12", "s22": "s22", "nf": "nf"}   # in_band's name
+
+
+def _band_db(res: dict, key: str):
+    if key == "nf":
+        return np.array(res["band"]["nf_db"])
+    z = np.array(res["band"][key])
+    return 20 * np.log10(np.hypot(z[:, 0], z[:, 1]))
+
+
+def compare_views(merged: dict, rc: dict) -> dict:
+    """One condition's figures on the merged view against the full-RC view:
+    {"rows": [{figure, merged, rc, diff, unit, gate, rule, pass}], "pass"}.
+    merged/rc: worst-in-band figures (S-parameters, NF) or the figure;
+    diff: worst |difference| over the band points (dB) for S-parameters and
+    NF (a max gate); for the others (match gates, RC the reference) the
+    relative difference (merged - RC) / RC where the gate is relative only,
+    else merged - RC."""
+    from orla.spec import gate
+    rows = []
+    for fig, gname in PEX_COMPARE:
+        g = gate(gname)
+        if fig in BAND_FIGURE:
+            a, b = merged["figures"][BAND_FIGURE[fig]], rc["figures"][BAND_FIGURE[fig]]
+            fa, fb = merged["band"]["f_ghz"], rc["band"]["f_ghz"]
+            if fa != fb:
+                raise signoff.SignoffError(f"{fig}: the two views were simulated at different frequencies")
+            diff = float(max(abs(_band_db(merged, fig) - _band_db(rc, fig))))
+            ok = g.passes(diff)
+        else:
+            a, b = merged["figures"][fig], rc["figures"][fig]      # a match gate: merged held against RC
+            diff = (a - b) / b if not g.limit["abs"] else a - b
+            ok = g.passes(a, b)
+        rows.append({"figure": fig, "merged": a, "rc": b, "diff": diff, "unit": g.unit, "gate": gname,
+                     "rule": g.text(), "pass": bool(ok)})
+    return {"rows": rows, "pass": all(r["pass"] for r in rows)}

@@ -1,8 +1,12 @@
 """LNA sign-off: layout -> DRC (full deck, and the density deck's Slt.i slit
 rules) -> LVS against the xschem LVS netlist -> guard-ring and area checks ->
-RC extraction -> the benches and the spec check on the extracted view.
+extraction (kpex, the mode of orla/conditions.yaml extraction.lna_mode:
+full RC today, lna/postlayout.py) -> the benches and the spec check on the
+extracted view; with --compare-rc the main job's two modes, full RC and R + C
+merged, each extracted and their figures compared (gates pex_merged_*): the
+measurement that decides whether the faster merged view may replace RC.
 
-    python -m lna.signoff_flow [--out build/lna/signoff] [--mc 20]
+    python -m lna.signoff_flow [--out build/lna/signoff] [--mc 20] [--compare-rc]
 
 Writes <out>/signoff.json and prints a timing table per stage; exits 1 when
 any sign-off check fails, 2 when a tool did not produce its result."""
@@ -70,15 +74,53 @@ def post_gate(post: dict, area: dict) -> dict:
 
 def verdict(res: dict) -> bool:
     """The LNA sign-off passes when DRC, LVS, the guard ring, the layout
-    estimate, the MIM extraction and the post-layout spec check all pass."""
+    estimate, the MIM extraction and the post-layout spec check all pass,
+    and, when the signed-off view is the merged one, it agrees with full RC.
+    With full RC signed off, the comparison is a measurement of whether the
+    merged view may replace it (recorded, not a sign-off check)."""
+    pc = res.get("pex_compare")
+    relied_on = pc is not None and res["pex"].get("mode") == "merged"
     return bool(res["drc"]["pass"] and res["lvs"]["match"] and res["guard_ring"]["pass"]
-                and res["estimate_check"]["pass"] and res["mim_check"]["pass"] and res["post_check"]["pass"])
+                and res["estimate_check"]["pass"] and res["mim_check"]["pass"] and res["post_check"]["pass"]
+                and (pc["pass"] if relied_on else True))
 
 
-def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None) -> dict:
+def compare_conditions() -> list[dict]:
+    """Where the merged view is held against full RC: tt, and the slow
+    extreme (MOS ss, caps and resistors wcs, the hottest temperature, the
+    lowest supply), where gain and headroom are least and a parasitic
+    difference shows most."""
+    return [conditions.named("tt"), conditions.condition("ss", "wcs", "wcs", max(conditions.temperatures()),
+                                                         conditions.supplies()[0])]
+
+
+def pex_compare(sz: dict, out: Path, views: dict) -> dict:
+    """Small-signal benches (op, band S-parameters and NF, stability sweep)
+    on each extracted view at compare_conditions(), merged vs RC per figure
+    (lna/postlayout.py compare_views).  views: {mode: extract()'s result}.
+    Returns {"conditions": {name: {"rows", "pass"}}, "pass"}."""
+    conds = compare_conditions()
+    jobs = [(m, c) for m in ("merged", "RC") for c in conds]
+    with ThreadPoolExecutor(min(env.jobs(), len(jobs))) as ex:
+        got = list(ex.map(lambda j: benches.run_condition(
+            sz, out / j[0].lower(), j[1], with_p1db=False, with_iip3=False, netlist_file=views[j[0]]["netlist"],
+            op_devices=(views[j[0]]["m1_finger"], views[j[0]]["m2_finger"])), jobs))
+    r = {(m, c["name"]): g for (m, c), g in zip(jobs, got)}
+    per = {c["name"]: postlayout.compare_views(r[("merged", c["name"])], r[("RC", c["name"])]) for c in conds}
+    return {"conditions": per, "pass": all(v["pass"] for v in per.values())}
+
+
+def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, compare_rc: bool = False) -> dict:
     """The sign-off; post-layout benches at the brief's corners (or `corners`,
     named corners of orla/conditions.yaml) and n_mc mismatch samples (default:
-    the conditions file's main-job count for the sign-off)."""
+    the conditions file's main-job count for the sign-off).  The extraction
+    modes are the conditions file's (extraction.lna_mode): CI's, or with
+    compare_rc the main job's, RC and merged: the benches run on the first,
+    the second is extracted in the background (one slot) beside them and
+    the two are compared."""
+    modes = conditions.pex_modes("lna", "main" if compare_rc else "ci")
+    if compare_rc and sorted(modes) != ["RC", "merged"]:
+        raise env.SetupError(f"--compare-rc needs the main job's extraction modes to be merged and RC, not {modes}")
     n_mc = conditions.mc("lna", "signoff_main")[1] if n_mc is None else n_mc
     corners = corners or [c["name"] for c in conditions.brief()]
     out.mkdir(parents=True, exist_ok=True)
@@ -101,7 +143,11 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None) -
     t["layout checks"] = time.time() - t0
     t0 = time.time()
     kpex = signoff.setup_kpex_venv()
-    pex = postlayout.extract(sz, Path(res["lvs"]["cdl"]), out / "pex", kpex)
+    bg = ThreadPoolExecutor(1)          # the second view's extraction beside everything up to the comparison
+    other = modes[1] if compare_rc else None
+    other_job = bg.submit(postlayout.extract, sz, Path(res["lvs"]["cdl"]), out / f"pex_{other.lower()}", kpex,
+                          other) if compare_rc else None
+    pex = postlayout.extract(sz, Path(res["lvs"]["cdl"]), out / "pex", kpex, modes[0])
     res["pex"] = {k: str(v) if isinstance(v, Path) else v for k, v in pex.items()}
     # the schematic view and the sizing trims carry the committed estimate of
     # the layout's wiring capacitance: it must still describe this layout
@@ -138,10 +184,33 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None) -
     c_mim = res["pex"]["net_caps_ff"].get("RFOUT-nd")
     res["mim_check"] = {"extracted_ff": c_mim, "drawn_ff": sz["cout"]["c_ff"], "rule": gate("mim_extracted_once").text(),
                         "pass": gate("mim_extracted_once").passes(c_mim, sz["cout"]["c_ff"])}
+    if other_job:
+        t0 = time.time()
+        views = {modes[0]: pex, other: other_job.result()}
+        t[f"{other} extraction (waited for)"] = time.time() - t0
+        t0 = time.time()
+        res["pex_compare"] = {**pex_compare(sz, out / "pex_compare", views),
+                              "kpex_s": {k: s for v in views.values() for k, s in v["kpex_s"].items()},
+                              "views": {m: {k: str(v) if isinstance(v, Path) else v for k, v in x.items()}
+                                        for m, x in views.items()}}
+        t["merged vs RC comparison"] = time.time() - t0
+    bg.shutdown()
     res["timing_s"] = t
     res["pass"] = verdict(res)
     (out / "signoff.json").write_text(json.dumps(res, indent=1, default=str))
     return res
+
+
+def compare_table(pc: dict) -> str:
+    """The merged-vs-RC comparison as a Markdown table."""
+    out = [f"merged view vs full RC (kpex runs, s: {', '.join(f'{k} {v:.0f}' for k, v in pc['kpex_s'].items())}): "
+           f"{'agree' if pc['pass'] else 'DISAGREE'}", "",
+           "| condition | figure | merged | RC | difference | gate | pass |", "|---|---|---|---|---|---|---|"]
+    for name, c in pc["conditions"].items():
+        for r in c["rows"]:
+            out.append(f"| {name} | {r['figure']} | {r['merged']:.4g} | {r['rc']:.4g} | {r['diff']:.3g} | "
+                       f"{r['rule']} | {'yes' if r['pass'] else 'NO'} |")
+    return "\n".join(out)
 
 
 def main(argv=None):
@@ -151,9 +220,11 @@ def main(argv=None):
     ap.add_argument("--out", default="build/lna/signoff")
     ap.add_argument("--mc", type=int, default=None,
                     help="post-layout Monte Carlo samples (default: orla/conditions.yaml, main job)")
+    ap.add_argument("--compare-rc", action="store_true",
+                    help="extract the main job's two modes (full RC and R + C merged) and compare them")
     a = ap.parse_args(argv)
     try:
-        r = run(json.loads(Path(a.sizes).read_text()), Path(a.sch), Path(a.out), a.mc)
+        r = run(json.loads(Path(a.sizes).read_text()), Path(a.sch), Path(a.out), a.mc, compare_rc=a.compare_rc)
     except (env.SetupError, SimulationError, signoff.SignoffError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
@@ -167,6 +238,8 @@ def main(argv=None):
     print("layout capacitance estimate: " + ("matches the extraction" if ec["pass"] else
           "DIFFERS from the extraction: " + "; ".join(ec["mismatches"]) + f" ({ec['hint']})"))
     print(check.table(r["post_check"]))
+    if "pex_compare" in r:
+        print(compare_table(r["pex_compare"]))
     print("\n| sign-off stage | seconds |\n|---|---|")
     for k, v in r["timing_s"].items():
         print(f"| {k} | {v:.1f} |")

@@ -15,9 +15,12 @@ from pathlib import Path
 
 import yaml
 
-from .env import SetupError
+from .env import THREADS_PER_RUN, SetupError
 
 PATH = Path(__file__).with_name("conditions.yaml")
+# Post-layout views kpex gives (orla/pex.py): "merged", its R-only and C-only
+# runs joined; "RC", its full RC mode.
+PEX_MODES = ("merged", "RC")
 _CACHE: dict = {}
 
 
@@ -103,8 +106,18 @@ def _check(path: Path) -> dict:
                 _bad(path, f"ci_conditions.{blk}: {e}")
     ex = doc.get("extraction")
     if not isinstance(ex, dict) or ex.get("stack") != "typical" or not isinstance(ex.get("omits"), list) \
-            or not isinstance(ex.get("threads"), int):
+            or not isinstance(ex.get("threads"), int) or isinstance(ex.get("threads"), bool):
         _bad(path, "extraction must state the stack (the kit ships 'typical' only), threads and what it omits")
+    if not 1 <= ex["threads"] <= THREADS_PER_RUN:
+        _bad(path, f"extraction.threads {ex['threads']} must be 1 to {THREADS_PER_RUN}: a kpex run holds "
+                   "one machine slot (orla/env.py threads)")
+    lm = ex.get("lna_mode")
+    if not isinstance(lm, dict) or not {"ci", "main"} <= set(lm):
+        _bad(path, f"extraction.lna_mode must map the jobs ci and main to modes, not {lm!r}")
+    for job, modes in lm.items():
+        modes = modes if isinstance(modes, list) else [modes]
+        if not modes or any(m not in PEX_MODES for m in modes) or len(set(modes)) != len(modes):
+            _bad(path, f"extraction.lna_mode.{job} must be distinct modes of {PEX_MODES}, not {lm[job]!r}")
     si = doc.get("serial_interface")
     need = ("clock_period_ns", "edge_ns", "data_setup_ns", "data_hold_ns", "settle_cycles", "reset_cycles")
     if not isinstance(si, dict) or any(not isinstance(si.get(k), (int, float)) for k in need):
@@ -149,6 +162,19 @@ def temp_nominal(doc=None) -> float:
 
 def serial(doc=None) -> dict:
     return dict((doc or load())["serial_interface"])
+
+
+def pex_threads(doc=None) -> int:
+    """Threads of one kpex run (extraction.threads)."""
+    return int((doc or load())["extraction"]["threads"])
+
+
+def pex_modes(block: str, job: str, doc=None) -> list[str]:
+    """A block's extraction modes for a job (extraction.<block>_mode.<job>):
+    the first is the view its post-layout benches run on, any other is
+    extracted too and compared with it."""
+    v = (doc or load())["extraction"][f"{block}_mode"][job]
+    return list(v) if isinstance(v, list) else [v]
 
 
 def mc(block: str, job: str, doc=None) -> tuple[int, int]:

@@ -87,8 +87,10 @@ MAX_SLOTS = 4          # measured here: up to 4 concurrent ngspice runs scale on
 
 def threads() -> int:
     """Threads one tool run may use (ngspice's OpenMP, KLayout DRC's
-    `threads`, Verilator's build, kpex): one; the machine's cores are shared
-    out as slots, one run each."""
+    `threads`, Verilator's build): one; the machine's cores are shared out
+    as slots, one run each.  kpex's count is a condition of the extraction
+    (orla/conditions.yaml extraction.threads), checked there to be within
+    this."""
     return THREADS_PER_RUN
 
 

@@ -16,6 +16,7 @@ Facts these wrappers rely on (see TOOLCHAIN.md in the shared folder beside the r
 from __future__ import annotations
 
 import fcntl
+import json
 import os
 import re
 import shutil
@@ -24,6 +25,7 @@ import time
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
+from orla import conditions
 from orla.env import SetupError, kit, run_tool, threads
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -377,19 +379,25 @@ def run_pex(gds: Path, cdl: Path, cell: str, out_dir: Path, kpex: Path,
             mode: str = "RC") -> Path:
     """Run kpex's 2.5D engine:
     ``kpex extract --pdk ihp-sg13g2 --gds GDS --schematic CDL --cell CELL
-    --out-dir OUT_DIR --2.5D --mode RC -o OUT_DIR/CELL.pex.spice``.
+    --out-dir OUT_DIR --2.5D --mode MODE -o OUT_DIR/CELL.pex.spice --threads N``
+    (MODE: RC, R or CC; N: orla/conditions.yaml extraction.threads, one
+    thread: the run holds one machine slot).
 
     kpex runs its own LVS first (the schematic must match).  Devices come out
-    as `X... sg13_lv_nmos` subcircuit calls, one per finger.  Returns the path
-    of the extracted SPICE netlist; raises SignoffError if it is missing."""
+    as `X... sg13_lv_nmos` subcircuit calls, one per finger.  The command is
+    written to OUT_DIR/kpex_cmd.json ({"argv", "mode", "threads"}) before it
+    runs, so a check can read what extraction ran.  Returns the path of the
+    extracted SPICE netlist; raises SignoffError if it is missing."""
     gds, cdl, out_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(out_dir).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
     out = out_dir / f"{cell}.pex.spice"
     if out.exists():
         out.unlink()
+    n = conditions.pex_threads()
     env_cmd = [str(kpex), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--schematic", str(cdl),
                "--cell", cell, "--out-dir", str(out_dir), "--2.5D", "--mode", mode, "-o", str(out),
-               "--threads", str(threads())]
+               "--threads", str(n)]
+    (out_dir / "kpex_cmd.json").write_text(json.dumps({"argv": env_cmd, "mode": mode, "threads": n}, indent=1))
     p = _run(env_cmd, out_dir, "kpex.out")
     if not out.is_file() or out.stat().st_size == 0:
         tail = "\n".join(p.stdout.splitlines()[-15:])

@@ -26,7 +26,7 @@ HOW = """\
   lines, the pins): kpex 2.5D with the register's standard cells flattened (kpex does not connect a cell
   instance's pins to the extracted wiring above it), extracted twice, R only and C only, and merged: every
   net's resistor network, with the net's capacitance to the other nets lumped at one node of it
-  (`rx/postlayout.py: merge_r_c`).  Each switch finger is written as 1/ng of its drawn switch, as in the LNA.
+  (`orla/pex.py: merge_r_c`).  Each switch finger is written as 1/ng of its drawn switch, as in the LNA.
 * **Not in this view**: the coupling between the LNA and the rest (the attenuator sits 10 um beyond the
   LNA's edge; the RF strip continues the LNA's RFOUT lead), and wiring inductance (kpex 2.5D extracts R
   and C; no field solver is installed): the attenuator's shunt legs return to VSS through a 12 um wide
@@ -118,7 +118,7 @@ def write(res: dict, out: Path, build: Path = BUILD) -> Path:
          f"{po['pex']['n_c']} capacitors, {po['pex']['n_mos']} transistors ({po['pex']['fingers']} switch fingers "
          f"written as 1/ng of the drawn switch) |", "",
          "## Post-layout, per setting", "",
-         "The extracted LNA (its own sign-off's RC extraction, spirals as lumped models) and the extracted rest "
+         "The extracted LNA (its own sign-off's extraction, spirals as lumped models) and the extracted rest "
          f"(attenuator, register, wiring) between 50-ohm ports, {conditions.nominal_text()}.  For each setting and corner a "
          "transient of the extracted register (C-only view) resets it, clocks the two bits in serially (MSB "
          "first, 100 MHz) and strobes `load`; the four switch-control nets must end at the setting's levels.  "

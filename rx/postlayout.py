@@ -1,7 +1,8 @@
 """Post-layout view of the whole receive input, extracted in two parts.
 
-  * the LNA: its own sign-off's extraction (lna/postlayout.py: kpex 2.5D RC
-    of the core, spirals as lumped models).  The LNA is pasted into rx_in
+  * the LNA: its own sign-off's extraction (lna/postlayout.py: kpex 2.5D of
+    the core in the mode orla/conditions.yaml names, spirals as lumped
+    models).  The LNA is pasted into rx_in
     unchanged; `same_lna_layout` checks that the extracted LNA core is the
     layout this block holds (XOR of every layer is empty).
   * everything else (`rx_rest`: attenuator, register, the RF strip from the
@@ -15,7 +16,7 @@ its RFOUT lead, which the RF strip continues); kpex's RC mode spends its time
 distributing capacitance over the resistor network's nodes (Python, 16,000
 resistors in the attenuator alone: 511 s), so the rest is extracted twice,
 R only and C only, and merged with each net's capacitance lumped at one node
-of its resistor network (`merge_r_c`).
+of its resistor network (`orla/pex.py merge_r_c`).
 Each extracted switch finger is written as 1/ng of its drawn device, as in
 the LNA (the kit model is not additive over one-finger devices)."""
 from __future__ import annotations
@@ -24,49 +25,10 @@ import re
 from pathlib import Path
 
 from orla import signoff
+from orla.pex import merge_r_c, sanitize
 from rx import layout, schematic
 
 REST = layout.REST_CELL
-
-
-def sanitize(text: str, cell: str = REST) -> tuple[str, list[str]]:
-    """kpex names (`X$12`, `\\$22`) made ngspice-safe and continuation lines
-    joined (kpex wraps a device line when its node names are long); returns
-    the text and the subcircuit's port order."""
-    text = re.sub(r"[ \t]*\n\+[ \t]*", " ", text.replace("\\$", "n_").replace("$", "_"))
-    head = re.search(rf"^\.SUBCKT {cell} (.*)$", text, re.M | re.I)
-    if not head:
-        raise signoff.SignoffError(f"extracted netlist has no .SUBCKT {cell}")
-    return text, head.group(1).split()
-
-
-def merge_r_c(text_r: str, text_c: str, cell: str = REST) -> tuple[str, list[str]]:
-    """One netlist from kpex's R extraction (the resistor network of every
-    net, devices on its nodes) and its C extraction (capacitance between
-    whole nets): each net's capacitors are attached at the node that carries
-    the net's own name in the R network.  Both runs read the same layout
-    through the same LVS, so their net names agree; a capacitor on a net the
-    R netlist does not have is an error.  Measured on the attenuator alone:
-    S21 within 0.013 dB of kpex's full RC mode at every setting, in 45 + 57 s
-    against 511 s."""
-    tr, ports_r = sanitize(text_r, cell)
-    tc, ports_c = sanitize(text_c, cell)
-    if sorted(ports_r) != sorted(ports_c):
-        raise signoff.SignoffError(f"R and C extractions have different ports: {ports_r} / {ports_c}")
-    nodes = set()
-    for l in tr.splitlines():
-        tok = l.split()
-        if tok and tok[0][:1] in "RX":
-            nodes.update(t for t in tok[1:] if "=" not in t)
-    caps = [l for l in tc.splitlines() if l[:1] == "C"]
-    lost = sorted({n for l in caps for n in l.split()[1:3]} - nodes - {"0"})
-    if lost:
-        raise signoff.SignoffError(f"capacitance on nets the R extraction lacks: {lost[:8]}")
-    caps = [f"Cx{l[1:]}" for l in caps]
-    m = re.search(rf"^\.ENDS\b.*$", tr, re.M | re.I)
-    if not m:
-        raise signoff.SignoffError("R extraction has no .ENDS")
-    return tr[:m.start()] + "\n".join(caps) + "\n" + tr[m.start():], ports_r
 
 
 def switches_as_drawn(text: str, att_sz: dict) -> tuple[str, int]:
@@ -150,7 +112,7 @@ def extract_rest(lna_sz: dict, att_sz: dict, rx_lvs: Path, out: Path, kpex: Path
         fr = ex.submit(signoff.run_pex, gds, cdl, REST, out / "kpex_r", kpex, mode="R")
         fc = ex.submit(signoff.run_pex, gds, cdl, REST, out / "kpex_c", kpex, mode="CC")
         raw_r, raw_c = fr.result(), fc.result()
-    text, ports = merge_r_c(raw_r.read_text(), raw_c.read_text())
+    text, ports = merge_r_c(raw_r.read_text(), raw_c.read_text(), REST)
     text, n_fix = switches_as_drawn(text, att_sz)
     missing = [p for p in schematic.REST_PORTS if p not in ports]
     if missing:
@@ -159,7 +121,7 @@ def extract_rest(lna_sz: dict, att_sz: dict, rx_lvs: Path, out: Path, kpex: Path
     net = out / f"{REST}_postlayout.spice"
     net.write_text(text)
     # the C-only view alone: the register's serial-write transient runs on it
-    text_c, ports_c = sanitize(raw_c.read_text())
+    text_c, ports_c = sanitize(raw_c.read_text(), REST)
     text_c, _ = switches_as_drawn(text_c, att_sz)
     net_c = out / f"{REST}_c.spice"
     net_c.write_text(text_c)

@@ -187,3 +187,20 @@ def test_ci_subset_holds_every_worst_condition_of_the_main_job():
     assert len(lna["conditions"]) == len(att["per_setting"]) == len(conditions.space())
     assert set(lna["worst"].values()) | set(lna["p1db_at"]) <= ci_lna
     assert set(att["worst"].values()) | set(att["iip3_at"]) <= ci_chain
+
+
+def test_ci_extracts_the_lna_merged_only_where_the_main_job_showed_it_agrees():
+    """CI's LNA extraction mode is the merged R + C view only if the main
+    job's committed comparison with full RC passed its gates; today it did
+    not, so CI and the sign-off extract full RC and UNMET says why."""
+    from orla import unmet
+    ex = conditions.load()["extraction"]
+    pl = json.loads((ROOT / "lna/datasheet_results.json").read_text())["post_layout"]
+    pc = pl["pex_compare"]
+    assert sorted(conditions.pex_modes("lna", "main")) == ["RC", "merged"] and pc is not None
+    assert pl["pex_mode"] == conditions.pex_modes("lna", "main")[0]
+    if ex["lna_mode"]["ci"] == "merged":
+        assert pc["pass"], "CI extracts merged, but the main job's comparison with RC failed"
+    else:
+        assert not pc["pass"] and "check:lna:fast_extraction" in {e["id"] for e in unmet.load()}
+

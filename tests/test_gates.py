@@ -272,3 +272,58 @@ def test_mim_extracted_once_tolerance():
     g = GATES["mim_extracted_once"]
     assert g.passes(210.0, 200.0) and g.passes(190.0, 200.0)
     assert not g.passes(210.1, 200.0) and not g.passes(189.9, 200.0)
+
+
+def _view(f=(5.15, 5.25, 5.35)):
+    """A bench result (lna.benches.run_condition's shape) of one view."""
+    s = {"s11": 0.2 - 0.1j, "s21": 3.0 + 2.0j, "s12": 0.01 + 0.01j, "s22": -0.3 + 0.1j}
+    return {"band": {"f_ghz": list(f), **{k: [[v.real, v.imag]] * len(f) for k, v in s.items()},
+                     "nf_db": [1.9, 1.8, 1.85]},
+            "figures": {"s11": -13.0, "gain": 11.1, "s12": -37.0, "s22": -10.0, "nf": 1.9, "supply_current": 4.5,
+                        "vds_margin": 0.2, "rollett_k_min": 3.0, "stability_mu": 1.5}}
+
+
+@pytest.mark.parametrize("figure", [f for f, _ in __import__("lna.postlayout", fromlist=["x"]).PEX_COMPARE])
+def test_merged_vs_rc_tolerances(figure):
+    """lna/postlayout.py compare_views: each figure of the merged view just
+    inside its gate (pex_merged_*) against the full-RC view passes, just
+    past fails, on both sides; the others are equal."""
+    from lna import postlayout
+    gname = dict(postlayout.PEX_COMPARE)[figure]
+    g = GATES[gname]
+    rc = _view()
+    if figure in postlayout.BAND_FIGURE:          # one band point moved by d dB
+        cases = [(d, True) for d in (g.limit, -g.limit)] + [(d, False) for d in (g.limit + g.eps(), -g.limit - g.eps())]
+    else:                                         # the figure itself, held against RC's
+        b = rc["figures"][figure]
+        tol = max(g.limit["abs"], g.limit["rel"] * abs(b))
+        cases = [(b + tol * (1 - 1e-3), True), (b - tol * (1 - 1e-3), True),
+                 (b + tol * (1 + 1e-3), False), (b - tol * (1 + 1e-3), False)]
+    for v, ok in cases:
+        m = copy.deepcopy(rc)
+        if figure == "nf":
+            m["band"]["nf_db"][1] += v
+        elif figure in postlayout.BAND_FIGURE:
+            re_, im = m["band"][figure][1]
+            m["band"][figure][1] = [re_ * 10 ** (v / 20), im * 10 ** (v / 20)]
+        else:
+            m["figures"][figure] = v
+        c = postlayout.compare_views(m, rc)
+        row = next(r for r in c["rows"] if r["figure"] == figure)
+        assert row["pass"] is ok and c["pass"] is ok, (figure, v, row)
+        assert all(r["pass"] for r in c["rows"] if r["figure"] != figure)
+        if figure in postlayout.BAND_FIGURE:
+            assert row["diff"] == pytest.approx(abs(v), rel=1e-9)
+    with pytest.raises(Exception, match="different frequencies"):
+        postlayout.compare_views(_view((5.15, 5.2, 5.35)), rc)
+
+
+def test_merged_vs_rc_enters_the_signoff_verdict():
+    from lna import signoff_flow as sf
+    ok = {"drc": {"pass": True}, "lvs": {"match": True}, "guard_ring": {"pass": True},
+          "estimate_check": {"pass": True}, "mim_check": {"pass": True}, "post_check": {"pass": True}}
+    assert sf.verdict(ok)                                       # not run: not part of the verdict
+    assert sf.verdict({**ok, "pex_compare": {"pass": True}})
+    assert not sf.verdict({**ok, "pex_compare": {"pass": False}})
+    names = [c["name"] for c in sf.compare_conditions()]
+    assert names == ["tt", "ss_wcs_wcs_+85C_1.14V"]

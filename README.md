@@ -158,7 +158,7 @@ corner, temperature, supply, seed or band must fail it.
 | `lna/datasheet.md`, `lna/s2p/` | generated datasheet, Touchstone files at tt/ff/ss: schematic (`lna_<corner>.s2p`) and post-layout with the in-band noise parameters (`lna_post_<corner>.s2p`) |
 | `lna/layout.py` | the whole block from SG13_dev PCells (nmos, cmim, rppd, inductor2, via_stack), wired with klayout.db |
 | `lna/layout_checks.py` | M1 enclosed by a closed p+ guard ring on VSS; active area excluding spirals |
-| `lna/signoff_flow.py`, `orla/signoff.py` | DRC (full deck + Slt.i), LVS (verdict parsed from the log), kpex RC extraction, post-layout benches |
+| `lna/signoff_flow.py`, `orla/signoff.py`, `orla/pex.py` | DRC (full deck + Slt.i), LVS (verdict parsed from the log), kpex extraction (R + C merged; `--compare-rc`: full RC too, compared), post-layout benches |
 | `lna/postlayout.py` | extracted core + MIM models + spiral models = the post-layout netlist |
 | `lna/layout_parasitics.json` | layout wiring capacitance between schematic nets (from an extraction), carried by the schematic view |
 | `atten/` | next release: stepped attenuator (two bridged-T sections, 6 + 12 dB) sized as code (`sizing.py`), xschem schematic, chain bench LNA + attenuator (`bench.py`: S-parameters, NF, two-tone IIP3 per setting at tt/ff/ss, Monte Carlo, the noise-cascade check), spec (`spec.yaml`), datasheet |
@@ -237,7 +237,7 @@ corner, temperature, supply, seed or band must fail it.
   Verilog cell models, and a swapped mux input is caught by both the bench
   and LVS.
 * **Whole-block post-layout.**  The LNA inside `rx_in` is the signed-off LNA
-  layout, unchanged; its post-layout view is the LNA sign-off's own RC
+  layout, unchanged; its post-layout view is the LNA sign-off's own
   extraction (the flow checks by XOR that it is the same layout).  The rest
   (attenuator, register, wiring) is extracted separately.  kpex's RC mode
   spends its time distributing capacitance over the resistor nodes (511 s
