@@ -99,12 +99,21 @@ def main(argv=None):
     ap.add_argument("--mc", type=int, default=None,
                     help="Monte Carlo samples at tt (default: orla/conditions.yaml, main job)")
     ap.add_argument("--until", default=None, help="stop after this stage (e.g. 'first cut')")
+    ap.add_argument("--from", dest="start", default=None,
+                    help="start at this stage; the earlier stages' results must be in build/lna already")
     a = ap.parse_args(argv)
     times = []
     spec_rc = 0
     try:
         env.require("ngspice", "klayout", "xschem")
-        for name, fn in stages(a.mc):
+        st = stages(a.mc)
+        names = [n for n, _ in st]
+        for opt in (a.start, a.until):
+            if opt is not None and opt not in names:
+                raise env.SetupError(f"no stage '{opt}' (stages: {', '.join(names)})")
+        if a.start:
+            st = st[names.index(a.start):]
+        for name, fn in st:
             t0 = time.time()
             rc = fn()
             if name in ("spec check", "benches + sign-off"):
@@ -115,7 +124,7 @@ def main(argv=None):
     except (env.SetupError, SimulationError, ValueError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    if not a.no_publish and a.until is None:
+    if not a.no_publish and a.until is None:          # publish only what a run to the end wrote
         publish()
     print("\n| stage | seconds |\n|---|---|")
     for n, t in times:
