@@ -134,17 +134,17 @@ def space_plot(res: dict, path: Path, keys=("s11", "gain", "nf", "s12", "iip3", 
     fig, ax = plt.subplots(2, 3, figsize=(14, 6.5))
     pairs = [(c, r) for c in cd["cap_corners"] for r in cd["res_corners"]]
     for a, k in zip(ax.flat, keys):
+        xs = {}
         for i, mos in enumerate(cd["mos_corners"]):
             grp = [c for c in conds if c["mos"] == mos and k in c["figures"]]
             for j, c in enumerate(grp):
-                a.plot(i + (j + 0.5) / max(len(grp), 1) - 0.5, c["figures"][k], ".", ms=3,
-                       color=f"C{pairs.index((c['cap'], c['res']))}")
+                xs[c["name"]] = i + (j + 0.5) / max(len(grp), 1) - 0.5
+                a.plot(xs[c["name"]], c["figures"][k], ".", ms=3, color=f"C{pairs.index((c['cap'], c['res']))}")
         a.axhline(spec[k].limit, color="r", lw=1, label=f"limit {spec[k].limit}")
         w = res.get("worst", {}).get(k)
         if w:
             wc = next(c for c in conds if c["name"] == w)
-            i = cd["mos_corners"].index(wc["mos"])
-            a.plot([i], [wc["figures"][k]], "rx", ms=8, label=f"worst: {w}")
+            a.plot([xs[w]], [wc["figures"][k]], "rx", ms=8, label=f"worst: {w}")
         a.set_xticks(range(len(cd["mos_corners"])), cd["mos_corners"])
         a.set_title(f"{k} [{spec[k].unit}]")
         a.grid(alpha=.3)

@@ -17,6 +17,22 @@ def root():
     return ROOT
 
 
+@pytest.fixture
+def recorded_tools(monkeypatch):
+    """orla.signoff.run_tool replaced by a recorder: the commands a sign-off
+    step would start, nothing run (each returns exit 0, no output)."""
+    import subprocess
+    from orla import signoff
+    cmds = []
+
+    def fake(cmd, cwd, log=None, merge_stderr=False):
+        cmds.append([str(c) for c in cmd])
+        return subprocess.CompletedProcess(cmd, 0, "", "")
+
+    monkeypatch.setattr(signoff, "run_tool", fake)
+    return cmds
+
+
 _LNA_SIGNOFF = {}
 
 

@@ -106,16 +106,10 @@ def test_slots_are_sized_from_the_cores():
         assert p.stdout.split() == [str(k), str(min(k, env.MAX_SLOTS)), str(min(k, env.MAX_SLOTS)), "1"], (k, p.stdout)
 
 
-def test_tools_that_take_a_thread_count_get_one(monkeypatch, tmp_path):
+def test_tools_that_take_a_thread_count_get_one(recorded_tools, monkeypatch, tmp_path):
     """DRC (KLayout `threads` of every deck part, --mp), kpex and Verilator
     get env.threads()."""
-    cmds = []
-
-    def fake(cmd, cwd, log=None, merge_stderr=False):
-        cmds.append([str(c) for c in cmd])
-        return subprocess.CompletedProcess(cmd, 0, "", "")
-
-    monkeypatch.setattr(signoff, "run_tool", fake)
+    cmds = recorded_tools
     gds = tmp_path / "x.gds"
     gds.write_bytes(b"")
     with pytest.raises(signoff.SignoffError):
@@ -127,7 +121,7 @@ def test_tools_that_take_a_thread_count_get_one(monkeypatch, tmp_path):
         signoff.run_pex(gds, gds, "x", tmp_path / "pex", Path("kpex"))
     assert cmds[0][cmds[0].index("--threads") + 1] == "1"
     from atten import cosim
-    monkeypatch.setattr(env, "run_tool", fake)
+    monkeypatch.setattr(env, "run_tool", signoff.run_tool)          # the recorder, for the Verilator build too
     cmds.clear()
     with pytest.raises(env.SetupError):
         cosim.build(tmp_path / "so")

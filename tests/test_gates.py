@@ -322,8 +322,11 @@ def test_merged_vs_rc_enters_the_signoff_verdict():
     from lna import signoff_flow as sf
     ok = {"drc": {"pass": True}, "lvs": {"match": True}, "guard_ring": {"pass": True},
           "estimate_check": {"pass": True}, "mim_check": {"pass": True}, "post_check": {"pass": True}}
-    assert sf.verdict(ok)                                       # not run: not part of the verdict
-    assert sf.verdict({**ok, "pex_compare": {"pass": True}})
-    assert not sf.verdict({**ok, "pex_compare": {"pass": False}})
+    merged, rc = {"pex": {"mode": "merged"}}, {"pex": {"mode": "RC"}}
+    assert sf.verdict({**ok, **merged}) and sf.verdict({**ok, **rc})  # not run: not part of the verdict
+    assert sf.verdict({**ok, **merged, "pex_compare": {"pass": True}})
+    assert not sf.verdict({**ok, **merged, "pex_compare": {"pass": False}})   # the signed-off view disagrees
+    assert sf.verdict({**ok, **rc, "pex_compare": {"pass": False}})           # RC signed off: a measurement
+    assert not sf.verdict({**ok, **rc, "post_check": {"pass": False}, "pex_compare": {"pass": True}})
     names = [c["name"] for c in sf.compare_conditions()]
     assert names == ["tt", "ss_wcs_wcs_+85C_1.14V"]

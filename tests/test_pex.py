@@ -4,7 +4,6 @@ whether kpex's '+' continuation lines come joined or not; the LNA's rewrite
 extraction run_pex ran (kpex_cmd.json) and the extraction conditions it
 reads."""
 import json
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -92,16 +91,10 @@ def test_lna_view_on_the_merged_text():
     assert postlayout.net_caps(text) == pytest.approx({"VSS-g1": 12.5, "g1-nc": 2.0, "nc-ns": 0.3})
 
 
-def test_run_pex_writes_what_it_ran(monkeypatch, tmp_path):
+def test_run_pex_writes_what_it_ran(recorded_tools, tmp_path):
     """kpex_cmd.json holds the command, the mode and the thread count, the
     thread count being the conditions file's extraction.threads."""
-    cmds = []
-
-    def fake(cmd, cwd, log=None, merge_stderr=False):
-        cmds.append([str(c) for c in cmd])
-        return subprocess.CompletedProcess(cmd, 0, "", "")
-
-    monkeypatch.setattr(signoff, "run_tool", fake)
+    cmds = recorded_tools
     gds = tmp_path / "x.gds"
     gds.write_bytes(b"")
     for mode in ("R", "CC", "RC"):
@@ -117,8 +110,8 @@ def test_run_pex_writes_what_it_ran(monkeypatch, tmp_path):
 
 def test_extraction_conditions(tmp_path):
     """The LNA's extraction modes per job and their checks."""
-    assert conditions.pex_modes("lna", "ci") == ["merged"]
-    assert conditions.pex_modes("lna", "main") == ["merged", "RC"]
+    assert conditions.pex_modes("lna", "ci") == ["RC"]                 # merged disagrees on the LNA (UNMET)
+    assert conditions.pex_modes("lna", "main") == ["RC", "merged"]
     doc = yaml.safe_load(conditions.PATH.read_text())
     for bad, msg in (({"lna_mode": {"ci": "RCX", "main": "RC"}}, "lna_mode.ci"),
                      ({"lna_mode": {"ci": "merged"}}, "jobs ci and main"),

@@ -12,7 +12,7 @@ its serial register.
 make all     # main job: characterise M1, Pucel fit, size, first cut, schematic, benches over
              # the whole condition space (405 conditions of orla/conditions.yaml) + Monte
              # Carlo at tt and at each row's worst condition, layout, DRC, LVS, extraction
-             # (R + C merged, and full RC to compare), post-layout benches, spec check,
+             # (full RC, and R + C merged to compare), post-layout benches, spec check,
              # datasheet -> lna/
              # then the attenuator + serial register: sizing, chain benches (the whole
              # space + Monte Carlo), co-simulation, datasheet -> atten/
@@ -158,7 +158,7 @@ corner, temperature, supply, seed or band must fail it.
 | `lna/datasheet.md`, `lna/s2p/` | generated datasheet, Touchstone files at tt/ff/ss: schematic (`lna_<corner>.s2p`) and post-layout with the in-band noise parameters (`lna_post_<corner>.s2p`) |
 | `lna/layout.py` | the whole block from SG13_dev PCells (nmos, cmim, rppd, inductor2, via_stack), wired with klayout.db |
 | `lna/layout_checks.py` | M1 enclosed by a closed p+ guard ring on VSS; active area excluding spirals |
-| `lna/signoff_flow.py`, `orla/signoff.py`, `orla/pex.py` | DRC (full deck + Slt.i), LVS (verdict parsed from the log), kpex extraction (R + C merged; `--compare-rc`: full RC too, compared), post-layout benches |
+| `lna/signoff_flow.py`, `orla/signoff.py`, `orla/pex.py` | DRC (full deck + Slt.i), LVS (verdict parsed from the log), kpex extraction (full RC; `--compare-rc`: R + C merged too, compared with it), post-layout benches |
 | `lna/postlayout.py` | extracted core + MIM models + spiral models = the post-layout netlist |
 | `lna/layout_parasitics.json` | layout wiring capacitance between schematic nets (from an extraction), carried by the schematic view |
 | `atten/` | next release: stepped attenuator (two bridged-T sections, 6 + 12 dB) sized as code (`sizing.py`), xschem schematic, chain bench LNA + attenuator (`bench.py`: S-parameters, NF, two-tone IIP3 per setting at tt/ff/ss, Monte Carlo, the noise-cascade check), spec (`spec.yaml`), datasheet |
@@ -246,7 +246,12 @@ corner, temperature, supply, seed or band must fail it.
   resistor network): 0.013 dB from full RC on the attenuator's S21, measured
   once here.  Capacitance alone is not enough: without the wiring R the
   attenuator's 18 dB step came out 1.0 dB larger than with it (before the
-  VSS columns below).
+  VSS columns below).  The same merge does not hold on the LNA (the main
+  job compares it with full RC every run, `lna/datasheet.md`): at tt its
+  S11 moves 1.4 dB, S22 2.0 dB, gain 0.3 dB and NF 0.08 dB, because lumping a
+  net's capacitance at its label drops the series resistance of the MIM
+  plates and leads and the distribution along the 72-finger drain wiring.
+  The LNA stays on full RC (UNMET `check:lna:fast_extraction`).
 * **Shunt-switch VSS return.**  Through the Metal1 guard ring alone the shunt
   switches saw 3.2 ohm to VSS (extracted), against a 9.9 ohm shunt resistor
   in the 12 dB section; Metal3..Metal5 columns beside the rings now take it
