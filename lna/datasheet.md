@@ -16,20 +16,45 @@ Test conditions: 50 Ω ports; NF referred to T0 = 290 K; IIP3 from two tones at 
 
 ![Smith chart](figures/smith_s11.png) ![stability](figures/stability.png)
 
-## Specification check (45 conditions: 5 process corners × −40/27/85 °C × 1.14/1.20/1.26 V)
+## Condition space
 
-| row | unit | brief | pass rule | tt | ff | ss | other corners (worst) | worst | margin | pass |
+Band 5.15–5.35 GHz.  Supply 1.2 V ± 5 % (1.14, 1.20, 1.26 V).  Temperatures -40, 27, 85 °C.  Process corners: MOS tt, ff, ss, sf, fs × MIM capacitor typ, bcs, wcs × rppd resistor typ, bcs, wcs, crossed (full): The MOS front end, the MIM dielectric and the rppd poly are separate process modules with separate monitors: a wafer can be ff in its transistors and res_wcs in its poly.  No measured correlation between them is available for this kit, so the crossed extremes are part of the space.  Measured on the LNA's schematic view (2026-12-17): a crossed combination is the worst of the whole space for S11 (ss_bcs_wcs, 2.0 dB less margin than the worst of the tied corners), gain and NF (ss_bcs_bcs), S12, IIP3 and |delta|.  An argument that removes a combination must be measured and written here.  The whole space: 405 conditions; the main job ran 405.
+
+CI runs 12 of them (the brief's corners and each row's worst condition of the main job): tt, ff, ss, ss_bcs_wcs_+85C_1.14V, ss_bcs_bcs_+85C_1.14V, ff_typ_wcs_+85C_1.20V, ss_bcs_wcs_-40C_1.14V, ff_typ_bcs_+85C_1.26V, ss_wcs_wcs_-40C_1.26V, ff_bcs_wcs_+85C_1.14V, ss_typ_wcs_-40C_1.14V, ss_typ_wcs_-40C_1.26V.
+
+Brief's corner names: tt = MOS tt, cap typ, res typ at 27 °C, 1.2 V; ff = MOS ff, cap bcs, res bcs at 27 °C, 1.2 V; ss = MOS ss, cap wcs, res wcs at 27 °C, 1.2 V.  Source: `orla/conditions.yaml`.
+
+## Worst condition of every row (schematic view, the whole space)
+
+| row | pass rule | worst condition | MOS | cap | res | T [°C] | VDD [V] | value | margin | pass |
 |---|---|---|---|---|---|---|---|---|---|---|
-| s11 | dB | -10 | < -10 dB | -20.20 | -20.27 | -19.46 | -18.45 | -18.45 (sf_+85C_1.14V) | 8.45 | PASS |
-| gain | dB | 12 | >= 12 dB | 13.70 | 13.54 | 13.91 | 13.02 | 13.02 (ff_+85C_1.14V) | 1.02 | PASS |
-| nf | dB | 3.5 | <= 2.5 dB | 1.88 | 1.87 | 1.87 | 2.24 | 2.24 (sf_+85C_1.14V) | 0.26 | PASS |
-| s12 | dB | -30 | < -30 dB | -33.84 | -33.79 | -34.60 | -32.58 | -32.58 (fs_+85C_1.26V) | 2.58 | PASS |
-| iip3 | dBm | -10 | >= -10 dBm | 1.23 | -0.0596 | 0.16 | -1.09 | -1.09 (ff_-40C_1.14V) | 8.91 | PASS |
-| supply_current | mA | 5 | <= 5 mA | 4.24 | 4.44 | 4.07 | 4.67 | 4.67 (ff_+85C_1.26V) | 0.33 | PASS |
-| area | mm2 | 0.15 | <= 0.15 mm2 | 0.0716 | 0.0716 | 0.0716 | 0.0716 | 0.0716 (tt_-40C_1.14V) | 0.0784 | PASS |
-| rollett_k_min |  | – | > 1 | 4.96 | 5.00 | 4.32 | 3.83 | 3.83 (ss_-40C_1.26V) | 2.83 | PASS |
-| delta_max |  | – | < 1 | 0.99 | 0.99 | 0.99 | 0.99 | 0.99 (ss_+85C_1.14V) | 0.00687 | PASS |
-| vds_margin | V | – | >= 0.05 V | 0.37 | 0.38 | 0.34 | 0.27 | 0.27 (ss_-40C_1.14V) | 0.22 | PASS |
+| s11 | < -10 dB | ss_bcs_wcs_+85C_1.14V | ss | bcs | wcs | 85 | 1.14 | -16.45 | 6.45 | PASS |
+| gain | >= 12 dB | ss_bcs_bcs_+85C_1.14V | ss | bcs | bcs | 85 | 1.14 | 12.85 | 0.85 | PASS |
+| nf | <= 2.5 dB | ss_bcs_bcs_+85C_1.14V | ss | bcs | bcs | 85 | 1.14 | 2.28 | 0.22 | PASS |
+| s12 | < -30 dB | ff_typ_wcs_+85C_1.20V | ff | typ | wcs | 85 | 1.20 | -32.28 | 2.28 | PASS |
+| iip3 | >= -10 dBm | ss_bcs_wcs_-40C_1.14V | ss | bcs | wcs | -40 | 1.14 | -1.65 | 8.35 | PASS |
+| supply_current | <= 5 mA | ff_typ_bcs_+85C_1.26V | ff | typ | bcs | 85 | 1.26 | 4.67 | 0.33 | PASS |
+| rollett_k_min | > 1 | ss_wcs_wcs_-40C_1.26V | ss | wcs | wcs | -40 | 1.26 | 3.83 | 2.83 | PASS |
+| delta_max | < 1 | ff_bcs_wcs_+85C_1.14V | ff | bcs | wcs | 85 | 1.14 | 0.99 | 0.00646 | PASS |
+| vds_margin | >= 0.05 V | ss_typ_wcs_-40C_1.14V | ss | typ | wcs | -40 | 1.14 | 0.27 | 0.22 | PASS |
+
+
+![condition space](figures/condition_space.png)
+
+## Specification check (405 conditions; the brief's corners tt/ff/ss in their own columns)
+
+| row | unit | brief | pass rule | tt | ff | ss | other conditions (worst) | worst | margin | pass |
+|---|---|---|---|---|---|---|---|---|---|---|
+| s11 | dB | -10 | < -10 dB | -20.20 | -20.27 | -19.46 | -16.45 | -16.45 (ss_bcs_wcs_+85C_1.14V) | 6.45 | PASS |
+| gain | dB | 12 | >= 12 dB | 13.70 | 13.54 | 13.91 | 12.85 | 12.85 (ss_bcs_bcs_+85C_1.14V) | 0.85 | PASS |
+| nf | dB | 3.5 | <= 2.5 dB | 1.88 | 1.87 | 1.87 | 2.28 | 2.28 (ss_bcs_bcs_+85C_1.14V) | 0.22 | PASS |
+| s12 | dB | -30 | < -30 dB | -33.84 | -33.79 | -34.60 | -32.28 | -32.28 (ff_typ_wcs_+85C_1.20V) | 2.28 | PASS |
+| iip3 | dBm | -10 | >= -10 dBm | 1.23 | -0.0596 | 0.16 | -1.65 | -1.65 (ss_bcs_wcs_-40C_1.14V) | 8.35 | PASS |
+| supply_current | mA | 5 | <= 5 mA | 4.24 | 4.44 | 4.07 | 4.67 | 4.67 (ff_typ_bcs_+85C_1.26V) | 0.33 | PASS |
+| area | mm2 | 0.15 | <= 0.15 mm2 | 0.0716 | 0.0716 | 0.0716 | 0.0716 | 0.0716 (tt) | 0.0784 | PASS |
+| rollett_k_min |  | – | > 1 | 4.96 | 5.00 | 4.32 | 3.83 | 3.83 (ss_wcs_wcs_-40C_1.26V) | 2.83 | PASS |
+| delta_max |  | – | < 1 | 0.99 | 0.99 | 0.99 | 0.99 | 0.99 (ff_bcs_wcs_+85C_1.14V) | 0.00646 | PASS |
+| vds_margin | V | – | >= 0.05 V | 0.37 | 0.38 | 0.34 | 0.27 | 0.27 (ss_typ_wcs_-40C_1.14V) | 0.22 | PASS |
 
 Monte Carlo (mismatch, tt, n = 500): yield and Cpk per row (Cpk = distance from the mean to the limit / 3σ):
 
@@ -43,57 +68,40 @@ Monte Carlo (mismatch, tt, n = 500): yield and Cpk per row (Cpk = distance from 
 | supply_current | <= 5 mA | 4.246 | 0.164 | 4.826 | 100.0 % | 1.53 |
 | vds_margin | >= 0.05 V | 0.373 | 0.006 | 0.353 | 100.0 % | 18.47 |
 
+Monte Carlo (mismatch) at each row's worst condition: yield and Cpk of the rows that are worst there:
+
+| condition | worst for | n | row | mean | σ | worst | yield | Cpk |
+|---|---|---|---|---|---|---|---|---|
+| ss_bcs_wcs_+85C_1.14V | s11 | 50 | s11 | -16.419 | 0.363 | -15.600 | 100.0 % | 5.90 |
+| ss_bcs_bcs_+85C_1.14V | gain, nf | 50 | gain | 12.851 | 0.163 | 12.505 | 100.0 % | 1.75 |
+| ss_bcs_bcs_+85C_1.14V | gain, nf | 50 | nf | 2.280 | 0.026 | 2.340 | 100.0 % | 2.83 |
+| ff_typ_wcs_+85C_1.20V | s12 | 50 | s12 | -32.270 | 0.111 | -32.055 | 100.0 % | 6.81 |
+| ss_bcs_wcs_-40C_1.14V | iip3 | 50 | iip3 | -1.627 | 0.245 | -2.098 | 100.0 % | 11.41 |
+| ff_typ_bcs_+85C_1.26V | supply_current | 50 | supply_current | 4.661 | 0.188 | 5.167 | 94.0 % | 0.60 |
+| ss_typ_wcs_-40C_1.14V | vds_margin | 50 | vds_margin | 0.268 | 0.007 | 0.251 | 100.0 % | 10.71 |
+
+Monte Carlo samples outside a limit: supply_current@ff_typ_wcs_+85C_1.20V, supply_current@ff_typ_bcs_+85C_1.26V
+
 ![Monte Carlo](figures/mc_hist.png)
 
-## Every condition
+## The brief's corners and the worst conditions
+
+Every one of the 405 conditions is in `lna/datasheet_results.json`; here the brief's corners, each row's worst condition and where P1dB was measured (tt, ff, ss, ss_bcs_wcs_-40C_1.14V, ss_typ_wcs_-40C_1.26V: the brief's corners, where IIP3 is lowest and where gain is highest).
 
 | condition | S11 | gain | NF | S12 | S22 | IIP3 (slope) | P1dB in | I [mA] | K min | V_DS margin [V] |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_-40C_1.14V | -20.7 | 13.85 | 1.51 | -35.2 | -18.1 | -0.4 (3.03) | – | 4.03 | 4.58 | 0.303 |
-| tt_-40C_1.20V | -20.9 | 14.00 | 1.50 | -35.2 | -18.0 | -0.2 (3.03) | – | 4.13 | 4.56 | 0.356 |
-| tt_-40C_1.26V | -21.0 | 14.13 | 1.49 | -35.3 | -18.0 | -0.1 (3.05) | – | 4.23 | 4.54 | 0.409 |
-| tt_+27C_1.14V | -20.1 | 13.56 | 1.89 | -33.8 | -18.3 | 1.2 (3.05) | – | 4.13 | 4.99 | 0.320 |
 | tt | -20.2 | 13.70 | 1.88 | -33.8 | -18.3 | 1.2 (3.04) | -13.1 | 4.24 | 4.96 | 0.373 |
-| tt_+27C_1.26V | -20.3 | 13.83 | 1.86 | -33.8 | -18.2 | 1.3 (3.04) | – | 4.34 | 4.93 | 0.426 |
-| tt_+85C_1.14V | -19.3 | 13.15 | 2.23 | -32.7 | -18.0 | 2.5 (3.05) | – | 4.24 | 4.70 | 0.329 |
-| tt_+85C_1.20V | -19.4 | 13.29 | 2.21 | -32.7 | -18.0 | 2.6 (3.01) | – | 4.35 | 4.63 | 0.382 |
-| tt_+85C_1.26V | -19.5 | 13.42 | 2.20 | -32.7 | -18.0 | 2.6 (2.97) | – | 4.46 | 4.56 | 0.391 |
-| ff_-40C_1.14V | -20.1 | 13.66 | 1.51 | -35.1 | -11.7 | -1.1 (3.00) | – | 4.21 | 5.14 | 0.346 |
-| ff_-40C_1.20V | -20.7 | 13.79 | 1.50 | -35.2 | -11.7 | -1.0 (3.01) | – | 4.31 | 5.11 | 0.400 |
-| ff_-40C_1.26V | -21.1 | 13.91 | 1.48 | -35.2 | -11.7 | -1.1 (3.01) | – | 4.41 | 5.09 | 0.427 |
-| ff_+27C_1.14V | -20.1 | 13.41 | 1.88 | -33.8 | -11.8 | -0.1 (3.03) | – | 4.33 | 5.07 | 0.363 |
 | ff | -20.3 | 13.54 | 1.87 | -33.8 | -11.8 | -0.1 (3.04) | -14.3 | 4.44 | 5.00 | 0.376 |
-| ff_+27C_1.26V | -20.4 | 13.67 | 1.85 | -33.8 | -11.8 | 0.0 (3.05) | – | 4.54 | 4.94 | 0.381 |
-| ff_+85C_1.14V | -19.4 | 13.02 | 2.21 | -32.7 | -11.9 | 0.2 (3.02) | – | 4.45 | 4.67 | 0.328 |
-| ff_+85C_1.20V | -19.5 | 13.15 | 2.19 | -32.7 | -11.9 | 0.3 (3.01) | – | 4.56 | 4.60 | 0.334 |
-| ff_+85C_1.26V | -19.6 | 13.28 | 2.18 | -32.7 | -11.9 | 0.4 (3.01) | – | 4.67 | 4.54 | 0.339 |
-| ss_-40C_1.14V | -20.2 | 14.11 | 1.50 | -36.0 | -17.0 | -0.7 (3.04) | – | 3.89 | 3.86 | 0.268 |
-| ss_-40C_1.20V | -20.3 | 14.26 | 1.49 | -36.0 | -17.0 | -0.6 (3.04) | – | 3.99 | 3.85 | 0.321 |
-| ss_-40C_1.26V | -20.4 | 14.40 | 1.47 | -36.0 | -17.1 | -0.6 (3.03) | – | 4.08 | 3.83 | 0.374 |
-| ss_+27C_1.14V | -19.4 | 13.76 | 1.89 | -34.6 | -16.7 | 0.1 (3.04) | – | 3.96 | 4.34 | 0.283 |
 | ss | -19.5 | 13.91 | 1.87 | -34.6 | -16.7 | 0.2 (3.03) | -12.4 | 4.07 | 4.32 | 0.336 |
-| ss_+27C_1.26V | -19.5 | 14.04 | 1.86 | -34.6 | -16.8 | 0.4 (3.05) | – | 4.17 | 4.30 | 0.389 |
-| ss_+85C_1.14V | -18.5 | 13.30 | 2.23 | -33.4 | -16.2 | 0.9 (2.98) | – | 4.05 | 4.82 | 0.292 |
-| ss_+85C_1.20V | -18.6 | 13.45 | 2.22 | -33.4 | -16.2 | 1.1 (2.97) | – | 4.16 | 4.79 | 0.345 |
-| ss_+85C_1.26V | -18.6 | 13.58 | 2.20 | -33.4 | -16.3 | 1.4 (2.99) | – | 4.26 | 4.76 | 0.398 |
-| sf_-40C_1.14V | -19.9 | 13.94 | 1.51 | -35.7 | -17.8 | -0.7 (3.02) | – | 3.95 | 4.42 | 0.285 |
-| sf_-40C_1.20V | -20.1 | 14.08 | 1.50 | -35.7 | -17.7 | -0.6 (3.01) | – | 4.05 | 4.39 | 0.338 |
-| sf_-40C_1.26V | -20.2 | 14.21 | 1.49 | -35.7 | -17.7 | -0.5 (3.03) | – | 4.15 | 4.38 | 0.391 |
-| sf_+27C_1.14V | -19.2 | 13.61 | 1.90 | -34.3 | -18.2 | 0.5 (3.04) | – | 4.04 | 4.86 | 0.302 |
-| sf | -19.3 | 13.75 | 1.88 | -34.3 | -18.2 | 0.7 (3.05) | – | 4.15 | 4.83 | 0.355 |
-| sf_+27C_1.26V | -19.4 | 13.88 | 1.87 | -34.3 | -18.1 | 0.7 (3.03) | – | 4.25 | 4.80 | 0.408 |
-| sf_+85C_1.14V | -18.4 | 13.18 | 2.24 | -33.1 | -18.4 | 1.8 (3.05) | – | 4.14 | 4.91 | 0.311 |
-| sf_+85C_1.20V | -18.5 | 13.32 | 2.22 | -33.1 | -18.4 | 2.2 (3.06) | – | 4.25 | 4.83 | 0.364 |
-| sf_+85C_1.26V | -18.6 | 13.45 | 2.21 | -33.1 | -18.4 | 2.2 (3.02) | – | 4.36 | 4.77 | 0.417 |
-| fs_-40C_1.14V | -20.5 | 13.89 | 1.50 | -35.1 | -18.2 | -0.5 (3.02) | – | 4.11 | 4.64 | 0.324 |
-| fs_-40C_1.20V | -21.1 | 14.03 | 1.49 | -35.1 | -18.2 | -0.4 (3.02) | – | 4.22 | 4.61 | 0.378 |
-| fs_-40C_1.26V | -21.7 | 14.16 | 1.48 | -35.1 | -18.1 | -0.4 (3.02) | – | 4.31 | 4.60 | 0.431 |
-| fs_+27C_1.14V | -20.8 | 13.61 | 1.87 | -33.7 | -18.3 | 0.7 (3.03) | – | 4.23 | 4.95 | 0.342 |
-| fs | -21.0 | 13.75 | 1.86 | -33.7 | -18.3 | 0.8 (3.02) | – | 4.34 | 4.89 | 0.395 |
-| fs_+27C_1.26V | -21.2 | 13.88 | 1.85 | -33.7 | -18.3 | 0.9 (3.04) | – | 4.44 | 4.83 | 0.407 |
-| fs_+85C_1.14V | -20.0 | 13.21 | 2.20 | -32.6 | -17.5 | 1.4 (2.97) | – | 4.34 | 4.58 | 0.350 |
-| fs_+85C_1.20V | -20.2 | 13.35 | 2.19 | -32.6 | -17.5 | 1.6 (2.98) | – | 4.45 | 4.52 | 0.360 |
-| fs_+85C_1.26V | -20.3 | 13.48 | 2.17 | -32.6 | -17.4 | 1.8 (2.98) | – | 4.56 | 4.46 | 0.365 |
+| ss_bcs_wcs_+85C_1.14V | -16.5 | 13.26 | 2.24 | -33.4 | -12.5 | 0.6 (3.02) | – | 4.05 | 4.82 | 0.292 |
+| ss_bcs_bcs_+85C_1.14V | -16.6 | 12.85 | 2.28 | -33.8 | -11.8 | 0.9 (3.06) | – | 4.05 | 5.37 | 0.292 |
+| ff_typ_wcs_+85C_1.20V | -20.9 | 13.57 | 2.15 | -32.3 | -17.4 | 0.6 (3.00) | – | 4.56 | 4.25 | 0.334 |
+| ss_bcs_wcs_-40C_1.14V | -17.8 | 14.03 | 1.50 | -35.9 | -11.9 | -1.7 (2.99) | -13.6 | 3.89 | 3.86 | 0.268 |
+| ff_typ_bcs_+85C_1.26V | -21.2 | 13.33 | 2.18 | -32.6 | -16.3 | 1.1 (3.01) | – | 4.67 | 4.54 | 0.339 |
+| ss_wcs_wcs_-40C_1.26V | -20.4 | 14.40 | 1.47 | -36.0 | -17.1 | -0.6 (3.03) | – | 4.08 | 3.83 | 0.374 |
+| ff_bcs_wcs_+85C_1.14V | -19.2 | 13.42 | 2.17 | -32.3 | -12.8 | -0.1 (3.04) | – | 4.45 | 4.31 | 0.328 |
+| ss_typ_wcs_-40C_1.14V | -19.1 | 14.19 | 1.50 | -35.9 | -17.9 | -1.3 (3.00) | – | 3.89 | 3.86 | 0.268 |
+| ss_typ_wcs_-40C_1.26V | -19.2 | 14.47 | 1.48 | -36.0 | -17.7 | -1.1 (2.99) | -13.1 | 4.08 | 3.83 | 0.374 |
 
 ## Operating point (tt, 27 °C, 1.2 V)
 
@@ -104,14 +112,15 @@ Monte Carlo (mismatch, tt, n = 500): yield and Cpk per row (Cpk = distance from 
 
 I(VDD) = 4.000 mA, I(IBIAS) = 0.239 mA.
 
-Touchstone files (0.1–20 GHz, schematic): `lna/s2p/lna_tt.s2p`, `lna_ff.s2p`, `lna_ss.s2p`; all 45 conditions under `build/lna/benches/s2p/`.  Post-layout (extracted core + spiral models, 0.1–20 GHz, with the in-band noise parameters at T0 = 290 K): `lna/s2p/lna_post_tt.s2p`, `lna_post_ff.s2p`, `lna_post_ss.s2p`.
+Touchstone files (0.1–20 GHz, schematic): `lna/s2p/lna_tt.s2p`, `lna_ff.s2p`, `lna_ss.s2p`; all 405 conditions under `build/lna/benches/s2p/`.  Post-layout (extracted core + spiral models, 0.1–20 GHz, with the in-band noise parameters at T0 = 290 K): `lna/s2p/lna_post_tt.s2p`, `lna_post_ff.s2p`, `lna_post_ss.s2p`.
 
 ## Bench timing (main job)
 
 | bench | seconds |
 |---|---|
-| corners | 55.4 |
-| monte_carlo | 483.1 |
+| conditions | 588.4 |
+| p1db | 48.5 |
+| monte_carlo | 1521.4 |
 
 ## Layout and sign-off
 
@@ -160,6 +169,36 @@ Schematic (with the estimate) vs post-layout (worst in band):
 | ff | post-layout | -21.18 | 12.96 | 2.02 | -33.73 | -16.24 | -0.28 | 4.43 | 5.33 |
 | ss | schematic | -19.46 | 13.91 | 1.87 | -34.60 | -16.74 | 0.16 | 4.07 | 4.32 |
 | ss | post-layout | -19.44 | 13.34 | 2.03 | -34.44 | -18.62 | -0.78 | 4.07 | 5.52 |
+
+### Faster extraction: R-only + C-only merged, against full RC
+
+kpex's RC mode distributes every net's capacitance over its resistor network's nodes (Python, single-threaded: the slow part).  Its R-only and C-only runs, merged with each net's capacitance lumped at the node carrying the net's name (`orla/pex.py`), are an order of magnitude faster and serve the rest of rx_in (0.013 dB from RC on the attenuator).  On this block they are compared every main-job run at tt and at the slow extreme:
+
+merged view vs full RC (kpex runs, s: RC 2290, R 75, CC 102): DISAGREE
+
+| condition | figure | merged | RC | difference | gate | pass |
+|---|---|---|---|---|---|---|
+| tt | s11 | -20.34 | -21.36 | 1.4 | <= 0.5 dB | NO |
+| tt | s21 | 13.37 | 13.06 | 0.318 | <= 0.1 dB | NO |
+| tt | s12 | -33.57 | -33.82 | 0.268 | <= 0.1 dB | NO |
+| tt | s22 | -18.4 | -17.64 | 1.99 | <= 0.5 dB | NO |
+| tt | nf | 1.953 | 2.033 | 0.0799 | <= 0.05 dB | NO |
+| tt | supply_current | 4.238 | 4.238 | -3.36e-07 | abs(a - b) <= max(1 %) | yes |
+| tt | vds_margin | 0.3624 | 0.3624 | 5.47e-08 | abs(a - b) <= max(0.005 V) | yes |
+| tt | rollett_k_min | 5.059 | 5.359 | -0.0559 | abs(a - b) <= max(2 %) | NO |
+| tt | stability_mu | 1 | 1 | -3.58e-06 | abs(a - b) <= max(2 %) | yes |
+| ss_wcs_wcs_+85C_1.14V | s11 | -17.88 | -18.59 | 1.32 | <= 0.5 dB | NO |
+| ss_wcs_wcs_+85C_1.14V | s21 | 13.04 | 12.73 | 0.321 | <= 0.1 dB | NO |
+| ss_wcs_wcs_+85C_1.14V | s12 | -33.14 | -33.4 | 0.273 | <= 0.1 dB | NO |
+| ss_wcs_wcs_+85C_1.14V | s22 | -19.38 | -18.69 | 2.76 | <= 0.5 dB | NO |
+| ss_wcs_wcs_+85C_1.14V | nf | 2.323 | 2.413 | 0.0896 | <= 0.05 dB | NO |
+| ss_wcs_wcs_+85C_1.14V | supply_current | 4.047 | 4.047 | -3.57e-07 | abs(a - b) <= max(1 %) | yes |
+| ss_wcs_wcs_+85C_1.14V | vds_margin | 0.2814 | 0.2814 | 5.88e-08 | abs(a - b) <= max(0.005 V) | yes |
+| ss_wcs_wcs_+85C_1.14V | rollett_k_min | 5.01 | 5.317 | -0.0577 | abs(a - b) <= max(2 %) | NO |
+| ss_wcs_wcs_+85C_1.14V | stability_mu | 1 | 1 | -3.58e-06 | abs(a - b) <= max(2 %) | yes |
+
+The signed-off view is full RC: the merged view does not agree (series resistance of the MIM plates and leads and the distribution along the 72-finger drain wiring are lost by lumping; UNMET check:lna:fast_extraction).
+
 
 Post-layout specification check.  IIP3 post-layout from two tones at -40 and -30 dBm (slope-checked): at -50 dBm the extracted netlist's IM3 sits on the transient's numerical floor.
 
