@@ -43,7 +43,7 @@ Register alone (`atten/reg_layout.py`: kit cells sg13g2_dfrbp_1 x4, sg13g2_mux2_
 
 ## Post-layout, per setting
 
-The extracted LNA (its own sign-off's RC extraction, spirals as lumped models) and the extracted rest (attenuator, register, wiring) between 50-ohm ports, 27 C, 1.2 V.  For each setting and corner a transient of the extracted register (C-only view) resets it, clocks the two bits in serially (MSB first, 100 MHz) and strobes `load`; the four switch-control nets must end at the setting's levels.  The S-parameter run then uses the R + C view of the rest with the register's transistors taken out and its outputs held at the levels the write produced (`rx/bench.py` says why).  Steps at 5.25 GHz relative to setting 0; worst error = worst signed (step - 6k dB) over 5.15-5.35 GHz and tt/ff/ss; S11/S22 max over the band and corners; NF max over the band (T0 = 290 K).
+The extracted LNA (its own sign-off's extraction, spirals as lumped models) and the extracted rest (attenuator, register, wiring) between 50-ohm ports, 27 C, 1.2 V.  For each setting and corner a transient of the extracted register (C-only view) resets it, clocks the two bits in serially (MSB first, 100 MHz) and strobes `load`; the four switch-control nets must end at the setting's levels.  The S-parameter run then uses the R + C view of the rest with the register's transistors taken out and its outputs held at the levels the write produced (`rx/bench.py` says why).  Steps at 5.25 GHz relative to setting 0; worst error = worst signed (step - 6k dB) over 5.15-5.35 GHz and tt/ff/ss; S11/S22 max over the band and corners; NF max over the band (T0 = 290 K).
 
 | setting | nominal dB | step tt | step ff | step ss | worst err | S11 max | S22 max | gain tt 5.15/5.25/5.35 | NF tt | NF ff | NF ss |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -112,7 +112,7 @@ Overall: **PASS**.
   lines, the pins): kpex 2.5D with the register's standard cells flattened (kpex does not connect a cell
   instance's pins to the extracted wiring above it), extracted twice, R only and C only, and merged: every
   net's resistor network, with the net's capacitance to the other nets lumped at one node of it
-  (`rx/postlayout.py: merge_r_c`).  Each switch finger is written as 1/ng of its drawn switch, as in the LNA.
+  (`orla/pex.py: merge_r_c`).  Each switch finger is written as 1/ng of its drawn switch, as in the LNA.
 * **Not in this view**: the coupling between the LNA and the rest (the attenuator sits 10 um beyond the
   LNA's edge; the RF strip continues the LNA's RFOUT lead), and wiring inductance (kpex 2.5D extracts R
   and C; no field solver is installed): the attenuator's shunt legs return to VSS through a 12 um wide
@@ -122,12 +122,12 @@ Run times of this run:
 
 | stage | seconds |
 |---|---|
-| register: gate-level bench | 0.0 |
-| register: drc | 15.2 |
-| register: lvs | 3.4 |
-| block: layout + pictures + netlist | 1.4 |
-| block: drc | 30.7 |
-| block: lvs | 6.1 |
-| post: extraction (rest) | 74.6 |
-| post: post-layout benches | 120.4 |
-| post: layout estimate check + fit | 2.0 |
+| register: gate-level bench | 0.1 |
+| register: drc | 32.8 |
+| register: lvs | 6.6 |
+| block: layout + pictures + netlist | 4.7 |
+| block: drc | 68.2 |
+| block: lvs | 12.9 |
+| post: extraction (rest) | 172.0 |
+| post: post-layout benches | 290.4 |
+| post: layout estimate check + fit | 5.8 |
