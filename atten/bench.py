@@ -372,6 +372,7 @@ def worst_conditions(conds: list, spec: dict | None = None) -> dict:
     out = {}
     for name, lim in spec.items():
         vals = {(c["name"], k): fig.get(FIELD.get(name, name)) for c in conds for k, fig in c["figures"].items()}
+        vals = {n: vals[n] for n in cond_mod.in_space_order(vals)}      # ties: the same worst in CI and main
         out[name] = spec_mod.evaluate_row(lim, vals)["worst_at"][0]
     return out
 

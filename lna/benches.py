@@ -198,6 +198,7 @@ def worst_conditions(conds: list, limits: dict) -> dict:
     out = {}
     for name, lim in limits.items():
         vals = {c["name"]: c["figures"][name] for c in conds if name in c["figures"]}
+        vals = {n: vals[n] for n in cond_mod.in_space_order(vals)}      # ties: the same worst in CI and main
         if vals:
             out[name] = spec_mod.evaluate_row(lim, vals)["worst_at"]
     return out

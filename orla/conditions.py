@@ -275,6 +275,15 @@ def space(doc=None) -> list[dict]:
     return sorted(out, key=lambda c: (first.index(c["name"]) if c["name"] in first else len(first)))
 
 
+def in_space_order(names, doc=None) -> list:
+    """Condition names (or (name, ...) tuples) in the order of space():
+    where two conditions tie on a figure (DC figures do not see the cap
+    corner), the worst is the first in this order whichever subset ran."""
+    order = {c["name"]: i for i, c in enumerate(space(doc))}
+    key = lambda n: order.get(n[0] if isinstance(n, tuple) else n, len(order))
+    return sorted(names, key=key)
+
+
 def ci_subset(block: str, doc=None) -> list[dict]:
     """CI's conditions of a block: the brief's corners plus ci_conditions."""
     d = doc or load()

@@ -128,10 +128,11 @@ def test_sign_off_ran_what_the_conditions_file_says(signoff):
     from orla import conditions, conformance
     r = conformance.check_tree(signoff["dir"])
     assert r["errors"] == []
-    assert r["kinds"]["kpex"] >= 2                  # the merged view: one R and one C run
+    mode = conditions.pex_modes("lna", "ci")[0]
+    assert r["kinds"]["kpex"] == (2 if mode == "merged" else 1)     # merged: an R and a C run; RC: one
     assert r["kinds"]["monte_carlo"] == conditions.mc("lna", "signoff_ci")[1]
     assert r["kinds"]["condition"] >= len(conditions.brief())
-    assert signoff["r"]["pex"]["mode"] == conditions.load()["extraction"]["lna_mode"]["ci"]
+    assert signoff["r"]["pex"]["mode"] == mode
 
 
 def test_committed_post_layout_figures_are_this_run(signoff):
