@@ -48,7 +48,6 @@ BAND_HZ = cond_mod.band_hz()               # orla/conditions.yaml
 F0_HZ = cond_mod.f0_hz()
 N_F = cond_mod.band_points("chain")        # band points (20 MHz apart)
 VDD_V = cond_mod.vdd_nominal()
-JOBS = cond_mod.JOBS
 # the band's edges and centre, where the per-setting gain and step are reported ("5.15", "5.25", "5.35")
 POINTS = {f"{fx / 1e9:g}": fx for fx in (BAND_HZ[0], F0_HZ, BAND_HZ[1])}
 
@@ -196,7 +195,7 @@ def atten_deck(nl: dict, corner="tt", vdd=VDD_V, settings=tuple(SETTINGS), mc_se
                temp_c=None) -> str:
     """The attenuator alone between 50-ohm ports (sizing trims, S-parameters;
     noise for the check of the noise cascade)."""
-    temp_c = lna_bench.nominal_t(temp_c)
+    temp_c = cond_mod.temp_or_nominal(temp_c)
     h = (f"* attenuator alone, corner {corner}\n" + ngspice.models(corner, mismatch=mc_seed is not None, temp_c=temp_c) +
          f".include {nl['atten']}\n" + _atten_instance(nl["pins"], "rfin", "rfout") + _control_sources(vdd) +
          "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50\nV2 rfout 0 dc 0 ac 1 portnum 2 z0 50\n")
@@ -206,7 +205,7 @@ def atten_deck(nl: dict, corner="tt", vdd=VDD_V, settings=tuple(SETTINGS), mc_se
 
 def _read_settings(wd: Path, settings, noise: bool, temp_c=None) -> dict:
     out = {}
-    temp_c = lna_bench.nominal_t(temp_c)
+    temp_c = cond_mod.temp_or_nominal(temp_c)
     for k in settings:
         v = ngspice.load(wd / f"sp{k}.raw")
         r = {"f_hz": np.real(v["frequency"]), "s": twoport.s_matrix(v)}
@@ -242,7 +241,7 @@ def run_atten(nl: dict, workdir, corner="tt", settings=tuple(SETTINGS), mc_seed=
     wd = ngspice.run(atten_deck(nl, corner, settings=settings, mc_seed=mc_seed, noise=noise), workdir, "atten")
     # the attenuator alone draws no supply current (its only sources are the
     # ports and the control levels): the rails alone are checked
-    check_ops(Path(wd), settings, f"attenuator alone {corner} {lna_bench.nominal_t(None):g} C {VDD_V:g} V"
+    check_ops(Path(wd), settings, f"attenuator alone {corner} {cond_mod.temp_or_nominal(None):g} C {VDD_V:g} V"
                                   f"{_mc(mc_seed)}")
     return _read_settings(Path(wd), settings, noise=noise)
 
@@ -251,7 +250,7 @@ def run_chain(nl: dict, workdir, corner="tt", mc_seed=None, settings=tuple(SETTI
               temp_c=None) -> dict:
     """The chain at a corner, supply and temperature (default: nominal)."""
     vdd = VDD_V if vdd is None else vdd
-    t = lna_bench.nominal_t(temp_c)
+    t = cond_mod.temp_or_nominal(temp_c)
     wd = ngspice.run(chain_deck(nl, workdir, corner, mc_seed, vdd=vdd, settings=settings, noise=noise, temp_c=t),
                      workdir, "chain")
     check_ops(Path(wd), settings, f"chain (LNA schematic + attenuator) {corner} {t:g} C {vdd:g} V{_mc(mc_seed)}",

@@ -83,7 +83,7 @@ def schematic_op_ma(sz: dict, workdir, corner="tt", vdd=None, temp_c=None, sch=N
     ngspice run of the schematic netlist, itself checked against the rails
     and the design current), cached per condition in this process."""
     vdd = sz["vdd_v"] if vdd is None else vdd
-    temp_c = nominal_t(temp_c)
+    temp_c = conditions.temp_or_nominal(temp_c)
     key = (hashlib.sha256(json.dumps(sz, sort_keys=True, default=str).encode()).hexdigest(),
            str(Path(sch).resolve()) if sch else None, corner, float(vdd), float(temp_c))
     with _REF_LOCK:
@@ -115,11 +115,6 @@ def is_sized_schematic(sz: dict, sch, workdir) -> bool:
         return _SIZED[key]
 
 
-def nominal_t(temp_c) -> float:
-    """The temperature of a bench: temp_c, or the nominal one of orla/conditions.yaml."""
-    return conditions.temp_nominal() if temp_c is None else float(temp_c)
-
-
 def _cond(corner, temp_c, vdd) -> str:
     return f"{corner} {temp_c:g} C {vdd:g} V"
 
@@ -134,7 +129,7 @@ def op_check(raw, sz: dict, workdir, corner="tt", vdd=None, temp_c=None, sch=Non
     fault, another design) has no reference: its supply current is recorded
     and only the rails are checked.  An error names the condition."""
     vdd = sz["vdd_v"] if vdd is None else vdd
-    temp_c = nominal_t(temp_c)
+    temp_c = conditions.temp_or_nominal(temp_c)
     if ref_ma is None:
         if post_layout:
             ref_ma = schematic_op_ma(sz, workdir, corner, vdd, temp_c, sch)
@@ -152,7 +147,7 @@ def sp(sz: dict, workdir, corner="tt", f_hz=(BAND_HZ[0], BAND_HZ[1]), n=21, vdd=
     op is checked first (op_check; post_layout: the netlist_file is an
     extracted view, by default when one is given)."""
     vecs = op_vecs(*op_devices) if op_devices else OP_VECS
-    temp_c = nominal_t(temp_c)
+    temp_c = conditions.temp_or_nominal(temp_c)
     ctl = [_op_lines(vecs), f"sp lin {n} {f_hz[0]} {f_hz[1]} 1\nwrite sp.raw\n"]
     if extra_sp:
         ctl.append(f"sp dec {extra_sp[2]} {extra_sp[0]} {extra_sp[1]} 0\nwrite spw.raw\n")

@@ -33,7 +33,6 @@ from orla.ngspice import SimulationError
 from lna import bench, netlist
 
 STAB_F = (0.1e9, 20e9, 20)          # log sweep, points per decade
-JOBS = cond_mod.JOBS
 
 
 def conditions(job: str) -> list[dict]:
@@ -274,7 +273,7 @@ def run(sz, out: Path, job: str = "ci", sch=None, jobs=None, with_mc=True, with_
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--job", choices=JOBS, default="ci",
+    ap.add_argument("--job", choices=cond_mod.JOBS, default="ci",
                     help="main: the whole condition space; ci: CI's subset; primary: the brief's corners "
                          "(orla/conditions.yaml)")
     ap.add_argument("--mc", type=int, default=None, help="Monte Carlo samples at tt (default: the conditions file's)")

@@ -36,7 +36,7 @@ def harness(sz: dict, workdir, corner: str = "tt", vdd: float | None = None, tem
             sim = with_estimate(sim, xs / "lna_sim_est.spice")
     (xs / "lna_models.spice").write_text(schematic.models_spice(sz))
     vdd = sz["vdd_v"] if vdd is None else vdd
-    temp_c = conditions.temp_nominal() if temp_c is None else temp_c
+    temp_c = conditions.temp_or_nominal(temp_c)
     p = [f"* LNA bench, corner {corner}{' mismatch' if mc else ''}, VDD={vdd}, T={temp_c}C\n",
          ngspice.models(corner, mismatch=mc, temp_c=temp_c),
          f".include {xs / 'lna_models.spice'}\n.include {sim}\n",

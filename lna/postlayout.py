@@ -27,8 +27,6 @@ from __future__ import annotations
 import json
 import re
 import threading
-import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -167,16 +165,9 @@ def compare_estimate(extracted: dict, committed: dict) -> list[str]:
     return bad
 
 
-# kpex runs (--mode) of each post-layout view (orla/conditions.py PEX_MODES)
-KPEX_RUNS = {"merged": ("R", "CC"), "RC": ("RC",)}
 # the sign-off extracts two views at once (--compare-rc): one layout build
 # (KLayout PCells) at a time
 _BUILD = threading.Lock()
-
-
-def _run_pex(gds: Path, cdl: Path, out_dir: Path, kpex: Path, kmode: str) -> tuple[Path, float]:
-    t0 = time.time()
-    return signoff.run_pex(gds, cdl, "lna", out_dir, kpex, mode=kmode), time.time() - t0
 
 
 def extract(sz: dict, lvs_netlist: Path, out: Path, kpex: Path, mode: str | None = None) -> dict:
@@ -187,20 +178,16 @@ def extract(sz: dict, lvs_netlist: Path, out: Path, kpex: Path, mode: str | None
     extraction.lna_mode).  Returns the view's figures, its "mode" and the
     seconds of each kpex run ("kpex_s", by kpex --mode)."""
     mode = mode or conditions.pex_modes("lna", "ci")[0]
-    if mode not in KPEX_RUNS:
-        raise SetupError(f"extraction mode {mode!r}: one of {', '.join(KPEX_RUNS)}")
+    if mode not in pex.VIEW_RUNS:
+        raise SetupError(f"extraction mode {mode!r}: one of {', '.join(pex.VIEW_RUNS)}")
     out.mkdir(parents=True, exist_ok=True)
     with _BUILD:
         b, _ = layout.build(sz, spirals=False)
         gds = out / "lna_core.gds"
         b.ly.write(str(gds))
     cdl = core_cdl(lvs_netlist, out / "lna_core.cdl")
-    runs = KPEX_RUNS[mode]
-    with ThreadPoolExecutor(len(runs)) as ex:        # single-threaded kpex runs side by side
-        done = dict(zip(runs, ex.map(lambda k: _run_pex(gds, cdl, out / f"kpex_{k.lower()}", kpex, k), runs)))
-    raw = {k: p.read_text() for k, (p, _) in done.items()}
-    text = pex.merge_r_c(raw["R"], raw["CC"], "lna")[0] if mode == "merged" else raw["RC"]
-    text, ports = sanitize(text)
+    view = pex.extract_view(gds, cdl, "lna", out, kpex, mode)
+    text, ports = sanitize(view["text"])
     text, n_fix = as_drawn_fingers(text, sz)
     net = out / "lna_postlayout.spice"
     net.write_text(text + "\n" + wrapper(sz, ports))
@@ -209,7 +196,7 @@ def extract(sz: dict, lvs_netlist: Path, out: Path, kpex: Path, mode: str | None
     caps = {k: round(v, 2) for k, v in list(net_caps(text).items())[:12]}
     est = estimate(text)
     (out / "layout_parasitics.json").write_text(json.dumps({"caps_ff": est}, indent=1))
-    return {"mode": mode, "kpex_s": {k: round(s, 1) for k, (_, s) in done.items()},
+    return {"mode": mode, "kpex_s": view["seconds"],
             "estimate_ff": est, "fingers": n_fix, "netlist": net, "m1_finger": f"xdut.xcore.{finger_of(text, 'g1')}",
             "m2_finger": f"xdut.xcore.{finger_of(text, 'VDD')}", "n_r": n_r, "n_c": n_c, "net_caps_ff": caps}
 

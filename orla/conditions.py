@@ -18,9 +18,6 @@ import yaml
 from .env import THREADS_PER_RUN, SetupError
 
 PATH = Path(__file__).with_name("conditions.yaml")
-# Post-layout views kpex gives (orla/pex.py): "merged", its R-only and C-only
-# runs joined; "RC", its full RC mode.
-PEX_MODES = ("merged", "RC")
 _CACHE: dict = {}
 
 
@@ -111,13 +108,16 @@ def _check(path: Path) -> dict:
     if not 1 <= ex["threads"] <= THREADS_PER_RUN:
         _bad(path, f"extraction.threads {ex['threads']} must be 1 to {THREADS_PER_RUN}: a kpex run holds "
                    "one machine slot (orla/env.py threads)")
+    from .pex import VIEW_RUNS           # the views kpex gives (here: orla.pex imports orla.signoff, which imports this)
+    if ex.get("rest_mode") not in VIEW_RUNS:
+        _bad(path, f"extraction.rest_mode must be one of {tuple(VIEW_RUNS)}, not {ex.get('rest_mode')!r}")
     lm = ex.get("lna_mode")
     if not isinstance(lm, dict) or not {"ci", "main"} <= set(lm):
         _bad(path, f"extraction.lna_mode must map the jobs ci and main to modes, not {lm!r}")
     for job, modes in lm.items():
         modes = modes if isinstance(modes, list) else [modes]
-        if not modes or any(m not in PEX_MODES for m in modes) or len(set(modes)) != len(modes):
-            _bad(path, f"extraction.lna_mode.{job} must be distinct modes of {PEX_MODES}, not {lm[job]!r}")
+        if not modes or any(m not in VIEW_RUNS for m in modes) or len(set(modes)) != len(modes):
+            _bad(path, f"extraction.lna_mode.{job} must be distinct modes of {tuple(VIEW_RUNS)}, not {lm[job]!r}")
     si = doc.get("serial_interface")
     need = ("clock_period_ns", "edge_ns", "data_setup_ns", "data_hold_ns", "settle_cycles", "reset_cycles")
     if not isinstance(si, dict) or any(not isinstance(si.get(k), (int, float)) for k in need):
@@ -158,6 +158,11 @@ def temperatures(doc=None) -> list[float]:
 
 def temp_nominal(doc=None) -> float:
     return float((doc or load())["nominal_temperature_c"])
+
+
+def temp_or_nominal(temp_c, doc=None) -> float:
+    """A bench's temperature: temp_c, or the nominal one when None."""
+    return temp_nominal(doc) if temp_c is None else float(temp_c)
 
 
 def serial(doc=None) -> dict:

@@ -181,7 +181,8 @@ def check_kpex(cmd: dict, doc=None) -> list[str]:
         err.append(f"kpex --threads {opt('--threads')}, the file says {ex['threads']}")
     if opt("--pdk") != d["process"]:
         err.append(f"kpex --pdk {opt('--pdk')}, the file says {d['process']}")
-    if opt("--mode") not in ("R", "CC", "RC"):
+    from .pex import VIEW_RUNS
+    if opt("--mode") not in {k for runs in VIEW_RUNS.values() for k in runs}:
         err.append(f"kpex --mode {opt('--mode')}")
     return err
 

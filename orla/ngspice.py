@@ -45,7 +45,7 @@ def models(corner: str, mismatch: bool = False, temp_c: float | None = None) -> 
         raise SimulationError(str(e)) from None
     if mismatch:
         mos, cap, res = mos + "_mismatch", cap + "_mismatch", res + "_mismatch"
-    temp = conditions.temp_nominal() if temp_c is None else float(temp_c)
+    temp = conditions.temp_or_nominal(temp_c)
     return MODELS_HEADER.format(mos=mos, cap=cap, res=res, temp=temp)
 
 

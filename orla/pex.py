@@ -27,8 +27,17 @@ core)."""
 from __future__ import annotations
 
 import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
+from orla import signoff
+from orla.env import SetupError
 from orla.signoff import SignoffError
+
+# kpex runs (--mode) behind each post-layout view: "merged", the R-only and
+# C-only runs joined by merge_r_c; "RC", kpex's full RC mode
+VIEW_RUNS = {"merged": ("R", "CC"), "RC": ("RC",)}
 
 
 def sanitize(text: str, cell: str) -> tuple[str, list[str]]:
@@ -74,3 +83,24 @@ def merge_r_c(text_r: str, text_c: str, cell: str) -> tuple[str, list[str]]:
     if not m:
         raise SignoffError("R extraction has no .ENDS")
     return tr[:m.start()] + "\n".join(caps) + "\n" + tr[m.start():], ports_r
+
+
+def extract_view(gds: Path, cdl: Path, cell: str, out: Path, kpex: Path, mode: str) -> dict:
+    """The kpex runs of a view (VIEW_RUNS[mode]) side by side, each single-
+    threaded in its own machine slot and folder (out/kpex_<run>), and the
+    view's netlist text: merged (merge_r_c) or kpex's RC text sanitized.
+    Returns {"text", "ports", "raw": {run: text}, "seconds": {run: s}}."""
+    if mode not in VIEW_RUNS:
+        raise SetupError(f"extraction mode {mode!r}: one of {', '.join(VIEW_RUNS)}")
+    runs = VIEW_RUNS[mode]
+
+    def one(k):
+        t0 = time.time()
+        p = signoff.run_pex(gds, cdl, cell, Path(out) / f"kpex_{k.lower()}", kpex, mode=k)
+        return p.read_text(), time.time() - t0
+    with ThreadPoolExecutor(len(runs)) as ex:
+        done = dict(zip(runs, ex.map(one, runs)))
+    raw = {k: t for k, (t, _) in done.items()}
+    text, ports = merge_r_c(raw["R"], raw["CC"], cell) if mode == "merged" else sanitize(raw["RC"], cell)
+    return {"text": text, "ports": ports, "raw": raw, "seconds": {k: round(s, 1) for k, (_, s) in done.items()}}
+

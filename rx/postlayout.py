@@ -24,8 +24,8 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from orla import signoff
-from orla.pex import merge_r_c, sanitize
+from orla import conditions, signoff
+from orla.pex import extract_view, sanitize
 from rx import layout, schematic
 
 REST = layout.REST_CELL
@@ -107,12 +107,8 @@ def extract_rest(lna_sz: dict, att_sz: dict, rx_lvs: Path, out: Path, kpex: Path
     out.mkdir(parents=True, exist_ok=True)
     gds = layout.write(lna_sz, att_sz, out / f"{REST}.gds", rest=True, flat_cells=True)
     cdl = schematic.rest_netlist(rx_lvs, out / f"{REST}.cdl")
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(2) as ex:        # two single-threaded kpex runs side by side
-        fr = ex.submit(signoff.run_pex, gds, cdl, REST, out / "kpex_r", kpex, mode="R")
-        fc = ex.submit(signoff.run_pex, gds, cdl, REST, out / "kpex_c", kpex, mode="CC")
-        raw_r, raw_c = fr.result(), fc.result()
-    text, ports = merge_r_c(raw_r.read_text(), raw_c.read_text(), REST)
+    view = extract_view(gds, cdl, REST, out, kpex, conditions.load()["extraction"]["rest_mode"])
+    text, ports = view["text"], view["ports"]
     text, n_fix = switches_as_drawn(text, att_sz)
     missing = [p for p in schematic.REST_PORTS if p not in ports]
     if missing:
@@ -121,7 +117,7 @@ def extract_rest(lna_sz: dict, att_sz: dict, rx_lvs: Path, out: Path, kpex: Path
     net = out / f"{REST}_postlayout.spice"
     net.write_text(text)
     # the C-only view alone: the register's serial-write transient runs on it
-    text_c, ports_c = sanitize(raw_c.read_text(), REST)
+    text_c, ports_c = sanitize(view["raw"]["CC"], REST)
     text_c, _ = switches_as_drawn(text_c, att_sz)
     net_c = out / f"{REST}_c.spice"
     net_c.write_text(text_c)
