@@ -285,8 +285,19 @@ def signoff_md(so: dict, post: dict, res: dict) -> str:
         a("\nThe signed-off view is " + ("the merged one." if so["pex"].get("mode") == "merged" else
           "full RC: the merged view " + ("agrees and may replace it." if pc["pass"] else
                                          "does not agree (series resistance of the MIM plates and leads and the "
-                                         "distribution along the 72-finger drain wiring are lost by lumping; "
-                                         "UNMET check:lna:fast_extraction).")) + "\n")
+                                         "distribution along the 72-finger drain wiring are lost by lumping).")) +
+          "\n")
+    pr = so.get("pex_reference")
+    if pr:
+        a("\n### Full RC through orla/kpex_fast.py, against kpex's own entry point\n")
+        a("kpex's RC mode distributes the capacitance three times per run and clips each area against every "
+          "candidate node site; `orla/kpex_fast.py` distributes once and clips with the nearest sites only "
+          "(exact shortcuts).  The signed-off view was extracted both ways:\n")
+        a("| runner | kpex run, s (one thread) |\n|---|---|")
+        a(f"| {pr['view_runner']} (the signed-off view) | {sum(pr['view_kpex_s'].values()):.0f} |")
+        a(f"| {pr['runner']} (reference) | {sum(pr['kpex_s'].values()):.0f} |")
+        a("\nNetlists: " + ("the same, line for line, but for kpex's date line." if pr["same"] else
+                            "DIFFERENT: " + "; ".join(pr["diff"])) + "\n")
     a("\nPost-layout specification check.  IIP3 post-layout from two tones at -40 and -30 dBm (slope-checked): "
       "at -50 dBm the extracted netlist's IM3 sits on the transient's numerical floor.\n")
     a(check.table(so["post_check"]))

@@ -9,7 +9,9 @@ extraction.lna_mode):
     orla/pex.py merge_r_c: every net's resistor network with the net's
     capacitance lumped at the node carrying its own name.
   * "RC": kpex's full RC mode, the capacitance distributed over every net's
-    resistor nodes (919-1821 s on one core, the same two machines).
+    resistor nodes (919-1821 s on one core, the same two machines, with
+    kpex's own entry point; 96 s through orla/kpex_fast.py, the same
+    netlist: the conditions file's runner).
 The sign-off runs on the CI job's view; lna/signoff_flow.py --compare-rc
 extracts both and compares the benches' figures (gates pex_merged_* in
 orla/gates.yaml; the merged view's error on this block is in orla/pex.py).
@@ -170,13 +172,16 @@ def compare_estimate(extracted: dict, committed: dict) -> list[str]:
 _BUILD = threading.Lock()
 
 
-def extract(sz: dict, lvs_netlist: Path, out: Path, kpex: Path, mode: str | None = None) -> dict:
+def extract(sz: dict, lvs_netlist: Path, out: Path, kpex: Path, mode: str | None = None,
+            runner: str | None = None) -> dict:
     """Core layout -> kpex -> post-layout netlist file (subckt `lna`).
     mode "merged": kpex R and CC side by side (two threads, each run holds
     one machine slot), joined by orla/pex.py merge_r_c; "RC": kpex's full RC
     mode.  Default: the CI job's mode (orla/conditions.yaml
-    extraction.lna_mode).  Returns the view's figures, its "mode" and the
-    seconds of each kpex run ("kpex_s", by kpex --mode)."""
+    extraction.lna_mode).  runner: how kpex is started (default: the
+    conditions file's, orla/signoff.py run_pex).  Returns the view's
+    figures, its "mode", its "runner" and the seconds of each kpex run
+    ("kpex_s", by kpex --mode)."""
     mode = mode or conditions.pex_modes("lna", "ci")[0]
     if mode not in pex.VIEW_RUNS:
         raise SetupError(f"extraction mode {mode!r}: one of {', '.join(pex.VIEW_RUNS)}")
@@ -186,7 +191,8 @@ def extract(sz: dict, lvs_netlist: Path, out: Path, kpex: Path, mode: str | None
         gds = out / "lna_core.gds"
         b.ly.write(str(gds))
     cdl = core_cdl(lvs_netlist, out / "lna_core.cdl")
-    view = pex.extract_view(gds, cdl, "lna", out, kpex, mode)
+    runner = runner or conditions.pex_runner()
+    view = pex.extract_view(gds, cdl, "lna", out, kpex, mode, runner)
     text, ports = sanitize(view["text"])
     text, n_fix = as_drawn_fingers(text, sz)
     net = out / "lna_postlayout.spice"
@@ -196,7 +202,7 @@ def extract(sz: dict, lvs_netlist: Path, out: Path, kpex: Path, mode: str | None
     caps = {k: round(v, 2) for k, v in list(net_caps(text).items())[:12]}
     est = estimate(text)
     (out / "layout_parasitics.json").write_text(json.dumps({"caps_ff": est}, indent=1))
-    return {"mode": mode, "kpex_s": view["seconds"],
+    return {"mode": mode, "runner": runner, "kpex_s": view["seconds"],
             "estimate_ff": est, "fingers": n_fix, "netlist": net, "m1_finger": f"xdut.xcore.{finger_of(text, 'g1')}",
             "m2_finger": f"xdut.xcore.{finger_of(text, 'VDD')}", "n_r": n_r, "n_c": n_c, "net_caps_ff": caps}
 

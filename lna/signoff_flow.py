@@ -74,15 +74,18 @@ def post_gate(post: dict, area: dict) -> dict:
 
 def verdict(res: dict) -> bool:
     """The LNA sign-off passes when DRC, LVS, the guard ring, the layout
-    estimate, the MIM extraction and the post-layout spec check all pass,
-    and, when the signed-off view is the merged one, it agrees with full RC.
-    With full RC signed off, the comparison is a measurement of whether the
-    merged view may replace it (recorded, not a sign-off check)."""
+    estimate, the MIM extraction and the post-layout spec check all pass;
+    when the signed-off view is the merged one, it agrees with full RC; and
+    where the view was extracted again by the reference runner (the main
+    job), the two netlists are the same.  With full RC signed off, the
+    merged comparison is a measurement of whether the merged view may
+    replace it (recorded, not a sign-off check)."""
     pc = res.get("pex_compare")
     relied_on = pc is not None and res["pex"].get("mode") == "merged"
+    ref = res.get("pex_reference")
     return bool(res["drc"]["pass"] and res["lvs"]["match"] and res["guard_ring"]["pass"]
                 and res["estimate_check"]["pass"] and res["mim_check"]["pass"] and res["post_check"]["pass"]
-                and (pc["pass"] if relied_on else True))
+                and (pc["pass"] if relied_on else True) and (ref["same"] if ref is not None else True))
 
 
 def compare_conditions() -> list[dict]:
@@ -117,8 +120,13 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, c
     modes are the conditions file's (extraction.lna_mode): CI's, or with
     compare_rc the main job's, RC and merged: the benches run on the first,
     the second is extracted in the background (one slot) beside them and
-    the two are compared."""
+    the two are compared; the main job also extracts the signed-off view
+    once more with the reference runner (orla/conditions.yaml
+    extraction.reference: kpex's own entry point) in the background, and
+    the two netlists must be the same (orla/signoff.py same_netlist)."""
     modes = conditions.pex_modes("lna", "main" if compare_rc else "ci")
+    ref = conditions.pex_reference()
+    with_ref = compare_rc and ref["block"] == "lna" and ref["job"] == "main"
     if compare_rc and sorted(modes) != ["RC", "merged"]:
         raise env.SetupError(f"--compare-rc needs the main job's extraction modes to be merged and RC, not {modes}")
     n_mc = conditions.mc("lna", "signoff_main")[1] if n_mc is None else n_mc
@@ -143,10 +151,12 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, c
     t["layout checks"] = time.time() - t0
     t0 = time.time()
     kpex = signoff.setup_kpex_venv()
-    bg = ThreadPoolExecutor(1)          # the second view's extraction beside everything up to the comparison
+    bg = ThreadPoolExecutor(2)          # the second view's and the reference extraction beside the rest
     other = modes[1] if compare_rc else None
     other_job = bg.submit(postlayout.extract, sz, Path(res["lvs"]["cdl"]), out / f"pex_{other.lower()}", kpex,
                           other) if compare_rc else None
+    ref_job = bg.submit(postlayout.extract, sz, Path(res["lvs"]["cdl"]), out / "pex_reference", kpex, modes[0],
+                        ref["runner"]) if with_ref else None
     pex = postlayout.extract(sz, Path(res["lvs"]["cdl"]), out / "pex", kpex, modes[0])
     res["pex"] = {k: str(v) if isinstance(v, Path) else v for k, v in pex.items()}
     # the schematic view and the sizing trims carry the committed estimate of
@@ -194,6 +204,14 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, c
                               "views": {m: {k: str(v) if isinstance(v, Path) else v for k, v in x.items()}
                                         for m, x in views.items()}}
         t["merged vs RC comparison"] = time.time() - t0
+    if ref_job:
+        t0 = time.time()
+        r_ref = ref_job.result()
+        t[f"reference extraction, {ref['runner']} runner (waited for)"] = time.time() - t0
+        diff = signoff.same_netlist(Path(pex["netlist"]).read_text(), Path(r_ref["netlist"]).read_text())
+        res["pex_reference"] = {"runner": r_ref["runner"], "mode": r_ref["mode"], "kpex_s": r_ref["kpex_s"],
+                                "view_runner": pex["runner"], "view_kpex_s": pex["kpex_s"],
+                                "same": not diff, "diff": diff}
     bg.shutdown()
     res["timing_s"] = t
     res["pass"] = verdict(res)
@@ -238,6 +256,11 @@ def main(argv=None):
     print("layout capacitance estimate: " + ("matches the extraction" if ec["pass"] else
           "DIFFERS from the extraction: " + "; ".join(ec["mismatches"]) + f" ({ec['hint']})"))
     print(check.table(r["post_check"]))
+    if "pex_reference" in r:
+        pr = r["pex_reference"]
+        print(f"extraction: {pr['view_runner']} runner {pr['view_kpex_s']} s, {pr['runner']} runner "
+              f"{pr['kpex_s']} s: " + ("the same netlist" if pr["same"] else
+                                       "DIFFERENT netlists: " + "; ".join(pr["diff"])))
     if "pex_compare" in r:
         print(compare_table(r["pex_compare"]))
     print("\n| sign-off stage | seconds |\n|---|---|")

@@ -111,6 +111,14 @@ def _check(path: Path) -> dict:
     from .pex import VIEW_RUNS           # the views kpex gives (here: orla.pex imports orla.signoff, which imports this)
     if ex.get("rest_mode") not in VIEW_RUNS:
         _bad(path, f"extraction.rest_mode must be one of {tuple(VIEW_RUNS)}, not {ex.get('rest_mode')!r}")
+    from .signoff import KPEX_RUNNERS
+    if ex.get("runner") not in KPEX_RUNNERS:
+        _bad(path, f"extraction.runner must be one of {KPEX_RUNNERS}, not {ex.get('runner')!r}")
+    ref = ex.get("reference")
+    if not isinstance(ref, dict) or ref.get("runner") not in KPEX_RUNNERS or ref.get("runner") == ex["runner"] \
+            or ref.get("block") != "lna" or ref.get("job") != "main":
+        _bad(path, "extraction.reference must name block lna, job main and a runner other than "
+                   f"extraction.runner, not {ref!r}")
     lm = ex.get("lna_mode")
     if not isinstance(lm, dict) or not {"ci", "main"} <= set(lm):
         _bad(path, f"extraction.lna_mode must map the jobs ci and main to modes, not {lm!r}")
@@ -167,6 +175,18 @@ def temp_or_nominal(temp_c, doc=None) -> float:
 
 def serial(doc=None) -> dict:
     return dict((doc or load())["serial_interface"])
+
+
+def pex_runner(doc=None) -> str:
+    """How every kpex run is started (extraction.runner: orla/signoff.py KPEX_RUNNERS)."""
+    return str((doc or load())["extraction"]["runner"])
+
+
+def pex_reference(doc=None) -> dict:
+    """The main job's reference extraction (extraction.reference): {"block",
+    "job", "runner"}: the block's view extracted once more by that runner,
+    whose netlist must be the same."""
+    return dict((doc or load())["extraction"]["reference"])
 
 
 def pex_threads(doc=None) -> int:

@@ -184,6 +184,19 @@ def check_kpex(cmd: dict, doc=None) -> list[str]:
     from .pex import VIEW_RUNS
     if opt("--mode") not in {k for runs in VIEW_RUNS.values() for k in runs}:
         err.append(f"kpex --mode {opt('--mode')}")
+    # how it was started: the file's runner, or (the main job's second
+    # extraction) its reference runner; the command line must be that runner's
+    from .signoff import kpex_argv
+    runner = cmd.get("runner")
+    if runner not in (ex["runner"], ex["reference"]["runner"]):
+        err.append(f"kpex runner {runner!r}, the file says {ex['runner']!r} "
+                   f"(reference {ex['reference']['runner']!r})")
+    else:
+        head = kpex_argv(Path(argv[0]) if runner == "kpex" else Path(argv[0]).with_name("kpex"), runner) \
+            if argv else []
+        if [Path(a).name for a in argv[:len(head)]] != [Path(a).name for a in head] \
+                or argv[len(head):len(head) + 1] != ["extract"]:
+            err.append(f"kpex command line {' '.join(argv[:3])} ... is not the {runner} runner's")
     return err
 
 

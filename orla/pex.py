@@ -3,8 +3,9 @@ netlist from two fast extractions.
 
 kpex's 2.5D RC mode spends its time distributing every net's capacitance
 over the nodes of the net's resistor network (Python; 919 s on the LNA core,
-511 s on the rest of rx_in), while its R-only and C-only modes take about
-40 s each.  `merge_r_c` joins the two: the R extraction's resistor network
+511 s on the rest of rx_in, with kpex's own entry point; orla/kpex_fast.py
+gives the same netlist in about a tenth of that), while its R-only and
+C-only modes take about 40 s each.  `merge_r_c` joins the two: the R extraction's resistor network
 and devices, with each net's capacitance lumped at the node carrying the
 net's own name.  The capacitance per pair of nets is the same in both modes
 (LNA core: to 0.01 fF); where it sits on the resistor network is not, and
@@ -85,10 +86,12 @@ def merge_r_c(text_r: str, text_c: str, cell: str) -> tuple[str, list[str]]:
     return tr[:m.start()] + "\n".join(caps) + "\n" + tr[m.start():], ports_r
 
 
-def extract_view(gds: Path, cdl: Path, cell: str, out: Path, kpex: Path, mode: str) -> dict:
+def extract_view(gds: Path, cdl: Path, cell: str, out: Path, kpex: Path, mode: str,
+                 runner: str | None = None) -> dict:
     """The kpex runs of a view (VIEW_RUNS[mode]) side by side, each single-
-    threaded in its own machine slot and folder (out/kpex_<run>), and the
-    view's netlist text: merged (merge_r_c) or kpex's RC text sanitized.
+    threaded in its own machine slot and folder (out/kpex_<run>), started by
+    `runner` (default: the conditions file's, orla/signoff.py run_pex), and
+    the view's netlist text: merged (merge_r_c) or kpex's RC text sanitized.
     Returns {"text", "ports", "raw": {run: text}, "seconds": {run: s}}."""
     if mode not in VIEW_RUNS:
         raise SetupError(f"extraction mode {mode!r}: one of {', '.join(VIEW_RUNS)}")
@@ -96,7 +99,7 @@ def extract_view(gds: Path, cdl: Path, cell: str, out: Path, kpex: Path, mode: s
 
     def one(k):
         t0 = time.time()
-        p = signoff.run_pex(gds, cdl, cell, Path(out) / f"kpex_{k.lower()}", kpex, mode=k)
+        p = signoff.run_pex(gds, cdl, cell, Path(out) / f"kpex_{k.lower()}", kpex, mode=k, runner=runner)
         return p.read_text(), time.time() - t0
     with ThreadPoolExecutor(len(runs)) as ex:
         done = dict(zip(runs, ex.map(one, runs)))

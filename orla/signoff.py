@@ -375,32 +375,67 @@ def setup_kpex_venv(venv: Path = KPEX_VENV) -> Path:
     return kpex
 
 
+# How a kpex run is started (orla/conditions.yaml extraction.runner):
+#   fast  orla/kpex_fast.py under kpex's Python: kpex with two exact shortcuts
+#         in its RC mode's capacitance distribution, the same netlist
+#   kpex  kpex's own entry point
+KPEX_RUNNERS = ("fast", "kpex")
+KPEX_FAST = ROOT / "orla" / "kpex_fast.py"
+
+
+def kpex_argv(kpex: Path, runner: str) -> list:
+    """The start of a kpex command line for a runner (KPEX_RUNNERS)."""
+    if runner == "kpex":
+        return [str(kpex)]
+    if runner == "fast":
+        return [str(Path(kpex).parent / "python"), str(KPEX_FAST)]
+    raise SetupError(f"kpex runner {runner!r}: one of {', '.join(KPEX_RUNNERS)}")
+
+
 def run_pex(gds: Path, cdl: Path, cell: str, out_dir: Path, kpex: Path,
-            mode: str = "RC") -> Path:
+            mode: str = "RC", runner: str | None = None) -> Path:
     """Run kpex's 2.5D engine:
     ``kpex extract --pdk ihp-sg13g2 --gds GDS --schematic CDL --cell CELL
     --out-dir OUT_DIR --2.5D --mode MODE -o OUT_DIR/CELL.pex.spice --threads N``
     (MODE: RC, R or CC; N: orla/conditions.yaml extraction.threads, one
-    thread: the run holds one machine slot).
+    thread: the run holds one machine slot), started by `runner` (default:
+    the conditions file's extraction.runner; "fast" runs the same command
+    line through orla/kpex_fast.py, "kpex" through kpex's own entry point).
 
     kpex runs its own LVS first (the schematic must match).  Devices come out
     as `X... sg13_lv_nmos` subcircuit calls, one per finger.  The command is
-    written to OUT_DIR/kpex_cmd.json ({"argv", "mode", "threads"}) before it
-    runs, so a check can read what extraction ran.  Returns the path of the
-    extracted SPICE netlist; raises SignoffError if it is missing."""
+    written to OUT_DIR/kpex_cmd.json ({"argv", "mode", "threads", "runner"})
+    before it runs, so a check can read what extraction ran.  Returns the
+    path of the extracted SPICE netlist; raises SignoffError if it is
+    missing."""
     gds, cdl, out_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(out_dir).resolve()
+    runner = runner or conditions.pex_runner()
     out_dir.mkdir(parents=True, exist_ok=True)
     out = out_dir / f"{cell}.pex.spice"
     if out.exists():
         out.unlink()
     n = conditions.pex_threads()
-    env_cmd = [str(kpex), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--schematic", str(cdl),
-               "--cell", cell, "--out-dir", str(out_dir), "--2.5D", "--mode", mode, "-o", str(out),
-               "--threads", str(n)]
-    (out_dir / "kpex_cmd.json").write_text(json.dumps({"argv": env_cmd, "mode": mode, "threads": n}, indent=1))
+    env_cmd = kpex_argv(kpex, runner) + [
+        "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--schematic", str(cdl),
+        "--cell", cell, "--out-dir", str(out_dir), "--2.5D", "--mode", mode, "-o", str(out),
+        "--threads", str(n)]
+    (out_dir / "kpex_cmd.json").write_text(json.dumps({"argv": env_cmd, "mode": mode, "threads": n,
+                                                       "runner": runner}, indent=1))
     p = _run(env_cmd, out_dir, "kpex.out")
     if not out.is_file() or out.stat().st_size == 0:
         tail = "\n".join(p.stdout.splitlines()[-15:])
         raise SignoffError(f"kpex wrote no netlist {out} (exit {p.returncode}); log {out_dir / 'kpex.out'}:"
                            f"\n{tail}")
     return out
+
+
+def same_netlist(a: str, b: str) -> list[str]:
+    """Two kpex netlists compared line by line, kpex's date line left out:
+    the differing lines (at most 10, numbered without the date line) and a
+    differing line count; [] when the same."""
+    la = [l for l in a.splitlines() if not l.startswith("***     Date:")]
+    lb = [l for l in b.splitlines() if not l.startswith("***     Date:")]
+    diff = [f"line {i + 1}: {x!r} / {y!r}" for i, (x, y) in enumerate(zip(la, lb)) if x != y][:10]
+    if len(la) != len(lb):
+        diff.append(f"{len(la)} lines / {len(lb)} lines")
+    return diff

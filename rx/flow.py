@@ -102,10 +102,10 @@ def block(lna_sz: dict, att_sz: dict, out: Path, fault=None) -> dict:
     return r
 
 
-def post_layout(lna_sz: dict, att_sz: dict, lna_signoff: Path, cdl: Path, out: Path,
-                corners=tuple(conditions.named_brief())) -> dict:
-    """Extraction of the rest + the post-layout benches of the whole block."""
-    out = Path(out)
+def lna_view(lna_signoff: Path, lna_sz: dict) -> tuple[Path, Path]:
+    """The LNA sign-off's extracted netlist and post-layout results (its
+    noise parameters per corner), checked to be there and to come from the
+    LNA this block holds."""
     lna_signoff = Path(lna_signoff)
     lna_net = lna_signoff / "pex" / "lna_postlayout.spice"
     lna_gds = lna_signoff / "pex" / "lna_core.gds"
@@ -114,15 +114,27 @@ def post_layout(lna_sz: dict, att_sz: dict, lna_signoff: Path, cdl: Path, out: P
         if not f.is_file():
             raise env.SetupError(f"LNA post-layout view missing: {f} (run `python -m lna.flow` first, "
                                  "or pass --lna-signoff)")
-    t, r = {}, {}
-    t0 = time.time()
     if not postlayout.same_lna_layout(lna_gds, lna_sz):
         raise env.SetupError(f"{lna_gds} is not the LNA of lna/sizes.json: re-run the LNA sign-off")
-    r["same_lna_layout"] = True
+    return lna_net, lna_post
+
+
+def post_layout(lna_sz: dict, att_sz: dict, lna_signoff, cdl: Path, out: Path,
+                corners=tuple(conditions.named_brief())) -> dict:
+    """Extraction of the rest + the post-layout benches of the whole block.
+    lna_signoff: the LNA sign-off's folder (checked before anything runs),
+    or a function returning it, called after the rest's extraction."""
+    out = Path(out)
+    if not callable(lna_signoff):
+        lna_view(lna_signoff, lna_sz)
+    t, r = {}, {}
+    t0 = time.time()
     kpex = signoff.setup_kpex_venv()
     ex = postlayout.extract_rest(lna_sz, att_sz, cdl, out / "pex", kpex)
     r["pex"] = {k: str(v) if isinstance(v, Path) else v for k, v in ex.items()}
     t["extraction (rest)"] = time.time() - t0
+    lna_net, lna_post = lna_view(lna_signoff() if callable(lna_signoff) else lna_signoff, lna_sz)
+    r["same_lna_layout"] = True
     t0 = time.time()
     res = bench.run(lna_net.resolve(), ex["netlist"], ex["ports"], out / "bench", ex["netlist_c"], ex["ports_c"],
                     lna_post, corners=corners)
@@ -140,6 +152,10 @@ def post_layout(lna_sz: dict, att_sz: dict, lna_signoff: Path, cdl: Path, out: P
 
 
 def run(lna_sz, att_sz, lna_signoff, out=BUILD, corners=tuple(conditions.named_brief())) -> dict:
+    """register, block, post-layout.  lna_signoff: the LNA sign-off's folder,
+    or a function that returns it, called only when the post-layout benches
+    need it (after the register, the block and the rest's extraction: CI
+    runs those while the LNA's sign-off is still running)."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     res = {"register": register(out / "register")}

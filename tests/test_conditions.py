@@ -143,15 +143,27 @@ def test_conformance_fails_each_planted_deck(case, match):
 
 
 def test_conformance_reads_the_extraction_command_line(tmp_path):
-    argv = ["kpex", "extract", "--pdk", "ihp-sg13g2", "--gds", "a.gds", "--2.5D", "--mode", "R", "--threads", "1"]
-    assert conformance.check_kpex({"argv": argv}) == []
+    tail = ["extract", "--pdk", "ihp-sg13g2", "--gds", "a.gds", "--2.5D", "--mode", "R", "--threads", "1"]
+    fast = {"argv": ["v/bin/python", "orla/kpex_fast.py"] + tail, "runner": "fast"}
+    plain = {"argv": ["v/bin/kpex"] + tail, "runner": "kpex"}
+    ex = conditions.load()["extraction"]
+    assert (ex["runner"], ex["reference"]["runner"]) == ("fast", "kpex")
+    assert conformance.check_kpex(fast) == [] and conformance.check_kpex(plain) == []
+    argv = fast["argv"]
     two = argv[:-1] + ["2"]
-    assert any("--threads 2" in e for e in conformance.check_kpex({"argv": two}))
-    assert any("--pdk nokit" in e for e in conformance.check_kpex({"argv": [a if a != "ihp-sg13g2" else "nokit"
-                                                                            for a in argv]}))
-    assert any("2.5D" in e for e in conformance.check_kpex({"argv": [a for a in argv if a != "--2.5D"]}))
+    assert any("--threads 2" in e for e in conformance.check_kpex({**fast, "argv": two}))
+    assert any("--pdk nokit" in e for e in conformance.check_kpex({**fast, "argv": [a if a != "ihp-sg13g2" else "nokit"
+                                                                                    for a in argv]}))
+    assert any("2.5D" in e for e in conformance.check_kpex({**fast, "argv": [a for a in argv if a != "--2.5D"]}))
+    # the runner: one the file names, and its command line
+    assert any("runner None" in e for e in conformance.check_kpex({"argv": argv}))
+    assert any("runner 'magic'" in e for e in conformance.check_kpex({**fast, "runner": "magic"}))
+    assert any("not the fast runner's" in e for e in conformance.check_kpex({**plain, "runner": "fast"}))
+    assert any("not the kpex runner's" in e for e in conformance.check_kpex({**fast, "runner": "kpex"}))
+    assert any("not the fast runner's" in e
+               for e in conformance.check_kpex({**fast, "argv": fast["argv"][:2] + tail[1:]}))
     (tmp_path / "x").mkdir()
-    (tmp_path / "x" / "kpex_cmd.json").write_text(json.dumps({"argv": two}))
+    (tmp_path / "x" / "kpex_cmd.json").write_text(json.dumps({**fast, "argv": two}))
     r = conformance.check_tree(tmp_path)
     assert r["kinds"]["kpex"] == 1 and r["errors"]
 
@@ -192,8 +204,9 @@ def test_ci_subset_holds_every_worst_condition_of_the_main_job():
 def test_ci_extracts_the_lna_merged_only_where_the_main_job_showed_it_agrees():
     """CI's LNA extraction mode is the merged R + C view only if the main
     job's committed comparison with full RC passed its gates; today it did
-    not, so CI and the sign-off extract full RC and UNMET says why."""
-    from orla import unmet
+    not, so CI and the sign-off extract full RC, through the fast runner
+    (kpex's own netlist: tests/test_signoff_tools.py on a small cell, the
+    main job on the LNA)."""
     ex = conditions.load()["extraction"]
     pl = json.loads((ROOT / "lna/datasheet_results.json").read_text())["post_layout"]
     pc = pl["pex_compare"]
@@ -202,5 +215,5 @@ def test_ci_extracts_the_lna_merged_only_where_the_main_job_showed_it_agrees():
     if ex["lna_mode"]["ci"] == "merged":
         assert pc["pass"], "CI extracts merged, but the main job's comparison with RC failed"
     else:
-        assert not pc["pass"] and "check:lna:fast_extraction" in {e["id"] for e in unmet.load()}
+        assert not pc["pass"] and ex["lna_mode"]["ci"] == "RC" and ex["runner"] == "fast"
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from orla import conditions, pex, signoff
+from orla import conditions, conformance, pex, signoff
 from orla.env import SetupError
 from orla.signoff import SignoffError
 
@@ -106,6 +106,25 @@ def test_run_pex_writes_what_it_ran(recorded_tools, tmp_path):
         argv = rec["argv"]
         assert argv[argv.index("--mode") + 1] == mode and argv[argv.index("--threads") + 1] == "1"
         assert "--2.5D" in argv
+        # started by the conditions file's runner: kpex's own Python running orla/kpex_fast.py
+        assert rec["runner"] == conditions.pex_runner() == "fast"
+        assert argv[:3] == ["python", str(signoff.KPEX_FAST), "extract"] and signoff.KPEX_FAST.is_file()
+        assert conformance.check_kpex(rec) == []
+    with pytest.raises(SignoffError, match="wrote no netlist"):
+        signoff.run_pex(gds, gds, "x", tmp_path / "ref", Path("v/kpex"), runner="kpex")
+    rec = json.loads((tmp_path / "ref" / "kpex_cmd.json").read_text())
+    assert rec["runner"] == "kpex" and rec["argv"][:2] == ["v/kpex", "extract"]
+    assert conformance.check_kpex(rec) == []
+    with pytest.raises(SetupError, match="kpex runner 'magic'"):
+        signoff.run_pex(gds, gds, "x", tmp_path / "m", Path("kpex"), runner="magic")
+
+
+def test_same_netlist_ignores_only_the_date_line():
+    a = "***     Date: 2026-12-17 13:32:06\nC1 a b 1f\nR1 a c 2\n"
+    assert signoff.same_netlist(a, a.replace("13:32:06", "14:00:00")) == []
+    assert signoff.same_netlist(a, a.replace("1f", "1.00001f")) == ["line 1: 'C1 a b 1f' / 'C1 a b 1.00001f'"]
+    assert signoff.same_netlist(a, a + "C2 b c 1f\n") == ["2 lines / 3 lines"]
+    assert signoff.same_netlist(a, a.replace("R1 a c 2\n", "")) == ["2 lines / 1 lines"]
 
 
 def test_extraction_conditions(tmp_path):
@@ -117,7 +136,12 @@ def test_extraction_conditions(tmp_path):
                      ({"lna_mode": {"ci": "merged"}}, "jobs ci and main"),
                      ({"lna_mode": {"ci": "merged", "main": ["RC", "RC"]}}, "lna_mode.main"),
                      ({"threads": 2}, "extraction.threads 2"),
-                     ({"threads": True}, "threads and what it omits")):
+                     ({"threads": True}, "threads and what it omits"),
+                     ({"runner": "magic"}, "extraction.runner"),
+                     ({"runner": None}, "extraction.runner"),
+                     ({"reference": {"block": "lna", "job": "main", "runner": "fast"}}, "extraction.reference"),
+                     ({"reference": {"block": "lna", "job": "ci", "runner": "kpex"}}, "extraction.reference"),
+                     ({"reference": None}, "extraction.reference")):
         d = json.loads(json.dumps(doc))
         d["extraction"].update(bad)
         f = tmp_path / "c.yaml"

@@ -23,10 +23,13 @@ ATT_SZ = json.loads((ROOT / "atten/sizes.json").read_text())
 
 
 @pytest.fixture(scope="module")
-def rx(lna_signoff, tmp_path_factory):
+def rx(request, tmp_path_factory):
+    """The whole block's flow; the register, the block and the rest's
+    extraction run before it waits for the LNA's sign-off (started in the
+    background at session start), whose extraction its benches use."""
     out = tmp_path_factory.mktemp("rx")
     t0 = time.time()
-    res = flow.run(LNA_SZ, ATT_SZ, lna_signoff["dir"], out)
+    res = flow.run(LNA_SZ, ATT_SZ, lambda: request.getfixturevalue("lna_signoff")["dir"], out)
     for part in ("register", "block", "post"):
         for k, v in res[part]["timing_s"].items():
             TIMES.append((f"rx_in {part}: {k}", v))

@@ -133,6 +133,8 @@ def test_sign_off_ran_what_the_conditions_file_says(signoff):
     assert r["kinds"]["monte_carlo"] == conditions.mc("lna", "signoff_ci")[1]
     assert r["kinds"]["condition"] >= len(conditions.brief())
     assert signoff["r"]["pex"]["mode"] == mode
+    assert signoff["r"]["pex"]["runner"] == conditions.pex_runner()
+    assert "pex_reference" not in signoff["r"]          # the reference extraction is the main job's
 
 
 def test_committed_post_layout_figures_are_this_run(signoff):

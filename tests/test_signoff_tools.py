@@ -150,3 +150,75 @@ def test_capacitance_estimate_and_its_comparison():
     assert postlayout.compare_estimate(est, {"VSS-g1": 14.5}) == []
     bad = postlayout.compare_estimate(est, {"VSS-g1": 20.0, "nc-nd": 3.0})
     assert len(bad) == 2 and bad[0].startswith("VSS-g1")
+
+
+# ------------------------------------- kpex through orla/kpex_fast.py
+COUNTER = '''# Test harness: orla/kpex_fast.py (at FAST) with a counter on Area.clipped_to_cell,
+# to show that the shortcut's code ran.
+import atexit, json, runpy, sys
+sys.argv = ["kpex"] + sys.argv[1:]
+runpy.run_path(FAST, run_name="kpex_fast")
+from klayout_pex.rcx25 import capacitance_distributor as cd
+n = {"calls": 0, "most_sites": 0}
+orig = cd.Area.clipped_to_cell
+def counted(self, sites, index, origin):
+    n["calls"] += 1
+    n["most_sites"] = max(n["most_sites"], len(sites))
+    return orig(self, sites, index, origin)
+cd.Area.clipped_to_cell = counted
+atexit.register(lambda: open(OUT, "w").write(json.dumps(n)))
+from klayout_pex.__main__ import main
+main()
+'''
+
+# Planted fault, a patch on a copy of orla/kpex_fast.py: a deliberate test bug.
+# The clipping stops before the first site, so no area is split between its
+# nearest nodes; the netlist must differ from kpex's.
+FAST_FAULT = ("if d2[j] > 4.0 * reach2:", "if d2[j] > 0.0 * reach2:")
+
+
+def test_fast_runner_writes_kpex_own_netlist(cell, tmp_path):
+    """kpex's RC extraction of the test cell through orla/kpex_fast.py (the
+    conditions file's runner) and through kpex's own entry point (the
+    reference runner) give the same netlist but for the date line; the
+    shortcut ran (areas split between several node sites); and a copy of
+    kpex_fast.py with its clipping broken gives a different netlist, which
+    the same comparison refuses."""
+    import json
+    from orla import conditions
+    kpex = signoff.setup_kpex_venv()
+    assert conditions.pex_runner() == "fast" and conditions.pex_reference()["runner"] == "kpex"
+    fast = _timed("kpex RC, fast runner", signoff.run_pex, cell["gds"], cell["cdl"], "top", tmp_path / "fast", kpex)
+    ref = _timed("kpex RC, kpex runner", signoff.run_pex, cell["gds"], cell["cdl"], "top", tmp_path / "ref",
+                 kpex, "RC", "kpex")
+    assert json.loads((tmp_path / "fast" / "kpex_cmd.json").read_text())["runner"] == "fast"
+    a, b = fast.read_text(), ref.read_text()
+    assert sum(l.startswith("Cext") for l in a.splitlines()) > 5 and sum(l.startswith("Rext") for l in
+                                                                         a.splitlines()) > 5
+    assert signoff.same_netlist(a, b) == []
+    # the shortcut ran
+    h = tmp_path / "count.py"
+    h.write_text(f"FAST = {str(signoff.KPEX_FAST)!r}\nOUT = {str(tmp_path / 'count.json')!r}\n" + COUNTER)
+    cnt_dir = tmp_path / "count"
+    from orla.env import run_tool
+    argv = [str(kpex.parent / "python"), str(h), "extract", "--pdk", "ihp-sg13g2", "--gds", str(cell["gds"]),
+            "--schematic", str(cell["cdl"]), "--cell", "top", "--out-dir", str(cnt_dir), "--2.5D", "--mode", "RC",
+            "-o", str(cnt_dir / "top.pex.spice"), "--threads", "1"]
+    p = run_tool(argv, tmp_path, merge_stderr=True)
+    assert p.returncode == 0, p.stdout[-2000:]
+    n = json.loads((tmp_path / "count.json").read_text())
+    assert n["calls"] >= 10 and n["most_sites"] >= 3, n
+    assert signoff.same_netlist((cnt_dir / "top.pex.spice").read_text(), b) == []
+    # the planted fault on a copy
+    src = signoff.KPEX_FAST.read_text()
+    assert src.count(FAST_FAULT[0]) == 1
+    bad = tmp_path / "kpex_fast_fault.py"
+    bad.write_text("# Deliberate test bug: orla/kpex_fast.py with its clipping stopped before the first site.\n"
+                   + src.replace(*FAST_FAULT))
+    bad_dir = tmp_path / "bad"
+    argv = [str(kpex.parent / "python"), str(bad)] + argv[2:]
+    argv[argv.index("--out-dir") + 1] = str(bad_dir)
+    argv[argv.index("-o") + 1] = str(bad_dir / "top.pex.spice")
+    p = run_tool(argv, tmp_path, merge_stderr=True)
+    assert p.returncode == 0, p.stdout[-2000:]
+    assert signoff.same_netlist((bad_dir / "top.pex.spice").read_text(), b) != []

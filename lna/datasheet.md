@@ -197,7 +197,7 @@ merged view vs full RC (kpex runs, s: RC 2290, R 75, CC 102): DISAGREE
 | ss_wcs_wcs_+85C_1.14V | rollett_k_min | 5.01 | 5.317 | -0.0577 | abs(a - b) <= max(2 %) | NO |
 | ss_wcs_wcs_+85C_1.14V | stability_mu | 1 | 1 | -3.58e-06 | abs(a - b) <= max(2 %) | yes |
 
-The signed-off view is full RC: the merged view does not agree (series resistance of the MIM plates and leads and the distribution along the 72-finger drain wiring are lost by lumping; UNMET check:lna:fast_extraction).
+The signed-off view is full RC: the merged view does not agree (series resistance of the MIM plates and leads and the distribution along the 72-finger drain wiring are lost by lumping).
 
 
 Post-layout specification check.  IIP3 post-layout from two tones at -40 and -30 dBm (slope-checked): at -50 dBm the extracted netlist's IM3 sits on the transient's numerical floor.
