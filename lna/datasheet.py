@@ -292,12 +292,16 @@ def signoff_md(so: dict, post: dict, res: dict) -> str:
         a("\n### Full RC through orla/kpex_fast.py, against kpex's own entry point\n")
         a("kpex's RC mode distributes the capacitance three times per run and clips each area against every "
           "candidate node site; `orla/kpex_fast.py` distributes once and clips with the nearest sites only "
-          "(exact shortcuts).  The signed-off view was extracted both ways:\n")
+          "(the same regions, clipped in another order).  The signed-off view was extracted both ways:\n")
         a("| runner | kpex run, s (one thread) |\n|---|---|")
         a(f"| {pr['view_runner']} (the signed-off view) | {sum(pr['view_kpex_s'].values()):.0f} |")
         a(f"| {pr['runner']} (reference) | {sum(pr['kpex_s'].values()):.0f} |")
         a("\nNetlists: " + ("the same, line for line, but for kpex's date line." if pr["same"] else
                             "DIFFERENT: " + "; ".join(pr["diff"])) + "\n")
+        run = so.get("run")
+        if run:
+            a(f"Run: `{run['command']}` at {run['commit']}, {run['cores']} cores, {run['date']} (each kpex run "
+              "single-threaded, beside the sign-off's other runs).\n")
     a("\nPost-layout specification check.  IIP3 post-layout from two tones at -40 and -30 dBm (slope-checked): "
       "at -50 dBm the extracted netlist's IM3 sits on the transient's numerical floor.\n")
     a(check.table(so["post_check"]))
@@ -321,7 +325,8 @@ def write(res_path: Path, sizes_path: Path, area_path: Path, out: Path, signoff_
                                "mc_stats": post["mc"]["stats"] if post.get("mc") else None,
                                "pex_mode": so["pex"].get("mode"),
                                "pex_compare": {k: so["pex_compare"][k] for k in ("pass", "conditions", "kpex_s")}
-                               if so.get("pex_compare") else None}
+                               if so.get("pex_compare") else None,
+                               "pex_reference": so.get("pex_reference")}
     (out / "datasheet.md").write_text(md)
     (out / "datasheet_results.json").write_text(results_json(comp))
     return ev

@@ -133,7 +133,7 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, c
     corners = corners or [c["name"] for c in conditions.brief()]
     out.mkdir(parents=True, exist_ok=True)
     t = {}
-    res = {}
+    res = {"run": env.run_record("python -m lna.signoff_flow" + (" --compare-rc" if compare_rc else ""))}
     t0 = time.time()
     gds = write_layout(sz, out / "layout")
     png(gds, out / "layout.png")

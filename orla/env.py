@@ -174,3 +174,20 @@ def run_tool(cmd: list, cwd, log: Path | None = None, merge_stderr: bool = False
     if log is not None:
         Path(log).write_text(p.stdout + (p.stderr or ""))
     return p
+
+
+def run_record(command: str) -> dict:
+    """What names a run in a document: the command, the repository's commit
+    (with "+changes" when the tracked files differ from it), the cores this
+    process may use and the date (UTC)."""
+    import datetime
+    root = Path(__file__).resolve().parents[1]
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                                text=True).stdout.strip() or "unknown"
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                               capture_output=True, text=True).stdout.strip()
+    except OSError:
+        commit, dirty = "unknown", ""
+    return {"command": command, "commit": commit + ("+changes" if dirty else ""), "cores": cores(),
+            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")}

@@ -1,5 +1,5 @@
-"""kpex 2.5D with two exact shortcuts in its RC mode's capacitance
-distribution: the same netlist, line for line, in a fraction of the time.
+"""kpex 2.5D with two shortcuts in its RC mode's capacitance distribution:
+kpex's netlist, in a tenth of the time.
 
 Runs under klayout-pex's own Python (build/kpex_venv, orla/signoff.py
 setup_kpex_venv) in place of its `kpex` entry point, with kpex's command
@@ -15,24 +15,27 @@ the RC netlist check (kpex_cli.py run_kpex_2_5d_engine).  Inside one
 distribution, 96 % of the time is `Area.clipped_to_cell`: the part of an
 area nearest to one node site, found by clipping the area's contours with
 the bisector half-plane of every other candidate site, one after the other
-(Sutherland-Hodgman, `clip`); an area under a wide net has thousands of
-candidate sites, so this is quadratic, 10^8 clips on the LNA core.
+(Sutherland-Hodgman, kpex's `clip`); an area under a wide net has
+thousands of candidate sites, so this is quadratic: 1.0e8 clips on the LNA
+core.
 
-The two shortcuts, each giving exactly what kpex's own code gives:
+The two shortcuts:
   1. One distribution per run: the three calls read the same finished
      results and none of their readers changes the summary, so the first
-     call's summary is handed to the other two.
-  2. In `clipped_to_cell`, a half-plane that holds every point of a contour
-     leaves the contour as it is (kpex's `clip` then returns the same points
-     in the same order).  Such half-planes are found for all candidate sites
-     at once with numpy, with the same arithmetic in the same order as
-     `clip` (n_x*x + n_y*y - c, float64, no fused operations), and only the
-     half-planes that cut a contour are applied, in kpex's order, by kpex's
-     own `clip`.  Each contour is clipped on its own, as in kpex's loop.
+     call's summary is handed to the other two (exact: the same objects).
+  2. In `clipped_to_cell`, the other sites are taken nearest first, and the
+     clipping stops at the first site more than twice the contour's reach
+     (its farthest point from the site) away: that bisector, and every
+     later one, lies beyond the contour and cuts nothing.  Each contour is
+     clipped on its own by kpex's `clip`, as in kpex's loop.  The part is
+     the same region; in floating point its corners come from clips in
+     another order, so its area may differ from kpex's in the last bits.
+     kpex writes six significant digits: on the LNA core and on CI's test
+     cell the netlists are identical.
 Nothing else of kpex changes.  The main job extracts the LNA with plain
 `kpex` too and requires the two netlists to be identical but for kpex's
 date line (lna/signoff_flow.py); tests/test_signoff_tools.py does the same
-on a small cell in CI.
+on a small cell in CI, and fails a planted copy of this file.
 
 Imports nothing of the project: klayout-pex's Python has only its own
 packages (numpy among them, through matplotlib)."""

@@ -376,7 +376,7 @@ def setup_kpex_venv(venv: Path = KPEX_VENV) -> Path:
 
 
 # How a kpex run is started (orla/conditions.yaml extraction.runner):
-#   fast  orla/kpex_fast.py under kpex's Python: kpex with two exact shortcuts
+#   fast  orla/kpex_fast.py under kpex's Python: kpex with two shortcuts
 #         in its RC mode's capacitance distribution, the same netlist
 #   kpex  kpex's own entry point
 KPEX_RUNNERS = ("fast", "kpex")

@@ -330,3 +330,15 @@ def test_merged_vs_rc_enters_the_signoff_verdict():
     assert not sf.verdict({**ok, **rc, "post_check": {"pass": False}, "pex_compare": {"pass": True}})
     names = [c["name"] for c in sf.compare_conditions()]
     assert names == ["tt", "ss_wcs_wcs_+85C_1.14V"]
+
+
+def test_reference_extraction_enters_the_signoff_verdict():
+    """Where the main job extracted the view again from kpex's own entry
+    point, a different netlist fails the sign-off, whatever else passes."""
+    from lna import signoff_flow as sf
+    ok = {"drc": {"pass": True}, "lvs": {"match": True}, "guard_ring": {"pass": True},
+          "estimate_check": {"pass": True}, "mim_check": {"pass": True}, "post_check": {"pass": True},
+          "pex": {"mode": "RC"}}
+    assert sf.verdict({**ok, "pex_reference": {"same": True, "diff": []}})
+    assert not sf.verdict({**ok, "pex_reference": {"same": False, "diff": ["line 9: 'C1 a b 1f' / 'C1 a b 2f'"]}})
+    assert not sf.verdict({**ok, "post_check": {"pass": False}, "pex_reference": {"same": True, "diff": []}})

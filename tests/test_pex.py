@@ -125,6 +125,7 @@ def test_same_netlist_ignores_only_the_date_line():
     assert signoff.same_netlist(a, a.replace("1f", "1.00001f")) == ["line 1: 'C1 a b 1f' / 'C1 a b 1.00001f'"]
     assert signoff.same_netlist(a, a + "C2 b c 1f\n") == ["2 lines / 3 lines"]
     assert signoff.same_netlist(a, a.replace("R1 a c 2\n", "")) == ["2 lines / 1 lines"]
+    assert signoff.same_netlist(a, "") != [] and signoff.same_netlist("", a) != []     # nothing written
 
 
 def test_extraction_conditions(tmp_path):

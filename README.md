@@ -12,7 +12,8 @@ its serial register.
 make all     # main job: characterise M1, Pucel fit, size, first cut, schematic, benches over
              # the whole condition space (405 conditions of orla/conditions.yaml) + Monte
              # Carlo at tt and at each row's worst condition, layout, DRC, LVS, extraction
-             # (full RC, and R + C merged to compare), post-layout benches, spec check,
+             # (full RC, again from kpex's own entry point and R + C merged, to compare),
+             # post-layout benches, spec check,
              # datasheet -> lna/
              # then the attenuator + serial register: sizing, chain benches (the whole
              # space + Monte Carlo), co-simulation, datasheet -> atten/
@@ -158,7 +159,7 @@ corner, temperature, supply, seed or band must fail it.
 | `lna/datasheet.md`, `lna/s2p/` | generated datasheet, Touchstone files at tt/ff/ss: schematic (`lna_<corner>.s2p`) and post-layout with the in-band noise parameters (`lna_post_<corner>.s2p`) |
 | `lna/layout.py` | the whole block from SG13_dev PCells (nmos, cmim, rppd, inductor2, via_stack), wired with klayout.db |
 | `lna/layout_checks.py` | M1 enclosed by a closed p+ guard ring on VSS; active area excluding spirals |
-| `lna/signoff_flow.py`, `orla/signoff.py`, `orla/pex.py` | DRC (full deck + Slt.i), LVS (verdict parsed from the log), kpex extraction (full RC; `--compare-rc`: R + C merged too, compared with it), post-layout benches |
+| `lna/signoff_flow.py`, `orla/signoff.py`, `orla/pex.py`, `orla/kpex_fast.py` | DRC (full deck + Slt.i), LVS (verdict parsed from the log), kpex extraction (full RC through `kpex_fast.py`; `--compare-rc`: R + C merged too, compared with it, and full RC from kpex's own entry point, which must be the same netlist), post-layout benches |
 | `lna/postlayout.py` | extracted core + MIM models + spiral models = the post-layout netlist |
 | `lna/layout_parasitics.json` | layout wiring capacitance between schematic nets (from an extraction), carried by the schematic view |
 | `atten/` | next release: stepped attenuator (two bridged-T sections, 6 + 12 dB) sized as code (`sizing.py`), xschem schematic, chain bench LNA + attenuator (`bench.py`: S-parameters, NF, two-tone IIP3 per setting at tt/ff/ss, Monte Carlo, the noise-cascade check), spec (`spec.yaml`), datasheet |
@@ -212,6 +213,36 @@ corner, temperature, supply, seed or band must fail it.
   MIM capacitors as plate capacitance (C_in, C_out within 0.5 % of drawn), so
   they are not attached again.  kpex extracts the poly gate resistance of every
   finger; the post-layout view uses it instead of the schematic's geometric R_g.
+* **Full RC at the speed of design.**  kpex 0.6.12's RC mode distributes every
+  capacitance over the resistor networks' nodes three times per run (for its
+  CSV, its netlist and its netlist check) and, inside each distribution,
+  clips every area against the bisector of every candidate node site, one
+  after the other: on the LNA core 1.0e8 clips, 96 % of a distribution's time
+  (cProfile).  `orla/kpex_fast.py` runs kpex's own code with two
+  shortcuts: one distribution per run (the same objects handed on), and each
+  area clipped by the nearest sites only, until the next is more than twice
+  the area's reach away (its bisector then cuts nothing; the same region,
+  its corners from clips in another order, so equal to the last bits, not
+  bit for bit).  The netlist (six significant digits) is kpex's, line for
+  line.  The
+  LNA core (`lna.postlayout.extract`'s GDS and CDL, the layout of 064a04b),
+  each run on a core of its own of an 8-core machine here (up to five runs
+  at once), 2026-12-17, `kpex extract --pdk ihp-sg13g2 ... --2.5D --mode RC
+  --threads 1`:
+
+  | started by | wall s | netlist |
+  |---|---|---|
+  | kpex's own entry point | 949 | reference |
+  | `orla/kpex_fast.py`, one distribution only | 392 | identical but for kpex's date line |
+  | `orla/kpex_fast.py` | 96 | identical but for kpex's date line |
+
+  Every kpex run starts through it (`orla/conditions.yaml` extraction.runner,
+  recorded in `kpex_cmd.json` and read by the conformance check).  The main
+  job extracts the LNA once more from kpex's own entry point and fails when
+  the two netlists differ (`lna/signoff_flow.py`, `orla/signoff.py
+  same_netlist`); CI does the same on a small cell, shows the shortcut ran
+  there, and fails a planted copy of `kpex_fast.py` whose clipping stops
+  early (`tests/test_signoff_tools.py`).
 * **Fingers of the extracted view.**  kpex writes every finger as a separate
   one-finger `sg13_lv_nmos`.  The kit model is not additive over fingers (outer
   fringe `cfrw/ng`, end-strip diffusion on every ng = 1 device): 72 one-finger
@@ -251,7 +282,10 @@ corner, temperature, supply, seed or band must fail it.
   S11 moves 1.4 dB, S22 2.0 dB, gain 0.3 dB and NF 0.08 dB, because lumping a
   net's capacitance at its label drops the series resistance of the MIM
   plates and leads and the distribution along the 72-finger drain wiring.
-  The LNA stays on full RC (UNMET `check:lna:fast_extraction`).
+  The LNA stays on full RC, through `orla/kpex_fast.py` (above).  The rest
+  keeps the merged view its figures and the attenuator's layout estimate
+  were measured on; it has not been extracted through `kpex_fast.py` in full
+  RC yet.
 * **Shunt-switch VSS return.**  Through the Metal1 guard ring alone the shunt
   switches saw 3.2 ohm to VSS (extracted), against a 9.9 ohm shunt resistor
   in the 12 dB section; Metal3..Metal5 columns beside the rings now take it
