@@ -40,10 +40,10 @@ _LNA_SIGNOFF = {}
 def _start_lna_signoff(request, tmp_path_factory):
     """Start the LNA's sign-off flow (layout, DRC, LVS, RC extraction,
     post-layout benches, CI's Monte Carlo count) at the start of the session, in the
-    background, when a collected test needs it: its extraction runs
-    single-threaded for about 20 minutes on a 2-core runner, and the other
-    tests use the second core meanwhile (measured on 2 cores: 68 min for the
-    suite with the flow run in line).  It writes into this session's own
+    background, when a collected test needs it: it is the suite's longest
+    chain (36 min on a 2-core runner at 064a04b: extraction 2.5 min,
+    post-layout corners 20 min), and the other tests share the cores with it
+    meanwhile.  It writes into this session's own
     folder (pytest's numbered temporary folder), and its tool runs share the
     machine-wide slots with the tests' (orla/env.py)."""
     import subprocess

@@ -28,13 +28,14 @@ make test    # the tests (CI runs this through .ci/run): CI's conditions (the br
              # register cells/layout, rx_in DRC/LVS/extraction/post-layout
 ```
 
-`make test` took 31 min on 2 cores here (312 tests, `.ci/run` on a clean clone pinned to
-2 cores with `taskset -c 0,1`, `HOME` empty, `PYENV_ROOT` unset; 46 min at the commit
-before the machine-wide tool slots, when pytest and the background sign-off could run four
-tool processes on the two cores).  The LNA sign-off runs in the background from the start and is the
-critical path (24 min on 2 cores: extraction 12 min, post-layout corners 10 min); rx_in
-follows it (7 min).  The suite ends with a table of the bench timings, the slowest tests
-and the UNMET list; `.ci/run` then prints its time per stage.
+`make test` took 46 min on 2 cores here (374 tests, 2758 s; `.ci/run` 2788 s in all, on a
+clean clone of 064a04b beside `../shared`, pinned to 2 cores with `taskset -c 0,1`, `HOME`
+empty, `PYENV_ROOT` unset, 2026-12-17).  The LNA sign-off runs in the background from the start and is
+the critical path (2179 s on 2 cores: extraction 154 s, post-layout corners 1197 s,
+post-layout Monte Carlo 164 s); rx_in builds its register, its block and the rest's
+extraction beside it and then runs its post-layout benches on the LNA's view (620 s in all).
+The suite ends with a table of the bench timings, the slowest tests and the UNMET list;
+`.ci/run` then prints its time per stage.
 
 The datasheets are `lna/datasheet.md`, `atten/datasheet.md` and `rx/datasheet.md` (the whole
 receive input, post-layout); the milestone-1 sizing report is `lna/milestone1_report.md`.

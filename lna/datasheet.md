@@ -174,7 +174,7 @@ Schematic (with the estimate) vs post-layout (worst in band):
 
 kpex's RC mode distributes every net's capacitance over its resistor network's nodes (Python, single-threaded: the slow part).  Its R-only and C-only runs, merged with each net's capacitance lumped at the node carrying the net's name (`orla/pex.py`), are an order of magnitude faster and serve the rest of rx_in (0.013 dB from RC on the attenuator).  On this block they are compared every main-job run at tt and at the slow extreme:
 
-merged view vs full RC (kpex runs, s: RC 2290, R 75, CC 102): DISAGREE
+merged view vs full RC (kpex runs, s: RC 141, R 40, CC 57): DISAGREE
 
 | condition | figure | merged | RC | difference | gate | pass |
 |---|---|---|---|---|---|---|
@@ -198,6 +198,20 @@ merged view vs full RC (kpex runs, s: RC 2290, R 75, CC 102): DISAGREE
 | ss_wcs_wcs_+85C_1.14V | stability_mu | 1 | 1 | -3.58e-06 | abs(a - b) <= max(2 %) | yes |
 
 The signed-off view is full RC: the merged view does not agree (series resistance of the MIM plates and leads and the distribution along the 72-finger drain wiring are lost by lumping).
+
+
+### Full RC through orla/kpex_fast.py, against kpex's own entry point
+
+kpex's RC mode distributes the capacitance three times per run and clips each area against every candidate node site; `orla/kpex_fast.py` distributes once and clips with the nearest sites only (the same regions, clipped in another order).  The signed-off view was extracted both ways:
+
+| runner | kpex run, s (one thread) |
+|---|---|
+| fast (the signed-off view) | 141 |
+| kpex (reference) | 977 |
+
+Netlists: the same, line for line, but for kpex's date line.
+
+Run: `python -m lna.signoff_flow --compare-rc` at 1c0b2a9, 4 cores, 2026-12-17 (each kpex run single-threaded, beside the sign-off's other runs).
 
 
 Post-layout specification check.  IIP3 post-layout from two tones at -40 and -30 dBm (slope-checked): at -50 dBm the extracted netlist's IM3 sits on the transient's numerical floor.
