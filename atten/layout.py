@@ -47,7 +47,6 @@ RING_W = 0.6
 TERM = 2.4          # resistor terminal ladder: length beyond the PCell's Metal1 strip
 CTRL_W = 0.5        # control lines (Metal2)
 VSS_COL_W = 2.8     # shunt-switch VSS columns beside the ring (Metal3..Metal5)
-FAULTS = (None, "mser12_missized", "r1_6_missized")
 
 
 GRID = 0.005
@@ -197,14 +196,11 @@ def gate_via(b: AttBuilder, gate: tuple, cx: float, toward: int):
 
 
 # --------------------------------------------------------------------------- block
-def section(b: AttBuilder, sec: dict, sz: dict, xa: float, y_ser: float, fault=None):
+def section(b: AttBuilder, sec: dict, sz: dict, xa: float, y_ser: float):
     """One bridged-T section between the input bus at x = xa .. xa + WB and
     its output bus (returned).  y_ser: finger bottom of the bypass switch."""
     info = {}
-    m_ser = dict(sec["m_ser"])
-    if fault == "mser_missized":                 # two fingers short
-        m_ser["ng"] -= 2
-        m_ser["w_um"] = round(m_ser["ng"] * sec["m_ser"]["w_um"] / sec["m_ser"]["ng"], 6)
+    m_ser = sec["m_ser"]
     # ---- bypass switch: drain = input node A (left), source = output B (right)
     x1 = xa + WB + 2.0 + RING_W + RING_IN
     ser = switch(b, m_ser, x1, y_ser, False, "Metal5", "TopMetal1")
@@ -235,8 +231,6 @@ def section(b: AttBuilder, sec: dict, sz: dict, xa: float, y_ser: float, fault=N
 
     # ---- bridge R1 (A-B), rotated: terminals left/right, centred
     r1 = sec["r1"]
-    if fault == "r1_missized":
-        r1 = dict(r1, w_um=round(r1["w_um"] - 0.5, 3))
     y_r1 = ring_s[1] - 2.5 - r1["w_um"]
     res1 = resistor(b, "rppd", r1, xc + r1["l_um"] / 2, y_r1, 90)
     ta = term_up(b, *next((p, o) for p, o in res1["pads"] if o == (-1, 0)))
@@ -306,19 +300,16 @@ def section(b: AttBuilder, sec: dict, sz: dict, xa: float, y_ser: float, fault=N
     return info
 
 
-def build(sz: dict, db=None, fault: str | None = None):
-    """The whole block; `fault` plants one error for the sign-off tests:
-    'mser12_missized' (the 12 dB bypass switch two fingers short: W 142 ->
-    138 um), 'r1_6_missized' (the 6 dB bridge resistor 0.5 um narrower)."""
-    if fault not in FAULTS:
-        raise ValueError(f"unknown layout fault {fault!r} (known: {FAULTS[1:]})")
+def build(sz: dict, db=None):
+    """The whole block: the 6 dB and the 12 dB section between the IN and OUT
+    buses, with VSS rails and control pins."""
     db = db or klayout_db()
     b = AttBuilder(db, CELL)
     secs = sz["sections"]
     X0 = 4.0                                       # left VSS rail 0..2, IN bus from X0
     Y_SER = 60.0
-    s6 = section(b, secs["a6"], sz, X0, Y_SER, "r1_missized" if fault == "r1_6_missized" else None)
-    s12 = section(b, secs["a12"], sz, s6["xb"], Y_SER, "mser_missized" if fault == "mser12_missized" else None)
+    s6 = section(b, secs["a6"], sz, X0, Y_SER)
+    s12 = section(b, secs["a12"], sz, s6["xb"], Y_SER)
     x_out = s12["xb"]
     x_end = x_out + WB + 2.0 + 2.0                 # right VSS rail
     # ---- extents
@@ -396,8 +387,8 @@ def build(sz: dict, db=None, fault: str | None = None):
     return b, {"a6": s6, "a12": s12, "bbox": (0.0, y_bot, x_end, y_top)}
 
 
-def write(sz: dict, out: Path, fault=None) -> Path:
-    b, _ = build(sz, fault=fault)
+def write(sz: dict, out: Path) -> Path:
+    b, _ = build(sz)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     b.ly.write(str(out))
@@ -408,9 +399,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--sizes", default=str(HERE / "sizes.json"))
     ap.add_argument("--out", default="build/atten/layout/atten.gds")
-    ap.add_argument("--fault", default=None, choices=[f for f in FAULTS if f])
     a = ap.parse_args(argv)
-    print(write(json.loads(Path(a.sizes).read_text()), Path(a.out), a.fault))
+    print(write(json.loads(Path(a.sizes).read_text()), Path(a.out)))
     return 0
 
 

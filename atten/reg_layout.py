@@ -41,7 +41,6 @@ ACCESS = {
     "sg13g2_mux2_1": {"A0": (2.33, 1.66), "A1": (2.865, 1.6), "S": (0.87, 1.685), "X": (4.36, 2.6)},
 }
 WIDTH = {"sg13g2_dfrbp_1": 13.92, "sg13g2_mux2_1": 4.8}
-FAULTS = (None, "swapped_mux_inputs")
 
 _KIT_CELLS = {}
 
@@ -67,15 +66,11 @@ def stdcell(b, name: str):
     return c
 
 
-def draw(b, x0: float, y0: float, fault: str | None = None, out_x: dict | None = None) -> dict:
+def draw(b, x0: float, y0: float, out_x: dict | None = None) -> dict:
     """Place and wire the register with its row origin at (x0, y0) in b's top
     cell; output tracks end at `out_x[net]` (default: EDGE past the row).  Returns the track of every net {net: (y, x_left, x_right)}, the
     supply pads and the bounding box."""
-    if fault not in FAULTS:
-        raise ValueError(f"unknown register layout fault {fault!r}")
     insts = reg_cells.instances()
-    if fault == "swapped_mux_inputs":             # MX0 hold/load inputs exchanged
-        insts = [(n, c, ({**p, "A0": p["A1"], "A1": p["A0"]} if n == "MX0" else p)) for n, c, p in insts]
     x = x0
     pins = {}                                     # net -> [(x, y)] access points
     for name, cell, p in insts:
@@ -121,7 +116,7 @@ def track_pin(b, net: str, x: float, ty: float):
     b.top.shapes(b.li("Metal3.text")).insert(b.db.DText(net, b.db.DTrans(x, ty)))
 
 
-def build(db=None, fault=None):
+def build(db=None):
     """The register alone as top cell `atten_reg`, with pins: signals on
     Metal3 at the track ends, VSS/VDDD on TopMetal1."""
     from atten.layout import AttBuilder, LAYERS
@@ -129,7 +124,7 @@ def build(db=None, fault=None):
     LAYERS.setdefault("Metal3.pin", (30, 2))
     db = db or klayout_db()
     b = AttBuilder(db, CELL)
-    info = draw(b, 10.0, 10.0, fault)
+    info = draw(b, 10.0, 10.0)
     for net, (ty, xl, xr) in info["tracks"].items():
         if net in reg_cells.INPUTS + reg_cells.OUTPUTS:
             x = xl + 0.5 if net in reg_cells.INPUTS else xr - 0.5
@@ -139,8 +134,8 @@ def build(db=None, fault=None):
     return b, info
 
 
-def write(out: Path, fault=None) -> Path:
-    b, _ = build(fault=fault)
+def write(out: Path) -> Path:
+    b, _ = build()
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     b.ly.write(str(out))

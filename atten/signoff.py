@@ -29,8 +29,8 @@ SCH = HERE / "xschem" / "atten.sch"
 DEVICE_KINDS = ("nmos", "rppd", "rhigh")
 
 
-def write_layout(sz: dict, out: Path, fault=None) -> Path:
-    return layout.write(sz, Path(out) / f"{CELL}.gds", fault=fault)
+def write_layout(sz: dict, out: Path) -> Path:
+    return layout.write(sz, Path(out) / f"{CELL}.gds")
 
 
 def drc(gds: Path, out: Path) -> dict:
@@ -121,12 +121,12 @@ def _rel(v):
     return v
 
 
-def run(sz: dict, sch: Path, out: Path, fault=None) -> dict:
+def run(sz: dict, sch: Path, out: Path) -> dict:
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     t, res = {}, {}
     t0 = time.time()
-    gds = write_layout(sz, out / "layout", fault)
+    gds = write_layout(sz, out / "layout")
     png(gds, out / "layout.png")
     res["gds"], res["png"] = str(gds), str(out / "layout.png")
     t["layout + png"] = time.time() - t0
@@ -167,10 +167,9 @@ def main(argv=None):
     ap.add_argument("--sizes", default=str(HERE / "sizes.json"))
     ap.add_argument("--sch", default=str(SCH))
     ap.add_argument("--out", default="build/atten")
-    ap.add_argument("--fault", default=None, choices=[f for f in layout.FAULTS if f])
     a = ap.parse_args(argv)
     try:
-        r = run(json.loads(Path(a.sizes).read_text()), Path(a.sch), Path(a.out), a.fault)
+        r = run(json.loads(Path(a.sizes).read_text()), Path(a.sch), Path(a.out))
     except (env.SetupError, signoff.SignoffError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

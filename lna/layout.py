@@ -210,7 +210,7 @@ def tm2_to_tm1(b: Builder, x1, y1, x2, y2):
 CORE_PORTS = {("lg", "LA"): "nlg", ("lg", "LB"): "g1", ("ls", "LA"): "ns", ("ld", "LB"): "nd"}
 
 
-def build(sz: dict, db=None, spirals: bool = True, fault: str | None = None):
+def build(sz: dict, db=None, spirals: bool = True):
     """The whole block.  spirals=False leaves the three spirals out and labels
     their terminals (nlg, g1, ns, nd) as extra pins: the copy used for
     parasitic extraction, whose spirals are then re-attached as lumped models
@@ -235,20 +235,10 @@ def build(sz: dict, db=None, spirals: bool = True, fault: str | None = None):
 
     # ---------------- transistors and their guard rings ---------------------
     X1, Y0 = 200.0, 270.0
-    FAULTS = (None, "no_guard_ring", "m1_missized", "short", "open", "spacing")
-    if fault not in FAULTS:
-        raise ValueError(f"unknown layout fault {fault!r} (known: {FAULTS[1:]})")
-    m1_sz = dict(sz["m1"])
-    if fault == "m1_missized":                     # two fingers short: W 144 -> 140 um
-        m1_sz["ng"] -= 2
-        m1_sz["w_um"] = m1_sz["ng"] * m1_sz["w_um"] / sz["m1"]["ng"]
-    m1 = mos(b, m1_sz, X1, Y0)
+    m1 = mos(b, sz["m1"], X1, Y0)
     X2 = m1["x2"] + 6.0
     m2 = mos(b, sz["m2"], X2, Y0)
-    if fault == "no_guard_ring":
-        ring1 = (m1["x1"] - 1.8, Y0 - 4.0, m1["x2"] + 1.8, Y0 + 7.0)
-    else:
-        ring1 = guard_ring(b, m1["x1"] - 1.2, Y0 - 3.4, m1["x2"] + 1.2, Y0 + 6.4)
+    ring1 = guard_ring(b, m1["x1"] - 1.2, Y0 - 3.4, m1["x2"] + 1.2, Y0 + 6.4)
     ring2 = guard_ring(b, m2["x1"] - 1.2, Y0 - 3.4, m2["x2"] + 1.2, Y0 + 6.4)
     info["ring_m1"] = ring1
     # join the two rings in Metal1 along their bottoms
@@ -335,8 +325,7 @@ def build(sz: dict, db=None, spirals: bool = True, fault: str | None = None):
     # nd: plate -> right -> up to L_D LB (TopMetal1 port)
     x1, y1, x2, y2 = ld["LB"]
     b.box("TopMetal2", nd_plate[0], nd_plate[1], x2, nd_plate[3])
-    if fault != "open":                           # the open: L_D's LB lead left unconnected
-        b.box("TopMetal2", x1, nd_plate[1], x2, y2 - 4.0)
+    b.box("TopMetal2", x1, nd_plate[1], x2, y2 - 4.0)
     tm2_to_tm1(b, x1, y2 - 10.0, x2, y2)
     # VDD: L_D LA (TopMetal1) down to a trunk, trunk left to the M2 gate plate
     x1, y1, x2, y2 = ld["LA"]
@@ -344,11 +333,6 @@ def build(sz: dict, db=None, spirals: bool = True, fault: str | None = None):
     b.box("TopMetal1", x1, vdd_y[0], x2, y2)
     b.box("TopMetal1", vdd_plate[0], vdd_y[0], x2 + 60.0, vdd_y[1])
     b.box("TopMetal1", vdd_plate[0], vdd_plate[1], vdd_plate[0] + 4.0, vdd_y[1])
-    if fault == "short":                          # g1 (M1 gate plate) bridged to VDD
-        b.box("TopMetal1", g1_plate[2] - 1.0, g1_plate[1], vdd_plate[0] + 1.0, g1_plate[3])
-    if fault == "spacing":                        # a VDD tab 1.0 um from L_D's VDD lead (TM1.b: 1.64 um)
-        lx1 = ld["LA"][0]
-        b.box("TopMetal1", lx1 - 1.0 - 3.0, vdd_y[1], lx1 - 1.0, vdd_y[1] + 6.0)
 
     # ---------------- input: C_in, RFIN ------------------------------------
     x1, y1, x2, y2 = lg["LA"]

@@ -35,8 +35,8 @@ POST_NOT_MEASURED = ()
 POST_IIP3_LEVELS = (-40.0, -30.0)
 
 
-def write_layout(sz, out: Path, fault=None) -> Path:
-    b, info = layout.build(sz, fault=fault)
+def write_layout(sz, out: Path) -> Path:
+    b, info = layout.build(sz)
     gds = out / "lna.gds"
     out.mkdir(parents=True, exist_ok=True)
     b.ly.write(str(gds))

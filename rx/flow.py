@@ -72,13 +72,13 @@ def register(out: Path) -> dict:
     return r
 
 
-def block(lna_sz: dict, att_sz: dict, out: Path, fault=None) -> dict:
+def block(lna_sz: dict, att_sz: dict, out: Path) -> dict:
     """rx_in layout, pictures, full-deck DRC and LVS."""
     out = Path(out)
     t, r = {}, {}
     t0 = time.time()
-    gds = layout.write(lna_sz, att_sz, out / "layout" / f"{layout.CELL}.gds", fault=fault)
-    _, info = layout.build(lna_sz, att_sz, fault=fault)
+    gds = layout.write(lna_sz, att_sz, out / "layout" / f"{layout.CELL}.gds")
+    _, info = layout.build(lna_sz, att_sz)
     png(gds, out / "rx_layout.png")
     ax1, ay1, ax2, ay2 = info["atten_bbox"]
     reg = info["reg"]["bbox"]

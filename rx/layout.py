@@ -45,7 +45,6 @@ REG_Y0 = 214.0             # register row origin (y)
 LANE_W = 0.4               # control lanes (Metal3) and columns (Metal4)
 DIGITAL_PINS = reg_cells.INPUTS
 PINS = ["RFIN", "RFOUT", "VDD", "VSS", "IBIAS", "VDDD"] + DIGITAL_PINS
-FAULTS = (None, "mser12_missized")
 for _m in ("Metal3", "Metal4"):
     LAYERS.setdefault(f"{_m}.pin", {"Metal3": (30, 2), "Metal4": (50, 2)}[_m])
     LAYERS.setdefault(f"{_m}.text", {"Metal3": (30, 25), "Metal4": (50, 25)}[_m])
@@ -84,14 +83,12 @@ def label(b: AttBuilder, text: str, box: tuple, layer: str):
     b.top.shapes(b.li(f"{layer}.text")).insert(b.db.DText(text, b.db.DTrans(b.db.DVector(cx, cy))))
 
 
-def build(lna_sz: dict, att_sz: dict, core: bool = False, fault: str | None = None, rest: bool = False):
+def build(lna_sz: dict, att_sz: dict, core: bool = False, rest: bool = False):
     """The whole block.  core=True: the copy for extraction (the LNA's spirals
     left out, their terminals labelled nlg, g1, ns, nd).  rest=True: the
     block without the LNA (cell `rx_rest`, for the extraction of everything
     but the LNA, which is extracted on its own): the RF strip starts at the
     LNA's edge with pin `lna_out`, the VSS trunk there with pin `VSS`."""
-    if fault not in FAULTS:
-        raise ValueError(f"unknown layout fault {fault!r} (known: {FAULTS[1:]})")
     db = klayout_db()
     b = AttBuilder(db, REST_CELL if rest else CELL)
     # ---- LNA at the origin, its RFOUT pin becomes an internal node
@@ -101,7 +98,7 @@ def build(lna_sz: dict, att_sz: dict, core: bool = False, fault: str | None = No
     if not rest:
         paste(b, lb, 0.0, 0.0, {"RFOUT"})
     # ---- attenuator: its IN strip on the LNA's RFOUT level
-    ab, ainfo = att_layout.build(att_sz, db, fault=fault)
+    ab, ainfo = att_layout.build(att_sz, db)
     a_in = _text_pos(ab, "IN")
     dx = att_layout.snap(lbox.right + GAP)
     dy = att_layout.snap(rfout[1] - a_in[1])
@@ -204,9 +201,9 @@ def flatten_stdcells(b):
     b.ly.cleanup()
 
 
-def write(lna_sz: dict, att_sz: dict, out: Path, core: bool = False, fault=None, rest: bool = False,
+def write(lna_sz: dict, att_sz: dict, out: Path, core: bool = False, rest: bool = False,
           flat_cells: bool = False) -> Path:
-    b, _ = build(lna_sz, att_sz, core=core, fault=fault, rest=rest)
+    b, _ = build(lna_sz, att_sz, core=core, rest=rest)
     if flat_cells:
         flatten_stdcells(b)
     out = Path(out)

@@ -10,9 +10,10 @@ from pathlib import Path
 
 import pytest
 
-from atten import bench, faults, schematic
+from atten import bench, schematic
 from orla import conditions
 from orla.spec import gate
+import planted
 from timing import TIMES
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -93,7 +94,7 @@ def test_s11_below_limit_at_every_setting(chain):
 @pytest.mark.parametrize("section,switch,factor", [("a12", "m_ser", 8), ("a12", "m_sh", 4)])
 def test_shrunk_switch_is_caught(tmp_path, section, switch, factor):
     t0 = time.time()
-    sch = faults.shrunk_switch(section, switch, factor, dst=tmp_path / "design")
+    sch = planted.shrunk_switch(section, switch, factor, dst=tmp_path / "design")
     committed = (ROOT / "atten/xschem/atten.sch").read_text()
     assert sch.read_text() != committed                                  # the copy carries the fault
     res = bench.run(tmp_path / "b", sch=sch, job="primary", n_mc=0)
@@ -109,7 +110,7 @@ def test_bypass_switch_quarter_width_is_visible(chain, tmp_path):
     """The brief's example fault (12 dB bypass switch W/4) costs the 12 dB
     step ~0.7 dB: the bench sees it, but it stays inside +-1 dB (the smaller
     switch also has less junction capacitance), so it is not a spec failure."""
-    sch = faults.shrunk_switch("a12", "m_ser", 4, dst=tmp_path / "design")
+    sch = planted.shrunk_switch("a12", "m_ser", 4, dst=tmp_path / "design")
     res = bench.run(tmp_path / "b", sch=sch, conds=[conditions.named("tt")], n_mc=0)
     good = next(c for c in chain["conditions"] if c["name"] == "tt")["figures"]
     bad = res["conditions"][0]["figures"]

@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from atten import signoff as so
+import planted
 from timing import TIMES
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -65,7 +66,7 @@ def _expected(fault):
 def test_lvs_catches(fault, tmp_path):
     layout_dev, sch_dev = _expected(fault)
     t0 = time.time()
-    gds = so.write_layout(SZ, tmp_path / "l", fault=fault)
+    gds = planted.layout(f"atten_{fault}", tmp_path, "atten.layout", "--sizes", str(ROOT / "atten/sizes.json"))
     r = so.lvs(gds, SCH, tmp_path / "lvs")
     TIMES.append((f"atten planted fault {fault}: LVS", time.time() - t0))
     assert r["match"] is False

@@ -297,3 +297,98 @@ def test_build_outputs_are_ignored():
     names = ["x.gds", "x.raw", "x.spef", "x.def", "x.log", "build/y.json", ".venv/z"]
     p = subprocess.run(["git", "check-ignore", *names], cwd=ROOT, capture_output=True, text=True)
     assert sorted(p.stdout.split()) == sorted(names), p.stdout
+
+
+# ------------------------------------------------ planted faults live in tests, on copies
+FAULT_SWITCH = re.compile(r"\bfault\s*(?:==|!=)|\bfault\s*=\s*(?:None|fault\b|[\"'])|\bfault\s*:\s*(?:str|Optional)"
+                          r"|\bFAULTS\s*=|--fault\b|\bif\s+(?:not\s+)?fault\b|\bfault\s+(?:not\s+)?in\b")
+
+
+def fault_switches(files) -> list[str]:
+    hits = []
+    for f in files:
+        for i, line in enumerate(Path(f).read_text().splitlines(), 1):
+            if FAULT_SWITCH.search(line):
+                hits.append(f"{Path(f).name}:{i}: {line.strip()}")
+    return hits
+
+
+def test_no_fault_switch_in_product_code():
+    """A planted fault is a patch a test applies to a copy (tests/planted.py,
+    tests/cases/faults/); no product source takes a fault argument."""
+    product = [f for f in sources() if not str(f.relative_to(ROOT)).startswith("tests/")]
+    assert len(product) > 20
+    hits = fault_switches(product)
+    assert not hits, "fault switches in product code:\n" + "\n".join(hits)
+
+
+def test_the_fault_switch_grep_sees_a_planted_switch(tmp_path):
+    for line in ('def build(sz, db=None, fault: str | None = None):', '    if fault == "short":',
+                 'FAULTS = (None, "open")', '    ap.add_argument("--fault", default=None)',
+                 '    b = build(sz, fault="m1_missized")', '    if fault not in KNOWN:', 'def run(sz, out, fault=None):',
+                 '    if fault:'):
+        f = tmp_path / "x.py"
+        f.write_text(f"import os\n{line}\n")
+        assert fault_switches([f]), line
+    f = tmp_path / "ok.py"
+    f.write_text('items |= {f"fault:{f}" for f in b["faults"]}\n"""a planted fault is a patch on a copy"""\n')
+    assert fault_switches([f]) == []
+
+
+def test_every_planted_patch_is_marked_and_applies(tmp_path):
+    """Each patch in tests/cases/faults says in its first lines that it is a
+    deliberate test bug and applies, without fuzz, to today's source."""
+    import planted
+    names = sorted(p.stem for p in planted.FAULTS.glob("*.patch"))
+    assert len(names) >= 9, names
+    for n in names:
+        src = planted.patched(n, tmp_path / n)
+        for f in planted.touched((planted.FAULTS / f"{n}.patch").read_text()):
+            assert "deliberate test bug" in (src / f).read_text(), (n, f)
+
+
+def test_a_broken_planted_patch_is_an_error(tmp_path):
+    """A missing patch, one without its mark, one that is not a diff and one
+    whose context no longer matches each raise PlantError (the test that
+    asked for it fails)."""
+    import planted
+    good = (planted.FAULTS / "lna_short.patch").read_text()
+    cases = {"unmarked": good.replace("Deliberate test bug", "A change", 1),
+             "not_a_diff": "Deliberate test bug: nothing\n\njust text\n",
+             "stale": good.replace("vdd_plate[0] + 4.0, vdd_y[1])\n+", "vdd_plate[0] + 4.5, vdd_y[1])\n+", 1)}
+    assert cases["stale"] != good
+    with pytest.raises(planted.PlantError, match="missing"):
+        planted.patched("no_such_fault", tmp_path / "missing")
+    faults = tmp_path / "faults"
+    faults.mkdir()
+    for name, text in cases.items():
+        (faults / f"{name}.patch").write_text(text)
+    orig = planted.FAULTS
+    planted.FAULTS = faults
+    try:
+        for name, why in (("unmarked", "deliberate test bug"), ("not_a_diff", "not a unified diff"),
+                          ("stale", "does not apply")):
+            with pytest.raises(planted.PlantError, match=why):
+                planted.patched(name, tmp_path / name)
+    finally:
+        planted.FAULTS = orig
+
+
+# ------------------------------------------------ references cited by title
+REF_BY_FILE = re.compile(r"references/(?!INDEX\.md\b)[\w*.-]+")
+
+
+def test_references_are_cited_by_title_not_file_name():
+    """A reference document is cited by its title and section; its file name
+    appears nowhere in the repository (the index may be named)."""
+    hits = []
+    for name in sorted(tracked()):
+        f = ROOT / name
+        if f.suffix in (".py", ".md", ".yaml", ".txt", ".sch", ".v", "") and f.is_file():
+            for i, line in enumerate(f.read_text(errors="replace").splitlines(), 1):
+                if REF_BY_FILE.search(line) and f.name != Path(__file__).name:
+                    hits.append(f"{name}:{i}: {line.strip()}")
+    assert not hits, "references cited by file name:\n" + "\n".join(hits)
+    for bad in ("see `../shared/references/000_*.txt`", "../shared/references/a-2-17-db-nf.txt"):
+        assert REF_BY_FILE.search(bad), bad
+    assert not REF_BY_FILE.search("listed in `../shared/references/INDEX.md`")

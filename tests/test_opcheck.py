@@ -14,8 +14,9 @@ import pytest
 from orla import ngspice, opcheck, rawfile
 from orla.ngspice import SimulationError
 from orla.spec import gate
-from lna import bench, faults, netlist
+from lna import bench, netlist
 from atten import bench as att_bench
+import planted
 
 ROOT = Path(__file__).resolve().parents[1]
 SZ = json.loads((ROOT / "lna" / "sizes.json").read_text())
@@ -197,7 +198,7 @@ def test_another_schematic_has_no_design_current(tmp_path):
     planted M1-width fault, a physical operating point at about half the
     current) is checked against the rails only; its supply current is
     recorded."""
-    sch = faults.m1_width_halved(faults.copy_design(tmp_path / "design"))
+    sch = planted.m1_width_halved(planted.copy_design(tmp_path / "design"))
     r = bench.sp(SZ, tmp_path / "sp", "tt", n=3, sch=sch)["op_check"]
     assert r["pass"] and r["ref_ma"] is None and 1.5 < r["supply_ma"] < 3.0
     assert bench.is_sized_schematic(SZ, ROOT / "lna" / "xschem" / "lna.sch", tmp_path)

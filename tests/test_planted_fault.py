@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from lna import faults
+import planted
 from timing import TIMES
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,7 +19,7 @@ ENV = dict(os.environ, PYTHONPATH=str(ROOT))
 @pytest.mark.covers("fault:m1_width_halved")
 def test_m1_width_halved_is_caught(tmp_path):
     t0 = time.time()
-    sch = faults.m1_width_halved(faults.copy_design(tmp_path / "design"))
+    sch = planted.m1_width_halved(planted.copy_design(tmp_path / "design"))
     assert "name=M1 " in sch.read_text() and " ng=36 " in sch.read_text()
     assert " ng=72 " in (ROOT / "lna/xschem/lna.sch").read_text()          # committed design untouched
     p = subprocess.run([sys.executable, "-m", "lna.benches", "--job", "primary", "--no-mc", "--no-p1db",

@@ -15,6 +15,7 @@ from atten import reg_cells, reg_layout
 from orla import signoff
 from rx import flow, layout, postlayout, schematic
 from orla.spec import gate
+import planted
 from timing import TIMES
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -45,7 +46,11 @@ def test_register_cells_pass_the_rtl_bench(rx):
 
 
 def test_register_wiring_fault_fails_the_bench(tmp_path):
-    r = reg_cells.simulate(tmp_path, fault="mx0_swapped")
+    src = planted.patched("reg_mx0_swapped", tmp_path / "src")
+    out = planted.run(src, ["-c", "import json, sys; from pathlib import Path; from atten import reg_cells; "
+                                  "r = reg_cells.simulate(Path(sys.argv[1])); "
+                                  "print(json.dumps({k: r[k] for k in ('pass', 'failures')}))", str(tmp_path / "sim")])
+    r = json.loads(out.splitlines()[-1])
     assert r["pass"] is False and r["failures"] > 0
 
 
@@ -59,7 +64,7 @@ def test_register_layout_drc_and_lvs(rx):
 
 
 def test_register_layout_fault_caught_by_lvs(tmp_path):
-    gds = reg_layout.write(tmp_path / "reg.gds", fault="swapped_mux_inputs")
+    gds = planted.layout("reg_layout_mux_swapped", tmp_path, "atten.reg_layout")
     cdl = reg_cells.netlist(reg_cells.SCH, tmp_path / "reg_lvs.spice", lvs=True)
     r = signoff.run_lvs(gds, cdl, reg_layout.CELL, tmp_path / "lvs")
     assert r["match"] is False
@@ -83,7 +88,8 @@ def test_block_lvs_matches(rx):
 
 
 def test_block_lvs_catches_missized_switch(tmp_path):
-    gds = layout.write(LNA_SZ, ATT_SZ, tmp_path / "rx_in.gds", fault="mser12_missized")
+    gds = planted.layout("atten_mser12_missized", tmp_path, "rx.layout", "--lna-sizes", str(ROOT / "lna/sizes.json"),
+                         "--atten-sizes", str(ROOT / "atten/sizes.json"))
     cdl = schematic.netlist(schematic.SCH, tmp_path / "n" / "rx_in_lvs.spice", lvs=True)
     r = signoff.run_lvs(gds, cdl, layout.CELL, tmp_path / "lvs")
     assert r["match"] is False
@@ -277,10 +283,7 @@ def test_post_layout_gate_fails_a_step_error_0p01_db_over_its_limit(rx):
 
 # ------------------------------------------------------------------ the checks can fail
 def test_other_lna_layout_is_refused(tmp_path):
-    from lna import layout as lna_layout
-    b, _ = lna_layout.build(LNA_SZ, spirals=False, fault="m1_missized")
-    gds = tmp_path / "lna_core.gds"
-    b.ly.write(str(gds))
+    gds = planted.layout("lna_m1_missized", tmp_path, "lna.layout", "--sizes", str(ROOT / "lna/sizes.json"), "--core")
     assert postlayout.same_lna_layout(gds, LNA_SZ) is False
 
 

@@ -10,6 +10,7 @@ import pytest
 from lna import layout_checks, signoff_flow as sf
 from lna.spec import load_spec
 from orla.spec import gate
+import planted
 from timing import TIMES
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -168,12 +169,17 @@ def test_post_layout_touchstone_is_this_run(signoff):
 
 
 # ------------------------------------------------------------- planted faults
+def planted_lna(fault, tmp_path):
+    """The LNA's GDS from a copy of lna/layout.py with tests/cases/faults/lna_<fault>.patch."""
+    return planted.layout(f"lna_{fault}", tmp_path, "lna.layout", "--sizes", str(ROOT / "lna/sizes.json"))
+
+
 @pytest.mark.parametrize("fault", [pytest.param("m1_missized", marks=pytest.mark.covers("fault:key_device_missized")),
                                    pytest.param("short", marks=pytest.mark.covers("fault:net_shorted")),
                                    pytest.param("open", marks=pytest.mark.covers("fault:net_opened"))])
 def test_lvs_catches(fault, tmp_path):
     t0 = time.time()
-    gds = sf.write_layout(SZ, tmp_path / "l", fault=fault)
+    gds = planted_lna(fault, tmp_path)
     r = sf.lvs(gds, SCH, tmp_path / "lvs")
     TIMES.append((f"planted fault {fault}: LVS", time.time() - t0))
     assert r["match"] is False
@@ -183,7 +189,7 @@ def test_lvs_catches(fault, tmp_path):
 
 @pytest.mark.covers("fault:guard_ring_deleted")
 def test_guard_ring_check_catches_deleted_ring(tmp_path):
-    gds = sf.write_layout(SZ, tmp_path / "l", fault="no_guard_ring")
+    gds = planted_lna("no_guard_ring", tmp_path)
     r = layout_checks.guard_ring(gds, "lna", SZ["m1"])
     assert r["pass"] is False and "no closed p+ ring" in r["reason"]
 
@@ -191,7 +197,7 @@ def test_guard_ring_check_catches_deleted_ring(tmp_path):
 @pytest.mark.covers("fault:spacing_cut")
 def test_drc_catches_spacing_cut(tmp_path):
     t0 = time.time()
-    gds = sf.write_layout(SZ, tmp_path / "l", fault="spacing")
+    gds = planted_lna("spacing", tmp_path)
     d = sf.drc(gds, tmp_path / "drc")
     TIMES.append(("planted fault spacing: DRC", time.time() - t0))
     assert d["main"].get("TM1.b", 0) >= 1, d["main"]

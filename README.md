@@ -1,10 +1,12 @@
 # ORLA — open RF blocks on IHP SG13G2
 
-A 5.15–5.35 GHz receive input at 1.2 V on the IHP SG13G2 open PDK.  First
-release: an inductively degenerated cascode LNA on `sg13_lv_nmos`, sized as
-code by the Pucel noise-parameter method of Chiu & Lu (reference paper in
-`../shared/references/000_*.txt`).  Next release: a stepped attenuator with
-its serial register.
+A 5.15–5.35 GHz receive input at 1.2 V on the IHP SG13G2 open PDK: an
+inductively degenerated cascode LNA on `sg13_lv_nmos`, sized as code by the
+Pucel noise-parameter method of Chiu and Lu, "A 2.17 dB NF, 5 GHz Band
+Monolithic CMOS LNA with 10 mW DC Power Consumption" (section Circuit
+design); a 0/6/12/18 dB stepped attenuator after it with its serial
+register; and the whole block `rx_in`.  The reference documents are listed
+in `../shared/references/INDEX.md`.
 
 ## Two commands (fresh machine)
 
@@ -141,6 +143,14 @@ corner, temperature, supply, seed or band must fail it.
   never both.  No test may end without a verdict: a missing tool fails with
   its name, and the suite's plugin (`orla/ci_plugin.py`) fails a session in
   which any test did not run to one.
+* **Planted faults** are deliberate test bugs made on copies, never a switch
+  in product code: a patch in `tests/cases/faults/` (its first lines say it
+  is a deliberate test bug) applied by `tests/planted.py` to a copy of the
+  source, which then runs ahead of the repository (layout faults: the
+  layout's own command line writes the faulty GDS), or a copy of a
+  committed schematic or sizes file with one value changed.
+  `tests/test_ci_rules.py` fails a product source that takes a fault
+  argument and a patch that no longer applies.
 
 ## Layout of the repository
 
