@@ -172,25 +172,34 @@ def compare_estimate(extracted: dict, committed: dict) -> list[str]:
 _BUILD = threading.Lock()
 
 
+def core_files(sz: dict, lvs_netlist: Path, out: Path) -> tuple[Path, Path]:
+    """The extraction's inputs in out: the core layout (spirals left out,
+    their terminals labelled) and its CDL."""
+    out.mkdir(parents=True, exist_ok=True)
+    with _BUILD:
+        b, _ = layout.build(sz, spirals=False)
+        gds = out / "lna_core.gds"
+        b.ly.write(str(gds))
+    return gds, core_cdl(lvs_netlist, out / "lna_core.cdl")
+
+
 def extract(sz: dict, lvs_netlist: Path, out: Path, kpex: Path, mode: str | None = None,
-            runner: str | None = None) -> dict:
+            runner: str | None = None, core: tuple[Path, Path] | None = None) -> dict:
     """Core layout -> kpex -> post-layout netlist file (subckt `lna`).
     mode "merged": kpex R and CC side by side (two threads, each run holds
     one machine slot), joined by orla/pex.py merge_r_c; "RC": kpex's full RC
     mode.  Default: the CI job's mode (orla/conditions.yaml
     extraction.lna_mode).  runner: how kpex is started (default: the
     conditions file's, orla/signoff.py run_pex).  Returns the view's
-    figures, its "mode", its "runner" and the seconds of each kpex run
-    ("kpex_s", by kpex --mode)."""
+    figures, its "mode", its "runner", the seconds of each kpex run
+    ("kpex_s", by kpex --mode) and kpex's own netlist files ("raw", by
+    kpex --mode).  core: the (GDS, CDL) of core_files, when already written
+    (default: written under out)."""
     mode = mode or conditions.pex_modes("lna", "ci")[0]
     if mode not in pex.VIEW_RUNS:
         raise SetupError(f"extraction mode {mode!r}: one of {', '.join(pex.VIEW_RUNS)}")
     out.mkdir(parents=True, exist_ok=True)
-    with _BUILD:
-        b, _ = layout.build(sz, spirals=False)
-        gds = out / "lna_core.gds"
-        b.ly.write(str(gds))
-    cdl = core_cdl(lvs_netlist, out / "lna_core.cdl")
+    gds, cdl = core or core_files(sz, lvs_netlist, out)
     runner = runner or conditions.pex_runner()
     view = pex.extract_view(gds, cdl, "lna", out, kpex, mode, runner)
     text, ports = sanitize(view["text"])
@@ -202,7 +211,7 @@ def extract(sz: dict, lvs_netlist: Path, out: Path, kpex: Path, mode: str | None
     caps = {k: round(v, 2) for k, v in list(net_caps(text).items())[:12]}
     est = estimate(text)
     (out / "layout_parasitics.json").write_text(json.dumps({"caps_ff": est}, indent=1))
-    return {"mode": mode, "runner": runner, "kpex_s": view["seconds"],
+    return {"mode": mode, "runner": runner, "kpex_s": view["seconds"], "raw": view["files"],
             "estimate_ff": est, "fingers": n_fix, "netlist": net, "m1_finger": f"xdut.xcore.{finger_of(text, 'g1')}",
             "m2_finger": f"xdut.xcore.{finger_of(text, 'VDD')}", "n_r": n_r, "n_c": n_c, "net_caps_ff": caps}
 

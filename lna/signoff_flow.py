@@ -21,6 +21,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from orla import conditions, env, signoff
+from orla import pex as pex_mod
 from orla import spec as spec_mod
 from orla.spec import gate
 from orla.ngspice import SimulationError
@@ -113,7 +114,8 @@ def pex_compare(sz: dict, out: Path, views: dict) -> dict:
     return {"conditions": per, "pass": all(v["pass"] for v in per.values())}
 
 
-def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, compare_rc: bool = False) -> dict:
+def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, compare_rc: bool = False,
+        command: str = "python -m lna.signoff_flow") -> dict:
     """The sign-off; post-layout benches at the brief's corners (or `corners`,
     named corners of orla/conditions.yaml) and n_mc mismatch samples (default:
     the conditions file's main-job count for the sign-off).  The extraction
@@ -122,18 +124,20 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, c
     the second is extracted in the background (one slot) beside them and
     the two are compared; the main job also extracts the signed-off view
     once more with the reference runner (orla/conditions.yaml
-    extraction.reference: kpex's own entry point) in the background, and
-    the two netlists must be the same (orla/signoff.py same_netlist)."""
+    extraction.reference: kpex's own entry point), from the same core GDS
+    and CDL, in the background, and kpex's two netlists must be the same
+    (orla/signoff.py same_netlist).  command: the command line that ran,
+    for the run record."""
     modes = conditions.pex_modes("lna", "main" if compare_rc else "ci")
     ref = conditions.pex_reference()
-    with_ref = compare_rc and ref["block"] == "lna" and ref["job"] == "main"
+    with_ref = compare_rc                  # the file's reference is the LNA's, main job (conditions.py checks)
     if compare_rc and sorted(modes) != ["RC", "merged"]:
         raise env.SetupError(f"--compare-rc needs the main job's extraction modes to be merged and RC, not {modes}")
     n_mc = conditions.mc("lna", "signoff_main")[1] if n_mc is None else n_mc
     corners = corners or [c["name"] for c in conditions.brief()]
     out.mkdir(parents=True, exist_ok=True)
     t = {}
-    res = {"run": env.run_record("python -m lna.signoff_flow" + (" --compare-rc" if compare_rc else ""))}
+    res = {"run": env.run_record(command)}
     t0 = time.time()
     gds = write_layout(sz, out / "layout")
     png(gds, out / "layout.png")
@@ -152,12 +156,14 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, c
     t0 = time.time()
     kpex = signoff.setup_kpex_venv()
     bg = ThreadPoolExecutor(2)          # the second view's and the reference extraction beside the rest
+    lvs_cdl = Path(res["lvs"]["cdl"])
+    core = postlayout.core_files(sz, lvs_cdl, out / "pex")
     other = modes[1] if compare_rc else None
-    other_job = bg.submit(postlayout.extract, sz, Path(res["lvs"]["cdl"]), out / f"pex_{other.lower()}", kpex,
-                          other) if compare_rc else None
-    ref_job = bg.submit(postlayout.extract, sz, Path(res["lvs"]["cdl"]), out / "pex_reference", kpex, modes[0],
+    other_job = bg.submit(postlayout.extract, sz, lvs_cdl, out / f"pex_{other.lower()}", kpex, other,
+                          core=core) if compare_rc else None
+    ref_job = bg.submit(pex_mod.extract_view, *core, "lna", out / "pex_reference", kpex, modes[0],
                         ref["runner"]) if with_ref else None
-    pex = postlayout.extract(sz, Path(res["lvs"]["cdl"]), out / "pex", kpex, modes[0])
+    pex = postlayout.extract(sz, lvs_cdl, out / "pex", kpex, modes[0], core=core)
     res["pex"] = {k: str(v) if isinstance(v, Path) else v for k, v in pex.items()}
     # the schematic view and the sizing trims carry the committed estimate of
     # the layout's wiring capacitance: it must still describe this layout
@@ -208,8 +214,9 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, c
         t0 = time.time()
         r_ref = ref_job.result()
         t[f"reference extraction, {ref['runner']} runner (waited for)"] = time.time() - t0
-        diff = signoff.same_netlist(Path(pex["netlist"]).read_text(), Path(r_ref["netlist"]).read_text())
-        res["pex_reference"] = {"runner": r_ref["runner"], "mode": r_ref["mode"], "kpex_s": r_ref["kpex_s"],
+        diff = [f"{k}: {d}" for k, f in r_ref["files"].items()
+                for d in signoff.same_netlist(Path(pex["raw"][k]).read_text(), f.read_text())]
+        res["pex_reference"] = {"runner": ref["runner"], "mode": modes[0], "kpex_s": r_ref["seconds"],
                                 "view_runner": pex["runner"], "view_kpex_s": pex["kpex_s"],
                                 "same": not diff, "diff": diff}
     bg.shutdown()
@@ -242,7 +249,8 @@ def main(argv=None):
                     help="extract the main job's two modes (full RC and R + C merged) and compare them")
     a = ap.parse_args(argv)
     try:
-        r = run(json.loads(Path(a.sizes).read_text()), Path(a.sch), Path(a.out), a.mc, compare_rc=a.compare_rc)
+        r = run(json.loads(Path(a.sizes).read_text()), Path(a.sch), Path(a.out), a.mc, compare_rc=a.compare_rc,
+                command=" ".join(["python -m lna.signoff_flow", *(sys.argv[1:] if argv is None else argv)]))
     except (env.SetupError, SimulationError, signoff.SignoffError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

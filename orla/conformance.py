@@ -192,9 +192,8 @@ def check_kpex(cmd: dict, doc=None) -> list[str]:
         err.append(f"kpex runner {runner!r}, the file says {ex['runner']!r} "
                    f"(reference {ex['reference']['runner']!r})")
     else:
-        head = kpex_argv(Path(argv[0]) if runner == "kpex" else Path(argv[0]).with_name("kpex"), runner) \
-            if argv else []
-        if [Path(a).name for a in argv[:len(head)]] != [Path(a).name for a in head] \
+        head = [Path(a).name for a in kpex_argv(Path("kpex"), runner)]      # kpex / python kpex_fast.py
+        if [Path(a).name for a in argv[:len(head)]] != head \
                 or argv[len(head):len(head) + 1] != ["extract"]:
             err.append(f"kpex command line {' '.join(argv[:3])} ... is not the {runner} runner's")
     return err

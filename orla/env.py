@@ -177,11 +177,13 @@ def run_tool(cmd: list, cwd, log: Path | None = None, merge_stderr: bool = False
 
 
 def run_record(command: str) -> dict:
-    """What names a run in a document: the command, the repository's commit
-    (with "+changes" when the tracked files differ from it), the cores this
+    """What names a run in a document: the command (paths inside the
+    repository made relative to it), the repository's commit (with
+    "+changes" when the tracked files differ from it), the cores this
     process may use and the date (UTC)."""
     import datetime
     root = Path(__file__).resolve().parents[1]
+    command = command.replace(f"{root}{os.sep}", "").replace(str(root), ".")
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
                                 text=True).stdout.strip() or "unknown"

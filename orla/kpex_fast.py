@@ -47,12 +47,12 @@ from klayout_pex.rcx25 import extraction_results as _er
 
 # --------------------------------------------------------------- 1. one summary per run
 _summarize = _er.ExtractionResults.summarize
-_summaries = {}      # id(results) -> (results, summary): the results kept alive beside their summary
+_summaries = {}      # id(results) -> (results, summary): the results kept alive, so the id stays theirs
 
 
 def summarize_once(self):
     hit = _summaries.get(id(self))
-    if hit is None or hit[0] is not self:
+    if hit is None:
         hit = _summaries[id(self)] = (self, _summarize(self))
     return hit[1]
 

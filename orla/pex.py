@@ -3,8 +3,9 @@ netlist from two fast extractions.
 
 kpex's 2.5D RC mode spends its time distributing every net's capacitance
 over the nodes of the net's resistor network (Python; 919 s on the LNA core,
-511 s on the rest of rx_in, with kpex's own entry point; orla/kpex_fast.py
-gives the same netlist in about a tenth of that), while its R-only and
+511 s on the rest of rx_in, with kpex's own entry point; on the LNA core
+orla/kpex_fast.py gives the same netlist in about a tenth of that, and the
+rest of rx_in has not been extracted through it), while its R-only and
 C-only modes take about 40 s each.  `merge_r_c` joins the two: the R extraction's resistor network
 and devices, with each net's capacitance lumped at the node carrying the
 net's own name.  The capacitance per pair of nets is the same in both modes
@@ -92,7 +93,8 @@ def extract_view(gds: Path, cdl: Path, cell: str, out: Path, kpex: Path, mode: s
     threaded in its own machine slot and folder (out/kpex_<run>), started by
     `runner` (default: the conditions file's, orla/signoff.py run_pex), and
     the view's netlist text: merged (merge_r_c) or kpex's RC text sanitized.
-    Returns {"text", "ports", "raw": {run: text}, "seconds": {run: s}}."""
+    Returns {"text", "ports", "raw": {run: text}, "files": {run: kpex's
+    netlist file}, "seconds": {run: s}}."""
     if mode not in VIEW_RUNS:
         raise SetupError(f"extraction mode {mode!r}: one of {', '.join(VIEW_RUNS)}")
     runs = VIEW_RUNS[mode]
@@ -100,10 +102,11 @@ def extract_view(gds: Path, cdl: Path, cell: str, out: Path, kpex: Path, mode: s
     def one(k):
         t0 = time.time()
         p = signoff.run_pex(gds, cdl, cell, Path(out) / f"kpex_{k.lower()}", kpex, mode=k, runner=runner)
-        return p.read_text(), time.time() - t0
+        return p, time.time() - t0
     with ThreadPoolExecutor(len(runs)) as ex:
         done = dict(zip(runs, ex.map(one, runs)))
-    raw = {k: t for k, (t, _) in done.items()}
+    raw = {k: p.read_text() for k, (p, _) in done.items()}
     text, ports = merge_r_c(raw["R"], raw["CC"], cell) if mode == "merged" else sanitize(raw["RC"], cell)
-    return {"text": text, "ports": ports, "raw": raw, "seconds": {k: round(s, 1) for k, (_, s) in done.items()}}
+    return {"text": text, "ports": ports, "raw": raw, "files": {k: p for k, (p, _) in done.items()},
+            "seconds": {k: round(s, 1) for k, (_, s) in done.items()}}
 

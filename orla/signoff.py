@@ -432,7 +432,10 @@ def run_pex(gds: Path, cdl: Path, cell: str, out_dir: Path, kpex: Path,
 def same_netlist(a: str, b: str) -> list[str]:
     """Two kpex netlists compared line by line, kpex's date line left out:
     the differing lines (at most 10, numbered without the date line) and a
-    differing line count; [] when the same."""
+    differing line count; [] when the same.  An empty text is never the
+    same (nothing was extracted)."""
+    if not a.strip() or not b.strip():
+        return [f"empty netlist ({'first' if not a.strip() else 'second'})"]
     la = [l for l in a.splitlines() if not l.startswith("***     Date:")]
     lb = [l for l in b.splitlines() if not l.startswith("***     Date:")]
     diff = [f"line {i + 1}: {x!r} / {y!r}" for i, (x, y) in enumerate(zip(la, lb)) if x != y][:10]

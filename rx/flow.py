@@ -125,15 +125,14 @@ def post_layout(lna_sz: dict, att_sz: dict, lna_signoff, cdl: Path, out: Path,
     lna_signoff: the LNA sign-off's folder (checked before anything runs),
     or a function returning it, called after the rest's extraction."""
     out = Path(out)
-    if not callable(lna_signoff):
-        lna_view(lna_signoff, lna_sz)
+    before = None if callable(lna_signoff) else lna_view(lna_signoff, lna_sz)
     t, r = {}, {}
     t0 = time.time()
     kpex = signoff.setup_kpex_venv()
     ex = postlayout.extract_rest(lna_sz, att_sz, cdl, out / "pex", kpex)
     r["pex"] = {k: str(v) if isinstance(v, Path) else v for k, v in ex.items()}
     t["extraction (rest)"] = time.time() - t0
-    lna_net, lna_post = lna_view(lna_signoff() if callable(lna_signoff) else lna_signoff, lna_sz)
+    lna_net, lna_post = before or lna_view(lna_signoff(), lna_sz)
     r["same_lna_layout"] = True
     t0 = time.time()
     res = bench.run(lna_net.resolve(), ex["netlist"], ex["ports"], out / "bench", ex["netlist_c"], ex["ports_c"],

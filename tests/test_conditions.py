@@ -160,6 +160,7 @@ def test_conformance_reads_the_extraction_command_line(tmp_path):
     assert any("runner 'magic'" in e for e in conformance.check_kpex({**fast, "runner": "magic"}))
     assert any("not the fast runner's" in e for e in conformance.check_kpex({**plain, "runner": "fast"}))
     assert any("not the kpex runner's" in e for e in conformance.check_kpex({**fast, "runner": "kpex"}))
+    assert any("not the kpex runner's" in e for e in conformance.check_kpex({**plain, "argv": ["v/bin/python"] + tail}))
     assert any("not the fast runner's" in e
                for e in conformance.check_kpex({**fast, "argv": fast["argv"][:2] + tail[1:]}))
     (tmp_path / "x").mkdir()

@@ -126,6 +126,7 @@ def test_same_netlist_ignores_only_the_date_line():
     assert signoff.same_netlist(a, a + "C2 b c 1f\n") == ["2 lines / 3 lines"]
     assert signoff.same_netlist(a, a.replace("R1 a c 2\n", "")) == ["2 lines / 1 lines"]
     assert signoff.same_netlist(a, "") != [] and signoff.same_netlist("", a) != []     # nothing written
+    assert signoff.same_netlist("", "") != [] and signoff.same_netlist(" \n", " \n") != []
 
 
 def test_extraction_conditions(tmp_path):

@@ -177,11 +177,13 @@ main()
 FAST_FAULT = ("if d2[j] > 4.0 * reach2:", "if d2[j] > 0.0 * reach2:")
 
 
-def test_fast_runner_writes_kpex_own_netlist(cell, tmp_path):
+def test_fast_runner_writes_kpex_own_netlist(cell, tmp_path, monkeypatch):
     """kpex's RC extraction of the test cell through orla/kpex_fast.py (the
     conditions file's runner) and through kpex's own entry point (the
     reference runner) give the same netlist but for the date line; the
-    shortcut ran (areas split between several node sites); and a copy of
+    shortcut's clipping was called on areas with three or more node sites
+    (the same command line as the fast runner's, through a counting
+    harness); and a copy of
     kpex_fast.py with its clipping broken gives a different netlist, which
     the same comparison refuses."""
     import json
@@ -199,26 +201,18 @@ def test_fast_runner_writes_kpex_own_netlist(cell, tmp_path):
     # the shortcut ran
     h = tmp_path / "count.py"
     h.write_text(f"FAST = {str(signoff.KPEX_FAST)!r}\nOUT = {str(tmp_path / 'count.json')!r}\n" + COUNTER)
-    cnt_dir = tmp_path / "count"
-    from orla.env import run_tool
-    argv = [str(kpex.parent / "python"), str(h), "extract", "--pdk", "ihp-sg13g2", "--gds", str(cell["gds"]),
-            "--schematic", str(cell["cdl"]), "--cell", "top", "--out-dir", str(cnt_dir), "--2.5D", "--mode", "RC",
-            "-o", str(cnt_dir / "top.pex.spice"), "--threads", "1"]
-    p = run_tool(argv, tmp_path, merge_stderr=True)
-    assert p.returncode == 0, p.stdout[-2000:]
+    src = signoff.KPEX_FAST.read_text()
+    # the same command line as the fast runner's (run_pex), through the harness
+    monkeypatch.setattr(signoff, "KPEX_FAST", h)
+    cnt = signoff.run_pex(cell["gds"], cell["cdl"], "top", tmp_path / "count", kpex, "RC", "fast")
     n = json.loads((tmp_path / "count.json").read_text())
     assert n["calls"] >= 10 and n["most_sites"] >= 3, n
-    assert signoff.same_netlist((cnt_dir / "top.pex.spice").read_text(), b) == []
+    assert signoff.same_netlist(cnt.read_text(), b) == []
     # the planted fault on a copy
-    src = signoff.KPEX_FAST.read_text()
     assert src.count(FAST_FAULT[0]) == 1
     bad = tmp_path / "kpex_fast_fault.py"
     bad.write_text("# Deliberate test bug: orla/kpex_fast.py with its clipping stopped before the first site.\n"
                    + src.replace(*FAST_FAULT))
-    bad_dir = tmp_path / "bad"
-    argv = [str(kpex.parent / "python"), str(bad)] + argv[2:]
-    argv[argv.index("--out-dir") + 1] = str(bad_dir)
-    argv[argv.index("-o") + 1] = str(bad_dir / "top.pex.spice")
-    p = run_tool(argv, tmp_path, merge_stderr=True)
-    assert p.returncode == 0, p.stdout[-2000:]
-    assert signoff.same_netlist((bad_dir / "top.pex.spice").read_text(), b) != []
+    monkeypatch.setattr(signoff, "KPEX_FAST", bad)
+    worse = signoff.run_pex(cell["gds"], cell["cdl"], "top", tmp_path / "bad", kpex, "RC", "fast")
+    assert signoff.same_netlist(worse.read_text(), b) != []

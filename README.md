@@ -249,11 +249,13 @@ corner, temperature, supply, seed or band must fail it.
 
   Every kpex run starts through it (`orla/conditions.yaml` extraction.runner,
   recorded in `kpex_cmd.json` and read by the conformance check).  The main
-  job extracts the LNA once more from kpex's own entry point and fails when
-  the two netlists differ (`lna/signoff_flow.py`, `orla/signoff.py
-  same_netlist`); CI does the same on a small cell, shows the shortcut ran
-  there, and fails a planted copy of `kpex_fast.py` whose clipping stops
-  early (`tests/test_signoff_tools.py`).
+  job extracts the LNA's core GDS once more from kpex's own entry point and
+  fails when kpex's two netlists differ (`lna/signoff_flow.py`, `orla/signoff.py
+  same_netlist`); CI does the same on a small cell, shows that the
+  shortcut's clipping was called there on areas with three or more node
+  sites (it does not count the sites skipped), and fails a planted copy of
+  `kpex_fast.py` whose clipping stops before the first site
+  (`tests/test_signoff_tools.py`).
 * **Fingers of the extracted view.**  kpex writes every finger as a separate
   one-finger `sg13_lv_nmos`.  The kit model is not additive over fingers (outer
   fringe `cfrw/ng`, end-strip diffusion on every ng = 1 device): 72 one-finger
