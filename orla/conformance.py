@@ -144,7 +144,8 @@ def _context(path: Path, root: Path, doc) -> tuple[dict | None, int | None]:
 
 def check_tree(root, doc=None) -> dict:
     """Every deck under root against its condition and seed; every kpex
-    command line against the extraction section."""
+    command line against the extraction section, the reference runner only
+    in the main job's reference extraction (a folder pex_reference)."""
     d = doc or cond_mod.load()
     root = Path(root)
     s0 = d["monte_carlo"]["seed0"]
@@ -159,9 +160,15 @@ def check_tree(root, doc=None) -> dict:
         decks += 1
         kinds["monte_carlo" if seed is not None else "condition" if cond else "unnamed"] += 1
         errors += [f"{path.relative_to(root)}: {e}" for e in check_deck(text, cond, seed, allowed, d)]
+    ex = d["extraction"]
     for path in sorted(root.rglob("kpex_cmd.json")):
         kinds["kpex"] += 1
-        errors += [f"{path.relative_to(root)}: {e}" for e in check_kpex(json.loads(path.read_text()), d)]
+        cmd = json.loads(path.read_text())
+        errors += [f"{path.relative_to(root)}: {e}" for e in check_kpex(cmd, d)]
+        if cmd.get("runner") == ex["reference"]["runner"] != ex["runner"] \
+                and "pex_reference" not in path.relative_to(root).parts:
+            errors.append(f"{path.relative_to(root)}: kpex runner {cmd['runner']!r} outside the reference "
+                          f"extraction (pex_reference/); the file's runner is {ex['runner']!r}")
     return {"decks": decks, "kinds": kinds, "errors": errors}
 
 

@@ -4,6 +4,7 @@ conformance check (orla/conformance.py) passes good decks and fails each
 planted one (tests/cases/conformance/), and that CI's subset holds every
 row's worst condition of the main job (the committed results)."""
 import json
+import shutil
 import re
 import subprocess
 from pathlib import Path
@@ -167,6 +168,15 @@ def test_conformance_reads_the_extraction_command_line(tmp_path):
     (tmp_path / "x" / "kpex_cmd.json").write_text(json.dumps({**fast, "argv": two}))
     r = conformance.check_tree(tmp_path)
     assert r["kinds"]["kpex"] == 1 and r["errors"]
+    # the reference runner only in the reference extraction's folder
+    for where, ok in (("pex_reference/kpex_rc", True), ("pex/kpex_rc", False)):
+        t = tmp_path / "ref" / where.split("/")[0]
+        (t / "kpex_rc").mkdir(parents=True)
+        (t / "kpex_rc" / "kpex_cmd.json").write_text(json.dumps(plain))
+        r = conformance.check_tree(t.parent)
+        assert (r["errors"] == []) is ok, (where, r["errors"])
+        assert ok or any("outside the reference" in e for e in r["errors"])
+        shutil.rmtree(tmp_path / "ref")
 
 
 def test_conformance_command_exit_codes(tmp_path):
