@@ -55,7 +55,7 @@ def test_planted_fault_fails(icarus, name, old, new, tmp_path):
     assert src.count(old) == 1, f"fault '{name}': anchor text not found once in atten_reg.v"
     wd = tmp_path
     bad = wd / "atten_reg.v"
-    bad.write_text(src.replace(old, new))
+    bad.write_text(f"// Deliberate test bug: {name}\n" + src.replace(old, new))
     p = simulate(bad, wd)
     assert p.returncode != 0, f"planted fault '{name}' not caught:\n{p.stdout}"
     assert re.search(r"^FAIL: \d+ failures in \d+ checks$", p.stdout, re.M), p.stdout

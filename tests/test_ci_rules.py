@@ -392,3 +392,15 @@ def test_references_are_cited_by_title_not_file_name():
     for bad in ("see `../shared/references/000_*.txt`", "../shared/references/a-2-17-db-nf.txt"):
         assert REF_BY_FILE.search(bad), bad
     assert not REF_BY_FILE.search("listed in `../shared/references/INDEX.md`")
+
+
+def test_planted_decks_say_they_are_test_bugs():
+    """The conformance check's planted decks (every case but `good`) say in
+    their first line that they are deliberate test bugs; the good one does not."""
+    root = ROOT / "tests" / "cases" / "conformance"
+    cases = sorted(d for d in root.iterdir() if d.is_dir())
+    assert len(cases) >= 8
+    for d in cases:
+        for f in d.rglob("*.cir"):
+            first = f.read_text().splitlines()[0].lower()
+            assert ("deliberate test bug" in first) is (d.name != "good"), f.relative_to(ROOT)

@@ -148,11 +148,13 @@ def test_lna_bench_checks_its_op(lna_tt):
 
 
 def _with_fault(sim: Path, out: Path, line: str) -> Path:
-    """Copy of a netlist with `line` added inside its first subcircuit."""
+    """Copy of a netlist with `line` added inside its first subcircuit, and a
+    comment second (after the title) saying it is a deliberate test bug."""
     text = sim.read_text()
     new, n = re.subn(r"^\.ends", line + "\n.ends", text, count=1, flags=re.M | re.I)
     assert n == 1
-    out.write_text(new)
+    title, rest = new.split("\n", 1)
+    out.write_text(f"{title}\n* Deliberate test bug: {line} added\n{rest}")
     return out
 
 

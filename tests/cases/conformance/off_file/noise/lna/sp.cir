@@ -1,3 +1,4 @@
+* Deliberate test bug (a planted deck for the conformance check): .temp 25, not a temperature of the conditions file
 * LNA bench, corner tt, VDD=1.2, T=25.0C
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ

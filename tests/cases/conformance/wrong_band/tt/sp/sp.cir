@@ -1,3 +1,4 @@
+* Deliberate test bug (a planted deck for the conformance check): a sweep that does not span the band
 * LNA bench, corner tt, VDD=1.2, T=27.0C
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ

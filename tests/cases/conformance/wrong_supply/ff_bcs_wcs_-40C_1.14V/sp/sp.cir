@@ -1,3 +1,4 @@
+* Deliberate test bug (a planted deck for the conformance check): VDD 1.2 V in a deck of condition ff_bcs_wcs_-40C_1.14V
 * LNA bench, corner ff_bcs_wcs, VDD=1.2, T=-40.0C
 .lib cornerMOSlv.lib mos_ff
 .lib cornerCAP.lib cap_bcs

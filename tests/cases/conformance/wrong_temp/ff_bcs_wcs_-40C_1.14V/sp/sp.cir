@@ -1,3 +1,4 @@
+* Deliberate test bug (a planted deck for the conformance check): .temp 27 in a deck of condition ff_bcs_wcs_-40C_1.14V
 * LNA bench, corner ff_bcs_wcs, VDD=1.14, T=27.0C
 .lib cornerMOSlv.lib mos_ff
 .lib cornerCAP.lib cap_bcs

@@ -1,3 +1,4 @@
+* Deliberate test bug (a planted deck for the conformance check): a Monte Carlo deck without the mismatch model section
 * LNA bench, corner tt, VDD=1.2, T=27.0C
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ

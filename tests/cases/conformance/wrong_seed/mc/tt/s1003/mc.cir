@@ -1,3 +1,4 @@
+* Deliberate test bug (a planted deck for the conformance check): seed 1004 in the folder of sample s1003
 * LNA bench, corner tt mismatch, VDD=1.2, T=27.0C
 .lib cornerMOSlv.lib mos_tt_mismatch
 .lib cornerCAP.lib cap_typ_mismatch
