@@ -25,11 +25,14 @@ all: $(STAMP) check
 # UNMET lists the figure) and 2 when a tool or simulation failed: the main
 # job goes on past 1, so every datasheet is written, stops at 2, and exits
 # with the worst code.
+# Each flow prints its own stages; the job ends with the time of each flow.
 main-job:
-	@rc=0; for m in lna.flow atten.flow rx.flow; do \
-	  echo "== $$m"; PYTHONPATH=. $(PY) -m $$m; r=$$?; \
+	@rc=0; times=""; for m in lna.flow atten.flow rx.flow; do \
+	  echo "== $$m"; t0=$$SECONDS; PYTHONPATH=. $(PY) -m $$m; r=$$?; times="$$times| $$m | $$((SECONDS - t0)) |\n"; \
 	  if [ $$r -ge 2 ]; then exit $$r; fi; if [ $$r -gt $$rc ]; then rc=$$r; fi; done; \
-	set -o pipefail; PYTHONPATH=. $(PY) -m orla.conformance build | tee build/conformance.txt || exit 1; exit $$rc
+	set -o pipefail; t0=$$SECONDS; PYTHONPATH=. $(PY) -m orla.conformance build | tee build/conformance.txt || rc=1; \
+	times="$$times| orla.conformance | $$((SECONDS - t0)) |\n| main job | $$SECONDS |\n"; \
+	printf "\n| main-job stage | seconds |\n|---|---|\n$$times"; exit $$rc
 
 test: $(STAMP) check
 	PYTHONPATH=. $(PY) -m pytest -ra --durations=12 tests

@@ -33,6 +33,7 @@ from orla.ngspice import SimulationError
 from lna import bench, netlist
 
 STAB_F = (0.1e9, 20e9, 20)          # log sweep, points per decade
+STAB_F_40 = (0.1e9, 45e9, 20)       # the reduced view against the unreduced one past 40 GHz (last point 44.7 GHz)
 
 
 def conditions(job: str) -> list[dict]:
@@ -78,13 +79,14 @@ def p1db(sz, wd: Path, cond, sch=None, tol_db=0.1) -> float:
 
 
 def run_condition(sz, root: Path, cond, sch=None, with_p1db=False, netlist_file=None, op_devices=None,
-                  with_iip3=True, iip3_levels=(-50.0, -40.0)) -> dict:
+                  with_iip3=True, iip3_levels=(-50.0, -40.0), stab_f=STAB_F) -> dict:
     """One condition (orla/conditions.py): op, band sp + noise, wide sp
-    (stability), two-tone IIP3 (with_iip3) and input P1dB (with_p1db)."""
+    (stability, over stab_f), two-tone IIP3 (with_iip3) and input P1dB
+    (with_p1db)."""
     t0 = time.time()
     wd = root / cond["name"]
     r = bench.sp(sz, wd / "sp", cond["corner"], n=cond_mod.band_points("lna"), vdd=cond["vdd"],
-                 temp_c=cond["temp_c"], extra_sp=STAB_F, sch=sch, netlist_file=netlist_file, op_devices=op_devices)
+                 temp_c=cond["temp_c"], extra_sp=stab_f, sch=sch, netlist_file=netlist_file, op_devices=op_devices)
     fig = bench.in_band(r)
     op = r["op"]
     fig["vds_margin"] = min(op["m1_vds"] - op["m1_vdss"], op["m2_vds"] - op["m2_vdss"])

@@ -287,6 +287,16 @@ def signoff_md(so: dict, post: dict, res: dict) -> str:
                                          "does not agree (series resistance of the MIM plates and leads and the "
                                          "distribution along the 72-finger drain wiring are lost by lumping).")) +
           "\n")
+    rc = so.get("reduction_compare")
+    if rc:
+        from lna.signoff_flow import reduction_table
+        a("\n### Reduced view, against the unreduced one\n")
+        a("Every post-layout bench above runs on the extracted view reduced by TICER (`orla/reduce.py`, "
+          "parameters from `orla/conditions.yaml` extraction.reduction): nodes whose time constant is at most "
+          "tau are eliminated by the star-mesh transform (exact at DC, the capacitance between nets "
+          "conserved).  The sign-off holds it against the unreduced view (0.1-40 GHz sweep):\n")
+        a(reduction_table(rc))
+        a("")
     pr = so.get("pex_reference")
     if pr:
         a("\n### Full RC through orla/kpex_fast.py, against kpex's own entry point\n")
@@ -326,7 +336,8 @@ def write(res_path: Path, sizes_path: Path, area_path: Path, out: Path, signoff_
                                "pex_mode": so["pex"].get("mode"),
                                "pex_compare": {k: so["pex_compare"][k] for k in ("pass", "conditions", "kpex_s")}
                                if so.get("pex_compare") else None,
-                               "pex_reference": so.get("pex_reference")}
+                               "pex_reference": so.get("pex_reference"),
+                               "reduction_compare": so.get("reduction_compare")}
     (out / "datasheet.md").write_text(md)
     (out / "datasheet_results.json").write_text(results_json(comp))
     return ev

@@ -23,7 +23,9 @@ MIM values do not follow the kit's capacitor corners.  The post-layout
 netlist is the extracted core (wiring R and C, MIM plates, transistors per
 finger with their extracted poly gate resistance, rppd resistors) + the
 spirals' lumped models at the spiral terminals (the end of their leads on
-the IND marker edge)."""
+the IND marker edge).  The benches run on that netlist reduced by TICER
+(orla/reduce.py); the unreduced one is kept beside it and the sign-off
+holds the two against each other (lna/signoff_flow.py reduction_compare)."""
 from __future__ import annotations
 
 import json
@@ -33,7 +35,7 @@ from pathlib import Path
 
 import numpy as np
 
-from orla import conditions, pex, signoff
+from orla import conditions, pex, reduce, signoff
 from orla.env import SetupError
 from lna import layout, schematic
 
@@ -186,6 +188,10 @@ def core_files(sz: dict, lvs_netlist: Path, out: Path) -> tuple[Path, Path]:
 def extract(sz: dict, lvs_netlist: Path, out: Path, kpex: Path, mode: str | None = None,
             runner: str | None = None, core: tuple[Path, Path] | None = None) -> dict:
     """Core layout -> kpex -> post-layout netlist file (subckt `lna`).
+    The benches' view ("netlist", lna_postlayout.spice) is the extracted
+    one reduced by TICER (orla/reduce.py, the conditions file's
+    extraction.reduction); "netlist_full" (lna_postlayout_full.spice) is
+    the same view unreduced, "reduction" the reduction's statistics.
     mode "merged": kpex R and CC side by side (two threads, each run holds
     one machine slot), joined by orla/pex.py merge_r_c; "RC": kpex's full RC
     mode.  Default: the CI job's mode (orla/conditions.yaml
@@ -204,16 +210,38 @@ def extract(sz: dict, lvs_netlist: Path, out: Path, kpex: Path, mode: str | None
     view = pex.extract_view(gds, cdl, "lna", out, kpex, mode, runner)
     text, ports = sanitize(view["text"])
     text, n_fix = as_drawn_fingers(text, sz)
+    full = out / "lna_postlayout_full.spice"
+    full.write_text(text + "\n" + wrapper(sz, ports))
+    red = conditions.pex_reduction()
+    reduced, stats = reduce.ticer(full.read_text(), "lna_core", red["tau_s"], red["max_degree"])
     net = out / "lna_postlayout.spice"
-    net.write_text(text + "\n" + wrapper(sz, ports))
+    net.write_text(reduced)
     n_r = len(re.findall(r"^R", text, re.M))
     n_c = len(re.findall(r"^C", text, re.M))
     caps = {k: round(v, 2) for k, v in list(net_caps(text).items())[:12]}
     est = estimate(text)
     (out / "layout_parasitics.json").write_text(json.dumps({"caps_ff": est}, indent=1))
     return {"mode": mode, "runner": runner, "kpex_s": view["seconds"], "raw": view["files"],
-            "estimate_ff": est, "fingers": n_fix, "netlist": net, "m1_finger": f"xdut.xcore.{finger_of(text, 'g1')}",
+            "estimate_ff": est, "fingers": n_fix, "netlist": net, "netlist_full": full, "reduction": stats, "m1_finger": f"xdut.xcore.{finger_of(text, 'g1')}",
             "m2_finger": f"xdut.xcore.{finger_of(text, 'VDD')}", "n_r": n_r, "n_c": n_c, "net_caps_ff": caps}
+
+
+def wide_difference_db(a: dict, b: dict) -> dict:
+    """Worst |difference| in dB of |S11|, |S21|, |S12|, |S22| over two
+    results' wide sweeps (benches.run_condition "wide"), which must be at the
+    same frequencies: {"s11": dB, ..., "f_max_ghz": top of the sweep}."""
+    fa, fb = a["wide"]["f_ghz"], b["wide"]["f_ghz"]
+    if fa != fb:
+        raise signoff.SignoffError("the two views' wide sweeps are at different frequencies")
+    out = {}
+    for k in ("s11", "s21", "s12", "s22"):
+        za, zb = np.array(a["wide"][k]), np.array(b["wide"][k])
+        out[k] = float(np.max(np.abs(20 * np.log10(np.hypot(za[:, 0], za[:, 1]))
+                                     - 20 * np.log10(np.hypot(zb[:, 0], zb[:, 1])))))
+        if not np.isfinite(out[k]):
+            raise signoff.SignoffError(f"wide sweep {k}: not a number")
+    out["f_max_ghz"] = float(max(fa))
+    return out
 
 
 # ---------------------------------------------------------------- merged vs full RC
@@ -237,8 +265,10 @@ def _band_db(res: dict, key: str):
     return 20 * np.log10(np.hypot(z[:, 0], z[:, 1]))
 
 
-def compare_views(merged: dict, rc: dict) -> dict:
-    """One condition's figures on the merged view against the full-RC view:
+def compare_views(merged: dict, rc: dict, names=("merged", "rc")) -> dict:
+    """One condition's figures on the merged view against the full-RC view
+    (or any faster view against its reference: `names` are the two keys of
+    each row, e.g. ("reduced", "full")):
     {"rows": [{figure, merged, rc, diff, unit, gate, rule, pass}], "pass"}.
     merged/rc: worst-in-band figures (S-parameters, NF) or the figure;
     diff: worst |difference| over the band points (dB) for S-parameters and
@@ -260,6 +290,6 @@ def compare_views(merged: dict, rc: dict) -> dict:
             a, b = merged["figures"][fig], rc["figures"][fig]      # a match gate: merged held against RC
             diff = (a - b) / b if not g.limit["abs"] else a - b
             ok = g.passes(a, b)
-        rows.append({"figure": fig, "merged": a, "rc": b, "diff": diff, "unit": g.unit, "gate": gname,
+        rows.append({"figure": fig, names[0]: a, names[1]: b, "diff": diff, "unit": g.unit, "gate": gname,
                      "rule": g.text(), "pass": bool(ok)})
     return {"rows": rows, "pass": all(r["pass"] for r in rows)}

@@ -76,7 +76,9 @@ def post_gate(post: dict, area: dict) -> dict:
 def verdict(res: dict) -> bool:
     """The LNA sign-off passes when DRC, LVS, the guard ring, the layout
     estimate, the MIM extraction and the post-layout spec check all pass;
-    when the signed-off view is the merged one, it agrees with full RC; and
+    the reduced view the benches ran on agrees with the unreduced one (a
+    sign-off without that comparison fails); when the signed-off view is
+    the merged one, it agrees with full RC; and
     where the view was extracted again by the reference runner (the main
     job), the two netlists are the same.  With full RC signed off, the
     merged comparison is a measurement of whether the merged view may
@@ -84,8 +86,10 @@ def verdict(res: dict) -> bool:
     pc = res.get("pex_compare")
     relied_on = pc is not None and res["pex"].get("mode") == "merged"
     ref = res.get("pex_reference")
+    red = res.get("reduction_compare")
     return bool(res["drc"]["pass"] and res["lvs"]["match"] and res["guard_ring"]["pass"]
                 and res["estimate_check"]["pass"] and res["mim_check"]["pass"] and res["post_check"]["pass"]
+                and red is not None and red["pass"]
                 and (pc["pass"] if relied_on else True) and (ref["same"] if ref is not None else True))
 
 
@@ -107,11 +111,44 @@ def pex_compare(sz: dict, out: Path, views: dict) -> dict:
     jobs = [(m, c) for m in ("merged", "RC") for c in conds]
     with ThreadPoolExecutor(min(env.jobs(), len(jobs))) as ex:
         got = list(ex.map(lambda j: benches.run_condition(
-            sz, out / j[0].lower(), j[1], with_p1db=False, with_iip3=False, netlist_file=views[j[0]]["netlist"],
+            sz, out / j[0].lower(), j[1], with_p1db=False, with_iip3=False, netlist_file=views[j[0]]["netlist_full"],
             op_devices=(views[j[0]]["m1_finger"], views[j[0]]["m2_finger"])), jobs))
     r = {(m, c["name"]): g for (m, c), g in zip(jobs, got)}
     per = {c["name"]: postlayout.compare_views(r[("merged", c["name"])], r[("RC", c["name"])]) for c in conds}
     return {"conditions": per, "pass": all(v["pass"] for v in per.values())}
+
+
+def reduction_compare(sz: dict, out: Path, pex: dict, conds: list, with_iip3: bool) -> dict:
+    """The reduced view the post-layout benches run on (orla/reduce.py)
+    held against the unreduced one: op, band S-parameters and NF, and the
+    stability sweep to 40 GHz at each of `conds` (gates pex_merged_*, the
+    same as for the merged view: lna/postlayout.py compare_views), the worst
+    |difference| of |S| in dB over 0.1-40 GHz (reported), and with
+    with_iip3 the two-tone IIP3 at tt (gate pex_reduced_iip3_db).
+    Returns {"conditions": {name: {"rows", "wide_db", "pass"}},
+    "reduction": the reduction's statistics, "pass"}."""
+    views = {"reduced": pex["netlist"], "full": pex["netlist_full"]}
+    ops = (pex["m1_finger"], pex["m2_finger"])
+    jobs = [(v, c) for v in views for c in conds]
+    with ThreadPoolExecutor(min(env.jobs(), len(jobs))) as ex:
+        got = list(ex.map(lambda j: benches.run_condition(
+            sz, out / j[0], j[1], with_p1db=False, with_iip3=with_iip3 and j[1]["name"] == "tt",
+            netlist_file=views[j[0]], op_devices=ops, iip3_levels=POST_IIP3_LEVELS, stab_f=benches.STAB_F_40),
+            jobs))
+    r = {(v, c["name"]): g for (v, c), g in zip(jobs, got)}
+    per = {}
+    for c in conds:
+        a, b = r[("reduced", c["name"])], r[("full", c["name"])]
+        cmp = postlayout.compare_views(a, b, names=("reduced", "full"))
+        if "iip3" in a["figures"]:
+            g = gate("pex_reduced_iip3_db")
+            d = abs(a["figures"]["iip3"] - b["figures"]["iip3"])
+            cmp["rows"].append({"figure": "iip3", "reduced": a["figures"]["iip3"], "full": b["figures"]["iip3"],
+                                "diff": d, "unit": g.unit, "gate": "pex_reduced_iip3_db", "rule": g.text(),
+                                "pass": bool(g.passes(d))})
+        per[c["name"]] = {"rows": cmp["rows"], "wide_db": postlayout.wide_difference_db(a, b),
+                          "pass": all(x["pass"] for x in cmp["rows"])}
+    return {"conditions": per, "reduction": pex["reduction"], "pass": all(v["pass"] for v in per.values())}
 
 
 def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, compare_rc: bool = False,
@@ -155,7 +192,7 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, c
     t["layout checks"] = time.time() - t0
     t0 = time.time()
     kpex = signoff.setup_kpex_venv()
-    bg = ThreadPoolExecutor(2)          # the second view's and the reference extraction beside the rest
+    bg = ThreadPoolExecutor(3)          # the second view's and the reference extraction, the reduction's check
     lvs_cdl = Path(res["lvs"]["cdl"])
     core = postlayout.core_files(sz, lvs_cdl, out / "pex")
     other = modes[1] if compare_rc else None
@@ -173,6 +210,10 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, c
                              "hint": "" if not bad else
                              f"copy {out / 'pex/layout_parasitics.json'} to lna/ and re-run the main job"}
     t["extraction"] = time.time() - t0
+    # the reduced view against the unreduced one, beside the benches: at tt
+    # (CI), at the compared conditions with the two-tone at tt (main job)
+    red_job = bg.submit(reduction_compare, sz, out / "reduction", pex,
+                        compare_conditions() if compare_rc else [conditions.named("tt")], compare_rc)
     t0 = time.time()
     ops = (pex["m1_finger"], pex["m2_finger"])
     conds = [conditions.named(c) for c in corners]
@@ -200,6 +241,9 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, c
     c_mim = res["pex"]["net_caps_ff"].get("RFOUT-nd")
     res["mim_check"] = {"extracted_ff": c_mim, "drawn_ff": sz["cout"]["c_ff"], "rule": gate("mim_extracted_once").text(),
                         "pass": gate("mim_extracted_once").passes(c_mim, sz["cout"]["c_ff"])}
+    t0 = time.time()
+    res["reduction_compare"] = red_job.result()
+    t["reduced vs unreduced view (waited for)"] = time.time() - t0
     if other_job:
         t0 = time.time()
         views = {modes[0]: pex, other: other_job.result()}
@@ -238,6 +282,24 @@ def compare_table(pc: dict) -> str:
     return "\n".join(out)
 
 
+def reduction_table(rc: dict) -> str:
+    """The reduced-vs-unreduced comparison as a Markdown table."""
+    st = rc["reduction"]
+    out = [f"reduced view (TICER tau = {st['tau_s'] * 1e12:g} ps, at most {st['max_degree']} resistors per "
+           f"eliminated node: {st['before']['nodes']} -> {st['after']['nodes']} nodes, {st['before']['r']} -> "
+           f"{st['after']['r']} R, {st['before']['c']} -> {st['after']['c']} C) vs unreduced: "
+           f"{'agree' if rc['pass'] else 'DISAGREE'}", "",
+           "| condition | figure | reduced | unreduced | difference | gate | pass |", "|---|---|---|---|---|---|---|"]
+    for name, c in rc["conditions"].items():
+        for r in c["rows"]:
+            out.append(f"| {name} | {r['figure']} | {r['reduced']:.4g} | {r['full']:.4g} | {r['diff']:.3g} | "
+                       f"{r['rule']} | {'yes' if r['pass'] else 'NO'} |")
+        w = c["wide_db"]
+        out.append(f"| {name} | worst abs. difference of S11/S21/S12/S22 in dB, 0.1-{w['f_max_ghz']:g} GHz | | | "
+                   f"{w['s11']:.3g}/{w['s21']:.3g}/{w['s12']:.3g}/{w['s22']:.3g} | reported | |")
+    return "\n".join(out)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--sizes", default=str(HERE / "sizes.json"))
@@ -269,6 +331,7 @@ def main(argv=None):
         print(f"extraction: {pr['view_runner']} runner {pr['view_kpex_s']} s, {pr['runner']} runner "
               f"{pr['kpex_s']} s: " + ("the same netlist" if pr["same"] else
                                        "DIFFERENT netlists: " + "; ".join(pr["diff"])))
+    print(reduction_table(r["reduction_compare"]))
     if "pex_compare" in r:
         print(compare_table(r["pex_compare"]))
     print("\n| sign-off stage | seconds |\n|---|---|")

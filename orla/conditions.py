@@ -126,6 +126,13 @@ def _check(path: Path) -> dict:
         modes = modes if isinstance(modes, list) else [modes]
         if not modes or any(m not in VIEW_RUNS for m in modes) or len(set(modes)) != len(modes):
             _bad(path, f"extraction.lna_mode.{job} must be distinct modes of {tuple(VIEW_RUNS)}, not {lm[job]!r}")
+    rd = ex.get("reduction")
+    if not isinstance(rd, dict) or rd.get("method") != "ticer" or isinstance(rd.get("tau_ps"), bool) \
+            or not isinstance(rd.get("tau_ps"), (int, float)) or not 0 < rd["tau_ps"] < 10 \
+            or isinstance(rd.get("max_degree"), bool) or not isinstance(rd.get("max_degree"), int) \
+            or rd["max_degree"] < 1:
+        _bad(path, "extraction.reduction must state method: ticer, tau_ps (0 < tau < 10 ps) and max_degree "
+                   f"(an integer >= 1), not {rd!r}")
     si = doc.get("serial_interface")
     need = ("clock_period_ns", "edge_ns", "data_setup_ns", "data_hold_ns", "settle_cycles", "reset_cycles")
     if not isinstance(si, dict) or any(not isinstance(si.get(k), (int, float)) for k in need):
@@ -192,6 +199,13 @@ def pex_reference(doc=None) -> dict:
 def pex_threads(doc=None) -> int:
     """Threads of one kpex run (extraction.threads)."""
     return int((doc or load())["extraction"]["threads"])
+
+
+def pex_reduction(doc=None) -> dict:
+    """The TICER reduction of every post-layout view (extraction.reduction,
+    orla/reduce.py): {"tau_s", "max_degree"}."""
+    r = (doc or load())["extraction"]["reduction"]
+    return {"tau_s": float(r["tau_ps"]) * 1e-12, "max_degree": int(r["max_degree"])}
 
 
 def pex_modes(block: str, job: str, doc=None) -> list[str]:

@@ -6,8 +6,9 @@ stops with a message that names what is missing.
 Every simulator and sign-off process (ngspice, xschem, KLayout DRC/LVS,
 kpex, Verilator, Icarus) is started by `run_tool()`:
   * with `tool_env()`: the IHP kit forced, and one thread per run forced
-    (OMP_NUM_THREADS=1 whatever the caller inherited: the kit's OSDI models
-    are OpenMP code, and two runs sharing two cores otherwise spin);
+    (OMP_NUM_THREADS=1 and OMP_THREAD_LIMIT=1 whatever the caller inherited:
+    the kit's OSDI models and ngspice are OpenMP code, and two runs sharing
+    two cores otherwise spin, one run's two threads trade every load);
   * inside one of `slots()` machine-wide slots (`slot()`: a lock file per
     slot in one folder of the system's temporary directory, so pytest, the
     background sign-off, the main job and a second clone all count against
@@ -78,6 +79,12 @@ def tool_env() -> dict:
     e["OMP_NUM_THREADS"] = n
     e["OPENBLAS_NUM_THREADS"] = n                # numpy inside kpex's Python
     e["OMP_WAIT_POLICY"] = "passive"             # idle OpenMP threads must not spin on shared cores
+    # ngspice asks OpenMP for a team of its own size whatever OMP_NUM_THREADS
+    # says: without a thread limit every run starts a second thread, and the
+    # two hand each device load to each other through futexes (a two-tone of
+    # the LNA's schematic: 120k context switches, 2.0 s; with the limit none,
+    # 0.57 s, the same waveform bit for bit; measured here on one core)
+    e["OMP_THREAD_LIMIT"] = n
     return e
 
 

@@ -190,7 +190,9 @@ def summary(res: dict) -> str:
              f"Slt {sum(bl['drc']['slit'].values())}); LVS {'match' if bl['lvs']['match'] else 'NO MATCH'}"
              + ("" if bl["lvs"]["match"] else "\n  " + "\n  ".join(bl["lvs"]["details"][:15])),
              f"extraction (rest): {po['pex']['n_r']} R, {po['pex']['n_c']} C, {po['pex']['fingers']} switch "
-             f"fingers rewritten, {po['pex']['register_mos_removed']} register transistors held by their outputs", "",
+             f"fingers rewritten, {po['pex']['register_mos_removed']} register transistors held by their outputs; "
+             f"nodes without capacitance eliminated exactly: {po['pex']['reduction']['before']['nodes']} -> "
+             f"{po['pex']['reduction']['after']['nodes']} nodes", "",
              table(po["bench"]), ""]
     for n, r in po["bench"]["check"]["rows"].items():
         lines.append(f"{n}: worst {r['worst']:.3f} at {r['worst_at']}, limit {r['limit']} -> "

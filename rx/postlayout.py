@@ -24,7 +24,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from orla import conditions, signoff
+from orla import conditions, reduce, signoff
 from orla.pex import extract_view, sanitize
 from rx import layout, schematic
 
@@ -114,6 +114,12 @@ def extract_rest(lna_sz: dict, att_sz: dict, rx_lvs: Path, out: Path, kpex: Path
     if missing:
         raise signoff.SignoffError(f"extracted {REST} lacks ports {missing} (ports {ports})")
     text, n_reg = without_register(text)
+    full = out / f"{REST}_postlayout_full.spice"
+    full.write_text(text)
+    # the merged view's resistor networks carry their capacitance at the nets'
+    # labels only: the nodes without capacitance are eliminated exactly
+    # (orla/reduce.py with tau = 0), which the benches' KLU solves faster
+    text, red = reduce.ticer(text, REST, 0.0, conditions.pex_reduction()["max_degree"])
     net = out / f"{REST}_postlayout.spice"
     net.write_text(text)
     # the C-only view alone: the register's serial-write transient runs on it
@@ -121,7 +127,8 @@ def extract_rest(lna_sz: dict, att_sz: dict, rx_lvs: Path, out: Path, kpex: Path
     text_c, _ = switches_as_drawn(text_c, att_sz)
     net_c = out / f"{REST}_c.spice"
     net_c.write_text(text_c)
-    return {"netlist": net, "ports": ports, "netlist_c": net_c, "ports_c": ports_c, "fingers": n_fix,
+    return {"netlist": net, "netlist_full": full, "reduction": red, "ports": ports, "netlist_c": net_c,
+            "ports_c": ports_c, "fingers": n_fix,
             "register_mos_removed": n_reg,
-            "n_c": len(re.findall(r"^C", text, re.M)), "n_r": len(re.findall(r"^R", text, re.M)),
+            "n_c": len(re.findall(r"^C", full.read_text(), re.M)), "n_r": len(re.findall(r"^R", full.read_text(), re.M)),
             "n_mos": len(re.findall(r"^X\S+ .* sg13_lv_[np]mos", text_c, re.M))}

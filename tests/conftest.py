@@ -1,5 +1,6 @@
 import os
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -83,7 +84,8 @@ def lna_signoff():
     r = json.loads((wd / "s" / "signoff.json").read_text())
     for k, v in r["timing_s"].items():
         TIMES.append((f"sign-off: {k}", v))
-    TIMES.append(("sign-off: total (started at session start)", time.time() - _LNA_SIGNOFF["t0"]))
+    _LNA_SIGNOFF["total"] = time.time() - _LNA_SIGNOFF["t0"]
+    TIMES.append(("sign-off: total (started at session start)", _LNA_SIGNOFF["total"]))
     return {"rc": rc, "r": r, "wd": wd, "dir": wd / "s"}
 
 
@@ -97,3 +99,16 @@ def pytest_terminal_summary(terminalreporter):
     tr.section("bench timings (s)")
     for name, sec in sorted(TIMES, key=lambda x: -x[1]):
         tr.write_line(f"{sec:9.1f}  {name}")
+    # the suite's critical path: the LNA sign-off, started in the background
+    # at session start, then rx_in's post-layout benches on its view (the
+    # only step that waits for it); everything else shares the cores beside it
+    tr.section("critical path (s)")
+    so = _LNA_SIGNOFF.get("total")
+    rx = [sec for name, sec in TIMES if name == "rx_in post: post-layout benches"]
+    if so is None or not rx:
+        tr.write_line("not measured: " + ("the LNA sign-off did not run" if so is None else
+                                           "rx_in's post-layout benches did not run"))
+        return
+    tr.write_line(f"{so:9.1f}  LNA sign-off, session start to its end")
+    tr.write_line(f"{rx[0]:9.1f}  rx_in post-layout benches, on its view")
+    tr.write_line(f"{so + rx[0]:9.1f}  critical path (the session: {time.time() - _LNA_SIGNOFF['t0']:.1f})")

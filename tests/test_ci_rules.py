@@ -87,8 +87,10 @@ def test_a_deck_setting_its_own_limit_is_refused(tmp_path):
 def test_one_thread_per_run_is_forced(monkeypatch, tmp_path):
     monkeypatch.setenv("OMP_NUM_THREADS", "8")           # an inherited value must not win
     monkeypatch.setenv("OMP_WAIT_POLICY", "active")
-    p = env.run_tool(["sh", "-c", "echo $OMP_NUM_THREADS $OPENBLAS_NUM_THREADS $OMP_WAIT_POLICY"], tmp_path)
-    assert p.stdout.split() == ["1", "1", "passive"]
+    monkeypatch.setenv("OMP_THREAD_LIMIT", "8")
+    p = env.run_tool(["sh", "-c", "echo $OMP_NUM_THREADS $OPENBLAS_NUM_THREADS $OMP_WAIT_POLICY $OMP_THREAD_LIMIT"],
+                     tmp_path)
+    assert p.stdout.split() == ["1", "1", "passive", "1"]
 
 
 def test_slots_are_sized_from_the_cores():

@@ -321,7 +321,8 @@ def test_merged_vs_rc_tolerances(figure):
 def test_merged_vs_rc_enters_the_signoff_verdict():
     from lna import signoff_flow as sf
     ok = {"drc": {"pass": True}, "lvs": {"match": True}, "guard_ring": {"pass": True},
-          "estimate_check": {"pass": True}, "mim_check": {"pass": True}, "post_check": {"pass": True}}
+          "estimate_check": {"pass": True}, "mim_check": {"pass": True}, "post_check": {"pass": True},
+          "reduction_compare": {"pass": True}}
     merged, rc = {"pex": {"mode": "merged"}}, {"pex": {"mode": "RC"}}
     assert sf.verdict({**ok, **merged}) and sf.verdict({**ok, **rc})  # not run: not part of the verdict
     assert sf.verdict({**ok, **merged, "pex_compare": {"pass": True}})
@@ -338,7 +339,21 @@ def test_reference_extraction_enters_the_signoff_verdict():
     from lna import signoff_flow as sf
     ok = {"drc": {"pass": True}, "lvs": {"match": True}, "guard_ring": {"pass": True},
           "estimate_check": {"pass": True}, "mim_check": {"pass": True}, "post_check": {"pass": True},
-          "pex": {"mode": "RC"}}
+          "pex": {"mode": "RC"}, "reduction_compare": {"pass": True}}
     assert sf.verdict({**ok, "pex_reference": {"same": True, "diff": []}})
     assert not sf.verdict({**ok, "pex_reference": {"same": False, "diff": ["line 9: 'C1 a b 1f' / 'C1 a b 2f'"]}})
     assert not sf.verdict({**ok, "post_check": {"pass": False}, "pex_reference": {"same": True, "diff": []}})
+
+
+def test_reduction_check_enters_the_signoff_verdict():
+    """The benches run on the reduced view: a sign-off whose reduced view
+    disagrees with the unreduced one, or that has no such comparison, fails
+    whatever else passes."""
+    from lna import signoff_flow as sf
+    ok = {"drc": {"pass": True}, "lvs": {"match": True}, "guard_ring": {"pass": True},
+          "estimate_check": {"pass": True}, "mim_check": {"pass": True}, "post_check": {"pass": True},
+          "pex": {"mode": "RC"}}
+    assert sf.verdict({**ok, "reduction_compare": {"pass": True}})
+    assert not sf.verdict({**ok, "reduction_compare": {"pass": False}})
+    assert not sf.verdict(ok)                                               # not run: fails
+    assert not sf.verdict({**ok, "post_check": {"pass": False}, "reduction_compare": {"pass": True}})

@@ -202,3 +202,26 @@ def test_drc_catches_spacing_cut(tmp_path):
     TIMES.append(("planted fault spacing: DRC", time.time() - t0))
     assert d["main"].get("TM1.b", 0) >= 1, d["main"]
     assert d["pass"] is False
+
+
+def test_benches_ran_on_the_reduced_view_and_it_agrees(signoff):
+    """Every post-layout deck of the sign-off includes the reduced view
+    (orla/reduce.py), which states the conditions file's reduction; the
+    reduced view agrees with the unreduced one at tt within the gates, with
+    its stability sweep past 40 GHz, and that comparison is in the verdict."""
+    from orla import conditions, reduce
+    d, r = signoff["dir"], signoff["r"]
+    view = Path(r["pex"]["netlist"])
+    assert reduce.stated(view.read_text()) == conditions.pex_reduction()
+    assert reduce.stated(Path(r["pex"]["netlist_full"]).read_text()) is None
+    decks = [p for p in [*(d / "post").rglob("*.cir"), *(d / "post_mc").rglob("*.cir")]
+             if "schematic_op" not in p.parts]                  # the schematic's reference ops
+    assert len(decks) >= 3 * 3 + 8
+    for p in decks:
+        inc = [l for l in p.read_text().splitlines() if "lna_postlayout" in l]
+        assert inc == [f".include {view}"], (p, inc)
+    rc = r["reduction_compare"]
+    assert list(rc["conditions"]) == ["tt"] and rc["pass"]
+    assert rc["conditions"]["tt"]["wide_db"]["f_max_ghz"] >= 40
+    assert rc["reduction"]["after"]["nodes"] < rc["reduction"]["before"]["nodes"]
+    assert not sf.verdict(dict(r, reduction_compare=dict(rc, **{"pass": False})))

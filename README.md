@@ -85,10 +85,14 @@ corner, temperature, supply, seed or band must fail it.
   limit.
 * **One thread per run, one cap per machine.**  Every tool process
   (ngspice, xschem, KLayout DRC/LVS, kpex, Verilator, Icarus) is started by
-  `orla.env.run_tool`: `OMP_NUM_THREADS=1` (and OpenBLAS's) and
-  `OMP_WAIT_POLICY=passive` forced over any inherited value (the kit's OSDI
-  models are OpenMP code: two runs sharing two cores otherwise spin, 2-14 s
-  instead of 0.25 s per chain run), inside one of min(cores, 4)
+  `orla.env.run_tool`: `OMP_NUM_THREADS=1` (and OpenBLAS's),
+  `OMP_WAIT_POLICY=passive` and `OMP_THREAD_LIMIT=1` forced over any
+  inherited value (the kit's OSDI models are OpenMP code: two runs sharing
+  two cores otherwise spin, 2-14 s instead of 0.25 s per chain run; and
+  ngspice starts a second OpenMP thread per run whatever OMP_NUM_THREADS
+  says, unless the thread limit stops it: the schematic's two-tone then took
+  about twice its time, the two threads handing every load over by futex,
+  120k context switches a run, with the same waveform bit for bit), inside one of min(cores, 4)
   machine-wide slots (flock'ed files in one folder of the system's
   temporary directory, shared by pytest, the background sign-off, the main
   job and any other clone; 8 concurrent runs on an 8-core machine here ran
@@ -271,7 +275,32 @@ corner, temperature, supply, seed or band must fail it.
   `build/lna/signoff/pex/layout_parasitics.json` into `lna/` and re-run.
 * **Two-tone post-layout** at -40/-30 dBm: at -50 dBm the extracted view's
   IM3 sits on the transient's numerical floor; two-tone transients of the
-  extracted netlist (~10k nodes) use ngspice's KLU solver.
+  extracted netlist use ngspice's KLU solver.  The S-parameter runs keep
+  ngspice's default solver: with KLU the sp analysis's noise came out wrong
+  on the extracted view (NF 1.49 dB and NF_min 0.07 dB at tt where the
+  default solver gives 2.03 and 1.73 dB), measured here.
+* **Reduced post-layout views.**  kpex's full RC view of the LNA core has
+  5946 nodes, 9714 R and 22794 C (median 4 aF, on milliohm via and strap
+  segments).  Every post-layout bench runs on it reduced by TICER
+  (`orla/reduce.py`, `orla/conditions.yaml` extraction.reduction: nodes with
+  a time constant of at most 0.1 ps and at most 5 resistors eliminated by
+  the star-mesh transform, exact at DC, the capacitance between nets
+  conserved): 1996 nodes, 6206 R, 20704 C.  The sign-off holds the reduced
+  view against the unreduced one (gates `pex_merged_*` and
+  `pex_reduced_iip3_db`): at tt in CI, at tt and the slow hot extreme with
+  the two-tone at tt in the main job (`lna/datasheet.md`), the stability
+  sweep to 40 GHz.  The rest of rx_in (a merged view, capacitance at the
+  nets' labels) loses only its nodes without capacitance (tau = 0: Gaussian
+  elimination of resistor-only nodes, exact at every frequency).
+  One run each on its own core of this 8-core machine, `ngspice -b` on the
+  sign-off's decks (tt, the LNA core as laid out at 1bf59d8, whose layout
+  this commit keeps), 2026-12-17:
+
+  | run | unreduced, s | reduced, s |
+  |---|---|---|
+  | op + band sp with noise (21 points) | 31.5 | 6.7 |
+  | op + sp 0.1-20 GHz (47 points) | 29.5 | 6.6 |
+  | two-tone, 15 ns, KLU | 248 | 129 |
 * **Area** is the bounding box of every device except the spirals (guard
   rings included), measured on the GDS.
 * **Register cells.**  The register is laid out from the kit's sg13g2
