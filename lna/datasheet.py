@@ -294,7 +294,8 @@ def signoff_md(so: dict, post: dict, res: dict) -> str:
         a("Every post-layout bench above runs on the extracted view reduced by TICER (`orla/reduce.py`, "
           "parameters from `orla/conditions.yaml` extraction.reduction): nodes whose time constant is at most "
           "tau are eliminated by the star-mesh transform (exact at DC, the capacitance between nets "
-          "conserved).  The sign-off holds it against the unreduced view (0.1-40 GHz sweep):\n")
+          "conserved).  The sign-off holds it against the unreduced view (stability sweep 0.1-44.7 GHz, past "
+          "40 GHz):\n")
         a(reduction_table(rc))
         a("")
     pr = so.get("pex_reference")

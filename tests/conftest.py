@@ -42,8 +42,8 @@ def _start_lna_signoff(request, tmp_path_factory):
     """Start the LNA's sign-off flow (layout, DRC, LVS, RC extraction,
     post-layout benches, CI's Monte Carlo count) at the start of the session, in the
     background, when a collected test needs it: it is the suite's longest
-    chain (36 min on a 2-core runner at 064a04b: extraction 2.5 min,
-    post-layout corners 20 min), and the other tests share the cores with it
+    chain (19 min on a 2-core runner at 963e427: extraction 2.8 min,
+    post-layout corners 8.6 min), and the other tests share the cores with it
     meanwhile.  It writes into this session's own
     folder (pytest's numbered temporary folder), and its tool runs share the
     machine-wide slots with the tests' (orla/env.py)."""

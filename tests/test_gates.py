@@ -357,3 +357,27 @@ def test_reduction_check_enters_the_signoff_verdict():
     assert not sf.verdict({**ok, "reduction_compare": {"pass": False}})
     assert not sf.verdict(ok)                                               # not run: fails
     assert not sf.verdict({**ok, "post_check": {"pass": False}, "reduction_compare": {"pass": True}})
+
+
+def _wide(db_s21, f=(0.1, 5.0, 44.7)):
+    """A bench result's wide sweep: |S21| in dB per point, the rest 0.1."""
+    amp = lambda d: [[10 ** (x / 20), 0.0] for x in d]
+    return {"wide": {"f_ghz": list(f), "s11": amp([-20.0] * len(f)), "s21": amp(db_s21),
+                     "s12": amp([-30.0] * len(f)), "s22": amp([-15.0] * len(f))}}
+
+
+def test_wide_difference_is_the_worst_point_in_either_order():
+    """lna/postlayout.py wide_difference_db (the reduced view's reported
+    error to 40 GHz): the greatest |difference| over the sweep, whichever
+    view comes first and wherever it sits; different sweeps or a NaN are
+    errors."""
+    from lna import postlayout
+    a, b = _wide([13.0, 13.0, 2.0]), _wide([13.1, 12.7, 2.0])
+    for x, y in ((a, b), (b, a)):
+        d = postlayout.wide_difference_db(x, y)
+        assert d["s21"] == pytest.approx(0.3, abs=1e-9) and d["s11"] == pytest.approx(0.0, abs=1e-12)
+        assert d["f_max_ghz"] == pytest.approx(44.7)
+    with pytest.raises(Exception, match="different frequencies"):
+        postlayout.wide_difference_db(a, _wide([13.0, 13.0, 2.0], f=(0.1, 5.0, 40.0)))
+    with pytest.raises(Exception, match="not a number"):
+        postlayout.wide_difference_db(a, _wide([13.0, float("nan"), 2.0]))

@@ -30,14 +30,22 @@ make test    # the tests (CI runs this through .ci/run): CI's conditions (the br
              # register cells/layout, rx_in DRC/LVS/extraction/post-layout
 ```
 
-`make test` took 46 min on 2 cores here (374 tests, 2758 s; `.ci/run` 2788 s in all, on a
-clean clone of 064a04b beside `../shared`, pinned to 2 cores with `taskset -c 0,1`, `HOME`
-empty, `PYENV_ROOT` unset, 2026-12-17).  The LNA sign-off runs in the background from the start and is
-the critical path (2179 s on 2 cores: extraction 154 s, post-layout corners 1197 s,
-post-layout Monte Carlo 164 s); rx_in builds its register, its block and the rest's
-extraction beside it and then runs its post-layout benches on the LNA's view (620 s in all).
-The suite ends with a table of the bench timings, the slowest tests and the UNMET list;
-`.ci/run` then prints its time per stage.
+`make all` took 32.8 min on 4 cores here (a clean clone of 963e427, `taskset -c 4-7`, `HOME`
+empty, 2026-12-17; 44.0 min at 1bf59d8, the same way).  It ends with its time per flow
+(that run: lna.flow 1524 s, of it the schematic benches over the 405 conditions and the
+Monte Carlo beside the sign-off 1498 s; atten.flow 136 s; rx.flow 279 s; the conformance
+check 3 s); every flow prints its own stages.
+
+`make test` took 25.5 min on 2 cores here (400 tests, 1531 s; `.ci/run` 1561 s in all, on a clean
+clone of 963e427 beside `../shared`, `taskset -c 0,1`, `HOME` empty, `PYENV_ROOT` unset,
+2026-12-17, beside a main job on four other cores; three tests failed there: they hold the
+committed post-layout figures and Touchstone files, which the next commit published from that
+commit's main job; at 1bf59d8 the same way, with each tool run's CPU time logged: 33.7 min,
+381 tests, 1996 s).  The LNA sign-off runs in the background from the start and is
+the critical path; rx_in builds its register, its block and the rest's extraction beside it
+and then runs its post-layout benches on the LNA's view.  The suite ends with a table of
+the bench timings, its critical path (the sign-off, then rx_in's post-layout benches), the
+slowest tests and the UNMET list; `.ci/run` then prints its time per stage.
 
 The datasheets are `lna/datasheet.md`, `atten/datasheet.md` and `rx/datasheet.md` (the whole
 receive input, post-layout); the milestone-1 sizing report is `lna/milestone1_report.md`.
@@ -250,6 +258,13 @@ corner, temperature, supply, seed or band must fail it.
   | kpex's own entry point | 949 | reference |
   | `orla/kpex_fast.py`, one distribution only | 392 | identical but for kpex's date line |
   | `orla/kpex_fast.py` | 96 | identical but for kpex's date line |
+
+  Again alone on one core (`taskset -c 1`), the same command through
+  `orla.signoff.run_pex(..., runner="fast")` on the core GDS and CDL of the
+  sign-off at 1bf59d8 (the layout 963e427 keeps), 2026-12-17: 91 s wall,
+  89.6 s CPU.  The main job's sign-off at 963e427 (4 cores, beside its
+  benches) took 111 s fast and 880 s from kpex's own entry point, the same
+  netlist (`lna/datasheet.md`).
 
   Every kpex run starts through it (`orla/conditions.yaml` extraction.runner,
   recorded in `kpex_cmd.json` and read by the conformance check).  The main

@@ -118,7 +118,7 @@ One ngspice transient (tt): the serial register `atten/rtl/atten_reg.v` (Verilat
 | 3 | 3 | 165.0 | 205.0-213.0 | -5.269 | -5.279 | +0.009 | 18.033 | 18.028 | +0.006 | 18 | yes |
 | 4 | 0 | 215.0 | 230.0-238.0 | 12.763 | 12.749 | +0.014 | 0.001 | 0.000 | +0.001 | 0 | yes |
 
-Co-simulation result: **PASS**; largest |gain diff| 0.015 dB, largest |half-window gain difference| (settling) 0.0012 dB; transient 240 ns simulated in 109 s.
+Co-simulation result: **PASS**; largest |gain diff| 0.015 dB, largest |half-window gain difference| (settling) 0.0012 dB; transient 240 ns simulated in 28 s.
 
 ![co-simulation trace](figures/atten_cosim_trace.png)
 

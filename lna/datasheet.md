@@ -118,9 +118,9 @@ Touchstone files (0.1–20 GHz, schematic): `lna/s2p/lna_tt.s2p`, `lna_ff.s2p`, 
 
 | bench | seconds |
 |---|---|
-| conditions | 588.4 |
-| p1db | 48.5 |
-| monte_carlo | 1521.4 |
+| conditions | 997.7 |
+| p1db | 18.4 |
+| monte_carlo | 480.7 |
 
 ## Layout and sign-off
 
@@ -164,17 +164,17 @@ Schematic (with the estimate) vs post-layout (worst in band):
 | corner | view | s11 | gain | nf | s12 | s22 | iip3 | supply_current | rollett_k_min |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | schematic | -20.20 | 13.70 | 1.88 | -33.84 | -18.27 | 1.23 | 4.24 | 4.96 |
-| tt | post-layout | -21.36 | 13.06 | 2.03 | -33.82 | -17.64 | 0.32 | 4.24 | 5.36 |
+| tt | post-layout | -21.34 | 13.08 | 2.03 | -33.80 | -17.67 | 0.30 | 4.24 | 5.33 |
 | ff | schematic | -20.27 | 13.54 | 1.87 | -33.79 | -11.82 | -0.06 | 4.44 | 5.00 |
-| ff | post-layout | -21.18 | 12.96 | 2.02 | -33.73 | -16.24 | -0.28 | 4.43 | 5.33 |
+| ff | post-layout | -21.15 | 12.99 | 2.02 | -33.70 | -16.36 | -0.30 | 4.43 | 5.31 |
 | ss | schematic | -19.46 | 13.91 | 1.87 | -34.60 | -16.74 | 0.16 | 4.07 | 4.32 |
-| ss | post-layout | -19.44 | 13.34 | 2.03 | -34.44 | -18.62 | -0.78 | 4.07 | 5.52 |
+| ss | post-layout | -19.43 | 13.37 | 2.03 | -34.41 | -18.60 | -0.79 | 4.07 | 5.50 |
 
 ### Faster extraction: R-only + C-only merged, against full RC
 
 kpex's RC mode distributes every net's capacitance over its resistor network's nodes (Python, single-threaded: the slow part).  Its R-only and C-only runs, merged with each net's capacitance lumped at the node carrying the net's name (`orla/pex.py`), are an order of magnitude faster and serve the rest of rx_in (0.013 dB from RC on the attenuator).  On this block they are compared every main-job run at tt and at the slow extreme:
 
-merged view vs full RC (kpex runs, s: RC 141, R 40, CC 57): DISAGREE
+merged view vs full RC (kpex runs, s: RC 111, R 38, CC 51): DISAGREE
 
 | condition | figure | merged | RC | difference | gate | pass |
 |---|---|---|---|---|---|---|
@@ -200,32 +200,63 @@ merged view vs full RC (kpex runs, s: RC 141, R 40, CC 57): DISAGREE
 The signed-off view is full RC: the merged view does not agree (series resistance of the MIM plates and leads and the distribution along the 72-finger drain wiring are lost by lumping).
 
 
+### Reduced view, against the unreduced one
+
+Every post-layout bench above runs on the extracted view reduced by TICER (`orla/reduce.py`, parameters from `orla/conditions.yaml` extraction.reduction): nodes whose time constant is at most tau are eliminated by the star-mesh transform (exact at DC, the capacitance between nets conserved).  The sign-off holds it against the unreduced view (stability sweep 0.1-44.7 GHz, past 40 GHz):
+
+reduced view (TICER tau = 0.1 ps, at most 5 resistors per eliminated node: 5946 -> 1996 nodes, 9714 -> 6206 R, 22794 -> 20704 C) vs unreduced: agree
+
+| condition | figure | reduced | unreduced | difference | gate | pass |
+|---|---|---|---|---|---|---|
+| tt | s11 | -21.34 | -21.36 | 0.0448 | <= 0.5 dB | yes |
+| tt | s21 | 13.08 | 13.06 | 0.0291 | <= 0.1 dB | yes |
+| tt | s12 | -33.8 | -33.82 | 0.0293 | <= 0.1 dB | yes |
+| tt | s22 | -17.67 | -17.64 | 0.192 | <= 0.5 dB | yes |
+| tt | nf | 2.03 | 2.033 | 0.00361 | <= 0.05 dB | yes |
+| tt | supply_current | 4.238 | 4.238 | -4.19e-07 | abs(a - b) <= max(1 %) | yes |
+| tt | vds_margin | 0.3624 | 0.3624 | 6.9e-08 | abs(a - b) <= max(0.005 V) | yes |
+| tt | rollett_k_min | 5.335 | 5.359 | -0.00453 | abs(a - b) <= max(2 %) | yes |
+| tt | stability_mu | 1 | 1 | -7.6e-07 | abs(a - b) <= max(2 %) | yes |
+| tt | iip3 | 0.3025 | 0.3155 | 0.0129 | <= 0.1 dB | yes |
+| tt | worst abs. difference of S11/S21/S12/S22 in dB, 0.1-44.6684 GHz | | | 0.00611/0.0305/0.0333/0.0614 | reported | |
+| ss_wcs_wcs_+85C_1.14V | s11 | -18.58 | -18.59 | 0.0369 | <= 0.5 dB | yes |
+| ss_wcs_wcs_+85C_1.14V | s21 | 12.75 | 12.73 | 0.0296 | <= 0.1 dB | yes |
+| ss_wcs_wcs_+85C_1.14V | s12 | -33.37 | -33.4 | 0.0298 | <= 0.1 dB | yes |
+| ss_wcs_wcs_+85C_1.14V | s22 | -18.71 | -18.69 | 0.258 | <= 0.5 dB | yes |
+| ss_wcs_wcs_+85C_1.14V | nf | 2.409 | 2.413 | 0.00411 | <= 0.05 dB | yes |
+| ss_wcs_wcs_+85C_1.14V | supply_current | 4.047 | 4.047 | -4.68e-07 | abs(a - b) <= max(1 %) | yes |
+| ss_wcs_wcs_+85C_1.14V | vds_margin | 0.2814 | 0.2814 | 7.79e-08 | abs(a - b) <= max(0.005 V) | yes |
+| ss_wcs_wcs_+85C_1.14V | rollett_k_min | 5.292 | 5.317 | -0.00463 | abs(a - b) <= max(2 %) | yes |
+| ss_wcs_wcs_+85C_1.14V | stability_mu | 1 | 1 | -7.6e-07 | abs(a - b) <= max(2 %) | yes |
+| ss_wcs_wcs_+85C_1.14V | worst abs. difference of S11/S21/S12/S22 in dB, 0.1-44.6684 GHz | | | 0.00749/0.0304/0.0334/0.0614 | reported | |
+
+
 ### Full RC through orla/kpex_fast.py, against kpex's own entry point
 
 kpex's RC mode distributes the capacitance three times per run and clips each area against every candidate node site; `orla/kpex_fast.py` distributes once and clips with the nearest sites only (the same regions, clipped in another order).  The signed-off view was extracted both ways:
 
 | runner | kpex run, s (one thread) |
 |---|---|
-| fast (the signed-off view) | 141 |
-| kpex (reference) | 977 |
+| fast (the signed-off view) | 111 |
+| kpex (reference) | 880 |
 
 Netlists: the same, line for line, but for kpex's date line.
 
-Run: `python -m lna.signoff_flow --compare-rc` at 1c0b2a9, 4 cores, 2026-12-17 (each kpex run single-threaded, beside the sign-off's other runs).
+Run: `python -m lna.signoff_flow --sizes build/lna/sizes.json --sch build/lna/xschem/lna.sch --out build/lna/signoff --compare-rc` at 963e427, 4 cores, 2026-12-17 (each kpex run single-threaded, beside the sign-off's other runs).
 
 
 Post-layout specification check.  IIP3 post-layout from two tones at -40 and -30 dBm (slope-checked): at -50 dBm the extracted netlist's IM3 sits on the transient's numerical floor.
 
 | row | unit | brief | pass rule | tt | ff | ss | worst | margin | pass |
 |---|---|---|---|---|---|---|---|---|---|
-| s11 | dB | -10 | < -10 dB | -21.36 | -21.18 | -19.44 | -19.44 (ss) | 9.44 | PASS |
-| gain | dB | 12 | >= 12 dB | 13.06 | 12.96 | 13.34 | 12.96 (ff) | 0.96 | PASS |
+| s11 | dB | -10 | < -10 dB | -21.34 | -21.15 | -19.43 | -19.43 (ss) | 9.43 | PASS |
+| gain | dB | 12 | >= 12 dB | 13.08 | 12.99 | 13.37 | 12.99 (ff) | 0.99 | PASS |
 | nf | dB | 3.5 | <= 2.5 dB | 2.03 | 2.02 | 2.03 | 2.03 (tt) | 0.47 | PASS |
-| s12 | dB | -30 | < -30 dB | -33.82 | -33.73 | -34.44 | -33.73 (ff) | 3.73 | PASS |
-| iip3 | dBm | -10 | >= -10 dBm | 0.32 | -0.28 | -0.78 | -0.78 (ss) | 9.22 | PASS |
+| s12 | dB | -30 | < -30 dB | -33.80 | -33.70 | -34.41 | -33.70 (ff) | 3.70 | PASS |
+| iip3 | dBm | -10 | >= -10 dBm | 0.30 | -0.30 | -0.79 | -0.79 (ss) | 9.21 | PASS |
 | supply_current | mA | 5 | <= 5 mA | 4.24 | 4.43 | 4.07 | 4.43 (ff) | 0.57 | PASS |
 | area | mm2 | 0.15 | <= 0.15 mm2 | 0.0716 | 0.0716 | 0.0716 | 0.0716 (tt) | 0.0784 | PASS |
-| rollett_k_min |  | – | > 1 | 5.36 | 5.33 | 5.52 | 5.33 (ff) | 4.33 | PASS |
+| rollett_k_min |  | – | > 1 | 5.33 | 5.31 | 5.50 | 5.31 (ff) | 4.31 | PASS |
 | delta_max |  | – | < 1 | 0.99 | 0.99 | 0.99 | 0.99 (ss) | 0.00673 | PASS |
 | vds_margin | V | – | >= 0.05 V | 0.36 | 0.36 | 0.33 | 0.33 (ss) | 0.28 | PASS |
 
@@ -233,9 +264,9 @@ Monte Carlo (mismatch, tt, n = 20): yield and Cpk per row (Cpk = distance from t
 
 | row | pass rule | mean | σ | worst | yield | Cpk |
 |---|---|---|---|---|---|---|
-| s11 | < -10 dB | -21.299 | 0.372 | -20.864 | 100.0 % | 10.13 |
-| gain | >= 12 dB | 13.041 | 0.166 | 12.855 | 100.0 % | 2.09 |
-| nf | <= 2.5 dB | 2.036 | 0.023 | 2.063 | 100.0 % | 6.69 |
-| s12 | < -30 dB | -33.808 | 0.085 | -33.690 | 100.0 % | 14.94 |
+| s11 | < -10 dB | -21.282 | 0.372 | -20.848 | 100.0 % | 10.12 |
+| gain | >= 12 dB | 13.068 | 0.166 | 12.882 | 100.0 % | 2.14 |
+| nf | <= 2.5 dB | 2.033 | 0.023 | 2.060 | 100.0 % | 6.74 |
+| s12 | < -30 dB | -33.781 | 0.085 | -33.663 | 100.0 % | 14.83 |
 | supply_current | <= 5 mA | 4.222 | 0.170 | 4.516 | 100.0 % | 1.53 |
 | vds_margin | >= 0.05 V | 0.364 | 0.008 | 0.352 | 100.0 % | 13.71 |

@@ -47,10 +47,10 @@ The extracted LNA (its own sign-off's extraction, spirals as lumped models) and 
 
 | setting | nominal dB | step tt | step ff | step ss | worst err | S11 max | S22 max | gain tt 5.15/5.25/5.35 | NF tt | NF ff | NF ss |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 0 | 0.00 | 0.00 | 0.00 | +0.00 | -18.6 | -7.9 | 11.21/11.29/11.25 | 2.08 | 2.06 | 2.07 |
-| 1 | 6 | 6.07 | 6.00 | 6.13 | +0.18 | -18.9 | -10.8 | 5.21/5.22/5.13 | 2.65 | 2.64 | 2.61 |
-| 2 | 12 | 12.05 | 11.97 | 12.11 | +0.11 | -18.5 | -18.4 | -0.83/-0.76/-0.79 | 4.45 | 4.45 | 4.39 |
-| 3 | 18 | 17.99 | 17.82 | 18.10 | -0.24 | -18.8 | -18.6 | -6.72/-6.71/-6.78 | 8.08 | 8.04 | 7.96 |
+| 0 | 0 | 0.00 | 0.00 | 0.00 | +0.00 | -18.6 | -8.0 | 11.24/11.32/11.28 | 2.07 | 2.06 | 2.07 |
+| 1 | 6 | 6.07 | 6.00 | 6.14 | +0.19 | -18.8 | -10.8 | 5.24/5.25/5.16 | 2.64 | 2.64 | 2.61 |
+| 2 | 12 | 12.05 | 11.97 | 12.11 | +0.11 | -18.5 | -18.4 | -0.81/-0.74/-0.77 | 4.43 | 4.43 | 4.37 |
+| 3 | 18 | 18.00 | 17.82 | 18.11 | -0.24 | -18.8 | -18.6 | -6.69/-6.68/-6.75 | 8.06 | 8.02 | 7.94 |
 
 ![post-layout S21, S11, S22, NF](figures/rx_post_band.png)
 
@@ -72,8 +72,8 @@ Control-net levels written by the serial transient (V, sw6_on / sw6_off / sw12_o
 
 | row | pass rule | worst | at | margin | result |
 |---|---|---|---|---|---|
-| step_error | within ±1 dB | -0.241 | ff, setting 3 | 0.759 | PASS |
-| s11 | < -10 dB | -18.496 | ss, setting 2 | 8.496 | PASS |
+| step_error | within ±1 dB | -0.242 | ff, setting 3 | 0.758 | PASS |
+| s11 | < -10 dB | -18.474 | ss, setting 2 | 8.474 | PASS |
 
 ## Layout estimate in the schematic view
 
@@ -81,22 +81,22 @@ The attenuator is trimmed (`atten/sizing.py`) on its schematic with a lumped res
 
 | corner | setting | post-layout step (dB) | schematic + estimate (dB) | difference | limit | result |
 |---|---|---|---|---|---|---|
-| tt | 1 | 6.066 | 5.991 | -0.076 | 0.1 | PASS |
-| tt | 2 | 12.050 | 11.992 | -0.058 | 0.1 | PASS |
-| tt | 3 | 17.990 | 18.025 | +0.035 | 0.1 | PASS |
-| ff | 1 | 5.994 | 5.819 | -0.175 | 0.25 | PASS |
-| ff | 2 | 11.967 | 11.811 | -0.156 | 0.25 | PASS |
+| tt | 1 | 6.063 | 5.991 | -0.072 | 0.1 | PASS |
+| tt | 2 | 12.051 | 11.992 | -0.059 | 0.1 | PASS |
+| tt | 3 | 17.991 | 18.025 | +0.034 | 0.1 | PASS |
+| ff | 1 | 5.999 | 5.819 | -0.180 | 0.25 | PASS |
+| ff | 2 | 11.968 | 11.811 | -0.157 | 0.25 | PASS |
 | ff | 3 | 17.820 | 17.696 | -0.124 | 0.25 | PASS |
-| ss | 1 | 6.121 | 6.154 | +0.032 | 0.25 | PASS |
-| ss | 2 | 12.107 | 12.131 | +0.025 | 0.25 | PASS |
-| ss | 3 | 18.099 | 18.285 | +0.186 | 0.25 | PASS |
+| ss | 1 | 6.132 | 6.154 | +0.022 | 0.25 | PASS |
+| ss | 2 | 12.108 | 12.131 | +0.023 | 0.25 | PASS |
+| ss | 3 | 18.100 | 18.285 | +0.185 | 0.25 | PASS |
 
 The limit is tighter at tt, where the estimate was fitted (three steps, two resistances), than at ff/ss, where a fixed resistor does not follow the switches' corners exactly.
 
 | estimate | committed (ohm) | refit by this run (ohm) |
 |---|---|---|
-| vss_sh6 | 9.645 | 9.226 |
-| vss_sh12 | 4.404 | 4.393 |
+| vss_sh6 | 9.645 | 9.278 |
+| vss_sh12 | 4.404 | 4.381 |
 
 Refit within 10 % or 0.5 ohm of the committed values: yes.  Estimate check: **PASS**.
 
@@ -122,12 +122,12 @@ Run times of this run:
 
 | stage | seconds |
 |---|---|
-| register: gate-level bench | 0.1 |
-| register: drc | 32.8 |
-| register: lvs | 6.6 |
-| block: layout + pictures + netlist | 4.7 |
-| block: drc | 68.2 |
-| block: lvs | 12.9 |
-| post: extraction (rest) | 172.0 |
-| post: post-layout benches | 290.4 |
-| post: layout estimate check + fit | 5.8 |
+| register: gate-level bench | 0.0 |
+| register: drc | 16.4 |
+| register: lvs | 4.5 |
+| block: layout + pictures + netlist | 1.5 |
+| block: drc | 47.4 |
+| block: lvs | 7.0 |
+| post: extraction (rest) | 86.3 |
+| post: post-layout benches | 110.7 |
+| post: layout estimate check + fit | 2.1 |
