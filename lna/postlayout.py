@@ -210,10 +210,11 @@ def extract(sz: dict, lvs_netlist: Path, out: Path, kpex: Path, mode: str | None
     view = pex.extract_view(gds, cdl, "lna", out, kpex, mode, runner)
     text, ports = sanitize(view["text"])
     text, n_fix = as_drawn_fingers(text, sz)
+    whole = text + "\n" + wrapper(sz, ports)
     full = out / "lna_postlayout_full.spice"
-    full.write_text(text + "\n" + wrapper(sz, ports))
+    full.write_text(whole)
     red = conditions.pex_reduction()
-    reduced, stats = reduce.ticer(full.read_text(), "lna_core", red["tau_s"], red["max_degree"])
+    reduced, stats = reduce.ticer(whole, "lna_core", red["tau_s"], red["max_degree"])
     net = out / "lna_postlayout.spice"
     net.write_text(reduced)
     n_r = len(re.findall(r"^R", text, re.M))

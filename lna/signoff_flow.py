@@ -102,40 +102,45 @@ def compare_conditions() -> list[dict]:
                                                          conditions.supplies()[0])]
 
 
-def pex_compare(sz: dict, out: Path, views: dict) -> dict:
-    """Small-signal benches (op, band S-parameters and NF, stability sweep)
-    on each extracted view at compare_conditions(), merged vs RC per figure
-    (lna/postlayout.py compare_views).  views: {mode: extract()'s result}.
-    Returns {"conditions": {name: {"rows", "pass"}}, "pass"}."""
-    conds = compare_conditions()
-    jobs = [(m, c) for m in ("merged", "RC") for c in conds]
+def _two_views(sz: dict, out: Path, views: dict, conds: list, **kw) -> dict:
+    """benches.run_condition on each of two extracted views at each of
+    `conds`, side by side: views {name: (netlist, (m1 finger, m2 finger))},
+    each run under out/<name>, kw passed on (with_iip3 may be a function of
+    the condition).  Returns {(name, condition name): result}."""
+    jobs = [(v, c) for v in views for c in conds]
+    iip3 = kw.pop("with_iip3", False)
     with ThreadPoolExecutor(min(env.jobs(), len(jobs))) as ex:
         got = list(ex.map(lambda j: benches.run_condition(
-            sz, out / j[0].lower(), j[1], with_p1db=False, with_iip3=False, netlist_file=views[j[0]]["netlist_full"],
-            op_devices=(views[j[0]]["m1_finger"], views[j[0]]["m2_finger"])), jobs))
-    r = {(m, c["name"]): g for (m, c), g in zip(jobs, got)}
-    per = {c["name"]: postlayout.compare_views(r[("merged", c["name"])], r[("RC", c["name"])]) for c in conds}
+            sz, out / j[0], j[1], with_p1db=False, with_iip3=iip3(j[1]) if callable(iip3) else iip3,
+            netlist_file=views[j[0]][0], op_devices=views[j[0]][1], **kw), jobs))
+    return {(v, c["name"]): g for (v, c), g in zip(jobs, got)}
+
+
+def pex_compare(sz: dict, out: Path, views: dict) -> dict:
+    """Small-signal benches (op, band S-parameters and NF, stability sweep)
+    on each extracted view (unreduced) at compare_conditions(), merged vs
+    RC per figure (lna/postlayout.py compare_views).  views: {mode:
+    extract()'s result}.  Returns {"conditions": {name: {"rows", "pass"}}, "pass"}."""
+    conds = compare_conditions()
+    r = _two_views(sz, out, {m.lower(): (views[m]["netlist_full"], (views[m]["m1_finger"], views[m]["m2_finger"]))
+                             for m in ("merged", "RC")}, conds)
+    per = {c["name"]: postlayout.compare_views(r[("merged", c["name"])], r[("rc", c["name"])]) for c in conds}
     return {"conditions": per, "pass": all(v["pass"] for v in per.values())}
 
 
 def reduction_compare(sz: dict, out: Path, pex: dict, conds: list, with_iip3: bool) -> dict:
     """The reduced view the post-layout benches run on (orla/reduce.py)
     held against the unreduced one: op, band S-parameters and NF, and the
-    stability sweep to 40 GHz at each of `conds` (gates pex_merged_*, the
+    stability sweep past 40 GHz at each of `conds` (gates pex_merged_*, the
     same as for the merged view: lna/postlayout.py compare_views), the worst
-    |difference| of |S| in dB over 0.1-40 GHz (reported), and with
+    |difference| of |S| in dB over that sweep (reported), and with
     with_iip3 the two-tone IIP3 at tt (gate pex_reduced_iip3_db).
     Returns {"conditions": {name: {"rows", "wide_db", "pass"}},
     "reduction": the reduction's statistics, "pass"}."""
-    views = {"reduced": pex["netlist"], "full": pex["netlist_full"]}
     ops = (pex["m1_finger"], pex["m2_finger"])
-    jobs = [(v, c) for v in views for c in conds]
-    with ThreadPoolExecutor(min(env.jobs(), len(jobs))) as ex:
-        got = list(ex.map(lambda j: benches.run_condition(
-            sz, out / j[0], j[1], with_p1db=False, with_iip3=with_iip3 and j[1]["name"] == "tt",
-            netlist_file=views[j[0]], op_devices=ops, iip3_levels=POST_IIP3_LEVELS, stab_f=benches.STAB_F_40),
-            jobs))
-    r = {(v, c["name"]): g for (v, c), g in zip(jobs, got)}
+    r = _two_views(sz, out, {"reduced": (pex["netlist"], ops), "full": (pex["netlist_full"], ops)}, conds,
+                   with_iip3=lambda c: with_iip3 and c["name"] == "tt", iip3_levels=POST_IIP3_LEVELS,
+                   stab_f=benches.STAB_F_40)
     per = {}
     for c in conds:
         a, b = r[("reduced", c["name"])], r[("full", c["name"])]
@@ -270,34 +275,41 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, c
     return res
 
 
+def _rows_table(head: str, per: dict, names: tuple, labels: tuple, extra=None) -> str:
+    """A comparison of two views as a Markdown table: `head`, then per
+    condition and figure the two views' values (row keys `names`, column
+    titles `labels`), the difference, the gate and the verdict; extra(name,
+    condition entry) may add a line after each condition's rows."""
+    out = [head, "", f"| condition | figure | {labels[0]} | {labels[1]} | difference | gate | pass |",
+           "|---|---|---|---|---|---|---|"]
+    for name, c in per.items():
+        for r in c["rows"]:
+            out.append(f"| {name} | {r['figure']} | {r[names[0]]:.4g} | {r[names[1]]:.4g} | {r['diff']:.3g} | "
+                       f"{r['rule']} | {'yes' if r['pass'] else 'NO'} |")
+        if extra:
+            out.append(extra(name, c))
+    return "\n".join(out)
+
+
 def compare_table(pc: dict) -> str:
     """The merged-vs-RC comparison as a Markdown table."""
-    out = [f"merged view vs full RC (kpex runs, s: {', '.join(f'{k} {v:.0f}' for k, v in pc['kpex_s'].items())}): "
-           f"{'agree' if pc['pass'] else 'DISAGREE'}", "",
-           "| condition | figure | merged | RC | difference | gate | pass |", "|---|---|---|---|---|---|---|"]
-    for name, c in pc["conditions"].items():
-        for r in c["rows"]:
-            out.append(f"| {name} | {r['figure']} | {r['merged']:.4g} | {r['rc']:.4g} | {r['diff']:.3g} | "
-                       f"{r['rule']} | {'yes' if r['pass'] else 'NO'} |")
-    return "\n".join(out)
+    return _rows_table(f"merged view vs full RC (kpex runs, s: {', '.join(f'{k} {v:.0f}' for k, v in pc['kpex_s'].items())}): "
+                       f"{'agree' if pc['pass'] else 'DISAGREE'}", pc["conditions"], ("merged", "rc"), ("merged", "RC"))
 
 
 def reduction_table(rc: dict) -> str:
     """The reduced-vs-unreduced comparison as a Markdown table."""
     st = rc["reduction"]
-    out = [f"reduced view (TICER tau = {st['tau_s'] * 1e12:g} ps, at most {st['max_degree']} resistors per "
-           f"eliminated node: {st['before']['nodes']} -> {st['after']['nodes']} nodes, {st['before']['r']} -> "
-           f"{st['after']['r']} R, {st['before']['c']} -> {st['after']['c']} C) vs unreduced: "
-           f"{'agree' if rc['pass'] else 'DISAGREE'}", "",
-           "| condition | figure | reduced | unreduced | difference | gate | pass |", "|---|---|---|---|---|---|---|"]
-    for name, c in rc["conditions"].items():
-        for r in c["rows"]:
-            out.append(f"| {name} | {r['figure']} | {r['reduced']:.4g} | {r['full']:.4g} | {r['diff']:.3g} | "
-                       f"{r['rule']} | {'yes' if r['pass'] else 'NO'} |")
+
+    def wide(name, c):
         w = c["wide_db"]
-        out.append(f"| {name} | worst abs. difference of S11/S21/S12/S22 in dB, 0.1-{w['f_max_ghz']:g} GHz | | | "
-                   f"{w['s11']:.3g}/{w['s21']:.3g}/{w['s12']:.3g}/{w['s22']:.3g} | reported | |")
-    return "\n".join(out)
+        return (f"| {name} | worst abs. difference of S11/S21/S12/S22 in dB, 0.1-{w['f_max_ghz']:g} GHz | | | "
+                f"{w['s11']:.3g}/{w['s21']:.3g}/{w['s12']:.3g}/{w['s22']:.3g} | reported | |")
+    return _rows_table(f"reduced view (TICER tau = {st['tau_s'] * 1e12:g} ps, at most {st['max_degree']} resistors per "
+                       f"eliminated node: {st['before']['nodes']} -> {st['after']['nodes']} nodes, {st['before']['r']} -> "
+                       f"{st['after']['r']} R, {st['before']['c']} -> {st['after']['c']} C) vs unreduced: "
+                       f"{'agree' if rc['pass'] else 'DISAGREE'}", rc["conditions"], ("reduced", "full"),
+                       ("reduced", "unreduced"), wide)
 
 
 def main(argv=None):

@@ -116,6 +116,7 @@ def extract_rest(lna_sz: dict, att_sz: dict, rx_lvs: Path, out: Path, kpex: Path
     text, n_reg = without_register(text)
     full = out / f"{REST}_postlayout_full.spice"
     full.write_text(text)
+    n_r, n_c = len(re.findall(r"^R", text, re.M)), len(re.findall(r"^C", text, re.M))
     # the merged view's resistor networks carry their capacitance at the nets'
     # labels only: the nodes without capacitance are eliminated exactly
     # (orla/reduce.py with tau = 0), which the benches' KLU solves faster
@@ -130,5 +131,5 @@ def extract_rest(lna_sz: dict, att_sz: dict, rx_lvs: Path, out: Path, kpex: Path
     return {"netlist": net, "netlist_full": full, "reduction": red, "ports": ports, "netlist_c": net_c,
             "ports_c": ports_c, "fingers": n_fix,
             "register_mos_removed": n_reg,
-            "n_c": len(re.findall(r"^C", full.read_text(), re.M)), "n_r": len(re.findall(r"^R", full.read_text(), re.M)),
+            "n_c": n_c, "n_r": n_r,
             "n_mos": len(re.findall(r"^X\S+ .* sg13_lv_[np]mos", text_c, re.M))}

@@ -391,7 +391,12 @@ def test_references_are_cited_by_title_not_file_name():
                 if REF_BY_FILE.search(line) and f.name != Path(__file__).name:
                     hits.append(f"{name}:{i}: {line.strip()}")
     assert not hits, "references cited by file name:\n" + "\n".join(hits)
-    for bad in ("see `../shared/references/000_*.txt`", "../shared/references/a-2-17-db-nf.txt"):
+    # the rule catches every reference document's own file name (read from
+    # the shared folder, so none is written here) and a wildcard, not the index
+    refs = ROOT.parent / "shared" / "references"
+    names = sorted(f.name for f in refs.iterdir() if f.is_file() and f.name != "INDEX.md")
+    assert names, f"no reference documents found in {refs}"
+    for bad in [f"see `../shared/references/{n}`" for n in names] + ["../shared/references/*.txt"]:
         assert REF_BY_FILE.search(bad), bad
     assert not REF_BY_FILE.search("listed in `../shared/references/INDEX.md`")
 
