@@ -313,9 +313,11 @@ def signoff_md(so: dict, post: dict, res: dict) -> str:
         if run:
             a(f"Run: `{run['command']}` at {run['commit']}, {run['cores']} cores, {run['date']} (each kpex run "
               "single-threaded, beside the sign-off's other runs).\n")
-    a("\nPost-layout specification check.  IIP3 post-layout from two tones at -40 and -30 dBm (slope-checked): "
+    a("\nPost-layout specification check (the run's figures against the specification as it stands, by the "
+      "sign-off's own gate).  IIP3 post-layout from two tones at -40 and -30 dBm (slope-checked): "
       "at -50 dBm the extracted netlist's IM3 sits on the transient's numerical floor.\n")
-    a(check.table(so["post_check"]))
+    from lna.signoff_flow import post_gate
+    a(check.table(post_gate(post, so["area"])))
     return "\n".join(L) + "\n"
 
 

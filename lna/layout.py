@@ -303,6 +303,8 @@ def build(sz: dict, db=None, spirals: bool = True):
         if inst.dcplx_trans.disp.y < -500:
             inst.delete()
     info.update(lg=lg, ls=ls, ld=ld)
+    # anchors of the wiring (placement of the tests' layout patches)
+    info.update(g1_plate=g1_plate, vdd_plate=vdd_plate, nd_plate=nd_plate)
 
     # g1: L_g LB (TopMetal1) straight down onto the gate plate
     x1, y1, x2, y2 = lg["LB"]

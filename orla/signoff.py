@@ -167,7 +167,7 @@ def _lvsdb_details(lvsdb: Path) -> list:
     def dev(d):
         if d is None:
             return "-"
-        pars = " ".join(f"{pd.name}={d.parameter(pd.name):.4g}"
+        pars = " ".join(f"{pd.name}={d.parameter(pd.name):.6g}"
                         for pd in d.device_class().parameter_definitions()
                         if pd.name in ("W", "L", "R", "C", "A", "P", "w", "l", "s", "d", "nr_r", "m"))
         return f"{d.expanded_name()} {d.device_class().name} {pars}".strip()
@@ -192,6 +192,12 @@ def _lvsdb_details(lvsdb: Path) -> list:
                 a = np_.first().expanded_name() if np_.first() else "-"
                 b = np_.second().expanded_name() if np_.second() else "-"
                 out.append(f"net {bad.get(np_.status(), np_.status())}: layout {a} vs schematic {b}")
+            elif np_.first() and np_.second() and np_.first().pin_count() and np_.second().pin_count():
+                # a port net paired by topology under another name: the kit's
+                # strict port mode (flag_missing_ports) fails the run on it
+                a, b = np_.first().expanded_name(), np_.second().expanded_name()
+                if a.lower() != b.lower():
+                    out.append(f"port net paired under another name: layout {a} vs schematic {b}")
         for pp in xref.each_pin_pair(cp):
             if pp.status() != NX.Match:
                 a = pp.first().expanded_name() if pp.first() else "-"

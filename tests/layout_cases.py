@@ -88,6 +88,32 @@ def m1_space_rule() -> tuple[str, float]:
     return "M1.b", drc_rule_value("M1_b", deck)
 
 
+def metal_rules() -> dict:
+    """Spacing and width rules of Metal1, Metal2 and TopMetal1 as the DRC
+    deck applies them, {rule: um}, each asserted to be the plain
+    `<layer>.space(value)` / `.width(value)` check of its rule file:
+    M1.b/M1.a (beol/5_16_metal1.drc), M2.b/M2.a (beol/5_17_metaln.drc, the
+    Metal(n) loop from Metal2), TM1.b/TM1.a (beol/5_22_topmetal1.drc)."""
+    beol = drc_dir() / "rule_decks" / "beol"
+    out = {}
+    m1 = (beol / "5_16_metal1.drc").read_text()
+    mn = (beol / "5_17_metaln.drc").read_text()
+    tm1 = (beol / "5_22_topmetal1.drc").read_text()
+    assert re.search(r"m1_a_value\s*=\s*drc_rules\['M1_a'\]", m1) and "metal1_drw.width(m1_a_value.um" in m1
+    assert "mets_lay = [metal2_drw" in mn and "metal_start_index = 2" in mn
+    assert re.search(r"mn_b_l = met_lay\.space\(mn_b_value\.um", mn) and "mn_b_value = drc_rules['Mn_b']" in mn
+    assert re.search(r"mn_a_l = met_lay\.width\(mn_a_value\.um", mn) and "mn_a_value = drc_rules['Mn_a']" in mn
+    assert "tm1_b_l = topmetal1_drw.space(tm1_b_value.um" in tm1 and "tm1_b_value = drc_rules['TM1_b']" in tm1
+    assert "tm1_a_l = topmetal1_drw.width(tm1_a_value.um" in tm1 and "tm1_a_value = drc_rules['TM1_a']" in tm1
+    out["M1.b"] = m1_space_rule()[1]
+    out["M1.a"] = drc_rule_value("M1_a", beol / "5_16_metal1.drc")
+    out["M2.b"] = drc_rule_value("Mn_b", beol / "5_17_metaln.drc")
+    out["M2.a"] = drc_rule_value("Mn_a", beol / "5_17_metaln.drc")
+    out["TM1.b"] = drc_rule_value("TM1_b", beol / "5_22_topmetal1.drc")
+    out["TM1.a"] = drc_rule_value("TM1_a", beol / "5_22_topmetal1.drc")
+    return out
+
+
 def slit_density_rule() -> dict:
     """Slt.i (density.drc): every Metal plate that survives
     `met.sized(-Slt_i_w/2).sized(Slt_i_w/2)` (i.e. is wider than Slt_i_w in
@@ -231,70 +257,6 @@ def drc_cell(path: Path, m1_space: float, dens_plate: float, plain_plate: float,
     x1 = x0 + dens_plate + 20.0
     c.box(METAL1, x1, 0.0, x1 + plain_plate, plain_plate)
     return c.write(path)
-
-
-# ============================================================ MOS LVS cell
-MOS_CDL = """.subckt top D G S B
-M1 D G S B sg13_lv_nmos w={w} l=0.13u ng=2 m=1
-.ends
-"""
-
-
-def nmos_cell(path: Path, w_um: float = 2.0) -> Path:
-    """The tiny nmos test cell of tests/test_signoff_tools.py: one
-    sg13_lv_nmos PCell (w=2u l=0.13u ng=2) with a contacted gate, sources
-    strapped in Metal1, a substrate tap and Metal1 labels D G S B."""
-    c = Cell("top")
-    c.pcell("nmos", {"w": f"{w_um}u", "l": "0.13u", "ng": "2"})
-    c.box(GATPOLY, -0.9, -0.48, 0.98, -0.18)
-    c.box(CONT, -0.83, -0.41, -0.67, -0.25)
-    c.box(METAL1, -0.95, -0.50, -0.55, -0.16)
-    c.box(METAL1, 0.07, 1.0, 0.23, 1.55)
-    c.box(METAL1, 1.09, 1.0, 1.25, 1.55)
-    c.box(METAL1, 0.07, 1.25, 1.25, 1.55)
-    c.box(METAL1, 0.58, -1.0, 0.74, 0.0)
-    c.box(ACTIV, 2.0, 0.2, 2.6, 0.8)
-    c.box(PSD, 1.9, 0.1, 2.7, 0.9)
-    c.box(CONT, 2.22, 0.42, 2.38, 0.58)
-    c.box(METAL1, 2.1, 0.3, 2.5, 0.7)
-    for name, x, y in (("S", 0.66, 1.4), ("D", 0.66, -0.8), ("G", -0.75, -0.33), ("B", 2.3, 0.5)):
-        c.text(METAL1_TXT, name, x, y)
-    return c.write(path)
-
-
-# ============================================================ spiral LVS cell
-def spiral_cell(path: Path, g: dict) -> tuple[Path, dict]:
-    """Cell 'spiral': one `inductor2` PCell (SG13_dev) with the geometry `g`
-    (lna/sizes.json form: w_um, s_um, d_um, nr_r).  As lna/layout.py does,
-    each port (IND.pin 27/2 under the IND.text LA/LB) is continued 10 um in
-    TopMetal1 outside the IND marker and labelled there (126/25 text on a
-    126/2 pin box).  Returns (gds, {port: (x, y) of its label})."""
-    c = Cell("spiral")
-    ind = c.pcell("inductor2", {"w": f"{g['w_um']}u", "s": f"{g['s_um']}u", "d": f"{g['d_um']}u",
-                                "nr_r": g["nr_r"]})
-    assert g["nr_r"] > 1, "an nr_r=1 spiral has its ports on TopMetal2"
-    marker = c.db.Region(ind.begin_shapes_rec(c.ly.layer(27, 0))).bbox().to_dtype(c.ly.dbu)
-    pins = list(ind.each_shape(c.ly.layer(*IND_PIN)))
-    labels = {}
-    for t in ind.each_shape(c.ly.layer(*IND_TXT)):
-        pin = next(p.dbox for p in pins if p.box.contains(t.text_pos))
-        assert abs(pin.bottom - (marker.bottom - 1.0)) < 1e-6, "spiral ports expected on the marker's bottom edge"
-        c.box(TM1, pin.left, marker.bottom - 10.0, pin.right, pin.top)
-        x, y = pin.center().x, marker.bottom - 8.0
-        c.box(TM1_PIN, x - 0.5, y - 0.5, x + 0.5, y + 0.5)
-        c.text(TM1_TXT, t.text_string, x, y)
-        labels[t.text_string] = (x, y)
-    assert sorted(labels) == ["LA", "LB"], labels
-    return c.write(path), labels
-
-
-def spiral_cdl(g: dict, d_um: float) -> str:
-    """LVS netlist of the spiral cell, in the form lna/schematic.py's LVS
-    netlist has (xschem lvs_format of lna/xschem/spiral.sym):
-    `L<name> LA LB SUB inductor w=..e-6 s=..e-6 d=..e-6 nr_r=..`."""
-    return (".subckt spiral LA LB\n"
-            f"L1 LA LB sub inductor w={g['w_um']:.8g}e-6 s={g['s_um']:.8g}e-6 d={d_um:.10g}e-6 "
-            f"nr_r={g['nr_r']}\n.ends\n")
 
 
 # ============================================================ guard-ring cell

@@ -106,16 +106,20 @@ def test_shrunk_switch_is_caught(tmp_path, section, switch, factor):
     assert abs(errs[1]) <= 1.0, errs                                     # the 6 dB step is untouched
 
 
-def test_bypass_switch_quarter_width_is_visible(chain, tmp_path):
-    """The brief's example fault (12 dB bypass switch W/4) costs the 12 dB
-    step ~0.7 dB: the bench sees it, but it stays inside +-1 dB (the smaller
-    switch also has less junction capacitance), so it is not a spec failure."""
+def test_bypass_switch_quarter_width_is_a_listed_miss(tmp_path):
+    """The example fault as first planted (12 dB bypass switch at W/4) at
+    tt/ff/ss: the step-error check does not catch it (the smaller switch also
+    has less off-capacitance across R1), so it is listed in UNMET with the
+    measured worst step error; caught, this test fails and the entry goes."""
+    from orla import unmet
     sch = planted.shrunk_switch("a12", "m_ser", 4, dst=tmp_path / "design")
-    res = bench.run(tmp_path / "b", sch=sch, conds=[conditions.named("tt")], n_mc=0)
-    good = next(c for c in chain["conditions"] if c["name"] == "tt")["figures"]
-    bad = res["conditions"][0]["figures"]
-    shift = good[2]["step_db"]["5.25"] - bad[2]["step_db"]["5.25"]
-    assert shift > 0.5, shift
+    res = bench.run(tmp_path / "b", sch=sch, job="primary", n_mc=0)
+    assert [c["name"] for c in res["conditions"]] == ["tt", "ff", "ss"]
+    errs = bench.step_errors(res)
+    assert res["check"]["rows"]["step_error"]["pass"], errs        # not caught: the listed miss stands
+    assert 0.5 < -errs[2] <= 1.0 and 0.5 < -errs[3] <= 1.0, errs  # visible, 0.5-1 dB short
+    e = {x["id"]: x for x in unmet.load()}["fault:atten_switch_quarter_width"]
+    assert f"{errs[3]:.2f}" in e["why"] and f"{errs[2]:.2f}" in e["why"], (errs, e["why"])
 
 
 def test_committed_datasheet_figures_are_this_run(chain):

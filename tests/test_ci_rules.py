@@ -342,7 +342,7 @@ def test_every_planted_patch_is_marked_and_applies(tmp_path):
     deliberate test bug and applies, without fuzz, to today's source."""
     import planted
     names = sorted(p.stem for p in planted.FAULTS.glob("*.patch"))
-    assert len(names) >= 9, names
+    assert len(names) >= 5, names
     for n in names:
         src = planted.patched(n, tmp_path / n)
         for f in planted.touched((planted.FAULTS / f"{n}.patch").read_text()):
@@ -354,10 +354,10 @@ def test_a_broken_planted_patch_is_an_error(tmp_path):
     whose context no longer matches each raise PlantError (the test that
     asked for it fails)."""
     import planted
-    good = (planted.FAULTS / "lna_short.patch").read_text()
+    good = (planted.FAULTS / "lna_m1_missized.patch").read_text()
     cases = {"unmarked": good.replace("Deliberate test bug", "A change", 1),
              "not_a_diff": "Deliberate test bug: nothing\n\njust text\n",
-             "stale": good.replace("vdd_plate[0] + 4.0, vdd_y[1])\n+", "vdd_plate[0] + 4.5, vdd_y[1])\n+", 1)}
+             "stale": good.replace(' X2 = m1["x2"] + 6.0\n', ' X2 = m1["x2"] + 6.5\n', 1)}
     assert cases["stale"] != good
     with pytest.raises(planted.PlantError, match="missing"):
         planted.patched("no_such_fault", tmp_path / "missing")

@@ -58,7 +58,7 @@ def test_every_match_gate_just_inside_passes_just_past_fails(name, row):
     ("s12", [-30.01], [-30.0, -29.99]),
     ("iip3", [-10.0], [-10.01]),
     ("supply_current", [5.0], [5.01]),
-    ("area", [0.15], [0.151]),
+    ("area", [0.1499], [0.15, 0.1501]),         # "below 0.15 mm2": the limit itself fails
     ("rollett_k_min", [1.001], [1.0, 0.999]),     # K > 1
     ("delta_max", [0.999], [1.0, 1.001]),         # |delta| < 1
     ("vds_margin", [0.05], [0.049]),

@@ -24,23 +24,10 @@ base in that one dimension only:
     passes, 30.01 um fails.  This is the maximum-width slit rule; it lives
     in the maximal deck, not density.drc, so both are tested.
 
-LVS:
-  * MOS W: the LVS deck sets no tolerance for the MOS classes (sg13_lv_nmos
-    is the built-in mos4 class; the only EqualDeviceParameters are the
-    inductor's w/s/d and the diode's A/P), so KLayout's default applies:
-    absolute 0, relative 1e-6 of the mean, i.e. W is compared exactly.
-    "Just inside" is therefore exactly the drawn W = 2.000 um; "just outside"
-    the smallest change on the deck's 5 nm grid (3_1_offgrid.drc GRID):
-    W = 2.005 um in the CDL.
-  * Spiral d: class DeviceCustomInd compares w, s, d with
-    EqualDeviceParameters(abs 0, rel 0.05), and KLayout's compare_parameters
-    takes the relative tolerance of the MEAN of both values:
-    |d_sch - d_lay| <= 0.05 * (d_sch + d_lay) / 2.  So the schematic d may be
-    up to +5.128 % / -4.878 % off the layout's, not +-5 % (a naive 5.1 %
-    would still match).  The layout's d is the deck's own extraction
-    (102.338 um for the LNA's L_D PCell with d=102.27u), read from the
-    nominal run; the inside/outside schematic d have a relative difference
-    (to the mean) of 4.9 % / 5.1 %, on both sides.
+LVS: the deck's tolerances are asserted here (test_lvs_values_are_the_kit_decks);
+the just-inside and just-past cases run on the signed-off blocks
+(tests/test_planted_layout.py: M1's W and L, R_D's and C_in's w and l one grid
+step off, L_D's w, s and d at 4.9 % and 5.1 %, ports swapped in a .subckt line).
 
 Guard ring (guard_ring, in-process, no kit tool): closed ring on VSS
 passes; the same ring with one 0.005 um (one 5 nm grid step, the smallest
@@ -70,8 +57,6 @@ SLIT_W_UM = 2.8             # Slt.a.M1 minimum Metal1:slit width
 GRID_UM = 0.005             # deck's manufacturing grid
 IND_TOL = 0.05              # inductor w/s/d relative tolerance
 STEP_UM = 0.01              # "0.01 um past the rule" for the DRC cases
-MOS_W_UM = 2.0              # drawn W of the nmos test cell (ng=2)
-SPIRAL = "ld"               # LNA spiral used (lna/sizes.json), the smallest with TopMetal1 ports
 GUARD_M1 = {"w_um": 2.0, "ng": 2}
 
 
@@ -162,92 +147,6 @@ def test_drc_metal1_width_without_slit_0p01_above_30um_fails(drc):
     assert r["slit"].get("Slt.c.M1", 0) >= 1, r
     assert set(r["slit"]) == {"Slt.c.M1"} and r["main"] == {}, r
     assert r["errors"] >= 1
-
-
-# ======================================================== LVS: MOS W
-MOS_W = {"exact": MOS_W_UM, "one_grid_step_above": MOS_W_UM + GRID_UM}
-
-
-@pytest.fixture(scope="module")
-def lvs_mos(tmp_path_factory):
-    wd = tmp_path_factory.mktemp("gates_lvs_mos")
-    gds = lc.nmos_cell(wd / "top.gds", MOS_W_UM)
-    cdl = {}
-    for k, w in MOS_W.items():
-        cdl[k] = wd / f"{k}.cdl"
-        cdl[k].write_text(lc.MOS_CDL.format(w=f"{w:.4f}u"))
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        futs = {k: ex.submit(_timed, f"LVS MOS W {k}", signoff.run_lvs, gds, c, "top", wd / k)
-                for k, c in cdl.items()}
-        return {k: f.result() for k, f in futs.items()}
-
-
-def test_lvs_mos_w_exactly_drawn_passes(lvs_mos):
-    r = lvs_mos["exact"]
-    assert r["match"], r["details"]
-
-
-def test_lvs_mos_w_one_grid_step_above_fails(lvs_mos):
-    r = lvs_mos["one_grid_step_above"]
-    assert not r["match"]
-    assert any("device" in d and "W=2.005" in d for d in r["details"]), r["details"]
-
-
-# ======================================================== LVS: spiral d
-@pytest.fixture(scope="module")
-def spiral(tmp_path_factory):
-    """The spiral cell; its nominal LVS (d as the LNA's netlist writes it),
-    and four runs with d at a relative difference (to the mean, as the deck
-    compares) of tol -/+ 0.1 % above and below the extracted d."""
-    g = json.loads((ROOT / "lna" / "sizes.json").read_text())["spirals"][SPIRAL]
-    wd = tmp_path_factory.mktemp("gates_lvs_spiral")
-    gds, _ = lc.spiral_cell(wd / "spiral.gds", g)
-
-    def run(name, d_um):
-        cdl = wd / f"{name}.cdl"
-        cdl.write_text(lc.spiral_cdl(g, d_um))
-        return _timed(f"LVS spiral {name}", signoff.run_lvs, gds, cdl, "spiral", wd / name)
-
-    nominal = run("nominal", g["d_um"])
-    assert nominal["extracted"], nominal
-    ext = lc.extracted_inductors(Path(nominal["extracted"]))
-    assert len(ext) == 1, ext
-    d_lay = ext[0]["d"]
-    lo_in, hi_in = lc.ind_match_bounds(d_lay, IND_TOL - 0.001)
-    lo_out, hi_out = lc.ind_match_bounds(d_lay, IND_TOL + 0.001)
-    d = {"upper_inside": hi_in, "upper_outside": hi_out, "lower_inside": lo_in, "lower_outside": lo_out}
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        futs = {k: ex.submit(run, k, v) for k, v in d.items()}
-        res = {k: f.result() for k, f in futs.items()}
-    print(f"spiral {SPIRAL}: PCell d={g['d_um']} um, extracted d={d_lay} um; schematic d:",
-          {k: round(v, 4) for k, v in d.items()})
-    return {"g": g, "d_layout": d_lay, "d": d, "nominal": nominal, **res}
-
-
-def test_lvs_spiral_nominal_d_passes(spiral):
-    assert spiral["nominal"]["match"], spiral["nominal"]["details"]
-    # the deck's extraction is within 0.1 % of the PCell parameter
-    assert abs(spiral["d_layout"] / spiral["g"]["d_um"] - 1) < 1e-3, spiral["d_layout"]
-
-
-def _rel(a, b):
-    return abs(a - b) / ((a + b) / 2)
-
-
-@pytest.mark.parametrize("case,tol,ok", [("upper_inside", IND_TOL - 0.001, True),
-                                          ("upper_outside", IND_TOL + 0.001, False),
-                                          ("lower_inside", IND_TOL - 0.001, True),
-                                          ("lower_outside", IND_TOL + 0.001, False)])
-def test_lvs_spiral_d_just_inside_passes_just_past_fails(spiral, case, tol, ok):
-    """d 0.1 % (of the deck's average-based measure) inside the spiral
-    tolerance matches, 0.1 % past it does not, above and below the layout."""
-    assert _rel(spiral["d"][case], spiral["d_layout"]) == pytest.approx(tol)
-    r = spiral[case]
-    if ok:
-        assert r["match"], r["details"]
-    else:
-        assert not r["match"]
-        assert any("device" in d and "inductor" in d.lower() for d in r["details"]), r["details"]
 
 
 # ======================================================== guard ring

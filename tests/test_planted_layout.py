@@ -1,0 +1,332 @@
+"""Planted size, port and spacing faults on copies of the signed-off views,
+each caught by LVS or DRC alone, with its just-inside twin that passes.
+
+The layouts are the sign-off's own generators run on the committed sizes
+(lna/signoff_flow.write_layout, rx/layout.write, atten/signoff.write_layout);
+the LVS netlists are the sign-off's (xschem, lvs=True).  Every faulty copy
+is written by tests/planted.py and says in its first line (netlists,
+schematics) or its GDS library name (layouts) that it is a deliberate test
+bug.  The committed files are never touched.
+
+LVS, what the kit's deck accepts (tests/layout_cases.py reads it; the deck
+values are asserted in tests/test_gates_layout.py):
+  * MOS (sg13_lv_nmos, built-in mos4 class), rppd (DeviceCustomRes: w, l
+    primary) and cmim (DeviceCustomMIM: A, P primary, from w and l): no
+    tolerance is set, so KLayout compares the primary parameters exactly
+    (relative 1e-6).  Just inside is the drawn value itself (the unchanged
+    copy); just past is one step of the deck's 5 nm grid, above and below,
+    on W and L of M1, w and l of R_D, w and l of C_in.
+  * Spirals (DeviceCustomInd): w, s and d within 5 % relative to the mean
+    of both values, |x_sch - x_lay| <= 0.05 (x_sch + x_lay) / 2.  For L_D's
+    w, s and d, the schematic value at 4.9 % (matches) and 5.1 % (fails),
+    above and below the layout's extracted value.
+  * Port order: LVS of a top cell pairs its pins by name, so two ports
+    swapped in the block's own `.subckt` line pass the block's LVS.  The
+    block is checked as it is instantiated, in rx_in's hierarchical netlist
+    (each block placed by position): RFIN/RFOUT of the LNA, the attenuator's
+    sw6_on/sw12_on and the register's sdata/load, each swapped in its
+    `.subckt` line, fail rx_in's LVS.
+  * The attenuator's schematic with one device two-fold off (the seven
+    faults of a random draw that pass every spec row of the chain at
+    tt/ff/ss) fails its LVS against the layout the sizing drew.
+  The layout under every LVS case is unchanged; the DRC cases below run on
+  the same GDS (clean with their boxes at the rules), rx_in's and the
+  attenuator's DRC on the same generators' output run in their sign-off
+  tests.
+
+DRC: one box on Metal1, Metal2 or TopMetal1 of a copy of the LNA's layout,
+placed to the right of the layer's rightmost edge with a parallel run of
+0.3-0.5 um (no wide-metal rule applies): at the rule's space (M1.b 0.18,
+M2.b 0.21, TM1.b 1.64 um, read from the deck) all three together are clean;
+5 nm (one grid step) closer, each alone fails its rule and nothing else.
+"""
+import json
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+import layout_cases as lc
+import planted
+from atten import signoff as att_so
+from lna import signoff_flow as sf
+from orla import signoff
+from rx import layout as rx_layout, schematic as rx_schematic
+from timing import TIMES
+
+ROOT = Path(__file__).resolve().parents[1]
+LNA_SZ = json.loads((ROOT / "lna/sizes.json").read_text())
+ATT_SZ = json.loads((ROOT / "atten/sizes.json").read_text())
+LNA_SCH = ROOT / "lna/xschem/lna.sch"
+ATT_SCH = ROOT / "atten/xschem/atten.sch"
+GRID_M = 5e-9                 # the deck's grid (3_1_offgrid.drc), asserted below
+IND_TOL = 0.05                # DeviceCustomInd w/s/d, asserted below
+IND_STEP = 0.001              # 0.1 % inside / past the tolerance
+SPIRAL = "LLd"                # L_D in the LVS netlist
+POOL = 2
+
+
+def _timed(name, fn, *a):
+    t0 = time.time()
+    r = fn(*a)
+    TIMES.append((f"planted layout: {name}", time.time() - t0))
+    return r
+
+
+def _param(cdl: Path, device: str, p: str) -> float:
+    """Value (SI) of `p=` on one device line of a netlist."""
+    for line in cdl.read_text().splitlines():
+        tok = line.split()
+        if tok and tok[0] == device:
+            for t in tok:
+                if t.startswith(f"{p}="):
+                    return float(t.split("=", 1)[1])
+    raise AssertionError(f"{device} {p} not in {cdl}")
+
+
+def test_deck_values_used_here():
+    assert lc.drc_grid_um() * 1e-6 == pytest.approx(GRID_M)
+    tol = lc.lvs_tolerances()
+    assert {p: tol["DeviceCustomInd"][p] for p in "wsd"} == {p: (0.0, IND_TOL) for p in "wsd"}
+    assert "DeviceCustomRes" not in tol and "DeviceCustomMIM" not in tol     # exact compare
+    assert lc.lvs_nmos_extractor() == "mos4"
+
+
+# =============================================================== LNA sizes
+# (name, device, parameter, sign): one grid step above (+1) or below (-1)
+STEP_CASES = [(f"{dev}_{p}_{'up' if s > 0 else 'down'}", dev, p, s)
+              for dev, ps in (("MM1", "wl"), ("RRD", "wl"), ("CCin", "wl")) for p in ps for s in (1, -1)]
+IND_CASES = [(f"{SPIRAL}_{p}_{side}_{where}", p, side, where)
+             for p in "wsd" for side in ("upper", "lower") for where in ("inside", "past")]
+
+
+@pytest.fixture(scope="module")
+def lna(tmp_path_factory):
+    """The LNA's layout and LVS netlist as the sign-off makes them, the
+    unchanged copy's LVS, and every planted copy's LVS (two at a time)."""
+    wd = tmp_path_factory.mktemp("planted_lna")
+    gds = sf.write_layout(LNA_SZ, wd / "layout")
+    nominal = _timed("LNA LVS, unchanged copy", sf.lvs, gds, LNA_SCH, wd / "nominal")
+    assert nominal["match"], nominal["details"][:10]
+    cdl = Path(nominal["cdl"])
+    ext = lc.extracted_inductors(Path(nominal["extracted"]))
+    d_sch = _param(cdl, SPIRAL, "d") * 1e6
+    lay = min(ext, key=lambda e: abs(e["d"] - d_sch))
+    assert abs(lay["d"] / d_sch - 1) < 2e-3, (lay, d_sch)       # L_D, not another spiral
+    copies, values = {}, {}
+    for name, dev, p, s in STEP_CASES:
+        v = _param(cdl, dev, p) + s * GRID_M
+        values[name] = v
+        copies[name] = planted.netlist_param(cdl, wd / "copies" / f"{name}.spice", dev, p, f"{v:.12g}")
+    for name, p, side, where in IND_CASES:
+        rel = IND_TOL - IND_STEP if where == "inside" else IND_TOL + IND_STEP
+        lo, hi = lc.ind_match_bounds(lay[p], rel)
+        v_um = hi if side == "upper" else lo
+        values[name] = v_um
+        copies[name] = planted.netlist_param(cdl, wd / "copies" / f"{name}.spice", SPIRAL, p, f"{v_um * 1e-6:.12g}")
+    with ThreadPoolExecutor(POOL) as ex:
+        futs = {k: ex.submit(_timed, f"LNA LVS {k}", signoff.run_lvs, gds, c, "lna", wd / "lvs" / k)
+                for k, c in copies.items()}
+        runs = {k: f.result() for k, f in futs.items()}
+    return {"gds": gds, "cdl": cdl, "nominal": nominal, "layout_spiral": lay, "values": values,
+            "copies": copies, "runs": runs}
+
+
+def test_lna_unchanged_copy_matches(lna):
+    assert lna["nominal"]["match"]
+    for c in lna["copies"].values():                  # each copy says what it is
+        assert c.read_text().startswith("* DELIBERATE TEST BUG: ")
+
+
+@pytest.mark.parametrize("name,dev,p,sign", STEP_CASES)
+def test_lvs_fails_one_grid_step(lna, name, dev, p, sign):
+    """W/L of M1, w/l of R_D and C_in one 5 nm step off the drawn value:
+    LVS alone fails and names the device with the schematic's value."""
+    r = lna["runs"][name]
+    assert r["match"] is False, name
+    v = lna["values"][name] * 1e6
+    dev_lines = [d for d in r["details"] if d.startswith("device ")]
+    if dev == "CCin":      # the MIM class compares A and P, made from w and l
+        w, l = (_param(lna["cdl"], dev, x) * 1e6 for x in "wl")
+        w, l = (v, l) if p == "w" else (w, v)
+        want = f"A={w * l:.6g} P={2 * (w + l):.6g}"
+    else:
+        want = f"{p.upper() if dev == 'MM1' else p}={v:.6g}"
+    assert any(want in d and f"SCHEMATIC [{dev[1:].upper()} " in d.upper() for d in dev_lines), (want, r["details"][:6])
+    assert len(dev_lines) == 1, dev_lines             # that device alone
+
+
+@pytest.mark.parametrize("name,p,side,where", IND_CASES)
+def test_lvs_spiral_w_s_d_inside_passes_past_fails(lna, name, p, side, where):
+    lay = lna["layout_spiral"][p]
+    v = lna["values"][name]
+    rel = abs(v - lay) / ((v + lay) / 2)
+    assert rel == pytest.approx(IND_TOL - IND_STEP if where == "inside" else IND_TOL + IND_STEP)
+    assert (v > lay) == (side == "upper")
+    r = lna["runs"][name]
+    if where == "inside":
+        assert r["match"], (name, r["details"][:6])
+    else:
+        assert r["match"] is False, name
+        dev_lines = [d for d in r["details"] if d.startswith("device ")]
+        assert len(dev_lines) == 1 and "inductor" in dev_lines[0].lower() and \
+            f"{p}={v:.6g}" in dev_lines[0], (name, r["details"][:6])
+
+
+# =============================================================== port order
+SWAPS = [("lna", "RFIN", "RFOUT"), ("atten", "sw6_on", "sw12_on"), ("atten_reg", "sdata", "load")]
+
+
+@pytest.fixture(scope="module")
+def rx(tmp_path_factory):
+    wd = tmp_path_factory.mktemp("planted_rx")
+    gds = rx_layout.write(LNA_SZ, ATT_SZ, wd / "layout" / f"{rx_layout.CELL}.gds")
+    cdl = rx_schematic.netlist(rx_schematic.SCH, wd / "netlist" / "rx_in_lvs.spice", lvs=True)
+    copies = {s: planted.swap_ports(cdl, wd / "copies" / f"{s}_{a}_{b}.spice", s, a, b) for s, a, b in SWAPS}
+    copies["unchanged"] = cdl
+    with ThreadPoolExecutor(POOL) as ex:
+        futs = {k: ex.submit(_timed, f"rx_in LVS {k}", signoff.run_lvs, gds, c, rx_layout.CELL, wd / "lvs" / k)
+                for k, c in copies.items()}
+        return {"cdl": cdl, "copies": copies, "runs": {k: f.result() for k, f in futs.items()}}
+
+
+def test_rx_in_unchanged_copy_matches(rx):
+    assert rx["runs"]["unchanged"]["match"], rx["runs"]["unchanged"]["details"][:10]
+
+
+def test_swapped_copies_change_only_the_subckt_line(rx):
+    base = rx["cdl"].read_text().splitlines()
+    for s, a, b in SWAPS:
+        text = rx["copies"][s].read_text().splitlines()
+        assert text[0].startswith("* DELIBERATE TEST BUG: ")
+        diff = [(x, y) for x, y in zip(base, text[1:]) if x != y]
+        assert len(text) == len(base) + 1 and len(diff) == 1, diff
+        assert diff[0][0].split()[:2] == [".subckt", s]
+        assert sorted(diff[0][0].split()) == sorted(diff[0][1].split())
+
+
+@pytest.mark.parametrize("sub,a,b", SWAPS)
+def test_lvs_fails_two_ports_swapped_in_the_subckt_line(rx, sub, a, b):
+    """Each block's ports swapped in its `.subckt` line: rx_in's LVS, which
+    instantiates the block by position, fails and names the nets."""
+    r = rx["runs"][sub]
+    assert r["match"] is False, sub
+    named = " ".join(d for d in r["details"] if d.startswith(("net ", "port net ", "device ")))
+    if sub == "atten_reg":
+        # the register's ports are symmetric in the flat netlist: KLayout
+        # pairs the nets by topology and the strict port mode fails their names
+        assert f"layout {a} vs schematic {b.upper()}" in named and f"layout {b} vs schematic {a.upper()}" in named
+    elif sub == "lna":
+        assert "RFIN" in named and "LNA_OUT" in named, r["details"][:10]
+    else:
+        assert "ATTEN.R1_6" in named and "ATTEN.R1_12" in named, r["details"][:10]
+
+
+# =============================================================== attenuator
+# the seven two-fold device errors of a random draw (seed 20261218) that
+# pass every spec row of the chain at tt/ff/ss
+SURVIVORS = [("R0a12", "w", 2), ("R0a12", "l", 2), ("MSER12", "w", 2), ("MSER6", "l", 2), ("MSH6", "l", 2),
+             ("RGS12", "l", 0.5), ("RGS6", "w", 0.5)]
+
+
+@pytest.fixture(scope="module")
+def atten(tmp_path_factory):
+    wd = tmp_path_factory.mktemp("planted_atten")
+    gds = att_so.write_layout(ATT_SZ, wd / "layout")
+    schs = {f"{d}_{p}x{f:g}": planted.sch_param(ATT_SCH, wd / "copies" / f"{d}_{p}x{f:g}" / "atten.sch", d, p, f)
+            for d, p, f in SURVIVORS}
+    schs["unchanged"] = ATT_SCH
+    with ThreadPoolExecutor(POOL) as ex:
+        futs = {k: ex.submit(_timed, f"atten LVS {k}", att_so.lvs, gds, s, wd / "lvs" / k) for k, s in schs.items()}
+        return {"schs": schs, "runs": {k: f.result() for k, f in futs.items()}}
+
+
+def test_atten_unchanged_copy_matches(atten):
+    assert atten["runs"]["unchanged"]["match"], atten["runs"]["unchanged"]["details"][:10]
+
+
+@pytest.mark.parametrize("dev,p,f", SURVIVORS)
+def test_atten_two_fold_device_error_fails_lvs(atten, dev, p, f):
+    name = f"{dev}_{p}x{f:g}"
+    assert "deliberate test bug" in atten["schs"][name].read_text().splitlines()[1].lower()
+    r = atten["runs"][name]
+    assert r["match"] is False, name
+    dev_lines = [d for d in r["details"] if d.startswith("device ")]
+    assert any(f"SCHEMATIC [{dev.upper()} " in d.upper() for d in dev_lines), (name, r["details"][:6])
+
+
+# =============================================================== DRC spacing
+SPACE_CASES = {"M1.b": ((8, 0), 0.5, 0.3), "M2.b": ((10, 0), 0.5, 0.3), "TM1.b": ((126, 0), 2.0, 0.5)}
+
+
+@pytest.fixture(scope="module")
+def drc(lna, tmp_path_factory):
+    wd = tmp_path_factory.mktemp("planted_drc")
+    rules = lc.metal_rules()
+    for r, (_, size, _) in SPACE_CASES.items():
+        assert size >= rules[r.replace(".b", ".a")]            # the box obeys the layer's width rule
+
+    def copy(name, spaces):
+        g = lna["gds"]
+        boxes = {}
+        for i, (r, (layer, size, run)) in enumerate(SPACE_CASES.items()):
+            out = wd / f"{name}_{i}.gds"
+            boxes[r] = planted.gds_spacing_box(g, out, "lna", layer, spaces[r], size, run)
+            g = out
+        return g, boxes
+    at_rule = {r: rules[r] for r in SPACE_CASES}
+    gds = {"at_rule": copy("at_rule", at_rule)}
+    for r in SPACE_CASES:
+        gds[f"{r}_inside"] = copy(f"{r}_inside", dict(at_rule, **{r: round(rules[r] - GRID_M * 1e6, 6)}))
+    with ThreadPoolExecutor(POOL) as ex:
+        futs = {k: ex.submit(_timed, f"LNA DRC {k}", sf.drc, g, wd / "drc" / k) for k, (g, _) in gds.items()}
+        return {"rules": rules, "gds": gds, "runs": {k: f.result() for k, f in futs.items()}}
+
+
+def test_drc_boxes_at_the_rules_are_clean(drc):
+    g, boxes = drc["gds"]["at_rule"]
+    assert "DELIBERATE TEST BUG" in planted.gds_libname(g)
+    for r, b in boxes.items():
+        assert b["box_um"][0] - b["target_edge_um"][0] == pytest.approx(drc["rules"][r], abs=1e-6)
+    d = drc["runs"]["at_rule"]
+    assert d["pass"] and d["main"] == {} and d["slit"] == {}, (d["main"], d["slit"])
+
+
+@pytest.mark.covers("fault:spacing_cut")
+@pytest.mark.parametrize("rule", list(SPACE_CASES))
+def test_drc_fails_one_box_one_grid_step_inside_its_rule(drc, rule):
+    g, boxes = drc["gds"][f"{rule}_inside"]
+    b = boxes[rule]
+    assert b["box_um"][0] - b["target_edge_um"][0] == pytest.approx(drc["rules"][rule] - 0.005, abs=1e-6)
+    d = drc["runs"][f"{rule}_inside"]
+    assert d["pass"] is False
+    assert set(d["main"]) == {rule} and d["main"][rule] >= 1 and d["slit"] == {}, (d["main"], d["slit"])
+
+
+# =============================================================== broken input
+def test_a_patch_that_cannot_find_its_target_is_an_error(tmp_path):
+    """A planted copy whose target is missing (cell, layer, device,
+    parameter, subcircuit, port) raises PlantError: the test that asked
+    for it fails instead of running on an unbroken copy."""
+    c = lc.Cell("top")
+    c.box(lc.METAL1, 0.0, 0.0, 0.5, 0.5)
+    gds = c.write(tmp_path / "top.gds")
+    cdl = tmp_path / "x.spice"
+    cdl.write_text(".subckt top A B\nMM1 A B B B sg13_lv_nmos w=2e-6 l=0.13e-6 ng=1 m=1\n.ends\n")
+    bad = [lambda: planted.gds_spacing_box(gds, tmp_path / "a.gds", "nope", (8, 0), 0.18, 0.5, 0.3),
+           lambda: planted.gds_spacing_box(gds, tmp_path / "b.gds", "top", (126, 0), 1.64, 2.0, 0.5),
+           lambda: planted.gds_spacing_box(gds, tmp_path / "c.gds", "top", (8, 0), 0.18, 0.5, 0.6),
+           lambda: planted.netlist_param(cdl, tmp_path / "d.spice", "MM2", "w", "1e-6"),
+           lambda: planted.netlist_param(cdl, tmp_path / "e.spice", "MM1", "d", "1e-6"),
+           lambda: planted.netlist_param(cdl, tmp_path / "f.spice", "MM1", "w", "2e-6"),
+           lambda: planted.swap_ports(cdl, tmp_path / "g.spice", "lna", "A", "B"),
+           lambda: planted.swap_ports(cdl, tmp_path / "h.spice", "top", "A", "C"),
+           lambda: planted.sch_param(ATT_SCH, tmp_path / "i" / "atten.sch", "MNOPE", "w", 2)]
+    for i, f in enumerate(bad):
+        with pytest.raises(planted.PlantError):
+            f()
+        assert not list(tmp_path.glob(f"{'abcdefghi'[i]}.*")), i          # nothing written
+    ok = planted.gds_spacing_box(gds, tmp_path / "ok.gds", "top", (8, 0), 0.18, 0.5, 0.3)
+    assert ok["box_um"] == pytest.approx([0.68, 0.2, 1.18, 0.7])
+    assert planted.gds_libname(ok["gds"]).startswith("DELIBERATE TEST BUG: ")

@@ -136,9 +136,10 @@ corner, temperature, supply, seed or band must fail it.
   limit they fail).
 * **Just-past cases.**  Every spec row and gate has a synthetic case just
   inside its limit (passes) and just past it (fails) on every side
-  (`tests/test_gates.py`); the layout gates (DRC spacing and slit rules, LVS
-  width and spiral tolerances, the guard ring) in
-  `tests/test_gates_layout.py`; the operating-point gates in
+  (`tests/test_gates.py`); the layout gates (DRC spacing and slit rules, the
+  LVS deck's tolerances, the guard ring) in `tests/test_gates_layout.py`;
+  LVS and DRC on copies of the blocks themselves in
+  `tests/test_planted_layout.py` (below); the operating-point gates in
   `tests/test_opcheck.py`.
 * **Operating point.**  Before any figure is taken, every bench checks its
   DC point: every node within the rails +- 0.1 V and the supply current
@@ -156,11 +157,22 @@ corner, temperature, supply, seed or band must fail it.
   its name, and the suite's plugin (`orla/ci_plugin.py`) fails a session in
   which any test did not run to one.
 * **Planted faults** are deliberate test bugs made on copies, never a switch
-  in product code: a patch in `tests/cases/faults/` (its first lines say it
-  is a deliberate test bug) applied by `tests/planted.py` to a copy of the
-  source, which then runs ahead of the repository (layout faults: the
-  layout's own command line writes the faulty GDS), or a copy of a
-  committed schematic or sizes file with one value changed.
+  in product code (`tests/planted.py`); every copy says so in its first line
+  (netlists, schematics, patched sources) or its GDS library name (layouts):
+  * layouts: the LNA's GDS as the sign-off draws it, patched with klayout.db
+    (M1's guard ring deleted, g1 bridged to VDD, L_D's lead cut, one Metal1,
+    Metal2 or TopMetal1 box one 5 nm grid step inside M1.b, M2.b or TM1.b
+    and its twin at the rule, which is clean); devices the generator would
+    draw at another size come from a copy of its source with a patch in
+    `tests/cases/faults/` applied (LNA M1, attenuator switch and bridge
+    resistor, the register's wiring), run ahead of the repository;
+  * LVS netlists: one device's W or L (M1), w or l (R_D, C_in) one grid
+    step off either way, L_D's w, s or d at 4.9 % (matches) and 5.1 %
+    (fails) either way; two ports swapped in a block's `.subckt` line,
+    caught by rx_in's LVS, which places each block by position (a top
+    cell's own LVS pairs its pins by name);
+  * schematics and sizes: M1 at half width, an attenuator switch shrunk,
+    seven attenuator devices two-fold off (LVS against the drawn layout).
   `tests/test_ci_rules.py` fails a product source that takes a fault
   argument and a patch that no longer applies.
 

@@ -51,7 +51,7 @@ Brief's corner names: tt = MOS tt, cap typ, res typ at 27 °C, 1.2 V; ff = MOS f
 | s12 | dB | -30 | < -30 dB | -33.84 | -33.79 | -34.60 | -32.28 | -32.28 (ff_typ_wcs_+85C_1.20V) | 2.28 | PASS |
 | iip3 | dBm | -10 | >= -10 dBm | 1.23 | -0.0596 | 0.16 | -1.65 | -1.65 (ss_bcs_wcs_-40C_1.14V) | 8.35 | PASS |
 | supply_current | mA | 5 | <= 5 mA | 4.24 | 4.44 | 4.07 | 4.67 | 4.67 (ff_typ_bcs_+85C_1.26V) | 0.33 | PASS |
-| area | mm2 | 0.15 | <= 0.15 mm2 | 0.0716 | 0.0716 | 0.0716 | 0.0716 | 0.0716 (tt) | 0.0784 | PASS |
+| area | mm2 | 0.15 | < 0.15 mm2 | 0.0716 | 0.0716 | 0.0716 | 0.0716 | 0.0716 (tt) | 0.0784 | PASS |
 | rollett_k_min |  | – | > 1 | 4.96 | 5.00 | 4.32 | 3.83 | 3.83 (ss_wcs_wcs_-40C_1.26V) | 2.83 | PASS |
 | delta_max |  | – | < 1 | 0.99 | 0.99 | 0.99 | 0.99 | 0.99 (ff_bcs_wcs_+85C_1.14V) | 0.00646 | PASS |
 | vds_margin | V | – | >= 0.05 V | 0.37 | 0.38 | 0.34 | 0.27 | 0.27 (ss_typ_wcs_-40C_1.14V) | 0.22 | PASS |
@@ -245,7 +245,7 @@ Netlists: the same, line for line, but for kpex's date line.
 Run: `python -m lna.signoff_flow --sizes build/lna/sizes.json --sch build/lna/xschem/lna.sch --out build/lna/signoff --compare-rc` at 963e427, 4 cores, 2026-12-17 (each kpex run single-threaded, beside the sign-off's other runs).
 
 
-Post-layout specification check.  IIP3 post-layout from two tones at -40 and -30 dBm (slope-checked): at -50 dBm the extracted netlist's IM3 sits on the transient's numerical floor.
+Post-layout specification check (the run's figures against the specification as it stands, by the sign-off's own gate).  IIP3 post-layout from two tones at -40 and -30 dBm (slope-checked): at -50 dBm the extracted netlist's IM3 sits on the transient's numerical floor.
 
 | row | unit | brief | pass rule | tt | ff | ss | worst | margin | pass |
 |---|---|---|---|---|---|---|---|---|---|
@@ -255,7 +255,7 @@ Post-layout specification check.  IIP3 post-layout from two tones at -40 and -30
 | s12 | dB | -30 | < -30 dB | -33.80 | -33.70 | -34.41 | -33.70 (ff) | 3.70 | PASS |
 | iip3 | dBm | -10 | >= -10 dBm | 0.30 | -0.30 | -0.79 | -0.79 (ss) | 9.21 | PASS |
 | supply_current | mA | 5 | <= 5 mA | 4.24 | 4.43 | 4.07 | 4.43 (ff) | 0.57 | PASS |
-| area | mm2 | 0.15 | <= 0.15 mm2 | 0.0716 | 0.0716 | 0.0716 | 0.0716 (tt) | 0.0784 | PASS |
+| area | mm2 | 0.15 | < 0.15 mm2 | 0.0716 | 0.0716 | 0.0716 | 0.0716 (tt) | 0.0784 | PASS |
 | rollett_k_min |  | – | > 1 | 5.33 | 5.31 | 5.50 | 5.31 (ff) | 4.31 | PASS |
 | delta_max |  | – | < 1 | 0.99 | 0.99 | 0.99 | 0.99 (ss) | 0.00673 | PASS |
 | vds_margin | V | – | >= 0.05 V | 0.36 | 0.36 | 0.33 | 0.33 (ss) | 0.28 | PASS |
