@@ -45,7 +45,7 @@ def lvs(gds: Path, sch: Path, out: Path) -> dict:
     if out.exists():
         shutil.rmtree(out)
     cdl = schematic.netlist(sch, out / f"{CELL}_lvs.spice", lvs=True)
-    r = signoff.run_lvs(gds, cdl, CELL, out / "run")
+    r = signoff.lvs_block(gds, cdl, CELL, schematic.SUBCKT_PINS, out / "run")
     r["cdl"] = str(cdl)
     return r
 

@@ -238,7 +238,11 @@ def signoff_md(so: dict, post: dict, res: dict) -> str:
     a(f"| DRC, slit rules Slt.* (density deck) | {sum(d['slit'].values())} errors |")
     a(f"| DRC, density/fill (finished tile only, not applicable) | {sum(d['density'].values())} hits: "
       f"{', '.join(sorted(d['density']))} |")
-    a(f"| LVS vs xschem LVS netlist | {'match' if so['lvs']['match'] else 'NO MATCH'} |")
+    a(f"| LVS vs xschem LVS netlist | {'match' if so['lvs'].get('top_match', so['lvs']['match']) else 'NO MATCH'} |")
+    inst = so["lvs"].get("instance")
+    if inst:
+        a(f"| LVS of the block placed by position in its port order ({' '.join(inst['ports'])}) | "
+          f"{'match' if inst['match'] else 'NO MATCH'} |")
     g = so["guard_ring"]
     a(f"| M1 guard ring | {'closed p+ ring on VSS' if g['pass'] else g['reason']} |")
     ar = so["area"]

@@ -55,7 +55,7 @@ def lvs(gds: Path, sch: Path, out: Path) -> dict:
     if out.exists():
         shutil.rmtree(out)
     cdl = schematic.netlist(sch, out / "lna_lvs.spice", lvs=True)
-    r = signoff.run_lvs(gds, cdl, "lna", out / "run")
+    r = signoff.lvs_block(gds, cdl, "lna", [p for _, p in schematic.PINS_ORDER], out / "run")
     r["cdl"] = str(cdl)
     return r
 
@@ -74,7 +74,8 @@ def post_gate(post: dict, area: dict) -> dict:
 
 
 def verdict(res: dict) -> bool:
-    """The LNA sign-off passes when DRC, LVS, the guard ring, the layout
+    """The LNA sign-off passes when DRC, LVS (the top cell, and the block
+    placed by position in its port order), the guard ring, the layout
     estimate, the MIM extraction and the post-layout spec check all pass;
     the reduced view the benches ran on agrees with the unreduced one (a
     sign-off without that comparison fails); when the signed-off view is

@@ -296,6 +296,70 @@ def run_lvs(gds: Path, netlist: Path, cell: str, run_dir: Path, extra_args: tupl
             "extracted": str(ext[-1]) if ext else None}
 
 
+def run_lvs_instance(gds: Path, netlist: Path, cell: str, ports: list, run_dir: Path) -> dict:
+    """LVS of the block as it is instantiated: a wrapper cell `<cell>_inst`
+    places the block once and names each of its ports at the block's own pin
+    label (a 10 nm box and a label on the label's layer, over the block's
+    metal there); the wrapper's netlist instantiates the block BY POSITION in
+    the declared order `ports` (the block's own pin list) ahead of the block's
+    netlist.  A top cell's own LVS pairs its pins by name, so two ports
+    swapped in its `.subckt` line pass it; here they connect the wrapper's
+    nets to other pins and the run fails.  A port without a label in the
+    block is an error.  Returns run_lvs's dict with "ports" and "top"."""
+    import klayout.db as kdb
+    gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    block = ly.cell(cell)
+    if block is None:
+        raise SignoffError(f"{gds}: no cell {cell}")
+    texts = {}
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        if info.datatype != 25:
+            continue
+        for s in block.shapes(li).each():
+            if s.is_text():
+                texts.setdefault(s.text_string, (info.layer, s.text_pos))
+    missing = [p for p in ports if p not in texts]
+    if missing:
+        raise SignoffError(f"{gds}: cell {cell} has no pin label for {missing}")
+    top_name = f"{cell}_inst"
+    top = ly.create_cell(top_name)
+    top.insert(kdb.CellInstArray(block.cell_index(), kdb.Trans()))
+    h = int(round(0.005 / ly.dbu))
+    for p in ports:
+        layer, pos = texts[p]
+        top.shapes(ly.layer(layer, 0)).insert(kdb.Box(pos.x - h, pos.y - h, pos.x + h, pos.y + h))
+        top.shapes(ly.layer(layer, 25)).insert(kdb.Text(p, kdb.Trans(pos)))
+    wrap_gds = run_dir / f"{top_name}.gds"
+    ly.write(str(wrap_gds))
+    wrap_cdl = run_dir / f"{top_name}.spice"
+    names = " ".join(ports)
+    wrap_cdl.write_text(f"* {cell} placed by position in its declared port order\n.subckt {top_name} {names}\n"
+                        f"X{cell} {names} {cell}\n.ends\n\n" + Path(netlist).read_text())
+    r = run_lvs(wrap_gds, wrap_cdl, top_name, run_dir / "lvs")
+    r.update(ports=list(ports), top=top_name)
+    return r
+
+
+def lvs_block(gds: Path, netlist: Path, cell: str, ports: list, run_dir: Path) -> dict:
+    """A block's LVS: the kit's LVS of its top cell (run_lvs) and of the
+    block placed by position in its declared port order (run_lvs_instance).
+    "match" only when both match; "details" holds both runs' (the second's
+    prefixed "as instance:"); "instance" the second run's dict."""
+    r = run_lvs(gds, netlist, cell, Path(run_dir) / "top")
+    inst = run_lvs_instance(gds, netlist, cell, ports, Path(run_dir) / "instance")
+    r["details"] = r["details"] + [f"as instance: {d}" for d in inst["details"]]
+    r["top_match"] = r["match"]
+    r["match"] = bool(r["match"] and inst["match"])
+    r["instance"] = inst
+    return r
+
+
 # --------------------------------------------------------------------------- PEX
 KPEX_PY_MIN = (3, 12)     # klayout-pex needs Python 3.12 or newer
 PIP_BOUNDS = ("--retries", "5", "--timeout", "60")   # pip: 5 retries; 60 s guards a stalled connection only

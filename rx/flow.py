@@ -60,7 +60,7 @@ def register(out: Path) -> dict:
     r["drc"] = signoff.run_drc(gds, reg_layout.CELL, out / "drc")
     t["drc"] = time.time() - t0
     t0 = time.time()
-    r["lvs"] = signoff.run_lvs(gds, cdl, reg_layout.CELL, out / "lvs")
+    r["lvs"] = signoff.lvs_block(gds, cdl, reg_layout.CELL, reg_cells.PORTS, out / "lvs")
     t["lvs"] = time.time() - t0
     png(gds, out / "reg_layout.png", size=(1200, 500))
     b, info = reg_layout.build()
@@ -91,7 +91,7 @@ def block(lna_sz: dict, att_sz: dict, out: Path) -> dict:
     r["drc"] = d
     t["drc"] = time.time() - t0
     t0 = time.time()
-    r["lvs"] = signoff.run_lvs(gds, cdl, layout.CELL, out / "lvs")
+    r["lvs"] = signoff.lvs_block(gds, cdl, layout.CELL, schematic.SUBCKT_PINS, out / "lvs")
     t["lvs"] = time.time() - t0
     x1, y1, x2, y2 = info["bbox"]
     r["bbox_um"] = [round(v, 3) for v in (x1, y1, x2, y2)]

@@ -18,7 +18,8 @@ import shutil
 from pathlib import Path
 
 from orla import env, xschem
-from atten import reg_cells
+from atten import reg_cells, schematic as atten_schematic
+from lna import schematic as lna_schematic
 
 HERE = Path(__file__).parent
 ROOT = HERE.parent
@@ -27,14 +28,12 @@ SCH = XS / "rx_in.sch"
 PORTS = [("ipin", "RFIN"), ("opin", "RFOUT"), ("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "IBIAS"),
          ("iopin", "VDDD"), ("ipin", "clk"), ("ipin", "rst_n"), ("ipin", "sdata"), ("ipin", "load")]
 SUBCKT_PINS = [p for _, p in PORTS]
-# block: (schematic, [(pin, direction)], {pin: net in rx_in})
+DIRECTION = {"ipin": "in", "opin": "out", "iopin": "inout"}
+# block: (schematic, [(pin, direction)] in the block's own port order, {pin: net in rx_in})
 BLOCKS = {
-    "lna": (ROOT / "lna/xschem/lna.sch",
-            [("RFIN", "in"), ("RFOUT", "out"), ("VDD", "inout"), ("VSS", "inout"), ("IBIAS", "in")],
+    "lna": (ROOT / "lna/xschem/lna.sch", [(p, DIRECTION[k]) for k, p in lna_schematic.PINS_ORDER],
             {"RFIN": "RFIN", "RFOUT": "lna_out", "VDD": "VDD", "VSS": "VSS", "IBIAS": "IBIAS"}),
-    "atten": (ROOT / "atten/xschem/atten.sch",
-              [("IN", "in"), ("OUT", "out"), ("VSS", "inout"), ("sw6_on", "in"), ("sw6_off", "in"),
-               ("sw12_on", "in"), ("sw12_off", "in")],
+    "atten": (ROOT / "atten/xschem/atten.sch", [(p, DIRECTION[k]) for k, p in atten_schematic.PORTS],
               {"IN": "lna_out", "OUT": "RFOUT", "VSS": "VSS", "sw6_on": "sw6_on", "sw6_off": "sw6_off",
                "sw12_on": "sw12_on", "sw12_off": "sw12_off"}),
     "atten_reg": (ROOT / "atten/xschem/atten_reg.sch",
@@ -48,7 +47,10 @@ EXTRA = [ROOT / "lna/xschem/spiral.sym"]
 def symbol(name: str, pins: list) -> str:
     """A box symbol with the pins on its left (inputs) and right (the rest),
     type subcircuit: xschem netlists it as `x<name> <pins> <symbol>` and
-    descends into the schematic of the same name."""
+    descends into the schematic of the same name.  The pins are written in
+    the order given, which xschem keeps in the `.subckt` and instance lines:
+    the block's own netlist order, so that rx_in holds each block with the
+    port order an integrator of the block alone instantiates."""
     left = [p for p in pins if p[1] == "in"]
     right = [p for p in pins if p[1] != "in"]
     h = 20 * max(len(left), len(right)) + 20
@@ -57,13 +59,13 @@ def symbol(name: str, pins: list) -> str:
              f"L 4 -80 -20 80 -20 {{}}", f"L 4 -80 {h - 20} 80 {h - 20} {{}}",
              f"L 4 -80 -20 -80 {h - 20} {{}}", f"L 4 80 -20 80 {h - 20} {{}}",
              f"T {{@symname}} -60 -40 0 0 0.3 0.3 {{}}", f"T {{@name}} -60 {h - 15} 0 0 0.2 0.2 {{}}"]
-    for side, group in ((-1, left), (1, right)):
-        for k, (pin, d) in enumerate(group):
-            y = 20 * k
-            x = 100 * side
-            lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={pin} dir={d}}}")
-            lines.append(f"L 4 {x} {y} {80 * side} {y} {{}}")
-            lines.append(f"T {{{pin}}} {70 * side - (30 if side > 0 else 0)} {y - 6} 0 0 0.15 0.15 {{}}")
+    for pin, d in pins:
+        side, group = (-1, left) if d == "in" else (1, right)
+        y = 20 * group.index((pin, d))
+        x = 100 * side
+        lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={pin} dir={d}}}")
+        lines.append(f"L 4 {x} {y} {80 * side} {y} {{}}")
+        lines.append(f"T {{{pin}}} {70 * side - (30 if side > 0 else 0)} {y - 6} 0 0 0.15 0.15 {{}}")
     return "\n".join(lines) + "\n"
 
 

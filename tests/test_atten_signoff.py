@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from atten import signoff as so
+from atten import schematic, signoff as so
 import planted
 from timing import TIMES
 
@@ -40,7 +40,8 @@ def test_drc_full_deck_clean(signoff):
 @pytest.mark.covers("signoff:atten:lvs")
 def test_lvs_matches(signoff):
     lv = signoff["r"]["lvs"]
-    assert lv["match"], lv["details"][:20]
+    assert lv["match"] and lv["top_match"] and lv["instance"]["match"], lv["details"][:20]
+    assert lv["instance"]["ports"] == schematic.SUBCKT_PINS
     text = Path(lv["extracted"]).read_text()
     assert text.count("sg13_lv_nmos") == 4 and text.count(" rppd ") == 8 and text.count(" rhigh ") == 5
 

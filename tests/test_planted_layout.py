@@ -188,7 +188,7 @@ def rx(tmp_path_factory):
     with ThreadPoolExecutor(POOL) as ex:
         futs = {k: ex.submit(_timed, f"rx_in LVS {k}", signoff.run_lvs, gds, c, rx_layout.CELL, wd / "lvs" / k)
                 for k, c in copies.items()}
-        return {"cdl": cdl, "copies": copies, "runs": {k: f.result() for k, f in futs.items()}}
+        return {"gds": gds, "cdl": cdl, "copies": copies, "runs": {k: f.result() for k, f in futs.items()}}
 
 
 def test_rx_in_unchanged_copy_matches(rx):
@@ -204,6 +204,23 @@ def test_swapped_copies_change_only_the_subckt_line(rx):
         assert len(text) == len(base) + 1 and len(diff) == 1, diff
         assert diff[0][0].split()[:2] == [".subckt", s]
         assert sorted(diff[0][0].split()) == sorted(diff[0][1].split())
+
+
+def test_rx_in_holds_each_block_with_its_own_port_order(rx, tmp_path):
+    """The `.subckt` line of each block inside rx_in's netlist is the block's
+    own LVS netlist's (the order an integrator of the block alone
+    instantiates), so rx_in's LVS holds that order."""
+    from atten import reg_cells, schematic as att_schematic
+    from lna import schematic as lna_schematic
+    own = {"lna": lna_schematic.netlist(LNA_SCH, tmp_path / "lna" / "lna_lvs.spice", lvs=True),
+           "atten": att_schematic.netlist(ATT_SCH, tmp_path / "atten" / "atten_lvs.spice", lvs=True),
+           "atten_reg": reg_cells.netlist(reg_cells.SCH, tmp_path / "reg" / "atten_reg_lvs.spice", lvs=True)}
+
+    def head(path, name):
+        return next(l.split() for l in Path(path).read_text().splitlines() if l.split()[:2] == [".subckt", name])
+    for name, path in own.items():
+        assert head(rx["cdl"], name) == head(path, name), name
+    assert {s for s, _, _ in SWAPS} == set(own)
 
 
 @pytest.mark.parametrize("sub,a,b", SWAPS)
@@ -223,6 +240,62 @@ def test_lvs_fails_two_ports_swapped_in_the_subckt_line(rx, sub, a, b):
         assert "ATTEN.R1_6" in named and "ATTEN.R1_12" in named, r["details"][:10]
 
 
+# =============================================================== own .subckt line
+# each design's own LVS netlist with two ports swapped in its `.subckt` line:
+# its top cell's LVS passes (pins paired by name); the block placed by
+# position in its declared port order (orla/signoff.run_lvs_instance, part of
+# every sign-off's LVS) fails
+OWN_SWAPS = {"lna": ("RFIN", "RFOUT"), "atten": ("sw6_on", "sw12_on"), "atten_reg": ("sdata", "load"),
+             "rx_in": ("RFIN", "RFOUT")}
+
+
+@pytest.fixture(scope="module")
+def own(lna, rx, atten, tmp_path_factory):
+    from atten import reg_cells, reg_layout, schematic as att_schematic
+    from lna import schematic as lna_schematic
+    wd = tmp_path_factory.mktemp("planted_own")
+    views = {"lna": (lna["gds"], lna["cdl"], [p for _, p in lna_schematic.PINS_ORDER]),
+             "atten": (atten["gds"], att_schematic.netlist(ATT_SCH, wd / "atten" / "atten_lvs.spice", lvs=True),
+                       att_schematic.SUBCKT_PINS),
+             "atten_reg": (reg_layout.write(wd / "reg" / f"{reg_layout.CELL}.gds"),
+                           reg_cells.netlist(reg_cells.SCH, wd / "reg" / "atten_reg_lvs.spice", lvs=True),
+                           reg_cells.PORTS),
+             "rx_in": (rx["gds"], rx["cdl"], rx_schematic.SUBCKT_PINS)}
+    jobs = {}
+    for cell, (gds, cdl, ports) in views.items():
+        a, b = OWN_SWAPS[cell]
+        bad = planted.swap_ports(cdl, wd / "copies" / f"{cell}_{a}_{b}.spice", cell, a, b)
+        jobs[(cell, "top")] = (signoff.run_lvs, gds, bad, cell, wd / "lvs" / cell / "top")
+        jobs[(cell, "instance")] = (signoff.run_lvs_instance, gds, bad, cell, ports, wd / "lvs" / cell / "instance")
+    with ThreadPoolExecutor(POOL) as ex:
+        futs = {k: ex.submit(_timed, f"{k[0]} own ports swapped, LVS {k[1]}", *j) for k, j in jobs.items()}
+        return {k: f.result() for k, f in futs.items()}
+
+
+@pytest.mark.parametrize("cell", list(OWN_SWAPS))
+def test_own_subckt_line_swap_passes_the_top_cell_and_fails_as_instance(own, cell):
+    a, b = OWN_SWAPS[cell]
+    assert own[(cell, "top")]["match"], own[(cell, "top")]["details"][:6]      # why the instance run is there
+    r = own[(cell, "instance")]
+    assert r["match"] is False
+    named = " ".join(r["details"])
+    assert f"layout {a} vs schematic {b.upper()}" in named and f"layout {b} vs schematic {a.upper()}" in named, \
+        r["details"][:8]
+
+
+def test_lvs_as_instance_refuses_a_port_without_a_label(tmp_path):
+    c = lc.Cell("blk")
+    c.box(lc.METAL1, 0.0, 0.0, 0.5, 0.5)
+    c.text(lc.METAL1_TXT, "A", 0.25, 0.25)
+    gds = c.write(tmp_path / "blk.gds")
+    cdl = tmp_path / "blk.spice"
+    cdl.write_text(".subckt blk A B\n.ends\n")
+    with pytest.raises(signoff.SignoffError, match=r"no pin label for \['B'\]"):
+        signoff.run_lvs_instance(gds, cdl, "blk", ["A", "B"], tmp_path / "run")
+    with pytest.raises(signoff.SignoffError, match="no cell nope"):
+        signoff.run_lvs_instance(gds, cdl, "nope", ["A"], tmp_path / "run")
+
+
 # =============================================================== attenuator
 # the seven two-fold device errors of a random draw (seed 20261218) that
 # pass every spec row of the chain at tt/ff/ss
@@ -239,7 +312,7 @@ def atten(tmp_path_factory):
     schs["unchanged"] = ATT_SCH
     with ThreadPoolExecutor(POOL) as ex:
         futs = {k: ex.submit(_timed, f"atten LVS {k}", att_so.lvs, gds, s, wd / "lvs" / k) for k, s in schs.items()}
-        return {"schs": schs, "runs": {k: f.result() for k, f in futs.items()}}
+        return {"gds": gds, "schs": schs, "runs": {k: f.result() for k, f in futs.items()}}
 
 
 def test_atten_unchanged_copy_matches(atten):

@@ -58,7 +58,8 @@ def test_register_wiring_fault_fails_the_bench(tmp_path):
 def test_register_layout_drc_and_lvs(rx):
     rg = rx["res"]["register"]
     assert rg["drc"]["main"] == {} and rg["drc"]["slit"] == {}
-    assert rg["lvs"]["match"], rg["lvs"]["details"][:10]
+    assert rg["lvs"]["match"] and rg["lvs"]["instance"]["match"], rg["lvs"]["details"][:10]
+    assert rg["lvs"]["instance"]["ports"] == reg_cells.PORTS
     text = Path(rg["lvs"]["extracted"]).read_text()
     assert text.count("sg13g2_dfrbp_1") >= 4 and text.count("sg13g2_mux2_1") >= 2
 
@@ -81,7 +82,8 @@ def test_block_drc_full_deck_clean(rx):
 @pytest.mark.covers("signoff:rx_in:lvs")
 def test_block_lvs_matches(rx):
     lv = rx["res"]["block"]["lvs"]
-    assert lv["match"], lv["details"][:20]
+    assert lv["match"] and lv["instance"]["match"], lv["details"][:20]
+    assert lv["instance"]["ports"] == schematic.SUBCKT_PINS
     text = Path(lv["extracted"]).read_text()
     # the register's six kit cells are matched as subcircuits
     assert text.count("sg13g2_dfrbp_1") >= 4 and text.count("sg13g2_mux2_1") >= 2

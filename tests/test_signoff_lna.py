@@ -32,7 +32,12 @@ def test_drc_full_deck_clean(signoff):
 
 @pytest.mark.covers("signoff:lna:lvs")
 def test_lvs_matches(signoff):
-    assert signoff["r"]["lvs"]["match"], signoff["r"]["lvs"]["details"][:20]
+    """The top cell's LVS and the block's placed by position in its port order."""
+    from lna import schematic
+    lv = signoff["r"]["lvs"]
+    assert lv["match"] and lv["top_match"] and lv["instance"]["match"], lv["details"][:20]
+    assert lv["instance"]["ports"] == [p for _, p in schematic.PINS_ORDER] and lv["instance"]["top"] == "lna_inst"
+    assert not sf.verdict(dict(signoff["r"], lvs=dict(lv, match=False)))
 
 
 def test_guard_ring_and_area(signoff):

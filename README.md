@@ -168,9 +168,12 @@ corner, temperature, supply, seed or band must fail it.
     resistor, the register's wiring), run ahead of the repository;
   * LVS netlists: one device's W or L (M1), w or l (R_D, C_in) one grid
     step off either way, L_D's w, s or d at 4.9 % (matches) and 5.1 %
-    (fails) either way; two ports swapped in a block's `.subckt` line,
-    caught by rx_in's LVS, which places each block by position (a top
-    cell's own LVS pairs its pins by name);
+    (fails) either way; two ports swapped in a block's `.subckt` line.  A
+    top cell's own LVS pairs its pins by name and passes such a swap, so
+    every block's LVS (`orla.signoff.lvs_block`) also checks the block
+    placed by position in its declared port order (a wrapper cell naming
+    each port at the block's pin label); rx_in, whose netlist holds each
+    block with the block's own port order, catches a swap inside it too;
   * schematics and sizes: M1 at half width, an attenuator switch shrunk,
     seven attenuator devices two-fold off (LVS against the drawn layout).
   `tests/test_ci_rules.py` fails a product source that takes a fault
