@@ -37,7 +37,6 @@ ring labelled VDD fails.
 import json
 import time
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
@@ -46,7 +45,6 @@ from lna.layout_checks import guard_ring
 from orla import signoff
 from timing import TIMES
 
-ROOT = Path(__file__).resolve().parents[1]
 
 # values used by the cases (each asserted against the kit's decks below)
 M1_SPACE_UM = 0.18          # M1.b

@@ -36,12 +36,11 @@ empty, 2026-12-17; 44.0 min at 1bf59d8, the same way).  It ends with its time pe
 Monte Carlo beside the sign-off 1498 s; atten.flow 136 s; rx.flow 279 s; the conformance
 check 3 s); every flow prints its own stages.
 
-`make test` took 25.5 min on 2 cores here (400 tests, 1531 s; `.ci/run` 1561 s in all, on a clean
-clone of 963e427 beside `../shared`, `taskset -c 0,1`, `HOME` empty, `PYENV_ROOT` unset,
-2026-12-17, beside a main job on four other cores; three tests failed there: they hold the
-committed post-layout figures and Touchstone files, which the next commit published from that
-commit's main job; at 1bf59d8 the same way, with each tool run's CPU time logged: 33.7 min,
-381 tests, 1996 s).  The LNA sign-off runs in the background from the start and is
+`make test` took 27.3 min on 2 cores here (444 tests, 1639 s; `.ci/run` 1663 s in all, on a clean
+clone of 60a7c39 beside `../shared`, `taskset -c 0,1`, `HOME` empty, `PYENV_ROOT` unset,
+2026-12-17; critical path 1496 s: the LNA sign-off 1244 s, then rx_in's post-layout benches
+251 s; 20.8 min at e5ec304 the same way, before the planted layout faults' 49 LVS and DRC
+runs and the LVS of each block placed by position).  The LNA sign-off runs in the background from the start and is
 the critical path; rx_in builds its register, its block and the rest's extraction beside it
 and then runs its post-layout benches on the LNA's view.  The suite ends with a table of
 the bench timings, its critical path (the sign-off, then rx_in's post-layout benches), the
