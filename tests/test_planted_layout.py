@@ -403,3 +403,17 @@ def test_a_patch_that_cannot_find_its_target_is_an_error(tmp_path):
     ok = planted.gds_spacing_box(gds, tmp_path / "ok.gds", "top", (8, 0), 0.18, 0.5, 0.3)
     assert ok["box_um"] == pytest.approx([0.68, 0.2, 1.18, 0.7])
     assert planted.gds_libname(ok["gds"]).startswith("DELIBERATE TEST BUG: ")
+
+
+def test_block_lvs_needs_both_runs(monkeypatch, tmp_path):
+    """lvs_block matches only when the top cell's LVS and the block's as
+    instantiated both match: each failing alone fails it, in either order."""
+    def fake(top_ok, inst_ok):
+        monkeypatch.setattr(signoff, "run_lvs", lambda *a, **k: {"match": top_ok, "details": ["t"]})
+        monkeypatch.setattr(signoff, "run_lvs_instance", lambda *a, **k: {"match": inst_ok, "details": ["i"]})
+        return signoff.lvs_block(tmp_path / "x.gds", tmp_path / "x.spice", "x", ["A"], tmp_path / "run")
+    assert fake(True, True)["match"] is True
+    for top_ok, inst_ok in ((True, False), (False, True), (False, False)):
+        r = fake(top_ok, inst_ok)
+        assert r["match"] is False and r["top_match"] is top_ok and r["instance"]["match"] is inst_ok
+        assert r["details"] == ["t", "as instance: i"]
