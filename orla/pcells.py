@@ -31,3 +31,48 @@ def klayout_db():
             finally:
                 tempfile.tempdir = saved
     return db
+
+
+CONTEXT_CELL = b"$$$CONTEXT_INFO$$$"    # where KLayout keeps its library and PCell links in a GDS
+
+
+def read_stored(gds):
+    """The layout a GDS file holds, as stored: a klayout.db.Layout.
+
+    KLayout writes the links of library and PCell cells into a structure of
+    its own ($$$CONTEXT_INFO$$$) and, reading the file where the library is
+    registered (any process that called klayout_db(): every generator and
+    layout test), rebuilds those cells from the library's code: a check of
+    the file would see the library's output, and two threads rebuilding at
+    once were seen here to drop devices (two switches of the attenuator
+    missing from a wrapper written that way).  That structure is left out of
+    the stream, so every cell is read as the geometry the file holds."""
+    import struct
+    import klayout.db as db
+    data = open(gds, "rb").read()
+    out, i, skip = bytearray(), 0, False
+    while i < len(data):
+        if i + 4 > len(data):
+            raise ValueError(f"{gds}: truncated GDS record at byte {i}")
+        n, rtype = struct.unpack(">HB", data[i:i + 3])
+        if n < 4:
+            raise ValueError(f"{gds}: GDS record of length {n} at byte {i}")
+        rec = data[i:i + n]
+        if rtype == 0x05:                                   # BGNSTR: the next STRNAME decides
+            start, i = rec, i + n
+            n2, t2 = struct.unpack(">HB", data[i:i + 3])
+            name = data[i + 4:i + n2].rstrip(b"\0")
+            skip = t2 == 0x06 and name == CONTEXT_CELL
+            if not skip:
+                out += start
+            continue
+        if not skip:
+            out += rec
+        if rtype == 0x07:                                   # ENDSTR
+            skip = False
+        if rtype == 0x04:                                   # ENDLIB
+            break
+        i += n
+    ly = db.Layout()
+    ly.read_bytes(bytes(out))
+    return ly

@@ -307,12 +307,12 @@ def run_lvs_instance(gds: Path, netlist: Path, cell: str, ports: list, run_dir: 
     nets to other pins and the run fails.  A port without a label in the
     block is an error.  Returns run_lvs's dict with "ports" and "top"."""
     import klayout.db as kdb
+    from orla.pcells import read_stored
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    ly = kdb.Layout()
-    ly.read(str(gds))
+    ly = read_stored(gds)              # the block as the file holds it, never rebuilt from the PCell library
     block = ly.cell(cell)
     if block is None:
         raise SignoffError(f"{gds}: no cell {cell}")

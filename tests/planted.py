@@ -25,7 +25,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from orla.pcells import klayout_db
+from orla.pcells import klayout_db, read_stored
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "cases" / "faults"
@@ -89,13 +89,7 @@ def layout(name: str, tmp: Path, module: str, *args: str) -> Path:
     run(src, ["-m", module, "--out", str(gds), *args])
     if not gds.is_file():
         raise PlantError(f"{module} wrote no {gds.name}")
-    db = klayout_db()
-    ly = db.Layout()
-    ly.read(str(gds))
-    opt = db.SaveLayoutOptions()
-    opt.gds2_libname = f"DELIBERATE TEST BUG: {name} ({module} from a patched copy)"
-    ly.write(str(gds), opt)
-    return gds
+    return _gds_copy(gds, gds, None, f"{name} ({module} from a patched copy)", None)[0]
 
 
 # ------------------------------------------------------------- design copies
@@ -217,17 +211,19 @@ def sch_param(sch: Path, dst: Path, device: str, param: str, factor: float) -> P
 
 
 # ------------------------------------------------------------- GDS copies
-def _gds_copy(gds: Path, dst: Path, cell: str, what: str, patch) -> tuple[Path, object]:
-    """Read `gds`, apply patch(layout, top cell, klayout.db) and write the
-    copy to dst with a GDS library name saying it is a deliberate test bug
-    and what was broken; returns (dst, patch's return value)."""
+def _gds_copy(gds: Path, dst: Path, cell: str | None, what: str, patch) -> tuple[Path, object]:
+    """Read `gds`, apply patch(layout, top cell, klayout.db) (none: a layout
+    a patched generator wrote, only marked) and write the copy to dst with a
+    GDS library name saying it is a deliberate test bug and what was broken;
+    returns (dst, patch's return value)."""
     db = klayout_db()
-    ly = db.Layout()
-    ly.read(str(gds))
-    top = ly.cell(cell)
-    if top is None:
-        raise PlantError(f"{gds}: no cell {cell}")
-    got = patch(ly, top, db)
+    ly = read_stored(gds)              # as the file holds it (PCells not rebuilt by the library)
+    got = None
+    if patch is not None:
+        top = ly.cell(cell)
+        if top is None:
+            raise PlantError(f"{gds}: no cell {cell}")
+        got = patch(ly, top, db)
     Path(dst).parent.mkdir(parents=True, exist_ok=True)
     opt = db.SaveLayoutOptions()
     opt.gds2_libname = f"DELIBERATE TEST BUG: {what}"
@@ -244,10 +240,7 @@ def _layer(ly, layer: tuple) -> int:
 
 def gds_libname(gds: Path) -> str:
     """The GDS library name of a layout file."""
-    db = klayout_db()
-    ly = db.Layout()
-    ly.read(str(gds))
-    return ly.meta_info_value("libname") or ""
+    return read_stored(gds).meta_info_value("libname") or ""
 
 
 def gds_spacing_box(gds: Path, dst: Path, cell: str, layer: tuple, space_um: float, size_um: float,

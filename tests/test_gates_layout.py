@@ -24,10 +24,8 @@ base in that one dimension only:
     passes, 30.01 um fails.  This is the maximum-width slit rule; it lives
     in the maximal deck, not density.drc, so both are tested.
 
-LVS: the deck's tolerances are asserted here (test_lvs_values_are_the_kit_decks);
-the just-inside and just-past cases run on the signed-off blocks
-(tests/test_planted_layout.py: M1's W and L, R_D's and C_in's w and l one grid
-step off, L_D's w, s and d at 4.9 % and 5.1 %, ports swapped in a .subckt line).
+LVS: the deck's tolerances and the just-inside and just-past cases are in
+tests/test_planted_layout.py, on the blocks themselves.
 
 Guard ring (guard_ring, in-process, no kit tool): closed ring on VSS
 passes; the same ring with one 0.005 um (one 5 nm grid step, the smallest
@@ -53,7 +51,6 @@ SLT_I_DENSITY = 0.06
 SLT_C_WIDTH_UM = 30.0       # Slt.c.M1: max Metal1 width without slit
 SLIT_W_UM = 2.8             # Slt.a.M1 minimum Metal1:slit width
 GRID_UM = 0.005             # deck's manufacturing grid
-IND_TOL = 0.05              # inductor w/s/d relative tolerance
 STEP_UM = 0.01              # "0.01 um past the rule" for the DRC cases
 GUARD_M1 = {"w_um": 2.0, "ng": 2}
 
@@ -76,15 +73,6 @@ def test_drc_values_are_the_kit_decks():
     assert (SLT_I_PLATE_UM - SLIT_W_UM) / 2 >= sw["enclosure_um"]       # slit legal in the plate (Slt.f.M1)
     assert SLIT_W_UM ** 2 / SLT_I_PLATE_UM ** 2 < SLT_I_DENSITY        # density too low: plate size decides
     assert lc.drc_grid_um() == GRID_UM
-
-
-def test_lvs_values_are_the_kit_decks():
-    tol = lc.lvs_tolerances()
-    assert tol["DeviceCustomInd"]["d"] == (0.0, IND_TOL)
-    assert lc.lvs_inductor_tolerance()["d"] == (0.0, IND_TOL)
-    # no tolerance for any MOS class: W compared with KLayout's default (exact)
-    assert lc.lvs_nmos_extractor() == "mos4"
-    assert set(tol) == {"DeviceCustomInd", "EnDiode"}, tol
 
 
 # ======================================================== DRC

@@ -1,5 +1,6 @@
-"""Planted size, port and spacing faults on copies of the signed-off views,
-each caught by LVS or DRC alone, with its just-inside twin that passes.
+"""Planted layout, size, port and spacing faults on copies of the signed-off
+views, each caught by LVS, DRC or the guard-ring check alone, with its
+just-inside twin that passes.
 
 The layouts are the sign-off's own generators run on the committed sizes
 (lna/signoff_flow.write_layout, rx/layout.write, atten/signoff.write_layout);
@@ -8,8 +9,11 @@ is written by tests/planted.py and says in its first line (netlists,
 schematics) or its GDS library name (layouts) that it is a deliberate test
 bug.  The committed files are never touched.
 
+LNA layout faults: M1's guard ring deleted, g1 bridged to VDD, L_D's lead
+cut (GDS copies), M1 two fingers short (a patched copy of the generator).
+
 LVS, what the kit's deck accepts (tests/layout_cases.py reads it; the deck
-values are asserted in tests/test_gates_layout.py):
+values are asserted here):
   * MOS (sg13_lv_nmos, built-in mos4 class), rppd (DeviceCustomRes: w, l
     primary) and cmim (DeviceCustomMIM: A, P primary, from w and l): no
     tolerance is set, so KLayout compares the primary parameters exactly
@@ -50,7 +54,7 @@ import pytest
 import layout_cases as lc
 import planted
 from atten import signoff as att_so
-from lna import signoff_flow as sf
+from lna import layout as lna_layout, layout_checks, signoff_flow as sf
 from orla import signoff
 from rx import layout as rx_layout, schematic as rx_schematic
 from timing import TIMES
@@ -89,8 +93,10 @@ def test_deck_values_used_here():
     assert lc.drc_grid_um() * 1e-6 == pytest.approx(GRID_M)
     tol = lc.lvs_tolerances()
     assert {p: tol["DeviceCustomInd"][p] for p in "wsd"} == {p: (0.0, IND_TOL) for p in "wsd"}
-    assert "DeviceCustomRes" not in tol and "DeviceCustomMIM" not in tol     # exact compare
+    assert {p: lc.lvs_inductor_tolerance()[p] for p in "wsd"} == {p: (0.0, IND_TOL) for p in "wsd"}
+    # no tolerance for any other class but the diode's: MOS (mos4), rppd and cmim compared exactly
     assert lc.lvs_nmos_extractor() == "mos4"
+    assert set(tol) == {"DeviceCustomInd", "EnDiode"}, tol
 
 
 # =============================================================== LNA sizes
@@ -107,6 +113,7 @@ def lna(tmp_path_factory):
     unchanged copy's LVS, and every planted copy's LVS (two at a time)."""
     wd = tmp_path_factory.mktemp("planted_lna")
     gds = sf.write_layout(LNA_SZ, wd / "layout")
+    info = lna_layout.build(LNA_SZ)[1]             # the same build's anchors (placing the GDS patches)
     nominal = _timed("LNA LVS, unchanged copy", sf.lvs, gds, LNA_SCH, wd / "nominal")
     assert nominal["match"], nominal["details"][:10]
     cdl = Path(nominal["cdl"])
@@ -129,14 +136,50 @@ def lna(tmp_path_factory):
         futs = {k: ex.submit(_timed, f"LNA LVS {k}", signoff.run_lvs, gds, c, "lna", wd / "lvs" / k)
                 for k, c in copies.items()}
         runs = {k: f.result() for k, f in futs.items()}
-    return {"gds": gds, "cdl": cdl, "nominal": nominal, "layout_spiral": lay, "values": values,
+    return {"gds": gds, "info": info, "cdl": cdl, "nominal": nominal, "layout_spiral": lay, "values": values,
             "copies": copies, "runs": runs}
 
 
 def test_lna_unchanged_copy_matches(lna):
+    """The layout every LNA fault is planted into passes the checks that catch them."""
     assert lna["nominal"]["match"]
+    assert layout_checks.guard_ring(lna["gds"], "lna", LNA_SZ["m1"])["pass"]
     for c in lna["copies"].values():                  # each copy says what it is
         assert c.read_text().startswith("* DELIBERATE TEST BUG: ")
+
+
+# =============================================================== LNA layout
+def planted_lna(fault, tmp_path, lna):
+    """A copy of the LNA's GDS with one fault: the missized M1 from a copy of
+    lna/layout.py with tests/cases/faults/lna_m1_missized.patch (the
+    generator draws the device and its wiring at another size); the others
+    patched into a copy of the GDS (tests/planted.py)."""
+    if fault == "m1_missized":
+        out = planted.layout("lna_m1_missized", tmp_path, "lna.layout", "--sizes", str(ROOT / "lna/sizes.json"))
+    else:
+        out = getattr(planted, f"lna_{fault}")(lna["gds"], tmp_path / f"lna_{fault}.gds", lna["info"])
+    assert "DELIBERATE TEST BUG" in planted.gds_libname(out)
+    return out
+
+
+@pytest.mark.parametrize("fault", [pytest.param("m1_missized", marks=pytest.mark.covers("fault:key_device_missized")),
+                                   pytest.param("short", marks=pytest.mark.covers("fault:net_shorted")),
+                                   pytest.param("open", marks=pytest.mark.covers("fault:net_opened"))])
+def test_lvs_catches(fault, tmp_path, lna):
+    t0 = time.time()
+    gds = planted_lna(fault, tmp_path, lna)
+    r = sf.lvs(gds, LNA_SCH, tmp_path / "lvs")
+    TIMES.append((f"planted fault {fault}: LVS", time.time() - t0))
+    assert r["match"] is False
+    if fault == "m1_missized":
+        assert any("W=140" in d and "W=144" in d for d in r["details"]), r["details"][:10]
+
+
+@pytest.mark.covers("fault:guard_ring_deleted")
+def test_guard_ring_check_catches_deleted_ring(tmp_path, lna):
+    gds = planted_lna("no_guard_ring", tmp_path, lna)
+    r = layout_checks.guard_ring(gds, "lna", LNA_SZ["m1"])
+    assert r["pass"] is False and "no closed p+ ring" in r["reason"]
 
 
 @pytest.mark.parametrize("name,dev,p,sign", STEP_CASES)
@@ -175,7 +218,10 @@ def test_lvs_spiral_w_s_d_inside_passes_past_fails(lna, name, p, side, where):
 
 
 # =============================================================== port order
-SWAPS = [("lna", "RFIN", "RFOUT"), ("atten", "sw6_on", "sw12_on"), ("atten_reg", "sdata", "load")]
+# two ports of each design; the blocks' are swapped inside rx_in too
+OWN_SWAPS = {"lna": ("RFIN", "RFOUT"), "atten": ("sw6_on", "sw12_on"), "atten_reg": ("sdata", "load"),
+             "rx_in": ("RFIN", "RFOUT")}
+SWAPS = [(s, *OWN_SWAPS[s]) for s in ("lna", "atten", "atten_reg")]
 
 
 @pytest.fixture(scope="module")
@@ -245,10 +291,6 @@ def test_lvs_fails_two_ports_swapped_in_the_subckt_line(rx, sub, a, b):
 # its top cell's LVS passes (pins paired by name); the block placed by
 # position in its declared port order (orla/signoff.run_lvs_instance, part of
 # every sign-off's LVS) fails
-OWN_SWAPS = {"lna": ("RFIN", "RFOUT"), "atten": ("sw6_on", "sw12_on"), "atten_reg": ("sdata", "load"),
-             "rx_in": ("RFIN", "RFOUT")}
-
-
 @pytest.fixture(scope="module")
 def own(lna, rx, atten, tmp_path_factory):
     from atten import reg_cells, reg_layout, schematic as att_schematic
@@ -417,3 +459,30 @@ def test_block_lvs_needs_both_runs(monkeypatch, tmp_path):
         r = fake(top_ok, inst_ok)
         assert r["match"] is False and r["top_match"] is top_ok and r["instance"]["match"] is inst_ok
         assert r["details"] == ["t", "as instance: i"]
+
+
+def test_layouts_are_read_as_stored_never_rebuilt(tmp_path):
+    """orla.pcells.read_stored: a GDS with a kit PCell, read where the PCell
+    library is registered, keeps the file's geometry in plain cells (a plain
+    read rebinds it to the library and rebuilds it); a truncated file is an
+    error."""
+    from orla.pcells import klayout_db, read_stored
+    db = klayout_db()
+    c = lc.Cell("top")
+    c.pcell("nmos", {"w": "2u", "l": "0.13u", "ng": "2"})
+    gds = c.write(tmp_path / "top.gds")
+    plain = db.Layout()
+    plain.read(str(gds))
+    assert any(x.is_library_cell() for x in plain.each_cell())             # what read_stored avoids
+    ly = read_stored(gds)
+    assert not any(x.is_proxy() or x.is_library_cell() for x in ly.each_cell())
+    assert {x.name for x in ly.each_cell()} == {x.name for x in plain.each_cell()}
+    for li in plain.layer_indexes():
+        inf = plain.get_info(li)
+        a = db.Region(plain.cell("top").begin_shapes_rec(li))
+        b = db.Region(ly.cell("top").begin_shapes_rec(ly.find_layer(inf.layer, inf.datatype)))
+        assert (a ^ b).is_empty(), inf
+    bad = tmp_path / "cut.gds"
+    bad.write_bytes(gds.read_bytes()[:-7])
+    with pytest.raises(ValueError, match="GDS record"):
+        read_stored(bad)

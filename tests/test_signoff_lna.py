@@ -1,21 +1,17 @@
 """Sign-off of the committed LNA design: full-deck DRC, LVS, guard ring,
-area, RC extraction and the spec check on the extracted view; and the
-planted layout faults, each caught by the check that must catch it."""
+area, RC extraction and the spec check on the extracted view (the planted
+layout faults are in tests/test_planted_layout.py)."""
 import json
-import time
 from pathlib import Path
 
 import pytest
 
-from lna import layout_checks, signoff_flow as sf
+from lna import signoff_flow as sf
 from lna.spec import load_spec
 from orla.spec import gate
-import planted
-from timing import TIMES
 
 ROOT = Path(__file__).resolve().parents[1]
 SZ = json.loads((ROOT / "lna/sizes.json").read_text())
-SCH = ROOT / "lna/xschem/lna.sch"
 
 
 @pytest.fixture(scope="module")
@@ -171,55 +167,6 @@ def test_post_layout_touchstone_is_this_run(signoff):
         committed = twoport.read_touchstone(ROOT / "lna" / "s2p" / name)
         assert np.allclose(committed["s"], ts["s"], atol=2e-3), name
         assert np.allclose(committed["noise"]["nfmin_db"], n["nfmin_db"], atol=0.02), name
-
-
-# ------------------------------------------------------------- planted faults
-@pytest.fixture(scope="module")
-def lna_gds(tmp_path_factory):
-    """The LNA's layout as the sign-off draws it, and its build's anchors."""
-    from lna import layout
-    wd = tmp_path_factory.mktemp("lna_gds")
-    return sf.write_layout(SZ, wd), layout.build(SZ)[1]
-
-
-def planted_lna(fault, tmp_path, lna_gds):
-    """A copy of the LNA's GDS with one fault: the missized M1 from a copy of
-    lna/layout.py with tests/cases/faults/lna_m1_missized.patch (the
-    generator draws the device and its wiring at another size); the others
-    patched into a copy of the GDS (tests/planted.py)."""
-    if fault == "m1_missized":
-        return planted.layout("lna_m1_missized", tmp_path, "lna.layout", "--sizes", str(ROOT / "lna/sizes.json"))
-    gds, info = lna_gds
-    out = getattr(planted, f"lna_{fault}")(gds, tmp_path / f"lna_{fault}.gds", info)
-    assert "DELIBERATE TEST BUG" in planted.gds_libname(out)
-    return out
-
-
-@pytest.mark.parametrize("fault", [pytest.param("m1_missized", marks=pytest.mark.covers("fault:key_device_missized")),
-                                   pytest.param("short", marks=pytest.mark.covers("fault:net_shorted")),
-                                   pytest.param("open", marks=pytest.mark.covers("fault:net_opened"))])
-def test_lvs_catches(fault, tmp_path, lna_gds):
-    t0 = time.time()
-    gds = planted_lna(fault, tmp_path, lna_gds)
-    r = sf.lvs(gds, SCH, tmp_path / "lvs")
-    TIMES.append((f"planted fault {fault}: LVS", time.time() - t0))
-    assert r["match"] is False
-    if fault == "m1_missized":
-        assert any("W=140" in d and "W=144" in d for d in r["details"]), r["details"][:10]
-
-
-def test_unchanged_copy_passes_lvs_and_guard_ring(tmp_path, lna_gds):
-    """The layout the faults are patched into passes the checks that catch them."""
-    gds, _ = lna_gds
-    assert sf.lvs(gds, SCH, tmp_path / "lvs")["match"]
-    assert layout_checks.guard_ring(gds, "lna", SZ["m1"])["pass"]
-
-
-@pytest.mark.covers("fault:guard_ring_deleted")
-def test_guard_ring_check_catches_deleted_ring(tmp_path, lna_gds):
-    gds = planted_lna("no_guard_ring", tmp_path, lna_gds)
-    r = layout_checks.guard_ring(gds, "lna", SZ["m1"])
-    assert r["pass"] is False and "no closed p+ ring" in r["reason"]
 
 
 def test_benches_ran_on_the_reduced_view_and_it_agrees(signoff):

@@ -410,6 +410,13 @@ corner, temperature, supply, seed or band must fail it.
   folder turned a mismatch into "Status | PASS".  `orla.signoff.run_lvs`
   clears its run folder and treats any "Netlists don't match" as a
   mismatch.
+* **A GDS read back is rebuilt.**  Where the kit's PCell library is
+  registered (every generator and layout test), KLayout relinks the PCell
+  cells of a GDS it wrote and regenerates them from the library's code; two
+  threads doing so at once dropped two switches of the attenuator from a
+  wrapper written for LVS (seen here).  `orla.pcells.read_stored` reads the
+  file without KLayout's link structure, as the geometry it holds: the LVS
+  wrapper and the planted copies use it.
 
 ## Packages
 
