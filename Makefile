@@ -7,6 +7,10 @@
 #   make test   the test suite (what CI runs)
 override PDK := ihp-sg13g2
 export PDK
+# numpy's own linear algebra on one thread too (the spiral model's PEEC solves):
+# the same figures on any machine, and the cores left to the tool slots
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
 SHELL   := /bin/bash
 PYTHON  ?= python3
 VENV    := .venv

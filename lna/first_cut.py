@@ -66,10 +66,11 @@ def hand(sz, rows_char, g3) -> dict:
     gm1 = m1["gm_ms"] * 1e-3
     c_eff = sz["c_in_eff_ff"] * 1e-15
     wt = gm1 / c_eff
-    # series loss of each spiral including its substrate loss: R = w L / Q
-    r_lg = W0 * sp["lg"].l_nh * 1e-9 / sp["lg"].q()
-    r_ls = W0 * sp["ls"].l_nh * 1e-9 / sp["ls"].q()
-    re_zin = wt * sp["ls"].l_nh * 1e-9 + m1["rg_ohm"] + m1["rs_ohm"] + r_lg + r_ls
+    # series loss of each spiral including its substrate loss and capacitance:
+    # R = w L / Q, L and Q of the one-port at f0 (orla/spiral.py)
+    r_lg = W0 * sp["lg"].l_eff_nh() * 1e-9 / sp["lg"].q()
+    r_ls = W0 * sp["ls"].l_eff_nh() * 1e-9 / sp["ls"].q()
+    re_zin = wt * sp["ls"].l_eff_nh() * 1e-9 + m1["rg_ohm"] + m1["rs_ohm"] + r_lg + r_ls
     gam = (re_zin - R0) / (re_zin + R0)
     out = {"re_zin_ohm": re_zin, "s11_db": 20 * math.log10(abs(gam))}
     out["gain_db"] = sz["g_hand_db"]

@@ -208,22 +208,58 @@ def tm2_to_tm1(b: Builder, x1, y1, x2, y2):
 
 
 CORE_PORTS = {("lg", "LA"): "nlg", ("lg", "LB"): "g1", ("ls", "LA"): "ns", ("ld", "LB"): "nd"}
+X1, Y0 = 200.0, 270.0                 # M1's lower left corner; the rest of the floorplan follows from it
+LG_Y, LS_Y, LD_Y = 330.0, 255.0, 330.0
+LD_GAP_UM = 20.0                      # between the PCell outlines of L_g and L_D
 
 
-def build(sz: dict, db=None, spirals: bool = True):
+def mos_x2(m: dict, x0: float) -> float:
+    """Right edge of a transistor drawn by mos() at x0 (its strips' pitch)."""
+    return x0 + SD_X0 + m["ng"] * PITCH + SD_W + SD_X0
+
+
+def spiral_places(sz: dict, ld_gap_um: float = LD_GAP_UM) -> dict:
+    """Where the three spirals sit: {key: (x_um, y_um, rot_deg, mirror)},
+    KLayout's DCplxTrans of each inductor2 instance.  The generator draws
+    them here and the model's coupling between them (orla/spiral.coupling)
+    is computed here: both from the spirals' drawn geometry
+    (orla/spiral.drawn: its ports and outline) and M1's size.
+      L_g: port LB over M1's gate plate (11 um in from M1's left edge);
+      L_s: rotated 180 deg under M1, port LA 4 um right of M1's centre;
+      L_D: right of L_g, ld_gap_um between their outlines, mirrored about
+           its vertical axis (ports LA and LB trade sides; LA stays on VDD):
+           the winding sense that makes the magnetic coupling from L_D back
+           to L_g oppose the feedback through M1's C_gd instead of adding to
+           it (schematic view at tt, unmirrored: S12 -27.2 dB; without the
+           coupling -34.0 dB; mirrored -39.9 dB, before the trims)."""
+    from orla.spiral import drawn
+    sp = sz["spirals"]
+    g = {k: drawn(v["w_um"], v["s_um"], v["d_um"], v["nr_r"]) for k, v in sp.items()}
+    m1_x2 = mos_x2(sz["m1"], X1)
+    lg_x = X1 + 11.0 - g["lg"].ports["LB"][0]
+    ls_x = (X1 + m1_x2) / 2 + 4.0 + g["ls"].ports["LA"][0]       # rotated: x -> -x
+    lg_right = lg_x + g["lg"].bbox[2]
+    ld_x = lg_right + ld_gap_um - g["ld"].bbox[0]
+    return {"lg": (lg_x, LG_Y, 0.0, False), "ls": (ls_x, LS_Y, 180.0, False), "ld": (ld_x, LD_Y, 180.0, True)}
+
+
+def build(sz: dict, db=None, spirals: bool = True, places: dict | None = None):
     """The whole block.  spirals=False leaves the three spirals out and labels
     their terminals (nlg, g1, ns, nd) as extra pins: the copy used for
     parasitic extraction, whose spirals are then re-attached as lumped models
-    at exactly those terminals."""
+    at exactly those terminals.  places: where the spirals go (default
+    spiral_places(sz), which the model's coupling reads too)."""
     db = db or klayout_db()
     b = Builder(db)
     sp = sz["spirals"]
-    info = {}
+    places = places or spiral_places(sz)
+    info = {"places": places}
 
-    def ind(key, x, y, rot):
+    def ind(key):
         g = sp[key]
+        x, y, rot, mirror = places[key]
         c, t = b.pcell("inductor2", {"w": f"{g['w_um']}u", "s": f"{g['s_um']}u", "d": f"{g['d_um']}u",
-                                     "nr_r": g["nr_r"]}, x, y, rot)
+                                     "nr_r": g["nr_r"]}, x, y, rot, mirror)
         ports = {}
         for text in c.each_shape(b.ly.layer(27, 25)):
             for s in c.each_shape(b.ly.layer(27, 2)):
@@ -234,8 +270,9 @@ def build(sz: dict, db=None, spirals: bool = True):
         return ports, layer, c.dbbox().transformed(t)
 
     # ---------------- transistors and their guard rings ---------------------
-    X1, Y0 = 200.0, 270.0
     m1 = mos(b, sz["m1"], X1, Y0)
+    if abs(m1["x2"] - mos_x2(sz["m1"], X1)) > 1e-9:
+        raise ValueError("mos_x2 no longer gives the drawn transistor's edge")
     X2 = m1["x2"] + 6.0
     m2 = mos(b, sz["m2"], X2, Y0)
     ring1 = guard_ring(b, m1["x1"] - 1.2, Y0 - 3.4, m1["x2"] + 1.2, Y0 + 6.4)
@@ -283,25 +320,10 @@ def build(sz: dict, db=None, spirals: bool = True):
     nd_plate = (xt, Y0 - 0.5, xt + 4.0, Y0 + 2.5)
     ladder(b, nd_plate, "Metal2", "TopMetal2")
 
-    # ---------------- spirals --------------------------------------------
-    # L_g: port LB centred over M1's gate plate
-    p0, _, _ = ind("lg", 0, -1000, 0)
-    off_lb = (p0["LB"][0] + p0["LB"][2]) / 2
-    lg_x = m1["x1"] + 11.0 - off_lb
-    lg, lg_layer, lg_bb = ind("lg", lg_x, 330.0, 0)
-    # L_s rotated 180 deg under M1: port LA (ns) under M1's source plate
-    p0, _, _ = ind("ls", 0, -2000, 180)
-    off_la = (p0["LA"][0] + p0["LA"][2]) / 2
-    ls_x = (m1["x1"] + m1["x2"]) / 2 + 4.0 - off_la
-    ls, ls_layer, ls_bb = ind("ls", ls_x, 255.0, 180)
-    # L_D to the right of L_g
-    p0, _, bb0 = ind("ld", 0, -3000, 0)
-    ld_x = lg_bb.right + 20.0 + bb0.width() / 2
-    ld, ld_layer, ld_bb = ind("ld", ld_x, 330.0, 0)
-    # remove the throw-away placements used to read port offsets
-    for inst in list(b.top.each_inst()):
-        if inst.dcplx_trans.disp.y < -500:
-            inst.delete()
+    # ---------------- spirals (at spiral_places) ------------------------------
+    lg, lg_layer, lg_bb = ind("lg")
+    ls, ls_layer, ls_bb = ind("ls")
+    ld, ld_layer, ld_bb = ind("ld")
     info.update(lg=lg, ls=ls, ld=ld)
     # anchors of the wiring (placement of the tests' layout patches)
     info.update(g1_plate=g1_plate, vdd_plate=vdd_plate, nd_plate=nd_plate)

@@ -5,11 +5,38 @@ Subcircuit `lna` pins RFIN RFOUT VDD VSS IBIAS.  Every element is a kit device
 M1/M2 carry their geometric gate resistance (lna/device.py)."""
 from __future__ import annotations
 
-from orla.spiral import Spiral
+import json
+
+from orla.spiral import Spiral, coupling
+
+
+SPIRAL_NAMES = {"lg": "Lg", "ls": "Ls", "ld": "Ld"}        # instance names in the schematic and views
 
 
 def spiral_of(d: dict) -> Spiral:
     return Spiral(d["w_um"], d["s_um"], d["d_um"], d["nr_r"], d.get("r_scale", 1.0))
+
+
+_COUPLING: dict = {}
+
+
+def coupling_of(sz: dict) -> dict:
+    """Mutual inductance and coupling coefficient of every pair of the
+    block's spirals at the places the layout generator draws them
+    (lna/layout.spiral_places; orla/spiral.coupling), cached per geometry:
+    {(key_a, key_b): {"m_h", "k"}}."""
+    from lna.layout import spiral_places
+    key = (json.dumps(sz["spirals"], sort_keys=True), json.dumps(sz["m1"], sort_keys=True))
+    if key not in _COUPLING:
+        sps = {k: spiral_of(v) for k, v in sz["spirals"].items()}
+        _COUPLING[key] = coupling(sps, spiral_places(sz))
+    return _COUPLING[key]
+
+
+def coupling_lines(sz: dict) -> list[str]:
+    """The K elements between the spirals' winding inductances (L<name>)."""
+    return [f"K{SPIRAL_NAMES[a]}{SPIRAL_NAMES[b]} L{SPIRAL_NAMES[a]} L{SPIRAL_NAMES[b]} {c['k']:.6g}"
+            for (a, b), c in sorted(coupling_of(sz).items())]
 
 
 def harness(sz: dict, workdir, corner: str = "tt", vdd: float | None = None, temp_c: float | None = None,

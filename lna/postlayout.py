@@ -113,10 +113,23 @@ def finger_of(text: str, gate_prefix: str) -> str:
     raise signoff.SignoffError(f"no transistor finger with gate {gate_prefix} in the extracted netlist")
 
 
+SPIRAL_PINS = {"lg": ("nlg", "g1", "VSS"), "ls": ("ns", "VSS", "VSS"), "ld": ("VDD", "nd", "VSS")}
+
+
 def wrapper(sz: dict, core_ports: list[str]) -> str:
-    return (".subckt lna RFIN RFOUT VDD VSS IBIAS\n"
-            f"Xcore {' '.join(core_ports)} lna_core\n"
-            "XLg nlg g1 VSS ind_lg\nXLs ns VSS VSS ind_ls\nXLd VDD nd VSS ind_ld\n.ends lna\n")
+    """The post-layout view's top: the extracted core and the spirals'
+    models at the spiral terminals, each spiral's winding inductance beside
+    its subcircuit and the spirals' mutual inductances (orla/spiral.py, at
+    the layout's places), as the schematic holds them."""
+    from lna.netlist import SPIRAL_NAMES, coupling_lines, spiral_of
+    from orla.spiral import winding_lines
+    out = [".subckt lna RFIN RFOUT VDD VSS IBIAS", f"Xcore {' '.join(core_ports)} lna_core"]
+    for key in ("lg", "ls", "ld"):
+        la, lb, sub = SPIRAL_PINS[key]
+        name = SPIRAL_NAMES[key]
+        out += [f"X{name} {la} {lb} {sub} {name}_w ind_{key}",
+                winding_lines(name, la, spiral_of(sz["spirals"][key]))]
+    return "\n".join(out + coupling_lines(sz) + [".ends lna", ""])
 
 
 def net_caps(text: str) -> dict:

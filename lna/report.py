@@ -44,16 +44,17 @@ def first_cut_md(r: dict, spec: dict) -> str:
     a(f"| I_BIAS | trimmed for I_D1 at tt | {sz['ibias_ua']:.1f} µA |")
     a(f"| L_s (paper) | ω_T L_s = 50 Ω, ω_T = g_m/C_gs (f_T {sz['ft_paper_ghz']:.1f} GHz) | {sz['ls_paper_nh']:.3f} nH |")
     a(f"| L_s (used) | ω_T,eff L_s = 50 Ω, ω_T,eff = g_m/(C_gs + C_gd(1+g_m1/g_m2)) (f_T,eff {sz['ft_eff_ghz']:.1f} GHz) | {sz['ls_hand_nh']:.3f} nH |")
-    a(f"| L_g | 1/(ω² C_series) − L_s (hand) → Im Z_in = 0 (trim) | {sz['lg_hand_nh']:.3f} → {r['spirals']['lg']['l_nh']:.3f} nH |")
-    a(f"| L_D, C_out | L-match of R_p to 50 Ω (hand) → S22 = 0 (trim) | {sz['ld_hand_nh']:.3f} → {r['spirals']['ld']['l_nh']:.3f} nH, {sz['hand']['cout_ff']:.0f} → {sz['cout']['c_ff']:.0f} fF |")
+    a(f"| L_g | 1/(ω² C_series) − L_s (hand) → Im Z_in = 0 (trim); L at 5.25 GHz | {sz['lg_hand_nh']:.3f} → {r['spirals']['lg']['l_f0_nh']:.3f} nH |")
+    a(f"| L_D, C_out | L-match of R_p to 50 Ω (hand) → S22 = 0 (trim); L at 5.25 GHz | {sz['ld_hand_nh']:.3f} → {r['spirals']['ld']['l_f0_nh']:.3f} nH, {sz['hand']['cout_ff']:.0f} → {sz['cout']['c_ff']:.0f} fF |")
     a(f"| R_D (rppd) | sets R_p for a hand gain of 17 dB | {sz['rd']['r_ohm']:.0f} Ω ({sz['rd']['w_um']} × {sz['rd']['l_um']} µm) |")
     a(f"| C_in, C_b, C_dec (cmim) | DC block / mirror gate / VDD | {sz['cin']['c_ff']/1e3:.1f}, {sz['cb']['c_ff']/1e3:.1f}, {sz['cdec']['c_ff']/1e3:.1f} pF |")
     a(f"| R_B (rppd) | bias feed ≫ gate impedance | {sz['rb']['r_ohm']/1e3:.0f} kΩ |\n")
-    a("## 3. Spirals (kit `inductor2` geometry, own lumped model; Q at 5.25 GHz, one end grounded)\n")
-    a("| spiral | w / s / d [µm] | turns | d_out [µm] | L [nH] | R_s [Ω] | Q series | Q (with substrate) |\n|---|---|---|---|---|---|---|---|")
+    a("## 3. Spirals (kit `inductor2` geometry; model from the PCell's drawn path, orla/spiral.py; at 5.25 GHz, one end grounded)\n")
+    a("| spiral | w / s / d [µm] | turns | d_out [µm] | L DC [nH] | L 5.25 GHz [nH] | R DC [Ω] | R 5.25 GHz [Ω] | Q series | Q | SRF [GHz] |\n"
+      "|---|---|---|---|---|---|---|---|---|---|---|")
     for k, s in r["spirals"].items():
         a(f"| L_{k[1:]} | {s['w_um']} / {s['s_um']} / {s['d_um']} | {s['nr_r']} | {s['d_out_um']:.1f} | {s['l_nh']:.3f} | "
-          f"{s['r_ohm']:.2f} | {s['q_series']:.1f} | {s['q']:.1f} |")
+          f"{s['l_f0_nh']:.3f} | {s['r_dc_ohm']:.2f} | {s['r_ohm']:.2f} | {s['q_series']:.1f} | {s['q']:.1f} | {s['srf_ghz']:.1f} |")
     a("\nAll three spirals forced to one Q (series R scaled), tt:\n")
     a("| Q | NF [dB] | gain [dB] | S11 [dB] |\n|---|---|---|---|")
     for q in r["q_sweep"]:

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from orla import xschem, env, process
 from lna import device
-from lna.netlist import spiral_of
+from lna.netlist import SPIRAL_NAMES, coupling_of, spiral_of
 
 HERE = Path(__file__).parent
 SPIRAL_SYM = HERE / "xschem" / "spiral.sym"
@@ -52,9 +52,16 @@ def instances(sz: dict) -> list[tuple]:
         return ("sg13g2_pr/sg13_lv_nmos.sym", a, pins)
 
     def ind(name, key, pins):
+        # the winding inductance L0 of the spiral's model (orla/spiral.py) is the
+        # instance's own element (coupled by the K elements below); the rest of
+        # the model is the subcircuit ind_<key> of models_spice
         g = sp[key]
         return (str(SPIRAL_SYM.name), f"name={name} model=ind_{key} w={_um(g['w_um'])} s={_um(g['s_um'])} "
-                f"d={_um(g['d_um'])} nr_r={g['nr_r']} spiceprefix=X", pins)
+                f"d={_um(g['d_um'])} nr_r={g['nr_r']} lw={spiral_of(g).l0_nh:.6g}n", pins)
+
+    def k(a, b, c):
+        na, nb = SPIRAL_NAMES[a], SPIRAL_NAMES[b]
+        return ("k.sym", f"name=K{na}{nb} K={c['k']:.6g} L1=L{na} L2=L{nb} lvs_ignore=open", {})
 
     def cap(name, c, pins):
         return ("sg13g2_pr/cap_cmim.sym", f"name={name} model=cap_cmim w={_um(c['w_um'])} l={_um(c['l_um'])} "
@@ -80,7 +87,7 @@ def instances(sz: dict) -> list[tuple]:
         res("RB", sz["rb"], {"P": "IBIAS", "M": "g1"}),
         cap("Cb", sz["cb"], {"c0": "IBIAS", "c1": "VSS"}),
         cap("Cdec", sz["cdec"], {"c0": "VDD", "c1": "VSS"}),
-    ]
+    ] + [k(a, b, c) for (a, b), c in sorted(coupling_of(sz).items())]   # the spirals' mutual inductances
 
 
 def write(sz: dict, path: Path) -> Path:
@@ -96,9 +103,9 @@ def write(sz: dict, path: Path) -> Path:
     k = 0
     for sym, attrs, pins in instances(sz):
         x, y = 200 * (k % 6), 300 * (k // 6)
-        symfile = SPIRAL_SYM if sym == SPIRAL_SYM.name else _kit_sym(Path(sym).stem)
+        symfile = SPIRAL_SYM if sym == SPIRAL_SYM.name else _kit_sym(Path(sym).stem) if "/" in sym else None
         lines.append(f"C {{{sym}}} {x} {y} 0 0 {{{attrs}}}")
-        for pin, (px, py) in _pins(symfile).items():
+        for pin, (px, py) in (_pins(symfile).items() if symfile else ()):
             if pin in pins:
                 k += 0
                 lines.append(f"C {{lab_pin.sym}} {x + px:g} {y + py:g} 0 {1 if px > 0 else 0} "

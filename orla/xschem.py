@@ -20,7 +20,8 @@ def netlist(sch: Path, out: Path, lvs: bool = False) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.unlink(missing_ok=True)
     (Path(os.environ.get("HOME") or Path.home()) / ".xschem").mkdir(parents=True, exist_ok=True)
-    tcl = "set top_is_subckt 1; set undo_type memory" + ("; set lvs_netlist 1" if lvs else "")
+    # lvs_ignore: instances marked lvs_ignore (coupling elements of a model) leave the LVS netlist
+    tcl = "set top_is_subckt 1; set undo_type memory" + ("; set lvs_netlist 1; set lvs_ignore 1" if lvs else "")
     rc = env.kit() / "libs.tech/xschem/xschemrc"
     p = env.run_tool(["xschem", "--rcfile", rc, "-n", "-s", "-q", "-x", "--tcl", tcl,
                       "-o", out.parent, "-N", out.name, sch], sch.parent)
