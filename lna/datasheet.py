@@ -325,7 +325,157 @@ def signoff_md(so: dict, post: dict, res: dict) -> str:
     return "\n".join(L) + "\n"
 
 
-def write(res_path: Path, sizes_path: Path, area_path: Path, out: Path, signoff_dir: Path | None = None) -> dict:
+SPIRAL_LABEL = {"lg": "L_g", "ls": "L_s", "ld": "L_D"}
+BEFORE_PATH = HERE / "spiral_model_before.json"
+BEFORE_ROWS = ("s11", "gain", "nf", "s12", "s22", "iip3", "supply_current", "rollett_k_min", "delta_max")
+
+
+def spiral_figures(sz: dict) -> dict:
+    """Per spiral: L and Q at 1, 5.25 and 10 GHz (one port, LB grounded),
+    the SRF, R_dc and R at 5.25 GHz, from the model (orla/spiral.py) and from
+    the closed-form model it replaced; the coupling between the spirals at
+    their layout places."""
+    from lna.netlist import coupling_of, spiral_of
+    from orla import spiral as sp_mod
+    out = {"spirals": {}, "coupling": {}}
+    for k, g in sz["spirals"].items():
+        sp = spiral_of(g)
+        new = {"l_dc_nh": sp.l_nh, "r_dc_ohm": sp.r_dc_ohm, "r_f0_ohm": sp.r_ohm(), "srf_ghz": sp.srf_hz / 1e9,
+               "cp_ff": sp.cp_ff, "cox_ff": 2 * sp.cox_ff, "ladder_err": max(sp.e["ladder"]["err_r"], sp.e["ladder"]["err_l"]),
+               "closed_forms_nh": sp_mod.closed_forms_nh(sp.d_um, sp.d_out_um, sp.w_um, sp.s_um, sp.nr)}
+        for f in sp_mod.F_REPORT_HZ:
+            new[f"l_{f / 1e9:g}ghz_nh"] = sp.l_eff_nh(f)
+            new[f"q_{f / 1e9:g}ghz"] = sp.q(f)
+        old = sp_mod.earlier_model(sp.w_um, sp.s_um, sp.d_um, sp.nr)
+        out["spirals"][k] = {"geometry": {x: g[x] for x in ("w_um", "s_um", "d_um", "nr_r")}, "model": new, "earlier": old}
+    for (a, b), c in sorted(coupling_of(sz).items()):
+        out["coupling"][f"{a}-{b}"] = {"m_ph": c["m_h"] * 1e12, "k": c["k"]}
+    return out
+
+
+def spiral_plot(sz: dict, png: Path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from lna.netlist import spiral_of
+    from orla import spiral as sp_mod
+    f = np.logspace(8, np.log10(40e9), 200)
+    fig, ax = plt.subplots(1, 3, figsize=(15, 4))
+    for i, (k, g) in enumerate(sz["spirals"].items()):
+        sp = spiral_of(g)
+        z = 1 / sp.y_matrix(f)[:, 0, 0]
+        ax[0].semilogx(f / 1e9, z.imag / (2 * np.pi * f) * 1e9, color=f"C{i}", label=f"{SPIRAL_LABEL[k]} one port")
+        ax[0].semilogx(f / 1e9, sp.z_series(f).imag / (2 * np.pi * f) * 1e9, ":", color=f"C{i}", label=f"{SPIRAL_LABEL[k]} winding")
+        ax[1].semilogx(f / 1e9, z.imag / z.real, color=f"C{i}", label=SPIRAL_LABEL[k])
+        ax[2].loglog(f / 1e9, sp.z_series(f).real, color=f"C{i}", label=f"{SPIRAL_LABEL[k]} ladder")
+        p = sp_mod.peec(sp.drawn, f[::20])
+        ax[2].loglog(f[::20] / 1e9, p.z_ohm.real, "o", ms=3, color=f"C{i}", label=f"{SPIRAL_LABEL[k]} PEEC")
+    ax[0].set_ylim(0, None)
+    ax[0].set_title("L = Im(Z)/w: one port (LB grounded), winding alone")
+    ax[1].set_ylim(-5, 25)
+    ax[1].set_title("Q (one port, LB grounded)")
+    ax[2].set_title("R(f) of the winding: ladder and PEEC")
+    for a in ax:
+        a.grid(alpha=.3, which="both")
+        a.set_xlabel("f [GHz]")
+        a.legend(fontsize=6)
+    fig.tight_layout()
+    fig.savefig(png, dpi=100)
+    plt.close(fig)
+
+
+def spiral_md(sz: dict, comp: dict, spf: dict) -> str:
+    """The spirals' section: the model's figures, the closed-form model it
+    replaced, the coupling, and the LNA's rows before and after."""
+    from orla import spiral as sp_mod
+    L = []
+    a = L.append
+    a("\n## Spirals: the model from the drawn geometry\n")
+    a("Each spiral is modelled from the kit PCell's own drawn path (`orla/spiral.py`): the centre line of every "
+      "TopMetal1 and TopMetal2 strip the PCell draws, chained from LA to LB through the TopVia2 arrays; "
+      "L is the Greenhouse partial-inductance sum over that path, R(f) and L(f) the PEEC solution of the path split "
+      "into filaments across its width and thickness (skin effect and the current crowding of the other turns), "
+      "written into the netlist as a passive R-L ladder fitted from 0.1 to 40 GHz; the capacitance between turns and "
+      "of the crossings by the energy method, to the substrate from the drawn metal (Sakurai-Tamaru); the spirals' "
+      "mutual inductances at the places the layout generator draws them (`lna/layout.spiral_places`), as K elements "
+      "in the schematic and post-layout views.  L and Q below: one port at LA, LB grounded (SUB grounded).\n")
+    a("![spirals](figures/spirals.png)\n")
+    fr = [f"{f / 1e9:g}" for f in sp_mod.F_REPORT_HZ]
+    a("| spiral | w / s / d [µm], turns | model | L DC [nH] | " + " | ".join(f"L {x} GHz [nH]" for x in fr) + " | "
+      + " | ".join(f"Q {x} GHz" for x in fr) + " | SRF [GHz] | R DC [Ω] | R 5.25 GHz [Ω] |")
+    a("|---|---|---|---|" + "---|" * (2 * len(fr)) + "---|---|---|")
+    for k, v in spf["spirals"].items():
+        g, m, o = v["geometry"], v["model"], v["earlier"]
+        geo = f"{g['w_um']} / {g['s_um']} / {g['d_um']}, {g['nr_r']}"
+        a(f"| {SPIRAL_LABEL[k]} | {geo} | drawn path | {m['l_dc_nh']:.3f} | "
+          + " | ".join(f"{m[f'l_{x}ghz_nh']:.3f}" for x in fr) + " | " + " | ".join(f"{m[f'q_{x}ghz']:.1f}" for x in fr)
+          + f" | {m['srf_ghz']:.1f} | {m['r_dc_ohm']:.2f} | {m['r_f0_ohm']:.2f} |")
+        a(f"| | | closed form (replaced) | {o['l_nh']:.3f} | "
+          + " | ".join(f"{o[f'l_{x}ghz_nh']:.3f}" for x in fr) + " | " + " | ".join(f"{o[f'q_{x}ghz']:.1f}" for x in fr)
+          + f" | {o['srf_ghz']:.1f} | – | {o['r_ohm']:.2f} (all f) |")
+    a("\nThe drawn path's L against the published closed forms (S. S. Mohan et al., IEEE JSSC 34(10), 1999, octagon), "
+      "and the model's capacitances:\n")
+    a("| spiral | drawn path L DC [nH] | modified Wheeler | current sheet | monomial | C_p [fF] | C to substrate [fF] | ladder vs PEEC, worst |")
+    a("|---|---|---|---|---|---|---|---|")
+    for k, v in spf["spirals"].items():
+        m, cf = v["model"], v["model"]["closed_forms_nh"]
+        a(f"| {SPIRAL_LABEL[k]} | {m['l_dc_nh']:.3f} | {cf['wheeler']:.3f} | {cf['current_sheet']:.3f} | "
+          f"{cf['monomial']:.3f} | {m['cp_ff']:.1f} | {m['cox_ff']:.1f} | {100 * m['ladder_err']:.2f} % |")
+    a("\nCoupling between the spirals at their layout places (currents entering at LA; L_D is drawn mirrored, "
+      "the winding sense in which its coupling back to L_g opposes the feedback through M1's C_gd):\n")
+    a("| pair | M [pH] | k |\n|---|---|---|")
+    for pair, c in spf["coupling"].items():
+        x, y = pair.split("-")
+        a(f"| {SPIRAL_LABEL[x]} – {SPIRAL_LABEL[y]} | {c['m_ph']:+.2f} | {c['k']:+.4f} |")
+    if BEFORE_PATH.exists():
+        before = json.loads(BEFORE_PATH.read_text())
+        a(f"\nThe LNA's rows before (the closed-form spiral model, no coupling: {before['run']}) and after "
+          "(this run: the model above, coupling included, the LNA re-sized and re-trimmed with it):\n")
+        a("| row | schematic worst over the space, before | after | post-layout worst of tt/ff/ss, before | after "
+          "| post-layout at the row's worst condition, after |")
+        a("|---|---|---|---|---|---|")
+        post = comp.get("post_layout", {}).get("conditions", {})
+        pw = comp.get("post_worst")
+        lims = {**load_spec(), **load_checks()}
+        for r in BEFORE_ROWS:
+            if r not in lims:
+                continue
+            lim = lims[r]
+            bw = before["schematic_worst"].get(r, {})
+            aw = comp["worst"].get(r)
+            after_w = comp["conditions"][aw][r] if aw else None
+            bp = [before["post_layout"][c][r] for c in PRIMARY if r in before["post_layout"].get(c, {})]
+            ap = [post[c][r] for c in PRIMARY if c in post and r in post[c]]
+            worst = lambda xs: lim.worst(dict(enumerate(xs)))[1] if xs else None
+            fmt = lambda x: "–" if x is None else f"{x:.3f}"
+            apw = pw["conditions"].get(pw["worst"].get(r), {}).get(r) if pw else None
+            a(f"| {r} | {fmt(bw.get('value'))} ({bw.get('condition', '–')}) | {fmt(after_w)} ({aw or '–'}) | "
+              f"{fmt(worst(bp))} | {fmt(worst(ap))} | {fmt(apw)} |")
+    return "\n".join(L) + "\n"
+
+
+def post_worst_md(pw: dict, ev_rows=None) -> str:
+    """The extracted view at each row's worst condition of the schematic view."""
+    L = []
+    a = L.append
+    a("\n## Post-layout at each row's worst condition\n")
+    a("The extracted view (the sign-off's reduced RC view) run at the condition where the schematic view is worst "
+      "for each row (over the whole space above); every row judged at every one of these conditions.\n")
+    by = {c["name"]: c["figures"] for c in pw["conditions"]}
+    lims = {**load_spec(), **load_checks()}
+    rows = [r for r in pw["worst"] if r in lims]
+    a("| condition | worst for | " + " | ".join(rows) + " |")
+    a("|---|---|" + "---|" * len(rows))
+    for name, f in by.items():
+        who = ", ".join(r for r, c in pw["worst"].items() if c == name)
+        a(f"| {name} | {who} | " + " | ".join(
+            ("–" if r not in f else f"{f[r]:.3f}" + ("" if lims[r].passes(f[r]) else " **FAIL**")) for r in rows) + " |")
+    a(f"\nVerdict: {'PASS' if pw['check']['pass'] else 'FAIL'}.\n")
+    return "\n".join(L) + "\n"
+
+
+def write(res_path: Path, sizes_path: Path, area_path: Path, out: Path, signoff_dir: Path | None = None,
+          post_worst_path: Path | None = None) -> dict:
     res = json.loads(Path(res_path).read_text())
     sz = json.loads(Path(sizes_path).read_text())
     area = json.loads(Path(area_path).read_text())
@@ -345,6 +495,15 @@ def write(res_path: Path, sizes_path: Path, area_path: Path, out: Path, signoff_
                                if so.get("pex_compare") else None,
                                "pex_reference": so.get("pex_reference"),
                                "reduction_compare": so.get("reduction_compare")}
+    if post_worst_path and Path(post_worst_path).exists():
+        pw = json.loads(Path(post_worst_path).read_text())
+        md += post_worst_md(pw)
+        comp["post_worst"] = {"worst": pw["worst"], "conditions": {c["name"]: c["figures"] for c in pw["conditions"]},
+                              "pass": pw["check"]["pass"]}
+    spf = spiral_figures(sz)
+    spiral_plot(sz, out / "figures" / "spirals.png")
+    md += spiral_md(sz, comp, spf)
+    comp["spirals"] = spf
     (out / "datasheet.md").write_text(md)
     (out / "datasheet_results.json").write_text(results_json(comp))
     return ev

@@ -37,6 +37,15 @@ def stages(n_mc: int | None):
             raise env.SetupError("sign-off: a tool did not produce its result")
         return rc
 
+    def post_worst():
+        """The extracted view at each row's worst condition of the schematic
+        view (the benches above): every row re-checked there."""
+        res = json.loads((BUILD / "benches/results.json").read_text())
+        r = signoff_flow.post_worst(json.loads((BUILD / "sizes.json").read_text()), BUILD / "signoff",
+                                    res["worst"], BUILD / "post_worst")
+        print("post-layout at each row's worst condition:", "PASS" if r["check"]["pass"] else "FAIL")
+        return 0 if r["check"]["pass"] else 1
+
     def spec_check():
         rc = check.main(["--results", str(BUILD / "benches/results.json"),
                          "--area", str(BUILD / "signoff/area.json"), "--out", str(BUILD / "check.json")])
@@ -65,10 +74,11 @@ def stages(n_mc: int | None):
             ("first cut", lambda: first_cut.main([])),
             ("schematic", sch),
             ("benches + sign-off", benches_and_sign_off),
+            ("post-layout at the worst conditions", post_worst),
             ("spec check", spec_check),
             ("datasheet", lambda: datasheet.write(BUILD / "benches/results.json", BUILD / "sizes.json",
                                                   BUILD / "signoff/area.json", BUILD / "datasheet",
-                                                  BUILD / "signoff"))]
+                                                  BUILD / "signoff", BUILD / "post_worst/post_worst.json"))]
 
 
 def publish(build=BUILD):
@@ -116,7 +126,7 @@ def main(argv=None):
         for name, fn in st:
             t0 = time.time()
             rc = fn()
-            if name in ("spec check", "benches + sign-off"):
+            if name in ("spec check", "benches + sign-off", "post-layout at the worst conditions"):
                 spec_rc = spec_rc or rc
             times.append((name, time.time() - t0))
             if name == a.until:

@@ -44,9 +44,11 @@ class Builder:
         self.top.shapes(self.li(layer)).insert(self.db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     def pcell(self, name, params, x, y, rot=0, mirror=False):
+        from orla.pcells import PCELL_LOCK
         key = (name, tuple(sorted(params.items())))
         if key not in self.cache:
-            self.cache[key] = self.ly.create_cell(name, "SG13_dev", params)
+            with PCELL_LOCK:
+                self.cache[key] = self.ly.create_cell(name, "SG13_dev", params)
         c = self.cache[key]
         t = self.db.DCplxTrans(1.0, rot, mirror, x, y)
         self.top.insert(self.db.DCellInstArray(c.cell_index(), t))

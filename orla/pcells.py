@@ -5,8 +5,16 @@ from __future__ import annotations
 
 import sys
 import tempfile
+import threading
 
 from orla.env import kit
+
+
+# The kit's PCell code builds each PCell in one process-wide context
+# (pycell4klayout's PyCellContext): two threads instantiating a PCell at once
+# were seen here to fail ("Impl not set!", and an inductor2 drawn without its
+# IND pins).  Code that instantiates PCells outside a layout build holds this.
+PCELL_LOCK = threading.RLock()
 
 
 def klayout_db():

@@ -12,28 +12,28 @@ held against the closed forms and the drawn layout by tests/test_spiral.py).
    half-way through their overlap (a via landing).  The leads are clipped at
    the IND marker, where the block's wiring meets the spiral.
 2. L: the Greenhouse sum over the segments of that path (orla/partial_l.py),
-   each segment split across its width into N_SUB strips: at DC (uniform
-   current) this is the partial-inductance sum of the path.
-3. R(f) and L(f): the same strips as a PEEC circuit (A. E. Ruehli,
+   each segment split into filaments across its width and through its
+   thickness: at DC (uniform current) this is the partial-inductance sum of
+   the path (the classic sum, one bar per segment, is within 5 % of it).
+3. R(f) and L(f): the same filaments as a PEEC circuit (A. E. Ruehli,
    "Equivalent circuit models for three-dimensional multiconductor systems",
-   IEEE Trans. MTT 22(3), 1974): each strip's impedance is the internal
-   impedance of a conductor slab of the layer's thickness t (symmetric skin
-   effect, Z = (k rho / 2) coth(k t / 2), k = (1 + j) / delta, less its DC
-   internal inductance mu0 t / 12, which the partial inductance holds) times
-   its squares, coupled to every other strip by the partial inductance; the
-   strips of one segment share its end nodes.  Current crowding across the
-   width (skin effect in the width and the proximity effect of the other
-   turns, W. B. Kuhn and N. M. Ibrahim, "Analysis of current crowding effects
-   in multiturn spiral inductors", IEEE Trans. MTT 49(1), 2001) follows from
-   the solution; the TopVia2 arrays add their cuts' resistance (the kit's
-   stack file, RPV) in series.  DC resistance: TopMetal2 turns, TopMetal1
-   underpasses and leads, TopVia2 arrays, sheet resistances from the kit's
-   stack file.
-4. The netlist: R(f) + j w L(f) as a ladder fitted to the PEEC solution at
-   0.1-40 GHz (R0 + j w L0 + sum_k R_k || L_k, every element >= 0, so the
-   ladder is passive at every frequency; the skin-effect ladder of
-   B. K. Sen and R. L. Wheeler, "Skin effects models for transmission line
-   structures using generic SPICE circuit simulators", IEEE EPEP 1998).
+   IEEE Trans. MTT 22(3), 1974): each filament its DC resistance (the layer's
+   sheet resistance from the kit's stack file) and its partial inductance to
+   every other filament; the filaments of one segment share its end nodes.
+   The skin effect (in width and thickness) and the current crowding that
+   the other turns cause (the proximity effect of W. B. Kuhn and
+   N. M. Ibrahim, "Analysis of current crowding effects in multiturn spiral
+   inductors", IEEE Trans. MTT 49(1), 2001) follow from the solution; the
+   filaments are Chebyshev-spaced, the edge one under a skin depth at 40 GHz
+   (n_filaments).  The TopVia2 arrays add their cuts' resistance (the stack
+   file's RPV) in series.  DC resistance: TopMetal2 turns, TopMetal1
+   underpasses and leads, TopVia2 arrays.
+4. The netlist: R(f) + j w L(f) as a Foster R-L ladder fitted to the PEEC
+   solution at 0.1-40 GHz (R0 + j w L0 + sum_k R_k || L_k, R0 the DC
+   resistance, every element >= 0 by non-negative least squares on fixed
+   corner frequencies, so the ladder is passive at every frequency; the PEEC
+   circuit is itself an R-L network, which such a ladder represents: the fit
+   is within the gate spiral_ladder_fit, 1 %, in R and in L).
    L0, the inductance left at high frequency, is the one element coupled to
    the other spirals (mutual inductances from the same partial-inductance
    method over the spirals' drawn paths at their layout positions).
@@ -69,18 +69,19 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from . import conditions, partial_l, process
+from .spec import gate
 
 MU0 = 4e-7 * math.pi
 EPS0 = 8.854e-12
 H_EFF_SUB_UM = 20.0         # effective depth of substrate current under the coil (stated assumption)
 F_EVAL_HZ = conditions.f0_hz()      # the band centre (orla/conditions.yaml)
 F_MIN_HZ, F_MAX_HZ = 0.1e9, 40e9    # where the model is fitted and held
+F_REPORT_HZ = (1e9, F_EVAL_HZ, 10e9)     # where the datasheet states L and Q
 FIL_PER_SKIN = math.pi / 2  # filaments across a width x: ceil(FIL_PER_SKIN sqrt(x / delta(F_MAX))),
                             # Chebyshev-spaced, so that the edge filament is under one skin depth
                             # at F_MAX (w = 6 um: 6 across, t = 3 um: 4 through; w = 15 um: 9)
 N_FIT = 25                  # frequencies of the ladder fit, log-spaced F_MIN..F_MAX, and F_EVAL
 LADDER_F_HZ = np.logspace(np.log10(0.03e9), np.log10(100e9), 11)  # corner frequencies of the sections
-LADDER_TOL = 0.01           # the ladder's R and L within 1 % of the PEEC solution over F_MIN..F_MAX
 GDS = {"TopMetal2": (134, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "IND": (27, 0),
        "IND.pin": (27, 2), "IND.text": (27, 25)}
 
@@ -119,7 +120,8 @@ class Drawn:
         return sum(s.length_um for s in self.segments)
 
 
-def _pcell(w_um, s_um, d_um, nr):
+def pcell(w_um, s_um, d_um, nr):
+    """The kit's PCell for (w, s, d, nr); call under orla.pcells.PCELL_LOCK."""
     from orla.pcells import klayout_db
     db = klayout_db()
     ly = db.Layout()
@@ -177,7 +179,17 @@ def _line_cross(p0, p1, q0, q1):
 @functools.lru_cache(maxsize=256)
 def drawn(w_um: float, s_um: float, d_um: float, nr: int) -> Drawn:
     """Read the current path of the inductor2 PCell drawn for (w, s, d, nr)."""
-    db, ly, cell = _pcell(w_um, s_um, d_um, nr)
+    from orla.pcells import PCELL_LOCK
+    with PCELL_LOCK:
+        return _drawn(w_um, s_um, d_um, nr)
+
+
+def _cross(u, v) -> float:
+    return float(u[0] * v[1] - u[1] * v[0])
+
+
+def _drawn(w_um, s_um, d_um, nr) -> Drawn:
+    db, ly, cell = pcell(w_um, s_um, d_um, nr)
     um = ly.dbu
     pieces = []                                    # (layer, centre line, region)
     area = {}
@@ -261,7 +273,7 @@ def drawn(w_um: float, s_um: float, d_um: float, nr: int) -> Drawn:
         A, B = lines[k], lines[k + 1]
         j = _line_cross(A[-2], A[-1], B[0], B[1])
         if j is None:                              # collinear: half-way through the overlap
-            off = np.cross(np.subtract(A[-1], A[-2]), np.subtract(B[0], A[-2])) / math.dist(A[-1], A[-2])
+            off = _cross(np.subtract(A[-1], A[-2]), np.subtract(B[0], A[-2])) / math.dist(A[-1], A[-2])
             if abs(off) > 0.05 * w_um:
                 raise GeometryError(f"strips {order[k]} and {order[k + 1]} are parallel but offset by {off:.3f} um")
             j = ((A[-1][0] + B[0][0]) / 2, (A[-1][1] + B[0][1]) / 2)
@@ -305,7 +317,7 @@ def drawn(w_um: float, s_um: float, d_um: float, nr: int) -> Drawn:
                 continue
             if segs and segs[-1].layer == layer and segs[-1].b == p:
                 prev = segs[-1]
-                if abs(np.cross(np.subtract(prev.b, prev.a), np.subtract(q, p))) < 1e-9 * prev.length_um * math.dist(p, q) \
+                if abs(_cross(np.subtract(prev.b, prev.a), np.subtract(q, p))) < 1e-9 * prev.length_um * math.dist(p, q) \
                         and np.dot(np.subtract(prev.b, prev.a), np.subtract(q, p)) > 0:
                     segs[-1] = Segment(prev.a, q, layer, w_um)
                     continue
@@ -496,6 +508,12 @@ def fit_ladder(p: Peec, corners_hz=LADDER_F_HZ) -> dict:
     return lad
 
 
+def ladder_holds(lad: dict) -> bool:
+    """The ladder within the gate spiral_ladder_fit (orla/gates.yaml) in R and in L."""
+    g = gate("spiral_ladder_fit")
+    return g.passes(lad["err_r"]) and g.passes(lad["err_l"])
+
+
 def ladder_z(lad: dict, f_hz) -> np.ndarray:
     w = 2 * math.pi * np.atleast_1d(np.asarray(f_hz, float))
     z = lad["r0_ohm"] + 1j * w * lad["l0_h"]
@@ -638,9 +656,10 @@ def _elements(w_um: float, s_um: float, d_um: float, nr: int) -> dict:
     d = drawn(w_um, s_um, d_um, nr)
     p = peec(d, FIT_F_HZ)
     lad = fit_ladder(p)
-    if not (lad["err_r"] <= LADDER_TOL and lad["err_l"] <= LADDER_TOL):
+    if not ladder_holds(lad):
         raise GeometryError(f"ladder of inductor2 w={w_um} s={s_um} d={d_um} nr={nr} misses the PEEC solution "
-                            f"by {100 * lad['err_r']:.2f} % in R, {100 * lad['err_l']:.2f} % in L")
+                            f"by {100 * lad['err_r']:.2f} % in R, {100 * lad['err_l']:.2f} % in L "
+                            f"({gate('spiral_ladder_fit').text()})")
     c = capacitances(d, s_um)
     st = process.stack()
     csub = process.EPS_SI * EPS0 / (H_EFF_SUB_UM * 1e-6)            # F/m^2 under the plate
@@ -930,8 +949,6 @@ def earlier_model(w_um: float, s_um: float, d_um: float, nr: int) -> dict:
         out[f"l_{f / 1e9:g}ghz_nh"] = z.imag / (2 * math.pi * f) * 1e9
     return out
 
-
-F_REPORT_HZ = (1e9, F_EVAL_HZ, 10e9)     # where the datasheet states L and Q
 
 
 # ===================================================================== design

@@ -135,7 +135,7 @@ def test_crossing_and_substrate_capacitance_by_hand():
 
 # ===================================================================== the drawn path
 def _pcell_regions(g):
-    db, ly, cell = S._pcell(*g)
+    db, ly, cell = S.pcell(*g)
     tm = (db.Region(cell.begin_shapes_rec(ly.layer(*S.GDS["TopMetal2"]))) +
           db.Region(cell.begin_shapes_rec(ly.layer(*S.GDS["TopMetal1"])))).merged()
     return db, ly, cell, tm
@@ -180,7 +180,7 @@ def test_model_outer_diameter_is_the_pcells():
 
 def test_pcell_enlarges_too_small_opening():
     """Why d_min matters: below it the PCell draws a larger spiral than asked."""
-    db, ly, cell = S._pcell(15, 2.1, 40, 2)
+    db, ly, cell = S.pcell(15, 2.1, 40, 2)
     w_out = db.Region(cell.begin_shapes_rec(ly.layer(*S.GDS["TopMetal2"]))).bbox().width() * ly.dbu
     assert w_out == pytest.approx(d_min_um_of(15, 2.1, 2) + 2 * 2 * 15 + 2 * 2.1, abs=0.2)
 
@@ -270,14 +270,15 @@ def test_skin_effect_of_a_straight_bar():
 def test_ladder_holds_the_peec_solution(key):
     sp = Spiral(*LNA[key])
     lad = sp.e["ladder"]
-    assert lad["err_r"] <= S.LADDER_TOL and lad["err_l"] <= S.LADDER_TOL
+    assert S.ladder_holds(lad)
     assert lad["r0_ohm"] > 0 and lad["l0_h"] > 0 and all(r > 0 for r in lad["r_ohm"]) and all(l > 0 for l in lad["l_h"])
     # in between the fitted frequencies, too
     f = np.sqrt(S.FIT_F_HZ[1:] * S.FIT_F_HZ[:-1])
     p = S.peec(sp.drawn, f)
     z = S.ladder_z(lad, f)
-    assert np.max(np.abs(z.real / p.z_ohm.real - 1)) < 2 * S.LADDER_TOL
-    assert np.max(np.abs(z.imag / p.z_ohm.imag - 1)) < 2 * S.LADDER_TOL
+    tol = S.gate("spiral_ladder_fit").limit
+    assert np.max(np.abs(z.real / p.z_ohm.real - 1)) < 2 * tol
+    assert np.max(np.abs(z.imag / p.z_ohm.imag - 1)) < 2 * tol
 
 
 def test_ladder_fit_gate_sees_one_frequency_alone(monkeypatch):
@@ -290,7 +291,7 @@ def test_ladder_fit_gate_sees_one_frequency_alone(monkeypatch):
         k = len(z) // 2
         z[k] = complex(z[k].real * (1 + bump), z[k].imag)
         lad = S.fit_ladder(S.Peec(p.l_dc_h, p.r_dc_ohm, p.f_hz, z))
-        assert (lad["err_r"] <= S.LADDER_TOL) == ok
+        assert S.ladder_holds(lad) == ok
 
 
 def test_skin_and_proximity_raise_r_and_q_has_a_peak():
@@ -332,8 +333,14 @@ def test_netlist_against_the_model_in_ngspice(key, tmp_path):
             "V1 la 0 dc 0 ac 1 portnum 1 z0 50\nV2 lb 0 dc 0 ac 1 portnum 2 z0 50\n"
             ".control\n" + "".join(f"sp lin 1 {x} {x}\nwrite sp{i}.raw\n" for i, x in enumerate(f)) +
             "quit\n.endc\n.end\n")
+    srf = sp.srf_hz
+    deck = deck.replace("quit\n", f"sp lin 201 {0.9 * srf} {1.1 * srf}\nwrite srf.raw\nquit\n")
     wd = ngspice.run(deck, tmp_path, "sp")
     from orla import twoport
+    # the self-resonance where ngspice's one-port reactance (LB grounded) crosses zero
+    v = ngspice.load(Path(wd) / "srf.raw")
+    y = twoport.s2y(twoport.s_matrix(v))
+    assert S.first_down_zero(np.real(v["frequency"]), (1 / y[:, 0, 0]).imag) == pytest.approx(srf, rel=2e-3)
     for i, x in enumerate(f):
         s = twoport.s_matrix(ngspice.load(Path(wd) / f"sp{i}.raw"))[0]
         y = twoport.s2y(s)
@@ -370,8 +377,15 @@ def test_solve_d_and_design():
     assert sp.l_nh == pytest.approx(1.0, rel=0.002)
     assert sp.d_um >= d_min_um_of(6, 2.1, 2)
     assert S.solve_d(100.0, 6, 2) is None
+    # the inductance at a frequency: reached where the spiral's self-resonance
+    # is well above it, refused (None) where it is not
+    sp = S.solve_d(3.0, 6, 3, f_hz=5.25e9)
+    assert S._zin_direct(sp.w_um, sp.s_um, sp.d_um, sp.nr, 5.25e9).imag / (2 * math.pi * 5.25e9) * 1e9 == \
+        pytest.approx(3.0, rel=0.002)
+    assert sp.l_nh < 3.0
+    assert S.solve_d(3.0, 6, 3, f_hz=12e9) is None
     best = design(0.3, w_options_um=(10, 15), nr_options=(1, 2))
-    assert best.l_nh == pytest.approx(0.3, rel=0.005)
+    assert best.l_eff_nh() == pytest.approx(0.3, rel=0.01)
     assert best.d_um >= d_min_um_of(best.w_um, best.s_um, best.nr)
 
 
@@ -399,3 +413,118 @@ def test_mirroring_a_spiral_flips_the_sign_of_its_coupling():
     m0 = S.mutual_h(a, (0, 0, 0, False), b, (400, 0, 0, False))
     m1 = S.mutual_h(a, (0, 0, 0, False), b, (400, 0, 180, True))
     assert m1 == pytest.approx(-m0, rel=0.02) and abs(m0) > 1e-12
+
+
+# ===================================================================== the block's views
+def _read_places(gds, sz):
+    """Each spiral's place (x, y, rot, mirror) as the GDS holds it, matched
+    by its drawn outer diameter."""
+    from orla.pcells import read_stored
+    from lna.netlist import spiral_of
+    ly = read_stored(gds)
+    top = ly.top_cell()
+    out = {}
+    for inst in top.each_inst():
+        if not inst.cell.name.startswith("inductor2"):
+            continue
+        w = inst.cell.dbbox_per_layer(ly.layer(*S.GDS["TopMetal2"])).width()
+        keys = [k for k, g in sz["spirals"].items() if abs(spiral_of(g).d_out_um - w) < 0.01]
+        assert len(keys) == 1, w
+        t = inst.dcplx_trans
+        out[keys[0]] = (t.disp.x, t.disp.y, t.angle % 360, t.is_mirror())
+    return out
+
+
+def test_layout_draws_the_spirals_where_the_model_couples_them(tmp_path):
+    """The generator draws the spirals at spiral_places; moved (L_D 60 um
+    further from L_g) the layout holds the new places and the mutual
+    inductance computed from the places read back from the GDS is the one
+    the method predicts for the move, smaller than before."""
+    from lna import layout
+    from lna.netlist import spiral_of
+    sz = SIZES
+    sps = {k: spiral_of(v) for k, v in sz["spirals"].items()}
+    for gap in (layout.LD_GAP_UM, layout.LD_GAP_UM + 60):
+        places = layout.spiral_places(sz, ld_gap_um=gap)
+        b, _ = layout.build(sz, places=places)
+        gds = tmp_path / f"lna_{gap}.gds"
+        b.ly.write(str(gds))
+        got = _read_places(gds, sz)
+        for k in sps:
+            assert got[k][:2] == pytest.approx(places[k][:2], abs=1e-3)
+            assert (got[k][2], got[k][3]) == (places[k][2] % 360, places[k][3])
+        m_read = S.mutual_h(sps["lg"], got["lg"], sps["ld"], got["ld"])
+        m_model = S.mutual_h(sps["lg"], places["lg"], sps["ld"], places["ld"])
+        assert m_read == pytest.approx(m_model, rel=1e-6)
+        if gap == layout.LD_GAP_UM:
+            m_near = m_model
+            assert m_model == pytest.approx(coupling_pair(sz, "ld", "lg")["m_h"], rel=1e-9)
+    assert 0 < abs(m_model) < 0.8 * abs(m_near) and np.sign(m_model) == np.sign(m_near)
+
+
+def coupling_pair(sz, a, b):
+    from lna.netlist import coupling_of
+    c = coupling_of(sz)
+    return c[(a, b)] if (a, b) in c else c[(b, a)]
+
+
+def test_views_carry_the_windings_and_their_coupling(tmp_path):
+    """The schematic's simulation netlist holds each spiral's winding L0 and
+    a K element per pair at the model's coupling; its LVS netlist holds
+    neither (one inductor device per spiral); the post-layout view's top
+    holds the same windings and K elements."""
+    from lna import postlayout, schematic
+    from lna.netlist import coupling_lines, spiral_of
+    sz = SIZES
+    sch = schematic.write(sz, tmp_path / "lna.sch")
+    sim = schematic.netlist(sch, tmp_path / "sim.spice").read_text()
+    lvs = schematic.netlist(sch, tmp_path / "lvs.spice", lvs=True).read_text()
+    ks = coupling_lines(sz)
+    assert len(ks) == 3
+    for k in ks:
+        name, l1, l2, val = k.split()
+        got = [l for l in sim.splitlines() if l.split()[:1] == [name]]
+        assert len(got) == 1 and got[0].split()[1:3] == [l1, l2]
+        assert float(got[0].split()[3]) == pytest.approx(float(val), rel=1e-5)
+        assert name not in lvs
+    for key, name in (("lg", "Lg"), ("ls", "Ls"), ("ld", "Ld")):
+        line = [l for l in sim.splitlines() if l.startswith(f"L{name} ")]
+        assert len(line) == 1
+        assert float(line[0].split()[3].rstrip("n")) == pytest.approx(spiral_of(sz["spirals"][key]).l0_nh, rel=1e-5)
+        assert len([l for l in lvs.splitlines() if l.startswith(f"L{name} ") and " inductor " in l]) == 1
+    top = postlayout.wrapper(sz, ["RFIN", "RFOUT", "VDD", "VSS", "IBIAS", "nlg", "g1", "ns", "nd"])
+    for k in ks:
+        assert k in top.splitlines()
+
+
+def test_transform_is_klayouts():
+    """The model's placement transform against KLayout's DCplxTrans."""
+    import klayout.db as db
+    pts = [(3.0, 4.0), (-7.5, 2.25)]
+    for rot, mirror in ((0, False), (180, False), (180, True), (90, True)):
+        t = db.DCplxTrans(1.0, rot, mirror, 12.5, -3.0)
+        want = [(q.x, q.y) for q in (t * db.DPoint(*p) for p in pts)]
+        assert S.transform(pts, 12.5, -3.0, rot, mirror) == pytest.approx(np.array(want), abs=1e-9)
+
+
+def test_stack_reader_refuses_a_garbled_file():
+    """The kit's stack as read (TopMetal2 3 um on 2.8 um of oxide over
+    TopMetal1), and each garbled form an error naming the line."""
+    from orla import process
+    st = process.stack()
+    c1, c2 = st["conductors"]["TopMetal1"], st["conductors"]["TopMetal2"]
+    assert c2["t_um"] == 3.0 and c2["z_bottom_um"] - c1["z_bottom_um"] - c1["t_um"] == pytest.approx(2.8)
+    good = ("DIELECTRIC ox2 {THICKNESS=2.0 ER=4.1}\nCONDUCTOR M2 {THICKNESS=1.0 RPSQ=0.01}\n"
+            "DIELECTRIC ox1 {THICKNESS=3.0 ER=3.9}\nCONDUCTOR M1 {THICKNESS=0.5 RPSQ=0.1}\n"
+            "DIELECTRIC sub {THICKNESS=1.0 ER=11.9}\nVIA V1 { FROM=M1 TO=M2 AREA=0.81 RPV=1.1 }\n")
+    s = process.read_itf(good)
+    assert s["conductors"]["M2"] == {"z_bottom_um": 4.0, "t_um": 1.0, "rsh_ohm": 0.01}
+    assert s["conductors"]["M1"]["z_bottom_um"] == 1.0 and s["vias"]["V1"]["rpv_ohm"] == 1.1
+    assert process.eps_between(s, 1.0, 4.0) == pytest.approx(3.0 / (3.0 / 3.9))
+    for bad, msg in ((good.replace("THICKNESS=2.0 ", ""), "THICKNESS missing"),
+                     (good.replace("RPSQ=0.1", "RPSQ=nan"), "not a finite"),
+                     (good.replace("ER=3.9", "ER=x"), "not a number"),
+                     (good + "garbage\n", "not a DIELECTRIC"),
+                     ("CONDUCTOR M9 {THICKNESS=1 RPSQ=1}\n" + good, "no dielectric above")):
+        with pytest.raises(process.StackError, match=msg):
+            process.read_itf(bad)

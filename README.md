@@ -184,7 +184,7 @@ corner, temperature, supply, seed or band must fail it.
 |---|---|
 | `orla/spec.py`, `orla/gates.yaml` | the one specification checker and the internal gates |
 | `UNMET`, `orla/brief.yaml`, `orla/unmet.py` | the list of what is not met or not built, and the brief's items it is held against |
-| `orla/` | shared Python: tool/kit checks, ngspice runner and raw reader, two-port maths, noise-correlation cascade (`noise.py`), Pucel fit, spiral model, FOM, sign-off tool wrappers |
+| `orla/` | shared Python: tool/kit checks, ngspice runner and raw reader, two-port maths, noise-correlation cascade (`noise.py`), Pucel fit, spiral model from the drawn path (`spiral.py`, partial inductance `partial_l.py`, the kit's stack read in `process.py`), FOM, sign-off tool wrappers |
 | `lna/spec.yaml` | the LNA specification (fixed at milestone 1, brief's figure beside every limit) |
 | `lna/characterise.py` | width × bias sweep of M1: g_m, C_gs, C_gd, f_T, NF_min, R_n, Z_opt; cold-FET R_g, R_s |
 | `lna/fit.py` | the paper's plot, K_g and K_r, held-out validation |
@@ -229,12 +229,32 @@ corner, temperature, supply, seed or band must fail it.
 * **L_s.** The paper's ω_T = g_m/C_gs ignores this model's large C_gd
   (≈ C_gs/2); Re Z_in would be ~25 Ω.  L_s uses ω_T,eff = g_m/C_in,eff with the
   cascode's Miller C_gd.
-* **Spirals.** Own π-model (Yue & Wong) on the kit's `inductor2` geometry:
-  L by Mohan's modified Wheeler formula, R from TopMetal2 sheet resistance and
-  thickness with skin effect, oxide and substrate shunts (h_eff = 20 µm stated).
-  Tests check the model's outer diameter and track length against the PCell
-  itself, and that a too-small opening (which the PCell silently enlarges) is
-  never used.
+* **Spirals** (`orla/spiral.py`, `orla/partial_l.py`) are modelled from the kit
+  PCell's own drawn path for the exact w, s, d and turns: the centre line of
+  every TopMetal1/TopMetal2 strip the PCell draws, chained from LA to LB
+  through its TopVia2 arrays and clipped at the IND marker.  L is the
+  Greenhouse partial-inductance sum over that path; R(f) and L(f) are the PEEC
+  solution of the path as filaments across width and thickness (skin and
+  proximity effect), written as a passive R-L ladder fitted 0.1-40 GHz (within
+  1 %); sheet resistances, heights and the TopVia2 resistance come from the
+  kit's stack file; turn-to-turn and crossing capacitance by the energy method,
+  to the substrate as the drawn metal's plate and outline fringe, behind the
+  substrate's R || C (h_eff = 20 µm stated).  The spirals' mutual inductances
+  at the places the layout generator draws them (`lna/layout.spiral_places`,
+  which both read) are K elements beside each spiral's winding inductance in
+  the schematic and post-layout views (ngspice couples inductors of one
+  subcircuit level only, so the winding L0 sits in the block, the rest of the
+  model in `ind_<key>`).  L_D is drawn mirrored: the winding sense in which
+  its coupling back to L_g opposes M1's C_gd feedback (the other sense puts
+  S12 over its limit).  The sizing's spiral search matches the inductance at
+  5.25 GHz (the spirals' capacitance raises it over the DC value).
+  `tests/test_spiral.py` holds every term against a hand-computed case (one
+  bar, two parallel bars, one square turn, a hairpin's and a crossing's
+  capacitance), the path against the PCell's metal, the PEEC solution
+  against its refinement, the ladder against the PEEC solution, the netlist
+  against ngspice, the coupling against the far-field limit and the layout's
+  own placement; the datasheet tabulates L, Q and SRF per spiral against the
+  closed-form model it replaced.
 * **NF** is referred to T0 = 290 K (ngspice refers it to the analysis
   temperature) through T_e = (F_T − 1)·T.
 * **Monte Carlo** uses the kit's `*_mismatch` sections of the condition's
@@ -242,11 +262,12 @@ corner, temperature, supply, seed or band must fail it.
   base for every block and condition), at tt and at each row's worst condition;
   CI's samples are the first of the main job's and must reproduce them.
 * Only ideal elements in test harnesses: ports, supplies, the reference
-  current source.  The block is kit devices and spiral models.
+  current source.  The block is kit devices and spiral models (a model's
+  elements, named as the model of the drawn spiral).
 
 * **Extraction.** kpex stops on the `inductor` device class, so the block is
   extracted without its spirals: their lead ends carry the labels `nlg`, `g1`,
-  `ns`, `nd`, and the lumped spiral models are attached there.  kpex keeps the
+  `ns`, `nd`, and the spiral models (with their coupling) are attached there.  kpex keeps the
   MIM capacitors as plate capacitance (C_in, C_out within 0.5 % of drawn), so
   they are not attached again.  kpex extracts the poly gate resistance of every
   finger; the post-layout view uses it instead of the schematic's geometric R_g.
