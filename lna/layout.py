@@ -273,8 +273,6 @@ def build(sz: dict, db=None, spirals: bool = True, places: dict | None = None):
 
     # ---------------- transistors and their guard rings ---------------------
     m1 = mos(b, sz["m1"], X1, Y0)
-    if abs(m1["x2"] - mos_x2(sz["m1"], X1)) > 1e-9:
-        raise ValueError("mos_x2 no longer gives the drawn transistor's edge")
     X2 = m1["x2"] + 6.0
     m2 = mos(b, sz["m2"], X2, Y0)
     ring1 = guard_ring(b, m1["x1"] - 1.2, Y0 - 3.4, m1["x2"] + 1.2, Y0 + 6.4)

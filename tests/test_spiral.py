@@ -528,3 +528,14 @@ def test_stack_reader_refuses_a_garbled_file():
                      ("CONDUCTOR M9 {THICKNESS=1 RPSQ=1}\n" + good, "no dielectric above")):
         with pytest.raises(process.StackError, match=msg):
             process.read_itf(bad)
+
+
+def test_placement_reads_m1s_drawn_edge():
+    """spiral_places computes M1's right edge without drawing it (mos_x2):
+    the same edge mos() draws, for the sized M1 and for other finger counts."""
+    from lna import layout
+    from orla.pcells import klayout_db
+    for ng in (SIZES["m1"]["ng"], 4, 31):
+        m = dict(SIZES["m1"], ng=ng, w_um=ng * 2.0)
+        b = layout.Builder(klayout_db())
+        assert layout.mos(b, m, layout.X1, layout.Y0)["x2"] == pytest.approx(layout.mos_x2(m, layout.X1), abs=1e-9)
