@@ -188,7 +188,7 @@ def trim(s: dict, workdir) -> dict:
     def set_spiral(key, l_nh):
         g = s["spirals"][key]
         sp = spiral.solve_d(l_nh, g["w_um"], g["nr_r"], g["s_um"])       # keep w, turns if possible
-        s["spirals"][key] = (sp or spiral.design(l_nh)).summary()
+        s["spirals"][key] = (sp or spiral.design(l_nh, f_hz=None)).summary()   # l_nh: the DC inductance
 
     # 1. bias
     def id_err(ib):

@@ -968,7 +968,7 @@ def d_min_um_of(w_um: float, s_um: float, nr: int) -> float:
 
 
 MAX_L_RISE = 1.5            # a spiral whose L at the design frequency exceeds 1.5 x its DC L
-                            # (its self-resonance under 2 f) is not a design candidate
+                            # (the classic sum; its self-resonance under 2 f) is not a design candidate
 
 
 def solve_d(l_target_nh: float, w_um: float, nr: int, s_um: float = 2.1,
@@ -1010,7 +1010,7 @@ def solve_d(l_target_nh: float, w_um: float, nr: int, s_um: float = 2.1,
         seen.append(new)
         d = new
         ratio = wanted(d) / classic(d)
-        if f_hz is not None and not 0 < wanted(d) < MAX_L_RISE * Spiral(w_um, s_um, d, nr).l_nh:
+        if f_hz is not None and not 0 < wanted(d) < MAX_L_RISE * classic(d):
             return None
     if f_hz is not None and seen:                  # a cycle between grid points: the closest
         d = min(seen, key=lambda x: abs(wanted(x) - l_target_nh))
@@ -1018,12 +1018,13 @@ def solve_d(l_target_nh: float, w_um: float, nr: int, s_um: float = 2.1,
 
 
 def design(l_target_nh: float, w_options_um=(4, 6, 8, 10, 12, 15), nr_options=(1, 2, 3, 4, 5),
-           d_out_max_um: float = 250.0, s_um: float = 2.1, f_hz: float = F_EVAL_HZ) -> Spiral:
+           d_out_max_um: float = 250.0, s_um: float = 2.1, f_hz: float | None = F_EVAL_HZ) -> Spiral:
     """Highest-Q spiral (one port at f_hz, the whole model) whose inductance
-    at f_hz (one port, Im(Z) / w) is l_target, within an outer diameter of
-    d_out_max: a search over the PCell's own parameters."""
+    at f_hz (one port, Im(Z) / w; f_hz None: at DC, Q at F_EVAL_HZ) is
+    l_target, within an outer diameter of d_out_max: a search over the
+    PCell's own parameters."""
     cands = [sp for w in w_options_um for n in nr_options
              if (sp := solve_d(l_target_nh, w, n, s_um, f_hz=f_hz)) is not None and sp.d_out_um <= d_out_max_um]
     if not cands:
         raise ValueError(f"no inductor2 geometry reaches {l_target_nh} nH within d_out <= {d_out_max_um} um")
-    return max(cands, key=lambda sp: _q_direct(sp.w_um, sp.s_um, sp.d_um, sp.nr, f_hz))
+    return max(cands, key=lambda sp: _q_direct(sp.w_um, sp.s_um, sp.d_um, sp.nr, f_hz or F_EVAL_HZ))
