@@ -73,21 +73,23 @@ def post_gate(post: dict, area: dict) -> dict:
     return ev
 
 
-def post_worst(sz: dict, signoff_dir: Path, worst: dict, out: Path) -> dict:
+def post_worst(sz: dict, signoff_dir: Path, worst: dict, out: Path, with_iip3: bool = True) -> dict:
     """Every row re-checked on the extracted view at the condition where the
     schematic view is worst (`worst`: {row: condition name}, the main job's
     benches over the whole space), each condition once, with the sign-off's
-    two-tone levels: {"worst": worst, "conditions": [...], "check": the
-    post-layout gate on them}."""
+    two-tone levels (with_iip3): {"worst": worst, "conditions": [...],
+    "check": the post-layout gate on them}."""
     so = json.loads((Path(signoff_dir) / "signoff.json").read_text())
     net, ops = so["pex"]["netlist"], (so["pex"]["m1_finger"], so["pex"]["m2_finger"])
     names = conditions.in_space_order(sorted(set(worst.values())))
     conds = [conditions.parse_name(n) for n in names]
     with ThreadPoolExecutor(min(env.jobs(), len(conds))) as ex:
         cr = list(ex.map(lambda c: benches.run_condition(sz, out, c, with_p1db=False, netlist_file=net,
-                                                         op_devices=ops, iip3_levels=POST_IIP3_LEVELS), conds))
+                                                         op_devices=ops, iip3_levels=POST_IIP3_LEVELS,
+                                                         with_iip3=with_iip3), conds))
     area = json.loads((Path(signoff_dir) / "area.json").read_text())
-    res = {"worst": worst, "conditions": cr, "check": post_gate({"conditions": cr, "mc": None}, area)}
+    res = {"worst": worst, "conditions": cr,
+           "check": post_gate({"conditions": cr, "mc": None}, area) if with_iip3 else None}
     (out / "post_worst.json").write_text(json.dumps(res, default=str))
     return res
 

@@ -162,13 +162,15 @@ def trim(s: dict, workdir) -> dict:
     """Simulation trims of what the hand equations leave out (C_gd Miller
     details, spiral parasitics, M2's drain capacitance, mirror V_DS mismatch):
       1. I_BIAS so that M1 carries I_D1 at tt;
-      2. L_g and L_s (their inner openings d) so that Z_in(f0) = 50 + j0 ohm:
-         the spirals' own capacitance to the substrate and across their
-         turns (orla/spiral.py; L_g's ~2 x 54 fF and 23 fF) transforms the
-         input's real part down, to 35.5 ohm (S11 -14.6 dB at tt) with L_s
-         at its hand value and only Im Z_in trimmed;
+      2. L_g (its inner opening d) so that Im Z_in(f0) = 0;
       3. L_D (its d) and C_out so that S22(f0) = 0 (output conjugate match).
-    M1 and M2 stay as the Pucel sizing set them.  The bench harness
+    L_s, M1 and M2 stay as the Pucel sizing set them (the spirals' own
+    capacitance, orla/spiral.py, takes Re Z_in to about 35 ohm at tt with
+    L_s at its Pucel value; trimming L_s to Re Z_in = 50 ohm was measured:
+    gain 12.7 dB and NF 2.17 dB at tt, against 14.6 and 1.98 dB, which the
+    gain and NF rows over the condition space cannot spare: first cuts of
+    python -m lna.flow at 4fba713 with that trim and at c63b6dc without it,
+    2026-12-18, UNMET figure:lna:input_resistance).  The bench harness
     carries the layout's wiring capacitance between schematic nets
     (lna/layout_parasitics.json, from an extraction of lna/layout.py; e.g.
     ~25 fF g1-VSS, ~70 fF on nd), so L_g, L_D and C_out absorb it: without
@@ -197,18 +199,13 @@ def trim(s: dict, workdir) -> dict:
     ib0 = s["ibias_ua"]
     s["ibias_ua"] = round(brentq(id_err, 0.7 * ib0, 1.5 * ib0, xtol=0.05), 2)
     s["i_total_ma"] = s["id1_ma"] + s["ibias_ua"] * 1e-3
-    s["hand"]["ls_nh"] = s["spirals"]["ls"]["l_nh"]
     for _ in range(2):
-        # 2. input match: Z_in = R0 + j0 by L_g and L_s
-        def zin_err(x):
-            set_spiral("lg", x[0])
-            set_spiral("ls", x[1])
-            z = bench.zin(run("in"))
-            return [(z.real - R0_OHM) / R0_OHM, z.imag / R0_OHM]
-        x0 = [s["spirals"]["lg"]["l_nh"], s["spirals"]["ls"]["l_nh"]]
-        r = least_squares(zin_err, x0, bounds=([0.6 * x0[0], 0.5 * x0[1]], [1.4 * x0[0], 2.5 * x0[1]]),
-                          diff_step=1e-3, xtol=1e-6)
-        zin_err(r.x)
+        # 2. input resonance
+        def im_zin(lg):
+            set_spiral("lg", lg)
+            return bench.zin(run("lg")).imag
+        lg0 = s["spirals"]["lg"]["l_nh"]
+        brentq(im_zin, 0.6 * lg0, 1.4 * lg0, xtol=1e-3)
         # 3. output match
         def s22(x):
             set_spiral("ld", x[0])

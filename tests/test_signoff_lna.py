@@ -190,3 +190,18 @@ def test_benches_ran_on_the_reduced_view_and_it_agrees(signoff):
     assert rc["conditions"]["tt"]["wide_db"]["f_max_ghz"] >= 40
     assert rc["reduction"]["after"]["nodes"] < rc["reduction"]["before"]["nodes"]
     assert not sf.verdict(dict(r, reduction_compare=dict(rc, **{"pass": False})))
+
+
+def test_committed_post_layout_figures_at_the_worst_conditions_are_this_run(signoff, tmp_path):
+    """The datasheet's post-layout figures at each row's worst condition (the
+    main job's extracted view there) against this run's extracted view at
+    the same conditions: every figure but the two-tone's (main job only)
+    within mc_repro; and the committed verdict there stands."""
+    ds = json.loads((ROOT / "lna/datasheet_results.json").read_text())["post_worst"]
+    r = sf.post_worst(SZ, signoff["wd"] / "s", ds["worst"], tmp_path, with_iip3=False)
+    assert {c["name"] for c in r["conditions"]} == set(ds["conditions"]) == set(ds["worst"].values())
+    for c in r["conditions"]:
+        for k, v in ds["conditions"][c["name"]].items():
+            if k in c["figures"]:
+                assert gate("mc_repro").passes(c["figures"][k], v), f"{k}@{c['name']}"
+    assert ds["pass"] is True
