@@ -164,13 +164,14 @@ def trim(s: dict, workdir) -> dict:
       1. I_BIAS so that M1 carries I_D1 at tt;
       2. L_g (its inner opening d) so that Im Z_in(f0) = 0;
       3. L_D (its d) and C_out so that S22(f0) = 0 (output conjugate match).
-    L_s, M1 and M2 stay as the Pucel sizing set them (the spirals' own
-    capacitance, orla/spiral.py, takes Re Z_in to about 35 ohm at tt with
-    L_s at its Pucel value; trimming L_s to Re Z_in = 50 ohm was measured:
-    gain 12.7 dB and NF 2.17 dB at tt, against 14.6 and 1.98 dB, which the
-    gain and NF rows over the condition space cannot spare: first cuts of
-    python -m lna.flow at 4fba713 with that trim and at c63b6dc without it,
-    2026-12-18, UNMET figure:lna:input_resistance).  The bench harness
+    L_s, M1 and M2 stay as the Pucel sizing set them.  The spirals' own
+    capacitance (orla/spiral.py) lowers Re Z_in, to 35.5 ohm at tt (UNMET
+    figure:lna:input_resistance).  Two ways back were run (first cuts and
+    schematic benches of python -m lna.flow at 4fba713 and cc23501,
+    2026-12-18): L_s trimmed to Re Z_in = 50 ohm gave gain 12.7 dB and NF
+    2.17 dB at tt (14.6 and 1.98 dB without); the 8 um wide L_g the search
+    picked when ranked by Q alone gave 41.4 ohm and NF 2.10 dB at tt, and NF
+    2.51 dB (over its 2.5 dB) at ss_typ_bcs +85 C 1.14 V.  The bench harness
     carries the layout's wiring capacitance between schematic nets
     (lna/layout_parasitics.json, from an extraction of lna/layout.py; e.g.
     ~25 fF g1-VSS, ~70 fF on nd), so L_g, L_D and C_out absorb it: without

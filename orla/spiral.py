@@ -694,6 +694,16 @@ def _zin_direct(w_um: float, s_um: float, d_um: float, nr: int, f_hz: float) -> 
     return complex(1 / (1 / z + 1j * w * c["c_p"] + 1 / zsh))
 
 
+@functools.lru_cache(maxsize=1024)
+def _srf_direct(w_um, s_um, d_um, nr) -> float:
+    """The self-resonance of the lumped estimate _zin_direct uses (the
+    winding at its DC R and L with the capacitances): ranks ties only."""
+    d = drawn(w_um, s_um, d_um, nr)
+    c = capacitances(d, s_um)
+    l_h = _l_dc_h(w_um, s_um, d_um, nr, None)
+    return 1 / (2 * math.pi * math.sqrt(l_h * (c["c_p"] + c["c_ox"] / 2)))
+
+
 def _q_direct(w_um, s_um, d_um, nr, f_hz) -> float:
     z = _zin_direct(w_um, s_um, d_um, nr, f_hz)
     return z.imag / z.real
@@ -967,6 +977,9 @@ def d_min_um_of(w_um: float, s_um: float, nr: int) -> float:
     return d + 0.1
 
 
+Q_TIE = 0.01                # candidates within 1 % of the best Q are a tie: the one with the highest
+                            # self-resonance wins (the least capacitance on the nodes it joins; and a
+                            # ranking that numerical noise cannot turn round)
 MAX_L_RISE = 1.5            # a spiral whose L at the design frequency exceeds 1.5 x its DC L
                             # (the classic sum; its self-resonance under 2 f) is not a design candidate
 
@@ -1019,12 +1032,15 @@ def solve_d(l_target_nh: float, w_um: float, nr: int, s_um: float = 2.1,
 
 def design(l_target_nh: float, w_options_um=(4, 6, 8, 10, 12, 15), nr_options=(1, 2, 3, 4, 5),
            d_out_max_um: float = 250.0, s_um: float = 2.1, f_hz: float | None = F_EVAL_HZ) -> Spiral:
-    """Highest-Q spiral (one port at f_hz, the whole model) whose inductance
-    at f_hz (one port, Im(Z) / w; f_hz None: at DC, Q at F_EVAL_HZ) is
-    l_target, within an outer diameter of d_out_max: a search over the
-    PCell's own parameters."""
+    """Highest-Q spiral (one port at f_hz, the whole model; within Q_TIE of
+    the best Q, the highest self-resonance) whose inductance at f_hz (one
+    port, Im(Z) / w; f_hz None: at DC, Q at F_EVAL_HZ) is l_target, within
+    an outer diameter of d_out_max: a search over the PCell's own
+    parameters."""
     cands = [sp for w in w_options_um for n in nr_options
              if (sp := solve_d(l_target_nh, w, n, s_um, f_hz=f_hz)) is not None and sp.d_out_um <= d_out_max_um]
     if not cands:
         raise ValueError(f"no inductor2 geometry reaches {l_target_nh} nH within d_out <= {d_out_max_um} um")
-    return max(cands, key=lambda sp: _q_direct(sp.w_um, sp.s_um, sp.d_um, sp.nr, f_hz or F_EVAL_HZ))
+    q = {sp: _q_direct(sp.w_um, sp.s_um, sp.d_um, sp.nr, f_hz or F_EVAL_HZ) for sp in cands}
+    near = [sp for sp in cands if q[sp] >= (1 - Q_TIE) * max(q.values())]
+    return max(near, key=lambda sp: (_srf_direct(sp.w_um, sp.s_um, sp.d_um, sp.nr), q[sp]))

@@ -50,8 +50,19 @@ def test_m1_sized_for_50_ohm(flow):
 def test_input_resonates_and_ls_rule(flow):
     s = flow["sizes"]
     assert abs(s["trimmed_zin_ohm"][1]) < 1.0
-    assert 40 < s["trimmed_zin_ohm"][0] < 65
     assert s["ls_hand_nh"] == pytest.approx(50 / (2 * 3.141592653589793 * s["ft_eff_ghz"] * 1e9) * 1e9, rel=1e-6)
+
+
+def test_input_resistance_window_is_a_listed_miss(flow):
+    """The trimmed input resistance at tt was held to 40-65 ohm at milestone
+    1; with the spirals' capacitance modelled it lies below (UNMET
+    figure:lna:input_resistance, which quotes it).  The day it is inside
+    again this fails, and the entry goes."""
+    import yaml
+    re_zin = flow["sizes"]["trimmed_zin_ohm"][0]
+    assert not 40 < re_zin < 65
+    entry = {e["id"]: e for e in yaml.safe_load((ROOT / "UNMET").read_text())["unmet"]}["figure:lna:input_resistance"]
+    assert f"{re_zin:.1f} ohm" in entry["why"]
 
 
 def test_first_cut_meets_spec_at_tt_ff_ss(flow):

@@ -438,6 +438,23 @@ corner, temperature, supply, seed or band must fail it.
   wrapper written for LVS (seen here).  `orla.pcells.read_stored` reads the
   file without KLayout's link structure, as the geometry it holds: the LVS
   wrapper and the planted copies use it.
+* **One PCell at a time.**  The kit's PCell code builds a PCell in one
+  process-wide context: two threads instantiating `inductor2` at once failed
+  ("Impl not set!", and a spiral drawn without its IND pins; seen here).
+  Every PCell instance is made under `orla.pcells.PCELL_LOCK`.
+* **Coupled inductors in ngspice** must sit in one subcircuit level: a K
+  element naming an inductor inside an instance (`L.X1.L1`) works at the top
+  level only and fails one level down (`l.xt.l.x1.l1` not found).  The
+  spirals' winding inductances are therefore elements of the block, written
+  by the spiral symbol's second netlist line (xschem: a `tcleval(...)` format
+  with a real line break and no `spiceprefix`), beside the subcircuit that
+  holds the rest of each model.
+* **kpex and the spirals' metal.**  kpex's R mode counts squares along x and
+  y only: a straight TopMetal2 bar reads 0.2200 ohm along x and 0.1115 ohm
+  turned by 45 degrees (seen here), so the octagon's diagonal sides are
+  counted short; the spirals' R_dc is held against KLayout's tesselation
+  instead (`orla/spiral_pex.py`).  kpex's CC mode writes half the kit's
+  sidewall coefficient (UNMET `check:pex:sidewall_coupling`).
 
 ## Packages
 
