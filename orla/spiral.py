@@ -1042,5 +1042,11 @@ def design(l_target_nh: float, w_options_um=(4, 6, 8, 10, 12, 15), nr_options=(1
     if not cands:
         raise ValueError(f"no inductor2 geometry reaches {l_target_nh} nH within d_out <= {d_out_max_um} um")
     q = {sp: _q_direct(sp.w_um, sp.s_um, sp.d_um, sp.nr, f_hz or F_EVAL_HZ) for sp in cands}
-    near = [sp for sp in cands if q[sp] >= (1 - Q_TIE) * max(q.values())]
-    return max(near, key=lambda sp: (_srf_direct(sp.w_um, sp.s_um, sp.d_um, sp.nr), q[sp]))
+    return pick(q, {sp: _srf_direct(sp.w_um, sp.s_um, sp.d_um, sp.nr) for sp in cands})
+
+
+def pick(q: dict, srf: dict):
+    """The candidate of highest Q; within Q_TIE of it, the one of highest
+    self-resonance (then the higher Q).  q, srf: {candidate: value}."""
+    near = [k for k in q if q[k] >= (1 - Q_TIE) * max(q.values())]
+    return max(near, key=lambda k: (srf[k], q[k]))

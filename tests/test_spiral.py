@@ -389,6 +389,21 @@ def test_solve_d_and_design():
     assert best.d_um >= d_min_um_of(best.w_um, best.s_um, best.nr)
 
 
+def test_search_picks_the_best_q_and_breaks_ties_by_self_resonance():
+    """Unequal candidates in both orders: a Q more than Q_TIE above the rest
+    wins whatever its self-resonance; within Q_TIE the higher self-resonance
+    wins, whichever is listed first."""
+    tie = 1 - S.Q_TIE / 2
+    for order in (("a", "b"), ("b", "a")):
+        q = {k: {"a": 10.0, "b": 10.0 * tie}[k] for k in order}
+        srf = {k: {"a": 12e9, "b": 13e9}[k] for k in order}
+        assert S.pick(q, srf) == "b"                      # a tie: the higher SRF
+        q = {k: {"a": 10.0, "b": 10.0 * (1 - 2 * S.Q_TIE)}[k] for k in order}
+        assert S.pick(q, srf) == "a"                      # no tie: the higher Q
+        srf = {k: {"a": 13e9, "b": 12e9}[k] for k in order}
+        assert S.pick(q, srf) == "a"
+
+
 # ===================================================================== coupling
 def _square_path(cx, cy, a, z=0.0):
     pts = [(cx - a / 2, cy - a / 2), (cx + a / 2, cy - a / 2), (cx + a / 2, cy + a / 2), (cx - a / 2, cy + a / 2)]
