@@ -68,14 +68,14 @@ Every kpex run is single-threaded in its own folder and machine slot
 side.  A run that writes no netlist, a netlist without the expected ports
 or nets, or a network that does not join LA to LB raises SignoffError.
 
-Measured here (tests/test_spiral_pex.py; model = orla.spiral.Spiral,
-ratio = extraction / model; the spirals of lna/sizes.json before the sizing
-that uses this model, and the line pair):
+Measured here (python -m pytest tests/test_spiral_pex.py -s on the spirals
+of lna/sizes.json as the main job at f4c4295 sized them, 2026-12-18;
+ratio = extraction / model):
 
   spiral (w, s, d, nr) um    R_dc: model   tesselation (ratio)   C_sub: model   kpex CC (ratio)
-  6, 2.1, 179.4, 3           4.713 ohm     4.654 (0.987)         102.6 fF       119.5 (1.165)
-  15, 2.1, 132.06, 1         0.398 ohm     0.382 (0.961)          69.8 fF        59.5 (0.854)
-  6, 2.1, 102.27, 3          3.306 ohm     3.249 (0.983)          66.2 fF        79.7 (1.204)
+  6, 2.1, 189.84, 3 (L_g)    4.903 ohm     4.844 (0.988)         107.5 fF       124.9 (1.162)
+  15, 2.1, 143.72, 1 (L_s)   0.426 ohm     0.410 (0.963)          74.8 fF        63.8 (0.853)
+  6, 2.1, 215.45, 2 (L_D)    3.546 ohm     3.508 (0.989)          95.7 fF       100.5 (1.050)
 
   two TopMetal2 lines, w 6 um, L 300 um   model      kit's coefficient   kpex CC
   gap 2.1 um                              63.95      56.93               28.47 aF/um

@@ -106,20 +106,20 @@ def test_shrunk_switch_is_caught(tmp_path, section, switch, factor):
     assert abs(errs[1]) <= 1.0, errs                                     # the 6 dB step is untouched
 
 
-def test_bypass_switch_quarter_width_is_a_listed_miss(tmp_path):
+@pytest.mark.covers("fault:atten_switch_quarter_width")
+def test_bypass_switch_quarter_width_is_caught(tmp_path):
     """The example fault as first planted (12 dB bypass switch at W/4) at
-    tt/ff/ss: the step-error check does not catch it (the smaller switch also
-    has less off-capacitance across R1), so it is listed in UNMET with the
-    measured worst step error; caught, this test fails and the entry goes."""
-    from orla import unmet
+    tt/ff/ss: the step-error check catches it, the 18 dB step past -1 dB
+    (it was a listed miss while the LNA's spirals had their closed-form
+    model: the 18 dB step then erred by -0.98 dB at most)."""
+    t0 = time.time()
     sch = planted.shrunk_switch("a12", "m_ser", 4, dst=tmp_path / "design")
     res = bench.run(tmp_path / "b", sch=sch, job="primary", n_mc=0)
+    TIMES.append(("atten planted fault: a12.m_ser W/4", time.time() - t0))
     assert [c["name"] for c in res["conditions"]] == ["tt", "ff", "ss"]
+    assert not res["check"]["rows"]["step_error"]["pass"]
     errs = bench.step_errors(res)
-    assert res["check"]["rows"]["step_error"]["pass"], errs        # not caught: the listed miss stands
-    assert 0.5 < -errs[2] <= 1.0 and 0.5 < -errs[3] <= 1.0, errs  # visible, 0.5-1 dB short
-    e = {x["id"]: x for x in unmet.load()}["fault:atten_switch_quarter_width"]
-    assert f"{errs[3]:.2f}" in e["why"] and f"{errs[2]:.2f}" in e["why"], (errs, e["why"])
+    assert errs[3] < -1.0, errs
 
 
 def test_committed_datasheet_figures_are_this_run(chain):

@@ -196,7 +196,10 @@ def test_committed_post_layout_figures_at_the_worst_conditions_are_this_run(sign
     """The datasheet's post-layout figures at each row's worst condition (the
     main job's extracted view there) against this run's extracted view at
     the same conditions: every figure but the two-tone's (main job only)
-    within mc_repro; and the committed verdict there stands."""
+    within mc_repro.  The committed verdict is the spec's on those figures,
+    and every row that fails there is a listed miss quoting its figure."""
+    from lna.spec import load_checks
+    from orla import unmet
     ds = json.loads((ROOT / "lna/datasheet_results.json").read_text())["post_worst"]
     r = sf.post_worst(SZ, signoff["wd"] / "s", ds["worst"], tmp_path, with_iip3=False)
     assert {c["name"] for c in r["conditions"]} == set(ds["conditions"]) == set(ds["worst"].values())
@@ -204,4 +207,11 @@ def test_committed_post_layout_figures_at_the_worst_conditions_are_this_run(sign
         for k, v in ds["conditions"][c["name"]].items():
             if k in c["figures"]:
                 assert gate("mc_repro").passes(c["figures"][k], v), f"{k}@{c['name']}"
-    assert ds["pass"] is True
+    lims = {**load_spec(), **load_checks()}
+    fails = [(row, v) for f in ds["conditions"].values() for row, v in f.items()
+             if row in lims and not lims[row].passes(v)]
+    assert ds["pass"] == (not fails)
+    listed = {e["id"]: e for e in unmet.load()}
+    for row, v in fails:
+        e = listed.get(f"figure:lna:{row}:post_layout_worst_condition")
+        assert e and f"{v:.3f}" in e["why"], (row, v)

@@ -30,11 +30,15 @@ make test    # the tests (CI runs this through .ci/run): CI's conditions (the br
              # register cells/layout, rx_in DRC/LVS/extraction/post-layout
 ```
 
-`make all` took 32.8 min on 4 cores here (a clean clone of 963e427, `taskset -c 4-7`, `HOME`
-empty, 2026-12-17; 44.0 min at 1bf59d8, the same way).  It ends with its time per flow
-(that run: lna.flow 1524 s, of it the schematic benches over the 405 conditions and the
-Monte Carlo beside the sign-off 1498 s; atten.flow 136 s; rx.flow 279 s; the conformance
-check 3 s); every flow prints its own stages.
+`make all` took 77.8 min here at f4c4295 (a worktree of the commit on a machine of 8 cores, 4
+machine-wide tool slots, not pinned, 2026-12-18): lna.flow 3893 s (the spiral search and
+trims 253 s, the schematic benches over the 405 conditions and the Monte Carlo beside the
+sign-off 2638 s, the extracted view at each row's worst condition 960 s), atten.flow 237 s,
+rx.flow 532 s, the conformance check 4 s.  rx.flow found the attenuator's layout estimate
+stale (the LNA's output had changed) and wrote the refitted one; with it copied to `atten/`,
+atten.flow and rx.flow ran again (222 s and 584 s) and published what is committed.  (32.8
+min on 4 cores at 963e427, before the spiral model from the drawn geometry.)  It ends with
+its time per flow; every flow prints its own stages.
 
 `make test` took 27.3 min on 2 cores here (444 tests, 1639 s; `.ci/run` 1663 s in all, on a clean
 clone of 60a7c39 beside `../shared`, `taskset -c 0,1`, `HOME` empty, `PYENV_ROOT` unset,

@@ -14,8 +14,8 @@ Brief's corner names: tt = MOS tt, cap typ, res typ at 27 °C, 1.2 V; ff = MOS f
 
 | row | pass rule | worst condition | MOS | cap | res | T [°C] | VDD [V] | value | margin | pass |
 |---|---|---|---|---|---|---|---|---|---|---|
-| step_error | within ±1 dB | ss_bcs_bcs_+85C_1.14V (setting 3) | ss | bcs | bcs | 85 | 1.14 | -1.15 | -0.15 | FAIL |
-| s11 | < -10 dB | ss_bcs_wcs_+85C_1.14V (setting 2) | ss | bcs | wcs | 85 | 1.14 | -15.72 | 5.72 | PASS |
+| step_error | within ±1 dB | ss_bcs_bcs_+85C_1.14V (setting 3) | ss | bcs | bcs | 85 | 1.14 | -1.19 | -0.19 | FAIL |
+| s11 | < -10 dB | ss_bcs_wcs_-40C_1.26V (setting 0) | ss | bcs | wcs | -40 | 1.26 | -12.69 | 2.69 | PASS |
 
 ## Topology
 
@@ -36,12 +36,12 @@ Bodies at VSS. RBL (rhigh) ties the RF nodes to VSS so every RF node sits at 0 V
 
 | section | R0a/R0b (ohm) | R1 bridge (ohm) | R2 shunt res. (ohm) | bypass switch W (um) / ng | shunt switch W (um) / ng |
 |---|---|---|---|---|---|
-| 6 dB | 49.96 | 61.30 | 24.27 | 142 / 71 | 40 / 20 |
-| 12 dB | 49.96 | 187.89 | 7.80 | 142 / 71 | 120 / 60 |
+| 6 dB | 49.96 | 60.18 | 24.99 | 142 / 71 | 40 / 20 |
+| 12 dB | 49.96 | 186.45 | 7.88 | 142 / 71 | 120 / 60 |
 
 Switches sg13_lv_nmos, L = 0.13 um; gate resistors 10.0 kohm (rhigh), bleed 20.0 kohm (rhigh).
 
-R1 is trimmed so the chain's band-mean step at tt is 6 / 12 dB (R2 follows R1 R2 = Z0^2), with the schematic view carrying the layout estimate the trim used: vss_sh6 = 9.64 ohm, vss_sh12 = 4.40 ohm in series with the shunt switches' sources (`atten/layout_parasitics.json`, fitted to the extracted block and checked by `rx.flow`; see `rx/datasheet.md`).  Every figure below carries it.
+R1 is trimmed so the chain's band-mean step at tt is 6 / 12 dB (R2 follows R1 R2 = Z0^2), with the schematic view carrying the layout estimate the trim used: vss_sh6 = 8.30 ohm, vss_sh12 = 4.30 ohm in series with the shunt switches' sources (`atten/layout_parasitics.json`, fitted to the extracted block and checked by `rx.flow`; see `rx/datasheet.md`).  Every figure below carries it.
 
 ## Per setting (small-signal chain benches)
 
@@ -49,10 +49,10 @@ Steps at 5.25 GHz relative to setting 0 at the brief's corners; worst step error
 
 | setting | nominal dB | step tt | step ff | step ss | worst err (corners) | worst err (MC) | S11 max | S22 max | gain tt 5.15/5.25/5.35 | NF tt | NF ff | NF ss | IIP3 tt | IIP3 ff | IIP3 ss |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 0 | 0.00 | 0.00 | 0.00 | +0.00 | +0.00 | -15.7 | -8.1 | 12.66/12.75/12.74 | 1.90 | 1.89 | 1.89 | 0.3 (2.99) | -0.8 (3.00) | -0.7 (2.99) |
-| 1 | 6 | 5.99 | 5.82 | 6.16 | -0.58 | -0.11 | -16.0 | -12.7 | 6.74/6.76/6.69 | 2.34 | 2.34 | 2.31 | 0.9 (2.99) | -0.5 (3.00) | -0.1 (2.99) |
-| 2 | 12 | 11.99 | 11.81 | 12.13 | -0.67 | +0.13 | -15.7 | -20.5 | 0.69/0.76/0.73 | 3.75 | 3.84 | 3.66 | 0.6 (2.99) | -0.7 (3.00) | -0.4 (2.99) |
-| 3 | 18 | 18.03 | 17.70 | 18.29 | -1.15 | +0.23 | -16.0 | -20.9 | -5.30/-5.28/-5.35 | 7.02 | 7.05 | 6.93 | 0.9 (2.99) | -0.5 (3.00) | -0.0 (2.99) |
+| 0 | 0 | 0.00 | 0.00 | 0.00 | +0.00 | +0.00 | -12.7 | -7.7 | 13.60/13.74/13.73 | 1.99 | 1.98 | 1.99 | -1.4 (3.00) | -2.6 (3.01) | -2.3 (2.99) |
+| 1 | 6 | 6.01 | 5.81 | 6.19 | -0.60 | +0.14 | -12.9 | -12.8 | 7.68/7.73/7.64 | 2.34 | 2.34 | 2.32 | -0.6 (2.99) | -2.3 (3.01) | -1.4 (2.99) |
+| 2 | 12 | 11.99 | 11.80 | 12.14 | -0.69 | +0.14 | -12.9 | -20.5 | 1.64/1.74/1.71 | 3.50 | 3.57 | 3.42 | -0.9 (2.99) | -2.4 (3.01) | -1.8 (2.99) |
+| 3 | 18 | 18.03 | 17.68 | 18.31 | -1.19 | +0.26 | -13.0 | -21.1 | -4.33/-4.29/-4.39 | 6.41 | 6.47 | 6.32 | -0.5 (3.00) | -2.2 (3.01) | -1.3 (2.99) |
 
 ![chain S21, S11, NF per setting](figures/atten_chain_band.png)
 
@@ -62,12 +62,12 @@ Steps at 5.25 GHz relative to setting 0 at the brief's corners; worst step error
 
 | setting | chain NF simulated (max, dB) | chain NF cascaded (max, dB) | worst difference | attenuator NF simulated (max, dB) | Twiss (max, dB) | worst difference |
 |---|---|---|---|---|---|---|
-| 0 | 1.900 | 1.899 | 0.0005 | 0.864 | 0.849 | 0.0153 |
-| 1 | 2.336 | 2.334 | 0.0021 | 7.045 | 7.028 | 0.0162 |
-| 2 | 3.755 | 3.752 | 0.0027 | 13.147 | 13.140 | 0.0071 |
-| 3 | 7.021 | 7.016 | 0.0051 | 19.211 | 19.204 | 0.0071 |
+| 0 | 1.995 | 1.994 | 0.0004 | 0.863 | 0.848 | 0.0152 |
+| 1 | 2.343 | 2.341 | 0.0017 | 7.034 | 7.017 | 0.0164 |
+| 2 | 3.499 | 3.497 | 0.0023 | 13.130 | 13.123 | 0.0071 |
+| 3 | 6.413 | 6.408 | 0.0047 | 19.181 | 19.174 | 0.0071 |
 
-Noise cascade check: **PASS** (worst 0.0162 dB).
+Noise cascade check: **PASS** (worst 0.0164 dB).
 
 ## Specification (atten/spec.yaml)
 
@@ -75,8 +75,8 @@ Every row over every setting, condition and Monte Carlo sample (at tt and at eac
 
 | row | pass rule | worst | at | margin | result |
 |---|---|---|---|---|---|
-| step_error | within ±1 dB | -1.187 | mc1003@ss_bcs_bcs_+85C_1.14V, setting 3 | -0.187 | FAIL |
-| s11 | < -10 dB | -14.950 | mc1002@ss_bcs_wcs_+85C_1.14V, setting 2 | 4.950 | PASS |
+| step_error | within ±1 dB | -1.222 | mc1027@ss_bcs_bcs_+85C_1.14V, setting 3 | -0.222 | FAIL |
+| s11 | < -10 dB | -12.171 | mc1021@ss_bcs_wcs_-40C_1.26V, setting 0 | 2.171 | PASS |
 
 Overall: **FAIL**.
 
@@ -85,26 +85,26 @@ Monte Carlo (mismatch, tt, n = 100, seeds 1000...): yield and Cpk per row and se
 | row, setting | pass rule | mean | σ | worst | yield | Cpk |
 |---|---|---|---|---|---|---|
 | step_error, setting 0 | within ±1 dB | 0.000 | 0.000 | 0.000 | 100.0 % | – |
-| step_error, setting 1 | within ±1 dB | -0.008 | 0.074 | -0.109 | 100.0 % | 4.47 |
-| step_error, setting 2 | within ±1 dB | 0.026 | 0.050 | 0.126 | 100.0 % | 6.43 |
-| step_error, setting 3 | within ±1 dB | 0.118 | 0.053 | 0.226 | 100.0 % | 5.56 |
-| s11, setting 0 | < -10 dB | -19.228 | 0.426 | -17.951 | 100.0 % | 7.22 |
-| s11, setting 1 | < -10 dB | -19.701 | 0.498 | -18.245 | 100.0 % | 6.50 |
-| s11, setting 2 | < -10 dB | -19.372 | 0.459 | -18.019 | 100.0 % | 6.81 |
-| s11, setting 3 | < -10 dB | -19.739 | 0.506 | -18.263 | 100.0 % | 6.41 |
+| step_error, setting 1 | within ±1 dB | 0.045 | 0.095 | 0.136 | 100.0 % | 3.37 |
+| step_error, setting 2 | within ±1 dB | 0.029 | 0.062 | 0.137 | 100.0 % | 5.24 |
+| step_error, setting 3 | within ±1 dB | 0.144 | 0.067 | 0.260 | 100.0 % | 4.27 |
+| s11, setting 0 | < -10 dB | -14.342 | 0.171 | -13.901 | 100.0 % | 8.47 |
+| s11, setting 1 | < -10 dB | -14.515 | 0.158 | -14.078 | 100.0 % | 9.54 |
+| s11, setting 2 | < -10 dB | -14.492 | 0.170 | -14.040 | 100.0 % | 8.83 |
+| s11, setting 3 | < -10 dB | -14.547 | 0.157 | -14.110 | 100.0 % | 9.67 |
 
 Monte Carlo (mismatch) at each row's worst condition (same seeds), the rows worst there:
 
 | condition | worst for | n | row, setting | mean | σ | worst | yield | Cpk |
 |---|---|---|---|---|---|---|---|---|
 | ss_bcs_bcs_+85C_1.14V | step_error | 50 | step_error, setting 0 | 0.000 | 0.000 | 0.000 | 100.0 % | – |
-| ss_bcs_bcs_+85C_1.14V | step_error | 50 | step_error, setting 1 | -0.575 | 0.019 | -0.629 | 100.0 % | 7.57 |
-| ss_bcs_bcs_+85C_1.14V | step_error | 50 | step_error, setting 2 | -0.650 | 0.036 | -0.714 | 100.0 % | 3.24 |
-| ss_bcs_bcs_+85C_1.14V | step_error | 50 | step_error, setting 3 | -1.117 | 0.038 | -1.187 | 0.0 % | -1.04 |
-| ss_bcs_wcs_+85C_1.14V | s11 | 50 | s11, setting 0 | -15.691 | 0.309 | -14.992 | 100.0 % | 6.14 |
-| ss_bcs_wcs_+85C_1.14V | s11 | 50 | s11, setting 1 | -15.921 | 0.335 | -15.166 | 100.0 % | 5.90 |
-| ss_bcs_wcs_+85C_1.14V | s11 | 50 | s11, setting 2 | -15.671 | 0.317 | -14.950 | 100.0 % | 5.97 |
-| ss_bcs_wcs_+85C_1.14V | s11 | 50 | s11, setting 3 | -15.917 | 0.337 | -15.151 | 100.0 % | 5.85 |
+| ss_bcs_bcs_+85C_1.14V | step_error | 50 | step_error, setting 1 | -0.597 | 0.019 | -0.652 | 100.0 % | 6.97 |
+| ss_bcs_bcs_+85C_1.14V | step_error | 50 | step_error, setting 2 | -0.672 | 0.036 | -0.734 | 100.0 % | 3.03 |
+| ss_bcs_bcs_+85C_1.14V | step_error | 50 | step_error, setting 3 | -1.156 | 0.038 | -1.222 | 0.0 % | -1.37 |
+| ss_bcs_wcs_-40C_1.26V | s11 | 50 | s11, setting 0 | -12.664 | 0.211 | -12.171 | 100.0 % | 4.21 |
+| ss_bcs_wcs_-40C_1.26V | s11 | 50 | s11, setting 1 | -12.885 | 0.207 | -12.394 | 100.0 % | 4.65 |
+| ss_bcs_wcs_-40C_1.26V | s11 | 50 | s11, setting 2 | -12.913 | 0.217 | -12.408 | 100.0 % | 4.47 |
+| ss_bcs_wcs_-40C_1.26V | s11 | 50 | s11, setting 3 | -12.944 | 0.208 | -12.450 | 100.0 % | 4.71 |
 
 ## Co-simulation: register writes switching the chain
 
@@ -112,13 +112,13 @@ One ngspice transient (tt): the serial register `atten/rtl/atten_reg.v` (Verilat
 
 | window | code | load edge (ns) | window (ns) | gain co-sim (dB) | S21 sp (dB) | diff | step co-sim | step sp | step diff | nominal | pass |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 0 | reset | 55.0-63.0 | 12.764 | 12.749 | +0.015 | 0.000 | 0.000 | +0.000 | 0 | yes |
-| 1 | 1 | 65.0 | 105.0-113.0 | 6.768 | 6.756 | +0.012 | 5.996 | 5.992 | +0.003 | 6 | yes |
-| 2 | 2 | 115.0 | 155.0-163.0 | 0.767 | 0.755 | +0.012 | 11.996 | 11.993 | +0.003 | 12 | yes |
-| 3 | 3 | 165.0 | 205.0-213.0 | -5.269 | -5.279 | +0.009 | 18.033 | 18.028 | +0.006 | 18 | yes |
-| 4 | 0 | 215.0 | 230.0-238.0 | 12.763 | 12.749 | +0.014 | 0.001 | 0.000 | +0.001 | 0 | yes |
+| 0 | 0 | reset | 55.0-63.0 | 13.747 | 13.737 | +0.010 | 0.000 | 0.000 | +0.000 | 0 | yes |
+| 1 | 1 | 65.0 | 105.0-113.0 | 7.738 | 7.732 | +0.006 | 6.009 | 6.005 | +0.003 | 6 | yes |
+| 2 | 2 | 115.0 | 155.0-163.0 | 1.753 | 1.745 | +0.008 | 11.994 | 11.992 | +0.002 | 12 | yes |
+| 3 | 3 | 165.0 | 205.0-213.0 | -4.285 | -4.290 | +0.005 | 18.032 | 18.027 | +0.005 | 18 | yes |
+| 4 | 0 | 215.0 | 230.0-238.0 | 13.746 | 13.737 | +0.009 | 0.001 | 0.000 | +0.001 | 0 | yes |
 
-Co-simulation result: **PASS**; largest |gain diff| 0.015 dB, largest |half-window gain difference| (settling) 0.0012 dB; transient 240 ns simulated in 28 s.
+Co-simulation result: **PASS**; largest |gain diff| 0.010 dB, largest |half-window gain difference| (settling) 0.0014 dB; transient 240 ns simulated in 53 s.
 
 ![co-simulation trace](figures/atten_cosim_trace.png)
 
@@ -133,6 +133,6 @@ Co-simulation result: **PASS**; largest |gain diff| 0.015 dB, largest |half-wind
 | DRC, density/fill (finished tile only, not applicable) | 8 hits |
 | LVS vs xschem LVS netlist | match |
 | switch ng/W/L in the GDS | as sized |
-| area (bounding box of devices and rings) | 0.00517 mm² (94.2 × 54.8 µm) |
+| area (bounding box of devices and rings) | 0.00515 mm² (93.8 × 54.9 µm) |
 
 The register's layout, the whole receive input (LNA + attenuator + register) as one block with its DRC/LVS, and the post-layout step and S11 checks at tt/ff/ss (each setting written serially into the extracted register) are in `rx/datasheet.md`.

@@ -8,7 +8,7 @@
 | RFOUT | 50 Ω output (DC blocked on chip) |
 | VDD | 1.2 V supply |
 | VSS | ground, substrate |
-| IBIAS | reference current **239.0 µA** into the pin (diode-connected mirror, 1:18) |
+| IBIAS | reference current **232.3 µA** into the pin (diode-connected mirror, 1:18) |
 
 Test conditions: 50 Ω ports; NF referred to T0 = 290 K; IIP3 from two tones at 5.20/5.30 GHz at −50 and −40 dBm (IM3 slope checked); the reference current is ideal and constant over temperature and supply; supply current counts I(VDD) + I(IBIAS).  Area: layout: bounding box of all devices except the spirals (guard rings included).
 
@@ -28,14 +28,14 @@ Brief's corner names: tt = MOS tt, cap typ, res typ at 27 °C, 1.2 V; ff = MOS f
 
 | row | pass rule | worst condition | MOS | cap | res | T [°C] | VDD [V] | value | margin | pass |
 |---|---|---|---|---|---|---|---|---|---|---|
-| s11 | < -10 dB | ss_bcs_wcs_+85C_1.14V | ss | bcs | wcs | 85 | 1.14 | -16.45 | 6.45 | PASS |
-| gain | >= 12 dB | ss_bcs_bcs_+85C_1.14V | ss | bcs | bcs | 85 | 1.14 | 12.85 | 0.85 | PASS |
-| nf | <= 2.5 dB | ss_bcs_bcs_+85C_1.14V | ss | bcs | bcs | 85 | 1.14 | 2.28 | 0.22 | PASS |
-| s12 | < -30 dB | ff_typ_wcs_+85C_1.20V | ff | typ | wcs | 85 | 1.20 | -32.28 | 2.28 | PASS |
-| iip3 | >= -10 dBm | ss_bcs_wcs_-40C_1.14V | ss | bcs | wcs | -40 | 1.14 | -1.65 | 8.35 | PASS |
+| s11 | < -10 dB | ss_bcs_wcs_-40C_1.26V | ss | bcs | wcs | -40 | 1.26 | -12.78 | 2.78 | PASS |
+| gain | >= 12 dB | tt_wcs_bcs_+85C_1.14V | tt | wcs | bcs | 85 | 1.14 | 13.64 | 1.64 | PASS |
+| nf | <= 2.5 dB | ss_wcs_bcs_+85C_1.14V | ss | wcs | bcs | 85 | 1.14 | 2.38 | 0.12 | PASS |
+| s12 | < -30 dB | ss_bcs_wcs_-40C_1.14V | ss | bcs | wcs | -40 | 1.14 | -31.80 | 1.80 | PASS |
+| iip3 | >= -10 dBm | ss_bcs_wcs_-40C_1.14V | ss | bcs | wcs | -40 | 1.14 | -3.48 | 6.52 | PASS |
 | supply_current | <= 5 mA | ff_typ_bcs_+85C_1.26V | ff | typ | bcs | 85 | 1.26 | 4.67 | 0.33 | PASS |
-| rollett_k_min | > 1 | ss_wcs_wcs_-40C_1.26V | ss | wcs | wcs | -40 | 1.26 | 3.83 | 2.83 | PASS |
-| delta_max | < 1 | ff_bcs_wcs_+85C_1.14V | ff | bcs | wcs | 85 | 1.14 | 0.99 | 0.00646 | PASS |
+| rollett_k_min | > 1 | ss_bcs_wcs_-40C_1.26V | ss | bcs | wcs | -40 | 1.26 | 3.18 | 2.18 | PASS |
+| delta_max | < 1 | ff_bcs_wcs_+85C_1.14V | ff | bcs | wcs | 85 | 1.14 | 0.99 | 0.00626 | PASS |
 | vds_margin | >= 0.05 V | ss_typ_wcs_-40C_1.14V | ss | typ | wcs | -40 | 1.14 | 0.27 | 0.22 | PASS |
 
 
@@ -45,42 +45,42 @@ Brief's corner names: tt = MOS tt, cap typ, res typ at 27 °C, 1.2 V; ff = MOS f
 
 | row | unit | brief | pass rule | tt | ff | ss | other conditions (worst) | worst | margin | pass |
 |---|---|---|---|---|---|---|---|---|---|---|
-| s11 | dB | -10 | < -10 dB | -20.20 | -20.27 | -19.46 | -16.45 | -16.45 (ss_bcs_wcs_+85C_1.14V) | 6.45 | PASS |
-| gain | dB | 12 | >= 12 dB | 13.70 | 13.54 | 13.91 | 12.85 | 12.85 (ss_bcs_bcs_+85C_1.14V) | 0.85 | PASS |
-| nf | dB | 3.5 | <= 2.5 dB | 1.88 | 1.87 | 1.87 | 2.28 | 2.28 (ss_bcs_bcs_+85C_1.14V) | 0.22 | PASS |
-| s12 | dB | -30 | < -30 dB | -33.84 | -33.79 | -34.60 | -32.28 | -32.28 (ff_typ_wcs_+85C_1.20V) | 2.28 | PASS |
-| iip3 | dBm | -10 | >= -10 dBm | 1.23 | -0.0596 | 0.16 | -1.65 | -1.65 (ss_bcs_wcs_-40C_1.14V) | 8.35 | PASS |
-| supply_current | mA | 5 | <= 5 mA | 4.24 | 4.44 | 4.07 | 4.67 | 4.67 (ff_typ_bcs_+85C_1.26V) | 0.33 | PASS |
+| s11 | dB | -10 | < -10 dB | -14.57 | -14.86 | -14.09 | -12.78 | -12.78 (ss_bcs_wcs_-40C_1.26V) | 2.78 | PASS |
+| gain | dB | 12 | >= 12 dB | 14.61 | 14.42 | 14.82 | 13.64 | 13.64 (tt_wcs_bcs_+85C_1.14V) | 1.64 | PASS |
+| nf | dB | 3.5 | <= 2.5 dB | 1.98 | 1.96 | 1.97 | 2.38 | 2.38 (ss_wcs_bcs_+85C_1.14V) | 0.12 | PASS |
+| s12 | dB | -30 | < -30 dB | -34.79 | -35.58 | -33.50 | -31.80 | -31.80 (ss_bcs_wcs_-40C_1.14V) | 1.80 | PASS |
+| iip3 | dBm | -10 | >= -10 dBm | -0.54 | -2.04 | -1.47 | -3.48 | -3.48 (ss_bcs_wcs_-40C_1.14V) | 6.52 | PASS |
+| supply_current | mA | 5 | <= 5 mA | 4.23 | 4.44 | 4.06 | 4.67 | 4.67 (ff_typ_bcs_+85C_1.26V) | 0.33 | PASS |
 | area | mm2 | 0.15 | < 0.15 mm2 | 0.0716 | 0.0716 | 0.0716 | 0.0716 | 0.0716 (tt) | 0.0784 | PASS |
-| rollett_k_min |  | – | > 1 | 4.96 | 5.00 | 4.32 | 3.83 | 3.83 (ss_wcs_wcs_-40C_1.26V) | 2.83 | PASS |
-| delta_max |  | – | < 1 | 0.99 | 0.99 | 0.99 | 0.99 | 0.99 (ff_bcs_wcs_+85C_1.14V) | 0.00646 | PASS |
-| vds_margin | V | – | >= 0.05 V | 0.37 | 0.38 | 0.34 | 0.27 | 0.27 (ss_typ_wcs_-40C_1.14V) | 0.22 | PASS |
+| rollett_k_min |  | – | > 1 | 4.86 | 5.39 | 3.97 | 3.18 | 3.18 (ss_bcs_wcs_-40C_1.26V) | 2.18 | PASS |
+| delta_max |  | – | < 1 | 0.99 | 0.99 | 0.99 | 0.99 | 0.99 (ff_bcs_wcs_+85C_1.14V) | 0.00626 | PASS |
+| vds_margin | V | – | >= 0.05 V | 0.38 | 0.39 | 0.34 | 0.27 | 0.27 (ss_typ_wcs_-40C_1.14V) | 0.22 | PASS |
 
 Monte Carlo (mismatch, tt, n = 500): yield and Cpk per row (Cpk = distance from the mean to the limit / 3σ):
 
 | row | pass rule | mean | σ | worst | yield | Cpk |
 |---|---|---|---|---|---|---|
-| s11 | < -10 dB | -20.185 | 0.482 | -18.580 | 100.0 % | 7.04 |
-| gain | >= 12 dB | 13.707 | 0.152 | 13.260 | 100.0 % | 3.75 |
-| nf | <= 2.5 dB | 1.876 | 0.020 | 1.946 | 100.0 % | 10.15 |
-| s12 | < -30 dB | -33.831 | 0.116 | -33.476 | 100.0 % | 11.05 |
-| iip3 | >= -10 dBm | 1.356 | 0.771 | -0.559 | 100.0 % | 4.91 |
-| supply_current | <= 5 mA | 4.246 | 0.164 | 4.826 | 100.0 % | 1.53 |
-| vds_margin | >= 0.05 V | 0.373 | 0.006 | 0.353 | 100.0 % | 18.47 |
+| s11 | < -10 dB | -14.552 | 0.126 | -14.134 | 100.0 % | 12.03 |
+| gain | >= 12 dB | 14.618 | 0.172 | 14.109 | 100.0 % | 5.07 |
+| nf | <= 2.5 dB | 1.976 | 0.020 | 2.041 | 100.0 % | 8.75 |
+| s12 | < -30 dB | -34.783 | 0.112 | -34.460 | 100.0 % | 14.20 |
+| iip3 | >= -10 dBm | -0.447 | 0.826 | -2.515 | 100.0 % | 3.85 |
+| supply_current | <= 5 mA | 4.240 | 0.169 | 4.837 | 100.0 % | 1.50 |
+| vds_margin | >= 0.05 V | 0.376 | 0.006 | 0.357 | 100.0 % | 18.58 |
 
 Monte Carlo (mismatch) at each row's worst condition: yield and Cpk of the rows that are worst there:
 
 | condition | worst for | n | row | mean | σ | worst | yield | Cpk |
 |---|---|---|---|---|---|---|---|---|
-| ss_bcs_wcs_+85C_1.14V | s11 | 50 | s11 | -16.419 | 0.363 | -15.600 | 100.0 % | 5.90 |
-| ss_bcs_bcs_+85C_1.14V | gain, nf | 50 | gain | 12.851 | 0.163 | 12.505 | 100.0 % | 1.75 |
-| ss_bcs_bcs_+85C_1.14V | gain, nf | 50 | nf | 2.280 | 0.026 | 2.340 | 100.0 % | 2.83 |
-| ff_typ_wcs_+85C_1.20V | s12 | 50 | s12 | -32.270 | 0.111 | -32.055 | 100.0 % | 6.81 |
-| ss_bcs_wcs_-40C_1.14V | iip3 | 50 | iip3 | -1.627 | 0.245 | -2.098 | 100.0 % | 11.41 |
-| ff_typ_bcs_+85C_1.26V | supply_current | 50 | supply_current | 4.661 | 0.188 | 5.167 | 94.0 % | 0.60 |
-| ss_typ_wcs_-40C_1.14V | vds_margin | 50 | vds_margin | 0.268 | 0.007 | 0.251 | 100.0 % | 10.71 |
+| ss_bcs_wcs_-40C_1.26V | rollett_k_min, s11 | 50 | s11 | -12.745 | 0.193 | -12.280 | 100.0 % | 4.74 |
+| tt_wcs_bcs_+85C_1.14V | gain | 50 | gain | 13.636 | 0.181 | 13.260 | 100.0 % | 3.02 |
+| ss_wcs_bcs_+85C_1.14V | nf | 50 | nf | 2.382 | 0.025 | 2.437 | 100.0 % | 1.60 |
+| ss_bcs_wcs_-40C_1.14V | iip3, s12 | 50 | iip3 | -3.459 | 0.290 | -4.108 | 100.0 % | 7.53 |
+| ss_bcs_wcs_-40C_1.14V | iip3, s12 | 50 | s12 | -31.802 | 0.059 | -31.653 | 100.0 % | 10.21 |
+| ff_typ_bcs_+85C_1.26V | supply_current | 50 | supply_current | 4.661 | 0.193 | 5.182 | 94.0 % | 0.59 |
+| ss_typ_wcs_-40C_1.14V | vds_margin | 50 | vds_margin | 0.271 | 0.007 | 0.254 | 100.0 % | 10.79 |
 
-Monte Carlo samples outside a limit: supply_current@ff_typ_wcs_+85C_1.20V, supply_current@ff_typ_bcs_+85C_1.26V
+Monte Carlo samples outside a limit: supply_current@ff_typ_bcs_+85C_1.26V
 
 ![Monte Carlo](figures/mc_hist.png)
 
@@ -90,27 +90,26 @@ Every one of the 405 conditions is in `lna/datasheet_results.json`; here the bri
 
 | condition | S11 | gain | NF | S12 | S22 | IIP3 (slope) | P1dB in | I [mA] | K min | V_DS margin [V] |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -20.2 | 13.70 | 1.88 | -33.8 | -18.3 | 1.2 (3.04) | -13.1 | 4.24 | 4.96 | 0.373 |
-| ff | -20.3 | 13.54 | 1.87 | -33.8 | -11.8 | -0.1 (3.04) | -14.3 | 4.44 | 5.00 | 0.376 |
-| ss | -19.5 | 13.91 | 1.87 | -34.6 | -16.7 | 0.2 (3.03) | -12.4 | 4.07 | 4.32 | 0.336 |
-| ss_bcs_wcs_+85C_1.14V | -16.5 | 13.26 | 2.24 | -33.4 | -12.5 | 0.6 (3.02) | – | 4.05 | 4.82 | 0.292 |
-| ss_bcs_bcs_+85C_1.14V | -16.6 | 12.85 | 2.28 | -33.8 | -11.8 | 0.9 (3.06) | – | 4.05 | 5.37 | 0.292 |
-| ff_typ_wcs_+85C_1.20V | -20.9 | 13.57 | 2.15 | -32.3 | -17.4 | 0.6 (3.00) | – | 4.56 | 4.25 | 0.334 |
-| ss_bcs_wcs_-40C_1.14V | -17.8 | 14.03 | 1.50 | -35.9 | -11.9 | -1.7 (2.99) | -13.6 | 3.89 | 3.86 | 0.268 |
-| ff_typ_bcs_+85C_1.26V | -21.2 | 13.33 | 2.18 | -32.6 | -16.3 | 1.1 (3.01) | – | 4.67 | 4.54 | 0.339 |
-| ss_wcs_wcs_-40C_1.26V | -20.4 | 14.40 | 1.47 | -36.0 | -17.1 | -0.6 (3.03) | – | 4.08 | 3.83 | 0.374 |
-| ff_bcs_wcs_+85C_1.14V | -19.2 | 13.42 | 2.17 | -32.3 | -12.8 | -0.1 (3.04) | – | 4.45 | 4.31 | 0.328 |
-| ss_typ_wcs_-40C_1.14V | -19.1 | 14.19 | 1.50 | -35.9 | -17.9 | -1.3 (3.00) | – | 3.89 | 3.86 | 0.268 |
-| ss_typ_wcs_-40C_1.26V | -19.2 | 14.47 | 1.48 | -36.0 | -17.7 | -1.1 (2.99) | -13.1 | 4.08 | 3.83 | 0.374 |
+| tt | -14.6 | 14.61 | 1.98 | -34.8 | -18.2 | -0.5 (2.96) | -14.9 | 4.23 | 4.86 | 0.376 |
+| ff | -14.9 | 14.42 | 1.96 | -35.6 | -11.4 | -2.0 (2.98) | -16.1 | 4.44 | 5.39 | 0.387 |
+| ss | -14.1 | 14.82 | 1.97 | -33.5 | -14.0 | -1.5 (2.96) | -14.0 | 4.06 | 3.97 | 0.339 |
+| ss_bcs_wcs_-40C_1.26V | -12.8 | 15.29 | 1.56 | -31.9 | -10.5 | -3.4 (2.98) | – | 4.07 | 3.18 | 0.377 |
+| tt_wcs_bcs_+85C_1.14V | -15.1 | 13.64 | 2.36 | -36.7 | -14.2 | 1.7 (2.89) | – | 4.23 | 6.53 | 0.333 |
+| ss_wcs_bcs_+85C_1.14V | -14.4 | 13.71 | 2.38 | -35.3 | -14.7 | 0.1 (2.92) | – | 4.03 | 5.58 | 0.295 |
+| ss_bcs_wcs_-40C_1.14V | -12.9 | 15.03 | 1.58 | -31.8 | -10.8 | -3.5 (2.98) | -15.4 | 3.88 | 3.24 | 0.271 |
+| ff_typ_bcs_+85C_1.26V | -15.5 | 14.14 | 2.29 | -37.5 | -16.6 | -0.5 (2.97) | – | 4.67 | 6.80 | 0.350 |
+| ff_bcs_wcs_+85C_1.14V | -14.5 | 14.32 | 2.28 | -36.9 | -12.6 | -2.0 (3.00) | – | 4.45 | 6.15 | 0.339 |
+| ss_typ_wcs_-40C_1.14V | -13.4 | 15.25 | 1.59 | -31.8 | -16.2 | -3.0 (2.98) | – | 3.88 | 3.24 | 0.271 |
+| ss_typ_wcs_-40C_1.26V | -13.4 | 15.56 | 1.56 | -32.0 | -15.6 | -2.9 (2.98) | -15.0 | 4.07 | 3.18 | 0.377 |
 
 ## Operating point (tt, 27 °C, 1.2 V)
 
 | device | V_GS [V] | V_DS [V] | V_DSsat [V] | margin [V] |
 |---|---|---|---|---|
-| M1 | 0.630 | 0.575 | 0.202 | 0.373 |
-| M2 | 0.621 | 0.596 | 0.168 | 0.428 |
+| M1 | 0.630 | 0.578 | 0.202 | 0.376 |
+| M2 | 0.620 | 0.606 | 0.168 | 0.438 |
 
-I(VDD) = 4.000 mA, I(IBIAS) = 0.239 mA.
+I(VDD) = 4.000 mA, I(IBIAS) = 0.232 mA.
 
 Touchstone files (0.1–20 GHz, schematic): `lna/s2p/lna_tt.s2p`, `lna_ff.s2p`, `lna_ss.s2p`; all 405 conditions under `build/lna/benches/s2p/`.  Post-layout (extracted core + spiral models, 0.1–20 GHz, with the in-band noise parameters at T0 = 290 K): `lna/s2p/lna_post_tt.s2p`, `lna_post_ff.s2p`, `lna_post_ss.s2p`.
 
@@ -118,9 +117,9 @@ Touchstone files (0.1–20 GHz, schematic): `lna/s2p/lna_tt.s2p`, `lna_ff.s2p`, 
 
 | bench | seconds |
 |---|---|
-| conditions | 997.7 |
-| p1db | 18.4 |
-| monte_carlo | 480.7 |
+| conditions | 1836.3 |
+| p1db | 32.3 |
+| monte_carlo | 766.8 |
 
 ## Layout and sign-off
 
@@ -132,11 +131,12 @@ Touchstone files (0.1–20 GHz, schematic): `lna/s2p/lna_tt.s2p`, `lna_ff.s2p`, 
 | DRC, slit rules Slt.* (density deck) | 0 errors |
 | DRC, density/fill (finished tile only, not applicable) | 9 hits: AFil.g, GFil.g, M1.j, M2.j, M3.j, M4.j, M5.j, TM1.c, TM2.c |
 | LVS vs xschem LVS netlist | match |
+| LVS of the block placed by position in its port order (RFIN RFOUT VDD VSS IBIAS) | match |
 | M1 guard ring | closed p+ ring on VSS |
 | active area excluding spirals | 0.0716 mm² (layout: bounding box of all devices except the spirals (guard rings included); device footprints alone 0.0061 mm²) |
-| extraction | kpex 2.5D RC: 9714 R, 22794 C (MIM plates included); spiral models attached at the spiral terminals (lna/postlayout.py) |
+| extraction | kpex 2.5D RC: 9709 R, 22791 C (MIM plates included); spiral models attached at the spiral terminals (lna/postlayout.py) |
 
-Largest extracted capacitances between nets (fF): VDD-VSS 5095.1, RFIN-nlg 2003.6, IBIAS-VSS 1027.7, RFOUT-nd 256.2, VSS-VSS 154.2, RFIN-VSS 29.9, nc-nd 28.7, VSS-nd 25.1, VSS-g1 24.8, VSS-nc 19.4, nc-ns 17.3, VSS-ns 16.6
+Largest extracted capacitances between nets (fF): VDD-VSS 5094.9, RFIN-nlg 2003.6, IBIAS-VSS 1027.7, RFOUT-nd 234.8, VSS-VSS 154.2, RFIN-VSS 29.9, nc-nd 28.7, VSS-nd 28.6, VSS-g1 24.8, VSS-nc 19.4, nc-ns 17.3, VSS-ns 16.6
 
 How the extracted view is built: kpex writes every transistor finger as its own one-finger device; the kit model is not additive over fingers (outer fringe cfrw/ng, end-strip diffusion on every ng = 1 device), so each of the 220 fingers is written as 1/ng of its drawn device at its own extracted terminals (lna/postlayout.py).
 
@@ -146,12 +146,12 @@ The schematic view carries the layout's wiring capacitance as an estimate (test-
 |---|---|---|
 | RFIN-VSS | 29.02 | 29.87 |
 | RFOUT-VDD | 1.11 | 1.11 |
-| RFOUT-VSS | 11.98 | 13.15 |
+| RFOUT-VSS | 11.98 | 10.58 |
 | VDD-nc | 8.28 | 8.28 |
-| VDD-nd | 13.94 | 14.33 |
+| VDD-nd | 13.94 | 15.19 |
 | VSS-g1 | 25.71 | 24.82 |
 | VSS-nc | 19.45 | 19.45 |
-| VSS-nd | 27.49 | 25.08 |
+| VSS-nd | 27.49 | 28.61 |
 | VSS-nlg | 6.04 | 5.91 |
 | VSS-ns | 16.58 | 16.59 |
 | g1-nc | 7.06 | 7.06 |
@@ -163,39 +163,39 @@ Schematic (with the estimate) vs post-layout (worst in band):
 
 | corner | view | s11 | gain | nf | s12 | s22 | iip3 | supply_current | rollett_k_min |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | schematic | -20.20 | 13.70 | 1.88 | -33.84 | -18.27 | 1.23 | 4.24 | 4.96 |
-| tt | post-layout | -21.34 | 13.08 | 2.03 | -33.80 | -17.67 | 0.30 | 4.24 | 5.33 |
-| ff | schematic | -20.27 | 13.54 | 1.87 | -33.79 | -11.82 | -0.06 | 4.44 | 5.00 |
-| ff | post-layout | -21.15 | 12.99 | 2.02 | -33.70 | -16.36 | -0.30 | 4.43 | 5.31 |
-| ss | schematic | -19.46 | 13.91 | 1.87 | -34.60 | -16.74 | 0.16 | 4.07 | 4.32 |
-| ss | post-layout | -19.43 | 13.37 | 2.03 | -34.41 | -18.60 | -0.79 | 4.07 | 5.50 |
+| tt | schematic | -14.57 | 14.61 | 1.98 | -34.79 | -18.24 | -0.54 | 4.23 | 4.86 |
+| tt | post-layout | -15.04 | 13.92 | 2.13 | -34.70 | -16.14 | -0.98 | 4.23 | 5.19 |
+| ff | schematic | -14.86 | 14.42 | 1.96 | -35.58 | -11.43 | -2.04 | 4.44 | 5.39 |
+| ff | post-layout | -14.77 | 13.78 | 2.12 | -35.37 | -15.24 | -1.69 | 4.43 | 5.65 |
+| ss | schematic | -14.09 | 14.82 | 1.97 | -33.50 | -14.03 | -1.47 | 4.06 | 3.97 |
+| ss | post-layout | -14.30 | 14.27 | 2.12 | -33.42 | -17.31 | -2.12 | 4.05 | 4.34 |
 
 ### Faster extraction: R-only + C-only merged, against full RC
 
 kpex's RC mode distributes every net's capacitance over its resistor network's nodes (Python, single-threaded: the slow part).  Its R-only and C-only runs, merged with each net's capacitance lumped at the node carrying the net's name (`orla/pex.py`), are an order of magnitude faster and serve the rest of rx_in (0.013 dB from RC on the attenuator).  On this block they are compared every main-job run at tt and at the slow extreme:
 
-merged view vs full RC (kpex runs, s: RC 111, R 38, CC 51): DISAGREE
+merged view vs full RC (kpex runs, s: RC 202, R 48, CC 70): DISAGREE
 
 | condition | figure | merged | RC | difference | gate | pass |
 |---|---|---|---|---|---|---|
-| tt | s11 | -20.34 | -21.36 | 1.4 | <= 0.5 dB | NO |
-| tt | s21 | 13.37 | 13.06 | 0.318 | <= 0.1 dB | NO |
-| tt | s12 | -33.57 | -33.82 | 0.268 | <= 0.1 dB | NO |
-| tt | s22 | -18.4 | -17.64 | 1.99 | <= 0.5 dB | NO |
-| tt | nf | 1.953 | 2.033 | 0.0799 | <= 0.05 dB | NO |
-| tt | supply_current | 4.238 | 4.238 | -3.36e-07 | abs(a - b) <= max(1 %) | yes |
-| tt | vds_margin | 0.3624 | 0.3624 | 5.47e-08 | abs(a - b) <= max(0.005 V) | yes |
-| tt | rollett_k_min | 5.059 | 5.359 | -0.0559 | abs(a - b) <= max(2 %) | NO |
-| tt | stability_mu | 1 | 1 | -3.58e-06 | abs(a - b) <= max(2 %) | yes |
-| ss_wcs_wcs_+85C_1.14V | s11 | -17.88 | -18.59 | 1.32 | <= 0.5 dB | NO |
-| ss_wcs_wcs_+85C_1.14V | s21 | 13.04 | 12.73 | 0.321 | <= 0.1 dB | NO |
-| ss_wcs_wcs_+85C_1.14V | s12 | -33.14 | -33.4 | 0.273 | <= 0.1 dB | NO |
-| ss_wcs_wcs_+85C_1.14V | s22 | -19.38 | -18.69 | 2.76 | <= 0.5 dB | NO |
-| ss_wcs_wcs_+85C_1.14V | nf | 2.323 | 2.413 | 0.0896 | <= 0.05 dB | NO |
-| ss_wcs_wcs_+85C_1.14V | supply_current | 4.047 | 4.047 | -3.57e-07 | abs(a - b) <= max(1 %) | yes |
-| ss_wcs_wcs_+85C_1.14V | vds_margin | 0.2814 | 0.2814 | 5.88e-08 | abs(a - b) <= max(0.005 V) | yes |
-| ss_wcs_wcs_+85C_1.14V | rollett_k_min | 5.01 | 5.317 | -0.0577 | abs(a - b) <= max(2 %) | NO |
-| ss_wcs_wcs_+85C_1.14V | stability_mu | 1 | 1 | -3.58e-06 | abs(a - b) <= max(2 %) | yes |
+| tt | s11 | -14.44 | -15.07 | 0.84 | <= 0.5 dB | NO |
+| tt | s21 | 14.22 | 13.89 | 0.337 | <= 0.1 dB | NO |
+| tt | s12 | -34.37 | -34.73 | 0.37 | <= 0.1 dB | NO |
+| tt | s22 | -16.54 | -16.03 | 3.52 | <= 0.5 dB | NO |
+| tt | nf | 2.052 | 2.132 | 0.0801 | <= 0.05 dB | NO |
+| tt | supply_current | 4.229 | 4.229 | -3.53e-07 | abs(a - b) <= max(1 %) | yes |
+| tt | vds_margin | 0.3656 | 0.3656 | 5.62e-08 | abs(a - b) <= max(0.005 V) | yes |
+| tt | rollett_k_min | 4.831 | 5.204 | -0.0718 | abs(a - b) <= max(2 %) | NO |
+| tt | stability_mu | 1 | 1 | -2.81e-06 | abs(a - b) <= max(2 %) | yes |
+| ss_wcs_wcs_+85C_1.14V | s11 | -13.67 | -14.4 | 0.81 | <= 0.5 dB | NO |
+| ss_wcs_wcs_+85C_1.14V | s21 | 13.86 | 13.53 | 0.34 | <= 0.1 dB | NO |
+| ss_wcs_wcs_+85C_1.14V | s12 | -34.44 | -34.81 | 0.381 | <= 0.1 dB | NO |
+| ss_wcs_wcs_+85C_1.14V | s22 | -16.26 | -15.92 | 5.09 | <= 0.5 dB | NO |
+| ss_wcs_wcs_+85C_1.14V | nf | 2.424 | 2.514 | 0.0898 | <= 0.05 dB | NO |
+| ss_wcs_wcs_+85C_1.14V | supply_current | 4.028 | 4.028 | -3.97e-07 | abs(a - b) <= max(1 %) | yes |
+| ss_wcs_wcs_+85C_1.14V | vds_margin | 0.285 | 0.285 | 6.39e-08 | abs(a - b) <= max(0.005 V) | yes |
+| ss_wcs_wcs_+85C_1.14V | rollett_k_min | 5.045 | 5.434 | -0.0716 | abs(a - b) <= max(2 %) | NO |
+| ss_wcs_wcs_+85C_1.14V | stability_mu | 1 | 1 | -2.81e-06 | abs(a - b) <= max(2 %) | yes |
 
 The signed-off view is full RC: the merged view does not agree (series resistance of the MIM plates and leads and the distribution along the 72-finger drain wiring are lost by lumping).
 
@@ -204,31 +204,31 @@ The signed-off view is full RC: the merged view does not agree (series resistanc
 
 Every post-layout bench above runs on the extracted view reduced by TICER (`orla/reduce.py`, parameters from `orla/conditions.yaml` extraction.reduction): nodes whose time constant is at most tau are eliminated by the star-mesh transform (exact at DC, the capacitance between nets conserved).  The sign-off holds it against the unreduced view (stability sweep 0.1-44.7 GHz, past 40 GHz):
 
-reduced view (TICER tau = 0.1 ps, at most 5 resistors per eliminated node: 5946 -> 1996 nodes, 9714 -> 6206 R, 22794 -> 20704 C) vs unreduced: agree
+reduced view (TICER tau = 0.1 ps, at most 5 resistors per eliminated node: 5942 -> 1996 nodes, 9709 -> 6206 R, 22791 -> 20704 C) vs unreduced: agree
 
 | condition | figure | reduced | unreduced | difference | gate | pass |
 |---|---|---|---|---|---|---|
-| tt | s11 | -21.34 | -21.36 | 0.0448 | <= 0.5 dB | yes |
-| tt | s21 | 13.08 | 13.06 | 0.0291 | <= 0.1 dB | yes |
-| tt | s12 | -33.8 | -33.82 | 0.0293 | <= 0.1 dB | yes |
-| tt | s22 | -17.67 | -17.64 | 0.192 | <= 0.5 dB | yes |
-| tt | nf | 2.03 | 2.033 | 0.00361 | <= 0.05 dB | yes |
-| tt | supply_current | 4.238 | 4.238 | -4.19e-07 | abs(a - b) <= max(1 %) | yes |
-| tt | vds_margin | 0.3624 | 0.3624 | 6.9e-08 | abs(a - b) <= max(0.005 V) | yes |
-| tt | rollett_k_min | 5.335 | 5.359 | -0.00453 | abs(a - b) <= max(2 %) | yes |
-| tt | stability_mu | 1 | 1 | -7.6e-07 | abs(a - b) <= max(2 %) | yes |
-| tt | iip3 | 0.3025 | 0.3155 | 0.0129 | <= 0.1 dB | yes |
-| tt | worst abs. difference of S11/S21/S12/S22 in dB, 0.1-44.6684 GHz | | | 0.00611/0.0305/0.0333/0.0614 | reported | |
-| ss_wcs_wcs_+85C_1.14V | s11 | -18.58 | -18.59 | 0.0369 | <= 0.5 dB | yes |
-| ss_wcs_wcs_+85C_1.14V | s21 | 12.75 | 12.73 | 0.0296 | <= 0.1 dB | yes |
-| ss_wcs_wcs_+85C_1.14V | s12 | -33.37 | -33.4 | 0.0298 | <= 0.1 dB | yes |
-| ss_wcs_wcs_+85C_1.14V | s22 | -18.71 | -18.69 | 0.258 | <= 0.5 dB | yes |
-| ss_wcs_wcs_+85C_1.14V | nf | 2.409 | 2.413 | 0.00411 | <= 0.05 dB | yes |
-| ss_wcs_wcs_+85C_1.14V | supply_current | 4.047 | 4.047 | -4.68e-07 | abs(a - b) <= max(1 %) | yes |
-| ss_wcs_wcs_+85C_1.14V | vds_margin | 0.2814 | 0.2814 | 7.79e-08 | abs(a - b) <= max(0.005 V) | yes |
-| ss_wcs_wcs_+85C_1.14V | rollett_k_min | 5.292 | 5.317 | -0.00463 | abs(a - b) <= max(2 %) | yes |
-| ss_wcs_wcs_+85C_1.14V | stability_mu | 1 | 1 | -7.6e-07 | abs(a - b) <= max(2 %) | yes |
-| ss_wcs_wcs_+85C_1.14V | worst abs. difference of S11/S21/S12/S22 in dB, 0.1-44.6684 GHz | | | 0.00749/0.0304/0.0334/0.0614 | reported | |
+| tt | s11 | -15.04 | -15.07 | 0.0445 | <= 0.5 dB | yes |
+| tt | s21 | 13.92 | 13.89 | 0.0314 | <= 0.1 dB | yes |
+| tt | s12 | -34.7 | -34.73 | 0.0313 | <= 0.1 dB | yes |
+| tt | s22 | -16.14 | -16.03 | 0.32 | <= 0.5 dB | yes |
+| tt | nf | 2.129 | 2.132 | 0.00358 | <= 0.05 dB | yes |
+| tt | supply_current | 4.229 | 4.229 | -4.42e-07 | abs(a - b) <= max(1 %) | yes |
+| tt | vds_margin | 0.3656 | 0.3656 | 7.1e-08 | abs(a - b) <= max(0.005 V) | yes |
+| tt | rollett_k_min | 5.19 | 5.204 | -0.00282 | abs(a - b) <= max(2 %) | yes |
+| tt | stability_mu | 1 | 1 | -6.67e-07 | abs(a - b) <= max(2 %) | yes |
+| tt | iip3 | -0.985 | -0.9644 | 0.0205 | <= 0.1 dB | yes |
+| tt | worst abs. difference of S11/S21/S12/S22 in dB, 0.1-44.6684 GHz | | | 0.0275/0.033/0.0356/0.0656 | reported | |
+| ss_wcs_wcs_+85C_1.14V | s11 | -14.36 | -14.4 | 0.0415 | <= 0.5 dB | yes |
+| ss_wcs_wcs_+85C_1.14V | s21 | 13.56 | 13.53 | 0.0318 | <= 0.1 dB | yes |
+| ss_wcs_wcs_+85C_1.14V | s12 | -34.78 | -34.81 | 0.0317 | <= 0.1 dB | yes |
+| ss_wcs_wcs_+85C_1.14V | s22 | -16.02 | -15.92 | 0.432 | <= 0.5 dB | yes |
+| ss_wcs_wcs_+85C_1.14V | nf | 2.51 | 2.514 | 0.00406 | <= 0.05 dB | yes |
+| ss_wcs_wcs_+85C_1.14V | supply_current | 4.028 | 4.028 | -5.13e-07 | abs(a - b) <= max(1 %) | yes |
+| ss_wcs_wcs_+85C_1.14V | vds_margin | 0.285 | 0.285 | 8.31e-08 | abs(a - b) <= max(0.005 V) | yes |
+| ss_wcs_wcs_+85C_1.14V | rollett_k_min | 5.421 | 5.434 | -0.00246 | abs(a - b) <= max(2 %) | yes |
+| ss_wcs_wcs_+85C_1.14V | stability_mu | 1 | 1 | -6.67e-07 | abs(a - b) <= max(2 %) | yes |
+| ss_wcs_wcs_+85C_1.14V | worst abs. difference of S11/S21/S12/S22 in dB, 0.1-44.6684 GHz | | | 0.0235/0.0329/0.0356/0.0655 | reported | |
 
 
 ### Full RC through orla/kpex_fast.py, against kpex's own entry point
@@ -237,36 +237,97 @@ kpex's RC mode distributes the capacitance three times per run and clips each ar
 
 | runner | kpex run, s (one thread) |
 |---|---|
-| fast (the signed-off view) | 111 |
-| kpex (reference) | 880 |
+| fast (the signed-off view) | 202 |
+| kpex (reference) | 1698 |
 
 Netlists: the same, line for line, but for kpex's date line.
 
-Run: `python -m lna.signoff_flow --sizes build/lna/sizes.json --sch build/lna/xschem/lna.sch --out build/lna/signoff --compare-rc` at 963e427, 4 cores, 2026-12-17 (each kpex run single-threaded, beside the sign-off's other runs).
+Run: `python -m lna.signoff_flow --sizes build/lna/sizes.json --sch build/lna/xschem/lna.sch --out build/lna/signoff --compare-rc` at f4c4295+changes, 8 cores, 2026-12-18 (each kpex run single-threaded, beside the sign-off's other runs).
 
 
 Post-layout specification check (the run's figures against the specification as it stands, by the sign-off's own gate).  IIP3 post-layout from two tones at -40 and -30 dBm (slope-checked): at -50 dBm the extracted netlist's IM3 sits on the transient's numerical floor.
 
 | row | unit | brief | pass rule | tt | ff | ss | worst | margin | pass |
 |---|---|---|---|---|---|---|---|---|---|
-| s11 | dB | -10 | < -10 dB | -21.34 | -21.15 | -19.43 | -19.43 (ss) | 9.43 | PASS |
-| gain | dB | 12 | >= 12 dB | 13.08 | 12.99 | 13.37 | 12.99 (ff) | 0.99 | PASS |
-| nf | dB | 3.5 | <= 2.5 dB | 2.03 | 2.02 | 2.03 | 2.03 (tt) | 0.47 | PASS |
-| s12 | dB | -30 | < -30 dB | -33.80 | -33.70 | -34.41 | -33.70 (ff) | 3.70 | PASS |
-| iip3 | dBm | -10 | >= -10 dBm | 0.30 | -0.30 | -0.79 | -0.79 (ss) | 9.21 | PASS |
-| supply_current | mA | 5 | <= 5 mA | 4.24 | 4.43 | 4.07 | 4.43 (ff) | 0.57 | PASS |
+| s11 | dB | -10 | < -10 dB | -15.04 | -14.77 | -14.30 | -14.30 (ss) | 4.30 | PASS |
+| gain | dB | 12 | >= 12 dB | 13.92 | 13.78 | 14.27 | 13.78 (ff) | 1.78 | PASS |
+| nf | dB | 3.5 | <= 2.5 dB | 2.13 | 2.12 | 2.12 | 2.13 (tt) | 0.37 | PASS |
+| s12 | dB | -30 | < -30 dB | -34.70 | -35.37 | -33.42 | -33.42 (ss) | 3.42 | PASS |
+| iip3 | dBm | -10 | >= -10 dBm | -0.98 | -1.69 | -2.12 | -2.12 (ss) | 7.88 | PASS |
+| supply_current | mA | 5 | <= 5 mA | 4.23 | 4.43 | 4.05 | 4.43 (ff) | 0.57 | PASS |
 | area | mm2 | 0.15 | < 0.15 mm2 | 0.0716 | 0.0716 | 0.0716 | 0.0716 (tt) | 0.0784 | PASS |
-| rollett_k_min |  | – | > 1 | 5.33 | 5.31 | 5.50 | 5.31 (ff) | 4.31 | PASS |
-| delta_max |  | – | < 1 | 0.99 | 0.99 | 0.99 | 0.99 (ss) | 0.00673 | PASS |
-| vds_margin | V | – | >= 0.05 V | 0.36 | 0.36 | 0.33 | 0.33 (ss) | 0.28 | PASS |
+| rollett_k_min |  | – | > 1 | 5.19 | 5.65 | 4.34 | 4.34 (ss) | 3.34 | PASS |
+| delta_max |  | – | < 1 | 0.99 | 0.99 | 0.99 | 0.99 (ss) | 0.00655 | PASS |
+| vds_margin | V | – | >= 0.05 V | 0.37 | 0.37 | 0.33 | 0.33 (ss) | 0.28 | PASS |
 
 Monte Carlo (mismatch, tt, n = 20): yield and Cpk per row (Cpk = distance from the mean to the limit / 3σ):
 
 | row | pass rule | mean | σ | worst | yield | Cpk |
 |---|---|---|---|---|---|---|
-| s11 | < -10 dB | -21.282 | 0.372 | -20.848 | 100.0 % | 10.12 |
-| gain | >= 12 dB | 13.068 | 0.166 | 12.882 | 100.0 % | 2.14 |
-| nf | <= 2.5 dB | 2.033 | 0.023 | 2.060 | 100.0 % | 6.74 |
-| s12 | < -30 dB | -33.781 | 0.085 | -33.663 | 100.0 % | 14.83 |
-| supply_current | <= 5 mA | 4.222 | 0.170 | 4.516 | 100.0 % | 1.53 |
-| vds_margin | >= 0.05 V | 0.364 | 0.008 | 0.352 | 100.0 % | 13.71 |
+| s11 | < -10 dB | -15.027 | 0.107 | -14.911 | 100.0 % | 15.61 |
+| gain | >= 12 dB | 13.899 | 0.188 | 13.690 | 100.0 % | 3.37 |
+| nf | <= 2.5 dB | 2.131 | 0.023 | 2.158 | 100.0 % | 5.36 |
+| s12 | < -30 dB | -34.700 | 0.060 | -34.583 | 100.0 % | 26.07 |
+| supply_current | <= 5 mA | 4.213 | 0.174 | 4.515 | 100.0 % | 1.50 |
+| vds_margin | >= 0.05 V | 0.367 | 0.008 | 0.355 | 100.0 % | 13.80 |
+
+## Post-layout at each row's worst condition
+
+The extracted view (the sign-off's reduced RC view) run at the condition where the schematic view is worst for each row (over the whole space above); every row judged at every one of these conditions.
+
+| condition | worst for | s11 | gain | nf | s12 | iip3 | supply_current | rollett_k_min | delta_max | vds_margin |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_wcs_bcs_+85C_1.14V | gain | -15.380 | 13.057 | 2.524 **FAIL** | -36.431 | 0.440 | 4.222 | 6.824 | 0.992 | 0.322 |
+| ff_typ_bcs_+85C_1.26V | supply_current | -15.576 | 13.454 | 2.454 | -37.097 | -1.061 | 4.661 | 6.963 | 0.992 | 0.333 |
+| ff_bcs_wcs_+85C_1.14V | delta_max | -14.753 | 13.554 | 2.450 | -36.564 | -1.667 | 4.439 | 6.438 | 0.994 | 0.323 |
+| ss_typ_wcs_-40C_1.14V | vds_margin | -14.102 | 14.555 | 1.717 | -31.978 | -3.208 | 3.877 | 3.566 | 0.993 | 0.261 |
+| ss_bcs_wcs_-40C_1.14V | s12, iip3 | -14.102 | 14.555 | 1.717 | -31.978 | -3.208 | 3.877 | 3.566 | 0.993 | 0.261 |
+| ss_bcs_wcs_-40C_1.26V | s11, rollett_k_min | -14.136 | 14.874 | 1.689 | -32.068 | -3.006 | 4.075 | 3.495 | 0.993 | 0.367 |
+| ss_wcs_bcs_+85C_1.14V | nf | -14.715 | 13.154 | 2.548 **FAIL** | -35.172 | -0.641 | 4.028 | 5.973 | 0.992 | 0.285 |
+
+Verdict: FAIL.
+
+
+## Spirals: the model from the drawn geometry
+
+Each spiral is modelled from the kit PCell's own drawn path (`orla/spiral.py`): the centre line of every TopMetal1 and TopMetal2 strip the PCell draws, chained from LA to LB through the TopVia2 arrays; L is the Greenhouse partial-inductance sum over that path, R(f) and L(f) the PEEC solution of the path split into filaments across its width and thickness (skin effect and the current crowding of the other turns), written into the netlist as a passive R-L ladder fitted from 0.1 to 40 GHz; the capacitance between turns and of the crossings by the energy method, to the substrate from the drawn metal (Sakurai-Tamaru); the spirals' mutual inductances at the places the layout generator draws them (`lna/layout.spiral_places`), as K elements in the schematic and post-layout views.  L and Q below: one port at LA, LB grounded (SUB grounded).
+
+![spirals](figures/spirals.png)
+
+| spiral | w / s / d [µm], turns | model | L DC [nH] | L 1 GHz [nH] | L 5.25 GHz [nH] | L 10 GHz [nH] | Q 1 GHz | Q 5.25 GHz | Q 10 GHz | SRF [GHz] | R DC [Ω] | R 5.25 GHz [Ω] |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| L_g | 6 / 2.1 / 189.84, 3 | drawn path | 3.683 | 3.704 | 4.368 | 8.973 | 4.5 | 9.6 | 4.1 | 12.7 | 4.90 | 6.92 |
+| | | closed form (replaced) | 3.934 | 3.943 | 4.205 | 5.103 | 2.4 | 10.2 | 11.7 | 20.9 | – | 10.42 (all f) |
+| L_s | 15 / 2.1 / 143.72, 1 | drawn path | 0.318 | 0.315 | 0.305 | 0.306 | 4.2 | 13.6 | 18.7 | 72.3 | 0.43 | 0.72 |
+| | | closed form (replaced) | 0.336 | 0.336 | 0.338 | 0.341 | 1.9 | 9.7 | 18.0 | 79.5 | – | 1.13 (all f) |
+| L_D | 6 / 2.1 / 215.45, 2 | drawn path | 2.074 | 2.076 | 2.182 | 2.626 | 3.5 | 11.3 | 10.7 | 20.9 | 3.55 | 4.65 |
+| | | closed form (replaced) | 2.131 | 2.133 | 2.186 | 2.342 | 1.8 | 8.6 | 13.8 | 33.4 | – | 7.60 (all f) |
+
+The drawn path's L against the published closed forms (S. S. Mohan et al., IEEE JSSC 34(10), 1999, octagon), and the model's capacitances:
+
+| spiral | drawn path L DC [nH] | modified Wheeler | current sheet | monomial | C_p [fF] | C to substrate [fF] | ladder vs PEEC, worst |
+|---|---|---|---|---|---|---|---|
+| L_g | 3.683 | 3.933 | 3.960 | 4.000 | 22.6 | 107.5 | 0.06 % |
+| L_s | 0.318 | 0.336 | 0.340 | 0.358 | 2.4 | 74.8 | 0.03 % |
+| L_D | 2.074 | 2.131 | 2.234 | 2.275 | 12.4 | 95.7 | 0.05 % |
+
+Coupling between the spirals at their layout places (currents entering at LA; L_D is drawn mirrored, the winding sense in which its coupling back to L_g opposes the feedback through M1's C_gd):
+
+| pair | M [pH] | k |
+|---|---|---|
+| L_D – L_g | +45.53 | +0.0174 |
+| L_D – L_s | +1.60 | +0.0021 |
+| L_g – L_s | -2.45 | -0.0024 |
+
+The LNA's rows before (the closed-form spiral model, no coupling: python -m lna.flow (make all) at 963e427, 4 cores, 2026-12-17: the committed lna/datasheet_results.json before the spiral model from the drawn geometry) and after (this run: the model above, coupling included, the LNA re-sized and re-trimmed with it):
+
+| row | schematic worst over the space, before | after | post-layout worst of tt/ff/ss, before | after | post-layout at the row's worst condition, after |
+|---|---|---|---|---|---|
+| s11 | -16.454 (ss_bcs_wcs_+85C_1.14V) | -12.776 (ss_bcs_wcs_-40C_1.26V) | -19.426 | -14.295 | -14.136 |
+| gain | 12.853 (ss_bcs_bcs_+85C_1.14V) | 13.637 (tt_wcs_bcs_+85C_1.14V) | 12.986 | 13.783 | 13.057 |
+| nf | 2.278 (ss_bcs_bcs_+85C_1.14V) | 2.380 (ss_wcs_bcs_+85C_1.14V) | 2.030 | 2.129 | 2.548 |
+| s12 | -32.279 (ff_typ_wcs_+85C_1.20V) | -31.804 (ss_bcs_wcs_-40C_1.14V) | -33.704 | -33.422 | -31.978 |
+| iip3 | -1.651 (ss_bcs_wcs_-40C_1.14V) | -3.479 (ss_bcs_wcs_-40C_1.14V) | -0.788 | -2.121 | -3.208 |
+| supply_current | 4.670 (ff_typ_bcs_+85C_1.26V) | 4.670 (ff_typ_bcs_+85C_1.26V) | 4.435 | 4.433 | 4.661 |
+| rollett_k_min | 3.831 (ss_wcs_wcs_-40C_1.26V) | 3.179 (ss_bcs_wcs_-40C_1.26V) | 5.305 | 4.340 | 3.495 |
+| delta_max | 0.994 (ff_bcs_wcs_+85C_1.14V) | 0.994 (ff_bcs_wcs_+85C_1.14V) | 0.993 | 0.993 | 0.994 |
