@@ -125,9 +125,10 @@ def test_planted_nonphysical_point_in_the_lna_check(tmp_path):
     with pytest.raises(SimulationError) as e:
         bench.op_check(_planted(tmp_path / "op2.raw", node_v=0.6), SZ, tmp_path, "tt", 1.2, 27.0)
     msg = str(e.value)
-    assert msg.startswith("LNA schematic tt 27 C 1.2 V:") and "30.239 mA" in msg and "4.23897 mA" in msg
+    design_ma = bench.design_current_ma(SZ)                  # the sized I(VDD) + I(IBIAS)
+    assert msg.startswith("LNA schematic tt 27 C 1.2 V:") and "30.239 mA" in msg and f"{design_ma:g} mA" in msg
     ok = bench.op_check(_planted(tmp_path / "op3.raw", node_v=0.6, i_vdd_a=-4.0e-3), SZ, tmp_path, "tt")
-    assert ok["pass"] and ok["supply_ratio"] == pytest.approx(4.239 / 4.23897, rel=1e-4)
+    assert ok["pass"] and ok["supply_ratio"] == pytest.approx(4.239 / design_ma, rel=1e-4)
 
 
 # ------------------------------------------------------------------ real benches
@@ -181,7 +182,7 @@ def test_planted_short_supply_current_is_an_error(lna_tt, tmp_path):
         bench.sp(SZ, tmp_path / "sp", "ss", n=3, netlist_file=bad, post_layout=False)
     msg = str(e.value)
     assert msg.startswith("LNA schematic ss 27 C 1.2 V: non-physical operating point: supply current")
-    assert "reference 4.23897 mA" in msg and "op_supply_ratio" in msg
+    assert f"reference {bench.design_current_ma(SZ):g} mA" in msg and "op_supply_ratio" in msg
 
 
 def test_planted_fault_in_the_attenuator_alone(tmp_path):

@@ -20,7 +20,7 @@ Test conditions: 50 Ω ports; NF referred to T0 = 290 K; IIP3 from two tones at 
 
 Band 5.15–5.35 GHz.  Supply 1.2 V ± 5 % (1.14, 1.20, 1.26 V).  Temperatures -40, 27, 85 °C.  Process corners: MOS tt, ff, ss, sf, fs × MIM capacitor typ, bcs, wcs × rppd resistor typ, bcs, wcs, crossed (full): The MOS front end, the MIM dielectric and the rppd poly are separate process modules with separate monitors: a wafer can be ff in its transistors and res_wcs in its poly.  No measured correlation between them is available for this kit, so the crossed extremes are part of the space.  Measured on the LNA's schematic view (2026-12-17): a crossed combination is the worst of the whole space for S11 (ss_bcs_wcs, 2.0 dB less margin than the worst of the tied corners), gain and NF (ss_bcs_bcs), S12, IIP3 and |delta|.  An argument that removes a combination must be measured and written here.  The whole space: 405 conditions; the main job ran 405.
 
-CI runs 12 of them (the brief's corners and each row's worst condition of the main job): tt, ff, ss, ss_bcs_wcs_+85C_1.14V, ss_bcs_bcs_+85C_1.14V, ff_typ_wcs_+85C_1.20V, ss_bcs_wcs_-40C_1.14V, ff_typ_bcs_+85C_1.26V, ss_wcs_wcs_-40C_1.26V, ff_bcs_wcs_+85C_1.14V, ss_typ_wcs_-40C_1.14V, ss_typ_wcs_-40C_1.26V.
+CI runs 11 of them (the brief's corners and each row's worst condition of the main job): tt, ff, ss, ss_bcs_wcs_-40C_1.26V, tt_wcs_bcs_+85C_1.14V, ss_wcs_bcs_+85C_1.14V, ss_bcs_wcs_-40C_1.14V, ff_typ_bcs_+85C_1.26V, ff_bcs_wcs_+85C_1.14V, ss_typ_wcs_-40C_1.14V, ss_typ_wcs_-40C_1.26V.
 
 Brief's corner names: tt = MOS tt, cap typ, res typ at 27 °C, 1.2 V; ff = MOS ff, cap bcs, res bcs at 27 °C, 1.2 V; ss = MOS ss, cap wcs, res wcs at 27 °C, 1.2 V.  Source: `orla/conditions.yaml`.
 
