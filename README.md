@@ -40,11 +40,12 @@ atten.flow and rx.flow ran again (222 s and 584 s) and published what is committ
 min on 4 cores at 963e427, before the spiral model from the drawn geometry.)  It ends with
 its time per flow; every flow prints its own stages.
 
-`make test` took 27.3 min on 2 cores here (444 tests, 1639 s; `.ci/run` 1663 s in all, on a clean
-clone of 60a7c39 beside `../shared`, `taskset -c 0,1`, `HOME` empty, `PYENV_ROOT` unset,
-2026-12-17; critical path 1496 s: the LNA sign-off 1244 s, then rx_in's post-layout benches
-251 s; 20.8 min at e5ec304 the same way, before the planted layout faults' 49 LVS and DRC
-runs and the LVS of each block placed by position).  The LNA sign-off runs in the background from the start and is
+`make test` took 41.8 min on 2 cores here (494 tests, 2511 s; `.ci/run` 2543 s in all, on a clean
+clone of 28f3235 beside `../shared`, `taskset -c 0,1`, `HOME` empty, `PYENV_ROOT` unset,
+2026-12-18; critical path 2291 s: the LNA sign-off 1862 s (its post-layout corners with the
+two-tone 630 s, extraction 222 s), then rx_in's post-layout benches 430 s; 27.3 min at
+60a7c39 the same way, before the spiral model from the drawn geometry, its extraction checks
+and the post-layout figures at the worst conditions).  The LNA sign-off runs in the background from the start and is
 the critical path; rx_in builds its register, its block and the rest's extraction beside it
 and then runs its post-layout benches on the LNA's view.  The suite ends with a table of
 the bench timings, its critical path (the sign-off, then rx_in's post-layout benches), the
