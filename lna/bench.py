@@ -141,17 +141,18 @@ def op_check(raw, sz: dict, workdir, corner="tt", vdd=None, temp_c=None, sch=Non
 
 def sp(sz: dict, workdir, corner="tt", f_hz=(BAND_HZ[0], BAND_HZ[1]), n=21, vdd=None,
        temp_c=None, extra_sp=None, sch=None, netlist_file=None, op_devices=None, post_layout=None,
-       ref_ma=None) -> dict:
+       ref_ma=None, env=None) -> dict:
     """Operating point and S-parameters with noise over f_hz (lin, n points).
     extra_sp=(f1, f2, n) adds a log sweep (stability) without noise.  The
     op is checked first (op_check; post_layout: the netlist_file is an
-    extracted view, by default when one is given)."""
+    extracted view, by default when one is given).  env: a point of the
+    chip environment in the harness (lna/netlist.harness), None: ideal."""
     vecs = op_vecs(*op_devices) if op_devices else OP_VECS
     temp_c = conditions.temp_or_nominal(temp_c)
     ctl = [_op_lines(vecs), f"sp lin {n} {f_hz[0]} {f_hz[1]} 1\nwrite sp.raw\n"]
     if extra_sp:
         ctl.append(f"sp dec {extra_sp[2]} {extra_sp[0]} {extra_sp[1]} 0\nwrite spw.raw\n")
-    deck = netlist.harness(sz, workdir, corner, vdd, temp_c, sch=sch, netlist=netlist_file) + ".control\n" + "".join(ctl) + "quit\n.endc\n.end\n"
+    deck = netlist.harness(sz, workdir, corner, vdd, temp_c, sch=sch, netlist=netlist_file, env=env) + ".control\n" + "".join(ctl) + "quit\n.endc\n.end\n"
     wd = ngspice.run(deck, workdir, "sp")
     chk = op_check(Path(wd) / "op.raw", sz, workdir, corner, vdd, temp_c, sch,
                    netlist_file is not None if post_layout is None else post_layout, ref_ma)
@@ -231,11 +232,11 @@ def two_tone_result(v: dict, pin_dbm: float) -> dict:
 
 
 def two_tone(sz: dict, workdir, pin_dbm: float, corner="tt", vdd=None, temp_c=None, sch=None,
-             netlist_file=None) -> dict:
+             netlist_file=None, env=None) -> dict:
     # KLU for the extracted view (10k nodes): same result as the default
     # solver on the schematic to 1e-8 dB, 5x faster on the extracted netlist
     deck = two_tone_deck(netlist.harness(sz, workdir, corner, vdd, temp_c, ports=False, sch=sch,
-                                         netlist=netlist_file), pin_dbm, klu=netlist_file is not None)
+                                         netlist=netlist_file, env=env), pin_dbm, klu=netlist_file is not None)
     wd = ngspice.run(deck, workdir, "twotone")
     op_check(Path(wd) / "op.raw", sz, workdir, corner, vdd, temp_c, sch, netlist_file is not None,
              what=f", two-tone {pin_dbm:+g} dBm")
@@ -265,7 +266,7 @@ def two_tone_slopes(pts: list, where: str) -> tuple:
 
 
 def iip3(sz: dict, workdir, corner="tt", levels=(-50.0, -40.0), vdd=None, temp_c=None, sch=None,
-         netlist_file=None) -> dict:
+         netlist_file=None, env=None) -> dict:
     """IIP3 at two input levels; the IM3 slope must be close to 3 or the
     figure is refused."""
     # the levels are independent transients: run side by side (the extracted
@@ -273,7 +274,7 @@ def iip3(sz: dict, workdir, corner="tt", levels=(-50.0, -40.0), vdd=None, temp_c
     # would otherwise run its two levels one after the other alone)
     with ThreadPoolExecutor(len(levels)) as ex:
         pts = list(ex.map(lambda p: two_tone(sz, Path(workdir) / f"pin{p:+.0f}", p, corner, vdd, temp_c, sch,
-                                             netlist_file), levels))
+                                             netlist_file, env), levels))
     slope, fslope = two_tone_slopes(pts, "IIP3")
     return {"iip3_dbm": pts[0]["iip3_dbm"], "iip3_hi_dbm": pts[1]["iip3_dbm"], "im3_slope": slope,
             "fund_slope": fslope, "points": pts}

@@ -79,14 +79,18 @@ def p1db(sz, wd: Path, cond, sch=None, tol_db=0.1) -> float:
 
 
 def run_condition(sz, root: Path, cond, sch=None, with_p1db=False, netlist_file=None, op_devices=None,
-                  with_iip3=True, iip3_levels=(-50.0, -40.0), stab_f=STAB_F) -> dict:
+                  with_iip3=True, iip3_levels=(-50.0, -40.0), stab_f=STAB_F, env=None) -> dict:
     """One condition (orla/conditions.py): op, band sp + noise, wide sp
     (stability, over stab_f), two-tone IIP3 (with_iip3) and input P1dB
-    (with_p1db)."""
+    (with_p1db).  env: a point of the chip environment in the harness
+    (orla/conditions.py environment_point; no P1dB there), None: ideal."""
+    if env is not None and with_p1db:
+        raise SimulationError("P1dB is not measured in the chip environment")
     t0 = time.time()
     wd = root / cond["name"]
     r = bench.sp(sz, wd / "sp", cond["corner"], n=cond_mod.band_points("lna"), vdd=cond["vdd"],
-                 temp_c=cond["temp_c"], extra_sp=stab_f, sch=sch, netlist_file=netlist_file, op_devices=op_devices)
+                 temp_c=cond["temp_c"], extra_sp=stab_f, sch=sch, netlist_file=netlist_file, op_devices=op_devices,
+                 env=env)
     fig = bench.in_band(r)
     op = r["op"]
     fig["vds_margin"] = min(op["m1_vds"] - op["m1_vdss"], op["m2_vds"] - op["m2_vdss"])
@@ -97,7 +101,7 @@ def run_condition(sz, root: Path, cond, sch=None, with_p1db=False, netlist_file=
     fig["delta_max"] = float(delta.max())
     if with_iip3:
         ip = bench.iip3(sz, wd / "ip3", cond["corner"], levels=iip3_levels, vdd=cond["vdd"],
-                        temp_c=cond["temp_c"], sch=sch, netlist_file=netlist_file)
+                        temp_c=cond["temp_c"], sch=sch, netlist_file=netlist_file, env=env)
         fig.update(iip3=ip["iip3_dbm"], im3_slope=ip["im3_slope"], iip3_hi=ip["iip3_hi_dbm"])
     if with_p1db:
         fig["p1db_in"] = p1db(sz, wd / "p1db", cond, sch)

@@ -474,8 +474,52 @@ def post_worst_md(pw: dict, ev_rows=None) -> str:
     return "\n".join(L) + "\n"
 
 
+def environment_md(er: dict) -> str:
+    """The chip environment section: the environment as stated, the wiring
+    inductance model's summary, then lna/environment.py's report (both
+    views), from an environment_results.json."""
+    from lna import environment
+    e = conditions.environment()
+    L = ["\n## Chip environment: supply, ground and wiring inductance\n"]
+    a = L.append
+    a("How the block meets a chip (orla/conditions.yaml `environment`; harness models, swept by "
+      "lna/environment.py): VDD from an off-chip source through one bondwire onto its pad, "
+      f"{e['supply']['bondwire_nh'][0]:g}–{e['supply']['bondwire_nh'][-1]:g} nH ({e['supply']['r_ohm_per_nh']:g} ohm "
+      f"per nH, the DC resistance: the least damping), pad {e['supply']['pad_ff']:g} fF to VSS, no off-chip "
+      "decoupling; VSS to the ground the RF ports are referred to through a common inductance of "
+      f"{e['ground']['common_nh'][0]:g}–{e['ground']['common_nh'][-1]:g} nH (an ideal plane; the chip's ground grid "
+      "to GSG probe pads beside the RF pads, tens of pH; a packaged die's exposed paddle through several "
+      "downbonds in parallel, 0.1–0.2 nH); IBIAS a high-impedance reference with "
+      f"{e['bias']['pad_ff']:g} fF to VSS; RF ports {e['rf_port_ohm']:g} Ω at the block's pins.  The RF pads "
+      "and their ESD protection are a later block (UNMET block:pads_esd): about 50–100 fF of pad and "
+      "100–200 fF of diode capacitance at RFIN and RFOUT, which the input match (L_g) and the output match "
+      f"will have to absorb.  Nominal point: {e['supply']['nominal_nh']:g} nH supply, "
+      f"{e['ground']['nominal_nh']:g} nH ground (a probe station).\n")
+    w = er.get("wiring")
+    if w:
+        a("The extracted view with wiring inductance (lna/postlayout.py, orla/wiring.py): beside kpex's "
+          "resistors of the supply, ground and RF nets, each route's partial inductance from its drawn length, "
+          "width, thickness and layer (Greenhouse sum of Grover's bar and filament terms), "
+          f"{w['routes']} routes and {w['couplings']} mutual couplings between routes on different conductors "
+          "(|k| >= 0.01); the spirals' supply and ground leads attached where they end in the extracted wiring "
+          "(L_s at " + w["leads"]["ls_LB"][0] + ", L_D at " + w["leads"]["ld_LA"][0] + "), not at the pins.  "
+          "Inductance per net (pH, summed over its routes): " +
+          ", ".join(f"{k} {v:.0f}" for k, v in w["total_l_ph"].items()) + ".  Left out: "
+          f"{w['left_out']['short']} resistors shorter than 10 µm and {w['left_out']['plates']} across plates "
+          "(MIM plates, wide straps: kpex's resistance there is not a wire's).  The longest routes:\n")
+        a("| net | layer | length (µm) | R kpex (Ω) | R drawn (Ω) | L (pH) |\n|---|---|---|---|---|---|")
+        for r in w["long_routes"]:
+            a(f"| {r['net']} | {r['layer']} | {r['length_um']:.0f} | {r['r_kpex_ohm']:.3f} | {r['r_drawn_ohm']:.3f} | "
+              f"{r['l_ph']:.0f} |")
+        a("\nThe sections above (sign-off, post-layout figures) are on the extracted view without wiring "
+          "inductance (R and C: the signed-off view).  With it, and in the environment, the figures below hold; "
+          "every point that is not stable and every row that fails is a listed miss in UNMET.\n")
+    a(environment.markdown(er["results"], er["run"]))
+    return "\n".join(L) + "\n"
+
+
 def write(res_path: Path, sizes_path: Path, area_path: Path, out: Path, signoff_dir: Path | None = None,
-          post_worst_path: Path | None = None) -> dict:
+          post_worst_path: Path | None = None, environment_path: Path | None = None) -> dict:
     res = json.loads(Path(res_path).read_text())
     sz = json.loads(Path(sizes_path).read_text())
     area = json.loads(Path(area_path).read_text())
@@ -504,6 +548,8 @@ def write(res_path: Path, sizes_path: Path, area_path: Path, out: Path, signoff_
     spiral_plot(sz, out / "figures" / "spirals.png")
     md += spiral_md(sz, comp, spf)
     comp["spirals"] = spf
+    if environment_path and Path(environment_path).exists():
+        md += environment_md(json.loads(Path(environment_path).read_text()))
     (out / "datasheet.md").write_text(md)
     (out / "datasheet_results.json").write_text(results_json(comp))
     return ev

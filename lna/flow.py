@@ -24,7 +24,7 @@ def _ok(rc, what):
 
 
 def stages(n_mc: int | None):
-    from lna import benches, characterise, check, datasheet, fit, schematic, signoff_flow, sizing, first_cut
+    from lna import benches, characterise, check, datasheet, environment, fit, schematic, signoff_flow, sizing, first_cut
     import json
 
     def sch():
@@ -45,6 +45,17 @@ def stages(n_mc: int | None):
                                     res["worst"], BUILD / "post_worst")
         print("post-layout at each row's worst condition:", "PASS" if r["check"]["pass"] else "FAIL")
         return 0 if r["check"]["pass"] else 1
+
+    def chip_environment():
+        """The chip environment (orla/conditions.yaml environment) on the
+        schematic view and on the extracted view with wiring inductance:
+        stability over the environment's ranges, the spec rows at its
+        nominal point (lna/environment.py).  Not stable somewhere: exit 1,
+        every such point a listed miss."""
+        rc = environment.main(["--signoff", str(BUILD / "signoff"), "--out", str(BUILD / "environment"), "--iip3"])
+        if rc == 2:
+            raise env.SetupError("chip environment: a bench did not produce its figure")
+        return rc
 
     def spec_check():
         rc = check.main(["--results", str(BUILD / "benches/results.json"),
@@ -75,10 +86,12 @@ def stages(n_mc: int | None):
             ("schematic", sch),
             ("benches + sign-off", benches_and_sign_off),
             ("post-layout at the worst conditions", post_worst),
+            ("chip environment", chip_environment),
             ("spec check", spec_check),
             ("datasheet", lambda: datasheet.write(BUILD / "benches/results.json", BUILD / "sizes.json",
                                                   BUILD / "signoff/area.json", BUILD / "datasheet",
-                                                  BUILD / "signoff", BUILD / "post_worst/post_worst.json"))]
+                                                  BUILD / "signoff", BUILD / "post_worst/post_worst.json",
+                                                  BUILD / "environment/environment_results.json"))]
 
 
 def publish(build=BUILD):
@@ -99,6 +112,8 @@ def publish(build=BUILD):
     shutil.copy(build / "first_cut.md", HERE / "milestone1_report.md")
     shutil.copy(build / "first_cut.json", HERE / "milestone1_results.json")
     shutil.copy(build / "sizes.json", HERE / "sizes.json")
+    for f in ("environment.md", "environment_results.json"):
+        shutil.copy(build / "environment" / f, HERE / f)
     shutil.copy(build / "char" / "pucel_fit.png", fig / "pucel_fit.png")
     shutil.copy(build / "first_cut_sparams.png", fig / "first_cut_sparams.png")
 
@@ -126,7 +141,8 @@ def main(argv=None):
         for name, fn in st:
             t0 = time.time()
             rc = fn()
-            if name in ("spec check", "benches + sign-off", "post-layout at the worst conditions"):
+            if name in ("spec check", "benches + sign-off", "post-layout at the worst conditions",
+                        "chip environment"):
                 spec_rc = spec_rc or rc
             times.append((name, time.time() - t0))
             if name == a.until:

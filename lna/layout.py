@@ -210,6 +210,7 @@ def tm2_to_tm1(b: Builder, x1, y1, x2, y2):
 
 
 CORE_PORTS = {("lg", "LA"): "nlg", ("lg", "LB"): "g1", ("ls", "LA"): "ns", ("ld", "LB"): "nd"}
+LEAD_PORTS = {("ls", "LB"): "VSS", ("ld", "LA"): "VDD"}     # spiral leads ending on supply/ground wiring
 X1, Y0 = 200.0, 270.0                 # M1's lower left corner; the rest of the floorplan follows from it
 LG_Y, LS_Y, LD_Y = 330.0, 255.0, 330.0
 LD_GAP_UM = 20.0                      # between the PCell outlines of L_g and L_D
@@ -469,6 +470,20 @@ def build(sz: dict, db=None, spirals: bool = True, places: dict | None = None):
             x1, y1, x2, y2 = info[key][port]
             layer = "TopMetal1" if sp[key]["nr_r"] > 1 else "TopMetal2"
             b.label(net, (x1 + x2) / 2, (y1 + y2) / 2, layer)
+        # the supply and ground leads of L_D and L_s end on VDD and VSS
+        # wiring: a TopVia2 (and a patch of the other top metal) at each
+        # lead's end makes the extraction put a node there, where the
+        # spiral's model is attached (lna/postlayout.py): its current then
+        # flows through the extracted wiring to the block's pins
+        info["lead_ends"] = {}
+        for (key, port), net in LEAD_PORTS.items():
+            x1, y1, x2, y2 = info[key][port]
+            cx, cy = (x1 + x2) / 2, (y1 + y2) / 2
+            layer = "TopMetal1" if sp[key]["nr_r"] > 1 else "TopMetal2"
+            other = "TopMetal2" if layer == "TopMetal1" else "TopMetal1"
+            b.box("TopVia2", cx - 0.45, cy - 0.45, cx + 0.45, cy + 0.45)
+            b.box(other, cx - 0.95, cy - 0.95, cx + 0.95, cy + 0.95)
+            info["lead_ends"][f"{key}_{port}"] = {"net": net, "layer": layer, "xy": [cx, cy]}
     return b, info
 
 

@@ -40,14 +40,20 @@ def coupling_lines(sz: dict) -> list[str]:
 
 
 def harness(sz: dict, workdir, corner: str = "tt", vdd: float | None = None, temp_c: float | None = None,
-            ports: bool = True, sch=None, mc: bool = False, netlist=None, parasitics: bool = True) -> str:
+            ports: bool = True, sch=None, mc: bool = False, netlist=None, parasitics: bool = True,
+            env: dict | None = None) -> str:
     """Test harness (ideal sources belong here only): supply, reference
     current, 50-ohm ports, around the xschem netlist of the block.  The
     schematic is written from `sz` unless `sch` (a schematic file, e.g. a
     copy with a planted fault) is given.  The schematic view carries the
     layout's wiring capacitance as an estimate (parasitics=True): capacitors
     between its nets, values from lna/layout_parasitics.json (written by the
-    extraction, checked against every new extraction by the sign-off)."""
+    extraction, checked against every new extraction by the sign-off).
+    env: a point of the chip environment (orla/conditions.py
+    environment_point): the supply through its bondwire (L, R) onto the
+    pad (C to the block's VSS), the block's VSS through the common ground
+    inductance to the ground the ports and sources are referred to (node
+    0), the bias pad's capacitance; None: ideal supply and ground."""
     from pathlib import Path
     from orla import conditions, ngspice
     from lna import schematic
@@ -67,10 +73,12 @@ def harness(sz: dict, workdir, corner: str = "tt", vdd: float | None = None, tem
     p = [f"* LNA bench, corner {corner}{' mismatch' if mc else ''}, VDD={vdd}, T={temp_c}C\n",
          ngspice.models(corner, mismatch=mc, temp_c=temp_c),
          f".include {xs / 'lna_models.spice'}\n.include {sim}\n",
-         "XDUT rfin rfout vdd 0 ibias lna\n",
-         f"VDD vdd 0 dc {vdd}\n",
+         "XDUT rfin rfout vdd 0 ibias lna\n" if env is None else "XDUT rfin rfout vdd vss_chip ibias lna\n",
+         f"VDD vdd 0 dc {vdd}\n" if env is None else f"VDD vdd_src 0 dc {vdd}\n",
          f"VREF vref 0 dc {vdd}\n",
          f"IREF vref ibias dc {sz['ibias_ua']}u\n"]
+    if env is not None:
+        p += environment_lines(env)
     if ports:
         p += ["V1 rfin 0 dc 0 ac 1 portnum 1 z0 50\n",
               "V2 rfout 0 dc 0 ac 1 portnum 2 z0 50\n"]
@@ -95,3 +103,16 @@ def with_estimate(sim, out):
         lines.append(l)
     Path(out).write_text("\n".join(lines) + "\n")
     return Path(out)
+
+
+def environment_lines(env: dict) -> list[str]:
+    """The environment's harness models (see harness): bondwire R and L from
+    the supply source (vdd_src) to the pad (vdd), pad capacitances to the
+    block's VSS (vss_chip), the common ground inductance from vss_chip to
+    node 0.  A zero inductance is a short (0-volt source)."""
+    out = [f"RBW vdd_src vdd_bw {max(env['r_supply_ohm'], 1e-6):.6g}\n",
+           f"LBW vdd_bw vdd {env['supply_nh']:.6g}n\n" if env["supply_nh"] > 0 else "VBW vdd_bw vdd dc 0\n",
+           f"CPADV vdd vss_chip {env['pad_ff']:.6g}f\n",
+           f"CPADI ibias vss_chip {env['bias_pad_ff']:.6g}f\n",
+           f"LGND vss_chip 0 {env['ground_nh']:.6g}n\n" if env["ground_nh"] > 0 else "VGND vss_chip 0 dc 0\n"]
+    return out

@@ -25,17 +25,29 @@ finger with their extracted poly gate resistance, rppd resistors) + the
 spirals' lumped models at the spiral terminals (the end of their leads on
 the IND marker edge).  The benches run on that netlist reduced by TICER
 (orla/reduce.py); the unreduced one is kept beside it and the sign-off
-holds the two against each other (lna/signoff_flow.py reduction_compare)."""
+holds the two against each other (lna/signoff_flow.py reduction_compare).
+
+A second view from the same extraction, the view with wiring inductance
+(lna_postlayout_wl.spice): each route of kpex's resistor network on the
+supply, ground and RF nets carries its drawn partial inductance in series
+and the routes on different conductors their mutual coupling (orla/wiring.py),
+and the spirals' supply and ground leads (L_s to VSS, L_D to VDD) are
+attached at the extracted nodes where the leads end (the core layout puts a
+via there so that kpex makes a node), so their currents flow through the
+drawn wiring to the pins.  The chip-environment benches run on it
+(lna/environment.py); it is reduced and held against its unreduced netlist
+the same way."""
 from __future__ import annotations
 
 import json
 import re
 import threading
+import time
 from pathlib import Path
 
 import numpy as np
 
-from orla import conditions, pex, reduce, signoff
+from orla import conditions, pex, reduce, signoff, wiring
 from orla.env import SetupError
 from lna import layout, schematic
 
@@ -113,23 +125,78 @@ def finger_of(text: str, gate_prefix: str) -> str:
     raise signoff.SignoffError(f"no transistor finger with gate {gate_prefix} in the extracted netlist")
 
 
+# the spirals' terminals (LA, LB, substrate) in the view's top: at the
+# block's pins in the extracted view; in the view with wiring inductance the
+# supply and ground leads of L_D and L_s at their ends in the extracted
+# wiring (layout.LEAD_PORTS; lead_<spiral>_<port>, a port of the extracted
+# core); the substrate at the block's VSS in both
 SPIRAL_PINS = {"lg": ("nlg", "g1", "VSS"), "ls": ("ns", "VSS", "VSS"), "ld": ("VDD", "nd", "VSS")}
+SPIRAL_PINS_LEADS = {"lg": ("nlg", "g1", "VSS"), "ls": ("ns", "lead_ls_LB", "VSS"), "ld": ("lead_ld_LA", "nd", "VSS")}
+LEAD_NODES = ("lead_ls_LB", "lead_ld_LA")
+# nets whose wiring carries the wiring inductance model (orla/wiring.py):
+# supply, ground and the RF path
+WIRING_NETS = ("VDD", "VSS", "RFIN", "RFOUT", "nlg", "g1", "ns", "nd")
+LEAD_TOL_UM = 2.0                    # a lead's end and the extraction's node there
 
 
-def wrapper(sz: dict, core_ports: list[str]) -> str:
+def wrapper(sz: dict, core_ports: list[str], leads: bool = False) -> str:
     """The post-layout view's top: the extracted core and the spirals'
     models at the spiral terminals, each spiral's winding inductance beside
     its subcircuit and the spirals' mutual inductances (orla/spiral.py, at
-    the layout's places), as the schematic holds them."""
+    the layout's places), as the schematic holds them.  core_ports: the
+    core's ports as the top names them; leads: the supply and ground leads
+    at the core's lead-end ports (LEAD_NODES, the view with wiring
+    inductance) instead of the block's pins."""
     from lna.netlist import SPIRAL_NAMES, coupling_lines, spiral_of
     from orla.spiral import winding_lines
+    pins = SPIRAL_PINS_LEADS if leads else SPIRAL_PINS
+    if leads and not set(LEAD_NODES) <= set(core_ports):
+        raise signoff.SignoffError(f"the core has no lead-end ports {LEAD_NODES}")
     out = [".subckt lna RFIN RFOUT VDD VSS IBIAS", f"Xcore {' '.join(core_ports)} lna_core"]
     for key in ("lg", "ls", "ld"):
-        la, lb, sub = SPIRAL_PINS[key]
+        la, lb, sub = pins[key]
         name = SPIRAL_NAMES[key]
         out += [f"X{name} {la} {lb} {sub} {name}_w ind_{key}",
                 winding_lines(name, la, spiral_of(sz["spirals"][key]))]
     return "\n".join(out + coupling_lines(sz) + [".ends lna", ""])
+
+
+def attach_leads(text: str, ports: list[str], report, leads: dict) -> tuple[str, list[str], dict]:
+    """The extracted nodes at the ends of the spirals' supply and ground
+    leads (leads: layout info "lead_ends", {"ls_LB": {"net", "layer",
+    "xy"}}) made ports of lna_core: the node of the lead's net on the
+    lead's layer nearest the lead's end (the via the core layout puts
+    there), within LEAD_TOL_UM.  Returns the text, the core's ports as the
+    top names them (the leads as LEAD_NODES) and {lead: (node, distance um)}."""
+    from orla import wiring
+    nodes, elems = wiring.read_report(report)
+    name_of = wiring.netlist_names(text, elems)
+    found, names = {}, []
+    for lead in ("ls_LB", "ld_LA"):
+        if lead not in leads:
+            raise signoff.SignoffError(f"the core layout does not place the lead end {lead}")
+        d = leads[lead]
+        best = min(((float(np.hypot(*(np.array(wiring.centre(v["box"])) - d["xy"]))), k)
+                    for k, v in nodes.items() if k[0] == d["net"] and v["layer"] == d["layer"]), default=None)
+        if best is None or best[0] > LEAD_TOL_UM:
+            raise signoff.SignoffError(f"no extracted node of {d['net']} on {d['layer']} within {LEAD_TOL_UM} um "
+                                       f"of the lead end {lead} at {d['xy']}")
+        node = name_of(*best[1])
+        found[lead] = (node, round(best[0], 3))
+        names.append(node)
+    head = re.search(r"^\.SUBCKT lna_core (.*)$", text, re.M | re.I)
+    if not head:
+        raise signoff.SignoffError("extracted netlist has no .SUBCKT lna_core")
+    text = text[:head.end()] + " " + " ".join(names) + text[head.end():]
+    return text, list(ports) + [f"lead_{k}" for k in ("ls_LB", "ld_LA")], found
+
+
+def report_file(kpex_netlist: Path) -> Path:
+    """kpex's extraction report in the run's folder (the folder of its netlist)."""
+    got = sorted(Path(kpex_netlist).parent.rglob("*_pex_report.rdb*"))
+    if len(got) != 1:
+        raise signoff.SignoffError(f"{len(got)} kpex reports (*_pex_report.rdb*) beside {kpex_netlist}")
+    return got[0]
 
 
 def net_caps(text: str) -> dict:
@@ -192,9 +259,10 @@ def core_files(sz: dict, lvs_netlist: Path, out: Path) -> tuple[Path, Path]:
     their terminals labelled) and its CDL."""
     out.mkdir(parents=True, exist_ok=True)
     with _BUILD:
-        b, _ = layout.build(sz, spirals=False)
+        b, info = layout.build(sz, spirals=False)
         gds = out / "lna_core.gds"
         b.ly.write(str(gds))
+    (out / "lna_core_leads.json").write_text(json.dumps(info["lead_ends"], indent=1))
     return gds, core_cdl(lvs_netlist, out / "lna_core.cdl")
 
 
@@ -230,13 +298,34 @@ def extract(sz: dict, lvs_netlist: Path, out: Path, kpex: Path, mode: str | None
     reduced, stats = reduce.ticer(whole, "lna_core", red["tau_s"], red["max_degree"])
     net = out / "lna_postlayout.spice"
     net.write_text(reduced)
+    # the view with wiring inductance: the supply, ground and RF nets' wires
+    # (orla/wiring.py), the spirals' supply and ground leads attached where
+    # they end in the extracted wiring; reduced the same way
+    report = report_file(view["files"]["R" if mode == "merged" else "RC"])
+    t0 = time.time()
+    text_wl, wrec = wiring.model(text, report, gds, "lna", WIRING_NETS)
+    leads = json.loads((Path(gds).parent / "lna_core_leads.json").read_text())
+    text_wl, ports_wl, found = attach_leads(text_wl, ports, report, leads)
+    wrec.update(seconds=round(time.time() - t0, 2), leads=found)
+    (out / "wiring_model.json").write_text(json.dumps(wrec, indent=1))
+    whole_wl = text_wl + "\n" + wrapper(sz, ports_wl, leads=True)
+    full_wl = out / "lna_postlayout_wl_full.spice"
+    full_wl.write_text(whole_wl)
+    reduced_wl, stats_wl = reduce.ticer(whole_wl, "lna_core", red["tau_s"], red["max_degree"])
+    net_wl = out / "lna_postlayout_wl.spice"
+    net_wl.write_text(reduced_wl)
     n_r = len(re.findall(r"^R", text, re.M))
     n_c = len(re.findall(r"^C", text, re.M))
     caps = {k: round(v, 2) for k, v in list(net_caps(text).items())[:12]}
     est = estimate(text)
     (out / "layout_parasitics.json").write_text(json.dumps({"caps_ff": est}, indent=1))
     return {"mode": mode, "runner": runner, "kpex_s": view["seconds"], "raw": view["files"],
-            "estimate_ff": est, "fingers": n_fix, "netlist": net, "netlist_full": full, "reduction": stats, "m1_finger": f"xdut.xcore.{finger_of(text, 'g1')}",
+            "estimate_ff": est, "fingers": n_fix, "netlist": net, "netlist_full": full, "reduction": stats,
+            "netlist_wl": net_wl, "netlist_wl_full": full_wl, "reduction_wl": stats_wl,
+            "wiring": {**{k: wrec[k] for k in ("total_l_ph", "left_out", "leads", "seconds")},
+                       "routes": len(wrec["elements"]), "couplings": len(wrec["couplings"]),
+                       "file": str(out / "wiring_model.json")},
+            "m1_finger": f"xdut.xcore.{finger_of(text, 'g1')}",
             "m2_finger": f"xdut.xcore.{finger_of(text, 'VDD')}", "n_r": n_r, "n_c": n_c, "net_caps_ff": caps}
 
 

@@ -25,7 +25,7 @@ from orla import pex as pex_mod
 from orla import spec as spec_mod
 from orla.spec import gate
 from orla.ngspice import SimulationError
-from lna import benches, check, layout, layout_checks, postlayout, schematic
+from lna import benches, check, environment, layout, layout_checks, postlayout, schematic
 from lna.spec import load_checks, load_spec
 
 HERE = Path(__file__).parent
@@ -104,7 +104,11 @@ def verdict(res: dict) -> bool:
     where the view was extracted again by the reference runner (the main
     job), the two netlists are the same.  With full RC signed off, the
     merged comparison is a measurement of whether the merged view may
-    replace it (recorded, not a sign-off check)."""
+    replace it (recorded, not a sign-off check).  The chip environment on
+    the view with wiring inductance (res["environment"], lna/environment.py)
+    is recorded beside the verdict, not in it: it is its own gate, and every
+    point where it fails is a listed miss (UNMET) until the design is stable
+    there (tests/test_environment.py holds the two together)."""
     pc = res.get("pex_compare")
     relied_on = pc is not None and res["pex"].get("mode") == "merged"
     ref = res.get("pex_reference")
@@ -219,7 +223,8 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, c
     t["layout checks"] = time.time() - t0
     t0 = time.time()
     kpex = signoff.setup_kpex_venv()
-    bg = ThreadPoolExecutor(3)          # the second view's and the reference extraction, the reduction's check
+    bg = ThreadPoolExecutor(4)          # the second view's and the reference extraction, the reduction's check,
+    #                                     the chip environment on the view with wiring inductance
     lvs_cdl = Path(res["lvs"]["cdl"])
     core = postlayout.core_files(sz, lvs_cdl, out / "pex")
     other = modes[1] if compare_rc else None
@@ -241,8 +246,12 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, c
     # (CI), at the compared conditions with the two-tone at tt (main job)
     red_job = bg.submit(reduction_compare, sz, out / "reduction", pex,
                         compare_conditions() if compare_rc else [conditions.named("tt")], compare_rc)
-    t0 = time.time()
     ops = (pex["m1_finger"], pex["m2_finger"])
+    # the chip environment (orla/conditions.yaml environment) on the view
+    # with wiring inductance, beside the benches (lna/environment.py)
+    env_job = bg.submit(environment.run, sz, out / "environment", pex["netlist_wl"], ops, "post-layout",
+                        netlist_full=pex["netlist_wl_full"])
+    t0 = time.time()
     conds = [conditions.named(c) for c in corners]
     with ThreadPoolExecutor(min(env.jobs(), len(conds))) as ex:
         cr = list(ex.map(lambda c: benches.run_condition(sz, out / "post", c, with_p1db=False,
@@ -271,6 +280,12 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, c
     t0 = time.time()
     res["reduction_compare"] = red_job.result()
     t["reduced vs unreduced view (waited for)"] = time.time() - t0
+    t0 = time.time()
+    e = env_job.result()
+    res["environment"] = {"file": str(out / "environment" / "environment_post-layout.json"),
+                          "verdict": e["verdict"], "direct": e["direct"], "reduced_vs_full": e["reduced_vs_full"],
+                          "rows_check": e["rows"]["check"], "seconds": e["seconds"]}
+    t["chip environment, view with wiring inductance (waited for)"] = time.time() - t0
     if other_job:
         t0 = time.time()
         views = {modes[0]: pex, other: other_job.result()}
@@ -366,6 +381,11 @@ def main(argv=None):
               f"{pr['kpex_s']} s: " + ("the same netlist" if pr["same"] else
                                        "DIFFERENT netlists: " + "; ".join(pr["diff"])))
     print(reduction_table(r["reduction_compare"]))
+    ev = r["environment"]["verdict"]
+    where = "every point" if ev["pass"] else f"{len(ev['failing'])} points"
+    print(f"chip environment (view with wiring inductance): {'stable' if ev['pass'] else 'NOT stable'} at {where}; "
+          f"least {ev['worst']['which']} {ev['worst']['value']:.3f} at {ev['worst']['f_ghz']:.2f} GHz "
+          f"({ev['worst']['condition']}, {ev['worst']['supply_nh']:g} nH / {ev['worst']['ground_nh']:g} nH)")
     if "pex_compare" in r:
         print(compare_table(r["pex_compare"]))
     print("\n| sign-off stage | seconds |\n|---|---|")

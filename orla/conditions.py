@@ -10,6 +10,7 @@ the file and the field, and nothing is run."""
 from __future__ import annotations
 
 import itertools
+import math
 import re
 from pathlib import Path
 
@@ -139,6 +140,7 @@ def _check(path: Path) -> dict:
         _bad(path, f"serial_interface must hold {need}")
     if si["data_setup_ns"] + si["data_hold_ns"] > si["clock_period_ns"] + 1e-12 or si["edge_ns"] <= 0:
         _bad(path, "serial_interface: setup + hold exceed the clock period, or the edge is not positive")
+    environment(doc)
     return doc
 
 
@@ -182,6 +184,81 @@ def temp_or_nominal(temp_c, doc=None) -> float:
 
 def serial(doc=None) -> dict:
     return dict((doc or load())["serial_interface"])
+
+
+def environment(doc=None) -> dict:
+    """The chip environment the blocks are specified in (environment: the
+    supply's bondwire and pad, the common ground inductance, the bias pad,
+    the RF ports' impedance and the stability sweep), checked: every range
+    sorted, starting at 0 (the ideal point) and holding its nominal point;
+    values non-negative and finite."""
+    d = doc or load()
+    e = d.get("environment")
+    where = "environment"
+
+    def num(x, what, positive=False):
+        if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x) or x < 0 \
+                or (positive and x == 0):
+            raise SetupError(f"conditions: {where}.{what} must be a {'positive' if positive else 'non-negative'} "
+                             f"number, not {x!r}")
+        return float(x)
+    if not isinstance(e, dict):
+        raise SetupError("conditions: environment (supply, ground, bias, rf_port_ohm, stability_sweep) is missing")
+    out = {}
+    for part, rng, keys in (("supply", "bondwire_nh", ("r_ohm_per_nh", "pad_ff")), ("ground", "common_nh", ())):
+        s = e.get(part)
+        if not isinstance(s, dict):
+            raise SetupError(f"conditions: {where}.{part} is missing")
+        vals = s.get(rng)
+        if not isinstance(vals, list) or len(vals) < 2:
+            raise SetupError(f"conditions: {where}.{part}.{rng} must list at least two values")
+        vals = [num(v, f"{part}.{rng}") for v in vals]
+        if vals != sorted(set(vals)) or vals[0] != 0.0:
+            raise SetupError(f"conditions: {where}.{part}.{rng} must rise from 0 (the ideal point), not {vals}")
+        nom = num(s.get("nominal_nh"), f"{part}.nominal_nh")
+        if nom not in vals:
+            raise SetupError(f"conditions: {where}.{part}.nominal_nh {nom} is not one of {rng} {vals}")
+        out[part] = {rng: vals, "nominal_nh": nom, **{k: num(s.get(k), f"{part}.{k}") for k in keys}}
+    b = e.get("bias")
+    if not isinstance(b, dict):
+        raise SetupError(f"conditions: {where}.bias is missing")
+    out["bias"] = {"pad_ff": num(b.get("pad_ff"), "bias.pad_ff")}
+    out["rf_port_ohm"] = num(e.get("rf_port_ohm"), "rf_port_ohm", positive=True)
+    sw = e.get("stability_sweep")
+    if not isinstance(sw, dict):
+        raise SetupError(f"conditions: {where}.stability_sweep is missing")
+    out["stability_sweep"] = {k: num(sw.get(k), f"stability_sweep.{k}", positive=True)
+                              for k in ("f_min_ghz", "f_max_ghz", "points_per_decade")}
+    if out["stability_sweep"]["f_min_ghz"] >= out["stability_sweep"]["f_max_ghz"]:
+        raise SetupError(f"conditions: {where}.stability_sweep: f_min_ghz is not below f_max_ghz")
+    return out
+
+
+def environment_point(supply_nh: float, ground_nh: float, doc=None) -> dict:
+    """One point of the environment: {"supply_nh", "r_supply_ohm",
+    "pad_ff", "ground_nh", "bias_pad_ff", "name"}."""
+    e = environment(doc)
+    return {"supply_nh": float(supply_nh), "r_supply_ohm": e["supply"]["r_ohm_per_nh"] * float(supply_nh),
+            "pad_ff": e["supply"]["pad_ff"], "ground_nh": float(ground_nh), "bias_pad_ff": e["bias"]["pad_ff"],
+            "name": f"vdd{supply_nh:g}nH_gnd{ground_nh:g}nH"}
+
+
+def environment_nominal(doc=None) -> dict:
+    e = environment(doc)
+    return environment_point(e["supply"]["nominal_nh"], e["ground"]["nominal_nh"], doc)
+
+
+def environment_conditions(doc=None) -> list[dict]:
+    """Where the environment's stability is measured: the nominal condition,
+    then every MOS corner (with its named corner's cap and res corners) at
+    the extremes of temperature and supply."""
+    d = doc or load()
+    t, v = temperatures(d), supplies(d)
+    out = [named("tt", d)]
+    for mos in d["mos_corners"]:
+        nc = next(c for c in d["named_corners"].values() if c["mos"] == mos)
+        out += [condition(mos, nc["cap"], nc["res"], tc, vv, d) for tc in (min(t), max(t)) for vv in (v[0], v[-1])]
+    return out
 
 
 def pex_runner(doc=None) -> str:

@@ -63,6 +63,25 @@ def _k(d: dict, k):
     return d[str(k)] if str(k) in d else d[k]
 
 
+def environment_lines() -> list[str]:
+    """How rx_in meets a chip: the LNA's stated environment
+    (orla/conditions.yaml environment), which rx_in's pins share."""
+    e = conditions.environment()
+    s, g = e["supply"], e["ground"]
+    return ["## Chip environment", "",
+            "rx_in is specified in the LNA's environment (orla/conditions.yaml `environment`, measured in "
+            "`lna/datasheet.md`, section Chip environment): VDD from an off-chip source through one bondwire of "
+            f"{s['bondwire_nh'][0]:g}-{s['bondwire_nh'][-1]:g} nH onto its pad ({s['pad_ff']:g} fF to VSS), VSS "
+            f"through a common inductance of {g['common_nh'][0]:g}-{g['common_nh'][-1]:g} nH to the ground of the "
+            f"RF ports, IBIAS a high-impedance reference, RF ports {e['rf_port_ohm']:g} ohm at the pins; VDDD "
+            "through its own bondwire and pad (the register is static between writes: its supply carries no RF "
+            "current).  The RF pads and their ESD protection are a later block (UNMET block:pads_esd): about "
+            "50-100 fF of pad and 100-200 fF of diode capacitance at RFIN and RFOUT.  The post-layout figures "
+            "below are on the extracted views without wiring inductance and with an ideal supply and ground; the "
+            "LNA alone is not stable in that environment today (UNMET figure:lna:stability_in_chip_environment), "
+            "and rx_in's rest has not been measured in it.", ""]
+
+
 def write(res: dict, out: Path, build: Path = BUILD) -> Path:
     out = Path(out)
     fig = out / "figures"
@@ -91,6 +110,7 @@ def write(res: dict, out: Path, build: Path = BUILD) -> Path:
          f"| VDDD | register supply {conditions.vdd_nominal():g} V |", "| VSS | ground |",
          "| clk, rst_n, sdata, load | serial register: MSB first on rising clk, `load` strobes the word, "
          "`rst_n` low = setting 0 (protocol in `atten/rtl/atten_reg.v`) |", "",
+         *environment_lines(),
          "## Layout", "",
          f"Block {x2 - x1:.1f} x {y2 - y1:.1f} um ({bl['block_mm2']:.4f} mm2, spirals included).", "",
          "![rx_in layout](figures/rx_layout.png)", "",

@@ -322,3 +322,16 @@ def lna_open(gds: Path, dst: Path, info: dict) -> Path:
         sh.clear()
         sh.insert(reg - cut)
     return _gds_copy(gds, dst, "lna", "L_D's LB lead cut (net nd opened)", patch)[0]
+
+
+def decap_ground_cut(sim: Path, dst: Path) -> Path:
+    """Copy of the LNA's simulation netlist with the supply decoupling
+    capacitor's VSS terminal moved to a node of its own (its ground
+    connection cut), marked; dst written."""
+    text = Path(sim).read_text()
+    new, n = re.subn(r"^(XCdec VDD) VSS (cap_cmim)", r"\1 cdec_cut \2", text, flags=re.M)
+    if n != 1:
+        raise PlantError(f"{Path(sim).name}: XCdec VDD VSS not found exactly once")
+    Path(dst).parent.mkdir(parents=True, exist_ok=True)
+    Path(dst).write_text(_marked_netlist(new, "C_dec's ground connection cut"))
+    return Path(dst)

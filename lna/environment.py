@@ -1,0 +1,509 @@
+"""The LNA in the chip environment of orla/conditions.yaml (environment):
+stability of both ports over the stated supply and ground inductance, and
+the spec rows at the environment's nominal point.
+
+Two benches measure the same thing two ways:
+
+* the embedding (the sweep): one ngspice run per condition measures the
+  block's admittance matrix between RFIN, RFOUT and VDD, referred to its VSS
+  (three AC analyses 0.1-40 GHz, each with a unit AC voltage on one of the
+  three terminals and the others held at AC ground; the block's bias, its
+  IBIAS pad capacitance and its reference current as in every bench).  The
+  environment is then connected in closed form: the indefinite admittance
+  matrix of the four terminals (RFIN, RFOUT, VDD, VSS), the bondwire (R +
+  jwL) from VDD to the RF ground, the pad capacitance from VDD to VSS, the
+  common ground inductance from VSS to the RF ground; VDD and VSS are
+  eliminated (Kron reduction) and the two-port between RFIN and RFOUT, both
+  referred to the RF ground, is converted to S at 50 ohm.  Exact for the
+  linear (small-signal) model at the bias point, so every point of the
+  environment's grid costs one matrix solve per frequency;
+* the direct bench (the check): ngspice's own S-parameter analysis of the
+  harness with the environment's elements in it (lna/netlist.harness env=),
+  at chosen points; its mu curve is held against the embedding's (gate
+  environment_embedding_mu, orla/gates.yaml), and it gives the spec rows
+  (gain, S11, S22, S12, NF, current) at the nominal point.
+
+The bondwire's resistance moves the bias by I_DD R (0.25 mV at 1 nH): the
+embedding keeps the ideal supply's bias, the direct bench has it.
+
+mu (Edwards and Sinsky) of the input port and mu' of the output port, both
+above 1 at every frequency of the sweep: unconditional stability of the
+two-port (either one suffices; both are reported)."""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from orla import conditions as cond_mod
+from orla import env as env_mod
+from orla import ngspice, twoport
+from orla import spec as spec_mod
+from orla.spec import gate
+from orla.ngspice import SimulationError
+from lna import bench, benches, netlist
+
+HERE = Path(__file__).parent
+TERMINALS = ("rfin", "rfout", "vdd")          # measured, referred to the block's VSS (node 0)
+SOURCES = ("vp1", "vp2", "vdd")               # the AC sources on them
+
+
+def limits() -> dict:
+    """The environment's limits (lna/spec.yaml, section environment)."""
+    from lna.spec import SPEC_PATH
+    return spec_mod.load(SPEC_PATH, "environment", ("mu_min",))
+
+
+def spec_limits(with_iip3: bool = True) -> dict:
+    """The rows and checks of lna/spec.yaml the environment's spec rows are
+    held to (area is a layout figure: not here)."""
+    from lna.spec import load_checks, load_spec
+    return {**{k: v for k, v in load_spec().items() if k != "area" and (with_iip3 or k != "iip3")},
+            **load_checks()}
+
+
+def sweep_f_hz() -> tuple[float, float, int]:
+    """The stability sweep (orla/conditions.yaml environment.stability_sweep):
+    f_min, the first point of the log grid at or above f_max, points per
+    decade.  Ending on a grid point gives ngspice's AC and S-parameter
+    analyses the same frequencies (each steps by 10^(1/ppd) from f_min)."""
+    s = cond_mod.environment()["stability_sweep"]
+    f1, ppd = s["f_min_ghz"] * 1e9, int(s["points_per_decade"])
+    n = math.ceil(ppd * math.log10(s["f_max_ghz"] * 1e9 / f1) - 1e-9)
+    return f1, f1 * 10 ** (n / ppd), ppd
+
+
+def grid() -> list[dict]:
+    """Every point of the environment's ranges (supply x ground)."""
+    e = cond_mod.environment()
+    return [cond_mod.environment_point(ls, lg) for ls in e["supply"]["bondwire_nh"]
+            for lg in e["ground"]["common_nh"]]
+
+
+# ---------------------------------------------------------------- the embedding
+def y_deck(sz, wd: Path, cond: dict, netlist_file=None, op_devices=None) -> str:
+    """ngspice deck: op, then the three AC analyses (orla/ngspice: each run
+    writes y<k>.raw with the branch currents of the three sources)."""
+    f1, f2, ppd = sweep_f_hz()
+    vdd = cond["vdd"]
+    e = cond_mod.environment()
+    h = netlist.harness(sz, wd, cond["corner"], vdd, cond["temp_c"], ports=False, netlist=netlist_file)
+    h = h.replace(f"VDD vdd 0 dc {vdd}\n", f"VDD vdd 0 dc {vdd} ac 0\n")
+    if f"VDD vdd 0 dc {vdd} ac 0\n" not in h:
+        raise SimulationError("environment bench: the harness's supply line was not found")
+    vecs = bench.op_vecs(*op_devices) if op_devices else bench.OP_VECS
+    ctl = [bench._op_lines(vecs)]
+    for k, src in enumerate(SOURCES):
+        ctl += [f"alter @{s}[acmag] = {1 if s == src else 0}\n" for s in SOURCES]
+        ctl += [f"ac dec {ppd} {f1!r} {f2!r}\n",
+                f"write y{k + 1}.raw {' '.join(f'{s}#branch' for s in SOURCES)}\n"]
+    return (h + "VP1 rfin 0 dc 0 ac 0\nVP2 rfout 0 dc 0 ac 0\n"
+            f"CPADI ibias 0 {e['bias']['pad_ff']:g}f\n"
+            ".control\n" + "".join(ctl) + "quit\n.endc\n.end\n")
+
+
+def y_params(sz, wd: Path, cond: dict, netlist_file=None, op_devices=None) -> dict:
+    """The block's 3 x 3 admittance matrix (RFIN, RFOUT, VDD; VSS the
+    reference) over the sweep, after the op check: {"f_hz", "y" (N, 3, 3),
+    "op", "op_check"}."""
+    wd = Path(wd)
+    deck = y_deck(sz, wd, cond, netlist_file, op_devices)
+    ngspice.run(deck, wd, "ymat")
+    chk = bench.op_check(wd / "op.raw", sz, wd, cond["corner"], cond["vdd"], cond["temp_c"],
+                         post_layout=netlist_file is not None)
+    raw = ngspice.load(wd / "op.raw")
+    vecs = bench.op_vecs(*op_devices) if op_devices else bench.OP_VECS
+    op = {k: float(np.real(raw[k][0])) for k in vecs}
+    cols, f = [], None
+    for k in range(len(SOURCES)):
+        v = ngspice.load(wd / f"y{k + 1}.raw")
+        fk = np.real(v["frequency"])
+        if f is not None and (len(fk) != len(f) or np.any(fk != f)):
+            raise SimulationError(f"{wd}: the three AC analyses ran at different frequencies")
+        f = fk
+        # ngspice's branch current flows into the source's + node: the current
+        # into the block's terminal is its negative
+        cols.append(np.stack([-np.asarray(v[f"{s}#branch"]) for s in SOURCES], -1))
+    y = np.stack(cols, -1)                     # y[n, i, j]: current into terminal i per volt on terminal j
+    if not np.all(np.isfinite(y)):
+        raise SimulationError(f"{wd}: admittance matrix holds NaN/inf")
+    return {"f_hz": f, "y": y, "op": op, "op_check": chk}
+
+
+def embed(f_hz, y3, point: dict, z0: float | None = None) -> np.ndarray:
+    """S-parameters (N, 2, 2) between RFIN and RFOUT, referred to the RF
+    ground, of the block (y3: admittance matrix of RFIN, RFOUT, VDD referred
+    to its VSS) in the environment `point` (orla/conditions.py
+    environment_point; its bias pad is in y3 already)."""
+    z0 = cond_mod.environment()["rf_port_ohm"] if z0 is None else z0
+    f_hz = np.asarray(f_hz, float)
+    n = len(f_hz)
+    w = 2 * np.pi * f_hz
+    y4 = np.zeros((n, 4, 4), complex)
+    y4[:, :3, :3] = y3
+    y4[:, :3, 3] = -y3.sum(axis=2)             # rows of the indefinite matrix sum to zero
+    y4[:, 3, :3] = -y3.sum(axis=1)             # and its columns
+    y4[:, 3, 3] = y3.sum(axis=(1, 2))
+    yc = 1j * w * point["pad_ff"] * 1e-15      # supply pad: VDD to VSS
+    y4[:, 2, 2] += yc
+    y4[:, 3, 3] += yc
+    y4[:, 2, 3] -= yc
+    y4[:, 3, 2] -= yc
+    keep = [0, 1]
+    inner = []
+    # VDD to the RF ground through the bondwire; a zero inductance ties it there
+    if point["supply_nh"] > 0 or point["r_supply_ohm"] > 0:
+        y4[:, 2, 2] += 1.0 / (point["r_supply_ohm"] + 1j * w * point["supply_nh"] * 1e-9)
+        inner.append(2)
+    if point["ground_nh"] > 0:
+        y4[:, 3, 3] += 1.0 / (1j * w * point["ground_nh"] * 1e-9)
+        inner.append(3)
+    a = y4[:, keep][:, :, keep]
+    if inner:
+        b = y4[:, keep][:, :, inner]
+        c = y4[:, inner][:, :, keep]
+        d = y4[:, inner][:, :, inner]
+        a = a - b @ np.linalg.solve(d, c)
+    yn = a * z0
+    i2 = np.eye(2)
+    return np.linalg.solve(i2 + yn, i2 - yn)  # S = (I + Y z0)^-1 (I - Y z0): the same as (I - y)(I + y)^-1
+
+
+def mu_both(s: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """Edwards-Sinsky mu of the input port and mu' of the output port."""
+    return twoport.mu(s), twoport.mu_prime(s)
+
+
+def least(f_hz, x) -> tuple[float, float]:
+    """The least value of x and the frequency (GHz) where it is."""
+    x = np.asarray(x, float)
+    if not np.all(np.isfinite(x)):
+        raise SimulationError("mu is not a number at some frequency")
+    i = int(np.argmin(x))
+    return float(x[i]), float(np.asarray(f_hz)[i] / 1e9)
+
+
+def point_figures(f_hz, s: np.ndarray) -> dict:
+    """mu, mu' least values and their frequencies, |S11| and |S22| greatest."""
+    m1, m2 = mu_both(s)
+    mu_min, f_mu = least(f_hz, m1)
+    mu2_min, f_mu2 = least(f_hz, m2)
+    return {"mu_min": mu_min, "f_mu_ghz": f_mu, "mu2_min": mu2_min, "f_mu2_ghz": f_mu2,
+            "s11_max_db": float(twoport.db20(s[:, 0, 0]).max()), "s22_max_db": float(twoport.db20(s[:, 1, 1]).max())}
+
+
+def sweep_condition(sz, root: Path, cond: dict, netlist_file=None, op_devices=None, points=None) -> dict:
+    """One condition: the admittance matrix, then every point of the grid
+    embedded: {"name", "op", "points": [{supply_nh, ground_nh, mu_min,
+    f_mu_ghz, mu2_min, f_mu2_ghz, ...}], "seconds"}."""
+    t0 = time.time()
+    y = y_params(sz, Path(root) / cond["name"], cond, netlist_file, op_devices)
+    pts = []
+    for p in points or grid():
+        s = embed(y["f_hz"], y["y"], p)
+        pts.append({"supply_nh": p["supply_nh"], "ground_nh": p["ground_nh"], **point_figures(y["f_hz"], s)})
+    return {"name": cond["name"], "op": y["op"], "f_ghz": [float(y["f_hz"][0] / 1e9), float(y["f_hz"][-1] / 1e9)],
+            "n_f": len(y["f_hz"]), "points": pts, "seconds": time.time() - t0}
+
+
+def worst_point(res: list[dict]) -> dict:
+    """The least of mu and mu' over every condition and point of a sweep:
+    {"value", "which" (mu or mu'), "condition", "supply_nh", "ground_nh", "f_ghz"}."""
+    best = None
+    for c in res:
+        for p in c["points"]:
+            for key, fk, which in (("mu_min", "f_mu_ghz", "mu"), ("mu2_min", "f_mu2_ghz", "mu'")):
+                if best is None or p[key] < best["value"]:
+                    best = {"value": p[key], "which": which, "condition": c["name"], "supply_nh": p["supply_nh"],
+                            "ground_nh": p["ground_nh"], "f_ghz": p[fk]}
+    if best is None:
+        raise SimulationError("environment sweep: no result")
+    return best
+
+
+def verdict(res: list[dict]) -> dict:
+    """The environment gate: mu and mu' above their limit (lna/spec.yaml
+    environment.mu_min) at every condition and point.  {"pass", "failing":
+    [(condition, supply_nh, ground_nh, mu_min, mu2_min)], "worst", "rule"}."""
+    lim = limits()["mu_min"]
+    bad = [(c["name"], p["supply_nh"], p["ground_nh"], p["mu_min"], p["mu2_min"])
+           for c in res for p in c["points"] if not (lim.passes(p["mu_min"]) and lim.passes(p["mu2_min"]))]
+    return {"pass": not bad, "failing": bad, "worst": worst_point(res), "rule": lim.text()}
+
+
+# ---------------------------------------------------------------- the direct bench
+def direct(sz, root: Path, cond: dict, point: dict, netlist_file=None, op_devices=None) -> dict:
+    """ngspice's S-parameters of the harness with the environment's elements
+    in it, over the sweep: {"f_hz", "s", "op"} (bench.sp)."""
+    f1, f2, ppd = sweep_f_hz()
+    r = bench.sp(sz, Path(root) / f"{cond['name']}_{point['name']}", cond["corner"], n=3, vdd=cond["vdd"],
+                 temp_c=cond["temp_c"], extra_sp=(f1, f2, ppd), netlist_file=netlist_file, op_devices=op_devices,
+                 env=point)
+    return {"f_hz": r["wide"]["f_hz"], "s": r["wide"]["s"], "op": r["op"]}
+
+
+def compare(y: dict, d: dict, point: dict) -> dict:
+    """The embedding against the direct bench at one point: the worst
+    |difference| of mu and mu' over the sweep where both are within the
+    gate's window, their least values and frequencies."""
+    if len(y["f_hz"]) != len(d["f_hz"]) or np.max(np.abs(y["f_hz"] / d["f_hz"] - 1)) > 1e-9:
+        raise SimulationError("embedding and direct bench at different frequencies")
+    se = embed(y["f_hz"], y["y"], point)
+    a, b = mu_both(se), mu_both(d["s"])
+    g = gate("environment_embedding_mu")
+    rows = []
+    for k, name in ((0, "mu"), (1, "mu'")):
+        ea, fa = least(y["f_hz"], a[k])
+        eb, fb = least(d["f_hz"], b[k])
+        rows.append({"figure": name, "embedded": ea, "direct": eb, "f_embedded_ghz": fa, "f_direct_ghz": fb,
+                     "pass": bool(g.passes(ea, eb))})
+    return {"point": point["name"], "rows": rows, "rule": g.text(), "pass": all(r["pass"] for r in rows)}
+
+
+# ---------------------------------------------------------------- the run
+def spec_rows(sz, root: Path, netlist_file=None, op_devices=None, with_iip3: bool = False, jobs=None) -> dict:
+    """The spec rows at the brief's corners, in the ideal environment and at
+    the environment's nominal point (lna/benches.py run_condition, the
+    direct bench): {"nominal": point, "ideal": {corner: figures},
+    "environment": {corner: figures}, "check": the spec check per
+    environment}."""
+    from lna import check
+    from lna.spec import load_checks, load_spec
+    nom = cond_mod.environment_nominal()
+    conds = cond_mod.brief()
+    jobs_ = [(tag, c) for tag in ("ideal", "environment") for c in conds]
+    with ThreadPoolExecutor(min(jobs or env_mod.jobs(), len(jobs_))) as ex:
+        got = list(ex.map(lambda j: benches.run_condition(
+            sz, Path(root) / j[0], j[1], with_iip3=with_iip3, netlist_file=netlist_file, op_devices=op_devices,
+            env=None if j[0] == "ideal" else nom), jobs_))
+    out = {"nominal": nom, "ideal": {}, "environment": {}, "check": {}}
+    spec = {k: v for k, v in load_spec().items() if k != "area"}
+    for (tag, c), r in zip(jobs_, got):
+        out[tag][c["name"]] = r["figures"]
+    lims = spec_limits(with_iip3)
+    for tag in ("ideal", "environment"):
+        rs = [r for (t, _), r in zip(jobs_, got) if t == tag]
+        ev = check.evaluate({"conditions": rs, "mc": None}, {k: v for k, v in lims.items() if k in spec},
+                            {k: v for k, v in lims.items() if k not in spec})
+        failing = {k: {c: out[tag][c][k] for c in out[tag] if not lim.passes(out[tag][c][k])}
+                   for k, lim in lims.items()}
+        out["check"][tag] = {"pass": ev["pass"], "failing": {k: v for k, v in failing.items() if v},
+                             "rows": sorted(lims)}
+    return out
+
+
+def reduced_vs_full(y_red: dict, y_full: dict) -> dict:
+    """A reduced view (orla/reduce.py) against its unreduced netlist: the
+    least mu and mu' of both embedded in the ideal and the nominal
+    environment (gate environment_reduced_mu)."""
+    g = gate("environment_reduced_mu")
+    rows = []
+    for p in (cond_mod.environment_point(0.0, 0.0), cond_mod.environment_nominal()):
+        a = point_figures(y_red["f_hz"], embed(y_red["f_hz"], y_red["y"], p))
+        b = point_figures(y_full["f_hz"], embed(y_full["f_hz"], y_full["y"], p))
+        for k, name in (("mu_min", "mu"), ("mu2_min", "mu'")):
+            rows.append({"point": p["name"], "figure": name, "reduced": a[k], "full": b[k],
+                         "pass": bool(g.passes(a[k], b[k]))})
+    return {"rows": rows, "rule": g.text(), "pass": all(r["pass"] for r in rows)}
+
+
+def run(sz, out: Path, netlist_file=None, op_devices=None, view: str = "schematic", jobs=None,
+        with_rows: bool = True, with_iip3: bool = False, netlist_full=None) -> dict:
+    """The environment benches on one view: the sweep at every condition of
+    orla/conditions.py environment_conditions over every point of the grid,
+    the direct bench held against the embedding at the nominal condition at
+    the nominal point and at the sweep's worst point, (with_rows) the spec
+    rows ideal vs nominal, and (netlist_full: the unreduced netlist of a
+    reduced view) the reduced view against the unreduced one at the nominal
+    condition.  Writes out/environment_<view>.json."""
+    t0 = time.time()
+    out = Path(out)
+    conds = cond_mod.environment_conditions()
+    with ThreadPoolExecutor(min(jobs or env_mod.jobs(), len(conds))) as ex:
+        res = list(ex.map(lambda c: sweep_condition(sz, out / view / "sweep", c, netlist_file, op_devices), conds))
+    ver = verdict(res)
+    w = ver["worst"]
+    nom = cond_mod.environment_nominal()
+    worst_pt = cond_mod.environment_point(w["supply_nh"], w["ground_nh"])
+    worst_c = next(c for c in conds if c["name"] == w["condition"])
+    checks = []
+    for c, p in ((conds[0], nom), (worst_c, worst_pt)):
+        y = y_params(sz, out / view / "direct_y" / f"{c['name']}", c, netlist_file, op_devices)
+        d = direct(sz, out / view / "direct", c, p, netlist_file, op_devices)
+        checks.append({"condition": c["name"], **compare(y, d, p)})
+    red = None
+    if netlist_full is not None:
+        yr = y_params(sz, out / view / "reduced_y", conds[0], netlist_file, op_devices)
+        yf = y_params(sz, out / view / "full_y", conds[0], netlist_full, op_devices)
+        red = {"condition": conds[0]["name"], **reduced_vs_full(yr, yf)}
+    rows = spec_rows(sz, out / view / "rows", netlist_file, op_devices, with_iip3, jobs) if with_rows else None
+    r = {"view": view, "limits": {"mu_min": limits()["mu_min"].text()}, "environment": cond_mod.environment(),
+         "conditions": res, "verdict": ver, "direct": checks, "reduced_vs_full": red, "rows": rows,
+         "seconds": time.time() - t0}
+    (out / f"environment_{view}.json").write_text(json.dumps(r, indent=1, default=float))
+    return r
+
+
+def cell(p: dict) -> str:
+    """A grid cell: the least of mu and mu' and where it is."""
+    if p["mu_min"] <= p["mu2_min"]:
+        return f"{p['mu_min']:.2f} @ {p['f_mu_ghz']:.2f}"
+    return f"{p['mu2_min']:.2f}' @ {p['f_mu2_ghz']:.2f}"
+
+
+def grid_md(c: dict) -> str:
+    """One condition's grid as a Markdown table: rows the supply bondwire,
+    columns the common ground inductance."""
+    sup = sorted({p["supply_nh"] for p in c["points"]})
+    gnd = sorted({p["ground_nh"] for p in c["points"]})
+    at = {(p["supply_nh"], p["ground_nh"]): p for p in c["points"]}
+    out = ["| L_VDD \\ L_gnd (nH) | " + " | ".join(f"{g:g}" for g in gnd) + " |",
+           "|---|" + "---|" * len(gnd)]
+    for s in sup:
+        out.append(f"| {s:g} | " + " | ".join(cell(at[(s, g)]) for g in gnd) + " |")
+    return "\n".join(out)
+
+
+def worst_condition(r: dict) -> dict:
+    """The condition (other than the nominal one) with the least mu or mu' over the grid."""
+    def least(c):
+        return min(min(p["mu_min"], p["mu2_min"]) for p in c["points"])
+    return min(r["conditions"][1:], key=least)
+
+
+def markdown(results: dict, record: dict) -> str:
+    """The environment's report: the environment, the grid at the nominal
+    condition and at the worst one per view, where the block is stable, the
+    direct bench against the embedding, the spec rows ideal vs nominal."""
+    e = next(iter(results.values()))["environment"]
+    lim = next(iter(results.values()))["limits"]["mu_min"]
+    a = []
+    a.append("The chip environment (orla/conditions.yaml `environment`): VDD through a bondwire of "
+             f"{'/'.join(f'{x:g}' for x in e['supply']['bondwire_nh'])} nH ({e['supply']['r_ohm_per_nh']:g} ohm per nH) "
+             f"onto a pad of {e['supply']['pad_ff']:g} fF to VSS; VSS through a common inductance of "
+             f"{'/'.join(f'{x:g}' for x in e['ground']['common_nh'])} nH to the RF ports' ground; IBIAS with "
+             f"{e['bias']['pad_ff']:g} fF to VSS; RF ports {e['rf_port_ohm']:g} ohm.  Nominal point: "
+             f"{e['supply']['nominal_nh']:g} nH supply, {e['ground']['nominal_nh']:g} nH ground.  "
+             f"Stability: mu (input) and mu' (output) over {e['stability_sweep']['f_min_ghz']:g}-"
+             f"{e['stability_sweep']['f_max_ghz']:g} GHz ({e['stability_sweep']['points_per_decade']:g} points per "
+             f"decade), limit {lim}.  Each cell: the least of mu and mu' (a prime marks mu') @ its frequency in GHz.")
+    a.append(f"\nRun: `{record['command']}` at {record['commit']}, {record['cores']} cores, {record['date']}.")
+    for view, r in results.items():
+        v = r["verdict"]
+        n_pts = sum(len(c["points"]) for c in r["conditions"])
+        a.append(f"\n### {view} view\n")
+        verdict_txt = "every point stable" if v["pass"] else f"{len(v['failing'])} of {n_pts} points NOT stable"
+        a.append(f"{len(r['conditions'])} conditions x {len(r['conditions'][0]['points'])} environment points: "
+                 f"{verdict_txt}; "
+                 f"least {v['worst']['which']} = {v['worst']['value']:.3f} at {v['worst']['f_ghz']:.2f} GHz "
+                 f"({v['worst']['condition']}, {v['worst']['supply_nh']:g} nH supply, "
+                 f"{v['worst']['ground_nh']:g} nH ground).")
+        c0 = r["conditions"][0]
+        a.append(f"\nAt {c0['name']}:\n\n" + grid_md(c0))
+        cw = worst_condition(r)
+        a.append(f"\nAt {cw['name']} (the least mu or mu' over the grid of the other conditions):\n\n" + grid_md(cw))
+        stable = [(p["supply_nh"], p["ground_nh"]) for p in c0["points"]
+                  if all(min(q["mu_min"], q["mu2_min"]) > 1 for c in r["conditions"] for q in c["points"]
+                         if (q["supply_nh"], q["ground_nh"]) == (p["supply_nh"], p["ground_nh"]))]
+        a.append("\nStable at every condition: " + (", ".join(f"{s:g} nH supply / {g:g} nH ground"
+                                                          for s, g in stable) or "no point of the grid") + ".")
+        a.append("\n| direct bench vs embedding | condition | figure | embedded | direct | f (GHz) | gate | pass |\n"
+                 "|---|---|---|---|---|---|---|---|")
+        for d in r["direct"]:
+            for row in d["rows"]:
+                a.append(f"| {d['point']} | {d['condition']} | {row['figure']} | {row['embedded']:.4f} | "
+                         f"{row['direct']:.4f} | {row['f_embedded_ghz']:.2f} / {row['f_direct_ghz']:.2f} | "
+                         f"{d['rule']} | {'yes' if row['pass'] else 'NO'} |")
+        if r["rows"]:
+            rw = r["rows"]
+            keys = [k for k in ("s11", "gain", "nf", "s12", "s22", "supply_current", "stability_mu", "iip3")
+                    if k in next(iter(rw["ideal"].values()))]
+            a.append(f"\nSpec rows, ideal supply and ground vs the nominal point ({rw['nominal']['name']}):\n")
+            a.append("| corner | " + " | ".join(f"{k} ideal | {k} env." for k in keys) + " |")
+            a.append("|---|" + "---|---|" * len(keys))
+            for c in rw["ideal"]:
+                a.append(f"| {c} | " + " | ".join(f"{rw['ideal'][c][k]:.3f} | {rw['environment'][c][k]:.3f}"
+                                                  for k in keys) + " |")
+            def fails(tag):
+                f = rw["check"][tag]["failing"]
+                return "PASS" if rw["check"][tag]["pass"] else "FAIL (" + "; ".join(
+                    f"{k} " + ", ".join(f"{v:.3f} at {c}" for c, v in cs.items()) for k, cs in f.items()) + ")"
+            a.append(f"\nSpec check of these conditions ({', '.join(rw['check']['ideal']['rows'])}): ideal "
+                     f"{fails('ideal')}; nominal environment {fails('environment')}.")
+        if r.get("reduced_vs_full"):
+            rv = r["reduced_vs_full"]
+            a.append(f"\nReduced view against its unreduced netlist at {rv['condition']} ({rv['rule']}): " +
+                     "; ".join(f"{x['point']} {x['figure']} {x['reduced']:.4f} / {x['full']:.4f}"
+                               for x in rv["rows"]) + (" - agree." if rv["pass"] else " - DISAGREE."))
+    return "\n".join(a) + "\n"
+
+
+def misses(results: dict) -> dict:
+    """What the UNMET list quotes for each view (tests/test_environment.py
+    holds the list to it): {"stability": [text], "rows": [text]}."""
+    out = {"stability": [], "rows": []}
+    for view, r in results.items():
+        v = r["verdict"]
+        if not v["pass"]:
+            n = sum(len(c["points"]) for c in r["conditions"])
+            w = v["worst"]
+            out["stability"].append(
+                f"{view}: {len(v['failing'])} of {n} points not stable, least {w['which']} {w['value']:.2f} at "
+                f"{w['f_ghz']:.1f} GHz ({w['condition']}, {w['supply_nh']:g} nH supply, {w['ground_nh']:g} nH ground)")
+        if r.get("rows") and not r["rows"]["check"]["environment"]["pass"]:
+            lims = spec_limits()
+            for row, by_c in r["rows"]["check"]["environment"]["failing"].items():
+                c, val = lims[row].worst(by_c)
+                out["rows"].append(f"{view} {row} {val:.2f} at {c}")
+    return out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--sizes", default=str(HERE / "sizes.json"))
+    ap.add_argument("--signoff", default=None, help="a sign-off folder (lna/signoff_flow.py): its extracted view too")
+    ap.add_argument("--out", default="build/lna/environment")
+    ap.add_argument("--iip3", action="store_true", help="the two-tone IIP3 in the spec rows too")
+    a = ap.parse_args(argv)
+    sz = json.loads(Path(a.sizes).read_text())
+    out = Path(a.out)
+    out.mkdir(parents=True, exist_ok=True)
+    try:
+        rec = env_mod.run_record(" ".join(["python -m lna.environment", *(sys.argv[1:] if argv is None else argv)]))
+        res = {"schematic": run(sz, out, view="schematic", with_iip3=a.iip3)}
+        if a.signoff:
+            so = json.loads((Path(a.signoff) / "signoff.json").read_text())
+            res["post-layout"] = run(sz, out, so["pex"]["netlist_wl"], (so["pex"]["m1_finger"], so["pex"]["m2_finger"]),
+                                     view="post-layout", with_iip3=a.iip3, netlist_full=so["pex"]["netlist_wl_full"])
+    except (env_mod.SetupError, SimulationError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    wiring = None
+    if a.signoff:
+        w = so["pex"]["wiring"]
+        routes = json.loads(Path(w["file"]).read_text())["elements"]
+        wiring = {k: w[k] for k in ("total_l_ph", "left_out", "leads", "routes", "couplings")} | {
+            "long_routes": [{k: r[k] for k in ("net", "layer", "length_um", "r_kpex_ohm", "r_drawn_ohm", "l_ph")}
+                            for r in sorted(routes, key=lambda r: -r["length_um"]) if r["length_um"] >= 100]}
+    md = markdown(res, rec)
+    m = misses(res)
+    if m["stability"] or m["rows"]:
+        md += ("\nListed misses (UNMET figure:lna:stability_in_chip_environment and "
+               "figure:lna:rows_in_chip_environment): " + "; ".join(m["stability"] + m["rows"]) + ".\n")
+    (out / "environment.md").write_text(md)
+    (out / "environment_results.json").write_text(json.dumps({"run": rec, "wiring": wiring, "results": {
+        v: {k: r[k] for k in ("view", "limits", "environment", "conditions", "verdict", "direct", "reduced_vs_full",
+                              "rows")}
+        for v, r in res.items()}}, indent=1, default=float))
+    print(md)
+    return 0 if all(r["verdict"]["pass"] for r in res.values()) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,350 @@
+"""The LNA in its chip environment (orla/conditions.yaml environment,
+lna/environment.py): the environment as the conditions file states it, the
+embedding against closed forms and against ngspice's own S-parameters of the
+harness with the environment in it, the stability gate (mu and mu' > 1 at
+every condition and point) on both sides of its limit, the schematic view's
+sweep in CI and the extracted view's from the sign-off, every failing point
+a listed miss, and the planted fault the gate must catch."""
+import copy
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lna import environment as E
+from orla import conditions, twoport, unmet
+from orla.env import SetupError
+from orla.ngspice import SimulationError
+from orla.signoff import SignoffError
+from timing import TIMES
+
+ROOT = Path(__file__).resolve().parents[1]
+SZ = json.loads((ROOT / "lna/sizes.json").read_text())
+COMMITTED = ROOT / "lna" / "environment_results.json"
+
+
+# ------------------------------------------------------------------ the environment as stated
+def test_environment_is_the_conditions_files():
+    e = conditions.environment()
+    assert e["supply"]["bondwire_nh"][0] == 0 and e["supply"]["bondwire_nh"][-1] >= 2.0    # 0 to at least 2 nH
+    assert e["supply"]["pad_ff"] > 0 and e["ground"]["common_nh"][0] == 0
+    assert e["supply"]["nominal_nh"] in e["supply"]["bondwire_nh"]
+    assert e["ground"]["nominal_nh"] in e["ground"]["common_nh"]
+    f1, f2, ppd = E.sweep_f_hz()
+    assert f1 == pytest.approx(0.1e9) and 40e9 <= f2 < 40e9 * 10 ** (1 / ppd)
+    names = [c["name"] for c in conditions.environment_conditions()]
+    # the nominal condition, then every MOS corner at the temperature and supply extremes
+    assert names[0] == "tt" and len(names) == 1 + 5 * 2 * 2
+    t, v = conditions.temperatures(), conditions.supplies()
+    for c in conditions.environment_conditions()[1:]:
+        assert c["temp_c"] in (min(t), max(t)) and c["vdd"] in (v[0], v[-1])
+    assert {c["corner"].split("_")[0] for c in conditions.environment_conditions()} == {"tt", "ff", "ss", "sf", "fs"}
+    assert len(E.grid()) == len(e["supply"]["bondwire_nh"]) * len(e["ground"]["common_nh"])
+
+
+@pytest.mark.parametrize("path,value,why", [
+    (("supply", "bondwire_nh"), [0.5, 1.0], "rise from 0"),
+    (("supply", "bondwire_nh"), [0.0, 2.0, 1.0], "rise from 0"),
+    (("supply", "bondwire_nh"), [0.0, float("nan")], "non-negative number"),
+    (("supply", "nominal_nh"), 0.7, "not one of"),
+    (("ground", "common_nh"), [0.0, -0.1], "non-negative number"),
+    (("supply", "pad_ff"), "80 fF", "non-negative number"),
+    (("rf_port_ohm",), 0, "positive number"),
+    (("stability_sweep", "f_max_ghz"), 0.05, "f_min_ghz is not below"),
+    (("bias",), None, "bias is missing"),
+])
+def test_a_garbled_environment_is_refused(path, value, why):
+    doc = copy.deepcopy(conditions.load())
+    d = doc["environment"]
+    for k in path[:-1]:
+        d = d[k]
+    if value is None:
+        del d[path[-1]]
+    else:
+        d[path[-1]] = value
+    with pytest.raises(SetupError, match=why):
+        conditions.environment(doc)
+    del doc["environment"]
+    with pytest.raises(SetupError, match="environment .* is missing"):
+        conditions.environment(doc)
+
+
+# ------------------------------------------------------------------ the embedding against closed forms
+F = np.array([1e9, 5e9, 20e9])
+W = 2 * np.pi * F
+
+
+def s_of_z(z, z0=50.0):
+    return (z - z0) / (z + z0)
+
+
+def block(y_in_vss=0.0, y_in_vdd=0.0, y_out_vss=0.0):
+    """A linear block's admittance matrix (RFIN, RFOUT, VDD to VSS) from
+    three branch admittances."""
+    y = np.zeros((len(F), 3, 3), complex)
+    y[:, 0, 0] += y_in_vss + y_in_vdd
+    y[:, 0, 2] -= y_in_vdd
+    y[:, 2, 0] -= y_in_vdd
+    y[:, 2, 2] += y_in_vdd
+    y[:, 1, 1] += y_out_vss
+    return y
+
+
+def test_embedding_ideal_environment_is_the_block():
+    """No inductance and no pad: VDD and VSS are the RF ground."""
+    g = 1 / 30.0
+    s = E.embed(F, block(y_in_vss=g, y_in_vdd=1 / 70.0, y_out_vss=1 / 120.0), conditions.environment_point(0, 0) |
+                {"pad_ff": 0.0})
+    assert s[:, 0, 0] == pytest.approx(s_of_z(1 / (g + 1 / 70.0)) * np.ones(3))
+    assert s[:, 1, 1] == pytest.approx(s_of_z(120.0) * np.ones(3))
+    assert abs(s[:, 0, 1]).max() < 1e-12 and abs(s[:, 1, 0]).max() < 1e-12
+
+
+def test_embedding_ground_inductance_is_in_series_with_the_ground_branch():
+    """A branch RFIN-VSS of 30 ohm with L_gnd in its return: Z_in = 30 + jwL."""
+    lg = 0.2e-9
+    p = conditions.environment_point(0.0, lg * 1e9) | {"pad_ff": 0.0}
+    s = E.embed(F, block(y_in_vss=1 / 30.0), p)
+    assert s[:, 0, 0] == pytest.approx(s_of_z(30 + 1j * W * lg), rel=1e-9)
+    # the same branch to VDD instead sees the bondwire, not the ground inductance
+    s2 = E.embed(F, block(y_in_vdd=1 / 30.0), p)
+    assert s2[:, 0, 0] == pytest.approx(s_of_z(30.0 * np.ones(3)), rel=1e-9)
+
+
+def test_embedding_supply_bondwire_and_pad():
+    """A branch RFIN-VDD of 30 ohm: Z_in = 30 + (R + jwL) || 1/(jwC_pad)
+    (the pad from VDD to VSS, VSS the RF ground)."""
+    p = conditions.environment_point(1.0, 0.0)
+    zb = p["r_supply_ohm"] + 1j * W * p["supply_nh"] * 1e-9
+    zc = 1 / (1j * W * p["pad_ff"] * 1e-15)
+    s = E.embed(F, block(y_in_vdd=1 / 30.0), p)
+    assert s[:, 0, 0] == pytest.approx(s_of_z(30 + zb * zc / (zb + zc)), rel=1e-9)
+    # supply and ground inductance exchanged: a different answer (the two are not confused)
+    q = conditions.environment_point(0.0, 1.0)
+    assert not np.allclose(E.embed(F, block(y_in_vdd=1 / 30.0), q)[:, 0, 0], s[:, 0, 0])
+
+
+def test_mu_prime_is_mu_of_the_two_port_turned_round():
+    rng = np.random.default_rng(7)
+    s = 0.6 * (rng.normal(size=(5, 2, 2)) + 1j * rng.normal(size=(5, 2, 2)))
+    flipped = s[:, ::-1, ::-1]
+    assert twoport.mu_prime(s) == pytest.approx(twoport.mu(flipped))
+    assert not np.allclose(twoport.mu_prime(s), twoport.mu(s))
+
+
+# ------------------------------------------------------------------ the gate
+def fake(points_by_condition):
+    """Sweep results: {condition: [(supply, ground, mu, mu2)]}."""
+    return [{"name": c, "points": [{"supply_nh": s, "ground_nh": g, "mu_min": m, "f_mu_ghz": 1.0 + i,
+                                    "mu2_min": m2, "f_mu2_ghz": 2.0 + i}
+                                   for i, (s, g, m, m2) in enumerate(pts)]}
+            for c, pts in points_by_condition.items()]
+
+
+def test_the_gate_on_both_sides_of_its_limit_and_for_each_term():
+    """mu > 1 strictly: 1.001 everywhere passes; 1.000 at one point of one
+    condition, for mu alone or for mu' alone, fails; so does a NaN."""
+    ok = {"tt": [(0, 0, 1.001, 1.002), (1, 0, 1.5, 1.2)], "ff": [(0, 0, 1.3, 1.001), (1, 0, 1.01, 1.4)]}
+    assert E.verdict(fake(ok))["pass"]
+    for cond, i, which in (("tt", 0, 2), ("ff", 1, 2), ("ff", 0, 3), ("tt", 1, 3)):
+        bad = copy.deepcopy(ok)
+        pt = list(bad[cond][i])
+        pt[which] = 1.0
+        bad[cond][i] = tuple(pt)
+        v = E.verdict(fake(bad))
+        assert not v["pass"] and len(v["failing"]) == 1 and v["failing"][0][0] == cond, (cond, i, which)
+    bad = copy.deepcopy(ok)
+    bad["tt"][1] = (1, 0, float("nan"), 1.2)
+    assert not E.verdict(fake(bad))["pass"]
+    with pytest.raises(SimulationError):
+        E.verdict([])
+
+
+def test_worst_point_is_the_least_in_either_order():
+    """Unequal values in both orders: the least of mu and mu' over
+    conditions and points, never the greatest."""
+    a = {"tt": [(0, 0, 0.9, 1.2), (1, 0.1, -0.3, 0.8)], "ss": [(0, 0, 1.4, -0.7), (2, 0.2, 1.1, 1.3)]}
+    for order in (list(a.items()), list(reversed(list(a.items())))):
+        w = E.worst_point(fake(dict(order)))
+        assert (w["value"], w["which"], w["condition"], w["supply_nh"]) == (-0.7, "mu'", "ss", 0)
+    assert E.least([1e9, 2e9, 3e9], [0.5, -0.2, 0.9]) == (-0.2, 2.0)
+    assert E.least([1e9, 2e9, 3e9], [0.9, 1.5, 0.5]) == (0.5, 3.0)
+    with pytest.raises(SimulationError, match="not a number"):
+        E.least([1e9, 2e9], [0.5, float("nan")])
+
+
+def test_embedding_gate_tolerance():
+    from orla.spec import gate
+    g = gate("environment_embedding_mu")
+    assert g.passes(0.52, 0.5) and g.passes(-0.48, -0.5) and not g.passes(0.521, 0.5) and not g.passes(-0.479, -0.5)
+
+
+# ------------------------------------------------------------------ the schematic view in CI
+@pytest.fixture(scope="module")
+def sch_env(tmp_path_factory):
+    import time
+    t0 = time.time()
+    r = E.run(SZ, tmp_path_factory.mktemp("env"), view="schematic")
+    TIMES.append(("chip environment: schematic view (21 conditions, direct bench, spec rows)", time.time() - t0))
+    return r
+
+
+def committed(view: str) -> dict:
+    return json.loads(COMMITTED.read_text())["results"][view]
+
+
+def test_schematic_sweep_ran_what_the_conditions_file_says(sch_env):
+    assert [c["name"] for c in sch_env["conditions"]] == [c["name"] for c in conditions.environment_conditions()]
+    e = conditions.environment()
+    for c in sch_env["conditions"]:
+        assert {(p["supply_nh"], p["ground_nh"]) for p in c["points"]} == \
+            {(s, g) for s in e["supply"]["bondwire_nh"] for g in e["ground"]["common_nh"]}
+        f1, f2, _ = E.sweep_f_hz()
+        assert c["f_ghz"] == pytest.approx([f1 / 1e9, f2 / 1e9]) and c["n_f"] > 250
+    assert sch_env["environment"] == e
+
+
+def test_direct_bench_agrees_with_the_embedding(sch_env):
+    """ngspice's S-parameters of the harness with the environment in it,
+    at the nominal point at tt and at the sweep's worst point, against the
+    embedding: least mu and mu' within the gate, at the same frequency."""
+    assert len(sch_env["direct"]) == 2
+    for d in sch_env["direct"]:
+        assert d["pass"], d
+        for r in d["rows"]:
+            assert r["f_embedded_ghz"] == pytest.approx(r["f_direct_ghz"], rel=0.03)
+
+
+@pytest.mark.covers("fault:decap_ground_cut")
+def test_planted_decoupling_ground_cut_is_caught(sch_env, tmp_path):
+    """The supply decoupling capacitor's ground cut in a copy of the
+    netlist: at the nominal condition, at the points where the design is
+    stable, the copy is not stable somewhere: the gate fails."""
+    import planted
+    from lna import netlist, schematic
+    sim = schematic.netlist(ROOT / "lna/xschem/lna.sch", tmp_path / "lna_sim.spice")
+    est = netlist.with_estimate(sim, tmp_path / "lna_sim_est.spice")
+    bad = planted.decap_ground_cut(est, tmp_path / "cut" / "lna_cut.spice")
+    assert bad.read_text().splitlines()[0].lower().startswith("* deliberate test bug")
+    tt = sch_env["conditions"][0]
+    stable = [(p["supply_nh"], p["ground_nh"]) for p in tt["points"] if p["mu_min"] > 1 and p["mu2_min"] > 1]
+    assert any(s > 0 for s, _ in stable), stable             # the intact design is stable with a bondwire somewhere
+    pts = [conditions.environment_point(s, g) for s, g in stable]
+    intact = E.sweep_condition(SZ, tmp_path / "intact", conditions.named("tt"), est, points=pts)
+    assert E.verdict([intact])["pass"]
+    cut = E.sweep_condition(SZ, tmp_path / "faulty", conditions.named("tt"), bad, points=pts)
+    v = E.verdict([cut])
+    assert not v["pass"] and v["worst"]["value"] < 0.9, v["worst"]
+
+
+def listed(entry_id: str) -> dict | None:
+    return {e["id"]: e for e in unmet.load()}.get(entry_id)
+
+
+def assert_listed_or_stable(r: dict, view: str):
+    """Every point where mu or mu' is not above 1 is a listed miss: the
+    UNMET entry quotes the view's count of failing points and its least
+    mu; with no failing point the entry must be gone."""
+    v = r["verdict"]
+    n = sum(len(c["points"]) for c in r["conditions"])
+    e = listed("figure:lna:stability_in_chip_environment")
+    if v["pass"]:
+        assert e is None or view not in e["why"], "stable everywhere: the listed miss goes"
+        return
+    assert e is not None, "unstable points and no UNMET entry"
+    w = v["worst"]
+    quote = (f"{view}: {len(v['failing'])} of {n} points not stable, least {w['which']} {w['value']:.2f} "
+             f"at {w['f_ghz']:.1f} GHz ({w['condition']}, {w['supply_nh']:g} nH supply, {w['ground_nh']:g} nH ground)")
+    assert quote in " ".join(e["why"].split()), quote
+
+
+def assert_rows_listed(r: dict, view: str):
+    """Every spec row that fails at the nominal point of the environment is
+    a listed miss quoting its worst value there."""
+    rows = r["rows"]["check"]["environment"]
+    e = listed("figure:lna:rows_in_chip_environment")
+    if rows["pass"]:
+        assert e is None or view not in e["why"]
+        return
+    assert e is not None
+    why = " ".join(e["why"].split())
+    for row, by_c in rows["failing"].items():
+        lim = E.spec_limits()[row]
+        worst = lim.worst(by_c)
+        assert f"{view} {row} {worst[1]:.2f} at {worst[0]}" in why, (view, row, worst)
+
+
+def test_schematic_view_unstable_points_are_listed_misses(sch_env):
+    assert_listed_or_stable(sch_env, "schematic")
+    assert_rows_listed(sch_env, "schematic")
+
+
+def test_committed_environment_report_is_this_run_schematic(sch_env):
+    """The committed report's schematic figures (lna/environment_results.json)
+    against this run: the same failing points, least mu within 0.02."""
+    c = committed("schematic")
+    assert c["verdict"]["pass"] == sch_env["verdict"]["pass"]
+    assert len(c["verdict"]["failing"]) == len(sch_env["verdict"]["failing"])
+    assert c["verdict"]["worst"]["value"] == pytest.approx(sch_env["verdict"]["worst"]["value"], abs=0.02)
+    assert c["verdict"]["worst"]["condition"] == sch_env["verdict"]["worst"]["condition"]
+
+
+# ------------------------------------------------------------------ the extracted view with wiring inductance
+@pytest.fixture(scope="module")
+def post_env(lna_signoff):
+    r = lna_signoff["r"]
+    e = json.loads(Path(r["environment"]["file"]).read_text())
+    return {"so": r, "env": e, "dir": lna_signoff["dir"]}
+
+
+def test_post_layout_environment_ran_on_the_view_with_wiring_inductance(post_env):
+    so, e = post_env["so"], post_env["env"]
+    assert e["view"] == "post-layout"
+    assert [c["name"] for c in e["conditions"]] == [c["name"] for c in conditions.environment_conditions()]
+    net = Path(so["pex"]["netlist_wl"]).read_text()
+    assert sum(l.startswith("LW") for l in net.splitlines()) == so["pex"]["wiring"]["routes"] > 10
+    assert sum(l.startswith("KW") for l in net.splitlines()) == so["pex"]["wiring"]["couplings"]
+    # the spirals' supply and ground leads end on the extracted wiring, not on the pins
+    assert "XLs ns lead_ls_LB VSS" in net and "XLd lead_ld_LA nd VSS" in net
+    assert all(d <= 0.5 for _, d in so["pex"]["wiring"]["leads"].values()), so["pex"]["wiring"]["leads"]
+    for d in e["direct"]:
+        assert d["pass"], d
+    assert e["reduced_vs_full"]["pass"], e["reduced_vs_full"]
+
+
+def test_wiring_model_is_held_against_the_extraction(post_env):
+    """Every modelled route's drawn resistance against kpex's (the route is
+    the conductor kpex measured), the long supply and ground trunks are
+    there, and the inductance is physical (positive, passive)."""
+    from orla import wiring
+    rec = json.loads(Path(post_env["so"]["pex"]["wiring"]["file"]).read_text())
+    lo, hi = wiring.WIRE_RATIO
+    for el in rec["elements"]:
+        assert lo <= el["r_kpex_ohm"] / el["r_drawn_ohm"] <= hi, el
+        assert el["l_ph"] > 0 and el["length_um"] >= wiring.MIN_LEN_UM
+    longest = {n: max((el["length_um"] for el in rec["elements"] if el["net"] == n), default=0) for n in ("VSS", "VDD")}
+    assert longest["VSS"] > 500 and longest["VDD"] > 150, longest
+    # Grover's bar: a 4 um x 3 um TopMetal2 bar 800 um long is about 0.9 nH; the trunk's model within 25 %
+    vss = max((el for el in rec["elements"] if el["net"] == "VSS"), key=lambda el: el["length_um"])
+    from orla import partial_l
+    ref = partial_l.bar_self_h(vss["length_um"] * 1e-6, 4e-6, 3e-6) * 1e12
+    assert 0.75 * ref < vss["l_ph"] < 1.25 * ref, (vss, ref)
+    assert rec["least_eigenvalue_h"] > 0 and all(abs(c["k"]) < 1 for c in rec["couplings"])
+
+
+def test_post_layout_unstable_points_are_listed_misses(post_env):
+    assert_listed_or_stable(post_env["env"], "post-layout")
+    assert_rows_listed(post_env["env"], "post-layout")
+
+
+def test_committed_environment_report_is_this_run_post_layout(post_env):
+    c, e = committed("post-layout"), post_env["env"]
+    assert c["verdict"]["pass"] == e["verdict"]["pass"]
+    assert len(c["verdict"]["failing"]) == len(e["verdict"]["failing"])
+    assert c["verdict"]["worst"]["value"] == pytest.approx(e["verdict"]["worst"]["value"], abs=0.02)
+    for tag in ("ideal", "environment"):
+        for corner, figs in c["rows"][tag].items():
+            for k in ("gain", "s11", "nf"):
+                assert figs[k] == pytest.approx(e["rows"][tag][corner][k], abs=0.05), (tag, corner, k)

@@ -83,6 +83,36 @@ command lines) against the file; the main job ends with it, CI runs it on its
 own decks, and planted decks (`tests/cases/conformance/`) with a wrong cap
 corner, temperature, supply, seed or band must fail it.
 
+## The chip environment
+
+`orla/conditions.yaml` `environment` states how the block meets a chip: VDD
+from an off-chip source through one bondwire (0-2 nH, 0.05 ohm per nH, no
+off-chip decoupling) onto its pad (80 fF to VSS), VSS through a common
+inductance of 0-0.2 nH to the ground the RF ports are referred to, IBIAS a
+high-impedance reference with its pad, the RF ports 50 ohm at the block's
+pins (the pads and ESD are a later block); nominal point 1 nH supply,
+0.05 nH ground (the reasons are in the file).  `lna/environment.py` measures
+the LNA in it: one ngspice run per condition gives the block's admittance
+matrix between RFIN, RFOUT and VDD (three AC analyses, 0.1-40 GHz), the
+environment is connected in closed form (indefinite admittance matrix, Kron
+reduction), and mu and mu' come out for every point of the grid (6 supply x
+5 ground values) at the nominal condition and every MOS corner at the
+temperature and supply extremes; ngspice's own S-parameters of the harness
+with the environment in it check the embedding at two points (gate
+`environment_embedding_mu`), and give the spec rows at the nominal point
+beside the ideal ones.  The schematic view runs in CI
+(`tests/test_environment.py`); the extracted view with wiring inductance in
+the sign-off, beside its benches.  That view (`lna/postlayout.py`,
+`orla/wiring.py`) adds to kpex's resistors of the supply, ground and RF nets
+each drawn route's partial inductance (route found on the drawn layer,
+Greenhouse/Grover sums, mutual coupling between routes on different
+conductors) and attaches the spirals' supply and ground leads where they end
+in the extracted wiring.  The signed-off view stays R and C; the misses of
+the view with wiring inductance and of the environment are listed in
+`UNMET`.  `python -m lna.environment [--signoff build/lna/signoff]` runs both
+views and writes `lna/environment.md`'s report; the main job runs it as its
+stage "chip environment".
+
 ## How every run is bounded and shared (any machine of this kind)
 
 * **Counts, not seconds.**  No wall-clock limit decides a result
@@ -179,7 +209,10 @@ corner, temperature, supply, seed or band must fail it.
     each port at the block's pin label); rx_in, whose netlist holds each
     block with the block's own port order, catches a swap inside it too;
   * schematics and sizes: M1 at half width, an attenuator switch shrunk,
-    seven attenuator devices two-fold off (LVS against the drawn layout).
+    seven attenuator devices two-fold off (LVS against the drawn layout);
+  * the LNA's simulation netlist with the supply decoupling capacitor's
+    ground cut: the chip-environment stability gate fails where the intact
+    design is stable (`tests/test_environment.py`).
   `tests/test_ci_rules.py` fails a product source that takes a fault
   argument and a patch that no longer applies.
 
