@@ -263,7 +263,17 @@ def compare(y: dict, d: dict, point: dict) -> dict:
         eb, fb = least(d["f_hz"], b[k])
         rows.append({"figure": name, "embedded": ea, "direct": eb, "f_embedded_ghz": fa, "f_direct_ghz": fb,
                      "pass": bool(g.passes(ea, eb))})
-    return {"point": point["name"], "rows": rows, "rule": g.text(), "pass": all(r["pass"] for r in rows)}
+    # |S21| and |S11| at the sweep's point nearest the band centre (the same
+    # frequency in both): the gain and match the spec rows take from the direct bench
+    gd = gate("environment_embedding_db")
+    i = int(np.argmin(np.abs(y["f_hz"] - bench.F0_HZ)))
+    for (m, n), name in (((1, 0), "|S21| dB"), ((0, 0), "|S11| dB")):
+        ea, eb = float(twoport.db20(se[i, m, n])), float(twoport.db20(d["s"][i, m, n]))
+        f = float(y["f_hz"][i] / 1e9)
+        rows.append({"figure": name, "embedded": ea, "direct": eb, "f_embedded_ghz": f, "f_direct_ghz": f,
+                     "pass": bool(gd.passes(ea, eb))})
+    return {"point": point["name"], "rows": rows, "rule": f"mu: {g.text()}; dB: {gd.text()}",
+            "pass": all(r["pass"] for r in rows)}
 
 
 # ---------------------------------------------------------------- the run
@@ -275,13 +285,17 @@ def spec_rows(sz, root: Path, netlist_file=None, op_devices=None, with_iip3: boo
     environment}."""
     from lna import check
     from lna.spec import load_checks, load_spec
+    from lna.signoff_flow import POST_IIP3_LEVELS
     nom = cond_mod.environment_nominal()
     conds = cond_mod.brief()
     jobs_ = [(tag, c) for tag in ("ideal", "environment") for c in conds]
+    # the two-tone levels of the view's own benches: the schematic's, or the
+    # sign-off's on an extracted view
+    levels = POST_IIP3_LEVELS if netlist_file is not None else (-50.0, -40.0)
     with ThreadPoolExecutor(min(jobs or env_mod.jobs(), len(jobs_))) as ex:
         got = list(ex.map(lambda j: benches.run_condition(
             sz, Path(root) / j[0], j[1], with_iip3=with_iip3, netlist_file=netlist_file, op_devices=op_devices,
-            env=None if j[0] == "ideal" else nom), jobs_))
+            env=None if j[0] == "ideal" else nom, iip3_levels=levels), jobs_))
     out = {"nominal": nom, "ideal": {}, "environment": {}, "check": {}}
     spec = {k: v for k, v in load_spec().items() if k != "area"}
     for (tag, c), r in zip(jobs_, got):
@@ -394,6 +408,7 @@ def markdown(results: dict, record: dict) -> str:
              f"{e['stability_sweep']['f_max_ghz']:g} GHz ({e['stability_sweep']['points_per_decade']:g} points per "
              f"decade), limit {lim}.  Each cell: the least of mu and mu' (a prime marks mu') @ its frequency in GHz.")
     a.append(f"\nRun: `{record['command']}` at {record['commit']}, {record['cores']} cores, {record['date']}.")
+    a.append("\n![least mu and mu' per point of the environment](figures/environment_mu.png)")
     for view, r in results.items():
         v = r["verdict"]
         n_pts = sum(len(c["points"]) for c in r["conditions"])
@@ -404,6 +419,13 @@ def markdown(results: dict, record: dict) -> str:
                  f"least {v['worst']['which']} = {v['worst']['value']:.3f} at {v['worst']['f_ghz']:.2f} GHz "
                  f"({v['worst']['condition']}, {v['worst']['supply_nh']:g} nH supply, "
                  f"{v['worst']['ground_nh']:g} nH ground).")
+        a.append("\n| condition | points not stable | least mu or mu' (f GHz) | where (supply / ground nH) |\n"
+                 "|---|---|---|---|")
+        for c in r["conditions"]:
+            bad = [p for p in c["points"] if not (p["mu_min"] > 1 and p["mu2_min"] > 1)]
+            w = min(c["points"], key=lambda p: min(p["mu_min"], p["mu2_min"]))
+            a.append(f"| {c['name']} | {len(bad)} of {len(c['points'])} | {cell(w)} | {w['supply_nh']:g} / "
+                     f"{w['ground_nh']:g} |")
         c0 = r["conditions"][0]
         a.append(f"\nAt {c0['name']}:\n\n" + grid_md(c0))
         cw = worst_condition(r)
@@ -447,7 +469,7 @@ def markdown(results: dict, record: dict) -> str:
 def misses(results: dict) -> dict:
     """What the UNMET list quotes for each view (tests/test_environment.py
     holds the list to it): {"stability": [text], "rows": [text]}."""
-    out = {"stability": [], "rows": []}
+    out = {"stability": [], "rows": [], "ideal_rows": []}
     for view, r in results.items():
         v = r["verdict"]
         if not v["pass"]:
@@ -456,12 +478,46 @@ def misses(results: dict) -> dict:
             out["stability"].append(
                 f"{view}: {len(v['failing'])} of {n} points not stable, least {w['which']} {w['value']:.2f} at "
                 f"{w['f_ghz']:.1f} GHz ({w['condition']}, {w['supply_nh']:g} nH supply, {w['ground_nh']:g} nH ground)")
-        if r.get("rows") and not r["rows"]["check"]["environment"]["pass"]:
-            lims = spec_limits()
-            for row, by_c in r["rows"]["check"]["environment"]["failing"].items():
-                c, val = lims[row].worst(by_c)
-                out["rows"].append(f"{view} {row} {val:.2f} at {c}")
+        for tag, key in (("environment", "rows"), ("ideal", "ideal_rows")):
+            if r.get("rows") and not r["rows"]["check"][tag]["pass"]:
+                lims = spec_limits()
+                for row, by_c in r["rows"]["check"][tag]["failing"].items():
+                    c, val = lims[row].worst(by_c)
+                    out[key].append(f"{view} {row} {val:.2f} at {c}")
     return out
+
+
+def plot(results: dict, png: Path):
+    """The least of mu and mu' over every condition, per point of the
+    environment's grid, one panel per view (red: not stable)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axs = plt.subplots(1, len(results), figsize=(5.5 * len(results), 4.2), squeeze=False)
+    for ax, (view, r) in zip(axs[0], results.items()):
+        sup = sorted({p["supply_nh"] for p in r["conditions"][0]["points"]})
+        gnd = sorted({p["ground_nh"] for p in r["conditions"][0]["points"]})
+        m = np.full((len(sup), len(gnd)), np.inf)
+        for c in r["conditions"]:
+            for p in c["points"]:
+                i, j = sup.index(p["supply_nh"]), gnd.index(p["ground_nh"])
+                m[i, j] = min(m[i, j], p["mu_min"], p["mu2_min"])
+        from matplotlib.colors import TwoSlopeNorm
+        im = ax.imshow(m, origin="lower", cmap="RdYlGn", aspect="auto",
+                       norm=TwoSlopeNorm(vcenter=1.0, vmin=min(-1.5, float(m.min())), vmax=1.5))
+        for i in range(len(sup)):
+            for j in range(len(gnd)):
+                ax.text(j, i, f"{m[i, j]:.2f}", ha="center", va="center", fontsize=8,
+                        color="black" if m[i, j] > 1 else "darkred")
+        ax.set_xticks(range(len(gnd)), [f"{g:g}" for g in gnd])
+        ax.set_yticks(range(len(sup)), [f"{s:g}" for s in sup])
+        ax.set_xlabel("common ground inductance (nH)")
+        ax.set_ylabel("supply bondwire (nH)")
+        ax.set_title(f"{view}: least mu, mu' over {len(r['conditions'])} conditions")
+        fig.colorbar(im, ax=ax)
+    fig.tight_layout()
+    fig.savefig(png, dpi=110)
+    plt.close(fig)
 
 
 def main(argv=None):
@@ -491,11 +547,13 @@ def main(argv=None):
         wiring = {k: w[k] for k in ("total_l_ph", "left_out", "leads", "routes", "couplings")} | {
             "long_routes": [{k: r[k] for k in ("net", "layer", "length_um", "r_kpex_ohm", "r_drawn_ohm", "l_ph")}
                             for r in sorted(routes, key=lambda r: -r["length_um"]) if r["length_um"] >= 100]}
+    plot(res, out / "environment_mu.png")
     md = markdown(res, rec)
     m = misses(res)
-    if m["stability"] or m["rows"]:
-        md += ("\nListed misses (UNMET figure:lna:stability_in_chip_environment and "
-               "figure:lna:rows_in_chip_environment): " + "; ".join(m["stability"] + m["rows"]) + ".\n")
+    for key, entry in (("stability", "stability_in_chip_environment"), ("rows", "rows_in_chip_environment"),
+                       ("ideal_rows", "rows_with_wiring_inductance")):
+        if m[key]:
+            md += f"\nListed misses (UNMET figure:lna:{entry}): " + "; ".join(m[key]) + ".\n"
     (out / "environment.md").write_text(md)
     (out / "environment_results.json").write_text(json.dumps({"run": rec, "wiring": wiring, "results": {
         v: {k: r[k] for k in ("view", "limits", "environment", "conditions", "verdict", "direct", "reduced_vs_full",

@@ -114,6 +114,7 @@ def publish(build=BUILD):
     shutil.copy(build / "sizes.json", HERE / "sizes.json")
     for f in ("environment.md", "environment_results.json"):
         shutil.copy(build / "environment" / f, HERE / f)
+    shutil.copy(build / "environment" / "environment_mu.png", fig / "environment_mu.png")
     shutil.copy(build / "char" / "pucel_fit.png", fig / "pucel_fit.png")
     shutil.copy(build / "first_cut_sparams.png", fig / "first_cut_sparams.png")
 

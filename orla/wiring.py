@@ -270,6 +270,14 @@ def model(text: str, report, gds, cell: str, nets, min_len_um: float = MIN_LEN_U
     stack = process.stack()["conductors"]
     layers = {}
     chosen, short, plates = [], [], []
+    lines = text.splitlines()
+    index = {}
+    for i, l in enumerate(lines):
+        tok = l.split()
+        if len(tok) >= 4 and tok[0][:1] in "Rr":
+            index.setdefault(frozenset((tok[1], tok[2])), []).append(i)
+    name_of = netlist_names(text, elems)
+    used = set()
     for net, na, la, nb, lb, ohm in elems:
         if net not in nets or la != lb or la not in GDS_LAYERS or ohm <= 0:
             continue
@@ -279,6 +287,19 @@ def model(text: str, report, gds, cell: str, nets, min_len_um: float = MIN_LEN_U
         if math.dist(centre(a["box"]), centre(b["box"])) < min_len_um / 2:
             short.append(ohm)
             continue
+        # the netlist's resistor between the two nodes: the report rounds its
+        # values, so the one nearest the report's value (within its rounding);
+        # the route runs from the line's first node to its second (the
+        # inductor's sense, which the couplings' signs follow), whichever way
+        # the report lists the two
+        key = frozenset((name_of(net, na), name_of(net, nb)))
+        hits = sorted((i for i in index.get(key, []) if i not in used),
+                      key=lambda i: abs(_value(lines[i].split()[3]) - ohm))
+        if not hits or abs(_value(lines[hits[0]].split()[3]) - ohm) > 0.01 * ohm + 1e-3:
+            raise SignoffError(f"wiring model: no resistor of {ohm} ohm between {sorted(key)} in the netlist")
+        line = hits[0]
+        if lines[line].split()[1] != name_of(net, na):
+            na, nb, a, b = nb, na, b, a
         if la not in layers:
             layers[la] = Layer(db, top, GDS_LAYERS[la], ly)
         path = layers[la].route(centre(a["box"]), centre(b["box"]))
@@ -296,9 +317,11 @@ def model(text: str, report, gds, cell: str, nets, min_len_um: float = MIN_LEN_U
                 or not any(math.dist(p, q) >= w for (p, q), w in zip(runs, widths)):
             plates.append(length)
             continue
-        chosen.append({"net": net, "a": na, "b": nb, "layer": la, "r_kpex_ohm": ohm, "runs": runs, "widths": widths,
+        used.add(line)
+        r_net = _value(lines[line].split()[3])
+        chosen.append({"net": net, "a": na, "b": nb, "layer": la, "r_kpex_ohm": r_net, "runs": runs, "widths": widths,
                        "t_um": st["t_um"], "z_um": st["z_bottom_um"] + st["t_um"] / 2, "rsh": st["rsh_ohm"],
-                       "length_um": length})
+                       "length_um": length, "line": line})
     # every run of every chosen route: one partial inductance matrix
     seg_a, seg_b, seg_w, seg_t, owner = [], [], [], [], []
     for k, e in enumerate(chosen):
@@ -339,31 +362,15 @@ def model(text: str, report, gds, cell: str, nets, min_len_um: float = MIN_LEN_U
         raise SignoffError(f"wiring model: the inductance matrix is not positive definite (least eigenvalue "
                            f"{ev.min():.3g} H): not passive")
     # the netlist: each chosen resistor's line split, the inductor in series
-    lines = text.splitlines()
-    index = {}
-    for i, l in enumerate(lines):
-        tok = l.split()
-        if len(tok) >= 4 and tok[0][:1] in "Rr":
-            index.setdefault(frozenset((tok[1], tok[2])), []).append(i)
-    name_of = netlist_names(text, elems)
+    # (from the line's second node's side: R a mid, L mid b)
+    extra = {}
     for k, e in enumerate(chosen):
-        key = frozenset((name_of(e["net"], e["a"]), name_of(e["net"], e["b"])))
-        # the report rounds its values: the netlist's resistor between the
-        # two nodes nearest the report's value (within the report's rounding)
-        hits = sorted(index.get(key, []), key=lambda i: abs(_value(lines[i].split()[3]) - e["r_kpex_ohm"]))
-        if not hits or abs(_value(lines[hits[0]].split()[3]) - e["r_kpex_ohm"]) > 0.01 * e["r_kpex_ohm"] + 1e-3:
-            raise SignoffError(f"wiring model: no resistor of {e['r_kpex_ohm']} ohm between {sorted(key)} "
-                               "in the netlist")
-        tok = lines[hits[0]].split()
-        r_net = _value(tok[3])
-        lself[k] *= r_net / e["r_kpex_ohm"]
-        e["r_kpex_ohm"] = r_net
-        del index[key][index[key].index(hits[0])]
+        tok = lines[e["line"]].split()
         mid = f"{tok[2]}__lw{k}"
         e["name"] = f"LW{k}"
-        lines[hits[0]] = f"{tok[0]} {tok[1]} {mid} {' '.join(tok[3:])}"
-        lines.insert(hits[0] + 1, f"LW{k} {mid} {tok[2]} {lself[k]:.6g}")
-        index = {kk: [i + (1 if i > hits[0] else 0) for i in v] for kk, v in index.items()}
+        lines[e["line"]] = f"{tok[0]} {tok[1]} {mid} {' '.join(tok[3:])}"
+        extra[e["line"]] = f"LW{k} {mid} {tok[2]} {lself[k]:.6g}"
+    lines = [x for i, l in enumerate(lines) for x in ((l, extra[i]) if i in extra else (l,))]
     kl = [f"KW{i}_{j} LW{i} LW{j} {k:.6g}" for i, j, k in couplings]
     end = next((i for i in range(len(lines) - 1, -1, -1) if lines[i].upper().startswith(".ENDS")), None)
     if end is None:

@@ -80,10 +80,10 @@ def s_of_z(z, z0=50.0):
     return (z - z0) / (z + z0)
 
 
-def block(y_in_vss=0.0, y_in_vdd=0.0, y_out_vss=0.0):
+def block(y_in_vss=0.0, y_in_vdd=0.0, y_out_vss=0.0, n=len(F)):
     """A linear block's admittance matrix (RFIN, RFOUT, VDD to VSS) from
-    three branch admittances."""
-    y = np.zeros((len(F), 3, 3), complex)
+    three branch admittances, at n frequencies."""
+    y = np.zeros((n, 3, 3), complex)
     y[:, 0, 0] += y_in_vss + y_in_vdd
     y[:, 0, 2] -= y_in_vdd
     y[:, 2, 0] -= y_in_vdd
@@ -175,10 +175,30 @@ def test_worst_point_is_the_least_in_either_order():
         E.least([1e9, 2e9], [0.5, float("nan")])
 
 
-def test_embedding_gate_tolerance():
+def test_embedding_gate_tolerances():
     from orla.spec import gate
-    g = gate("environment_embedding_mu")
-    assert g.passes(0.52, 0.5) and g.passes(-0.48, -0.5) and not g.passes(0.521, 0.5) and not g.passes(-0.479, -0.5)
+    for name in ("environment_embedding_mu", "environment_reduced_mu"):
+        g = gate(name)
+        assert g.passes(0.52, 0.5) and g.passes(-0.48, -0.5) and not g.passes(0.521, 0.5) and not g.passes(-0.479, -0.5)
+    g = gate("environment_embedding_db")
+    assert g.passes(12.05, 12.0) and g.passes(11.95, 12.0) and not g.passes(12.051, 12.0) and not g.passes(11.949, 12.0)
+
+
+def test_a_direct_bench_that_disagrees_fails_the_comparison():
+    """The comparison on synthetic data: the embedding of a block and a
+    'direct' result equal to it passes; the direct result of another
+    environment (the supply inductance doubled) fails."""
+    f = np.logspace(8, 10.6, 262)
+    g = 1 / (30 + 1j * 2 * np.pi * f * 1e-9)
+    y = {"f_hz": f, "y": block(y_in_vss=1 / 45.0, y_in_vdd=g, y_out_vss=1 / 80.0, n=len(f))}
+    y["y"][:, 1, 0] += 0.02                       # a forward transconductance: an active two-port
+    p = conditions.environment_point(1.0, 0.05)
+    ok = E.compare(y, {"f_hz": f, "s": E.embed(f, y["y"], p)}, p)
+    assert ok["pass"] and len(ok["rows"]) == 4
+    other = E.compare(y, {"f_hz": f, "s": E.embed(f, y["y"], conditions.environment_point(2.0, 0.05))}, p)
+    assert not other["pass"]
+    with pytest.raises(SimulationError, match="different frequencies"):
+        E.compare(y, {"f_hz": f * 1.01, "s": E.embed(f, y["y"], p)}, p)
 
 
 # ------------------------------------------------------------------ the schematic view in CI
@@ -260,25 +280,27 @@ def assert_listed_or_stable(r: dict, view: str):
     assert quote in " ".join(e["why"].split()), quote
 
 
-def assert_rows_listed(r: dict, view: str):
-    """Every spec row that fails at the nominal point of the environment is
-    a listed miss quoting its worst value there."""
-    rows = r["rows"]["check"]["environment"]
-    e = listed("figure:lna:rows_in_chip_environment")
+def assert_rows_listed(r: dict, view: str, tag: str = "environment", entry: str = "rows_in_chip_environment"):
+    """Every spec row that fails at the nominal point of the environment
+    (tag "environment"), or in the ideal environment on the view with
+    wiring inductance (tag "ideal"), is a listed miss quoting its worst
+    value there; with none failing, the view leaves the entry."""
+    rows = r["rows"]["check"][tag]
+    e = listed(f"figure:lna:{entry}")
     if rows["pass"]:
-        assert e is None or view not in e["why"]
+        assert e is None or f"{view} " not in e["why"], (view, tag)
         return
-    assert e is not None
+    assert e is not None, (view, tag)
     why = " ".join(e["why"].split())
     for row, by_c in rows["failing"].items():
-        lim = E.spec_limits()[row]
-        worst = lim.worst(by_c)
-        assert f"{view} {row} {worst[1]:.2f} at {worst[0]}" in why, (view, row, worst)
+        corner, worst = E.spec_limits()[row].worst(by_c)
+        assert f"{view} {row} {worst:.2f} at {corner}" in why, (view, tag, row, worst)
 
 
 def test_schematic_view_unstable_points_are_listed_misses(sch_env):
     assert_listed_or_stable(sch_env, "schematic")
     assert_rows_listed(sch_env, "schematic")
+    assert_rows_listed(sch_env, "schematic", "ideal", "rows_with_wiring_inductance")
 
 
 def test_committed_environment_report_is_this_run_schematic(sch_env):
@@ -337,6 +359,8 @@ def test_wiring_model_is_held_against_the_extraction(post_env):
 def test_post_layout_unstable_points_are_listed_misses(post_env):
     assert_listed_or_stable(post_env["env"], "post-layout")
     assert_rows_listed(post_env["env"], "post-layout")
+    # the view with wiring inductance in the ideal environment: its own listed misses
+    assert_rows_listed(post_env["env"], "post-layout", "ideal", "rows_with_wiring_inductance")
 
 
 def test_committed_environment_report_is_this_run_post_layout(post_env):

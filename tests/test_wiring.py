@@ -120,6 +120,8 @@ def test_a_garbled_input_is_an_error(drawn, case, why):
     elif case != "no report":
         rdb.write_text(report(NODES, good))
     net = NETLIST.format(r=f"{R_L:.6g}")
+    if case == "off its layer":
+        net = net.replace(".ENDS c", "Rext_9 VSS VSS._9.TopMetal2 0.3\n.ENDS c")
     if case == "not in the netlist":
         net = net.replace(f"Rext_1 VSS VSS._2.TopMetal2 {R_L:.6g}", "Rext_1 VSS VSS._2.TopMetal2 0.9")
     with pytest.raises(SignoffError, match=why):
@@ -150,3 +152,36 @@ def test_zero_ohm_groups_take_the_netlists_name():
     assert name("VSS", "$7.TopMetal2") == "VSS._7.TopMetal2"
     with pytest.raises(SignoffError, match="disagree"):
         name("VSS", "$8.TopMetal2")
+
+
+def test_coupling_sign_follows_the_netlist_not_the_reports_order(tmp_path):
+    """Two parallel TopMetal2 wires (nets A and B) 6 um apart, both
+    resistors written left to right in the netlist: their coupling is
+    positive, and stays so when the report lists one of them right to left
+    (kpex's report does not keep the netlist's order)."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("c")
+    tm2 = ly.layer(*wiring.GDS_LAYERS["TopMetal2"])
+    top.shapes(tm2).insert(db.DBox(0, 0, 200, 4))
+    top.shapes(tm2).insert(db.DBox(0, 10, 200, 14))
+    gds = tmp_path / "p.gds"
+    ly.write(str(gds))
+    nodes = [("A", "Wire Junction", "$1.TopMetal2", "TopMetal2", (1, 1, 2, 3)),
+             ("A", "Wire Junction", "$2.TopMetal2", "TopMetal2", (198, 1, 199, 3)),
+             ("B", "Wire Junction", "$3.TopMetal2", "TopMetal2", (1, 11, 2, 13)),
+             ("B", "Wire Junction", "$4.TopMetal2", "TopMetal2", (198, 11, 199, 13))]
+    r = RSH["TopMetal2"] * 197 / 4
+    net = (".SUBCKT c A B\n" + f"Rext_1 A._1.TopMetal2 A._2.TopMetal2 {r:.6g}\n"
+           f"Rext_2 B._3.TopMetal2 B._4.TopMetal2 {r:.6g}\n.ENDS c\n")
+    ks = []
+    for b_order in (("$3.TopMetal2", "$4.TopMetal2"), ("$4.TopMetal2", "$3.TopMetal2")):
+        rdb = tmp_path / "p.rdb"
+        rdb.write_text(report(nodes, [("A", "$1.TopMetal2", "$2.TopMetal2", "TopMetal2", f"{r:.4g}"),
+                                      ("B", *b_order, "TopMetal2", f"{r:.4g}")]))
+        text, rec = wiring.model(net, rdb, gds, "c", ("A", "B"))
+        assert len(rec["couplings"]) == 1
+        ks.append(rec["couplings"][0]["k"])
+        assert "LW1 B._4.TopMetal2__lw1 B._4.TopMetal2" in text
+    assert ks[0] > 0.1 and ks[1] == pytest.approx(ks[0], rel=1e-9)
