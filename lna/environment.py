@@ -474,9 +474,11 @@ def misses(results: dict) -> dict:
         v = r["verdict"]
         if not v["pass"]:
             n = sum(len(c["points"]) for c in r["conditions"])
+            nc = len({f[0] for f in v["failing"]})
             w = v["worst"]
             out["stability"].append(
-                f"{view}: {len(v['failing'])} of {n} points not stable, least {w['which']} {w['value']:.2f} at "
+                f"{view}: {len(v['failing'])} of {n} points not stable, at {nc} of {len(r['conditions'])} "
+                f"conditions, least {w['which']} {w['value']:.2f} at "
                 f"{w['f_ghz']:.1f} GHz ({w['condition']}, {w['supply_nh']:g} nH supply, {w['ground_nh']:g} nH ground)")
         for tag, key in (("environment", "rows"), ("ideal", "ideal_rows")):
             if r.get("rows") and not r["rows"]["check"][tag]["pass"]:

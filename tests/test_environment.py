@@ -275,7 +275,10 @@ def assert_listed_or_stable(r: dict, view: str):
         return
     assert e is not None, "unstable points and no UNMET entry"
     w = v["worst"]
-    quote = (f"{view}: {len(v['failing'])} of {n} points not stable, least {w['which']} {w['value']:.2f} "
+    bad_conditions = {c["name"] for c in r["conditions"] for p in c["points"]
+                      if not (p["mu_min"] > 1 and p["mu2_min"] > 1)}
+    quote = (f"{view}: {len(v['failing'])} of {n} points not stable, at {len(bad_conditions)} of "
+             f"{len(r['conditions'])} conditions, least {w['which']} {w['value']:.2f} "
              f"at {w['f_ghz']:.1f} GHz ({w['condition']}, {w['supply_nh']:g} nH supply, {w['ground_nh']:g} nH ground)")
     assert quote in " ".join(e["why"].split()), quote
 
