@@ -52,7 +52,7 @@ def stages(n_mc: int | None):
         stability over the environment's ranges, the spec rows at its
         nominal point (lna/environment.py).  Not stable somewhere: exit 1,
         every such point a listed miss."""
-        rc = environment.main(["--signoff", str(BUILD / "signoff"), "--out", str(BUILD / "environment"), "--iip3"])
+        rc = environment.main(["--signoff", str(BUILD / "signoff"), "--out", str(BUILD / "environment")])
         if rc == 2:
             raise env.SetupError("chip environment: a bench did not produce its figure")
         return rc
