@@ -367,8 +367,8 @@ def run(sz, out: Path, netlist_file=None, op_devices=None, view: str = "schemati
 def cell(p: dict) -> str:
     """A grid cell: the least of mu and mu' and where it is."""
     if p["mu_min"] <= p["mu2_min"]:
-        return f"{p['mu_min']:.2f} @ {p['f_mu_ghz']:.2f}"
-    return f"{p['mu2_min']:.2f}' @ {p['f_mu2_ghz']:.2f}"
+        return f"{p['mu_min']:.3f} @ {p['f_mu_ghz']:.2f}"
+    return f"{p['mu2_min']:.3f}' @ {p['f_mu2_ghz']:.2f}"
 
 
 def grid_md(c: dict) -> str:
@@ -522,6 +522,17 @@ def plot(results: dict, png: Path):
     plt.close(fig)
 
 
+def report(res: dict, rec: dict) -> str:
+    """lna/environment.md: the report (markdown) and the listed misses it leads to."""
+    md = "# The LNA in its chip environment\n\n" + markdown(res, rec)
+    m = misses(res)
+    for key, entry in (("stability", "stability_in_chip_environment"), ("rows", "rows_in_chip_environment"),
+                       ("ideal_rows", "rows_with_wiring_inductance")):
+        if m[key]:
+            md += f"\nListed misses (UNMET figure:lna:{entry}): " + "; ".join(m[key]) + ".\n"
+    return md
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--sizes", default=str(HERE / "sizes.json"))
@@ -550,12 +561,7 @@ def main(argv=None):
             "long_routes": [{k: r[k] for k in ("net", "layer", "length_um", "r_kpex_ohm", "r_drawn_ohm", "l_ph")}
                             for r in sorted(routes, key=lambda r: -r["length_um"]) if r["length_um"] >= 100]}
     plot(res, out / "environment_mu.png")
-    md = markdown(res, rec)
-    m = misses(res)
-    for key, entry in (("stability", "stability_in_chip_environment"), ("rows", "rows_in_chip_environment"),
-                       ("ideal_rows", "rows_with_wiring_inductance")):
-        if m[key]:
-            md += f"\nListed misses (UNMET figure:lna:{entry}): " + "; ".join(m[key]) + ".\n"
+    md = report(res, rec)
     (out / "environment.md").write_text(md)
     (out / "environment_results.json").write_text(json.dumps({"run": rec, "wiring": wiring, "results": {
         v: {k: r[k] for k in ("view", "limits", "environment", "conditions", "verdict", "direct", "reduced_vs_full",

@@ -15,7 +15,8 @@ make all     # main job: characterise M1, Pucel fit, size, first cut, schematic,
              # the whole condition space (405 conditions of orla/conditions.yaml) + Monte
              # Carlo at tt and at each row's worst condition, layout, DRC, LVS, extraction
              # (full RC, again from kpex's own entry point and R + C merged, to compare),
-             # post-layout benches, spec check,
+             # post-layout benches, the chip environment (supply, ground and wiring
+             # inductance: lna/environment.py, both views), spec check,
              # datasheet -> lna/
              # then the attenuator + serial register: sizing, chain benches (the whole
              # space + Monte Carlo), co-simulation, datasheet -> atten/
