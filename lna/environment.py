@@ -563,10 +563,12 @@ def main(argv=None):
     plot(res, out / "environment_mu.png")
     md = report(res, rec)
     (out / "environment.md").write_text(md)
-    (out / "environment_results.json").write_text(json.dumps({"run": rec, "wiring": wiring, "results": {
+    # 9 significant digits: mu sits a few parts per million above 1 where the
+    # DC-blocked ports reflect fully (0.1 GHz), and must stay there
+    (out / "environment_results.json").write_text(spec_mod.results_json({"run": rec, "wiring": wiring, "results": {
         v: {k: r[k] for k in ("view", "limits", "environment", "conditions", "verdict", "direct", "reduced_vs_full",
                               "rows")}
-        for v, r in res.items()}}, indent=1, default=float))
+        for v, r in res.items()}}, max_depth=4, digits=9))
     print(md)
     return 0 if all(r["verdict"]["pass"] for r in res.values()) else 1
 

@@ -332,16 +332,16 @@ def mc_table(limits: dict, samples: list) -> dict:
     return out
 
 
-def results_json(obj, max_depth: int = 3) -> str:
+def results_json(obj, max_depth: int = 3, digits: int = 6) -> str:
     """A committed results file (datasheet_results.json) that stays readable
     and diffable at hundreds of conditions: a mapping that holds mappings is
     written one key per line down to max_depth, anything below on one line,
-    floats to 6 significant digits."""
+    floats to `digits` significant digits."""
     import json
 
     def rnd(x):
         if isinstance(x, float):
-            return float(f"{x:.6g}")
+            return float(f"{x:.{digits}g}")
         if isinstance(x, dict):
             return {str(k): rnd(v) for k, v in x.items()}
         if isinstance(x, (list, tuple)):

@@ -38,15 +38,17 @@ sign-off 2638 s, the extracted view at each row's worst condition 960 s), atten.
 rx.flow 532 s, the conformance check 4 s.  rx.flow found the attenuator's layout estimate
 stale (the LNA's output had changed) and wrote the refitted one; with it copied to `atten/`,
 atten.flow and rx.flow ran again (222 s and 584 s) and published what is committed.  (32.8
-min on 4 cores at 963e427, before the spiral model from the drawn geometry.)  It ends with
+min on 4 cores at 963e427, before the spiral model from the drawn geometry.)  The stage
+added since, the chip environment, was not part of that run: alone (`python -m lna.environment
+--signoff build/lna/signoff`, both views) it took 353 s on 8 cores at 2f458e2.  It ends with
 its time per flow; every flow prints its own stages.
 
-`make test` took 41.8 min on 2 cores here (494 tests, 2511 s; `.ci/run` 2543 s in all, on a clean
-clone of 28f3235 beside `../shared`, `taskset -c 0,1`, `HOME` empty, `PYENV_ROOT` unset,
-2026-12-18; critical path 2291 s: the LNA sign-off 1862 s (its post-layout corners with the
-two-tone 630 s, extraction 222 s), then rx_in's post-layout benches 430 s; 27.3 min at
-60a7c39 the same way, before the spiral model from the drawn geometry, its extraction checks
-and the post-layout figures at the worst conditions).  The LNA sign-off runs in the background from the start and is
+`make test` took 45.0 min on 2 cores here (534 tests, 2695 s; `.ci/run` 2727 s in all, on a clean
+clone of 87d9cfa beside `../shared`, `taskset -c 0,1`, `HOME` empty, `PYENV_ROOT` unset,
+2026-12-18; critical path 2511 s: the LNA sign-off 2214 s (its post-layout corners with the
+two-tone 661 s, extraction 191 s, then the chip environment on the view with wiring inductance
+495 s more), then rx_in's post-layout benches 297 s; 41.8 min at 28f3235 the same way, before
+the chip environment).  The LNA sign-off runs in the background from the start and is
 the critical path; rx_in builds its register, its block and the rest's extraction beside it
 and then runs its post-layout benches on the LNA's view.  The suite ends with a table of
 the bench timings, its critical path (the sign-off, then rx_in's post-layout benches), the
