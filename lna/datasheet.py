@@ -491,9 +491,9 @@ def environment_md(er: dict) -> str:
       "to GSG probe pads beside the RF pads, tens of pH; a packaged die's exposed paddle through several "
       "downbonds in parallel, 0.1–0.2 nH); IBIAS a high-impedance reference with "
       f"{e['bias']['pad_ff']:g} fF to VSS; RF ports {e['rf_port_ohm']:g} Ω at the block's pins.  The RF pads "
-      "and their ESD protection are a later block (UNMET block:pads_esd): about 50–100 fF of pad and "
-      "100–200 fF of diode capacitance at RFIN and RFOUT, which the input match (L_g) and the output match "
-      f"will have to absorb.  Nominal point: {e['supply']['nominal_nh']:g} nH supply, "
+      f"and their ESD protection are a later block (UNMET block:pads_esd): {conditions.pads_esd_text()}, which "
+      "the input match (L_g) and the output match will have to absorb.  Nominal point: "
+      f"{e['supply']['nominal_nh']:g} nH supply, "
       f"{e['ground']['nominal_nh']:g} nH ground (a probe station).\n")
     w = er.get("wiring")
     if w:
@@ -514,7 +514,7 @@ def environment_md(er: dict) -> str:
         a("\nThe sections above (sign-off, post-layout figures) are on the extracted view without wiring "
           "inductance (R and C: the signed-off view).  With it, and in the environment, the figures below hold; "
           "every point that is not stable and every row that fails is a listed miss in UNMET.\n")
-    a(environment.markdown(er["results"], er["run"]))
+    a(environment.markdown(er["results"], er["run"], intro=False))
     return "\n".join(L) + "\n"
 
 

@@ -50,8 +50,7 @@ from orla.ngspice import SimulationError
 from lna import bench, benches, netlist
 
 HERE = Path(__file__).parent
-TERMINALS = ("rfin", "rfout", "vdd")          # measured, referred to the block's VSS (node 0)
-SOURCES = ("vp1", "vp2", "vdd")               # the AC sources on them
+SOURCES = ("vp1", "vp2", "vdd")               # the AC sources on RFIN, RFOUT, VDD (VSS: node 0)
 
 
 def limits() -> dict:
@@ -93,18 +92,15 @@ def y_deck(sz, wd: Path, cond: dict, netlist_file=None, op_devices=None) -> str:
     f1, f2, ppd = sweep_f_hz()
     vdd = cond["vdd"]
     e = cond_mod.environment()
-    h = netlist.harness(sz, wd, cond["corner"], vdd, cond["temp_c"], ports=False, netlist=netlist_file)
-    h = h.replace(f"VDD vdd 0 dc {vdd}\n", f"VDD vdd 0 dc {vdd} ac 0\n")
-    if f"VDD vdd 0 dc {vdd} ac 0\n" not in h:
-        raise SimulationError("environment bench: the harness's supply line was not found")
+    h = netlist.harness(sz, wd, cond["corner"], vdd, cond["temp_c"], ports=False, netlist=netlist_file,
+                        supply_ac=True)
     vecs = bench.op_vecs(*op_devices) if op_devices else bench.OP_VECS
     ctl = [bench._op_lines(vecs)]
     for k, src in enumerate(SOURCES):
         ctl += [f"alter @{s}[acmag] = {1 if s == src else 0}\n" for s in SOURCES]
         ctl += [f"ac dec {ppd} {f1!r} {f2!r}\n",
                 f"write y{k + 1}.raw {' '.join(f'{s}#branch' for s in SOURCES)}\n"]
-    return (h + "VP1 rfin 0 dc 0 ac 0\nVP2 rfout 0 dc 0 ac 0\n"
-            f"CPADI ibias 0 {e['bias']['pad_ff']:g}f\n"
+    return (h + "VP1 rfin 0 dc 0 ac 0\nVP2 rfout 0 dc 0 ac 0\n" + netlist.bias_pad_line(e["bias"]["pad_ff"], "0") +
             ".control\n" + "".join(ctl) + "quit\n.endc\n.end\n")
 
 
@@ -249,9 +245,10 @@ def direct(sz, root: Path, cond: dict, point: dict, netlist_file=None, op_device
 
 
 def compare(y: dict, d: dict, point: dict) -> dict:
-    """The embedding against the direct bench at one point: the worst
-    |difference| of mu and mu' over the sweep where both are within the
-    gate's window, their least values and frequencies."""
+    """The embedding against the direct bench at one point: the least mu
+    and mu' of each and their frequencies (gate environment_embedding_mu),
+    |S21| and |S11| at the sweep's point nearest the band centre (gate
+    environment_embedding_db)."""
     if len(y["f_hz"]) != len(d["f_hz"]) or np.max(np.abs(y["f_hz"] / d["f_hz"] - 1)) > 1e-9:
         raise SimulationError("embedding and direct bench at different frequencies")
     se = embed(y["f_hz"], y["y"], point)
@@ -284,7 +281,7 @@ def spec_rows(sz, root: Path, netlist_file=None, op_devices=None, with_iip3: boo
     "environment": {corner: figures}, "check": the spec check per
     environment}."""
     from lna import check
-    from lna.spec import load_checks, load_spec
+    from lna.spec import load_checks
     from lna.signoff_flow import POST_IIP3_LEVELS
     nom = cond_mod.environment_nominal()
     conds = cond_mod.brief()
@@ -297,14 +294,13 @@ def spec_rows(sz, root: Path, netlist_file=None, op_devices=None, with_iip3: boo
             sz, Path(root) / j[0], j[1], with_iip3=with_iip3, netlist_file=netlist_file, op_devices=op_devices,
             env=None if j[0] == "ideal" else nom, iip3_levels=levels), jobs_))
     out = {"nominal": nom, "ideal": {}, "environment": {}, "check": {}}
-    spec = {k: v for k, v in load_spec().items() if k != "area"}
     for (tag, c), r in zip(jobs_, got):
         out[tag][c["name"]] = r["figures"]
-    lims = spec_limits(with_iip3)
+    lims, checks = spec_limits(with_iip3), load_checks()
     for tag in ("ideal", "environment"):
         rs = [r for (t, _), r in zip(jobs_, got) if t == tag]
-        ev = check.evaluate({"conditions": rs, "mc": None}, {k: v for k, v in lims.items() if k in spec},
-                            {k: v for k, v in lims.items() if k not in spec})
+        ev = check.evaluate({"conditions": rs, "mc": None}, {k: v for k, v in lims.items() if k not in checks},
+                            checks)
         failing = {k: {c: out[tag][c][k] for c in out[tag] if not lim.passes(out[tag][c][k])}
                    for k, lim in lims.items()}
         out["check"][tag] = {"pass": ev["pass"], "failing": {k: v for k, v in failing.items() if v},
@@ -391,19 +387,22 @@ def worst_condition(r: dict) -> dict:
     return min(r["conditions"][1:], key=least)
 
 
-def markdown(results: dict, record: dict) -> str:
-    """The environment's report: the environment, the grid at the nominal
-    condition and at the worst one per view, where the block is stable, the
-    direct bench against the embedding, the spec rows ideal vs nominal."""
+def markdown(results: dict, record: dict, intro: bool = True) -> str:
+    """The environment's report: the environment (intro; the datasheet
+    states it in its own words), the grid at the nominal condition and at
+    the worst one per view, where the block is stable, the direct bench
+    against the embedding, the spec rows ideal vs nominal."""
     e = next(iter(results.values()))["environment"]
     lim = next(iter(results.values()))["limits"]["mu_min"]
     a = []
-    a.append("The chip environment (orla/conditions.yaml `environment`): VDD through a bondwire of "
-             f"{'/'.join(f'{x:g}' for x in e['supply']['bondwire_nh'])} nH ({e['supply']['r_ohm_per_nh']:g} ohm per nH) "
-             f"onto a pad of {e['supply']['pad_ff']:g} fF to VSS; VSS through a common inductance of "
-             f"{'/'.join(f'{x:g}' for x in e['ground']['common_nh'])} nH to the RF ports' ground; IBIAS with "
-             f"{e['bias']['pad_ff']:g} fF to VSS; RF ports {e['rf_port_ohm']:g} ohm.  Nominal point: "
-             f"{e['supply']['nominal_nh']:g} nH supply, {e['ground']['nominal_nh']:g} nH ground.  "
+    a.append(("The chip environment (orla/conditions.yaml `environment`): VDD through a bondwire of "
+              f"{'/'.join(f'{x:g}' for x in e['supply']['bondwire_nh'])} nH ({e['supply']['r_ohm_per_nh']:g} ohm per "
+              f"nH) onto a pad of {e['supply']['pad_ff']:g} fF to VSS; VSS through a common inductance of "
+              f"{'/'.join(f'{x:g}' for x in e['ground']['common_nh'])} nH to the RF ports' ground; IBIAS with "
+              f"{e['bias']['pad_ff']:g} fF to VSS; RF ports {e['rf_port_ohm']:g} ohm.  Nominal point: "
+              f"{e['supply']['nominal_nh']:g} nH supply, {e['ground']['nominal_nh']:g} nH ground.  " if intro else
+              f"Grid: supply {'/'.join(f'{x:g}' for x in e['supply']['bondwire_nh'])} nH x ground "
+              f"{'/'.join(f'{x:g}' for x in e['ground']['common_nh'])} nH.  ") +
              f"Stability: mu (input) and mu' (output) over {e['stability_sweep']['f_min_ghz']:g}-"
              f"{e['stability_sweep']['f_max_ghz']:g} GHz ({e['stability_sweep']['points_per_decade']:g} points per "
              f"decade), limit {lim}.  Each cell: the least of mu and mu' (a prime marks mu') @ its frequency in GHz.")

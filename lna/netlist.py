@@ -41,7 +41,7 @@ def coupling_lines(sz: dict) -> list[str]:
 
 def harness(sz: dict, workdir, corner: str = "tt", vdd: float | None = None, temp_c: float | None = None,
             ports: bool = True, sch=None, mc: bool = False, netlist=None, parasitics: bool = True,
-            env: dict | None = None) -> str:
+            env: dict | None = None, supply_ac: bool = False) -> str:
     """Test harness (ideal sources belong here only): supply, reference
     current, 50-ohm ports, around the xschem netlist of the block.  The
     schematic is written from `sz` unless `sch` (a schematic file, e.g. a
@@ -53,7 +53,9 @@ def harness(sz: dict, workdir, corner: str = "tt", vdd: float | None = None, tem
     environment_point): the supply through its bondwire (L, R) onto the
     pad (C to the block's VSS), the block's VSS through the common ground
     inductance to the ground the ports and sources are referred to (node
-    0), the bias pad's capacitance; None: ideal supply and ground."""
+    0), the bias pad's capacitance; None: ideal supply and ground.
+    supply_ac: the supply source carries an AC magnitude (0; an analysis
+    alters it) for AC analyses that excite VDD."""
     from pathlib import Path
     from orla import conditions, ngspice
     from lna import schematic
@@ -74,7 +76,7 @@ def harness(sz: dict, workdir, corner: str = "tt", vdd: float | None = None, tem
          ngspice.models(corner, mismatch=mc, temp_c=temp_c),
          f".include {xs / 'lna_models.spice'}\n.include {sim}\n",
          "XDUT rfin rfout vdd 0 ibias lna\n" if env is None else "XDUT rfin rfout vdd vss_chip ibias lna\n",
-         f"VDD vdd 0 dc {vdd}\n" if env is None else f"VDD vdd_src 0 dc {vdd}\n",
+         f"VDD {'vdd' if env is None else 'vdd_src'} 0 dc {vdd}{' ac 0' if supply_ac else ''}\n",
          f"VREF vref 0 dc {vdd}\n",
          f"IREF vref ibias dc {sz['ibias_ua']}u\n"]
     if env is not None:
@@ -113,6 +115,11 @@ def environment_lines(env: dict) -> list[str]:
     out = [f"RBW vdd_src vdd_bw {max(env['r_supply_ohm'], 1e-6):.6g}\n",
            f"LBW vdd_bw vdd {env['supply_nh']:.6g}n\n" if env["supply_nh"] > 0 else "VBW vdd_bw vdd dc 0\n",
            f"CPADV vdd vss_chip {env['pad_ff']:.6g}f\n",
-           f"CPADI ibias vss_chip {env['bias_pad_ff']:.6g}f\n",
+           bias_pad_line(env["bias_pad_ff"], "vss_chip"),
            f"LGND vss_chip 0 {env['ground_nh']:.6g}n\n" if env["ground_nh"] > 0 else "VGND vss_chip 0 dc 0\n"]
     return out
+
+
+def bias_pad_line(pad_ff: float, vss: str) -> str:
+    """The IBIAS pad's capacitance to the block's VSS (node `vss`): a harness model."""
+    return f"CPADI ibias {vss} {pad_ff:.6g}f\n"

@@ -161,15 +161,16 @@ def wrapper(sz: dict, core_ports: list[str], leads: bool = False) -> str:
     return "\n".join(out + coupling_lines(sz) + [".ends lna", ""])
 
 
-def attach_leads(text: str, ports: list[str], report, leads: dict) -> tuple[str, list[str], dict]:
+def attach_leads(text: str, ports: list[str], parsed: tuple, leads: dict) -> tuple[str, list[str], dict]:
     """The extracted nodes at the ends of the spirals' supply and ground
     leads (leads: layout info "lead_ends", {"ls_LB": {"net", "layer",
     "xy"}}) made ports of lna_core: the node of the lead's net on the
     lead's layer nearest the lead's end (the via the core layout puts
-    there), within LEAD_TOL_UM.  Returns the text, the core's ports as the
-    top names them (the leads as LEAD_NODES) and {lead: (node, distance um)}."""
-    from orla import wiring
-    nodes, elems = wiring.read_report(report)
+    there), within LEAD_TOL_UM.  parsed: kpex's report as
+    orla/wiring.py read_report gives it.  Returns the text, the core's
+    ports as the top names them (the leads as LEAD_NODES) and {lead:
+    (node, distance um)}."""
+    nodes, elems = parsed
     name_of = wiring.netlist_names(text, elems)
     found, names = {}, []
     for lead in ("ls_LB", "ld_LA"):
@@ -303,9 +304,10 @@ def extract(sz: dict, lvs_netlist: Path, out: Path, kpex: Path, mode: str | None
     # they end in the extracted wiring; reduced the same way
     report = report_file(view["files"]["R" if mode == "merged" else "RC"])
     t0 = time.time()
-    text_wl, wrec = wiring.model(text, report, gds, "lna", WIRING_NETS)
+    parsed = wiring.read_report(report)
+    text_wl, wrec = wiring.model(text, report, gds, "lna", WIRING_NETS, parsed=parsed)
     leads = json.loads((Path(gds).parent / "lna_core_leads.json").read_text())
-    text_wl, ports_wl, found = attach_leads(text_wl, ports, report, leads)
+    text_wl, ports_wl, found = attach_leads(text_wl, ports, parsed, leads)
     wrec.update(seconds=round(time.time() - t0, 2), leads=found)
     (out / "wiring_model.json").write_text(json.dumps(wrec, indent=1))
     whole_wl = text_wl + "\n" + wrapper(sz, ports_wl, leads=True)

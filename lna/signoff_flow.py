@@ -108,7 +108,7 @@ def verdict(res: dict) -> bool:
     the view with wiring inductance (res["environment"], lna/environment.py)
     is recorded beside the verdict, not in it: it is its own gate, and every
     point where it fails is a listed miss (UNMET) until the design is stable
-    there (tests/test_environment.py holds the two together)."""
+    there (tests/test_signoff_environment.py holds the two together)."""
     pc = res.get("pex_compare")
     relied_on = pc is not None and res["pex"].get("mode") == "merged"
     ref = res.get("pex_reference")

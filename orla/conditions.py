@@ -224,6 +224,11 @@ def environment(doc=None) -> dict:
         raise SetupError(f"conditions: {where}.bias is missing")
     out["bias"] = {"pad_ff": num(b.get("pad_ff"), "bias.pad_ff")}
     out["rf_port_ohm"] = num(e.get("rf_port_ohm"), "rf_port_ohm", positive=True)
+    pe = e.get("pads_esd_estimate")
+    if not isinstance(pe, dict) or set(pe) != {"pad_ff", "esd_ff"} \
+            or any(not isinstance(v, list) or len(v) != 2 for v in pe.values()):
+        raise SetupError(f"conditions: {where}.pads_esd_estimate must give pad_ff and esd_ff as [low, high]")
+    out["pads_esd_estimate"] = {k: [num(x, f"pads_esd_estimate.{k}") for x in v] for k, v in pe.items()}
     sw = e.get("stability_sweep")
     if not isinstance(sw, dict):
         raise SetupError(f"conditions: {where}.stability_sweep is missing")
@@ -232,6 +237,13 @@ def environment(doc=None) -> dict:
     if out["stability_sweep"]["f_min_ghz"] >= out["stability_sweep"]["f_max_ghz"]:
         raise SetupError(f"conditions: {where}.stability_sweep: f_min_ghz is not below f_max_ghz")
     return out
+
+
+def pads_esd_text(doc=None) -> str:
+    """What the later pads and ESD will add (environment.pads_esd_estimate), in words."""
+    pe = environment(doc)["pads_esd_estimate"]
+    return (f"about {pe['pad_ff'][0]:g}-{pe['pad_ff'][1]:g} fF of pad and {pe['esd_ff'][0]:g}-{pe['esd_ff'][1]:g} fF "
+            "of diode capacitance at RFIN and RFOUT (an estimate, in no bench)")
 
 
 def environment_point(supply_nh: float, ground_nh: float, doc=None) -> dict:

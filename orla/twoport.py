@@ -49,11 +49,8 @@ def mu(s: np.ndarray):
 
 
 def mu_prime(s: np.ndarray):
-    """Edwards-Sinsky mu' (output side): the least distance from the centre
-    of the Smith chart to the output stability circle's unstable region."""
-    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
-    delta = s11 * s22 - s12 * s21
-    return (1 - abs(s22) ** 2) / (abs(s11 - delta * np.conj(s22)) + abs(s12 * s21))
+    """Edwards-Sinsky mu' (output side): mu of the two-port turned round."""
+    return mu(s[:, ::-1, ::-1])
 
 
 def write_touchstone(path, f_hz, s: np.ndarray, comment: str, noise: dict | None = None, z0: float = Z0):

@@ -53,7 +53,7 @@ from pathlib import Path
 
 import numpy as np
 
-from orla import partial_l, process
+from orla import partial_l, process, reduce
 from orla.signoff import SignoffError
 
 MIN_LEN_UM = 10.0          # routes shorter than this carry no inductance in the model
@@ -254,16 +254,17 @@ def centre(box) -> tuple[float, float]:
 
 
 def model(text: str, report, gds, cell: str, nets, min_len_um: float = MIN_LEN_UM, k_min: float = K_MIN,
-          db=None) -> tuple[str, dict]:
+          db=None, parsed: tuple | None = None) -> tuple[str, dict]:
     """The extracted subcircuit `cell` (sanitized text) with the wiring
     inductance of the resistors of `nets` (see the module text).  report:
-    kpex's .rdb; gds: the layout kpex extracted.  Returns the text and the
+    kpex's .rdb (parsed: read_report's result, when already read); gds:
+    the layout kpex extracted.  Returns the text and the
     model's record: {"elements": [{net, layer, r_kpex_ohm, r_drawn_ohm,
     length_um, width_um, l_ph, name}], "couplings", "k_min", "min_len_um",
     "left_out": {count, length_um}, "total_l_ph": {net: pH}}."""
     from orla.pcells import klayout_db
     db = db or klayout_db()
-    nodes, elems = read_report(report)
+    nodes, elems = parsed or read_report(report)
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(cell) or ly.top_cell()
@@ -294,8 +295,8 @@ def model(text: str, report, gds, cell: str, nets, min_len_um: float = MIN_LEN_U
         # the report lists the two
         key = frozenset((name_of(net, na), name_of(net, nb)))
         hits = sorted((i for i in index.get(key, []) if i not in used),
-                      key=lambda i: abs(_value(lines[i].split()[3]) - ohm))
-        if not hits or abs(_value(lines[hits[0]].split()[3]) - ohm) > 0.01 * ohm + 1e-3:
+                      key=lambda i: abs(reduce.value(lines[i].split()[3]) - ohm))
+        if not hits or abs(reduce.value(lines[hits[0]].split()[3]) - ohm) > 0.01 * ohm + 1e-3:
             raise SignoffError(f"wiring model: no resistor of {ohm} ohm between {sorted(key)} in the netlist")
         line = hits[0]
         if lines[line].split()[1] != name_of(net, na):
@@ -318,7 +319,7 @@ def model(text: str, report, gds, cell: str, nets, min_len_um: float = MIN_LEN_U
             plates.append(length)
             continue
         used.add(line)
-        r_net = _value(lines[line].split()[3])
+        r_net = reduce.value(lines[line].split()[3])
         chosen.append({"net": net, "a": na, "b": nb, "layer": la, "r_kpex_ohm": r_net, "runs": runs, "widths": widths,
                        "t_um": st["t_um"], "z_um": st["z_bottom_um"] + st["t_um"] / 2, "rsh": st["rsh_ohm"],
                        "length_um": length, "line": line})
@@ -443,13 +444,3 @@ def polygon_id(layer: Layer, pt) -> int:
                 seen.add(j)
                 todo.append(j)
     return min(seen)
-
-
-def _value(s: str) -> float:
-    m = re.match(r"^([-+\d.eE]+)([a-zA-Z]*)$", s)
-    if not m:
-        raise SignoffError(f"wiring model: resistor value {s!r} not read")
-    scale = {"": 1, "m": 1e-3, "k": 1e3, "u": 1e-6, "meg": 1e6}.get(m.group(2).lower())
-    if scale is None:
-        raise SignoffError(f"wiring model: resistor value {s!r} not read")
-    return float(m.group(1)) * scale

@@ -75,8 +75,8 @@ def environment_lines() -> list[str]:
             f"through a common inductance of {g['common_nh'][0]:g}-{g['common_nh'][-1]:g} nH to the ground of the "
             f"RF ports, IBIAS a high-impedance reference, RF ports {e['rf_port_ohm']:g} ohm at the pins; VDDD "
             "through its own bondwire and pad (the register is static between writes: its supply carries no RF "
-            "current).  The RF pads and their ESD protection are a later block (UNMET block:pads_esd): about "
-            "50-100 fF of pad and 100-200 fF of diode capacitance at RFIN and RFOUT.  The post-layout figures "
+            "current).  The RF pads and their ESD protection are a later block (UNMET block:pads_esd): "
+            f"{conditions.pads_esd_text()}.  The post-layout figures "
             "below are on the extracted views without wiring inductance and with an ideal supply and ground; the "
             "LNA alone is not stable in that environment today (UNMET figure:lna:stability_in_chip_environment), "
             "and rx_in's rest has not been measured in it.", ""]

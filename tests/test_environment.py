@@ -314,3 +314,18 @@ def test_committed_environment_report_is_this_run_schematic(sch_env):
     assert len(c["verdict"]["failing"]) == len(sch_env["verdict"]["failing"])
     assert c["verdict"]["worst"]["value"] == pytest.approx(sch_env["verdict"]["worst"]["value"], abs=0.02)
     assert c["verdict"]["worst"]["condition"] == sch_env["verdict"]["worst"]["condition"]
+
+
+def test_reduced_against_full_fails_when_they_differ():
+    """The reduced view's comparison on synthetic data: the same admittance
+    matrix passes; a full netlist whose input branch differs enough to move
+    mu past the gate fails."""
+    f = np.logspace(8, 10.6, 262)
+    y = block(y_in_vss=1 / 45.0, y_in_vdd=1 / (30 + 1j * 2 * np.pi * f * 1e-9), y_out_vss=1 / 80.0, n=len(f))
+    y[:, 1, 0] += 0.05
+    red = {"f_hz": f, "y": y}
+    assert E.reduced_vs_full(red, {"f_hz": f, "y": y.copy()})["pass"]
+    other = y.copy()
+    other[:, 0, 0] *= 0.5
+    r = E.reduced_vs_full(red, {"f_hz": f, "y": other})
+    assert not r["pass"] and any(not x["pass"] for x in r["rows"])

@@ -334,7 +334,7 @@ The LNA's rows before (the closed-form spiral model, no coupling: python -m lna.
 
 ## Chip environment: supply, ground and wiring inductance
 
-How the block meets a chip (orla/conditions.yaml `environment`; harness models, swept by lna/environment.py): VDD from an off-chip source through one bondwire onto its pad, 0–2 nH (0.05 ohm per nH, the DC resistance: the least damping), pad 80 fF to VSS, no off-chip decoupling; VSS to the ground the RF ports are referred to through a common inductance of 0–0.2 nH (an ideal plane; the chip's ground grid to GSG probe pads beside the RF pads, tens of pH; a packaged die's exposed paddle through several downbonds in parallel, 0.1–0.2 nH); IBIAS a high-impedance reference with 80 fF to VSS; RF ports 50 Ω at the block's pins.  The RF pads and their ESD protection are a later block (UNMET block:pads_esd): about 50–100 fF of pad and 100–200 fF of diode capacitance at RFIN and RFOUT, which the input match (L_g) and the output match will have to absorb.  Nominal point: 1 nH supply, 0.05 nH ground (a probe station).
+How the block meets a chip (orla/conditions.yaml `environment`; harness models, swept by lna/environment.py): VDD from an off-chip source through one bondwire onto its pad, 0–2 nH (0.05 ohm per nH, the DC resistance: the least damping), pad 80 fF to VSS, no off-chip decoupling; VSS to the ground the RF ports are referred to through a common inductance of 0–0.2 nH (an ideal plane; the chip's ground grid to GSG probe pads beside the RF pads, tens of pH; a packaged die's exposed paddle through several downbonds in parallel, 0.1–0.2 nH); IBIAS a high-impedance reference with 80 fF to VSS; RF ports 50 Ω at the block's pins.  The RF pads and their ESD protection are a later block (UNMET block:pads_esd): about 50-100 fF of pad and 100-200 fF of diode capacitance at RFIN and RFOUT (an estimate, in no bench), which the input match (L_g) and the output match will have to absorb.  Nominal point: 1 nH supply, 0.05 nH ground (a probe station).
 
 The extracted view with wiring inductance (lna/postlayout.py, orla/wiring.py): beside kpex's resistors of the supply, ground and RF nets, each route's partial inductance from its drawn length, width, thickness and layer (Greenhouse sum of Grover's bar and filament terms), 22 routes and 115 mutual couplings between routes on different conductors (|k| >= 0.01); the spirals' supply and ground leads attached where they end in the extracted wiring (L_s at VSS._419.TopMetal2, L_D at VDD._7387.TopMetal1), not at the pins.  Inductance per net (pH, summed over its routes): RFIN 134, RFOUT 55, VDD 389, VSS 1124, g1 46, nd 219, nlg 21.  Left out: 3248 resistors shorter than 10 µm and 83 across plates (MIM plates, wide straps: kpex's resistance there is not a wire's).  The longest routes:
 
@@ -348,7 +348,7 @@ The extracted view with wiring inductance (lna/postlayout.py, orla/wiring.py): b
 
 The sections above (sign-off, post-layout figures) are on the extracted view without wiring inductance (R and C: the signed-off view).  With it, and in the environment, the figures below hold; every point that is not stable and every row that fails is a listed miss in UNMET.
 
-The chip environment (orla/conditions.yaml `environment`): VDD through a bondwire of 0/0.25/0.5/1/1.5/2 nH (0.05 ohm per nH) onto a pad of 80 fF to VSS; VSS through a common inductance of 0/0.025/0.05/0.1/0.2 nH to the RF ports' ground; IBIAS with 80 fF to VSS; RF ports 50 ohm.  Nominal point: 1 nH supply, 0.05 nH ground.  Stability: mu (input) and mu' (output) over 0.1-40 GHz (100 points per decade), limit > 1.  Each cell: the least of mu and mu' (a prime marks mu') @ its frequency in GHz.
+Grid: supply 0/0.25/0.5/1/1.5/2 nH x ground 0/0.025/0.05/0.1/0.2 nH.  Stability: mu (input) and mu' (output) over 0.1-40 GHz (100 points per decade), limit > 1.  Each cell: the least of mu and mu' (a prime marks mu') @ its frequency in GHz.
 
 Run: `python -m lna.environment --signoff build/lna/signoff --out build/lna/environment` at 2f458e2, 8 cores, 2026-12-18.
 
