@@ -474,7 +474,7 @@ def post_worst_md(pw: dict, ev_rows=None) -> str:
     return "\n".join(L) + "\n"
 
 
-def environment_md(er: dict) -> str:
+def environment_md(er: dict, area: dict | None = None) -> str:
     """The chip environment section: the environment as stated, the wiring
     inductance model's summary, then lna/environment.py's report (both
     views), from an environment_results.json."""
@@ -515,6 +515,12 @@ def environment_md(er: dict) -> str:
           "inductance (R and C: the signed-off view).  With it, and in the environment, the figures below hold; "
           "every point that is not stable and every row that fails is a listed miss in UNMET.\n")
     a(environment.markdown(er["results"], er["run"], intro=False))
+    if environment.BEFORE_FILE.exists():
+        before = json.loads(environment.BEFORE_FILE.read_text())
+        a(environment.before_after_md(er["results"], before))
+        if area is not None and before.get("area_mm2"):
+            a(f"Area (active, excluding spirals): {before['area_mm2']:.4f} mm² before, {area['mm2']:.4f} mm² after "
+              f"(limit {load_spec()['area'].text()}).\n")
     return "\n".join(L) + "\n"
 
 
@@ -549,7 +555,7 @@ def write(res_path: Path, sizes_path: Path, area_path: Path, out: Path, signoff_
     md += spiral_md(sz, comp, spf)
     comp["spirals"] = spf
     if environment_path and Path(environment_path).exists():
-        md += environment_md(json.loads(Path(environment_path).read_text()))
+        md += environment_md(json.loads(Path(environment_path).read_text()), area)
     (out / "datasheet.md").write_text(md)
     (out / "datasheet_results.json").write_text(results_json(comp))
     return ev

@@ -51,6 +51,8 @@ from lna import bench, benches, netlist
 
 HERE = Path(__file__).parent
 SOURCES = ("vp1", "vp2", "vdd")               # the AC sources on RFIN, RFOUT, VDD (VSS: node 0)
+BAND_N = 21                                   # points of the in-band AC analyses (as the benches' sweep)
+GRID_ROWS = ("gain", "s11", "s12")            # the spec's rows the embedding gives at every point
 
 
 def limits() -> dict:
@@ -96,10 +98,13 @@ def y_deck(sz, wd: Path, cond: dict, netlist_file=None, op_devices=None) -> str:
                         supply_ac=True)
     vecs = bench.op_vecs(*op_devices) if op_devices else bench.OP_VECS
     ctl = [bench._op_lines(vecs)]
+    b1, b2 = bench.BAND_HZ
     for k, src in enumerate(SOURCES):
         ctl += [f"alter @{s}[acmag] = {1 if s == src else 0}\n" for s in SOURCES]
         ctl += [f"ac dec {ppd} {f1!r} {f2!r}\n",
-                f"write y{k + 1}.raw {' '.join(f'{s}#branch' for s in SOURCES)}\n"]
+                f"write y{k + 1}.raw {' '.join(f'{s}#branch' for s in SOURCES)}\n",
+                f"ac lin {BAND_N} {b1!r} {b2!r}\n",
+                f"write yb{k + 1}.raw {' '.join(f'{s}#branch' for s in SOURCES)}\n"]
     return (h + "VP1 rfin 0 dc 0 ac 0\nVP2 rfout 0 dc 0 ac 0\n" + netlist.bias_pad_line(e["bias"]["pad_ff"], "0") +
             ".control\n" + "".join(ctl) + "quit\n.endc\n.end\n")
 
@@ -116,9 +121,18 @@ def y_params(sz, wd: Path, cond: dict, netlist_file=None, op_devices=None) -> di
     raw = ngspice.load(wd / "op.raw")
     vecs = bench.op_vecs(*op_devices) if op_devices else bench.OP_VECS
     op = {k: float(np.real(raw[k][0])) for k in vecs}
+    f, y = load_y(wd)
+    fb, yb = load_y(wd, "yb")
+    return {"f_hz": f, "y": y, "band": {"f_hz": fb, "y": yb}, "op": op, "op_check": chk}
+
+
+def load_y(wd: Path, prefix: str = "y") -> tuple:
+    """The admittance matrix from a run folder's three AC results
+    (<prefix>1..3.raw): (f_hz, y[n, i, j]), the current into terminal i per
+    volt on terminal j."""
     cols, f = [], None
     for k in range(len(SOURCES)):
-        v = ngspice.load(wd / f"y{k + 1}.raw")
+        v = ngspice.load(Path(wd) / f"{prefix}{k + 1}.raw")
         fk = np.real(v["frequency"])
         if f is not None and (len(fk) != len(f) or np.any(fk != f)):
             raise SimulationError(f"{wd}: the three AC analyses ran at different frequencies")
@@ -126,10 +140,10 @@ def y_params(sz, wd: Path, cond: dict, netlist_file=None, op_devices=None) -> di
         # ngspice's branch current flows into the source's + node: the current
         # into the block's terminal is its negative
         cols.append(np.stack([-np.asarray(v[f"{s}#branch"]) for s in SOURCES], -1))
-    y = np.stack(cols, -1)                     # y[n, i, j]: current into terminal i per volt on terminal j
+    y = np.stack(cols, -1)
     if not np.all(np.isfinite(y)):
         raise SimulationError(f"{wd}: admittance matrix holds NaN/inf")
-    return {"f_hz": f, "y": y, "op": op, "op_check": chk}
+    return f, y
 
 
 def embed(f_hz, y3, point: dict, z0: float | None = None) -> np.ndarray:
@@ -194,18 +208,57 @@ def point_figures(f_hz, s: np.ndarray) -> dict:
             "s11_max_db": float(twoport.db20(s[:, 0, 0]).max()), "s22_max_db": float(twoport.db20(s[:, 1, 1]).max())}
 
 
+def band_figures(f_hz, s: np.ndarray) -> dict:
+    """The spec's S-parameter rows in band from an embedded two-port: least
+    |S21|, greatest |S11|, |S12|, |S22| (dB) over the band's points."""
+    f_hz = np.asarray(f_hz, float)
+    m = (f_hz >= bench.BAND_HZ[0] - 1) & (f_hz <= bench.BAND_HZ[1] + 1)
+    if not m.any():
+        raise SimulationError("no point of the band in the embedded sweep")
+    db = lambda i, j: twoport.db20(s[m, i, j])
+    out = {"gain": float(db(1, 0).min()), "s11": float(db(0, 0).max()), "s12": float(db(0, 1).max()),
+           "s22": float(db(1, 1).max())}
+    if not all(math.isfinite(v) for v in out.values()):
+        raise SimulationError("an in-band S-parameter of the embedding is not a number")
+    return out
+
+
 def sweep_condition(sz, root: Path, cond: dict, netlist_file=None, op_devices=None, points=None) -> dict:
     """One condition: the admittance matrix, then every point of the grid
     embedded: {"name", "op", "points": [{supply_nh, ground_nh, mu_min,
-    f_mu_ghz, mu2_min, f_mu2_ghz, ...}], "seconds"}."""
+    f_mu_ghz, mu2_min, f_mu2_ghz, ..., "band": the in-band rows}], "seconds"}."""
     t0 = time.time()
     y = y_params(sz, Path(root) / cond["name"], cond, netlist_file, op_devices)
     pts = []
     for p in points or grid():
         s = embed(y["f_hz"], y["y"], p)
-        pts.append({"supply_nh": p["supply_nh"], "ground_nh": p["ground_nh"], **point_figures(y["f_hz"], s)})
+        sb = embed(y["band"]["f_hz"], y["band"]["y"], p)
+        pts.append({"supply_nh": p["supply_nh"], "ground_nh": p["ground_nh"], **point_figures(y["f_hz"], s),
+                    "band": band_figures(y["band"]["f_hz"], sb)})
     return {"name": cond["name"], "op": y["op"], "f_ghz": [float(y["f_hz"][0] / 1e9), float(y["f_hz"][-1] / 1e9)],
             "n_f": len(y["f_hz"]), "points": pts, "seconds": time.time() - t0}
+
+
+def curve_points() -> list[dict]:
+    """The ends of the environment's ranges: no bondwire and the longest,
+    each with no common ground and with the most."""
+    e = cond_mod.environment()
+    sup, gnd = e["supply"]["bondwire_nh"], e["ground"]["common_nh"]
+    return [cond_mod.environment_point(a, b) for a in (sup[0], sup[-1]) for b in (gnd[0], gnd[-1])]
+
+
+def curves(wd: Path, condition: str) -> dict:
+    """The least of mu and mu' against frequency at the ends of the ranges
+    (curve_points), from a condition's run folder of the sweep (5
+    significant digits): {"condition", "f_ghz", "points": {name:
+    {"supply_nh", "ground_nh", "mu_least"}}}."""
+    f, y = load_y(wd)
+    pts = {}
+    for p in curve_points():
+        m1, m2 = mu_both(embed(f, y, p))
+        pts[p["name"]] = {"supply_nh": p["supply_nh"], "ground_nh": p["ground_nh"],
+                          "mu_least": [float(f"{x:.5g}") for x in np.minimum(m1, m2)]}
+    return {"condition": condition, "f_ghz": [float(f"{x / 1e9:.5g}") for x in f], "points": pts}
 
 
 def worst_point(res: list[dict]) -> dict:
@@ -221,6 +274,25 @@ def worst_point(res: list[dict]) -> dict:
     if best is None:
         raise SimulationError("environment sweep: no result")
     return best
+
+
+def grid_rows(res: list[dict]) -> dict:
+    """The spec's S-parameter rows (GRID_ROWS, lna/spec.yaml) at every
+    condition and point of the grid, from the embedding: per row its worst
+    value (the spec's own sense) and where, and how many points fail.
+    {"pass", "rows": {row: {"worst", "condition", "supply_nh", "ground_nh",
+    "failing", "points"}}}."""
+    lims = spec_limits(with_iip3=False)
+    out = {}
+    for row in GRID_ROWS:
+        vals = {(c["name"], p["supply_nh"], p["ground_nh"]): p["band"][row] for c in res for p in c["points"]}
+        if not vals:
+            raise SimulationError("environment sweep: no point for the grid's rows")
+        key, worst = lims[row].worst(vals)
+        out[row] = {"worst": worst, "condition": key[0], "supply_nh": key[1], "ground_nh": key[2],
+                    "failing": sum(not lims[row].passes(v) for v in vals.values()), "points": len(vals),
+                    "rule": lims[row].text()}
+    return {"pass": all(r["failing"] == 0 for r in out.values()), "rows": out}
 
 
 def verdict(res: list[dict]) -> dict:
@@ -339,6 +411,8 @@ def run(sz, out: Path, netlist_file=None, op_devices=None, view: str = "schemati
         res = list(ex.map(lambda c: sweep_condition(sz, out / view / "sweep", c, netlist_file, op_devices), conds))
     ver = verdict(res)
     w = ver["worst"]
+    gr = grid_rows(res)
+    cv = curves(out / view / "sweep" / w["condition"], w["condition"])
     nom = cond_mod.environment_nominal()
     worst_pt = cond_mod.environment_point(w["supply_nh"], w["ground_nh"])
     worst_c = next(c for c in conds if c["name"] == w["condition"])
@@ -354,8 +428,8 @@ def run(sz, out: Path, netlist_file=None, op_devices=None, view: str = "schemati
         red = {"condition": conds[0]["name"], **reduced_vs_full(yr, yf)}
     rows = spec_rows(sz, out / view / "rows", netlist_file, op_devices, with_iip3, jobs) if with_rows else None
     r = {"view": view, "limits": {"mu_min": limits()["mu_min"].text()}, "environment": cond_mod.environment(),
-         "conditions": res, "verdict": ver, "direct": checks, "reduced_vs_full": red, "rows": rows,
-         "seconds": time.time() - t0}
+         "conditions": res, "verdict": ver, "grid_rows": gr, "curves": cv, "direct": checks,
+         "reduced_vs_full": red, "rows": rows, "seconds": time.time() - t0}
     (out / f"environment_{view}.json").write_text(json.dumps(r, indent=1, default=float))
     return r
 
@@ -434,6 +508,13 @@ def markdown(results: dict, record: dict, intro: bool = True) -> str:
                          if (q["supply_nh"], q["ground_nh"]) == (p["supply_nh"], p["ground_nh"]))]
         a.append("\nStable at every condition: " + (", ".join(f"{s:g} nH supply / {g:g} nH ground"
                                                           for s, g in stable) or "no point of the grid") + ".")
+        if r.get("grid_rows"):
+            a.append(f"\nThe spec's S-parameter rows at every condition and point of the grid (the embedding, "
+                     f"{BAND_N} points in band):\n\n| row | limit | worst | where (condition, supply / ground nH) | "
+                     "points failing |\n|---|---|---|---|---|")
+            for row, g in r["grid_rows"]["rows"].items():
+                a.append(f"| {row} | {g['rule']} | {g['worst']:.2f} | {g['condition']}, {g['supply_nh']:g} / "
+                         f"{g['ground_nh']:g} | {g['failing']} of {g['points']} |")
         a.append("\n| direct bench vs embedding | condition | figure | embedded | direct | f (GHz) | gate | pass |\n"
                  "|---|---|---|---|---|---|---|---|")
         for d in r["direct"]:
@@ -465,12 +546,120 @@ def markdown(results: dict, record: dict, intro: bool = True) -> str:
     return "\n".join(a) + "\n"
 
 
+BEFORE_FILE = HERE / "environment_before.json"
+
+
+def before_after_md(results: dict, before: dict) -> str:
+    """The design before the supply and ground redesign (BEFORE_FILE: its
+    committed results) against this run: least mu or mu' per condition,
+    the spec rows with their margins ideal and at the nominal point."""
+    lims = spec_limits(with_iip3=False)
+    a = [f"\n### Before and after\n\nBefore: the design at {before['commit']} ({before['design']}; "
+         f"`{before['run']['command']}`, {before['run']['cores']} cores, {before['run']['date']}).  After: this run.  "
+         "Least mu or mu' over the grid (a prime marks mu'), its frequency in GHz and its point "
+         "(supply / ground nH):\n"]
+    views = [v for v in results if v in before["results"]]
+    a.append("| condition | " + " | ".join(f"{v} before | {v} after" for v in views) + " |")
+    a.append("|---|" + "---|---|" * len(views))
+
+    def least(c):
+        w = min(c["points"], key=lambda p: min(p["mu_min"], p["mu2_min"]))
+        return f"{cell(w)} ({w['supply_nh']:g} / {w['ground_nh']:g})"
+    for i, c in enumerate(results[views[0]]["conditions"]):
+        cells = []
+        for v in views:
+            b = {x["name"]: x for x in before["results"][v]["conditions"]}
+            cells += [least(b[c["name"]]) if c["name"] in b else "-", least(results[v]["conditions"][i])]
+        a.append(f"| {c['name']} | " + " | ".join(cells) + " |")
+    for v in views:
+        rb, ra = before["results"][v].get("rows"), results[v].get("rows")
+        if not (rb and ra):
+            continue
+        keys = [k for k in ("gain", "s11", "nf", "s12") if k in lims]
+        a.append(f"\n{v} view: spec rows before / after (margin to the limit in brackets), ideal supply and ground "
+                 f"and at the nominal point ({ra['nominal']['name']}):\n")
+        a.append("| corner | environment | " + " | ".join(f"{k} ({lims[k].text()})" for k in keys) + " |")
+        a.append("|---|---|" + "---|" * len(keys))
+        for tag in ("ideal", "environment"):
+            for c in ra[tag]:
+                if c not in rb[tag]:
+                    continue
+                a.append(f"| {c} | {'ideal' if tag == 'ideal' else 'nominal'} | " + " | ".join(
+                    f"{rb[tag][c][k]:.2f} ({lims[k].margin(rb[tag][c][k]):+.2f}) / "
+                    f"{ra[tag][c][k]:.2f} ({lims[k].margin(ra[tag][c][k]):+.2f})" for k in keys) + " |")
+    a.append("\n![mu and mu' against frequency at the ends of the ranges, before and after]"
+             "(figures/environment_mu_f.png)")
+    return "\n".join(a) + "\n"
+
+
+def record_before(path: Path, results_file: Path, sweeps: dict, commit: str, design: str) -> dict:
+    """Write BEFORE_FILE: a design's committed environment results
+    (results_file, its environment_results.json) trimmed to what the
+    before/after report reads, with its mu curves at each view's worst
+    condition from the run folders of its sweep (sweeps: {view: folder},
+    and "area": its sign-off's area.json)."""
+    old = json.loads(Path(results_file).read_text())
+    keep = ("supply_nh", "ground_nh", "mu_min", "f_mu_ghz", "mu2_min", "f_mu2_ghz")
+    sweeps = dict(sweeps)
+    area = json.loads(Path(sweeps.pop("area")).read_text())["mm2"] if "area" in sweeps else None
+    rec = {"commit": commit, "design": design, "area_mm2": area, "run": old["run"], "results": {}, "curves": {}}
+    for view, r in old["results"].items():
+        rec["results"][view] = {"verdict": {k: r["verdict"][k] for k in ("pass", "worst")},
+                                "conditions": [{"name": c["name"], "points": [{k: p[k] for k in keep}
+                                                                            for p in c["points"]]}
+                                               for c in r["conditions"]],
+                                "rows": {k: r["rows"][k] for k in ("nominal", "ideal", "environment")}
+                                if r.get("rows") else None}
+        if view in sweeps:
+            w = r["verdict"]["worst"]["condition"]
+            rec["curves"][view] = curves(Path(sweeps[view]) / w, w)
+    Path(path).write_text(spec_mod.results_json(rec, max_depth=4, digits=6))
+    return rec
+
+
+def plot_curves(results: dict, before: dict | None, png: Path):
+    """The least of mu and mu' against frequency at the ends of the
+    environment's ranges, at each view's worst condition, after (solid)
+    and before (dashed, BEFORE_FILE), one panel per view."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axs = plt.subplots(1, len(results), figsize=(6.2 * len(results), 4.4), squeeze=False)
+    colours = ["tab:blue", "tab:orange", "tab:green", "tab:red"]
+    for ax, (view, r) in zip(axs[0], results.items()):
+        sets = [("after", r["curves"], "-")]
+        if before and view in before.get("curves", {}):
+            sets.append(("before", before["curves"][view], "--"))
+        for tag, cv, ls in sets:
+            for k, (name, p) in enumerate(cv["points"].items()):
+                m = np.asarray(p["mu_least"])
+                ax.semilogx(cv["f_ghz"], np.clip(m, -1.5, 3.0), ls, color=colours[k % 4],
+                            lw=1.3 if tag == "after" else 1.0,
+                            label=f"{tag} ({cv['condition']}): {p['supply_nh']:g} nH supply / "
+                                  f"{p['ground_nh']:g} nH ground")
+        ax.axhline(1.0, color="k", lw=0.8)
+        ax.set_ylim(-1.6, 3.1)
+        ax.set_xlabel("frequency (GHz)")
+        ax.set_ylabel("least of mu, mu' (clipped to -1.5..3)")
+        ax.set_title(f"{view} view")
+        ax.grid(True, which="both", alpha=0.3)
+        ax.legend(fontsize=6, loc="lower left")
+    fig.tight_layout()
+    fig.savefig(png, dpi=110)
+    plt.close(fig)
+
+
 def misses(results: dict) -> dict:
     """What the UNMET list quotes for each view (tests/test_environment.py
     holds the list to it): {"stability": [text], "rows": [text]}."""
-    out = {"stability": [], "rows": [], "ideal_rows": []}
+    out = {"stability": [], "rows": [], "ideal_rows": [], "grid_rows": []}
     for view, r in results.items():
         v = r["verdict"]
+        for row, g in (r.get("grid_rows") or {"rows": {}})["rows"].items():
+            if g["failing"]:
+                out["grid_rows"].append(
+                    f"{view} {row} {g['worst']:.2f} at {g['condition']}, {g['supply_nh']:g} nH supply, "
+                    f"{g['ground_nh']:g} nH ground ({g['failing']} of {g['points']} points)")
         if not v["pass"]:
             n = sum(len(c["points"]) for c in r["conditions"])
             nc = len({f[0] for f in v["failing"]})
@@ -524,9 +713,11 @@ def plot(results: dict, png: Path):
 def report(res: dict, rec: dict) -> str:
     """lna/environment.md: the report (markdown) and the listed misses it leads to."""
     md = "# The LNA in its chip environment\n\n" + markdown(res, rec)
+    if BEFORE_FILE.exists():
+        md += before_after_md(res, json.loads(BEFORE_FILE.read_text()))
     m = misses(res)
     for key, entry in (("stability", "stability_in_chip_environment"), ("rows", "rows_in_chip_environment"),
-                       ("ideal_rows", "rows_with_wiring_inductance")):
+                       ("ideal_rows", "rows_with_wiring_inductance"), ("grid_rows", "rows_over_chip_environment")):
         if m[key]:
             md += f"\nListed misses (UNMET figure:lna:{entry}): " + "; ".join(m[key]) + ".\n"
     return md
@@ -538,7 +729,14 @@ def main(argv=None):
     ap.add_argument("--signoff", default=None, help="a sign-off folder (lna/signoff_flow.py): its extracted view too")
     ap.add_argument("--out", default="build/lna/environment")
     ap.add_argument("--iip3", action="store_true", help="the two-tone IIP3 in the spec rows too")
+    ap.add_argument("--record-before", nargs=4, metavar=("RESULTS", "COMMIT", "DESIGN", "VIEW=SWEEP"),
+                    help="write lna/environment_before.json from a design's environment_results.json and the "
+                         "run folders of its sweep (VIEW=SWEEP[,VIEW=SWEEP][,area=AREA_JSON]), then stop")
     a = ap.parse_args(argv)
+    if a.record_before:
+        res_file, commit, design, sw = a.record_before
+        record_before(BEFORE_FILE, Path(res_file), dict(x.split("=", 1) for x in sw.split(",")), commit, design)
+        return 0
     sz = json.loads(Path(a.sizes).read_text())
     out = Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -560,13 +758,15 @@ def main(argv=None):
             "long_routes": [{k: r[k] for k in ("net", "layer", "length_um", "r_kpex_ohm", "r_drawn_ohm", "l_ph")}
                             for r in sorted(routes, key=lambda r: -r["length_um"]) if r["length_um"] >= 100]}
     plot(res, out / "environment_mu.png")
+    plot_curves(res, json.loads(BEFORE_FILE.read_text()) if BEFORE_FILE.exists() else None,
+                out / "environment_mu_f.png")
     md = report(res, rec)
     (out / "environment.md").write_text(md)
     # 9 significant digits: mu sits a few parts per million above 1 where the
     # DC-blocked ports reflect fully (0.1 GHz), and must stay there
     (out / "environment_results.json").write_text(spec_mod.results_json({"run": rec, "wiring": wiring, "results": {
-        v: {k: r[k] for k in ("view", "limits", "environment", "conditions", "verdict", "direct", "reduced_vs_full",
-                              "rows")}
+        v: {k: r[k] for k in ("view", "limits", "environment", "conditions", "verdict", "grid_rows", "curves",
+                              "direct", "reduced_vs_full", "rows")}
         for v, r in res.items()}}, max_depth=4, digits=9))
     print(md)
     return 0 if all(r["verdict"]["pass"] for r in res.values()) else 1

@@ -99,9 +99,9 @@ def area_estimate(sz) -> dict:
     def mos(m):
         return (m["ng"] * (0.13 + 0.38) + 0.34) * (m["w_um"] / m["ng"] + 0.6)
     dev = {"m1": mos(sz["m1"]), "m2": mos(sz["m2"]), "m3": mos(sz["m3"])}
-    for k in ("cin", "cout", "cb", "cdec"):
-        dev[k] = (sz[k]["w_um"] + 1.2) * (sz[k]["l_um"] + 1.2)
-    for k in ("rb", "rd"):
+    for k in ("cin", "cout", "cb", "cdec", "cdmp"):
+        dev[k] = (sz[k]["w_um"] + 1.2) * (sz[k]["l_um"] + 1.2) * sz[k].get("n", 1)
+    for k in ("rb", "rd", "rdmp"):
         dev[k] = (sz[k]["w_um"] + 0.8) * (sz[k]["l_um"] + 1.6)
     tot = sum(dev.values())
     return {"devices_um2": dev, "sum_um2": tot, "factor": 3.0, "estimate_mm2": 3.0 * tot * 1e-6}
@@ -199,7 +199,7 @@ def main(argv=None):
                                                                   "rsum_cold_vs_geom_pct")},
               "sizes": {k: sz[k] for k in ("m1", "m2", "m3", "id1_ma", "ibias_ua", "i_total_ma", "ls_paper_nh",
                                            "ls_hand_nh", "lg_hand_nh", "ld_hand_nh", "ft_paper_ghz",
-                                           "ft_eff_ghz", "cin", "cout", "cb", "cdec", "rb", "rd", "hand")},
+                                           "ft_eff_ghz", "cin", "cout", "cb", "cdec", "cdmp", "rb", "rd", "rdmp", "hand")},
               "spirals": {k: netlist.spiral_of(v).summary() for k, v in sz["spirals"].items()},
               "seconds": {r["corner"]: r["seconds"] for r in runs}}
     (b / "area.json").write_text(json.dumps({"mm2": h["area"]["estimate_mm2"],

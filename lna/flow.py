@@ -114,7 +114,8 @@ def publish(build=BUILD):
     shutil.copy(build / "sizes.json", HERE / "sizes.json")
     for f in ("environment.md", "environment_results.json"):
         shutil.copy(build / "environment" / f, HERE / f)
-    shutil.copy(build / "environment" / "environment_mu.png", fig / "environment_mu.png")
+    for f in ("environment_mu.png", "environment_mu_f.png"):
+        shutil.copy(build / "environment" / f, fig / f)
     shutil.copy(build / "char" / "pucel_fit.png", fig / "pucel_fit.png")
     shutil.copy(build / "first_cut_sparams.png", fig / "first_cut_sparams.png")
 

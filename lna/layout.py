@@ -24,6 +24,7 @@ L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "Metal1
      "Metal3.text": (30, 25), "TopMetal1.pin": (126, 2), "TopMetal1.text": (126, 25), "TopMetal2.pin": (134, 2),
      "TopMetal2.text": (134, 25)}
 
+GRID = 0.005                          # the kit's manufacturing grid (um)
 # finger pitch of the nmos PCell with L = 0.13 um
 PITCH, SD_W, SD_X0, POLY_X0, POLY_L = 0.51, 0.16, 0.07, 0.34, 0.13
 
@@ -72,6 +73,7 @@ class Builder:
         ny = max(1, int((y2 - y1 + space) // (size + space)))
         ox = x1 + (x2 - x1 - (nx * size + (nx - 1) * space)) / 2
         oy = y1 + (y2 - y1 - (ny * size + (ny - 1) * space)) / 2
+        ox, oy = round(ox / GRID) * GRID, round(oy / GRID) * GRID       # on the kit's 5 nm grid
         for i in range(nx):
             for j in range(ny):
                 self.box(via, ox + i * (size + space), oy + j * (size + space),
@@ -212,6 +214,12 @@ def tm2_to_tm1(b: Builder, x1, y1, x2, y2):
 CORE_PORTS = {("lg", "LA"): "nlg", ("lg", "LB"): "g1", ("ls", "LA"): "ns", ("ld", "LB"): "nd"}
 LEAD_PORTS = {("ls", "LB"): "VSS", ("ld", "LA"): "VDD"}     # spiral leads ending on supply/ground wiring
 X1, Y0 = 200.0, 270.0                 # M1's lower left corner; the rest of the floorplan follows from it
+VSS_TOP = 264.4                       # top of the VSS bar (TM2.bR: 5 um from the nd route's TopMetal2)
+VSS_BRIDGE_Y = 257.7                  # its TopMetal1 part: clear of L_s's lead patches (core copy)
+VSS_PIN_DX = 12.0                     # the VSS pin west of L_s's LB lead
+VSS_EAST_X = 503.0                    # east end of the VSS bar (west of the nd route's TopMetal2)
+CDEC_Y = 279.0                        # C_dec's lower edge (above M2's ring, its top plate on the VDD trunk)
+CDMP_GAP_UM = 11.0                    # between L_s's outline and the first C_dmp
 LG_Y, LS_Y, LD_Y = 330.0, 255.0, 330.0
 LD_GAP_UM = 20.0                      # between the PCell outlines of L_g and L_D
 
@@ -335,17 +343,37 @@ def build(sz: dict, db=None, spirals: bool = True, places: dict | None = None):
     # ns: L_s LA (TopMetal2) straight up onto the source plate
     x1, y1, x2, y2 = ls["LA"]
     b.box("TopMetal2", x1, y1, x2, ns_plate[3])
-    # VSS: L_s LB (TopMetal2) -> left along a VSS trunk
+    # VSS: the block's ground pin is L_s's return.  A TopMetal2 bar (west
+    # part) runs from L_s LB to the block's left edge beside RFIN and IBIAS,
+    # where the input's ground is; the east part runs under M2 to the
+    # supply decoupling.  The two join in TopMetal1 under L_s's LA lead (ns,
+    # TopMetal2).  The bar's height is the room between L_s and the guard
+    # rings.  Before, L_s returned to a pin 150 um down the left edge and the
+    # decoupling through an 830 um trunk round L_s (0.25 nH in L_s's return,
+    # 1.1 nH of VSS wiring in all: orla/wiring.py on that extraction)
     x1, y1, x2, y2 = ls["LB"]
-    vss_y = (y1 - 0.0, y1 + 4.0)
-    b.box("TopMetal2", 5.0, vss_y[0], x2, vss_y[1])
+    vss_y = (y1, VSS_TOP)
+    b.box("TopMetal2", 0.0, vss_y[0], x2, vss_y[1])                     # west part, to the left edge
+    xe_ls = ls["LA"][2] + 2.1                                            # east of the ns lead
+    b.box("TopMetal2", xe_ls, vss_y[0], VSS_EAST_X, vss_y[1])            # east part
+    tm2_to_tm1(b, x2 - 7.9, VSS_BRIDGE_Y, x2, vss_y[1])
+    tm2_to_tm1(b, xe_ls, VSS_BRIDGE_Y, xe_ls + 8.0, vss_y[1])
+    b.box("TopMetal1", x2 - 7.9, VSS_BRIDGE_Y, xe_ls + 8.0, vss_y[1])       # under the ns lead
+    # the pin a little west of the lead (the extraction then keeps the lead's
+    # end and the pin apart, with the bar's few pH between them)
+    b.label("VSS", x1 - VSS_PIN_DX, (VSS_BRIDGE_Y + vss_y[1]) / 2, "TopMetal2")
+    info["vss_pin"] = (x1 - VSS_PIN_DX, (VSS_BRIDGE_Y + vss_y[1]) / 2)
+    # M2's guard ring -> the east part: Metal1 from the ring down, laddered up
+    gx1, gx2 = ring2[0] + 18.0, ring2[2] - 18.0
+    b.box("Metal1", gx1, VSS_BRIDGE_Y, gx2, ring2[1] + 0.6)
+    ladder(b, (gx1, VSS_BRIDGE_Y, gx2, vss_y[1] - 0.4), "Metal1", "TopMetal2")
     # guard rings -> VSS: a stack on the left edge of M1's ring, TopMetal1
     # strap down to the TopMetal2 trunk
     xr = ring1[0] - 1.6
     b.box("Metal1", xr - 0.4, Y0 - 1.4, ring1[0] + 0.3, Y0 - 0.6)
     b.stack(xr, Y0 - 1.0, "Metal1", "TopMetal1", n=2)
-    b.box("TopMetal1", xr - 2.5, vss_y[0], xr + 0.95, Y0 - 0.05)
-    tm2_to_tm1(b, xr - 2.5, vss_y[0], xr + 0.95, vss_y[1])
+    b.box("TopMetal1", xr - 2.5, VSS_BRIDGE_Y, xr + 0.95, Y0 - 0.05)
+    tm2_to_tm1(b, xr - 2.5, VSS_BRIDGE_Y, xr + 0.95, vss_y[1])
 
     # nd: plate -> right -> up to L_D LB (TopMetal1 port)
     x1, y1, x2, y2 = ld["LB"]
@@ -446,21 +474,64 @@ def build(sz: dict, db=None, spirals: bool = True, places: dict | None = None):
     tm2_to_tm1(b, xe - 5.0, oy - 2.0, xe, oy + 2.0)
     b.label("RFOUT", xe - 1.0, oy)
 
-    # ---------------- supply: C_dec, VDD, VSS ---------------------------------
+    # ---------------- supply: C_dec, C_dmp + R_dmp, VDD ---------------------
+    # C_dec (the cascode gate's own ground) right above M2: its top plate is
+    # the VDD trunk, its bottom plate a TopMetal2 strap straight down to the
+    # VSS bar under M2 (the M2 gate -> C_dec -> VSS loop some 40 um)
     cd_c = sz["cdec"]
-    cdec = mim(b, cd_c, xe - 12.0 - cd_c["w_um"], 180.0)
-    b.box("TopMetal1", cdec["top"][0] + 5.0, cdec["top"][3] - 2.0, cdec["top"][0] + 11.0, vdd_y[1])
+    cdec = mim(b, cd_c, ring2[0] + 10.0, CDEC_Y)
+    b.box("TopMetal1", cdec["top"][0], cdec["top"][1], cdec["top"][2], vdd_y[1])
+    dpad = mim_bottom_tab(b, cdec, "right", length=7.0)
+    tm2_to_tm1(b, *dpad)
+    b.box("TopMetal2", dpad[0], vss_y[0], dpad[2], dpad[3])
+    info["cdec"] = cdec
+    # C_dmp: n equal MIMs (the kit's MIM.g: at most 5625 um2 each) in a row
+    # right of L_s, under the nd route; bottom plates up to the VSS bar's
+    # east part, top plates (ndmp) joined in TopMetal1; R_dmp (one wide
+    # rppd) at the row's right end, its other end to the VDD trunk
+    cm = sz["cdmp"]
+    n, side = cm["n"], cm["w_um"]
+    x0 = ls_bb.right + CDMP_GAP_UM
+    y0 = vss_y[0] - 2.0 - 6.0 - 0.6 - side
+    caps = []
+    for i in range(n):
+        c = mim(b, cm, x0 + i * (side + 4.0), y0)
+        caps.append(c)
+        tx = c["bot"][0] + 8.0                                            # tab near the left edge
+        b.box("Metal5", tx, c["bot"][3] - 0.6, tx + 5.0, vss_y[0] + 0.6)
+        pad = (tx, c["bot"][3] + 1.4, tx + 5.0, vss_y[1])
+        b.box("TopMetal1", *pad)
+        b.vias("TopVia1", tx, c["bot"][3] + 1.4, tx + 5.0, vss_y[0] + 0.6, 0.42, 0.42, 0.45)
+        tm2_to_tm1(b, tx, vss_y[0], tx + 5.0, vss_y[1])
+    # bottom plates also down to an east VSS strap (TopMetal2) under the
+    # row, to the block's right edge: the caps' ground from both sides, and
+    # where a neighbour to the east (rx_in's attenuator) joins VSS
+    pads = [mim_bottom_tab(b, c, "bottom", length=9.0) for c in caps]
+    ys = (pads[0][1], pads[0][1] + 4.0)
+    for pd in pads:
+        tm2_to_tm1(b, pd[0], ys[0], pd[2], ys[1])
+    b.box("TopMetal2", pads[0][0], ys[0], xe, ys[1])
+    info["vss_east"] = (pads[0][0], ys[0], xe, ys[1])
+    # top plates joined (TopMetal1 across the gaps, low in the row)
+    yj = (caps[0]["top"][1] + 4.0, caps[0]["top"][1] + 14.0)
+    b.box("TopMetal1", caps[0]["top"][0], yj[0], caps[-1]["top"][2], yj[1])
+    info["cdmp"] = caps
+    rm = sz["rdmp"]
+    rx, ry = caps[-1]["bot"][2] + 3.0, yj[1] + 6.0
+    r = rppd(b, rm, rx, ry)
+    # bottom contact (ndmp): Metal1 down, laddered to TopMetal1, left onto the last cap
+    xm = rx + rm["w_um"] / 2
+    b.box("Metal1", rx + 0.02, yj[0], xm - 2.0, r["bot"][3])
+    ladder(b, (rx + 0.02, yj[0], xm - 2.0, yj[1]), "Metal1", "TopMetal1")
+    b.box("TopMetal1", caps[-1]["top"][2] - 2.0, yj[0], xm - 2.0, yj[1])
+    # top contact (VDD): Metal1 up, laddered to TopMetal1, strap up to the trunk
+    vx = (xm + 2.0, min(rx + rm["w_um"] - 0.02, xe - 8.0))               # clear of RFOUT's TopMetal1 end
+    b.box("Metal1", vx[0], r["top"][1], vx[1], r["top"][3] + 7.0)
+    ladder(b, (vx[0], r["top"][3] + 1.0, vx[1], r["top"][3] + 7.0), "Metal1", "TopMetal1")
+    b.box("TopMetal1", vx[0], r["top"][3] + 1.0, vx[1], vdd_y[1])
+    info["rdmp"] = r
     b.box("TopMetal1", vdd_plate[0], vdd_y[0], xe, vdd_y[1])
     b.label("VDD", xe - 1.0, (vdd_y[0] + vdd_y[1]) / 2)
-    dpad = mim_bottom_tab(b, cdec, "bottom", length=8.0)
-    tm2_to_tm1(b, *dpad)
-    vb = (5.0, 9.0)                                              # VSS trunk along the bottom
-    b.box("TopMetal2", dpad[0], vb[0], dpad[2], dpad[3])
-    b.box("TopMetal2", 5.0, vb[0], dpad[2], vb[1])
-    b.box("TopMetal2", 5.0, vb[0], 9.0, vss_y[1])
-    tm2_to_tm1(b, 5.0, 100.0, 11.0, 106.0)
-    b.box("TopMetal1", 0.0, 100.0, 11.0, 106.0)
-    b.label("VSS", 1.0, 103.0)
     clip_inductor_areas(b)
     if not spirals:
         for inst in list(b.top.each_inst()):

@@ -183,6 +183,9 @@ def attach_leads(text: str, ports: list[str], parsed: tuple, leads: dict) -> tup
             raise signoff.SignoffError(f"no extracted node of {d['net']} on {d['layer']} within {LEAD_TOL_UM} um "
                                        f"of the lead end {lead} at {d['xy']}")
         node = name_of(*best[1])
+        if node in ports:
+            raise signoff.SignoffError(f"the lead end {lead} is the extracted node of the pin {node} itself: no "
+                                       "wiring between them to model (the layout must keep the pin apart)")
         found[lead] = (node, round(best[0], 3))
         names.append(node)
     head = re.search(r"^\.SUBCKT lna_core (.*)$", text, re.M | re.I)

@@ -47,7 +47,10 @@ def first_cut_md(r: dict, spec: dict) -> str:
     a(f"| L_g | 1/(ω² C_series) − L_s (hand) → Im Z_in = 0 (trim); L at 5.25 GHz | {sz['lg_hand_nh']:.3f} → {r['spirals']['lg']['l_f0_nh']:.3f} nH |")
     a(f"| L_D, C_out | L-match of R_p to 50 Ω (hand) → S22 = 0 (trim); L at 5.25 GHz | {sz['ld_hand_nh']:.3f} → {r['spirals']['ld']['l_f0_nh']:.3f} nH, {sz['hand']['cout_ff']:.0f} → {sz['cout']['c_ff']:.0f} fF |")
     a(f"| R_D (rppd) | sets R_p for a hand gain of 17 dB | {sz['rd']['r_ohm']:.0f} Ω ({sz['rd']['w_um']} × {sz['rd']['l_um']} µm) |")
-    a(f"| C_in, C_b, C_dec (cmim) | DC block / mirror gate / VDD | {sz['cin']['c_ff']/1e3:.1f}, {sz['cb']['c_ff']/1e3:.1f}, {sz['cdec']['c_ff']/1e3:.1f} pF |")
+    a(f"| C_in, C_b, C_dec (cmim) | DC block / mirror gate / cascode gate (VDD), local | {sz['cin']['c_ff']/1e3:.1f}, {sz['cb']['c_ff']/1e3:.1f}, {sz['cdec']['c_ff']/1e3:.1f} pF |")
+    if "cdmp" in sz:
+        a(f"| C_dmp + R_dmp (cmim, rppd) | damped supply decoupling: R ≈ √(L/C) of the bondwire and ground loop | "
+          f"{sz['cdmp']['c_ff']/1e3:.0f} pF + {sz['rdmp']['r_ohm']:.1f} Ω |")
     a(f"| R_B (rppd) | bias feed ≫ gate impedance | {sz['rb']['r_ohm']/1e3:.0f} kΩ |\n")
     a("## 3. Spirals (kit `inductor2` geometry; model from the PCell's drawn path, orla/spiral.py; at 5.25 GHz, one end grounded)\n")
     a("| spiral | w / s / d [µm] | turns | d_out [µm] | L DC [nH] | L 5.25 GHz [nH] | R DC [Ω] | R 5.25 GHz [Ω] | Q series | Q | SRF [GHz] |\n"

@@ -86,8 +86,10 @@ def instances(sz: dict) -> list[tuple]:
         mos("M3", m3, "sg13_lv_nmos", {"D": "IBIAS", "G": "IBIAS", "S": "VSS", "B": "VSS"}, lvs=False),
         res("RB", sz["rb"], {"P": "IBIAS", "M": "g1"}),
         cap("Cb", sz["cb"], {"c0": "IBIAS", "c1": "VSS"}),
-        cap("Cdec", sz["cdec"], {"c0": "VDD", "c1": "VSS"}),
-    ] + [k(a, b, c) for (a, b), c in sorted(coupling_of(sz).items())]   # the spirals' mutual inductances
+        cap("Cdec", sz["cdec"], {"c0": "VDD", "c1": "VSS"}),          # cascode gate's local ground
+        res("Rdmp", sz["rdmp"], {"P": "VDD", "M": "ndmp"}),            # damped supply decoupling
+    ] + [cap(f"Cdmp{i + 1}", sz["cdmp"], {"c0": "ndmp", "c1": "VSS"}) for i in range(sz["cdmp"]["n"])] + [
+        k(a, b, c) for (a, b), c in sorted(coupling_of(sz).items())]   # the spirals' mutual inductances
 
 
 def write(sz: dict, path: Path) -> Path:

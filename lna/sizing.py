@@ -151,7 +151,33 @@ def size(rows, fit, spec, w1_override_um: float | None = None, id1_override_ma: 
     s["cin"] = mim(cin_pf * 1e3)
     s["cout"] = mim(cout * 1e15)
     s["cb"] = mim(1000.0)                                         # 1 pF on the mirror gate
-    s["cdec"] = mim(5000.0)                                       # 5 pF VDD decoupling (cascode gate)
+    # Supply decoupling for the chip environment (orla/conditions.yaml
+    # environment: VDD through a 0-2 nH bondwire, VSS through 0-0.2 nH of
+    # ground shared with the RF ports).  The bondwire and the ground
+    # inductance close a loop through the decoupling: with the 5 pF of the
+    # first design alone it resonated at f = 1/(2 pi sqrt((L_bw + L_gnd) C)),
+    # 1.3-2.9 GHz with a bondwire and 5.0 GHz with 0.2 nH of ground and an
+    # ideal supply, undamped (Q = sqrt(L/C)/R_bw ~ 300): the block's VSS and
+    # VDD floated there and mu fell to -1.4 (lna/environment.md, before).
+    #  * C_dmp in series with R_dmp damps the loop over the whole range:
+    #    L_loop = 0.025-2.2 nH against C_dmp = 20 pF has sqrt(L/C) =
+    #    1.1-10.5 ohm, and R_dmp = 3 ohm, near their geometric mean, keeps
+    #    the loop's Q between 0.4 and 3.5 (a scan of 10-30 pF x 2-10 ohm on
+    #    the schematic view, 21 conditions x 30 points: 10 pF leaves mu < 0
+    #    at 0.2 nH of ground; 20 pF with 3-4 ohm and 25-30 pF with 2-4 ohm
+    #    are stable at every point; 10 ohm is stable only from 30 pF up);
+    #  * C_dec, 1 pF undamped beside M2, is the cascode gate's own
+    #    high-frequency ground (M2's gate is VDD): its loop resonance stays
+    #    above the band (11 GHz with 0.2 nH, lower Q where R_dmp's branch
+    #    is in parallel); 5 pF there brought the 5 GHz resonance back.
+    # R_dmp carries the tank's and the cascode gate's in-band return current:
+    # it costs about 0.8 dB of gain with a bondwire against an ideal supply.
+    s["cdec"] = mim(1000.0)                                       # 1 pF: cascode gate, local
+    n_dmp = 3                                                     # the kit's MIM.g: <= 5625 um2 per MIM
+    s["cdmp"] = {**mim(20000.0 / n_dmp), "n": n_dmp, "c_total_ff": 20000.0}   # 20 pF, damped
+    rdmp_ohm, rdmp_l_um = 3.0, 0.5                                # rppd at its least length
+    rdmp_w_um = round((70.0 + 260.0 * rdmp_l_um) / rdmp_ohm, 2)   # R = 70/w + 260 l/w (kit symbol)
+    s["rdmp"] = {"r_ohm": rdmp_ohm, "w_um": rdmp_w_um, "l_um": rdmp_l_um}
     rb_ohm = 10e3                                                 # >> |Z| at the gate: little noise
     rb_w = 0.5
     s["rb"] = {"r_ohm": rb_ohm, "w_um": rb_w, "l_um": round(rb_ohm / 260.0 * rb_w, 2)}

@@ -11,8 +11,9 @@ Floorplan (um, x to the right, y up):
                                                     sw*_off lanes above it
                                                sw*_on lanes below it
                                           [ register row ] VDDD
-    VSS: the LNA's bottom TopMetal2 trunk, run on under the attenuator and up
-    to its VSS pin, the register's VSS pad on the way.
+    VSS: from the LNA's east VSS strap (its right edge) down a riser, along
+    the bottom under the attenuator and up to its VSS pin, the register's
+    VSS pad on the way.
     clk, rst_n, sdata, load, VDDD: pins on the bottom edge.
 
 Register outputs leave on Metal3 tracks to Metal4 columns right of the row;
@@ -88,7 +89,7 @@ def build(lna_sz: dict, att_sz: dict, core: bool = False, rest: bool = False):
     left out, their terminals labelled nlg, g1, ns, nd).  rest=True: the
     block without the LNA (cell `rx_rest`, for the extraction of everything
     but the LNA, which is extracted on its own): the RF strip starts at the
-    LNA's edge with pin `lna_out`, the VSS trunk there with pin `VSS`."""
+    LNA's edge with pin `lna_out`, the VSS strap there with pin `VSS`."""
     db = klayout_db()
     b = AttBuilder(db, REST_CELL if rest else CELL)
     # ---- LNA at the origin, its RFOUT pin becomes an internal node
@@ -110,15 +111,19 @@ def build(lna_sz: dict, att_sz: dict, core: bool = False, rest: bool = False):
     b.box("TopMetal1", x_strip, rfout[1] - 2.0, dx + 4.0, rfout[1] + 2.0)
     if rest:
         label(b, "lna_out", (x_strip, rfout[1] - 0.5, x_strip + 1.0, rfout[1] + 0.5), "TopMetal1")
-    # ---- VSS: the LNA's bottom TopMetal2 trunk (y 5..9) on to a riser under
-    # the attenuator's VSS pin
+    # ---- VSS: from the LNA's east VSS strap (under its supply decoupling, to
+    # its right edge) down a riser beside the LNA, a trunk along the bottom
+    # and up a riser under the attenuator's VSS pin
     vss_pin = _text_pos(ab, "VSS")
     xv = vss_pin[0] + dx
-    x_trunk = lbox.right if rest else lbox.right - 30.0
+    ve = linfo["vss_east"]
     hw = VSS_W / 2
-    b.box("TopMetal2", x_trunk, 5.0, xv + hw, 5.0 + VSS_W)
+    x_riser = ve[2]                                  # the LNA's edge
+    b.box("TopMetal2", ve[2] - 2.0, ve[1], x_riser + VSS_W, ve[3])
+    b.box("TopMetal2", x_riser, 5.0, x_riser + VSS_W, ve[3])
+    b.box("TopMetal2", x_riser, 5.0, xv + hw, 5.0 + VSS_W)
     if rest:
-        label(b, "VSS", (x_trunk, 6.5, x_trunk + 1.0, 7.5), "TopMetal2")
+        label(b, "VSS", (ve[2] - 2.0, ve[1] + 1.5, ve[2] - 1.0, ve[1] + 2.5), "TopMetal2")
     b.box("TopMetal2", xv - hw, 5.0, xv + hw, ay1 + 4.0)
     tm2_to_tm1(b, xv - 2.0, ay1, xv + 2.0, ay1 + 4.0)
     # ---- register: row right of the VSS riser, its VSS pad under the riser

@@ -325,13 +325,13 @@ def lna_open(gds: Path, dst: Path, info: dict) -> Path:
 
 
 def decap_ground_cut(sim: Path, dst: Path) -> Path:
-    """Copy of the LNA's simulation netlist with the supply decoupling
-    capacitor's VSS terminal moved to a node of its own (its ground
-    connection cut), marked; dst written."""
+    """Copy of the LNA's simulation netlist with the supply decoupling's
+    VSS terminals (C_dec and every C_dmp) moved to a node of their own (the
+    decoupling's ground connection cut), marked; dst written."""
     text = Path(sim).read_text()
-    new, n = re.subn(r"^(XCdec VDD) VSS (cap_cmim)", r"\1 cdec_cut \2", text, flags=re.M)
-    if n != 1:
-        raise PlantError(f"{Path(sim).name}: XCdec VDD VSS not found exactly once")
+    new, n = re.subn(r"^(XCdec VDD|XCdmp\d+ ndmp) VSS (cap_cmim)", r"\1 cdec_cut \2", text, flags=re.M)
+    if n < 2 or not re.search(r"^XCdec VDD cdec_cut ", new, flags=re.M):
+        raise PlantError(f"{Path(sim).name}: XCdec VDD VSS and XCdmp<i> ndmp VSS not found")
     Path(dst).parent.mkdir(parents=True, exist_ok=True)
-    Path(dst).write_text(_marked_netlist(new, "C_dec's ground connection cut"))
+    Path(dst).write_text(_marked_netlist(new, "the supply decoupling's ground connection cut"))
     return Path(dst)

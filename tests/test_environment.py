@@ -175,6 +175,83 @@ def test_worst_point_is_the_least_in_either_order():
         E.least([1e9, 2e9], [0.5, float("nan")])
 
 
+# ------------------------------------------------------------------ the spec's rows over the grid
+def band_res(rows_by_condition: dict) -> list[dict]:
+    """Sweep results with in-band figures: {condition: [(supply_nh,
+    ground_nh, gain, s11, s12)]}."""
+    return [{"name": c, "points": [{"supply_nh": s, "ground_nh": g, "mu_min": 1.1, "mu2_min": 1.1,
+                                    "band": {"gain": gain, "s11": s11, "s12": s12, "s22": -15.0}}
+                                   for s, g, gain, s11, s12 in pts]}
+            for c, pts in rows_by_condition.items()]
+
+
+def test_grid_rows_on_both_sides_of_each_limit_and_each_row_alone():
+    """The rows the embedding gives at every point (gain at least 12 dB,
+    S11 below -10 dB, S12 below -30 dB, lna/spec.yaml): just inside
+    everywhere passes; one point of one condition just past, for each row
+    alone, fails that row alone; a NaN fails; no point is an error."""
+    ok = {"tt": [(0, 0, 12.0, -10.01, -30.01), (1, 0.05, 13.5, -15.0, -35.0)],
+          "ff": [(0, 0, 14.0, -12.0, -33.0), (2, 0.2, 12.3, -10.5, -30.5)]}
+    g = E.grid_rows(band_res(ok))
+    assert g["pass"] and set(g["rows"]) == {"gain", "s11", "s12"}
+    for row, k, val in (("gain", 2, 11.99), ("s11", 3, -10.0), ("s12", 4, -30.0)):
+        for cond, i in (("tt", 1), ("ff", 0)):
+            bad = copy.deepcopy(ok)
+            pt = list(bad[cond][i])
+            pt[k] = val
+            bad[cond][i] = tuple(pt)
+            r = E.grid_rows(band_res(bad))
+            assert not r["pass"] and r["rows"][row]["failing"] == 1, (row, cond)
+            assert (r["rows"][row]["condition"], r["rows"][row]["worst"]) == (cond, val)
+            assert all(r["rows"][x]["failing"] == 0 for x in r["rows"] if x != row)
+    bad = copy.deepcopy(ok)
+    bad["ff"][1] = (2, 0.2, float("nan"), -10.5, -30.5)
+    assert not E.grid_rows(band_res(bad))["pass"]
+    with pytest.raises(SimulationError):
+        E.grid_rows([])
+
+
+def test_grid_rows_worst_is_the_spec_sense_in_either_order():
+    """Unequal values in both orders: the least gain, the greatest S11 and
+    S12, and where each is, never the other end."""
+    a = {"tt": [(0, 0, 13.0, -14.0, -36.0), (1, 0.1, 12.4, -11.0, -31.0)],
+         "ss": [(0, 0, 15.0, -20.0, -40.0), (2, 0.2, 12.6, -10.5, -30.4)]}
+    for order in (list(a.items()), list(reversed(list(a.items())))):
+        r = E.grid_rows(band_res(dict(order)))["rows"]
+        assert (r["gain"]["worst"], r["gain"]["condition"], r["gain"]["supply_nh"]) == (12.4, "tt", 1)
+        assert (r["s11"]["worst"], r["s11"]["condition"], r["s11"]["ground_nh"]) == (-10.5, "ss", 0.2)
+        assert (r["s12"]["worst"], r["s12"]["condition"]) == (-30.4, "ss")
+
+
+def test_band_figures_read_each_parameter_in_band_only():
+    """Distinct S11, S21, S12, S22 (gain is S21, not S12; input is port 1),
+    values outside the band ignored; a NaN in band or no point of the band
+    is an error."""
+    f = np.array([4.0e9, 5.15e9, 5.25e9, 5.35e9, 6.0e9])
+    s = np.zeros((5, 2, 2), complex)
+    s[:, 0, 0] = [0.9, 0.1, 0.2, 0.3, 0.9]       # S11 greatest in band 0.3
+    s[:, 1, 0] = [9.0, 5.0, 4.0, 4.5, 0.1]       # S21 least in band 4.0
+    s[:, 0, 1] = [0.5, 0.01, 0.02, 0.015, 0.5]   # S12 greatest in band 0.02
+    s[:, 1, 1] = [0.9, 0.05, 0.06, 0.07, 0.9]
+    b = E.band_figures(f, s)
+    assert b["gain"] == pytest.approx(20 * math.log10(4.0))
+    assert b["s11"] == pytest.approx(20 * math.log10(0.3))
+    assert b["s12"] == pytest.approx(20 * math.log10(0.02))
+    assert b["s22"] == pytest.approx(20 * math.log10(0.07))
+    s[2, 1, 0] = np.nan
+    with pytest.raises(SimulationError, match="not a number"):
+        E.band_figures(f, s)
+    with pytest.raises(SimulationError, match="no point of the band"):
+        E.band_figures(f[[0, 4]], s[[0, 4]])
+
+
+def test_curve_points_are_the_ends_of_the_ranges():
+    e = conditions.environment()
+    pts = {(p["supply_nh"], p["ground_nh"]) for p in E.curve_points()}
+    sup, gnd = e["supply"]["bondwire_nh"], e["ground"]["common_nh"]
+    assert pts == {(sup[0], gnd[0]), (sup[0], gnd[-1]), (sup[-1], gnd[0]), (sup[-1], gnd[-1])}
+
+
 def test_embedding_gate_tolerances():
     from orla.spec import gate
     for name in ("environment_embedding_mu", "environment_reduced_mu"):
@@ -300,7 +377,33 @@ def assert_rows_listed(r: dict, view: str, tag: str = "environment", entry: str 
         assert f"{view} {row} {worst:.2f} at {corner}" in why, (view, tag, row, worst)
 
 
+def assert_grid_rows_listed(r: dict, view: str):
+    """Every spec row the embedding gives that fails at some point of the
+    grid is a listed miss quoting its worst value and where; with none
+    failing, the view leaves the entry."""
+    e = listed("figure:lna:rows_over_chip_environment")
+    g = r["grid_rows"]
+    if g["pass"]:
+        assert e is None or f"{view} " not in e["why"], view
+        return
+    assert e is not None, (view, g)
+    why = " ".join(e["why"].split())
+    for row, x in g["rows"].items():
+        if x["failing"]:
+            quote = (f"{view} {row} {x['worst']:.2f} at {x['condition']}, {x['supply_nh']:g} nH supply, "
+                     f"{x['ground_nh']:g} nH ground ({x['failing']} of {x['points']} points)")
+            assert quote in why, quote
+
+
+def test_schematic_view_is_stable_everywhere(sch_env):
+    """The gate: mu and mu' above 1 at every condition and point of the
+    environment (lna/spec.yaml environment.mu_min)."""
+    v = sch_env["verdict"]
+    assert v["pass"], (len(v["failing"]), v["worst"])
+
+
 def test_schematic_view_unstable_points_are_listed_misses(sch_env):
+    assert_grid_rows_listed(sch_env, "schematic")
     assert_listed_or_stable(sch_env, "schematic")
     assert_rows_listed(sch_env, "schematic")
     assert_rows_listed(sch_env, "schematic", "ideal", "rows_with_wiring_inductance")

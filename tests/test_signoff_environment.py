@@ -12,7 +12,7 @@ import pytest
 
 from lna import environment as E
 from orla import conditions
-from test_environment import assert_listed_or_stable, assert_rows_listed, committed
+from test_environment import assert_grid_rows_listed, assert_listed_or_stable, assert_rows_listed, committed
 
 
 # ------------------------------------------------------------------ the extracted view with wiring inductance
@@ -49,16 +49,28 @@ def test_wiring_model_is_held_against_the_extraction(post_env):
         assert lo <= el["r_kpex_ohm"] / el["r_drawn_ohm"] <= hi, el
         assert el["l_ph"] > 0 and el["length_um"] >= wiring.MIN_LEN_UM
     longest = {n: max((el["length_um"] for el in rec["elements"] if el["net"] == n), default=0) for n in ("VSS", "VDD")}
-    assert longest["VSS"] > 500 and longest["VDD"] > 150, longest
-    # Grover's bar: a 4 um x 3 um TopMetal2 bar 800 um long is about 0.9 nH; the trunk's model within 25 %
-    vss = max((el for el in rec["elements"] if el["net"] == "VSS"), key=lambda el: el["length_um"])
-    from orla import partial_l
-    ref = partial_l.bar_self_h(vss["length_um"] * 1e-6, 4e-6, 3e-6) * 1e12
-    assert 0.75 * ref < vss["l_ph"] < 1.25 * ref, (vss, ref)
+    assert longest["VSS"] > 200 and longest["VDD"] > 150, longest       # the VSS bar's east part, the VDD trunk
+    # Grover's bar: the longest route drawn at one width, against a straight
+    # bar of its length, width and the layer's thickness, within 25 %
+    from orla import partial_l, process
+    t_um = {"TopMetal1": process.T_TM1_UM, "TopMetal2": process.T_TM2_UM}
+    bars = [el for el in rec["elements"] if len(set(el["width_um"])) == 1 and el["layer"] in t_um]
+    bar = max(bars, key=lambda el: el["length_um"])
+    assert bar["length_um"] > 100, bar
+    ref = partial_l.bar_self_h(bar["length_um"] * 1e-6, bar["width_um"][0] * 1e-6, t_um[bar["layer"]] * 1e-6) * 1e12
+    assert 0.75 * ref < bar["l_ph"] < 1.25 * ref, (bar, ref)
     assert rec["least_eigenvalue_h"] > 0 and all(abs(c["k"]) < 1 for c in rec["couplings"])
 
 
+def test_post_layout_view_is_stable_everywhere(post_env):
+    """The gate on the extracted view with wiring inductance: mu and mu'
+    above 1 at every condition and point of the environment."""
+    v = post_env["env"]["verdict"]
+    assert v["pass"], (len(v["failing"]), v["worst"])
+
+
 def test_post_layout_unstable_points_are_listed_misses(post_env):
+    assert_grid_rows_listed(post_env["env"], "post-layout")
     assert_listed_or_stable(post_env["env"], "post-layout")
     assert_rows_listed(post_env["env"], "post-layout")
     # the view with wiring inductance in the ideal environment: its own listed misses

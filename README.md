@@ -103,16 +103,22 @@ reduction), and mu and mu' come out for every point of the grid (6 supply x
 temperature and supply extremes; ngspice's own S-parameters of the harness
 with the environment in it check the embedding at two points (gate
 `environment_embedding_mu`), and give the spec rows at the nominal point
-beside the ideal ones.  The schematic view runs in CI
+beside the ideal ones; the embedding also gives the spec's S-parameter rows
+(gain, S11, S12) in band at every point of the grid.  The LNA is stable at
+every point on both views: its supply decoupling is damped (20 pF in series
+with 3 ohm across the supply, against the bondwire and ground loop's
+sqrt(L/C)) beside 1 pF at the cascode gate, and L_s returns to the VSS pin
+beside it (`lna/sizing.py`, `lna/layout.py`); `lna/environment.md` holds
+the design before and after side by side.  The schematic view runs in CI
 (`tests/test_environment.py`); the extracted view with wiring inductance in
 the sign-off, beside its benches.  That view (`lna/postlayout.py`,
 `orla/wiring.py`) adds to kpex's resistors of the supply, ground and RF nets
 each drawn route's partial inductance (route found on the drawn layer,
 Greenhouse/Grover sums, mutual coupling between routes on different
 conductors) and attaches the spirals' supply and ground leads where they end
-in the extracted wiring.  The signed-off view stays R and C; the misses of
-the view with wiring inductance and of the environment are listed in
-`UNMET`.  `python -m lna.environment [--signoff build/lna/signoff]` runs both
+in the extracted wiring.  The signed-off view stays R and C; CI gates
+stability on both views, and the rows the environment's far points miss are
+listed in `UNMET`.  `python -m lna.environment [--signoff build/lna/signoff]` runs both
 views and writes `lna/environment.md`'s report; the main job runs it as its
 stage "chip environment".
 
@@ -213,9 +219,9 @@ stage "chip environment".
     block with the block's own port order, catches a swap inside it too;
   * schematics and sizes: M1 at half width, an attenuator switch shrunk,
     seven attenuator devices two-fold off (LVS against the drawn layout);
-  * the LNA's simulation netlist with the supply decoupling capacitor's
-    ground cut: the chip-environment stability gate fails where the intact
-    design is stable (`tests/test_environment.py`).
+  * the LNA's simulation netlist with the supply decoupling's ground cut
+    (C_dec and every C_dmp): the chip-environment stability gate fails where
+    the intact design is stable (`tests/test_environment.py`).
   `tests/test_ci_rules.py` fails a product source that takes a fault
   argument and a patch that no longer applies.
 
