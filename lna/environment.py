@@ -572,6 +572,23 @@ def before_after_md(results: dict, before: dict) -> str:
             cells += [least(b[c["name"]]) if c["name"] in b else "-", least(results[v]["conditions"][i])]
         a.append(f"| {c['name']} | " + " | ".join(cells) + " |")
     for v in views:
+        # the grid at the nominal condition and at the worst condition before, each point before / after
+        b = {x["name"]: x for x in before["results"][v]["conditions"]}
+        after = {x["name"]: x for x in results[v]["conditions"]}
+        for name in dict.fromkeys([results[v]["conditions"][0]["name"], before["results"][v]["verdict"]["worst"]["condition"]]):
+            if name not in b or name not in after:
+                continue
+            at_b = {(p["supply_nh"], p["ground_nh"]): p for p in b[name]["points"]}
+            at_a = {(p["supply_nh"], p["ground_nh"]): p for p in after[name]["points"]}
+            sup = sorted({k[0] for k in at_a})
+            gnd = sorted({k[1] for k in at_a})
+            a.append(f"\n{v} view at {name}, each point before / after:\n")
+            a.append("| L_VDD \\ L_gnd (nH) | " + " | ".join(f"{g:g}" for g in gnd) + " |")
+            a.append("|---|" + "---|" * len(gnd))
+            for x in sup:
+                a.append(f"| {x:g} | " + " | ".join(
+                    (f"{cell(at_b[(x, g)])} / " if (x, g) in at_b else "- / ") + cell(at_a[(x, g)]) for g in gnd) + " |")
+    for v in views:
         rb, ra = before["results"][v].get("rows"), results[v].get("rows")
         if not (rb and ra):
             continue
