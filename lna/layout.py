@@ -5,6 +5,10 @@ Floorplan (um): L_g (top left) and L_D (top right) with ports facing down;
 L_s (bottom, rotated 180 deg) right under M1 so the degeneration path is a
 few um; M1 and M2 side by side in the band between, each in a closed p+
 guard ring tied to VSS; passives around them.  RF routing on TopMetal1/2.
+VSS: a TopMetal2 bar between L_s and the devices, the VSS pin at L_s's
+return; supply decoupling: C_dec above M2 (its top plate the VDD trunk),
+the damped C_dmp row right of L_s with R_dmp at its end, grounded both to
+the bar and to an east strap below the row.
 
 Run: python -m lna.layout [--out build/lna/layout/lna.gds]"""
 from __future__ import annotations
@@ -217,7 +221,7 @@ X1, Y0 = 200.0, 270.0                 # M1's lower left corner; the rest of the 
 VSS_TOP = 264.4                       # top of the VSS bar (TM2.bR: 5 um from the nd route's TopMetal2)
 VSS_BRIDGE_Y = 257.7                  # its TopMetal1 part: clear of L_s's lead patches (core copy)
 VSS_PIN_DX = 12.0                     # the VSS pin west of L_s's LB lead
-VSS_EAST_X = 503.0                    # east end of the VSS bar (west of the nd route's TopMetal2)
+VSS_EAST_GAP = 5.0                    # the VSS bar's east end to the nd route (TM2.bR, wide TopMetal2)
 CDEC_Y = 279.0                        # C_dec's lower edge (above M2's ring, its top plate on the VDD trunk)
 CDMP_GAP_UM = 11.0                    # between L_s's outline and the first C_dmp
 LG_Y, LS_Y, LD_Y = 330.0, 255.0, 330.0
@@ -355,7 +359,8 @@ def build(sz: dict, db=None, spirals: bool = True, places: dict | None = None):
     vss_y = (y1, VSS_TOP)
     b.box("TopMetal2", 0.0, vss_y[0], x2, vss_y[1])                     # west part, to the left edge
     xe_ls = ls["LA"][2] + 2.1                                            # east of the ns lead
-    b.box("TopMetal2", xe_ls, vss_y[0], VSS_EAST_X, vss_y[1])            # east part
+    vss_east_x = ld["LB"][0] - VSS_EAST_GAP                              # west of the nd route's TopMetal2
+    b.box("TopMetal2", xe_ls, vss_y[0], vss_east_x, vss_y[1])            # east part
     tm2_to_tm1(b, x2 - 7.9, VSS_BRIDGE_Y, x2, vss_y[1])
     tm2_to_tm1(b, xe_ls, VSS_BRIDGE_Y, xe_ls + 8.0, vss_y[1])
     b.box("TopMetal1", x2 - 7.9, VSS_BRIDGE_Y, xe_ls + 8.0, vss_y[1])       # under the ns lead
