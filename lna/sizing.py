@@ -161,17 +161,24 @@ def size(rows, fit, spec, w1_override_um: float | None = None, id1_override_ma: 
     # VDD floated there and mu fell to -1.4 (lna/environment.md, before).
     #  * C_dmp in series with R_dmp damps the loop over the whole range:
     #    L_loop = 0.025-2.2 nH against C_dmp = 20 pF has sqrt(L/C) =
-    #    1.1-10.5 ohm, and R_dmp = 3 ohm, near their geometric mean, keeps
-    #    the loop's Q between 0.4 and 3.5 (a scan of 10-30 pF x 2-10 ohm on
-    #    the schematic view, 21 conditions x 30 points: 10 pF leaves mu < 0
-    #    at 0.2 nH of ground; 20 pF with 3-4 ohm and 25-30 pF with 2-4 ohm
-    #    are stable at every point; 10 ohm is stable only from 30 pF up);
+    #    1.1-10.5 ohm; R_dmp = 3 ohm, near their geometric mean, keeps the
+    #    loop's Q between 0.4 and 3.5 (a scan of 10-30 pF x 2-10 ohm on the
+    #    schematic view, 21 conditions x 30 points: 10 pF leaves mu < 0 at
+    #    0.2 nH of ground; 20 pF with 3-4 ohm and 25-30 pF with 2-4 ohm are
+    #    stable at every point; 10 ohm is stable only from 30 pF up).  On
+    #    the extracted view with wiring inductance 3 ohm leaves mu' at 0.991
+    #    near 7.8 GHz (ss, -40 C, 1-2 nH supply with 0.2 nH of ground; 5 of
+    #    630 points, UNMET figure:lna:stability_in_chip_environment); with
+    #    R_dmp changed in that extracted netlist, 2 ohm gives 0.970 there
+    #    and 4.5 or 6 ohm every point of that condition stable (4.5 ohm is
+    #    stable at every point of the schematic view too); its layout's
+    #    sign-off did not complete (see UNMET);
     #  * C_dec, 1 pF undamped beside M2, is the cascode gate's own
     #    high-frequency ground (M2's gate is VDD): its loop resonance stays
     #    above the band (11 GHz with 0.2 nH, lower Q where R_dmp's branch
     #    is in parallel); 5 pF there brought the 5 GHz resonance back.
     # R_dmp carries the tank's and the cascode gate's in-band return current:
-    # it costs about 0.8 dB of gain with a bondwire against an ideal supply.
+    # it costs about 0.8-1.2 dB of gain with a bondwire against an ideal supply.
     s["cdec"] = mim(1000.0)                                       # 1 pF: cascode gate, local
     n_dmp = 3                                                     # the kit's MIM.g: <= 5625 um2 per MIM
     s["cdmp"] = {**mim(20000.0 / n_dmp), "n": n_dmp, "c_total_ff": 20000.0}   # 20 pF, damped

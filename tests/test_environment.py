@@ -283,7 +283,9 @@ def test_a_direct_bench_that_disagrees_fails_the_comparison():
 def sch_env(tmp_path_factory):
     import time
     t0 = time.time()
-    r = E.run(SZ, tmp_path_factory.mktemp("env"), view="schematic")
+    d = tmp_path_factory.mktemp("env")
+    r = E.run(SZ, d, view="schematic")
+    r["out_dir"] = d
     TIMES.append(("chip environment: schematic view (21 conditions, direct bench, spec rows)", time.time() - t0))
     return r
 
@@ -416,7 +418,13 @@ def test_committed_environment_report_is_this_run_schematic(sch_env):
     assert c["verdict"]["pass"] == sch_env["verdict"]["pass"]
     assert len(c["verdict"]["failing"]) == len(sch_env["verdict"]["failing"])
     assert c["verdict"]["worst"]["value"] == pytest.approx(sch_env["verdict"]["worst"]["value"], abs=0.02)
-    assert c["verdict"]["worst"]["condition"] == sch_env["verdict"]["worst"]["condition"]
+    if not c["verdict"]["pass"]:
+        # where it is unstable, the same worst condition (stable everywhere,
+        # the least is mu a few ppm above 1 at 0.1 GHz at every condition alike)
+        assert c["verdict"]["worst"]["condition"] == sch_env["verdict"]["worst"]["condition"]
+    for row, g in c["grid_rows"]["rows"].items():
+        assert g["worst"] == pytest.approx(sch_env["grid_rows"]["rows"][row]["worst"], abs=0.05), row
+        assert g["failing"] == sch_env["grid_rows"]["rows"][row]["failing"], row
 
 
 def test_reduced_against_full_fails_when_they_differ():
@@ -432,3 +440,44 @@ def test_reduced_against_full_fails_when_they_differ():
     other[:, 0, 0] *= 0.5
     r = E.reduced_vs_full(red, {"f_hz": f, "y": other})
     assert not r["pass"] and any(not x["pass"] for x in r["rows"])
+
+
+@pytest.mark.parametrize("path,key", [("lna/environment_before.json", "before"),
+                                      ("lna/environment_results.json", "after")])
+def test_curves_agree_with_the_grid_they_come_from(path, key):
+    """The mu curves at the ends of the ranges (the datasheet's before/after
+    plot) against the grid's least mu and mu' of the same condition and
+    point: the same run, read two ways (least of the curve = least of the
+    point, within the curve's 5 digits)."""
+    doc = json.loads((ROOT / path).read_text())
+    views = doc["results"]
+    curves = doc["curves"] if key == "before" else {v: r["curves"] for v, r in views.items() if r.get("curves")}
+    assert set(curves) == set(views), (key, set(curves))
+    for view, cv in curves.items():
+        cond = next(c for c in views[view]["conditions"] if c["name"] == cv["condition"])
+        assert cv["condition"] == views[view]["verdict"]["worst"]["condition"]
+        at = {(p["supply_nh"], p["ground_nh"]): p for p in cond["points"]}
+        assert len(cv["points"]) == 4
+        for p in cv["points"].values():
+            g = at[(p["supply_nh"], p["ground_nh"])]
+            assert len(p["mu_least"]) == len(cv["f_ghz"]) > 250
+            assert min(p["mu_least"]) == pytest.approx(min(g["mu_min"], g["mu2_min"]), abs=2e-4), (key, view, p)
+
+
+def test_admittance_from_run_folder_refuses_a_missing_or_short_result(sch_env, tmp_path):
+    """load_y (the sweep's and the curves' reader): the band's three results
+    of a real run read back; a folder without them, or with one result cut
+    short, is an error, never a matrix."""
+    import shutil
+    run = Path(sch_env["out_dir"]) / "schematic" / "sweep" / "tt"
+    f, y = E.load_y(run, "yb")
+    assert len(f) == E.BAND_N and y.shape == (E.BAND_N, 3, 3)
+    bad = tmp_path / "bad"
+    bad.mkdir()
+    with pytest.raises((SimulationError, OSError)):
+        E.load_y(bad, "yb")
+    for k in (1, 2, 3):
+        shutil.copy(run / f"yb{k}.raw", bad / f"yb{k}.raw")
+    (bad / "yb2.raw").write_bytes((run / "yb2.raw").read_bytes()[:-200])
+    with pytest.raises((SimulationError, ValueError, OSError)):
+        E.load_y(bad, "yb")

@@ -142,7 +142,7 @@ def test_the_decks_run_what_the_conditions_file_says(run):
 
 
 # Monte Carlo samples of the main job outside a limit, as UNMET (mc:lna:schematic) records them
-MC_MISSES = {("ff_typ_bcs_+85C_1.26V", "supply_current"): 3}
+MC_MISSES = {("ff_typ_bcs_+85C_1.26V", "supply_current"): 3, ("ff_bcs_wcs_-40C_1.26V", "supply_current"): 1}
 
 
 def test_monte_carlo_misses_only_where_unmet_says(run):

@@ -104,12 +104,13 @@ temperature and supply extremes; ngspice's own S-parameters of the harness
 with the environment in it check the embedding at two points (gate
 `environment_embedding_mu`), and give the spec rows at the nominal point
 beside the ideal ones; the embedding also gives the spec's S-parameter rows
-(gain, S11, S12) in band at every point of the grid.  The LNA is stable at
-every point on both views: its supply decoupling is damped (20 pF in series
-with 3 ohm across the supply, against the bondwire and ground loop's
-sqrt(L/C)) beside 1 pF at the cascode gate, and L_s returns to the VSS pin
-beside it (`lna/sizing.py`, `lna/layout.py`); `lna/environment.md` holds
-the design before and after side by side.  The schematic view runs in CI
+(gain, S11, S12) in band at every point of the grid.  The supply
+decoupling is damped (20 pF in series with 3 ohm across the supply, against
+the bondwire and ground loop's sqrt(L/C)) beside 1 pF at the cascode gate,
+and L_s returns to the VSS pin beside it (`lna/sizing.py`, `lna/layout.py`):
+the schematic view is stable at every point, the extracted view with wiring
+inductance at all but 5 (listed in `UNMET`); `lna/environment.md` holds the
+design before and after side by side.  The schematic view runs in CI
 (`tests/test_environment.py`); the extracted view with wiring inductance in
 the sign-off, beside its benches.  That view (`lna/postlayout.py`,
 `orla/wiring.py`) adds to kpex's resistors of the supply, ground and RF nets
@@ -117,8 +118,8 @@ each drawn route's partial inductance (route found on the drawn layer,
 Greenhouse/Grover sums, mutual coupling between routes on different
 conductors) and attaches the spirals' supply and ground leads where they end
 in the extracted wiring.  The signed-off view stays R and C; CI gates
-stability on both views, and the rows the environment's far points miss are
-listed in `UNMET`.  `python -m lna.environment [--signoff build/lna/signoff]` runs both
+stability on both views (every unstable point a listed miss), and the rows
+the environment's far points miss are listed in `UNMET`.  `python -m lna.environment [--signoff build/lna/signoff]` runs both
 views and writes `lna/environment.md`'s report; the main job runs it as its
 stage "chip environment".
 

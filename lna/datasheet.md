@@ -28,14 +28,14 @@ Brief's corner names: tt = MOS tt, cap typ, res typ at 27 °C, 1.2 V; ff = MOS f
 
 | row | pass rule | worst condition | MOS | cap | res | T [°C] | VDD [V] | value | margin | pass |
 |---|---|---|---|---|---|---|---|---|---|---|
-| s11 | < -10 dB | ss_bcs_wcs_-40C_1.26V | ss | bcs | wcs | -40 | 1.26 | -12.78 | 2.78 | PASS |
-| gain | >= 12 dB | tt_wcs_bcs_+85C_1.14V | tt | wcs | bcs | 85 | 1.14 | 13.64 | 1.64 | PASS |
-| nf | <= 2.5 dB | ss_wcs_bcs_+85C_1.14V | ss | wcs | bcs | 85 | 1.14 | 2.38 | 0.12 | PASS |
-| s12 | < -30 dB | ss_bcs_wcs_-40C_1.14V | ss | bcs | wcs | -40 | 1.14 | -31.80 | 1.80 | PASS |
-| iip3 | >= -10 dBm | ss_bcs_wcs_-40C_1.14V | ss | bcs | wcs | -40 | 1.14 | -3.48 | 6.52 | PASS |
+| s11 | < -10 dB | ss_bcs_wcs_-40C_1.26V | ss | bcs | wcs | -40 | 1.26 | -12.89 | 2.89 | PASS |
+| gain | >= 12 dB | tt_wcs_bcs_+85C_1.14V | tt | wcs | bcs | 85 | 1.14 | 13.61 | 1.61 | PASS |
+| nf | <= 2.5 dB | ss_wcs_bcs_+85C_1.14V | ss | wcs | bcs | 85 | 1.14 | 2.39 | 0.11 | PASS |
+| s12 | < -30 dB | ss_bcs_wcs_-40C_1.14V | ss | bcs | wcs | -40 | 1.14 | -31.81 | 1.81 | PASS |
+| iip3 | >= -10 dBm | ff_bcs_wcs_-40C_1.26V | ff | bcs | wcs | -40 | 1.26 | -3.44 | 6.56 | PASS |
 | supply_current | <= 5 mA | ff_typ_bcs_+85C_1.26V | ff | typ | bcs | 85 | 1.26 | 4.67 | 0.33 | PASS |
-| rollett_k_min | > 1 | ss_bcs_wcs_-40C_1.26V | ss | bcs | wcs | -40 | 1.26 | 3.18 | 2.18 | PASS |
-| delta_max | < 1 | ff_bcs_wcs_+85C_1.14V | ff | bcs | wcs | 85 | 1.14 | 0.99 | 0.00626 | PASS |
+| rollett_k_min | > 1 | ss_bcs_wcs_-40C_1.26V | ss | bcs | wcs | -40 | 1.26 | 3.19 | 2.19 | PASS |
+| delta_max | < 1 | ff_bcs_wcs_+85C_1.14V | ff | bcs | wcs | 85 | 1.14 | 0.99 | 0.00627 | PASS |
 | vds_margin | >= 0.05 V | ss_typ_wcs_-40C_1.14V | ss | typ | wcs | -40 | 1.14 | 0.27 | 0.22 | PASS |
 
 
@@ -45,26 +45,26 @@ Brief's corner names: tt = MOS tt, cap typ, res typ at 27 °C, 1.2 V; ff = MOS f
 
 | row | unit | brief | pass rule | tt | ff | ss | other conditions (worst) | worst | margin | pass |
 |---|---|---|---|---|---|---|---|---|---|---|
-| s11 | dB | -10 | < -10 dB | -14.57 | -14.86 | -14.09 | -12.78 | -12.78 (ss_bcs_wcs_-40C_1.26V) | 2.78 | PASS |
-| gain | dB | 12 | >= 12 dB | 14.61 | 14.42 | 14.82 | 13.64 | 13.64 (tt_wcs_bcs_+85C_1.14V) | 1.64 | PASS |
-| nf | dB | 3.5 | <= 2.5 dB | 1.98 | 1.96 | 1.97 | 2.38 | 2.38 (ss_wcs_bcs_+85C_1.14V) | 0.12 | PASS |
-| s12 | dB | -30 | < -30 dB | -34.79 | -35.58 | -33.50 | -31.80 | -31.80 (ss_bcs_wcs_-40C_1.14V) | 1.80 | PASS |
-| iip3 | dBm | -10 | >= -10 dBm | -0.54 | -2.04 | -1.47 | -3.48 | -3.48 (ss_bcs_wcs_-40C_1.14V) | 6.52 | PASS |
+| s11 | dB | -10 | < -10 dB | -14.73 | -15.02 | -14.24 | -12.89 | -12.89 (ss_bcs_wcs_-40C_1.26V) | 2.89 | PASS |
+| gain | dB | 12 | >= 12 dB | 14.58 | 14.40 | 14.79 | 13.61 | 13.61 (tt_wcs_bcs_+85C_1.14V) | 1.61 | PASS |
+| nf | dB | 3.5 | <= 2.5 dB | 1.98 | 1.97 | 1.98 | 2.39 | 2.39 (ss_wcs_bcs_+85C_1.14V) | 0.11 | PASS |
+| s12 | dB | -30 | < -30 dB | -34.78 | -35.57 | -33.50 | -31.81 | -31.81 (ss_bcs_wcs_-40C_1.14V) | 1.81 | PASS |
+| iip3 | dBm | -10 | >= -10 dBm | -0.47 | -1.93 | -1.43 | -3.44 | -3.44 (ff_bcs_wcs_-40C_1.26V) | 6.56 | PASS |
 | supply_current | mA | 5 | <= 5 mA | 4.23 | 4.44 | 4.06 | 4.67 | 4.67 (ff_typ_bcs_+85C_1.26V) | 0.33 | PASS |
-| area | mm2 | 0.15 | < 0.15 mm2 | 0.0716 | 0.0716 | 0.0716 | 0.0716 | 0.0716 (tt) | 0.0784 | PASS |
-| rollett_k_min |  | – | > 1 | 4.86 | 5.39 | 3.97 | 3.18 | 3.18 (ss_bcs_wcs_-40C_1.26V) | 2.18 | PASS |
-| delta_max |  | – | < 1 | 0.99 | 0.99 | 0.99 | 0.99 | 0.99 (ff_bcs_wcs_+85C_1.14V) | 0.00626 | PASS |
+| area | mm2 | 0.15 | < 0.15 mm2 | 0.0739 | 0.0739 | 0.0739 | 0.0739 | 0.0739 (tt) | 0.0761 | PASS |
+| rollett_k_min |  | – | > 1 | 4.87 | 5.40 | 3.99 | 3.19 | 3.19 (ss_bcs_wcs_-40C_1.26V) | 2.19 | PASS |
+| delta_max |  | – | < 1 | 0.99 | 0.99 | 0.99 | 0.99 | 0.99 (ff_bcs_wcs_+85C_1.14V) | 0.00627 | PASS |
 | vds_margin | V | – | >= 0.05 V | 0.38 | 0.39 | 0.34 | 0.27 | 0.27 (ss_typ_wcs_-40C_1.14V) | 0.22 | PASS |
 
 Monte Carlo (mismatch, tt, n = 500): yield and Cpk per row (Cpk = distance from the mean to the limit / 3σ):
 
 | row | pass rule | mean | σ | worst | yield | Cpk |
 |---|---|---|---|---|---|---|
-| s11 | < -10 dB | -14.552 | 0.126 | -14.134 | 100.0 % | 12.03 |
-| gain | >= 12 dB | 14.618 | 0.172 | 14.109 | 100.0 % | 5.07 |
-| nf | <= 2.5 dB | 1.976 | 0.020 | 2.041 | 100.0 % | 8.75 |
-| s12 | < -30 dB | -34.783 | 0.112 | -34.460 | 100.0 % | 14.20 |
-| iip3 | >= -10 dBm | -0.447 | 0.826 | -2.515 | 100.0 % | 3.85 |
+| s11 | < -10 dB | -14.711 | 0.131 | -14.279 | 100.0 % | 11.98 |
+| gain | >= 12 dB | 14.594 | 0.172 | 14.084 | 100.0 % | 5.02 |
+| nf | <= 2.5 dB | 1.982 | 0.020 | 2.047 | 100.0 % | 8.64 |
+| s12 | < -30 dB | -34.779 | 0.112 | -34.456 | 100.0 % | 14.17 |
+| iip3 | >= -10 dBm | -0.409 | 0.817 | -2.402 | 100.0 % | 3.91 |
 | supply_current | <= 5 mA | 4.240 | 0.169 | 4.837 | 100.0 % | 1.50 |
 | vds_margin | >= 0.05 V | 0.376 | 0.006 | 0.357 | 100.0 % | 18.58 |
 
@@ -72,35 +72,36 @@ Monte Carlo (mismatch) at each row's worst condition: yield and Cpk of the rows 
 
 | condition | worst for | n | row | mean | σ | worst | yield | Cpk |
 |---|---|---|---|---|---|---|---|---|
-| ss_bcs_wcs_-40C_1.26V | rollett_k_min, s11 | 50 | s11 | -12.745 | 0.193 | -12.280 | 100.0 % | 4.74 |
-| tt_wcs_bcs_+85C_1.14V | gain | 50 | gain | 13.636 | 0.181 | 13.260 | 100.0 % | 3.02 |
-| ss_wcs_bcs_+85C_1.14V | nf | 50 | nf | 2.382 | 0.025 | 2.437 | 100.0 % | 1.60 |
-| ss_bcs_wcs_-40C_1.14V | iip3, s12 | 50 | iip3 | -3.459 | 0.290 | -4.108 | 100.0 % | 7.53 |
-| ss_bcs_wcs_-40C_1.14V | iip3, s12 | 50 | s12 | -31.802 | 0.059 | -31.653 | 100.0 % | 10.21 |
+| ss_bcs_wcs_-40C_1.26V | rollett_k_min, s11 | 50 | s11 | -12.861 | 0.198 | -12.383 | 100.0 % | 4.81 |
+| tt_wcs_bcs_+85C_1.14V | gain | 50 | gain | 13.613 | 0.181 | 13.237 | 100.0 % | 2.97 |
+| ss_wcs_bcs_+85C_1.14V | nf | 50 | nf | 2.388 | 0.025 | 2.444 | 100.0 % | 1.51 |
+| ss_bcs_wcs_-40C_1.14V | s12 | 50 | s12 | -31.804 | 0.059 | -31.654 | 100.0 % | 10.19 |
+| ff_bcs_wcs_-40C_1.26V | iip3 | 50 | iip3 | -3.373 | 0.434 | -4.390 | 100.0 % | 5.09 |
 | ff_typ_bcs_+85C_1.26V | supply_current | 50 | supply_current | 4.661 | 0.193 | 5.182 | 94.0 % | 0.59 |
 | ss_typ_wcs_-40C_1.14V | vds_margin | 50 | vds_margin | 0.271 | 0.007 | 0.254 | 100.0 % | 10.79 |
 
-Monte Carlo samples outside a limit: supply_current@ff_typ_bcs_+85C_1.26V
+Monte Carlo samples outside a limit: supply_current@ff_bcs_wcs_-40C_1.26V, supply_current@ff_typ_bcs_+85C_1.26V
 
 ![Monte Carlo](figures/mc_hist.png)
 
 ## The brief's corners and the worst conditions
 
-Every one of the 405 conditions is in `lna/datasheet_results.json`; here the brief's corners, each row's worst condition and where P1dB was measured (tt, ff, ss, ss_bcs_wcs_-40C_1.14V, ss_typ_wcs_-40C_1.26V: the brief's corners, where IIP3 is lowest and where gain is highest).
+Every one of the 405 conditions is in `lna/datasheet_results.json`; here the brief's corners, each row's worst condition and where P1dB was measured (tt, ff, ss, ff_bcs_wcs_-40C_1.26V, ss_typ_wcs_-40C_1.26V: the brief's corners, where IIP3 is lowest and where gain is highest).
 
 | condition | S11 | gain | NF | S12 | S22 | IIP3 (slope) | P1dB in | I [mA] | K min | V_DS margin [V] |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -14.6 | 14.61 | 1.98 | -34.8 | -18.2 | -0.5 (2.96) | -14.9 | 4.23 | 4.86 | 0.376 |
-| ff | -14.9 | 14.42 | 1.96 | -35.6 | -11.4 | -2.0 (2.98) | -16.1 | 4.44 | 5.39 | 0.387 |
-| ss | -14.1 | 14.82 | 1.97 | -33.5 | -14.0 | -1.5 (2.96) | -14.0 | 4.06 | 3.97 | 0.339 |
-| ss_bcs_wcs_-40C_1.26V | -12.8 | 15.29 | 1.56 | -31.9 | -10.5 | -3.4 (2.98) | – | 4.07 | 3.18 | 0.377 |
-| tt_wcs_bcs_+85C_1.14V | -15.1 | 13.64 | 2.36 | -36.7 | -14.2 | 1.7 (2.89) | – | 4.23 | 6.53 | 0.333 |
-| ss_wcs_bcs_+85C_1.14V | -14.4 | 13.71 | 2.38 | -35.3 | -14.7 | 0.1 (2.92) | – | 4.03 | 5.58 | 0.295 |
-| ss_bcs_wcs_-40C_1.14V | -12.9 | 15.03 | 1.58 | -31.8 | -10.8 | -3.5 (2.98) | -15.4 | 3.88 | 3.24 | 0.271 |
-| ff_typ_bcs_+85C_1.26V | -15.5 | 14.14 | 2.29 | -37.5 | -16.6 | -0.5 (2.97) | – | 4.67 | 6.80 | 0.350 |
-| ff_bcs_wcs_+85C_1.14V | -14.5 | 14.32 | 2.28 | -36.9 | -12.6 | -2.0 (3.00) | – | 4.45 | 6.15 | 0.339 |
-| ss_typ_wcs_-40C_1.14V | -13.4 | 15.25 | 1.59 | -31.8 | -16.2 | -3.0 (2.98) | – | 3.88 | 3.24 | 0.271 |
-| ss_typ_wcs_-40C_1.26V | -13.4 | 15.56 | 1.56 | -32.0 | -15.6 | -2.9 (2.98) | -15.0 | 4.07 | 3.18 | 0.377 |
+| tt | -14.7 | 14.58 | 1.98 | -34.8 | -18.3 | -0.5 (2.96) | -14.8 | 4.23 | 4.87 | 0.376 |
+| ff | -15.0 | 14.40 | 1.97 | -35.6 | -11.5 | -1.9 (2.99) | -16.0 | 4.44 | 5.40 | 0.387 |
+| ss | -14.2 | 14.79 | 1.98 | -33.5 | -14.0 | -1.4 (2.95) | -13.9 | 4.06 | 3.99 | 0.339 |
+| ss_bcs_wcs_-40C_1.26V | -12.9 | 15.26 | 1.56 | -31.9 | -10.5 | -3.4 (2.97) | – | 4.07 | 3.19 | 0.377 |
+| tt_wcs_bcs_+85C_1.14V | -15.3 | 13.61 | 2.36 | -36.7 | -14.2 | 1.7 (2.87) | – | 4.23 | 6.54 | 0.333 |
+| ss_wcs_bcs_+85C_1.14V | -14.6 | 13.68 | 2.39 | -35.3 | -14.7 | 0.1 (2.91) | – | 4.03 | 5.60 | 0.295 |
+| ss_bcs_wcs_-40C_1.14V | -13.0 | 15.01 | 1.59 | -31.8 | -10.9 | -3.4 (2.98) | – | 3.88 | 3.25 | 0.271 |
+| ff_bcs_wcs_-40C_1.26V | -14.5 | 15.31 | 1.55 | -33.3 | -11.6 | -3.4 (2.99) | -16.7 | 4.41 | 3.78 | 0.437 |
+| ff_typ_bcs_+85C_1.26V | -15.7 | 14.12 | 2.29 | -37.5 | -16.6 | -0.5 (2.95) | – | 4.67 | 6.81 | 0.350 |
+| ff_bcs_wcs_+85C_1.14V | -14.6 | 14.30 | 2.28 | -36.9 | -12.6 | -1.9 (3.00) | – | 4.45 | 6.16 | 0.339 |
+| ss_typ_wcs_-40C_1.14V | -13.6 | 15.22 | 1.59 | -31.8 | -16.2 | -3.0 (2.97) | – | 3.88 | 3.25 | 0.271 |
+| ss_typ_wcs_-40C_1.26V | -13.5 | 15.53 | 1.57 | -32.0 | -15.6 | -2.9 (2.97) | -14.9 | 4.07 | 3.19 | 0.377 |
 
 ## Operating point (tt, 27 °C, 1.2 V)
 
@@ -117,9 +118,9 @@ Touchstone files (0.1–20 GHz, schematic): `lna/s2p/lna_tt.s2p`, `lna_ff.s2p`, 
 
 | bench | seconds |
 |---|---|
-| conditions | 1836.3 |
-| p1db | 32.3 |
-| monte_carlo | 766.8 |
+| conditions | 1591.6 |
+| p1db | 20.4 |
+| monte_carlo | 599.8 |
 
 ## Layout and sign-off
 
@@ -133,10 +134,10 @@ Touchstone files (0.1–20 GHz, schematic): `lna/s2p/lna_tt.s2p`, `lna_ff.s2p`, 
 | LVS vs xschem LVS netlist | match |
 | LVS of the block placed by position in its port order (RFIN RFOUT VDD VSS IBIAS) | match |
 | M1 guard ring | closed p+ ring on VSS |
-| active area excluding spirals | 0.0716 mm² (layout: bounding box of all devices except the spirals (guard rings included); device footprints alone 0.0061 mm²) |
-| extraction | kpex 2.5D RC: 9709 R, 22791 C (MIM plates included); spiral models attached at the spiral terminals (lna/postlayout.py) |
+| active area excluding spirals | 0.0739 mm² (layout: bounding box of all devices except the spirals (guard rings included); device footprints alone 0.0173 mm²) |
+| extraction | kpex 2.5D RC: 12631 R, 27777 C (MIM plates included); spiral models attached at the spiral terminals (lna/postlayout.py) |
 
-Largest extracted capacitances between nets (fF): VDD-VSS 5094.9, RFIN-nlg 2003.6, IBIAS-VSS 1027.7, RFOUT-nd 234.8, VSS-VSS 154.2, RFIN-VSS 29.9, nc-nd 28.7, VSS-nd 28.6, VSS-g1 24.8, VSS-nc 19.4, nc-ns 17.3, VSS-ns 16.6
+Largest extracted capacitances between nets (fF): VSS-n_2 20072.5, RFIN-nlg 2003.6, VDD-VSS 1124.0, IBIAS-VSS 1032.8, VSS-VSS 248.0, RFOUT-nd 236.3, VSS-nd 30.7, RFIN-VSS 29.9, nc-nd 28.7, VSS-g1 24.8, VSS-nc 21.6, VSS-ns 19.7
 
 How the extracted view is built: kpex writes every transistor finger as its own one-finger device; the kit model is not additive over fingers (outer fringe cfrw/ng, end-strip diffusion on every ng = 1 device), so each of the 220 fingers is written as 1/ng of its drawn device at its own extracted terminals (lna/postlayout.py).
 
@@ -144,16 +145,16 @@ The schematic view carries the layout's wiring capacitance as an estimate (test-
 
 | net pair | estimate (fF) | this extraction (fF) |
 |---|---|---|
-| RFIN-VSS | 29.02 | 29.87 |
-| RFOUT-VDD | 1.11 | 1.11 |
-| RFOUT-VSS | 11.98 | 10.58 |
+| RFIN-VSS | 29.87 | 29.87 |
+| RFOUT-VDD | 3.62 | 3.62 |
+| RFOUT-VSS | 9.19 | 9.26 |
 | VDD-nc | 8.28 | 8.28 |
-| VDD-nd | 13.94 | 15.19 |
-| VSS-g1 | 25.71 | 24.82 |
-| VSS-nc | 19.45 | 19.45 |
-| VSS-nd | 27.49 | 28.61 |
-| VSS-nlg | 6.04 | 5.91 |
-| VSS-ns | 16.58 | 16.59 |
+| VDD-nd | 15.20 | 15.20 |
+| VSS-g1 | 24.82 | 24.82 |
+| VSS-nc | 21.63 | 21.63 |
+| VSS-nd | 30.86 | 30.72 |
+| VSS-nlg | 5.91 | 5.91 |
+| VSS-ns | 19.73 | 19.73 |
 | g1-nc | 7.06 | 7.06 |
 | g1-ns | 5.56 | 5.56 |
 | nc-nd | 28.73 | 28.73 |
@@ -163,39 +164,39 @@ Schematic (with the estimate) vs post-layout (worst in band):
 
 | corner | view | s11 | gain | nf | s12 | s22 | iip3 | supply_current | rollett_k_min |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | schematic | -14.57 | 14.61 | 1.98 | -34.79 | -18.24 | -0.54 | 4.23 | 4.86 |
-| tt | post-layout | -15.04 | 13.92 | 2.13 | -34.70 | -16.14 | -0.98 | 4.23 | 5.19 |
-| ff | schematic | -14.86 | 14.42 | 1.96 | -35.58 | -11.43 | -2.04 | 4.44 | 5.39 |
-| ff | post-layout | -14.77 | 13.78 | 2.12 | -35.37 | -15.24 | -1.69 | 4.43 | 5.65 |
-| ss | schematic | -14.09 | 14.82 | 1.97 | -33.50 | -14.03 | -1.47 | 4.06 | 3.97 |
-| ss | post-layout | -14.30 | 14.27 | 2.12 | -33.42 | -17.31 | -2.12 | 4.05 | 4.34 |
+| tt | schematic | -14.73 | 14.58 | 1.98 | -34.78 | -18.32 | -0.47 | 4.23 | 4.87 |
+| tt | post-layout | -15.10 | 13.88 | 2.14 | -34.75 | -17.09 | -0.85 | 4.22 | 5.27 |
+| ff | schematic | -15.02 | 14.40 | 1.97 | -35.57 | -11.50 | -1.93 | 4.44 | 5.40 |
+| ff | post-layout | -14.81 | 13.75 | 2.13 | -35.43 | -16.03 | -1.55 | 4.42 | 5.74 |
+| ss | schematic | -14.24 | 14.79 | 1.98 | -33.50 | -13.99 | -1.43 | 4.06 | 3.99 |
+| ss | post-layout | -14.53 | 14.24 | 2.13 | -33.46 | -18.47 | -2.02 | 4.05 | 4.40 |
 
 ### Faster extraction: R-only + C-only merged, against full RC
 
 kpex's RC mode distributes every net's capacitance over its resistor network's nodes (Python, single-threaded: the slow part).  Its R-only and C-only runs, merged with each net's capacitance lumped at the node carrying the net's name (`orla/pex.py`), are an order of magnitude faster and serve the rest of rx_in (0.013 dB from RC on the attenuator).  On this block they are compared every main-job run at tt and at the slow extreme:
 
-merged view vs full RC (kpex runs, s: RC 202, R 48, CC 70): DISAGREE
+merged view vs full RC (kpex runs, s: RC 114, R 36, CC 34): DISAGREE
 
 | condition | figure | merged | RC | difference | gate | pass |
 |---|---|---|---|---|---|---|
-| tt | s11 | -14.44 | -15.07 | 0.84 | <= 0.5 dB | NO |
-| tt | s21 | 14.22 | 13.89 | 0.337 | <= 0.1 dB | NO |
-| tt | s12 | -34.37 | -34.73 | 0.37 | <= 0.1 dB | NO |
-| tt | s22 | -16.54 | -16.03 | 3.52 | <= 0.5 dB | NO |
-| tt | nf | 2.052 | 2.132 | 0.0801 | <= 0.05 dB | NO |
-| tt | supply_current | 4.229 | 4.229 | -3.53e-07 | abs(a - b) <= max(1 %) | yes |
-| tt | vds_margin | 0.3656 | 0.3656 | 5.62e-08 | abs(a - b) <= max(0.005 V) | yes |
-| tt | rollett_k_min | 4.831 | 5.204 | -0.0718 | abs(a - b) <= max(2 %) | NO |
-| tt | stability_mu | 1 | 1 | -2.81e-06 | abs(a - b) <= max(2 %) | yes |
-| ss_wcs_wcs_+85C_1.14V | s11 | -13.67 | -14.4 | 0.81 | <= 0.5 dB | NO |
-| ss_wcs_wcs_+85C_1.14V | s21 | 13.86 | 13.53 | 0.34 | <= 0.1 dB | NO |
-| ss_wcs_wcs_+85C_1.14V | s12 | -34.44 | -34.81 | 0.381 | <= 0.1 dB | NO |
-| ss_wcs_wcs_+85C_1.14V | s22 | -16.26 | -15.92 | 5.09 | <= 0.5 dB | NO |
-| ss_wcs_wcs_+85C_1.14V | nf | 2.424 | 2.514 | 0.0898 | <= 0.05 dB | NO |
-| ss_wcs_wcs_+85C_1.14V | supply_current | 4.028 | 4.028 | -3.97e-07 | abs(a - b) <= max(1 %) | yes |
-| ss_wcs_wcs_+85C_1.14V | vds_margin | 0.285 | 0.285 | 6.39e-08 | abs(a - b) <= max(0.005 V) | yes |
-| ss_wcs_wcs_+85C_1.14V | rollett_k_min | 5.045 | 5.434 | -0.0716 | abs(a - b) <= max(2 %) | NO |
-| ss_wcs_wcs_+85C_1.14V | stability_mu | 1 | 1 | -2.81e-06 | abs(a - b) <= max(2 %) | yes |
+| tt | s11 | -14.5 | -15.14 | 0.878 | <= 0.5 dB | NO |
+| tt | s21 | 14.2 | 13.86 | 0.347 | <= 0.1 dB | NO |
+| tt | s12 | -34.37 | -34.78 | 0.421 | <= 0.1 dB | NO |
+| tt | s22 | -17.59 | -16.96 | 4.04 | <= 0.5 dB | NO |
+| tt | nf | 2.059 | 2.139 | 0.0803 | <= 0.05 dB | NO |
+| tt | supply_current | 4.221 | 4.221 | -3.48e-07 | abs(a - b) <= max(1 %) | yes |
+| tt | vds_margin | 0.366 | 0.366 | 5.99e-08 | abs(a - b) <= max(0.005 V) | yes |
+| tt | rollett_k_min | 4.867 | 5.292 | -0.0804 | abs(a - b) <= max(2 %) | NO |
+| tt | stability_mu | 1 | 1 | -2.86e-06 | abs(a - b) <= max(2 %) | yes |
+| ss_wcs_wcs_+85C_1.14V | s11 | -13.84 | -14.61 | 0.845 | <= 0.5 dB | NO |
+| ss_wcs_wcs_+85C_1.14V | s21 | 13.84 | 13.5 | 0.349 | <= 0.1 dB | NO |
+| ss_wcs_wcs_+85C_1.14V | s12 | -34.43 | -34.86 | 0.432 | <= 0.1 dB | NO |
+| ss_wcs_wcs_+85C_1.14V | s22 | -17.27 | -16.87 | 6.03 | <= 0.5 dB | NO |
+| ss_wcs_wcs_+85C_1.14V | nf | 2.431 | 2.521 | 0.09 | <= 0.05 dB | NO |
+| ss_wcs_wcs_+85C_1.14V | supply_current | 4.021 | 4.021 | -3.59e-07 | abs(a - b) <= max(1 %) | yes |
+| ss_wcs_wcs_+85C_1.14V | vds_margin | 0.2853 | 0.2853 | 6.21e-08 | abs(a - b) <= max(0.005 V) | yes |
+| ss_wcs_wcs_+85C_1.14V | rollett_k_min | 5.084 | 5.525 | -0.0798 | abs(a - b) <= max(2 %) | NO |
+| ss_wcs_wcs_+85C_1.14V | stability_mu | 1 | 1 | -2.86e-06 | abs(a - b) <= max(2 %) | yes |
 
 The signed-off view is full RC: the merged view does not agree (series resistance of the MIM plates and leads and the distribution along the 72-finger drain wiring are lost by lumping).
 
@@ -204,31 +205,31 @@ The signed-off view is full RC: the merged view does not agree (series resistanc
 
 Every post-layout bench above runs on the extracted view reduced by TICER (`orla/reduce.py`, parameters from `orla/conditions.yaml` extraction.reduction): nodes whose time constant is at most tau are eliminated by the star-mesh transform (exact at DC, the capacitance between nets conserved).  The sign-off holds it against the unreduced view (stability sweep 0.1-44.7 GHz, past 40 GHz):
 
-reduced view (TICER tau = 0.1 ps, at most 5 resistors per eliminated node: 5942 -> 1996 nodes, 9709 -> 6206 R, 22791 -> 20704 C) vs unreduced: agree
+reduced view (TICER tau = 0.1 ps, at most 5 resistors per eliminated node: 7601 -> 2598 nodes, 12631 -> 8508 R, 27777 -> 28867 C) vs unreduced: agree
 
 | condition | figure | reduced | unreduced | difference | gate | pass |
 |---|---|---|---|---|---|---|
-| tt | s11 | -15.04 | -15.07 | 0.0445 | <= 0.5 dB | yes |
-| tt | s21 | 13.92 | 13.89 | 0.0314 | <= 0.1 dB | yes |
-| tt | s12 | -34.7 | -34.73 | 0.0313 | <= 0.1 dB | yes |
-| tt | s22 | -16.14 | -16.03 | 0.32 | <= 0.5 dB | yes |
-| tt | nf | 2.129 | 2.132 | 0.00358 | <= 0.05 dB | yes |
-| tt | supply_current | 4.229 | 4.229 | -4.42e-07 | abs(a - b) <= max(1 %) | yes |
-| tt | vds_margin | 0.3656 | 0.3656 | 7.1e-08 | abs(a - b) <= max(0.005 V) | yes |
-| tt | rollett_k_min | 5.19 | 5.204 | -0.00282 | abs(a - b) <= max(2 %) | yes |
-| tt | stability_mu | 1 | 1 | -6.67e-07 | abs(a - b) <= max(2 %) | yes |
-| tt | iip3 | -0.985 | -0.9644 | 0.0205 | <= 0.1 dB | yes |
-| tt | worst abs. difference of S11/S21/S12/S22 in dB, 0.1-44.6684 GHz | | | 0.0275/0.033/0.0356/0.0656 | reported | |
-| ss_wcs_wcs_+85C_1.14V | s11 | -14.36 | -14.4 | 0.0415 | <= 0.5 dB | yes |
-| ss_wcs_wcs_+85C_1.14V | s21 | 13.56 | 13.53 | 0.0318 | <= 0.1 dB | yes |
-| ss_wcs_wcs_+85C_1.14V | s12 | -34.78 | -34.81 | 0.0317 | <= 0.1 dB | yes |
-| ss_wcs_wcs_+85C_1.14V | s22 | -16.02 | -15.92 | 0.432 | <= 0.5 dB | yes |
-| ss_wcs_wcs_+85C_1.14V | nf | 2.51 | 2.514 | 0.00406 | <= 0.05 dB | yes |
-| ss_wcs_wcs_+85C_1.14V | supply_current | 4.028 | 4.028 | -5.13e-07 | abs(a - b) <= max(1 %) | yes |
-| ss_wcs_wcs_+85C_1.14V | vds_margin | 0.285 | 0.285 | 8.31e-08 | abs(a - b) <= max(0.005 V) | yes |
-| ss_wcs_wcs_+85C_1.14V | rollett_k_min | 5.421 | 5.434 | -0.00246 | abs(a - b) <= max(2 %) | yes |
-| ss_wcs_wcs_+85C_1.14V | stability_mu | 1 | 1 | -6.67e-07 | abs(a - b) <= max(2 %) | yes |
-| ss_wcs_wcs_+85C_1.14V | worst abs. difference of S11/S21/S12/S22 in dB, 0.1-44.6684 GHz | | | 0.0235/0.0329/0.0356/0.0655 | reported | |
+| tt | s11 | -15.1 | -15.14 | 0.0453 | <= 0.5 dB | yes |
+| tt | s21 | 13.88 | 13.86 | 0.0317 | <= 0.1 dB | yes |
+| tt | s12 | -34.75 | -34.78 | 0.0316 | <= 0.1 dB | yes |
+| tt | s22 | -17.09 | -16.96 | 0.347 | <= 0.5 dB | yes |
+| tt | nf | 2.135 | 2.139 | 0.00362 | <= 0.05 dB | yes |
+| tt | supply_current | 4.221 | 4.221 | -4.52e-07 | abs(a - b) <= max(1 %) | yes |
+| tt | vds_margin | 0.366 | 0.366 | 7.44e-08 | abs(a - b) <= max(0.005 V) | yes |
+| tt | rollett_k_min | 5.27 | 5.292 | -0.00429 | abs(a - b) <= max(2 %) | yes |
+| tt | stability_mu | 1 | 1 | -6.75e-07 | abs(a - b) <= max(2 %) | yes |
+| tt | iip3 | -0.8506 | -0.8287 | 0.022 | <= 0.1 dB | yes |
+| tt | worst abs. difference of S11/S21/S12/S22 in dB, 0.1-44.6684 GHz | | | 0.0281/0.0325/0.0341/0.0647 | reported | |
+| ss_wcs_wcs_+85C_1.14V | s11 | -14.58 | -14.61 | 0.0423 | <= 0.5 dB | yes |
+| ss_wcs_wcs_+85C_1.14V | s21 | 13.53 | 13.5 | 0.0321 | <= 0.1 dB | yes |
+| ss_wcs_wcs_+85C_1.14V | s12 | -34.83 | -34.86 | 0.0319 | <= 0.1 dB | yes |
+| ss_wcs_wcs_+85C_1.14V | s22 | -16.99 | -16.87 | 0.478 | <= 0.5 dB | yes |
+| ss_wcs_wcs_+85C_1.14V | nf | 2.517 | 2.521 | 0.0041 | <= 0.05 dB | yes |
+| ss_wcs_wcs_+85C_1.14V | supply_current | 4.021 | 4.021 | -4.92e-07 | abs(a - b) <= max(1 %) | yes |
+| ss_wcs_wcs_+85C_1.14V | vds_margin | 0.2853 | 0.2853 | 8.21e-08 | abs(a - b) <= max(0.005 V) | yes |
+| ss_wcs_wcs_+85C_1.14V | rollett_k_min | 5.511 | 5.525 | -0.0025 | abs(a - b) <= max(2 %) | yes |
+| ss_wcs_wcs_+85C_1.14V | stability_mu | 1 | 1 | -6.75e-07 | abs(a - b) <= max(2 %) | yes |
+| ss_wcs_wcs_+85C_1.14V | worst abs. difference of S11/S21/S12/S22 in dB, 0.1-44.6684 GHz | | | 0.0239/0.0325/0.0341/0.0647 | reported | |
 
 
 ### Full RC through orla/kpex_fast.py, against kpex's own entry point
@@ -237,26 +238,26 @@ kpex's RC mode distributes the capacitance three times per run and clips each ar
 
 | runner | kpex run, s (one thread) |
 |---|---|
-| fast (the signed-off view) | 202 |
-| kpex (reference) | 1698 |
+| fast (the signed-off view) | 114 |
+| kpex (reference) | 2025 |
 
 Netlists: the same, line for line, but for kpex's date line.
 
-Run: `python -m lna.signoff_flow --sizes build/lna/sizes.json --sch build/lna/xschem/lna.sch --out build/lna/signoff --compare-rc` at f4c4295+changes, 8 cores, 2026-12-18 (each kpex run single-threaded, beside the sign-off's other runs).
+Run: `python -m lna.signoff_flow --sizes build/lna/sizes.json --sch build/lna/xschem/lna.sch --out build/lna/signoff --compare-rc` at a7650e2+changes, 8 cores, 2026-12-18 (each kpex run single-threaded, beside the sign-off's other runs).
 
 
 Post-layout specification check (the run's figures against the specification as it stands, by the sign-off's own gate).  IIP3 post-layout from two tones at -40 and -30 dBm (slope-checked): at -50 dBm the extracted netlist's IM3 sits on the transient's numerical floor.
 
 | row | unit | brief | pass rule | tt | ff | ss | worst | margin | pass |
 |---|---|---|---|---|---|---|---|---|---|
-| s11 | dB | -10 | < -10 dB | -15.04 | -14.77 | -14.30 | -14.30 (ss) | 4.30 | PASS |
-| gain | dB | 12 | >= 12 dB | 13.92 | 13.78 | 14.27 | 13.78 (ff) | 1.78 | PASS |
-| nf | dB | 3.5 | <= 2.5 dB | 2.13 | 2.12 | 2.12 | 2.13 (tt) | 0.37 | PASS |
-| s12 | dB | -30 | < -30 dB | -34.70 | -35.37 | -33.42 | -33.42 (ss) | 3.42 | PASS |
-| iip3 | dBm | -10 | >= -10 dBm | -0.98 | -1.69 | -2.12 | -2.12 (ss) | 7.88 | PASS |
-| supply_current | mA | 5 | <= 5 mA | 4.23 | 4.43 | 4.05 | 4.43 (ff) | 0.57 | PASS |
-| area | mm2 | 0.15 | < 0.15 mm2 | 0.0716 | 0.0716 | 0.0716 | 0.0716 (tt) | 0.0784 | PASS |
-| rollett_k_min |  | – | > 1 | 5.19 | 5.65 | 4.34 | 4.34 (ss) | 3.34 | PASS |
+| s11 | dB | -10 | < -10 dB | -15.10 | -14.81 | -14.53 | -14.53 (ss) | 4.53 | PASS |
+| gain | dB | 12 | >= 12 dB | 13.88 | 13.75 | 14.24 | 13.75 (ff) | 1.75 | PASS |
+| nf | dB | 3.5 | <= 2.5 dB | 2.14 | 2.13 | 2.13 | 2.14 (tt) | 0.36 | PASS |
+| s12 | dB | -30 | < -30 dB | -34.75 | -35.43 | -33.46 | -33.46 (ss) | 3.46 | PASS |
+| iip3 | dBm | -10 | >= -10 dBm | -0.85 | -1.55 | -2.02 | -2.02 (ss) | 7.98 | PASS |
+| supply_current | mA | 5 | <= 5 mA | 4.22 | 4.42 | 4.05 | 4.42 (ff) | 0.58 | PASS |
+| area | mm2 | 0.15 | < 0.15 mm2 | 0.0739 | 0.0739 | 0.0739 | 0.0739 (tt) | 0.0761 | PASS |
+| rollett_k_min |  | – | > 1 | 5.27 | 5.74 | 4.40 | 4.40 (ss) | 3.40 | PASS |
 | delta_max |  | – | < 1 | 0.99 | 0.99 | 0.99 | 0.99 (ss) | 0.00655 | PASS |
 | vds_margin | V | – | >= 0.05 V | 0.37 | 0.37 | 0.33 | 0.33 (ss) | 0.28 | PASS |
 
@@ -264,12 +265,12 @@ Monte Carlo (mismatch, tt, n = 20): yield and Cpk per row (Cpk = distance from t
 
 | row | pass rule | mean | σ | worst | yield | Cpk |
 |---|---|---|---|---|---|---|
-| s11 | < -10 dB | -15.027 | 0.107 | -14.911 | 100.0 % | 15.61 |
-| gain | >= 12 dB | 13.899 | 0.188 | 13.690 | 100.0 % | 3.37 |
-| nf | <= 2.5 dB | 2.131 | 0.023 | 2.158 | 100.0 % | 5.36 |
-| s12 | < -30 dB | -34.700 | 0.060 | -34.583 | 100.0 % | 26.07 |
-| supply_current | <= 5 mA | 4.213 | 0.174 | 4.515 | 100.0 % | 1.50 |
-| vds_margin | >= 0.05 V | 0.367 | 0.008 | 0.355 | 100.0 % | 13.80 |
+| s11 | < -10 dB | -15.112 | 0.081 | -14.934 | 100.0 % | 21.15 |
+| gain | >= 12 dB | 13.920 | 0.128 | 13.577 | 100.0 % | 4.99 |
+| nf | <= 2.5 dB | 2.132 | 0.016 | 2.175 | 100.0 % | 7.80 |
+| s12 | < -30 dB | -34.731 | 0.043 | -34.670 | 100.0 % | 36.89 |
+| supply_current | <= 5 mA | 4.258 | 0.115 | 4.414 | 100.0 % | 2.15 |
+| vds_margin | >= 0.05 V | 0.363 | 0.006 | 0.354 | 100.0 % | 18.47 |
 
 ## Post-layout at each row's worst condition
 
@@ -277,13 +278,14 @@ The extracted view (the sign-off's reduced RC view) run at the condition where t
 
 | condition | worst for | s11 | gain | nf | s12 | iip3 | supply_current | rollett_k_min | delta_max | vds_margin |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_wcs_bcs_+85C_1.14V | gain | -15.380 | 13.057 | 2.524 **FAIL** | -36.431 | 0.440 | 4.222 | 6.824 | 0.992 | 0.322 |
-| ff_typ_bcs_+85C_1.26V | supply_current | -15.576 | 13.454 | 2.454 | -37.097 | -1.061 | 4.661 | 6.963 | 0.992 | 0.333 |
-| ff_bcs_wcs_+85C_1.14V | delta_max | -14.753 | 13.554 | 2.450 | -36.564 | -1.667 | 4.439 | 6.438 | 0.994 | 0.323 |
-| ss_typ_wcs_-40C_1.14V | vds_margin | -14.102 | 14.555 | 1.717 | -31.978 | -3.208 | 3.877 | 3.566 | 0.993 | 0.261 |
-| ss_bcs_wcs_-40C_1.14V | s12, iip3 | -14.102 | 14.555 | 1.717 | -31.978 | -3.208 | 3.877 | 3.566 | 0.993 | 0.261 |
-| ss_bcs_wcs_-40C_1.26V | s11, rollett_k_min | -14.136 | 14.874 | 1.689 | -32.068 | -3.006 | 4.075 | 3.495 | 0.993 | 0.367 |
-| ss_wcs_bcs_+85C_1.14V | nf | -14.715 | 13.154 | 2.548 **FAIL** | -35.172 | -0.641 | 4.028 | 5.973 | 0.992 | 0.285 |
+| tt_wcs_bcs_+85C_1.14V | gain | -15.425 | 13.029 | 2.532 **FAIL** | -36.495 | 0.591 | 4.214 | 6.948 | 0.992 | 0.322 |
+| ff_typ_bcs_+85C_1.26V | supply_current | -15.604 | 13.427 | 2.461 | -37.177 | -0.917 | 4.653 | 7.100 | 0.992 | 0.334 |
+| ff_bcs_wcs_-40C_1.26V | iip3 | -14.054 | 14.648 | 1.682 | -33.375 | -2.766 | 4.397 | 4.126 | 0.993 | 0.421 |
+| ff_bcs_wcs_+85C_1.14V | delta_max | -14.780 | 13.527 | 2.457 | -36.642 | -1.530 | 4.430 | 6.567 | 0.994 | 0.323 |
+| ss_typ_wcs_-40C_1.14V | vds_margin | -14.216 | 14.514 | 1.723 | -32.017 | -3.101 | 3.869 | 3.615 | 0.993 | 0.261 |
+| ss_bcs_wcs_-40C_1.14V | s12 | -14.216 | 14.514 | 1.723 | -32.017 | -3.101 | 3.869 | 3.615 | 0.993 | 0.261 |
+| ss_bcs_wcs_-40C_1.26V | s11, rollett_k_min | -14.395 | 14.832 | 1.694 | -32.108 | -2.903 | 4.067 | 3.544 | 0.993 | 0.367 |
+| ss_wcs_bcs_+85C_1.14V | nf | -14.932 | 13.124 | 2.555 **FAIL** | -35.218 | -0.545 | 4.021 | 6.060 | 0.992 | 0.285 |
 
 Verdict: FAIL.
 
@@ -296,209 +298,323 @@ Each spiral is modelled from the kit PCell's own drawn path (`orla/spiral.py`): 
 
 | spiral | w / s / d [µm], turns | model | L DC [nH] | L 1 GHz [nH] | L 5.25 GHz [nH] | L 10 GHz [nH] | Q 1 GHz | Q 5.25 GHz | Q 10 GHz | SRF [GHz] | R DC [Ω] | R 5.25 GHz [Ω] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| L_g | 6 / 2.1 / 189.84, 3 | drawn path | 3.683 | 3.704 | 4.368 | 8.973 | 4.5 | 9.6 | 4.1 | 12.7 | 4.90 | 6.92 |
-| | | closed form (replaced) | 3.934 | 3.943 | 4.205 | 5.103 | 2.4 | 10.2 | 11.7 | 20.9 | – | 10.42 (all f) |
+| L_g | 6 / 2.1 / 190.26, 3 | drawn path | 3.692 | 3.714 | 4.384 | 9.057 | 4.5 | 9.6 | 4.0 | 12.7 | 4.91 | 6.93 |
+| | | closed form (replaced) | 3.944 | 3.953 | 4.217 | 5.122 | 2.4 | 10.2 | 11.6 | 20.8 | – | 10.44 (all f) |
 | L_s | 15 / 2.1 / 143.72, 1 | drawn path | 0.318 | 0.315 | 0.305 | 0.306 | 4.2 | 13.6 | 18.7 | 72.3 | 0.43 | 0.72 |
 | | | closed form (replaced) | 0.336 | 0.336 | 0.338 | 0.341 | 1.9 | 9.7 | 18.0 | 79.5 | – | 1.13 (all f) |
-| L_D | 6 / 2.1 / 215.45, 2 | drawn path | 2.074 | 2.076 | 2.182 | 2.626 | 3.5 | 11.3 | 10.7 | 20.9 | 3.55 | 4.65 |
-| | | closed form (replaced) | 2.131 | 2.133 | 2.186 | 2.342 | 1.8 | 8.6 | 13.8 | 33.4 | – | 7.60 (all f) |
+| L_D | 6 / 2.1 / 213.33, 2 | drawn path | 2.050 | 2.051 | 2.153 | 2.579 | 3.5 | 11.3 | 10.9 | 21.1 | 3.52 | 4.62 |
+| | | closed form (replaced) | 2.108 | 2.109 | 2.161 | 2.312 | 1.8 | 8.6 | 13.8 | 33.7 | – | 7.53 (all f) |
 
 The drawn path's L against the published closed forms (S. S. Mohan et al., IEEE JSSC 34(10), 1999, octagon), and the model's capacitances:
 
 | spiral | drawn path L DC [nH] | modified Wheeler | current sheet | monomial | C_p [fF] | C to substrate [fF] | ladder vs PEEC, worst |
 |---|---|---|---|---|---|---|---|
-| L_g | 3.683 | 3.933 | 3.960 | 4.000 | 22.6 | 107.5 | 0.06 % |
+| L_g | 3.692 | 3.943 | 3.971 | 4.011 | 22.6 | 107.7 | 0.06 % |
 | L_s | 0.318 | 0.336 | 0.340 | 0.358 | 2.4 | 74.8 | 0.03 % |
-| L_D | 2.074 | 2.131 | 2.234 | 2.275 | 12.4 | 95.7 | 0.05 % |
+| L_D | 2.050 | 2.108 | 2.208 | 2.248 | 12.3 | 94.8 | 0.05 % |
 
 Coupling between the spirals at their layout places (currents entering at LA; L_D is drawn mirrored, the winding sense in which its coupling back to L_g opposes the feedback through M1's C_gd):
 
 | pair | M [pH] | k |
 |---|---|---|
-| L_D – L_g | +45.53 | +0.0174 |
-| L_D – L_s | +1.60 | +0.0021 |
-| L_g – L_s | -2.45 | -0.0024 |
+| L_D – L_g | +45.18 | +0.0173 |
+| L_D – L_s | +1.59 | +0.0021 |
+| L_g – L_s | -2.46 | -0.0024 |
 
 The LNA's rows before (the closed-form spiral model, no coupling: python -m lna.flow (make all) at 963e427, 4 cores, 2026-12-17: the committed lna/datasheet_results.json before the spiral model from the drawn geometry) and after (this run: the model above, coupling included, the LNA re-sized and re-trimmed with it):
 
 | row | schematic worst over the space, before | after | post-layout worst of tt/ff/ss, before | after | post-layout at the row's worst condition, after |
 |---|---|---|---|---|---|
-| s11 | -16.454 (ss_bcs_wcs_+85C_1.14V) | -12.776 (ss_bcs_wcs_-40C_1.26V) | -19.426 | -14.295 | -14.136 |
-| gain | 12.853 (ss_bcs_bcs_+85C_1.14V) | 13.637 (tt_wcs_bcs_+85C_1.14V) | 12.986 | 13.783 | 13.057 |
-| nf | 2.278 (ss_bcs_bcs_+85C_1.14V) | 2.380 (ss_wcs_bcs_+85C_1.14V) | 2.030 | 2.129 | 2.548 |
-| s12 | -32.279 (ff_typ_wcs_+85C_1.20V) | -31.804 (ss_bcs_wcs_-40C_1.14V) | -33.704 | -33.422 | -31.978 |
-| iip3 | -1.651 (ss_bcs_wcs_-40C_1.14V) | -3.479 (ss_bcs_wcs_-40C_1.14V) | -0.788 | -2.121 | -3.208 |
-| supply_current | 4.670 (ff_typ_bcs_+85C_1.26V) | 4.670 (ff_typ_bcs_+85C_1.26V) | 4.435 | 4.433 | 4.661 |
-| rollett_k_min | 3.831 (ss_wcs_wcs_-40C_1.26V) | 3.179 (ss_bcs_wcs_-40C_1.26V) | 5.305 | 4.340 | 3.495 |
+| s11 | -16.454 (ss_bcs_wcs_+85C_1.14V) | -12.892 (ss_bcs_wcs_-40C_1.26V) | -19.426 | -14.532 | -14.395 |
+| gain | 12.853 (ss_bcs_bcs_+85C_1.14V) | 13.614 (tt_wcs_bcs_+85C_1.14V) | 12.986 | 13.752 | 13.029 |
+| nf | 2.278 (ss_bcs_bcs_+85C_1.14V) | 2.386 (ss_wcs_bcs_+85C_1.14V) | 2.030 | 2.135 | 2.555 |
+| s12 | -32.279 (ff_typ_wcs_+85C_1.20V) | -31.805 (ss_bcs_wcs_-40C_1.14V) | -33.704 | -33.464 | -32.017 |
+| iip3 | -1.651 (ss_bcs_wcs_-40C_1.14V) | -3.442 (ff_bcs_wcs_-40C_1.26V) | -0.788 | -2.020 | -2.766 |
+| supply_current | 4.670 (ff_typ_bcs_+85C_1.26V) | 4.670 (ff_typ_bcs_+85C_1.26V) | 4.435 | 4.424 | 4.653 |
+| rollett_k_min | 3.831 (ss_wcs_wcs_-40C_1.26V) | 3.191 (ss_bcs_wcs_-40C_1.26V) | 5.305 | 4.402 | 3.544 |
 | delta_max | 0.994 (ff_bcs_wcs_+85C_1.14V) | 0.994 (ff_bcs_wcs_+85C_1.14V) | 0.993 | 0.993 | 0.994 |
 
 ## Chip environment: supply, ground and wiring inductance
 
 How the block meets a chip (orla/conditions.yaml `environment`; harness models, swept by lna/environment.py): VDD from an off-chip source through one bondwire onto its pad, 0–2 nH (0.05 ohm per nH, the DC resistance: the least damping), pad 80 fF to VSS, no off-chip decoupling; VSS to the ground the RF ports are referred to through a common inductance of 0–0.2 nH (an ideal plane; the chip's ground grid to GSG probe pads beside the RF pads, tens of pH; a packaged die's exposed paddle through several downbonds in parallel, 0.1–0.2 nH); IBIAS a high-impedance reference with 80 fF to VSS; RF ports 50 Ω at the block's pins.  The RF pads and their ESD protection are a later block (UNMET block:pads_esd): about 50-100 fF of pad and 100-200 fF of diode capacitance at RFIN and RFOUT (an estimate, in no bench), which the input match (L_g) and the output match will have to absorb.  Nominal point: 1 nH supply, 0.05 nH ground (a probe station).
 
-The extracted view with wiring inductance (lna/postlayout.py, orla/wiring.py): beside kpex's resistors of the supply, ground and RF nets, each route's partial inductance from its drawn length, width, thickness and layer (Greenhouse sum of Grover's bar and filament terms), 22 routes and 115 mutual couplings between routes on different conductors (|k| >= 0.01); the spirals' supply and ground leads attached where they end in the extracted wiring (L_s at VSS._419.TopMetal2, L_D at VDD._7387.TopMetal1), not at the pins.  Inductance per net (pH, summed over its routes): RFIN 134, RFOUT 55, VDD 389, VSS 1124, g1 46, nd 219, nlg 21.  Left out: 3248 resistors shorter than 10 µm and 83 across plates (MIM plates, wide straps: kpex's resistance there is not a wire's).  The longest routes:
+The extracted view with wiring inductance (lna/postlayout.py, orla/wiring.py): beside kpex's resistors of the supply, ground and RF nets, each route's partial inductance from its drawn length, width, thickness and layer (Greenhouse sum of Grover's bar and filament terms), 29 routes and 217 mutual couplings between routes on different conductors (|k| >= 0.01); the spirals' supply and ground leads attached where they end in the extracted wiring (L_s at VSS._10506.TopMetal2, L_D at VDD._11030.TopMetal1), not at the pins.  Inductance per net (pH, summed over its routes): RFIN 134, RFOUT 55, VDD 347, VSS 321, g1 46, nd 217, nlg 21.  Left out: 4213 resistors shorter than 10 µm and 54 across plates (MIM plates, wide straps: kpex's resistance there is not a wire's).  The longest routes:
 
 | net | layer | length (µm) | R kpex (Ω) | R drawn (Ω) | L (pH) |
 |---|---|---|---|---|---|
-| VSS | TopMetal2 | 834 | 2.205 | 2.185 | 851 |
-| VSS | TopMetal2 | 256 | 0.708 | 0.701 | 213 |
-| VDD | TopMetal1 | 252 | 1.148 | 1.131 | 235 |
-| nd | TopMetal2 | 186 | 0.668 | 0.675 | 169 |
+| VDD | TopMetal1 | 228 | 0.875 | 0.946 | 182 |
+| nd | TopMetal2 | 185 | 0.664 | 0.672 | 168 |
 | RFIN | TopMetal1 | 152 | 0.678 | 0.682 | 134 |
+| VDD | TopMetal1 | 107 | 0.074 | 0.074 | 49 |
 
 The sections above (sign-off, post-layout figures) are on the extracted view without wiring inductance (R and C: the signed-off view).  With it, and in the environment, the figures below hold; every point that is not stable and every row that fails is a listed miss in UNMET.
 
 Grid: supply 0/0.25/0.5/1/1.5/2 nH x ground 0/0.025/0.05/0.1/0.2 nH.  Stability: mu (input) and mu' (output) over 0.1-40 GHz (100 points per decade), limit > 1.  Each cell: the least of mu and mu' (a prime marks mu') @ its frequency in GHz.
 
-Run: `python -m lna.environment --signoff build/lna/signoff --out build/lna/environment` at 2f458e2, 8 cores, 2026-12-18.
+Run: `python -m lna.environment --signoff build/lna/signoff --out build/lna/environment` at a7650e2+changes, 8 cores, 2026-12-18.
 
 ![least mu and mu' per point of the environment](figures/environment_mu.png)
 
 ### schematic view
 
-21 conditions x 30 environment points: 441 of 630 points NOT stable; least mu = -1.429 at 5.37 GHz (ff_bcs_bcs_-40C_1.26V, 0 nH supply, 0.2 nH ground).
+21 conditions x 30 environment points: every point stable; least mu = 1.000 at 0.10 GHz (ff_bcs_bcs_-40C_1.26V, 0 nH supply, 0 nH ground).
 
 | condition | points not stable | least mu or mu' (f GHz) | where (supply / ground nH) |
 |---|---|---|---|
-| tt | 21 of 30 | -1.252 @ 5.01 | 0 / 0.2 |
-| tt_typ_typ_-40C_1.14V | 21 of 30 | -1.256 @ 5.01 | 0 / 0.2 |
-| tt_typ_typ_-40C_1.26V | 21 of 30 | -1.275 @ 5.13 | 0 / 0.2 |
-| tt_typ_typ_+85C_1.14V | 21 of 30 | -1.221 @ 5.01 | 0 / 0.2 |
-| tt_typ_typ_+85C_1.26V | 21 of 30 | -1.241 @ 5.01 | 0 / 0.2 |
-| ff_bcs_bcs_-40C_1.14V | 21 of 30 | -1.392 @ 5.37 | 0 / 0.2 |
-| ff_bcs_bcs_-40C_1.26V | 21 of 30 | -1.429 @ 5.37 | 0 / 0.2 |
-| ff_bcs_bcs_+85C_1.14V | 21 of 30 | -1.316 @ 5.37 | 0 / 0.2 |
-| ff_bcs_bcs_+85C_1.26V | 21 of 30 | -1.357 @ 5.37 | 0 / 0.2 |
-| ss_wcs_wcs_-40C_1.14V | 21 of 30 | -1.212 @ 4.79 | 0 / 0.2 |
-| ss_wcs_wcs_-40C_1.26V | 21 of 30 | -1.225 @ 4.79 | 0 / 0.2 |
-| ss_wcs_wcs_+85C_1.14V | 21 of 30 | -1.181 @ 4.79 | 0 / 0.2 |
-| ss_wcs_wcs_+85C_1.26V | 21 of 30 | -1.196 @ 4.79 | 0 / 0.2 |
-| sf_typ_typ_-40C_1.14V | 21 of 30 | -1.243 @ 5.01 | 0 / 0.2 |
-| sf_typ_typ_-40C_1.26V | 21 of 30 | -1.260 @ 5.01 | 0 / 0.2 |
-| sf_typ_typ_+85C_1.14V | 21 of 30 | -1.205 @ 5.01 | 0 / 0.2 |
-| sf_typ_typ_+85C_1.26V | 21 of 30 | -1.225 @ 5.01 | 0 / 0.2 |
-| fs_typ_typ_-40C_1.14V | 21 of 30 | -1.279 @ 5.13 | 0 / 0.2 |
-| fs_typ_typ_-40C_1.26V | 21 of 30 | -1.304 @ 5.13 | 0 / 0.2 |
-| fs_typ_typ_+85C_1.14V | 21 of 30 | -1.241 @ 5.01 | 0 / 0.2 |
-| fs_typ_typ_+85C_1.26V | 21 of 30 | -1.261 @ 5.01 | 0 / 0.2 |
+| tt | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| tt_typ_typ_-40C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| tt_typ_typ_-40C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| tt_typ_typ_+85C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| tt_typ_typ_+85C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| ff_bcs_bcs_-40C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| ff_bcs_bcs_-40C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| ff_bcs_bcs_+85C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| ff_bcs_bcs_+85C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| ss_wcs_wcs_-40C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| ss_wcs_wcs_-40C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| ss_wcs_wcs_+85C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| ss_wcs_wcs_+85C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| sf_typ_typ_-40C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| sf_typ_typ_-40C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| sf_typ_typ_+85C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| sf_typ_typ_+85C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| fs_typ_typ_-40C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| fs_typ_typ_-40C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| fs_typ_typ_+85C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| fs_typ_typ_+85C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
 
 At tt:
 
 | L_VDD \ L_gnd (nH) | 0 | 0.025 | 0.05 | 0.1 | 0.2 |
 |---|---|---|---|---|---|
-| 0 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | -0.465 @ 7.08 | -1.252 @ 5.01 |
-| 0.25 | 0.577' @ 4.90 | 1.000 @ 0.10 | 1.000 @ 0.10 | 0.620 @ 3.72 | -0.955 @ 3.47 |
-| 0.5 | -0.369 @ 2.75 | 0.152 @ 2.75 | 1.000 @ 0.10 | 1.000 @ 0.10 | -0.716 @ 2.75 |
-| 1 | -0.846 @ 1.91 | -0.806 @ 1.91 | -0.733 @ 1.91 | 0.136 @ 1.95 | 1.000 @ 0.10 |
-| 1.5 | -0.922 @ 1.51 | -0.908 @ 1.51 | -0.890 @ 1.55 | -0.822 @ 1.55 | 1.000 @ 0.10 |
-| 2 | -0.950 @ 1.29 | -0.944 @ 1.29 | -0.936 @ 1.29 | -0.912 @ 1.32 | -0.697 @ 1.35 |
+| 0 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
+| 0.25 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
+| 0.5 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
+| 1 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
+| 1.5 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
+| 2 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
 
-At ff_bcs_bcs_-40C_1.26V (the least mu or mu' over the grid of the other conditions):
+At ff_bcs_bcs_-40C_1.14V (the least mu or mu' over the grid of the other conditions):
 
 | L_VDD \ L_gnd (nH) | 0 | 0.025 | 0.05 | 0.1 | 0.2 |
 |---|---|---|---|---|---|
-| 0 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | -0.496 @ 7.41 | -1.429 @ 5.37 |
-| 0.25 | 0.443' @ 5.13 | 1.000 @ 0.10 | 1.000 @ 0.10 | 0.911 @ 3.98 | -0.957 @ 3.63 |
-| 0.5 | -0.411 @ 2.88 | 0.098 @ 2.88 | 1.000 @ 0.10 | 1.000 @ 0.10 | -0.751 @ 2.88 |
-| 1 | -0.868 @ 2.00 | -0.835 @ 2.00 | -0.777 @ 2.00 | -0.155 @ 2.00 | 1.000 @ 0.10 |
-| 1.5 | -0.935 @ 1.58 | -0.925 @ 1.58 | -0.910 @ 1.58 | -0.855 @ 1.62 | 1.000 @ 0.10 |
-| 2 | -0.960 @ 1.32 | -0.954 @ 1.32 | -0.948 @ 1.35 | -0.928 @ 1.35 | -0.773 @ 1.41 |
+| 0 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
+| 0.25 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
+| 0.5 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
+| 1 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
+| 1.5 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
+| 2 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
 
-Stable at every condition: 0 nH supply / 0 nH ground, 0 nH supply / 0.025 nH ground, 0 nH supply / 0.05 nH ground, 0.25 nH supply / 0.025 nH ground, 0.25 nH supply / 0.05 nH ground, 0.5 nH supply / 0.05 nH ground, 0.5 nH supply / 0.1 nH ground, 1 nH supply / 0.2 nH ground, 1.5 nH supply / 0.2 nH ground.
+Stable at every condition: 0 nH supply / 0 nH ground, 0 nH supply / 0.025 nH ground, 0 nH supply / 0.05 nH ground, 0 nH supply / 0.1 nH ground, 0 nH supply / 0.2 nH ground, 0.25 nH supply / 0 nH ground, 0.25 nH supply / 0.025 nH ground, 0.25 nH supply / 0.05 nH ground, 0.25 nH supply / 0.1 nH ground, 0.25 nH supply / 0.2 nH ground, 0.5 nH supply / 0 nH ground, 0.5 nH supply / 0.025 nH ground, 0.5 nH supply / 0.05 nH ground, 0.5 nH supply / 0.1 nH ground, 0.5 nH supply / 0.2 nH ground, 1 nH supply / 0 nH ground, 1 nH supply / 0.025 nH ground, 1 nH supply / 0.05 nH ground, 1 nH supply / 0.1 nH ground, 1 nH supply / 0.2 nH ground, 1.5 nH supply / 0 nH ground, 1.5 nH supply / 0.025 nH ground, 1.5 nH supply / 0.05 nH ground, 1.5 nH supply / 0.1 nH ground, 1.5 nH supply / 0.2 nH ground, 2 nH supply / 0 nH ground, 2 nH supply / 0.025 nH ground, 2 nH supply / 0.05 nH ground, 2 nH supply / 0.1 nH ground, 2 nH supply / 0.2 nH ground.
+
+The spec's S-parameter rows at every condition and point of the grid (the embedding, 21 points in band):
+
+| row | limit | worst | where (condition, supply / ground nH) | points failing |
+|---|---|---|---|---|
+| gain | >= 12 dB | 11.39 | tt_typ_typ_+85C_1.14V, 2 / 0.2 | 37 of 630 |
+| s11 | < -10 dB | -9.65 | sf_typ_typ_-40C_1.26V, 0 / 0.2 | 4 of 630 |
+| s12 | < -30 dB | -27.34 | tt_typ_typ_+85C_1.14V, 2 / 0.2 | 116 of 630 |
 
 | direct bench vs embedding | condition | figure | embedded | direct | f (GHz) | gate | pass |
 |---|---|---|---|---|---|---|---|
-| vdd1nH_gnd0.05nH | tt | mu | -0.7330 | -0.7330 | 1.91 / 1.91 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd1nH_gnd0.05nH | tt | mu' | 0.9266 | 0.9266 | 2.14 / 2.14 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd1nH_gnd0.05nH | tt | |S21| dB | 14.2958 | 14.2954 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd1nH_gnd0.05nH | tt | |S11| dB | -20.4169 | -20.4162 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd0nH_gnd0.2nH | ff_bcs_bcs_-40C_1.26V | mu | -1.4289 | -1.4289 | 5.37 / 5.37 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd0nH_gnd0.2nH | ff_bcs_bcs_-40C_1.26V | mu' | -0.0522 | -0.0522 | 5.50 / 5.50 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd0nH_gnd0.2nH | ff_bcs_bcs_-40C_1.26V | |S21| dB | -0.6851 | -0.6850 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd0nH_gnd0.2nH | ff_bcs_bcs_-40C_1.26V | |S11| dB | 3.1898 | 3.1899 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd1nH_gnd0.05nH | tt | mu | 1.0000 | 1.0000 | 0.10 / 0.10 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd1nH_gnd0.05nH | tt | mu' | 1.0072 | 1.0072 | 0.10 / 0.10 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd1nH_gnd0.05nH | tt | |S21| dB | 13.4951 | 13.4947 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd1nH_gnd0.05nH | tt | |S11| dB | -23.3869 | -23.3840 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd0nH_gnd0nH | ff_bcs_bcs_-40C_1.26V | mu | 1.0000 | 1.0000 | 0.10 / 0.10 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd0nH_gnd0nH | ff_bcs_bcs_-40C_1.26V | mu' | 1.0076 | 1.0076 | 0.10 / 0.10 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd0nH_gnd0nH | ff_bcs_bcs_-40C_1.26V | |S21| dB | 14.9620 | 14.9620 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd0nH_gnd0nH | ff_bcs_bcs_-40C_1.26V | |S11| dB | -15.7383 | -15.7383 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
 
 Spec rows, ideal supply and ground vs the nominal point (vdd1nH_gnd0.05nH):
 
 | corner | s11 ideal | s11 env. | gain ideal | gain env. | nf ideal | nf env. | s12 ideal | s12 env. | s22 ideal | s22 env. | supply_current ideal | supply_current env. | stability_mu ideal | stability_mu env. |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -14.571 | -17.934 | 14.606 | 14.128 | 1.977 | 2.018 | -34.787 | -34.392 | -18.243 | -11.611 | 4.232 | 4.232 | 1.000 | -0.608 |
-| ff | -14.858 | -18.004 | 14.420 | 13.537 | 1.965 | 2.011 | -35.580 | -34.790 | -11.430 | -7.899 | 4.438 | 4.438 | 1.000 | -0.761 |
-| ss | -14.089 | -17.439 | 14.818 | 14.542 | 1.973 | 2.009 | -33.500 | -33.528 | -14.034 | -14.288 | 4.055 | 4.055 | 1.000 | -0.566 |
+| tt | -14.731 | -19.499 | 14.581 | 13.380 | 1.982 | 2.024 | -34.784 | -42.365 | -18.321 | -16.301 | 4.232 | 4.232 | 1.000 | 1.000 |
+| ff | -15.017 | -19.373 | 14.401 | 13.229 | 1.970 | 2.008 | -35.570 | -42.091 | -11.498 | -10.870 | 4.438 | 4.438 | 1.000 | 1.000 |
+| ss | -14.244 | -20.152 | 14.789 | 13.546 | 1.978 | 2.023 | -33.502 | -42.025 | -13.985 | -15.398 | 4.055 | 4.055 | 1.000 | 1.000 |
 
-Spec check of these conditions (delta_max, gain, nf, rollett_k_min, s11, s12, supply_current, vds_margin): ideal PASS; nominal environment FAIL (rollett_k_min 0.654 at tt, 0.675 at ff, 0.646 at ss; delta_max 1.003 at ff).
+Spec check of these conditions (delta_max, gain, nf, rollett_k_min, s11, s12, supply_current, vds_margin): ideal PASS; nominal environment PASS.
 
 ### post-layout view
 
-21 conditions x 30 environment points: 536 of 630 points NOT stable; least mu' = -1.037 at 17.78 GHz (ss_wcs_wcs_-40C_1.14V, 0 nH supply, 0 nH ground).
+21 conditions x 30 environment points: 5 of 630 points NOT stable; least mu' = 0.991 at 7.76 GHz (ss_wcs_wcs_-40C_1.26V, 2 nH supply, 0.2 nH ground).
 
 | condition | points not stable | least mu or mu' (f GHz) | where (supply / ground nH) |
 |---|---|---|---|
-| tt | 27 of 30 | -1.033' @ 19.05 | 0 / 0 |
-| tt_typ_typ_-40C_1.14V | 27 of 30 | -1.034' @ 18.62 | 0 / 0 |
-| tt_typ_typ_-40C_1.26V | 27 of 30 | -1.034' @ 19.05 | 0 / 0 |
-| tt_typ_typ_+85C_1.14V | 24 of 30 | -1.031' @ 19.05 | 0 / 0 |
-| tt_typ_typ_+85C_1.26V | 25 of 30 | -1.030' @ 19.05 | 0 / 0 |
-| ff_bcs_bcs_-40C_1.14V | 26 of 30 | -0.964' @ 19.05 | 0 / 0.025 |
-| ff_bcs_bcs_-40C_1.26V | 26 of 30 | -0.986' @ 19.05 | 0 / 0.025 |
-| ff_bcs_bcs_+85C_1.14V | 20 of 30 | -0.636 @ 1.15 | 2 / 0 |
-| ff_bcs_bcs_+85C_1.26V | 20 of 30 | -0.728 @ 1.15 | 2 / 0 |
-| ss_wcs_wcs_-40C_1.14V | 28 of 30 | -1.037' @ 17.78 | 0 / 0 |
-| ss_wcs_wcs_-40C_1.26V | 28 of 30 | -1.037' @ 17.78 | 0 / 0 |
-| ss_wcs_wcs_+85C_1.14V | 26 of 30 | -1.036' @ 18.62 | 0 / 0 |
-| ss_wcs_wcs_+85C_1.26V | 26 of 30 | -1.036' @ 18.62 | 0 / 0 |
-| sf_typ_typ_-40C_1.14V | 27 of 30 | -1.036' @ 18.20 | 0 / 0 |
-| sf_typ_typ_-40C_1.26V | 27 of 30 | -1.036' @ 18.62 | 0 / 0 |
-| sf_typ_typ_+85C_1.14V | 26 of 30 | -1.034' @ 19.05 | 0 / 0 |
-| sf_typ_typ_+85C_1.26V | 26 of 30 | -1.034' @ 19.05 | 0 / 0 |
-| fs_typ_typ_-40C_1.14V | 27 of 30 | -1.029' @ 19.05 | 0 / 0 |
-| fs_typ_typ_-40C_1.26V | 27 of 30 | -1.029' @ 19.05 | 0 / 0 |
-| fs_typ_typ_+85C_1.14V | 23 of 30 | -1.002' @ 19.05 | 0 / 0.025 |
-| fs_typ_typ_+85C_1.26V | 23 of 30 | -1.008' @ 19.05 | 0 / 0.025 |
+| tt | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| tt_typ_typ_-40C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| tt_typ_typ_-40C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| tt_typ_typ_+85C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| tt_typ_typ_+85C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| ff_bcs_bcs_-40C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| ff_bcs_bcs_-40C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| ff_bcs_bcs_+85C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| ff_bcs_bcs_+85C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| ss_wcs_wcs_-40C_1.14V | 2 of 30 | 0.997' @ 7.76 | 2 / 0.2 |
+| ss_wcs_wcs_-40C_1.26V | 3 of 30 | 0.991' @ 7.76 | 2 / 0.2 |
+| ss_wcs_wcs_+85C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| ss_wcs_wcs_+85C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| sf_typ_typ_-40C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| sf_typ_typ_-40C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| sf_typ_typ_+85C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| sf_typ_typ_+85C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| fs_typ_typ_-40C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| fs_typ_typ_-40C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| fs_typ_typ_+85C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| fs_typ_typ_+85C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
 
 At tt:
 
 | L_VDD \ L_gnd (nH) | 0 | 0.025 | 0.05 | 0.1 | 0.2 |
 |---|---|---|---|---|---|
-| 0 | -1.033' @ 19.05 | -1.026' @ 19.05 | -0.952' @ 18.62 | 0.935' @ 17.78 | 1.000 @ 0.10 |
-| 0.25 | 0.987 @ 11.75 | 0.992 @ 11.75 | 0.999 @ 12.02 | 1.000 @ 0.10 | 1.000 @ 0.10 |
-| 0.5 | 0.937 @ 11.22 | 0.941 @ 11.22 | 0.947 @ 10.96 | 0.961 @ 10.96 | 0.998' @ 10.00 |
-| 1 | 0.875 @ 10.23 | 0.879 @ 10.23 | 0.885 @ 10.23 | 0.897 @ 10.23 | 0.922 @ 10.00 |
-| 1.5 | 0.848 @ 9.77 | 0.852 @ 9.77 | 0.855 @ 9.77 | 0.863 @ 9.77 | 0.882 @ 9.55 |
-| 2 | -0.745 @ 1.15 | -0.299 @ 1.15 | 0.840 @ 9.55 | 0.845 @ 9.55 | 0.857 @ 9.55 |
+| 0 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
+| 0.25 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
+| 0.5 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
+| 1 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
+| 1.5 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
+| 2 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
 
-At ss_wcs_wcs_-40C_1.14V (the least mu or mu' over the grid of the other conditions):
+At ss_wcs_wcs_-40C_1.26V (the least mu or mu' over the grid of the other conditions):
 
 | L_VDD \ L_gnd (nH) | 0 | 0.025 | 0.05 | 0.1 | 0.2 |
 |---|---|---|---|---|---|
-| 0 | -1.037' @ 17.78 | -1.033' @ 18.62 | -1.003' @ 18.20 | 0.606' @ 17.38 | 1.000 @ 0.10 |
-| 0.25 | 0.965' @ 11.75 | 0.971 @ 12.59 | 0.976 @ 12.88 | 0.994 @ 12.88 | 1.000 @ 0.10 |
-| 0.5 | 0.907 @ 11.48 | 0.912 @ 11.48 | 0.920 @ 11.48 | 0.937 @ 11.22 | 0.982' @ 9.33 |
-| 1 | 0.835 @ 10.47 | 0.842 @ 10.47 | 0.850 @ 10.47 | 0.865 @ 10.23 | 0.897' @ 9.55 |
-| 1.5 | 0.803 @ 10.00 | 0.809 @ 10.00 | 0.815 @ 10.00 | 0.829 @ 9.77 | 0.851 @ 9.77 |
-| 2 | -0.785 @ 1.15 | -0.530 @ 1.15 | 0.801 @ 9.77 | 0.809 @ 9.55 | 0.822 @ 9.55 |
+| 0 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
+| 0.25 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
+| 0.5 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
+| 1 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 0.996' @ 7.76 |
+| 1.5 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 0.993' @ 7.76 |
+| 2 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 0.991' @ 7.76 |
 
-Stable at every condition: 0 nH supply / 0.2 nH ground, 0.25 nH supply / 0.2 nH ground.
+Stable at every condition: 0 nH supply / 0 nH ground, 0 nH supply / 0.025 nH ground, 0 nH supply / 0.05 nH ground, 0 nH supply / 0.1 nH ground, 0 nH supply / 0.2 nH ground, 0.25 nH supply / 0 nH ground, 0.25 nH supply / 0.025 nH ground, 0.25 nH supply / 0.05 nH ground, 0.25 nH supply / 0.1 nH ground, 0.25 nH supply / 0.2 nH ground, 0.5 nH supply / 0 nH ground, 0.5 nH supply / 0.025 nH ground, 0.5 nH supply / 0.05 nH ground, 0.5 nH supply / 0.1 nH ground, 0.5 nH supply / 0.2 nH ground, 1 nH supply / 0 nH ground, 1 nH supply / 0.025 nH ground, 1 nH supply / 0.05 nH ground, 1 nH supply / 0.1 nH ground, 1.5 nH supply / 0 nH ground, 1.5 nH supply / 0.025 nH ground, 1.5 nH supply / 0.05 nH ground, 1.5 nH supply / 0.1 nH ground, 2 nH supply / 0 nH ground, 2 nH supply / 0.025 nH ground, 2 nH supply / 0.05 nH ground, 2 nH supply / 0.1 nH ground.
+
+The spec's S-parameter rows at every condition and point of the grid (the embedding, 21 points in band):
+
+| row | limit | worst | where (condition, supply / ground nH) | points failing |
+|---|---|---|---|---|
+| gain | >= 12 dB | 11.04 | ff_bcs_bcs_+85C_1.14V, 2 / 0.2 | 57 of 630 |
+| s11 | < -10 dB | -9.41 | ff_bcs_bcs_-40C_1.14V, 0 / 0 | 9 of 630 |
+| s12 | < -30 dB | -28.83 | ss_wcs_wcs_-40C_1.14V, 0 / 0.2 | 18 of 630 |
 
 | direct bench vs embedding | condition | figure | embedded | direct | f (GHz) | gate | pass |
 |---|---|---|---|---|---|---|---|
-| vdd1nH_gnd0.05nH | tt | mu | 0.8846 | 0.8846 | 10.23 / 10.23 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd1nH_gnd0.05nH | tt | mu' | 0.9088 | 0.9089 | 9.77 / 9.77 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd1nH_gnd0.05nH | tt | |S21| dB | 11.5147 | 11.5143 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd1nH_gnd0.05nH | tt | |S11| dB | -20.0621 | -20.0613 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd0nH_gnd0nH | ss_wcs_wcs_-40C_1.14V | mu | 0.8856 | 0.8856 | 19.50 / 19.50 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd0nH_gnd0nH | ss_wcs_wcs_-40C_1.14V | mu' | -1.0370 | -1.0370 | 17.78 / 17.78 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd0nH_gnd0nH | ss_wcs_wcs_-40C_1.14V | |S21| dB | 14.0951 | 14.0951 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd0nH_gnd0nH | ss_wcs_wcs_-40C_1.14V | |S11| dB | -18.2359 | -18.2359 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd1nH_gnd0.05nH | tt | mu | 1.0000 | 1.0000 | 0.10 / 0.10 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd1nH_gnd0.05nH | tt | mu' | 1.0071 | 1.0071 | 0.10 / 0.10 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd1nH_gnd0.05nH | tt | |S21| dB | 13.2160 | 13.2155 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd1nH_gnd0.05nH | tt | |S11| dB | -18.4475 | -18.4457 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd2nH_gnd0.2nH | ss_wcs_wcs_-40C_1.26V | mu | 0.9957 | 0.9957 | 7.76 / 7.76 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd2nH_gnd0.2nH | ss_wcs_wcs_-40C_1.26V | mu' | 0.9910 | 0.9911 | 7.76 / 7.76 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd2nH_gnd0.2nH | ss_wcs_wcs_-40C_1.26V | |S21| dB | 12.4367 | 12.4359 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd2nH_gnd0.2nH | ss_wcs_wcs_-40C_1.26V | |S11| dB | -13.8276 | -13.8273 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
 
 Spec rows, ideal supply and ground vs the nominal point (vdd1nH_gnd0.05nH):
 
 | corner | s11 ideal | s11 env. | gain ideal | gain env. | nf ideal | nf env. | s12 ideal | s12 env. | s22 ideal | s22 env. | supply_current ideal | supply_current env. | stability_mu ideal | stability_mu env. |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -18.046 | -17.252 | 13.212 | 11.145 | 2.184 | 2.137 | -35.172 | -31.031 | -11.128 | -5.882 | 4.176 | 4.176 | 0.983 | 0.890 |
-| ff | -19.141 | -16.398 | 13.091 | 11.130 | 2.177 | 2.132 | -35.635 | -30.892 | -10.976 | -5.919 | 4.376 | 4.375 | 1.000 | 0.899 |
-| ss | -16.479 | -18.317 | 13.549 | 11.323 | 2.177 | 2.129 | -34.041 | -31.356 | -11.311 | -5.836 | 4.005 | 4.005 | 0.907 | 0.879 |
+| tt | -10.649 | -15.388 | 14.368 | 13.058 | 2.163 | 2.233 | -34.818 | -44.682 | -12.716 | -12.837 | 4.214 | 4.214 | 1.000 | 1.000 |
+| ff | -10.305 | -14.408 | 14.263 | 13.029 | 2.158 | 2.221 | -35.105 | -45.623 | -12.407 | -12.165 | 4.417 | 4.417 | 1.000 | 1.000 |
+| ss | -10.860 | -16.624 | 14.715 | 13.278 | 2.154 | 2.231 | -33.771 | -41.884 | -13.111 | -13.907 | 4.040 | 4.040 | 1.000 | 1.000 |
 
-Spec check of these conditions (delta_max, gain, nf, rollett_k_min, s11, s12, supply_current, vds_margin): ideal FAIL (rollett_k_min 0.020 at tt, -3.876 at ss; delta_max 1.055 at ss); nominal environment FAIL (gain 11.145 at tt, 11.130 at ff, 11.323 at ss; rollett_k_min -0.084 at tt, 0.058 at ff, -0.243 at ss).
+Spec check of these conditions (delta_max, gain, nf, rollett_k_min, s11, s12, supply_current, vds_margin): ideal PASS; nominal environment PASS.
 
-Reduced view against its unreduced netlist at tt (abs(a - b) <= max(0.02)): vdd0nH_gnd0nH mu 0.9563 / 0.9597; vdd0nH_gnd0nH mu' -1.0327 / -1.0320; vdd1nH_gnd0.05nH mu 0.8846 / 0.8854; vdd1nH_gnd0.05nH mu' 0.9088 / 0.9101 - agree.
+Reduced view against its unreduced netlist at tt (abs(a - b) <= max(0.02)): vdd0nH_gnd0nH mu 1.0000 / 1.0000; vdd0nH_gnd0nH mu' 1.0071 / 1.0071; vdd1nH_gnd0.05nH mu 1.0000 / 1.0000; vdd1nH_gnd0.05nH mu' 1.0071 / 1.0071 - agree.
+
+
+### Before and after
+
+Before: the design at b8608bf (5 pF of undamped decoupling at the far end of a 250 um VDD trunk, M2's gate on that trunk, L_s returned to a VSS pin 150 um down the left edge, the decoupling through an 830 um ground trunk round L_s; `python -m lna.environment --signoff build/lna/signoff --out build/lna/environment`, 8 cores, 2026-12-18).  After: this run.  Least mu or mu' over the grid (a prime marks mu'), its frequency in GHz and its point (supply / ground nH):
+
+| condition | schematic before | schematic after | post-layout before | post-layout after |
+|---|---|---|---|---|
+| tt | -1.252 @ 5.01 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.033' @ 19.05 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
+| tt_typ_typ_-40C_1.14V | -1.256 @ 5.01 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.034' @ 18.62 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
+| tt_typ_typ_-40C_1.26V | -1.275 @ 5.13 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.034' @ 19.05 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
+| tt_typ_typ_+85C_1.14V | -1.221 @ 5.01 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.031' @ 19.05 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
+| tt_typ_typ_+85C_1.26V | -1.241 @ 5.01 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.030' @ 19.05 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
+| ff_bcs_bcs_-40C_1.14V | -1.392 @ 5.37 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -0.964' @ 19.05 (0 / 0.025) | 1.000 @ 0.10 (0 / 0) |
+| ff_bcs_bcs_-40C_1.26V | -1.429 @ 5.37 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -0.986' @ 19.05 (0 / 0.025) | 1.000 @ 0.10 (0 / 0) |
+| ff_bcs_bcs_+85C_1.14V | -1.316 @ 5.37 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -0.636 @ 1.15 (2 / 0) | 1.000 @ 0.10 (0 / 0) |
+| ff_bcs_bcs_+85C_1.26V | -1.357 @ 5.37 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -0.728 @ 1.15 (2 / 0) | 1.000 @ 0.10 (0 / 0) |
+| ss_wcs_wcs_-40C_1.14V | -1.212 @ 4.79 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.037' @ 17.78 (0 / 0) | 0.997' @ 7.76 (2 / 0.2) |
+| ss_wcs_wcs_-40C_1.26V | -1.225 @ 4.79 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.037' @ 17.78 (0 / 0) | 0.991' @ 7.76 (2 / 0.2) |
+| ss_wcs_wcs_+85C_1.14V | -1.181 @ 4.79 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.036' @ 18.62 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
+| ss_wcs_wcs_+85C_1.26V | -1.196 @ 4.79 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.036' @ 18.62 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
+| sf_typ_typ_-40C_1.14V | -1.243 @ 5.01 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.036' @ 18.20 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
+| sf_typ_typ_-40C_1.26V | -1.260 @ 5.01 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.036' @ 18.62 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
+| sf_typ_typ_+85C_1.14V | -1.205 @ 5.01 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.034' @ 19.05 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
+| sf_typ_typ_+85C_1.26V | -1.225 @ 5.01 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.034' @ 19.05 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
+| fs_typ_typ_-40C_1.14V | -1.279 @ 5.13 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.029' @ 19.05 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
+| fs_typ_typ_-40C_1.26V | -1.304 @ 5.13 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.029' @ 19.05 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
+| fs_typ_typ_+85C_1.14V | -1.241 @ 5.01 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.002' @ 19.05 (0 / 0.025) | 1.000 @ 0.10 (0 / 0) |
+| fs_typ_typ_+85C_1.26V | -1.261 @ 5.01 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.008' @ 19.05 (0 / 0.025) | 1.000 @ 0.10 (0 / 0) |
+
+schematic view at tt, each point before / after:
+
+| L_VDD \ L_gnd (nH) | 0 | 0.025 | 0.05 | 0.1 | 0.2 |
+|---|---|---|---|---|---|
+| 0 | 1.000 @ 0.10 / 1.000 @ 0.10 | 1.000 @ 0.10 / 1.000 @ 0.10 | 1.000 @ 0.10 / 1.000 @ 0.10 | -0.465 @ 7.08 / 1.000 @ 0.10 | -1.252 @ 5.01 / 1.000 @ 0.10 |
+| 0.25 | 0.577' @ 4.90 / 1.000 @ 0.10 | 1.000 @ 0.10 / 1.000 @ 0.10 | 1.000 @ 0.10 / 1.000 @ 0.10 | 0.620 @ 3.72 / 1.000 @ 0.10 | -0.955 @ 3.47 / 1.000 @ 0.10 |
+| 0.5 | -0.369 @ 2.75 / 1.000 @ 0.10 | 0.152 @ 2.75 / 1.000 @ 0.10 | 1.000 @ 0.10 / 1.000 @ 0.10 | 1.000 @ 0.10 / 1.000 @ 0.10 | -0.716 @ 2.75 / 1.000 @ 0.10 |
+| 1 | -0.846 @ 1.91 / 1.000 @ 0.10 | -0.806 @ 1.91 / 1.000 @ 0.10 | -0.733 @ 1.91 / 1.000 @ 0.10 | 0.136 @ 1.95 / 1.000 @ 0.10 | 1.000 @ 0.10 / 1.000 @ 0.10 |
+| 1.5 | -0.922 @ 1.51 / 1.000 @ 0.10 | -0.908 @ 1.51 / 1.000 @ 0.10 | -0.890 @ 1.55 / 1.000 @ 0.10 | -0.822 @ 1.55 / 1.000 @ 0.10 | 1.000 @ 0.10 / 1.000 @ 0.10 |
+| 2 | -0.950 @ 1.29 / 1.000 @ 0.10 | -0.944 @ 1.29 / 1.000 @ 0.10 | -0.936 @ 1.29 / 1.000 @ 0.10 | -0.912 @ 1.32 / 1.000 @ 0.10 | -0.697 @ 1.35 / 1.000 @ 0.10 |
+
+schematic view at ff_bcs_bcs_-40C_1.26V, each point before / after:
+
+| L_VDD \ L_gnd (nH) | 0 | 0.025 | 0.05 | 0.1 | 0.2 |
+|---|---|---|---|---|---|
+| 0 | 1.000 @ 0.10 / 1.000 @ 0.10 | 1.000 @ 0.10 / 1.000 @ 0.10 | 1.000 @ 0.10 / 1.000 @ 0.10 | -0.496 @ 7.41 / 1.000 @ 0.10 | -1.429 @ 5.37 / 1.000 @ 0.10 |
+| 0.25 | 0.443' @ 5.13 / 1.000 @ 0.10 | 1.000 @ 0.10 / 1.000 @ 0.10 | 1.000 @ 0.10 / 1.000 @ 0.10 | 0.911 @ 3.98 / 1.000 @ 0.10 | -0.957 @ 3.63 / 1.000 @ 0.10 |
+| 0.5 | -0.411 @ 2.88 / 1.000 @ 0.10 | 0.098 @ 2.88 / 1.000 @ 0.10 | 1.000 @ 0.10 / 1.000 @ 0.10 | 1.000 @ 0.10 / 1.000 @ 0.10 | -0.751 @ 2.88 / 1.000 @ 0.10 |
+| 1 | -0.868 @ 2.00 / 1.000 @ 0.10 | -0.835 @ 2.00 / 1.000 @ 0.10 | -0.777 @ 2.00 / 1.000 @ 0.10 | -0.155 @ 2.00 / 1.000 @ 0.10 | 1.000 @ 0.10 / 1.000 @ 0.10 |
+| 1.5 | -0.935 @ 1.58 / 1.000 @ 0.10 | -0.925 @ 1.58 / 1.000 @ 0.10 | -0.910 @ 1.58 / 1.000 @ 0.10 | -0.855 @ 1.62 / 1.000 @ 0.10 | 1.000 @ 0.10 / 1.000 @ 0.10 |
+| 2 | -0.960 @ 1.32 / 1.000 @ 0.10 | -0.954 @ 1.32 / 1.000 @ 0.10 | -0.948 @ 1.35 / 1.000 @ 0.10 | -0.928 @ 1.35 / 1.000 @ 0.10 | -0.773 @ 1.41 / 1.000 @ 0.10 |
+
+post-layout view at tt, each point before / after:
+
+| L_VDD \ L_gnd (nH) | 0 | 0.025 | 0.05 | 0.1 | 0.2 |
+|---|---|---|---|---|---|
+| 0 | -1.033' @ 19.05 / 1.000 @ 0.10 | -1.026' @ 19.05 / 1.000 @ 0.10 | -0.952' @ 18.62 / 1.000 @ 0.10 | 0.935' @ 17.78 / 1.000 @ 0.10 | 1.000 @ 0.10 / 1.000 @ 0.10 |
+| 0.25 | 0.987 @ 11.75 / 1.000 @ 0.10 | 0.992 @ 11.75 / 1.000 @ 0.10 | 0.999 @ 12.02 / 1.000 @ 0.10 | 1.000 @ 0.10 / 1.000 @ 0.10 | 1.000 @ 0.10 / 1.000 @ 0.10 |
+| 0.5 | 0.937 @ 11.22 / 1.000 @ 0.10 | 0.941 @ 11.22 / 1.000 @ 0.10 | 0.947 @ 10.96 / 1.000 @ 0.10 | 0.961 @ 10.96 / 1.000 @ 0.10 | 0.998' @ 10.00 / 1.000 @ 0.10 |
+| 1 | 0.875 @ 10.23 / 1.000 @ 0.10 | 0.879 @ 10.23 / 1.000 @ 0.10 | 0.885 @ 10.23 / 1.000 @ 0.10 | 0.897 @ 10.23 / 1.000 @ 0.10 | 0.922 @ 10.00 / 1.000 @ 0.10 |
+| 1.5 | 0.848 @ 9.77 / 1.000 @ 0.10 | 0.852 @ 9.77 / 1.000 @ 0.10 | 0.855 @ 9.77 / 1.000 @ 0.10 | 0.863 @ 9.77 / 1.000 @ 0.10 | 0.882 @ 9.55 / 1.000 @ 0.10 |
+| 2 | -0.745 @ 1.15 / 1.000 @ 0.10 | -0.299 @ 1.15 / 1.000 @ 0.10 | 0.840 @ 9.55 / 1.000 @ 0.10 | 0.845 @ 9.55 / 1.000 @ 0.10 | 0.857 @ 9.55 / 1.000 @ 0.10 |
+
+post-layout view at ss_wcs_wcs_-40C_1.14V, each point before / after:
+
+| L_VDD \ L_gnd (nH) | 0 | 0.025 | 0.05 | 0.1 | 0.2 |
+|---|---|---|---|---|---|
+| 0 | -1.037' @ 17.78 / 1.000 @ 0.10 | -1.033' @ 18.62 / 1.000 @ 0.10 | -1.003' @ 18.20 / 1.000 @ 0.10 | 0.606' @ 17.38 / 1.000 @ 0.10 | 1.000 @ 0.10 / 1.000 @ 0.10 |
+| 0.25 | 0.965' @ 11.75 / 1.000 @ 0.10 | 0.971 @ 12.59 / 1.000 @ 0.10 | 0.976 @ 12.88 / 1.000 @ 0.10 | 0.994 @ 12.88 / 1.000 @ 0.10 | 1.000 @ 0.10 / 1.000 @ 0.10 |
+| 0.5 | 0.907 @ 11.48 / 1.000 @ 0.10 | 0.912 @ 11.48 / 1.000 @ 0.10 | 0.920 @ 11.48 / 1.000 @ 0.10 | 0.937 @ 11.22 / 1.000 @ 0.10 | 0.982' @ 9.33 / 1.000 @ 0.10 |
+| 1 | 0.835 @ 10.47 / 1.000 @ 0.10 | 0.842 @ 10.47 / 1.000 @ 0.10 | 0.850 @ 10.47 / 1.000 @ 0.10 | 0.865 @ 10.23 / 1.000 @ 0.10 | 0.897' @ 9.55 / 1.000 @ 0.10 |
+| 1.5 | 0.803 @ 10.00 / 1.000 @ 0.10 | 0.809 @ 10.00 / 1.000 @ 0.10 | 0.815 @ 10.00 / 1.000 @ 0.10 | 0.829 @ 9.77 / 1.000 @ 0.10 | 0.851 @ 9.77 / 0.999' @ 7.76 |
+| 2 | -0.785 @ 1.15 / 1.000 @ 0.10 | -0.530 @ 1.15 / 1.000 @ 0.10 | 0.801 @ 9.77 / 1.000 @ 0.10 | 0.809 @ 9.55 / 1.000 @ 0.10 | 0.822 @ 9.55 / 0.997' @ 7.76 |
+
+schematic view: spec rows before / after (margin to the limit in brackets), ideal supply and ground and at the nominal point (vdd1nH_gnd0.05nH):
+
+| corner | environment | gain (>= 12 dB) | s11 (< -10 dB) | nf (<= 2.5 dB) | s12 (< -30 dB) |
+|---|---|---|---|---|---|
+| tt | ideal | 14.61 (+2.61) / 14.58 (+2.58) | -14.57 (+4.57) / -14.73 (+4.73) | 1.98 (+0.52) / 1.98 (+0.52) | -34.79 (+4.79) / -34.78 (+4.78) |
+| ff | ideal | 14.42 (+2.42) / 14.40 (+2.40) | -14.86 (+4.86) / -15.02 (+5.02) | 1.96 (+0.54) / 1.97 (+0.53) | -35.58 (+5.58) / -35.57 (+5.57) |
+| ss | ideal | 14.82 (+2.82) / 14.79 (+2.79) | -14.09 (+4.09) / -14.24 (+4.24) | 1.97 (+0.53) / 1.98 (+0.52) | -33.50 (+3.50) / -33.50 (+3.50) |
+| tt | nominal | 14.13 (+2.13) / 13.38 (+1.38) | -17.93 (+7.93) / -19.50 (+9.50) | 2.02 (+0.48) / 2.02 (+0.48) | -34.39 (+4.39) / -42.37 (+12.37) |
+| ff | nominal | 13.54 (+1.54) / 13.23 (+1.23) | -18.00 (+8.00) / -19.37 (+9.37) | 2.01 (+0.49) / 2.01 (+0.49) | -34.79 (+4.79) / -42.09 (+12.09) |
+| ss | nominal | 14.54 (+2.54) / 13.55 (+1.55) | -17.44 (+7.44) / -20.15 (+10.15) | 2.01 (+0.49) / 2.02 (+0.48) | -33.53 (+3.53) / -42.03 (+12.03) |
+
+post-layout view: spec rows before / after (margin to the limit in brackets), ideal supply and ground and at the nominal point (vdd1nH_gnd0.05nH):
+
+| corner | environment | gain (>= 12 dB) | s11 (< -10 dB) | nf (<= 2.5 dB) | s12 (< -30 dB) |
+|---|---|---|---|---|---|
+| tt | ideal | 13.21 (+1.21) / 14.37 (+2.37) | -18.05 (+8.05) / -10.65 (+0.65) | 2.18 (+0.32) / 2.16 (+0.34) | -35.17 (+5.17) / -34.82 (+4.82) |
+| ff | ideal | 13.09 (+1.09) / 14.26 (+2.26) | -19.14 (+9.14) / -10.31 (+0.31) | 2.18 (+0.32) / 2.16 (+0.34) | -35.64 (+5.64) / -35.11 (+5.11) |
+| ss | ideal | 13.55 (+1.55) / 14.71 (+2.71) | -16.48 (+6.48) / -10.86 (+0.86) | 2.18 (+0.32) / 2.15 (+0.35) | -34.04 (+4.04) / -33.77 (+3.77) |
+| tt | nominal | 11.14 (-0.86) / 13.06 (+1.06) | -17.25 (+7.25) / -15.39 (+5.39) | 2.14 (+0.36) / 2.23 (+0.27) | -31.03 (+1.03) / -44.68 (+14.68) |
+| ff | nominal | 11.13 (-0.87) / 13.03 (+1.03) | -16.40 (+6.40) / -14.41 (+4.41) | 2.13 (+0.37) / 2.22 (+0.28) | -30.89 (+0.89) / -45.62 (+15.62) |
+| ss | nominal | 11.32 (-0.68) / 13.28 (+1.28) | -18.32 (+8.32) / -16.62 (+6.62) | 2.13 (+0.37) / 2.23 (+0.27) | -31.36 (+1.36) / -41.88 (+11.88) |
+
+![mu and mu' against frequency at the ends of the ranges, before and after](figures/environment_mu_f.png)
+
+Area (active, excluding spirals): 0.0716 mm² before, 0.0739 mm² after (limit < 0.15 mm2).
 
