@@ -169,15 +169,28 @@ def sp(sz: dict, workdir, corner="tt", f_hz=(BAND_HZ[0], BAND_HZ[1]), n=21, vdd=
     return res
 
 
-def in_band(res: dict) -> dict:
-    """Worst-in-band figures from an sp() result."""
-    f, s = res["f_hz"], res["s"]
+def band_mask(f_hz) -> np.ndarray:
+    """The points of a sweep inside the band (an error if there are none)."""
+    f = np.asarray(f_hz, float)
     m = (f >= BAND_HZ[0] - 1) & (f <= BAND_HZ[1] + 1)
     if not m.any():
-        raise SimulationError("sp result holds no point in band")
+        raise SimulationError("no point of the band in the sweep")
+    return m
+
+
+def band_s_rows(f_hz, s) -> dict:
+    """Worst-in-band S-parameter figures (dB): greatest |S11|, |S12|,
+    |S22|, least |S21|."""
+    m = band_mask(f_hz)
     db = lambda x: 20 * np.log10(np.abs(x[m]))
-    out = {"s11": float(db(s[:, 0, 0]).max()), "gain": float(db(s[:, 1, 0]).min()),
-           "s12": float(db(s[:, 0, 1]).max()), "s22": float(db(s[:, 1, 1]).max()),
+    return {"s11": float(db(s[:, 0, 0]).max()), "gain": float(db(s[:, 1, 0]).min()),
+            "s12": float(db(s[:, 0, 1]).max()), "s22": float(db(s[:, 1, 1]).max())}
+
+
+def in_band(res: dict) -> dict:
+    """Worst-in-band figures from an sp() result."""
+    m = band_mask(res["f_hz"])
+    out = {**band_s_rows(res["f_hz"], res["s"]),
            "nf": float(res["nf_db"][m].max()), "nfmin": float(res["nfmin_db"][m].max()),
            "supply_current": (res["op"]["ivdd"] + res["op"]["iref"]) * 1e3}
     for k, val in out.items():

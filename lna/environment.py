@@ -209,15 +209,9 @@ def point_figures(f_hz, s: np.ndarray) -> dict:
 
 
 def band_figures(f_hz, s: np.ndarray) -> dict:
-    """The spec's S-parameter rows in band from an embedded two-port: least
-    |S21|, greatest |S11|, |S12|, |S22| (dB) over the band's points."""
-    f_hz = np.asarray(f_hz, float)
-    m = (f_hz >= bench.BAND_HZ[0] - 1) & (f_hz <= bench.BAND_HZ[1] + 1)
-    if not m.any():
-        raise SimulationError("no point of the band in the embedded sweep")
-    db = lambda i, j: twoport.db20(s[m, i, j])
-    out = {"gain": float(db(1, 0).min()), "s11": float(db(0, 0).max()), "s12": float(db(0, 1).max()),
-           "s22": float(db(1, 1).max())}
+    """The spec's S-parameter rows in band from an embedded two-port
+    (lna/bench.py band_s_rows: least |S21|, greatest |S11|, |S12|, |S22|)."""
+    out = bench.band_s_rows(f_hz, s)
     if not all(math.isfinite(v) for v in out.values()):
         raise SimulationError("an in-band S-parameter of the embedding is not a number")
     return out

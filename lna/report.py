@@ -50,7 +50,7 @@ def first_cut_md(r: dict, spec: dict) -> str:
     a(f"| C_in, C_b, C_dec (cmim) | DC block / mirror gate / cascode gate (VDD), local | {sz['cin']['c_ff']/1e3:.1f}, {sz['cb']['c_ff']/1e3:.1f}, {sz['cdec']['c_ff']/1e3:.1f} pF |")
     if "cdmp" in sz:
         a(f"| C_dmp + R_dmp (cmim, rppd) | damped supply decoupling: R ≈ √(L/C) of the bondwire and ground loop | "
-          f"{sz['cdmp']['c_ff']/1e3:.0f} pF + {sz['rdmp']['r_ohm']:.1f} Ω |")
+          f"{sz['cdmp']['n']} × {sz['cdmp']['c_ff']/1e3:.2f} pF + {sz['rdmp']['r_ohm']:.1f} Ω |")
     a(f"| R_B (rppd) | bias feed ≫ gate impedance | {sz['rb']['r_ohm']/1e3:.0f} kΩ |\n")
     a("## 3. Spirals (kit `inductor2` geometry; model from the PCell's drawn path, orla/spiral.py; at 5.25 GHz, one end grounded)\n")
     a("| spiral | w / s / d [µm] | turns | d_out [µm] | L DC [nH] | L 5.25 GHz [nH] | R DC [Ω] | R 5.25 GHz [Ω] | Q series | Q | SRF [GHz] |\n"
