@@ -39,6 +39,11 @@ def coupling_lines(sz: dict) -> list[str]:
             for (a, b), c in sorted(coupling_of(sz).items())]
 
 
+# M1's gate node in the harness (the block's g1 inside XDUT): an extracted
+# view's op starts there at the design's V_GS (harness)
+NODESET_NODE = "xdut.g1"
+
+
 def harness(sz: dict, workdir, corner: str = "tt", vdd: float | None = None, temp_c: float | None = None,
             ports: bool = True, sch=None, mc: bool = False, netlist=None, parasitics: bool = True,
             env: dict | None = None, supply_ac: bool = False) -> str:
@@ -55,7 +60,13 @@ def harness(sz: dict, workdir, corner: str = "tt", vdd: float | None = None, tem
     inductance to the ground the ports and sources are referred to (node
     0), the bias pad's capacitance; None: ideal supply and ground.
     supply_ac: the supply source carries an AC magnitude (0; an analysis
-    alters it) for AC analyses that excite VDD."""
+    alters it) for AC analyses that excite VDD.  An extracted view's op
+    starts with M1's gate node at the design's V_GS (NODESET_NODE): the
+    gate reaches its bias only through R_bias, an rppd (r3_cmc model) whose
+    pinched-off state at volts far outside the rails is a second solution
+    of the DC equations, one Newton's method can fall into on a large
+    unreduced netlist; the op found is checked for being physical as
+    always (lna/bench.py op_check)."""
     from pathlib import Path
     from orla import conditions, ngspice
     from lna import schematic
@@ -79,6 +90,8 @@ def harness(sz: dict, workdir, corner: str = "tt", vdd: float | None = None, tem
          f"VDD {'vdd' if env is None else 'vdd_src'} 0 dc {vdd}{' ac 0' if supply_ac else ''}\n",
          f"VREF vref 0 dc {vdd}\n",
          f"IREF vref ibias dc {sz['ibias_ua']}u\n"]
+    if netlist is not None:
+        p.append(f".nodeset v({NODESET_NODE})={sz['m1']['vgs_v']:.4f}\n")
     if env is not None:
         p += environment_lines(env)
     if ports:

@@ -161,18 +161,17 @@ def size(rows, fit, spec, w1_override_um: float | None = None, id1_override_ma: 
     # VDD floated there and mu fell to -1.4 (lna/environment.md, before).
     #  * C_dmp in series with R_dmp damps the loop over the whole range:
     #    L_loop = 0.025-2.2 nH against C_dmp = 20 pF has sqrt(L/C) =
-    #    1.1-10.5 ohm; R_dmp = 3 ohm, near their geometric mean, keeps the
-    #    loop's Q between 0.4 and 3.5 (a scan of 10-30 pF x 2-10 ohm on the
+    #    1.1-10.5 ohm (geometric mean 3.4 ohm); R_dmp = 4.5 ohm holds the
+    #    loop's Q = sqrt(L/C)/R between 0.24 and 2.3 (a scan of 10-30 pF x 2-10 ohm on the
     #    schematic view, 21 conditions x 30 points: 10 pF leaves mu < 0 at
-    #    0.2 nH of ground; 20 pF with 3-4 ohm and 25-30 pF with 2-4 ohm are
-    #    stable at every point; 10 ohm is stable only from 30 pF up).  On
-    #    the extracted view with wiring inductance 3 ohm leaves mu' at 0.991
-    #    near 7.8 GHz (ss, -40 C, 1-2 nH supply with 0.2 nH of ground; 5 of
-    #    630 points, UNMET figure:lna:stability_in_chip_environment); with
-    #    R_dmp changed in that extracted netlist, 2 ohm gives 0.970 there
-    #    and 4.5 or 6 ohm every point of that condition stable (4.5 ohm is
-    #    stable at every point of the schematic view too); its layout's
-    #    sign-off did not complete (see UNMET);
+    #    0.2 nH of ground; 20 pF with 3-4.5 ohm and 25-30 pF with 2-4 ohm
+    #    are stable at every point; 10 ohm is stable only from 30 pF up).
+    #    R_dmp = 4.5 ohm, not 3: on the extracted view with wiring
+    #    inductance 3 ohm left mu' at 0.991 near 7.8 GHz (ss, -40 C, 1-2 nH
+    #    of supply with 0.2 nH of ground; 5 of 630 points), where the loop
+    #    through the drawn wiring is lower in Q with more R: with R_dmp
+    #    changed in that extracted netlist, 2 ohm gave 0.970 there and
+    #    4.5 or 6 ohm every point of that condition stable;
     #  * C_dec, 1 pF undamped beside M2, is the cascode gate's own
     #    high-frequency ground (M2's gate is VDD): its loop resonance stays
     #    above the band (11 GHz with 0.2 nH, lower Q where R_dmp's branch
@@ -182,7 +181,7 @@ def size(rows, fit, spec, w1_override_um: float | None = None, id1_override_ma: 
     s["cdec"] = mim(1000.0)                                       # 1 pF: cascode gate, local
     n_dmp = 3                                                     # the kit's MIM.g: <= 5625 um2 per MIM
     s["cdmp"] = {**mim(20000.0 / n_dmp), "n": n_dmp, "c_total_ff": 20000.0}   # 20 pF, damped
-    rdmp_ohm, rdmp_l_um = 3.0, 0.5                                # rppd at its least length
+    rdmp_ohm, rdmp_l_um = 4.5, 0.5                                # rppd at its least length
     rdmp_w_um = round((70.0 + 260.0 * rdmp_l_um) / rdmp_ohm, 2)   # R = 70/w + 260 l/w (kit symbol)
     s["rdmp"] = {"r_ohm": rdmp_ohm, "w_um": rdmp_w_um, "l_um": rdmp_l_um}
     rb_ohm = 10e3                                                 # >> |Z| at the gate: little noise
