@@ -15,7 +15,7 @@ Brief's corner names: tt = MOS tt, cap typ, res typ at 27 °C, 1.2 V; ff = MOS f
 | row | pass rule | worst condition | MOS | cap | res | T [°C] | VDD [V] | value | margin | pass |
 |---|---|---|---|---|---|---|---|---|---|---|
 | step_error | within ±1 dB | ss_bcs_bcs_+85C_1.14V (setting 3) | ss | bcs | bcs | 85 | 1.14 | -1.19 | -0.19 | FAIL |
-| s11 | < -10 dB | ss_bcs_wcs_-40C_1.26V (setting 0) | ss | bcs | wcs | -40 | 1.26 | -12.69 | 2.69 | PASS |
+| s11 | < -10 dB | ss_bcs_wcs_-40C_1.26V (setting 0) | ss | bcs | wcs | -40 | 1.26 | -12.80 | 2.80 | PASS |
 
 ## Topology
 
@@ -36,12 +36,12 @@ Bodies at VSS. RBL (rhigh) ties the RF nodes to VSS so every RF node sits at 0 V
 
 | section | R0a/R0b (ohm) | R1 bridge (ohm) | R2 shunt res. (ohm) | bypass switch W (um) / ng | shunt switch W (um) / ng |
 |---|---|---|---|---|---|
-| 6 dB | 49.96 | 60.18 | 24.99 | 142 / 71 | 40 / 20 |
-| 12 dB | 49.96 | 186.45 | 7.88 | 142 / 71 | 120 / 60 |
+| 6 dB | 49.96 | 60.89 | 24.63 | 142 / 71 | 40 / 20 |
+| 12 dB | 49.96 | 189.33 | 7.69 | 142 / 71 | 120 / 60 |
 
 Switches sg13_lv_nmos, L = 0.13 um; gate resistors 10.0 kohm (rhigh), bleed 20.0 kohm (rhigh).
 
-R1 is trimmed so the chain's band-mean step at tt is 6 / 12 dB (R2 follows R1 R2 = Z0^2), with the schematic view carrying the layout estimate the trim used: vss_sh6 = 8.30 ohm, vss_sh12 = 4.30 ohm in series with the shunt switches' sources (`atten/layout_parasitics.json`, fitted to the extracted block and checked by `rx.flow`; see `rx/datasheet.md`).  Every figure below carries it.
+R1 is trimmed so the chain's band-mean step at tt is 6 / 12 dB (R2 follows R1 R2 = Z0^2), with the schematic view carrying the layout estimate the trim used: vss_sh6 = 9.33 ohm, vss_sh12 = 4.64 ohm in series with the shunt switches' sources (`atten/layout_parasitics.json`, fitted to the extracted block and checked by `rx.flow`; see `rx/datasheet.md`).  Every figure below carries it.
 
 ## Per setting (small-signal chain benches)
 
@@ -49,10 +49,10 @@ Steps at 5.25 GHz relative to setting 0 at the brief's corners; worst step error
 
 | setting | nominal dB | step tt | step ff | step ss | worst err (corners) | worst err (MC) | S11 max | S22 max | gain tt 5.15/5.25/5.35 | NF tt | NF ff | NF ss | IIP3 tt | IIP3 ff | IIP3 ss |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 0 | 0.00 | 0.00 | 0.00 | +0.00 | +0.00 | -12.7 | -7.7 | 13.60/13.74/13.73 | 1.99 | 1.98 | 1.99 | -1.4 (3.00) | -2.6 (3.01) | -2.3 (2.99) |
-| 1 | 6 | 6.01 | 5.81 | 6.19 | -0.60 | +0.14 | -12.9 | -12.8 | 7.68/7.73/7.64 | 2.34 | 2.34 | 2.32 | -0.6 (2.99) | -2.3 (3.01) | -1.4 (2.99) |
-| 2 | 12 | 11.99 | 11.80 | 12.14 | -0.69 | +0.14 | -12.9 | -20.5 | 1.64/1.74/1.71 | 3.50 | 3.57 | 3.42 | -0.9 (2.99) | -2.4 (3.01) | -1.8 (2.99) |
-| 3 | 18 | 18.03 | 17.68 | 18.31 | -1.19 | +0.26 | -13.0 | -21.1 | -4.33/-4.29/-4.39 | 6.41 | 6.47 | 6.32 | -0.5 (3.00) | -2.2 (3.01) | -1.3 (2.99) |
+| 0 | 0 | 0.00 | 0.00 | 0.00 | +0.00 | +0.00 | -12.8 | -7.7 | 13.57/13.71/13.71 | 2.00 | 1.99 | 2.00 | -1.3 (3.00) | -2.6 (3.01) | -2.2 (2.99) |
+| 1 | 6 | 6.00 | 5.80 | 6.19 | -0.61 | +0.14 | -13.0 | -12.7 | 7.66/7.71/7.62 | 2.35 | 2.35 | 2.33 | -0.5 (2.99) | -2.2 (3.01) | -1.4 (2.99) |
+| 2 | 12 | 12.01 | 11.80 | 12.17 | -0.69 | +0.16 | -13.0 | -20.4 | 1.60/1.71/1.67 | 3.51 | 3.58 | 3.43 | -0.8 (2.99) | -2.4 (3.01) | -1.7 (2.99) |
+| 3 | 18 | 18.04 | 17.67 | 18.33 | -1.19 | +0.27 | -13.1 | -20.9 | -4.37/-4.32/-4.42 | 6.43 | 6.48 | 6.35 | -0.5 (2.99) | -2.2 (3.00) | -1.2 (2.99) |
 
 ![chain S21, S11, NF per setting](figures/atten_chain_band.png)
 
@@ -62,12 +62,12 @@ Steps at 5.25 GHz relative to setting 0 at the brief's corners; worst step error
 
 | setting | chain NF simulated (max, dB) | chain NF cascaded (max, dB) | worst difference | attenuator NF simulated (max, dB) | Twiss (max, dB) | worst difference |
 |---|---|---|---|---|---|---|
-| 0 | 1.995 | 1.994 | 0.0004 | 0.863 | 0.848 | 0.0152 |
-| 1 | 2.343 | 2.341 | 0.0017 | 7.034 | 7.017 | 0.0164 |
-| 2 | 3.499 | 3.497 | 0.0023 | 13.130 | 13.123 | 0.0071 |
-| 3 | 6.413 | 6.408 | 0.0047 | 19.181 | 19.174 | 0.0071 |
+| 0 | 2.000 | 2.000 | 0.0004 | 0.864 | 0.849 | 0.0153 |
+| 1 | 2.349 | 2.347 | 0.0017 | 7.028 | 7.012 | 0.0162 |
+| 2 | 3.514 | 3.512 | 0.0023 | 13.144 | 13.137 | 0.0070 |
+| 3 | 6.435 | 6.430 | 0.0047 | 19.191 | 19.184 | 0.0071 |
 
-Noise cascade check: **PASS** (worst 0.0164 dB).
+Noise cascade check: **PASS** (worst 0.0162 dB).
 
 ## Specification (atten/spec.yaml)
 
@@ -75,8 +75,8 @@ Every row over every setting, condition and Monte Carlo sample (at tt and at eac
 
 | row | pass rule | worst | at | margin | result |
 |---|---|---|---|---|---|
-| step_error | within ±1 dB | -1.222 | mc1027@ss_bcs_bcs_+85C_1.14V, setting 3 | -0.222 | FAIL |
-| s11 | < -10 dB | -12.171 | mc1021@ss_bcs_wcs_-40C_1.26V, setting 0 | 2.171 | PASS |
+| step_error | within ±1 dB | -1.216 | mc1033@ss_bcs_bcs_+85C_1.14V, setting 3 | -0.216 | FAIL |
+| s11 | < -10 dB | -12.261 | mc1021@ss_bcs_wcs_-40C_1.26V, setting 0 | 2.261 | PASS |
 
 Overall: **FAIL**.
 
@@ -85,26 +85,26 @@ Monte Carlo (mismatch, tt, n = 100, seeds 1000...): yield and Cpk per row and se
 | row, setting | pass rule | mean | σ | worst | yield | Cpk |
 |---|---|---|---|---|---|---|
 | step_error, setting 0 | within ±1 dB | 0.000 | 0.000 | 0.000 | 100.0 % | – |
-| step_error, setting 1 | within ±1 dB | 0.045 | 0.095 | 0.136 | 100.0 % | 3.37 |
-| step_error, setting 2 | within ±1 dB | 0.029 | 0.062 | 0.137 | 100.0 % | 5.24 |
-| step_error, setting 3 | within ±1 dB | 0.144 | 0.067 | 0.260 | 100.0 % | 4.27 |
-| s11, setting 0 | < -10 dB | -14.342 | 0.171 | -13.901 | 100.0 % | 8.47 |
-| s11, setting 1 | < -10 dB | -14.515 | 0.158 | -14.078 | 100.0 % | 9.54 |
-| s11, setting 2 | < -10 dB | -14.492 | 0.170 | -14.040 | 100.0 % | 8.83 |
-| s11, setting 3 | < -10 dB | -14.547 | 0.157 | -14.110 | 100.0 % | 9.67 |
+| step_error, setting 1 | within ±1 dB | 0.041 | 0.095 | 0.138 | 100.0 % | 3.38 |
+| step_error, setting 2 | within ±1 dB | 0.048 | 0.057 | 0.159 | 100.0 % | 5.60 |
+| step_error, setting 3 | within ±1 dB | 0.158 | 0.055 | 0.275 | 100.0 % | 5.11 |
+| s11, setting 0 | < -10 dB | -14.490 | 0.178 | -14.034 | 100.0 % | 8.43 |
+| s11, setting 1 | < -10 dB | -14.681 | 0.165 | -14.233 | 100.0 % | 9.43 |
+| s11, setting 2 | < -10 dB | -14.649 | 0.177 | -14.185 | 100.0 % | 8.76 |
+| s11, setting 3 | < -10 dB | -14.716 | 0.164 | -14.268 | 100.0 % | 9.56 |
 
 Monte Carlo (mismatch) at each row's worst condition (same seeds), the rows worst there:
 
 | condition | worst for | n | row, setting | mean | σ | worst | yield | Cpk |
 |---|---|---|---|---|---|---|---|---|
 | ss_bcs_bcs_+85C_1.14V | step_error | 50 | step_error, setting 0 | 0.000 | 0.000 | 0.000 | 100.0 % | – |
-| ss_bcs_bcs_+85C_1.14V | step_error | 50 | step_error, setting 1 | -0.597 | 0.019 | -0.652 | 100.0 % | 6.97 |
-| ss_bcs_bcs_+85C_1.14V | step_error | 50 | step_error, setting 2 | -0.672 | 0.036 | -0.734 | 100.0 % | 3.03 |
-| ss_bcs_bcs_+85C_1.14V | step_error | 50 | step_error, setting 3 | -1.156 | 0.038 | -1.222 | 0.0 % | -1.37 |
-| ss_bcs_wcs_-40C_1.26V | s11 | 50 | s11, setting 0 | -12.664 | 0.211 | -12.171 | 100.0 % | 4.21 |
-| ss_bcs_wcs_-40C_1.26V | s11 | 50 | s11, setting 1 | -12.885 | 0.207 | -12.394 | 100.0 % | 4.65 |
-| ss_bcs_wcs_-40C_1.26V | s11 | 50 | s11, setting 2 | -12.913 | 0.217 | -12.408 | 100.0 % | 4.47 |
-| ss_bcs_wcs_-40C_1.26V | s11 | 50 | s11, setting 3 | -12.944 | 0.208 | -12.450 | 100.0 % | 4.71 |
+| ss_bcs_bcs_+85C_1.14V | step_error | 50 | step_error, setting 1 | -0.602 | 0.021 | -0.653 | 100.0 % | 6.46 |
+| ss_bcs_bcs_+85C_1.14V | step_error | 50 | step_error, setting 2 | -0.657 | 0.038 | -0.716 | 100.0 % | 2.97 |
+| ss_bcs_bcs_+85C_1.14V | step_error | 50 | step_error, setting 3 | -1.145 | 0.044 | -1.216 | 0.0 % | -1.10 |
+| ss_bcs_wcs_-40C_1.26V | s11 | 50 | s11, setting 0 | -12.766 | 0.216 | -12.261 | 100.0 % | 4.26 |
+| ss_bcs_wcs_-40C_1.26V | s11 | 50 | s11, setting 1 | -13.009 | 0.213 | -12.508 | 100.0 % | 4.71 |
+| ss_bcs_wcs_-40C_1.26V | s11 | 50 | s11, setting 2 | -13.027 | 0.222 | -12.506 | 100.0 % | 4.54 |
+| ss_bcs_wcs_-40C_1.26V | s11 | 50 | s11, setting 3 | -13.071 | 0.214 | -12.567 | 100.0 % | 4.78 |
 
 ## Co-simulation: register writes switching the chain
 
@@ -112,13 +112,13 @@ One ngspice transient (tt): the serial register `atten/rtl/atten_reg.v` (Verilat
 
 | window | code | load edge (ns) | window (ns) | gain co-sim (dB) | S21 sp (dB) | diff | step co-sim | step sp | step diff | nominal | pass |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 0 | reset | 55.0-63.0 | 13.747 | 13.737 | +0.010 | 0.000 | 0.000 | +0.000 | 0 | yes |
-| 1 | 1 | 65.0 | 105.0-113.0 | 7.738 | 7.732 | +0.006 | 6.009 | 6.005 | +0.003 | 6 | yes |
-| 2 | 2 | 115.0 | 155.0-163.0 | 1.753 | 1.745 | +0.008 | 11.994 | 11.992 | +0.002 | 12 | yes |
-| 3 | 3 | 165.0 | 205.0-213.0 | -4.285 | -4.290 | +0.005 | 18.032 | 18.027 | +0.005 | 18 | yes |
-| 4 | 0 | 215.0 | 230.0-238.0 | 13.746 | 13.737 | +0.009 | 0.001 | 0.000 | +0.001 | 0 | yes |
+| 0 | 0 | reset | 55.0-63.0 | 13.725 | 13.714 | +0.010 | 0.000 | 0.000 | +0.000 | 0 | yes |
+| 1 | 1 | 65.0 | 105.0-113.0 | 7.719 | 7.712 | +0.007 | 6.006 | 6.002 | +0.003 | 6 | yes |
+| 2 | 2 | 115.0 | 155.0-163.0 | 1.715 | 1.707 | +0.008 | 12.009 | 12.007 | +0.002 | 12 | yes |
+| 3 | 3 | 165.0 | 205.0-213.0 | -4.319 | -4.324 | +0.005 | 18.043 | 18.038 | +0.005 | 18 | yes |
+| 4 | 0 | 215.0 | 230.0-238.0 | 13.723 | 13.714 | +0.009 | 0.001 | 0.000 | +0.001 | 0 | yes |
 
-Co-simulation result: **PASS**; largest |gain diff| 0.010 dB, largest |half-window gain difference| (settling) 0.0014 dB; transient 240 ns simulated in 53 s.
+Co-simulation result: **PASS**; largest |gain diff| 0.010 dB, largest |half-window gain difference| (settling) 0.0014 dB; transient 240 ns simulated in 21 s.
 
 ![co-simulation trace](figures/atten_cosim_trace.png)
 
@@ -133,6 +133,6 @@ Co-simulation result: **PASS**; largest |gain diff| 0.010 dB, largest |half-wind
 | DRC, density/fill (finished tile only, not applicable) | 8 hits |
 | LVS vs xschem LVS netlist | match |
 | switch ng/W/L in the GDS | as sized |
-| area (bounding box of devices and rings) | 0.00515 mm² (93.8 × 54.9 µm) |
+| area (bounding box of devices and rings) | 0.00521 mm² (94.8 × 54.9 µm) |
 
 The register's layout, the whole receive input (LNA + attenuator + register) as one block with its DRC/LVS, and the post-layout step and S11 checks at tt/ff/ss (each setting written serially into the extracted register) are in `rx/datasheet.md`.

@@ -20,7 +20,7 @@ Test conditions: 50 Ω ports; NF referred to T0 = 290 K; IIP3 from two tones at 
 
 Band 5.15–5.35 GHz.  Supply 1.2 V ± 5 % (1.14, 1.20, 1.26 V).  Temperatures -40, 27, 85 °C.  Process corners: MOS tt, ff, ss, sf, fs × MIM capacitor typ, bcs, wcs × rppd resistor typ, bcs, wcs, crossed (full): The MOS front end, the MIM dielectric and the rppd poly are separate process modules with separate monitors: a wafer can be ff in its transistors and res_wcs in its poly.  No measured correlation between them is available for this kit, so the crossed extremes are part of the space.  Measured on the LNA's schematic view (2026-12-17): a crossed combination is the worst of the whole space for S11 (ss_bcs_wcs, 2.0 dB less margin than the worst of the tied corners), gain and NF (ss_bcs_bcs), S12, IIP3 and |delta|.  An argument that removes a combination must be measured and written here.  The whole space: 405 conditions; the main job ran 405.
 
-CI runs 11 of them (the brief's corners and each row's worst condition of the main job): tt, ff, ss, ss_bcs_wcs_-40C_1.26V, tt_wcs_bcs_+85C_1.14V, ss_wcs_bcs_+85C_1.14V, ss_bcs_wcs_-40C_1.14V, ff_typ_bcs_+85C_1.26V, ff_bcs_wcs_+85C_1.14V, ss_typ_wcs_-40C_1.14V, ss_typ_wcs_-40C_1.26V.
+CI runs 12 of them (the brief's corners and each row's worst condition of the main job): tt, ff, ss, ss_bcs_wcs_-40C_1.26V, tt_wcs_bcs_+85C_1.14V, ss_wcs_bcs_+85C_1.14V, ss_bcs_wcs_-40C_1.14V, ff_bcs_wcs_-40C_1.26V, ff_typ_bcs_+85C_1.26V, ff_bcs_wcs_+85C_1.14V, ss_typ_wcs_-40C_1.14V, ss_typ_wcs_-40C_1.26V.
 
 Brief's corner names: tt = MOS tt, cap typ, res typ at 27 °C, 1.2 V; ff = MOS ff, cap bcs, res bcs at 27 °C, 1.2 V; ss = MOS ss, cap wcs, res wcs at 27 °C, 1.2 V.  Source: `orla/conditions.yaml`.
 
@@ -51,7 +51,7 @@ Brief's corner names: tt = MOS tt, cap typ, res typ at 27 °C, 1.2 V; ff = MOS f
 | s12 | dB | -30 | < -30 dB | -34.78 | -35.57 | -33.50 | -31.81 | -31.81 (ss_bcs_wcs_-40C_1.14V) | 1.81 | PASS |
 | iip3 | dBm | -10 | >= -10 dBm | -0.47 | -1.93 | -1.43 | -3.44 | -3.44 (ff_bcs_wcs_-40C_1.26V) | 6.56 | PASS |
 | supply_current | mA | 5 | <= 5 mA | 4.23 | 4.44 | 4.06 | 4.67 | 4.67 (ff_typ_bcs_+85C_1.26V) | 0.33 | PASS |
-| area | mm2 | 0.15 | < 0.15 mm2 | 0.0739 | 0.0739 | 0.0739 | 0.0739 | 0.0739 (tt) | 0.0761 | PASS |
+| area | mm2 | 0.15 | < 0.15 mm2 | 0.0707 | 0.0707 | 0.0707 | 0.0707 | 0.0707 (tt) | 0.0793 | PASS |
 | rollett_k_min |  | – | > 1 | 4.87 | 5.40 | 3.99 | 3.19 | 3.19 (ss_bcs_wcs_-40C_1.26V) | 2.19 | PASS |
 | delta_max |  | – | < 1 | 0.99 | 0.99 | 0.99 | 0.99 | 0.99 (ff_bcs_wcs_+85C_1.14V) | 0.00627 | PASS |
 | vds_margin | V | – | >= 0.05 V | 0.38 | 0.39 | 0.34 | 0.27 | 0.27 (ss_typ_wcs_-40C_1.14V) | 0.22 | PASS |
@@ -118,9 +118,9 @@ Touchstone files (0.1–20 GHz, schematic): `lna/s2p/lna_tt.s2p`, `lna_ff.s2p`, 
 
 | bench | seconds |
 |---|---|
-| conditions | 1591.6 |
-| p1db | 20.4 |
-| monte_carlo | 599.8 |
+| conditions | 1128.0 |
+| p1db | 19.8 |
+| monte_carlo | 504.3 |
 
 ## Layout and sign-off
 
@@ -134,10 +134,10 @@ Touchstone files (0.1–20 GHz, schematic): `lna/s2p/lna_tt.s2p`, `lna_ff.s2p`, 
 | LVS vs xschem LVS netlist | match |
 | LVS of the block placed by position in its port order (RFIN RFOUT VDD VSS IBIAS) | match |
 | M1 guard ring | closed p+ ring on VSS |
-| active area excluding spirals | 0.0739 mm² (layout: bounding box of all devices except the spirals (guard rings included); device footprints alone 0.0173 mm²) |
-| extraction | kpex 2.5D RC: 12631 R, 27777 C (MIM plates included); spiral models attached at the spiral terminals (lna/postlayout.py) |
+| active area excluding spirals | 0.0707 mm² (layout: bounding box of all devices except the spirals (guard rings included); device footprints alone 0.0172 mm²) |
+| extraction | kpex 2.5D RC: 12282 R, 27553 C (MIM plates included); spiral models attached at the spiral terminals (lna/postlayout.py) |
 
-Largest extracted capacitances between nets (fF): VSS-n_2 20072.5, RFIN-nlg 2003.6, VDD-VSS 1124.0, IBIAS-VSS 1032.8, VSS-VSS 248.0, RFOUT-nd 236.3, VSS-nd 30.7, RFIN-VSS 29.9, nc-nd 28.7, VSS-g1 24.8, VSS-nc 21.6, VSS-ns 19.7
+Largest extracted capacitances between nets (fF): VSS-n_2 20061.0, RFIN-nlg 2003.6, VDD-VSS 1117.6, IBIAS-VSS 1032.8, VSS-VSS 248.0, RFOUT-nd 236.3, VSS-nd 30.7, RFIN-VSS 29.9, nc-nd 28.7, VSS-g1 24.8, VSS-nc 21.6, VSS-ns 19.7
 
 How the extracted view is built: kpex writes every transistor finger as its own one-finger device; the kit model is not additive over fingers (outer fringe cfrw/ng, end-strip diffusion on every ng = 1 device), so each of the 220 fingers is written as 1/ng of its drawn device at its own extracted terminals (lna/postlayout.py).
 
@@ -146,8 +146,8 @@ The schematic view carries the layout's wiring capacitance as an estimate (test-
 | net pair | estimate (fF) | this extraction (fF) |
 |---|---|---|
 | RFIN-VSS | 29.87 | 29.87 |
-| RFOUT-VDD | 3.62 | 3.62 |
-| RFOUT-VSS | 9.19 | 9.26 |
+| RFOUT-VDD | 3.62 | 3.12 |
+| RFOUT-VSS | 9.19 | 9.59 |
 | VDD-nc | 8.28 | 8.28 |
 | VDD-nd | 15.20 | 15.20 |
 | VSS-g1 | 24.82 | 24.82 |
@@ -165,37 +165,37 @@ Schematic (with the estimate) vs post-layout (worst in band):
 | corner | view | s11 | gain | nf | s12 | s22 | iip3 | supply_current | rollett_k_min |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | schematic | -14.73 | 14.58 | 1.98 | -34.78 | -18.32 | -0.47 | 4.23 | 4.87 |
-| tt | post-layout | -15.10 | 13.88 | 2.14 | -34.75 | -17.09 | -0.85 | 4.22 | 5.27 |
+| tt | post-layout | -15.09 | 13.88 | 2.14 | -34.75 | -17.07 | -0.85 | 4.22 | 5.27 |
 | ff | schematic | -15.02 | 14.40 | 1.97 | -35.57 | -11.50 | -1.93 | 4.44 | 5.40 |
-| ff | post-layout | -14.81 | 13.75 | 2.13 | -35.43 | -16.03 | -1.55 | 4.42 | 5.74 |
+| ff | post-layout | -14.80 | 13.75 | 2.13 | -35.42 | -16.02 | -1.56 | 4.42 | 5.73 |
 | ss | schematic | -14.24 | 14.79 | 1.98 | -33.50 | -13.99 | -1.43 | 4.06 | 3.99 |
-| ss | post-layout | -14.53 | 14.24 | 2.13 | -33.46 | -18.47 | -2.02 | 4.05 | 4.40 |
+| ss | post-layout | -14.53 | 14.24 | 2.13 | -33.46 | -18.45 | -2.02 | 4.05 | 4.40 |
 
 ### Faster extraction: R-only + C-only merged, against full RC
 
 kpex's RC mode distributes every net's capacitance over its resistor network's nodes (Python, single-threaded: the slow part).  Its R-only and C-only runs, merged with each net's capacitance lumped at the node carrying the net's name (`orla/pex.py`), are an order of magnitude faster and serve the rest of rx_in (0.013 dB from RC on the attenuator).  On this block they are compared every main-job run at tt and at the slow extreme:
 
-merged view vs full RC (kpex runs, s: RC 114, R 36, CC 34): DISAGREE
+merged view vs full RC (kpex runs, s: RC 108, R 33, CC 32): DISAGREE
 
 | condition | figure | merged | RC | difference | gate | pass |
 |---|---|---|---|---|---|---|
-| tt | s11 | -14.5 | -15.14 | 0.878 | <= 0.5 dB | NO |
-| tt | s21 | 14.2 | 13.86 | 0.347 | <= 0.1 dB | NO |
-| tt | s12 | -34.37 | -34.78 | 0.421 | <= 0.1 dB | NO |
-| tt | s22 | -17.59 | -16.96 | 4.04 | <= 0.5 dB | NO |
+| tt | s11 | -14.49 | -15.13 | 0.877 | <= 0.5 dB | NO |
+| tt | s21 | 14.2 | 13.85 | 0.347 | <= 0.1 dB | NO |
+| tt | s12 | -34.36 | -34.78 | 0.422 | <= 0.1 dB | NO |
+| tt | s22 | -17.57 | -16.94 | 4.05 | <= 0.5 dB | NO |
 | tt | nf | 2.059 | 2.139 | 0.0803 | <= 0.05 dB | NO |
-| tt | supply_current | 4.221 | 4.221 | -3.48e-07 | abs(a - b) <= max(1 %) | yes |
-| tt | vds_margin | 0.366 | 0.366 | 5.99e-08 | abs(a - b) <= max(0.005 V) | yes |
-| tt | rollett_k_min | 4.867 | 5.292 | -0.0804 | abs(a - b) <= max(2 %) | NO |
+| tt | supply_current | 4.22 | 4.22 | -3.56e-07 | abs(a - b) <= max(1 %) | yes |
+| tt | vds_margin | 0.366 | 0.366 | 6.15e-08 | abs(a - b) <= max(0.005 V) | yes |
+| tt | rollett_k_min | 4.862 | 5.288 | -0.0804 | abs(a - b) <= max(2 %) | NO |
 | tt | stability_mu | 1 | 1 | -2.86e-06 | abs(a - b) <= max(2 %) | yes |
-| ss_wcs_wcs_+85C_1.14V | s11 | -13.84 | -14.61 | 0.845 | <= 0.5 dB | NO |
+| ss_wcs_wcs_+85C_1.14V | s11 | -13.84 | -14.61 | 0.844 | <= 0.5 dB | NO |
 | ss_wcs_wcs_+85C_1.14V | s21 | 13.84 | 13.5 | 0.349 | <= 0.1 dB | NO |
-| ss_wcs_wcs_+85C_1.14V | s12 | -34.43 | -34.86 | 0.432 | <= 0.1 dB | NO |
-| ss_wcs_wcs_+85C_1.14V | s22 | -17.27 | -16.87 | 6.03 | <= 0.5 dB | NO |
+| ss_wcs_wcs_+85C_1.14V | s12 | -34.42 | -34.85 | 0.433 | <= 0.1 dB | NO |
+| ss_wcs_wcs_+85C_1.14V | s22 | -17.25 | -16.85 | 6.03 | <= 0.5 dB | NO |
 | ss_wcs_wcs_+85C_1.14V | nf | 2.431 | 2.521 | 0.09 | <= 0.05 dB | NO |
-| ss_wcs_wcs_+85C_1.14V | supply_current | 4.021 | 4.021 | -3.59e-07 | abs(a - b) <= max(1 %) | yes |
-| ss_wcs_wcs_+85C_1.14V | vds_margin | 0.2853 | 0.2853 | 6.21e-08 | abs(a - b) <= max(0.005 V) | yes |
-| ss_wcs_wcs_+85C_1.14V | rollett_k_min | 5.084 | 5.525 | -0.0798 | abs(a - b) <= max(2 %) | NO |
+| ss_wcs_wcs_+85C_1.14V | supply_current | 4.021 | 4.021 | -4.02e-07 | abs(a - b) <= max(1 %) | yes |
+| ss_wcs_wcs_+85C_1.14V | vds_margin | 0.2853 | 0.2853 | 6.83e-08 | abs(a - b) <= max(0.005 V) | yes |
+| ss_wcs_wcs_+85C_1.14V | rollett_k_min | 5.079 | 5.52 | -0.08 | abs(a - b) <= max(2 %) | NO |
 | ss_wcs_wcs_+85C_1.14V | stability_mu | 1 | 1 | -2.86e-06 | abs(a - b) <= max(2 %) | yes |
 
 The signed-off view is full RC: the merged view does not agree (series resistance of the MIM plates and leads and the distribution along the 72-finger drain wiring are lost by lumping).
@@ -205,31 +205,31 @@ The signed-off view is full RC: the merged view does not agree (series resistanc
 
 Every post-layout bench above runs on the extracted view reduced by TICER (`orla/reduce.py`, parameters from `orla/conditions.yaml` extraction.reduction): nodes whose time constant is at most tau are eliminated by the star-mesh transform (exact at DC, the capacitance between nets conserved).  The sign-off holds it against the unreduced view (stability sweep 0.1-44.7 GHz, past 40 GHz):
 
-reduced view (TICER tau = 0.1 ps, at most 5 resistors per eliminated node: 7601 -> 2598 nodes, 12631 -> 8508 R, 27777 -> 28867 C) vs unreduced: agree
+reduced view (TICER tau = 0.1 ps, at most 5 resistors per eliminated node: 7409 -> 2515 nodes, 12282 -> 8163 R, 27553 -> 28650 C) vs unreduced: agree
 
 | condition | figure | reduced | unreduced | difference | gate | pass |
 |---|---|---|---|---|---|---|
-| tt | s11 | -15.1 | -15.14 | 0.0453 | <= 0.5 dB | yes |
-| tt | s21 | 13.88 | 13.86 | 0.0317 | <= 0.1 dB | yes |
+| tt | s11 | -15.09 | -15.13 | 0.0453 | <= 0.5 dB | yes |
+| tt | s21 | 13.88 | 13.85 | 0.0317 | <= 0.1 dB | yes |
 | tt | s12 | -34.75 | -34.78 | 0.0316 | <= 0.1 dB | yes |
-| tt | s22 | -17.09 | -16.96 | 0.347 | <= 0.5 dB | yes |
-| tt | nf | 2.135 | 2.139 | 0.00362 | <= 0.05 dB | yes |
-| tt | supply_current | 4.221 | 4.221 | -4.52e-07 | abs(a - b) <= max(1 %) | yes |
-| tt | vds_margin | 0.366 | 0.366 | 7.44e-08 | abs(a - b) <= max(0.005 V) | yes |
-| tt | rollett_k_min | 5.27 | 5.292 | -0.00429 | abs(a - b) <= max(2 %) | yes |
+| tt | s22 | -17.07 | -16.94 | 0.347 | <= 0.5 dB | yes |
+| tt | nf | 2.136 | 2.139 | 0.00362 | <= 0.05 dB | yes |
+| tt | supply_current | 4.22 | 4.22 | -4.6e-07 | abs(a - b) <= max(1 %) | yes |
+| tt | vds_margin | 0.366 | 0.366 | 7.86e-08 | abs(a - b) <= max(0.005 V) | yes |
+| tt | rollett_k_min | 5.265 | 5.288 | -0.00423 | abs(a - b) <= max(2 %) | yes |
 | tt | stability_mu | 1 | 1 | -6.75e-07 | abs(a - b) <= max(2 %) | yes |
-| tt | iip3 | -0.8506 | -0.8287 | 0.022 | <= 0.1 dB | yes |
-| tt | worst abs. difference of S11/S21/S12/S22 in dB, 0.1-44.6684 GHz | | | 0.0281/0.0325/0.0341/0.0647 | reported | |
-| ss_wcs_wcs_+85C_1.14V | s11 | -14.58 | -14.61 | 0.0423 | <= 0.5 dB | yes |
-| ss_wcs_wcs_+85C_1.14V | s21 | 13.53 | 13.5 | 0.0321 | <= 0.1 dB | yes |
-| ss_wcs_wcs_+85C_1.14V | s12 | -34.83 | -34.86 | 0.0319 | <= 0.1 dB | yes |
-| ss_wcs_wcs_+85C_1.14V | s22 | -16.99 | -16.87 | 0.478 | <= 0.5 dB | yes |
-| ss_wcs_wcs_+85C_1.14V | nf | 2.517 | 2.521 | 0.0041 | <= 0.05 dB | yes |
-| ss_wcs_wcs_+85C_1.14V | supply_current | 4.021 | 4.021 | -4.92e-07 | abs(a - b) <= max(1 %) | yes |
-| ss_wcs_wcs_+85C_1.14V | vds_margin | 0.2853 | 0.2853 | 8.21e-08 | abs(a - b) <= max(0.005 V) | yes |
-| ss_wcs_wcs_+85C_1.14V | rollett_k_min | 5.511 | 5.525 | -0.0025 | abs(a - b) <= max(2 %) | yes |
+| tt | iip3 | -0.8501 | -0.8267 | 0.0234 | <= 0.1 dB | yes |
+| tt | worst abs. difference of S11/S21/S12/S22 in dB, 0.1-44.6684 GHz | | | 0.0281/0.0323/0.0344/0.0648 | reported | |
+| ss_wcs_wcs_+85C_1.14V | s11 | -14.57 | -14.61 | 0.0423 | <= 0.5 dB | yes |
+| ss_wcs_wcs_+85C_1.14V | s21 | 13.52 | 13.5 | 0.0321 | <= 0.1 dB | yes |
+| ss_wcs_wcs_+85C_1.14V | s12 | -34.82 | -34.85 | 0.032 | <= 0.1 dB | yes |
+| ss_wcs_wcs_+85C_1.14V | s22 | -16.97 | -16.85 | 0.479 | <= 0.5 dB | yes |
+| ss_wcs_wcs_+85C_1.14V | nf | 2.518 | 2.521 | 0.0041 | <= 0.05 dB | yes |
+| ss_wcs_wcs_+85C_1.14V | supply_current | 4.021 | 4.021 | -5.19e-07 | abs(a - b) <= max(1 %) | yes |
+| ss_wcs_wcs_+85C_1.14V | vds_margin | 0.2853 | 0.2853 | 8.74e-08 | abs(a - b) <= max(0.005 V) | yes |
+| ss_wcs_wcs_+85C_1.14V | rollett_k_min | 5.506 | 5.52 | -0.00251 | abs(a - b) <= max(2 %) | yes |
 | ss_wcs_wcs_+85C_1.14V | stability_mu | 1 | 1 | -6.75e-07 | abs(a - b) <= max(2 %) | yes |
-| ss_wcs_wcs_+85C_1.14V | worst abs. difference of S11/S21/S12/S22 in dB, 0.1-44.6684 GHz | | | 0.0239/0.0325/0.0341/0.0647 | reported | |
+| ss_wcs_wcs_+85C_1.14V | worst abs. difference of S11/S21/S12/S22 in dB, 0.1-44.6684 GHz | | | 0.0239/0.0325/0.0344/0.0648 | reported | |
 
 
 ### Full RC through orla/kpex_fast.py, against kpex's own entry point
@@ -238,26 +238,26 @@ kpex's RC mode distributes the capacitance three times per run and clips each ar
 
 | runner | kpex run, s (one thread) |
 |---|---|
-| fast (the signed-off view) | 114 |
-| kpex (reference) | 2025 |
+| fast (the signed-off view) | 108 |
+| kpex (reference) | 1909 |
 
 Netlists: the same, line for line, but for kpex's date line.
 
-Run: `python -m lna.signoff_flow --sizes build/lna/sizes.json --sch build/lna/xschem/lna.sch --out build/lna/signoff --compare-rc` at a7650e2+changes, 8 cores, 2026-12-18 (each kpex run single-threaded, beside the sign-off's other runs).
+Run: `python -m lna.signoff_flow --sizes build/lna/sizes.json --sch build/lna/xschem/lna.sch --out build/lna/signoff --compare-rc` at d98f26c, 8 cores, 2026-12-18 (each kpex run single-threaded, beside the sign-off's other runs).
 
 
 Post-layout specification check (the run's figures against the specification as it stands, by the sign-off's own gate).  IIP3 post-layout from two tones at -40 and -30 dBm (slope-checked): at -50 dBm the extracted netlist's IM3 sits on the transient's numerical floor.
 
 | row | unit | brief | pass rule | tt | ff | ss | worst | margin | pass |
 |---|---|---|---|---|---|---|---|---|---|
-| s11 | dB | -10 | < -10 dB | -15.10 | -14.81 | -14.53 | -14.53 (ss) | 4.53 | PASS |
+| s11 | dB | -10 | < -10 dB | -15.09 | -14.80 | -14.53 | -14.53 (ss) | 4.53 | PASS |
 | gain | dB | 12 | >= 12 dB | 13.88 | 13.75 | 14.24 | 13.75 (ff) | 1.75 | PASS |
 | nf | dB | 3.5 | <= 2.5 dB | 2.14 | 2.13 | 2.13 | 2.14 (tt) | 0.36 | PASS |
-| s12 | dB | -30 | < -30 dB | -34.75 | -35.43 | -33.46 | -33.46 (ss) | 3.46 | PASS |
-| iip3 | dBm | -10 | >= -10 dBm | -0.85 | -1.55 | -2.02 | -2.02 (ss) | 7.98 | PASS |
+| s12 | dB | -30 | < -30 dB | -34.75 | -35.42 | -33.46 | -33.46 (ss) | 3.46 | PASS |
+| iip3 | dBm | -10 | >= -10 dBm | -0.85 | -1.56 | -2.02 | -2.02 (ss) | 7.98 | PASS |
 | supply_current | mA | 5 | <= 5 mA | 4.22 | 4.42 | 4.05 | 4.42 (ff) | 0.58 | PASS |
-| area | mm2 | 0.15 | < 0.15 mm2 | 0.0739 | 0.0739 | 0.0739 | 0.0739 (tt) | 0.0761 | PASS |
-| rollett_k_min |  | – | > 1 | 5.27 | 5.74 | 4.40 | 4.40 (ss) | 3.40 | PASS |
+| area | mm2 | 0.15 | < 0.15 mm2 | 0.0707 | 0.0707 | 0.0707 | 0.0707 (tt) | 0.0793 | PASS |
+| rollett_k_min |  | – | > 1 | 5.27 | 5.73 | 4.40 | 4.40 (ss) | 3.40 | PASS |
 | delta_max |  | – | < 1 | 0.99 | 0.99 | 0.99 | 0.99 (ss) | 0.00655 | PASS |
 | vds_margin | V | – | >= 0.05 V | 0.37 | 0.37 | 0.33 | 0.33 (ss) | 0.28 | PASS |
 
@@ -265,11 +265,11 @@ Monte Carlo (mismatch, tt, n = 20): yield and Cpk per row (Cpk = distance from t
 
 | row | pass rule | mean | σ | worst | yield | Cpk |
 |---|---|---|---|---|---|---|
-| s11 | < -10 dB | -15.112 | 0.081 | -14.934 | 100.0 % | 21.15 |
-| gain | >= 12 dB | 13.920 | 0.128 | 13.577 | 100.0 % | 4.99 |
-| nf | <= 2.5 dB | 2.132 | 0.016 | 2.175 | 100.0 % | 7.80 |
-| s12 | < -30 dB | -34.731 | 0.043 | -34.670 | 100.0 % | 36.89 |
-| supply_current | <= 5 mA | 4.258 | 0.115 | 4.414 | 100.0 % | 2.15 |
+| s11 | < -10 dB | -15.099 | 0.080 | -14.922 | 100.0 % | 21.18 |
+| gain | >= 12 dB | 13.920 | 0.128 | 13.576 | 100.0 % | 4.99 |
+| nf | <= 2.5 dB | 2.132 | 0.016 | 2.175 | 100.0 % | 7.79 |
+| s12 | < -30 dB | -34.725 | 0.043 | -34.664 | 100.0 % | 36.76 |
+| supply_current | <= 5 mA | 4.257 | 0.115 | 4.414 | 100.0 % | 2.15 |
 | vds_margin | >= 0.05 V | 0.363 | 0.006 | 0.354 | 100.0 % | 18.47 |
 
 ## Post-layout at each row's worst condition
@@ -278,14 +278,14 @@ The extracted view (the sign-off's reduced RC view) run at the condition where t
 
 | condition | worst for | s11 | gain | nf | s12 | iip3 | supply_current | rollett_k_min | delta_max | vds_margin |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_wcs_bcs_+85C_1.14V | gain | -15.425 | 13.029 | 2.532 **FAIL** | -36.495 | 0.591 | 4.214 | 6.948 | 0.992 | 0.322 |
-| ff_typ_bcs_+85C_1.26V | supply_current | -15.604 | 13.427 | 2.461 | -37.177 | -0.917 | 4.653 | 7.100 | 0.992 | 0.334 |
-| ff_bcs_wcs_-40C_1.26V | iip3 | -14.054 | 14.648 | 1.682 | -33.375 | -2.766 | 4.397 | 4.126 | 0.993 | 0.421 |
-| ff_bcs_wcs_+85C_1.14V | delta_max | -14.780 | 13.527 | 2.457 | -36.642 | -1.530 | 4.430 | 6.567 | 0.994 | 0.323 |
-| ss_typ_wcs_-40C_1.14V | vds_margin | -14.216 | 14.514 | 1.723 | -32.017 | -3.101 | 3.869 | 3.615 | 0.993 | 0.261 |
-| ss_bcs_wcs_-40C_1.14V | s12 | -14.216 | 14.514 | 1.723 | -32.017 | -3.101 | 3.869 | 3.615 | 0.993 | 0.261 |
-| ss_bcs_wcs_-40C_1.26V | s11, rollett_k_min | -14.395 | 14.832 | 1.694 | -32.108 | -2.903 | 4.067 | 3.544 | 0.993 | 0.367 |
-| ss_wcs_bcs_+85C_1.14V | nf | -14.932 | 13.124 | 2.555 **FAIL** | -35.218 | -0.545 | 4.021 | 6.060 | 0.992 | 0.285 |
+| tt_wcs_bcs_+85C_1.14V | gain | -15.414 | 13.028 | 2.532 **FAIL** | -36.487 | 0.594 | 4.214 | 6.940 | 0.992 | 0.322 |
+| ff_typ_bcs_+85C_1.26V | supply_current | -15.591 | 13.426 | 2.461 | -37.166 | -0.913 | 4.653 | 7.089 | 0.992 | 0.334 |
+| ff_bcs_wcs_-40C_1.26V | iip3 | -14.040 | 14.648 | 1.682 | -33.370 | -2.766 | 4.397 | 4.123 | 0.993 | 0.421 |
+| ff_bcs_wcs_+85C_1.14V | delta_max | -14.768 | 13.526 | 2.458 | -36.630 | -1.530 | 4.430 | 6.556 | 0.994 | 0.323 |
+| ss_typ_wcs_-40C_1.14V | vds_margin | -14.204 | 14.514 | 1.723 | -32.015 | -3.106 | 3.869 | 3.614 | 0.993 | 0.261 |
+| ss_bcs_wcs_-40C_1.14V | s12 | -14.204 | 14.514 | 1.723 | -32.015 | -3.106 | 3.869 | 3.614 | 0.993 | 0.261 |
+| ss_bcs_wcs_-40C_1.26V | s11, rollett_k_min | -14.388 | 14.832 | 1.694 | -32.105 | -2.903 | 4.067 | 3.542 | 0.993 | 0.367 |
+| ss_wcs_bcs_+85C_1.14V | nf | -14.927 | 13.123 | 2.555 **FAIL** | -35.213 | -0.545 | 4.021 | 6.056 | 0.992 | 0.285 |
 
 Verdict: FAIL.
 
@@ -325,33 +325,32 @@ The LNA's rows before (the closed-form spiral model, no coupling: python -m lna.
 
 | row | schematic worst over the space, before | after | post-layout worst of tt/ff/ss, before | after | post-layout at the row's worst condition, after |
 |---|---|---|---|---|---|
-| s11 | -16.454 (ss_bcs_wcs_+85C_1.14V) | -12.892 (ss_bcs_wcs_-40C_1.26V) | -19.426 | -14.532 | -14.395 |
-| gain | 12.853 (ss_bcs_bcs_+85C_1.14V) | 13.614 (tt_wcs_bcs_+85C_1.14V) | 12.986 | 13.752 | 13.029 |
-| nf | 2.278 (ss_bcs_bcs_+85C_1.14V) | 2.386 (ss_wcs_bcs_+85C_1.14V) | 2.030 | 2.135 | 2.555 |
-| s12 | -32.279 (ff_typ_wcs_+85C_1.20V) | -31.805 (ss_bcs_wcs_-40C_1.14V) | -33.704 | -33.464 | -32.017 |
-| iip3 | -1.651 (ss_bcs_wcs_-40C_1.14V) | -3.442 (ff_bcs_wcs_-40C_1.26V) | -0.788 | -2.020 | -2.766 |
+| s11 | -16.454 (ss_bcs_wcs_+85C_1.14V) | -12.892 (ss_bcs_wcs_-40C_1.26V) | -19.426 | -14.526 | -14.388 |
+| gain | 12.853 (ss_bcs_bcs_+85C_1.14V) | 13.614 (tt_wcs_bcs_+85C_1.14V) | 12.986 | 13.751 | 13.028 |
+| nf | 2.278 (ss_bcs_bcs_+85C_1.14V) | 2.386 (ss_wcs_bcs_+85C_1.14V) | 2.030 | 2.136 | 2.555 |
+| s12 | -32.279 (ff_typ_wcs_+85C_1.20V) | -31.805 (ss_bcs_wcs_-40C_1.14V) | -33.704 | -33.460 | -32.015 |
+| iip3 | -1.651 (ss_bcs_wcs_-40C_1.14V) | -3.442 (ff_bcs_wcs_-40C_1.26V) | -0.788 | -2.016 | -2.766 |
 | supply_current | 4.670 (ff_typ_bcs_+85C_1.26V) | 4.670 (ff_typ_bcs_+85C_1.26V) | 4.435 | 4.424 | 4.653 |
-| rollett_k_min | 3.831 (ss_wcs_wcs_-40C_1.26V) | 3.191 (ss_bcs_wcs_-40C_1.26V) | 5.305 | 4.402 | 3.544 |
+| rollett_k_min | 3.831 (ss_wcs_wcs_-40C_1.26V) | 3.191 (ss_bcs_wcs_-40C_1.26V) | 5.305 | 4.400 | 3.542 |
 | delta_max | 0.994 (ff_bcs_wcs_+85C_1.14V) | 0.994 (ff_bcs_wcs_+85C_1.14V) | 0.993 | 0.993 | 0.994 |
 
 ## Chip environment: supply, ground and wiring inductance
 
 How the block meets a chip (orla/conditions.yaml `environment`; harness models, swept by lna/environment.py): VDD from an off-chip source through one bondwire onto its pad, 0–2 nH (0.05 ohm per nH, the DC resistance: the least damping), pad 80 fF to VSS, no off-chip decoupling; VSS to the ground the RF ports are referred to through a common inductance of 0–0.2 nH (an ideal plane; the chip's ground grid to GSG probe pads beside the RF pads, tens of pH; a packaged die's exposed paddle through several downbonds in parallel, 0.1–0.2 nH); IBIAS a high-impedance reference with 80 fF to VSS; RF ports 50 Ω at the block's pins.  The RF pads and their ESD protection are a later block (UNMET block:pads_esd): about 50-100 fF of pad and 100-200 fF of diode capacitance at RFIN and RFOUT (an estimate, in no bench), which the input match (L_g) and the output match will have to absorb.  Nominal point: 1 nH supply, 0.05 nH ground (a probe station).
 
-The extracted view with wiring inductance (lna/postlayout.py, orla/wiring.py): beside kpex's resistors of the supply, ground and RF nets, each route's partial inductance from its drawn length, width, thickness and layer (Greenhouse sum of Grover's bar and filament terms), 29 routes and 217 mutual couplings between routes on different conductors (|k| >= 0.01); the spirals' supply and ground leads attached where they end in the extracted wiring (L_s at VSS._10506.TopMetal2, L_D at VDD._11030.TopMetal1), not at the pins.  Inductance per net (pH, summed over its routes): RFIN 134, RFOUT 55, VDD 347, VSS 321, g1 46, nd 217, nlg 21.  Left out: 4213 resistors shorter than 10 µm and 54 across plates (MIM plates, wide straps: kpex's resistance there is not a wire's).  The longest routes:
+The extracted view with wiring inductance (lna/postlayout.py, orla/wiring.py): beside kpex's resistors of the supply, ground and RF nets, each route's partial inductance from its drawn length, width, thickness and layer (Greenhouse sum of Grover's bar and filament terms), 30 routes and 233 mutual couplings between routes on different conductors (|k| >= 0.01); the spirals' supply and ground leads attached where they end in the extracted wiring (L_s at VSS._10506.TopMetal2, L_D at VDD._10334.TopMetal1), not at the pins.  Inductance per net (pH, summed over its routes): RFIN 134, RFOUT 55, VDD 362, VSS 321, g1 46, nd 217, nlg 21.  Left out: 4170 resistors shorter than 10 µm and 51 across plates (MIM plates, wide straps: kpex's resistance there is not a wire's).  The longest routes:
 
 | net | layer | length (µm) | R kpex (Ω) | R drawn (Ω) | L (pH) |
 |---|---|---|---|---|---|
 | VDD | TopMetal1 | 228 | 0.875 | 0.946 | 182 |
 | nd | TopMetal2 | 185 | 0.664 | 0.672 | 168 |
 | RFIN | TopMetal1 | 152 | 0.678 | 0.682 | 134 |
-| VDD | TopMetal1 | 107 | 0.074 | 0.074 | 49 |
 
 The sections above (sign-off, post-layout figures) are on the extracted view without wiring inductance (R and C: the signed-off view).  With it, and in the environment, the figures below hold; every point that is not stable and every row that fails is a listed miss in UNMET.
 
 Grid: supply 0/0.25/0.5/1/1.5/2 nH x ground 0/0.025/0.05/0.1/0.2 nH.  Stability: mu (input) and mu' (output) over 0.1-40 GHz (100 points per decade), limit > 1.  Each cell: the least of mu and mu' (a prime marks mu') @ its frequency in GHz.
 
-Run: `python -m lna.environment --signoff build/lna/signoff --out build/lna/environment` at a7650e2+changes, 8 cores, 2026-12-18.
+Run: `python -m lna.environment --signoff build/lna/signoff --out build/lna/environment` at d98f26c, 8 cores, 2026-12-18.
 
 ![least mu and mu' per point of the environment](figures/environment_mu.png)
 
@@ -438,7 +437,7 @@ Spec check of these conditions (delta_max, gain, nf, rollett_k_min, s11, s12, su
 
 ### post-layout view
 
-21 conditions x 30 environment points: 5 of 630 points NOT stable; least mu' = 0.991 at 7.76 GHz (ss_wcs_wcs_-40C_1.26V, 2 nH supply, 0.2 nH ground).
+21 conditions x 30 environment points: every point stable; least mu = 1.000 at 0.10 GHz (ff_bcs_bcs_+85C_1.26V, 0 nH supply, 0 nH ground).
 
 | condition | points not stable | least mu or mu' (f GHz) | where (supply / ground nH) |
 |---|---|---|---|
@@ -451,8 +450,8 @@ Spec check of these conditions (delta_max, gain, nf, rollett_k_min, s11, s12, su
 | ff_bcs_bcs_-40C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
 | ff_bcs_bcs_+85C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
 | ff_bcs_bcs_+85C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
-| ss_wcs_wcs_-40C_1.14V | 2 of 30 | 0.997' @ 7.76 | 2 / 0.2 |
-| ss_wcs_wcs_-40C_1.26V | 3 of 30 | 0.991' @ 7.76 | 2 / 0.2 |
+| ss_wcs_wcs_-40C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| ss_wcs_wcs_-40C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
 | ss_wcs_wcs_+85C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
 | ss_wcs_wcs_+85C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
 | sf_typ_typ_-40C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
@@ -475,45 +474,45 @@ At tt:
 | 1.5 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
 | 2 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
 
-At ss_wcs_wcs_-40C_1.26V (the least mu or mu' over the grid of the other conditions):
+At tt_typ_typ_-40C_1.14V (the least mu or mu' over the grid of the other conditions):
 
 | L_VDD \ L_gnd (nH) | 0 | 0.025 | 0.05 | 0.1 | 0.2 |
 |---|---|---|---|---|---|
 | 0 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
 | 0.25 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
 | 0.5 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
-| 1 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 0.996' @ 7.76 |
-| 1.5 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 0.993' @ 7.76 |
-| 2 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 0.991' @ 7.76 |
+| 1 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
+| 1.5 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
+| 2 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
 
-Stable at every condition: 0 nH supply / 0 nH ground, 0 nH supply / 0.025 nH ground, 0 nH supply / 0.05 nH ground, 0 nH supply / 0.1 nH ground, 0 nH supply / 0.2 nH ground, 0.25 nH supply / 0 nH ground, 0.25 nH supply / 0.025 nH ground, 0.25 nH supply / 0.05 nH ground, 0.25 nH supply / 0.1 nH ground, 0.25 nH supply / 0.2 nH ground, 0.5 nH supply / 0 nH ground, 0.5 nH supply / 0.025 nH ground, 0.5 nH supply / 0.05 nH ground, 0.5 nH supply / 0.1 nH ground, 0.5 nH supply / 0.2 nH ground, 1 nH supply / 0 nH ground, 1 nH supply / 0.025 nH ground, 1 nH supply / 0.05 nH ground, 1 nH supply / 0.1 nH ground, 1.5 nH supply / 0 nH ground, 1.5 nH supply / 0.025 nH ground, 1.5 nH supply / 0.05 nH ground, 1.5 nH supply / 0.1 nH ground, 2 nH supply / 0 nH ground, 2 nH supply / 0.025 nH ground, 2 nH supply / 0.05 nH ground, 2 nH supply / 0.1 nH ground.
+Stable at every condition: 0 nH supply / 0 nH ground, 0 nH supply / 0.025 nH ground, 0 nH supply / 0.05 nH ground, 0 nH supply / 0.1 nH ground, 0 nH supply / 0.2 nH ground, 0.25 nH supply / 0 nH ground, 0.25 nH supply / 0.025 nH ground, 0.25 nH supply / 0.05 nH ground, 0.25 nH supply / 0.1 nH ground, 0.25 nH supply / 0.2 nH ground, 0.5 nH supply / 0 nH ground, 0.5 nH supply / 0.025 nH ground, 0.5 nH supply / 0.05 nH ground, 0.5 nH supply / 0.1 nH ground, 0.5 nH supply / 0.2 nH ground, 1 nH supply / 0 nH ground, 1 nH supply / 0.025 nH ground, 1 nH supply / 0.05 nH ground, 1 nH supply / 0.1 nH ground, 1 nH supply / 0.2 nH ground, 1.5 nH supply / 0 nH ground, 1.5 nH supply / 0.025 nH ground, 1.5 nH supply / 0.05 nH ground, 1.5 nH supply / 0.1 nH ground, 1.5 nH supply / 0.2 nH ground, 2 nH supply / 0 nH ground, 2 nH supply / 0.025 nH ground, 2 nH supply / 0.05 nH ground, 2 nH supply / 0.1 nH ground, 2 nH supply / 0.2 nH ground.
 
 The spec's S-parameter rows at every condition and point of the grid (the embedding, 21 points in band):
 
 | row | limit | worst | where (condition, supply / ground nH) | points failing |
 |---|---|---|---|---|
-| gain | >= 12 dB | 11.04 | ff_bcs_bcs_+85C_1.14V, 2 / 0.2 | 57 of 630 |
-| s11 | < -10 dB | -9.41 | ff_bcs_bcs_-40C_1.14V, 0 / 0 | 9 of 630 |
-| s12 | < -30 dB | -28.83 | ss_wcs_wcs_-40C_1.14V, 0 / 0.2 | 18 of 630 |
+| gain | >= 12 dB | 10.95 | ff_bcs_bcs_+85C_1.14V, 2 / 0.2 | 75 of 630 |
+| s11 | < -10 dB | -9.52 | ff_bcs_bcs_-40C_1.14V, 0 / 0 | 6 of 630 |
+| s12 | < -30 dB | -28.93 | ss_wcs_wcs_-40C_1.14V, 0 / 0.2 | 8 of 630 |
 
 | direct bench vs embedding | condition | figure | embedded | direct | f (GHz) | gate | pass |
 |---|---|---|---|---|---|---|---|
 | vdd1nH_gnd0.05nH | tt | mu | 1.0000 | 1.0000 | 0.10 / 0.10 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
 | vdd1nH_gnd0.05nH | tt | mu' | 1.0071 | 1.0071 | 0.10 / 0.10 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd1nH_gnd0.05nH | tt | |S21| dB | 13.2160 | 13.2155 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd1nH_gnd0.05nH | tt | |S11| dB | -18.4475 | -18.4457 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd2nH_gnd0.2nH | ss_wcs_wcs_-40C_1.26V | mu | 0.9957 | 0.9957 | 7.76 / 7.76 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd2nH_gnd0.2nH | ss_wcs_wcs_-40C_1.26V | mu' | 0.9910 | 0.9911 | 7.76 / 7.76 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd2nH_gnd0.2nH | ss_wcs_wcs_-40C_1.26V | |S21| dB | 12.4367 | 12.4359 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd2nH_gnd0.2nH | ss_wcs_wcs_-40C_1.26V | |S11| dB | -13.8276 | -13.8273 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd1nH_gnd0.05nH | tt | |S21| dB | 12.9834 | 12.9830 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd1nH_gnd0.05nH | tt | |S11| dB | -19.7376 | -19.7355 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd0nH_gnd0nH | ff_bcs_bcs_+85C_1.26V | mu | 1.0000 | 1.0000 | 0.10 / 0.10 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd0nH_gnd0nH | ff_bcs_bcs_+85C_1.26V | mu' | 1.0077 | 1.0077 | 0.10 / 0.10 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd0nH_gnd0nH | ff_bcs_bcs_+85C_1.26V | |S21| dB | 14.1173 | 14.1173 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd0nH_gnd0nH | ff_bcs_bcs_+85C_1.26V | |S11| dB | -12.5141 | -12.5141 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
 
 Spec rows, ideal supply and ground vs the nominal point (vdd1nH_gnd0.05nH):
 
 | corner | s11 ideal | s11 env. | gain ideal | gain env. | nf ideal | nf env. | s12 ideal | s12 env. | s22 ideal | s22 env. | supply_current ideal | supply_current env. | stability_mu ideal | stability_mu env. |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -10.649 | -15.388 | 14.368 | 13.058 | 2.163 | 2.233 | -34.818 | -44.682 | -12.716 | -12.837 | 4.214 | 4.214 | 1.000 | 1.000 |
-| ff | -10.305 | -14.408 | 14.263 | 13.029 | 2.158 | 2.221 | -35.105 | -45.623 | -12.407 | -12.165 | 4.417 | 4.417 | 1.000 | 1.000 |
-| ss | -10.860 | -16.624 | 14.715 | 13.278 | 2.154 | 2.231 | -33.771 | -41.884 | -13.111 | -13.907 | 4.040 | 4.040 | 1.000 | 1.000 |
+| tt | -10.796 | -16.204 | 14.248 | 12.869 | 2.172 | 2.261 | -35.836 | -43.387 | -12.769 | -13.450 | 4.213 | 4.212 | 1.000 | 1.000 |
+| ff | -10.426 | -15.047 | 14.150 | 12.858 | 2.167 | 2.247 | -36.080 | -45.585 | -12.425 | -12.638 | 4.417 | 4.416 | 1.000 | 1.000 |
+| ss | -11.048 | -17.743 | 14.584 | 13.063 | 2.163 | 2.262 | -34.759 | -40.378 | -13.242 | -14.764 | 4.040 | 4.040 | 1.000 | 1.000 |
 
 Spec check of these conditions (delta_max, gain, nf, rollett_k_min, s11, s12, supply_current, vds_margin): ideal PASS; nominal environment PASS.
 
@@ -535,8 +534,8 @@ Before: the design at b8608bf (5 pF of undamped decoupling at the far end of a 2
 | ff_bcs_bcs_-40C_1.26V | -1.429 @ 5.37 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -0.986' @ 19.05 (0 / 0.025) | 1.000 @ 0.10 (0 / 0) |
 | ff_bcs_bcs_+85C_1.14V | -1.316 @ 5.37 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -0.636 @ 1.15 (2 / 0) | 1.000 @ 0.10 (0 / 0) |
 | ff_bcs_bcs_+85C_1.26V | -1.357 @ 5.37 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -0.728 @ 1.15 (2 / 0) | 1.000 @ 0.10 (0 / 0) |
-| ss_wcs_wcs_-40C_1.14V | -1.212 @ 4.79 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.037' @ 17.78 (0 / 0) | 0.997' @ 7.76 (2 / 0.2) |
-| ss_wcs_wcs_-40C_1.26V | -1.225 @ 4.79 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.037' @ 17.78 (0 / 0) | 0.991' @ 7.76 (2 / 0.2) |
+| ss_wcs_wcs_-40C_1.14V | -1.212 @ 4.79 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.037' @ 17.78 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
+| ss_wcs_wcs_-40C_1.26V | -1.225 @ 4.79 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.037' @ 17.78 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
 | ss_wcs_wcs_+85C_1.14V | -1.181 @ 4.79 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.036' @ 18.62 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
 | ss_wcs_wcs_+85C_1.26V | -1.196 @ 4.79 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.036' @ 18.62 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
 | sf_typ_typ_-40C_1.14V | -1.243 @ 5.01 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.036' @ 18.20 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
@@ -589,8 +588,8 @@ post-layout view at ss_wcs_wcs_-40C_1.14V, each point before / after:
 | 0.25 | 0.965' @ 11.75 / 1.000 @ 0.10 | 0.971 @ 12.59 / 1.000 @ 0.10 | 0.976 @ 12.88 / 1.000 @ 0.10 | 0.994 @ 12.88 / 1.000 @ 0.10 | 1.000 @ 0.10 / 1.000 @ 0.10 |
 | 0.5 | 0.907 @ 11.48 / 1.000 @ 0.10 | 0.912 @ 11.48 / 1.000 @ 0.10 | 0.920 @ 11.48 / 1.000 @ 0.10 | 0.937 @ 11.22 / 1.000 @ 0.10 | 0.982' @ 9.33 / 1.000 @ 0.10 |
 | 1 | 0.835 @ 10.47 / 1.000 @ 0.10 | 0.842 @ 10.47 / 1.000 @ 0.10 | 0.850 @ 10.47 / 1.000 @ 0.10 | 0.865 @ 10.23 / 1.000 @ 0.10 | 0.897' @ 9.55 / 1.000 @ 0.10 |
-| 1.5 | 0.803 @ 10.00 / 1.000 @ 0.10 | 0.809 @ 10.00 / 1.000 @ 0.10 | 0.815 @ 10.00 / 1.000 @ 0.10 | 0.829 @ 9.77 / 1.000 @ 0.10 | 0.851 @ 9.77 / 0.999' @ 7.76 |
-| 2 | -0.785 @ 1.15 / 1.000 @ 0.10 | -0.530 @ 1.15 / 1.000 @ 0.10 | 0.801 @ 9.77 / 1.000 @ 0.10 | 0.809 @ 9.55 / 1.000 @ 0.10 | 0.822 @ 9.55 / 0.997' @ 7.76 |
+| 1.5 | 0.803 @ 10.00 / 1.000 @ 0.10 | 0.809 @ 10.00 / 1.000 @ 0.10 | 0.815 @ 10.00 / 1.000 @ 0.10 | 0.829 @ 9.77 / 1.000 @ 0.10 | 0.851 @ 9.77 / 1.000 @ 0.10 |
+| 2 | -0.785 @ 1.15 / 1.000 @ 0.10 | -0.530 @ 1.15 / 1.000 @ 0.10 | 0.801 @ 9.77 / 1.000 @ 0.10 | 0.809 @ 9.55 / 1.000 @ 0.10 | 0.822 @ 9.55 / 1.000 @ 0.10 |
 
 schematic view: spec rows before / after (margin to the limit in brackets), ideal supply and ground and at the nominal point (vdd1nH_gnd0.05nH):
 
@@ -607,14 +606,14 @@ post-layout view: spec rows before / after (margin to the limit in brackets), id
 
 | corner | environment | gain (>= 12 dB) | s11 (< -10 dB) | nf (<= 2.5 dB) | s12 (< -30 dB) |
 |---|---|---|---|---|---|
-| tt | ideal | 13.21 (+1.21) / 14.37 (+2.37) | -18.05 (+8.05) / -10.65 (+0.65) | 2.18 (+0.32) / 2.16 (+0.34) | -35.17 (+5.17) / -34.82 (+4.82) |
-| ff | ideal | 13.09 (+1.09) / 14.26 (+2.26) | -19.14 (+9.14) / -10.31 (+0.31) | 2.18 (+0.32) / 2.16 (+0.34) | -35.64 (+5.64) / -35.11 (+5.11) |
-| ss | ideal | 13.55 (+1.55) / 14.71 (+2.71) | -16.48 (+6.48) / -10.86 (+0.86) | 2.18 (+0.32) / 2.15 (+0.35) | -34.04 (+4.04) / -33.77 (+3.77) |
-| tt | nominal | 11.14 (-0.86) / 13.06 (+1.06) | -17.25 (+7.25) / -15.39 (+5.39) | 2.14 (+0.36) / 2.23 (+0.27) | -31.03 (+1.03) / -44.68 (+14.68) |
-| ff | nominal | 11.13 (-0.87) / 13.03 (+1.03) | -16.40 (+6.40) / -14.41 (+4.41) | 2.13 (+0.37) / 2.22 (+0.28) | -30.89 (+0.89) / -45.62 (+15.62) |
-| ss | nominal | 11.32 (-0.68) / 13.28 (+1.28) | -18.32 (+8.32) / -16.62 (+6.62) | 2.13 (+0.37) / 2.23 (+0.27) | -31.36 (+1.36) / -41.88 (+11.88) |
+| tt | ideal | 13.21 (+1.21) / 14.25 (+2.25) | -18.05 (+8.05) / -10.80 (+0.80) | 2.18 (+0.32) / 2.17 (+0.33) | -35.17 (+5.17) / -35.84 (+5.84) |
+| ff | ideal | 13.09 (+1.09) / 14.15 (+2.15) | -19.14 (+9.14) / -10.43 (+0.43) | 2.18 (+0.32) / 2.17 (+0.33) | -35.64 (+5.64) / -36.08 (+6.08) |
+| ss | ideal | 13.55 (+1.55) / 14.58 (+2.58) | -16.48 (+6.48) / -11.05 (+1.05) | 2.18 (+0.32) / 2.16 (+0.34) | -34.04 (+4.04) / -34.76 (+4.76) |
+| tt | nominal | 11.14 (-0.86) / 12.87 (+0.87) | -17.25 (+7.25) / -16.20 (+6.20) | 2.14 (+0.36) / 2.26 (+0.24) | -31.03 (+1.03) / -43.39 (+13.39) |
+| ff | nominal | 11.13 (-0.87) / 12.86 (+0.86) | -16.40 (+6.40) / -15.05 (+5.05) | 2.13 (+0.37) / 2.25 (+0.25) | -30.89 (+0.89) / -45.58 (+15.58) |
+| ss | nominal | 11.32 (-0.68) / 13.06 (+1.06) | -18.32 (+8.32) / -17.74 (+7.74) | 2.13 (+0.37) / 2.26 (+0.24) | -31.36 (+1.36) / -40.38 (+10.38) |
 
 ![mu and mu' against frequency at the ends of the ranges, before and after](figures/environment_mu_f.png)
 
-Area (active, excluding spirals): 0.0716 mm² before, 0.0739 mm² after (limit < 0.15 mm2).
+Area (active, excluding spirals): 0.0716 mm² before, 0.0707 mm² after (limit < 0.15 mm2).
 

@@ -2,7 +2,7 @@
 
 The chip environment (orla/conditions.yaml `environment`): VDD through a bondwire of 0/0.25/0.5/1/1.5/2 nH (0.05 ohm per nH) onto a pad of 80 fF to VSS; VSS through a common inductance of 0/0.025/0.05/0.1/0.2 nH to the RF ports' ground; IBIAS with 80 fF to VSS; RF ports 50 ohm.  Nominal point: 1 nH supply, 0.05 nH ground.  Stability: mu (input) and mu' (output) over 0.1-40 GHz (100 points per decade), limit > 1.  Each cell: the least of mu and mu' (a prime marks mu') @ its frequency in GHz.
 
-Run: `python -m lna.environment --signoff build/lna/signoff --out build/lna/environment` at a7650e2+changes, 8 cores, 2026-12-18.
+Run: `python -m lna.environment --signoff build/lna/signoff --out build/lna/environment` at d98f26c, 8 cores, 2026-12-18.
 
 ![least mu and mu' per point of the environment](figures/environment_mu.png)
 
@@ -89,7 +89,7 @@ Spec check of these conditions (delta_max, gain, nf, rollett_k_min, s11, s12, su
 
 ### post-layout view
 
-21 conditions x 30 environment points: 5 of 630 points NOT stable; least mu' = 0.991 at 7.76 GHz (ss_wcs_wcs_-40C_1.26V, 2 nH supply, 0.2 nH ground).
+21 conditions x 30 environment points: every point stable; least mu = 1.000 at 0.10 GHz (ff_bcs_bcs_+85C_1.26V, 0 nH supply, 0 nH ground).
 
 | condition | points not stable | least mu or mu' (f GHz) | where (supply / ground nH) |
 |---|---|---|---|
@@ -102,8 +102,8 @@ Spec check of these conditions (delta_max, gain, nf, rollett_k_min, s11, s12, su
 | ff_bcs_bcs_-40C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
 | ff_bcs_bcs_+85C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
 | ff_bcs_bcs_+85C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
-| ss_wcs_wcs_-40C_1.14V | 2 of 30 | 0.997' @ 7.76 | 2 / 0.2 |
-| ss_wcs_wcs_-40C_1.26V | 3 of 30 | 0.991' @ 7.76 | 2 / 0.2 |
+| ss_wcs_wcs_-40C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| ss_wcs_wcs_-40C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
 | ss_wcs_wcs_+85C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
 | ss_wcs_wcs_+85C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
 | sf_typ_typ_-40C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
@@ -126,45 +126,45 @@ At tt:
 | 1.5 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
 | 2 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
 
-At ss_wcs_wcs_-40C_1.26V (the least mu or mu' over the grid of the other conditions):
+At ff_bcs_bcs_+85C_1.26V (the least mu or mu' over the grid of the other conditions):
 
 | L_VDD \ L_gnd (nH) | 0 | 0.025 | 0.05 | 0.1 | 0.2 |
 |---|---|---|---|---|---|
 | 0 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
 | 0.25 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
 | 0.5 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
-| 1 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 0.996' @ 7.76 |
-| 1.5 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 0.993' @ 7.76 |
-| 2 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 0.991' @ 7.76 |
+| 1 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
+| 1.5 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
+| 2 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
 
-Stable at every condition: 0 nH supply / 0 nH ground, 0 nH supply / 0.025 nH ground, 0 nH supply / 0.05 nH ground, 0 nH supply / 0.1 nH ground, 0 nH supply / 0.2 nH ground, 0.25 nH supply / 0 nH ground, 0.25 nH supply / 0.025 nH ground, 0.25 nH supply / 0.05 nH ground, 0.25 nH supply / 0.1 nH ground, 0.25 nH supply / 0.2 nH ground, 0.5 nH supply / 0 nH ground, 0.5 nH supply / 0.025 nH ground, 0.5 nH supply / 0.05 nH ground, 0.5 nH supply / 0.1 nH ground, 0.5 nH supply / 0.2 nH ground, 1 nH supply / 0 nH ground, 1 nH supply / 0.025 nH ground, 1 nH supply / 0.05 nH ground, 1 nH supply / 0.1 nH ground, 1.5 nH supply / 0 nH ground, 1.5 nH supply / 0.025 nH ground, 1.5 nH supply / 0.05 nH ground, 1.5 nH supply / 0.1 nH ground, 2 nH supply / 0 nH ground, 2 nH supply / 0.025 nH ground, 2 nH supply / 0.05 nH ground, 2 nH supply / 0.1 nH ground.
+Stable at every condition: 0 nH supply / 0 nH ground, 0 nH supply / 0.025 nH ground, 0 nH supply / 0.05 nH ground, 0 nH supply / 0.1 nH ground, 0 nH supply / 0.2 nH ground, 0.25 nH supply / 0 nH ground, 0.25 nH supply / 0.025 nH ground, 0.25 nH supply / 0.05 nH ground, 0.25 nH supply / 0.1 nH ground, 0.25 nH supply / 0.2 nH ground, 0.5 nH supply / 0 nH ground, 0.5 nH supply / 0.025 nH ground, 0.5 nH supply / 0.05 nH ground, 0.5 nH supply / 0.1 nH ground, 0.5 nH supply / 0.2 nH ground, 1 nH supply / 0 nH ground, 1 nH supply / 0.025 nH ground, 1 nH supply / 0.05 nH ground, 1 nH supply / 0.1 nH ground, 1 nH supply / 0.2 nH ground, 1.5 nH supply / 0 nH ground, 1.5 nH supply / 0.025 nH ground, 1.5 nH supply / 0.05 nH ground, 1.5 nH supply / 0.1 nH ground, 1.5 nH supply / 0.2 nH ground, 2 nH supply / 0 nH ground, 2 nH supply / 0.025 nH ground, 2 nH supply / 0.05 nH ground, 2 nH supply / 0.1 nH ground, 2 nH supply / 0.2 nH ground.
 
 The spec's S-parameter rows at every condition and point of the grid (the embedding, 21 points in band):
 
 | row | limit | worst | where (condition, supply / ground nH) | points failing |
 |---|---|---|---|---|
-| gain | >= 12 dB | 11.04 | ff_bcs_bcs_+85C_1.14V, 2 / 0.2 | 57 of 630 |
-| s11 | < -10 dB | -9.41 | ff_bcs_bcs_-40C_1.14V, 0 / 0 | 9 of 630 |
-| s12 | < -30 dB | -28.83 | ss_wcs_wcs_-40C_1.14V, 0 / 0.2 | 18 of 630 |
+| gain | >= 12 dB | 10.95 | ff_bcs_bcs_+85C_1.14V, 2 / 0.2 | 75 of 630 |
+| s11 | < -10 dB | -9.52 | ff_bcs_bcs_-40C_1.14V, 0 / 0 | 6 of 630 |
+| s12 | < -30 dB | -28.93 | ss_wcs_wcs_-40C_1.14V, 0 / 0.2 | 8 of 630 |
 
 | direct bench vs embedding | condition | figure | embedded | direct | f (GHz) | gate | pass |
 |---|---|---|---|---|---|---|---|
 | vdd1nH_gnd0.05nH | tt | mu | 1.0000 | 1.0000 | 0.10 / 0.10 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
 | vdd1nH_gnd0.05nH | tt | mu' | 1.0071 | 1.0071 | 0.10 / 0.10 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd1nH_gnd0.05nH | tt | |S21| dB | 13.2160 | 13.2155 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd1nH_gnd0.05nH | tt | |S11| dB | -18.4475 | -18.4457 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd2nH_gnd0.2nH | ss_wcs_wcs_-40C_1.26V | mu | 0.9957 | 0.9957 | 7.76 / 7.76 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd2nH_gnd0.2nH | ss_wcs_wcs_-40C_1.26V | mu' | 0.9910 | 0.9911 | 7.76 / 7.76 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd2nH_gnd0.2nH | ss_wcs_wcs_-40C_1.26V | |S21| dB | 12.4367 | 12.4359 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd2nH_gnd0.2nH | ss_wcs_wcs_-40C_1.26V | |S11| dB | -13.8276 | -13.8273 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd1nH_gnd0.05nH | tt | |S21| dB | 12.9834 | 12.9830 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd1nH_gnd0.05nH | tt | |S11| dB | -19.7376 | -19.7355 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd0nH_gnd0nH | ff_bcs_bcs_+85C_1.26V | mu | 1.0000 | 1.0000 | 0.10 / 0.10 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd0nH_gnd0nH | ff_bcs_bcs_+85C_1.26V | mu' | 1.0077 | 1.0077 | 0.10 / 0.10 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd0nH_gnd0nH | ff_bcs_bcs_+85C_1.26V | |S21| dB | 14.1173 | 14.1173 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd0nH_gnd0nH | ff_bcs_bcs_+85C_1.26V | |S11| dB | -12.5141 | -12.5141 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
 
 Spec rows, ideal supply and ground vs the nominal point (vdd1nH_gnd0.05nH):
 
 | corner | s11 ideal | s11 env. | gain ideal | gain env. | nf ideal | nf env. | s12 ideal | s12 env. | s22 ideal | s22 env. | supply_current ideal | supply_current env. | stability_mu ideal | stability_mu env. |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -10.649 | -15.388 | 14.368 | 13.058 | 2.163 | 2.233 | -34.818 | -44.682 | -12.716 | -12.837 | 4.214 | 4.214 | 1.000 | 1.000 |
-| ff | -10.305 | -14.408 | 14.263 | 13.029 | 2.158 | 2.221 | -35.105 | -45.623 | -12.407 | -12.165 | 4.417 | 4.417 | 1.000 | 1.000 |
-| ss | -10.860 | -16.624 | 14.715 | 13.278 | 2.154 | 2.231 | -33.771 | -41.884 | -13.111 | -13.907 | 4.040 | 4.040 | 1.000 | 1.000 |
+| tt | -10.796 | -16.204 | 14.248 | 12.869 | 2.172 | 2.261 | -35.836 | -43.387 | -12.769 | -13.450 | 4.213 | 4.212 | 1.000 | 1.000 |
+| ff | -10.426 | -15.047 | 14.150 | 12.858 | 2.167 | 2.247 | -36.080 | -45.585 | -12.425 | -12.638 | 4.417 | 4.416 | 1.000 | 1.000 |
+| ss | -11.048 | -17.743 | 14.584 | 13.063 | 2.163 | 2.262 | -34.759 | -40.378 | -13.242 | -14.764 | 4.040 | 4.040 | 1.000 | 1.000 |
 
 Spec check of these conditions (delta_max, gain, nf, rollett_k_min, s11, s12, supply_current, vds_margin): ideal PASS; nominal environment PASS.
 
@@ -185,8 +185,8 @@ Before: the design at b8608bf (5 pF of undamped decoupling at the far end of a 2
 | ff_bcs_bcs_-40C_1.26V | -1.429 @ 5.37 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -0.986' @ 19.05 (0 / 0.025) | 1.000 @ 0.10 (0 / 0) |
 | ff_bcs_bcs_+85C_1.14V | -1.316 @ 5.37 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -0.636 @ 1.15 (2 / 0) | 1.000 @ 0.10 (0 / 0) |
 | ff_bcs_bcs_+85C_1.26V | -1.357 @ 5.37 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -0.728 @ 1.15 (2 / 0) | 1.000 @ 0.10 (0 / 0) |
-| ss_wcs_wcs_-40C_1.14V | -1.212 @ 4.79 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.037' @ 17.78 (0 / 0) | 0.997' @ 7.76 (2 / 0.2) |
-| ss_wcs_wcs_-40C_1.26V | -1.225 @ 4.79 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.037' @ 17.78 (0 / 0) | 0.991' @ 7.76 (2 / 0.2) |
+| ss_wcs_wcs_-40C_1.14V | -1.212 @ 4.79 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.037' @ 17.78 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
+| ss_wcs_wcs_-40C_1.26V | -1.225 @ 4.79 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.037' @ 17.78 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
 | ss_wcs_wcs_+85C_1.14V | -1.181 @ 4.79 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.036' @ 18.62 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
 | ss_wcs_wcs_+85C_1.26V | -1.196 @ 4.79 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.036' @ 18.62 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
 | sf_typ_typ_-40C_1.14V | -1.243 @ 5.01 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.036' @ 18.20 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
@@ -239,8 +239,8 @@ post-layout view at ss_wcs_wcs_-40C_1.14V, each point before / after:
 | 0.25 | 0.965' @ 11.75 / 1.000 @ 0.10 | 0.971 @ 12.59 / 1.000 @ 0.10 | 0.976 @ 12.88 / 1.000 @ 0.10 | 0.994 @ 12.88 / 1.000 @ 0.10 | 1.000 @ 0.10 / 1.000 @ 0.10 |
 | 0.5 | 0.907 @ 11.48 / 1.000 @ 0.10 | 0.912 @ 11.48 / 1.000 @ 0.10 | 0.920 @ 11.48 / 1.000 @ 0.10 | 0.937 @ 11.22 / 1.000 @ 0.10 | 0.982' @ 9.33 / 1.000 @ 0.10 |
 | 1 | 0.835 @ 10.47 / 1.000 @ 0.10 | 0.842 @ 10.47 / 1.000 @ 0.10 | 0.850 @ 10.47 / 1.000 @ 0.10 | 0.865 @ 10.23 / 1.000 @ 0.10 | 0.897' @ 9.55 / 1.000 @ 0.10 |
-| 1.5 | 0.803 @ 10.00 / 1.000 @ 0.10 | 0.809 @ 10.00 / 1.000 @ 0.10 | 0.815 @ 10.00 / 1.000 @ 0.10 | 0.829 @ 9.77 / 1.000 @ 0.10 | 0.851 @ 9.77 / 0.999' @ 7.76 |
-| 2 | -0.785 @ 1.15 / 1.000 @ 0.10 | -0.530 @ 1.15 / 1.000 @ 0.10 | 0.801 @ 9.77 / 1.000 @ 0.10 | 0.809 @ 9.55 / 1.000 @ 0.10 | 0.822 @ 9.55 / 0.997' @ 7.76 |
+| 1.5 | 0.803 @ 10.00 / 1.000 @ 0.10 | 0.809 @ 10.00 / 1.000 @ 0.10 | 0.815 @ 10.00 / 1.000 @ 0.10 | 0.829 @ 9.77 / 1.000 @ 0.10 | 0.851 @ 9.77 / 1.000 @ 0.10 |
+| 2 | -0.785 @ 1.15 / 1.000 @ 0.10 | -0.530 @ 1.15 / 1.000 @ 0.10 | 0.801 @ 9.77 / 1.000 @ 0.10 | 0.809 @ 9.55 / 1.000 @ 0.10 | 0.822 @ 9.55 / 1.000 @ 0.10 |
 
 schematic view: spec rows before / after (margin to the limit in brackets), ideal supply and ground and at the nominal point (vdd1nH_gnd0.05nH):
 
@@ -257,15 +257,13 @@ post-layout view: spec rows before / after (margin to the limit in brackets), id
 
 | corner | environment | gain (>= 12 dB) | s11 (< -10 dB) | nf (<= 2.5 dB) | s12 (< -30 dB) |
 |---|---|---|---|---|---|
-| tt | ideal | 13.21 (+1.21) / 14.37 (+2.37) | -18.05 (+8.05) / -10.65 (+0.65) | 2.18 (+0.32) / 2.16 (+0.34) | -35.17 (+5.17) / -34.82 (+4.82) |
-| ff | ideal | 13.09 (+1.09) / 14.26 (+2.26) | -19.14 (+9.14) / -10.31 (+0.31) | 2.18 (+0.32) / 2.16 (+0.34) | -35.64 (+5.64) / -35.11 (+5.11) |
-| ss | ideal | 13.55 (+1.55) / 14.71 (+2.71) | -16.48 (+6.48) / -10.86 (+0.86) | 2.18 (+0.32) / 2.15 (+0.35) | -34.04 (+4.04) / -33.77 (+3.77) |
-| tt | nominal | 11.14 (-0.86) / 13.06 (+1.06) | -17.25 (+7.25) / -15.39 (+5.39) | 2.14 (+0.36) / 2.23 (+0.27) | -31.03 (+1.03) / -44.68 (+14.68) |
-| ff | nominal | 11.13 (-0.87) / 13.03 (+1.03) | -16.40 (+6.40) / -14.41 (+4.41) | 2.13 (+0.37) / 2.22 (+0.28) | -30.89 (+0.89) / -45.62 (+15.62) |
-| ss | nominal | 11.32 (-0.68) / 13.28 (+1.28) | -18.32 (+8.32) / -16.62 (+6.62) | 2.13 (+0.37) / 2.23 (+0.27) | -31.36 (+1.36) / -41.88 (+11.88) |
+| tt | ideal | 13.21 (+1.21) / 14.25 (+2.25) | -18.05 (+8.05) / -10.80 (+0.80) | 2.18 (+0.32) / 2.17 (+0.33) | -35.17 (+5.17) / -35.84 (+5.84) |
+| ff | ideal | 13.09 (+1.09) / 14.15 (+2.15) | -19.14 (+9.14) / -10.43 (+0.43) | 2.18 (+0.32) / 2.17 (+0.33) | -35.64 (+5.64) / -36.08 (+6.08) |
+| ss | ideal | 13.55 (+1.55) / 14.58 (+2.58) | -16.48 (+6.48) / -11.05 (+1.05) | 2.18 (+0.32) / 2.16 (+0.34) | -34.04 (+4.04) / -34.76 (+4.76) |
+| tt | nominal | 11.14 (-0.86) / 12.87 (+0.87) | -17.25 (+7.25) / -16.20 (+6.20) | 2.14 (+0.36) / 2.26 (+0.24) | -31.03 (+1.03) / -43.39 (+13.39) |
+| ff | nominal | 11.13 (-0.87) / 12.86 (+0.86) | -16.40 (+6.40) / -15.05 (+5.05) | 2.13 (+0.37) / 2.25 (+0.25) | -30.89 (+0.89) / -45.58 (+15.58) |
+| ss | nominal | 11.32 (-0.68) / 13.06 (+1.06) | -18.32 (+8.32) / -17.74 (+7.74) | 2.13 (+0.37) / 2.26 (+0.24) | -31.36 (+1.36) / -40.38 (+10.38) |
 
 ![mu and mu' against frequency at the ends of the ranges, before and after](figures/environment_mu_f.png)
 
-Listed misses (UNMET figure:lna:stability_in_chip_environment): post-layout: 5 of 630 points not stable, at 2 of 21 conditions, least mu' 0.99 at 7.8 GHz (ss_wcs_wcs_-40C_1.26V, 2 nH supply, 0.2 nH ground).
-
-Listed misses (UNMET figure:lna:rows_over_chip_environment): schematic gain 11.39 at tt_typ_typ_+85C_1.14V, 2 nH supply, 0.2 nH ground (37 of 630 points); schematic s11 -9.65 at sf_typ_typ_-40C_1.26V, 0 nH supply, 0.2 nH ground (4 of 630 points); schematic s12 -27.34 at tt_typ_typ_+85C_1.14V, 2 nH supply, 0.2 nH ground (116 of 630 points); post-layout gain 11.04 at ff_bcs_bcs_+85C_1.14V, 2 nH supply, 0.2 nH ground (57 of 630 points); post-layout s11 -9.41 at ff_bcs_bcs_-40C_1.14V, 0 nH supply, 0 nH ground (9 of 630 points); post-layout s12 -28.83 at ss_wcs_wcs_-40C_1.14V, 0 nH supply, 0.2 nH ground (18 of 630 points).
+Listed misses (UNMET figure:lna:rows_over_chip_environment): schematic gain 11.39 at tt_typ_typ_+85C_1.14V, 2 nH supply, 0.2 nH ground (37 of 630 points); schematic s11 -9.65 at sf_typ_typ_-40C_1.26V, 0 nH supply, 0.2 nH ground (4 of 630 points); schematic s12 -27.34 at tt_typ_typ_+85C_1.14V, 2 nH supply, 0.2 nH ground (116 of 630 points); post-layout gain 10.95 at ff_bcs_bcs_+85C_1.14V, 2 nH supply, 0.2 nH ground (75 of 630 points); post-layout s11 -9.52 at ff_bcs_bcs_-40C_1.14V, 0 nH supply, 0 nH ground (6 of 630 points); post-layout s12 -28.93 at ss_wcs_wcs_-40C_1.14V, 0 nH supply, 0.2 nH ground (8 of 630 points).

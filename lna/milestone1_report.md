@@ -40,7 +40,7 @@ The simulated NF_min sits with Fukui's expression, which holds only R_g + R_s no
 | L_D, C_out | L-match of R_p to 50 Ω (hand) → S22 = 0 (trim); L at 5.25 GHz | 2.092 → 2.153 nH, 227 → 235 fF |
 | R_D (rppd) | sets R_p for a hand gain of 17 dB | 699 Ω (2.0 × 5.38 µm) |
 | C_in, C_b, C_dec (cmim) | DC block / mirror gate / cascode gate (VDD), local | 2.0, 1.0, 1.0 pF |
-| C_dmp + R_dmp (cmim, rppd) | damped supply decoupling: R ≈ √(L/C) of the bondwire and ground loop | 7 pF + 3.0 Ω |
+| C_dmp + R_dmp (cmim, rppd) | damped supply decoupling: R ≈ √(L/C) of the bondwire and ground loop | 3 × 6.67 pF + 4.5 Ω |
 | R_B (rppd) | bias feed ≫ gate impedance | 10 kΩ |
 
 ## 3. Spirals (kit `inductor2` geometry; model from the PCell's drawn path, orla/spiral.py; at 5.25 GHz, one end grounded)
@@ -71,7 +71,7 @@ All three spirals forced to one Q (series R scaled), tt:
 | s12 [dB] | \|S12\| ≈ 2 ω C_gd1 R_0 / (g_m2 r_o2) | g_m2 r_o2 = 17.1 | -38.72 | -34.78 | -35.57 | -33.50 | -30 | -30 | confirmed at milestone 1: hand -39 dB, first cut below -34 dB (cascode) |
 | iip3 [dBm] | A_IIP3 = √(4/3 · g_m/g_m3) at the gate; V_s = A_IIP3 · 2 R_0 ω C_eff | A_IIP3 = 366 mV | -7.29 | -0.47 | -1.93 | -1.43 | -10 | -10 | confirmed at milestone 1: hand -7 dBm (g_m3 of M1 alone), first cut above -1 dBm with the cascode at 2 x W1 |
 | supply_current [mA] | I_D1 + I_BIAS |  | 4.23 | 4.23 | 4.44 | 4.06 | 5 | 5 | confirmed at milestone 1: sized for I_D1 + I_BIAS = 4.24 mA at tt |
-| area [mm2] | 3 × Σ device areas (M1–M3, MIMs, rppd) | Σ = 17337 µm² | 0.052 | – | – | – | 0.15 | 0.15 | confirmed at milestone 1: hand estimate 0.019 mm2 (device areas x 3); the layout measures it |
+| area [mm2] | 3 × Σ device areas (M1–M3, MIMs, rppd) | Σ = 17290 µm² | 0.052 | – | – | – | 0.15 | 0.15 | confirmed at milestone 1: hand estimate 0.019 mm2 (device areas x 3); the layout measures it |
 
 Area is a hand estimate at this milestone; the layout (issue 4) measures it.
 

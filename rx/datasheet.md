@@ -43,7 +43,7 @@ Register alone (`atten/reg_layout.py`: kit cells sg13g2_dfrbp_1 x4, sg13g2_mux2_
 | rx_in: DRC density/fill (finished tile only, not applicable to a block) | 9 hits (AFil.g, GFil.g, M1.j, M2.j, M3.j, M4.j, M5.j, TM1.c, TM2.c) |
 | rx_in: LVS vs `rx/xschem/rx_in.sch` (LNA, attenuator, register; standard cells at transistor level) | match |
 | extracted LNA core is this block's LNA (XOR of every layer) | yes |
-| extraction of the rest (kpex 2.5D, R only + C only, merged) | 18793 resistors, 664 capacitors, 382 transistors (222 switch fingers written as 1/ng of the drawn switch) |
+| extraction of the rest (kpex 2.5D, R only + C only, merged) | 18886 resistors, 664 capacitors, 382 transistors (222 switch fingers written as 1/ng of the drawn switch) |
 
 ## Post-layout, per setting
 
@@ -52,13 +52,13 @@ The extracted LNA (its own sign-off's extraction, spirals as lumped models) and 
 | setting | nominal dB | step tt | step ff | step ss | worst err | S11 max | S22 max | gain tt 5.15/5.25/5.35 | NF tt | NF ff | NF ss |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | 0 | 0 | 0.00 | 0.00 | 0.00 | +0.00 | -13.7 | -8.3 | 12.19/12.30/12.24 | 2.17 | 2.16 | 2.16 |
-| 1 | 6 | 6.04 | 5.97 | 6.12 | +0.20 | -14.4 | -10.9 | 6.25/6.26/6.12 | 2.62 | 2.62 | 2.58 |
-| 2 | 12 | 12.02 | 11.93 | 12.08 | -0.11 | -14.2 | -18.5 | 0.19/0.28/0.22 | 4.09 | 4.12 | 4.00 |
-| 3 | 18 | 17.84 | 17.66 | 17.96 | -0.45 | -14.5 | -18.6 | -5.55/-5.53/-5.66 | 7.30 | 7.29 | 7.11 |
+| 1 | 6 | 6.09 | 6.02 | 6.17 | +0.24 | -14.4 | -10.9 | 6.20/6.21/6.07 | 2.63 | 2.63 | 2.59 |
+| 2 | 12 | 12.09 | 12.00 | 12.15 | +0.15 | -14.2 | -18.5 | 0.12/0.21/0.15 | 4.12 | 4.15 | 4.03 |
+| 3 | 18 | 17.96 | 17.77 | 18.08 | -0.33 | -14.5 | -18.6 | -5.67/-5.66/-5.78 | 7.38 | 7.37 | 7.20 |
 
 ![post-layout S21, S11, S22, NF](figures/rx_post_band.png)
 
-**NF** is the noise-correlation cascade (`orla/noise.py`) of the extracted LNA's noise parameters (NF_min, R_n, Gamma_opt from its own sign-off, ngspice Sparse) with the S-parameters of the extracted rest alone (the same held levels, KLU), the rest being passive at thermal equilibrium (Twiss).  ngspice's own NF of the 24k-node chain is not used: Sparse takes minutes per noise run of it, and KLU's noise on the extracted LNA alone disagreed with Sparse's (README: KLU vs Sparse).  On the schematic view the same cascade reproduces the simulated chain NF (`atten/datasheet.md`, noise cascade); here the cascade's S21 and S11 agree with the simulated chain within 0.0060 dB (limit 0.05 dB): **PASS**.
+**NF** is the noise-correlation cascade (`orla/noise.py`) of the extracted LNA's noise parameters (NF_min, R_n, Gamma_opt from its own sign-off, ngspice Sparse) with the S-parameters of the extracted rest alone (the same held levels, KLU), the rest being passive at thermal equilibrium (Twiss).  ngspice's own NF of the 24k-node chain is not used: Sparse takes minutes per noise run of it, and KLU's noise on the extracted LNA alone disagreed with Sparse's (README: KLU vs Sparse).  On the schematic view the same cascade reproduces the simulated chain NF (`atten/datasheet.md`, noise cascade); here the cascade's S21 and S11 agree with the simulated chain within 0.0049 dB (limit 0.05 dB): **PASS**.
 
 Touchstone views (5.15-5.35 GHz, S-parameters of the extracted block with the cascade's noise parameters, T0 = 290 K): `rx/s2p/rx_in_<corner>_set<k>.s2p` for tt/ff/ss and settings 0-3.
 
@@ -76,8 +76,8 @@ Control-net levels written by the serial transient (V, sw6_on / sw6_off / sw12_o
 
 | row | pass rule | worst | at | margin | result |
 |---|---|---|---|---|---|
-| step_error | within ±1 dB | -0.446 | ff, setting 3 | 0.554 | PASS |
-| s11 | < -10 dB | -13.710 | ss, setting 0 | 3.710 | PASS |
+| step_error | within ±1 dB | -0.330 | ff, setting 3 | 0.670 | PASS |
+| s11 | < -10 dB | -13.702 | ss, setting 0 | 3.702 | PASS |
 
 ## Layout estimate in the schematic view
 
@@ -85,24 +85,24 @@ The attenuator is trimmed (`atten/sizing.py`) on its schematic with a lumped res
 
 | corner | setting | post-layout step (dB) | schematic + estimate (dB) | difference | limit | result |
 |---|---|---|---|---|---|---|
-| tt | 1 | 6.038 | 6.000 | -0.038 | 0.1 | PASS |
-| tt | 2 | 12.016 | 12.001 | -0.015 | 0.1 | PASS |
-| tt | 3 | 17.831 | 18.031 | +0.200 | 0.1 | FAIL |
-| ff | 1 | 5.961 | 5.812 | -0.149 | 0.25 | PASS |
-| ff | 2 | 11.924 | 11.807 | -0.117 | 0.25 | PASS |
-| ff | 3 | 17.650 | 17.683 | +0.033 | 0.25 | PASS |
-| ss | 1 | 6.114 | 6.182 | +0.068 | 0.25 | PASS |
-| ss | 2 | 12.079 | 12.152 | +0.073 | 0.25 | PASS |
-| ss | 3 | 17.949 | 18.312 | +0.363 | 0.25 | FAIL |
+| tt | 1 | 6.087 | 6.000 | -0.087 | 0.1 | PASS |
+| tt | 2 | 12.083 | 12.005 | -0.077 | 0.1 | PASS |
+| tt | 3 | 17.951 | 18.036 | +0.085 | 0.1 | PASS |
+| ff | 1 | 6.014 | 5.805 | -0.209 | 0.25 | PASS |
+| ff | 2 | 11.997 | 11.804 | -0.193 | 0.25 | PASS |
+| ff | 3 | 17.766 | 17.675 | -0.092 | 0.25 | PASS |
+| ss | 1 | 6.158 | 6.187 | +0.030 | 0.25 | PASS |
+| ss | 2 | 12.148 | 12.163 | +0.015 | 0.25 | PASS |
+| ss | 3 | 18.068 | 18.328 | +0.259 | 0.25 | FAIL |
 
 The limit is tighter at tt, where the estimate was fitted (three steps, two resistances), than at ff/ss, where a fixed resistor does not follow the switches' corners exactly.
 
 | estimate | committed (ohm) | refit by this run (ohm) |
 |---|---|---|
-| vss_sh6 | 8.303 | 9.330 |
-| vss_sh12 | 4.298 | 4.641 |
+| vss_sh6 | 9.330 | 9.249 |
+| vss_sh12 | 4.641 | 4.666 |
 
-Refit within 10 % or 0.5 ohm of the committed values: NO (vss_sh6: committed 8.303, refit 9.330 ohm (abs(a - b) <= max(10 %, 0.5 ohm))).  Estimate check: **STALE**.
+Refit within 10 % or 0.5 ohm of the committed values: yes.  Estimate check: **STALE**.
 
 
 Overall: **FAIL**.
@@ -127,11 +127,11 @@ Run times of this run:
 | stage | seconds |
 |---|---|
 | register: gate-level bench | 0.0 |
-| register: drc | 13.6 |
-| register: lvs | 6.8 |
-| block: layout + pictures + netlist | 1.7 |
-| block: drc | 28.8 |
-| block: lvs | 11.1 |
-| post: extraction (rest) | 73.0 |
-| post: post-layout benches | 114.2 |
-| post: layout estimate check + fit | 1.3 |
+| register: drc | 11.9 |
+| register: lvs | 5.8 |
+| block: layout + pictures + netlist | 1.6 |
+| block: drc | 24.8 |
+| block: lvs | 8.9 |
+| post: extraction (rest) | 67.1 |
+| post: post-layout benches | 79.3 |
+| post: layout estimate check + fit | 1.0 |
