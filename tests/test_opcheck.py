@@ -148,6 +148,28 @@ def test_lna_bench_checks_its_op(lna_tt):
     assert not any("#flow(" in k for k in opcheck.node_voltages(wd / "sp" / "op.raw"))
 
 
+def test_extracted_view_starts_at_the_design_gate_voltage(lna_tt, tmp_path):
+    """An extracted view's deck sets M1's gate node to the sizes' V_GS as
+    the op's starting point (.nodeset), the schematic view's none; the
+    start changes no answer: the schematic netlist run as if extracted
+    ends at the schematic view's own op (g1 and nc within 1 uV, I(VDD)
+    within ngspice's reltol of 0.1 %),
+    and the planted gate fault below still ends ~10 V above VDD."""
+    wd, r = lna_tt
+    sim = wd / "sp" / "xs" / "lna_sim_est.spice"
+    h_ext = netlist.harness(SZ, tmp_path / "h1", "tt", netlist=sim)
+    h_sch = netlist.harness(SZ, tmp_path / "h2", "tt")
+    lines = [l for l in h_ext.splitlines() if l.lower().startswith(".nodeset")]
+    assert lines == [f".nodeset v({netlist.NODESET_NODE})={SZ['m1']['vgs_v']:.4f}"]
+    assert 0.3 < SZ["m1"]["vgs_v"] < 0.9 and ".nodeset" not in h_sch.lower()
+    as_ext = bench.sp(SZ, tmp_path / "sp", "tt", n=3, netlist_file=sim, post_layout=False)
+    a = opcheck.node_voltages(wd / "sp" / "op.raw")
+    b = opcheck.node_voltages(tmp_path / "sp" / "op.raw")
+    for node in ("xdut.g1", "xdut.nc"):
+        assert b[node] == pytest.approx(a[node], abs=1e-6)
+    assert as_ext["op"]["ivdd"] == pytest.approx(r["op"]["ivdd"], rel=1e-3)      # ngspice's reltol
+
+
 def _with_fault(sim: Path, out: Path, line: str) -> Path:
     """Copy of a netlist with `line` added inside its first subcircuit, and a
     comment second (after the title) saying it is a deliberate test bug."""
