@@ -448,6 +448,15 @@ def grid_md(c: dict) -> str:
     return "\n".join(out)
 
 
+def least_cell(c: dict) -> str:
+    """A condition's least mu or mu' over its grid (worst_point) as a
+    table cell: value (a prime marks mu'), frequency, and the point
+    (supply / ground nH)."""
+    w = worst_point([c])
+    prime = "'" if w["which"] == "mu'" else ""
+    return f"{w['value']:.3f}{prime} @ {w['f_ghz']:.2f} ({w['supply_nh']:g} / {w['ground_nh']:g})"
+
+
 def worst_condition(r: dict) -> dict:
     """The condition (other than the nominal one) with the least mu or mu' over the grid."""
     def least(c):
@@ -556,14 +565,11 @@ def before_after_md(results: dict, before: dict) -> str:
     a.append("| condition | " + " | ".join(f"{v} before | {v} after" for v in views) + " |")
     a.append("|---|" + "---|---|" * len(views))
 
-    def least(c):
-        w = min(c["points"], key=lambda p: min(p["mu_min"], p["mu2_min"]))
-        return f"{cell(w)} ({w['supply_nh']:g} / {w['ground_nh']:g})"
     for i, c in enumerate(results[views[0]]["conditions"]):
         cells = []
         for v in views:
             b = {x["name"]: x for x in before["results"][v]["conditions"]}
-            cells += [least(b[c["name"]]) if c["name"] in b else "-", least(results[v]["conditions"][i])]
+            cells += [least_cell(b[c["name"]]) if c["name"] in b else "-", least_cell(results[v]["conditions"][i])]
         a.append(f"| {c['name']} | " + " | ".join(cells) + " |")
     for v in views:
         # the grid at the nominal condition and at the worst condition before, each point before / after

@@ -175,6 +175,22 @@ def test_worst_point_is_the_least_in_either_order():
         E.least([1e9, 2e9], [0.5, float("nan")])
 
 
+def test_report_cells_show_the_least_in_either_order():
+    """The report's cells (a point's, a condition's in the before/after
+    table) and its worst condition: unequal values in both orders give the
+    least of mu and mu', never the greatest."""
+    for m, m2, want in ((0.8, 1.3, "0.800 @ 1.00"), (1.3, 0.8, "0.800' @ 2.00")):
+        assert E.cell(fake({"tt": [(0, 0, m, m2)]})[0]["points"][0]) == want
+    pts = [(0.5, 0.1, 1.2, 0.95), (2, 0.2, 0.7, 1.4)]
+    for order in (pts, pts[::-1]):
+        c = fake({"ss": order})[0]
+        i = order.index(pts[1])
+        assert E.least_cell(c) == f"0.700 @ {1.0 + i:.2f} (2 / 0.2)"
+    conds = {"tt": [(0, 0, 0.9, 1.2)], "ff": [(0, 0, 1.3, 1.1)], "ss": [(0, 0, 1.2, 0.6)]}
+    for order in (list(conds.items()), [list(conds.items())[0]] + list(conds.items())[:0:-1]):
+        assert E.worst_condition({"conditions": fake(dict(order))})["name"] == "ss"
+
+
 # ------------------------------------------------------------------ the spec's rows over the grid
 def band_res(rows_by_condition: dict) -> list[dict]:
     """Sweep results with in-band figures: {condition: [(supply_nh,
