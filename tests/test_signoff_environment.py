@@ -1,10 +1,11 @@
 """The extracted LNA with wiring inductance in its chip environment, from
 the sign-off (lna/signoff_flow.py runs lna/environment.py on the view with
 wiring inductance beside its benches): what ran, the wiring model held
-against the extraction, every point that is not stable and every failing
-row a listed miss, and the committed report this run.  (Kept apart from
-tests/test_environment.py, and after tests/test_rx.py in the suite's
-order: these wait for the background sign-off.)"""
+against the extraction, mu and mu' above 1 at every point (a gate, no
+listed miss), every failing row a listed miss, and the committed report
+this run.  (Kept apart from tests/test_environment.py, and after
+tests/test_rx.py in the suite's order: these wait for the background
+sign-off.)"""
 import json
 from pathlib import Path
 
@@ -12,7 +13,7 @@ import pytest
 
 from lna import environment as E
 from orla import conditions
-from test_environment import listed, assert_grid_rows_listed, assert_listed_or_stable, assert_rows_listed, committed
+from test_environment import assert_grid_rows_listed, assert_listed_or_stable, assert_rows_listed, committed
 
 
 # ------------------------------------------------------------------ the extracted view with wiring inductance
@@ -68,7 +69,7 @@ def test_post_layout_view_is_stable_everywhere(post_env):
     """The gate on the extracted view with wiring inductance: mu and mu'
     above 1 at every condition and point of the environment."""
     v = post_env["env"]["verdict"]
-    assert v["pass"] or listed("figure:lna:stability_in_chip_environment"), (len(v["failing"]), v["worst"])
+    assert v["pass"], (len(v["failing"]), v["worst"])
 
 
 def test_post_layout_unstable_points_are_listed_misses(post_env):
