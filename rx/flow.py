@@ -205,7 +205,11 @@ def summary(res: dict) -> str:
                  f"{es['worst_diff_db']:.3f} dB of the post-layout steps (limits {es['tol_db']}), refit "
                  f"{es['fitted']['r_ohm']} -> "
                  + ("PASS" if es["pass"] else f"STALE: copy {es['fitted_file']} ({es['fitted']['r_ohm']}) "
-                    "to atten/ and re-run the main job"))
+                    "to atten/ and re-run the main job" if es["stale"] else
+                    "FAIL: the refit is the committed estimate, and the schematic view with it misses the "
+                    "post-layout steps at " + ", ".join(f"{r['corner']} setting {r['setting']} ({r['diff_db']:+.3f} dB)"
+                                                        for r in es["rows"] if not r["pass"])
+                    + ": not a stale estimate (a re-run does not move it)"))
     lines += ["", "| stage | seconds |", "|---|---|"]
     for part in ("register", "block", "post"):
         lines += [f"| {part}: {k} | {v:.1f} |" for k, v in res[part]["timing_s"].items()]
