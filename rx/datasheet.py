@@ -193,7 +193,7 @@ def write(res: dict, out: Path, build: Path = BUILD) -> Path:
     L += ["", f"Refit within {int(estimate.REFIT_REL * 100)} % or {estimate.REFIT_ABS_OHM} ohm of the committed "
           f"values: {'yes' if not es['stale'] else 'NO (' + '; '.join(es['stale']) + ')'}.  "
           f"Estimate check: **{'PASS' if es['pass'] else 'STALE' if es['stale'] else 'FAIL'}**"
-          + ("" if es["pass"] or es["stale"] else " (the refit is the committed estimate; the rows marked FAIL "
+          + ("" if es["pass"] or es["stale"] else " (the refit lands on the committed estimate; the rows marked FAIL "
              "above are what two shunt-leg resistances do not describe)") + ".", ""]
     L += ["", f"Overall: **{'PASS' if chk['pass'] and res['pass'] else 'FAIL'}**.", "",
           "## How the post-layout view is built", "", HOW, "",

@@ -206,7 +206,7 @@ def summary(res: dict) -> str:
                  f"{es['fitted']['r_ohm']} -> "
                  + ("PASS" if es["pass"] else f"STALE: copy {es['fitted_file']} ({es['fitted']['r_ohm']}) "
                     "to atten/ and re-run the main job" if es["stale"] else
-                    "FAIL: the refit is the committed estimate, and the schematic view with it misses the "
+                    "FAIL: the refit lands on the committed estimate (within its gate), and the schematic view with it misses the "
                     "post-layout steps at " + ", ".join(f"{r['corner']} setting {r['setting']} ({r['diff_db']:+.3f} dB)"
                                                         for r in es["rows"] if not r["pass"])
                     + ": not a stale estimate (a re-run does not move it)"))
