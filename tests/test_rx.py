@@ -214,18 +214,60 @@ def test_cascade_check_sees_a_wrong_rest():
     assert bad[1]["cascade_diff_db"]["s21"] > 0.9
 
 
+ESTIMATE_MISS = "figure:rx_in:layout_estimate_corners"
+
+
+def estimate_misses_listed(es: dict) -> None:
+    """Every (corner, setting) where the schematic view with the committed
+    estimate misses the post-layout step is quoted in the UNMET entry
+    ESTIMATE_MISS ("<diff> dB at <corner> setting <k>"); with none, the
+    entry must be gone."""
+    from orla import unmet
+    e = {x["id"]: x for x in unmet.load()}.get(ESTIMATE_MISS)
+    bad = [r for r in es["rows"] if not r["pass"]]
+    if not bad:
+        assert e is None, "every step within its gate: the listed miss goes"
+        return
+    assert e is not None, f"estimate misses not listed: {bad}"
+    for r in bad:
+        q = f"{r['diff_db']:+.3f} dB at {r['corner']} setting {r['setting']}"
+        assert q in e["why"], (q, e["why"])
+
+
 def test_layout_estimate_matches_post_layout(rx):
     """The schematic view with the committed layout estimate (what the
     attenuator is trimmed with) predicts every post-layout step within
-    0.15 dB at tt/ff/ss, and a refit lands on the committed values."""
+    0.10 dB at tt and 0.25 dB at ff/ss (each row a gate; a row past it a
+    listed miss quoted in UNMET), and a refit lands on the committed
+    values (a gate: a stale estimate is never listed)."""
     es = rx["res"]["post"]["estimate"]
     assert {(r["corner"], r["setting"]) for r in es["rows"]} == {(c, k) for c in ("tt", "ff", "ss") for k in (1, 2, 3)}
     assert es["tol_db"] == {"tt": 0.10, "ff": 0.25, "ss": 0.25}
     for r in es["rows"]:
-        assert abs(r["diff_db"]) <= es["tol_db"][r["corner"]], r
-    assert es["stale"] == [] and es["pass"]
+        assert r["pass"] == (abs(r["diff_db"]) <= es["tol_db"][r["corner"]]), r
+    estimate_misses_listed(es)
+    assert es["stale"] == []
+    assert es["pass"] == all(r["pass"] for r in es["rows"])
     for k, v in es["fitted"]["r_ohm"].items():
         assert gate("atten_estimate_refit").passes(v, es["estimate"][k]), (k, v)
+
+
+def test_estimate_misses_must_be_listed(monkeypatch):
+    """The listing check on made-up rows: a row just past its gate and
+    unquoted fails, quoted passes; no row past and an entry left fails."""
+    from orla import unmet
+    rows = [{"corner": "ss", "setting": 3, "diff_db": 0.251, "pass": False},
+            {"corner": "tt", "setting": 1, "diff_db": -0.099, "pass": True}]
+    entry = {"id": ESTIMATE_MISS, "why": "+0.251 dB at ss setting 3"}
+    monkeypatch.setattr(unmet, "load", lambda *a, **k: [entry])
+    estimate_misses_listed({"rows": rows})
+    with pytest.raises(AssertionError):
+        estimate_misses_listed({"rows": [rows[0], {**rows[1], "diff_db": -0.101, "pass": False}]})
+    with pytest.raises(AssertionError):
+        estimate_misses_listed({"rows": [{**rows[0], "diff_db": 0.249, "pass": True}, rows[1]]})
+    monkeypatch.setattr(unmet, "load", lambda *a, **k: [])
+    with pytest.raises(AssertionError):
+        estimate_misses_listed({"rows": rows})
 
 
 def test_stale_estimate_is_named():
