@@ -31,16 +31,12 @@ make test    # the tests (CI runs this through .ci/run): CI's conditions (the br
              # register cells/layout, rx_in DRC/LVS/extraction/post-layout
 ```
 
-`make all` took 77.8 min here at f4c4295 (a worktree of the commit on a machine of 8 cores, 4
-machine-wide tool slots, not pinned, 2026-12-18): lna.flow 3893 s (the spiral search and
-trims 253 s, the schematic benches over the 405 conditions and the Monte Carlo beside the
-sign-off 2638 s, the extracted view at each row's worst condition 960 s), atten.flow 237 s,
-rx.flow 532 s, the conformance check 4 s.  rx.flow found the attenuator's layout estimate
-stale (the LNA's output had changed) and wrote the refitted one; with it copied to `atten/`,
-atten.flow and rx.flow ran again (222 s and 584 s) and published what is committed.  (32.8
-min on 4 cores at 963e427, before the spiral model from the drawn geometry.)  The stage
-added since, the chip environment, was not part of that run: alone (`python -m lna.environment
---signoff build/lna/signoff`, both views) it took 353 s on 8 cores at 2f458e2.  It ends with
+`make all` took 53.8 min here at d98f26c (the clone on a machine of 8 cores, 4 machine-wide
+tool slots, not pinned, 2026-12-18): lna.flow 2930 s (the schematic benches over the 405
+conditions 1128 s, the Monte Carlo 504 s, the sign-off with the chip environment on both views,
+the post-layout benches at each row's worst condition), atten.flow 91 s, rx.flow 202 s, the
+conformance check 2 s.  The attenuator's layout estimate it ran with was rx_in's refit from the
+run before; rx.flow found it current (its refit within 1 %).  It ends with
 its time per flow; every flow prints its own stages.
 
 `make test` took 45.0 min on 2 cores here (534 tests, 2695 s; `.ci/run` 2727 s in all, on a clean
@@ -105,11 +101,11 @@ with the environment in it check the embedding at two points (gate
 `environment_embedding_mu`), and give the spec rows at the nominal point
 beside the ideal ones; the embedding also gives the spec's S-parameter rows
 (gain, S11, S12) in band at every point of the grid.  The supply
-decoupling is damped (20 pF in series with 3 ohm across the supply, against
-the bondwire and ground loop's sqrt(L/C)) beside 1 pF at the cascode gate,
-and L_s returns to the VSS pin beside it (`lna/sizing.py`, `lna/layout.py`):
-the schematic view is stable at every point, the extracted view with wiring
-inductance at all but 5 (listed in `UNMET`); `lna/environment.md` holds the
+decoupling is damped (20 pF in series with 4.5 ohm across the supply, against
+the bondwire and ground loop's sqrt(L/C) of 1.1-10.5 ohm) beside 1 pF at the
+cascode gate, and L_s returns to the VSS pin beside it (`lna/sizing.py`,
+`lna/layout.py`): both the schematic view and the extracted view with wiring
+inductance are stable at every point; `lna/environment.md` holds the
 design before and after side by side.  The schematic view runs in CI
 (`tests/test_environment.py`); the extracted view with wiring inductance in
 the sign-off, beside its benches.  That view (`lna/postlayout.py`,
@@ -118,7 +114,7 @@ each drawn route's partial inductance (route found on the drawn layer,
 Greenhouse/Grover sums, mutual coupling between routes on different
 conductors) and attaches the spirals' supply and ground leads where they end
 in the extracted wiring.  The signed-off view stays R and C; CI gates
-stability on both views (every unstable point a listed miss), and the rows
+stability on both views (mu and mu' above 1 at every point, no listed miss), and the rows
 the environment's far points miss are listed in `UNMET`.  `python -m lna.environment [--signoff build/lna/signoff]` runs both
 views and writes `lna/environment.md`'s report; the main job runs it as its
 stage "chip environment".

@@ -102,7 +102,7 @@ The limit is tighter at tt, where the estimate was fitted (three steps, two resi
 | vss_sh6 | 9.330 | 9.249 |
 | vss_sh12 | 4.641 | 4.666 |
 
-Refit within 10 % or 0.5 ohm of the committed values: yes.  Estimate check: **STALE**.
+Refit within 10 % or 0.5 ohm of the committed values: yes.  Estimate check: **FAIL** (the refit lands on the committed estimate; the rows marked FAIL above are what two shunt-leg resistances do not describe).
 
 
 Overall: **FAIL**.
@@ -127,11 +127,11 @@ Run times of this run:
 | stage | seconds |
 |---|---|
 | register: gate-level bench | 0.0 |
-| register: drc | 11.9 |
+| register: drc | 11.6 |
 | register: lvs | 5.8 |
 | block: layout + pictures + netlist | 1.6 |
-| block: drc | 24.8 |
-| block: lvs | 8.9 |
-| post: extraction (rest) | 67.1 |
-| post: post-layout benches | 79.3 |
+| block: drc | 23.5 |
+| block: lvs | 9.1 |
+| post: extraction (rest) | 66.3 |
+| post: post-layout benches | 76.3 |
 | post: layout estimate check + fit | 1.0 |
