@@ -51,8 +51,11 @@ def stages(n_mc: int | None):
         schematic view and on the extracted view with wiring inductance:
         stability over the environment's ranges, the spec rows at its
         nominal point (lna/environment.py).  Not stable somewhere: exit 1,
-        every such point a listed miss."""
-        rc = environment.main(["--signoff", str(BUILD / "signoff"), "--out", str(BUILD / "environment")])
+        every such point a listed miss.  The sizes are this run's (the
+        schematic view's R_dmp and C_dmp meet the supply bondwire here), not
+        the committed ones, which the run replaces only when it publishes."""
+        rc = environment.main(["--sizes", str(BUILD / "sizes.json"), "--signoff", str(BUILD / "signoff"),
+                               "--out", str(BUILD / "environment")])
         if rc == 2:
             raise env.SetupError("chip environment: a bench did not produce its figure")
         return rc
