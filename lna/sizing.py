@@ -177,7 +177,9 @@ def size(rows, fit, spec, w1_override_um: float | None = None, id1_override_ma: 
     #    above the band (11 GHz with 0.2 nH, lower Q where R_dmp's branch
     #    is in parallel); 5 pF there brought the 5 GHz resonance back.
     # R_dmp carries the tank's and the cascode gate's in-band return current:
-    # it costs about 0.8-1.2 dB of gain with a bondwire against an ideal supply.
+    # at the environment's nominal point (1 nH bondwire, 0.05 nH of ground)
+    # the schematic view's gain is 1.5 dB below the ideal supply's at
+    # tt/ff/ss (0.3-0.9 dB with the undamped 5 pF before; lna/environment.md).
     s["cdec"] = mim(1000.0)                                       # 1 pF: cascode gate, local
     n_dmp = 3                                                     # the kit's MIM.g: <= 5625 um2 per MIM
     s["cdmp"] = {**mim(20000.0 / n_dmp), "n": n_dmp, "c_total_ff": 20000.0}   # 20 pF, damped

@@ -2,7 +2,7 @@
 
 The chip environment (orla/conditions.yaml `environment`): VDD through a bondwire of 0/0.25/0.5/1/1.5/2 nH (0.05 ohm per nH) onto a pad of 80 fF to VSS; VSS through a common inductance of 0/0.025/0.05/0.1/0.2 nH to the RF ports' ground; IBIAS with 80 fF to VSS; RF ports 50 ohm.  Nominal point: 1 nH supply, 0.05 nH ground.  Stability: mu (input) and mu' (output) over 0.1-40 GHz (100 points per decade), limit > 1.  Each cell: the least of mu and mu' (a prime marks mu') @ its frequency in GHz.
 
-Run: `python -m lna.environment --signoff build/lna/signoff --out build/lna/environment` at d98f26c, 8 cores, 2026-12-18.
+Run: `python -m lna.environment --sizes build/lna/sizes.json --signoff build/lna/signoff --out build/lna/environment` at c826cc3, 8 cores, 2026-12-18.
 
 ![least mu and mu' per point of the environment](figures/environment_mu.png)
 
@@ -62,16 +62,16 @@ The spec's S-parameter rows at every condition and point of the grid (the embedd
 
 | row | limit | worst | where (condition, supply / ground nH) | points failing |
 |---|---|---|---|---|
-| gain | >= 12 dB | 11.39 | tt_typ_typ_+85C_1.14V, 2 / 0.2 | 37 of 630 |
-| s11 | < -10 dB | -9.65 | sf_typ_typ_-40C_1.26V, 0 / 0.2 | 4 of 630 |
-| s12 | < -30 dB | -27.34 | tt_typ_typ_+85C_1.14V, 2 / 0.2 | 116 of 630 |
+| gain | >= 12 dB | 11.21 | tt_typ_typ_+85C_1.14V, 2 / 0.2 | 47 of 630 |
+| s11 | < -10 dB | -9.18 | sf_typ_typ_-40C_1.26V, 0 / 0.2 | 13 of 630 |
+| s12 | < -30 dB | -27.54 | fs_typ_typ_+85C_1.14V, 2 / 0.2 | 131 of 630 |
 
 | direct bench vs embedding | condition | figure | embedded | direct | f (GHz) | gate | pass |
 |---|---|---|---|---|---|---|---|
 | vdd1nH_gnd0.05nH | tt | mu | 1.0000 | 1.0000 | 0.10 / 0.10 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
 | vdd1nH_gnd0.05nH | tt | mu' | 1.0072 | 1.0072 | 0.10 / 0.10 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd1nH_gnd0.05nH | tt | |S21| dB | 13.4951 | 13.4947 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd1nH_gnd0.05nH | tt | |S11| dB | -23.3869 | -23.3840 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd1nH_gnd0.05nH | tt | |S21| dB | 13.1616 | 13.1612 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd1nH_gnd0.05nH | tt | |S11| dB | -25.2657 | -25.2619 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
 | vdd0nH_gnd0nH | ff_bcs_bcs_-40C_1.26V | mu | 1.0000 | 1.0000 | 0.10 / 0.10 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
 | vdd0nH_gnd0nH | ff_bcs_bcs_-40C_1.26V | mu' | 1.0076 | 1.0076 | 0.10 / 0.10 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
 | vdd0nH_gnd0nH | ff_bcs_bcs_-40C_1.26V | |S21| dB | 14.9620 | 14.9620 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
@@ -81,9 +81,9 @@ Spec rows, ideal supply and ground vs the nominal point (vdd1nH_gnd0.05nH):
 
 | corner | s11 ideal | s11 env. | gain ideal | gain env. | nf ideal | nf env. | s12 ideal | s12 env. | s22 ideal | s22 env. | supply_current ideal | supply_current env. | stability_mu ideal | stability_mu env. |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -14.731 | -19.499 | 14.581 | 13.380 | 1.982 | 2.024 | -34.784 | -42.365 | -18.321 | -16.301 | 4.232 | 4.232 | 1.000 | 1.000 |
-| ff | -15.017 | -19.373 | 14.401 | 13.229 | 1.970 | 2.008 | -35.570 | -42.091 | -11.498 | -10.870 | 4.438 | 4.438 | 1.000 | 1.000 |
-| ss | -14.244 | -20.152 | 14.789 | 13.546 | 1.978 | 2.023 | -33.502 | -42.025 | -13.985 | -15.398 | 4.055 | 4.055 | 1.000 | 1.000 |
+| tt | -14.731 | -20.304 | 14.581 | 13.080 | 1.982 | 2.041 | -34.784 | -46.947 | -18.321 | -14.490 | 4.232 | 4.232 | 1.000 | 1.000 |
+| ff | -15.017 | -20.019 | 14.401 | 12.882 | 1.970 | 2.024 | -35.570 | -45.798 | -11.498 | -10.102 | 4.438 | 4.438 | 1.000 | 1.000 |
+| ss | -14.244 | -21.198 | 14.789 | 13.248 | 1.978 | 2.043 | -33.502 | -46.725 | -13.985 | -16.318 | 4.055 | 4.055 | 1.000 | 1.000 |
 
 Spec check of these conditions (delta_max, gain, nf, rollett_k_min, s11, s12, supply_current, vds_margin): ideal PASS; nominal environment PASS.
 
@@ -249,9 +249,9 @@ schematic view: spec rows before / after (margin to the limit in brackets), idea
 | tt | ideal | 14.61 (+2.61) / 14.58 (+2.58) | -14.57 (+4.57) / -14.73 (+4.73) | 1.98 (+0.52) / 1.98 (+0.52) | -34.79 (+4.79) / -34.78 (+4.78) |
 | ff | ideal | 14.42 (+2.42) / 14.40 (+2.40) | -14.86 (+4.86) / -15.02 (+5.02) | 1.96 (+0.54) / 1.97 (+0.53) | -35.58 (+5.58) / -35.57 (+5.57) |
 | ss | ideal | 14.82 (+2.82) / 14.79 (+2.79) | -14.09 (+4.09) / -14.24 (+4.24) | 1.97 (+0.53) / 1.98 (+0.52) | -33.50 (+3.50) / -33.50 (+3.50) |
-| tt | nominal | 14.13 (+2.13) / 13.38 (+1.38) | -17.93 (+7.93) / -19.50 (+9.50) | 2.02 (+0.48) / 2.02 (+0.48) | -34.39 (+4.39) / -42.37 (+12.37) |
-| ff | nominal | 13.54 (+1.54) / 13.23 (+1.23) | -18.00 (+8.00) / -19.37 (+9.37) | 2.01 (+0.49) / 2.01 (+0.49) | -34.79 (+4.79) / -42.09 (+12.09) |
-| ss | nominal | 14.54 (+2.54) / 13.55 (+1.55) | -17.44 (+7.44) / -20.15 (+10.15) | 2.01 (+0.49) / 2.02 (+0.48) | -33.53 (+3.53) / -42.03 (+12.03) |
+| tt | nominal | 14.13 (+2.13) / 13.08 (+1.08) | -17.93 (+7.93) / -20.30 (+10.30) | 2.02 (+0.48) / 2.04 (+0.46) | -34.39 (+4.39) / -46.95 (+16.95) |
+| ff | nominal | 13.54 (+1.54) / 12.88 (+0.88) | -18.00 (+8.00) / -20.02 (+10.02) | 2.01 (+0.49) / 2.02 (+0.48) | -34.79 (+4.79) / -45.80 (+15.80) |
+| ss | nominal | 14.54 (+2.54) / 13.25 (+1.25) | -17.44 (+7.44) / -21.20 (+11.20) | 2.01 (+0.49) / 2.04 (+0.46) | -33.53 (+3.53) / -46.72 (+16.72) |
 
 post-layout view: spec rows before / after (margin to the limit in brackets), ideal supply and ground and at the nominal point (vdd1nH_gnd0.05nH):
 
@@ -266,4 +266,4 @@ post-layout view: spec rows before / after (margin to the limit in brackets), id
 
 ![mu and mu' against frequency at the ends of the ranges, before and after](figures/environment_mu_f.png)
 
-Listed misses (UNMET figure:lna:rows_over_chip_environment): schematic gain 11.39 at tt_typ_typ_+85C_1.14V, 2 nH supply, 0.2 nH ground (37 of 630 points); schematic s11 -9.65 at sf_typ_typ_-40C_1.26V, 0 nH supply, 0.2 nH ground (4 of 630 points); schematic s12 -27.34 at tt_typ_typ_+85C_1.14V, 2 nH supply, 0.2 nH ground (116 of 630 points); post-layout gain 10.95 at ff_bcs_bcs_+85C_1.14V, 2 nH supply, 0.2 nH ground (75 of 630 points); post-layout s11 -9.52 at ff_bcs_bcs_-40C_1.14V, 0 nH supply, 0 nH ground (6 of 630 points); post-layout s12 -28.93 at ss_wcs_wcs_-40C_1.14V, 0 nH supply, 0.2 nH ground (8 of 630 points).
+Listed misses (UNMET figure:lna:rows_over_chip_environment): schematic gain 11.21 at tt_typ_typ_+85C_1.14V, 2 nH supply, 0.2 nH ground (47 of 630 points); schematic s11 -9.18 at sf_typ_typ_-40C_1.26V, 0 nH supply, 0.2 nH ground (13 of 630 points); schematic s12 -27.54 at fs_typ_typ_+85C_1.14V, 2 nH supply, 0.2 nH ground (131 of 630 points); post-layout gain 10.95 at ff_bcs_bcs_+85C_1.14V, 2 nH supply, 0.2 nH ground (75 of 630 points); post-layout s11 -9.52 at ff_bcs_bcs_-40C_1.14V, 0 nH supply, 0 nH ground (6 of 630 points); post-layout s12 -28.93 at ss_wcs_wcs_-40C_1.14V, 0 nH supply, 0.2 nH ground (8 of 630 points).
