@@ -499,16 +499,28 @@ def run_pex(gds: Path, cdl: Path, cell: str, out_dir: Path, kpex: Path,
     return out
 
 
+def _same_subckt_head(x: str, y: str) -> bool:
+    """Two .SUBCKT lines of the same cell with the same ports in another
+    order: KLayout's extraction numbers a top cell's pins in an order that
+    can change from run to run, and every reader of an extracted netlist
+    here takes its ports by name from this line (orla/pex.py)."""
+    tx, ty = x.split(), y.split()
+    return (len(tx) > 1 and tx[0].upper() == ".SUBCKT" and ty[0].upper() == ".SUBCKT"
+            and tx[1] == ty[1] and sorted(tx[2:]) == sorted(ty[2:]) and len(set(tx[2:])) == len(tx[2:]))
+
+
 def same_netlist(a: str, b: str) -> list[str]:
-    """Two kpex netlists compared line by line, kpex's date line left out:
-    the differing lines (at most 10, numbered without the date line) and a
+    """Two kpex netlists compared line by line, kpex's date line left out
+    and a .SUBCKT line's ports taken as a set (_same_subckt_head): the
+    differing lines (at most 10, numbered without the date line) and a
     differing line count; [] when the same.  An empty text is never the
     same (nothing was extracted)."""
     if not a.strip() or not b.strip():
         return [f"empty netlist ({'first' if not a.strip() else 'second'})"]
     la = [l for l in a.splitlines() if not l.startswith("***     Date:")]
     lb = [l for l in b.splitlines() if not l.startswith("***     Date:")]
-    diff = [f"line {i + 1}: {x!r} / {y!r}" for i, (x, y) in enumerate(zip(la, lb)) if x != y][:10]
+    diff = [f"line {i + 1}: {x!r} / {y!r}" for i, (x, y) in enumerate(zip(la, lb))
+            if x != y and not _same_subckt_head(x, y)][:10]
     if len(la) != len(lb):
         diff.append(f"{len(la)} lines / {len(lb)} lines")
     return diff

@@ -129,6 +129,20 @@ def test_same_netlist_ignores_only_the_date_line():
     assert signoff.same_netlist("", "") != [] and signoff.same_netlist(" \n", " \n") != []
 
 
+def test_same_netlist_takes_the_subckt_ports_as_a_set():
+    """The top cell's ports in another order are the same netlist (KLayout
+    numbers them as its extraction goes; readers take them by name); a port
+    renamed, dropped, added or doubled, another cell, or a body line with
+    its nets in another order is not."""
+    a = ".SUBCKT top G S D B\nM1 D G S B sg13_lv_nmos\n.ENDS top\n"
+    assert signoff.same_netlist(a, a.replace("G S D B", "G D S B")) == []
+    assert signoff.same_netlist(a.replace("G S D B", "B D S G"), a) == []
+    for other in ("G S X B", "G S D", "G S D B X", "G S D D", "G G D B"):
+        assert signoff.same_netlist(a, a.replace("G S D B", other)) != [], other
+    assert signoff.same_netlist(a, a.replace(".SUBCKT top", ".SUBCKT top2")) != []
+    assert signoff.same_netlist(a, a.replace("M1 D G S B", "M1 S G D B")) != []
+
+
 def test_extraction_conditions(tmp_path):
     """The LNA's extraction modes per job and their checks."""
     assert conditions.pex_modes("lna", "ci") == ["RC"]                 # merged disagrees on the LNA (UNMET)
