@@ -39,12 +39,11 @@ conformance check 2 s.  The attenuator's layout estimate it ran with was rx_in's
 run before; rx.flow found it current (its refit within 1 %).  It ends with
 its time per flow; every flow prints its own stages.
 
-`make test` took 45.0 min on 2 cores here (534 tests, 2695 s; `.ci/run` 2727 s in all, on a clean
-clone of 87d9cfa beside `../shared`, `taskset -c 0,1`, `HOME` empty, `PYENV_ROOT` unset,
-2026-12-18; critical path 2511 s: the LNA sign-off 2214 s (its post-layout corners with the
-two-tone 661 s, extraction 191 s, then the chip environment on the view with wiring inductance
-495 s more), then rx_in's post-layout benches 297 s; 41.8 min at 28f3235 the same way, before
-the chip environment).  The LNA sign-off runs in the background from the start and is
+`make test` took 35.2 min on 2 cores here (551 tests, 2110 s; `.ci/run` 2133 s in all, on a clean
+clone of 44cdbe9 beside `../shared`, `taskset -c 0,1`, `HOME` empty, 2026-12-18; critical path
+1982 s: the LNA sign-off 1820 s (its post-layout corners with the two-tone 556 s, extraction
+171 s, then the chip environment on the view with wiring inductance 563 s more), then rx_in's
+post-layout benches 162 s).  The LNA sign-off runs in the background from the start and is
 the critical path; rx_in builds its register, its block and the rest's extraction beside it
 and then runs its post-layout benches on the LNA's view.  The suite ends with a table of
 the bench timings, its critical path (the sign-off, then rx_in's post-layout benches), the
