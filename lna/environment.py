@@ -458,10 +458,8 @@ def least_cell(c: dict) -> str:
 
 
 def worst_condition(r: dict) -> dict:
-    """The condition (other than the nominal one) with the least mu or mu' over the grid."""
-    def least(c):
-        return min(min(p["mu_min"], p["mu2_min"]) for p in c["points"])
-    return min(r["conditions"][1:], key=least)
+    """The condition (other than the nominal one) with the least mu or mu' over the grid (worst_point)."""
+    return min(r["conditions"][1:], key=lambda c: worst_point([c])["value"])
 
 
 def markdown(results: dict, record: dict, intro: bool = True) -> str:

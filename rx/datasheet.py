@@ -192,9 +192,9 @@ def write(res: dict, out: Path, build: Path = BUILD) -> Path:
     L += [f"| {k} | {v:.3f} | {es['fitted']['r_ohm'][k]:.3f} |" for k, v in es["estimate"].items()]
     L += ["", f"Refit within {int(estimate.REFIT_REL * 100)} % or {estimate.REFIT_ABS_OHM} ohm of the committed "
           f"values: {'yes' if not es['stale'] else 'NO (' + '; '.join(es['stale']) + ')'}.  "
-          f"Estimate check: **{'PASS' if es['pass'] else 'STALE' if es['stale'] else 'FAIL'}**"
-          + ("" if es["pass"] or es["stale"] else " (the refit lands on the committed estimate; the rows marked FAIL "
-             "above are what two shunt-leg resistances do not describe)") + ".", ""]
+          f"Estimate check: **{estimate.verdict(es)}**"
+          + (" (the refit lands on the committed estimate; the rows marked FAIL above are what two shunt-leg "
+             "resistances do not describe)" if estimate.verdict(es) == "FAIL" else "") + ".", ""]
     L += ["", f"Overall: **{'PASS' if chk['pass'] and res['pass'] else 'FAIL'}**.", "",
           "## How the post-layout view is built", "", HOW, "",
           "Run times of this run:", "", "| stage | seconds |", "|---|---|"]

@@ -126,6 +126,18 @@ def stale(committed: dict, fitted: dict) -> list[str]:
             if not REFIT.passes(fitted[k], committed[k])]
 
 
+def verdict(es: dict) -> str:
+    """run()'s result in a word: PASS; STALE (the refit moved past
+    atten_estimate_refit: copy it and re-run the main job); FAIL (the refit
+    lands on the committed estimate, and rows miss their gate all the same)."""
+    return "PASS" if es["pass"] else "STALE" if es["stale"] else "FAIL"
+
+
+def failing_rows(es: dict) -> str:
+    """The rows past their gate, as "<corner> setting <k> (<diff> dB)"."""
+    return ", ".join(f"{r['corner']} setting {r['setting']} ({r['diff_db']:+.3f} dB)" for r in es["rows"] if not r["pass"])
+
+
 def run(att_sz: dict, post_res: dict, workdir) -> dict:
     """check() with the committed estimate; fit() a new one (written to
     workdir/layout_parasitics.json) whatever the outcome, for the designer."""

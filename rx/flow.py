@@ -204,12 +204,11 @@ def summary(res: dict) -> str:
     lines.append(f"layout estimate (atten/layout_parasitics.json {es['estimate']}): schematic view within "
                  f"{es['worst_diff_db']:.3f} dB of the post-layout steps (limits {es['tol_db']}), refit "
                  f"{es['fitted']['r_ohm']} -> "
-                 + ("PASS" if es["pass"] else f"STALE: copy {es['fitted_file']} ({es['fitted']['r_ohm']}) "
-                    "to atten/ and re-run the main job" if es["stale"] else
-                    "FAIL: the refit lands on the committed estimate (within its gate), and the schematic view with it misses the "
-                    "post-layout steps at " + ", ".join(f"{r['corner']} setting {r['setting']} ({r['diff_db']:+.3f} dB)"
-                                                        for r in es["rows"] if not r["pass"])
-                    + ": not a stale estimate (a re-run does not move it)"))
+                 + {"PASS": "PASS",
+                    "STALE": f"STALE: copy {es['fitted_file']} ({es['fitted']['r_ohm']}) to atten/ and re-run the main job",
+                    "FAIL": "FAIL: the refit lands on the committed estimate (within its gate), and the schematic view "
+                            f"with it misses the post-layout steps at {estimate.failing_rows(es)}: not a stale estimate "
+                            "(a re-run does not move it)"}[estimate.verdict(es)])
     lines += ["", "| stage | seconds |", "|---|---|"]
     for part in ("register", "block", "post"):
         lines += [f"| {part}: {k} | {v:.1f} |" for k, v in res[part]["timing_s"].items()]

@@ -222,8 +222,8 @@ def estimate_misses_listed(es: dict) -> None:
     estimate misses the post-layout step is quoted in the UNMET entry
     ESTIMATE_MISS ("<diff> dB at <corner> setting <k>"); with none, the
     entry must be gone."""
-    from orla import unmet
-    e = {x["id"]: x for x in unmet.load()}.get(ESTIMATE_MISS)
+    from test_environment import listed
+    e = listed(ESTIMATE_MISS)
     bad = [r for r in es["rows"] if not r["pass"]]
     if not bad:
         assert e is None, "every step within its gate: the listed miss goes"
@@ -268,6 +268,17 @@ def test_estimate_misses_must_be_listed(monkeypatch):
     monkeypatch.setattr(unmet, "load", lambda *a, **k: [])
     with pytest.raises(AssertionError):
         estimate_misses_listed({"rows": rows})
+
+
+def test_estimate_verdict_each_way():
+    """The word the flow and the datasheet print: PASS, STALE (the refit
+    moved; whatever the rows), FAIL (the refit current, a row past)."""
+    from rx import estimate
+    row = {"corner": "ss", "setting": 3, "diff_db": 0.259, "pass": False}
+    assert estimate.verdict({"pass": True, "stale": [], "rows": []}) == "PASS"
+    assert estimate.verdict({"pass": False, "stale": ["vss_sh6: moved"], "rows": [row]}) == "STALE"
+    assert estimate.verdict({"pass": False, "stale": [], "rows": [row]}) == "FAIL"
+    assert estimate.failing_rows({"rows": [row, {**row, "setting": 1, "pass": True}]}) == "ss setting 3 (+0.259 dB)"
 
 
 def test_stale_estimate_is_named():
