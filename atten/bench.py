@@ -17,7 +17,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import math
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -29,6 +28,7 @@ from orla import conditions as cond_mod
 from orla import env, ngspice, opcheck, twoport
 from orla import spec as spec_mod
 from orla.ngspice import SimulationError
+from orla.spec import InputError
 from lna import bench as lna_bench
 from lna import netlist as lna_netlist
 from lna import schematic as lna_schematic
@@ -222,7 +222,9 @@ def _mc(mc_seed) -> str:
 def check_ops(wd: Path, settings, where: str, vdd=VDD_V, ref_ma=None) -> dict:
     """Operating-point sanity of every setting's op (orla/opcheck.py):
     every node within [0, VDD]; with ref_ma (a chain: the LNA's reference
-    current) I(VDD) + I(IBIAS) against it as well."""
+    current, a number) I(VDD) + I(IBIAS) against it as well.  Without
+    ref_ma (the attenuator alone: its only sources are the ports and the
+    control levels, no supply current) the rails alone."""
     sup = lna_bench.SUPPLIES if ref_ma is not None else ()
     return {k: opcheck.check_raw(Path(wd) / f"op{k}.raw", (0.0, vdd), f"{where}, setting {k}", sup, ref_ma)
             for k in settings}
@@ -259,14 +261,34 @@ def run_chain(nl: dict, workdir, corner="tt", mc_seed=None, settings=tuple(SETTI
 
 
 # ------------------------------------------------------------------ figures
+def _ghz(fx: float) -> str:
+    return f"{fx / 1e9:.4g} GHz"
+
+
 def figures(per_setting: dict) -> dict:
     """Per setting: gain at band edges/centre, step vs setting 0 (band), step
-    error (worst over band), S11/S22 max in band, NF max (if simulated)."""
+    error (the signed error of largest magnitude over the band), S11/S22 max
+    in band, NF max (if simulated).  Setting 0 (the reference of every step)
+    missing, an unknown setting, an empty band, a band other than setting
+    0's or a value that is not a finite number: an InputError naming the
+    setting (and the frequency point)."""
+    if 0 not in per_setting:
+        raise InputError(f"figures: setting 0 missing (the reference of every step; settings given: "
+                         f"{sorted(per_setting)})")
+    if unknown := sorted(set(per_setting) - set(SETTINGS), key=str):
+        raise InputError(f"figures: unknown settings {unknown} (known: {list(SETTINGS)})")
     ref = per_setting[0]
+    f0 = np.asarray(ref["f_hz"], float)
+    if f0.size == 0:
+        raise InputError("figures: setting 0 has no frequency point")
     g0 = twoport.db20(ref["s"][:, 1, 0])
     out = {}
     for k, r in per_setting.items():
-        f, s = r["f_hz"], r["s"]
+        f, s = np.asarray(r["f_hz"], float), r["s"]
+        if f.shape != f0.shape or not np.array_equal(f, f0) or len(s) != f.size:
+            raise InputError(f"figures: setting {k} is not on setting 0's {f0.size} frequency points")
+        pts = [_ghz(fx) for fx in f]
+        per_f = lambda x: dict(zip(pts, np.asarray(x, float).tolist()))
         g = twoport.db20(s[:, 1, 0])
         step = g0 - g
         err = step - NOMINAL_DB[k]
@@ -274,30 +296,53 @@ def figures(per_setting: dict) -> dict:
         fig = {"nominal_db": NOMINAL_DB[k],
                "gain_db": {key: at(g, fx) for key, fx in POINTS.items()},
                "step_db": {key: at(step, fx) for key, fx in POINTS.items()},
-               "step_error_db": float(err[np.argmax(abs(err))]),
-               "s11_max_db": float(twoport.db20(s[:, 0, 0]).max()),
-               "s22_max_db": float(twoport.db20(s[:, 1, 1]).max())}
+               "step_error_db": spec_mod.farthest(per_f(err), f"setting {k} step error"),
+               "s11_max_db": spec_mod.greatest(per_f(twoport.db20(s[:, 0, 0])), f"setting {k} S11"),
+               "s22_max_db": spec_mod.greatest(per_f(twoport.db20(s[:, 1, 1])), f"setting {k} S22")}
+        for key in ("gain_db", "step_db"):
+            spec_mod.finite_items(fig[key], f"setting {k} {key}")
         if "nf_db" in r:
-            fig["nf_max_db"] = float(np.max(r["nf_db"]))
-        for key, val in fig.items():
-            vals = val.values() if isinstance(val, dict) else [val]
-            if not all(math.isfinite(x) for x in vals):
-                raise SimulationError(f"setting {k}: {key} is not a number")
+            fig["nf_max_db"] = spec_mod.greatest(per_f(r["nf_db"]), f"setting {k} NF")
         out[k] = fig
+    return out
+
+
+def setting_figures(figs, k: int, where: str) -> dict:
+    """Setting k's figures of one condition or sample (keys int, or str as
+    JSON gives them back); an InputError naming the setting and where when
+    they are absent."""
+    f = figs.get(k, figs.get(str(k))) if isinstance(figs, dict) else None
+    if not isinstance(f, dict):
+        raise InputError(f"{where}: setting {k} missing")
+    return f
+
+
+def _name(c: dict) -> str:
+    """A condition's or a Monte Carlo sample's name in a results dict."""
+    return str(c.get("name") or f"mc{c.get('seed')}")
+
+
+def _named(items: list) -> list:
+    """[(unique name, item)]: a name that repeats gets its position (a
+    second entry of one name must not hide the first)."""
+    out, seen = [], set()
+    for i, c in enumerate(items):
+        n = _name(c)
+        out.append((n if n not in seen else f"{n} (entry {i})", c))
+        seen.add(n)
     return out
 
 
 def step_errors(results: dict) -> dict:
     """Worst (signed, largest magnitude) step error per setting over every
-    condition and Monte Carlo sample of a results dict from run()."""
-    out = {}
-    for c in results["conditions"] + mc_samples(results):
-        for k, fig in c["figures"].items():
-            e = fig["step_error_db"]
-            if abs(e) > abs(out.get(int(k), 0.0)):
-                out[int(k)] = e
-            out.setdefault(int(k), e)
-    return dict(sorted(out.items()))
+    condition and Monte Carlo sample of a results dict from run().  No
+    condition, a setting missing anywhere or a value that is not a finite
+    number: an InputError naming the setting and the condition or sample."""
+    if not results.get("conditions"):
+        raise InputError("step errors: the results hold no condition")
+    items = _named(results["conditions"] + mc_samples(results))
+    return {k: spec_mod.farthest({n: setting_figures(c.get("figures"), k, n).get("step_error_db")
+                                  for n, c in items}, f"step error of setting {k}") for k in SETTINGS}
 
 
 # ------------------------------------------------------------------ spec
@@ -310,47 +355,152 @@ REQUIRED_ROWS = ("step_error", "s11")
 FIELD = {"step_error": "step_error_db", "s11": "s11_max_db"}     # spec row -> figure of a setting
 
 
+def expected_conditions(results: dict) -> list[str]:
+    """The condition names a results dict must hold, from the job it states
+    ("mode"): main, ci, primary (orla/conditions.py for_job("chain", ...)),
+    post-layout (the brief's corners, rx/bench.py); an InputError when the
+    results state no known job."""
+    mode = results.get("mode")
+    if mode in cond_mod.JOBS:
+        return [c["name"] for c in conditions(mode)]
+    if mode == "post-layout":
+        return cond_mod.named_brief()
+    raise InputError(f"results state no known job ('mode': {mode!r}; known: {', '.join(cond_mod.JOBS)}, "
+                     "post-layout): the conditions they must hold are unknown")
+
+
+def _sample_block(b, what: str) -> list[str]:
+    """What a Monte Carlo block lacks: its count n (>= 1), its samples (n of
+    them, seeds seed0 .. seed0 + n - 1, each once)."""
+    if not isinstance(b, dict):
+        return [f"{what}: no Monte Carlo block"]
+    n, s0, samples = b.get("n"), b.get("seed0"), b.get("samples")
+    if not isinstance(n, int) or isinstance(n, bool) or n < 1 or not isinstance(s0, int):
+        return [f"{what}: sample count n = {n!r} and seed0 = {s0!r} (n >= 1 samples stated)"]
+    if not isinstance(samples, list):
+        return [f"{what}: no samples (n = {n})"]
+    seeds = [x.get("seed") for x in samples if isinstance(x, dict)]
+    out = []
+    if len(samples) != n:
+        out.append(f"{what}: {len(samples)} of n = {n} samples")
+    if lost := [x for x in range(s0, s0 + n) if x not in seeds]:
+        out.append(f"{what}: seeds {lost[:6]}{' ...' if len(lost) > 6 else ''} missing")
+    if len(set(seeds)) != len(seeds):
+        out.append(f"{what}: a seed appears twice")
+    return out
+
+
+def completeness(results: dict, mc: bool = True) -> list[str]:
+    """Everything a results dict lacks (empty: complete): the job it states,
+    every condition of that job (each once), every setting of
+    atten/spec.yaml settings_db at every condition, and (mc) the Monte
+    Carlo the job runs: at tt for main and ci, at every row's worst
+    condition other than tt, each block with all its samples and every
+    setting in each."""
+    out = []
+    conds = results.get("conditions")
+    if not isinstance(conds, list) or not conds:
+        out.append("conditions: none")
+        conds = []
+    try:
+        want = expected_conditions(results)
+    except InputError as e:
+        out.append(str(e))
+        want = []
+    names = [_name(c) for c in conds if isinstance(c, dict)]
+    out += [f"condition {n}" for n in want if n not in names]
+    out += [f"condition {n} appears {names.count(n)} times" for n in dict.fromkeys(names) if names.count(n) > 1]
+    items = [c for c in conds if isinstance(c, dict)]
+    if mc:
+        m, w = results.get("mc"), results.get("mc_worst") or {}
+        if m is None and results.get("mode") in ("main", "ci"):
+            out.append(f"Monte Carlo at tt (the {results.get('mode')} job runs it): none")
+        if m is not None:
+            out += _sample_block(m, "Monte Carlo at tt")
+            worst = results.get("worst")
+            if not isinstance(worst, dict):
+                out.append("the worst condition of each row (where the Monte Carlo repeats): none")
+            else:
+                out += [f"Monte Carlo at {x} (worst for {', '.join(r for r, v in worst.items() if v == x)}): none"
+                        for x in sorted(set(worst.values()) - {"tt"}) if x not in w]
+        for x, b in w.items():
+            out += _sample_block(b, f"Monte Carlo at {x}")
+        items += [s for s in mc_samples(results) if isinstance(s, dict)]
+    for c in items:
+        for k in SETTINGS:
+            try:
+                setting_figures(c.get("figures"), k, _name(c))
+            except InputError as e:
+                out.append(str(e))
+    return out
+
+
+def _row_values(items: list, key: str) -> dict:
+    """{"<condition or sample>, setting k": figure} of every setting present."""
+    vals = {}
+    for n, c in _named(items):
+        figs = c.get("figures") if isinstance(c.get("figures"), dict) else {}
+        for k in SETTINGS:
+            f = figs.get(k, figs.get(str(k)))
+            if isinstance(f, dict):
+                vals[f"{n}, setting {k}"] = f.get(key)
+    return vals
+
+
 def check(results: dict, spec: dict | None = None) -> dict:
     """Pass/fail of every spec row over every condition, Monte Carlo sample
-    and setting (orla.spec: the one checker).  A missing figure is a failure."""
+    and setting (orla.spec: the one checker).  A missing figure, setting,
+    condition of the job, Monte Carlo block or sample (completeness()) is
+    a failure of every row, named in its "missing"."""
     spec = spec or load_spec()
+    lacking = completeness(results)
+    items = [c for c in (results.get("conditions") or []) + mc_samples(results) if isinstance(c, dict)]
     rows = {}
     for name, lim in spec.items():
-        key = FIELD.get(name, name)
-        vals = {}
-        for c in results["conditions"] + mc_samples(results):
-            cname = c.get("name", f"mc{c.get('seed')}")
-            for k, fig in c["figures"].items():
-                vals[f"{cname}, setting {k}"] = fig.get(key)
-        r = spec_mod.evaluate_row(lim, vals)
+        r = spec_mod.evaluate_row(lim, _row_values(items, FIELD.get(name, name)), lacking)
         rows[name] = {"limit": lim.limit, "rule": r["rule"], "worst": r["worst"], "worst_at": r["worst_at"],
                       "missing": r["missing"], "margin": r["margin"], "pass": r["pass"]}
-    return {"rows": rows, "pass": all(r["pass"] for r in rows.values())}
+    return {"rows": rows, "missing": lacking, "pass": all(r["pass"] for r in rows.values())}
 
 
 def worst_rows(results: dict, spec: dict | None = None) -> list:
     """Every spec row over the conditions alone (no Monte Carlo), worst_at
-    = (condition name, "setting k"): the datasheet's worst-condition table."""
+    = (condition name, "setting k"): the datasheet's worst-condition table.
+    A condition of the job or a setting missing fails the row (named in
+    its "missing")."""
     spec = spec or load_spec()
+    lacking = completeness(results, mc=False)
     out = []
     for name, lim in spec.items():
-        vals = {(c["name"], f"setting {k}"): fig.get(FIELD.get(name, name))
-                for c in results["conditions"] for k, fig in c["figures"].items()}
-        out.append(spec_mod.evaluate_row(lim, vals))
+        vals = {}
+        for n, c in _named([c for c in results.get("conditions") or [] if isinstance(c, dict)]):
+            figs = c.get("figures") if isinstance(c.get("figures"), dict) else {}
+            for k in SETTINGS:
+                if isinstance(f := figs.get(k, figs.get(str(k))), dict):
+                    vals[(n, f"setting {k}")] = f.get(FIELD.get(name, name))
+        out.append(spec_mod.evaluate_row(lim, vals, lacking))
     return out
 
 
 def mc_yield(results: dict, spec: dict | None = None, samples: list | None = None) -> dict:
     """Yield and Cpk per row and setting over Monte Carlo samples (default:
-    the tt samples of a results dict)."""
+    the tt samples of a results dict).  No sample, a setting or a figure
+    missing in one, or a value that is not a finite number: an InputError
+    naming the sample and setting."""
     spec = spec or load_spec()
-    samples = (results.get("mc") or {}).get("samples", []) if samples is None else samples
+    if samples is None:
+        m = results.get("mc")
+        if not isinstance(m, dict):
+            raise InputError("Monte Carlo yield: the results hold no Monte Carlo at tt")
+        samples = m.get("samples")
+    if not samples:
+        raise InputError("Monte Carlo yield: no samples")
     out = {}
     for name, lim in spec.items():
         for k in SETTINGS:
-            v = [s["figures"].get(k, s["figures"].get(str(k)))[FIELD.get(name, name)] for s in samples]
-            if v:
-                out[f"{name}, setting {k}"] = spec_mod.mc_stats(lim, v)
+            v = {n: setting_figures(s.get("figures"), k, n).get(FIELD.get(name, name)) for n, s in _named(samples)}
+            what = f"{name}, setting {k}"
+            out[what] = spec_mod.mc_stats(lim, [x for _, x in spec_mod.finite_items(v, f"Monte Carlo {what}")])
     return out
 
 
@@ -366,11 +516,20 @@ def _cond_result(cond: dict, per_setting, t0):
 
 
 def worst_conditions(conds: list, spec: dict | None = None) -> dict:
-    """{row: condition name where the row is worst (over every setting)}."""
+    """{row: condition name where the row is worst (over every setting)}.
+    No condition, a setting or figure missing, or a value that is not a
+    finite number: an InputError naming it."""
     spec = spec or load_spec()
+    if not conds:
+        raise InputError("worst conditions: no condition")
+    for n, c in _named(conds):
+        for k in SETTINGS:
+            setting_figures(c.get("figures"), k, n)
     out = {}
     for name, lim in spec.items():
-        vals = {(c["name"], k): fig.get(FIELD.get(name, name)) for c in conds for k, fig in c["figures"].items()}
+        key = FIELD.get(name, name)
+        vals = {(n, k): setting_figures(c["figures"], k, n).get(key) for n, c in _named(conds) for k in SETTINGS}
+        spec_mod.finite_items({f"{n}, setting {k}": v for (n, k), v in vals.items()}, f"worst condition of {name}")
         vals = {n: vals[n] for n in cond_mod.in_space_order(vals)}      # ties: the same worst in CI and main
         out[name] = spec_mod.evaluate_row(lim, vals)["worst_at"][0]
     return out
@@ -379,10 +538,15 @@ def worst_conditions(conds: list, spec: dict | None = None) -> dict:
 def iip3_conditions(conds: list) -> list[str]:
     """Where the chain's IIP3 is measured: the brief's corners and where the
     setting-0 gain is highest (the largest swing at the LNA's output and at
-    the switches)."""
-    names = [c["name"] for c in cond_mod.brief() if c["name"] in {x["name"] for x in conds}]
-    g = lambda c: min(c["figures"][0]["gain_db"].values())
-    top = max(conds, key=g)["name"]
+    the switches; a condition's gain: its least over the band's points).
+    No condition, setting 0 missing, or a gain that is not a finite number:
+    an InputError naming the condition."""
+    if not conds:
+        raise InputError("IIP3 conditions: no condition")
+    gains = {n: spec_mod.least(setting_figures(c.get("figures"), 0, n).get("gain_db"), f"{n} setting-0 gain")
+             for n, c in _named(conds)}
+    top = spec_mod.extreme(gains, "setting-0 gain over the conditions", "greatest")[0]
+    names = [c["name"] for c in cond_mod.brief() if c["name"] in gains]
     return names + ([top] if top not in names else [])
 
 
@@ -475,30 +639,62 @@ def noise_cascade_check(nl: dict, workdir) -> dict:
     return {"lna": lna, "atten": att}
 
 
+def max_abs_diff(a, b, what: str) -> float:
+    """max |a - b| over the band's points of two traces of one quantity; two
+    traces of different length, an empty one or a point that is not a
+    finite number: an InputError naming `what` (and the point)."""
+    a, b = np.asarray(a, float).ravel(), np.asarray(b, float).ravel()
+    if a.shape != b.shape:
+        raise InputError(f"{what}: {a.size} against {b.size} points")
+    return spec_mod.greatest(np.abs(a - b).tolist(), what)
+
+
 def noise_cascade_compare(nc: dict, tt_cond: dict) -> dict:
     """Per setting: the cascaded chain NF against the chain NF ngspice
     simulated (tt_cond from run()), and the attenuator's Twiss noise
-    (kT(1 - |S|^2) of a passive two-port) against its simulated NF."""
+    (kT(1 - |S|^2) of a passive two-port) against its simulated NF.  A
+    setting missing on either side: an InputError naming it."""
     from orla import noise
     lna, out = nc["lna"], {}
-    for k, a in nc["atten"].items():
+    if lost := [k for k in SETTINGS if k not in nc["atten"]]:
+        raise InputError(f"noise cascade: the attenuator alone lacks settings {lost}")
+    band = tt_cond.get("band") or {}
+    for k in SETTINGS:
+        a = nc["atten"][k]
+        direct = band.get(k, band.get(str(k)))
+        if not isinstance(direct, dict) or "nf_db" not in direct:
+            raise InputError(f"noise cascade: the simulated chain at tt lacks setting {k}'s NF")
         nf = lna_bench.nf_290(noise.chain_nf_db(lna["s"], lna_bench.nf_at(lna["nfmin_db"], 27.0), lna["rn_ohm"],
                                                 lna["sopt"], a["s"]), 27.0)
-        direct = np.asarray(tt_cond["band"][k]["nf_db"])
+        direct = np.asarray(direct["nf_db"], float)
         twiss = lna_bench.nf_290(noise.passive_nf_db(a["s"]), 27.0)
         out[k] = {"nf_cascade_db": nf.tolist(), "nf_direct_db": direct.tolist(),
-                  "max_abs_diff_db": float(np.max(abs(nf - direct))),
+                  "max_abs_diff_db": max_abs_diff(nf, direct, f"setting {k}, cascaded vs simulated chain NF"),
                   "atten_nf_sim_db": a["nf_db"].tolist(), "atten_nf_twiss_db": twiss.tolist(),
-                  "atten_max_abs_diff_db": float(np.max(abs(twiss - a["nf_db"])))}
+                  "atten_max_abs_diff_db": max_abs_diff(twiss, a["nf_db"], f"setting {k}, Twiss vs simulated "
+                                                                             "attenuator NF")}
     return {"settings": out, **noise_cascade_verdict(out)}
+
+
+# the two terms of the noise-cascade verdict, per setting
+CASCADE_TERMS = {"max_abs_diff_db": "cascaded vs simulated chain NF",
+                 "atten_max_abs_diff_db": "Twiss vs simulated attenuator NF"}
 
 
 def noise_cascade_verdict(per_setting: dict) -> dict:
     """The worst cascade-vs-simulated and Twiss-vs-simulated NF difference
-    over the settings against the noise_cascade_db gate (orla/gates.yaml)."""
+    over the settings against the noise_cascade_db gate (orla/gates.yaml).
+    A setting or a term missing, or a value that is not a finite number: an
+    InputError naming the setting and the term."""
     g = spec_mod.gate("noise_cascade_db")
-    worst = max(max(v["max_abs_diff_db"], v["atten_max_abs_diff_db"]) for v in per_setting.values())
-    return {"tol_db": g.limit, "worst_db": worst, "pass": g.passes(worst)}
+    vals = {}
+    for k in SETTINGS:
+        v = per_setting.get(k, per_setting.get(str(k)))
+        if not isinstance(v, dict):
+            raise InputError(f"noise cascade: setting {k} missing")
+        vals.update({f"setting {k}, {t}": v.get(key) for key, t in CASCADE_TERMS.items()})
+    at, worst = spec_mod.extreme(vals, "noise cascade", "greatest")
+    return {"tol_db": g.limit, "worst_db": worst, "worst_at": at, "pass": g.passes(worst)}
 
 
 # ------------------------------------------------------------------ IIP3
@@ -531,24 +727,32 @@ def chain_iip3(nl: dict, workdir, setting: int, cond=None, levels=(-50.0, -40.0)
 
 # ------------------------------------------------------------------ report
 def table(res: dict) -> str:
+    """Per setting: steps at 5.25 GHz at the brief's corners, the worst
+    (signed, largest magnitude) step error over the conditions and over the
+    tt Monte Carlo, S11/S22 max over both, gain at tt, NF and IIP3 at the
+    brief's corners.  A figure missing or not a finite number: an
+    InputError naming it."""
     conds = {c["name"]: c for c in res["conditions"]}
     names = [n for n in cond_mod.named_brief() if n in conds]
+    if not names:
+        raise InputError("table: none of the brief's corners in the results")
     samples = (res.get("mc") or {}).get("samples", [])
     head = (["setting", "nominal dB"] + [f"step {n}" for n in names] + ["worst err (corners)"] +
             (["worst err (MC)"] if samples else []) + ["S11 max", "S22 max", "gain tt 5.15/5.25/5.35"] +
             [f"NF {n}" for n in names] + ([f"IIP3 {n}" for n in names] if res.get("iip3") else []))
     out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for k in SETTINGS:
-        k_ = k if k in conds[names[0]]["figures"] else str(k)
-        fig = lambda c: c["figures"][k_]
+        fig = lambda c: setting_figures(c["figures"], k, _name(c))
+        over = lambda items, key: {n: fig(c).get(key) for n, c in _named(items)}
         steps = [f"{fig(conds[n])['step_db']['5.25']:.2f}" for n in names]
-        werr = max((fig(c)["step_error_db"] for c in res["conditions"]), key=abs)
+        werr = spec_mod.farthest(over(res["conditions"], "step_error_db"), f"setting {k} step error")
         row = [str(k), f"{NOMINAL_DB[k]:.0f}"] + steps + [f"{werr:+.2f}"]
         if samples:
-            row.append(f"{max((fig(s)['step_error_db'] for s in samples), key=abs):+.2f}")
+            row.append(f"{spec_mod.farthest(over(samples, 'step_error_db'), f'setting {k} step error (MC)'):+.2f}")
         allc = res["conditions"] + samples
         g = fig(conds["tt"])["gain_db"] if "tt" in conds else None
-        row += [f"{max(fig(c)['s11_max_db'] for c in allc):.1f}", f"{max(fig(c)['s22_max_db'] for c in allc):.1f}",
+        row += [f"{spec_mod.greatest(over(allc, 's11_max_db'), f'setting {k} S11'):.1f}",
+                f"{spec_mod.greatest(over(allc, 's22_max_db'), f'setting {k} S22'):.1f}",
                 "/".join(f"{g[x]:.2f}" for x in POINTS) if g else "–"]
         row += [f"{fig(conds[n])['nf_max_db']:.2f}" for n in names]
         for n in (names if res.get("iip3") else ()):

@@ -20,8 +20,13 @@ d_cosim + Verilator).
   and the analog control levels just before the load edge and after it
   settled, plus all saved vectors (for RF measurements after each write).
 
-Timing (period T, orla/conditions.yaml serial_interface): data and load
-change at n*T, clk rises a setup time later ((n+1/2)*T).
+Timing (orla/conditions.yaml serial_interface, every figure read from there
+by serial_steps(), the one timing of both PWL writers, this one and
+rx/bench.py's): clock period T, data and load change at n*T (the falling
+clock edge), clk rises a data setup time later and the data hold until the
+next change (at least the data hold time), edges of edge_ns, reset_cycles
+cycles in reset before the first write and settle_cycles idle cycles after
+each load.
 adc_bridge + d_cosim + dac_bridge delay the outputs by ~2 ns after the edge,
 so T >= 10 ns leaves margin.  Only tran sees the register state: ac/sp/noise
 analyses see the digital state at t = 0 (see ../shared/TOOLCHAIN.md)."""
@@ -50,7 +55,17 @@ VDD = conditions.vdd_nominal()                         # orla/conditions.yaml
 SERIAL = conditions.serial()                            # the serial interface's timing (SDC equivalent)
 PERIOD_S = SERIAL["clock_period_ns"] * 1e-9
 SETUP_S = SERIAL["data_setup_ns"] * 1e-9
+HOLD_S = SERIAL["data_hold_ns"] * 1e-9
 EDGE_S = SERIAL["edge_ns"] * 1e-9
+SETTLE_CYCLES = int(SERIAL["settle_cycles"])
+RESET_CYCLES = int(SERIAL["reset_cycles"])
+# Choices of this harness, not timings of the interface (fractions of the
+# clock period): where in the first reset cycle rst_n falls (it starts high
+# so that the asynchronous reset sees a real negedge), and how long before
+# the load edge, and before the end of the last idle cycle, the control
+# levels are sampled ("before" and "after" a write).
+RESET_ASSERT_FRACTION = 0.2
+SAMPLE_LEAD_FRACTION = 0.1
 
 
 # --------------------------------------------------------------- build
@@ -139,7 +154,7 @@ class Sequence:
         return self.text
 
 
-def _pwl(points, vdd, tr):
+def pwl_points(points, vdd, tr):
     """PWL from a list of (time, level 0/1) steps with edge time tr."""
     pts = [(0.0, points[0][1] * vdd)]
     for t, b in points[1:]:
@@ -151,51 +166,74 @@ def _pwl(points, vdd, tr):
     return pts
 
 
-def write_sequence(codes, period: float = PERIOD_S, vdd: float = VDD, settle: int = 2,
-                   reset_cycles: int = 2, t_edge: float = EDGE_S, setup: float | None = None) -> Sequence:
-    """PWL harness for serial writes of `codes` (each 0..3).
+def serial_steps(codes, period: float, setup: float, hold: float, settle: int = SETTLE_CYCLES,
+                 reset_cycles: int = RESET_CYCLES, reset_from_start: bool = False) -> dict:
+    """The serial writes of `codes` (each 0..3) as level steps of clk, rst_n,
+    sdata and load, in the unit of `period` (seconds here, ns in rx/bench.py).
 
-    Cycle n spans [n*T, (n+1)*T); sdata/load are set at n*T, clk rises
-    `setup` later (default: the conditions file's data setup, as a fraction
-    of its clock period: T/2) and falls at (n+1)*T, when the data change
-    again (hold T - setup).  rst_n starts high, falls at 0.2*T (a real
-    negedge: the asynchronous reset) and rises at reset_cycles*T.  Each write:
-    cycle 1 sdata = bit1, cycle 2 sdata = bit0, cycle 3 load = 1 (sdata 0),
-    then `settle` idle cycles.  The "after" sample is 0.1*T before the end of
-    the last idle cycle, the "before" sample 0.1*T before the load edge."""
+    Cycle n spans [n*T, (n+1)*T); sdata and load change at n*T (the falling
+    clock edge), clk rises `setup` later and falls at (n+1)*T; the data hold
+    until the next change, T - setup >= `hold` after the edge (a period
+    shorter than setup + hold is refused).  rst_n is low for the first
+    `reset_cycles` cycles and released at reset_cycles*T: from t = 0 when
+    reset_from_start, else it starts high and falls RESET_ASSERT_FRACTION
+    into the first cycle (a real negedge for the asynchronous reset).  Each
+    write: a cycle with sdata = bit1, one with bit0, one with load = 1
+    (sdata 0), then `settle` idle cycles.  Returns {"waves": {port: steps},
+    "t_load": rising edge with load = 1 per write, "t_done": end of each
+    write's last idle cycle, "t_stop", "setup_fraction"}."""
     codes = [int(c) for c in codes]
     if not codes or any(c not in (0, 1, 2, 3) for c in codes):
         raise ValueError(f"codes must be a non-empty list of 0..3, got {codes}")
-    T = float(period)
-    f = SETUP_S / PERIOD_S if setup is None else float(setup) / T     # rising edge at (n + f) T
-    if not 0 < f < 1:
-        raise ValueError(f"setup {setup} outside the clock period {T}")
+    T, su, ho = float(period), float(setup), float(hold)
+    if not 0 < su < T or ho < 0 or su + ho > T * (1 + 1e-12):
+        raise ValueError(f"setup {su:g} + hold {ho:g} do not fit in the clock period {T:g}")
+    if int(settle) < 0 or int(reset_cycles) < 1:
+        raise ValueError(f"settle {settle} and reset cycles {reset_cycles}: >= 0 and >= 1")
+    f = su / T                                            # rising edge at (n + f) T
     sd, ld = [(0.0, 0)], [(0.0, 0)]
-    t_load, t_before, t_after = [], [], []
-    n = reset_cycles
+    t_load, t_done = [], []
+    n = int(reset_cycles)
     for c in codes:
         for bit in ((c >> 1) & 1, c & 1):
             sd.append((n * T, bit)); ld.append((n * T, 0)); n += 1
         sd.append((n * T, 0)); ld.append((n * T, 1))
         t_load.append((n + f) * T)
-        t_before.append((n + f - 0.1) * T)
         n += 1
         ld.append((n * T, 0))
-        n += settle
-        t_after.append((n - 0.1) * T)
-    n_cycles = n
+        n += int(settle)
+        t_done.append(n * T)
     clk = [(0.0, 0)]
-    for k in range(n_cycles):
+    for k in range(n):
         clk += [((k + f) * T, 1), ((k + 1) * T, 0)]
-    rst = [(0.0, 1), (0.2 * T, 0), (reset_cycles * T, 1)]
-    waves = {"clk": clk, "rst_n": rst, "sdata": sd, "load": ld}
+    rst = ([(0.0, 0)] if reset_from_start else [(0.0, 1), (RESET_ASSERT_FRACTION * T, 0)]) + \
+        [(reset_cycles * T, 1)]
+    return {"waves": {"clk": clk, "rst_n": rst, "sdata": sd, "load": ld}, "t_load": t_load, "t_done": t_done,
+            "t_stop": n * T, "setup_fraction": f}
+
+
+def write_sequence(codes, period: float = PERIOD_S, vdd: float = VDD, settle: int = SETTLE_CYCLES,
+                   reset_cycles: int = RESET_CYCLES, t_edge: float = EDGE_S, setup: float | None = None,
+                   hold: float | None = None) -> Sequence:
+    """PWL harness for serial writes of `codes` (each 0..3): serial_steps()
+    at the conditions file's period, setup and hold (at another period the
+    setup and hold keep their fractions of it), rst_n asserted
+    RESET_ASSERT_FRACTION into the first cycle.  The "before" sample of a
+    write is SAMPLE_LEAD_FRACTION of a period before its load edge, the
+    "after" sample as long before the end of its last idle cycle."""
+    T = float(period)
+    su = SETUP_S / PERIOD_S * T if setup is None else float(setup)
+    ho = HOLD_S / PERIOD_S * T if hold is None else float(hold)
+    st = serial_steps(codes, T, su, ho, settle, reset_cycles)
+    lead = SAMPLE_LEAD_FRACTION * T
+    codes = [int(c) for c in codes]
     lines = ["* serial-write harness (ideal sources): codes " + " ".join(map(str, codes))]
-    for name, steps in waves.items():
-        pts = _pwl(steps, vdd, t_edge)
+    for name, steps in st["waves"].items():
+        pts = pwl_points(steps, vdd, t_edge)
         body = " ".join(f"{t:.6g} {v:.6g}" for t, v in pts)
         lines.append(f"V_{name} {name} 0 PWL({body})")
-    return Sequence(codes, T, "\n".join(lines) + "\n", t_load, t_before, t_after,
-                    n_cycles * T, waves)
+    return Sequence(codes, T, "\n".join(lines) + "\n", st["t_load"], [t - lead for t in st["t_load"]],
+                    [t - lead for t in st["t_done"]], st["t_stop"], st["waves"])
 
 
 # --------------------------------------------------------------- deck
@@ -260,16 +298,17 @@ class Result:
 
 
 def run(codes, workdir, period: float = PERIOD_S, extra_netlist: str = "", extra_save=(),
-        header: str = "", vdd: float = VDD, settle: int = 2, tstep=None, tmax=None,
-        so=None, reset_cycles: int = 2, where: str = "register co-simulation",
+        header: str = "", vdd: float = VDD, settle: int = SETTLE_CYCLES, tstep=None, tmax=None,
+        so=None, reset_cycles: int = RESET_CYCLES, where: str = "register co-simulation",
         supplies=(), ref_ma=None) -> Result:
     """Build (if needed), write the deck, run the tran, sample each write.
     reset_cycles: idle cycles in reset before the first write (time for an
     analog circuit on the control nodes to settle).  The operating point
     (the op before the transient: every node; the transient's own t = 0:
     the saved nodes) is checked first (orla/opcheck.py): within [0, vdd],
-    and the current of the `supplies` sources against ref_ma when given
-    (the register alone has no supply current: rails only)."""
+    and the current of the `supplies` sources against ref_ma (a number, or
+    opcheck.Unreferenced(reason); supplies without either are an error).
+    The register alone has no supply current: no supplies, rails only."""
     so = Path(so) if so else build()
     wd = Path(workdir)
     wd.mkdir(parents=True, exist_ok=True)

@@ -146,19 +146,55 @@ def transient(nl: dict, workdir, codes=CODES, corner: str = "tt", so=None,
                            f"{bench.VDD_V:g} V", supplies=lna_bench.SUPPLIES, ref_ma=bench.lna_reference_ma())
 
 
+# a window's gates: its figure -> the gate it is held against (orla/gates.yaml)
+ROW_GATES = {"gain_diff_db": "cosim_gain_db", "step_diff_db": "cosim_step_db",
+             "half_window_diff_db": "cosim_settled_db"}
+
+
+def row_failures(r: dict) -> list[str]:
+    """What one window misses, named: gain and step against the small-signal
+    bench (cosim_gain_db, cosim_step_db), the window settled
+    (cosim_settled_db), and the step within the spec's step_error row; a
+    figure missing or not a finite number is a miss."""
+    lims = {key: gate(g) for key, g in ROW_GATES.items()}
+    lims["step_error_db"] = bench.load_spec()["step_error"]
+    out = []
+    for key, lim in lims.items():
+        v = r.get(key)
+        if not lim.passes(v):
+            out.append(f"window {r.get('index')} (code {r.get('code')}): {key} = {v!r} ({lim.name} {lim.text()})")
+    return out
+
+
 def row_pass(r: dict) -> bool:
-    """One window's verdict: gain and step against the small-signal bench
-    (cosim_gain_db, cosim_step_db), the window settled (cosim_settled_db),
-    and the step within the spec's step_error row."""
-    return bool(gate("cosim_gain_db").passes(r["gain_diff_db"]) and gate("cosim_step_db").passes(r["step_diff_db"])
-                and gate("cosim_settled_db").passes(r["half_window_diff_db"])
-                and bench.load_spec()["step_error"].passes(r["step_error_db"]))
+    """One window's verdict (row_failures() empty)."""
+    return not row_failures(r)
 
 
 def levels_pass(after: dict, code: int) -> bool:
     """The control nets after a write of `code` at its 0 / VDD levels
     (atten/bench.py level_errors)."""
     return not bench.level_errors(after, code)
+
+
+def verdict(rows: list, writes: list, codes) -> dict:
+    """The bench's verdict: every window (reset, then one per write) and
+    every write's control levels (register_level_v); a window or a write
+    missing, or any of them past its gate, fails, named in "failures"."""
+    codes = list(codes)
+    fails = []
+    if [r.get("code") for r in rows] != [0] + codes:
+        fails.append(f"windows of codes {[r.get('code') for r in rows]}, expected {[0] + codes} (reset, then "
+                     "each write)")
+    if [w["code"] for w in writes] != codes:
+        fails.append(f"writes of codes {[w['code'] for w in writes]}, expected {codes}")
+    for r in rows:
+        fails += row_failures(r)
+    levels = [{"code": w["code"], "errors": bench.level_errors(w["after"], w["code"])} for w in writes]
+    for i, lv in enumerate(levels):
+        fails += [f"write {i + 1} (code {lv['code']}): {e}" for e in lv["errors"]]
+    return {"control_levels": levels, "control_levels_ok": bool(writes) and not any(lv["errors"] for lv in levels),
+            "failures": fails, "pass": not fails}
 
 
 def run(out=BUILD, codes=CODES, corner: str = "tt", sz_att: dict | None = None, sch=None, rtl=None,
@@ -191,15 +227,16 @@ def run(out=BUILD, codes=CODES, corner: str = "tt", sz_att: dict | None = None, 
         r["step_diff_db"] = r["step_db"] - r["s21_step_db"]
         r["step_error_db"] = r["step_db"] - r["nominal_db"]
         r["pass"] = row_pass(r)
-    # the register itself: levels after each write (the control nodes as the switches see them)
-    levels_ok = all(levels_pass(w.after, w.code) for w in res.writes)
+    # the register itself: levels after each write (the control nodes as the
+    # switches see them), part of the verdict with every window
+    v = verdict(rows, [{"code": w.code, "after": w.after} for w in res.writes], codes)
     result = {"corner": corner, "codes": list(codes), "pin_dbm": PIN_DBM, "f0_hz": F0_HZ,
               "tmax_s": TMAX, "period_s": PERIOD, "t_stop_s": res.sequence.t_stop,
               "window_cycles": WIN_CYCLES, "tol_db": TOL_DB, "step_tol_db": STEP_TOL_DB,
               "rtl": str(Path(rtl).resolve().relative_to(ROOT)) if rtl and Path(rtl).resolve().is_relative_to(ROOT)
               else ("planted" if rtl else "atten/rtl/atten_reg.v"),
-              "rows": rows, "control_levels_ok": levels_ok,
-              "pass": all(r["pass"] for r in rows),
+              "rows": rows, "control_levels": v["control_levels"], "control_levels_ok": v["control_levels_ok"],
+              "failures": v["failures"], "pass": v["pass"],
               "tran_seconds": t_tran, "seconds": time.time() - t_start}
     (out / "results.json").write_text(json.dumps(result, indent=1))
     if plot:
@@ -270,6 +307,8 @@ def main(argv=None):
     print(table(res))
     print(f"\ntolerance {TOL_DB} dB (co-sim vs sp), step within {STEP_TOL_DB} dB of 6k dB; "
           f"tran {res['tran_seconds']:.1f} s, total {res['seconds']:.1f} s")
+    for f in res["failures"]:
+        print(f"  FAIL {f}")
     print(f"RESULT: {'PASS' if res['pass'] else 'FAIL'}")
     return 0 if res["pass"] else 1
 

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from atten import bench, cosim_bench, schematic, sizing
 from orla import conditions
-from orla.spec import results_json
+from orla.spec import greatest, results_json
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "atten"
@@ -140,7 +140,7 @@ def write(bench_results, cosim_results, sizes, out, cosim_fig=None, signoff_dir=
         L.append(f"| {name} | {bench.load_spec()[name].text()} | {r['worst']:.3f} | {r['worst_at']} | {r['margin']:.3f} | "
                  f"{'PASS' if r['pass'] else 'FAIL'} |")
     L += ["", f"Overall: **{'PASS' if chk['pass'] else 'FAIL'}**.", ""]
-    mcy = bench.mc_yield(res)
+    mcy = bench.mc_yield(res) if res.get("mc") else {}    # none run: check() says whether the job needs it
     if mcy:
         L += [f"Monte Carlo (mismatch, tt, n = {mc.get('n')}, seeds {mc.get('seed0')}...): yield and Cpk per row "
               "and setting (Cpk = distance from the mean to the nearer limit / 3σ).", "",
@@ -177,10 +177,13 @@ def write(bench_results, cosim_results, sizes, out, cosim_fig=None, signoff_dir=
           f"t = 0, hence the transient).  Tolerance {co['tol_db']} dB on gain and step (reason in "
           "`atten/cosim_bench.py`); step within +-1 dB of 6k dB.", "",
           cosim_bench.table(co), "",
-          f"Co-simulation result: **{'PASS' if co['pass'] else 'FAIL'}**; largest |gain diff| "
-          f"{max(abs(r['gain_diff_db']) for r in co['rows']):.3f} dB, largest |half-window gain difference| "
-          f"(settling) {max(abs(r['half_window_diff_db']) for r in co['rows']):.4f} dB; transient "
-          f"{co['t_stop_s'] * 1e9:.0f} ns simulated in {co['tran_seconds']:.0f} s.", "",
+          f"Co-simulation result (every window, and the control levels after every write within "
+          f"register_level_v): **{'PASS' if co['pass'] else 'FAIL'}**"
+          + "".join(f"; {f}" for f in co.get("failures", [])) + "; largest |gain diff| "
+          f"{greatest([abs(r['gain_diff_db']) for r in co['rows']], 'co-simulation gain diff'):.3f} dB, largest "
+          "|half-window gain difference| (settling) "
+          f"{greatest([abs(r['half_window_diff_db']) for r in co['rows']], 'co-simulation settling'):.4f} dB; "
+          f"transient {co['t_stop_s'] * 1e9:.0f} ns simulated in {co['tran_seconds']:.0f} s.", "",
           "![co-simulation trace](figures/atten_cosim_trace.png)", ""]
     so = None
     if signoff_dir and (Path(signoff_dir) / "signoff.json").exists():

@@ -25,7 +25,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from orla import env, xschem
+from orla import conditions, env, xschem
 
 HERE = Path(__file__).parent
 SCH = HERE / "xschem" / "atten_reg.sch"
@@ -93,6 +93,15 @@ def write_verilog(path: Path) -> Path:
 
 
 TB = HERE / "rtl" / "tb_atten_reg.v"
+# the bench's timing parameters and the conditions file's serial_interface figures they take (ns)
+TB_TIMING = {"T_CLK": "clock_period_ns", "T_SETUP": "data_setup_ns", "T_HOLD": "data_hold_ns", "T_EDGE": "edge_ns"}
+
+
+def tb_flags(doc=None) -> list[str]:
+    """iverilog flags that set the bench's serial timing (tb_atten_reg.v
+    parameters) from orla/conditions.yaml serial_interface."""
+    s = conditions.serial(doc)
+    return [f"-P{TB.stem}.{p}={float(s[k])!r}" for p, k in TB_TIMING.items()]
 
 
 def icarus(wd: Path, sources, flags=()) -> subprocess.CompletedProcess:
@@ -112,13 +121,14 @@ def icarus(wd: Path, sources, flags=()) -> subprocess.CompletedProcess:
 
 def simulate(workdir: Path) -> dict:
     """The register's Icarus self-checking bench (atten/rtl/tb_atten_reg.v,
-    the same one the RTL passes) on the standard-cell netlist with the kit's
-    cell models.  Returns {"pass", "checks", "failures", "log"}; a compile
-    error raises SetupError."""
+    the same one the RTL passes, at the conditions file's serial timing:
+    tb_flags) on the standard-cell netlist with the kit's cell models.
+    Returns {"pass", "checks", "failures", "log"}; a compile error raises
+    SetupError."""
     wd = Path(workdir).resolve()
     wd.mkdir(parents=True, exist_ok=True)
     v = write_verilog(wd / "atten_reg_cells.v")
-    p = icarus(wd, [TB, v, *cell_models()])
+    p = icarus(wd, [TB, v, *cell_models()], flags=tb_flags())
     log = p.stdout + p.stderr
     ok = re.search(r"^PASS: (\d+) checks$", p.stdout, re.M)
     bad = re.search(r"^FAIL: (\d+) failures in (\d+) checks$", p.stdout, re.M)

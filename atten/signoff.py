@@ -13,6 +13,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import shutil
 import sys
 import time
@@ -54,13 +55,30 @@ def _kind(cell) -> str:
     return cell.name.split("$")[0]
 
 
-def devices(gds: Path, sz: dict) -> dict:
-    """Finger count and total gate width of every nmos PCell in the layout,
-    matched one to one against the switches of the sizes."""
+def _read(gds: Path):
+    """(layout, the block's cell) of `gds`; a file that cannot be read or
+    that lacks the cell is a SignoffError naming it."""
     db = klayout_db()
     ly = db.Layout()
-    ly.read(str(gds))
+    try:
+        ly.read(str(gds))
+    except Exception as e:  # noqa: BLE001 - klayout raises RuntimeError with the reader's message
+        raise signoff.SignoffError(f"layout {gds}: not readable ({e})") from None
     top = ly.cell(CELL)
+    if top is None:
+        raise signoff.SignoffError(f"layout {gds}: no cell {CELL}")
+    return ly, top
+
+
+def devices(gds: Path, sz: dict) -> dict:
+    """Finger count and total gate width of every nmos PCell in the layout,
+    matched one to one against the switches of the sizes.  Passes only when
+    every switch is found and no other nmos is; "switches" names each
+    switch with "found", "unexpected" the layout's others.  A file that
+    cannot be read, a file without the cell, or sizes without a switch is a
+    SignoffError naming it; an nmos PCell without a gate is unexpected."""
+    db = klayout_db()
+    ly, top = _read(gds)
     found = []
     for inst in top.each_inst():
         if _kind(inst.cell) != "nmos":
@@ -68,11 +86,16 @@ def devices(gds: Path, sz: dict) -> dict:
         c = inst.cell
         act = db.Region(c.begin_shapes_rec(ly.layer(1, 0)))
         gates = (db.Region(c.begin_shapes_rec(ly.layer(5, 0))) & act).merged()
+        if gates.is_empty():
+            found.append({"cell": c.name, "ng": 0, "w_um": 0.0, "l_um": 0.0})
+            continue
         found.append({"ng": gates.count(),
                       "w_um": round(sum(g.bbox().height() for g in gates.each()) * ly.dbu, 4),
                       "l_um": round(min(g.bbox().width() for g in gates.each()) * ly.dbu, 4)})
     want = [{"name": f"{n}{k[1:]}", "ng": sec[m]["ng"], "w_um": sec[m]["w_um"], "l_um": sec[m]["l_um"]}
-            for k, sec in sz["sections"].items() for n, m in (("MSER", "m_ser"), ("MSH", "m_sh"))]
+            for k, sec in (sz.get("sections") or {}).items() for n, m in (("MSER", "m_ser"), ("MSH", "m_sh"))]
+    if not want:
+        raise signoff.SignoffError("attenuator sizes: no section, no switch to find in the layout")
     left = list(found)
     rows = []
     for w in want:
@@ -88,22 +111,31 @@ def devices(gds: Path, sz: dict) -> dict:
 def area(gds: Path) -> dict:
     """Active area: bounding box of every device (nmos, rppd, rhigh PCells)
     and the guard rings (pSD drawn in the top cell); the sum of the device
-    footprints beside it, and the block's bounding box."""
+    footprints beside it, and the block's bounding box.  A file that cannot
+    be read, a file without the cell, a cell without a device or an area
+    that is not a positive number is a SignoffError naming the cell."""
     db = klayout_db()
-    ly = db.Layout()
-    ly.read(str(gds))
-    top = ly.cell(CELL)
+    ly, top = _read(gds)
     box = db.DBox()
     fsum = 0.0
+    n = 0
     for inst in top.each_inst():
         if _kind(inst.cell) in DEVICE_KINDS:
             bb = inst.dbbox()
             box += bb
             fsum += bb.area()
+            n += 1
+    if not n:
+        raise signoff.SignoffError(f"layout {gds}: cell {CELL} holds no device ({', '.join(DEVICE_KINDS)} PCell): "
+                                   "no area")
     for p in db.Region(top.shapes(ly.layer(14, 0))).each():
         box += p.bbox().to_dtype(ly.dbu)
     blk = top.dbbox()
-    return {"mm2": box.area() * 1e-6, "bbox_um": [round(v, 3) for v in (box.left, box.bottom, box.right, box.top)],
+    mm2 = box.area() * 1e-6
+    if not (math.isfinite(mm2) and mm2 > 0):
+        raise signoff.SignoffError(f"layout {gds}: cell {CELL}'s devices span an area of {mm2!r} mm2 "
+                                   "(not a positive number)")
+    return {"mm2": mm2, "bbox_um": [round(v, 3) for v in (box.left, box.bottom, box.right, box.top)],
             "width_um": round(box.width(), 3), "height_um": round(box.height(), 3),
             "device_sum_mm2": fsum * 1e-6, "block_mm2": blk.area() * 1e-6,
             "source": "layout: bounding box of all devices (nmos, rppd, rhigh) and the guard rings"}

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from orla import conditions, ngspice, opcheck, twoport
-from orla.spec import gate
+from orla.spec import InputError, extreme, gate
 from orla.ngspice import SimulationError
 from lna import netlist
 
@@ -91,7 +91,8 @@ def schematic_op_ma(sz: dict, workdir, corner="tt", vdd=None, temp_c=None, sch=N
             wd = Path(workdir) / "schematic_op"
             deck = netlist.harness(sz, wd, corner, vdd, temp_c, sch=sch) + ".control\nop\nwrite op.raw\nquit\n.endc\n.end\n"
             ngspice.run(deck, wd, "op")
-            ref = design_current_ma(sz) if sch is None or is_sized_schematic(sz, sch, wd) else None
+            ref = design_current_ma(sz) if sch is None or is_sized_schematic(sz, sch, wd) else \
+                opcheck.Unreferenced(OTHER_SCHEMATIC)
             chk = opcheck.check_raw(wd / "op.raw", (0.0, vdd), f"LNA schematic (reference op) {_cond(corner, temp_c, vdd)}",
                                     SUPPLIES, ref)
             _REF_OPS[key] = chk["supply_ma"]
@@ -115,6 +116,10 @@ def is_sized_schematic(sz: dict, sch, workdir) -> bool:
         return _SIZED[key]
 
 
+OTHER_SCHEMATIC = ("a schematic other than the one written from the sizes (a planted fault's copy, another "
+                   "design): the sized design current is not its reference")
+
+
 def _cond(corner, temp_c, vdd) -> str:
     return f"{corner} {temp_c:g} C {vdd:g} V"
 
@@ -127,7 +132,8 @@ def op_check(raw, sz: dict, workdir, corner="tt", vdd=None, temp_c=None, sch=Non
     same condition for an extracted view (post_layout) unless ref_ma is
     given.  A schematic other than the one written from `sz` (a planted
     fault, another design) has no reference: its supply current is recorded
-    and only the rails are checked.  An error names the condition."""
+    as not compared (orla.opcheck.Unreferenced, saying why) and only the
+    rails are checked.  An error names the condition."""
     vdd = sz["vdd_v"] if vdd is None else vdd
     temp_c = conditions.temp_or_nominal(temp_c)
     if ref_ma is None:
@@ -135,6 +141,8 @@ def op_check(raw, sz: dict, workdir, corner="tt", vdd=None, temp_c=None, sch=Non
             ref_ma = schematic_op_ma(sz, workdir, corner, vdd, temp_c, sch)
         elif sch is None or is_sized_schematic(sz, sch, workdir):
             ref_ma = design_current_ma(sz)
+        else:
+            ref_ma = opcheck.Unreferenced(OTHER_SCHEMATIC)
     where = f"LNA {'post-layout' if post_layout else 'schematic'} {_cond(corner, temp_c, vdd)}{what}"
     return opcheck.check_raw(raw, (0.0, vdd), where, SUPPLIES, ref_ma)
 
@@ -178,20 +186,44 @@ def band_mask(f_hz) -> np.ndarray:
     return m
 
 
+def band_extreme(f_hz, values, what: str, sense: str) -> float:
+    """The greatest or least (sense) of `values` over the points of a band
+    sweep; a value that is not a finite number (or no point at all) is a
+    SimulationError naming `what` and the frequency."""
+    vals = {f"{float(f) / 1e9:.9g} GHz": v for f, v in zip(np.asarray(f_hz, float), np.asarray(values, float))}
+    if len(vals) != len(np.asarray(values)):
+        raise SimulationError(f"{what}: {len(np.asarray(values))} values at {len(vals)} distinct frequencies")
+    try:
+        return extreme(vals, what, sense)[1]
+    except InputError as e:
+        raise SimulationError(str(e)) from e
+
+
 def band_s_rows(f_hz, s) -> dict:
     """Worst-in-band S-parameter figures (dB): greatest |S11|, |S12|,
-    |S22|, least |S21|."""
+    |S22|, least |S21| over the band's points (one point alone past a limit
+    is the figure); a point that is not a finite number is an error naming
+    the figure and the frequency."""
     m = band_mask(f_hz)
-    db = lambda x: 20 * np.log10(np.abs(x[m]))
-    return {"s11": float(db(s[:, 0, 0]).max()), "gain": float(db(s[:, 1, 0]).min()),
-            "s12": float(db(s[:, 0, 1]).max()), "s22": float(db(s[:, 1, 1]).max())}
+    f = np.asarray(f_hz, float)[m]
+    s = np.asarray(s)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        db = lambda x: 20 * np.log10(np.abs(x[m]))
+        return {"s11": band_extreme(f, db(s[:, 0, 0]), "in-band s11", "greatest"),
+                "gain": band_extreme(f, db(s[:, 1, 0]), "in-band gain", "least"),
+                "s12": band_extreme(f, db(s[:, 0, 1]), "in-band s12", "greatest"),
+                "s22": band_extreme(f, db(s[:, 1, 1]), "in-band s22", "greatest")}
 
 
 def in_band(res: dict) -> dict:
-    """Worst-in-band figures from an sp() result."""
+    """Worst-in-band figures from an sp() result: band_s_rows(), the
+    greatest NF and NF_min over the band, and the supply current; a figure
+    that is not a finite number is an error naming it."""
     m = band_mask(res["f_hz"])
+    f = np.asarray(res["f_hz"], float)[m]
     out = {**band_s_rows(res["f_hz"], res["s"]),
-           "nf": float(res["nf_db"][m].max()), "nfmin": float(res["nfmin_db"][m].max()),
+           "nf": band_extreme(f, np.asarray(res["nf_db"], float)[m], "in-band nf", "greatest"),
+           "nfmin": band_extreme(f, np.asarray(res["nfmin_db"], float)[m], "in-band nfmin", "greatest"),
            "supply_current": (res["op"]["ivdd"] + res["op"]["iref"]) * 1e3}
     for k, val in out.items():
         if not math.isfinite(val):
@@ -225,22 +257,32 @@ def two_tone_deck(harness: str, pin_dbm: float, pre: str = "", klu: bool = False
 
 
 def two_tone_result(v: dict, pin_dbm: float) -> dict:
-    """Output powers of a fundamental and the IM3 products by a coherent DFT
-    over the 10 ns window (an integer number of cycles of every tone and
-    product), and the extrapolated IIP3."""
+    """Output powers of a fundamental (the mean of the two tones, dBm) and
+    of the larger IM3 product (2f1 - f2 or 2f2 - f1, named in im3_at) by a
+    coherent DFT over the 10 ns window (an integer number of cycles of
+    every tone and product), and the extrapolated IIP3.  A waveform that is
+    missing, too short or not finite, or a tone of no power, is an error
+    naming it."""
     f1, f2 = F0_HZ - DF_HZ / 2, F0_HZ + DF_HZ / 2
+    if "time" not in v or "rfout" not in v:
+        raise SimulationError(f"two-tone {pin_dbm:+g} dBm: no {'time' if 'time' not in v else 'rfout'} vector")
     t, y = np.real(v["time"]), np.real(v["rfout"])
     m = t >= T_SETTLE_NS * 1e-9 - 1e-15
     t, y = t[m][:-1], y[m][:-1]                                   # one window, last point excluded
     if t.size < 100:
         raise SimulationError("two-tone: transient window too short")
+    if not (np.all(np.isfinite(y)) and np.all(np.isfinite(t))):
+        raise SimulationError(f"two-tone {pin_dbm:+g} dBm: v(rfout) is not a finite number in the window")
 
-    def p_dbm(f):
+    def p_dbm(f, name):
         a = 2 * abs(np.mean(y * np.exp(-2j * math.pi * f * t)))  # amplitude of the tone at f
+        if not (math.isfinite(a) and a > 0):
+            raise SimulationError(f"two-tone {pin_dbm:+g} dBm: no power at {name} ({f / 1e9:.4g} GHz)")
         return 10 * math.log10(a ** 2 / (2 * 50) / 1e-3)
-    fund = 0.5 * (p_dbm(f1) + p_dbm(f2))
-    im3 = max(p_dbm(2 * f1 - f2), p_dbm(2 * f2 - f1))
-    return {"pin_dbm": pin_dbm, "pout_fund_dbm": fund, "pout_im3_dbm": im3,
+    fund = 0.5 * (p_dbm(f1, "f1") + p_dbm(f2, "f2"))
+    im3_at, im3 = extreme({"2f1-f2": p_dbm(2 * f1 - f2, "2f1-f2"), "2f2-f1": p_dbm(2 * f2 - f1, "2f2-f1")},
+                          f"two-tone {pin_dbm:+g} dBm IM3", "greatest")
+    return {"pin_dbm": pin_dbm, "pout_fund_dbm": fund, "pout_im3_dbm": im3, "im3_at": im3_at,
             "iip3_dbm": pin_dbm + (fund - im3) / 2}
 
 
@@ -271,7 +313,17 @@ def slopes_ok(im3_slope: float, fund_slope, where: str):
 def two_tone_slopes(pts: list, where: str) -> tuple:
     """IM3 and fundamental output slopes (dB/dB) between two two-tone
     levels (two_tone_result()s), checked by slopes_ok()."""
+    if len(pts) != 2:
+        raise SimulationError(f"{where}: {len(pts)} two-tone levels, two are needed")
+    for p in pts:
+        for k in ("pin_dbm", "pout_im3_dbm", "pout_fund_dbm"):
+            if not isinstance(p.get(k), (int, float)) or not math.isfinite(p[k]):
+                raise SimulationError(f"{where}: two-tone {k} of the level {p.get('pin_dbm')} is {p.get(k)!r}, "
+                                      "not a finite number; no IIP3 reported")
     d = pts[1]["pin_dbm"] - pts[0]["pin_dbm"]
+    if not d > 0:
+        raise SimulationError(f"{where}: two-tone levels {pts[0]['pin_dbm']:g}, {pts[1]['pin_dbm']:g} dBm: "
+                              "the second must be the higher")
     im3 = (pts[1]["pout_im3_dbm"] - pts[0]["pout_im3_dbm"]) / d
     fund = (pts[1]["pout_fund_dbm"] - pts[0]["pout_fund_dbm"]) / d
     slopes_ok(im3, fund, where)

@@ -42,8 +42,41 @@ def conditions(job: str) -> list[dict]:
 
 
 def _band_sp() -> str:
+    """The band sweep of a Monte Carlo sample: the block's band points
+    (orla/conditions.yaml band_points, as run_condition), noise on."""
     f1, f2 = bench.BAND_HZ
-    return f"sp lin 3 {f1} {f2} 1\nwrite sp.raw\n"
+    return f"sp lin {cond_mod.band_points('lna')} {f1} {f2} 1\nwrite sp.raw\n"
+
+
+def _wide_sp(stab_f=STAB_F) -> str:
+    """The stability sweep of run_condition (bench.sp extra_sp), noise off."""
+    return f"sp dec {stab_f[2]} {stab_f[0]} {stab_f[1]} 0\nwrite spw.raw\n"
+
+
+def vds_margin(op: dict) -> float:
+    """The saturation margin: the least V_DS - V_DSsat of M1 and M2 (an
+    error naming the device when it is not a finite number)."""
+    try:
+        return spec_mod.least({"m1": op["m1_vds"] - op["m1_vdss"], "m2": op["m2_vds"] - op["m2_vdss"]},
+                              "vds_margin (V_DS - V_DSsat)")
+    except spec_mod.InputError as e:
+        raise SimulationError(str(e)) from e
+
+
+def stability_figures(f_hz, s) -> dict:
+    """Stability over a wide sweep of (N, 2, 2) S-matrices: the least
+    Rollett K (rollett_k_min), the greatest |Delta| (delta_max) and the
+    least mu (stability_mu) over the points; a point that is not a finite
+    number is an error naming the figure and the frequency."""
+    try:
+        with np.errstate(divide="ignore", invalid="ignore"):
+            k, delta = twoport.rollett(np.asarray(s))
+            m = twoport.mu(np.asarray(s))
+    except spec_mod.InputError as e:
+        raise SimulationError(f"stability figures: {e}") from e
+    return {"stability_mu": bench.band_extreme(f_hz, m, "stability_mu", "least"),
+            "rollett_k_min": bench.band_extreme(f_hz, k, "rollett_k_min", "least"),
+            "delta_max": bench.band_extreme(f_hz, delta, "delta_max", "greatest")}
 
 
 def p1db(sz, wd: Path, cond, sch=None, tol_db=0.1) -> float:
@@ -93,12 +126,9 @@ def run_condition(sz, root: Path, cond, sch=None, with_p1db=False, netlist_file=
                  env=env)
     fig = bench.in_band(r)
     op = r["op"]
-    fig["vds_margin"] = min(op["m1_vds"] - op["m1_vdss"], op["m2_vds"] - op["m2_vdss"])
+    fig["vds_margin"] = vds_margin(op)
     sw = r["wide"]["s"]
-    k, delta = twoport.rollett(sw)
-    fig["stability_mu"] = float(twoport.mu(sw).min())
-    fig["rollett_k_min"] = float(k.min())
-    fig["delta_max"] = float(delta.max())
+    fig.update(stability_figures(r["wide"]["f_hz"], sw))
     if with_iip3:
         ip = bench.iip3(sz, wd / "ip3", cond["corner"], levels=iip3_levels, vdd=cond["vdd"],
                         temp_c=cond["temp_c"], sch=sch, netlist_file=netlist_file, env=env)
@@ -119,7 +149,35 @@ def run_condition(sz, root: Path, cond, sch=None, with_p1db=False, netlist_file=
                      **{f"s{i+1}{j+1}": [[z.real, z.imag] for z in sw[:, i, j]] for i in range(2) for j in range(2)}}}
 
 
+# What a Monte Carlo block judges: every row of the spec and its checks that
+# mismatch moves, and, for each row it does not judge, why (the block states
+# both: orla/spec.py mc_verdict; a row not judged is a listed miss).
+MC_NOT_JUDGED = {"area": "a layout figure: mismatch does not move it (judged once, from the layout)"}
+MC_SP_NOT_JUDGED = {**MC_NOT_JUDGED,
+                    "iip3": "no two-tone on the extracted view's Monte Carlo samples (mc_sample_sp: a transient "
+                            "of the extracted netlist per sample takes minutes)"}
+
+
+def mc_block(limits: dict, samples: list, seed0: int, condition: str, not_judged: dict, rows=None,
+             n=None) -> dict:
+    """A Monte Carlo block as the results file holds it: n (the samples
+    asked for; default as many as given), seed0, the condition, the rows
+    worst there (rows), the rows it judges (every row of `limits` not in
+    not_judged), the rows it does not judge with the reason, the samples and
+    their yield and Cpk (orla/spec.py mc_table: a judged row absent from a
+    sample is an error; orla/spec.py mc_verdict judges the block)."""
+    judged = [r for r in limits if r not in not_judged]
+    blk = {"n": len(samples) if n is None else n, "seed0": seed0, "condition": condition, "judged": judged,
+           "not_judged": {r: why for r, why in not_judged.items() if r in limits}, "samples": samples,
+           "stats": spec_mod.mc_table(limits, samples, judged)}
+    if rows is not None:
+        blk["rows"] = list(rows)
+    return blk
+
+
 def _mc_figures(sz, d: Path, vecs, cond) -> dict:
+    """A sample's figures: in band (bench.in_band), the saturation margin
+    and the stability figures of the wide sweep (spw.raw)."""
     raw = ngspice.load(d / "op.raw")
     op = {k: float(np.real(raw[k][0])) for k in vecs}
     v = ngspice.load(d / "sp.raw")
@@ -127,19 +185,21 @@ def _mc_figures(sz, d: Path, vecs, cond) -> dict:
            "nf_db": bench.nf_290(np.real(v["nf"]), cond["temp_c"]),
            "nfmin_db": bench.nf_290(np.real(v["nfmin"]), cond["temp_c"])}
     fig = bench.in_band(res)
-    fig["vds_margin"] = min(op["m1_vds"] - op["m1_vdss"], op["m2_vds"] - op["m2_vdss"])
+    fig["vds_margin"] = vds_margin(op)
+    w = ngspice.load(d / "spw.raw")
+    fig.update(stability_figures(np.real(w["frequency"]), twoport.s_matrix(w)))
     return fig
 
 
 def mc_sample_sp(sz, root: Path, seed: int, netlist_file, op_devices, cond=None) -> dict:
     """One mismatch sample of the extracted view at `cond` (default tt): op +
-    band S-parameters and NF (no two-tone: a transient of the extracted
-    netlist takes minutes)."""
+    band S-parameters and NF + the wide stability sweep (no two-tone: a
+    transient of the extracted netlist takes minutes; MC_SP_NOT_JUDGED)."""
     cond = cond or cond_mod.named("tt")
     wd = root / f"s{seed}"
     vecs = bench.op_vecs(*op_devices)
     deck = (netlist.harness(sz, wd, cond["corner"], cond["vdd"], cond["temp_c"], mc=True, netlist=netlist_file) +
-            ".control\n" f"setseed {seed}\nmc_source\n" + bench._op_lines(vecs) + _band_sp() +
+            ".control\n" f"setseed {seed}\nmc_source\n" + bench._op_lines(vecs) + _band_sp() + _wide_sp() +
             "quit\n.endc\n.end\n")
     d = ngspice.run(deck, wd, "mc")
     # reference: the schematic view's op at the same condition (no mismatch)
@@ -151,13 +211,13 @@ def mc_sample_sp(sz, root: Path, seed: int, netlist_file, op_devices, cond=None)
 def mc_sample(sz, root: Path, seed: int, sch=None, cond=None) -> dict:
     """One mismatch sample at `cond` (default tt): the kit's *_mismatch
     libraries of the condition's corner, reseeded with `setseed` +
-    `mc_source` (reproducible), op + band S-parameters + NF, then two-tone
-    IIP3 at the same seed."""
+    `mc_source` (reproducible), op + band S-parameters + NF + the wide
+    stability sweep (K, |Delta|, mu), then two-tone IIP3 at the same seed."""
     cond = cond or cond_mod.named("tt")
     wd = root / f"s{seed}"
     pre = f"setseed {seed}\nmc_source\n"
     deck = (netlist.harness(sz, wd, cond["corner"], cond["vdd"], cond["temp_c"], sch=sch, mc=True) + ".control\n" +
-            pre + bench._op_lines() + _band_sp() + "quit\n.endc\n.end\n")
+            pre + bench._op_lines() + _band_sp() + _wide_sp() + "quit\n.endc\n.end\n")
     d = ngspice.run(deck, wd, "mc")
     bench.op_check(d / "op.raw", sz, wd, cond["corner"], cond["vdd"], cond["temp_c"], sch=sch,
                    what=f", MC seed {seed}")
@@ -198,25 +258,32 @@ def write_s2p(path: Path, cond: dict, view: str = "schematic simulation", with_n
 
 def worst_conditions(conds: list, limits: dict) -> dict:
     """{row: name of the condition where the row is worst} over a run's
-    conditions (orla/spec.py's worst: the least margin); rows no condition
-    carries a figure for are left out."""
+    conditions (orla/spec.py's worst: the least margin; ties: the first in
+    the space's order, the same in CI and main).  Every condition must carry
+    every row as a finite number: a row absent or not a number anywhere is
+    an InputError naming the row and the conditions."""
     out = {}
     for name, lim in limits.items():
-        vals = {c["name"]: c["figures"][name] for c in conds if name in c["figures"]}
+        vals = {c["name"]: c["figures"].get(name) for c in conds}
         vals = {n: vals[n] for n in cond_mod.in_space_order(vals)}      # ties: the same worst in CI and main
-        if vals:
-            out[name] = spec_mod.evaluate_row(lim, vals)["worst_at"]
+        r = spec_mod.evaluate_row(lim, vals)
+        if r["missing"] or r["worst_at"] is None:
+            raise spec_mod.InputError(f"worst conditions: row '{name}' has no finite figure at "
+                                      f"{', '.join(map(str, r['missing'])) or 'any condition'}")
+        out[name] = r["worst_at"]
     return out
 
 
 def p1db_conditions(conds: list) -> list[str]:
     """Where input P1dB is measured: the brief's corners, where IIP3 is
     lowest and where gain is highest (compression comes first where the
-    signal at the output is largest and the device most nonlinear)."""
+    signal at the output is largest and the device most nonlinear; ties:
+    the first condition).  Every condition must carry IIP3 and gain as
+    finite numbers (an InputError names the one that does not)."""
     names = [c["name"] for c in cond_mod.brief() if c["name"] in {x["name"] for x in conds}]
-    with_ip3 = [c for c in conds if "iip3" in c["figures"]]
-    extra = ([min(with_ip3, key=lambda c: c["figures"]["iip3"])["name"]] if with_ip3 else []) + \
-            [max(conds, key=lambda c: c["figures"]["gain"])["name"]]
+    fig = lambda key: {c["name"]: c["figures"].get(key) for c in conds}
+    extra = [spec_mod.extreme(fig("iip3"), "P1dB conditions: IIP3", "least")[0],
+             spec_mod.extreme(fig("gain"), "P1dB conditions: gain", "greatest")[0]]
     return names + [n for i, n in enumerate(extra) if n not in names and n not in extra[:i]]
 
 
@@ -260,8 +327,8 @@ def run(sz, out: Path, job: str = "ci", sch=None, jobs=None, with_mc=True, with_
             done = list(ex.map(lambda t: mc_sample(sz, out / "mc" / t[0], t[1], sch, by_name[t[0]]), tasks))
         for name, n in at.items():
             samples = [d for (nm, _), d in zip(tasks, done) if nm == name]
-            block = {"n": n, "seed0": seed0, "condition": name, "rows": sorted(r for r, w in worst.items() if w == name),
-                     "samples": samples, "stats": spec_mod.mc_table(limits, samples) if samples else {}}
+            block = mc_block({**spec, **checks}, samples, seed0, name, MC_NOT_JUDGED,
+                             rows=sorted(r for r, w in worst.items() if w == name), n=n)
             if name == "tt":
                 mc = block
             else:
@@ -273,6 +340,8 @@ def run(sz, out: Path, job: str = "ci", sch=None, jobs=None, with_mc=True, with_
         write_s2p(s2p / f"lna_{c['name']}.s2p", c)
     result = {"mode": job, "conditions": res, "worst": worst, "p1db_at": p1_at, "mc": mc, "mc_worst": mc_worst,
               "timing_s": timing, "ibias_ua": sz["ibias_ua"]}
+    if not with_mc:
+        result["mc_not_run"] = "the benches ran without Monte Carlo (--no-mc: the conditions alone)"
     (out / "results.json").write_text(json.dumps(result, indent=1))
     return result
 

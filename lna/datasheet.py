@@ -219,6 +219,7 @@ def compact(res: dict) -> dict:
     """What the committed datasheet rests on: figures per condition and per
     Monte Carlo sample (CI compares its own run with this)."""
     mc = lambda m: {"n": m["n"], "seed0": m["seed0"], "condition": m.get("condition", "tt"), "rows": m.get("rows", []),
+                    "judged": m.get("judged"), "not_judged": m.get("not_judged"),
                     "stats": m["stats"], "samples": {str(s["seed"]): s["figures"] for s in m["samples"]}}
     return {"mode": res.get("mode"), "worst": res.get("worst"), "p1db_at": res.get("p1db_at"),
             "conditions": {c["name"]: c["figures"] for c in res["conditions"]},

@@ -36,6 +36,7 @@ import json
 import math
 import sys
 import time
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -51,7 +52,7 @@ from lna import bench, benches, netlist
 
 HERE = Path(__file__).parent
 SOURCES = ("vp1", "vp2", "vdd")               # the AC sources on RFIN, RFOUT, VDD (VSS: node 0)
-BAND_N = 21                                   # points of the in-band AC analyses (as the benches' sweep)
+BAND_N = cond_mod.band_points("lna")          # points of the in-band AC analyses (the benches' sweep)
 GRID_ROWS = ("gain", "s11", "s12")            # the spec's rows the embedding gives at every point
 
 
@@ -85,6 +86,68 @@ def grid() -> list[dict]:
     e = cond_mod.environment()
     return [cond_mod.environment_point(ls, lg) for ls in e["supply"]["bondwire_nh"]
             for lg in e["ground"]["common_nh"]]
+
+
+def expected_sweep() -> list[tuple]:
+    """(condition, supply_nh, ground_nh) of every point a sweep holds: every
+    condition of orla/conditions.py environment_conditions at every point
+    of grid()."""
+    pts = grid()
+    return [(c["name"], p["supply_nh"], p["ground_nh"]) for c in cond_mod.environment_conditions() for p in pts]
+
+
+def _extreme(values, what: str, sense: str) -> tuple:
+    """orla/spec.py extreme, broken input (no value, a value that is not a
+    finite number) a SimulationError naming `what` and the key."""
+    try:
+        return spec_mod.extreme(values, what, sense)
+    except spec_mod.InputError as e:
+        raise SimulationError(str(e)) from e
+
+
+def _points(res: list[dict], keys: tuple, what: str) -> dict:
+    """{(condition, supply_nh, ground_nh, key): value} of every point of a
+    sweep; no condition, a condition without points, or a point without
+    one of `keys` is a SimulationError naming it."""
+    if not res:
+        raise SimulationError(f"{what}: no result")
+    out = {}
+    for c in res:
+        if not c.get("points"):
+            raise SimulationError(f"{what}: {c.get('name')}: no point")
+        for p in c["points"]:
+            for k in keys:
+                v = p.get(k) if "." not in k else (p.get(k.split(".")[0]) or {}).get(k.split(".")[1])
+                key = (c["name"], p.get("supply_nh"), p.get("ground_nh"), k)
+                if key in out:
+                    raise SimulationError(f"{what}: {key[0]}, {key[1]} nH supply / {key[2]} nH ground there twice")
+                out[key] = v
+    return out
+
+
+def check_sweep(res: list[dict], expected=None, what: str = "environment sweep") -> None:
+    """A sweep holds every point it should: expected, [(condition,
+    supply_nh, ground_nh)] (default expected_sweep()).  No result, a
+    condition or grid point missing, or one there twice, is a
+    SimulationError naming it (the gate never judges fewer points than the
+    environment states)."""
+    if not res:
+        raise SimulationError(f"{what}: no result")
+    want = expected_sweep() if expected is None else [tuple(k) for k in expected]
+    got = [(c.get("name"), p.get("supply_nh"), p.get("ground_nh")) for c in res for p in c.get("points") or []]
+    twice = sorted((k for k, n in Counter(got).items() if n > 1), key=str)
+    if twice:
+        raise SimulationError(f"{what}: points there twice: " + ", ".join(f"{c} {s:g} nH / {g:g} nH" for c, s, g in twice[:4]))
+    have = set(got)
+    names = {k[0] for k in have}
+    gone = [k for k in want if k not in have]
+    if gone:
+        conds = list(dict.fromkeys(c for c, _, _ in gone if c not in names))
+        pts = [k for k in gone if k[0] in names]
+        raise SimulationError(f"{what}: " + "; ".join(
+            ([f"condition {', '.join(conds)} missing"] if conds else []) +
+            ([f"grid points missing: " + ", ".join(f"{c} {s:g} nH supply / {g:g} nH ground" for c, s, g in pts[:6])]
+             if pts else [])))
 
 
 # ---------------------------------------------------------------- the embedding
@@ -186,32 +249,52 @@ def embed(f_hz, y3, point: dict, z0: float | None = None) -> np.ndarray:
 
 
 def mu_both(s: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-    """Edwards-Sinsky mu of the input port and mu' of the output port."""
+    """Edwards-Sinsky mu of the input port and mu' of the output port; S
+    that is not (N >= 1, 2, 2) or holds a value that is not a number is a
+    SimulationError."""
+    s = np.asarray(s)
+    if s.ndim != 3 or s.shape[0] < 1 or s.shape[1:] != (2, 2):
+        raise SimulationError(f"mu: S-parameters of shape {s.shape}, not (points, 2, 2)")
+    if not np.all(np.isfinite(s)):
+        raise SimulationError(f"mu: S-parameters not a number at {int((~np.isfinite(s)).any(axis=(1, 2)).sum())} "
+                              "frequencies")
     return twoport.mu(s), twoport.mu_prime(s)
 
 
-def least(f_hz, x) -> tuple[float, float]:
-    """The least value of x and the frequency (GHz) where it is."""
-    x = np.asarray(x, float)
-    if not np.all(np.isfinite(x)):
-        raise SimulationError("mu is not a number at some frequency")
+def least(f_hz, x, what: str = "mu") -> tuple[float, float]:
+    """The least value of x and the frequency (GHz) where it is (ties: the
+    lowest frequency); no value, a count other than the frequencies', or a
+    value that is not a number is a SimulationError naming `what`."""
+    x, f = np.asarray(x, float), np.asarray(f_hz, float)
+    if x.ndim != 1 or x.size == 0 or x.shape != f.shape:
+        raise SimulationError(f"{what}: {x.size} values at {f.size} frequencies")
+    bad = ~np.isfinite(x) | ~np.isfinite(f)
+    if bad.any():
+        raise SimulationError(f"{what} is not a number at {', '.join(f'{v / 1e9:g}' for v in f[bad][:4])} GHz")
     i = int(np.argmin(x))
-    return float(x[i]), float(np.asarray(f_hz)[i] / 1e9)
+    return float(x[i]), float(f[i] / 1e9)
 
 
 def point_figures(f_hz, s: np.ndarray) -> dict:
     """mu, mu' least values and their frequencies, |S11| and |S22| greatest."""
     m1, m2 = mu_both(s)
-    mu_min, f_mu = least(f_hz, m1)
-    mu2_min, f_mu2 = least(f_hz, m2)
+    mu_min, f_mu = least(f_hz, m1, "mu")
+    mu2_min, f_mu2 = least(f_hz, m2, "mu'")
     return {"mu_min": mu_min, "f_mu_ghz": f_mu, "mu2_min": mu2_min, "f_mu2_ghz": f_mu2,
-            "s11_max_db": float(twoport.db20(s[:, 0, 0]).max()), "s22_max_db": float(twoport.db20(s[:, 1, 1]).max())}
+            "s11_max_db": -least(f_hz, -twoport.db20(s[:, 0, 0]), "|S11|")[0],
+            "s22_max_db": -least(f_hz, -twoport.db20(s[:, 1, 1]), "|S22|")[0]}
 
 
 def band_figures(f_hz, s: np.ndarray) -> dict:
     """The spec's S-parameter rows in band from an embedded two-port
-    (lna/bench.py band_s_rows: least |S21|, greatest |S11|, |S12|, |S22|)."""
-    out = bench.band_s_rows(f_hz, s)
+    (lna/bench.py band_s_rows: least |S21|, greatest |S11|, |S12|, |S22|);
+    no point of the band, or a point that is not a number, is a
+    SimulationError naming it."""
+    bench.band_mask(f_hz)                       # no point of the band: a SimulationError
+    try:
+        out = bench.band_s_rows(f_hz, s)
+    except SimulationError as e:
+        raise SimulationError(f"an in-band S-parameter of the embedding is not a number ({e})") from e
     if not all(math.isfinite(v) for v in out.values()):
         raise SimulationError("an in-band S-parameter of the embedding is not a number")
     return out
@@ -257,46 +340,65 @@ def curves(wd: Path, condition: str) -> dict:
 
 def worst_point(res: list[dict]) -> dict:
     """The least of mu and mu' over every condition and point of a sweep:
-    {"value", "which" (mu or mu'), "condition", "supply_nh", "ground_nh", "f_ghz"}."""
-    best = None
-    for c in res:
-        for p in c["points"]:
-            for key, fk, which in (("mu_min", "f_mu_ghz", "mu"), ("mu2_min", "f_mu2_ghz", "mu'")):
-                if best is None or p[key] < best["value"]:
-                    best = {"value": p[key], "which": which, "condition": c["name"], "supply_nh": p["supply_nh"],
-                            "ground_nh": p["ground_nh"], "f_ghz": p[fk]}
-    if best is None:
-        raise SimulationError("environment sweep: no result")
-    return best
+    {"value", "which" (mu or mu'), "condition", "supply_nh", "ground_nh", "f_ghz"}
+    (ties: the first in the sweep's order, mu before mu').  No result, or a
+    mu that is missing or not a number, is a SimulationError naming the point."""
+    vals = _points(res, ("mu_min", "mu2_min"), "environment sweep")
+    (c, s, g, key), value = _extreme(vals, "environment sweep: mu, mu' at (condition, supply nH, ground nH)", "least")
+    p = next(p for x in res if x["name"] == c for p in x["points"] if (p["supply_nh"], p["ground_nh"]) == (s, g))
+    which, fk = ("mu", "f_mu_ghz") if key == "mu_min" else ("mu'", "f_mu2_ghz")
+    return {"value": value, "which": which, "condition": c, "supply_nh": s, "ground_nh": g, "f_ghz": p[fk]}
 
 
-def grid_rows(res: list[dict]) -> dict:
+def worst_by_margin(lim, values: dict, what: str) -> tuple:
+    """(key, value) of the value with the least margin to a spec row's limit
+    (its own sense: the least gain, the greatest S11; ties: the first);
+    no value or one that is not a number is a SimulationError naming `what`."""
+    items = dict(_extreme_items(values, what))
+    k, _ = _extreme({k: lim.margin(v) for k, v in items.items()}, what, "least")
+    return k, items[k]
+
+
+def _extreme_items(values, what: str) -> list:
+    try:
+        return spec_mod.finite_items(values, what)
+    except spec_mod.InputError as e:
+        raise SimulationError(str(e)) from e
+
+
+def grid_rows(res: list[dict], expected=None) -> dict:
     """The spec's S-parameter rows (GRID_ROWS, lna/spec.yaml) at every
     condition and point of the grid, from the embedding: per row its worst
     value (the spec's own sense) and where, and how many points fail.
     {"pass", "rows": {row: {"worst", "condition", "supply_nh", "ground_nh",
-    "failing", "points"}}}."""
+    "failing", "points"}}}.  expected: the points the sweep must hold
+    (check_sweep; default the conditions file's); a point missing or twice,
+    or a row's value missing or not a number, is a SimulationError naming it."""
+    check_sweep(res, expected, "environment sweep (the grid's rows)")
     lims = spec_limits(with_iip3=False)
     out = {}
     for row in GRID_ROWS:
-        vals = {(c["name"], p["supply_nh"], p["ground_nh"]): p["band"][row] for c in res for p in c["points"]}
-        if not vals:
-            raise SimulationError("environment sweep: no point for the grid's rows")
-        key, worst = lims[row].worst(vals)
+        vals = {(c, s, g): v for (c, s, g, _), v in _points(res, (f"band.{row}",), "environment sweep").items()}
+        key, worst = worst_by_margin(lims[row], vals, f"environment sweep: {row} at (condition, supply nH, ground nH)")
         out[row] = {"worst": worst, "condition": key[0], "supply_nh": key[1], "ground_nh": key[2],
                     "failing": sum(not lims[row].passes(v) for v in vals.values()), "points": len(vals),
                     "rule": lims[row].text()}
     return {"pass": all(r["failing"] == 0 for r in out.values()), "rows": out}
 
 
-def verdict(res: list[dict]) -> dict:
+def verdict(res: list[dict], expected=None) -> dict:
     """The environment gate: mu and mu' above their limit (lna/spec.yaml
     environment.mu_min) at every condition and point.  {"pass", "failing":
-    [(condition, supply_nh, ground_nh, mu_min, mu2_min)], "worst", "rule"}."""
+    [(condition, supply_nh, ground_nh, mu_min, mu2_min)], "worst", "rule"}.
+    expected: the points the sweep must hold (check_sweep; default every
+    condition of the conditions file at every grid point); a point missing
+    or twice, or a mu missing or not a number, is a SimulationError naming it."""
+    check_sweep(res, expected)
+    worst = worst_point(res)
     lim = limits()["mu_min"]
     bad = [(c["name"], p["supply_nh"], p["ground_nh"], p["mu_min"], p["mu2_min"])
            for c in res for p in c["points"] if not (lim.passes(p["mu_min"]) and lim.passes(p["mu2_min"]))]
-    return {"pass": not bad, "failing": bad, "worst": worst_point(res), "rule": lim.text()}
+    return {"pass": not bad, "failing": bad, "worst": worst, "rule": lim.text()}
 
 
 # ---------------------------------------------------------------- the direct bench
@@ -304,48 +406,88 @@ def direct(sz, root: Path, cond: dict, point: dict, netlist_file=None, op_device
     """ngspice's S-parameters of the harness with the environment's elements
     in it, over the sweep: {"f_hz", "s", "op"} (bench.sp)."""
     f1, f2, ppd = sweep_f_hz()
-    r = bench.sp(sz, Path(root) / f"{cond['name']}_{point['name']}", cond["corner"], n=3, vdd=cond["vdd"],
+    r = bench.sp(sz, Path(root) / f"{cond['name']}_{point['name']}", cond["corner"], n=BAND_N, vdd=cond["vdd"],
                  temp_c=cond["temp_c"], extra_sp=(f1, f2, ppd), netlist_file=netlist_file, op_devices=op_devices,
                  env=point)
     return {"f_hz": r["wide"]["f_hz"], "s": r["wide"]["s"], "op": r["op"]}
+
+
+def _same_f(a: dict, b: dict, what: str) -> np.ndarray:
+    """The frequencies of two results (f_hz), which must be the same points;
+    a result without them, a missing point or a frequency that is not a
+    number is a SimulationError naming `what`."""
+    fa, fb = (np.asarray(x.get("f_hz") if isinstance(x, dict) else None, float) for x in (a, b))
+    if fa.ndim != 1 or fb.ndim != 1 or fa.size == 0 or fb.size == 0:
+        raise SimulationError(f"{what}: a result without frequencies")
+    if not (np.all(np.isfinite(fa)) and np.all(np.isfinite(fb))):
+        raise SimulationError(f"{what}: a frequency is not a number")
+    if len(fa) != len(fb) or np.max(np.abs(fa / fb - 1)) > 1e-9:
+        raise SimulationError(f"{what}: at different frequencies ({len(fa)} and {len(fb)} points)")
+    return fa
+
+
+def _matrix(x: dict, key: str, f: np.ndarray, size: int, what: str) -> np.ndarray:
+    """x[key] as an (len(f), size, size) complex array; missing, of another
+    shape, or not a number at some frequency: a SimulationError naming
+    `what` and the frequencies."""
+    try:
+        a = np.asarray(x[key], complex)
+    except (KeyError, TypeError, ValueError) as e:
+        raise SimulationError(f"{what}: no {key} ({e!r})") from e
+    if a.shape != (len(f), size, size):
+        raise SimulationError(f"{what}: {key} of shape {a.shape} at {len(f)} frequencies")
+    bad = ~np.isfinite(a).all(axis=(1, 2))
+    if bad.any():
+        raise SimulationError(f"{what}: {key} not a number at {', '.join(f'{v / 1e9:g}' for v in f[bad][:4])} GHz")
+    return a
 
 
 def compare(y: dict, d: dict, point: dict) -> dict:
     """The embedding against the direct bench at one point: the least mu
     and mu' of each and their frequencies (gate environment_embedding_mu),
     |S21| and |S11| at the sweep's point nearest the band centre (gate
-    environment_embedding_db)."""
-    if len(y["f_hz"]) != len(d["f_hz"]) or np.max(np.abs(y["f_hz"] / d["f_hz"] - 1)) > 1e-9:
-        raise SimulationError("embedding and direct bench at different frequencies")
-    se = embed(y["f_hz"], y["y"], point)
-    a, b = mu_both(se), mu_both(d["s"])
+    environment_embedding_db).  The two at other frequencies, a point
+    missing, or a value that is not a number: a SimulationError naming the
+    point and the figure."""
+    f = _same_f(y, d, f"{point['name']}: embedding and direct bench")
+    se = embed(f, _matrix(y, "y", f, 3, f"{point['name']}: the embedding"), point)
+    sd = _matrix(d, "s", f, 2, f"{point['name']}: the direct bench")
+    a, b = mu_both(se), mu_both(sd)
     g = gate("environment_embedding_mu")
     rows = []
     for k, name in ((0, "mu"), (1, "mu'")):
-        ea, fa = least(y["f_hz"], a[k])
-        eb, fb = least(d["f_hz"], b[k])
+        ea, fa = least(f, a[k], f"{point['name']}: embedded {name}")
+        eb, fb = least(d["f_hz"], b[k], f"{point['name']}: direct {name}")
         rows.append({"figure": name, "embedded": ea, "direct": eb, "f_embedded_ghz": fa, "f_direct_ghz": fb,
                      "pass": bool(g.passes(ea, eb))})
     # |S21| and |S11| at the sweep's point nearest the band centre (the same
     # frequency in both): the gain and match the spec rows take from the direct bench
     gd = gate("environment_embedding_db")
-    i = int(np.argmin(np.abs(y["f_hz"] - bench.F0_HZ)))
+    i = int(np.argmin(np.abs(f - bench.F0_HZ)))
     for (m, n), name in (((1, 0), "|S21| dB"), ((0, 0), "|S11| dB")):
-        ea, eb = float(twoport.db20(se[i, m, n])), float(twoport.db20(d["s"][i, m, n]))
-        f = float(y["f_hz"][i] / 1e9)
-        rows.append({"figure": name, "embedded": ea, "direct": eb, "f_embedded_ghz": f, "f_direct_ghz": f,
+        ea, eb = float(twoport.db20(se[i, m, n])), float(twoport.db20(sd[i, m, n]))
+        fi = float(f[i] / 1e9)
+        if not (math.isfinite(ea) and math.isfinite(eb)):
+            raise SimulationError(f"{point['name']}: {name} at {fi:g} GHz is not a number "
+                                  f"(embedded {ea}, direct {eb})")
+        rows.append({"figure": name, "embedded": ea, "direct": eb, "f_embedded_ghz": fi, "f_direct_ghz": fi,
                      "pass": bool(gd.passes(ea, eb))})
     return {"point": point["name"], "rows": rows, "rule": f"mu: {g.text()}; dB: {gd.text()}",
             "pass": all(r["pass"] for r in rows)}
 
 
 # ---------------------------------------------------------------- the run
+ENV_MC_NOT_RUN = ("the environment's spec rows are the brief's corners without mismatch (the Monte Carlo is "
+                  "lna/benches.py's and the sign-off's, in the ideal environment)")
+
+
 def spec_rows(sz, root: Path, netlist_file=None, op_devices=None, with_iip3: bool = False, jobs=None) -> dict:
     """The spec rows at the brief's corners, in the ideal environment and at
     the environment's nominal point (lna/benches.py run_condition, the
     direct bench): {"nominal": point, "ideal": {corner: figures},
     "environment": {corner: figures}, "check": the spec check per
-    environment}."""
+    environment: {"pass", "failing": {row: {corner: value}}, "missing":
+    what lna/check.py evaluate found missing, "rows"}}."""
     from lna import check
     from lna.spec import load_checks
     from lna.signoff_flow import POST_IIP3_LEVELS
@@ -365,24 +507,30 @@ def spec_rows(sz, root: Path, netlist_file=None, op_devices=None, with_iip3: boo
     lims, checks = spec_limits(with_iip3), load_checks()
     for tag in ("ideal", "environment"):
         rs = [r for (t, _), r in zip(jobs_, got) if t == tag]
-        ev = check.evaluate({"conditions": rs, "mc": None}, {k: v for k, v in lims.items() if k not in checks},
-                            checks)
-        failing = {k: {c: out[tag][c][k] for c in out[tag] if not lim.passes(out[tag][c][k])}
+        # every brief corner and every row there (lna/check.py evaluate: a
+        # corner or figure missing fails); no mismatch here, and it says so
+        ev = check.evaluate({"conditions": rs, "mc": None, "mc_not_run": ENV_MC_NOT_RUN},
+                            {k: v for k, v in lims.items() if k not in checks}, checks,
+                            expected=[c["name"] for c in conds])
+        failing = {k: {c: out[tag][c].get(k) for c in out[tag] if not lim.passes(out[tag][c].get(k))}
                    for k, lim in lims.items()}
         out["check"][tag] = {"pass": ev["pass"], "failing": {k: v for k, v in failing.items() if v},
-                             "rows": sorted(lims)}
+                             "missing": ev["missing"], "rows": sorted(lims)}
     return out
 
 
 def reduced_vs_full(y_red: dict, y_full: dict) -> dict:
     """A reduced view (orla/reduce.py) against its unreduced netlist: the
     least mu and mu' of both embedded in the ideal and the nominal
-    environment (gate environment_reduced_mu)."""
+    environment (gate environment_reduced_mu).  The two at other
+    frequencies, a point missing, or a mu that is not a number: a
+    SimulationError naming it."""
     g = gate("environment_reduced_mu")
+    f = _same_f(y_red, y_full, "reduced and unreduced view")
     rows = []
     for p in (cond_mod.environment_point(0.0, 0.0), cond_mod.environment_nominal()):
-        a = point_figures(y_red["f_hz"], embed(y_red["f_hz"], y_red["y"], p))
-        b = point_figures(y_full["f_hz"], embed(y_full["f_hz"], y_full["y"], p))
+        a = point_figures(f, embed(f, _matrix(y_red, "y", f, 3, "the reduced view"), p))
+        b = point_figures(f, embed(f, _matrix(y_full, "y", f, 3, "the unreduced view"), p))
         for k, name in (("mu_min", "mu"), ("mu2_min", "mu'")):
             rows.append({"point": p["name"], "figure": name, "reduced": a[k], "full": b[k],
                          "pass": bool(g.passes(a[k], b[k]))})
@@ -458,8 +606,11 @@ def least_cell(c: dict) -> str:
 
 
 def worst_condition(r: dict) -> dict:
-    """The condition (other than the nominal one) with the least mu or mu' over the grid (worst_point)."""
-    return min(r["conditions"][1:], key=lambda c: worst_point([c])["value"])
+    """The condition (other than the nominal one) with the least mu or mu'
+    over the grid (worst_point; ties: the first); none is a SimulationError."""
+    i, _ = _extreme({i: worst_point([c])["value"] for i, c in enumerate(r["conditions"][1:])},
+                    "environment: the conditions other than the nominal one", "least")
+    return r["conditions"][1 + i]
 
 
 def markdown(results: dict, record: dict, intro: bool = True) -> str:
@@ -497,7 +648,8 @@ def markdown(results: dict, record: dict, intro: bool = True) -> str:
                  "|---|---|---|---|")
         for c in r["conditions"]:
             bad = [p for p in c["points"] if not (p["mu_min"] > 1 and p["mu2_min"] > 1)]
-            w = min(c["points"], key=lambda p: min(p["mu_min"], p["mu2_min"]))
+            wc = worst_point([c])
+            w = next(p for p in c["points"] if (p["supply_nh"], p["ground_nh"]) == (wc["supply_nh"], wc["ground_nh"]))
             a.append(f"| {c['name']} | {len(bad)} of {len(c['points'])} | {cell(w)} | {w['supply_nh']:g} / "
                      f"{w['ground_nh']:g} |")
         c0 = r["conditions"][0]
@@ -666,11 +818,19 @@ def plot_curves(results: dict, before: dict | None, png: Path):
 
 def misses(results: dict) -> dict:
     """What the UNMET list quotes for each view (tests/test_environment.py
-    holds the list to it): {"stability": [text], "rows": [text]}."""
+    holds the list to it): {"stability": [text], "rows": [text]}.  The
+    stability and the grid's rows are judged again from each view's sweep
+    (verdict, grid_rows: every condition at every grid point; a point
+    missing or a mu that is not a number is a SimulationError naming it);
+    no view is a SimulationError too."""
+    if not results:
+        raise SimulationError("environment: no view's results")
     out = {"stability": [], "rows": [], "ideal_rows": [], "grid_rows": []}
     for view, r in results.items():
-        v = r["verdict"]
-        for row, g in (r.get("grid_rows") or {"rows": {}})["rows"].items():
+        if not r.get("conditions"):
+            raise SimulationError(f"environment, {view} view: no sweep")
+        v = verdict(r["conditions"])
+        for row, g in grid_rows(r["conditions"])["rows"].items():
             if g["failing"]:
                 out["grid_rows"].append(
                     f"{view} {row} {g['worst']:.2f} at {g['condition']}, {g['supply_nh']:g} nH supply, "
@@ -685,9 +845,12 @@ def misses(results: dict) -> dict:
                 f"{w['f_ghz']:.1f} GHz ({w['condition']}, {w['supply_nh']:g} nH supply, {w['ground_nh']:g} nH ground)")
         for tag, key in (("environment", "rows"), ("ideal", "ideal_rows")):
             if r.get("rows") and not r["rows"]["check"][tag]["pass"]:
+                if r["rows"]["check"][tag].get("missing"):
+                    raise SimulationError(f"environment, {view} view, spec rows ({tag}): missing "
+                                          + ", ".join(r["rows"]["check"][tag]["missing"]))
                 lims = spec_limits()
                 for row, by_c in r["rows"]["check"][tag]["failing"].items():
-                    c, val = lims[row].worst(by_c)
+                    c, val = worst_by_margin(lims[row], by_c, f"environment, {view} view: {row} ({tag})")
                     out[key].append(f"{view} {row} {val:.2f} at {c}")
     return out
 
@@ -762,7 +925,7 @@ def main(argv=None):
             so = json.loads((Path(a.signoff) / "signoff.json").read_text())
             res["post-layout"] = run(sz, out, so["pex"]["netlist_wl"], (so["pex"]["m1_finger"], so["pex"]["m2_finger"]),
                                      view="post-layout", with_iip3=a.iip3, netlist_full=so["pex"]["netlist_wl_full"])
-    except (env_mod.SetupError, SimulationError) as e:
+    except (env_mod.SetupError, SimulationError, spec_mod.InputError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     wiring = None

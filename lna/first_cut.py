@@ -107,9 +107,24 @@ def area_estimate(sz) -> dict:
     return {"devices_um2": dev, "sum_um2": tot, "factor": 3.0, "estimate_mm2": 3.0 * tot * 1e-6}
 
 
+CURVE_HZ = (3e9, 8e9)          # the first cut's plot: S-parameters and NF from 3 to 8 GHz
+
+
+def curve_points(f_hz=CURVE_HZ) -> int:
+    """Points of the plot's linear sweep at the band's own step (the band's
+    point count of orla/conditions.yaml over its width), so that its
+    in-band figures come from the same points as every other bench's."""
+    b1, b2 = conditions.band_hz()
+    step = (b2 - b1) / (conditions.band_points("lna") - 1)
+    n = (f_hz[1] - f_hz[0]) / step
+    if abs(n - round(n)) > 1e-6 or abs((b1 - f_hz[0]) / step - round((b1 - f_hz[0]) / step)) > 1e-6:
+        raise ValueError(f"the first cut's sweep {f_hz} does not fall on the band's step {step:g} Hz")
+    return int(round(n)) + 1
+
+
 def corner_run(sz, root: Path, corner: str) -> dict:
     t0 = time.time()
-    r = bench.sp(sz, root / corner, corner, (3e9, 8e9), 101)
+    r = bench.sp(sz, root / corner, corner, CURVE_HZ, curve_points())
     b = bench.in_band(r)
     ip = bench.iip3(sz, root / f"{corner}_ip3", corner)
     b.update(iip3=ip["iip3_dbm"], im3_slope=ip["im3_slope"], iip3_hi=ip["iip3_hi_dbm"])

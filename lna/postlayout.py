@@ -40,6 +40,8 @@ the same way."""
 from __future__ import annotations
 
 import json
+import math
+import numbers
 import re
 import threading
 import time
@@ -203,12 +205,29 @@ def report_file(kpex_netlist: Path) -> Path:
     return got[0]
 
 
+def _finite(x) -> bool:
+    return isinstance(x, numbers.Real) and not isinstance(x, bool) and math.isfinite(x)
+
+
+def _cap_value(text: str) -> float:
+    """A capacitor's value as kpex writes it (SI number or an f/a/p suffix), in F."""
+    return float(text.replace("f", "e-15").replace("a", "e-18").replace("p", "e-12"))
+
+
 def net_caps(text: str) -> dict:
-    """Extracted capacitance summed per pair of nets (fF), largest first."""
+    """Extracted capacitance summed per pair of nets (fF), largest first.  A
+    capacitor line without two nodes and a value, or whose value is not a
+    finite number, is a SignoffError naming the line (never left out)."""
     tot = {}
-    for m in re.finditer(r"^C\S+ (\S+) (\S+) (\S+)", text, re.M):
+    for line in re.findall(r"^C.*$", text, re.M):
+        m = re.match(r"^C\S+ (\S+) (\S+) (\S+)", line)
+        try:
+            v = _cap_value(m.group(3)) if m else float("nan")
+        except ValueError:
+            v = float("nan")
+        if not math.isfinite(v):
+            raise signoff.SignoffError(f"extracted capacitor line not read (no finite value): {line.strip()!r}")
         a, b = sorted(n.split(".")[0] for n in m.group(1, 2))
-        v = float(m.group(3).replace("f", "e-15").replace("a", "e-18").replace("p", "e-12"))
         tot[f"{a}-{b}"] = tot.get(f"{a}-{b}", 0.0) + v * 1e15
     return dict(sorted(tot.items(), key=lambda kv: -kv[1]))
 
@@ -243,12 +262,25 @@ def estimate(text: str) -> dict:
 def compare_estimate(extracted: dict, committed: dict) -> list[str]:
     """Pairs where the committed estimate (used by the schematic view and the
     sizing trims) and this extraction disagree beyond the lna_layout_estimate
-    gate (orla/gates.yaml: 15 % or 1 fF, whichever is larger)."""
+    gate (orla/gates.yaml: 15 % or 1 fF, whichever is larger).  A pair in
+    one and not the other, a value that is not a finite number, or an empty
+    side is a mismatch naming the pair (never compared as 0)."""
     from orla.spec import gate
     g, bad = gate("lna_layout_estimate"), []
-    for k in sorted(set(extracted) | set(committed)):
-        a, b = extracted.get(k, 0.0), committed.get(k, 0.0)
-        if not g.passes(a, b):
+    for side, d in (("this extraction", extracted), ("the committed estimate", committed)):
+        if not d:
+            bad.append(f"no net pair in {side}")
+    for k in sorted(set(extracted or {}) | set(committed or {})):
+        if k not in (extracted or {}):
+            bad.append(f"{k}: in the committed estimate ({committed[k]!r} fF), not in this extraction")
+            continue
+        if k not in (committed or {}):
+            bad.append(f"{k}: in this extraction ({extracted[k]!r} fF), not in the committed estimate")
+            continue
+        a, b = extracted[k], committed[k]
+        if not (_finite(a) and _finite(b)):
+            bad.append(f"{k}: extracted {a!r} fF, estimate {b!r} fF: not a number")
+        elif not g.passes(a, b):
             bad.append(f"{k}: extracted {a:.2f} fF, estimate {b:.2f} fF ({g.text()})")
     return bad
 
@@ -334,21 +366,70 @@ def extract(sz: dict, lvs_netlist: Path, out: Path, kpex: Path, mode: str | None
             "m2_finger": f"xdut.xcore.{finger_of(text, 'VDD')}", "n_r": n_r, "n_c": n_c, "net_caps_ff": caps}
 
 
+def _sweep_db(res: dict, sweep: str, key: str, what: str) -> np.ndarray:
+    """|S| in dB (or NF as it is, key "nf") per point of a result's "band"
+    or "wide" sweep; a missing sweep or figure, a point count other than the
+    sweep's, or a value that is not a finite number is a SignoffError naming
+    `what`, the figure and the frequency."""
+    sw = res.get(sweep) if isinstance(res, dict) else None
+    if not isinstance(sw, dict) or not sw.get("f_ghz"):
+        raise signoff.SignoffError(f"{what}: no {sweep} sweep (no frequency point)")
+    src = "nf_db" if key == "nf" else key
+    if src not in sw:
+        raise signoff.SignoffError(f"{what}: {key} missing from the {sweep} sweep")
+    try:
+        z = np.asarray(sw[src], float)
+        if key == "nf":
+            x = z
+        else:
+            if z.ndim != 2 or z.shape[1:] != (2,):
+                raise ValueError(f"shape {z.shape}")
+            with np.errstate(divide="ignore", invalid="ignore"):
+                x = 20 * np.log10(np.hypot(z[:, 0], z[:, 1]))
+    except (TypeError, ValueError) as e:
+        raise signoff.SignoffError(f"{what}: {key} of the {sweep} sweep not read ({e})") from e
+    f = sw["f_ghz"]
+    if x.ndim != 1 or len(x) != len(f):
+        raise signoff.SignoffError(f"{what}: {key} has {x.size} points, the {sweep} sweep {len(f)}")
+    bad = [fi for fi, xi in zip(f, x) if not np.isfinite(xi)]
+    if bad:
+        raise signoff.SignoffError(f"{what}: {key} not a number at {', '.join(f'{fi:g}' for fi in bad[:4])} GHz")
+    return x
+
+
+def _worst_difference(f_ghz, a: np.ndarray, b: np.ndarray, what: str) -> float:
+    """The greatest |a - b| over a sweep's points (orla/spec.py greatest)."""
+    from orla.spec import greatest
+    return greatest({f: abs(float(x) - float(y)) for f, x, y in zip(f_ghz, a, b)}, what)
+
+
+def _same_frequencies(a: dict, b: dict, sweep: str, what: str) -> list:
+    """The frequencies (GHz) of two results' `sweep`, which must be the same
+    points; a result without the sweep or a frequency that is not a number
+    is a SignoffError naming `what`."""
+    fa, fb = (r.get(sweep, {}).get("f_ghz") if isinstance(r, dict) and isinstance(r.get(sweep), dict) else None
+              for r in (a, b))
+    if not fa or not fb:
+        raise signoff.SignoffError(f"{what}: a view without its {sweep} sweep (no frequency point)")
+    if list(fa) != list(fb) or not all(_finite(x) for x in fa):
+        raise signoff.SignoffError(f"{what}: the two views' {sweep} sweeps are at different frequencies")
+    return list(fa)
+
+
 def wide_difference_db(a: dict, b: dict) -> dict:
     """Worst |difference| in dB of |S11|, |S21|, |S12|, |S22| over two
     results' wide sweeps (benches.run_condition "wide"), which must be at the
-    same frequencies: {"s11": dB, ..., "f_max_ghz": top of the sweep}."""
-    fa, fb = a["wide"]["f_ghz"], b["wide"]["f_ghz"]
-    if fa != fb:
-        raise signoff.SignoffError("the two views' wide sweeps are at different frequencies")
+    same frequencies: {"s11": dB, ..., "f_max_ghz": top of the sweep}.  A
+    sweep or parameter missing in either, or a point that is not a number,
+    is a SignoffError naming it."""
+    f = _same_frequencies(a, b, "wide", "wide sweep")
     out = {}
     for k in ("s11", "s21", "s12", "s22"):
-        za, zb = np.array(a["wide"][k]), np.array(b["wide"][k])
-        out[k] = float(np.max(np.abs(20 * np.log10(np.hypot(za[:, 0], za[:, 1]))
-                                     - 20 * np.log10(np.hypot(zb[:, 0], zb[:, 1])))))
-        if not np.isfinite(out[k]):
-            raise signoff.SignoffError(f"wide sweep {k}: not a number")
-    out["f_max_ghz"] = float(max(fa))
+        what = f"wide sweep {k}"
+        out[k] = _worst_difference(f, _sweep_db(a, "wide", k, f"{what}, first view"),
+                                   _sweep_db(b, "wide", k, f"{what}, second view"), what)
+    from orla.spec import greatest
+    out["f_max_ghz"] = greatest(f, "wide sweep frequencies")
     return out
 
 
@@ -366,11 +447,20 @@ PEX_COMPARE = (("s11", "pex_merged_reflection_db"), ("s21", "pex_merged_transmis
 BAND_FIGURE = {"s11": "s11", "s21": "gain", "s12": "s12", "s22": "s22", "nf": "nf"}   # in_band's name
 
 
-def _band_db(res: dict, key: str):
-    if key == "nf":
-        return np.array(res["band"]["nf_db"])
-    z = np.array(res["band"][key])
-    return 20 * np.log10(np.hypot(z[:, 0], z[:, 1]))
+def _band_db(res: dict, key: str, what: str = "band") -> np.ndarray:
+    """A band figure per band point in dB (|S| of s11..s22, NF as it is);
+    broken input is a SignoffError naming `what` (_sweep_db)."""
+    return _sweep_db(res, "band", key, what)
+
+
+def figure_of(res: dict, key: str, what: str) -> float:
+    """A bench result's figure; missing or not a finite number: a SignoffError naming `what` and the figure."""
+    figs = res.get("figures") if isinstance(res, dict) else None
+    if not isinstance(figs, dict) or key not in figs:
+        raise signoff.SignoffError(f"{what}: {key} missing")
+    if not _finite(figs[key]):
+        raise signoff.SignoffError(f"{what}: {key} is not a number ({figs[key]!r})")
+    return float(figs[key])
 
 
 def compare_views(merged: dict, rc: dict, names=("merged", "rc")) -> dict:
@@ -382,21 +472,28 @@ def compare_views(merged: dict, rc: dict, names=("merged", "rc")) -> dict:
     diff: worst |difference| over the band points (dB) for S-parameters and
     NF (a max gate); for the others (match gates, RC the reference) the
     relative difference (merged - RC) / RC where the gate is relative only,
-    else merged - RC."""
+    else merged - RC.  Broken input is a SignoffError naming the view, the
+    condition and the figure: results of two conditions, a band at other
+    frequencies or without a point, a figure or band point missing in one
+    view or not a finite number (never left out of the worst)."""
     from orla.spec import gate
+    ca, cb = (r.get("name") if isinstance(r, dict) else None for r in (merged, rc))
+    if ca is not None and cb is not None and ca != cb:
+        raise signoff.SignoffError(f"{names[0]} vs {names[1]}: results of two conditions ({ca}, {cb})")
+    where = f"{names[0]} vs {names[1]}" + (f" at {ca or cb}" if (ca or cb) else "")
+    va, vb = (f"{where}, the {n} view" for n in names)
+    f = _same_frequencies(merged, rc, "band", where)
     rows = []
     for fig, gname in PEX_COMPARE:
         g = gate(gname)
         if fig in BAND_FIGURE:
-            a, b = merged["figures"][BAND_FIGURE[fig]], rc["figures"][BAND_FIGURE[fig]]
-            fa, fb = merged["band"]["f_ghz"], rc["band"]["f_ghz"]
-            if fa != fb:
-                raise signoff.SignoffError(f"{fig}: the two views were simulated at different frequencies")
-            diff = float(max(abs(_band_db(merged, fig) - _band_db(rc, fig))))
+            a, b = figure_of(merged, BAND_FIGURE[fig], va), figure_of(rc, BAND_FIGURE[fig], vb)
+            diff = _worst_difference(f, _band_db(merged, fig, va), _band_db(rc, fig, vb),
+                                     f"{where}: {fig} |difference| over the band")
             ok = g.passes(diff)
         else:
-            a, b = merged["figures"][fig], rc["figures"][fig]      # a match gate: merged held against RC
-            diff = (a - b) / b if not g.limit["abs"] else a - b
+            a, b = figure_of(merged, fig, va), figure_of(rc, fig, vb)    # a match gate: merged held against RC
+            diff = (a - b) / b if not g.limit["abs"] and b != 0 else a - b
             ok = g.passes(a, b)
         rows.append({"figure": fig, names[0]: a, names[1]: b, "diff": diff, "unit": g.unit, "gate": gname,
                      "rule": g.text(), "pass": bool(ok)})

@@ -14,11 +14,15 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
+import numbers
 import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 from orla import conditions, env, signoff
 from orla import pex as pex_mod
@@ -34,6 +38,9 @@ POST_NOT_MEASURED = ()
 # transient's numerical floor (slope 1.75, refused by the slope check); at
 # -40/-30 dBm, still 30 dB below the intercept, the IM3 slope is 3.0.
 POST_IIP3_LEVELS = (-40.0, -30.0)
+# the rows' worst conditions on the extracted view are re-checked without mismatch
+POST_WORST_MC_NOT_RUN = ("the rows' worst conditions are re-checked on the extracted view without mismatch; its "
+                         "Monte Carlo runs at tt in the sign-off")
 
 
 def write_layout(sz, out: Path) -> Path:
@@ -63,13 +70,30 @@ def lvs(gds: Path, sch: Path, out: Path) -> dict:
 png = signoff.layout_png                 # the layout picture for the datasheet
 
 
-def post_gate(post: dict, area: dict) -> dict:
+def _finite(x) -> bool:
+    return isinstance(x, numbers.Real) and not isinstance(x, bool) and math.isfinite(x)
+
+
+def post_gate(post: dict, area: dict, expected=None) -> dict:
     """The post-layout specification check (the gate CI applies): every row
     of lna/spec.yaml and its checks at every condition of the extracted view,
-    and every Monte Carlo sample inside every limit (orla/spec.py)."""
+    and every Monte Carlo sample inside every limit (orla/spec.py).
+    expected: the condition names the results must hold (default: the
+    brief's corners).  Broken input fails the gate by name (lna/check.py
+    evaluate, "missing"): an expected condition without a result or one
+    there twice, a figure missing or not a number, an area that is not a
+    positive number, no Monte Carlo block and no reason it was not run
+    ("mc_not_run"), a block without samples or whose samples lack a row it
+    judges.  "failing": every row@condition outside its limit, every
+    Monte Carlo row with a sample outside, and everything missing."""
+    names = [c["name"] for c in conditions.brief()] if expected is None else list(expected)
     spec_post = {k: v for k, v in load_spec().items() if k not in POST_NOT_MEASURED}
-    ev = check.evaluate(post, spec_post, load_checks(), area)
+    lims = {**spec_post, **load_checks()}
+    ev = check.evaluate(post, spec_post, load_checks(), area, expected=names)
     ev["not_measured"] = list(POST_NOT_MEASURED)
+    ev["failing"] = [f"{r['row']}@{c}" for r in ev["rows"] for c, v in r["values"].items()
+                     if not lims[r["row"]].passes(v)] + \
+                    [f"{k} (Monte Carlo)" for k in ev["mc_fail"]] + list(ev["missing"])
     return ev
 
 
@@ -79,8 +103,21 @@ def post_worst(sz: dict, signoff_dir: Path, worst: dict, out: Path, with_iip3: b
     benches over the whole space), each condition once, with the sign-off's
     two-tone levels (with_iip3): {"worst": worst, "conditions": [...],
     "check": the post-layout gate on them}."""
+    lims = {k: v for k, v in {**load_spec(), **load_checks()}.items() if k != "area"}
+    if not isinstance(worst, dict) or not worst:
+        raise signoff.SignoffError("post_worst: no row's worst condition")
+    lacking = [k for k in lims if k not in worst]
+    if lacking:
+        raise signoff.SignoffError(f"post_worst: no worst condition for {', '.join(lacking)}")
+    bad = [k for k, v in worst.items() if not isinstance(v, str)]
+    if bad:
+        raise signoff.SignoffError(f"post_worst: the worst condition of {', '.join(bad)} is not a condition name")
     so = json.loads((Path(signoff_dir) / "signoff.json").read_text())
-    net, ops = so["pex"]["netlist"], (so["pex"]["m1_finger"], so["pex"]["m2_finger"])
+    pex = so.get("pex") or {}
+    lack = [k for k in ("netlist", "m1_finger", "m2_finger") if k not in pex]
+    if lack:
+        raise signoff.SignoffError(f"{Path(signoff_dir) / 'signoff.json'}: pex section without {', '.join(lack)}")
+    net, ops = pex["netlist"], (pex["m1_finger"], pex["m2_finger"])
     names = conditions.in_space_order(sorted(set(worst.values())))
     conds = [conditions.parse_name(n) for n in names]
     with ThreadPoolExecutor(min(env.jobs(), len(conds))) as ex:
@@ -89,34 +126,94 @@ def post_worst(sz: dict, signoff_dir: Path, worst: dict, out: Path, with_iip3: b
                                                          with_iip3=with_iip3), conds))
     area = json.loads((Path(signoff_dir) / "area.json").read_text())
     res = {"worst": worst, "conditions": cr,
-           "check": post_gate({"conditions": cr, "mc": None}, area) if with_iip3 else None}
+           "check": post_gate({"conditions": cr, "mc": None, "mc_not_run": POST_WORST_MC_NOT_RUN}, area,
+                              expected=names) if with_iip3 else None}
     (out / "post_worst.json").write_text(json.dumps(res, default=str))
     return res
 
 
+# the sign-off record's sections that every sign-off judges, and the key of each verdict
+SECTIONS = (("drc", "pass"), ("lvs", "match"), ("guard_ring", "pass"), ("estimate_check", "pass"),
+            ("mim_check", "pass"), ("post_check", "pass"), ("reduction_compare", "pass"))
+
+
+def _yes(x) -> bool:
+    """A verdict that is True itself (a bool), not merely truthy."""
+    return isinstance(x, (bool, np.bool_)) and bool(x)
+
+
+def failures(res: dict) -> list[str]:
+    """What fails the sign-off (verdict), each by name; a section that is
+    missing or has no verdict fails it, never passes."""
+    out = []
+    for sec, key in SECTIONS:
+        x = res.get(sec)
+        if not isinstance(x, dict) or key not in x:
+            out.append(f"{sec}: missing")
+        elif not _yes(x[key]):
+            out.append(f"{sec}: {key} is {x[key]!r}")
+    a = res.get("area")
+    if not isinstance(a, dict) or not (_finite(a.get("mm2")) and a["mm2"] > 0):
+        out.append(f"area: {'missing' if not isinstance(a, dict) else repr(a.get('mm2')) + ' mm2 is not a positive number'}")
+    pex = res.get("pex")
+    mode = pex.get("mode") if isinstance(pex, dict) else None
+    if mode not in pex_mod.VIEW_RUNS:
+        out.append(f"pex: {'missing' if not isinstance(pex, dict) else f'extraction mode {mode!r}'}")
+    pc = res.get("pex_compare")
+    if pc is None:
+        if res.get("compare_rc"):
+            out.append("pex_compare: missing (the run compared the merged view with full RC)")
+    elif not isinstance(pc, dict) or "pass" not in pc:
+        out.append("pex_compare: no verdict")
+    elif mode == "merged" and not _yes(pc["pass"]):
+        out.append("pex_compare: the signed-off merged view disagrees with full RC")
+    ref = res.get("pex_reference")
+    if ref is None:
+        if res.get("compare_rc"):
+            out.append("pex_reference: missing (the main job extracts the view again with the reference runner)")
+    elif not isinstance(ref, dict) or not _yes(ref.get("same")):
+        out.append("pex_reference: the reference runner's netlist differs (or no verdict)")
+    return out
+
+
 def verdict(res: dict) -> bool:
     """The LNA sign-off passes when DRC, LVS (the top cell, and the block
-    placed by position in its port order), the guard ring, the layout
-    estimate, the MIM extraction and the post-layout spec check all pass;
-    the reduced view the benches ran on agrees with the unreduced one (a
-    sign-off without that comparison fails); when the signed-off view is
+    placed by position in its port order), the guard ring, the area, the
+    layout estimate, the MIM extraction and the post-layout spec check all
+    pass; the reduced view the benches ran on agrees with the unreduced one
+    (a sign-off without that comparison fails); when the signed-off view is
     the merged one, it agrees with full RC; and
     where the view was extracted again by the reference runner (the main
     job), the two netlists are the same.  With full RC signed off, the
     merged comparison is a measurement of whether the merged view may
-    replace it (recorded, not a sign-off check).  The chip environment on
+    replace it (recorded, not a sign-off check).  A section missing, or
+    without its verdict, fails (failures() names it); a run that compared
+    the views (res["compare_rc"]) without its comparison or its reference
+    extraction fails.  The chip environment on
     the view with wiring inductance (res["environment"], lna/environment.py)
     is recorded beside the verdict, not in it: it is its own gate, and every
     point where it fails is a listed miss (UNMET) until the design is stable
     there (tests/test_signoff_environment.py holds the two together)."""
-    pc = res.get("pex_compare")
-    relied_on = pc is not None and res["pex"].get("mode") == "merged"
-    ref = res.get("pex_reference")
-    red = res.get("reduction_compare")
-    return bool(res["drc"]["pass"] and res["lvs"]["match"] and res["guard_ring"]["pass"]
-                and res["estimate_check"]["pass"] and res["mim_check"]["pass"] and res["post_check"]["pass"]
-                and red is not None and red["pass"]
-                and (pc["pass"] if relied_on else True) and (ref["same"] if ref is not None else True))
+    return not failures(res)
+
+
+def mim_check(net_caps_ff: dict, drawn_ff) -> dict:
+    """The output MIM plate extracted once (gate mim_extracted_once): the
+    extracted RFOUT-nd capacitance against the drawn C_out.  A pair not
+    extracted, or a value that is not a number, fails naming it (never 0)."""
+    g = gate("mim_extracted_once")
+    c = net_caps_ff.get("RFOUT-nd") if isinstance(net_caps_ff, dict) else None
+    if c is None:
+        reason = "no extracted RFOUT-nd capacitance (the output MIM plate)"
+    elif not _finite(c):
+        reason = f"the extracted RFOUT-nd capacitance {c!r} fF is not a number"
+    elif not _finite(drawn_ff):
+        reason = f"the drawn C_out {drawn_ff!r} fF is not a number"
+    elif not g.passes(c, drawn_ff):
+        reason = f"RFOUT-nd {c:.1f} fF extracted, C_out {drawn_ff:.1f} fF drawn ({g.text()})"
+    else:
+        reason = ""
+    return {"extracted_ff": c, "drawn_ff": drawn_ff, "rule": g.text(), "pass": not reason, "reason": reason}
 
 
 def compare_conditions() -> list[dict]:
@@ -142,6 +239,30 @@ def _two_views(sz: dict, out: Path, views: dict, conds: list, **kw) -> dict:
     return {(v, c["name"]): g for (v, c), g in zip(jobs, got)}
 
 
+def _pairs(r: dict, names: tuple, conds: list) -> list:
+    """[(condition name, result of names[0], result of names[1])] at every
+    condition of `conds`; no condition at all, or a condition without a
+    result in either view, is a SignoffError naming it (the comparison
+    never shrinks to the conditions that ran)."""
+    if not conds:
+        raise signoff.SignoffError(f"{names[0]} vs {names[1]}: no condition to compare at")
+    out = []
+    for c in conds:
+        n = c["name"] if isinstance(c, dict) else c
+        lack = [v for v in names if (v, n) not in r]
+        if lack:
+            raise signoff.SignoffError(f"{names[0]} vs {names[1]} at {n}: no result of the {' and '.join(lack)} view")
+        out.append((n, r[(names[0], n)], r[(names[1], n)]))
+    return out
+
+
+def judge_pex(r: dict, conds: list) -> dict:
+    """merged vs RC per condition and figure (lna/postlayout.py
+    compare_views) from {(view, condition name): bench result}."""
+    per = {n: postlayout.compare_views(a, b) for n, a, b in _pairs(r, ("merged", "rc"), conds)}
+    return {"conditions": per, "pass": all(v["pass"] for v in per.values())}
+
+
 def pex_compare(sz: dict, out: Path, views: dict) -> dict:
     """Small-signal benches (op, band S-parameters and NF, stability sweep)
     on each extracted view (unreduced) at compare_conditions(), merged vs
@@ -150,8 +271,34 @@ def pex_compare(sz: dict, out: Path, views: dict) -> dict:
     conds = compare_conditions()
     r = _two_views(sz, out, {m.lower(): (views[m]["netlist_full"], (views[m]["m1_finger"], views[m]["m2_finger"]))
                              for m in ("merged", "RC")}, conds)
-    per = {c["name"]: postlayout.compare_views(r[("merged", c["name"])], r[("rc", c["name"])]) for c in conds}
-    return {"conditions": per, "pass": all(v["pass"] for v in per.values())}
+    return judge_pex(r, conds)
+
+
+def judge_reduction(r: dict, conds: list, with_iip3: bool, reduction: dict) -> dict:
+    """The reduced view against the unreduced one from {(view, condition
+    name): bench result}: compare_views per condition, the two-tone IIP3 at
+    tt with with_iip3 (gate pex_reduced_iip3_db: an IIP3 expected and
+    missing in either view, there where none was asked, or not a number is
+    a SignoffError naming the view), the wide sweeps' worst difference."""
+    per = {}
+    for n, a, b in _pairs(r, ("reduced", "full"), conds):
+        cmp = postlayout.compare_views(a, b, names=("reduced", "full"))
+        want = with_iip3 and n == "tt"
+        for view, x in (("reduced", a), ("full", b)):
+            has = "iip3" in (x.get("figures") or {})
+            if has != want:
+                raise signoff.SignoffError(f"reduced vs full at {n}: the {view} view "
+                                           f"{'has no two-tone IIP3' if want else 'has an IIP3 not asked for'}")
+        if want:
+            g = gate("pex_reduced_iip3_db")
+            ia = postlayout.figure_of(a, "iip3", f"reduced vs full at {n}, the reduced view")
+            ib = postlayout.figure_of(b, "iip3", f"reduced vs full at {n}, the full view")
+            d = abs(ia - ib)
+            cmp["rows"].append({"figure": "iip3", "reduced": ia, "full": ib, "diff": d, "unit": g.unit,
+                                "gate": "pex_reduced_iip3_db", "rule": g.text(), "pass": bool(g.passes(d))})
+        per[n] = {"rows": cmp["rows"], "wide_db": postlayout.wide_difference_db(a, b),
+                  "pass": all(x["pass"] for x in cmp["rows"])}
+    return {"conditions": per, "reduction": reduction, "pass": all(v["pass"] for v in per.values())}
 
 
 def reduction_compare(sz: dict, out: Path, pex: dict, conds: list, with_iip3: bool) -> dict:
@@ -162,24 +309,12 @@ def reduction_compare(sz: dict, out: Path, pex: dict, conds: list, with_iip3: bo
     |difference| of |S| in dB over that sweep (reported), and with
     with_iip3 the two-tone IIP3 at tt (gate pex_reduced_iip3_db).
     Returns {"conditions": {name: {"rows", "wide_db", "pass"}},
-    "reduction": the reduction's statistics, "pass"}."""
+    "reduction": the reduction's statistics, "pass"} (judge_reduction)."""
     ops = (pex["m1_finger"], pex["m2_finger"])
     r = _two_views(sz, out, {"reduced": (pex["netlist"], ops), "full": (pex["netlist_full"], ops)}, conds,
                    with_iip3=lambda c: with_iip3 and c["name"] == "tt", iip3_levels=POST_IIP3_LEVELS,
                    stab_f=benches.STAB_F_40)
-    per = {}
-    for c in conds:
-        a, b = r[("reduced", c["name"])], r[("full", c["name"])]
-        cmp = postlayout.compare_views(a, b, names=("reduced", "full"))
-        if "iip3" in a["figures"]:
-            g = gate("pex_reduced_iip3_db")
-            d = abs(a["figures"]["iip3"] - b["figures"]["iip3"])
-            cmp["rows"].append({"figure": "iip3", "reduced": a["figures"]["iip3"], "full": b["figures"]["iip3"],
-                                "diff": d, "unit": g.unit, "gate": "pex_reduced_iip3_db", "rule": g.text(),
-                                "pass": bool(g.passes(d))})
-        per[c["name"]] = {"rows": cmp["rows"], "wide_db": postlayout.wide_difference_db(a, b),
-                          "pass": all(x["pass"] for x in cmp["rows"])}
-    return {"conditions": per, "reduction": pex["reduction"], "pass": all(v["pass"] for v in per.values())}
+    return judge_reduction(r, conds, with_iip3, pex["reduction"])
 
 
 def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, compare_rc: bool = False,
@@ -205,7 +340,7 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, c
     corners = corners or [c["name"] for c in conditions.brief()]
     out.mkdir(parents=True, exist_ok=True)
     t = {}
-    res = {"run": env.run_record(command)}
+    res = {"run": env.run_record(command), "compare_rc": compare_rc}
     t0 = time.time()
     gds = write_layout(sz, out / "layout")
     png(gds, out / "layout.png")
@@ -265,18 +400,16 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, c
         with ThreadPoolExecutor(env.jobs()) as ex:
             samples = list(ex.map(lambda s: benches.mc_sample_sp(sz, out / "post_mc", s, pex["netlist"], ops),
                                   range(seed0, seed0 + n_mc)))
-        mc = {"n": n_mc, "seed0": seed0, "samples": samples,
-              "stats": spec_mod.mc_table({**load_spec(), **load_checks()}, samples)}
+        mc = benches.mc_block({**load_spec(), **load_checks()}, samples, seed0, "tt", benches.MC_SP_NOT_JUDGED,
+                              n=n_mc)
     t["post-layout Monte Carlo"] = time.time() - t0
     post = {"mode": "post-layout", "conditions": cr, "mc": mc}
     (out / "post_results.json").write_text(json.dumps(post))
     (out / "s2p").mkdir(exist_ok=True)
     res["s2p"] = [str(benches.write_s2p(out / "s2p" / f"lna_post_{c['name']}.s2p", c,
                                         "post-layout (extracted core + spiral models)", with_noise=True)) for c in cr]
-    res["post_check"] = post_gate(post, res["area"])
-    c_mim = res["pex"]["net_caps_ff"].get("RFOUT-nd")
-    res["mim_check"] = {"extracted_ff": c_mim, "drawn_ff": sz["cout"]["c_ff"], "rule": gate("mim_extracted_once").text(),
-                        "pass": gate("mim_extracted_once").passes(c_mim, sz["cout"]["c_ff"])}
+    res["post_check"] = post_gate(post, res["area"], expected=corners)
+    res["mim_check"] = mim_check(res["pex"]["net_caps_ff"], sz["cout"]["c_ff"])
     t0 = time.time()
     res["reduction_compare"] = red_job.result()
     t["reduced vs unreduced view (waited for)"] = time.time() - t0
@@ -307,7 +440,8 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, c
                                 "same": not diff, "diff": diff}
     bg.shutdown()
     res["timing_s"] = t
-    res["pass"] = verdict(res)
+    res["failing"] = failures(res)
+    res["pass"] = not res["failing"]
     (out / "signoff.json").write_text(json.dumps(res, indent=1, default=str))
     return res
 
@@ -362,7 +496,7 @@ def main(argv=None):
     try:
         r = run(json.loads(Path(a.sizes).read_text()), Path(a.sch), Path(a.out), a.mc, compare_rc=a.compare_rc,
                 command=" ".join(["python -m lna.signoff_flow", *(sys.argv[1:] if argv is None else argv)]))
-    except (env.SetupError, SimulationError, signoff.SignoffError) as e:
+    except (env.SetupError, SimulationError, signoff.SignoffError, spec_mod.InputError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     print(f"DRC: {r['drc']['errors_total']} errors (main deck {sum(r['drc']['main'].values())}, "
@@ -388,6 +522,8 @@ def main(argv=None):
           f"({ev['worst']['condition']}, {ev['worst']['supply_nh']:g} nH / {ev['worst']['ground_nh']:g} nH)")
     if "pex_compare" in r:
         print(compare_table(r["pex_compare"]))
+    if r["failing"]:
+        print("sign-off FAILS: " + "; ".join(r["failing"]))
     print("\n| sign-off stage | seconds |\n|---|---|")
     for k, v in r["timing_s"].items():
         print(f"| {k} | {v:.1f} |")

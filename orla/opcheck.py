@@ -18,6 +18,11 @@ sized design current, for an extracted view the schematic view's own op at
 the same corner, supply and temperature (lna/bench.py op_check).  A
 bench without a supply current (a passive block driven by control-level
 sources only) checks the rails alone and says so where it calls check().
+A supply current is never left unjudged by default: a caller that has no
+reference for it (a planted fault's copy of a schematic, a bench whose
+current is the measurand) passes `Unreferenced(reason)` as ref_ma, and the
+result records `supply_not_compared: <reason>`; a supply current with
+ref_ma None is an error naming the condition.
 
 `node_voltages()` reads the node voltages of one point of a raw file by the
 raw file's own variable types (orla/rawfile.py): type "voltage", without
@@ -27,6 +32,7 @@ vectors of device parameters ("notype") are not nodes."""
 from __future__ import annotations
 
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -37,6 +43,19 @@ from orla.spec import gate
 
 RAIL_GATE = "op_rail_excursion_v"
 RATIO_GATE = "op_supply_ratio"
+
+
+@dataclass(frozen=True)
+class Unreferenced:
+    """The caller's statement that a supply current has no reference to be
+    held against, and why (e.g. "a schematic other than the sized one").
+    Passed as ref_ma, it is recorded as `supply_not_compared: <reason>`; the
+    reason must be said (an empty one is a ValueError)."""
+    reason: str
+
+    def __post_init__(self):
+        if not isinstance(self.reason, str) or not self.reason.strip():
+            raise ValueError(f"Unreferenced needs the reason there is no reference, not {self.reason!r}")
 
 
 def _is_node(name: str, vtype: str) -> bool:
@@ -104,11 +123,16 @@ def excursion(node_v: dict, rails: tuple) -> tuple:
 def check(node_v: dict, rails: tuple, where: str, supply_ma=None, ref_ma=None) -> dict:
     """Operating-point sanity of one condition `where` (e.g. "LNA
     post-layout ss 27 C 1.2 V"): every node of `node_v` within `rails`
-    (VSS, highest supply) by the op_rail_excursion_v gate and, when ref_ma
-    is given, the supply current supply_ma within the op_supply_ratio gate
-    of ref_ma (supply_ma without ref_ma is recorded, not checked).  Returns
-    a summary; raises SimulationError naming the condition, the worst node
-    and its voltage, or the supply current and its reference."""
+    (VSS, highest supply) by the op_rail_excursion_v gate (a NaN or
+    infinite node voltage is infinitely far out) and the supply current
+    supply_ma within the op_supply_ratio gate of ref_ma.  ref_ma is a
+    number > 0, or Unreferenced(reason) (the current is recorded with
+    `supply_not_compared: reason`); a supply current with ref_ma None, a
+    reference without a supply current, and a non-finite current or
+    reference are errors.  With neither (a block without supply current)
+    the rails alone are checked.  Returns a summary; raises SimulationError
+    naming the condition, the worst node and its voltage, or the supply
+    current and its reference."""
     if not node_v:
         raise SimulationError(f"{where}: operating point holds no node voltage (nothing to check)")
     g_rail = gate(RAIL_GATE)
@@ -120,12 +144,22 @@ def check(node_v: dict, rails: tuple, where: str, supply_ma=None, ref_ma=None) -
         raise SimulationError(
             f"{where}: non-physical operating point: node {node} = {v:.6g} V lies {exc:.4g} V outside the "
             f"rails [{lo:g}, {hi:g}] V ({RAIL_GATE} {g_rail.text()}); no figure taken")
+    if supply_ma is not None and not _finite(supply_ma):
+        raise SimulationError(f"{where}: non-physical operating point: supply current {supply_ma!r} mA is not a "
+                              "finite number; no figure taken")
     out.update(supply_ma=None if supply_ma is None else float(supply_ma), ref_ma=None, supply_ratio=None)
-    if ref_ma is not None:
+    if isinstance(ref_ma, Unreferenced):
+        out["supply_not_compared"] = ref_ma.reason
+    elif ref_ma is None:
+        if supply_ma is not None:
+            raise SimulationError(
+                f"{where}: supply current {float(supply_ma):.6g} mA without a reference: give the reference "
+                "current or say why there is none (orla.opcheck.Unreferenced)")
+    else:
         g_ratio = gate(RATIO_GATE)
-        if supply_ma is None or not float(ref_ma) > 0:
+        if supply_ma is None or not _finite(ref_ma) or not float(ref_ma) > 0:
             raise SimulationError(f"{where}: supply current {supply_ma} mA against reference {ref_ma} mA: "
-                                  "both are needed (the reference > 0)")
+                                  "both are needed (the reference a finite number > 0)")
         ratio = float(supply_ma) / float(ref_ma)
         out.update(ref_ma=float(ref_ma), supply_ratio=ratio)
         if not g_ratio.passes(ratio):
@@ -137,11 +171,21 @@ def check(node_v: dict, rails: tuple, where: str, supply_ma=None, ref_ma=None) -
     return out
 
 
+def _finite(x) -> bool:
+    try:
+        return math.isfinite(float(x))
+    except (TypeError, ValueError):
+        return False
+
+
 def check_raw(path, rails: tuple, where: str, supplies=(), ref_ma=None, point: int = 0, plot: int = -1) -> dict:
     """check() on one point of a raw file: its node voltages and, with
-    `supplies` (source names), the current they deliver (against ref_ma
-    when given)."""
+    `supplies` (source names), the current they deliver against ref_ma (a
+    number, or Unreferenced(reason); None with supplies is an error)."""
     p = _plot(Path(path), plot)
     node_v = plot_voltages(p, point)
-    sup = supply_ma(plot_currents(p, point), supplies) if supplies else None
+    try:
+        sup = supply_ma(plot_currents(p, point), supplies) if supplies else None
+    except SimulationError as e:
+        raise SimulationError(f"{where}: {e}") from e
     return check(node_v, rails, where, sup, ref_ma)

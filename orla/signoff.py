@@ -12,6 +12,10 @@ Facts these wrappers rely on (see TOOLCHAIN.md in the shared folder beside the r
     and fill rules (M1.j, AFil.g, ...) always fire on a small block.
   * `run_lvs.py` exits 0 even when the netlists don't match: the verdict is
     read from `lvs_run_*.log` ("Status | PASS" / "netlists match").
+A tool that stops or leaves its result out never passes: a DRC run without
+its report, its <items> section or its verdict line is a SignoffError; an
+LVS run without its log is one, and a log without its Status line or a
+run without a readable .lvsdb is a mismatch whose details name it.
 """
 from __future__ import annotations
 
@@ -81,17 +85,64 @@ def parse_lyrdb(path: Path) -> dict:
 
     Returns {category: count}; nested categories are joined with '.', the
     quotes KLayout puts around names are removed.  Categories without items
-    are not listed."""
-    counts: dict = {}
-    root = ET.parse(path).getroot()
+    are not listed.  A report that cannot be read, is not XML, is not a
+    KLayout report database or lacks its <items> section is a SignoffError
+    naming the file (a report without items would otherwise read as clean)."""
+    path = Path(path)
+    try:
+        root = ET.parse(path).getroot()
+    except (OSError, ET.ParseError) as e:
+        raise SignoffError(f"DRC report {path}: not readable as XML ({e})") from None
+    if root.tag != "report-database":
+        raise SignoffError(f"DRC report {path}: not a KLayout report database (root <{root.tag}>)")
     items = root.find("items")
     if items is None:
-        return counts
+        raise SignoffError(f"DRC report {path}: no <items> section")
+    counts: dict = {}
     for it in items.findall("item"):
         cat = (it.findtext("category") or "").strip()
         cat = ".".join(part.strip("'") for part in re.findall(r"'[^']*'|[^.]+", cat)) or "?"
         counts[cat] = counts.get(cat, 0) + 1
     return counts
+
+
+DRC_PASSED = "KLayout DRC Check Passed"      # run_drc.py's verdict lines (check_drc_results)
+DRC_FAILED = "KLayout DRC Check Failed"
+
+
+def drc_log_check(log: str, returncode: int, counts: dict, what: str) -> None:
+    """The kit's run_drc.py output against the report it wrote: the run
+    ended with its verdict, "Check Passed" with exit 0 and an empty report,
+    or "Check Failed" with exit 1 and its "Violated rules are : {...}" line
+    naming exactly the rules the report holds; no other ERROR line of the
+    kit's script (a part of the deck whose report the merge skipped) and no
+    traceback.  Anything else raises SignoffError naming `what` and the
+    line: a run that stopped before its verdict, or a report that is not
+    the one the run judged."""
+    lines = log.splitlines()
+    passed = any(DRC_PASSED in l for l in lines)
+    failed = any(DRC_FAILED in l for l in lines)
+    if "Traceback (most recent call last)" in log:
+        raise SignoffError(f"{what}: the kit's DRC script stopped with a traceback (exit {returncode})")
+    if passed == failed:
+        raise SignoffError(f"{what}: no verdict line ('{DRC_PASSED}' or '{DRC_FAILED}') in its output "
+                           f"(exit {returncode}): the run stopped before its end")
+    for l in lines:
+        if re.search(r"\|\s*ERROR\s*\|", l) and not re.search(
+                rf"{DRC_FAILED}|Violated rules are|\|\s*ERROR\s*\|\s*=+\s*$", l):
+            raise SignoffError(f"{what}: the kit's DRC script logged an error: {l.strip()}")
+    if passed:
+        if returncode != 0 or counts:
+            raise SignoffError(f"{what}: the log says '{DRC_PASSED}' but the run exited {returncode} "
+                               f"and its report holds {sorted(counts)}")
+        return
+    said = [l for l in lines if "Violated rules are" in l]
+    if returncode != 1 or len(said) != 1:
+        raise SignoffError(f"{what}: '{DRC_FAILED}' with exit {returncode} and {len(said)} "
+                           "'Violated rules are' lines (exit 1 and one line expected)")
+    rules = set(re.findall(r"'([^']*)'", said[0].split("Violated rules are", 1)[1]))
+    if rules != set(counts):
+        raise SignoffError(f"{what}: the log names the rules {sorted(rules)}, the report holds {sorted(counts)}")
 
 
 # --------------------------------------------------------------------------- DRC
@@ -102,7 +153,8 @@ def run_drc(gds: Path, cell: str, run_dir: Path) -> dict:
       ``--path=GDS --topcell=CELL --run_dir=RUN_DIR/main --no_density``
         (main + extra + recommended rules), and
       ``--path=GDS --topcell=CELL --run_dir=RUN_DIR/density --density_only``.
-    The exit code (1 = violations) is not used; the *.lyrdb files are parsed.
+    The *.lyrdb files are parsed; each run's exit code (1 = violations) and
+    verdict line are held against its report (drc_log_check).
 
     Returns::
 
@@ -112,7 +164,10 @@ def run_drc(gds: Path, cell: str, run_dir: Path) -> dict:
          "errors":  int,             # sum(main) + sum(slit)
          "run_dir": str}
 
-    Raises SignoffError when a run produced no .lyrdb (deck did not run)."""
+    Raises SignoffError when a run produced no .lyrdb (deck did not run),
+    when a report cannot be read (parse_lyrdb) or when the run's output does
+    not end with the verdict that report gives (drc_log_check): each of the
+    two runs, the density run's Slt rules included."""
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     if not gds.is_file():
         raise SetupError(f"GDS not found: {gds}")
@@ -134,14 +189,17 @@ def run_drc(gds: Path, cell: str, run_dir: Path) -> dict:
             p = _run([py, deck, f"--path={gds}", f"--topcell={cell}", f"--run_dir={d}", flag,
                       f"--density_thr={threads()}", "--mp=1"], run_dir, f"drc_{sub}.out")
             dbs = sorted(d.glob(want))
-            if dbs:
+            if dbs and (DRC_PASSED in p.stdout or DRC_FAILED in p.stdout):
                 break
         if not dbs:
             raise SignoffError(f"DRC ({flag}) wrote no {want} in {d} (exit {p.returncode}); "
                                f"see {run_dir / f'drc_{sub}.out'}")
+        counts: dict = {}
         for db in dbs:
             for rule, n in parse_lyrdb(db).items():
-                target[rule] = target.get(rule, 0) + n
+                counts[rule] = counts.get(rule, 0) + n
+        drc_log_check(p.stdout, p.returncode, counts, f"DRC ({flag}), see {run_dir / f'drc_{sub}.out'}")
+        target.update(counts)
     slit = {}
     for src in (main, density):
         for rule in [r for r in src if r.startswith("Slt.")]:
@@ -229,6 +287,28 @@ def _subckt_ports(path: Path, cell: str):
     return None
 
 
+def lvs_verdict(log: str, detail_log: str, returncode: int, log_name: str = "log") -> tuple[bool, list]:
+    """(match, reasons) of one run of the kit's run_lvs.py from its summary
+    log (`log`: the "| Status | PASS |" line), the deck's own log
+    (`detail_log`: "Netlists don't match") and its exit code.  A match needs
+    the Status line PASS, exit 0 and no "Netlists don't match"; a log
+    without a Status line (the run stopped before its summary), a status
+    other than PASS or FAIL, or PASS with a non-zero exit is a mismatch
+    whose reason names it."""
+    status = re.findall(r"\|\s*Status\s*\|\s*(\w+)", log)
+    if "Netlists don't match" in detail_log or "Netlists don't match" in log:
+        return False, []
+    if not status:
+        return False, [f"no Status line in {log_name}: the LVS run stopped before its summary (exit {returncode})"]
+    if status[-1] == "FAIL":
+        return False, []
+    if status[-1] != "PASS":
+        return False, [f"Status {status[-1]} in {log_name}: the LVS run gave no comparison verdict (exit {returncode})"]
+    if returncode != 0:
+        return False, [f"Status PASS in {log_name} but the LVS run exited {returncode}"]
+    return True, []
+
+
 def run_lvs(gds: Path, netlist: Path, cell: str, run_dir: Path, extra_args: tuple = ()) -> dict:
     """Run the kit's LVS (`libs.tech/klayout/tech/lvs/run_lvs.py`) with $PYTHON_EXE:
     ``--layout=GDS --netlist=NETLIST --topcell=CELL --run_dir=RUN_DIR --run_mode=deep``
@@ -241,7 +321,9 @@ def run_lvs(gds: Path, netlist: Path, cell: str, run_dir: Path, extra_args: tupl
     Returns {"match": bool, "details": [str, ...], "log": str, "lvsdb": str|None,
     "extracted": str|None}; `details` lists non-matching circuits, devices
     (with W/L/... on both sides), nets and pins from the .lvsdb cross reference
-    plus the ERROR lines of the log.  Raises SignoffError if no log verdict is found."""
+    plus the ERROR lines of the log.  Raises SignoffError when the run wrote
+    no log; a log without its verdict (lvs_verdict), a missing or unreadable
+    .lvsdb is a mismatch whose first details name it."""
     gds, netlist, run_dir = Path(gds).resolve(), Path(netlist).resolve(), Path(run_dir).resolve()
     for f in (gds, netlist):
         if not f.is_file():
@@ -261,25 +343,17 @@ def run_lvs(gds: Path, netlist: Path, cell: str, run_dir: Path, extra_args: tupl
     log = logs[-1]
     text = log.read_text(errors="replace")
     detail_log = "\n".join(f.read_text(errors="replace") for f in run_dir.glob("*.log") if f != log)
-    if "Netlists don't match" in detail_log or "Netlists don't match" in text:
-        match = False
-    elif re.search(r"Status\s*\|\s*PASS", text):
-        match = True
-    elif re.search(r"Status\s*\|\s*FAIL", text):
-        match = False
-    elif "Netlists don't match" in detail_log:
-        match = False
-    elif "Netlists match" in detail_log:
-        match = True
-    else:
-        raise SignoffError(f"no LVS verdict in {log}")
-    details = []
+    match, details = lvs_verdict(text, detail_log, p.returncode, log.name)
     lvsdbs = sorted(run_dir.glob("*.lvsdb"))
-    if lvsdbs:
+    if not lvsdbs:
+        match = False
+        details.append(f"no .lvsdb in {run_dir}: the run wrote no comparison database")
+    else:
         try:
             details += _lvsdb_details(lvsdbs[-1])
         except Exception as e:  # noqa: BLE001 - fall back to the raw messages
-            details += [f"(lvsdb not readable with klayout module: {e})"]
+            match = False
+            details += [f"{lvsdbs[-1].name} not readable with the klayout module: {e}"]
             details += _lvsdb_messages_text(lvsdbs[-1])
     for line in (text + "\n" + detail_log).splitlines():
         m = re.search(r"(?:ERROR|WARNING)\s*:\s*(.*)", line)

@@ -34,6 +34,7 @@ against the row's limit(s)."""
 from __future__ import annotations
 
 import math
+import numbers
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -48,7 +49,65 @@ ROUNDING = 1e-12          # relative: a value at the limit up to rounding is at 
 
 
 def _num(x) -> bool:
-    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+    return isinstance(x, numbers.Real) and not isinstance(x, bool) and math.isfinite(x)
+
+
+class InputError(ValueError):
+    """A check's input is missing, empty, not a number or not finite: the
+    check cannot run, and says what it lacks (never a pass, a zero or a skip)."""
+
+
+def finite_items(values, what: str) -> list:
+    """[(key, float)] of a mapping {key: value} or a sequence (keys are the
+    positions); an InputError naming `what` and the keys at fault when there
+    is no value at all or any value is not a finite number (NaN, infinity,
+    None, a string)."""
+    if values is None:
+        raise InputError(f"{what}: no values (None)")
+    if isinstance(values, dict):
+        items = list(values.items())
+    else:
+        try:
+            items = list(enumerate(values))
+        except TypeError as e:
+            raise InputError(f"{what}: not a set of values ({values!r})") from e
+    if not items:
+        raise InputError(f"{what}: no values")
+    bad = [k for k, v in items if not _num(v)]
+    if bad:
+        shown = ", ".join(f"{k}: {dict(items)[k]!r}" for k in bad[:6]) + (" ..." if len(bad) > 6 else "")
+        raise InputError(f"{what}: not a finite number at {shown}")
+    return [(k, float(v)) for k, v in items]
+
+
+SENSES = ("greatest", "least", "farthest")
+
+
+def extreme(values, what: str, sense: str) -> tuple:
+    """(key, value) of the greatest, the least or the farthest from zero
+    (largest magnitude, sign kept) of `values` (finite_items: every value
+    must be a finite number, or an InputError names `what`).  Ties: the
+    first in order."""
+    items = finite_items(values, what)
+    if sense == "greatest":
+        return max(items, key=lambda kv: kv[1])
+    if sense == "least":
+        return min(items, key=lambda kv: kv[1])
+    if sense == "farthest":
+        return max(items, key=lambda kv: abs(kv[1]))
+    raise ValueError(f"sense must be one of {', '.join(SENSES)}, not {sense!r}")
+
+
+def greatest(values, what: str) -> float:
+    return extreme(values, what, "greatest")[1]
+
+
+def least(values, what: str) -> float:
+    return extreme(values, what, "least")[1]
+
+
+def farthest(values, what: str) -> float:
+    return extreme(values, what, "farthest")[1]
 
 
 @dataclass(frozen=True)
@@ -165,9 +224,13 @@ class Limit:
                  f"{self.limit['abs']:g}{u}" if self.limit["abs"] else ""]
         return "abs(a - b) " + ("<" if s else "<=") + " max(" + ", ".join(p for p in parts if p) + ")"
 
-    def worst(self, values: dict):
-        """(key, value) of the value with the smallest margin."""
-        return min(values.items(), key=lambda kv: self.margin(kv[1]))
+    def worst(self, values):
+        """(key, value) of the value with the smallest margin ({key: value}
+        or a sequence, keys its positions; ties: the first in order).  An
+        empty set or a value that is not a finite number is an InputError
+        naming the row and the key."""
+        items = finite_items(values, f"row '{self.name}'")
+        return min(items, key=lambda kv: self.margin(kv[1]))
 
     def cpk(self, mean: float, sigma: float):
         """Process capability of a sample with this mean and sigma against the
@@ -290,7 +353,10 @@ def gate(name: str) -> Limit:
 def evaluate_row(lim: Limit, values: dict, missing=()) -> dict:
     """One row over {where: value}: worst value, its place, margin, pass.  A
     value that is not a finite number is missing, and a row with anything
-    missing (or nothing at all) fails."""
+    missing (or nothing at all) fails; values that are not a mapping are an
+    InputError naming the row."""
+    if not isinstance(values, dict):
+        raise InputError(f"row '{lim.name}': values must be {{where: value}}, not {values!r}")
     good, miss = {}, list(missing)
     for k, v in values.items():
         if _num(v):
@@ -308,27 +374,121 @@ def evaluate_row(lim: Limit, values: dict, missing=()) -> dict:
 
 
 def mc_stats(lim: Limit, values) -> dict:
-    """Yield and Cpk of a Monte Carlo sample against one row."""
+    """Yield and Cpk of a Monte Carlo sample against one row: values is
+    {seed: value} or a sequence; `worst` is the value with the least margin
+    and `worst_at` its key.  An empty sample or a value that is not a finite
+    number is an InputError naming the row (never dropped)."""
     import numpy as np
-    v = np.asarray([float(x) for x in values], float)
-    if v.size == 0:
-        raise ValueError(f"no Monte Carlo values for '{lim.name}'")
-    ok = np.array([lim.passes(float(x)) for x in v])
+    items = finite_items(values, f"Monte Carlo of '{lim.name}'")
+    v = np.asarray([x for _, x in items], float)
+    ok = np.array([lim.passes(x) for _, x in items])
     mean = float(v.mean())
     sigma = float(v.std(ddof=1)) if v.size > 1 else 0.0
-    _, worst = lim.worst({i: float(x) for i, x in enumerate(v)})
-    return {"n": int(v.size), "mean": mean, "sigma": sigma, "worst": float(worst),
+    where, worst = lim.worst(dict(items))
+    return {"n": int(v.size), "mean": mean, "sigma": sigma, "worst": float(worst), "worst_at": where,
             "yield_pct": float(100 * ok.mean()), "n_fail": int((~ok).sum()), "cpk": lim.cpk(mean, sigma),
             "rule": lim.text()}
 
 
-def mc_table(limits: dict, samples: list) -> dict:
-    """mc_stats() of every row that the Monte Carlo samples carry a figure for."""
+def _sample_key(s, i):
+    return s.get("seed", i) if isinstance(s, dict) else i
+
+
+def mc_table(limits: dict, samples, judged=None) -> dict:
+    """mc_stats() of every judged row (default: every row of `limits`) over
+    the samples ([{"seed", "figures": {row: value}}]).  A judged row must be
+    present and finite in every sample, and a row judged has a limit: an
+    empty sample set, a sample without figures, a judged row absent from a
+    sample or not a finite number there is an InputError naming the row and
+    the seed (a sample is never dropped)."""
+    rows = list(limits) if judged is None else list(judged)
+    if not isinstance(samples, (list, tuple)) or not samples:
+        raise InputError(f"Monte Carlo: no samples ({samples!r})")
+    unknown = [r for r in rows if r not in limits]
+    if unknown:
+        raise InputError(f"Monte Carlo: judged rows without a limit: {', '.join(map(str, unknown))}")
+    if not rows:
+        raise InputError("Monte Carlo: no row judged")
     out = {}
-    for name, lim in limits.items():
-        vals = [s["figures"][name] for s in samples if name in s["figures"]]
-        if vals:
-            out[name] = mc_stats(lim, vals)
+    for name in rows:
+        vals, lack = {}, []
+        for i, s in enumerate(samples):
+            key = _sample_key(s, i)
+            figs = s.get("figures") if isinstance(s, dict) else None
+            if not isinstance(figs, dict) or name not in figs:
+                lack.append(key)
+            else:
+                vals[key] = figs[name]
+        if lack:
+            raise InputError(f"Monte Carlo: row '{name}' absent from sample(s) "
+                             f"{', '.join(map(str, lack[:6]))}{' ...' if len(lack) > 6 else ''} "
+                             f"({len(lack)} of {len(samples)})")
+        if len(vals) != len(samples):
+            raise InputError(f"Monte Carlo: row '{name}': two samples share a seed")
+        out[name] = mc_stats(limits[name], vals)
+    return out
+
+
+def mc_verdict(limits: dict, block, what: str) -> dict:
+    """Judge one Monte Carlo block against `limits` (every pass in it is
+    orla.spec's).  A block states the rows it judges (`judged`) and, for
+    every other row of `limits`, why it is not judged (`not_judged`:
+    {row: reason}); `n` equals the number of samples, the seeds are
+    distinct (seed0 .. seed0 + n - 1 when seed0 is stated), and every judged
+    row is present and finite in every sample.  Returns {"stats", "fail":
+    [rows with a sample outside the limit], "missing": [what the block
+    lacks, by name], "judged", "not_judged"}; broken input is listed in
+    `missing` (never a pass), `what` names the block (e.g. "Monte Carlo at
+    tt")."""
+    out = {"stats": {}, "fail": [], "missing": [], "judged": [], "not_judged": {}}
+    miss = out["missing"]
+    if not isinstance(block, dict) or not block:
+        miss.append(f"{what}: no block")
+        return out
+    judged, nj = block.get("judged"), block.get("not_judged", {})
+    if not isinstance(judged, (list, tuple)) or not judged or not all(isinstance(r, str) for r in judged):
+        miss.append(f"{what}: the block states no rows it judges ('judged')")
+        judged = []
+    if not isinstance(nj, dict) or not all(isinstance(v, str) and v.strip() for v in nj.values()):
+        miss.append(f"{what}: 'not_judged' must give each row not judged with its reason")
+        nj = {}
+    out["judged"], out["not_judged"] = list(judged), dict(nj)
+    miss += [f"{what}: row '{r}' judged and stated not judged" for r in judged if r in nj]
+    miss += [f"{what}: judged row '{r}' has no limit" for r in judged if r not in limits]
+    if judged:
+        miss += [f"{what}: row '{r}' neither judged nor stated not judged" for r in limits
+                 if r not in judged and r not in nj]
+    samples, n = block.get("samples"), block.get("n")
+    if not isinstance(samples, (list, tuple)) or not samples:
+        miss.append(f"{what}: no samples")
+        return out
+    if not _num(n) or n != len(samples):
+        miss.append(f"{what}: n = {n!r} but {len(samples)} samples")
+    seeds = [_sample_key(s, i) for i, s in enumerate(samples)]
+    distinct = len(set(map(str, seeds))) == len(seeds)
+    if not distinct:
+        miss.append(f"{what}: a seed appears twice")
+    elif _num(block.get("seed0")) and all(isinstance(s, dict) and "seed" in s for s in samples):
+        s0 = int(block["seed0"])
+        if set(map(str, seeds)) != {str(s0 + i) for i in range(len(samples))}:
+            miss.append(f"{what}: the seeds are not seed0 .. seed0 + n - 1 ({s0} .. {s0 + len(samples) - 1})")
+    for r in judged:
+        if r not in limits:
+            continue
+        lack = []
+        for i, s in enumerate(samples):
+            figs = s.get("figures") if isinstance(s, dict) else None
+            if not isinstance(figs, dict) or not _num(figs.get(r)):
+                lack.append(f"{r}@seed {_sample_key(s, i)}" + ("" if isinstance(figs, dict) and r in figs
+                                                                else " (absent)"))
+        if lack:
+            miss += [f"{what}: {x}" for x in lack]
+            continue
+        vals = [s["figures"][r] for s in samples]
+        st = mc_stats(limits[r], dict(zip(seeds, vals)) if distinct else vals)
+        out["stats"][r] = st
+        if st["n_fail"]:
+            out["fail"].append(r)
     return out
 
 

@@ -69,7 +69,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from . import conditions, partial_l, process
-from .spec import gate
+from .spec import InputError, extreme, finite_items, gate
 
 MU0 = 4e-7 * math.pi
 EPS0 = 8.854e-12
@@ -503,15 +503,33 @@ def fit_ladder(p: Peec, corners_hz=LADDER_F_HZ) -> dict:
     rk, tau = rk[keep], tau[keep]
     lad = {"r0_ohm": p.r_dc_ohm, "l0_h": float(l0), "r_ohm": rk.tolist(), "l_h": (rk * tau).tolist()}
     z = ladder_z(lad, p.f_hz)
-    lad["err_r"] = float(np.max(np.abs(z.real / p.z_ohm.real - 1)))
-    lad["err_l"] = float(np.max(np.abs(z.imag / p.z_ohm.imag - 1)))
+    lad["err_r"] = worst_rel_error(z.real, p.z_ohm.real, p.f_hz, "spiral_ladder_fit: the ladder's R vs PEEC")
+    lad["err_l"] = worst_rel_error(z.imag, p.z_ohm.imag, p.f_hz, "spiral_ladder_fit: the ladder's L vs PEEC")
     return lad
 
 
+def worst_rel_error(model, ref, f_hz, what: str) -> float:
+    """The greatest |model / ref - 1| over the frequencies f_hz (a ladder's
+    worst relative error against the PEEC solution).  A NaN or infinity at
+    any frequency, or no frequency at all, is an InputError naming `what`
+    and the frequency."""
+    with np.errstate(divide="ignore", invalid="ignore"):       # a zero or NaN is named below
+        e = np.abs(np.asarray(model, float) / np.asarray(ref, float) - 1)
+    bad = [f for f, x in zip(np.atleast_1d(f_hz), e) if not np.isfinite(x)]
+    if bad:
+        raise InputError(f"{what}: not a finite number at {bad[0] / 1e9:.4g} GHz"
+                         + (f" and {len(bad) - 1} more" if len(bad) > 1 else ""))
+    return float(extreme(list(e), what, "greatest")[1])
+
+
 def ladder_holds(lad: dict) -> bool:
-    """The ladder within the gate spiral_ladder_fit (orla/gates.yaml) in R and in L."""
+    """The ladder within the gate spiral_ladder_fit (orla/gates.yaml) in R and
+    in L; an error that is missing or not a finite number is an InputError
+    naming it."""
     g = gate("spiral_ladder_fit")
-    return g.passes(lad["err_r"]) and g.passes(lad["err_l"])
+    err = dict(finite_items({"R": lad.get("err_r"), "L": lad.get("err_l")},
+                            "spiral_ladder_fit: the ladder's worst relative error"))
+    return g.passes(err["R"]) and g.passes(err["L"])
 
 
 def ladder_z(lad: dict, f_hz) -> np.ndarray:
@@ -655,6 +673,10 @@ def _elements(w_um: float, s_um: float, d_um: float, nr: int) -> dict:
     """Every element of one spiral's model (SI units), from its drawn path."""
     d = drawn(w_um, s_um, d_um, nr)
     p = peec(d, FIT_F_HZ)
+    bad = [f for f, z in zip(p.f_hz, p.z_ohm) if not np.isfinite(z)]
+    if bad or not (math.isfinite(p.r_dc_ohm) and math.isfinite(p.l_dc_h)):
+        raise GeometryError(f"spiral_ladder_fit: the PEEC solution of inductor2 w={w_um} s={s_um} d={d_um} nr={nr} "
+                            "is not a finite number at " + (f"{bad[0] / 1e9:.4g} GHz" if bad else "DC"))
     lad = fit_ladder(p)
     if not ladder_holds(lad):
         raise GeometryError(f"ladder of inductor2 w={w_um} s={s_um} d={d_um} nr={nr} misses the PEEC solution "

@@ -20,14 +20,28 @@ ROOT = Path(__file__).resolve().parents[1]
 UNMET_PATH = ROOT / "UNMET"
 BRIEF_PATH = Path(__file__).with_name("brief.yaml")
 FIELDS = ("id", "block", "what", "why", "closes")
+# ids of items the brief implies beyond what required() enumerates: a figure,
+# a block, a condition (space) or a check, named after the prefix
+FREE_PREFIXES = ("figure:", "block:", "condition:", "check:")
+BRIEF_KEYS = ("specs", "views", "monte_carlo", "blocks", "signoff_steps", "faults")
 
 
-def load(path=UNMET_PATH) -> list[dict]:
-    """The entries; a malformed file is a SetupError naming the entry."""
+def _yaml(path, what: str):
+    """A YAML file's content; a missing or unparsable file is a SetupError
+    naming `what` and the file."""
     try:
-        doc = yaml.safe_load(Path(path).read_text())
+        return yaml.safe_load(Path(path).read_text())
     except (OSError, yaml.YAMLError) as e:
-        raise SetupError(f"{path}: cannot read ({e})") from e
+        raise SetupError(f"{what} {path}: cannot read ({e})") from e
+
+
+def load(path=UNMET_PATH, items=None) -> list[dict]:
+    """The entries.  A malformed file is a SetupError naming the file and the
+    entry: not YAML, no 'unmet' list, an entry that is not a mapping or
+    lacks one of FIELDS (missing, empty or null), an id listed twice, or an
+    id that is neither an item of the brief (`items`, default required())
+    nor one of FREE_PREFIXES followed by a name."""
+    doc = _yaml(path, "UNMET list")
     if not isinstance(doc, dict) or "unmet" not in doc:
         raise SetupError(f"{path}: no 'unmet' list")
     entries = doc["unmet"] or []
@@ -38,26 +52,47 @@ def load(path=UNMET_PATH) -> list[dict]:
         if not isinstance(e, dict):
             raise SetupError(f"{path}: entry {i} is not a mapping")
         for f in FIELDS:
-            if not str(e.get(f, "")).strip():
+            v = e.get(f)
+            if v is None or isinstance(v, (dict, list, bool)) or not str(v).strip():
                 raise SetupError(f"{path}: entry {i} ({e.get('id', '?')}) lacks '{f}'")
+        if not isinstance(e["id"], str):
+            raise SetupError(f"{path}: entry {i} id {e['id']!r} is not a name")
         if e["id"] in seen:
             raise SetupError(f"{path}: '{e['id']}' is listed twice")
         seen.add(e["id"])
+    known = required() if items is None else set(items)
+    for i, e in enumerate(entries):
+        free = any(e["id"].startswith(x) and len(e["id"]) > len(x) for x in FREE_PREFIXES)
+        if e["id"] not in known and not free:
+            raise SetupError(f"{path}: entry {i} id '{e['id']}' is neither an item of the brief "
+                             f"(orla/brief.yaml) nor a {'/'.join(FREE_PREFIXES)} id")
     return entries
 
 
 def brief(path=BRIEF_PATH) -> dict:
-    return yaml.safe_load(Path(path).read_text())
+    """orla/brief.yaml; a missing or unparsable file, or one without a key
+    of BRIEF_KEYS, is a SetupError naming it."""
+    b = _yaml(path, "brief")
+    if not isinstance(b, dict):
+        raise SetupError(f"brief {path}: not a mapping")
+    for k in BRIEF_KEYS:
+        if not b.get(k):
+            raise SetupError(f"brief {path}: no '{k}'")
+    return b
 
 
-def required(root=ROOT) -> set[str]:
-    """Every item of the brief that CI exercises or UNMET lists."""
+def required(root=ROOT, brief_path=BRIEF_PATH) -> set[str]:
+    """Every item of the brief that CI exercises or UNMET lists.  A missing
+    brief or spec file (or one that cannot be read) is a SetupError naming
+    it."""
     from orla import spec as spec_mod
-    b = brief()
+    b = brief(brief_path)
     items = set()
     for block, rel in b["specs"].items():
         path = Path(root) / rel
-        doc = yaml.safe_load(path.read_text())
+        doc = _yaml(path, f"spec file of {block}")
+        if not isinstance(doc, dict):
+            raise SetupError(f"spec file of {block} {path}: not a mapping")
         rows = {**spec_mod.load(path, "rows")}
         if doc.get("checks"):
             rows.update(spec_mod.load(path, "checks"))
@@ -76,11 +111,28 @@ def required(root=ROOT) -> set[str]:
     return items
 
 
+def coverage(items, covered, listed) -> dict:
+    """The coverage rule of the brief's items: every item of `items` is
+    exercised by a test (`covered`, {item: [test ids]} or a set) or listed
+    in UNMET (`listed`, ids), never both, and a test covers only items of
+    the brief.  Returns {"neither": [...], "both": [...], "unknown": [...]}
+    (sorted ids; all empty when the rule holds)."""
+    items, covered, listed = set(items), set(covered), set(listed)
+    return {"neither": sorted(items - covered - listed), "both": sorted(listed & covered),
+            "unknown": sorted(covered - items)}
+
+
 def text(entries: list[dict]) -> str:
+    """The printed list ("UNMET: none" when empty); an entry without one of
+    FIELDS is a SetupError naming it."""
     if not entries:
         return "UNMET: none"
     out = [f"UNMET: {len(entries)} item(s) not met or not built (file UNMET at the repository root)"]
-    for e in entries:
+    for i, e in enumerate(entries):
+        lack = [f for f in FIELDS if not isinstance(e, dict) or e.get(f) is None or not str(e.get(f)).strip()]
+        if lack:
+            name = e.get("id", "?") if isinstance(e, dict) else repr(e)
+            raise SetupError(f"UNMET entry {i} ({name}) lacks {lack}")
         out.append(f"  - {e['id']} [{e['block']}]: {e['what']}")
         out.append(f"      why: {e['why']}")
         out.append(f"      closes: {e['closes']}")

@@ -6,9 +6,11 @@ Three benches per corner and setting:
 
   write   a transient of the extracted rest (C-only view, register
           transistors included): reset, the two bits clocked in serially
-          (MSB first), `load` strobed (100 MHz clock, the protocol of
-          atten/rtl/atten_reg.v).  The four switch-control nets must end at the
-          levels of the setting, or the bench stops with an error.
+          (MSB first), `load` strobed (the protocol of
+          atten/rtl/atten_reg.v at the serial timing of
+          orla/conditions.yaml, as the co-simulated bench drives it).
+          The four switch-control nets must end at the levels of the
+          setting, or the bench stops with an error.
   sp      S-parameters of the chain with the full (R + C) view of the rest,
           the register's transistors taken out and its four outputs held by
           harness sources at the levels the write bench measured.  ac/sp keep
@@ -39,9 +41,10 @@ from pathlib import Path
 import numpy as np
 
 from orla import conditions, env, ngspice, noise, opcheck, twoport
-from orla.spec import gate
+from orla.spec import InputError, extreme, farthest, gate, greatest
 from orla.ngspice import SimulationError
 from atten import bench as att_bench
+from atten import cosim
 from lna import bench as lna_bench
 from lna import netlist as lna_netlist
 
@@ -64,29 +67,23 @@ def _rest_instance(ports: list[str]) -> str:
 
 def write_sequence(k: int, vdd: float = VDD_V) -> tuple[dict, float]:
     """PWL sources (clk, rst_n, sdata, load) that reset the register and
-    write code k serially, and the end time (ns).  Data and load change a
-    setup time before a rising edge and hold until a hold time after it
-    (the conditions file: 5 ns each at 10 ns, the falling edges)."""
-    b1, b0 = (k >> 1) & 1, k & 1
-    T, e, su, ho = T_CLK_NS, T_EDGE_NS, T_SETUP_NS, T_HOLD_NS
-    t_end = 5 * T
+    write code k serially, and the end time (ns): the co-simulated bench's
+    timing (atten/cosim.py serial_steps), every figure from the conditions
+    file (clock period, data setup and hold, edge, reset and settle
+    cycles), the register in reset from t = 0 (its DC operating point)
+    until reset_cycles periods, the run ending after the settle cycles."""
+    st = cosim.serial_steps([k], T_CLK_NS, T_SETUP_NS, T_HOLD_NS, SERIAL["settle_cycles"],
+                            SERIAL["reset_cycles"], reset_from_start=True)
+    t_end = st["t_stop"]
 
     def pwl(steps):
-        """Piecewise-linear source from (time, level) steps, level 0 at t = 0."""
-        pts, v = [(0.0, 0)], 0
-        for t, new in steps:
-            if new != v:
-                pts += [(t, v), (t + e, new)]
-                v = new
-        pts.append((t_end, v))
-        return "pwl(" + " ".join(f"{t:g}n {lv * vdd:g}" for t, lv in pts) + ")"
+        """Piecewise-linear source of (time, level) steps, held to t_end."""
+        pts = cosim.pwl_points(steps, vdd, T_EDGE_NS)
+        if pts[-1][0] < t_end:
+            pts.append((t_end, pts[-1][1]))
+        return "pwl(" + " ".join(f"{t:g}n {v:g}" for t, v in pts) + ")"
 
-    clk = [(x, s) for n in (1, 2, 3) for x, s in ((n * T, 1), (n * T + T / 2, 0))]
-    src = {"clk": pwl(clk),                                       # rising edges at T, 2T, 3T
-           "rst_n": pwl([(T / 4, 1)]),                            # reset released after T/4
-           "sdata": pwl([(T - su, b1), (2 * T - su, b0), (3 * T - su, 0)]),
-           "load": pwl([(3 * T - su, 1), (3 * T + ho, 0)])}       # strobe on the third edge
-    return src, t_end
+    return {n: pwl(steps) for n, steps in st["waves"].items()}, t_end
 
 
 def _models_and_rest(corner, rest_net) -> str:
@@ -265,19 +262,36 @@ def _condition(corner: str, per: dict, lna: dict) -> dict:
                    "rn_ohm": casc[k]["params"]["rn_ohm"].tolist(),
                    "gamma_opt": [[z.real, z.imag] for z in casc[k]["params"]["gamma_opt"]]}
         figs[k]["cascade_diff_db"] = {
-            "s21": float(np.max(abs(twoport.db20(casc[k]["s"][:, 1, 0]) - twoport.db20(p["s"][:, 1, 0])))),
-            "s11": float(np.max(abs(twoport.db20(casc[k]["s"][:, 0, 0]) - twoport.db20(p["s"][:, 0, 0]))))}
+            term: att_bench.max_abs_diff(twoport.db20(casc[k]["s"][:, i, j]), twoport.db20(p["s"][:, i, j]),
+                                         f"{corner}, setting {k}, cascade vs simulated |{term.upper()}|")
+            for term, (i, j) in CASCADE_TERMS.items()}
     return {"name": corner, "corner": corner, "figures": figs, "band": band,
             "levels": {k: p["levels"] for k, p in per.items()},
             "seconds": {k: p["seconds"] for k, p in per.items()}}
 
 
+# the terms of the cascade check: the cascade's S-parameter vs the simulated chain's
+CASCADE_TERMS = {"s21": (1, 0), "s11": (0, 0)}
+
+
 def cascade_verdict(conds: list) -> dict:
     """The cascade's worst |S21| / |S11| difference from the simulated chain
-    over every corner and setting against the rx_cascade_db gate."""
+    over every corner and setting against the rx_cascade_db gate.  No
+    condition, a setting or a term missing, or a value that is not a finite
+    number: an InputError naming the corner, the setting and the term."""
     g = gate("rx_cascade_db")
-    worst = max(v for c in conds for f in c["figures"].values() for v in f["cascade_diff_db"].values())
-    return {"worst_db": worst, "tol_db": g.limit, "pass": g.passes(worst)}
+    if not conds:
+        raise InputError("noise cascade (rx_in): no condition")
+    vals = {}
+    for i, c in enumerate(conds):
+        name = c.get("name") or f"condition {i}"
+        for k in SETTINGS:
+            d = att_bench.setting_figures(c.get("figures"), k, name).get("cascade_diff_db")
+            if not isinstance(d, dict):
+                raise InputError(f"noise cascade (rx_in): {name}, setting {k}: no cascade differences")
+            vals.update({f"{name}, setting {k}, {t}": d.get(t) for t in CASCADE_TERMS})
+    at, worst = extreme(vals, "noise cascade (rx_in)", "greatest")
+    return {"worst_db": worst, "worst_at": at, "tol_db": g.limit, "pass": g.passes(worst)}
 
 
 def run(lna_net, rest_net, ports, out, write_net, write_ports, lna_noise_file, corners=tuple(conditions.named_brief()),
@@ -306,20 +320,27 @@ def run(lna_net, rest_net, ports, out, write_net, write_ports, lna_noise_file, c
 
 
 def table(res: dict) -> str:
-    """Per setting: steps at 5.25 GHz per corner, worst step error over the
-    band and corners, S11/S22 max, gain at tt."""
+    """Per setting: steps at 5.25 GHz per corner, worst (signed, largest
+    magnitude) step error over the band and corners, S11/S22 max, gain at
+    the first corner.  A figure missing or not a finite number: an
+    InputError naming it."""
     conds = {c["name"]: c for c in res["conditions"]}
     names = [n for n in conditions.named_brief() if n in conds]
+    if not names:
+        raise InputError("table (rx_in): none of the brief's corners in the results")
     head = (["setting", "nominal dB"] + [f"step {n}" for n in names] + ["worst err", "S11 max", "S22 max"]
             + ([f"gain {n} 5.15/5.25/5.35" for n in names[:1]]) + [f"NF {n}" for n in names])
     out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for k in SETTINGS:
         def fig(c):
-            return c["figures"][k] if k in c["figures"] else c["figures"][str(k)]
+            return att_bench.setting_figures(c["figures"], k, c["name"])
+
+        def over(key):
+            return {c["name"]: fig(c).get(key) for c in res["conditions"]}
         row = [str(k), f"{att_bench.NOMINAL_DB[k]:.0f}"] + [f"{fig(conds[n])['step_db']['5.25']:.2f}" for n in names]
-        row.append(f"{max((fig(c)['step_error_db'] for c in res['conditions']), key=abs):+.2f}")
-        row += [f"{max(fig(c)['s11_max_db'] for c in res['conditions']):.1f}",
-                f"{max(fig(c)['s22_max_db'] for c in res['conditions']):.1f}"]
+        row.append(f"{farthest(over('step_error_db'), f'setting {k} step error'):+.2f}")
+        row += [f"{greatest(over('s11_max_db'), f'setting {k} S11'):.1f}",
+                f"{greatest(over('s22_max_db'), f'setting {k} S22'):.1f}"]
         g = fig(conds[names[0]])["gain_db"]
         row.append("/".join(f"{g[x]:.2f}" for x in att_bench.POINTS))
         row += [f"{fig(conds[n])['nf_max_db']:.2f}" for n in names]

@@ -32,8 +32,8 @@ from pathlib import Path
 
 import numpy as np
 
-from orla import env, twoport
-from orla.spec import gate
+from orla import conditions, env, twoport
+from orla.spec import InputError, extreme, finite_items, gate
 from orla.ngspice import SimulationError
 from atten import bench as att_bench
 
@@ -50,36 +50,53 @@ STEP_OHM = 0.2         # finite-difference step of the fit
 START_OHM = 0.5
 
 
-def _band_mean_steps(per_setting: dict) -> dict:
+def _band_mean_steps(per_setting: dict, where: str = "") -> dict:
     """Band-mean step (dB below setting 0) per setting from sp results or
-    from a results dict's band traces."""
-    def s21(p):
-        return np.asarray(p["s21_db"]) if "s21_db" in p else twoport.db20(p["s"][:, 1, 0])
-    g0 = s21(per_setting[0] if 0 in per_setting else per_setting["0"])
+    from a results dict's band traces.  A setting missing (0 included), an
+    empty trace, traces of unequal length or a mean that is not a finite
+    number: an InputError naming where and the setting."""
+    def s21(k):
+        p = att_bench.setting_figures(per_setting, k, f"layout estimate{where}")
+        v = np.asarray(p["s21_db"] if "s21_db" in p else twoport.db20(p["s"][:, 1, 0]), float)
+        if v.size == 0:
+            raise InputError(f"layout estimate{where}: setting {k} has no band point")
+        return v
+    g0 = s21(0)
     out = {}
-    for k, p in per_setting.items():
-        if int(k):
-            out[int(k)] = float(np.mean(g0 - s21(p)))
+    for k in att_bench.SETTINGS:
+        if k:
+            g = s21(k)
+            if g.shape != g0.shape:
+                raise InputError(f"layout estimate{where}: setting {k} has {g.size} band points, setting 0 {g0.size}")
+            out[k] = float(np.mean(g0 - g))
+    finite_items({f"setting {k}": v for k, v in out.items()}, f"layout estimate{where}, band-mean steps")
     return out
 
 
 def post_steps(post_res: dict) -> dict:
-    """{corner: {setting: band-mean step}} of the post-layout bench results."""
-    return {c["name"]: _band_mean_steps(c["band"]) for c in post_res["conditions"]}
+    """{corner: {setting: band-mean step}} of the post-layout bench results
+    (a condition without its band traces: an InputError naming it)."""
+    out = {}
+    for c in post_res.get("conditions") or []:
+        if not isinstance(c.get("band"), dict):
+            raise InputError(f"layout estimate: post-layout condition {c.get('name')!r} has no band traces")
+        out[c["name"]] = _band_mean_steps(c["band"], f", post-layout {c['name']}")
+    return out
 
 
 def schematic_steps(att_sz: dict, est: dict, workdir, corners=("tt",)) -> dict:
     nl = att_bench.prepare(workdir, att_sz, estimate=est)
     with ThreadPoolExecutor(len(corners)) as ex:
         f = {c: ex.submit(att_bench.run_chain, nl, Path(workdir) / c, c, noise=False) for c in corners}
-        return {c: _band_mean_steps(v.result()) for c, v in f.items()}
+        return {c: _band_mean_steps(v.result(), f", schematic {c}") for c, v in f.items()}
 
 
 def fit(att_sz: dict, post: dict, workdir, iters: int = 3) -> dict:
     """Gauss-Newton on (vss_sh6, vss_sh12) to the tt post-layout steps."""
     wd = Path(workdir)
     keys = list(att_bench.ESTIMATE_KEYS)
-    target = np.array([post["tt"][k] for k in (1, 2, 3)])
+    target = np.array([v for _, v in finite_items({k: (post.get("tt") or {}).get(k) for k in (1, 2, 3)},
+                                                  "layout estimate fit: post-layout steps at tt")])
     x = np.array([START_OHM, START_OHM])
     hist = []
     for it in range(iters):
@@ -104,26 +121,63 @@ def fit(att_sz: dict, post: dict, workdir, iters: int = 3) -> dict:
             "history": hist}
 
 
+def corners_of(post: dict) -> list[str]:
+    """The corners the estimate is checked at: the brief's (tt, where it is
+    fitted, ff, ss), and any other the post-layout results hold."""
+    brief = conditions.named_brief()
+    return brief + [c for c in post if c not in brief]
+
+
+def judge(post: dict, sch: dict) -> dict:
+    """The rows of the estimate check: per corner (corners_of()) and setting
+    1..3 the schematic view + estimate's band-mean step minus the
+    post-layout one, against its gate (_tol_gate); the worst |difference|
+    and where.  A corner or a setting missing on either side, or a step
+    that is not a finite number: an InputError naming the corner and
+    setting."""
+    rows = []
+    for c in corners_of(post):
+        for k in (k for k in att_bench.SETTINGS if k):
+            step = {}
+            for view, d in (("post-layout", post), ("schematic + estimate", sch)):
+                v = d.get(c, {}).get(k) if isinstance(d.get(c), dict) else None
+                step[view] = finite_items([v], f"layout estimate: {view} step at {c} setting {k}")[0][1]
+            diff = step["schematic + estimate"] - step["post-layout"]
+            rows.append({"corner": c, "setting": k, "post_db": step["post-layout"],
+                         "schematic_est_db": step["schematic + estimate"], "diff_db": diff,
+                         "tol_db": _tol_gate(c).limit, "pass": _tol_gate(c).passes(diff)})
+    at, worst = extreme({f"{r['corner']} setting {r['setting']}": r["diff_db"] for r in rows},
+                        "layout estimate", "farthest")
+    return {"rows": rows, "worst_diff_db": abs(worst), "worst_at": at,
+            "tol_db": {c: _tol_gate(c).limit for c in corners_of(post)}, "pass": all(r["pass"] for r in rows)}
+
+
 def check(att_sz: dict, post: dict, workdir, est: dict | None = None) -> dict:
     """The schematic view + estimate against the post-layout steps at every
-    corner in `post`."""
+    corner of corners_of(post) (judge())."""
     est = est or att_bench.load_estimate()
-    sch = schematic_steps(att_sz, est, workdir, tuple(post))
-    rows = []
-    for c in post:
-        for k in sorted(post[c]):
-            d = sch[c][k] - post[c][k]
-            rows.append({"corner": c, "setting": k, "post_db": post[c][k], "schematic_est_db": sch[c][k],
-                         "diff_db": d, "tol_db": _tol_gate(c).limit, "pass": _tol_gate(c).passes(d)})
-    worst = max(abs(r["diff_db"]) for r in rows)
-    return {"estimate": est, "rows": rows, "worst_diff_db": worst, "tol_db": {c: _tol_gate(c).limit for c in post},
-            "pass": all(r["pass"] for r in rows)}
+    sch = schematic_steps(att_sz, est, workdir, tuple(corners_of(post)))
+    return {"estimate": est, **judge(post, sch)}
+
+
+def _ohm(x) -> str:
+    return f"{x:.3f}" if isinstance(x, (int, float)) else repr(x)
 
 
 def stale(committed: dict, fitted: dict) -> list[str]:
-    """Estimate entries whose refit moved beyond REFIT_REL / REFIT_ABS_OHM."""
-    return [f"{k}: committed {committed[k]:.3f}, refit {fitted[k]:.3f} ohm ({REFIT.text()})" for k in committed
-            if not REFIT.passes(fitted[k], committed[k])]
+    """Estimate entries whose refit moved beyond REFIT_REL / REFIT_ABS_OHM,
+    or that one side lacks (named); no entry on either side: an InputError."""
+    keys = list(dict.fromkeys(list(committed or {}) + list(fitted or {})))
+    if not keys:
+        raise InputError("layout estimate refit: no element on either side")
+    out = []
+    for k in keys:
+        c, f = (committed or {}).get(k), (fitted or {}).get(k)
+        if c is None or f is None:
+            out.append(f"{k}: committed {c!r}, refit {f!r} ohm (one side lacks it)")
+        elif not REFIT.passes(f, c):
+            out.append(f"{k}: committed {_ohm(c)}, refit {_ohm(f)} ohm ({REFIT.text()})")
+    return out
 
 
 def verdict(es: dict) -> str:

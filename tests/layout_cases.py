@@ -261,15 +261,20 @@ def drc_cell(path: Path, m1_space: float, dens_plate: float, plain_plate: float,
 
 # ============================================================ guard-ring cell
 def guard_ring_cell(path: Path, gap_um: float = 0.0, net: str = "VSS", w_um: float = 2.0,
-                    ng: int = 2) -> Path:
+                    ng: int = 2, psd_gap_um: float = 0.0, open_side: bool = False, psd: bool = True,
+                    contacts: bool = True, metal1: bool = True) -> Path:
     """Cell 'top': an nmos PCell (the M1 that guard_ring looks for, W and ng
     given) inside a closed p+ substrate ring drawn as lna/layout.py's
     guard_ring does (Activ + pSD + Cont + Metal1, 0.6 um wide, inner edge
     1.0 um from the device), its Metal1 labelled `net` (8/25).
 
+    One layer of the ring broken at a time (every other layer closed):
     gap_um > 0 cuts the ring's Activ once, in the middle of the right side,
-    `gap_um` wide (pSD, Metal1 and its contacts stay): the p+ ring (Activ
-    and pSD) is then one open polygon."""
+    `gap_um` wide; psd_gap_um > 0 cuts its pSD there the same way;
+    open_side leaves the right side's Activ out; psd=False draws no pSD,
+    contacts=False no Cont, metal1=False no Metal1 (the label stays).  The
+    p+ ring (Activ and pSD) is then one open polygon, or none, or a closed
+    one on no labelled net."""
     c = Cell("top")
     dev = c.pcell("nmos", {"w": f"{w_um}u", "l": "0.13u", "ng": str(ng)})
     bb = dev.dbbox()
@@ -279,20 +284,27 @@ def guard_ring_cell(path: Path, gap_um: float = 0.0, net: str = "VSS", w_um: flo
     ym = round((y1 + y2) / 2 / 0.005) * 0.005          # on the 5 nm grid
     if gap_um > 0:                       # right side in two pieces, gap from ym up
         sides += [(x2, y1, x2 + w, ym), (x2, ym + gap_um, x2 + w, y2)]
-    else:
+    elif not open_side:
         sides.append((x2, y1, x2 + w, y2))
     for s in sides:
         c.box(ACTIV, *s)
     # Metal1 and contacts: the closed ring in every case (only the diffusion is cut)
-    for s in ((x1 - w, y1 - w, x2 + w, y1), (x1 - w, y2, x2 + w, y2 + w), (x1 - w, y1, x1, y2),
-              (x2, y1, x2 + w, y2)):
-        c.box(METAL1, *s)
-    for (cx, cy) in ((x1 - w / 2, ym), ((x1 + x2) / 2, y1 - w / 2), ((x1 + x2) / 2, y2 + w / 2)):
-        c.box(CONT, cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
-    c.box(PSD, x1 - w - 0.1, y1 - w - 0.1, x2 + w + 0.1, y1 + 0.1)
-    c.box(PSD, x1 - w - 0.1, y2 - 0.1, x2 + w + 0.1, y2 + w + 0.1)
-    c.box(PSD, x1 - w - 0.1, y1 - w - 0.1, x1 + 0.1, y2 + w + 0.1)
-    c.box(PSD, x2 - 0.1, y1 - w - 0.1, x2 + w + 0.1, y2 + w + 0.1)
+    if metal1:
+        for s in ((x1 - w, y1 - w, x2 + w, y1), (x1 - w, y2, x2 + w, y2 + w), (x1 - w, y1, x1, y2),
+                  (x2, y1, x2 + w, y2)):
+            c.box(METAL1, *s)
+    if contacts:
+        for (cx, cy) in ((x1 - w / 2, ym), ((x1 + x2) / 2, y1 - w / 2), ((x1 + x2) / 2, y2 + w / 2)):
+            c.box(CONT, cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+    if psd:
+        c.box(PSD, x1 - w - 0.1, y1 - w - 0.1, x2 + w + 0.1, y1 + 0.1)
+        c.box(PSD, x1 - w - 0.1, y2 - 0.1, x2 + w + 0.1, y2 + w + 0.1)
+        c.box(PSD, x1 - w - 0.1, y1 - w - 0.1, x1 + 0.1, y2 + w + 0.1)
+        if psd_gap_um > 0:               # right side in two pieces, gap from ym up
+            c.box(PSD, x2 - 0.1, y1 - w - 0.1, x2 + w + 0.1, ym)
+            c.box(PSD, x2 - 0.1, ym + psd_gap_um, x2 + w + 0.1, y2 + w + 0.1)
+        else:
+            c.box(PSD, x2 - 0.1, y1 - w - 0.1, x2 + w + 0.1, y2 + w + 0.1)
     c.text(METAL1_TXT, net, x1 - w / 2, y1 - w / 2)
     return c.write(path)
 

@@ -1,15 +1,21 @@
 """Co-simulation of the attenuator register in ngspice (d_cosim + Verilator):
-serial writes of codes 1, 2, 3, 0 from ideal PWL sources; the decoded
-control levels come back as 0 / 1.2 V analog nodes and change only on the
-load edge."""
+serial writes of codes 1, 2, 3, 0 from ideal PWL sources at the serial
+timing of orla/conditions.yaml; the decoded control levels come back as
+0 / 1.2 V analog nodes and change only on the load edge.  The decks of the
+co-simulation (the register alone, and the chain's as the co-simulated
+bench writes it) run what the conditions file says (orla/conformance.py)."""
+import json
 import time
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from atten import cosim
-from orla import env
+from orla import conditions, conformance, env, ngspice
 from timing import TIMES
+
+ROOT = Path(__file__).resolve().parents[1]
 
 CODES = [1, 2, 3, 0]
 HI, LO = 1.1, 0.1
@@ -23,7 +29,8 @@ def result(tmp_path_factory):
     except env.SetupError as e:
         pytest.fail(str(e))
     t0 = time.time()
-    r = cosim.run(CODES, workdir=tmp_path_factory.mktemp("cosim_run"), period=10e-9)
+    r = cosim.run(CODES, workdir=tmp_path_factory.mktemp("cosim_run"),
+                  period=conditions.serial()["clock_period_ns"] * 1e-9)
     TIMES.append(("atten register co-sim (4 writes, + Verilator build if RTL changed)", time.time() - t0))
     return r
 
@@ -93,3 +100,53 @@ def test_caller_netlist_and_vectors(result, tmp_path):
                   extra_netlist="R_a sw12_on mid 1k\nR_b mid 0 1k\n", extra_save=["mid"])
     assert r.at("mid", r.sequence.t_after[0]) == pytest.approx(0.6, abs=0.01)
     assert r.at("mid", r.sequence.t_after[1]) == pytest.approx(0.0, abs=0.01)
+
+
+# ------------------------------------------------------------------ conformance
+def test_the_register_cosim_deck_runs_what_the_conditions_file_says(result):
+    """The register's co-simulation alone (no kit model: recognised by its
+    d_cosim model and no transistor) has the file's serial timing (period,
+    setup, hold, edges, reset and settle cycles) and logic level."""
+    r = conformance.check_tree(result.workdir)
+    assert r["errors"] == []
+    assert r["decks"] == r["kinds"]["digital"] == r["kinds"]["serial"] == 1
+
+
+class _Written(Exception):
+    """ngspice.run stopped after writing its deck (the deck is what is judged)."""
+
+
+def _write_only(deck, workdir, name="deck"):
+    wd = Path(workdir)
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / f"{name}.cir").write_text(ngspice.with_limits(deck))
+    raise _Written(name)
+
+
+def test_the_chain_cosim_deck_runs_what_the_conditions_file_says(result, tmp_path, monkeypatch):
+    """The co-simulated chain's deck exactly as atten/cosim_bench.py writes it
+    for CI (the chain's netlists, the register built above; written, not
+    run: its run is tests/test_atten_cosim_gain.py's): kit models, supply,
+    reference and logic level of tt, the file's serial timing."""
+    from atten import bench, cosim_bench
+    env.require("xschem")
+    nl = bench.prepare(tmp_path, json.loads((ROOT / "atten" / "sizes.json").read_text()))
+    monkeypatch.setattr(ngspice, "run", _write_only)
+    with pytest.raises(_Written):
+        cosim_bench.transient(nl, tmp_path / "tt" / "tran", cosim_bench.CODES, "tt", so=cosim.build())
+    r = conformance.check_tree(tmp_path)
+    assert r["errors"] == []
+    assert r["decks"] == r["kinds"]["condition"] == r["kinds"]["serial"] == 1
+
+
+def test_a_cosim_deck_at_another_clock_period_fails(result, tmp_path):
+    """The register's deck with its clock period 1 % off (the writer keeps
+    setup and hold at their fractions of it): conformance names the period."""
+    T = conditions.serial()["clock_period_ns"] * 1e-9
+    seq = cosim.write_sequence(CODES, period=1.01 * T)
+    (tmp_path / "cosim.cir").write_text(ngspice.with_limits(cosim.deck(seq, cosim.build(), tmp_path)))
+    r = conformance.check_tree(tmp_path)
+    assert any("clock period 10.1 ns" in e and "the file says 10 ns" in e for e in r["errors"]), r["errors"]
+    good = cosim.write_sequence(CODES, period=T)
+    (tmp_path / "cosim.cir").write_text(ngspice.with_limits(cosim.deck(good, cosim.build(), tmp_path)))
+    assert conformance.check_tree(tmp_path)["errors"] == []

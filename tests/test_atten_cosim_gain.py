@@ -28,14 +28,27 @@ def tools():
 @pytest.fixture(scope="module")
 def good(tools, tmp_path_factory):
     t0 = time.time()
-    r = cosim_bench.run(tmp_path_factory.mktemp("cosim_gain"), codes=(1, 2, 3, 0), corner="tt", plot=False)
+    out = tmp_path_factory.mktemp("cosim_gain")
+    r = cosim_bench.run(out, codes=(1, 2, 3, 0), corner="tt", plot=False)
     TIMES.append(("atten co-sim chain gain (4 writes, tt)", time.time() - t0))
+    r["out_dir"] = out
     return r
+
+
+def test_the_cosim_decks_run_what_the_conditions_file_says(good):
+    """The co-simulation's decks (the chain with the register, the
+    small-signal reference) against orla/conditions.yaml: corners,
+    temperature, supply, band, and the serial timing of the register's
+    inputs (orla/conformance.py)."""
+    from orla import conformance
+    r = conformance.check_tree(good["out_dir"])
+    assert r["decks"] >= 2 and r["errors"] == [], r["errors"][:20]
 
 
 def test_windows_cover_reset_and_every_write(good):
     assert [r["code"] for r in good["rows"]] == [0, 1, 2, 3, 0]
-    assert good["control_levels_ok"]
+    assert good["control_levels_ok"] and good["failures"] == []
+    assert [lv["code"] for lv in good["control_levels"]] == [1, 2, 3, 0]          # every write's levels judged
     for r in good["rows"]:
         assert r["dt_max_s"] <= cosim_bench.T_RF / 20 * 1.001           # step <= T_RF/20 in the window
         assert r["t1_s"] - r["t0_s"] == pytest.approx(cosim_bench.WIN_CYCLES * cosim_bench.T_RF)
@@ -72,7 +85,9 @@ def test_register_fault_fails_the_gain_check(tools, tmp_path):
     w = r["rows"][1]
     assert w["code"] == 1 and not w["pass"]
     assert abs(w["gain_db"] - w["s21_db"]) > cosim_bench.TOL_DB, w
-    assert not r["pass"]
+    assert not r["pass"] and not r["control_levels_ok"]
+    # the register's own levels are in the verdict, named
+    assert any(f.startswith("write 1 (code 1): sw12_on") for f in r["failures"]), r["failures"]
 
 
 def test_committed_cosim_table_is_this_run(good):

@@ -18,13 +18,15 @@ GOOD = {"s11": -20.0, "gain": 14.0, "nf": 1.8, "s12": -35.0, "iip3": 0.0, "suppl
 
 
 def results(**over):
+    """A results file of the job "primary" (the brief's corners), without
+    Monte Carlo (stated: mc_not_run)."""
     conds = []
     for n in ("tt", "ff", "ss"):
         f = dict(GOOD)
         f.update(over.get(n, {}))
         f = {k: v for k, v in f.items() if v is not None}
         conds.append({"name": n, "figures": f})
-    return {"conditions": conds, "mc": None}
+    return {"mode": "primary", "conditions": conds, "mc": None, "mc_not_run": "synthetic: the conditions alone"}
 
 
 def ev(res):
@@ -49,6 +51,15 @@ def test_each_row_can_fail(row, bad):
 def test_area_over_limit_fails():
     e = check.evaluate(results(), load_spec(), load_checks(), {"mm2": 0.2})
     assert [r["row"] for r in e["rows"] if not r["pass"]] == ["area"]
+
+
+@pytest.mark.parametrize("area", [{"mm2": 0.0}, {"mm2": -1.0}, {}, None, {"mm2": math.nan}, {"mm2": "0.02"}])
+def test_area_not_a_positive_number_is_missing(area):
+    """An empty layout (0 mm2), a negative area, no figure at all: never a
+    pass, listed by name."""
+    e = check.evaluate(results(), load_spec(), load_checks(), area)
+    assert not e["pass"] and any(m.startswith("area:") for m in e["missing"]), e["missing"]
+    assert not next(r for r in e["rows"] if r["row"] == "area")["pass"]
 
 
 def test_missing_and_nan_are_errors(tmp_path):

@@ -124,14 +124,18 @@ def test_spec_files_and_sizes_name_the_conditions_file():
 
 # ---------------------------------------------------------------- conformance
 def test_conformance_passes_good_decks():
+    """The good decks (every kind; tests/test_conformance.py holds each
+    kind's cases) pass; each planted case fails (below, and beside the good
+    decks in tests/test_conformance.py)."""
     r = conformance.check_tree(CASES / "good")
-    assert r["errors"] == [] and r["kinds"] == {"condition": 2, "monte_carlo": 1, "unnamed": 0, "kpex": 0}
+    assert r["errors"] == [] and r["decks"] >= 3
+    assert r["kinds"]["condition"] >= 2 and r["kinds"]["monte_carlo"] == 1
 
 
 @pytest.mark.parametrize("case,match", [
     ("wrong_cap", "cap section cap_typ, condition ff_bcs_wcs_-40C_1.14V needs cap_bcs"),
     ("wrong_temp", ".temp 27, condition ff_bcs_wcs_-40C_1.14V needs -40"),
-    ("wrong_supply", "VDD = 1.2 V, condition ff_bcs_wcs_-40C_1.14V needs 1.14 V"),
+    ("wrong_supply", "VDD (supply) = 1.2 V, condition ff_bcs_wcs_-40C_1.14V needs 1.14 V"),
     ("wrong_seed", "setseed [1004], folder s1003 needs [1003]"),
     ("wrong_band", "does not span the band"),
     ("no_mismatch", "needs mos_tt_mismatch"),
@@ -189,12 +193,18 @@ def test_conformance_command_exit_codes(tmp_path):
 
 
 def test_limits_checked_against_the_spec():
+    """Every row of the spec, with its limit, kind and bound: a row off, a
+    row missing and no rows at all are errors naming them."""
     from lna.spec import load_spec
     spec = load_spec()
-    rows = [{"row": "nf", "limit": 2.5, "kind": "max", "bound": "inclusive"}]
+    rows = [{"row": n, "limit": lim.limit, "kind": lim.kind, "bound": lim.bound} for n, lim in spec.items()]
     assert conformance.check_limits(rows, spec) == []
-    rows = [{"row": "nf", "limit": 3.5, "kind": "max", "bound": "inclusive"}]
-    assert conformance.check_limits(rows, spec)
+    nf = [dict(r, limit=3.5) if r["row"] == "nf" else r for r in rows]
+    assert conformance.check_limits(nf, spec) == ["nf: checked against max inclusive 3.5, the spec says max inclusive "
+                                                  f"{spec['nf'].limit}"]
+    assert conformance.check_limits([r for r in rows if r["row"] != "nf"], spec) == \
+        ["nf: a row of the spec the evaluation lacks"]
+    assert conformance.check_limits([], spec) == ["the evaluation has no rows (list, empty)"]
 
 
 # ---------------------------------------------------------------- CI's subset

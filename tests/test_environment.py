@@ -143,21 +143,28 @@ def fake(points_by_condition):
             for c, pts in points_by_condition.items()]
 
 
+def swept(points_by_condition):
+    """The points a synthetic sweep holds (the gate's `expected`)."""
+    return [(c, s, g) for c, pts in points_by_condition.items() for s, g, *_ in pts]
+
+
 def test_the_gate_on_both_sides_of_its_limit_and_for_each_term():
     """mu > 1 strictly: 1.001 everywhere passes; 1.000 at one point of one
-    condition, for mu alone or for mu' alone, fails; so does a NaN."""
+    condition, for mu alone or for mu' alone, fails; a NaN is an error
+    naming the point."""
     ok = {"tt": [(0, 0, 1.001, 1.002), (1, 0, 1.5, 1.2)], "ff": [(0, 0, 1.3, 1.001), (1, 0, 1.01, 1.4)]}
-    assert E.verdict(fake(ok))["pass"]
+    assert E.verdict(fake(ok), swept(ok))["pass"]
     for cond, i, which in (("tt", 0, 2), ("ff", 1, 2), ("ff", 0, 3), ("tt", 1, 3)):
         bad = copy.deepcopy(ok)
         pt = list(bad[cond][i])
         pt[which] = 1.0
         bad[cond][i] = tuple(pt)
-        v = E.verdict(fake(bad))
+        v = E.verdict(fake(bad), swept(bad))
         assert not v["pass"] and len(v["failing"]) == 1 and v["failing"][0][0] == cond, (cond, i, which)
     bad = copy.deepcopy(ok)
     bad["tt"][1] = (1, 0, float("nan"), 1.2)
-    assert not E.verdict(fake(bad))["pass"]
+    with pytest.raises(SimulationError, match=r"\('tt', 1, 0, 'mu_min'\)"):
+        E.verdict(fake(bad), swept(bad))
     with pytest.raises(SimulationError):
         E.verdict([])
 
@@ -208,7 +215,7 @@ def test_grid_rows_on_both_sides_of_each_limit_and_each_row_alone():
     alone, fails that row alone; a NaN fails; no point is an error."""
     ok = {"tt": [(0, 0, 12.0, -10.01, -30.01), (1, 0.05, 13.5, -15.0, -35.0)],
           "ff": [(0, 0, 14.0, -12.0, -33.0), (2, 0.2, 12.3, -10.5, -30.5)]}
-    g = E.grid_rows(band_res(ok))
+    g = E.grid_rows(band_res(ok), swept(ok))
     assert g["pass"] and set(g["rows"]) == {"gain", "s11", "s12"}
     for row, k, val in (("gain", 2, 11.99), ("s11", 3, -10.0), ("s12", 4, -30.0)):
         for cond, i in (("tt", 1), ("ff", 0)):
@@ -216,13 +223,14 @@ def test_grid_rows_on_both_sides_of_each_limit_and_each_row_alone():
             pt = list(bad[cond][i])
             pt[k] = val
             bad[cond][i] = tuple(pt)
-            r = E.grid_rows(band_res(bad))
+            r = E.grid_rows(band_res(bad), swept(bad))
             assert not r["pass"] and r["rows"][row]["failing"] == 1, (row, cond)
             assert (r["rows"][row]["condition"], r["rows"][row]["worst"]) == (cond, val)
             assert all(r["rows"][x]["failing"] == 0 for x in r["rows"] if x != row)
     bad = copy.deepcopy(ok)
     bad["ff"][1] = (2, 0.2, float("nan"), -10.5, -30.5)
-    assert not E.grid_rows(band_res(bad))["pass"]
+    with pytest.raises(SimulationError, match=r"gain .*\('ff', 2, 0.2\)"):
+        E.grid_rows(band_res(bad), swept(bad))
     with pytest.raises(SimulationError):
         E.grid_rows([])
 
@@ -233,7 +241,7 @@ def test_grid_rows_worst_is_the_spec_sense_in_either_order():
     a = {"tt": [(0, 0, 13.0, -14.0, -36.0), (1, 0.1, 12.4, -11.0, -31.0)],
          "ss": [(0, 0, 15.0, -20.0, -40.0), (2, 0.2, 12.6, -10.5, -30.4)]}
     for order in (list(a.items()), list(reversed(list(a.items())))):
-        r = E.grid_rows(band_res(dict(order)))["rows"]
+        r = E.grid_rows(band_res(dict(order)), swept(a))["rows"]
         assert (r["gain"]["worst"], r["gain"]["condition"], r["gain"]["supply_nh"]) == (12.4, "tt", 1)
         assert (r["s11"]["worst"], r["s11"]["condition"], r["s11"]["ground_nh"]) == (-10.5, "ss", 0.2)
         assert (r["s12"]["worst"], r["s12"]["condition"]) == (-30.4, "ss")
@@ -321,6 +329,15 @@ def test_schematic_sweep_ran_what_the_conditions_file_says(sch_env):
     assert sch_env["environment"] == e
 
 
+def test_the_environment_decks_run_what_the_conditions_file_says(sch_env):
+    """Every deck the schematic view's environment benches wrote (admittance
+    runs, direct benches, spec rows) against orla/conditions.yaml: corners,
+    temperature, supply, band sweeps (orla/conformance.py)."""
+    from orla import conformance
+    r = conformance.check_tree(sch_env["out_dir"])
+    assert r["decks"] > len(conditions.environment_conditions()) and r["errors"] == [], r["errors"][:20]
+
+
 def test_direct_bench_agrees_with_the_embedding(sch_env):
     """ngspice's S-parameters of the harness with the environment in it,
     at the nominal point at tt and at the sweep's worst point, against the
@@ -348,9 +365,9 @@ def test_planted_decoupling_ground_cut_is_caught(sch_env, tmp_path):
     assert any(s > 0 for s, _ in stable), stable             # the intact design is stable with a bondwire somewhere
     pts = [conditions.environment_point(s, g) for s, g in stable]
     intact = E.sweep_condition(SZ, tmp_path / "intact", conditions.named("tt"), est, points=pts)
-    assert E.verdict([intact])["pass"]
+    assert E.verdict([intact], [("tt", s, g) for s, g in stable])["pass"]
     cut = E.sweep_condition(SZ, tmp_path / "faulty", conditions.named("tt"), bad, points=pts)
-    v = E.verdict([cut])
+    v = E.verdict([cut], [("tt", s, g) for s, g in stable])
     assert not v["pass"] and v["worst"]["value"] < 0.9, v["worst"]
 
 

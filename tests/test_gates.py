@@ -69,23 +69,25 @@ def test_lna_rows_with_the_issues_figures(row, inside, past):
     good = {"s11": -20.0, "gain": 14.0, "nf": 1.8, "s12": -35.0, "iip3": 0.0, "supply_current": 4.2,
             "rollett_k_min": 3.0, "delta_max": 0.5, "vds_margin": 0.3}
 
-    def ev(v):
+    def ev(v, at):
         conds = [{"name": n, "figures": dict(good)} for n in ("tt", "ff", "ss")]
         area = {"mm2": 0.02}
         if row == "area":
             area = {"mm2": v}
         else:
-            conds[2]["figures"][row] = v
-        return check.evaluate({"conditions": conds, "mc": None}, load_spec(), load_checks(), area)
-    for v in inside:
-        e = ev(v)
-        assert e["pass"], (row, v)
-    for v in past:
-        e = ev(v)
-        r = next(r for r in e["rows"] if r["row"] == row)
-        assert not e["pass"] and not r["pass"] and [x["row"] for x in e["rows"] if not x["pass"]] == [row], (row, v)
-        if row != "area":
-            assert r["worst_at"] == "ss"
+            conds[at]["figures"][row] = v
+        return check.evaluate({"mode": "primary", "conditions": conds, "mc": None,
+                               "mc_not_run": "synthetic: the conditions alone"}, load_spec(), load_checks(), area)
+    for at in (0, 2):                     # the item first and last
+        for v in inside:
+            e = ev(v, at)
+            assert e["pass"], (row, v)
+        for v in past:
+            e = ev(v, at)
+            r = next(r for r in e["rows"] if r["row"] == row)
+            assert not e["pass"] and not r["pass"] and [x["row"] for x in e["rows"] if not x["pass"]] == [row], (row, v)
+            if row != "area":
+                assert r["worst_at"] == ("tt", "ff", "ss")[at]
 
 
 @pytest.mark.parametrize("row,field,inside,past", [
@@ -100,7 +102,8 @@ def test_attenuator_rows_with_the_issues_figures(row, field, inside, past):
         conds = [{"name": n, "figures": copy.deepcopy(fig)} for n in ("tt", "ff", "ss")]
         samples = [{"seed": 2000 + i, "figures": copy.deepcopy(fig)} for i in range(3)]
         samples[1]["figures"][2][field] = v
-        return {"conditions": conds, "mc": {"samples": samples}}
+        return {"mode": "primary", "conditions": conds, "worst": {r: "tt" for r in ATT_ROWS},
+                "mc": {"n": 3, "seed0": 2000, "samples": samples}}
     for v in inside:
         assert att_bench.check(res(v))["pass"], (row, v)
     for v in past:
@@ -141,6 +144,7 @@ def test_cpk_and_yield():
     s11 = LNA_ROWS["s11"]                                # max -10, strict
     st = spec_mod.mc_stats(s11, [-20.0, -10.0, -15.0])
     assert st["n_fail"] == 1 and st["yield_pct"] == pytest.approx(100 * 2 / 3) and st["worst"] == -10.0
+    assert st["worst_at"] == 1
     assert st["cpk"] == pytest.approx((-10 - -15.0) / (3 * 5.0))
     se = ATT_ROWS["step_error"]                          # |x| <= 1
     assert se.cpk(0.4, 0.1) == pytest.approx(0.6 / 0.3) and se.cpk(-0.4, 0.1) == pytest.approx(0.6 / 0.3)
@@ -152,11 +156,15 @@ def test_monte_carlo_sample_outside_a_limit_fails_the_evaluation():
             "rollett_k_min": 3.0, "delta_max": 0.5, "vds_margin": 0.3}
     conds = [{"name": n, "figures": dict(good)} for n in ("tt", "ff", "ss")]
     samples = [{"seed": 1000 + i, "figures": dict(good, gain=13.0 + 0.1 * i)} for i in range(5)]
-    res = {"conditions": conds, "mc": {"n": 5, "samples": samples}}
+    rows = [r for r in LNA_ROWS if r != "area"]
+    res = {"mode": "primary", "conditions": conds, "worst": {r: "tt" for r in rows},
+           "mc": {"n": 5, "seed0": 1000, "judged": rows, "not_judged": {"area": "a layout figure"},
+                  "samples": samples}}
     assert check.evaluate(res, load_spec(), load_checks(), {"mm2": 0.02})["pass"]
     samples[4]["figures"]["gain"] = 11.99
     e = check.evaluate(res, load_spec(), load_checks(), {"mm2": 0.02})
     assert not e["pass"] and e["mc_fail"] == ["gain"] and e["mc"]["gain"]["n_fail"] == 1
+    assert e["mc"]["gain"]["worst_at"] == 1004 and not e["missing"]
 
 
 # ------------------------------------------------------------------ gates at their call sites
@@ -322,7 +330,7 @@ def test_merged_vs_rc_enters_the_signoff_verdict():
     from lna import signoff_flow as sf
     ok = {"drc": {"pass": True}, "lvs": {"match": True}, "guard_ring": {"pass": True},
           "estimate_check": {"pass": True}, "mim_check": {"pass": True}, "post_check": {"pass": True},
-          "reduction_compare": {"pass": True}}
+          "reduction_compare": {"pass": True}, "area": {"mm2": 0.02}}
     merged, rc = {"pex": {"mode": "merged"}}, {"pex": {"mode": "RC"}}
     assert sf.verdict({**ok, **merged}) and sf.verdict({**ok, **rc})  # not run: not part of the verdict
     assert sf.verdict({**ok, **merged, "pex_compare": {"pass": True}})
@@ -339,7 +347,7 @@ def test_reference_extraction_enters_the_signoff_verdict():
     from lna import signoff_flow as sf
     ok = {"drc": {"pass": True}, "lvs": {"match": True}, "guard_ring": {"pass": True},
           "estimate_check": {"pass": True}, "mim_check": {"pass": True}, "post_check": {"pass": True},
-          "pex": {"mode": "RC"}, "reduction_compare": {"pass": True}}
+          "pex": {"mode": "RC"}, "reduction_compare": {"pass": True}, "area": {"mm2": 0.02}}
     assert sf.verdict({**ok, "pex_reference": {"same": True, "diff": []}})
     assert not sf.verdict({**ok, "pex_reference": {"same": False, "diff": ["line 9: 'C1 a b 1f' / 'C1 a b 2f'"]}})
     assert not sf.verdict({**ok, "post_check": {"pass": False}, "pex_reference": {"same": True, "diff": []}})
@@ -352,7 +360,7 @@ def test_reduction_check_enters_the_signoff_verdict():
     from lna import signoff_flow as sf
     ok = {"drc": {"pass": True}, "lvs": {"match": True}, "guard_ring": {"pass": True},
           "estimate_check": {"pass": True}, "mim_check": {"pass": True}, "post_check": {"pass": True},
-          "pex": {"mode": "RC"}}
+          "pex": {"mode": "RC"}, "area": {"mm2": 0.02}}
     assert sf.verdict({**ok, "reduction_compare": {"pass": True}})
     assert not sf.verdict({**ok, "reduction_compare": {"pass": False}})
     assert not sf.verdict(ok)                                               # not run: fails

@@ -27,10 +27,17 @@ base in that one dimension only:
 LVS: the deck's tolerances and the just-inside and just-past cases are in
 tests/test_planted_layout.py, on the blocks themselves.
 
+Each failing case holds exactly one violation of one rule (the main deck's
+M1.b, the maximal deck's Slt.c.M1, the density run's Slt.i_M1): one item
+alone is an error.
+
 Guard ring (guard_ring, in-process, no kit tool): closed ring on VSS
 passes; the same ring with one 0.005 um (one 5 nm grid step, the smallest
 drawable gap on the kit's grid) cut through its Activ fails; the closed
-ring labelled VDD fails.
+ring labelled VDD fails.  One layer of the ring alone broken, every other
+closed: its pSD cut one grid step, one side's Activ left out, no Cont, no
+Metal1: each fails and says why.  (No cell, no M1, no pSD at all, an
+unreadable file: tests/test_inputs_signoff.py.)
 """
 import json
 import time
@@ -105,9 +112,8 @@ def test_drc_metal1_spacing_at_rule_passes(drc):
 
 def test_drc_metal1_spacing_0p01_below_rule_fails(drc):
     r = drc["m1_space_below"]
-    assert r["main"].get("M1.b", 0) >= 1, r
-    assert set(r["main"]) == {"M1.b"} and r["slit"] == {}, r     # nothing else changed
-    assert r["errors"] >= 1
+    assert r["main"] == {"M1.b": 1} and r["slit"] == {}, r        # one violation alone, nothing else changed
+    assert r["errors"] == 1
 
 
 def test_drc_slit_density_plate_at_35um_passes(drc):
@@ -118,9 +124,8 @@ def test_drc_slit_density_plate_at_35um_passes(drc):
 
 def test_drc_slit_density_plate_0p01_above_35um_fails(drc):
     r = drc["slt_i_plate_above"]
-    assert r["slit"].get("Slt.i_M1", 0) >= 1, r
-    assert set(r["slit"]) == {"Slt.i_M1"} and r["main"] == {}, r
-    assert r["errors"] >= 1
+    assert r["slit"] == {"Slt.i_M1": 1} and r["main"] == {}, r   # the density run's one hit alone is an error
+    assert r["errors"] == 1
 
 
 def test_drc_metal1_width_without_slit_at_30um_passes(drc):
@@ -130,9 +135,8 @@ def test_drc_metal1_width_without_slit_at_30um_passes(drc):
 
 def test_drc_metal1_width_without_slit_0p01_above_30um_fails(drc):
     r = drc["slt_c_width_above"]
-    assert r["slit"].get("Slt.c.M1", 0) >= 1, r
-    assert set(r["slit"]) == {"Slt.c.M1"} and r["main"] == {}, r
-    assert r["errors"] >= 1
+    assert r["slit"] == {"Slt.c.M1": 1} and r["main"] == {}, r
+    assert r["errors"] == 1
 
 
 # ======================================================== guard ring
@@ -159,3 +163,22 @@ def test_guard_ring_closed_on_vdd_fails(tmp_path):
     gds, r = _guard(tmp_path, net="VDD")
     assert lc.ptap_gap_um(gds) == (1, None)
     assert not r["pass"] and r["net"] == "VDD", r
+
+
+@pytest.mark.parametrize("kw,why", [
+    ({"psd_gap_um": GRID_UM}, "no closed p+ ring"),            # pSD cut one grid step on one side
+    ({"open_side": True}, "no closed p+ ring"),                # one side's Activ missing
+    ({"contacts": False}, "ring is on no labelled net"),       # nothing joins the diffusion to the metal
+    ({"metal1": False}, "ring is on no labelled net"),         # no metal to the label
+])
+def test_guard_ring_one_layer_broken_alone_fails(tmp_path, kw, why):
+    gds, r = _guard(tmp_path, **kw)
+    assert not r["pass"], r
+    assert why in r["reason"], r
+    if "psd_gap_um" in kw or "open_side" in kw:
+        holes, gap = lc.ptap_gap_um(gds)
+        assert holes == 0, holes
+        if "psd_gap_um" in kw:
+            assert gap == pytest.approx(GRID_UM, abs=1e-9)
+    else:
+        assert lc.ptap_gap_um(gds) == (1, None)                  # the p+ ring itself is closed

@@ -97,10 +97,19 @@ def test_committed_datasheet_is_this_run(run):
 
 def mc_mismatches(samples, ref_samples, shift=0) -> list:
     """Figures of CI's Monte Carlo samples that differ from the main job's
-    sample of the same seed (+ shift) beyond the mc_repro gate."""
+    sample of the same seed (+ shift) beyond the mc_repro gate; a seed or a
+    figure one run has and the other lacks is a mismatch too (named)."""
     g = gate("mc_repro")
-    return [f"{k}@seed{s['seed']}" for s in samples for k, v in s["figures"].items()
-            if not g.passes(v, ref_samples[str(s["seed"] + shift)][k])]
+    out = []
+    for s in samples:
+        ref = ref_samples.get(str(s["seed"] + shift))
+        if ref is None:
+            out.append(f"seed{s['seed'] + shift}: not in the committed run")
+            continue
+        out += [f"{k}@seed{s['seed']}: not in the committed run" for k in s["figures"] if k not in ref]
+        out += [f"{k}@seed{s['seed']}: not in this run" for k in ref if k not in s["figures"]]
+        out += [f"{k}@seed{s['seed']}" for k, v in s["figures"].items() if k in ref and not g.passes(v, ref[k])]
+    return out
 
 
 def test_mc_reproduction_sees_a_shifted_seed(run):
@@ -109,7 +118,7 @@ def test_mc_reproduction_sees_a_shifted_seed(run):
     seeds), in most samples."""
     ds = json.loads((ROOT / "lna/datasheet_results.json").read_text())
     s = run["res"]["mc"]["samples"]
-    bad = mc_mismatches(s[:-1], ds["mc"]["samples"], shift=1)
+    bad = [b for b in mc_mismatches(s[:-1], ds["mc"]["samples"], shift=1) if ": not in" not in b]
     assert len({b.split("@")[1] for b in bad}) >= 0.8 * (len(s) - 1), bad
 
 

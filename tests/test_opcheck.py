@@ -67,9 +67,64 @@ def test_nan_node_and_empty_op_are_errors():
         opcheck.check(GOOD, RAILS, "c", None, 4.0)
 
 
-def test_supply_without_reference_is_recorded_not_checked():
-    r = opcheck.check(GOOD, RAILS, "c", 30.0, None)
+def test_supply_without_reference_is_an_error():
+    """A supply current with no reference is never recorded as a pass by
+    default: ref_ma None with a supply current is an error naming the
+    condition; only an explicit Unreferenced(reason) records it, with the
+    reason, unjudged."""
+    with pytest.raises(SimulationError, match=r"^LNA schematic tt 27 C 1.2 V: supply current 30 mA without a "
+                                              r"reference"):
+        opcheck.check(GOOD, RAILS, "LNA schematic tt 27 C 1.2 V", 30.0, None)
+    r = opcheck.check(GOOD, RAILS, "c", 30.0, opcheck.Unreferenced("the drain current is the measurand"))
     assert r["pass"] and r["supply_ma"] == 30.0 and r["ref_ma"] is None and r["supply_ratio"] is None
+    assert r["supply_not_compared"] == "the drain current is the measurand"
+    for reason in ("", "  ", None):
+        with pytest.raises(ValueError, match="reason"):
+            opcheck.Unreferenced(reason)
+    # a block without supply current (rails only) says nothing of one
+    r = opcheck.check(GOOD, RAILS, "c")
+    assert r["pass"] and r["supply_ma"] is None and "supply_not_compared" not in r
+
+
+@pytest.mark.parametrize("ref", [4.0, opcheck.Unreferenced("no reference here")])
+@pytest.mark.parametrize("sup", [float("nan"), float("inf"), -float("inf")])
+def test_nonfinite_supply_current_is_an_error(sup, ref):
+    with pytest.raises(SimulationError, match=r"^LNA post-layout ss 27 C 1.2 V: non-physical operating point: "
+                                              r"supply current"):
+        opcheck.check(GOOD, RAILS, "LNA post-layout ss 27 C 1.2 V", sup, ref)
+
+
+@pytest.mark.parametrize("ref", [float("nan"), float("inf"), 0.0, -4.0])
+def test_broken_reference_is_an_error(ref):
+    with pytest.raises(SimulationError, match=r"^c: supply current 4.0 mA against reference .* both are needed"):
+        opcheck.check(GOOD, RAILS, "c", 4.0, ref)
+
+
+@pytest.mark.parametrize("v", [float("inf"), -float("inf")])
+def test_infinite_node_is_an_error(v):
+    with pytest.raises(SimulationError, match=r"^c: non-physical operating point: node xdut.nd = -?inf V"):
+        opcheck.check({**GOOD, "xdut.nd": v}, RAILS, "c")
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_the_farthest_node_is_named_in_either_order(first):
+    """excursion(): the node farthest outside the rails, whether it comes
+    first or last among the nodes (one just past, one far past)."""
+    items = [("xdut.na", 1.35), ("xdut.nb", 1.2), ("xdut.nc", -0.2)]
+    nodes = dict(items if first else items[::-1])
+    node, v, e = opcheck.excursion(nodes, RAILS)
+    assert (node, v) == ("xdut.nc", -0.2) and e == pytest.approx(0.2)
+    nodes = dict([("xdut.na", -0.05), ("xdut.nb", 0.6)] if first else [("xdut.nb", 0.6), ("xdut.na", -0.05)])
+    assert opcheck.excursion(nodes, RAILS)[:2] == ("xdut.na", -0.05)      # inside: the nearest the rails
+
+
+def test_raw_supply_without_its_branch_is_an_error(tmp_path):
+    vals = {"v(vdd)": 1.2, "v(rfin)": 0.0, "i(vdd)": -4e-3}
+    raw = _ascii_raw(tmp_path / "op.raw", vals, {k: "current" if k.startswith("i(") else "voltage" for k in vals})
+    with pytest.raises(SimulationError, match=r"^c: operating point: no branch current of \['vref'\]"):
+        opcheck.check_raw(raw, RAILS, "c", bench.SUPPLIES, 4.0)
+    with pytest.raises(SimulationError, match="^c: supply current 4 mA without a reference"):
+        opcheck.check_raw(raw, RAILS, "c", ("vdd",))
 
 
 # ------------------------------------------------------------------ raw files
@@ -222,8 +277,9 @@ def test_another_schematic_has_no_design_current(tmp_path):
     """A schematic that is not the one written from the sizes (here the
     planted M1-width fault, a physical operating point at about half the
     current) is checked against the rails only; its supply current is
-    recorded."""
+    recorded as not compared, saying why."""
     sch = planted.m1_width_halved(planted.copy_design(tmp_path / "design"))
     r = bench.sp(SZ, tmp_path / "sp", "tt", n=3, sch=sch)["op_check"]
     assert r["pass"] and r["ref_ma"] is None and 1.5 < r["supply_ma"] < 3.0
+    assert r["supply_not_compared"] == bench.OTHER_SCHEMATIC and "other than the one written" in r["supply_not_compared"]
     assert bench.is_sized_schematic(SZ, ROOT / "lna" / "xschem" / "lna.sch", tmp_path)

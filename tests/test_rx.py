@@ -352,3 +352,21 @@ def test_switch_finger_rewrite_refuses_an_unknown_switch():
         f"X_{i} d g.{i} s VSS sg13_lv_nmos w=2e-06 l=1.3e-07\n+ as=1e-13\n" for i in range(drawn["ng"])) + ".ENDS\n"
     out, n = postlayout.switches_as_drawn(good, ATT_SZ)
     assert n == drawn["ng"] and f"ng={drawn['ng']} m={1 / drawn['ng']:.9g}" in out and "as=" not in out
+
+
+# ------------------------------------------------------------------ conformance
+def test_the_rx_decks_run_what_the_conditions_file_says(rx):
+    """Every deck rx_in's flow ran here (the post-layout write, chain and rest
+    decks at each corner and setting, the schematic's reference ops, the
+    layout estimate's chain decks), the register's gate-level bench log, the
+    rest's kpex command lines and the LVS netlists against
+    orla/conditions.yaml (orla/conformance.py): model sections, temperature,
+    VDD, VREF and VDDD, the register inputs' levels, band points, the
+    serial timing of every write deck and of the bench."""
+    from orla import conditions, conformance
+    r = conformance.check_tree(rx["out"])
+    assert r["errors"] == []
+    k = r["kinds"]
+    writes = len(conditions.named_brief()) * 4
+    assert k["serial"] == writes and k["condition"] >= 3 * writes
+    assert k["register_bench"] == 1 and k["kpex"] >= 1 and k["netlist"] >= 2 and k["monte_carlo"] == 0

@@ -63,8 +63,7 @@ def _post(signoff):
     return json.loads((signoff["dir"] / "post_results.json").read_text())
 
 
-@pytest.mark.covers(*[f"spec:lna:{r}:post_layout" for r in POST_ROWS], "mc:lna:post_layout",
-                    "signoff:lna:post_layout")
+@pytest.mark.covers(*[f"spec:lna:{r}:post_layout" for r in POST_ROWS], "signoff:lna:post_layout")
 def test_post_layout_meets_the_spec(signoff):
     """Post-layout is a gate: the extracted LNA meets every row at every
     condition and in every Monte Carlo sample, and the sign-off flow's own

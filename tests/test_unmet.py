@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 import pytest
+import yaml
 
 from orla import unmet
 from orla.env import SetupError
@@ -30,19 +31,18 @@ def covered(tmp_path_factory):
 
 def test_every_brief_item_is_exercised_or_unmet(covered):
     listed = {e["id"] for e in unmet.load()}
-    req = unmet.required()
-    missing = sorted(req - set(covered) - listed)
+    missing = unmet.coverage(unmet.required(), covered, listed)["neither"]
     assert not missing, f"neither exercised by a test (covers marker) nor in UNMET: {missing}"
 
 
 def test_nothing_unmet_is_exercised(covered):
-    both = sorted({e["id"] for e in unmet.load()} & set(covered))
+    both = unmet.coverage(unmet.required(), covered, {e["id"] for e in unmet.load()})["both"]
     assert not both, f"exercised by CI but still in UNMET (remove them): {both} -> {[covered[b] for b in both]}"
 
 
 def test_covers_markers_name_brief_items(covered):
     """A covers marker names an item of the brief (a typo would cover nothing)."""
-    unknown = sorted(set(covered) - unmet.required())
+    unknown = unmet.coverage(unmet.required(), covered, set())["unknown"]
     assert not unknown, unknown
 
 
@@ -74,6 +74,86 @@ def test_unmet_entries_are_complete(tmp_path):
     bad.write_text("unmet:\n" + "".join(f"  - {{id: x, block: b, what: w, why: y, closes: c}}\n" for _ in range(2)))
     with pytest.raises(SetupError, match="listed twice"):
         unmet.load(bad)
+
+
+ENTRY = "  - {{id: '{id}', block: b, what: w, why: y, closes: c}}\n"
+
+
+def _unmet(tmp_path, *ids, raw="") -> Path:
+    f = tmp_path / "UNMET"
+    f.write_text("unmet:\n" + "".join(ENTRY.format(id=i) for i in ids) + raw)
+    return f
+
+
+@pytest.mark.parametrize("text,why", [
+    ("unmet: [a: b\n", "cannot read"),                                   # not YAML
+    ("- a\n", "no 'unmet' list"),
+    ("unmet: x\n", "'unmet' must be a list"),
+    ("unmet:\n  - just a string\n", "entry 0 is not a mapping"),
+    ("unmet:\n  - {block: b, what: w, why: y, closes: c}\n", "entry 0 \\(\\?\\) lacks 'id'"),
+    ("unmet:\n  - {id: fault:net_opened, block: b, what: w, closes: c}\n", "lacks 'why'"),
+    ("unmet:\n  - {id: fault:net_opened, block: b, what: w, why: null, closes: c}\n", "lacks 'why'"),
+    ("unmet:\n  - {id: fault:net_opened, block: b, what: w, why: [], closes: c}\n", "lacks 'why'"),
+    ("unmet:\n  - {id: 17, block: b, what: w, why: y, closes: c}\n", "id 17 is not a name"),
+])
+def test_malformed_unmet_is_an_error_naming_it(tmp_path, text, why):
+    f = tmp_path / "UNMET"
+    f.write_text(text)
+    with pytest.raises(SetupError, match=why):
+        unmet.load(f)
+
+
+def test_unmet_ids_are_brief_items_or_named_free_items(tmp_path):
+    """An id is an item of the brief, or a figure:/block:/condition:/check:
+    id with a name after the prefix; anything else (a typo of an item, an
+    unknown prefix) is an error naming the entry."""
+    ok = ["fault:net_opened", "spec:lna:gain:post_layout", "figure:lna:p1db", "block:pads", "condition:x",
+          "check:y"]
+    assert [e["id"] for e in unmet.load(_unmet(tmp_path, *ok))] == ok
+    for bad in ("fault:net_open", "spec:lna:gain:layout", "figure:", "gate:x", "mc:lna:post"):
+        with pytest.raises(SetupError, match=f"entry 1 id '{bad}' is neither an item of the brief"):
+            unmet.load(_unmet(tmp_path, "fault:net_opened", bad))
+    with pytest.raises(SetupError, match="'fault:net_opened' is listed twice"):
+        unmet.load(_unmet(tmp_path, "fault:net_opened", "check:y", "fault:net_opened"))
+    assert unmet.load(_unmet(tmp_path, "x:1"), items={"x:1"})[0]["id"] == "x:1"       # the items given
+
+
+def test_missing_brief_or_spec_file_is_an_error_naming_it(tmp_path):
+    with pytest.raises(SetupError, match=r"brief .*nope\.yaml: cannot read"):
+        unmet.required(brief_path=tmp_path / "nope.yaml")
+    b = yaml.safe_load(unmet.BRIEF_PATH.read_text())
+    for key in unmet.BRIEF_KEYS:
+        f = tmp_path / f"brief_{key}.yaml"
+        f.write_text(yaml.safe_dump({k: v for k, v in b.items() if k != key}))
+        with pytest.raises(SetupError, match=f"no '{key}'"):
+            unmet.required(brief_path=f)
+    f = tmp_path / "brief.yaml"
+    f.write_text(yaml.safe_dump({**b, "specs": {**b["specs"], "atten": "atten/nope.yaml"}}))
+    with pytest.raises(SetupError, match=r"spec file of atten .*atten/nope\.yaml: cannot read"):
+        unmet.required(brief_path=f)
+    (tmp_path / "lna").mkdir()
+    (tmp_path / "lna" / "spec.yaml").write_text("rows: [\n")
+    f.write_text(yaml.safe_dump({**b, "specs": {"lna": "lna/spec.yaml"}}))
+    with pytest.raises(SetupError, match="spec file of lna .*spec.yaml: cannot read"):
+        unmet.required(root=tmp_path, brief_path=f)
+
+
+def test_coverage_one_item_alone():
+    """One item neither exercised nor listed, one both, one covers marker
+    of no item: each alone breaks the rule and is named; the rest holds."""
+    items = {"fault:a", "fault:b", "spec:lna:gain:schematic"}
+    covered = {"fault:a": ["t::a"], "spec:lna:gain:schematic": ["t::g"]}
+    assert unmet.coverage(items, covered, {"fault:b"}) == {"neither": [], "both": [], "unknown": []}
+    assert unmet.coverage(items, covered, set())["neither"] == ["fault:b"]
+    r = unmet.coverage(items, covered, {"fault:b", "fault:a"})
+    assert r == {"neither": [], "both": ["fault:a"], "unknown": []}
+    r = unmet.coverage(items, {**covered, "fault:c": ["t::c"]}, {"fault:b"})
+    assert r == {"neither": [], "both": [], "unknown": ["fault:c"]}
+
+
+def test_printed_list_of_a_broken_entry_is_an_error():
+    with pytest.raises(SetupError, match=r"UNMET entry 1 \(x\) lacks \['why'\]"):
+        unmet.text([{f: "a" for f in unmet.FIELDS}, {"id": "x", "block": "b", "what": "w", "closes": "c"}])
 
 
 def test_printed_list(tmp_path):

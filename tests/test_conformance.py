@@ -1,0 +1,644 @@
+"""The conformance check (orla/conformance.py) reads everything it runs:
+every planted deck (tests/cases/conformance/) fails beside the good decks,
+naming what is wrong; a deck, a command record, a log or a results file it
+cannot read is an error, never passed over; one item alone wrong (a sweep, a
+supply, an edge, a cycle count) fails and is named wherever it stands; the
+serial timing the PWL writers and the register's bench drive is the
+conditions file's."""
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from orla import conditions, conformance
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "conformance"
+GOOD = CASES / "good"
+SER = conditions.serial()
+VDD = conditions.vdd_nominal()
+T_NS, SU_NS, EDGE_NS = SER["clock_period_ns"], SER["data_setup_ns"], SER["edge_ns"]
+
+
+# the register bench's log among the good files is committed as vvp_log.txt
+# (*.log is git-ignored); a tree made from them names it as the bench does
+GOOD_LOG = GOOD / "tb" / "vvp_log.txt"
+
+
+def _tree(tmp_path, *cases) -> Path:
+    """The good decks (and the bench's log as vvp.log) and the planted
+    cases' decks side by side in one tree."""
+    root = tmp_path / "tree"
+    shutil.copytree(GOOD, root / "good")
+    (root / "good" / "tb" / GOOD_LOG.name).rename(root / "good" / "tb" / "vvp.log")
+    for c in cases:
+        shutil.copytree(CASES / c, root / c)
+    return root
+
+
+def _one(root: Path, rel: str, text: str) -> Path:
+    p = root / rel
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(text)
+    return p
+
+
+TT_SP = (GOOD / "tt" / "sp" / "sp.cir").read_text()
+FF_SP = (GOOD / "ff_bcs_wcs_-40C_1.14V" / "sp" / "sp.cir").read_text()
+REST = (GOOD / "tt" / "set1" / "rest" / "rest.cir").read_text()
+COSIM = (GOOD / "cosim" / "cosim.cir").read_text()
+
+
+def _errors(tmp_path, rel: str, text: str) -> list[str]:
+    """check_tree's errors for one deck at `rel` (folder names give its condition)."""
+    root = tmp_path / "one"
+    shutil.rmtree(root, ignore_errors=True)
+    _one(root, rel, text)
+    return conformance.check_tree(root)["errors"]
+
+
+# ---------------------------------------------------------------- good and planted decks
+def test_the_good_decks_pass(tmp_path):
+    """Every kind of deck the benches write (LNA, Monte Carlo, chain noise
+    cascade, attenuator alone, admittance, rx_in's write / chain / rest, the
+    register's co-simulation alone, a device characterisation), a KLayout
+    LVS netlist, a kpex command line and the register bench's log pass."""
+    r = conformance.check_tree(_tree(tmp_path) / "good")
+    assert r["errors"] == []
+    assert r["kinds"] == {"condition": 6, "monte_carlo": 1, "unnamed": 3, "digital": 1, "serial": 2, "netlist": 1,
+                          "kpex": 1, "register_bench": 1}
+    assert r["decks"] == 11
+
+
+FF_REL = "ff_bcs_wcs_-40C_1.14V/sp/sp.cir"
+PLANTED = [
+    ("no_lib", "tt/sp/sp.cir", "no model sections (.lib)"),
+    ("temp_99", "tt/sp/sp.cir", ".temp 99, condition tt needs 27"),
+    ("vdd_0v3", "tt/sp/sp.cir", "VDD (supply) = 0.3 V, condition tt needs 1.2 V"),
+    ("no_supply", "tt/sp/sp.cir", "no supply source"),
+    ("vdd_no_dc", "tt/sp/sp.cir", "VDD (supply) = 1 V, condition tt needs 1.2 V"),
+    ("vsup", "tt/sp/sp.cir", "Vsup (supply) = 1.3 V, condition tt needs 1.2 V"),
+    ("no_sweep", "tt/sp/sp.cir", "no sp analysis (the sp bench is one)"),
+    ("sp_lin_2", "tt/sp/sp.cir", "sp lin 2 1e+09 1e+10 (line 16) does not span the band"),
+    ("sp_dec", "tt/sp/sp.cir", "`sp dec`: needs lin|dec|oct N f_start f_stop"),
+    ("band_points", "tt/sp/sp.cir", "3 points in the band, block lna runs 21"),
+    ("clock_period", "tt/set1/write/write.cir", "serial timing: clock period 10.1 ns"),
+    ("wrong_mos", FF_REL, "mos section mos_ss, condition ff_bcs_wcs_-40C_1.14V needs mos_ff"),
+    ("wrong_cap", FF_REL, "cap section cap_typ, condition ff_bcs_wcs_-40C_1.14V needs cap_bcs"),
+    ("wrong_res", FF_REL, "res section res_typ, condition ff_bcs_wcs_-40C_1.14V needs res_wcs"),
+    ("wrong_temp", FF_REL, ".temp 27, condition ff_bcs_wcs_-40C_1.14V needs -40"),
+    ("wrong_supply", FF_REL, "VDD (supply) = 1.2 V, condition ff_bcs_wcs_-40C_1.14V needs 1.14 V"),
+    ("wrong_vref", FF_REL, "VREF (reference) = 1.2 V, condition ff_bcs_wcs_-40C_1.14V needs 1.14 V"),
+    ("wrong_vddd", "tt/set1/rest/rest.cir", "VDDD (digital) = 1.26 V, condition tt needs 1.2 V"),
+    ("wrong_seed", "mc/tt/s1003/mc.cir", "setseed [1004], folder s1003 needs [1003]"),
+    ("seed_outside", "mc/ss_wcs_typ_+85C_1.26V/s2000/mc.cir", "seed 2000 is not one of the file's seeds"),
+    ("wrong_band", "tt/sp/sp.cir", "does not span the band"),
+    ("no_mismatch", "mc/tt/s1003/mc.cir", "needs mos_tt_mismatch"),
+    ("off_file", "noise/lna/sp.cir", ".temp 25 is not a temperature of the file"),
+]
+
+
+def test_every_planted_case_is_tested():
+    assert {c for c, _, _ in PLANTED} == {d.name for d in CASES.iterdir() if d.is_dir()} - {"good"}
+
+
+@pytest.mark.parametrize("case,rel,match", PLANTED, ids=[c for c, _, _ in PLANTED])
+def test_a_planted_deck_fails_beside_the_good_ones(tmp_path, case, rel, match):
+    """The planted deck alone wrong among the good decks: the check fails,
+    every error is the planted deck's, and one names what is wrong."""
+    r = conformance.check_tree(_tree(tmp_path, case))
+    assert r["errors"], case
+    assert all(e.startswith(f"{case}/{rel}: ") for e in r["errors"]), r["errors"]
+    assert any(match in e for e in r["errors"]), r["errors"]
+    assert r["decks"] == 11 + 1
+
+
+def test_the_command_fails_on_a_planted_deck_and_on_an_empty_tree(tmp_path):
+    py = lambda d: subprocess.run([sys.executable, "-m", "orla.conformance", str(d)], cwd=ROOT,
+                                  capture_output=True, text=True)
+    assert py(GOOD).returncode == 0
+    p = py(_tree(tmp_path, "vsup"))
+    assert p.returncode == 1 and "Vsup (supply) = 1.3 V" in p.stdout and "RESULT: FAIL" in p.stdout
+    (tmp_path / "empty").mkdir()
+    p = py(tmp_path / "empty")
+    assert p.returncode == 1 and "decks checked: 0" in p.stdout and "RESULT: FAIL" in p.stdout
+
+
+# ---------------------------------------------------------------- broken input
+def test_an_empty_tree_or_no_folder_is_an_error(tmp_path):
+    (tmp_path / "empty").mkdir()
+    r = conformance.check_tree(tmp_path / "empty")
+    assert r["decks"] == 0 and any("nothing to check" in e for e in r["errors"])
+    r = conformance.check_tree(tmp_path / "missing")
+    assert any("not a folder" in e for e in r["errors"])
+
+
+@pytest.mark.parametrize("what,data,match", [
+    ("binary garbage", bytes(range(256)) * 4, "not a text file (NUL bytes)"),
+    ("not UTF-8", b"* deck\n\xff\xfe.end\n", "not a text file (byte"),
+    ("truncated", TT_SP[:len(TT_SP) // 2].encode(), "no .end line (truncated deck?)"),
+    ("truncated in .control", TT_SP[:TT_SP.index("write sp.raw")].encode(), ".control without .endc"),
+    ("empty", b"", "no .end line"),
+])
+def test_an_unreadable_deck_is_an_error(tmp_path, what, data, match):
+    root = tmp_path / "t"
+    shutil.copytree(GOOD / "tt", root / "tt")
+    (root / "tt" / "sp" / "sp.cir").write_bytes(data)
+    r = conformance.check_tree(root)
+    assert any(e.startswith("tt/sp/sp.cir: ") and match in e for e in r["errors"]), (what, r["errors"])
+
+
+def test_a_deck_of_no_known_bench_is_an_error(tmp_path):
+    errs = _errors(tmp_path, "tt/sp/mystery.cir", TT_SP)
+    assert errs == ["tt/sp/mystery.cir: mystery.cir: not a deck of a known bench "
+                    f"({', '.join(sorted(conformance.BENCHES))}) nor an LVS netlist"]
+
+
+@pytest.mark.parametrize("old,new,match", [
+    ("sp lin 21 5150000000.0 5350000000.0 1", "sp lin x 5150000000.0 5350000000.0 1", "not an integer"),
+    ("sp lin 21 5150000000.0 5350000000.0 1", "sp lin 21 5150000000.0", "needs lin|dec|oct N"),
+    ("sp lin 21 5150000000.0 5350000000.0 1", "sp lin 21 5150000000.0 5350000000.0 1 7", "unexpected 1 7"),
+    ("sp lin 21 5150000000.0 5350000000.0 1", "sp log 21 5150000000.0 5350000000.0 1", "sweep type 'log'"),
+    ("sp lin 21 5150000000.0 5350000000.0 1", "sp lin 21 5350000000.0 5150000000.0 1", "is not a sweep"),
+    ("sp lin 21 5150000000.0 5350000000.0 1", "sp lin 21 5.15g nan 1", "is not a number"),
+    ("op\n", "op all\n", "op takes no arguments"),
+    ("op\n", "tran 1p\n", "tran needs t_step t_stop"),
+    ("op\n", "tran 1n 1p 5n\n", "tran times out of order"),
+    ("op\n", "dc vg 0 1 0\n", "dc step 0"),
+    ("op\n", "dc 0 1\n", "dc needs source start stop step"),
+    ("op\n", "noise rfout v1 dec 10 1e9 1e10\n", "noise needs v(out[,ref])"),
+    ("op\n", "pz rfin 0 rfout 0 vol pz\n", "analysis pz is not one this check reads"),
+    ("op\n", "setseed one\n", "setseed needs one integer"),
+    ("op\n", "option temp=85\n", "sets the temperature"),
+    (".temp 27.0\n", ".temp 27.0\n.options temp=85\n", "sets the temperature"),
+    (".temp 27.0\n", ".temp hot\n", "'hot' is not a number"),
+    (".temp 27.0\n", ".temp 27.0\n.step temp list 27 85\n", "card .step is not one this check reads"),
+    (".lib cornerRES.lib res_typ\n", ".lib cornerRES.lib res_typ\n.lib other.lib x\n",
+     "not a corner library of the kit"),
+    (".lib cornerRES.lib res_typ\n", ".lib cornerRES.lib\n", ".lib needs a file and a section"),
+    ("VDD vdd 0 dc 1.2\n", "VDD vdd 0 dc\n", "supply source VDD not read as a DC source (dc without a value)"),
+    ("VDD vdd 0 dc 1.2\n", "VDD vdd 0 pwl(0 0 1n 1.2)\n", "supply source VDD not read as a DC source (a pwl"),
+    ("VDD vdd 0 dc 1.2\n", "VDD vdd 0 dc one\n", "supply source VDD not read as a DC source"),
+    (".end\n", ".end\nVDD vdd 0 dc 1.2\n", "after .end"),
+    (".lib cornerMOSlv.lib mos_tt\n", "+ rfin\n.lib cornerMOSlv.lib mos_tt\n", "a continuation with no line before it"),
+])
+def test_an_unparsed_line_is_an_error(tmp_path, old, new, match):
+    """Every analysis line is read in full, every card and supply line is
+    one the check reads: anything else is an error naming the line."""
+    assert TT_SP.count(old) == 1
+    errs = _errors(tmp_path, "tt/sp/sp.cir", TT_SP.replace(old, new))
+    assert any(match in e for e in errs), errs
+
+
+def test_every_analysis_kind_is_read():
+    p = conformance.parse_deck("* t\n.control\nop\nsp lin 21 5.15g 5.35g 1\nsp dec 20 1e8 2e10 0\n"
+                               "ac dec 100 1e8 4e10\ntran 2p 15n 5n 2p\ndc vg 0.5 0.7 0.0025\n"
+                               "noise v(rfout) v1 lin 11 5.15e9 5.35e9\n.endc\n.tran 1p 1n uic\n.op\n.end\n")
+    assert p["errors"] == []
+    assert [a["type"] for a in p["analyses"]] == ["op", "sp", "sp", "ac", "tran", "dc", "noise", "tran", "op"]
+    assert p["analyses"][1] == {"type": "sp", "sweep": "lin", "n": 21, "f1": 5.15e9, "f2": 5.35e9, "noise": True,
+                                "line": 4}
+
+
+def test_spice_numbers():
+    n = conformance._num
+    assert n("5.1n") == pytest.approx(5.1e-9) and n("1.5meg") == 1.5e6 and n("10ns") == pytest.approx(1e-8)
+    assert n("232.29u") == pytest.approx(232.29e-6) and n("-40.0") == -40.0 and n("2e-09") == 2e-9
+    for bad in ("", "x", "1..2", "nan", "inf", "1e999"):
+        with pytest.raises(conformance.DeckError):
+            n(bad)
+
+
+def test_an_lvs_netlist_is_recognised_by_its_first_line(tmp_path):
+    net = (GOOD / "lvs" / "atten_inst_extracted.cir").read_text()
+    root = tmp_path / "n"
+    _one(root, "lvs/x_extracted.cir", net)
+    r = conformance.check_tree(root)
+    assert r["errors"] == [] and r["kinds"]["netlist"] == 1 and r["decks"] == 0
+    _one(root, "lvs/x_extracted.cir", net + ".control\nop\n.endc\n")
+    assert any("an LVS netlist with a .control" in e for e in conformance.check_tree(root)["errors"])
+    # not KLayout's first line: a deck of no known bench, an error
+    _one(root, "lvs/x_extracted.cir", "* some netlist\n" + net)
+    assert any("not a deck of a known bench" in e for e in conformance.check_tree(root)["errors"])
+
+
+# ---------------------------------------------------------------- kpex command lines
+KPEX_GOOD = json.loads((GOOD / "pex" / "kpex_rc" / "kpex_cmd.json").read_text())
+
+
+@pytest.mark.parametrize("text,match", [
+    ("{not json", "not a kpex command record"),
+    ("", "not a kpex command record"),
+    ('["argv"]', "kpex command record is not a mapping (list)"),
+    ('{"runner": "fast"}', "kpex command record without its argv"),
+    ('{"argv": [], "runner": "fast"}', "kpex command record without its argv"),
+    ('{"argv": "kpex extract", "runner": "fast"}', "kpex command record without its argv"),
+    ('{"argv": ["kpex", 1], "runner": "fast"}', "kpex command record without its argv"),
+])
+def test_a_broken_kpex_record_is_an_error(tmp_path, text, match):
+    _one(tmp_path, "pex/kpex_rc/kpex_cmd.json", text)
+    r = conformance.check_tree(tmp_path)
+    assert r["kinds"]["kpex"] == 1
+    assert any(e.startswith("pex/kpex_rc/kpex_cmd.json: ") and match in e for e in r["errors"]), r["errors"]
+
+
+def test_the_good_kpex_record_passes_and_each_option_off_fails():
+    assert conformance.check_kpex(KPEX_GOOD) == []
+    argv = KPEX_GOOD["argv"]
+    for opt, bad, match in (("--threads", "2", "--threads 2"), ("--pdk", "sky130A", "--pdk sky130A"),
+                            ("--mode", "XX", "--mode XX")):
+        i = argv.index(opt) + 1
+        errs = conformance.check_kpex({**KPEX_GOOD, "argv": argv[:i] + [bad] + argv[i + 1:]})
+        assert len(errs) == 1 and match in errs[0], errs
+
+
+# ---------------------------------------------------------------- limits
+def _rows(spec):
+    return [{"row": n, "limit": lim.limit, "kind": lim.kind, "bound": lim.bound} for n, lim in spec.items()]
+
+
+def test_limits_every_row_of_the_spec_and_only_those():
+    from lna.spec import load_checks, load_spec
+    spec = {**load_spec(), **load_checks()}
+    rows = _rows(spec)
+    assert conformance.check_limits(rows, spec) == []
+    assert conformance.check_limits(json.loads(json.dumps(rows)), spec) == []        # as read back from a file
+    for i in (0, len(rows) - 1):                                                      # the first and the last row
+        gone = rows[:i] + rows[i + 1:]
+        assert conformance.check_limits(gone, spec) == [f"{rows[i]['row']}: a row of the spec the evaluation lacks"]
+        off = [dict(r) for r in rows]
+        off[i]["limit"] = off[i]["limit"] + 1 if isinstance(off[i]["limit"], (int, float)) else None
+        errs = conformance.check_limits(off, spec)
+        assert len(errs) == 1 and errs[0].startswith(f"{rows[i]['row']}: checked against"), errs
+    assert conformance.check_limits(rows + [{"row": "bogus", "limit": 1, "kind": "max", "bound": "strict"}], spec) \
+        == ["bogus: checked, but the spec has no such row"]
+    assert conformance.check_limits(rows + rows[:1], spec) == [f"{rows[0]['row']}: evaluated twice"]
+
+
+@pytest.mark.parametrize("rows,match", [
+    ([], "the evaluation has no rows"),
+    (None, "the evaluation has no rows (NoneType"),
+    ({"nf": 1}, "the evaluation has no rows (dict"),
+    ([{"row": "nf", "limit": 2.5}], "evaluated row 0: not a row with row, limit, kind and bound"),
+    (["nf"], "evaluated row 0: not a row"),
+])
+def test_limits_of_a_broken_evaluation_are_an_error(rows, match):
+    from lna.spec import load_spec
+    errs = conformance.check_limits(rows, load_spec())
+    assert errs and match in errs[0], errs
+    assert conformance.check_limits(_rows(load_spec()), {}) == ["the spec has no rows to compare with"]
+
+
+def test_a_window_limit_read_back_from_json_matches():
+    from orla.spec import Limit
+    lim = Limit("w", "window", (1.0, 2.0), "inclusive")
+    assert conformance.check_limits([{"row": "w", "limit": [1.0, 2.0], "kind": "window", "bound": "inclusive"}],
+                                    {"w": lim}) == []
+    assert conformance.check_limits([{"row": "w", "limit": [1.0, 2.5], "kind": "window", "bound": "inclusive"}],
+                                    {"w": lim})
+
+
+# ---------------------------------------------------------------- supplies
+def test_a_supply_is_read_with_or_without_dc_and_by_net_or_name(tmp_path):
+    ok = lambda t: _errors(tmp_path, "tt/sp/sp.cir", t)
+    assert ok(TT_SP.replace("VDD vdd 0 dc 1.2\n", "VDD vdd 0 1.2\n")) == []
+    assert ok(TT_SP.replace("VDD vdd 0 dc 1.2\n", "VDD vdd 0 dc 1.2 ac 0\n")) == []
+    assert ok(TT_SP.replace("VDD vdd 0 dc 1.2\n", "Vx vdd 0 dc 1.2\n")) == []            # by its net
+    errs = ok(TT_SP.replace("VDD vdd 0 dc 1.2\n", "Vx vdd 0 1.3\n"))
+    assert errs == ["tt/sp/sp.cir: Vx (supply) = 1.3 V, condition tt needs 1.2 V"]
+    errs = ok(TT_SP.replace("VDD vdd 0 dc 1.2\n", "VDD vdd 0 dc 1.2\nVsup2 n9 0 dc 1.3\n"))      # by its name
+    assert any("Vsup2 (supply) = 1.3 V" in e for e in errs), errs
+    # a supply source the bench alters to another value
+    errs = ok(TT_SP.replace("op\n", "alter vdd dc = 1.26\nop\n"))
+    assert any("VDD (supply, alter at line" in e and "= 1.26 V" in e for e in errs), errs
+    assert ok(TT_SP.replace("op\n", "alter @vdd[acmag] = 1\nop\n")) == []           # an AC magnitude, not the supply
+
+
+@pytest.mark.parametrize("order", ["wrong first", "wrong last"])
+def test_one_supply_alone_off_is_named_wherever_it_stands(tmp_path, order):
+    """VDD right and VREF 10 mV off (or the other way round), either line
+    first: the one off is named, just off fails and exactly right passes."""
+    for off in ("VDD", "VREF"):
+        lines = {"VDD": "VDD vdd 0 dc 1.14\n", "VREF": "VREF vref 0 dc 1.14\n"}
+        lines[off] = lines[off].replace("1.14", "1.15")
+        pair = lines[off] + "".join(v for k, v in lines.items() if k != off)
+        if order == "wrong last":
+            pair = "".join(v for k, v in lines.items() if k != off) + lines[off]
+        text = FF_SP.replace("VDD vdd 0 dc 1.14\nVREF vref 0 dc 1.14\n", pair)
+        errs = _errors(tmp_path, "ff_bcs_wcs_-40C_1.14V/sp/sp.cir", text)
+        assert len(errs) == 1 and f"{off} (" in errs[0] and "= 1.15 V" in errs[0], errs
+
+
+def test_supplies_a_block_needs(tmp_path):
+    errs = _errors(tmp_path, "tt/sp/sp.cir", TT_SP.replace("VREF vref 0 dc 1.2\n", ""))
+    assert errs == ["tt/sp/sp.cir: no reference source (the LNA needs its supply and its reference)"]
+    errs = _errors(tmp_path, "tt/set1/rest/rest.cir", REST.replace("VDDD vddd 0 dc 1.2\n", ""))
+    assert errs == ["tt/set1/rest/rest.cir: no digital supply source (vddd: rx_in's rest holds the register)"]
+    # the attenuator alone and a device characterisation have none, by what they are
+    assert conformance.check_tree(GOOD / "noise_cascade" / "atten")["errors"] == []
+    assert conformance.check_tree(GOOD / "char")["errors"] == []
+    # a deck with kit models that instantiates no block and no kit device
+    errs = _errors(tmp_path, "tt/sp/sp.cir", TT_SP.replace("XDUT rfin rfout vdd 0 ibias lna\n", ""))
+    assert any("instantiates no block" in e for e in errs), errs
+
+
+def test_supplies_of_an_unnamed_deck_agree(tmp_path):
+    """Under no condition folder each supply is one of the file's, and all
+    of a deck's are the same."""
+    text = TT_SP.replace("VREF vref 0 dc 1.2\n", "VREF vref 0 dc 1.26\n")
+    errs = _errors(tmp_path, "x/sp/sp.cir", text)
+    assert len(errs) == 1 and "supplies disagree within the deck" in errs[0], errs
+    errs = _errors(tmp_path, "x/sp/sp.cir", TT_SP.replace(" dc 1.2\n", " dc 1.3\n"))
+    assert any("VDD (supply) = 1.3 V is not a supply of the file" in e for e in errs), errs
+
+
+def test_the_register_inputs_and_logic_level(tmp_path):
+    chain = (GOOD / "tt" / "set1" / "sp" / "chain.cir").read_text()
+    errs = _errors(tmp_path, "tt/set1/sp/chain.cir",
+                   chain.replace("Vrst_n rst_n 0 dc 1.2\n", "Vrst_n rst_n 0 dc 0.9\n"))
+    assert errs == ["tt/set1/sp/chain.cir: register input Vrst_n at 0.9 V: 0 or the supply 1.2 V"]
+    errs = _errors(tmp_path, "tt/cosim/cosim.cir", COSIM.replace("out_high=1.2", "out_high=1.26"))
+    assert any("dac_bridge dac_ctl out_high (logic level) = 1.26 V, condition tt needs 1.2 V" in e for e in errs), errs
+
+
+# ---------------------------------------------------------------- models, temperature, seeds
+def test_models_and_temperature_counted(tmp_path):
+    errs = _errors(tmp_path, "tt/sp/sp.cir", TT_SP.replace(".temp 27.0\n", ".temp 27.0\n.temp 27.0\n"))
+    assert errs == ["tt/sp/sp.cir: 2 .temp lines (one expected)"]
+    errs = _errors(tmp_path, "tt/sp/sp.cir", TT_SP.replace(".temp 27.0\n", ""))
+    assert errs == ["tt/sp/sp.cir: 0 .temp lines (one expected)"]
+    errs = _errors(tmp_path, "tt/sp/sp.cir", TT_SP.replace(".lib cornerCAP.lib cap_typ\n", ""))
+    assert errs == ["tt/sp/sp.cir: cap: 0 model sections [] (one expected)"]
+    errs = _errors(tmp_path, "tt/sp/sp.cir", TT_SP.replace(".lib cornerCAP.lib cap_typ\n",
+                                                            ".lib cornerCAP.lib cap_typ\n.lib cornerCAP.lib cap_typ\n"))
+    assert errs == ["tt/sp/sp.cir: cap: 2 model sections ['cap_typ', 'cap_typ'] (one expected)"]
+
+
+def test_seeds(tmp_path):
+    mc = (GOOD / "mc" / "ss_wcs_typ_+85C_1.26V" / "s1003" / "mc.cir").read_text()
+    errs = _errors(tmp_path, "mc/ss_wcs_typ_+85C_1.26V/s1003/mc.cir", mc.replace("mc_source\n", ""))
+    assert errs == ["mc/ss_wcs_typ_+85C_1.26V/s1003/mc.cir: Monte Carlo deck without mc_source "
+                    "(the seed draws nothing)"]
+    errs = _errors(tmp_path, "tt/sp/sp.cir", TT_SP.replace("op\n", "setseed 1003\nop\n"))
+    assert errs == ["tt/sp/sp.cir: setseed [1003] outside a Monte Carlo folder"]
+    s0 = conditions.load()["monte_carlo"]["seed0"]
+    n_max = max(v for b in ("lna", "chain") for v in conditions.load()["monte_carlo"][b].values())
+    for seed, ok in ((s0 - 1, False), (s0, True), (s0 + n_max - 1, True), (s0 + n_max, False)):
+        text = mc.replace("setseed 1003\n", f"setseed {seed}\n")
+        errs = _errors(tmp_path, f"mc/ss_wcs_typ_+85C_1.26V/s{seed}/mc.cir", text)
+        assert (errs == []) is ok, (seed, errs)
+        assert ok or any(f"seed {seed} is not one of the file's seeds" in e for e in errs)
+
+
+# ---------------------------------------------------------------- band sweeps
+def test_band_points_by_the_block_a_deck_runs(tmp_path):
+    """The LNA sweeps the band with the LNA's points, the chain (the LNA
+    with the attenuator, rx_in's rest, or the chain's noise cascade) with
+    the chain's; one point more or less fails, log and single-point sweeps
+    are the bench's own."""
+    n_lna, n_chain = conditions.band_points("lna"), conditions.band_points("chain")
+    band = "5150000000.0 5350000000.0"
+    sweep = f"sp lin {n_lna} {band} 1"
+    for n, ok in ((n_lna - 1, False), (n_lna, True), (n_lna + 1, False), (n_chain, False)):
+        errs = _errors(tmp_path, "tt/sp/sp.cir", TT_SP.replace(sweep, f"sp lin {n} {band} 1"))
+        assert (errs == []) is ok, (n, errs)
+        assert ok or any(f"{n} points in the band, block lna runs {n_lna}" in e for e in errs)
+    own = sweep + "\nsp dec 20 1e8 2e10 0\nsp lin 1 5.25e9 5.25e9 0"
+    assert _errors(tmp_path, "tt/sp/sp.cir", TT_SP.replace(sweep, own)) == []
+    chain = (GOOD / "tt" / "set1" / "sp" / "chain.cir").read_text()
+    errs = _errors(tmp_path, "tt/set1/sp/chain.cir", chain.replace(f"sp lin {n_chain} ", f"sp lin {n_lna} "))
+    assert any(f"{n_lna} points in the band, block chain runs {n_chain}" in e for e in errs), errs
+    cascade = (GOOD / "noise_cascade" / "lna" / "sp.cir").read_text()         # the LNA alone, in the chain's cascade
+    assert _errors(tmp_path, "noise_cascade/lna/sp.cir", cascade) == []
+    assert any("block lna runs" in e for e in _errors(tmp_path, "elsewhere/lna/sp.cir", cascade))
+
+
+def test_a_wider_sweep_judges_the_band_with_its_points(tmp_path):
+    """A lin sweep wider than the band is held to the band's points inside
+    it: 3-8 GHz in 101 points (5 in the band) fails, in 501 points (21 in
+    the band, both edges) passes, and one whose points miss the edges fails."""
+    good = f"sp lin {conditions.band_points('lna')} 5150000000.0 5350000000.0 1"
+    wide = lambda n: TT_SP.replace(good, good + f"\nsp lin {n} 3e9 8e9 1")
+    errs = _errors(tmp_path, "tt/sp/sp.cir", wide(101))
+    assert len(errs) == 1 and "sp lin 101 3e+09 8e+09" in errs[0] and "5 points in the band, block lna runs 21" \
+        in errs[0], errs
+    assert _errors(tmp_path, "tt/sp/sp.cir", wide(501)) == []
+    errs = _errors(tmp_path, "tt/sp/sp.cir", wide(500))
+    assert len(errs) == 1 and "does not span the band" in errs[0], errs
+
+
+@pytest.mark.parametrize("order", ["bad first", "bad last"])
+def test_one_sweep_alone_off_is_named_wherever_it_stands(tmp_path, order):
+    good = f"sp lin {conditions.band_points('lna')} 5150000000.0 5350000000.0 1"
+    bad = "ac lin 21 5150000000.0 5360000000.0"
+    two = f"{bad}\n{good}" if order == "bad first" else f"{good}\n{bad}"
+    errs = _errors(tmp_path, "tt/sp/sp.cir", TT_SP.replace(good, two))
+    assert len(errs) == 1 and "ac lin 21 5.15e+09 5.36e+09" in errs[0] and "does not span the band" in errs[0], errs
+
+
+def test_each_bench_needs_its_analysis(tmp_path):
+    errs = _errors(tmp_path, "tt/p1db/twotone.cir", TT_SP)
+    assert errs == ["tt/p1db/twotone.cir: no tran (the twotone bench is a transient)"]
+    errs = _errors(tmp_path, "tt/schematic_op/op.cir", TT_SP.replace("op\n", ""))
+    assert errs == ["tt/schematic_op/op.cir: no op (the op bench is an operating point)"]
+    ymat = (GOOD / "ff_bcs_wcs_-40C_1.14V" / "ymat" / "ymat.cir").read_text()
+    errs = _errors(tmp_path, "ff_bcs_wcs_-40C_1.14V/ymat/ymat.cir",
+                   "".join(l for l in ymat.splitlines(keepends=True) if not l.startswith("ac lin")))
+    assert errs == ["ff_bcs_wcs_-40C_1.14V/ymat/ymat.cir: no ac sweep over the band (the ymat bench at a condition "
+                    "of the file needs one)"]
+    # at a condition of the file the S-parameter bench sweeps the band; elsewhere (a trim) its own spot
+    spot = TT_SP.replace(f"sp lin {conditions.band_points('lna')} 5150000000.0 5350000000.0 1",
+                         "sp lin 1 5250000000.0 5250000000.0 1")
+    assert _errors(tmp_path, "sizing/trim/sp.cir", spot) == []
+    errs = _errors(tmp_path, "tt/sp/sp.cir", spot)
+    assert errs == ["tt/sp/sp.cir: no sp sweep over the band (the sp bench at a condition of the file needs one)"]
+    errs = _errors(tmp_path, "tt/sp/sp.cir", TT_SP[:TT_SP.index(".control")] + ".end\n")
+    assert "tt/sp/sp.cir: no analysis" in errs
+
+
+# ---------------------------------------------------------------- serial timing
+def _steps(codes=(1, 2, 3, 0), period=T_NS, setup=SU_NS, reset=None, settle=None) -> dict:
+    """Level steps (ns, 0/1) of a serial write as the benches drive it:
+    data and load change on the falling edge (n T), clk rises `setup` later;
+    rst_n low from t = 0 for `reset` cycles; each write two bits, a load
+    cycle and settle[i] idle cycles."""
+    reset = SER["reset_cycles"] if reset is None else reset
+    settle = [SER["settle_cycles"]] * len(codes) if settle is None else settle
+    sd, ld, n = [], [], reset
+    for c, idle in zip(codes, settle):
+        for bit in ((c >> 1) & 1, c & 1):
+            sd.append((n * period, bit)); ld.append((n * period, 0)); n += 1
+        sd.append((n * period, 0)); ld.append((n * period, 1)); n += 1
+        ld.append((n * period, 0)); n += idle
+    clk = [x for k in range(n) for x in ((k * period + setup, 1), ((k + 1) * period, 0))]
+    return {"clk": clk, "rst_n": [(reset * period, 1)], "sdata": sd, "load": ld, "end": n * period}
+
+
+def _pwl(steps, edge=EDGE_NS, end=None) -> list:
+    """PWL points (ns, V) from level steps (level 0 at t = 0), each edge `edge` long."""
+    pts, v = [[0.0, 0.0]], 0
+    for t, b in steps:
+        if b != v:
+            pts += [[t, v * VDD], [t + edge, b * VDD]]
+            v = b
+    if end is not None and pts[-1][0] < end:
+        pts.append([end, v * VDD])
+    return pts
+
+
+def _serial_deck(pwl: dict) -> str:
+    """The register's co-simulation alone (the good deck) driven by `pwl` ({net: points in ns})."""
+    head, _, rest = COSIM.partition("V_clk ")
+    tail = rest[rest.index("\n\n"):]
+    srcs = "".join(f"V_{n} {n} 0 PWL({' '.join(f'{t:.6g}n {v:.6g}' for t, v in pts)})\n" for n, pts in pwl.items())
+    return head + srcs + tail
+
+
+def _serial(tmp_path, **kw) -> tuple[dict, list[str]]:
+    st = _steps(**kw)
+    pwl = {n: _pwl(st[n], end=st["end"]) for n in conformance.SERIAL_INPUTS}
+    return pwl, _errors(tmp_path, "tt/cosim/cosim.cir", _serial_deck(pwl))
+
+
+def test_the_serial_test_deck_passes(tmp_path):
+    _, errs = _serial(tmp_path)
+    assert errs == []
+
+
+def test_a_clock_one_percent_off_fails(tmp_path):
+    """Period 1 % long (setup and hold keep their fractions): the period is named."""
+    _, errs = _serial(tmp_path, period=1.01 * T_NS, setup=1.01 * SU_NS)
+    assert any(f"clock period {1.01 * T_NS:.6g} ns between the rising edges" in e and f"the file says {T_NS:g} ns" in e
+               for e in errs), errs
+    assert any("data setup" in e for e in errs) and any("data hold" in e for e in errs)
+
+
+def test_setup_off_fails_naming_setup_and_hold(tmp_path):
+    """Data half a nanosecond late on every edge: setup short, hold long, both named."""
+    _, errs = _serial(tmp_path, setup=SU_NS + 0.5)
+    assert any(f"data setup {SU_NS + 0.5:g} ns" in e for e in errs), errs
+    assert any(f"data hold {T_NS - SU_NS - 0.5:g} ns" in e for e in errs), errs
+    assert not any("clock period" in e for e in errs)
+
+
+@pytest.mark.parametrize("where", ["first", "last"])
+def test_one_data_edge_off_is_named(tmp_path, where):
+    """One load edge 0.2 ns late (the first or the last of the deck): its
+    setup and hold are named, every other edge passes."""
+    st = _steps()
+    pwl = {n: _pwl(st[n], end=st["end"]) for n in conformance.SERIAL_INPUTS}
+    k = 1 if where == "first" else len(pwl["load"]) - 3            # the start of the first / last load edge
+    t0 = pwl["load"][k][0]
+    pwl["load"][k][0] += 0.2
+    pwl["load"][k + 1][0] += 0.2
+    errs = _errors(tmp_path, "tt/cosim/cosim.cir", _serial_deck(pwl))
+    mid = t0 + 0.2 + EDGE_NS / 2
+    assert len(errs) == 2, errs
+    assert f"data setup {SU_NS - 0.2:g} ns load edge at {mid:.6g} ns" in errs[0], errs
+    assert f"data hold {T_NS - SU_NS + 0.2:g} ns load edge at {mid:.6g} ns" in errs[1], errs
+
+
+@pytest.mark.parametrize("where", ["first", "last"])
+def test_one_edge_time_off_is_named(tmp_path, where):
+    """One clock edge 20 % slow, the first or the last: named alone."""
+    st = _steps()
+    pwl = {n: _pwl(st[n], end=st["end"]) for n in conformance.SERIAL_INPUTS}
+    pts = pwl["clk"]
+    k = 2 if where == "first" else len(pts) - 1                    # the end point of the first / last edge
+    pts[k][0] = pts[k - 1][0] + 1.2 * EDGE_NS
+    errs = _errors(tmp_path, "tt/cosim/cosim.cir", _serial_deck(pwl))
+    assert len(errs) == 1 + (where == "first"), errs                  # a slow first rising edge moves its setup too
+    assert any(f"edge time {1.2 * EDGE_NS:.6g} ns (clk edge at" in e and f"the file says {EDGE_NS:g} ns" in e
+               for e in errs), errs
+
+
+def test_reset_cycles_one_more_or_less_fail(tmp_path):
+    n = SER["reset_cycles"]
+    for k in (n - 1, n + 1):
+        _, errs = _serial(tmp_path, reset=k)
+        assert errs == [f"tt/cosim/cosim.cir: serial timing: {k} rising clock edges in reset, the file's "
+                        f"reset_cycles is {n}"], errs
+
+
+@pytest.mark.parametrize("where", [0, 3])
+def test_settle_cycles_of_one_write_off_is_named(tmp_path, where):
+    """One write (the first or the last) with one idle cycle more: named alone."""
+    n = SER["settle_cycles"]
+    settle = [n] * 4
+    settle[where] = n + 1
+    st = _steps(settle=settle)
+    _, errs = _serial(tmp_path, settle=settle)
+    load_edges = [t + SU_NS for t, b in st["load"] if b == 1]            # the rising edge while load is high
+    assert errs == [f"tt/cosim/cosim.cir: serial timing: {n + 1} idle cycles after the load edge at "
+                    f"{load_edges[where] + EDGE_NS / 2:.6g} ns, the file's settle_cycles is {n}"], errs
+
+
+def test_register_input_levels_and_sources(tmp_path):
+    pwl, _ = _serial(tmp_path)
+    bad = {**pwl, "sdata": [[t, v * 1.05] for t, v in pwl["sdata"]]}
+    errs = _errors(tmp_path, "tt/cosim/cosim.cir", _serial_deck(bad))
+    assert any("sdata: level 1.26 V" in e for e in errs), errs
+    errs = _errors(tmp_path, "tt/cosim/cosim.cir", _serial_deck({k: v for k, v in pwl.items() if k != "load"}))
+    assert any("no PWL source on load" in e for e in errs), errs
+    errs = _errors(tmp_path, "tt/cosim/cosim.cir", _serial_deck({}))
+    assert any("drives no register input (the cosim bench writes the register)" in e for e in errs), errs
+    text = _serial_deck(pwl).replace(" PWL(0n 0 ", " PWL(0n 0 7n ", 1)          # an odd count of numbers
+    assert any("pwl with" in e for e in _errors(tmp_path, "tt/cosim/cosim.cir", text))
+
+
+def test_the_pwl_writers_drive_the_file_timing(tmp_path):
+    """rx_in's write bench (every setting) and the co-simulated register's
+    harness, as written by rx/bench.py and atten/cosim.py, pass."""
+    from atten import cosim
+    from rx import bench as rx_bench
+    ports = ["lna_out", "rfout", "vss", "vddd", "clk", "rst_n", "sdata", "load"]
+    for k in range(4):
+        deck, _ = rx_bench.write_deck("rest_c.spice", ports, "tt", k)
+        assert _errors(tmp_path, f"tt/set{k}/write/write.cir", deck) == [], k
+    seq = cosim.write_sequence([1, 2, 3, 0])
+    head, _, rest = COSIM.partition("* serial-write harness")
+    text = head + seq.text + rest[rest.index("\n\n"):]
+    assert _errors(tmp_path, "tt/cosim/cosim.cir", text) == []
+
+
+def test_serial_timing_measures_what_it_is_given():
+    st = _steps()
+    waves = {n: [(t * 1e-9, v) for t, v in _pwl(st[n], end=st["end"])] for n in conformance.SERIAL_INPUTS}
+    m = conformance.serial_timing(waves, VDD)
+    assert m["errors"] == []
+    assert {round(p[0] * 1e9, 9) for p in m["periods"]} == {T_NS}
+    assert {round(s[0] * 1e9, 9) for s in m["setup"]} == {SU_NS}
+    assert {round(h[0] * 1e9, 9) for h in m["hold"]} == {T_NS - SU_NS}
+    assert {round(e[1] * 1e9, 9) for e in m["edges"]} == {EDGE_NS}
+    assert m["reset_cycles"] == SER["reset_cycles"] and [s for s, _ in m["settle"]] == [SER["settle_cycles"]] * 4
+    one = {**waves, "clk": waves["clk"][:3]}
+    assert any("1 rising edge(s), no clock period" in e for e in conformance.serial_timing(one, VDD)["errors"])
+
+
+# ---------------------------------------------------------------- the register bench's log
+def test_the_register_bench_log():
+    log = GOOD_LOG.read_text()
+    assert conformance.check_register_log(log) == []
+    assert conformance.check_register_log(log + log) == \
+        ["2 'serial timing:' lines (the bench states the timing it ran with once)"]
+    assert conformance.check_register_log("PASS: 15 checks\n") == \
+        ["0 'serial timing:' lines (the bench states the timing it ran with once)"]
+    no_edge = log.replace(f" edge_ns={EDGE_NS:g}", "")
+    assert conformance.check_register_log(no_edge) == ["serial timing: no edge_ns figure"]
+    garbled = log.replace(f"edge_ns={EDGE_NS:g}", "edge_ns=fast")
+    assert conformance.check_register_log(garbled) == ["serial timing: no edge_ns figure"]
+
+
+def test_a_python_environment_in_the_tree_is_not_a_run(tmp_path):
+    """A tool's install under the tree (build/kpex_venv: pyvenv.cfg) is not
+    read; the same file outside it is."""
+    root = tmp_path / "build"
+    shutil.copytree(GOOD / "tt", root / "tt")
+    _one(root, "kpex_venv/pyvenv.cfg", "home = /usr/bin\n")
+    _one(root, "kpex_venv/lib/site-packages/pkg/tests/data/x.cir", "* some test netlist\n.end\n")
+    assert conformance.check_tree(root)["errors"] == []
+    _one(root, "other/x.cir", "* some test netlist\n.end\n")
+    assert any(e.startswith("other/x.cir: ") for e in conformance.check_tree(root)["errors"])
