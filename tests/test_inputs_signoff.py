@@ -195,9 +195,11 @@ def test_drc_run_without_its_report_or_verdict_is_an_error(fake_drc, tmp_path, s
         assert calls.count(sub) == 1 + signoff.DRC_RETRIES            # retried, then an error
 
 
-def test_drc_of_a_cell_the_gds_lacks_is_an_error(tmp_path):
+def test_drc_of_a_cell_the_gds_lacks_is_an_error(tmp_path, monkeypatch):
     """The kit's own script on a cell that is not in the file exits
-    without a report: an error, after the retries."""
+    without a report: an error (one run of the kit's script; the retries
+    are held by test_drc_run_without_its_report_or_verdict_is_an_error)."""
+    monkeypatch.setattr(signoff, "DRC_RETRIES", 0)
     with pytest.raises(SignoffError, match=r"DRC \(--no_density\) wrote no \*_full\.lyrdb"):
         signoff.run_drc(_gds(tmp_path), "nope", tmp_path / "drc")
 

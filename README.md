@@ -31,11 +31,14 @@ make test    # the tests (CI runs this through .ci/run): CI's conditions (the br
              # register cells/layout, rx_in DRC/LVS/extraction/post-layout
 ```
 
-`make all` took 53.8 min here at d98f26c (the clone on a machine of 8 cores, 4 machine-wide
-tool slots, not pinned, 2026-12-18): lna.flow 2930 s (the schematic benches over the 405
-conditions 1128 s, the Monte Carlo 504 s, the sign-off with the chip environment on both views,
-the post-layout benches at each row's worst condition), atten.flow 91 s, rx.flow 202 s, the
-conformance check 2 s.  The attenuator's layout estimate it ran with was rx_in's refit from the
+`make all` took 164.8 min here at 8748c21 (the clone on a machine of 8 cores, 4 machine-wide
+tool slots, not pinned, 2026-12-20, with a `.ci/run` of the same commit pinned to two of the
+cores beside it for its first 94 min, and the tool runs of both sharing the cores): lna.flow 9033 s (the
+schematic benches over the 405 conditions 3158 s, the Monte Carlo 1230 s, the sign-off with the
+chip environment on both views and the reference extraction 6298 s of kpex alone, the
+post-layout benches at each row's worst condition), atten.flow 142 s, rx.flow 687 s, the
+conformance check 27 s (4967 decks).  Alone on the same machine at d98f26c it took 53.8 min
+(lna.flow 2930 s).  The attenuator's layout estimate it ran with was rx_in's refit from the
 run before; rx.flow found it current (its refit within 1 %).  It ends with
 its time per flow; every flow prints its own stages.
 
@@ -76,10 +79,37 @@ leaves out); the serial interface's timing (clock period, data setup and hold,
 edges: the SDC equivalent of the block).  A condition is named by its corners,
 temperature and supply (`ff_bcs_wcs_-40C_1.14V`; a named corner at 27 °C and
 1.2 V is just `tt`).  `orla/conformance.py` reads what was actually run (model
-sections, `.temp`, supply sources, band sweeps, seeds of every deck; kpex's
-command lines) against the file; the main job ends with it, CI runs it on its
-own decks, and planted decks (`tests/cases/conformance/`) with a wrong cap
-corner, temperature, supply, seed or band must fail it.
+sections, `.temp`, every supply and reference source whatever its name, with or
+without `dc`, every analysis line, the band sweeps and their point count per
+block, Monte Carlo seeds, the serial timing of the register's PWL inputs and of
+its RTL bench, which takes period, setup, hold and edge as parameters from the
+file; kpex's command lines; the limits a check ran with) against the file.  A
+deck, record or log it cannot read, or a deck of no known bench, is an error,
+never passed over, and a tree with nothing in it fails.  The main job ends
+with it, CI runs it on the decks of its LNA, chain, co-simulation, environment,
+register and rx_in benches, and planted decks (`tests/cases/conformance/`: no
+model sections, `.temp 99`, a supply 0.3 V, no supply, a supply without `dc` or
+named `Vsup`, no sweep, `sp lin 2`, a bare `sp dec`, a band point short, a
+clock period 1 % off, a wrong MOS, cap or res section, a wrong VREF or VDDD, a
+seed outside the file's, a wrong band or temperature) must each fail it beside
+good decks.
+
+## Broken input
+
+Every gate (each spec row, each gate of `orla/gates.yaml`, DRC, LVS, guard
+ring, area, operating point, conformance, UNMET coverage, the co-simulation's
+levels, the noise cascade, the view comparisons) fails by name when its input
+is missing or garbled: a missing file, report section, condition, setting,
+row or sample, an unparsed line, NaN or infinity, a tool that exits without its
+report.  The worst, least or greatest value of a set is taken by
+`orla/spec.py` (`extreme`, `greatest`, `least`, `farthest`), which refuses an
+empty set or a value that is not a finite number (`InputError`).  A Monte Carlo
+block states the rows it judges and those it does not, with the reason; every
+judged row must be in every sample.  The tests `tests/test_inputs_*.py` and
+`tests/test_conformance.py` hold for each gate a broken-input case, a case
+where one item alone (one condition, setting, sample, band point, corner or
+layer) is just past its limit, and each worst-value helper on unequal inputs
+with the extreme first and last.
 
 ## The chip environment
 

@@ -118,7 +118,7 @@ One ngspice transient (tt): the serial register `atten/rtl/atten_reg.v` (Verilat
 | 3 | 3 | 165.0 | 205.0-213.0 | -4.319 | -4.324 | +0.005 | 18.043 | 18.038 | +0.005 | 18 | yes |
 | 4 | 0 | 215.0 | 230.0-238.0 | 13.723 | 13.714 | +0.009 | 0.001 | 0.000 | +0.001 | 0 | yes |
 
-Co-simulation result: **PASS**; largest |gain diff| 0.010 dB, largest |half-window gain difference| (settling) 0.0014 dB; transient 240 ns simulated in 21 s.
+Co-simulation result (every window, and the control levels after every write within register_level_v): **PASS**; largest |gain diff| 0.010 dB, largest |half-window gain difference| (settling) 0.0014 dB; transient 240 ns simulated in 30 s.
 
 ![co-simulation trace](figures/atten_cosim_trace.png)
 

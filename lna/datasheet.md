@@ -66,18 +66,23 @@ Monte Carlo (mismatch, tt, n = 500): yield and Cpk per row (Cpk = distance from 
 | s12 | < -30 dB | -34.779 | 0.112 | -34.456 | 100.0 % | 14.17 |
 | iip3 | >= -10 dBm | -0.409 | 0.817 | -2.402 | 100.0 % | 3.91 |
 | supply_current | <= 5 mA | 4.240 | 0.169 | 4.837 | 100.0 % | 1.50 |
+| rollett_k_min | > 1 | 4.861 | 0.129 | 4.463 | 100.0 % | 9.94 |
+| delta_max | < 1 | 0.993 | 0.000 | 0.993 | 100.0 % | 56.73 |
 | vds_margin | >= 0.05 V | 0.376 | 0.006 | 0.357 | 100.0 % | 18.58 |
+| area | not judged by the Monte Carlo: a layout figure: mismatch does not move it (judged once, from the layout) | – | – | – | – | – |
 
 Monte Carlo (mismatch) at each row's worst condition: yield and Cpk of the rows that are worst there:
 
 | condition | worst for | n | row | mean | σ | worst | yield | Cpk |
 |---|---|---|---|---|---|---|---|---|
+| ss_bcs_wcs_-40C_1.26V | rollett_k_min, s11 | 50 | rollett_k_min | 3.191 | 0.076 | 3.002 | 100.0 % | 9.57 |
 | ss_bcs_wcs_-40C_1.26V | rollett_k_min, s11 | 50 | s11 | -12.861 | 0.198 | -12.383 | 100.0 % | 4.81 |
 | tt_wcs_bcs_+85C_1.14V | gain | 50 | gain | 13.613 | 0.181 | 13.237 | 100.0 % | 2.97 |
 | ss_wcs_bcs_+85C_1.14V | nf | 50 | nf | 2.388 | 0.025 | 2.444 | 100.0 % | 1.51 |
 | ss_bcs_wcs_-40C_1.14V | s12 | 50 | s12 | -31.804 | 0.059 | -31.654 | 100.0 % | 10.19 |
 | ff_bcs_wcs_-40C_1.26V | iip3 | 50 | iip3 | -3.373 | 0.434 | -4.390 | 100.0 % | 5.09 |
 | ff_typ_bcs_+85C_1.26V | supply_current | 50 | supply_current | 4.661 | 0.193 | 5.182 | 94.0 % | 0.59 |
+| ff_bcs_wcs_+85C_1.14V | delta_max | 50 | delta_max | 0.994 | 0.000 | 0.994 | 100.0 % | 50.53 |
 | ss_typ_wcs_-40C_1.14V | vds_margin | 50 | vds_margin | 0.271 | 0.007 | 0.254 | 100.0 % | 10.79 |
 
 Monte Carlo samples outside a limit: supply_current@ff_bcs_wcs_-40C_1.26V, supply_current@ff_typ_bcs_+85C_1.26V
@@ -118,9 +123,9 @@ Touchstone files (0.1–20 GHz, schematic): `lna/s2p/lna_tt.s2p`, `lna_ff.s2p`, 
 
 | bench | seconds |
 |---|---|
-| conditions | 1128.0 |
-| p1db | 19.8 |
-| monte_carlo | 504.3 |
+| conditions | 3157.7 |
+| p1db | 38.3 |
+| monte_carlo | 1230.2 |
 
 ## Layout and sign-off
 
@@ -175,7 +180,7 @@ Schematic (with the estimate) vs post-layout (worst in band):
 
 kpex's RC mode distributes every net's capacitance over its resistor network's nodes (Python, single-threaded: the slow part).  Its R-only and C-only runs, merged with each net's capacitance lumped at the node carrying the net's name (`orla/pex.py`), are an order of magnitude faster and serve the rest of rx_in (0.013 dB from RC on the attenuator).  On this block they are compared every main-job run at tt and at the slow extreme:
 
-merged view vs full RC (kpex runs, s: RC 108, R 33, CC 32): DISAGREE
+merged view vs full RC (kpex runs, s: RC 452, R 104, CC 92): DISAGREE
 
 | condition | figure | merged | RC | difference | gate | pass |
 |---|---|---|---|---|---|---|
@@ -238,12 +243,12 @@ kpex's RC mode distributes the capacitance three times per run and clips each ar
 
 | runner | kpex run, s (one thread) |
 |---|---|
-| fast (the signed-off view) | 108 |
-| kpex (reference) | 1909 |
+| fast (the signed-off view) | 452 |
+| kpex (reference) | 6298 |
 
 Netlists: the same, line for line, but for kpex's date line.
 
-Run: `python -m lna.signoff_flow --sizes build/lna/sizes.json --sch build/lna/xschem/lna.sch --out build/lna/signoff --compare-rc` at d98f26c, 8 cores, 2026-12-18 (each kpex run single-threaded, beside the sign-off's other runs).
+Run: `python -m lna.signoff_flow --sizes build/lna/sizes.json --sch build/lna/xschem/lna.sch --out build/lna/signoff --compare-rc` at 8748c21+changes, 8 cores, 2026-12-20 (each kpex run single-threaded, beside the sign-off's other runs).
 
 
 Post-layout specification check (the run's figures against the specification as it stands, by the sign-off's own gate).  IIP3 post-layout from two tones at -40 and -30 dBm (slope-checked): at -50 dBm the extracted netlist's IM3 sits on the transient's numerical floor.
@@ -261,6 +266,8 @@ Post-layout specification check (the run's figures against the specification as 
 | delta_max |  | – | < 1 | 0.99 | 0.99 | 0.99 | 0.99 (ss) | 0.00655 | PASS |
 | vds_margin | V | – | >= 0.05 V | 0.37 | 0.37 | 0.33 | 0.33 (ss) | 0.28 | PASS |
 
+Monte Carlo at the rows' worst conditions not run: the extracted view's Monte Carlo runs at tt only (lna/signoff_flow.py); the rows' worst conditions are re-checked without mismatch (post_worst)
+
 Monte Carlo (mismatch, tt, n = 20): yield and Cpk per row (Cpk = distance from the mean to the limit / 3σ):
 
 | row | pass rule | mean | σ | worst | yield | Cpk |
@@ -270,7 +277,11 @@ Monte Carlo (mismatch, tt, n = 20): yield and Cpk per row (Cpk = distance from t
 | nf | <= 2.5 dB | 2.132 | 0.016 | 2.175 | 100.0 % | 7.79 |
 | s12 | < -30 dB | -34.725 | 0.043 | -34.664 | 100.0 % | 36.76 |
 | supply_current | <= 5 mA | 4.257 | 0.115 | 4.414 | 100.0 % | 2.15 |
+| rollett_k_min | > 1 | 5.233 | 0.096 | 5.106 | 100.0 % | 14.68 |
+| delta_max | < 1 | 0.993 | 0.000 | 0.993 | 100.0 % | 56.10 |
 | vds_margin | >= 0.05 V | 0.363 | 0.006 | 0.354 | 100.0 % | 18.47 |
+| area | not judged by the Monte Carlo: a layout figure: mismatch does not move it (judged once, from the layout) | – | – | – | – | – |
+| iip3 | not judged by the Monte Carlo: no two-tone on the extracted view's Monte Carlo samples (mc_sample_sp: a transient of the extracted netlist per sample takes minutes) | – | – | – | – | – |
 
 ## Post-layout at each row's worst condition
 
@@ -350,7 +361,7 @@ The sections above (sign-off, post-layout figures) are on the extracted view wit
 
 Grid: supply 0/0.25/0.5/1/1.5/2 nH x ground 0/0.025/0.05/0.1/0.2 nH.  Stability: mu (input) and mu' (output) over 0.1-40 GHz (100 points per decade), limit > 1.  Each cell: the least of mu and mu' (a prime marks mu') @ its frequency in GHz.
 
-Run: `python -m lna.environment --sizes build/lna/sizes.json --signoff build/lna/signoff --out build/lna/environment` at c826cc3, 8 cores, 2026-12-18.
+Run: `python -m lna.environment --sizes build/lna/sizes.json --signoff build/lna/signoff --out build/lna/environment` at 8748c21+changes, 8 cores, 2026-12-20.
 
 ![least mu and mu' per point of the environment](figures/environment_mu.png)
 

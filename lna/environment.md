@@ -2,7 +2,7 @@
 
 The chip environment (orla/conditions.yaml `environment`): VDD through a bondwire of 0/0.25/0.5/1/1.5/2 nH (0.05 ohm per nH) onto a pad of 80 fF to VSS; VSS through a common inductance of 0/0.025/0.05/0.1/0.2 nH to the RF ports' ground; IBIAS with 80 fF to VSS; RF ports 50 ohm.  Nominal point: 1 nH supply, 0.05 nH ground.  Stability: mu (input) and mu' (output) over 0.1-40 GHz (100 points per decade), limit > 1.  Each cell: the least of mu and mu' (a prime marks mu') @ its frequency in GHz.
 
-Run: `python -m lna.environment --sizes build/lna/sizes.json --signoff build/lna/signoff --out build/lna/environment` at c826cc3, 8 cores, 2026-12-18.
+Run: `python -m lna.environment --sizes build/lna/sizes.json --signoff build/lna/signoff --out build/lna/environment` at 8748c21+changes, 8 cores, 2026-12-20.
 
 ![least mu and mu' per point of the environment](figures/environment_mu.png)
 

@@ -93,13 +93,13 @@ The attenuator is trimmed (`atten/sizing.py`) on its schematic with a lumped res
 | ff | 3 | 17.766 | 17.675 | -0.092 | 0.25 | PASS |
 | ss | 1 | 6.158 | 6.187 | +0.030 | 0.25 | PASS |
 | ss | 2 | 12.148 | 12.163 | +0.015 | 0.25 | PASS |
-| ss | 3 | 18.068 | 18.328 | +0.259 | 0.25 | FAIL |
+| ss | 3 | 18.069 | 18.328 | +0.259 | 0.25 | FAIL |
 
 The limit is tighter at tt, where the estimate was fitted (three steps, two resistances), than at ff/ss, where a fixed resistor does not follow the switches' corners exactly.
 
 | estimate | committed (ohm) | refit by this run (ohm) |
 |---|---|---|
-| vss_sh6 | 9.330 | 9.249 |
+| vss_sh6 | 9.330 | 9.248 |
 | vss_sh12 | 4.641 | 4.666 |
 
 Refit within 10 % or 0.5 ohm of the committed values: yes.  Estimate check: **FAIL** (the refit lands on the committed estimate; the rows marked FAIL above are what two shunt-leg resistances do not describe).
@@ -126,12 +126,12 @@ Run times of this run:
 
 | stage | seconds |
 |---|---|
-| register: gate-level bench | 0.0 |
-| register: drc | 11.6 |
-| register: lvs | 5.8 |
-| block: layout + pictures + netlist | 1.6 |
-| block: drc | 23.5 |
-| block: lvs | 9.1 |
-| post: extraction (rest) | 66.3 |
-| post: post-layout benches | 76.3 |
-| post: layout estimate check + fit | 1.0 |
+| register: gate-level bench | 0.2 |
+| register: drc | 19.7 |
+| register: lvs | 10.0 |
+| block: layout + pictures + netlist | 3.2 |
+| block: drc | 47.1 |
+| block: lvs | 16.8 |
+| post: extraction (rest) | 241.1 |
+| post: post-layout benches | 341.2 |
+| post: layout estimate check + fit | 2.7 |
