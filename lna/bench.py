@@ -250,7 +250,7 @@ def two_tone_deck(harness: str, pin_dbm: float, pre: str = "", klu: bool = False
     return (harness +
             f"VS src 0 dc 0 sin(0 {va} {f1})\nVS2 src2 src dc 0 sin(0 {va} {f2})\n"
             "RS src2 rfin 50\nRL rfout 0 50\n"
-            ".options reltol=1e-5 abstol=1e-13 vntol=1e-9" + (" klu" if klu else "") + "\n"
+            ".options reltol=1e-5 abstol=1e-13 vntol=1e-9\n" + (netlist.KLU_OPTION if klu else "") +
             ".control\n" + pre + ("op\nwrite op.raw\n" if op else "") +
             f"tran {T_STEP_PS}p {T_SETTLE_NS + T_WIN_NS}n {T_SETTLE_NS}n {T_STEP_PS}p\n"
             "linearize v(rfout)\nwrite tt.raw v(rfout)\nquit\n.endc\n.end\n")
@@ -288,8 +288,9 @@ def two_tone_result(v: dict, pin_dbm: float) -> dict:
 
 def two_tone(sz: dict, workdir, pin_dbm: float, corner="tt", vdd=None, temp_c=None, sch=None,
              netlist_file=None, env=None) -> dict:
-    # KLU for the extracted view (10k nodes): same result as the default
-    # solver on the schematic to 1e-8 dB, 5x faster on the extracted netlist
+    # KLU for the extracted view (lna/netlist.py KLU_OPTION): same result as
+    # the default solver on the schematic to 1e-8 dB, 5x faster on the
+    # extracted netlist
     deck = two_tone_deck(netlist.harness(sz, workdir, corner, vdd, temp_c, ports=False, sch=sch,
                                          netlist=netlist_file, env=env), pin_dbm, klu=netlist_file is not None)
     wd = ngspice.run(deck, workdir, "twotone")

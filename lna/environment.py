@@ -153,7 +153,9 @@ def check_sweep(res: list[dict], expected=None, what: str = "environment sweep")
 # ---------------------------------------------------------------- the embedding
 def y_deck(sz, wd: Path, cond: dict, netlist_file=None, op_devices=None) -> str:
     """ngspice deck: op, then the three AC analyses (orla/ngspice: each run
-    writes y<k>.raw with the branch currents of the three sources)."""
+    writes y<k>.raw with the branch currents of the three sources); an
+    extracted view's deck runs the KLU solver (lna/netlist.py KLU_OPTION:
+    AC alone, no noise)."""
     f1, f2, ppd = sweep_f_hz()
     vdd = cond["vdd"]
     e = cond_mod.environment()
@@ -168,8 +170,9 @@ def y_deck(sz, wd: Path, cond: dict, netlist_file=None, op_devices=None) -> str:
                 f"write y{k + 1}.raw {' '.join(f'{s}#branch' for s in SOURCES)}\n",
                 f"ac lin {BAND_N} {b1!r} {b2!r}\n",
                 f"write yb{k + 1}.raw {' '.join(f'{s}#branch' for s in SOURCES)}\n"]
+    klu = netlist.KLU_OPTION if netlist_file is not None else ""
     return (h + "VP1 rfin 0 dc 0 ac 0\nVP2 rfout 0 dc 0 ac 0\n" + netlist.bias_pad_line(e["bias"]["pad_ff"], "0") +
-            ".control\n" + "".join(ctl) + "quit\n.endc\n.end\n")
+            klu + ".control\n" + "".join(ctl) + "quit\n.endc\n.end\n")
 
 
 def y_params(sz, wd: Path, cond: dict, netlist_file=None, op_devices=None) -> dict:

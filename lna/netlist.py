@@ -39,6 +39,17 @@ def coupling_lines(sz: dict) -> list[str]:
             for (a, b), c in sorted(coupling_of(sz).items())]
 
 
+# ngspice's KLU solver, for an extracted view's AC and transient decks (the
+# chip environment's admittances, the two-tone): on the tens of thousands of
+# elements of an extracted netlist it factors each frequency point and time
+# step about 3x faster than the default sparse solver, with the same results
+# to the solver's tolerance (the environment's admittances of the extracted
+# LNA with wiring inductance at tt within 5e-8, its op within 3 nV).  Never
+# in a deck with a noise analysis: ngspice's noise under KLU is wrong (sp
+# with noise on the extracted LNA at tt: NF 1.36 dB against 2.01 dB, the
+# S-parameters the same); orla/conformance.py fails such a deck.
+KLU_OPTION = ".options klu\n"
+
 # M1's gate node in the harness (the block's g1 inside XDUT): an extracted
 # view's op starts there at the design's V_GS (harness)
 NODESET_NODE = "xdut.g1"

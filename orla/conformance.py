@@ -19,7 +19,9 @@ was checked against.  What it cannot read is an error, never skipped:
   register's co-simulation alone (a `d_cosim` model and no subcircuit or
   transistor instance): it has no `.lib` line at all.
 * Every analysis line (op, sp, ac, tran, dc, noise; in `.control` or as a
-  dot-card) is parsed in full; any other analysis is an error.
+  dot-card) is parsed in full; any other analysis is an error.  A deck with
+  a noise analysis (noise, or sp with noise on) runs ngspice's default
+  solver: KLU (`.options klu`) there is an error (its noise is wrong).
 * The block a deck runs is the subcircuit it instantiates (BLOCKS): `lna`,
   or `atten` / `rx_rest` (the chain: the attenuator after the LNA, and
   rx_in's rest, the attenuator with its register).  A deck of kit devices
@@ -79,6 +81,11 @@ from . import conditions as cond_mod
 from .env import SetupError
 
 _KIND = {"cornermoslv.lib": "mos", "cornercap.lib": "cap", "cornerres.lib": "res"}
+# ngspice's KLU solver (`.options klu`): the same AC, DC and transient
+# results as its default solver, but a wrong noise analysis (sp with noise on
+# the extracted LNA at tt: NF 1.36 dB under KLU, 2.01 dB under the default
+# solver, S-parameters the same to 2e-9; ngspice 45)
+_KLU = re.compile(r"\bklu\b", re.I)
 _SEED_DIR = re.compile(r"^s(\d+)$")
 
 # the benches, by the name they give orla.ngspice.run, and what each must run:
@@ -312,7 +319,7 @@ def parse_deck(text: str) -> dict:
     `.control`."""
     p = {"libs": {}, "temps": [], "instances": [], "devices": [],
          "sources": [], "analyses": [], "seeds": [], "mc_source": False, "alters": [], "models": {},
-         "errors": [], "ended": False}
+         "errors": [], "ended": False, "klu": False}
     err = p["errors"]
     try:
         lines = _lines(text)
@@ -348,6 +355,8 @@ def parse_deck(text: str) -> dict:
                                         "value": _num(m.group(4)), "line": n})
                 elif head in ("option", "options", "set") and re.search(r"\btemp\s*=", s, re.I):
                     raise DeckError(f"`{s}`: sets the temperature (the deck's .temp line does)")
+                elif head in ("option", "options") and _KLU.search(s):
+                    p["klu"] = True
                 elif head == ".control":
                     raise DeckError("`.control` inside .control")
                 continue
@@ -377,6 +386,7 @@ def parse_deck(text: str) -> dict:
             elif head in (".options", ".option", ".opt"):
                 if re.search(r"\btemp\s*=", s, re.I):
                     raise DeckError(f"`{s}`: sets the temperature (the deck's .temp line does)")
+                p["klu"] = p["klu"] or _KLU.search(s) is not None
             elif head == ".model":
                 if len(tok) < 3:
                     raise DeckError(f"`{s}`: .model needs a name and a type")
@@ -478,6 +488,10 @@ def _judge(text, bench, cond, seed, seeds_allowed, d, folders=()) -> dict:
     if cls == "kit" and block is None and not p["devices"]:
         err.append("instantiates no block (" + ", ".join(BLOCKS) + ") and no kit device")
     err += _check_analyses(p, BENCHES[bench], bench, block, d, cond is not None or seed is not None)
+    noisy = [a for a in p["analyses"] if a["type"] == "noise" or a.get("noise")]
+    if p["klu"] and noisy:
+        err.append(f"KLU solver with a noise analysis (line {noisy[0]['line']}): ngspice's noise under KLU is "
+                   "wrong; a noise deck runs the default solver")
     vhi, e = _check_supplies(p, cls, cond, d)
     err += e
     ser, measured = _check_serial(p, BENCHES[bench], bench, vhi, d)

@@ -98,6 +98,7 @@ PLANTED = [
     ("wrong_band", "tt/sp/sp.cir", "does not span the band"),
     ("no_mismatch", "mc/tt/s1003/mc.cir", "needs mos_tt_mismatch"),
     ("off_file", "noise/lna/sp.cir", ".temp 25 is not a temperature of the file"),
+    ("klu_noise", "tt/sp/sp.cir", "KLU solver with a noise analysis (line 17)"),
 ]
 
 
@@ -437,6 +438,29 @@ def test_one_sweep_alone_off_is_named_wherever_it_stands(tmp_path, order):
     two = f"{bad}\n{good}" if order == "bad first" else f"{good}\n{bad}"
     errs = _errors(tmp_path, "tt/sp/sp.cir", TT_SP.replace(good, two))
     assert len(errs) == 1 and "ac lin 21 5.15e+09 5.36e+09" in errs[0] and "does not span the band" in errs[0], errs
+
+
+def test_the_klu_solver_only_where_no_noise_analysis_runs(tmp_path):
+    """KLU (`.options klu`, or `option klu` in .control) passes in an AC
+    deck (the environment's admittances), a transient and an sp without
+    noise (the chain); beside an sp with noise on or a noise analysis it
+    fails, naming the analysis's line."""
+    ymat_rel = "ff_bcs_wcs_-40C_1.14V/ymat/ymat.cir"
+    ymat = (GOOD / ymat_rel).read_text()
+    assert "klu" not in ymat.lower()
+    with_klu = ymat.replace(".control\n", ".options klu\n.control\n", 1)
+    assert with_klu != ymat and _errors(tmp_path, ymat_rel, with_klu) == []
+    assert "noise" not in TT_SP.split(".control")[1].split("sp lin")[0]
+    no_noise = TT_SP.replace("5350000000.0 1\n", "5350000000.0 0\n")
+    assert no_noise != TT_SP and _errors(tmp_path, "tt/sp/sp.cir", no_noise.replace(".control\n", ".options klu\n.control\n")) == []
+    for text in (TT_SP.replace(".control\n", ".options klu\n.control\n"),
+                 TT_SP.replace(".control\n", ".control\noption klu\n"),
+                 no_noise.replace(".control\n", ".options klu\n.control\n").replace(
+                     "quit\n", "noise v(rfout) v1 lin 21 5.15e9 5.35e9\nquit\n")):
+        errs = _errors(tmp_path, "tt/sp/sp.cir", text)
+        assert len(errs) == 1 and "KLU solver with a noise analysis" in errs[0], errs
+    # the word alone, not a part of another
+    assert conformance.parse_deck("* t\n.options kluish=1\n.end\n")["klu"] is False
 
 
 def test_each_bench_needs_its_analysis(tmp_path):

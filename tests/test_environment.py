@@ -285,6 +285,30 @@ def test_embedding_gate_tolerances():
     assert g.passes(12.05, 12.0) and g.passes(11.95, 12.0) and not g.passes(12.051, 12.0) and not g.passes(11.949, 12.0)
 
 
+def test_the_extracted_views_admittance_deck_runs_klu_and_no_noise(tmp_path):
+    """The admittance deck of an extracted view selects ngspice's KLU
+    solver (lna/netlist.py KLU_OPTION: AC alone, where it gives the default
+    solver's results) and runs no noise analysis; the schematic view's deck
+    keeps the default solver.  The conformance check reads both."""
+    from lna import bench, netlist
+    from orla import conformance
+    net = tmp_path / "lna_postlayout_wl.spice"
+    net.write_text(".subckt lna RFIN RFOUT VDD VSS IBIAS\nR1 RFIN VSS 50\n.ends lna\n")
+    tt = conditions.named("tt")
+    deck = E.y_deck(SZ, tmp_path / "x", tt, net, ("xdut.xcore.x_1", "xdut.xcore.x_2"))
+    p = conformance.parse_deck(deck)
+    assert p["errors"] == [] and p["klu"] and deck.count(netlist.KLU_OPTION) == 1
+    assert {a["type"] for a in p["analyses"]} == {"op", "ac"}
+    assert not any(a.get("noise") for a in p["analyses"])
+    assert conformance.check_deck(deck, "ymat", tt) == []
+    sch = conformance.parse_deck(E.y_deck(SZ, tmp_path / "s", tt))
+    assert sch["errors"] == [] and not sch["klu"]
+    # the two-tone of an extracted view: a transient under KLU, no noise
+    tone = conformance.parse_deck(bench.two_tone_deck("* h\n", -40.0, klu=True))
+    assert tone["klu"] and [a["type"] for a in tone["analyses"]] == ["op", "tran"]
+    assert not conformance.parse_deck(bench.two_tone_deck("* h\n", -40.0))["klu"]
+
+
 def test_a_direct_bench_that_disagrees_fails_the_comparison():
     """The comparison on synthetic data: the embedding of a block and a
     'direct' result equal to it passes; the direct result of another

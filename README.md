@@ -83,7 +83,11 @@ sections, `.temp`, every supply and reference source whatever its name, with or
 without `dc`, every analysis line, the band sweeps and their point count per
 block, Monte Carlo seeds, the serial timing of the register's PWL inputs and of
 its RTL bench, which takes period, setup, hold and edge as parameters from the
-file; kpex's command lines; the limits a check ran with) against the file.  A
+file; kpex's command lines; the limits a check ran with) against the file, and
+fails a deck that runs a noise analysis under ngspice's KLU solver (its noise
+is wrong there: NF 1.36 dB against the default solver's 2.01 dB on the
+extracted LNA; an extracted view's AC and transient decks use KLU, about 3x
+faster with the same results, `lna/netlist.py` KLU_OPTION).  A
 deck, record or log it cannot read, or a deck of no known bench, is an error,
 never passed over, and a tree with nothing in it fails.  The main job ends
 with it, CI runs it on the decks of its LNA, chain, co-simulation, environment,
@@ -91,8 +95,8 @@ register and rx_in benches, and planted decks (`tests/cases/conformance/`: no
 model sections, `.temp 99`, a supply 0.3 V, no supply, a supply without `dc` or
 named `Vsup`, no sweep, `sp lin 2`, a bare `sp dec`, a band point short, a
 clock period 1 % off, a wrong MOS, cap or res section, a wrong VREF or VDDD, a
-seed outside the file's, a wrong band or temperature) must each fail it beside
-good decks.
+seed outside the file's, a wrong band or temperature, KLU beside a noise
+analysis) must each fail it beside good decks.
 
 ## Broken input
 
