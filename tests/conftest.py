@@ -1,4 +1,3 @@
-import json
 import os
 import sys
 import time
@@ -51,8 +50,7 @@ def _start_lna_signoff(request, tmp_path_factory):
     import subprocess
     import time
     from orla import conditions
-    if not (any("lna_signoff" in getattr(it, "fixturenames", ()) for it in request.session.items)
-            or _rx_items(request.session)):
+    if not any("lna_signoff" in getattr(it, "fixturenames", ()) for it in request.session.items):
         yield
         return
     wd = tmp_path_factory.mktemp("lna_signoff")
@@ -66,74 +64,6 @@ def _start_lna_signoff(request, tmp_path_factory):
     if p.poll() is None:
         p.kill()
         p.wait()
-
-
-_RX = {}
-
-
-def _rx_items(session) -> bool:
-    """Whether a collected test of tests/test_rx.py needs rx_in's flow."""
-    return any(Path(str(getattr(it, "path", ""))).name == "test_rx.py" and "rx" in getattr(it, "fixturenames", ())
-               for it in session.items)
-
-
-@pytest.fixture(scope="session", autouse=True)
-def _start_rx(request, tmp_path_factory, _start_lna_signoff):
-    """Start rx_in's flow (register, block, the rest's extraction, then the
-    post-layout benches on the LNA sign-off's view) at the start of the
-    session in a thread of its own, when a collected test of
-    tests/test_rx.py needs it: its register, block and extraction share the
-    cores with the LNA's sign-off and the other tests, and its post-layout
-    benches start as soon as the sign-off ends, beside the tests still
-    running (it used to start only when pytest reached tests/test_rx.py,
-    after the sign-off had ended, with the other tests done and one core
-    idle).  Its tool runs share the machine-wide slots (orla/env.py).  The
-    thread waits for the sign-off's process and takes its folder; an error
-    in the flow is kept and raised by rx_flow."""
-    import threading
-    if not _rx_items(request.session):
-        yield
-        return
-    from rx import flow
-    out = tmp_path_factory.mktemp("rx")
-    lna_sz = json.loads((ROOT / "lna/sizes.json").read_text())
-    att_sz = json.loads((ROOT / "atten/sizes.json").read_text())
-
-    def signoff_dir():
-        if "p" not in _LNA_SIGNOFF:
-            raise RuntimeError("the LNA sign-off flow was not started")
-        _LNA_SIGNOFF["p"].wait()
-        d = _LNA_SIGNOFF["wd"] / "s"
-        if not (d / "signoff.json").is_file():
-            raise RuntimeError(f"the LNA sign-off wrote no {d / 'signoff.json'} (see {_LNA_SIGNOFF['wd'] / 'flow.log'})")
-        return d
-
-    def work():
-        t0 = time.time()
-        try:
-            _RX["res"] = flow.run(lna_sz, att_sz, signoff_dir, out)
-        except BaseException as e:          # kept, raised in the main thread by rx_flow
-            _RX["error"] = e
-        _RX["seconds"] = time.time() - t0
-        _RX["end"] = time.time()
-
-    _RX.update(out=out, thread=threading.Thread(target=work, name="rx_in flow", daemon=True))
-    _RX["thread"].start()
-    yield
-
-
-@pytest.fixture(scope="session")
-def rx_flow(lna_signoff):
-    """rx_in's flow started at session start (_start_rx), waited for without
-    a limit (CI's job limit bounds it): {"res", "out", "seconds"}; the LNA
-    sign-off's results are read first (lna_signoff), and an error of the
-    flow is raised here."""
-    if "thread" not in _RX:
-        pytest.fail("rx_in's flow was not started")
-    _RX["thread"].join()
-    if "error" in _RX:
-        raise _RX["error"]
-    return _RX
 
 
 @pytest.fixture(scope="session")
@@ -154,8 +84,7 @@ def lna_signoff():
     r = json.loads((wd / "s" / "signoff.json").read_text())
     for k, v in r["timing_s"].items():
         TIMES.append((f"sign-off: {k}", v))
-    # its end: when it wrote its results (the fixture may be asked for long after)
-    _LNA_SIGNOFF["total"] = (wd / "s" / "signoff.json").stat().st_mtime - _LNA_SIGNOFF["t0"]
+    _LNA_SIGNOFF["total"] = time.time() - _LNA_SIGNOFF["t0"]
     TIMES.append(("sign-off: total (started at session start)", _LNA_SIGNOFF["total"]))
     return {"rc": rc, "r": r, "wd": wd, "dir": wd / "s"}
 
@@ -170,19 +99,16 @@ def pytest_terminal_summary(terminalreporter):
     tr.section("bench timings (s)")
     for name, sec in sorted(TIMES, key=lambda x: -x[1]):
         tr.write_line(f"{sec:9.1f}  {name}")
-    # the suite's long chain: the LNA sign-off, started in the background at
-    # session start, then rx_in's post-layout benches on its view (rx_in's
-    # flow, started beside it, waits for it); the other tests share the
-    # cores beside them
+    # the suite's critical path: the LNA sign-off, started in the background
+    # at session start, then rx_in's post-layout benches on its view (the
+    # only step that waits for it); everything else shares the cores beside it
     tr.section("critical path (s)")
     so = _LNA_SIGNOFF.get("total")
     rx = [sec for name, sec in TIMES if name == "rx_in post: post-layout benches"]
-    if so is None or not rx or "end" not in _RX:
+    if so is None or not rx:
         tr.write_line("not measured: " + ("the LNA sign-off did not run" if so is None else
                                            "rx_in's post-layout benches did not run"))
         return
-    t0 = _LNA_SIGNOFF["t0"]
     tr.write_line(f"{so:9.1f}  LNA sign-off, session start to its end")
     tr.write_line(f"{rx[0]:9.1f}  rx_in post-layout benches, on its view")
-    tr.write_line(f"{_RX['end'] - t0:9.1f}  rx_in's flow, session start to its end")
-    tr.write_line(f"{time.time() - t0:9.1f}  the session (the tests after and beside the chain)")
+    tr.write_line(f"{so + rx[0]:9.1f}  critical path (the session: {time.time() - _LNA_SIGNOFF['t0']:.1f})")

@@ -1,4 +1,4 @@
-"""The whole receive input rx_in: the register as kit standard
+"""The whole receive input rx_in (issue 5): the register as kit standard
 cells (gate-level bench, layout, DRC, LVS), the block LNA + attenuator +
 register (full-deck DRC, LVS), and the post-layout step and S11 checks at
 tt/ff/ss with each setting written serially into the extracted register.
@@ -6,6 +6,7 @@ Planted faults: a register wiring error (bench and LVS), a mis-sized
 attenuator switch in the whole block (LVS), a different LNA layout (the
 post-layout view refuses it)."""
 import json
+import time
 from pathlib import Path
 
 import pytest
@@ -23,18 +24,19 @@ ATT_SZ = json.loads((ROOT / "atten/sizes.json").read_text())
 
 
 @pytest.fixture(scope="module")
-def rx(rx_flow):
-    """The whole block's flow, started at session start beside the LNA's
-    sign-off (tests/conftest.py _start_rx): the register, the block and the
-    rest's extraction, then the post-layout benches on the sign-off's
-    extraction."""
-    res = rx_flow["res"]
+def rx(request, tmp_path_factory):
+    """The whole block's flow; the register, the block and the rest's
+    extraction run before it waits for the LNA's sign-off (started in the
+    background at session start), whose extraction its benches use."""
+    out = tmp_path_factory.mktemp("rx")
+    t0 = time.time()
+    res = flow.run(LNA_SZ, ATT_SZ, lambda: request.getfixturevalue("lna_signoff")["dir"], out)
     for part in ("register", "block", "post"):
         for k, v in res[part]["timing_s"].items():
             TIMES.append((f"rx_in {part}: {k}", v))
-    TIMES.append(("rx_in: total (started at session start)", rx_flow["seconds"]))
+    TIMES.append(("rx_in: total", time.time() - t0))
     print(flow.summary(res))
-    return {"res": res, "out": rx_flow["out"]}
+    return {"res": res, "out": out}
 
 
 # ------------------------------------------------------------------ register
@@ -318,9 +320,9 @@ def test_committed_datasheet_is_this_run(rx):
 
 
 def test_post_layout_gate_fails_a_step_error_0p01_db_over_its_limit(rx):
-    """One post-layout step error forced 0.01 dB over its limit (+-1 dB)
-    makes the CI gate fail, on either side; forced exactly to the limit
-    ("each step +-1 dB") it passes."""
+    """Done means of the gates issue: one post-layout step error forced
+    0.01 dB over its limit (+-1 dB) makes the CI gate fail, on either side;
+    forced exactly to the limit ("each step +-1 dB") it passes."""
     import copy
     b = rx["res"]["post"]["bench"]
     for value, ok in ((1.0, True), (-1.0, True), (1.01, False), (-1.01, False)):

@@ -46,19 +46,16 @@ its time per flow; every flow prints its own stages.
 CPU-minutes, on a clean clone of f7432cc beside `../shared`, `taskset -c 0,1`, `HOME` empty,
 2026-12-20).  The LNA sign-off took 2435 s of it, in the background from the start: extraction
 392 s, its post-layout corners with the two-tone 1378 s, the post-layout Monte Carlo 152 s,
-then the chip environment on the view with wiring inductance 419 s more; rx_in's flow started
-when the tests reached `tests/test_rx.py`, 23 min after the sign-off had ended, and its
-post-layout benches took 595 s on the sign-off's view, with one core mostly idle.  Since then
-rx_in's flow starts at session start too, in a thread of its own (`tests/conftest.py`): its
-register, block and extraction beside the sign-off, its post-layout benches as soon as the
-sign-off's view is there.  This machine is slow for its kind: the suite at dee07b1 took 84.1 min here
+then the chip environment on the view with wiring inductance 419 s more; rx_in's flow starts
+when the tests reach `tests/test_rx.py` and its post-layout benches took 595 s on the
+sign-off's view.  This machine is slow for its kind: the suite at dee07b1 took 84.1 min here
 (beside another CI run on two other cores) and 28.5 min on the machine of that commit's CI.
 The six two-tone transients of the extracted LNA (three corners, two levels; about 7 min each
 on one core here) are the largest part, about 42 of the 137 CPU-minutes; the extracted view's
 chip-environment sweeps run ngspice's KLU solver (`lna/netlist.py` KLU_OPTION), which took 19
 CPU-minutes off.  The suite ends with a table of the bench timings, its critical path (the
-sign-off's end, rx_in's post-layout benches and its flow's end, the session), the slowest
-tests and the UNMET list; `.ci/run` then prints its time per stage.
+sign-off, then rx_in's post-layout benches), the slowest tests and the UNMET list; `.ci/run`
+then prints its time per stage.
 
 The datasheets are `lna/datasheet.md`, `atten/datasheet.md` and `rx/datasheet.md` (the whole
 receive input, post-layout); the milestone-1 sizing report is `lna/milestone1_report.md`.
