@@ -28,12 +28,22 @@ T_NS, SU_NS, EDGE_NS = SER["clock_period_ns"], SER["data_setup_ns"], SER["edge_n
 GOOD_LOG = GOOD / "tb" / "vvp_log.txt"
 
 
+# a netlist as KLayout's LVS writes it (its first line names it), made up
+# here: the tree's extracted netlists are written by the test, none committed
+LVS_NETLIST = ("* Extracted by KLayout with SG13G2 LVS runset on : 01/01/2026 00:00\n\n"
+               ".SUBCKT cell IN OUT VSS\n"
+               "R$1 IN OUT VSS rppd w=6.6u l=1u ps=0u b=0 m=1\n"
+               "M$2 OUT IN VSS VSS sg13_lv_nmos L=0.13u W=10u AS=1p AD=1p PS=12u\n+ PD=12u rfmode=0\n"
+               ".ENDS cell\n")
+
+
 def _tree(tmp_path, *cases) -> Path:
-    """The good decks (and the bench's log as vvp.log) and the planted
-    cases' decks side by side in one tree."""
+    """The good decks (and the bench's log as vvp.log, and an LVS netlist)
+    and the planted cases' decks side by side in one tree."""
     root = tmp_path / "tree"
     shutil.copytree(GOOD, root / "good")
     (root / "good" / "tb" / GOOD_LOG.name).rename(root / "good" / "tb" / "vvp.log")
+    _one(root / "good", "lvs/cell_extracted.cir", LVS_NETLIST)
     for c in cases:
         shutil.copytree(CASES / c, root / c)
     return root
@@ -214,7 +224,7 @@ def test_spice_numbers():
 
 
 def test_an_lvs_netlist_is_recognised_by_its_first_line(tmp_path):
-    net = (GOOD / "lvs" / "atten_inst_extracted.cir").read_text()
+    net = LVS_NETLIST
     root = tmp_path / "n"
     _one(root, "lvs/x_extracted.cir", net)
     r = conformance.check_tree(root)
