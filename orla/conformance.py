@@ -81,10 +81,8 @@ from . import conditions as cond_mod
 from .env import SetupError
 
 _KIND = {"cornermoslv.lib": "mos", "cornercap.lib": "cap", "cornerres.lib": "res"}
-# ngspice's KLU solver (`.options klu`): the same AC, DC and transient
-# results as its default solver, but a wrong noise analysis (sp with noise on
-# the extracted LNA at tt: NF 1.36 dB under KLU, 2.01 dB under the default
-# solver, S-parameters the same to 2e-9; ngspice 45)
+# ngspice's KLU solver (`.options klu`): never beside a noise analysis, whose
+# results it gets wrong (measured: lna/netlist.py KLU_OPTION)
 _KLU = re.compile(r"\bklu\b", re.I)
 _SEED_DIR = re.compile(r"^s(\d+)$")
 
