@@ -1,5 +1,5 @@
 """Benches of the stepped attenuator: alone between 50-ohm ports, and the
-receive chain LNA + attenuator (the issue-5 figures).
+receive chain LNA + attenuator (the figures of atten/spec.yaml).
 
 Chain harness (ideal elements only here): the LNA exactly as lna/bench.py
 builds it (lna/sizes.json, the committed lna/xschem/lna.sch netlisted by

@@ -1,5 +1,5 @@
 """Co-simulated bench of the receive chain LNA + stepped attenuator with its
-serial register (issue 5): ONE ngspice transient in which
+serial register: ONE ngspice transient in which
 
 * the register (atten/rtl/atten_reg.v, Verilator, one d_cosim instance) is
   reset and then written serially (default codes 1, 2, 3, 0) by ideal PWL

@@ -55,7 +55,7 @@ SERIAL = conditions.serial()                         # the serial interface's ti
 T_CLK_NS = SERIAL["clock_period_ns"]
 T_EDGE_NS = SERIAL["edge_ns"]
 T_SETUP_NS, T_HOLD_NS = SERIAL["data_setup_ns"], SERIAL["data_hold_ns"]
-TEMP_C = conditions.temp_nominal()                   # post-layout: nominal temperature (issue 17: the space)
+TEMP_C = conditions.temp_nominal()                   # post-layout: nominal temperature only (the condition space is in UNMET)
 SETTINGS = att_bench.SETTINGS  # k -> (sw6_on, sw12_on)
 CONTROL_NETS = ("sw6_on", "sw6_off", "sw12_on", "sw12_off")
 

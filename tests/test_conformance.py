@@ -23,9 +23,11 @@ VDD = conditions.vdd_nominal()
 T_NS, SU_NS, EDGE_NS = SER["clock_period_ns"], SER["data_setup_ns"], SER["edge_ns"]
 
 
-# the register bench's log among the good files is committed as vvp_log.txt
-# (*.log is git-ignored); a tree made from them names it as the bench does
-GOOD_LOG = GOOD / "tb" / "vvp_log.txt"
+# a log as the register's Icarus bench prints it (atten/rtl/tb_atten_reg.v),
+# made up here from the conditions file's timing: the bench's own log is
+# written and read by tests/test_atten_reg.py, none committed
+REGISTER_LOG = ("serial timing: " + " ".join(f"{k}={SER[k]:g}" for k in conformance.TB_KEYS) + "\n"
+                "PASS: 15 checks\n")
 
 
 # a netlist as KLayout's LVS writes it (its first line names it), made up
@@ -38,11 +40,11 @@ LVS_NETLIST = ("* Extracted by KLayout with SG13G2 LVS runset on : 01/01/2026 00
 
 
 def _tree(tmp_path, *cases) -> Path:
-    """The good decks (and the bench's log as vvp.log, and an LVS netlist)
-    and the planted cases' decks side by side in one tree."""
+    """The good decks (and a register bench's log, and an LVS netlist) and
+    the planted cases' decks side by side in one tree."""
     root = tmp_path / "tree"
     shutil.copytree(GOOD, root / "good")
-    (root / "good" / "tb" / GOOD_LOG.name).rename(root / "good" / "tb" / "vvp.log")
+    _one(root / "good", "tb/vvp.log", REGISTER_LOG)
     _one(root / "good", "lvs/cell_extracted.cir", LVS_NETLIST)
     for c in cases:
         shutil.copytree(CASES / c, root / c)
@@ -654,7 +656,7 @@ def test_serial_timing_measures_what_it_is_given():
 
 # ---------------------------------------------------------------- the register bench's log
 def test_the_register_bench_log():
-    log = GOOD_LOG.read_text()
+    log = REGISTER_LOG
     assert conformance.check_register_log(log) == []
     assert conformance.check_register_log(log + log) == \
         ["2 'serial timing:' lines (the bench states the timing it ran with once)"]

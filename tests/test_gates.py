@@ -63,7 +63,7 @@ def test_every_match_gate_just_inside_passes_just_past_fails(name, row):
     ("delta_max", [0.999], [1.0, 1.001]),         # |delta| < 1
     ("vds_margin", [0.05], [0.049]),
 ])
-def test_lna_rows_with_the_issues_figures(row, inside, past):
+def test_lna_rows_just_inside_and_just_past(row, inside, past):
     """Each LNA row through lna/check.py's evaluation of a results file: one
     condition carries the figure, the others are comfortably inside."""
     good = {"s11": -20.0, "gain": 14.0, "nf": 1.8, "s12": -35.0, "iip3": 0.0, "supply_current": 4.2,
@@ -94,7 +94,7 @@ def test_lna_rows_with_the_issues_figures(row, inside, past):
     ("step_error", "step_error_db", [1.0, -1.0, 0.99], [1.01, -1.01]),
     ("s11", "s11_max_db", [-10.01], [-10.0, -9.99]),
 ])
-def test_attenuator_rows_with_the_issues_figures(row, field, inside, past):
+def test_attenuator_rows_just_inside_and_just_past(row, field, inside, past):
     """Each attenuator row through atten/bench.py's check() of a results dict,
     at one setting of one Monte Carlo sample."""
     def res(v):

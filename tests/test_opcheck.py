@@ -25,7 +25,7 @@ GOOD = {"vdd": 1.2, "xdut.g1": 0.63, "xdut.nc": 0.58, "rfin": 0.0}
 
 
 # ------------------------------------------------------------------ the gates, synthetic
-def test_the_gates_are_the_issues():
+def test_the_op_gates_are_the_files():
     r, q = gate("op_rail_excursion_v"), gate("op_supply_ratio")
     assert (r.kind, r.bound, r.limit) == ("max", "inclusive", 0.1)
     assert (q.kind, q.bound, q.limit) == ("window", "inclusive", (0.6667, 1.5))

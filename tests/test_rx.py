@@ -1,4 +1,4 @@
-"""The whole receive input rx_in (issue 5): the register as kit standard
+"""The whole receive input rx_in: the register as kit standard
 cells (gate-level bench, layout, DRC, LVS), the block LNA + attenuator +
 register (full-deck DRC, LVS), and the post-layout step and S11 checks at
 tt/ff/ss with each setting written serially into the extracted register.
@@ -320,7 +320,7 @@ def test_committed_datasheet_is_this_run(rx):
 
 
 def test_post_layout_gate_fails_a_step_error_0p01_db_over_its_limit(rx):
-    """Done means of the gates issue: one post-layout step error forced
+    """One post-layout step error forced
     0.01 dB over its limit (+-1 dB) makes the CI gate fail, on either side;
     forced exactly to the limit ("each step +-1 dB") it passes."""
     import copy
