@@ -84,7 +84,9 @@ def lna_signoff():
     r = json.loads((wd / "s" / "signoff.json").read_text())
     for k, v in r["timing_s"].items():
         TIMES.append((f"sign-off: {k}", v))
-    _LNA_SIGNOFF["total"] = time.time() - _LNA_SIGNOFF["t0"]
+    # its end: when it wrote its results (the fixture is asked for later, when
+    # the tests reach the first test that needs it)
+    _LNA_SIGNOFF["total"] = (wd / "s" / "signoff.json").stat().st_mtime - _LNA_SIGNOFF["t0"]
     TIMES.append(("sign-off: total (started at session start)", _LNA_SIGNOFF["total"]))
     return {"rc": rc, "r": r, "wd": wd, "dir": wd / "s"}
 
@@ -99,9 +101,9 @@ def pytest_terminal_summary(terminalreporter):
     tr.section("bench timings (s)")
     for name, sec in sorted(TIMES, key=lambda x: -x[1]):
         tr.write_line(f"{sec:9.1f}  {name}")
-    # the suite's critical path: the LNA sign-off, started in the background
-    # at session start, then rx_in's post-layout benches on its view (the
-    # only step that waits for it); everything else shares the cores beside it
+    # the suite's long chains: the LNA sign-off, started in the background at
+    # session start, and rx_in's post-layout benches on its view, which start
+    # when the tests reach tests/test_rx.py; the other tests share the cores
     tr.section("critical path (s)")
     so = _LNA_SIGNOFF.get("total")
     rx = [sec for name, sec in TIMES if name == "rx_in post: post-layout benches"]
@@ -110,5 +112,5 @@ def pytest_terminal_summary(terminalreporter):
                                            "rx_in's post-layout benches did not run"))
         return
     tr.write_line(f"{so:9.1f}  LNA sign-off, session start to its end")
-    tr.write_line(f"{rx[0]:9.1f}  rx_in post-layout benches, on its view")
-    tr.write_line(f"{so + rx[0]:9.1f}  critical path (the session: {time.time() - _LNA_SIGNOFF['t0']:.1f})")
+    tr.write_line(f"{rx[0]:9.1f}  rx_in post-layout benches, on its view (started when the tests reached them)")
+    tr.write_line(f"{time.time() - _LNA_SIGNOFF['t0']:9.1f}  the session")

@@ -320,9 +320,9 @@ def test_committed_datasheet_is_this_run(rx):
 
 
 def test_post_layout_gate_fails_a_step_error_0p01_db_over_its_limit(rx):
-    """One post-layout step error forced
-    0.01 dB over its limit (+-1 dB) makes the CI gate fail, on either side;
-    forced exactly to the limit ("each step +-1 dB") it passes."""
+    """One post-layout step error forced 0.01 dB over its limit (+-1 dB)
+    makes the CI gate fail, on either side; forced exactly to the limit
+    ("each step +-1 dB") it passes."""
     import copy
     b = rx["res"]["post"]["bench"]
     for value, ok in ((1.0, True), (-1.0, True), (1.01, False), (-1.01, False)):

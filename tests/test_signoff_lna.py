@@ -85,9 +85,8 @@ def _forced(post, row, value, where="ss"):
 
 
 def test_post_layout_gate_fails_a_gain_0p01_db_under_its_limit(signoff):
-    """The extracted LNA's gain forced 0.01 dB
-    under its limit makes the CI gate fail; forced exactly to the limit
-    ("at least 12 dB") it passes."""
+    """The extracted LNA's gain forced 0.01 dB under its limit makes the CI
+    gate fail; forced exactly to the limit ("at least 12 dB") it passes."""
     post, area = _post(signoff), signoff["r"]["area"]
     lim = load_spec()["gain"].limit
     assert_post_layout_meets_spec(_forced(post, "gain", lim), area)

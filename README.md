@@ -42,20 +42,21 @@ conformance check 27 s (4967 decks).  Alone on the same machine at d98f26c it to
 run before; rx.flow found it current (its refit within 1 %).  It ends with
 its time per flow; every flow prints its own stages.
 
-`make test` took 78.6 min on 2 cores here (1406 tests, 4712 s; `.ci/run` 4760 s in all, 137
-CPU-minutes, on a clean clone of f7432cc beside `../shared`, `taskset -c 0,1`, `HOME` empty,
-2026-12-20).  The LNA sign-off took 2435 s of it, in the background from the start: extraction
-392 s, its post-layout corners with the two-tone 1378 s, the post-layout Monte Carlo 152 s,
-then the chip environment on the view with wiring inductance 419 s more; rx_in's flow starts
-when the tests reach `tests/test_rx.py` and its post-layout benches took 595 s on the
-sign-off's view.  This machine is slow for its kind: the suite at dee07b1 took 84.1 min here
-(beside another CI run on two other cores) and 28.5 min on the machine of that commit's CI.
-The six two-tone transients of the extracted LNA (three corners, two levels; about 7 min each
-on one core here) are the largest part, about 42 of the 137 CPU-minutes; the extracted view's
-chip-environment sweeps run ngspice's KLU solver (`lna/netlist.py` KLU_OPTION), which took 19
-CPU-minutes off.  The suite ends with a table of the bench timings, its critical path (the
-sign-off, then rx_in's post-layout benches), the slowest tests and the UNMET list; `.ci/run`
-then prints its time per stage.
+`make test` took 82.4 min on 2 cores here (1406 tests, 4942 s; `.ci/run` 83.2 min in all, 143
+CPU-minutes, on a clean clone of 4fd3c16 beside `../shared`, `taskset -c 0,1`, `HOME` empty,
+alone on the machine, 2026-12-20).  The LNA sign-off ran in the background from the start and
+wrote its results 42 min in: extraction 442 s, its post-layout corners with the two-tone
+1387 s, the post-layout Monte Carlo 162 s, then the chip environment on the view with wiring
+inductance 472 s more; rx_in's flow starts when the tests reach `tests/test_rx.py` and its
+post-layout benches took 580 s on the sign-off's view.  This machine is slow for its kind: the
+suite at dee07b1 took 84.1 min here (beside another CI run on two other cores) and 28.5 min on
+the machine of that commit's CI.  The six two-tone transients of the extracted LNA (three
+corners, two levels; about 7 min each on one core here) are the largest part, about 42 of the
+143 CPU-minutes; the extracted view's chip-environment sweeps run ngspice's KLU solver
+(`lna/netlist.py` KLU_OPTION), which took 19 CPU-minutes off.  The suite ends with a table of
+the bench timings, its long chains (the sign-off's end from the session's start, rx_in's
+post-layout benches, the session), the slowest tests and the UNMET list; `.ci/run` then
+prints its time per stage.
 
 The datasheets are `lna/datasheet.md`, `atten/datasheet.md` and `rx/datasheet.md` (the whole
 receive input, post-layout); the milestone-1 sizing report is `lna/milestone1_report.md`.
