@@ -2,7 +2,7 @@
 and the density deck's Slt.i slit rules) -> LVS against the xschem LVS
 netlist of atten/xschem/atten.sch -> device check (every nmos PCell's finger
 count and width against the sizes: the kit's LVS compares W and L, not ng)
--> active area -> PNG and JSON summary.
+-> the sizes against the sizing's equations (atten/sizing.check_sizes) -> active area -> PNG and JSON summary.
 
     python -m atten.signoff [--out build/atten]
 
@@ -20,8 +20,9 @@ import time
 from pathlib import Path
 
 from orla import env, signoff
-from atten import layout, schematic
+from atten import layout, schematic, sizing
 from orla.pcells import klayout_db
+from lna import layout_checks
 from lna.signoff_flow import png
 
 HERE = Path(__file__).parent
@@ -56,56 +57,40 @@ def _kind(cell) -> str:
 
 
 def _read(gds: Path):
-    """(layout, the block's cell) of `gds`; a file that cannot be read or
-    that lacks the cell is a SignoffError naming it."""
-    db = klayout_db()
-    ly = db.Layout()
-    try:
-        ly.read(str(gds))
-    except Exception as e:  # noqa: BLE001 - klayout raises RuntimeError with the reader's message
-        raise signoff.SignoffError(f"layout {gds}: not readable ({e})") from None
-    top = ly.cell(CELL)
-    if top is None:
-        raise signoff.SignoffError(f"layout {gds}: no cell {CELL}")
-    return ly, top
+    """(layout, the block's cell) of `gds` as the file stores it (PCell
+    cells are the file's geometry, never the PCell library's rebuild: see
+    orla.pcells.read_stored); a file that cannot be read or that lacks the
+    cell is a SignoffError naming it."""
+    return layout_checks.read_cell(gds, CELL)
 
 
-def devices(gds: Path, sz: dict) -> dict:
-    """Finger count and total gate width of every nmos PCell in the layout,
-    matched one to one against the switches of the sizes.  Passes only when
-    every switch is found and no other nmos is; "switches" names each
-    switch with "found", "unexpected" the layout's others.  A file that
-    cannot be read, a file without the cell, or sizes without a switch is a
-    SignoffError naming it; an nmos PCell without a gate is unexpected."""
-    db = klayout_db()
-    ly, top = _read(gds)
-    found = []
-    for inst in top.each_inst():
-        if _kind(inst.cell) != "nmos":
-            continue
-        c = inst.cell
-        act = db.Region(c.begin_shapes_rec(ly.layer(1, 0)))
-        gates = (db.Region(c.begin_shapes_rec(ly.layer(5, 0))) & act).merged()
-        if gates.is_empty():
-            found.append({"cell": c.name, "ng": 0, "w_um": 0.0, "l_um": 0.0})
-            continue
-        found.append({"ng": gates.count(),
-                      "w_um": round(sum(g.bbox().height() for g in gates.each()) * ly.dbu, 4),
-                      "l_um": round(min(g.bbox().width() for g in gates.each()) * ly.dbu, 4)})
-    want = [{"name": f"{n}{k[1:]}", "ng": sec[m]["ng"], "w_um": sec[m]["w_um"], "l_um": sec[m]["l_um"]}
+def switch_sizes(sz: dict) -> list[dict]:
+    """The switches of the sizes, each as one nmos PCell to find:
+    [{"name": "MSER6", "ng", "w_um", "l_um", "wf_um"}, ...]; sizes without a
+    switch are a SignoffError."""
+    want = [{"name": f"{n}{k[1:]}", "ng": sec[m]["ng"], "w_um": sec[m]["w_um"], "l_um": sec[m]["l_um"],
+             "wf_um": round(sec[m]["w_um"] / sec[m]["ng"], 6)}
             for k, sec in (sz.get("sections") or {}).items() for n, m in (("MSER", "m_ser"), ("MSH", "m_sh"))]
     if not want:
         raise signoff.SignoffError("attenuator sizes: no section, no switch to find in the layout")
-    left = list(found)
-    rows = []
-    for w in want:
-        hit = next((f for f in left if f["ng"] == w["ng"] and abs(f["w_um"] - w["w_um"]) < 1e-3
-                    and abs(f["l_um"] - w["l_um"]) < 1e-3), None)
-        if hit:
-            left.remove(hit)
-        rows.append({**w, "found": hit is not None})
-    ok = all(r["found"] for r in rows) and not left
-    return {"pass": ok, "switches": rows, "unexpected": left}
+    return want
+
+
+def devices(gds: Path, sz: dict) -> dict:
+    """Finger count, total gate width and gate length of every MOS PCell in
+    the layout as stored (lna/layout_checks.mos_devices: gates are GatPoly
+    on the cell's Activ; a gate outside every MOS PCell counts too),
+    matched one to one against the switches of the sizes, each finger
+    W/ng wide (lna/layout_checks.match_devices).  Passes only when every
+    switch is found and no other MOS is; "switches" names each switch with
+    "found", "unexpected" the layout's others, "reason" what fails.  A file
+    that cannot be read, a file without the cell, or sizes without a switch
+    is a SignoffError naming it; an nmos PCell without a gate is
+    unexpected."""
+    want = switch_sizes(sz)
+    ly, top = _read(gds)
+    r = layout_checks.match_devices(layout_checks.mos_devices(ly, top), want, ly.dbu)
+    return {"pass": r["pass"], "switches": r["devices"], "unexpected": r["unexpected"], "reason": r["reason"]}
 
 
 def area(gds: Path) -> dict:
@@ -171,9 +156,13 @@ def run(sz: dict, sch: Path, out: Path) -> dict:
     t0 = time.time()
     res["devices"] = devices(gds, sz)
     res["area"] = area(gds)
+    # the sizes themselves against the sizing's equations: a device changed in
+    # the sizes file alone reaches schematic and layout alike, and LVS passes
+    res["sizes_check"] = sizing.check_sizes(sz)
     t["layout checks"] = time.time() - t0
     res["timing_s"] = t
-    res["pass"] = bool(res["drc"]["pass"] and res["lvs"]["match"] and res["devices"]["pass"])
+    res["pass"] = bool(res["drc"]["pass"] and res["lvs"]["match"] and res["devices"]["pass"]
+                       and res["sizes_check"]["pass"])
     (out / "signoff.json").write_text(json.dumps(_rel(res), indent=1, default=str))
     return res
 
@@ -187,6 +176,8 @@ def summary(r: dict) -> str:
              f"LVS: {'match' if r['lvs']['match'] else 'NO MATCH'}"
              + ("" if r["lvs"]["match"] else "\n  " + "\n  ".join(r["lvs"]["details"][:15])),
              f"switch sizes (ng, W, L per PCell): {'as sized' if r['devices']['pass'] else r['devices']}",
+             f"sizes file against the sizing's equations: "
+             f"{'as the equations give' if r['sizes_check']['pass'] else 'DIFFERS ' + str(r['sizes_check']['failing'])}",
              f"active area {a['mm2']:.5f} mm2 ({a['width_um']:.1f} x {a['height_um']:.1f} um; "
              f"device footprints {a['device_sum_mm2']:.5f} mm2)",
              "", "| sign-off stage | seconds |", "|---|---|"]

@@ -158,6 +158,79 @@ def first_cut(sw: dict) -> dict:
     return s
 
 
+# ------------------------------------------------------------ 4b. the sizes file against its equations
+GEOMETRY_TOL_UM = 1e-6       # a drawn w or l: the layout grid is 0.005 um, so one grid step is 5000x this
+VALUE_TOL_REL = 1e-9         # a recorded value against its equation (float rounding only)
+
+
+def check_sizes(sz: dict) -> dict:
+    """The sizes file held against the sizing's own equations, so that a
+    device changed in the file alone (schematic and layout regenerated from
+    it, which LVS then cannot see) fails:
+
+    * every resistor's drawn w and l are what rppd() / rhigh() give for its
+      r_target_ohm (rhigh at the sizing's 0.5 um width), and its r_ohm is
+      the kit symbol's value for that w and l;
+    * every switch has the sizing's finger width and length (switch(): w =
+      ng x 2 um, l = 0.13 um), and the on-resistance the section records
+      (ron_ser_ohm, ron_sh_ohm) is the characterised R_on x W over its w.
+
+    Returns {"pass", "rows": [{"device", "field", "file", "equation", "pass"}],
+    "failing": [device.field, ...]}.  A sizes file without a section, a
+    resistor, a switch or the switch characterisation, or a value that is
+    not a finite number, is a SignoffError naming it (never a pass)."""
+    from atten.schematic import rhigh_ohm, rppd_ohm
+    from orla.signoff import SignoffError
+
+    def num(d, k, where):
+        v = d.get(k) if isinstance(d, dict) else None
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise SignoffError(f"attenuator sizes: {where}.{k} is {v!r}, not a finite number")
+        return float(v)
+
+    def sub(d, k, where):
+        v = d.get(k) if isinstance(d, dict) else None
+        if not isinstance(v, dict):
+            raise SignoffError(f"attenuator sizes: no {where + '.' if where else ''}{k}")
+        return v
+
+    rows = []
+
+    def row(device, field, got, want, tol, rel=False):
+        ok = abs(got - want) <= (tol * abs(want) if rel else tol)
+        rows.append({"device": device, "field": field, "file": got, "equation": want, "pass": bool(ok)})
+
+    secs = sub(sz, "sections", "")
+    if not secs:
+        raise SignoffError("attenuator sizes: no section")
+    ron_ohm_um = num(sub(sz, "switch_char", ""), "ron_ohm_um", "switch_char")
+    for key, sec in secs.items():
+        for r in ("r0a", "r0b", "r1", "r2"):
+            where = f"sections.{key}.{r}"
+            e = sub(sec, r, f"sections.{key}")
+            w, l, target = num(e, "w_um", where), num(e, "l_um", where), num(e, "r_target_ohm", where)
+            eq = rppd(target)
+            row(where, "w_um", w, eq["w_um"], GEOMETRY_TOL_UM)
+            row(where, "l_um", l, eq["l_um"], GEOMETRY_TOL_UM)
+            row(where, "r_ohm", num(e, "r_ohm", where), rppd_ohm(w, l), VALUE_TOL_REL, rel=True)
+        for m, ron in (("m_ser", "ron_ser_ohm"), ("m_sh", "ron_sh_ohm")):
+            where = f"sections.{key}.{m}"
+            e = sub(sec, m, f"sections.{key}")
+            w, l, ng = num(e, "w_um", where), num(e, "l_um", where), num(e, "ng", where)
+            row(where, "finger w_um", w / ng if ng else math.inf, WF_SW_UM, GEOMETRY_TOL_UM)
+            row(where, "l_um", l, L_SW_UM, GEOMETRY_TOL_UM)
+            row(f"sections.{key}", ron, num(sec, ron, f"sections.{key}"), ron_ohm_um / w, VALUE_TOL_REL, rel=True)
+    for r in ("r_gate", "r_bleed"):
+        e = sub(sz, r, "")
+        w, l, target = num(e, "w_um", r), num(e, "l_um", r), num(e, "r_target_ohm", r)
+        eq = rhigh(target)
+        row(r, "w_um", w, eq["w_um"], GEOMETRY_TOL_UM)
+        row(r, "l_um", l, eq["l_um"], GEOMETRY_TOL_UM)
+        row(r, "r_ohm", num(e, "r_ohm", r), rhigh_ohm(w, l), VALUE_TOL_REL, rel=True)
+    failing = [f"{x['device']}.{x['field']}" for x in rows if not x["pass"]]
+    return {"pass": not failing, "rows": rows, "failing": failing}
+
+
 # ------------------------------------------------------------ 5. trims
 def trim(s: dict, workdir, tol_db=0.01, max_iter=12) -> dict:
     """Trim each section's bridge R1 so the simulated step of the chain

@@ -1,5 +1,5 @@
 """LNA sign-off: layout -> DRC (full deck, and the density deck's Slt.i slit
-rules) -> LVS against the xschem LVS netlist -> guard-ring and area checks ->
+rules) -> LVS against the xschem LVS netlist -> guard-ring, device-size and area checks ->
 extraction (kpex, the mode of orla/conditions.yaml extraction.lna_mode:
 full RC today, lna/postlayout.py) -> the benches and the spec check on the
 extracted view; with --compare-rc the main job's two modes, full RC and R + C
@@ -133,8 +133,8 @@ def post_worst(sz: dict, signoff_dir: Path, worst: dict, out: Path, with_iip3: b
 
 
 # the sign-off record's sections that every sign-off judges, and the key of each verdict
-SECTIONS = (("drc", "pass"), ("lvs", "match"), ("guard_ring", "pass"), ("estimate_check", "pass"),
-            ("mim_check", "pass"), ("post_check", "pass"), ("reduction_compare", "pass"))
+SECTIONS = (("drc", "pass"), ("lvs", "match"), ("guard_ring", "pass"), ("devices", "pass"),
+            ("estimate_check", "pass"), ("mim_check", "pass"), ("post_check", "pass"), ("reduction_compare", "pass"))
 
 
 def _yes(x) -> bool:
@@ -178,7 +178,8 @@ def failures(res: dict) -> list[str]:
 
 def verdict(res: dict) -> bool:
     """The LNA sign-off passes when DRC, LVS (the top cell, and the block
-    placed by position in its port order), the guard ring, the area, the
+    placed by position in its port order), the guard ring, every
+    transistor's fingers, W and L in the layout and the LVS netlist, the area, the
     layout estimate, the MIM extraction and the post-layout spec check all
     pass; the reduced view the benches ran on agrees with the unreduced one
     (a sign-off without that comparison fails); when the signed-off view is
@@ -218,11 +219,10 @@ def mim_check(net_caps_ff: dict, drawn_ff) -> dict:
 
 def compare_conditions() -> list[dict]:
     """Where the merged view is held against full RC: tt, and the slow
-    extreme (MOS ss, caps and resistors wcs, the hottest temperature, the
-    lowest supply), where gain and headroom are least and a parasitic
-    difference shows most."""
-    return [conditions.named("tt"), conditions.condition("ss", "wcs", "wcs", max(conditions.temperatures()),
-                                                         conditions.supplies()[0])]
+    extreme (orla/conditions.py mos_extremes: MOS ss, caps and resistors
+    wcs, the hottest temperature, the lowest supply), where gain and
+    headroom are least and a parasitic difference shows most."""
+    return [conditions.named("tt"), conditions.mos_extremes()[0]]
 
 
 def _two_views(sz: dict, out: Path, views: dict, conds: list, **kw) -> dict:
@@ -274,12 +274,25 @@ def pex_compare(sz: dict, out: Path, views: dict) -> dict:
     return judge_pex(r, conds)
 
 
-def judge_reduction(r: dict, conds: list, with_iip3: bool, reduction: dict) -> dict:
+def mc_key(condition: str, seed: int) -> str:
+    """The name a Monte Carlo sample's results go by in a comparison of two
+    views ({(view, name): result})."""
+    return f"{condition}, Monte Carlo seed {seed}"
+
+
+def judge_reduction(r: dict, conds: list, with_iip3: bool, reduction: dict, mc: dict | None = None) -> dict:
     """The reduced view against the unreduced one from {(view, condition
     name): bench result}: compare_views per condition, the two-tone IIP3 at
     tt with with_iip3 (gate pex_reduced_iip3_db: an IIP3 expected and
     missing in either view, there where none was asked, or not a number is
-    a SignoffError naming the view), the wide sweeps' worst difference."""
+    a SignoffError naming the view), the wide sweeps' worst difference.
+    mc: {"condition": name, "seeds": [...]}: the Monte Carlo samples of
+    both views at that condition with the same seeds (results under
+    mc_key(condition, seed)), judged by the same gates (no two-tone); a
+    sample missing in either view is a SignoffError (never left out).
+    Returns {"conditions": {name: {"rows", "wide_db", "pass"}}, "mc":
+    {"condition", "seeds", "samples": {seed: {"rows", "wide_db", "pass"}},
+    "pass"} or None, "reduction", "pass"}."""
     per = {}
     for n, a, b in _pairs(r, ("reduced", "full"), conds):
         cmp = postlayout.compare_views(a, b, names=("reduced", "full"))
@@ -298,23 +311,89 @@ def judge_reduction(r: dict, conds: list, with_iip3: bool, reduction: dict) -> d
                                 "gate": "pex_reduced_iip3_db", "rule": g.text(), "pass": bool(g.passes(d))})
         per[n] = {"rows": cmp["rows"], "wide_db": postlayout.wide_difference_db(a, b),
                   "pass": all(x["pass"] for x in cmp["rows"])}
-    return {"conditions": per, "reduction": reduction, "pass": all(v["pass"] for v in per.values())}
+    samples = None
+    if mc is not None:
+        if not mc.get("seeds"):
+            raise signoff.SignoffError("reduced vs full: a Monte Carlo comparison without a seed")
+        keys = {mc_key(mc["condition"], s): s for s in mc["seeds"]}
+        samples = {}
+        for n, a, b in _pairs(r, ("reduced", "full"), list(keys)):
+            cmp = postlayout.compare_views(a, b, names=("reduced", "full"))
+            samples[keys[n]] = {"rows": cmp["rows"], "wide_db": postlayout.wide_difference_db(a, b),
+                                "pass": all(x["pass"] for x in cmp["rows"])}
+        samples = {"condition": mc["condition"], "seeds": list(mc["seeds"]), "samples": samples,
+                   "pass": all(v["pass"] for v in samples.values())}
+    return {"conditions": per, "mc": samples, "reduction": reduction,
+            "pass": all(v["pass"] for v in per.values()) and (samples is None or samples["pass"])}
 
 
-def reduction_compare(sz: dict, out: Path, pex: dict, conds: list, with_iip3: bool) -> dict:
+def reduction_bench(sz: dict, out: Path, cond: dict, netlist_file, ops, with_iip3: bool) -> dict:
+    """One view at one condition as reduction_compare runs it
+    (benches.run_condition: no P1dB; the stability sweep past 40 GHz; the
+    two-tone at the sign-off's levels with with_iip3)."""
+    return benches.run_condition(sz, out, cond, with_p1db=False, with_iip3=with_iip3, netlist_file=netlist_file,
+                                 op_devices=ops, iip3_levels=POST_IIP3_LEVELS, stab_f=benches.STAB_F_40)
+
+
+def mc_view_result(sz: dict, root: Path, seed: int, netlist_file, ops, cond: dict) -> dict:
+    """One Monte Carlo sample of a view (benches.mc_sample_sp: op, band
+    S-parameters and NF, the stability sweep, mismatch drawn by `setseed
+    seed`) as a bench result compare_views reads: the sample's figures and
+    its band and wide sweeps, read back from the sample's sp.raw and
+    spw.raw (NF referred to 290 K, as run_condition's band)."""
+    from orla import ngspice, twoport
+    from lna import bench
+    s = benches.mc_sample_sp(sz, root, seed, netlist_file, ops, cond)
+    d = Path(root) / f"s{seed}"
+    v, w = ngspice.load(d / "sp.raw"), ngspice.load(d / "spw.raw")
+    sb, sw = twoport.s_matrix(v), twoport.s_matrix(w)
+    pairs = lambda s3, i, j: [[z.real, z.imag] for z in s3[:, i, j]]
+    return {**cond, "seed": seed, "figures": s["figures"],
+            "band": {"f_ghz": (np.real(v["frequency"]) / 1e9).tolist(),
+                     **{f"s{i + 1}{j + 1}": pairs(sb, i, j) for i in range(2) for j in range(2)},
+                     "nf_db": np.asarray(bench.nf_290(np.real(v["nf"]), cond["temp_c"])).tolist()},
+            "wide": {"f_ghz": (np.real(w["frequency"]) / 1e9).tolist(),
+                     **{f"s{i + 1}{j + 1}": pairs(sw, i, j) for i in range(2) for j in range(2)}}}
+
+
+def reduction_compare(sz: dict, out: Path, pex: dict, job: str, with_iip3: bool) -> dict:
     """The reduced view the post-layout benches run on (orla/reduce.py)
-    held against the unreduced one: op, band S-parameters and NF, and the
-    stability sweep past 40 GHz at each of `conds` (gates pex_merged_*, the
-    same as for the merged view: lna/postlayout.py compare_views), the worst
-    |difference| of |S| in dB over that sweep (reported), and with
-    with_iip3 the two-tone IIP3 at tt (gate pex_reduced_iip3_db).
-    Returns {"conditions": {name: {"rows", "wide_db", "pass"}},
-    "reduction": the reduction's statistics, "pass"} (judge_reduction)."""
+    held against the unreduced one where the conditions file says for the
+    job (orla/conditions.py reduction_check: CI's or the main job's
+    conditions, and Monte Carlo samples with the same seeds on both views):
+    op, band S-parameters and NF, and the stability sweep (past 40 GHz at
+    the conditions, reduction_bench; the Monte Carlo sample's own sweep) by
+    the gates pex_merged_* (the same as for the merged view:
+    lna/postlayout.py compare_views), the worst |difference| of |S| in dB
+    over that sweep (reported), and with with_iip3 the two-tone IIP3 at tt
+    (gate pex_reduced_iip3_db).  Every bench result is kept in
+    out/runs.json ({"runs": [{"view", "name", "result"}]}).  Returns
+    judge_reduction's record with "ran_at": {"job", "conditions": [names],
+    "mc": {"condition", "seeds"}} (what orla/conformance.py
+    check_reduction_compare holds against the file)."""
+    where = conditions.reduction_check(job)
+    conds, mcw = where["conditions"], where["mc"]
     ops = (pex["m1_finger"], pex["m2_finger"])
-    r = _two_views(sz, out, {"reduced": (pex["netlist"], ops), "full": (pex["netlist_full"], ops)}, conds,
-                   with_iip3=lambda c: with_iip3 and c["name"] == "tt", iip3_levels=POST_IIP3_LEVELS,
-                   stab_f=benches.STAB_F_40)
-    return judge_reduction(r, conds, with_iip3, pex["reduction"])
+    views = {"full": pex["netlist_full"], "reduced": pex["netlist"]}      # the slower view first
+
+    def one(j):
+        v, x = j
+        if isinstance(x, int):
+            return mc_view_result(sz, out / v / "mc" / mcw["condition"]["name"], x, views[v], ops,
+                                  mcw["condition"])
+        return reduction_bench(sz, out / v, x, views[v], ops, with_iip3 and x["name"] == "tt")
+    jobs = [(v, c) for v in views for c in conds] + [(v, s) for v in views for s in mcw["seeds"]]
+    with ThreadPoolExecutor(min(env.jobs(), len(jobs))) as ex:
+        got = list(ex.map(one, jobs))
+    keyed = {(v, mc_key(mcw["condition"]["name"], x) if isinstance(x, int) else x["name"]): g
+             for (v, x), g in zip(jobs, got)}
+    Path(out).mkdir(parents=True, exist_ok=True)
+    (Path(out) / "runs.json").write_text(json.dumps({"runs": [{"view": v, "name": n, "result": g}
+                                                              for (v, n), g in keyed.items()]}))
+    mc = {"condition": mcw["condition"]["name"], "seeds": mcw["seeds"]}
+    res = judge_reduction(keyed, conds, with_iip3, pex["reduction"], mc)
+    res["ran_at"] = {"job": job, "conditions": [c["name"] for c in conds], "mc": mc}
+    return res
 
 
 def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, compare_rc: bool = False,
@@ -333,9 +412,12 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, c
     for the run record."""
     modes = conditions.pex_modes("lna", "main" if compare_rc else "ci")
     ref = conditions.pex_reference()
-    with_ref = compare_rc                  # the file's reference is the LNA's, main job (conditions.py checks)
+    with_ref = compare_rc                  # the reference extraction is the main job's (extraction.reference.job)
     if compare_rc and sorted(modes) != ["RC", "merged"]:
         raise env.SetupError(f"--compare-rc needs the main job's extraction modes to be merged and RC, not {modes}")
+    if with_ref and ref["runs"]["lna"] != list(pex_mod.VIEW_RUNS[modes[0]]):
+        raise env.SetupError(f"extraction.reference.runs.lna {ref['runs']['lna']} are not the runs of the "
+                             f"signed-off view {modes[0]} {list(pex_mod.VIEW_RUNS[modes[0]])}")
     n_mc = conditions.mc("lna", "signoff_main")[1] if n_mc is None else n_mc
     corners = corners or [c["name"] for c in conditions.brief()]
     out.mkdir(parents=True, exist_ok=True)
@@ -353,6 +435,13 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, c
     t["lvs"] = time.time() - t0
     t0 = time.time()
     res["guard_ring"] = layout_checks.guard_ring(gds, "lna", sz["m1"])
+    # every transistor at its sized fingers, W and L, in the layout and in the
+    # LVS netlist (the kit's LVS compares W and L only)
+    lay = layout_checks.devices(gds, "lna", sz)
+    net = layout_checks.netlist_devices(Path(res["lvs"]["cdl"]), "lna", sz)
+    res["devices"] = {"pass": bool(lay["pass"] and net["pass"]), "layout": lay, "netlist": net,
+                      "reason": "; ".join(f"{k}: {r['reason']}" for k, r in (("layout", lay), ("netlist", net))
+                                          if not r["pass"])}
     res["area"] = layout_checks.area(gds, "lna")
     (out / "area.json").write_text(json.dumps(res["area"]))
     t["layout checks"] = time.time() - t0
@@ -377,10 +466,10 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, c
                              "hint": "" if not bad else
                              f"copy {out / 'pex/layout_parasitics.json'} to lna/ and re-run the main job"}
     t["extraction"] = time.time() - t0
-    # the reduced view against the unreduced one, beside the benches: at tt
-    # (CI), at the compared conditions with the two-tone at tt (main job)
-    red_job = bg.submit(reduction_compare, sz, out / "reduction", pex,
-                        compare_conditions() if compare_rc else [conditions.named("tt")], compare_rc)
+    # the reduced view against the unreduced one, beside the benches, where
+    # the conditions file says for the job (extraction.reduction_check), with
+    # the two-tone at tt in the main job
+    red_job = bg.submit(reduction_compare, sz, out / "reduction", pex, "main" if compare_rc else "ci", compare_rc)
     ops = (pex["m1_finger"], pex["m2_finger"])
     # the chip environment (orla/conditions.yaml environment) on the view
     # with wiring inductance, beside the benches (lna/environment.py)
@@ -433,8 +522,7 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, c
         t0 = time.time()
         r_ref = ref_job.result()
         t[f"reference extraction, {ref['runner']} runner (waited for)"] = time.time() - t0
-        diff = [f"{k}: {d}" for k, f in r_ref["files"].items()
-                for d in signoff.same_netlist(Path(pex["raw"][k]).read_text(), f.read_text())]
+        diff = pex_mod.reference_diff(pex["raw"], r_ref["files"])
         res["pex_reference"] = {"runner": ref["runner"], "mode": modes[0], "kpex_s": r_ref["seconds"],
                                 "view_runner": pex["runner"], "view_kpex_s": pex["kpex_s"],
                                 "same": not diff, "diff": diff}
@@ -476,10 +564,14 @@ def reduction_table(rc: dict) -> str:
         w = c["wide_db"]
         return (f"| {name} | worst abs. difference of S11/S21/S12/S22 in dB, 0.1-{w['f_max_ghz']:g} GHz | | | "
                 f"{w['s11']:.3g}/{w['s21']:.3g}/{w['s12']:.3g}/{w['s22']:.3g} | reported | |")
+    per = dict(rc["conditions"])
+    mc = rc.get("mc")
+    if mc:
+        per.update({mc_key(mc["condition"], s): x for s, x in mc["samples"].items()})
     return _rows_table(f"reduced view (TICER tau = {st['tau_s'] * 1e12:g} ps, at most {st['max_degree']} resistors per "
                        f"eliminated node: {st['before']['nodes']} -> {st['after']['nodes']} nodes, {st['before']['r']} -> "
                        f"{st['after']['r']} R, {st['before']['c']} -> {st['after']['c']} C) vs unreduced: "
-                       f"{'agree' if rc['pass'] else 'DISAGREE'}", rc["conditions"], ("reduced", "full"),
+                       f"{'agree' if rc['pass'] else 'DISAGREE'}", per, ("reduced", "full"),
                        ("reduced", "unreduced"), wide)
 
 

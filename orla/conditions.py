@@ -115,11 +115,6 @@ def _check(path: Path) -> dict:
     from .signoff import KPEX_RUNNERS
     if ex.get("runner") not in KPEX_RUNNERS:
         _bad(path, f"extraction.runner must be one of {KPEX_RUNNERS}, not {ex.get('runner')!r}")
-    ref = ex.get("reference")
-    if not isinstance(ref, dict) or ref.get("runner") not in KPEX_RUNNERS or ref.get("runner") == ex["runner"] \
-            or ref.get("block") != "lna" or ref.get("job") != "main":
-        _bad(path, "extraction.reference must name block lna, job main and a runner other than "
-                   f"extraction.runner, not {ref!r}")
     lm = ex.get("lna_mode")
     if not isinstance(lm, dict) or not {"ci", "main"} <= set(lm):
         _bad(path, f"extraction.lna_mode must map the jobs ci and main to modes, not {lm!r}")
@@ -127,13 +122,50 @@ def _check(path: Path) -> dict:
         modes = modes if isinstance(modes, list) else [modes]
         if not modes or any(m not in VIEW_RUNS for m in modes) or len(set(modes)) != len(modes):
             _bad(path, f"extraction.lna_mode.{job} must be distinct modes of {tuple(VIEW_RUNS)}, not {lm[job]!r}")
-    rd = ex.get("reduction")
-    if not isinstance(rd, dict) or rd.get("method") != "ticer" or isinstance(rd.get("tau_ps"), bool) \
-            or not isinstance(rd.get("tau_ps"), (int, float)) or not 0 < rd["tau_ps"] < 10 \
-            or isinstance(rd.get("max_degree"), bool) or not isinstance(rd.get("max_degree"), int) \
-            or rd["max_degree"] < 1:
-        _bad(path, "extraction.reduction must state method: ticer, tau_ps (0 < tau < 10 ps) and max_degree "
-                   f"(an integer >= 1), not {rd!r}")
+    ref = ex.get("reference")
+    if not isinstance(ref, dict) or ref.get("runner") not in KPEX_RUNNERS or ref.get("runner") == ex["runner"] \
+            or ref.get("job") != "main":
+        _bad(path, "extraction.reference must name job main and a runner other than extraction.runner, "
+                   f"not {ref!r}")
+    # the reference extraction repeats every kpex run of each view the main
+    # job signs off: the LNA's (the first of its main-job modes), the rest's
+    lna_main = lm["main"] if isinstance(lm["main"], list) else [lm["main"]]
+    want = {"lna": list(VIEW_RUNS[lna_main[0]]), "rest": list(VIEW_RUNS[ex["rest_mode"]])}
+    if ref.get("runs") != want:
+        _bad(path, f"extraction.reference.runs must name every kpex run of the signed-off views, {want} "
+                   f"(extraction.lna_mode.main, extraction.rest_mode), not {ref.get('runs')!r}")
+    _reduction(path, ex.get("reduction"), "extraction.reduction", tau_ps_ok=lambda t: 0 < t < 10,
+               tau_text="0 < tau_ps < 10")
+    _reduction(path, ex.get("rest_reduction"), "extraction.rest_reduction", tau_ps_ok=lambda t: t == 0,
+               tau_text="tau_ps 0: the exact elimination; nothing holds the rest's reduced view against its "
+                        "unreduced one")
+    rc = ex.get("reduction_check")
+    if not isinstance(rc, dict) or set(rc) != {"main", "ci", "mc"}:
+        _bad(path, f"extraction.reduction_check must hold main, ci and mc, not {rc!r}")
+    for job in ("main", "ci"):
+        if not isinstance(rc[job], list) or not rc[job] or len(set(map(str, rc[job]))) != len(rc[job]):
+            _bad(path, f"extraction.reduction_check.{job} must list distinct condition names, not {rc[job]!r}")
+        for n in rc[job]:
+            try:
+                parse_name(n, doc)
+            except SetupError as e:
+                _bad(path, f"extraction.reduction_check.{job}: {e}")
+    need = ["tt"] + [c["name"] for c in mos_extremes(doc)]
+    if [n for n in need if n not in rc["main"]]:
+        _bad(path, f"extraction.reduction_check.main must hold tt and both MOS extremes {need}, "
+                   f"not {rc['main']!r}")
+    if "tt" not in rc["ci"] or not set(rc["ci"]) <= set(rc["main"]):
+        _bad(path, f"extraction.reduction_check.ci must hold tt and be part of main, not {rc['ci']!r}")
+    m = rc["mc"]
+    n_ci = mc.get("lna", {}).get("signoff_ci")
+    if not isinstance(m, dict) or set(m) != {"condition", "samples"} or isinstance(m.get("samples"), bool) \
+            or not isinstance(m.get("samples"), int) or not 1 <= m["samples"] <= (n_ci or 0):
+        _bad(path, "extraction.reduction_check.mc must give a condition and samples (1 to the sign-off's CI "
+                   f"Monte Carlo count, monte_carlo.lna.signoff_ci {n_ci!r}), not {m!r}")
+    try:
+        parse_name(m["condition"], doc)
+    except SetupError as e:
+        _bad(path, f"extraction.reduction_check.mc: {e}")
     si = doc.get("serial_interface")
     need = ("clock_period_ns", "edge_ns", "data_setup_ns", "data_hold_ns", "settle_cycles", "reset_cycles")
     if not isinstance(si, dict) or any(not isinstance(si.get(k), (int, float)) for k in need):
@@ -142,6 +174,18 @@ def _check(path: Path) -> dict:
         _bad(path, "serial_interface: setup + hold exceed the clock period, or the edge is not positive")
     environment(doc)
     return doc
+
+
+def _reduction(path, rd, where, tau_ps_ok, tau_text):
+    """A TICER reduction's parameters (method ticer, tau_ps, max_degree):
+    refused naming `where` unless tau_ps_ok(tau_ps) and max_degree is an
+    integer >= 1."""
+    num = lambda x: isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+    if not isinstance(rd, dict) or set(rd) != {"method", "tau_ps", "max_degree"} or rd["method"] != "ticer" \
+            or not num(rd["tau_ps"]) or not tau_ps_ok(rd["tau_ps"]) \
+            or isinstance(rd["max_degree"], bool) or not isinstance(rd["max_degree"], int) or rd["max_degree"] < 1:
+        _bad(path, f"{where} must state method: ticer, tau_ps ({tau_text}) and max_degree (an integer >= 1), "
+                   f"not {rd!r}")
 
 
 # ---------------------------------------------------------------- values
@@ -279,10 +323,12 @@ def pex_runner(doc=None) -> str:
 
 
 def pex_reference(doc=None) -> dict:
-    """The main job's reference extraction (extraction.reference): {"block",
-    "job", "runner"}: the block's view extracted once more by that runner,
-    whose netlist must be the same."""
-    return dict((doc or load())["extraction"]["reference"])
+    """The main job's reference extraction (extraction.reference): {"job",
+    "runner", "runs": {block: [kpex --mode, ...]}}: each block's signed-off
+    view extracted once more by that runner (lna: the LNA core's, rest:
+    rx_in's rest), whose netlists must be the same, run for run."""
+    r = (doc or load())["extraction"]["reference"]
+    return {"job": r["job"], "runner": r["runner"], "runs": {k: list(v) for k, v in r["runs"].items()}}
 
 
 def pex_threads(doc=None) -> int:
@@ -295,6 +341,43 @@ def pex_reduction(doc=None) -> dict:
     orla/reduce.py): {"tau_s", "max_degree"}."""
     r = (doc or load())["extraction"]["reduction"]
     return {"tau_s": float(r["tau_ps"]) * 1e-12, "max_degree": int(r["max_degree"])}
+
+
+def rest_reduction(doc=None) -> dict:
+    """The reduction of rx_in's rest (extraction.rest_reduction, orla/reduce.py):
+    {"tau_s", "max_degree"}."""
+    r = (doc or load())["extraction"]["rest_reduction"]
+    return {"tau_s": float(r["tau_ps"]) * 1e-12, "max_degree": int(r["max_degree"])}
+
+
+def reduction_check(job: str, doc=None) -> dict:
+    """Where a job holds the LNA's reduced view against its unreduced one
+    (extraction.reduction_check): {"conditions": [condition, ...],
+    "mc": {"condition": condition, "seeds": [the sign-off's first seeds]}}."""
+    d = doc or load()
+    rc = d["extraction"]["reduction_check"]
+    if job not in ("main", "ci"):
+        raise SetupError(f"reduction_check: job {job!r} is not main or ci")
+    seed0 = int(d["monte_carlo"]["seed0"])
+    return {"conditions": [parse_name(n, d) for n in rc[job]],
+            "mc": {"condition": parse_name(rc["mc"]["condition"], d),
+                   "seeds": list(range(seed0, seed0 + int(rc["mc"]["samples"])))}}
+
+
+def mos_extremes(doc=None) -> list[dict]:
+    """The two ends of the condition space the sign-off's MOS corners reach:
+    the slow one (the named corner ss's MOS, cap and res corners at the
+    hottest temperature and the lowest supply: least gain and headroom) and
+    the fast one (ff's at the coldest temperature and the highest supply)."""
+    d = doc or load()
+    t, v = temperatures(d), supplies(d)
+    out = []
+    for name, temp, vdd in (("ss", max(t), v[0]), ("ff", min(t), v[-1])):
+        c = d["named_corners"].get(name)
+        if c is None:
+            raise SetupError(f"conditions: no named corner {name!r} (the MOS extremes are ss's and ff's)")
+        out.append(condition(c["mos"], c["cap"], c["res"], temp, vdd, d))
+    return out
 
 
 def pex_modes(block: str, job: str, doc=None) -> list[str]:

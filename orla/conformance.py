@@ -54,15 +54,25 @@ was checked against.  What it cannot read is an error, never skipped:
 * A kpex command record that is not JSON, not a mapping or without its
   argv is an error; its engine, threads, kit, mode and runner are the
   extraction section's.
+* A reduced post-layout netlist (`*.spice` whose first line is
+  orla/reduce.py's: TICER tau, max degree, the subcircuit reduced) states
+  the conditions file's reduction for its subcircuit (REDUCED_CELLS: the
+  LNA core extraction.reduction, rx_in's rest extraction.rest_reduction);
+  a netlist the benches run on (REDUCED_VIEWS) without that first line, a
+  first line that names another subcircuit or cannot be read: an error.
 * The limits a check ran with: every evaluated row a row of the spec with
   its limit, kind and bound, and every row of the spec evaluated.
+* Where the sign-off held the LNA's reduced view against its unreduced one
+  (its record's "ran_at"): the conditions and Monte Carlo seeds the file's
+  extraction.reduction_check names for the job, each judged
+  (check_reduction_compare).
 
 A Python environment under the tree (pyvenv.cfg: build/kpex_venv) is a
 tool's install, not a run: not read.  check_tree counts what it read by
 kind: decks with kit models by where they ran (condition, monte_carlo,
 unnamed), digital (the register alone), serial (decks whose serial timing
 was measured), netlist, kpex, register_bench; a tree with nothing to read
-is an error.
+is an error; reduced netlists are counted as reduced_view.
 
     python -m orla.conformance build   # every deck of the main job
 
@@ -117,6 +127,16 @@ DOT_CARDS = {".lib", ".temp", ".include", ".inc", ".options", ".option", ".opt",
              ".ic", ".param", ".subckt", ".ends", ".end", ".global", ".control", ".endc", ".save",
              ".func", ".csparam", ".title"}
 _LEVEL_TOL_V = 1e-6
+
+
+# reduced post-layout netlists (orla/reduce.py): the subcircuit a first line
+# names -> the conditions file's key of its reduction; and the netlists the
+# benches run on, which must be reduced, by file name -> their subcircuit
+REDUCED_CELLS = {"lna_core": "reduction", "rx_rest": "rest_reduction"}
+REDUCED_VIEWS = {"lna_postlayout.spice": "lna_core", "lna_postlayout_wl.spice": "lna_core",
+                 "rx_rest_postlayout.spice": "rx_rest"}
+_REDUCED_HEAD = re.compile(r"^\* reduced by orla/reduce\.py: TICER tau=(\S+) s, max degree (\d+); "
+                           r"\d+ -> \d+ nodes of (\S+)\s*$")
 
 
 class DeckError(ValueError):
@@ -824,7 +844,7 @@ def _context(path: Path, root: Path, doc) -> tuple[dict | None, int | None]:
     return cond, seed
 
 
-def _files(root: Path, names=("*.cir", "kpex_cmd.json", "vvp.log")) -> dict:
+def _files(root: Path, names=("*.cir", "kpex_cmd.json", "vvp.log", "*.spice")) -> dict:
     """{pattern: files} under root, none inside a Python environment (a
     folder with pyvenv.cfg, e.g. build/kpex_venv: a tool's install, not a
     run)."""
@@ -850,7 +870,7 @@ def check_tree(root, doc=None) -> dict:
     allowed = set(range(s0, s0 + n_max))
     decks, errors = 0, []
     kinds = {"condition": 0, "monte_carlo": 0, "unnamed": 0, "digital": 0, "serial": 0, "netlist": 0,
-             "kpex": 0, "register_bench": 0}
+             "kpex": 0, "register_bench": 0, "reduced_view": 0}
     if not root.is_dir():
         return {"decks": 0, "kinds": kinds, "errors": [f"{root}: not a folder"]}
     files = _files(root)
@@ -890,6 +910,18 @@ def check_tree(root, doc=None) -> dict:
                 and "pex_reference" not in rel.parts:
             errors.append(f"{rel}: kpex runner {cmd['runner']!r} outside the reference "
                           f"extraction (pex_reference/); the file's runner is {ex['runner']!r}")
+    for path in files["*.spice"]:
+        rel = path.relative_to(root)
+        try:
+            with open(path, "rb") as f:
+                first = f.readline(2000).decode("utf-8").rstrip("\r\n")
+        except (OSError, UnicodeDecodeError) as e:
+            errors.append(f"{rel}: first line not read ({e})")
+            continue
+        if not first.startswith("* reduced by orla/reduce.py") and path.name not in REDUCED_VIEWS:
+            continue
+        kinds["reduced_view"] += 1
+        errors += [f"{rel}: {e}" for e in check_reduced_head(first, REDUCED_VIEWS.get(path.name), d)]
     for path in files["vvp.log"]:
         rel = path.relative_to(root)
         kinds["register_bench"] += 1
@@ -897,9 +929,78 @@ def check_tree(root, doc=None) -> dict:
             errors += [f"{rel}: {e}" for e in check_register_log(read_text(path), d)]
         except DeckError as e:
             errors.append(f"{rel}: {e}")
-    if not decks and not kinds["netlist"] and not kinds["kpex"] and not kinds["register_bench"]:
-        errors.append(f"{root}: nothing to check (no deck, no kpex command line, no register bench log)")
+    if not decks and not kinds["netlist"] and not kinds["kpex"] and not kinds["register_bench"] \
+            and not kinds["reduced_view"]:
+        errors.append(f"{root}: nothing to check (no deck, no kpex command line, no register bench log, "
+                      "no reduced netlist)")
     return {"decks": decks, "kinds": kinds, "errors": errors}
+
+
+def check_reduced_head(first: str, cell: str | None = None, doc=None) -> list[str]:
+    """A reduced netlist's first line (orla/reduce.py HEADER and the
+    subcircuit reduced) against the conditions file's reduction of that
+    subcircuit (REDUCED_CELLS): tau and max degree.  cell: the subcircuit
+    the file must reduce (a netlist the benches run on, REDUCED_VIEWS),
+    None when only its first line says it is reduced.  A first line that is
+    not orla/reduce.py's, or names a subcircuit without a reduction in the
+    file or another than `cell`: an error."""
+    d = doc or cond_mod.load()
+    m = _REDUCED_HEAD.match(first)
+    if not m:
+        return [f"not a reduced netlist: its first line is not orla/reduce.py's ({first[:80]!r})"]
+    try:
+        tau, deg, got = float(m.group(1)), int(m.group(2)), m.group(3)
+    except ValueError:
+        return [f"reduced netlist: tau {m.group(1)!r} is not a number"]
+    if cell is not None and got != cell:
+        return [f"reduced netlist of {got}, the benches' view of {cell}"]
+    key = REDUCED_CELLS.get(got)
+    if key is None:
+        return [f"reduced netlist of {got}: the conditions file has no reduction for it "
+                f"({', '.join(REDUCED_CELLS)})"]
+    want = d["extraction"][key]
+    err = []
+    if not _close(tau, float(want["tau_ps"]) * 1e-12, rel=1e-5, abs_tol=0.0):
+        err.append(f"reduced with TICER tau {tau:g} s, the file's extraction.{key} says "
+                   f"{float(want['tau_ps']) * 1e-12:g} s")
+    if deg != int(want["max_degree"]):
+        err.append(f"reduced with max degree {deg}, the file's extraction.{key} says {want['max_degree']}")
+    return err
+
+
+def check_reduction_compare(rc: dict, job: str, doc=None) -> list[str]:
+    """Where a sign-off held the LNA's reduced view against its unreduced
+    one (lna/signoff_flow.py reduction_compare's record) against the
+    conditions file's extraction.reduction_check for the job: the
+    recorded job, its conditions (in the file's order) and Monte Carlo
+    condition and seeds, each judged (a result with its verdict).  A record
+    without "ran_at", or one that is not a mapping: an error naming it."""
+    d = doc or cond_mod.load()
+    if not isinstance(rc, dict):
+        return [f"reduction comparison: not a record ({type(rc).__name__})"]
+    ran = rc.get("ran_at")
+    if not isinstance(ran, dict):
+        return ["reduction comparison: no record of where it ran (ran_at)"]
+    want = cond_mod.reduction_check(job, d)
+    names = [c["name"] for c in want["conditions"]]
+    w_mc = {"condition": want["mc"]["condition"]["name"], "seeds": want["mc"]["seeds"]}
+    err = []
+    if ran.get("job") != job:
+        err.append(f"reduction comparison of job {ran.get('job')!r}, checked as {job!r}")
+    if ran.get("conditions") != names:
+        err.append(f"reduction comparison at {ran.get('conditions')!r}, the file's "
+                   f"extraction.reduction_check.{job} says {names}")
+    if ran.get("mc") != w_mc:
+        err.append(f"reduction comparison's Monte Carlo {ran.get('mc')!r}, the file says {w_mc}")
+    per = rc.get("conditions") if isinstance(rc.get("conditions"), dict) else {}
+    err += [f"reduction comparison: no verdict at {n}" for n in names
+            if not isinstance(per.get(n), dict) or not isinstance(per[n].get("pass"), bool)]
+    mc = rc.get("mc") if isinstance(rc.get("mc"), dict) else {}
+    got = mc.get("samples") if isinstance(mc.get("samples"), dict) else {}
+    got = {str(k): v for k, v in got.items()}
+    err += [f"reduction comparison: no verdict on Monte Carlo seed {s}" for s in w_mc["seeds"]
+            if not isinstance(got.get(str(s)), dict) or not isinstance(got[str(s)].get("pass"), bool)]
+    return err
 
 
 def check_kpex(cmd: dict, doc=None) -> list[str]:

@@ -4,10 +4,13 @@ netlist from two fast extractions.
 kpex's 2.5D RC mode spends its time distributing every net's capacitance
 over the nodes of the net's resistor network (Python; 919 s on the LNA core,
 511 s on the rest of rx_in, with kpex's own entry point; on the LNA core
-orla/kpex_fast.py gives the same netlist in about a tenth of that, and the
-rest of rx_in has not been extracted through it), while its R-only and
-C-only modes take about 40 s each.  `merge_r_c` joins the two: the R extraction's resistor network
-and devices, with each net's capacitance lumped at the node carrying the
+orla/kpex_fast.py gives the same netlist in about a tenth of that), while
+its R-only and C-only modes take about 40 s each on the LNA core (on the
+rest of rx_in, measured 2026-12-21 on two shared cores: R 95-135 s, C
+325-381 s, either runner: the shortcuts are in RC only, and the fast
+runner's R and C netlists are kpex's own line for line; the main job
+compares them every run, reference_diff).  `merge_r_c` joins the two: the
+R extraction's resistor network and devices, with each net's capacitance lumped at the node carrying the
 net's own name.  The capacitance per pair of nets is the same in both modes
 (LNA core: to 0.01 fF); where it sits on the resistor network is not, and
 that is the approximation.  Measured against full RC: the attenuator's S21
@@ -110,3 +113,23 @@ def extract_view(gds: Path, cdl: Path, cell: str, out: Path, kpex: Path, mode: s
     return {"text": text, "ports": ports, "raw": raw, "files": {k: p for k, (p, _) in done.items()},
             "seconds": {k: round(s, 1) for k, (_, s) in done.items()}}
 
+
+def reference_diff(view_files: dict, ref_files: dict) -> list[str]:
+    """kpex's netlists of a view and of the same view extracted again by the
+    reference runner (extract_view "files": {kpex --mode: netlist file}),
+    compared run for run by orla/signoff.py same_netlist (kpex's date line
+    left out): every difference, named by its run.  No run at all, a run in
+    one and not the other, or a file that cannot be read is a difference
+    too (never the same)."""
+    if not view_files or not ref_files:
+        return [f"no kpex run in the {'view' if not view_files else 'reference'}"]
+    out = [f"{k}: a run of the {'view' if k in view_files else 'reference'} alone"
+           for k in sorted(set(view_files) ^ set(ref_files))]
+    for k in sorted(set(view_files) & set(ref_files)):
+        try:
+            a, b = Path(view_files[k]).read_text(), Path(ref_files[k]).read_text()
+        except OSError as e:
+            out.append(f"{k}: not read ({e})")
+            continue
+        out += [f"{k}: {d}" for d in signoff.same_netlist(a, b)]
+    return out

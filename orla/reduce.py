@@ -31,6 +31,11 @@ Parallel resistors and capacitors between the same two nodes are merged
 that is not a plain two-node R or C with a number as value (devices,
 subcircuit calls), and ground.
 
+Names are compared as ngspice compares them: without regard to case (a
+port `RFIN` and a resistor to `rfin` are one node, which stays); a node is
+written with the first spelling the subcircuit gives it (its port's, if it
+is one).  A line continued on `+` lines is read as one line.
+
 The parameters are the conditions file's (orla/conditions.yaml
 extraction.reduction); the reduced text states them in its first line, so a
 check can read what ran."""
@@ -80,8 +85,13 @@ def ticer(text: str, cell: str, tau_s: float, max_degree: int) -> tuple[str, dic
     if not ends:
         raise SignoffError(f".SUBCKT {cell} has no .ENDS")
     i1 = ends[0]
-    ports = lines[i0].split()[2:]
-    keep = set(ports) | {"0", "gnd", "GND"}
+    ports = [x for x in lines[i0].split()[2:] if "=" not in x]
+    spelling: dict = {}             # node name as ngspice reads it (lower case) -> first spelling seen
+
+    def node(x: str) -> str:
+        return spelling.setdefault(x.lower(), x)
+
+    keep = {node(x) for x in ports} | {node("0"), node("gnd")}
     g = defaultdict(dict)           # g[a][b]: conductance between a and b (S), both directions
     c = defaultdict(dict)           # c[a][b]: capacitance between a and b (F), both directions
     other = []
@@ -91,13 +101,19 @@ def ticer(text: str, cell: str, tau_s: float, max_degree: int) -> tuple[str, dic
         d[a][b] = d[a].get(b, 0.0) + v
         d[b][a] = d[b].get(a, 0.0) + v
 
+    body_in = []                    # the subcircuit's lines, each continuation joined to its line
     for l in lines[i0 + 1:i1]:
+        if l.startswith("+") and body_in:
+            body_in[-1] += " " + l[1:].strip()
+        else:
+            body_in.append(l)
+    for l in body_in:
         t = l.split()
         if not t or t[0].startswith("*"):
             continue
         kind = t[0][0].upper()
         if kind in "RC" and len(t) == 4 and "=" not in l:
-            a, b, v = t[1], t[2], value(t[3])
+            a, b, v = node(t[1]), node(t[2]), value(t[3])
             if kind == "R":
                 n_r += 1
                 if v <= 0:
@@ -112,7 +128,7 @@ def ticer(text: str, cell: str, tau_s: float, max_degree: int) -> tuple[str, dic
                     add(c, a, b, v)
             continue
         other.append(l)
-        keep.update(x for x in t[1:] if "=" not in x)    # every terminal (and model name) of the line
+        keep.update(node(x) for x in t[1:] if "=" not in x)  # every terminal (and model name) of the line
     nodes_before = len(set(g) | set(c))
 
     def tau(n):

@@ -10,12 +10,14 @@ Facts these wrappers rely on (see TOOLCHAIN.md in the shared folder beside the r
     `density.drc` into `<gds>_<cell>_density.lyrdb`.  The `Slt.*` slit rules
     are reported by the density run as well: count them as errors.  Density
     and fill rules (M1.j, AFil.g, ...) always fire on a small block.
-  * `run_lvs.py` exits 0 even when the netlists don't match: the verdict is
-    read from `lvs_run_*.log` ("Status | PASS" / "netlists match").
+  * `run_lvs.py` exits 0 even when the netlists don't match: the match is
+    read from the run's `.lvsdb` cross-reference, and `lvs_run_*.log`
+    ("Status | PASS" / "netlists match") must say the same.
 A tool that stops or leaves its result out never passes: a DRC run without
-its report, its <items> section or its verdict line is a SignoffError; an
-LVS run without its log is one, and a log without its Status line or a
-run without a readable .lvsdb is a mismatch whose details name it.
+its report, its <items> section or its verdict line is a SignoffError; so
+is an LVS run that leaves no verdict in its log, no readable .lvsdb with a
+cross-reference or no extracted netlist, or whose log and database
+disagree (judge_lvs_run).
 """
 from __future__ import annotations
 
@@ -209,18 +211,65 @@ def run_drc(gds: Path, cell: str, run_dir: Path) -> dict:
 
 
 # --------------------------------------------------------------------------- LVS
-def _lvsdb_details(lvsdb: Path) -> list:
-    """Mismatch descriptions from a .lvsdb, read with the klayout module."""
+LVSDB_PAIRS = ("device", "net", "pin", "subcircuit")     # the pairs a circuit pair of a .lvsdb holds
+
+
+def _lvsdb_error_messages(text: str) -> list:
+    """The error entries (`M(E B('...'))`, long form `entry(error
+    description('...'))`) of the cross-reference section of a .lvsdb's
+    text.  The klayout module here reads a circuit pair's log but gives no
+    access to it; the kit's strict port check (flag_missing_ports) records a
+    port paired under another name only there, its pairs all Match."""
+    m = re.search(r"^(?:Z|xref)\(", text, re.M)
+    if m is None:
+        return []
+    q = r"'((?:[^'\\]|\\.)*)'|\"((?:[^\"\\]|\\.)*)\""
+    out = []
+    for e in re.finditer(rf"\b(?:M|entry)\(\s*(?:E|error)\b\s*(?:(?:B|description)\(\s*(?:{q}))?", text[m.start():]):
+        msg = e.group(1) if e.group(1) is not None else (e.group(2) or "")
+        out.append(re.sub(r"\\(.)", r"\1", msg) or "(no description)")
+    return out
+
+
+def lvsdb_verdict(lvsdb: Path, cell: str) -> tuple[bool, list]:
+    """(match, details) that a finished run's .lvsdb records, read with the
+    klayout module (LayoutVsSchematic.read, xref).
+
+    A match needs a cross-reference with at least one circuit pair, the top
+    cell `cell`'s among them; every circuit pair Match; every device, net,
+    pin and subcircuit pair in them Match; and no error entry in the
+    cross-reference (_lvsdb_error_messages: the kit's port check).
+    `details` describe what is not matched: circuits, devices (with W/L/...
+    on both sides), nets, pins, the error entries, and port nets paired
+    under another name.
+
+    A file the cross-reference of which cannot be trusted is a SignoffError
+    naming it, never a match nor a mismatch: one that cannot be read
+    (missing, cut short, garbled so that the reader stops), one without a
+    cross-reference (a run cut before its comparison, or a file cut before
+    that section: the reader takes it without complaint), without a circuit
+    pair or without the top cell's.  So is a claimed match that does not
+    account for everything: the reader skips words it does not know (a line
+    of the file replaced by words loses its pair without an error), so
+    where every circuit pair says Match, every circuit of both netlists
+    must be in a pair and every device, net, pin and subcircuit of a Match
+    pair's two circuits in one of its pairs."""
     import klayout.db as kdb  # the repo venv has the PyPI klayout package
 
-    lvs = kdb.LayoutVsSchematic()
-    lvs.read(str(lvsdb))
+    lvsdb = Path(lvsdb)
+    try:
+        text = lvsdb.read_text(errors="replace")
+        lvs = kdb.LayoutVsSchematic()
+        lvs.read(str(lvsdb))
+    except Exception as e:  # noqa: BLE001 - klayout raises RuntimeError with the reader's message
+        raise SignoffError(f"LVS database {lvsdb}: not readable with the klayout module ({e})") from None
     xref = lvs.xref()
     if xref is None:
-        return []
+        raise SignoffError(f"LVS database {lvsdb}: no cross-reference (the comparison did not run, "
+                           "or the file was cut before it)")
     NX = kdb.NetlistCrossReference
     bad = {NX.NoMatch: "no match", NX.Mismatch: "mismatch", NX.MatchWithWarning: "warning",
-           NX.Skipped: "skipped"}
+           NX.Skipped: "skipped", NX.None_: "no status"}
 
     def dev(d):
         if d is None:
@@ -230,44 +279,80 @@ def _lvsdb_details(lvsdb: Path) -> list:
                         if pd.name in ("W", "L", "R", "C", "A", "P", "w", "l", "s", "d", "nr_r", "m"))
         return f"{d.expanded_name()} {d.device_class().name} {pars}".strip()
 
-    out = []
+    def name(x):
+        return x.expanded_name() if x is not None else "-"
+
+    # the circuits of both netlists as the file holds them: their items are
+    # counted from here (iterating the nets of a circuit reached through the
+    # cross-reference corrupts memory with klayout 0.30.12: the process
+    # aborts at its exit)
+    layout, schematic = lvs.netlist(), lvs.reference
+    out, circuits, top, gaps, unmatched = [], [], False, [], 0
     for cp in xref.each_circuit_pair():
-        lay, sch = cp.first(), cp.second()
-        cname = (lay or sch).name
-        if cp.status() != NX.Match:
+        a, b = cp.first(), cp.second()
+        an, bn = (a.name if a else None), (b.name if b else None)
+        circuits.append((an, bn))
+        top = top or an == cell or (bn or "").lower() == cell.lower()
+        cname = an or bn
+        ok = cp.status() == NX.Match
+        if not ok:
+            unmatched += 1
             out.append(f"circuit {cname}: {bad.get(cp.status(), str(cp.status()))}")
-        try:
-            for le in xref.each_log_entry(cp):
-                out.append(f"circuit {cname}: {le.message}")
-        except AttributeError:  # older klayout without log entries
-            pass
-        for dp in xref.each_device_pair(cp):
+        pairs = {"device": list(xref.each_device_pair(cp)), "net": list(xref.each_net_pair(cp)),
+                 "pin": list(xref.each_pin_pair(cp)), "subcircuit": list(xref.each_subcircuit_pair(cp))}
+        for dp in pairs["device"]:
             if dp.status() != NX.Match:
                 out.append(f"device {bad.get(dp.status(), dp.status())}: layout [{dev(dp.first())}]"
                            f" vs schematic [{dev(dp.second())}]")
-        for np_ in xref.each_net_pair(cp):
+        for np_ in pairs["net"]:
             if np_.status() != NX.Match:
-                a = np_.first().expanded_name() if np_.first() else "-"
-                b = np_.second().expanded_name() if np_.second() else "-"
-                out.append(f"net {bad.get(np_.status(), np_.status())}: layout {a} vs schematic {b}")
+                out.append(f"net {bad.get(np_.status(), np_.status())}: layout {name(np_.first())} "
+                           f"vs schematic {name(np_.second())}")
             elif np_.first() and np_.second() and np_.first().pin_count() and np_.second().pin_count():
                 # a port net paired by topology under another name: the kit's
                 # strict port mode (flag_missing_ports) fails the run on it
-                a, b = np_.first().expanded_name(), np_.second().expanded_name()
-                if a.lower() != b.lower():
-                    out.append(f"port net paired under another name: layout {a} vs schematic {b}")
-        for pp in xref.each_pin_pair(cp):
+                x, y = np_.first().expanded_name(), np_.second().expanded_name()
+                if x.lower() != y.lower():
+                    out.append(f"port net paired under another name: layout {x} vs schematic {y}")
+        for pp in pairs["pin"]:
             if pp.status() != NX.Match:
-                a = pp.first().expanded_name() if pp.first() else "-"
-                b = pp.second().expanded_name() if pp.second() else "-"
-                out.append(f"pin {bad.get(pp.status(), pp.status())}: layout {a} vs schematic {b}")
-    return out
-
-
-def _lvsdb_messages_text(lvsdb: Path) -> list:
-    """Fallback: the B('...') messages of the cross-reference section."""
-    text = lvsdb.read_text(errors="replace")
-    return [f"message: {m}" for m in re.findall(r"B\('([^']*)'\)", text)]
+                out.append(f"pin {bad.get(pp.status(), pp.status())}: layout {name(pp.first())} "
+                           f"vs schematic {name(pp.second())}")
+        for sp in pairs["subcircuit"]:
+            if sp.status() != NX.Match:
+                out.append(f"subcircuit {bad.get(sp.status(), sp.status())}: layout {name(sp.first())} "
+                           f"vs schematic {name(sp.second())}")
+        bad_pairs = sum(1 for ps in pairs.values() for p in ps if p.status() != NX.Match)
+        unmatched += bad_pairs
+        if ok and not bad_pairs:
+            la, sb = layout.circuit_by_name(an), schematic.circuit_by_name(bn)
+            if la is None or sb is None:
+                gaps.append(f"circuit pair {an} / {bn} is Match but its netlists hold no such circuit")
+                continue
+            for kind, each in zip(LVSDB_PAIRS, ("each_device", "each_net", "each_pin", "each_subcircuit")):
+                n_lay, n_sch = sum(1 for _ in getattr(la, each)()), sum(1 for _ in getattr(sb, each)())
+                got_lay = sum(1 for p in pairs[kind] if p.first() is not None)
+                got_sch = sum(1 for p in pairs[kind] if p.second() is not None)
+                if (got_lay, got_sch) != (n_lay, n_sch):
+                    gaps.append(f"circuit {cname} is Match but its {kind} pairs hold {got_lay} of the layout's "
+                                f"{n_lay} and {got_sch} of the schematic's {n_sch} {kind}s")
+    errors = _lvsdb_error_messages(text)
+    out += [f"error entry: {e}" for e in errors]
+    if not circuits:
+        raise SignoffError(f"LVS database {lvsdb}: its cross-reference holds no circuit pair")
+    if not top:
+        raise SignoffError(f"LVS database {lvsdb}: no circuit pair of the top cell {cell} in its cross-reference "
+                           f"(pairs: {circuits[:5]})")
+    match = not (unmatched or errors)
+    if match:
+        lay_names = {c.name for c in layout.each_circuit()} - {a for a, _ in circuits}
+        sch_names = {c.name for c in schematic.each_circuit()} - {b for _, b in circuits}
+        if lay_names or sch_names:
+            gaps.append(f"circuits in no pair: layout {sorted(lay_names)}, schematic {sorted(sch_names)}")
+        if gaps:
+            raise SignoffError(f"LVS database {lvsdb}: every pair says Match but the cross-reference does not "
+                               f"account for every item (a line the reader skipped?): {'; '.join(gaps[:3])}")
+    return match, out
 
 
 def _subckt_ports(path: Path, cell: str):
@@ -293,8 +378,8 @@ def lvs_verdict(log: str, detail_log: str, returncode: int, log_name: str = "log
     (`detail_log`: "Netlists don't match") and its exit code.  A match needs
     the Status line PASS, exit 0 and no "Netlists don't match"; a log
     without a Status line (the run stopped before its summary), a status
-    other than PASS or FAIL, or PASS with a non-zero exit is a mismatch
-    whose reason names it."""
+    other than PASS or FAIL, or PASS with a non-zero exit is no verdict:
+    (False, [the reason]), which judge_lvs_run raises as an error."""
     status = re.findall(r"\|\s*Status\s*\|\s*(\w+)", log)
     if "Netlists don't match" in detail_log or "Netlists don't match" in log:
         return False, []
@@ -309,21 +394,84 @@ def lvs_verdict(log: str, detail_log: str, returncode: int, log_name: str = "log
     return True, []
 
 
+def judge_lvs_run(run_dir: Path, cell: str, netlist: Path, returncode: int) -> dict:
+    """The verdict of a finished run of the kit's run_lvs.py in `run_dir`
+    (top cell `cell`, schematic `netlist`, exit code `returncode`), from
+    the files the run left there: the summary log `lvs_run_*.log` and the
+    deck's log (lvs_verdict), the comparison database `<layout>.lvsdb`
+    (lvsdb_verdict) and the extracted netlist `<layout>_extracted.cir`.
+
+    The match is the database's and the log must say the same: PASS beside
+    a database that records a match, FAIL (or "Netlists don't match") beside
+    one that records a mismatch.  A mismatch both record is a result:
+    {"match": False, "details": [...]}.  Anything else is a SignoffError
+    naming the file, never a match nor a quiet mismatch: no summary log, a
+    log that gives no verdict (lvs_verdict's reasons), no .lvsdb or more
+    than one, a database that cannot be read or trusted (lvsdb_verdict), no
+    extracted netlist or one without the top cell's .SUBCKT ... .ENDS, and
+    the log and the database disagreeing.
+
+    Returns {"match": bool, "details": [str, ...], "log": str, "lvsdb": str,
+    "extracted": str}; `details` lists the database's unmatched circuits,
+    devices (with W/L/... on both sides), nets, pins, subcircuits and error
+    entries, then the ERROR/WARNING lines of the logs and, on a mismatch, the
+    top ports of both netlists when they differ."""
+    run_dir = Path(run_dir)
+    logs = sorted(run_dir.glob("lvs_run_*.log"))
+    if not logs:
+        raise SignoffError(f"LVS wrote no lvs_run_*.log in {run_dir} (exit {returncode}); "
+                           f"see {run_dir / 'lvs.out'}")
+    log = logs[-1]
+    text = log.read_text(errors="replace")
+    detail_log = "\n".join(f.read_text(errors="replace") for f in sorted(run_dir.glob("*.log")) if f != log)
+    log_match, reasons = lvs_verdict(text, detail_log, returncode, log.name)
+    if reasons:
+        raise SignoffError(f"LVS run {run_dir}: {reasons[0]}; see {log}")
+    dbs = sorted(run_dir.glob("*.lvsdb"))
+    if len(dbs) != 1:
+        raise SignoffError(f"LVS run {run_dir}: " + (
+            "no .lvsdb: the run wrote no comparison database" if not dbs else
+            f"{len(dbs)} .lvsdb files ({', '.join(d.name for d in dbs)}), one expected"))
+    lvsdb = dbs[0]
+    match, details = lvsdb_verdict(lvsdb, cell)
+    ext = run_dir / f"{lvsdb.stem}_extracted.cir"
+    if not ext.is_file():
+        raise SignoffError(f"LVS run {run_dir}: no extracted netlist {ext.name} beside {lvsdb.name}")
+    ext_text = ext.read_text(errors="replace")
+    head = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}(?:\s|$)", ext_text, re.M | re.I)
+    if head is None or not re.search(r"^\.ENDS\b", ext_text[head.end():], re.M | re.I):
+        raise SignoffError(f"LVS run {run_dir}: the extracted netlist {ext.name} holds no complete "
+                           f".SUBCKT {cell} ... .ENDS")
+    if match != log_match:
+        said = "a match" if match else "a mismatch (" + "; ".join(details[:3]) + ")"
+        raise SignoffError(f"LVS run {run_dir}: {log.name} says {'PASS' if log_match else 'FAIL'} but "
+                           f"{lvsdb.name} records {said}: the run's two records disagree")
+    for line in (text + "\n" + detail_log).splitlines():
+        m = re.search(r"(?:ERROR|WARNING)\s*:\s*(.*)", line)
+        if m and m.group(1).strip() and m.group(1).strip() not in details:
+            details.append(m.group(1).strip())
+    if not match:
+        lp, sp = _subckt_ports(ext, cell), _subckt_ports(netlist, cell)
+        if lp is not None and sp is not None and sorted(lp) != sorted(sp):
+            details.append(f"top ports differ: layout {sorted(lp)} vs schematic {sorted(sp)} "
+                           "(missing/misplaced pin label?)")
+    return {"match": match, "details": details, "log": str(log), "lvsdb": str(lvsdb), "extracted": str(ext)}
+
+
 def run_lvs(gds: Path, netlist: Path, cell: str, run_dir: Path, extra_args: tuple = ()) -> dict:
     """Run the kit's LVS (`libs.tech/klayout/tech/lvs/run_lvs.py`) with $PYTHON_EXE:
     ``--layout=GDS --netlist=NETLIST --topcell=CELL --run_dir=RUN_DIR --run_mode=deep``
-    (+ `extra_args`, e.g. ``("--ignore_top_ports_mismatch",)``).
+    (+ `extra_args`, e.g. ``("--ignore_top_ports_mismatch",)``), and judge
+    the run folder it leaves (judge_lvs_run).
 
     The schematic must use SPICE `M`/`R`/`C`/`L` device lines (CDL style), not
     `X` subcircuit calls to the models.  The exit code is 0 even on mismatch:
-    the verdict is read from `lvs_run_*.log`.
+    the match is read from the run's .lvsdb and must agree with its log.
 
-    Returns {"match": bool, "details": [str, ...], "log": str, "lvsdb": str|None,
-    "extracted": str|None}; `details` lists non-matching circuits, devices
-    (with W/L/... on both sides), nets and pins from the .lvsdb cross reference
-    plus the ERROR lines of the log.  Raises SignoffError when the run wrote
-    no log; a log without its verdict (lvs_verdict), a missing or unreadable
-    .lvsdb is a mismatch whose first details name it."""
+    Returns judge_lvs_run's {"match", "details", "log", "lvsdb",
+    "extracted"}.  A run that leaves no verdict, a database that cannot be
+    read or trusted, no extracted netlist, or a log and a database that
+    disagree raise SignoffError (judge_lvs_run)."""
     gds, netlist, run_dir = Path(gds).resolve(), Path(netlist).resolve(), Path(run_dir).resolve()
     for f in (gds, netlist):
         if not f.is_file():
@@ -336,38 +484,7 @@ def run_lvs(gds: Path, netlist: Path, cell: str, run_dir: Path, extra_args: tupl
     deck = kit() / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
     p = _run([_python_exe(), deck, f"--layout={gds}", f"--netlist={netlist}", f"--topcell={cell}",
               f"--run_dir={run_dir}", "--run_mode=deep", *extra_args], run_dir, "lvs.out")
-    logs = sorted(run_dir.glob("lvs_run_*.log"))
-    if not logs:
-        raise SignoffError(f"LVS wrote no lvs_run_*.log in {run_dir} (exit {p.returncode}); "
-                           f"see {run_dir / 'lvs.out'}")
-    log = logs[-1]
-    text = log.read_text(errors="replace")
-    detail_log = "\n".join(f.read_text(errors="replace") for f in run_dir.glob("*.log") if f != log)
-    match, details = lvs_verdict(text, detail_log, p.returncode, log.name)
-    lvsdbs = sorted(run_dir.glob("*.lvsdb"))
-    if not lvsdbs:
-        match = False
-        details.append(f"no .lvsdb in {run_dir}: the run wrote no comparison database")
-    else:
-        try:
-            details += _lvsdb_details(lvsdbs[-1])
-        except Exception as e:  # noqa: BLE001 - fall back to the raw messages
-            match = False
-            details += [f"{lvsdbs[-1].name} not readable with the klayout module: {e}"]
-            details += _lvsdb_messages_text(lvsdbs[-1])
-    for line in (text + "\n" + detail_log).splitlines():
-        m = re.search(r"(?:ERROR|WARNING)\s*:\s*(.*)", line)
-        if m and m.group(1).strip() and m.group(1).strip() not in details:
-            details.append(m.group(1).strip())
-    ext = sorted(run_dir.glob("*_extracted.cir"))
-    if not match and ext:
-        lp, sp = _subckt_ports(ext[-1], cell), _subckt_ports(netlist, cell)
-        if lp is not None and sp is not None and sorted(lp) != sorted(sp):
-            details.append(f"top ports differ: layout {sorted(lp)} vs schematic {sorted(sp)} "
-                           "(missing/misplaced pin label?)")
-    return {"match": match, "details": details, "log": str(log),
-            "lvsdb": str(lvsdbs[-1]) if lvsdbs else None,
-            "extracted": str(ext[-1]) if ext else None}
+    return judge_lvs_run(run_dir, cell, netlist, p.returncode)
 
 
 def run_lvs_instance(gds: Path, netlist: Path, cell: str, ports: list, run_dir: Path) -> dict:

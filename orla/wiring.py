@@ -262,11 +262,13 @@ def model(text: str, report, gds, cell: str, nets, min_len_um: float = MIN_LEN_U
     model's record: {"elements": [{net, layer, r_kpex_ohm, r_drawn_ohm,
     length_um, width_um, l_ph, name}], "couplings", "k_min", "min_len_um",
     "left_out": {count, length_um}, "total_l_ph": {net: pH}}."""
-    from orla.pcells import klayout_db
+    from orla.pcells import klayout_db, read_stored
     db = db or klayout_db()
     nodes, elems = parsed or read_report(report)
-    ly = db.Layout()
-    ly.read(str(gds))
+    try:
+        ly = read_stored(gds)          # the geometry kpex extracted, never the PCell library's rebuild of it
+    except (OSError, ValueError, RuntimeError) as e:
+        raise SignoffError(f"wiring model: layout {gds} not readable ({e})") from None
     top = ly.cell(cell) or ly.top_cell()
     stack = process.stack()["conductors"]
     layers = {}

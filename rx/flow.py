@@ -10,7 +10,10 @@
              the rest (rx/postlayout.py), the four settings written serially
              into the extracted register at tt/ff/ss, step / S11 / S22, NF by
              the noise cascade of the extracted LNA and the extracted rest
-             (rx/bench.py), checked against atten/spec.yaml
+             (rx/bench.py), checked against atten/spec.yaml; the main job
+             extracts the rest once more with the reference runner
+             (orla/conditions.yaml extraction.reference) beside the benches,
+             and kpex's netlists must be the same, run for run
   datasheet  rx/datasheet.md, its figures, rx/datasheet_results.json and the
              post-layout Touchstone files rx/s2p/rx_in_<corner>_set<k>.s2p
 
@@ -27,12 +30,14 @@ import json
 import shutil
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from orla import conditions, env, signoff
+from orla import conditions, env, pex, signoff
 from orla.ngspice import SimulationError
 from atten import reg_cells, reg_layout
 from atten import signoff as att_signoff
+from lna import layout_checks
 from rx import bench, estimate, layout, postlayout, schematic
 
 HERE = Path(__file__).parent
@@ -73,7 +78,7 @@ def register(out: Path) -> dict:
 
 
 def block(lna_sz: dict, att_sz: dict, out: Path) -> dict:
-    """rx_in layout, pictures, full-deck DRC and LVS."""
+    """rx_in layout, pictures, full-deck DRC, LVS and the device sizes (devices)."""
     out = Path(out)
     t, r = {}, {}
     t0 = time.time()
@@ -93,13 +98,32 @@ def block(lna_sz: dict, att_sz: dict, out: Path) -> dict:
     t0 = time.time()
     r["lvs"] = signoff.lvs_block(gds, cdl, layout.CELL, schematic.SUBCKT_PINS, out / "lvs")
     t["lvs"] = time.time() - t0
+    t0 = time.time()
+    r["devices"] = devices(gds, cdl, lna_sz, att_sz)
+    t["device sizes"] = time.time() - t0
     x1, y1, x2, y2 = info["bbox"]
     r["bbox_um"] = [round(v, 3) for v in (x1, y1, x2, y2)]
     r["block_mm2"] = round((x2 - x1) * (y2 - y1) * 1e-6, 5)
     r["cdl"] = str(cdl)
-    r["pass"] = bool(d["errors"] == 0 and r["lvs"]["match"])
+    r["pass"] = bool(d["errors"] == 0 and r["lvs"]["match"] and r["devices"]["pass"])
     r["timing_s"] = t
     return r
+
+
+def devices(gds: Path, cdl: Path, lna_sz: dict, att_sz: dict) -> dict:
+    """The placed LNA's transistors and the attenuator's switches at their
+    sized fingers, W and L (the kit's LVS compares W and L only): every
+    MOS PCell of rx_in's layout as stored, matched one to one against both
+    blocks' sizes (the register's standard cells hold their own
+    transistors: lna/layout_checks.check_devices), and the lna and atten
+    subcircuits of rx_in's LVS netlist line by line (check_netlist).
+    {"pass", "layout", "netlist": {subckt: record}, "reason"}."""
+    lna_want, att_want = layout_checks.sized_mos(lna_sz), att_signoff.switch_sizes(att_sz)
+    lay = layout_checks.check_devices(gds, layout.CELL, lna_want + att_want, ignore=(reg_cells.PREFIX,))
+    net = {sub: layout_checks.check_netlist(cdl, sub, want) for sub, want in (("lna", lna_want), ("atten", att_want))}
+    parts = [("layout", lay)] + [(f"netlist {k}", v) for k, v in net.items()]
+    return {"pass": all(v["pass"] for _, v in parts), "layout": lay, "netlist": net,
+            "reason": "; ".join(f"{k}: {v['reason']}" for k, v in parts if not v["pass"])}
 
 
 def lna_view(lna_signoff: Path, lna_sz: dict) -> tuple[Path, Path]:
@@ -119,18 +143,58 @@ def lna_view(lna_signoff: Path, lna_sz: dict) -> tuple[Path, Path]:
     return lna_net, lna_post
 
 
+def reference_record(ex: dict, ref: dict, runner: str, mode: str) -> dict:
+    """The rest's view (extract_rest's record) against the same view
+    extracted by the reference runner (orla/pex.py extract_view's record):
+    kpex's netlists run for run (orla/pex.py reference_diff).  Returns
+    {"runner", "mode", "runs", "kpex_s", "view_runner", "view_kpex_s",
+    "same", "diff"}; "same" is True only with no difference at all."""
+    diff = pex.reference_diff(ex["raw"], ref["files"])
+    return {"runner": runner, "mode": mode, "runs": sorted(ref["files"]), "kpex_s": ref["seconds"],
+            "view_runner": ex["runner"], "view_kpex_s": ex["kpex_s"], "same": not diff, "diff": diff}
+
+
+def post_verdict(r: dict, reference: bool) -> bool:
+    """The post-layout part passes when the benches' check, the noise
+    cascade and the layout estimate pass and, where the rest was extracted
+    again by the reference runner (reference: the main job), the two
+    extractions are the same; a reference record missing there, or
+    without its verdict, fails."""
+    ok = bool(r["bench"]["check"]["pass"] and r["bench"]["cascade"]["pass"] and r["estimate"]["pass"])
+    if reference:
+        ref = r.get("pex_reference")
+        ok = ok and isinstance(ref, dict) and ref.get("same") is True
+    return bool(ok)
+
+
 def post_layout(lna_sz: dict, att_sz: dict, lna_signoff, cdl: Path, out: Path,
-                corners=tuple(conditions.named_brief())) -> dict:
+                corners=tuple(conditions.named_brief()), reference: bool = False) -> dict:
     """Extraction of the rest + the post-layout benches of the whole block.
     lna_signoff: the LNA sign-off's folder (checked before anything runs),
-    or a function returning it, called after the rest's extraction."""
+    or a function returning it, called after the rest's extraction.
+    reference (the main job): the rest extracted again by the conditions
+    file's reference runner (extraction.reference: the runs it names for
+    the rest), from the same GDS and CDL, in the background beside the
+    view's extraction and the benches, and compared run for run
+    (reference_record); a difference fails the verdict."""
     out = Path(out)
     before = None if callable(lna_signoff) else lna_view(lna_signoff, lna_sz)
     t, r = {}, {}
     t0 = time.time()
     kpex = signoff.setup_kpex_venv()
-    ex = postlayout.extract_rest(lna_sz, att_sz, cdl, out / "pex", kpex)
-    r["pex"] = {k: str(v) if isinstance(v, Path) else v for k, v in ex.items()}
+    files = postlayout.rest_files(lna_sz, att_sz, cdl, out / "pex")
+    bg = ThreadPoolExecutor(1)
+    ref_job, ref = None, conditions.pex_reference()
+    mode = conditions.load()["extraction"]["rest_mode"]
+    if reference:
+        if ref["runs"]["rest"] != list(pex.VIEW_RUNS[mode]):
+            raise env.SetupError(f"extraction.reference.runs.rest {ref['runs']['rest']} are not the runs of the "
+                                 f"rest's view {mode} {list(pex.VIEW_RUNS[mode])}")
+        ref_job = bg.submit(pex.extract_view, *files, postlayout.REST, out / "pex_reference", kpex, mode,
+                            ref["runner"])
+    ex = postlayout.extract_rest(lna_sz, att_sz, cdl, out / "pex", kpex, files=files)
+    r["pex"] = {k: ({a: str(b) for a, b in v.items()} if k == "raw" else str(v) if isinstance(v, Path) else v)
+                for k, v in ex.items()}
     t["extraction (rest)"] = time.time() - t0
     lna_net, lna_post = before or lna_view(lna_signoff(), lna_sz)
     r["same_lna_layout"] = True
@@ -145,21 +209,29 @@ def post_layout(lna_sz: dict, att_sz: dict, lna_signoff, cdl: Path, out: Path,
     t0 = time.time()
     r["estimate"] = estimate.run(att_sz, res, out / "estimate")
     t["layout estimate check + fit"] = time.time() - t0
+    if ref_job:
+        t0 = time.time()
+        r["pex_reference"] = reference_record(ex, ref_job.result(), ref["runner"], mode)
+        t[f"reference extraction (rest), {ref['runner']} runner (waited for)"] = time.time() - t0
+    bg.shutdown()
     r["timing_s"] = t
-    r["pass"] = bool(res["check"]["pass"] and res["cascade"]["pass"] and r["estimate"]["pass"])
+    r["pass"] = post_verdict(r, reference)
     return r
 
 
-def run(lna_sz, att_sz, lna_signoff, out=BUILD, corners=tuple(conditions.named_brief())) -> dict:
+def run(lna_sz, att_sz, lna_signoff, out=BUILD, corners=tuple(conditions.named_brief()),
+        reference: bool = False) -> dict:
     """register, block, post-layout.  lna_signoff: the LNA sign-off's folder,
     or a function that returns it, called only when the post-layout benches
     need it (after the register, the block and the rest's extraction: CI
-    runs those while the LNA's sign-off is still running)."""
+    runs those while the LNA's sign-off is still running).  reference: the
+    main job's reference extraction of the rest (post_layout)."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     res = {"register": register(out / "register")}
     res["block"] = block(lna_sz, att_sz, out / "block")
-    res["post"] = post_layout(lna_sz, att_sz, lna_signoff, Path(res["block"]["cdl"]), out / "post", corners)
+    res["post"] = post_layout(lna_sz, att_sz, lna_signoff, Path(res["block"]["cdl"]), out / "post", corners,
+                              reference=reference)
     res["pass"] = res["register"]["pass"] and res["block"]["pass"] and res["post"]["pass"]
     (out / "rx_results.json").write_text(json.dumps(_rel(res), indent=1, default=str))
     return res
@@ -188,7 +260,8 @@ def summary(res: dict) -> str:
              f"LVS {'match' if rg['lvs']['match'] else 'NO MATCH'}",
              f"rx_in: DRC {bl['drc']['errors']} errors (main {sum(bl['drc']['main'].values())}, "
              f"Slt {sum(bl['drc']['slit'].values())}); LVS {'match' if bl['lvs']['match'] else 'NO MATCH'}"
-             + ("" if bl["lvs"]["match"] else "\n  " + "\n  ".join(bl["lvs"]["details"][:15])),
+             + ("" if bl["lvs"]["match"] else "\n  " + "\n  ".join(bl["lvs"]["details"][:15]))
+             + f"; transistors (ng, W, L): {'as sized' if bl['devices']['pass'] else bl['devices']['reason']}",
              f"extraction (rest): {po['pex']['n_r']} R, {po['pex']['n_c']} C, {po['pex']['fingers']} switch "
              f"fingers rewritten, {po['pex']['register_mos_removed']} register transistors held by their outputs; "
              f"nodes without capacitance eliminated exactly: {po['pex']['reduction']['before']['nodes']} -> "
@@ -197,6 +270,11 @@ def summary(res: dict) -> str:
     for n, r in po["bench"]["check"]["rows"].items():
         lines.append(f"{n}: worst {r['worst']:.3f} at {r['worst_at']}, limit {r['limit']} -> "
                      f"{'PASS' if r['pass'] else 'FAIL'}")
+    pr = po.get("pex_reference")
+    if pr:
+        lines.append(f"extraction (rest): {pr['view_runner']} runner {pr['view_kpex_s']} s, {pr['runner']} runner "
+                     f"{pr['kpex_s']} s: " + ("the same netlists" if pr["same"] else
+                                               "DIFFERENT netlists: " + "; ".join(pr["diff"])))
     ca = po["bench"]["cascade"]
     lines.append(f"noise cascade: LNA + rest S21/S11 within {ca['worst_db']:.4f} dB of the simulated chain "
                  f"(limit {ca['tol_db']}) -> {'PASS' if ca['pass'] else 'FAIL'}")
@@ -227,7 +305,9 @@ def main(argv=None):
         env.require("ngspice", "klayout", "xschem", "iverilog", "vvp")
         lna_sz = json.loads(Path(a.lna_sizes).read_text())
         att_sz = json.loads(Path(a.atten_sizes).read_text())
-        res = run(lna_sz, att_sz, Path(a.lna_signoff), Path(a.out))
+        # the main job: the rest extracted again by the reference runner
+        res = run(lna_sz, att_sz, Path(a.lna_signoff), Path(a.out),
+                  reference=conditions.pex_reference()["job"] == "main")
         if not a.no_publish:
             publish(Path(a.out))
     except (env.SetupError, SimulationError, signoff.SignoffError, OSError, ValueError) as e:

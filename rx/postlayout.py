@@ -79,13 +79,16 @@ def without_register(text: str) -> tuple[str, int]:
 
 def same_lna_layout(lna_core_gds: Path, lna_sz: dict) -> bool:
     """The LNA core that was extracted (lna sign-off) equals the LNA this
-    block is built from: empty XOR on every layer, hierarchy flattened."""
+    block is built from: empty XOR on every layer, hierarchy flattened.
+    The file is compared as it stores it (its PCell cells are the file's
+    geometry, never the PCell library's rebuild of them); a file that
+    cannot be read is a SignoffError naming it, one without the cell lna
+    is not the same layout."""
     from lna import layout as lna_layout
+    from lna.layout_checks import read_cell
     b, _ = lna_layout.build(lna_sz, spirals=False)
     db = b.db
-    ref = db.Layout()
-    ref.read(str(lna_core_gds))
-    rtop = ref.cell("lna")
+    ref, rtop = read_cell(lna_core_gds, "lna", required=False)
     if rtop is None:
         return False
     for li in b.ly.layer_indexes():
@@ -101,13 +104,29 @@ def same_lna_layout(lna_core_gds: Path, lna_sz: dict) -> bool:
     return True
 
 
-def extract_rest(lna_sz: dict, att_sz: dict, rx_lvs: Path, out: Path, kpex: Path) -> dict:
-    """rx_rest layout (cells flattened) -> kpex 2.5D CC -> post-layout netlist."""
+def rest_files(lna_sz: dict, att_sz: dict, rx_lvs: Path, out: Path) -> tuple[Path, Path]:
+    """The rest's extraction inputs in out: its layout (rx_rest, cells
+    flattened) and its CDL (from rx_in's LVS netlist)."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     gds = layout.write(lna_sz, att_sz, out / f"{REST}.gds", rest=True, flat_cells=True)
-    cdl = schematic.rest_netlist(rx_lvs, out / f"{REST}.cdl")
-    view = extract_view(gds, cdl, REST, out, kpex, conditions.load()["extraction"]["rest_mode"])
+    return gds, schematic.rest_netlist(rx_lvs, out / f"{REST}.cdl")
+
+
+def extract_rest(lna_sz: dict, att_sz: dict, rx_lvs: Path, out: Path, kpex: Path,
+                 files: tuple[Path, Path] | None = None) -> dict:
+    """rx_rest layout (cells flattened) -> kpex 2.5D in the conditions
+    file's extraction.rest_mode (merged: R and C runs) -> post-layout
+    netlist, reduced by extraction.rest_reduction (orla/reduce.py; its
+    first line states it).  files: rest_files' (GDS, CDL), when already
+    written (default: written under out).  Returns the netlists and the
+    extraction's figures, "raw" (kpex's netlist per run), "kpex_s" and
+    "runner"."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    gds, cdl = files or rest_files(lna_sz, att_sz, rx_lvs, out)
+    runner = conditions.pex_runner()
+    view = extract_view(gds, cdl, REST, out, kpex, conditions.load()["extraction"]["rest_mode"], runner)
     text, ports = view["text"], view["ports"]
     text, n_fix = switches_as_drawn(text, att_sz)
     missing = [p for p in schematic.REST_PORTS if p not in ports]
@@ -119,8 +138,10 @@ def extract_rest(lna_sz: dict, att_sz: dict, rx_lvs: Path, out: Path, kpex: Path
     n_r, n_c = len(re.findall(r"^R", text, re.M)), len(re.findall(r"^C", text, re.M))
     # the merged view's resistor networks carry their capacitance at the nets'
     # labels only: the nodes without capacitance are eliminated exactly
-    # (orla/reduce.py with tau = 0), which the benches' KLU solves faster
-    text, red = reduce.ticer(text, REST, 0.0, conditions.pex_reduction()["max_degree"])
+    # (orla/reduce.py with the file's tau = 0), which the benches' KLU solves
+    # faster
+    red = conditions.rest_reduction()
+    text, stats = reduce.ticer(text, REST, red["tau_s"], red["max_degree"])
     net = out / f"{REST}_postlayout.spice"
     net.write_text(text)
     # the C-only view alone: the register's serial-write transient runs on it
@@ -128,8 +149,9 @@ def extract_rest(lna_sz: dict, att_sz: dict, rx_lvs: Path, out: Path, kpex: Path
     text_c, _ = switches_as_drawn(text_c, att_sz)
     net_c = out / f"{REST}_c.spice"
     net_c.write_text(text_c)
-    return {"netlist": net, "netlist_full": full, "reduction": red, "ports": ports, "netlist_c": net_c,
+    return {"netlist": net, "netlist_full": full, "reduction": stats, "ports": ports, "netlist_c": net_c,
             "ports_c": ports_c, "fingers": n_fix,
             "register_mos_removed": n_reg,
             "n_c": n_c, "n_r": n_r,
-            "n_mos": len(re.findall(r"^X\S+ .* sg13_lv_[np]mos", text_c, re.M))}
+            "n_mos": len(re.findall(r"^X\S+ .* sg13_lv_[np]mos", text_c, re.M)),
+            "gds": gds, "cdl": cdl, "runner": runner, "raw": view["files"], "kpex_s": view["seconds"]}

@@ -91,13 +91,54 @@ def lna_signoff():
     return {"rc": rc, "r": r, "wd": wd, "dir": wd / "s"}
 
 
+_PLANTED = {"read": 0, "unmarked": []}      # tests/planted.py's WRITTEN read up to here; what failed
+
+
+def _planted_unmarked(since_last: bool = True) -> list[str]:
+    """The planted copies listed (tests/planted.py WRITTEN; since the last
+    read, or all) that no longer say in their first lines that they are
+    deliberate test bugs; none when no test imported tests/planted.py."""
+    planted = sys.modules.get("planted")
+    if planted is None:
+        return []
+    new = planted.WRITTEN[_PLANTED["read"] if since_last else 0:]
+    _PLANTED["read"] = len(planted.WRITTEN)
+    return planted.unmarked(new)
+
+
+@pytest.fixture(autouse=True)
+def _planted_copies_stay_marked():
+    """After each test (its own fixtures torn down), the planted copies
+    written since are read again: a copy that no longer says in its first
+    lines that it is a deliberate test bug (written over after planting)
+    fails that test, named."""
+    yield
+    bad = _planted_unmarked()
+    if bad:
+        pytest.fail("planted copies without their mark:\n" + "\n".join(bad), pytrace=False)
+
+
+def pytest_sessionfinish(session, exitstatus):
+    """Every planted copy of the session read again at its end (one written
+    over by a later test or in a module fixture's teardown): one without its
+    mark fails the session, listed in the summary."""
+    _PLANTED["unmarked"] = _planted_unmarked(since_last=False)
+    if _PLANTED["unmarked"] and session.exitstatus == 0:
+        session.exitstatus = 1
+
+
 def pytest_terminal_summary(terminalreporter):
-    """The bench and flow timings the tests collected (tests/timing.py), as
-    one table after the run: where CI's minutes go."""
+    """The planted copies found without their mark at the session's end,
+    if any; the bench and flow timings the tests collected (tests/timing.py),
+    as one table after the run: where CI's minutes go."""
     from timing import TIMES
+    tr = terminalreporter
+    if _PLANTED["unmarked"]:
+        tr.section("planted copies without their mark (tests/planted.py)", red=True)
+        for line in _PLANTED["unmarked"]:
+            tr.write_line(line)
     if not TIMES:
         return
-    tr = terminalreporter
     tr.section("bench timings (s)")
     for name, sec in sorted(TIMES, key=lambda x: -x[1]):
         tr.write_line(f"{sec:9.1f}  {name}")

@@ -192,8 +192,8 @@ def test_layout_estimate_sits_in_the_shunt_legs(tmp_path):
     assert msh["XMSH6"][3] == "nest_vss_sh6" and msh["XMSH12"][3] == "nest_vss_sh12"
     assert msh["XMSH6"][4] == "VSS"                                      # the body stays at VSS
     assert len(out) == len(plain.read_text().splitlines()) + 2
-    broken = tmp_path / "no_msh12.spice"
-    broken.write_text("\n".join(l for l in plain.read_text().splitlines() if not l.startswith("XMSH12")) + "\n")
+    broken = planted.write_copy(tmp_path / "no_msh12.spice", "\n".join(
+        l for l in plain.read_text().splitlines() if not l.startswith("XMSH12")) + "\n", "XMSH12 removed")
     with pytest.raises(bench.SimulationError, match="vss_sh12"):
         bench.with_estimate(broken, tmp_path / "x.spice", est)
     bad = tmp_path / "bad.json"

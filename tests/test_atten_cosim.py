@@ -13,6 +13,7 @@ import pytest
 
 from atten import cosim
 from orla import conditions, conformance, env, ngspice
+import planted
 from timing import TIMES
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -144,9 +145,12 @@ def test_a_cosim_deck_at_another_clock_period_fails(result, tmp_path):
     setup and hold at their fractions of it): conformance names the period."""
     T = conditions.serial()["clock_period_ns"] * 1e-9
     seq = cosim.write_sequence(CODES, period=1.01 * T)
-    (tmp_path / "cosim.cir").write_text(ngspice.with_limits(cosim.deck(seq, cosim.build(), tmp_path)))
-    r = conformance.check_tree(tmp_path)
+    planted.write_copy(tmp_path / "period" / "cosim.cir",
+                       ngspice.with_limits(cosim.deck(seq, cosim.build(), tmp_path / "period")),
+                       "the register's clock period 1 % long")
+    r = conformance.check_tree(tmp_path / "period")
     assert any("clock period 10.1 ns" in e and "the file says 10 ns" in e for e in r["errors"]), r["errors"]
     good = cosim.write_sequence(CODES, period=T)
-    (tmp_path / "cosim.cir").write_text(ngspice.with_limits(cosim.deck(good, cosim.build(), tmp_path)))
-    assert conformance.check_tree(tmp_path)["errors"] == []
+    (tmp_path / "good").mkdir()
+    (tmp_path / "good" / "cosim.cir").write_text(ngspice.with_limits(cosim.deck(good, cosim.build(), tmp_path / "good")))
+    assert conformance.check_tree(tmp_path / "good")["errors"] == []

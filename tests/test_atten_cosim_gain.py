@@ -11,6 +11,7 @@ import pytest
 
 from atten import cosim, cosim_bench
 from orla import env
+import planted
 from timing import TIMES
 
 RTL = cosim.RTL
@@ -75,9 +76,8 @@ def test_register_fault_fails_the_gain_check(tools, tmp_path):
     src = RTL.read_text()
     old, new = "sw12_on  <=  sr[1];", "sw12_on  <= ~sr[1];"
     assert src.count(old) == 1
-    bad = tmp_path / "rtl" / "atten_reg.v"                # top module = file stem
-    bad.parent.mkdir()
-    bad.write_text(src.replace(old, new))
+    bad = planted.write_copy(tmp_path / "rtl" / "atten_reg.v",          # top module = file stem
+                             src.replace(old, new), "sw12_on decode inverted (sw12_on <= ~sr[1])")
     t0 = time.time()
     r = cosim_bench.run(tmp_path / "b", codes=(1,), corner="tt", rtl=bad, plot=False)
     TIMES.append(("atten co-sim planted fault sw12 inverted (1 write)", time.time() - t0))

@@ -12,6 +12,7 @@ import pytest
 from atten import reg_cells
 from orla import conditions, conformance
 from orla.env import SetupError
+import planted
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "atten" / "rtl"
@@ -106,8 +107,7 @@ def test_planted_fault_fails(icarus, name, old, new, tmp_path):
     src = (RTL / "atten_reg.v").read_text()
     assert src.count(old) == 1, f"fault '{name}': anchor text not found once in atten_reg.v"
     wd = tmp_path
-    bad = wd / "atten_reg.v"
-    bad.write_text(f"// Deliberate test bug: {name}\n" + src.replace(old, new))
+    bad = planted.write_copy(wd / "atten_reg.v", src.replace(old, new), f"{name}: {old} -> {new}")
     p = simulate(bad, wd)
     assert p.returncode != 0, f"planted fault '{name}' not caught:\n{p.stdout}"
     assert re.search(r"^FAIL: \d+ failures in \d+ checks$", p.stdout, re.M), p.stdout

@@ -49,6 +49,7 @@ def test_lvs_matches(signoff):
 def test_switch_sizes_and_outputs(signoff):
     r, out = signoff["r"], signoff["out"]
     assert r["devices"]["pass"], r["devices"]
+    assert r["sizes_check"]["pass"] and r["sizes_check"]["rows"], r["sizes_check"]["failing"]
     assert 0 < r["area"]["mm2"] < 0.02
     assert (out / "layout.png").stat().st_size > 10000
     assert json.loads((out / "signoff.json").read_text())["pass"] is True

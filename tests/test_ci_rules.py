@@ -339,14 +339,27 @@ def test_the_fault_switch_grep_sees_a_planted_switch(tmp_path):
 
 def test_every_planted_patch_is_marked_and_applies(tmp_path):
     """Each patch in tests/cases/faults says in its first lines that it is a
-    deliberate test bug and applies, without fuzz, to today's source."""
+    deliberate test bug and applies, without fuzz, to today's source; every
+    file it changed says so in the copy's first lines and at the change."""
     import planted
     names = sorted(p.stem for p in planted.FAULTS.glob("*.patch"))
     assert len(names) >= 5, names
     for n in names:
         src = planted.patched(n, tmp_path / n)
         for f in planted.touched((planted.FAULTS / f"{n}.patch").read_text()):
-            assert "deliberate test bug" in (src / f).read_text(), (n, f)
+            assert planted.mark_problem(src / f) is None, (n, f)                 # first, in the copy
+            assert "deliberate test bug" in (src / f).read_text().split("\n", 1)[1].lower(), (n, f)  # at the change
+
+
+def test_every_committed_fault_file_is_marked_in_its_first_lines():
+    """Every file under tests/cases/faults (whatever its kind) says in its
+    first lines that it is a deliberate test bug; read as committed, no
+    patch applied."""
+    import planted
+    files = sorted(f for f in planted.FAULTS.rglob("*") if f.is_file())
+    assert len(files) >= 5, files
+    bad = [f"{f.relative_to(ROOT)}: {why}" for f in files if (why := planted.mark_problem(f))]
+    assert not bad, "\n".join(bad)
 
 
 def test_a_broken_planted_patch_is_an_error(tmp_path):
@@ -364,7 +377,10 @@ def test_a_broken_planted_patch_is_an_error(tmp_path):
     faults = tmp_path / "faults"
     faults.mkdir()
     for name, text in cases.items():
-        (faults / f"{name}.patch").write_text(text)
+        if name == "unmarked":
+            planted.write_unmarked(faults / f"{name}.patch", text, "patch without its mark")
+        else:
+            planted.write_copy(faults / f"{name}.patch", text, f"a broken fault patch ({name})")
     orig = planted.FAULTS
     planted.FAULTS = faults
     try:

@@ -12,8 +12,9 @@ from pathlib import Path
 import pytest
 import yaml
 
-from orla import conditions, conformance, ngspice
+from orla import conditions, conformance, ngspice, unmet
 from orla.env import SetupError
+import planted
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "conformance"
@@ -53,9 +54,8 @@ def test_corner_keys_give_the_kit_sections():
 def _mutated(tmp_path, fn) -> Path:
     d = yaml.safe_load(conditions.PATH.read_text())
     fn(d)
-    p = tmp_path / "conditions.yaml"
-    p.write_text(yaml.safe_dump(d))
-    return p
+    return planted.write_copy(tmp_path / "conditions.yaml", yaml.safe_dump(d),
+                              "orla/conditions.yaml with one entry made wrong")
 
 
 @pytest.mark.parametrize("what,fn,match", [
@@ -69,11 +69,115 @@ def _mutated(tmp_path, fn) -> Path:
     ("CI repeats more than main", lambda d: d["monte_carlo"]["lna"].update(ci=600), "ci exceeds main"),
     ("bad CI condition", lambda d: d["ci_conditions"].update(lna=["ff_bcs_wcs_+30C_1.14V"]), "ci_conditions"),
     ("extraction stack", lambda d: d["extraction"].update(stack="cbest"), "extraction"),
+    # the reference extraction: every kpex run of both signed-off views, another runner, the main job
+    ("reference without the rest", lambda d: d["extraction"]["reference"].update(runs={"lna": ["RC"]}),
+     "extraction.reference.runs"),
+    ("reference of the rest's R only", lambda d: d["extraction"]["reference"]["runs"].update(rest=["R"]),
+     "extraction.reference.runs"),
+    ("reference of the LNA's merged runs",
+     lambda d: d["extraction"]["reference"]["runs"].update(lna=["R", "CC"]), "extraction.reference.runs"),
+    ("reference runner the view's", lambda d: d["extraction"]["reference"].update(runner="fast"),
+     "extraction.reference"),
+    ("reference in CI", lambda d: d["extraction"]["reference"].update(job="ci"), "extraction.reference"),
+    ("reference as before (LNA only)",
+     lambda d: d["extraction"].update(reference={"block": "lna", "job": "main", "runner": "kpex"}),
+     "extraction.reference.runs"),
+    # the reductions: the LNA's 0 < tau_ps < 10, the rest's tau_ps 0 only
+    ("LNA tau 0", lambda d: d["extraction"]["reduction"].update(tau_ps=0), "extraction.reduction"),
+    ("LNA tau 10 ps", lambda d: d["extraction"]["reduction"].update(tau_ps=10), "extraction.reduction"),
+    ("LNA tau a word", lambda d: d["extraction"]["reduction"].update(tau_ps="0.1"), "extraction.reduction"),
+    ("rest tau just above 0", lambda d: d["extraction"]["rest_reduction"].update(tau_ps=1e-6),
+     "extraction.rest_reduction"),
+    ("rest tau the LNA's", lambda d: d["extraction"]["rest_reduction"].update(tau_ps=0.1),
+     "extraction.rest_reduction"),
+    ("rest degree 0", lambda d: d["extraction"]["rest_reduction"].update(max_degree=0), "extraction.rest_reduction"),
+    ("rest method", lambda d: d["extraction"]["rest_reduction"].update(method="prima"), "extraction.rest_reduction"),
+    ("no rest reduction", lambda d: d["extraction"].pop("rest_reduction"), "extraction.rest_reduction"),
+    # where the reduced view is compared: main at tt and both MOS extremes, CI part of main, 1..signoff_ci samples
+    ("main without the fast extreme", lambda d: d["extraction"]["reduction_check"]["main"].remove(
+        "ff_bcs_bcs_-40C_1.26V"), "reduction_check.main must hold tt and both MOS extremes"),
+    ("main without the slow extreme", lambda d: d["extraction"]["reduction_check"]["main"].remove(
+        "ss_wcs_wcs_+85C_1.14V"), "reduction_check.main must hold tt and both MOS extremes"),
+    ("main without tt", lambda d: d["extraction"]["reduction_check"]["main"].remove("tt"),
+     "reduction_check.main must hold tt"),
+    ("CI beyond main", lambda d: d["extraction"]["reduction_check"]["ci"].append("ff"),
+     "reduction_check.ci must hold tt and be part of main"),
+    ("CI without tt", lambda d: d["extraction"]["reduction_check"].update(ci=["ss_wcs_wcs_+85C_1.14V"]),
+     "reduction_check.ci must hold tt"),
+    ("a condition off the file", lambda d: d["extraction"]["reduction_check"]["main"].append(
+        "ff_bcs_bcs_-55C_1.26V"), "reduction_check.main"),
+    ("a condition twice", lambda d: d["extraction"]["reduction_check"]["main"].append("tt"),
+     "reduction_check.main must list distinct"),
+    ("no Monte Carlo sample", lambda d: d["extraction"]["reduction_check"]["mc"].update(samples=0),
+     "reduction_check.mc"),
+    ("more samples than the sign-off's CI count", lambda d: d["extraction"]["reduction_check"]["mc"].update(
+        samples=d["monte_carlo"]["lna"]["signoff_ci"] + 1), "reduction_check.mc"),
+    ("Monte Carlo off the file", lambda d: d["extraction"]["reduction_check"]["mc"].update(condition="xx"),
+     "reduction_check.mc"),
+    ("no reduction check", lambda d: d["extraction"].pop("reduction_check"), "extraction.reduction_check"),
     ("setup + hold > period", lambda d: d["serial_interface"].update(data_setup_ns=8.0), "serial_interface"),
 ])
 def test_a_malformed_file_is_refused(tmp_path, what, fn, match):
     with pytest.raises(SetupError, match=match):
         conditions.load(_mutated(tmp_path, fn))
+
+
+def test_the_edges_of_the_extraction_section_just_inside_pass(tmp_path):
+    """Each bound refused above, just inside: the LNA's tau just above 0 and
+    just below 10 ps, the rest's tau 0 written as a float, the Monte Carlo
+    comparison at 1 sample and at the sign-off's CI count, CI's
+    comparison at every main-job condition."""
+    def rd(**kw):
+        return lambda d: d["extraction"]["reduction"].update(**kw)
+    for fn in (rd(tau_ps=1e-6), rd(tau_ps=9.999),
+               lambda d: d["extraction"]["rest_reduction"].update(tau_ps=0.0),
+               lambda d: d["extraction"]["reduction_check"]["mc"].update(samples=1),
+               lambda d: d["extraction"]["reduction_check"]["mc"].update(
+                   samples=d["monte_carlo"]["lna"]["signoff_ci"]),
+               lambda d: d["extraction"]["reduction_check"].update(
+                   ci=list(d["extraction"]["reduction_check"]["main"]))):
+        conditions.load(_mutated(tmp_path, fn))
+
+
+def test_the_extraction_section_reads():
+    """The references, the reductions and where the reduced view is
+    compared, as the flows read them."""
+    assert conditions.pex_reference() == {"job": "main", "runner": "kpex", "runs": {"lna": ["RC"], "rest": ["R", "CC"]}}
+    assert conditions.rest_reduction() == {"tau_s": 0.0, "max_degree": 5}
+    slow, fast = conditions.mos_extremes()
+    assert (slow["mos"], slow["cap"], slow["res"], slow["temp_c"], slow["vdd"]) == \
+        ("ss", "wcs", "wcs", max(conditions.temperatures()), min(conditions.supplies()))
+    assert (fast["mos"], fast["cap"], fast["res"], fast["temp_c"], fast["vdd"]) == \
+        ("ff", "bcs", "bcs", min(conditions.temperatures()), max(conditions.supplies()))
+    main, ci = conditions.reduction_check("main"), conditions.reduction_check("ci")
+    assert [c["name"] for c in main["conditions"]] == ["tt", slow["name"], fast["name"]]
+    assert [c["name"] for c in ci["conditions"]] == ["tt"]
+    assert main["mc"] == ci["mc"] and main["mc"]["seeds"] == conditions.seeds("lna", "signoff_ci")[:1]
+    with pytest.raises(SetupError):
+        conditions.reduction_check("primary")
+
+
+MAIN_JOB_VIEWS = "check:pex:main_job_views_against_reference"
+
+
+def test_the_committed_reduction_comparison_ran_where_the_file_says():
+    """The main job's committed reduction comparison (lna/datasheet_results.json,
+    from the sign-off's record) ran at the conditions and Monte Carlo seeds
+    the conditions file names for the main job (orla/conformance.py
+    check_reduction_compare), and passed.  While UNMET lists the main job's
+    comparisons as not run, the committed record must still fail the check
+    (a known miss with its cause written; an unexpected pass fails), and
+    the entry quotes what the record lacks."""
+    pl = json.loads((ROOT / "lna/datasheet_results.json").read_text())["post_layout"]
+    errors = conformance.check_reduction_compare(pl["reduction_compare"], "main")
+    e = {x["id"]: x for x in unmet.load()}.get(MAIN_JOB_VIEWS)
+    if e is not None:
+        assert errors, f"the committed comparison now passes the check: {MAIN_JOB_VIEWS} leaves UNMET"
+        assert "records no conditions" in " ".join(e["why"].split())
+        assert any("ran_at" in x or "conditions" in x for x in errors), errors
+        return
+    assert errors == []
+    assert pl["reduction_compare"]["pass"] is True
 
 
 def test_an_unreadable_file_is_refused(tmp_path):

@@ -14,6 +14,7 @@ from pathlib import Path
 import pytest
 
 from orla import conditions, conformance
+import planted
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "conformance"
@@ -39,13 +40,30 @@ LVS_NETLIST = ("* Extracted by KLayout with SG13G2 LVS runset on : 01/01/2026 00
                ".ENDS cell\n")
 
 
+def reduced(cell: str, tau_s: float, deg: int, body: str = "") -> str:
+    """A reduced netlist as orla/reduce.py writes it (its first line states
+    the reduction and the subcircuit), made up here: the tree's extracted
+    netlists are written by the tests, none committed."""
+    from orla import reduce
+    return (reduce.HEADER.format(tau=tau_s, deg=deg) + f"; 120 -> 80 nodes of {cell}\n"
+            f".SUBCKT {cell} a b\nRred1 a b 1.5\nCred1 a b 1e-15\n{body}.ENDS {cell}\n")
+
+
+LNA_RED = conditions.pex_reduction()
+REST_RED = conditions.rest_reduction()
+
+
 def _tree(tmp_path, *cases) -> Path:
-    """The good decks (and a register bench's log, and an LVS netlist) and
-    the planted cases' decks side by side in one tree."""
+    """The good decks (and a register bench's log, an LVS netlist and the
+    reduced netlists of the LNA and of rx_in's rest) and the planted cases'
+    decks side by side in one tree."""
     root = tmp_path / "tree"
     shutil.copytree(GOOD, root / "good")
     _one(root / "good", "tb/vvp.log", REGISTER_LOG)
     _one(root / "good", "lvs/cell_extracted.cir", LVS_NETLIST)
+    _one(root / "good", "pex/lna_postlayout.spice", reduced("lna_core", LNA_RED["tau_s"], LNA_RED["max_degree"]))
+    _one(root / "good", "rx/pex/rx_rest_postlayout.spice", reduced("rx_rest", REST_RED["tau_s"],
+                                                                    REST_RED["max_degree"]))
     for c in cases:
         shutil.copytree(CASES / c, root / c)
     return root
@@ -65,10 +83,11 @@ COSIM = (GOOD / "cosim" / "cosim.cir").read_text()
 
 
 def _errors(tmp_path, rel: str, text: str) -> list[str]:
-    """check_tree's errors for one deck at `rel` (folder names give its condition)."""
+    """check_tree's errors for one deck at `rel` (folder names give its
+    condition), written as a planted copy (tests/planted.py)."""
     root = tmp_path / "one"
     shutil.rmtree(root, ignore_errors=True)
-    _one(root, rel, text)
+    planted.write_copy(root / rel, text, f"{rel} as a test of the check wrote it (a planted deck or a variant it passes)")
     return conformance.check_tree(root)["errors"]
 
 
@@ -81,7 +100,7 @@ def test_the_good_decks_pass(tmp_path):
     r = conformance.check_tree(_tree(tmp_path) / "good")
     assert r["errors"] == []
     assert r["kinds"] == {"condition": 6, "monte_carlo": 1, "unnamed": 3, "digital": 1, "serial": 2, "netlist": 1,
-                          "kpex": 1, "register_bench": 1}
+                          "kpex": 1, "register_bench": 1, "reduced_view": 2}
     assert r["decks"] == 11
 
 
@@ -152,8 +171,10 @@ def test_an_empty_tree_or_no_folder_is_an_error(tmp_path):
 @pytest.mark.parametrize("what,data,match", [
     ("binary garbage", bytes(range(256)) * 4, "not a text file (NUL bytes)"),
     ("not UTF-8", b"* deck\n\xff\xfe.end\n", "not a text file (byte"),
-    ("truncated", TT_SP[:len(TT_SP) // 2].encode(), "no .end line (truncated deck?)"),
-    ("truncated in .control", TT_SP[:TT_SP.index("write sp.raw")].encode(), ".control without .endc"),
+    ("truncated", planted.marked(TT_SP[:len(TT_SP) // 2], "cut in half", ".cir").encode(),
+     "no .end line (truncated deck?)"),
+    ("truncated in .control", planted.marked(TT_SP[:TT_SP.index("write sp.raw")], "cut in .control", ".cir").encode(),
+     ".control without .endc"),
     ("empty", b"", "no .end line"),
 ])
 def test_an_unreadable_deck_is_an_error(tmp_path, what, data, match):
@@ -266,6 +287,121 @@ def test_the_good_kpex_record_passes_and_each_option_off_fails():
         i = argv.index(opt) + 1
         errs = conformance.check_kpex({**KPEX_GOOD, "argv": argv[:i] + [bad] + argv[i + 1:]})
         assert len(errs) == 1 and match in errs[0], errs
+
+
+# ---------------------------------------------------------------- reduced netlists
+def test_reduced_netlists_state_the_files_reduction(tmp_path):
+    """The benches' views (REDUCED_VIEWS) and any other netlist whose first
+    line is orla/reduce.py's state the file's reduction of their subcircuit
+    (the LNA core: extraction.reduction; rx_in's rest:
+    extraction.rest_reduction); an unreduced netlist of another name is
+    not read."""
+    root = tmp_path / "t"
+    _one(root, "pex/lna_postlayout.spice", reduced("lna_core", LNA_RED["tau_s"], LNA_RED["max_degree"]))
+    _one(root, "pex/lna_postlayout_wl.spice", reduced("lna_core", LNA_RED["tau_s"], LNA_RED["max_degree"]))
+    _one(root, "post/pex/rx_rest_postlayout.spice", reduced("rx_rest", REST_RED["tau_s"], REST_RED["max_degree"]))
+    _one(root, "pex/lna_postlayout_full.spice", ".SUBCKT lna_core a b\nR1 a b 1\n.ENDS\n")
+    r = conformance.check_tree(root)
+    assert r["errors"] == [] and r["kinds"]["reduced_view"] == 3 and r["decks"] == 0
+
+
+@pytest.mark.parametrize("rel,text,match", [
+    # the rest reduced with the LNA's tau, and the LNA with the rest's (0): each names the file's key
+    ("post/pex/rx_rest_postlayout.spice", reduced("rx_rest", LNA_RED["tau_s"], REST_RED["max_degree"]),
+     "extraction.rest_reduction says 0 s"),
+    ("pex/lna_postlayout.spice", reduced("lna_core", REST_RED["tau_s"], LNA_RED["max_degree"]),
+     "extraction.reduction says 1e-13 s"),
+    # tau 100 x too large, and 1 % off: both past the file's value
+    ("pex/lna_postlayout.spice", reduced("lna_core", 100 * LNA_RED["tau_s"], LNA_RED["max_degree"]),
+     "TICER tau 1e-11 s"),
+    ("pex/lna_postlayout.spice", reduced("lna_core", 1.01 * LNA_RED["tau_s"], LNA_RED["max_degree"]),
+     "TICER tau 1.01e-13 s"),
+    ("post/pex/rx_rest_postlayout.spice", reduced("rx_rest", 1e-18, REST_RED["max_degree"]), "TICER tau 1e-18 s"),
+    ("post/pex/rx_rest_postlayout.spice", reduced("rx_rest", 0.0, REST_RED["max_degree"] + 1),
+     f"max degree {REST_RED['max_degree'] + 1}"),
+    # a benches' view not reduced, reduced for another subcircuit, or a reduced netlist of an unknown one
+    ("post/pex/rx_rest_postlayout.spice", ".SUBCKT rx_rest a b\nR1 a b 1\n.ENDS\n", "not a reduced netlist"),
+    ("post/pex/rx_rest_postlayout.spice", "", "not a reduced netlist"),
+    ("pex/lna_postlayout.spice", reduced("rx_rest", 0.0, REST_RED["max_degree"]),
+     "reduced netlist of rx_rest, the benches' view of lna_core"),
+    ("x/other.spice", reduced("atten", 0.0, 5), "reduced netlist of atten: the conditions file has no reduction"),
+    ("pex/lna_postlayout.spice", reduced("lna_core", LNA_RED["tau_s"], 5).replace("tau=1e-13", "tau=fast"),
+     "tau 'fast' is not a number"),
+])
+def test_a_reduced_netlist_off_the_file_is_named(tmp_path, rel, text, match):
+    r = conformance.check_tree(_one(tmp_path / "t", rel, text).parents[len(Path(rel).parts) - 1])
+    assert r["kinds"]["reduced_view"] == 1
+    assert any(e.startswith(f"{rel}: ") and match in e for e in r["errors"]), r["errors"]
+
+
+def test_a_reduced_netlist_just_inside_the_file_passes(tmp_path):
+    """tau written to the 6 digits orla/reduce.py writes: the file's value
+    passes; the next digit off fails (above)."""
+    for tau in (LNA_RED["tau_s"] * (1 + 1e-7), LNA_RED["tau_s"] * (1 - 1e-7)):
+        assert conformance.check_reduced_head(reduced("lna_core", tau, LNA_RED["max_degree"]).splitlines()[0],
+                                              "lna_core") == []
+    assert conformance.check_reduced_head(reduced("rx_rest", 0.0, REST_RED["max_degree"]).splitlines()[0]) == []
+
+
+def test_an_unreadable_reduced_netlist_is_an_error(tmp_path):
+    p = tmp_path / "t" / "pex" / "lna_postlayout.spice"
+    p.parent.mkdir(parents=True)
+    p.write_bytes(b"\xff\xfe\x00 not text\n")
+    r = conformance.check_tree(tmp_path / "t")
+    assert any(e.startswith("pex/lna_postlayout.spice: first line not read") for e in r["errors"]), r["errors"]
+
+
+# ---------------------------------------------------------------- where the reduced view was compared
+def reduction_record(job: str) -> dict:
+    """A reduction comparison's record (lna/signoff_flow.py
+    reduction_compare) as a job that ran what the file says writes it."""
+    w = conditions.reduction_check(job)
+    names = [c["name"] for c in w["conditions"]]
+    mc = {"condition": w["mc"]["condition"]["name"], "seeds": w["mc"]["seeds"]}
+    return {"conditions": {n: {"rows": [], "pass": True} for n in names},
+            "mc": {**mc, "samples": {str(s): {"rows": [], "pass": True} for s in mc["seeds"]}, "pass": True},
+            "pass": True, "ran_at": {"job": job, "conditions": names, "mc": mc}}
+
+
+@pytest.mark.parametrize("job", ["ci", "main"])
+def test_the_reduction_comparison_ran_where_the_file_says(job):
+    assert conformance.check_reduction_compare(reduction_record(job), job) == []
+    other = "main" if job == "ci" else "ci"
+    assert conformance.check_reduction_compare(reduction_record(other), job) != []
+
+
+def test_a_reduction_comparison_off_the_file_is_named():
+    """A condition left out, the Monte Carlo sample at another seed or left
+    out, a condition or sample without its verdict, no record of where it
+    ran: each an error naming it."""
+    import copy
+    good = reduction_record("main")
+    fast = conditions.mos_extremes()[1]["name"]
+    cases = []
+    r = copy.deepcopy(good)
+    r["ran_at"]["conditions"].remove(fast)
+    del r["conditions"][fast]
+    cases.append((r, "the file's extraction.reduction_check.main says"))
+    r = copy.deepcopy(good)
+    del r["conditions"][fast]
+    cases.append((r, f"no verdict at {fast}"))
+    r = copy.deepcopy(good)
+    r["conditions"]["tt"]["pass"] = None
+    cases.append((r, "no verdict at tt"))
+    seed = good["ran_at"]["mc"]["seeds"][0]
+    r = copy.deepcopy(good)
+    r["ran_at"]["mc"]["seeds"] = [seed + 1]
+    cases.append((r, "Monte Carlo"))
+    r = copy.deepcopy(good)
+    r["mc"] = None
+    cases.append((r, f"no verdict on Monte Carlo seed {seed}"))
+    r = copy.deepcopy(good)
+    del r["ran_at"]
+    cases.append((r, "no record of where it ran"))
+    cases.append((None, "not a record"))
+    for rec, match in cases:
+        errs = conformance.check_reduction_compare(rec, "main")
+        assert any(match in e for e in errs), (match, errs)
 
 
 # ---------------------------------------------------------------- limits

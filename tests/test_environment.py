@@ -526,6 +526,7 @@ def test_admittance_from_run_folder_refuses_a_missing_or_short_result(sch_env, t
     of a real run read back; a folder without them, or with one result cut
     short, is an error, never a matrix."""
     import shutil
+    import planted
     run = Path(sch_env["out_dir"]) / "schematic" / "sweep" / "tt"
     f, y = E.load_y(run, "yb")
     assert len(f) == E.BAND_N and y.shape == (E.BAND_N, 3, 3)
@@ -535,6 +536,6 @@ def test_admittance_from_run_folder_refuses_a_missing_or_short_result(sch_env, t
         E.load_y(bad, "yb")
     for k in (1, 2, 3):
         shutil.copy(run / f"yb{k}.raw", bad / f"yb{k}.raw")
-    (bad / "yb2.raw").write_bytes((run / "yb2.raw").read_bytes()[:-200])
+    planted.write_copy(bad / "yb2.raw", (run / "yb2.raw").read_bytes()[:-200], "cut 200 bytes short")
     with pytest.raises((SimulationError, ValueError, OSError)):
         E.load_y(bad, "yb")

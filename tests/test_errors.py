@@ -10,6 +10,7 @@ import pytest
 from orla import env, ngspice
 from orla.ngspice import SimulationError
 from lna.spec import load_spec
+import planted
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -89,8 +90,7 @@ def test_raw_reader_names(tmp_path):
 ])
 def test_malformed_spec(tmp_path, mutation, msg):
     src = (ROOT / "lna" / "spec.yaml").read_text()
-    bad = tmp_path / "spec.yaml"
-    bad.write_text(mutation(src))
+    bad = planted.write_copy(tmp_path / "spec.yaml", mutation(src), f"lna/spec.yaml made wrong ({msg})")
     with pytest.raises(env.SetupError, match=msg):
         load_spec(bad)
 
@@ -100,8 +100,7 @@ def test_limit_change_needs_reason(tmp_path):
     doc = yaml.safe_load((ROOT / "lna" / "spec.yaml").read_text())
     doc["rows"]["nf"]["limit"] = 4.0
     doc["rows"]["nf"]["reason"] = ""
-    p = tmp_path / "spec.yaml"
-    p.write_text(yaml.safe_dump(doc))
+    p = planted.write_copy(tmp_path / "spec.yaml", yaml.safe_dump(doc), "lna/spec.yaml: nf limit moved, no reason")
     with pytest.raises(env.SetupError, match="without a reason"):
         load_spec(p)
 

@@ -328,7 +328,7 @@ def test_merged_vs_rc_tolerances(figure):
 
 def test_merged_vs_rc_enters_the_signoff_verdict():
     from lna import signoff_flow as sf
-    ok = {"drc": {"pass": True}, "lvs": {"match": True}, "guard_ring": {"pass": True},
+    ok = {"drc": {"pass": True}, "lvs": {"match": True}, "guard_ring": {"pass": True}, "devices": {"pass": True},
           "estimate_check": {"pass": True}, "mim_check": {"pass": True}, "post_check": {"pass": True},
           "reduction_compare": {"pass": True}, "area": {"mm2": 0.02}}
     merged, rc = {"pex": {"mode": "merged"}}, {"pex": {"mode": "RC"}}
@@ -345,7 +345,7 @@ def test_reference_extraction_enters_the_signoff_verdict():
     """Where the main job extracted the view again from kpex's own entry
     point, a different netlist fails the sign-off, whatever else passes."""
     from lna import signoff_flow as sf
-    ok = {"drc": {"pass": True}, "lvs": {"match": True}, "guard_ring": {"pass": True},
+    ok = {"drc": {"pass": True}, "lvs": {"match": True}, "guard_ring": {"pass": True}, "devices": {"pass": True},
           "estimate_check": {"pass": True}, "mim_check": {"pass": True}, "post_check": {"pass": True},
           "pex": {"mode": "RC"}, "reduction_compare": {"pass": True}, "area": {"mm2": 0.02}}
     assert sf.verdict({**ok, "pex_reference": {"same": True, "diff": []}})
@@ -358,7 +358,7 @@ def test_reduction_check_enters_the_signoff_verdict():
     disagrees with the unreduced one, or that has no such comparison, fails
     whatever else passes."""
     from lna import signoff_flow as sf
-    ok = {"drc": {"pass": True}, "lvs": {"match": True}, "guard_ring": {"pass": True},
+    ok = {"drc": {"pass": True}, "lvs": {"match": True}, "guard_ring": {"pass": True}, "devices": {"pass": True},
           "estimate_check": {"pass": True}, "mim_check": {"pass": True}, "post_check": {"pass": True},
           "pex": {"mode": "RC"}, "area": {"mm2": 0.02}}
     assert sf.verdict({**ok, "reduction_compare": {"pass": True}})

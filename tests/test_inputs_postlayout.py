@@ -337,7 +337,8 @@ def test_mim_extracted_once_fails_by_name():
 
 
 # ------------------------------------------------------------------ the sign-off verdict
-OK = {"drc": {"pass": True}, "lvs": {"match": True}, "guard_ring": {"pass": True}, "area": {"mm2": 0.05},
+OK = {"drc": {"pass": True}, "lvs": {"match": True}, "guard_ring": {"pass": True}, "devices": {"pass": True},
+      "area": {"mm2": 0.05},
       "estimate_check": {"pass": True}, "mim_check": {"pass": True}, "post_check": {"pass": True},
       "reduction_compare": {"pass": True}, "pex": {"mode": "RC"}}
 
@@ -348,7 +349,7 @@ def test_verdict_passes_only_a_whole_record():
                        "pex_reference": {"same": True}})            # RC signed off: the comparison is a measurement
 
 
-@pytest.mark.parametrize("section", ["drc", "lvs", "guard_ring", "area", "estimate_check", "mim_check",
+@pytest.mark.parametrize("section", ["drc", "lvs", "guard_ring", "devices", "area", "estimate_check", "mim_check",
                                      "post_check", "reduction_compare", "pex"])
 def test_verdict_a_missing_or_garbled_section_fails_by_name(section):
     """Each section removed, emptied, or with a verdict that is not True

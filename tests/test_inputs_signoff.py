@@ -9,9 +9,10 @@ error or a FAIL that names what is missing, never a pass or a zero.
   The kit's script is replaced by a stand-in that writes what a real run
   writes (tests/test_gates_layout.py runs the real one); one real run on a
   cell the GDS lacks.
-* LVS (lvs_verdict, run_lvs, run_lvs_instance): no log, a log without its
-  Status line, a status that is no verdict, PASS with a failing exit, no
-  .lvsdb or one that cannot be read.
+* LVS (lvs_verdict, run_lvs, run_lvs_instance, lvs_block): no log, a log
+  without its Status line, a status that is no verdict, PASS with a failing
+  exit, no .lvsdb, one that cannot be read or an empty one: each an error
+  (faults planted on copies of real run folders: tests/test_lvs_db.py).
 * Guard ring (lna.layout_checks.guard_ring): no cell, no M1, no pSD, an
   unreadable file.  Area (lna.layout_checks.area, atten.signoff.area) and
   the attenuator's device check: an empty cell, no cell, an unreadable file.
@@ -31,6 +32,7 @@ import numpy as np
 import pytest
 
 import layout_cases as lc
+import planted
 from atten import signoff as att_so
 from lna import layout_checks
 from orla import signoff, twoport
@@ -229,7 +231,8 @@ def test_lvs_verdict_needs_its_status_line(log, detail, code, match, why):
 @pytest.fixture
 def fake_lvs(monkeypatch):
     """run_lvs with the kit's script replaced: writes the summary log (or
-    not), the deck's log and the .lvsdb (absent, or text that is not one)."""
+    not), the deck's log and the .lvsdb (absent, text that is not one, or
+    an empty file)."""
     def use(status="PASS", log=True, lvsdb="none", code=0):
         def run(cmd, run_dir, log_name):
             run_dir.mkdir(parents=True, exist_ok=True)
@@ -239,6 +242,8 @@ def fake_lvs(monkeypatch):
             (run_dir / "top.log").write_text("INFO : Congratulations! Netlists match.\n" if status == "PASS" else "")
             if lvsdb == "garbage":
                 (run_dir / "top.lvsdb").write_text("#%lvsdb-klayout\nthis is not a database (\n")
+            elif lvsdb == "empty":
+                (run_dir / "top.lvsdb").write_text("")
             return subprocess.CompletedProcess(cmd, code, "", None)
         monkeypatch.setattr(signoff, "_run", run)
     return use
@@ -262,27 +267,32 @@ def test_lvs_run_without_a_log_is_an_error(fake_lvs, tmp_path):
 
 @pytest.mark.parametrize("case,why", [
     ({"status": None, "lvsdb": "garbage"}, "no Status line in lvs_run_x.log"),
-    ({"status": "PASS", "lvsdb": "none"}, "no .lvsdb in"),
-    ({"status": "PASS", "lvsdb": "garbage"}, "top.lvsdb not readable with the klayout module"),
+    ({"status": "UNKNOWN", "lvsdb": "garbage"}, "Status UNKNOWN in lvs_run_x.log"),
+    ({"status": "PASS", "lvsdb": "none"}, "no .lvsdb: the run wrote no comparison database"),
+    ({"status": "PASS", "lvsdb": "garbage"}, r"LVS database .*top\.lvsdb: not readable with the klayout module"),
+    ({"status": "FAIL", "lvsdb": "garbage"}, r"LVS database .*top\.lvsdb: not readable with the klayout module"),
+    ({"status": "PASS", "lvsdb": "empty"}, r"LVS database .*top\.lvsdb: no cross-reference"),
     ({"status": "PASS", "lvsdb": "garbage", "code": 1}, "exited 1"),
 ])
-def test_lvs_run_without_its_verdict_or_database_fails_naming_it(fake_lvs, tmp_path, case, why):
+def test_lvs_run_without_its_verdict_or_database_is_an_error(fake_lvs, tmp_path, case, why):
+    """No verdict in the log, no database, or one that cannot be read (not
+    a database; an empty file, which the klayout module reads without
+    complaint as one without a cross-reference): an error naming the file,
+    whatever the log says (was a mismatch with a detail line)."""
     fake_lvs(**case)
-    r = signoff.run_lvs(*_lvs_inputs(tmp_path), "top", tmp_path / "lvs")
-    assert r["match"] is False
-    assert any(why in d for d in r["details"]), r["details"]
+    with pytest.raises(SignoffError, match=why):
+        signoff.run_lvs(*_lvs_inputs(tmp_path), "top", tmp_path / "lvs")
 
 
-def test_lvs_as_instance_without_its_database_fails_naming_it(fake_lvs, tmp_path):
+def test_lvs_as_instance_without_its_database_is_an_error(fake_lvs, tmp_path):
     """The instance run (the block placed by position) is judged the same
-    way, and so is the block's LVS that holds both runs."""
+    way, and the block's LVS that holds both runs raises the error."""
     gds, cdl = _lvs_inputs(tmp_path)
     fake_lvs(status="PASS", lvsdb="none")
-    r = signoff.run_lvs_instance(gds, cdl, "top", ["A"], tmp_path / "inst")
-    assert r["match"] is False and any("no .lvsdb in" in d for d in r["details"]), r["details"]
-    b = signoff.lvs_block(gds, cdl, "top", ["A"], tmp_path / "block")
-    assert b["match"] is False and b["top_match"] is False
-    assert any(d.startswith("as instance: no .lvsdb in") for d in b["details"]), b["details"]
+    with pytest.raises(SignoffError, match=r"inst/lvs: no \.lvsdb"):
+        signoff.run_lvs_instance(gds, cdl, "top", ["A"], tmp_path / "inst")
+    with pytest.raises(SignoffError, match=r"block/top: no \.lvsdb"):
+        signoff.lvs_block(gds, cdl, "top", ["A"], tmp_path / "block")
 
 
 # ======================================================== guard ring, area
@@ -429,9 +439,7 @@ def _lines(path):
 
 def _edit(path, fn) -> Path:
     lines = _lines(path)
-    out = path.with_name("bad.s2p")
-    out.write_text("\n".join(fn(lines)) + "\n")
-    return out
+    return planted.write_unmarked(path.with_name("bad.s2p"), "\n".join(fn(lines)) + "\n", "touchstone line numbers")
 
 
 def _data_index(lines, k):
@@ -477,7 +485,7 @@ def test_touchstone_broken_file_is_an_error_naming_the_line(tmp_path, edit, why)
 def test_touchstone_cut_off_without_end_of_line_is_an_error(tmp_path):
     p = _s2p(tmp_path)
     text = p.read_text()
-    p.write_text(text[:-3])                     # the last number lost its last digits, no end of line
+    planted.write_unmarked(p, text[:-3], "touchstone line numbers")     # the last number cut, no end of line
     with pytest.raises(InputError, match="line 9 has no end of line: the file is cut off"):
         twoport.read_touchstone(p)
     with pytest.raises(InputError, match="cannot read"):

@@ -226,14 +226,13 @@ def test_extracted_view_starts_at_the_design_gate_voltage(lna_tt, tmp_path):
 
 
 def _with_fault(sim: Path, out: Path, line: str) -> Path:
-    """Copy of a netlist with `line` added inside its first subcircuit, and a
-    comment second (after the title) saying it is a deliberate test bug."""
+    """Copy of a netlist with `line` added inside its first subcircuit,
+    saying in its first lines that it is a deliberate test bug
+    (tests/planted.py write_copy)."""
     text = sim.read_text()
     new, n = re.subn(r"^\.ends", line + "\n.ends", text, count=1, flags=re.M | re.I)
     assert n == 1
-    title, rest = new.split("\n", 1)
-    out.write_text(f"{title}\n* Deliberate test bug: {line} added\n{rest}")
-    return out
+    return planted.write_copy(out, new, f"{line} added")
 
 
 def test_planted_fault_out_of_the_rails_is_an_error(lna_tt, tmp_path):

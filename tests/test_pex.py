@@ -12,6 +12,7 @@ import yaml
 from orla import conditions, conformance, pex, signoff
 from orla.env import SetupError
 from orla.signoff import SignoffError
+import planted
 
 # kpex 0.6.12's shapes: R run (resistor network, devices on its nodes, the
 # finger's as/ad on a '+' line) and CC run (devices on whole nets, capacitors
@@ -160,8 +161,7 @@ def test_extraction_conditions(tmp_path):
                      ({"reference": None}, "extraction.reference")):
         d = json.loads(json.dumps(doc))
         d["extraction"].update(bad)
-        f = tmp_path / "c.yaml"
-        f.write_text(yaml.safe_dump(d))
+        f = planted.write_copy(tmp_path / "c.yaml", yaml.safe_dump(d), f"orla/conditions.yaml extraction {bad}")
         with pytest.raises(SetupError, match=msg):
             conditions._check(f)
 

@@ -8,6 +8,7 @@ import pytest
 
 from orla import conditions, reduce
 from orla.signoff import SignoffError
+import planted
 
 
 def _net(body: str, ports="a b VSS", cell="x") -> str:
@@ -171,7 +172,42 @@ def test_the_conditions_file_states_the_reduction(tmp_path):
     for bad in ({"method": "pole", "tau_ps": 0.1, "max_degree": 5}, {"method": "ticer", "max_degree": 5},
                 {"method": "ticer", "tau_ps": 0.1, "max_degree": 0}, None):
         d = dict(doc, extraction=dict(doc["extraction"], reduction=bad))
-        p = tmp_path / f"c{len(list(tmp_path.iterdir()))}.yaml"
-        p.write_text(yaml.safe_dump(d))
+        p = planted.write_copy(tmp_path / f"c{len(list(tmp_path.iterdir()))}.yaml", yaml.safe_dump(d),
+                               f"orla/conditions.yaml extraction.reduction {bad}")
         with pytest.raises(Exception, match="reduction"):
             conditions.load(p)
+
+
+def test_a_port_differing_only_by_case_stays_and_keeps_its_path():
+    """ngspice reads `RFIN` and `rfin` as one node: a resistor to `rfin` in
+    a subcircuit whose port is `RFIN` ends on the port, which is never
+    eliminated; the port-to-port resistance stays 3 ohm (by hand: 1 + 2 in
+    series through the quick node n1) and the port keeps its resistor."""
+    body = "R1 rfin n1 1\nR2 n1 B 2\nC1 n1 VSS 1a\n"
+    red, st = reduce.ticer(_net(body, ports="RFIN b VSS"), "x", 1e-13, 5)
+    els = _elements(red)
+    assert st["eliminated"] == 1                         # n1 only
+    assert [(k, sorted((a.lower(), b.lower())), v) for k, a, b, v in els if k == "R"] == \
+        [("R", ["b", "rfin"], pytest.approx(3.0, rel=1e-12))]
+    # written with the port's own spelling
+    assert {n for _, a, b, _ in els for n in (a, b)} >= {"RFIN", "b"}
+
+
+def test_a_device_terminal_differing_only_by_case_stays():
+    """A subcircuit call's terminal `N1` is the node `n1` of the resistors:
+    it is never eliminated, however quick, and a model name is compared the
+    same way."""
+    body = "R1 a n1 0.01\nR2 n1 b 0.01\nC1 n1 VSS 1a\nXsub N1 VSS mycell\n"
+    red, st = reduce.ticer(_net(body), "x", 1e-12, 5)
+    assert st["eliminated"] == 0
+    assert "Xsub N1 VSS mycell" in red
+    assert sorted((a, b) for k, a, b, _ in _elements(red) if k == "R") == [("a", "n1"), ("b", "n1")]
+
+
+def test_a_continued_device_line_keeps_its_terminals():
+    """A device line continued on a `+` line is read as one line: a terminal
+    on the continuation stays."""
+    body = "R1 a q 0.01\nR2 q b 0.01\nC1 q VSS 1a\nXm1 b a\n+ Q VSS sg13_lv_nmos w=1u l=0.13u\n"
+    red, st = reduce.ticer(_net(body), "x", 1e-12, 5)
+    assert st["eliminated"] == 0
+    assert "Xm1 b a Q VSS sg13_lv_nmos w=1u l=0.13u" in red

@@ -51,6 +51,8 @@ def test_register_wiring_fault_fails_the_bench(tmp_path):
                                   "r = reg_cells.simulate(Path(sys.argv[1])); "
                                   "print(json.dumps({k: r[k] for k in ('pass', 'failures')}))", str(tmp_path / "sim")])
     r = json.loads(out.splitlines()[-1])
+    # the gate-level Verilog the patched generator wrote is a planted copy too
+    planted.mark_file(tmp_path / "sim" / "atten_reg_cells.v", "atten/reg_cells.py with planted fault reg_mx0_swapped")
     assert r["pass"] is False and r["failures"] > 0
 
 
@@ -87,6 +89,16 @@ def test_block_lvs_matches(rx):
     text = Path(lv["extracted"]).read_text()
     # the register's six kit cells are matched as subcircuits
     assert text.count("sg13g2_dfrbp_1") >= 4 and text.count("sg13g2_mux2_1") >= 2
+
+
+def test_block_transistors_as_sized(rx):
+    """The placed LNA's transistors and the attenuator's switches at their
+    sized ng, W and L in rx_in's layout as stored and in its LVS netlist
+    (rx/flow.py devices; the kit's LVS compares W and L only)."""
+    d = rx["res"]["block"]["devices"]
+    assert d["pass"], d["reason"]
+    assert len(d["layout"]["devices"]) == 7 and d["layout"]["unexpected"] == []
+    assert all(v["pass"] for v in d["netlist"].values()) and set(d["netlist"]) == {"lna", "atten"}
 
 
 def test_block_lvs_catches_missized_switch(tmp_path):

@@ -41,6 +41,19 @@ def test_guard_ring_and_area(signoff):
     assert load_spec()["area"].passes(signoff["r"]["area"]["mm2"])
 
 
+def test_transistors_as_sized(signoff):
+    """Every transistor at its sized ng, W and L in the layout as stored and
+    in the LVS netlist (lna/layout_checks devices, netlist_devices: the
+    kit's LVS compares W and L only); a failing device check fails the
+    verdict.  Its cases: tests/test_layout_stored.py."""
+    d = signoff["r"]["devices"]
+    assert d["pass"] and d["layout"]["pass"] and d["netlist"]["pass"], d["reason"]
+    assert [(x["name"], x["measured"]["ng"]) for x in d["layout"]["devices"]] == \
+        [(k.upper(), SZ[k]["ng"]) for k in ("m1", "m2", "m3")]
+    assert d["layout"]["unexpected"] == [] and d["netlist"]["unexpected"] == []
+    assert "devices: pass is False" in sf.failures(dict(signoff["r"], devices=dict(d, **{"pass": False})))
+
+
 POST_ROWS = ("s11", "gain", "nf", "s12", "iip3", "supply_current", "area", "rollett_k_min", "delta_max", "vds_margin")
 
 
@@ -130,7 +143,10 @@ def test_sign_off_ran_what_the_conditions_file_says(signoff):
     assert r["errors"] == []
     mode = conditions.pex_modes("lna", "ci")[0]
     assert r["kinds"]["kpex"] == (2 if mode == "merged" else 1)     # merged: an R and a C run; RC: one
-    assert r["kinds"]["monte_carlo"] == conditions.mc("lna", "signoff_ci")[1]
+    # the sign-off's samples, and the reduction comparison's on both views
+    n_red = len(conditions.reduction_check("ci")["mc"]["seeds"])
+    assert r["kinds"]["monte_carlo"] == conditions.mc("lna", "signoff_ci")[1] + 2 * n_red
+    assert r["kinds"]["reduced_view"] == 2          # the benches' view and the view with wiring inductance
     assert r["kinds"]["condition"] >= len(conditions.brief())
     assert signoff["r"]["pex"]["mode"] == mode
     assert signoff["r"]["pex"]["runner"] == conditions.pex_runner()
@@ -170,9 +186,13 @@ def test_post_layout_touchstone_is_this_run(signoff):
 def test_benches_ran_on_the_reduced_view_and_it_agrees(signoff):
     """Every post-layout deck of the sign-off includes the reduced view
     (orla/reduce.py), which states the conditions file's reduction; the
-    reduced view agrees with the unreduced one at tt within the gates, with
-    its stability sweep past 40 GHz, and that comparison is in the verdict."""
-    from orla import conditions, reduce
+    reduced view agrees with the unreduced one within the gates where the
+    conditions file says for CI (extraction.reduction_check: tt, with its
+    stability sweep past 40 GHz, and a Monte Carlo sample with the same
+    seed on both views; orla/conformance.py check_reduction_compare holds
+    the record against the file), and that comparison is in the verdict."""
+    from orla import conditions, conformance, reduce
+    from lna import postlayout
     d, r = signoff["dir"], signoff["r"]
     view = Path(r["pex"]["netlist"])
     assert reduce.stated(view.read_text()) == conditions.pex_reduction()
@@ -184,8 +204,12 @@ def test_benches_ran_on_the_reduced_view_and_it_agrees(signoff):
         inc = [l for l in p.read_text().splitlines() if "lna_postlayout" in l]
         assert inc == [f".include {view}"], (p, inc)
     rc = r["reduction_compare"]
-    assert list(rc["conditions"]) == ["tt"] and rc["pass"]
-    assert rc["conditions"]["tt"]["wide_db"]["f_max_ghz"] >= 40
+    assert conformance.check_reduction_compare(rc, "ci") == [] and rc["pass"]
+    assert list(rc["conditions"]) == [c["name"] for c in conditions.reduction_check("ci")["conditions"]]
+    assert all(c["wide_db"]["f_max_ghz"] >= 40 for c in rc["conditions"].values())
+    assert rc["mc"]["pass"] and len(rc["mc"]["samples"]) == len(rc["ran_at"]["mc"]["seeds"]) >= 1
+    assert {x["figure"] for s in rc["mc"]["samples"].values() for x in s["rows"]} == \
+        {f for f, _ in postlayout.PEX_COMPARE}
     assert rc["reduction"]["after"]["nodes"] < rc["reduction"]["before"]["nodes"]
     assert not sf.verdict(dict(r, reduction_compare=dict(rc, **{"pass": False})))
 

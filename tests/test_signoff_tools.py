@@ -1,7 +1,9 @@
 """orla.signoff on a tiny generated layout: one sg13_lv_nmos PCell (w=2u l=0.13u
 ng=2) with a contacted gate, sources strapped in Metal1, a substrate tap and
 Metal1 labels D G S B.  Checks DRC parsing (a too-narrow Metal1 shape must
-give M1.a), an LVS match / mismatch (W changed), and a kpex RC extraction."""
+give M1.a) and a kpex RC extraction; the LVS runs on the same cell (match,
+W changed, port names swapped) and the faults planted on copies of their
+run folders are in tests/test_lvs_db.py."""
 import time
 from pathlib import Path
 
@@ -10,6 +12,7 @@ import pytest
 from orla import signoff
 from orla.env import SetupError, kit
 from orla.pcells import klayout_db
+import planted
 from timing import TIMES
 
 CDL = """.subckt top D G S B
@@ -67,9 +70,7 @@ def cell(tmp_path_factory):
     gds = _make_gds(work / "top.gds")
     good = work / "top.cdl"
     good.write_text(CDL.format(w="2u"))
-    bad = work / "top_w3.cdl"
-    bad.write_text(CDL.format(w="3u"))
-    return {"gds": gds, "cdl": good, "bad_cdl": bad, "work": work}
+    return {"gds": gds, "cdl": good, "work": work}
 
 
 def _timed(name, fn, *a):
@@ -95,15 +96,6 @@ def test_drc_clean_and_narrow_metal1(cell):
     r = _timed("drc narrow M1", signoff.run_drc, narrow, "top", cell["work"] / "drc_narrow")
     assert r["main"].get("M1.a", 0) >= 1, r
     assert r["errors"] >= 1
-
-
-def test_lvs_match_and_width_mismatch(cell):
-    ok = _timed("lvs match", signoff.run_lvs, cell["gds"], cell["cdl"], "top", cell["work"] / "lvs_ok")
-    assert ok["match"], ok["details"]
-    assert Path(ok["log"]).is_file()
-    bad = _timed("lvs W mismatch", signoff.run_lvs, cell["gds"], cell["bad_cdl"], "top", cell["work"] / "lvs_bad")
-    assert not bad["match"]
-    assert any("device" in d and "W=3" in d for d in bad["details"]), bad["details"]
 
 
 def test_kpex_rc_extraction(cell):
@@ -210,9 +202,48 @@ def test_fast_runner_writes_kpex_own_netlist(cell, tmp_path, monkeypatch):
     assert signoff.same_netlist(cnt.read_text(), b) == []
     # the planted fault on a copy
     assert src.count(FAST_FAULT[0]) == 1
-    bad = tmp_path / "kpex_fast_fault.py"
-    bad.write_text("# Deliberate test bug: orla/kpex_fast.py with its clipping stopped before the first site.\n"
-                   + src.replace(*FAST_FAULT))
+    bad = planted.write_copy(tmp_path / "kpex_fast_fault.py", src.replace(*FAST_FAULT),
+                             "orla/kpex_fast.py with its clipping stopped before the first site")
     monkeypatch.setattr(signoff, "KPEX_FAST", bad)
     worse = signoff.run_pex(cell["gds"], cell["cdl"], "top", tmp_path / "bad", kpex, "RC", "fast")
     assert signoff.same_netlist(worse.read_text(), b) != []
+
+
+def _cpu_children() -> float:
+    """CPU seconds of this process's finished children (the kpex runs)."""
+    import resource
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+@pytest.mark.parametrize("mode", ["R", "CC"])
+def test_fast_runner_r_and_c_runs_are_kpex_own(cell, tmp_path, mode):
+    """The R-only and C-only runs of the merged view (rx_in's rest,
+    orla/pex.py VIEW_RUNS) through orla/kpex_fast.py and through kpex's
+    own entry point give the same netlist but for kpex's date line, run
+    for run (orla/pex.py reference_diff, as the main job compares the
+    rest's): the shortcuts change nothing outside RC.  The CPU seconds of
+    both runs go into the timing table."""
+    from orla import conditions, pex
+    assert conditions.pex_reference()["runs"]["rest"] == list(pex.VIEW_RUNS["merged"]) == ["R", "CC"]
+    kpex = signoff.setup_kpex_venv()
+    got = {}
+    for runner in ("fast", "kpex"):
+        c0 = _cpu_children()
+        got[runner] = signoff.run_pex(cell["gds"], cell["cdl"], "top", tmp_path / runner, kpex, mode, runner)
+        TIMES.append((f"kpex {mode}, {runner} runner (CPU-s)", _cpu_children() - c0))
+    a, b = got["fast"].read_text(), got["kpex"].read_text()
+    lines = a.splitlines()
+    if mode == "R":
+        assert sum(l.startswith("Rext") for l in lines) > 5 and not any(l.startswith("Cext") for l in lines)
+    else:
+        assert sum(l.startswith("Cext") for l in lines) > 5 and not any(l.startswith("Rext") for l in lines)
+    assert "sg13_lv_nmos" in a
+    assert signoff.same_netlist(a, b) == []
+    assert pex.reference_diff({mode: got["fast"]}, {mode: got["kpex"]}) == []
+    # one line changed in the fast run's netlist is named (never the same)
+    first = next(l for l in lines if l.startswith("Rext" if mode == "R" else "Cext"))
+    bad = planted.write_copy(tmp_path / "changed.spice", a.replace(first, first.rsplit(" ", 1)[0] + " 1e-3", 1),
+                             "one value of the fast run's netlist changed")
+    diff = pex.reference_diff({mode: bad}, {mode: got["kpex"]})
+    assert diff and all(d.startswith(f"{mode}: ") for d in diff)

@@ -14,6 +14,7 @@ import yaml
 
 from orla import unmet
 from orla.env import SetupError
+import planted
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -123,17 +124,19 @@ def test_missing_brief_or_spec_file_is_an_error_naming_it(tmp_path):
         unmet.required(brief_path=tmp_path / "nope.yaml")
     b = yaml.safe_load(unmet.BRIEF_PATH.read_text())
     for key in unmet.BRIEF_KEYS:
-        f = tmp_path / f"brief_{key}.yaml"
-        f.write_text(yaml.safe_dump({k: v for k, v in b.items() if k != key}))
+        less = {k: v for k, v in b.items() if k != key}
+        f = planted.write_copy(tmp_path / f"brief_{key}.yaml", yaml.safe_dump(less), f"orla/brief.yaml without {key}")
         with pytest.raises(SetupError, match=f"no '{key}'"):
             unmet.required(brief_path=f)
-    f = tmp_path / "brief.yaml"
-    f.write_text(yaml.safe_dump({**b, "specs": {**b["specs"], "atten": "atten/nope.yaml"}}))
+    f = planted.write_copy(tmp_path / "brief.yaml",
+                           yaml.safe_dump({**b, "specs": {**b["specs"], "atten": "atten/nope.yaml"}}),
+                           "orla/brief.yaml naming a spec file that is not there")
     with pytest.raises(SetupError, match=r"spec file of atten .*atten/nope\.yaml: cannot read"):
         unmet.required(brief_path=f)
     (tmp_path / "lna").mkdir()
     (tmp_path / "lna" / "spec.yaml").write_text("rows: [\n")
-    f.write_text(yaml.safe_dump({**b, "specs": {"lna": "lna/spec.yaml"}}))
+    planted.write_copy(f, yaml.safe_dump({**b, "specs": {"lna": "lna/spec.yaml"}}),
+                       "orla/brief.yaml naming an unreadable spec file")
     with pytest.raises(SetupError, match="spec file of lna .*spec.yaml: cannot read"):
         unmet.required(root=tmp_path, brief_path=f)
 

@@ -236,8 +236,18 @@ stage "chip environment".
   its name, and the suite's plugin (`orla/ci_plugin.py`) fails a session in
   which any test did not run to one.
 * **Planted faults** are deliberate test bugs made on copies, never a switch
-  in product code (`tests/planted.py`); every copy says so in its first line
-  (netlists, schematics, patched sources) or its GDS library name (layouts):
+  in product code (`tests/planted.py`); every copy of a project file a test
+  makes wrong on purpose says in its first lines that it is a deliberate test
+  bug and what was broken: a line first, a comment where the format has one
+  (netlists, decks, Verilog, spec and conditions files, LVS databases and
+  logs, and each file a fault patch changed, in the patched copy), a text
+  line second in a schematic (after its version line), the first key of a
+  sizes file, the Title line of a raw file, the library name of a GDS (a
+  layout, or one a patched generator drew).  `tests/conftest.py`
+  reads every copy again after its test, and one without its mark fails that
+  test; a copy stays unmarked only where the mark would move what its test
+  reads (the line numbers of a Touchstone file, a fault patch without its
+  mark), each case listed with its reason (`planted.UNMARKED`):
   * layouts: the LNA's GDS as the sign-off draws it, patched with klayout.db
     (M1's guard ring deleted, g1 bridged to VDD, L_D's lead cut, one Metal1,
     Metal2 or TopMetal1 box one 5 nm grid step inside M1.b, M2.b or TM1.b
@@ -278,8 +288,8 @@ stage "chip environment".
 | `lna/check.py` | the LNA's specification check through `orla/spec.py` (exit 1 on a failure, 2 on a missing figure) |
 | `lna/datasheet.md`, `lna/s2p/` | generated datasheet, Touchstone files at tt/ff/ss: schematic (`lna_<corner>.s2p`) and post-layout with the in-band noise parameters (`lna_post_<corner>.s2p`) |
 | `lna/layout.py` | the whole block from SG13_dev PCells (nmos, cmim, rppd, inductor2, via_stack), wired with klayout.db |
-| `lna/layout_checks.py` | M1 enclosed by a closed p+ guard ring on VSS; active area excluding spirals |
-| `lna/signoff_flow.py`, `orla/signoff.py`, `orla/pex.py`, `orla/kpex_fast.py` | DRC (full deck + Slt.i), LVS (verdict parsed from the log), kpex extraction (full RC through `kpex_fast.py`; `--compare-rc`: R + C merged too, compared with it, and full RC from kpex's own entry point, which must be the same netlist), post-layout benches |
+| `lna/layout_checks.py` | M1 enclosed by a closed p+ guard ring on VSS; active area excluding spirals; every MOS's fingers, W and L in the stored layout and in the LVS netlist against the sizes |
+| `lna/signoff_flow.py`, `orla/signoff.py`, `orla/pex.py`, `orla/kpex_fast.py` | DRC (full deck + Slt.i), LVS (the match read from the run's `.lvsdb` cross-reference, held against the log's verdict), kpex extraction (full RC through `kpex_fast.py`; `--compare-rc`: R + C merged too, compared with it, and full RC from kpex's own entry point, which must be the same netlist), post-layout benches |
 | `lna/postlayout.py` | extracted core + MIM models + spiral models = the post-layout netlist |
 | `lna/layout_parasitics.json` | layout wiring capacitance between schematic nets (from an extraction), carried by the schematic view |
 | `atten/` | next release: stepped attenuator (two bridged-T sections, 6 + 12 dB) sized as code (`sizing.py`), xschem schematic, chain bench LNA + attenuator (`bench.py`: S-parameters, NF, two-tone IIP3 per setting at tt/ff/ss, Monte Carlo, the noise-cascade check), spec (`spec.yaml`), datasheet |
@@ -418,7 +428,8 @@ stage "chip environment".
   (`orla/reduce.py`, `orla/conditions.yaml` extraction.reduction: nodes with
   a time constant of at most 0.1 ps and at most 5 resistors eliminated by
   the star-mesh transform, exact at DC, the capacitance between nets
-  conserved): 1996 nodes, 6206 R, 20704 C.  The sign-off holds the reduced
+  conserved; node names compared as ngspice compares them, without regard to
+  case): 1996 nodes, 6206 R, 20704 C.  The sign-off holds the reduced
   view against the unreduced one (gates `pex_merged_*` and
   `pex_reduced_iip3_db`): at tt in CI, at tt and the slow hot extreme with
   the two-tone at tt in the main job (`lna/datasheet.md`), the stability
@@ -513,14 +524,39 @@ stage "chip environment".
   reads that file: a stale "Netlists match" from an earlier run in the same
   folder turned a mismatch into "Status | PASS".  `orla.signoff.run_lvs`
   clears its run folder and treats any "Netlists don't match" as a
-  mismatch.
+  mismatch.  The match itself is read from the run's `.lvsdb` with the
+  klayout module (`orla.signoff.judge_lvs_run`), and the log must say the
+  same: a database missing, cut short (the reader takes a file cut before
+  its cross-reference without complaint) or garbled, no extracted netlist,
+  or a log and a database that disagree is an error, never a match.
 * **A GDS read back is rebuilt.**  Where the kit's PCell library is
   registered (every generator and layout test), KLayout relinks the PCell
   cells of a GDS it wrote and regenerates them from the library's code; two
   threads doing so at once dropped two switches of the attenuator from a
   wrapper written for LVS (seen here).  `orla.pcells.read_stored` reads the
-  file without KLayout's link structure, as the geometry it holds: the LVS
-  wrapper and the planted copies use it.
+  file without KLayout's link structure, as the geometry it holds: every
+  sign-off check of a layout reads it so (guard ring, area, devices, the
+  XOR of rx_in's LNA against the extracted core, the LVS wrapper, the
+  planted copies); `tests/test_layout_stored.py` deletes one gate finger
+  inside a stored PCell cell and keeps the link structure, which a plain
+  read rebuilds whole: the checks fail it.
+* **Fingers are checked apart from LVS.**  The kit's LVS reads a MOS as
+  W·m and L and never compares fingers: the LNA's netlist with M1 at 71 or
+  73 fingers of the same total width matched both LVS runs.  The LNA's
+  sign-off measures every MOS PCell of the stored layout (finger count,
+  W, L, each finger's width) and reads every M line of its LVS netlist, and
+  holds both against `lna/sizes.json` (`lna/layout_checks.devices`,
+  `netlist_devices`); the attenuator's sign-off measures its switches in
+  the layout, and rx_in's measures its LNA and attenuator in the layout and
+  in its netlist.
+* **The sizes file against its equations.**  A device changed in a sizes
+  file alone reaches schematic and layout alike, so LVS cannot see it: a
+  random draw on `atten/sizes.json` left the 12 dB arm resistor and the
+  bleed resistor at twice their width passing every other check (the 18 dB
+  step moved −0.19 dB, inside its limit).  The attenuator's sign-off holds
+  every resistor's w and l against the sizing's equations for its target,
+  every value against the kit symbol's, and every switch's finger width,
+  length and recorded on-resistance (`atten/sizing.check_sizes`).
 * **One PCell at a time.**  The kit's PCell code builds a PCell in one
   process-wide context: two threads instantiating `inductor2` at once failed
   ("Impl not set!", and a spiral drawn without its IND pins; seen here).
