@@ -202,9 +202,12 @@ def mc_sample_sp(sz, root: Path, seed: int, netlist_file, op_devices, cond=None)
             ".control\n" f"setseed {seed}\nmc_source\n" + bench._op_lines(vecs) + _band_sp() + _wide_sp() +
             "quit\n.endc\n.end\n")
     d = ngspice.run(deck, wd, "mc")
-    # reference: the schematic view's op at the same condition (no mismatch)
-    bench.op_check(d / "op.raw", sz, wd, cond["corner"], cond["vdd"], cond["temp_c"], post_layout=True,
-                   what=f", MC seed {seed}")
+    # reference: the schematic view's op at the same condition (no mismatch),
+    # run once per process, in a folder named for the condition beside the
+    # samples (never inside one: a deck in an s<seed> folder is a sample's,
+    # and the conformance check holds it to the mismatch sections and seed)
+    bench.op_check(d / "op.raw", sz, root / cond["name"], cond["corner"], cond["vdd"], cond["temp_c"],
+                   post_layout=True, what=f", MC seed {seed}")
     return {"seed": seed, "figures": _mc_figures(sz, d, vecs, cond)}
 
 

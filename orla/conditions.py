@@ -154,8 +154,10 @@ def _check(path: Path) -> dict:
     if [n for n in need if n not in rc["main"]]:
         _bad(path, f"extraction.reduction_check.main must hold tt and both MOS extremes {need}, "
                    f"not {rc['main']!r}")
-    if "tt" not in rc["ci"] or not set(rc["ci"]) <= set(rc["main"]):
-        _bad(path, f"extraction.reduction_check.ci must hold tt and be part of main, not {rc['ci']!r}")
+    corners = [str(n) for n in doc.get("brief_corners") or []]
+    if [n for n in corners if n not in rc["ci"]] or not set(rc["ci"]) <= set(rc["main"]):
+        _bad(path, f"extraction.reduction_check.ci must hold every brief corner {corners} (CI's post-layout "
+                   f"benches run there) and be part of main, not {rc['ci']!r}")
     m = rc["mc"]
     n_ci = mc.get("lna", {}).get("signoff_ci")
     if not isinstance(m, dict) or set(m) != {"condition", "samples"} or isinstance(m.get("samples"), bool) \

@@ -100,10 +100,14 @@ def _mutated(tmp_path, fn) -> Path:
         "ss_wcs_wcs_+85C_1.14V"), "reduction_check.main must hold tt and both MOS extremes"),
     ("main without tt", lambda d: d["extraction"]["reduction_check"]["main"].remove("tt"),
      "reduction_check.main must hold tt"),
-    ("CI beyond main", lambda d: d["extraction"]["reduction_check"]["ci"].append("ff"),
-     "reduction_check.ci must hold tt and be part of main"),
-    ("CI without tt", lambda d: d["extraction"]["reduction_check"].update(ci=["ss_wcs_wcs_+85C_1.14V"]),
-     "reduction_check.ci must hold tt"),
+    ("CI beyond main", lambda d: d["extraction"]["reduction_check"]["ci"].append("fs"),
+     "reduction_check.ci must hold every brief corner"),
+    ("CI without tt", lambda d: d["extraction"]["reduction_check"]["ci"].remove("tt"),
+     "reduction_check.ci must hold every brief corner"),
+    ("CI without ff", lambda d: d["extraction"]["reduction_check"]["ci"].remove("ff"),
+     "reduction_check.ci must hold every brief corner"),
+    ("CI without ss", lambda d: d["extraction"]["reduction_check"]["ci"].remove("ss"),
+     "reduction_check.ci must hold every brief corner"),
     ("a condition off the file", lambda d: d["extraction"]["reduction_check"]["main"].append(
         "ff_bcs_bcs_-55C_1.26V"), "reduction_check.main"),
     ("a condition twice", lambda d: d["extraction"]["reduction_check"]["main"].append("tt"),
@@ -150,8 +154,8 @@ def test_the_extraction_section_reads():
     assert (fast["mos"], fast["cap"], fast["res"], fast["temp_c"], fast["vdd"]) == \
         ("ff", "bcs", "bcs", min(conditions.temperatures()), max(conditions.supplies()))
     main, ci = conditions.reduction_check("main"), conditions.reduction_check("ci")
-    assert [c["name"] for c in main["conditions"]] == ["tt", slow["name"], fast["name"]]
-    assert [c["name"] for c in ci["conditions"]] == ["tt"]
+    assert [c["name"] for c in main["conditions"]] == ["tt", "ff", "ss", slow["name"], fast["name"]]
+    assert [c["name"] for c in ci["conditions"]] == ["tt", "ff", "ss"] == conditions.named_brief()
     assert main["mc"] == ci["mc"] and main["mc"]["seeds"] == conditions.seeds("lna", "signoff_ci")[:1]
     with pytest.raises(SetupError):
         conditions.reduction_check("primary")

@@ -342,3 +342,16 @@ def test_rx_in_device_check_leaves_standard_cells_out_and_nothing_else(tmp_path)
     bad = _lna(tmp_path / "b", devs, name="rx_in", extra=lambda c: (std(c), _gate_in_top(c)))
     r = layout_checks.check_devices(bad, "rx_in", want, ignore=(reg_cells.PREFIX,))
     assert r["pass"] is False and [u["kind"] for u in r["unexpected"]] == ["gate"]
+
+
+@pytest.mark.parametrize("fingers", [[(1.995, 0.13), (2.005, 0.135)], [(2.005, 0.135), (1.995, 0.13)]])
+def test_least_and_greatest_finger_in_either_order(tmp_path, fingers):
+    """Two hand-drawn fingers of unequal width and length, in both orders:
+    the measured least and greatest finger width and gate length are the
+    smaller and the larger (a min taken for a max fails in one order)."""
+    gds = _lna(tmp_path, (), extra=lambda c: _hand_nmos(c, fingers))
+    ly, top = layout_checks.read_cell(gds, "lna")
+    (d,) = [x for x in layout_checks.mos_devices(ly, top) if x["kind"] == "nmos"]
+    assert (d["wf_min_um"], d["wf_max_um"]) == (1.995, 2.005)
+    assert (d["l_um"], d["l_max_um"]) == (0.13, 0.135)
+    assert d["ng"] == 2 and d["w_um"] == 4.0

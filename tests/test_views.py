@@ -241,3 +241,22 @@ def test_the_planted_view_says_what_it_is(planted_reduction):
     assert any("not a reduced netlist" in e for e in r["errors"]), r["errors"]
     errs = conformance.check_reduced_head(rest.split("\n", 1)[0], "lna_core")
     assert any(f"TICER tau {p['tau']:g} s" in e for e in errs), errs
+
+
+def test_a_monte_carlo_samples_reference_op_is_not_written_inside_the_sample(tmp_path, monkeypatch):
+    """The extracted view's sample checks its op against the schematic
+    view's op at the same condition, which the first caller in a process
+    runs and writes: that deck goes beside the samples, in a folder named
+    for the condition, never inside an s<seed> folder (where the
+    conformance check would hold a nominal deck to the seed and the
+    mismatch sections; seen when the reduction comparison's sample ran
+    before every other post-layout bench)."""
+    from lna import bench, benches
+    seen = {}
+    monkeypatch.setattr(benches.ngspice, "run", lambda deck, wd, name: Path(wd))
+    monkeypatch.setattr(bench, "op_check", lambda raw, sz, wd, *a, **k: seen.setdefault("wd", Path(wd)))
+    monkeypatch.setattr(benches, "_mc_figures", lambda *a, **k: {})
+    root = tmp_path / "reduction" / "reduced" / "mc" / "tt"
+    benches.mc_sample_sp(SZ, root, 1000, tmp_path / "view.spice", (1, 1))
+    assert seen["wd"] == root / "tt"
+    assert not any(conformance._SEED_DIR.match(p) for p in seen["wd"].relative_to(tmp_path).parts)

@@ -396,9 +396,14 @@ stage "chip environment".
 
   Every kpex run starts through it (`orla/conditions.yaml` extraction.runner,
   recorded in `kpex_cmd.json` and read by the conformance check).  The main
-  job extracts the LNA's core GDS once more from kpex's own entry point and
-  fails when kpex's two netlists differ (`lna/signoff_flow.py`, `orla/signoff.py
-  same_netlist`); CI does the same on a small cell, shows that the
+  job extracts every view it signs off once more from kpex's own entry
+  point and fails when kpex's two netlists differ, run for run (`orla/pex.py
+  reference_diff`, `orla/signoff.py same_netlist`): the LNA core's RC run
+  (`lna/signoff_flow.py`) and the R-only and C-only runs of rx_in's rest
+  (`rx/flow.py`; the fast runner changes nothing in those modes, and took
+  315 s and 364 s against kpex's 168 s and 220 s on the rest, the same
+  netlists, measured 2026-12-21 on 2 cores beside other runs); CI does the
+  same on a small cell in all three modes, shows that the
   shortcut's clipping was called there on areas with three or more node
   sites (it does not count the sites skipped), and fails a planted copy of
   `kpex_fast.py` whose clipping stops before the first site
@@ -431,11 +436,18 @@ stage "chip environment".
   conserved; node names compared as ngspice compares them, without regard to
   case): 1996 nodes, 6206 R, 20704 C.  The sign-off holds the reduced
   view against the unreduced one (gates `pex_merged_*` and
-  `pex_reduced_iip3_db`): at tt in CI, at tt and the slow hot extreme with
-  the two-tone at tt in the main job (`lna/datasheet.md`), the stability
-  sweep to 40 GHz.  The rest of rx_in (a merged view, capacitance at the
-  nets' labels) loses only its nodes without capacitance (tau = 0: Gaussian
-  elimination of resistor-only nodes, exact at every frequency).
+  `pex_reduced_iip3_db`) wherever the benches use it: at the brief's corners
+  in CI, at those and both MOS extremes (ss, wcs, wcs, hottest, lowest
+  supply; ff, bcs, bcs, coldest, highest supply) with the two-tone at tt in
+  the main job, and on one Monte Carlo sample in both (`orla/conditions.yaml`
+  extraction.reduction_check; the record of where it ran is checked against
+  the file), with the stability sweep to 40 GHz.  The comparison can fail:
+  the same view reduced with tau 100x too large (10 ps) misses the gates at
+  tt through the real benches (S11 0.65 dB against 0.5, S21 0.117 dB
+  against 0.1; `tests/test_views.py`).  The rest of rx_in (a merged view,
+  capacitance at the nets' labels) loses only its nodes without capacitance
+  (tau = 0, `extraction.rest_reduction`: Gaussian elimination of
+  resistor-only nodes, exact at every frequency).
   One run each on its own core of this 8-core machine, `ngspice -b` on the
   sign-off's decks (tt, the LNA core as laid out at 1bf59d8, whose layout
   this commit keeps), 2026-12-17:
