@@ -85,7 +85,44 @@ def test_post_layout_meets_the_spec(signoff):
     assert signoff["r"]["post_check"]["pass"] == ev["pass"]
     assert signoff["r"]["pex"]["n_r"] > 100 and signoff["r"]["pex"]["n_c"] > 100   # parasitics are there
     assert signoff["r"]["mim_check"]["pass"], signoff["r"]["mim_check"]           # MIM plate extracted once
-    assert signoff["r"]["pass"] and sf.verdict(signoff["r"]) and signoff["rc"] == 0
+    # the verdict fails on nothing but the reduced view's listed misses
+    miss = assert_reduction_agrees_or_listed(signoff["r"]["reduction_compare"])
+    expected = ["reduction_compare: pass is False"] if miss else []
+    assert sf.failures(signoff["r"]) == expected
+    assert signoff["r"]["pass"] is sf.verdict(signoff["r"]) is (not miss)
+    assert signoff["rc"] == (1 if miss else 0)
+
+
+REDUCTION_MISS = "check:pex:reduced_view_at_every_corner"
+
+
+def reduction_misses(rc: dict) -> list[tuple]:
+    """[(where, figure, |difference|)] of every row of a reduction
+    comparison (lna/signoff_flow.py reduction_compare) that misses its
+    gate: at each condition and on each Monte Carlo sample."""
+    out = [(n, x["figure"], x["diff"]) for n, c in rc["conditions"].items() for x in c["rows"] if not x["pass"]]
+    out += [(f"Monte Carlo seed {k}", x["figure"], x["diff"]) for k, c in (rc.get("mc") or {}).get("samples", {}).items()
+            for x in c["rows"] if not x["pass"]]
+    return out
+
+
+def assert_reduction_agrees_or_listed(rc: dict) -> list[tuple]:
+    """The reduced view agrees with the unreduced one, or every row that
+    misses is a listed miss: UNMET's entry quotes each (figure, where,
+    difference to the third decimal); with no miss the entry must be gone
+    (an unexpected pass fails).  Returns the misses."""
+    from orla import unmet
+    miss = reduction_misses(rc)
+    e = {x["id"]: x for x in unmet.load()}.get(REDUCTION_MISS)
+    assert bool(rc["pass"]) is (not miss), (rc["pass"], miss)
+    if not miss:
+        assert e is None, f"the reduced view agrees: {REDUCTION_MISS} leaves UNMET"
+        return miss
+    assert e is not None, f"the reduced view misses {miss} and UNMET does not list it"
+    why = " ".join(e["why"].split())
+    for where, fig, d in miss:
+        assert f"{fig} at {where}: {abs(d):.3f} dB" in why, (where, fig, d)
+    return miss
 
 
 def _forced(post, row, value, where="ss"):
@@ -187,10 +224,11 @@ def test_benches_ran_on_the_reduced_view_and_it_agrees(signoff):
     """Every post-layout deck of the sign-off includes the reduced view
     (orla/reduce.py), which states the conditions file's reduction; the
     reduced view agrees with the unreduced one within the gates where the
-    conditions file says for CI (extraction.reduction_check: tt, with its
-    stability sweep past 40 GHz, and a Monte Carlo sample with the same
+    conditions file says for CI (extraction.reduction_check: the brief's
+    corners, with the stability sweep past 40 GHz, and a Monte Carlo sample with the same
     seed on both views; orla/conformance.py check_reduction_compare holds
-    the record against the file), and that comparison is in the verdict."""
+    the record against the file) or misses only where UNMET lists it, and
+    that comparison is in the verdict."""
     from orla import conditions, conformance, reduce
     from lna import postlayout
     d, r = signoff["dir"], signoff["r"]
@@ -204,7 +242,8 @@ def test_benches_ran_on_the_reduced_view_and_it_agrees(signoff):
         inc = [l for l in p.read_text().splitlines() if "lna_postlayout" in l]
         assert inc == [f".include {view}"], (p, inc)
     rc = r["reduction_compare"]
-    assert conformance.check_reduction_compare(rc, "ci") == [] and rc["pass"]
+    assert conformance.check_reduction_compare(rc, "ci") == []
+    assert_reduction_agrees_or_listed(rc)
     assert list(rc["conditions"]) == [c["name"] for c in conditions.reduction_check("ci")["conditions"]]
     assert all(c["wide_db"]["f_max_ghz"] >= 40 for c in rc["conditions"].values())
     assert rc["mc"]["pass"] and len(rc["mc"]["samples"]) == len(rc["ran_at"]["mc"]["seeds"]) >= 1
@@ -237,3 +276,34 @@ def test_committed_post_layout_figures_at_the_worst_conditions_are_this_run(sign
     for row, v in fails:
         e = listed.get(f"figure:lna:{row}:post_layout_worst_condition")
         assert e and f"{v:.3f}" in e["why"], (row, v)
+
+
+def _rc(s22_ss: float, mc_s22: float = 0.3) -> dict:
+    """A made-up reduction record: S22 at ss and on one sample, against the 0.5 dB gate."""
+    row = lambda d: {"figure": "s22", "diff": d, "pass": d <= 0.5}
+    conds = {"tt": {"rows": [row(0.347)], "pass": True}, "ss": {"rows": [row(s22_ss)], "pass": s22_ss <= 0.5}}
+    mc = {"samples": {"1000": {"rows": [row(mc_s22)], "pass": mc_s22 <= 0.5}}, "pass": mc_s22 <= 0.5}
+    return {"conditions": conds, "mc": mc, "pass": s22_ss <= 0.5 and mc_s22 <= 0.5}
+
+
+@pytest.mark.parametrize("listed,s22,ok", [
+    (True, 1.071, True),            # the listed miss, quoted
+    (True, 0.499, False),           # an unexpected pass: the entry must go
+    (False, 0.499, True),
+    (False, 0.501, False),          # a miss just past the gate, not listed
+    (True, 1.072, False),           # a miss other than the one quoted
+])
+def test_a_reduction_miss_passes_only_as_the_listed_one(monkeypatch, listed, s22, ok):
+    from orla import unmet
+    entry = {"id": REDUCTION_MISS, "why": "reduced vs unreduced: s22 at ss: 1.071 dB against 0.5 dB"}
+    monkeypatch.setattr(unmet, "load", lambda *a, **k: [entry] if listed else [])
+    if ok:
+        assert assert_reduction_agrees_or_listed(_rc(s22)) == ([("ss", "s22", s22)] if s22 > 0.5 else [])
+    else:
+        with pytest.raises(AssertionError):
+            assert_reduction_agrees_or_listed(_rc(s22))
+
+
+def test_a_sample_that_misses_is_named_as_the_sample():
+    assert reduction_misses(_rc(0.3, 0.7)) == [("Monte Carlo seed 1000", "s22", 0.7)]
+    assert reduction_misses(_rc(0.7, 0.7)) == [("ss", "s22", 0.7), ("Monte Carlo seed 1000", "s22", 0.7)]
