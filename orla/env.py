@@ -68,7 +68,7 @@ def require(*tools: str) -> Path:
 
 
 def tool_env() -> dict:
-    """Environment for child tools: the machine may export PDK=sky130A, which
+    """Environment for child tools: the machine may export a PDK naming another kit, which
     silently breaks the IHP .spiceinit; force the IHP kit."""
     e = dict(os.environ)
     e["PDK_ROOT"] = str(pdk_root())

@@ -2,7 +2,7 @@
 decks, and klayout-pex (kpex) parasitic extraction.
 
 All tools run as child processes with `orla.env.tool_env()` (PDK=ihp-sg13g2,
-PDK_ROOT, KLAYOUT_PATH); the machine-wide PDK=sky130A is overridden.
+PDK_ROOT, KLAYOUT_PATH); a machine-wide PDK naming another kit is overridden.
 
 Facts these wrappers rely on (see TOOLCHAIN.md in the shared folder beside the repo):
   * `run_drc.py --no_density` runs main + extra (sg13g2_maximal) + recommended
@@ -314,14 +314,11 @@ def lvsdb_verdict(lvsdb: Path, cell: str) -> tuple[bool, list]:
                 x, y = np_.first().expanded_name(), np_.second().expanded_name()
                 if x.lower() != y.lower():
                     out.append(f"port net paired under another name: layout {x} vs schematic {y}")
-        for pp in pairs["pin"]:
-            if pp.status() != NX.Match:
-                out.append(f"pin {bad.get(pp.status(), pp.status())}: layout {name(pp.first())} "
-                           f"vs schematic {name(pp.second())}")
-        for sp in pairs["subcircuit"]:
-            if sp.status() != NX.Match:
-                out.append(f"subcircuit {bad.get(sp.status(), sp.status())}: layout {name(sp.first())} "
-                           f"vs schematic {name(sp.second())}")
+        for kind in ("pin", "subcircuit"):
+            for x in pairs[kind]:
+                if x.status() != NX.Match:
+                    out.append(f"{kind} {bad.get(x.status(), x.status())}: layout {name(x.first())} "
+                               f"vs schematic {name(x.second())}")
         bad_pairs = sum(1 for ps in pairs.values() for p in ps if p.status() != NX.Match)
         unmatched += bad_pairs
         if ok and not bad_pairs:

@@ -282,7 +282,7 @@ def test_a_broken_kpex_record_is_an_error(tmp_path, text, match):
 def test_the_good_kpex_record_passes_and_each_option_off_fails():
     assert conformance.check_kpex(KPEX_GOOD) == []
     argv = KPEX_GOOD["argv"]
-    for opt, bad, match in (("--threads", "2", "--threads 2"), ("--pdk", "sky130A", "--pdk sky130A"),
+    for opt, bad, match in (("--threads", "2", "--threads 2"), ("--pdk", "nokit", "--pdk nokit"),
                             ("--mode", "XX", "--mode XX")):
         i = argv.index(opt) + 1
         errs = conformance.check_kpex({**KPEX_GOOD, "argv": argv[:i] + [bad] + argv[i + 1:]})

@@ -44,8 +44,8 @@ def test_unset_pdk_root(monkeypatch):
 
 
 def test_wrong_pdk_variable_is_overridden(monkeypatch):
-    """The machine exports PDK=sky130A; child tools must get the IHP kit."""
-    monkeypatch.setenv("PDK", "sky130A")
+    """The machine may export PDK naming another kit (here the made-up nokit); child tools must get the IHP kit."""
+    monkeypatch.setenv("PDK", "nokit")
     assert env.tool_env()["PDK"] == "ihp-sg13g2"
 
 

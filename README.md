@@ -64,7 +64,7 @@ receive input, post-layout); the milestone-1 sizing report is `lna/milestone1_re
 Both create `.venv` (pinned packages from `requirements.txt`) on first use.
 They need `PDK_ROOT` pointing at a folder that holds `ihp-sg13g2`, and
 `ngspice`, `klayout`, `xschem`, `iverilog`/`vvp` and `verilator` on `PATH`; anything missing stops with an
-error that names it.  The machine may export `PDK=sky130A`: the Makefile and
+error that names it.  The machine may export a `PDK` naming another kit: the Makefile and
 every tool call force `PDK=ihp-sg13g2`.  Generated files go to `build/`
 (git-ignored); the main job copies the short report and its figures into
 `lna/`.
