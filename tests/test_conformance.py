@@ -310,12 +310,12 @@ def test_reduced_netlists_state_the_files_reduction(tmp_path):
     ("post/pex/rx_rest_postlayout.spice", reduced("rx_rest", LNA_RED["tau_s"], REST_RED["max_degree"]),
      "extraction.rest_reduction says 0 s"),
     ("pex/lna_postlayout.spice", reduced("lna_core", REST_RED["tau_s"], LNA_RED["max_degree"]),
-     "extraction.reduction says 1e-13 s"),
+     f"extraction.reduction says {LNA_RED['tau_s']:g} s"),
     # tau 100 x too large, and 1 % off: both past the file's value
     ("pex/lna_postlayout.spice", reduced("lna_core", 100 * LNA_RED["tau_s"], LNA_RED["max_degree"]),
-     "TICER tau 1e-11 s"),
+     f"TICER tau {100 * LNA_RED['tau_s']:g} s"),
     ("pex/lna_postlayout.spice", reduced("lna_core", 1.01 * LNA_RED["tau_s"], LNA_RED["max_degree"]),
-     "TICER tau 1.01e-13 s"),
+     f"TICER tau {1.01 * LNA_RED['tau_s']:g} s"),
     ("post/pex/rx_rest_postlayout.spice", reduced("rx_rest", 1e-18, REST_RED["max_degree"]), "TICER tau 1e-18 s"),
     ("post/pex/rx_rest_postlayout.spice", reduced("rx_rest", 0.0, REST_RED["max_degree"] + 1),
      f"max degree {REST_RED['max_degree'] + 1}"),
@@ -325,7 +325,7 @@ def test_reduced_netlists_state_the_files_reduction(tmp_path):
     ("pex/lna_postlayout.spice", reduced("rx_rest", 0.0, REST_RED["max_degree"]),
      "reduced netlist of rx_rest, the benches' view of lna_core"),
     ("x/other.spice", reduced("atten", 0.0, 5), "reduced netlist of atten: the conditions file has no reduction"),
-    ("pex/lna_postlayout.spice", reduced("lna_core", LNA_RED["tau_s"], 5).replace("tau=1e-13", "tau=fast"),
+    ("pex/lna_postlayout.spice", reduced("lna_core", LNA_RED["tau_s"], 5).replace(f"tau={LNA_RED['tau_s']:g}", "tau=fast"),
      "tau 'fast' is not a number"),
 ])
 def test_a_reduced_netlist_off_the_file_is_named(tmp_path, rel, text, match):

@@ -428,20 +428,23 @@ stage "chip environment".
   on the extracted view (NF 1.49 dB and NF_min 0.07 dB at tt where the
   default solver gives 2.03 and 1.73 dB), measured here.
 * **Reduced post-layout views.**  kpex's full RC view of the LNA core has
-  5946 nodes, 9714 R and 22794 C (median 4 aF, on milliohm via and strap
-  segments).  Every post-layout bench runs on it reduced by TICER
+  7409 nodes, 12282 R and 27553 C, most of them on milliohm via and strap
+  segments.  Every post-layout bench runs on it reduced by TICER
   (`orla/reduce.py`, `orla/conditions.yaml` extraction.reduction: nodes with
   a time constant of at most 0.1 ps and at most 5 resistors eliminated by
   the star-mesh transform, exact at DC, the capacitance between nets
   conserved; node names compared as ngspice compares them, without regard to
-  case): 1996 nodes, 6206 R, 20704 C.  The sign-off holds the reduced
-  view against the unreduced one (gates `pex_merged_*` and
-  `pex_reduced_iip3_db`) wherever the benches use it: at the brief's corners
+  case): 2515 nodes, 8163 R, 28650 C (measured at c8c9c75).  The sign-off
+  holds the reduced view against the unreduced one (gates `pex_merged_*` and
+  `pex_reduced_iip3_db`) wherever the benches use it: at tt, ff and ss
   in CI, at those and both MOS extremes (ss, wcs, wcs, hottest, lowest
   supply; ff, bcs, bcs, coldest, highest supply) with the two-tone at tt in
   the main job, and on one Monte Carlo sample in both (`orla/conditions.yaml`
   extraction.reduction_check; the record of where it ran is checked against
-  the file), with the stability sweep to 40 GHz.  The comparison can fail:
+  the file), with the stability sweep to 40 GHz.  At ss it misses: S22
+  differs by 1.071 dB near its in-band dip, against a 0.5 dB gate (listed
+  in `UNMET` with what was measured at other values of tau; at 0.01 ps it
+  is 0.107 dB).  The comparison can fail:
   the same view reduced with tau 100x too large (10 ps) misses the gates at
   tt through the real benches (S11 0.65 dB against 0.5, S21 0.117 dB
   against 0.1; `tests/test_views.py`).  The rest of rx_in (a merged view,
