@@ -358,13 +358,13 @@ FIELD = {"step_error": "step_error_db", "s11": "s11_max_db"}     # spec row -> f
 def expected_conditions(results: dict) -> list[str]:
     """The condition names a results dict must hold, from the job it states
     ("mode"): main, ci, primary (orla/conditions.py for_job("chain", ...)),
-    post-layout (the brief's corners, rx/bench.py); an InputError when the
+    post-layout (the specification's corners, rx/bench.py); an InputError when the
     results state no known job."""
     mode = results.get("mode")
     if mode in cond_mod.JOBS:
         return [c["name"] for c in conditions(mode)]
     if mode == "post-layout":
-        return cond_mod.named_brief()
+        return cond_mod.named_spec_corners()
     raise InputError(f"results state no known job ('mode': {mode!r}; known: {', '.join(cond_mod.JOBS)}, "
                      "post-layout): the conditions they must hold are unknown")
 
@@ -536,7 +536,7 @@ def worst_conditions(conds: list, spec: dict | None = None) -> dict:
 
 
 def iip3_conditions(conds: list) -> list[str]:
-    """Where the chain's IIP3 is measured: the brief's corners and where the
+    """Where the chain's IIP3 is measured: the specification's corners and where the
     setting-0 gain is highest (the largest swing at the LNA's output and at
     the switches; a condition's gain: its least over the band's points).
     No condition, setting 0 missing, or a gain that is not a finite number:
@@ -546,7 +546,7 @@ def iip3_conditions(conds: list) -> list[str]:
     gains = {n: spec_mod.least(setting_figures(c.get("figures"), 0, n).get("gain_db"), f"{n} setting-0 gain")
              for n, c in _named(conds)}
     top = spec_mod.extreme(gains, "setting-0 gain over the conditions", "greatest")[0]
-    names = [c["name"] for c in cond_mod.brief() if c["name"] in gains]
+    names = [c["name"] for c in cond_mod.spec_corners() if c["name"] in gains]
     return names + ([top] if top not in names else [])
 
 
@@ -727,15 +727,15 @@ def chain_iip3(nl: dict, workdir, setting: int, cond=None, levels=(-50.0, -40.0)
 
 # ------------------------------------------------------------------ report
 def table(res: dict) -> str:
-    """Per setting: steps at 5.25 GHz at the brief's corners, the worst
+    """Per setting: steps at 5.25 GHz at the specification's corners, the worst
     (signed, largest magnitude) step error over the conditions and over the
     tt Monte Carlo, S11/S22 max over both, gain at tt, NF and IIP3 at the
-    brief's corners.  A figure missing or not a finite number: an
+    specification's corners.  A figure missing or not a finite number: an
     InputError naming it."""
     conds = {c["name"]: c for c in res["conditions"]}
-    names = [n for n in cond_mod.named_brief() if n in conds]
+    names = [n for n in cond_mod.named_spec_corners() if n in conds]
     if not names:
-        raise InputError("table: none of the brief's corners in the results")
+        raise InputError("table: none of the specification's corners in the results")
     samples = (res.get("mc") or {}).get("samples", [])
     head = (["setting", "nominal dB"] + [f"step {n}" for n in names] + ["worst err (corners)"] +
             (["worst err (MC)"] if samples else []) + ["S11 max", "S22 max", "gain tt 5.15/5.25/5.35"] +

@@ -104,12 +104,12 @@ def write(bench_results, cosim_results, sizes, out, cosim_fig=None, signoff_dir=
           + " in series with the shunt switches' sources (`atten/layout_parasitics.json`, fitted to the extracted "
           "block and checked by `rx.flow`; see `rx/datasheet.md`).  Every figure below carries it.", "",
           "## Per setting (small-signal chain benches)", "",
-          f"Steps at {bench.F0_HZ / 1e9:g} GHz relative to setting 0 at the brief's corners; worst step error = "
+          f"Steps at {bench.F0_HZ / 1e9:g} GHz relative to setting 0 at the specification's corners; worst step error = "
           f"worst signed (step - 6k dB) over the band, over all {len(res['conditions'])} conditions"
           + (f" and over {mc.get('n')} mismatch Monte Carlo samples (tt, seeds {mc.get('seed0')}...)" if mc else "")
           + "; S11/S22 max over the band and every condition"
-          + (" and sample" if mc else "") + "; NF max over the band at each brief corner (T0 = 290 K)"
-          + (f"; IIP3 at {', '.join(res.get('iip3_at') or [])} (the brief's corners and where the setting-0 gain "
+          + (" and sample" if mc else "") + "; NF max over the band at each corner of the specification (T0 = 290 K)"
+          + (f"; IIP3 at {', '.join(res.get('iip3_at') or [])} (the specification's corners and where the setting-0 gain "
              "is highest; two tones 5.20/5.30 GHz at -50/-40 dBm, IM3 slope in brackets)"
              if res.get("iip3") else "") + ".", "",
           bench.table(res), "",

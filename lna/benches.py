@@ -3,12 +3,12 @@
 Conditions (orla/conditions.yaml, the one conditions file):
   main job: the whole space, MOS x cap x res corners x temperatures x supplies
             (5 x 3 x 3 x 3 x 3 = 405), crossed by the file's rule;
-  ci:       the brief's corners plus the file's ci_conditions for the LNA,
+  ci:       the specification's corners plus the file's ci_conditions for the LNA,
             which hold each row's worst condition of the main job;
-  primary:  the brief's corners (tt, ff, ss at the nominal temperature and supply).
+  primary:  the specification's corners (tt, ff, ss at the nominal temperature and supply).
 Per condition: operating point, S-parameters and NF over the band, S-parameters
 0.1-20 GHz (stability, Touchstone), two-tone IIP3 at two levels with the IM3
-slope check.  Input P1dB at the brief's corners and where IIP3 is lowest and
+slope check.  Input P1dB at the specification's corners and where IIP3 is lowest and
 gain highest.  Monte Carlo (mismatch; seeds and counts from the conditions
 file, CI's samples the first of the main job's) at tt and at the worst
 condition of every row.  The reference current IBIAS is an ideal harness
@@ -278,12 +278,12 @@ def worst_conditions(conds: list, limits: dict) -> dict:
 
 
 def p1db_conditions(conds: list) -> list[str]:
-    """Where input P1dB is measured: the brief's corners, where IIP3 is
+    """Where input P1dB is measured: the specification's corners, where IIP3 is
     lowest and where gain is highest (compression comes first where the
     signal at the output is largest and the device most nonlinear; ties:
     the first condition).  Every condition must carry IIP3 and gain as
     finite numbers (an InputError names the one that does not)."""
-    names = [c["name"] for c in cond_mod.brief() if c["name"] in {x["name"] for x in conds}]
+    names = [c["name"] for c in cond_mod.spec_corners() if c["name"] in {x["name"] for x in conds}]
     fig = lambda key: {c["name"]: c["figures"].get(key) for c in conds}
     extra = [spec_mod.extreme(fig("iip3"), "P1dB conditions: IIP3", "least")[0],
              spec_mod.extreme(fig("gain"), "P1dB conditions: gain", "greatest")[0]]
@@ -352,7 +352,7 @@ def run(sz, out: Path, job: str = "ci", sch=None, jobs=None, with_mc=True, with_
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--job", choices=cond_mod.JOBS, default="ci",
-                    help="main: the whole condition space; ci: CI's subset; primary: the brief's corners "
+                    help="main: the whole condition space; ci: CI's subset; primary: the specification's corners "
                          "(orla/conditions.yaml)")
     ap.add_argument("--mc", type=int, default=None, help="Monte Carlo samples at tt (default: the conditions file's)")
     ap.add_argument("--sizes", default="build/lna/sizes.json")

@@ -1,5 +1,5 @@
 """Specification check: reads lna/spec.yaml and a bench results file, prints
-per row the brief's figure, the limit, every condition, the worst case, the
+per row the requested figure, the limit, every condition, the worst case, the
 margin and pass/fail; exits 1 on any failure and 2 on anything a bench did
 not produce (a missing or non-numeric figure, a condition of the job missing,
 an area that is not a positive number, a Monte Carlo block without samples or
@@ -16,8 +16,8 @@ from lna.spec import load_checks, load_spec
 from orla import conditions
 from orla import spec as spec_mod
 
-PRIMARY = tuple(conditions.named_brief())      # the brief's corners, shown one column each
-POST_LAYOUT = "post-layout"          # the sign-off's results (lna/signoff_flow.py): the brief's corners
+PRIMARY = tuple(conditions.named_spec_corners())      # the specification's corners, shown one column each
+POST_LAYOUT = "post-layout"          # the sign-off's results (lna/signoff_flow.py): the specification's corners
 # The extracted view's Monte Carlo runs at tt alone: a post-layout results
 # file has no Monte Carlo at the rows' worst conditions, and says so here.
 POST_MC_WORST_NOT_RUN = ("the extracted view's Monte Carlo runs at tt only (lna/signoff_flow.py); the rows' worst "
@@ -26,12 +26,12 @@ POST_MC_WORST_NOT_RUN = ("the extracted view's Monte Carlo runs at tt only (lna/
 
 def expected_conditions(results: dict) -> list:
     """The condition names a results file must hold: those of the job its
-    "mode" states (orla/conditions.py for_job), the brief's corners for a
+    "mode" states (orla/conditions.py for_job), the specification's corners for a
     post-layout results file; another mode is an InputError (the caller
     then says which conditions it expects: evaluate's `expected`)."""
     mode = results.get("mode")
     if mode == POST_LAYOUT:
-        return list(conditions.named_brief())
+        return list(conditions.named_spec_corners())
     if mode not in conditions.JOBS:
         raise spec_mod.InputError(f"the results file states no job in 'mode' ({mode!r}; one of "
                                   f"{', '.join(conditions.JOBS)}, {POST_LAYOUT}), so the conditions it must hold "
@@ -167,12 +167,12 @@ def table(ev: dict, area_note: str = "") -> str:
                 conds.append(c)
     shown = [c for c in PRIMARY if c in conds]
     others = [c for c in conds if c not in PRIMARY]
-    head = ["row", "unit", "brief", "pass rule"] + shown + (["other conditions (worst)"] if others else []) + \
+    head = ["row", "unit", "requested", "pass rule"] + shown + (["other conditions (worst)"] if others else []) + \
            ["worst", "margin", "pass"]
     out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     f = lambda v: "–" if v is None else f"{v:.3g}" if abs(v) < 0.1 else f"{v:.2f}"
     for r in rows:
-        cells = [r["row"], r["unit"], "–" if r["brief"] is None else str(r["brief"]), r.get("rule", str(r["limit"]))]
+        cells = [r["row"], r["unit"], "–" if r["requested"] is None else str(r["requested"]), r.get("rule", str(r["limit"]))]
         cells += [f(r["values"].get(c)) for c in shown]
         if others:
             cells.append(f(others_worst(r, others)))

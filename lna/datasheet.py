@@ -13,7 +13,7 @@ from orla import conditions
 from orla.spec import results_json
 from lna.spec import load_checks, load_spec
 
-PRIMARY = tuple(conditions.named_brief())
+PRIMARY = tuple(conditions.named_spec_corners())
 
 
 def _c(z):
@@ -181,14 +181,14 @@ def markdown(res: dict, ev: dict, sz: dict, area: dict, timing: dict | None = No
     a("## Worst condition of every row (schematic view, the whole space)\n")
     a(conditions.worst_markdown([r for r in ev["rows"] if r["row"] != "area"]))
     a("\n![condition space](figures/condition_space.png)\n")
-    a(f"## Specification check ({len(cond)} conditions; the brief's corners tt/ff/ss in their own columns)\n")
+    a(f"## Specification check ({len(cond)} conditions; the specification's corners tt/ff/ss in their own columns)\n")
     a(check.table(ev))
     a("\n![Monte Carlo](figures/mc_hist.png)\n")
-    a("## The brief's corners and the worst conditions\n")
-    a("Every one of the " + str(len(cond)) + " conditions is in `lna/datasheet_results.json`; here the brief's "
+    a("## The specification's corners and the worst conditions\n")
+    a("Every one of the " + str(len(cond)) + " conditions is in `lna/datasheet_results.json`; here the specification's "
       "corners, each row's worst condition and where P1dB was measured (" + ", ".join(res.get("p1db_at", [])) +
-      ": the brief's corners, where IIP3 is lowest and where gain is highest).\n")
-    shown = list(dict.fromkeys(conditions.named_brief() + list(res.get("worst", {}).values()) +
+      ": the specification's corners, where IIP3 is lowest and where gain is highest).\n")
+    shown = list(dict.fromkeys(conditions.named_spec_corners() + list(res.get("worst", {}).values()) +
                                list(res.get("p1db_at", []))))
     a("| condition | S11 | gain | NF | S12 | S22 | IIP3 (slope) | P1dB in | I [mA] | K min | V_DS margin [V] |\n"
       "|---|---|---|---|---|---|---|---|---|---|---|")

@@ -480,12 +480,12 @@ def compare(y: dict, d: dict, point: dict) -> dict:
 
 
 # ---------------------------------------------------------------- the run
-ENV_MC_NOT_RUN = ("the environment's spec rows are the brief's corners without mismatch (the Monte Carlo is "
+ENV_MC_NOT_RUN = ("the environment's spec rows are the specification's corners without mismatch (the Monte Carlo is "
                   "lna/benches.py's and the sign-off's, in the ideal environment)")
 
 
 def spec_rows(sz, root: Path, netlist_file=None, op_devices=None, with_iip3: bool = False, jobs=None) -> dict:
-    """The spec rows at the brief's corners, in the ideal environment and at
+    """The spec rows at the specification's corners, in the ideal environment and at
     the environment's nominal point (lna/benches.py run_condition, the
     direct bench): {"nominal": point, "ideal": {corner: figures},
     "environment": {corner: figures}, "check": the spec check per
@@ -495,7 +495,7 @@ def spec_rows(sz, root: Path, netlist_file=None, op_devices=None, with_iip3: boo
     from lna.spec import load_checks
     from lna.signoff_flow import POST_IIP3_LEVELS
     nom = cond_mod.environment_nominal()
-    conds = cond_mod.brief()
+    conds = cond_mod.spec_corners()
     jobs_ = [(tag, c) for tag in ("ideal", "environment") for c in conds]
     # the two-tone levels of the view's own benches: the schematic's, or the
     # sign-off's on an extracted view
@@ -510,7 +510,7 @@ def spec_rows(sz, root: Path, netlist_file=None, op_devices=None, with_iip3: boo
     lims, checks = spec_limits(with_iip3), load_checks()
     for tag in ("ideal", "environment"):
         rs = [r for (t, _), r in zip(jobs_, got) if t == tag]
-        # every brief corner and every row there (lna/check.py evaluate: a
+        # every corner of the specification and every row there (lna/check.py evaluate: a
         # corner or figure missing fails); no mismatch here, and it says so
         ev = check.evaluate({"conditions": rs, "mc": None, "mc_not_run": ENV_MC_NOT_RUN},
                             {k: v for k, v in lims.items() if k not in checks}, checks,

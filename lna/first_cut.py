@@ -19,7 +19,7 @@ from lna import bench, netlist
 from lna.spec import load_spec
 
 HERE = Path(__file__).parent
-CORNERS = tuple(c["name"] for c in conditions.brief())   # the brief's corners
+CORNERS = tuple(c["name"] for c in conditions.spec_corners())   # the specification's corners
 W0 = 2 * math.pi * conditions.f0_hz()
 R0 = 50.0
 K_BOLTZ_T = 1.380649e-23 * 300.15

@@ -107,7 +107,7 @@ def publish(build=BUILD):
     for p in (ds / "figures").glob("*.png"):
         shutil.copy(p, fig / p.name)
     (HERE / "s2p").mkdir(exist_ok=True)
-    for c in conditions.named_brief():
+    for c in conditions.named_spec_corners():
         shutil.copy(build / "benches/s2p" / f"lna_{c}.s2p", HERE / "s2p" / f"lna_{c}.s2p")
         shutil.copy(build / "signoff/s2p" / f"lna_post_{c}.s2p", HERE / "s2p" / f"lna_post_{c}.s2p")
     shutil.copy(build / "xschem/lna.sch", HERE / "xschem/lna.sch")

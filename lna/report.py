@@ -73,13 +73,13 @@ def first_cut_md(r: dict, spec: dict) -> str:
         "supply_current": ("I_D1 + I_BIAS", "", h["supply_current_ma"]),
         "area": ("3 × Σ device areas (M1–M3, MIMs, rppd)", f"Σ = {h['area']['sum_um2']:.0f} µm²", h["area"]["estimate_mm2"]),
     }
-    a("| row | equation | inputs | hand | tt | ff | ss | brief | limit | decision |\n|---|---|---|---|---|---|---|---|---|---|")
+    a("| row | equation | inputs | hand | tt | ff | ss | requested | limit | decision |\n|---|---|---|---|---|---|---|---|---|---|")
     for name, row in spec.items():
         e, inp, est = eq[name]
-        vals = [r["corners"][c].get(name) for c in conditions.named_brief()]
+        vals = [r["corners"][c].get(name) for c in conditions.named_spec_corners()]
         n = 3 if name == "area" else 2
         a(f"| {name} [{row['unit']}] | {e} | {inp} | {_f(est, n)} | " + " | ".join(_f(v) for v in vals) +
-          f" | {row['brief']} | {row['limit']} | {row.get('reason', '')} |")
+          f" | {row['requested']} | {row['limit']} | {row.get('reason', '')} |")
     a("\nArea is a hand estimate at this milestone; the layout (issue 4) measures it.\n")
     a("## 5. Figure of merit, eq. (2)\n")
     a("| ref | f [GHz] | NF [dB] | P_dc [mW] | gain [dB] | IIP3 [dBm] | FOM published | FOM, amplitude gain | FOM, power gain |\n|---|---|---|---|---|---|---|---|---|")

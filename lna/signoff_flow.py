@@ -79,14 +79,14 @@ def post_gate(post: dict, area: dict, expected=None) -> dict:
     of lna/spec.yaml and its checks at every condition of the extracted view,
     and every Monte Carlo sample inside every limit (orla/spec.py).
     expected: the condition names the results must hold (default: the
-    brief's corners).  Broken input fails the gate by name (lna/check.py
+    specification's corners).  Broken input fails the gate by name (lna/check.py
     evaluate, "missing"): an expected condition without a result or one
     there twice, a figure missing or not a number, an area that is not a
     positive number, no Monte Carlo block and no reason it was not run
     ("mc_not_run"), a block without samples or whose samples lack a row it
     judges.  "failing": every row@condition outside its limit, every
     Monte Carlo row with a sample outside, and everything missing."""
-    names = [c["name"] for c in conditions.brief()] if expected is None else list(expected)
+    names = [c["name"] for c in conditions.spec_corners()] if expected is None else list(expected)
     spec_post = {k: v for k, v in load_spec().items() if k not in POST_NOT_MEASURED}
     lims = {**spec_post, **load_checks()}
     ev = check.evaluate(post, spec_post, load_checks(), area, expected=names)
@@ -398,7 +398,7 @@ def reduction_compare(sz: dict, out: Path, pex: dict, job: str, with_iip3: bool)
 
 def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, compare_rc: bool = False,
         command: str = "python -m lna.signoff_flow") -> dict:
-    """The sign-off; post-layout benches at the brief's corners (or `corners`,
+    """The sign-off; post-layout benches at the specification's corners (or `corners`,
     named corners of orla/conditions.yaml) and n_mc mismatch samples (default:
     the conditions file's main-job count for the sign-off).  The extraction
     modes are the conditions file's (extraction.lna_mode): CI's, or with
@@ -419,7 +419,7 @@ def run(sz: dict, sch: Path, out: Path, n_mc: int | None = None, corners=None, c
         raise env.SetupError(f"extraction.reference.runs.lna {ref['runs']['lna']} are not the runs of the "
                              f"signed-off view {modes[0]} {list(pex_mod.VIEW_RUNS[modes[0]])}")
     n_mc = conditions.mc("lna", "signoff_main")[1] if n_mc is None else n_mc
-    corners = corners or [c["name"] for c in conditions.brief()]
+    corners = corners or [c["name"] for c in conditions.spec_corners()]
     out.mkdir(parents=True, exist_ok=True)
     t = {}
     res = {"run": env.run_record(command), "compare_rc": compare_rc}

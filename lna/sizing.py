@@ -47,7 +47,7 @@ def size(rows, fit, spec, w1_override_um: float | None = None, id1_override_ma: 
     s = {"f0_hz": F0_HZ, "vdd_v": VDD_V, "k_g": k_g, "k_r": k_r}
 
     # --- 1. current budget ------------------------------------------------
-    i_max_ma = spec["supply_current"]["limit"]                    # 5 mA (brief)
+    i_max_ma = spec["supply_current"]["limit"]                    # 5 mA (requested)
     id1_ma = 0.80 * i_max_ma                                      # 4.0 mA: 20 % kept for ff/VDD/MC
     id1_ma = id1_override_ma or id1_ma
     s["id1_ma"] = id1_ma

@@ -1,6 +1,6 @@
 """pytest plugin of the test suite (tests/conftest.py loads it).
 
-* the `covers` marker: the brief items (orla/brief.yaml ids) a test
+* the `covers` marker: the required items (orla/requirements.yaml ids) a test
   exercises; `--covers-out FILE` writes {item: [test ids]} after collection
   (tests/test_unmet.py holds them against UNMET);
 * nothing may be left out: a test that ends without running to a verdict
@@ -19,7 +19,7 @@ def pytest_addoption(parser):
 
 
 def pytest_configure(config):
-    config.addinivalue_line("markers", "covers(*items): brief items (orla/brief.yaml ids) this test exercises")
+    config.addinivalue_line("markers", "covers(*items): required items (orla/requirements.yaml ids) this test exercises")
 
 
 def pytest_collection_finish(session):

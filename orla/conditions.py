@@ -81,8 +81,8 @@ def _check(path: Path) -> dict:
         if not isinstance(c, dict) or c.get("mos") not in doc["mos_corners"] or c.get("cap") not in doc["cap_corners"] \
                 or c.get("res") not in doc["res_corners"]:
             _bad(path, f"named corner {n!r} must name a mos, cap and res corner of the lists, not {c!r}")
-    if any(b not in named for b in doc.get("brief_corners") or [None]):
-        _bad(path, f"brief_corners {doc.get('brief_corners')!r} must be named corners")
+    if any(b not in named for b in doc.get("spec_corners") or [None]):
+        _bad(path, f"spec_corners {doc.get('spec_corners')!r} must be named corners")
     mc = doc.get("monte_carlo")
     if not isinstance(mc, dict) or not isinstance(mc.get("seed0"), int):
         _bad(path, "monte_carlo.seed0 must be an integer")
@@ -154,9 +154,9 @@ def _check(path: Path) -> dict:
     if [n for n in need if n not in rc["main"]]:
         _bad(path, f"extraction.reduction_check.main must hold tt and both MOS extremes {need}, "
                    f"not {rc['main']!r}")
-    corners = [str(n) for n in doc.get("brief_corners") or []]
+    corners = [str(n) for n in doc.get("spec_corners") or []]
     if [n for n in corners if n not in rc["ci"]] or not set(rc["ci"]) <= set(rc["main"]):
-        _bad(path, f"extraction.reduction_check.ci must hold every brief corner {corners} (CI's post-layout "
+        _bad(path, f"extraction.reduction_check.ci must hold every corner of the specification {corners} (CI's post-layout "
                    f"benches run there) and be part of main, not {rc['ci']!r}")
     m = rc["mc"]
     n_ci = mc.get("lna", {}).get("signoff_ci")
@@ -467,24 +467,24 @@ def named(name: str, doc=None) -> dict:
     return parse_name(name, d)
 
 
-def brief(doc=None) -> list[dict]:
-    """The brief's corners (tt, ff, ss) at the nominal temperature and supply."""
+def spec_corners(doc=None) -> list[dict]:
+    """The specification's corners (tt, ff, ss) at the nominal temperature and supply."""
     d = doc or load()
-    return [named(n, d) for n in d["brief_corners"]]
+    return [named(n, d) for n in d["spec_corners"]]
 
 
-def named_brief(doc=None) -> list[str]:
-    """Names of the brief's corners (tt, ff, ss)."""
-    return list((doc or load())["brief_corners"])
+def named_spec_corners(doc=None) -> list[str]:
+    """Names of the specification's corners (tt, ff, ss)."""
+    return list((doc or load())["spec_corners"])
 
 
 def space(doc=None) -> list[dict]:
     """The whole condition space, crossed by the file's rule (full): MOS x
-    cap x res x temperature x supply, brief corners first."""
+    cap x res x temperature x supply, the specification's corners first."""
     d = doc or load()
     out = [condition(m, c, r, t, v, d) for m, c, r, t, v in itertools.product(
         d["mos_corners"], d["cap_corners"], d["res_corners"], temperatures(d), supplies(d))]
-    first = [c["name"] for c in brief(d)]
+    first = [c["name"] for c in spec_corners(d)]
     return sorted(out, key=lambda c: (first.index(c["name"]) if c["name"] in first else len(first)))
 
 
@@ -498,9 +498,9 @@ def in_space_order(names, doc=None) -> list:
 
 
 def ci_subset(block: str, doc=None) -> list[dict]:
-    """CI's conditions of a block: the brief's corners plus ci_conditions."""
+    """CI's conditions of a block: the specification's corners plus ci_conditions."""
     d = doc or load()
-    out = brief(d)
+    out = spec_corners(d)
     for n in d["ci_conditions"].get(block) or []:
         c = parse_name(n, d)
         if c["name"] not in [x["name"] for x in out]:
@@ -513,14 +513,14 @@ JOBS = ("main", "ci", "primary")
 
 def for_job(block: str, job: str, doc=None) -> list[dict]:
     """The conditions a job runs for a block (lna, chain): main the whole
-    space, ci the brief's corners plus the file's ci_conditions of the
-    block, primary the brief's corners."""
+    space, ci the specification's corners plus the file's ci_conditions of the
+    block, primary the specification's corners."""
     if job == "main":
         return space(doc)
     if job == "ci":
         return ci_subset(block, doc)
     if job == "primary":
-        return brief(doc)
+        return spec_corners(doc)
     raise ValueError(f"unknown job '{job}' (known: {', '.join(JOBS)})")
 
 
@@ -543,11 +543,11 @@ def space_markdown(n_main: int | None = None, ci_names=None, doc=None) -> str:
          f"{d['crossing']['reason']}  The whole space: {n} conditions"
          + (f"; the main job ran {n_main}." if n_main is not None else ".")]
     if ci_names is not None:
-        L.append(f"CI runs {len(ci_names)} of them (the brief's corners and each row's worst condition of the "
+        L.append(f"CI runs {len(ci_names)} of them (the specification's corners and each row's worst condition of the "
                  f"main job): {', '.join(ci_names)}.")
-    L.append("Brief's corner names: " + "; ".join(
+    L.append("The specification's corner names: " + "; ".join(
         f"{k} = MOS {c['mos']}, cap {c['cap']}, res {c['res']} at {d['nominal_temperature_c']} °C, {sup[1]:g} V"
-        for k, c in d["named_corners"].items() if k in d["brief_corners"]) + ".  Source: `orla/conditions.yaml`.")
+        for k, c in d["named_corners"].items() if k in d["spec_corners"]) + ".  Source: `orla/conditions.yaml`.")
     return "\n\n".join(L) + "\n"
 
 

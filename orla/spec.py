@@ -8,7 +8,7 @@ between two measurements, operating-point sanity) is a table of rows read by
 
 Pass rules (the semantics of `kind` and `bound`):
 
-  kind     bound       passes when              as the brief says it
+  kind     bound       passes when              as the requirements say it
   -------  ----------  -----------------------  ------------------------------
   max      strict      value <  limit           "below -10 dB"  (-10.00 fails)
   max      inclusive   value <= limit           "at most 5 mA"  (5.00 passes)
@@ -118,7 +118,7 @@ class Limit:
     bound: str
     unit: str = ""
     description: str = ""
-    brief: object = None
+    requested: object = None
     extra: dict = field(default_factory=dict, compare=False)
 
     # ------------------------------------------------------------ construction
@@ -155,12 +155,12 @@ class Limit:
             if kind == "abs_max" and lim <= 0:
                 raise SetupError(f"{where}: abs_max row '{name}' needs a positive limit, not {lim!r}")
         return cls(name, kind, lim, bound, str(row.get("unit", "")), str(row.get("description", "")),
-                   row.get("brief"), {k: v for k, v in row.items()
-                                      if k not in ("kind", "bound", "limit", "unit", "description", "brief")})
+                   row.get("requested"), {k: v for k, v in row.items()
+                                      if k not in ("kind", "bound", "limit", "unit", "description", "requested")})
 
     def __getitem__(self, key):
         """Read like the spec file's row (row["limit"], row["unit"], ...)."""
-        if key in ("name", "kind", "limit", "bound", "unit", "description", "brief"):
+        if key in ("name", "kind", "limit", "bound", "unit", "description", "requested"):
             return getattr(self, key)
         return self.extra[key]
 
@@ -320,11 +320,11 @@ def load(path, section: str = "rows", required=(), block_fields=()) -> dict:
     out = {}
     for name, r in rows.items():
         lim = Limit.from_row(name, r, f"spec {path}")
-        if "brief" in r and r["brief"] is not None:
-            if not _num(r["brief"]) and not isinstance(r["brief"], list):
-                raise SetupError(f"spec {path}: row '{name}' brief must be a number, not {r['brief']!r}")
-            if r["brief"] != r["limit"] and not str(r.get("reason", "")).strip():
-                raise SetupError(f"spec {path}: row '{name}' limit differs from the brief without a reason")
+        if "requested" in r and r["requested"] is not None:
+            if not _num(r["requested"]) and not isinstance(r["requested"], list):
+                raise SetupError(f"spec {path}: row '{name}' requested must be a number, not {r['requested']!r}")
+            if r["requested"] != r["limit"] and not str(r.get("reason", "")).strip():
+                raise SetupError(f"spec {path}: row '{name}' limit differs from the requested figure without a reason")
         out[name] = lim
     return out
 
@@ -363,7 +363,7 @@ def evaluate_row(lim: Limit, values: dict, missing=()) -> dict:
             good[k] = float(v)
         else:
             miss.append(k)
-    out = {"row": lim.name, "unit": lim.unit, "brief": lim.brief, "limit": lim.limit, "kind": lim.kind,
+    out = {"row": lim.name, "unit": lim.unit, "requested": lim.requested, "limit": lim.limit, "kind": lim.kind,
            "bound": lim.bound, "rule": lim.text(), "values": good, "missing": miss,
            "margins": {k: lim.margin(v) for k, v in good.items()}}
     if not good:

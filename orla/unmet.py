@@ -1,12 +1,12 @@
 """The UNMET list (the file `UNMET` at the repository root, YAML) and the items of the
-brief it is held against (orla/brief.yaml).
+requirements it is held against (orla/requirements.yaml).
 
     python -m orla.unmet          print the list ("UNMET: none" when empty)
 
 `required()` enumerates every item CI must exercise or the list must hold:
 every row of every block's spec file at each view the row names, every
 attenuator setting at each view, every Monte Carlo run, every planted fault
-the brief names and every sign-off step of every block."""
+the requirements name and every sign-off step of every block."""
 from __future__ import annotations
 
 import sys
@@ -18,12 +18,12 @@ from orla.env import SetupError
 
 ROOT = Path(__file__).resolve().parents[1]
 UNMET_PATH = ROOT / "UNMET"
-BRIEF_PATH = Path(__file__).with_name("brief.yaml")
+REQUIREMENTS_PATH = Path(__file__).with_name("requirements.yaml")
 FIELDS = ("id", "block", "what", "why", "closes")
-# ids of items the brief implies beyond what required() enumerates: a figure,
+# ids of items the requirements imply beyond what required() enumerates: a figure,
 # a block, a condition (space) or a check, named after the prefix
 FREE_PREFIXES = ("figure:", "block:", "condition:", "check:")
-BRIEF_KEYS = ("specs", "views", "monte_carlo", "blocks", "signoff_steps", "faults")
+REQUIREMENTS_KEYS = ("specs", "views", "monte_carlo", "blocks", "signoff_steps", "faults")
 
 
 def _yaml(path, what: str):
@@ -39,7 +39,7 @@ def load(path=UNMET_PATH, items=None) -> list[dict]:
     """The entries.  A malformed file is a SetupError naming the file and the
     entry: not YAML, no 'unmet' list, an entry that is not a mapping or
     lacks one of FIELDS (missing, empty or null), an id listed twice, or an
-    id that is neither an item of the brief (`items`, default required())
+    id that is neither an item of the requirements (`items`, default required())
     nor one of FREE_PREFIXES followed by a name."""
     doc = _yaml(path, "UNMET list")
     if not isinstance(doc, dict) or "unmet" not in doc:
@@ -64,29 +64,29 @@ def load(path=UNMET_PATH, items=None) -> list[dict]:
     for i, e in enumerate(entries):
         free = any(e["id"].startswith(x) and len(e["id"]) > len(x) for x in FREE_PREFIXES)
         if e["id"] not in known and not free:
-            raise SetupError(f"{path}: entry {i} id '{e['id']}' is neither an item of the brief "
-                             f"(orla/brief.yaml) nor a {'/'.join(FREE_PREFIXES)} id")
+            raise SetupError(f"{path}: entry {i} id '{e['id']}' is neither an item of the requirements "
+                             f"(orla/requirements.yaml) nor a {'/'.join(FREE_PREFIXES)} id")
     return entries
 
 
-def brief(path=BRIEF_PATH) -> dict:
-    """orla/brief.yaml; a missing or unparsable file, or one without a key
-    of BRIEF_KEYS, is a SetupError naming it."""
-    b = _yaml(path, "brief")
+def requirements(path=REQUIREMENTS_PATH) -> dict:
+    """orla/requirements.yaml; a missing or unparsable file, or one without a key
+    of REQUIREMENTS_KEYS, is a SetupError naming it."""
+    b = _yaml(path, "requirements")
     if not isinstance(b, dict):
-        raise SetupError(f"brief {path}: not a mapping")
-    for k in BRIEF_KEYS:
+        raise SetupError(f"requirements {path}: not a mapping")
+    for k in REQUIREMENTS_KEYS:
         if not b.get(k):
-            raise SetupError(f"brief {path}: no '{k}'")
+            raise SetupError(f"requirements {path}: no '{k}'")
     return b
 
 
-def required(root=ROOT, brief_path=BRIEF_PATH) -> set[str]:
-    """Every item of the brief that CI exercises or UNMET lists.  A missing
-    brief or spec file (or one that cannot be read) is a SetupError naming
+def required(root=ROOT, requirements_path=REQUIREMENTS_PATH) -> set[str]:
+    """Every item of the requirements that CI exercises or UNMET lists.  A missing
+    requirements or spec file (or one that cannot be read) is a SetupError naming
     it."""
     from orla import spec as spec_mod
-    b = brief(brief_path)
+    b = requirements(requirements_path)
     items = set()
     for block, rel in b["specs"].items():
         path = Path(root) / rel
@@ -112,10 +112,10 @@ def required(root=ROOT, brief_path=BRIEF_PATH) -> set[str]:
 
 
 def coverage(items, covered, listed) -> dict:
-    """The coverage rule of the brief's items: every item of `items` is
+    """The coverage rule of the required items: every item of `items` is
     exercised by a test (`covered`, {item: [test ids]} or a set) or listed
     in UNMET (`listed`, ids), never both, and a test covers only items of
-    the brief.  Returns {"neither": [...], "both": [...], "unknown": [...]}
+    the requirements.  Returns {"neither": [...], "both": [...], "unknown": [...]}
     (sorted ids; all empty when the rule holds)."""
     items, covered, listed = set(items), set(covered), set(listed)
     return {"neither": sorted(items - covered - listed), "both": sorted(listed & covered),

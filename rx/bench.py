@@ -294,7 +294,7 @@ def cascade_verdict(conds: list) -> dict:
     return {"worst_db": worst, "worst_at": at, "tol_db": g.limit, "pass": g.passes(worst)}
 
 
-def run(lna_net, rest_net, ports, out, write_net, write_ports, lna_noise_file, corners=tuple(conditions.named_brief()),
+def run(lna_net, rest_net, ports, out, write_net, write_ports, lna_noise_file, corners=tuple(conditions.named_spec_corners()),
         jobs=None) -> dict:
     """Every corner and setting in a thread pool; results.json in `out`.
     lna_noise_file: the LNA sign-off's post_results.json (lna_noise())."""
@@ -325,9 +325,9 @@ def table(res: dict) -> str:
     the first corner.  A figure missing or not a finite number: an
     InputError naming it."""
     conds = {c["name"]: c for c in res["conditions"]}
-    names = [n for n in conditions.named_brief() if n in conds]
+    names = [n for n in conditions.named_spec_corners() if n in conds]
     if not names:
-        raise InputError("table (rx_in): none of the brief's corners in the results")
+        raise InputError("table (rx_in): none of the specification's corners in the results")
     head = (["setting", "nominal dB"] + [f"step {n}" for n in names] + ["worst err", "S11 max", "S22 max"]
             + ([f"gain {n} 5.15/5.25/5.35" for n in names[:1]]) + [f"NF {n}" for n in names])
     out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]

@@ -122,10 +122,10 @@ def fit(att_sz: dict, post: dict, workdir, iters: int = 3) -> dict:
 
 
 def corners_of(post: dict) -> list[str]:
-    """The corners the estimate is checked at: the brief's (tt, where it is
+    """The corners the estimate is checked at: the specification's (tt, where it is
     fitted, ff, ss), and any other the post-layout results hold."""
-    brief = conditions.named_brief()
-    return brief + [c for c in post if c not in brief]
+    spec = conditions.named_spec_corners()
+    return spec + [c for c in post if c not in spec]
 
 
 def judge(post: dict, sch: dict) -> dict:

@@ -168,7 +168,7 @@ def post_verdict(r: dict, reference: bool) -> bool:
 
 
 def post_layout(lna_sz: dict, att_sz: dict, lna_signoff, cdl: Path, out: Path,
-                corners=tuple(conditions.named_brief()), reference: bool = False) -> dict:
+                corners=tuple(conditions.named_spec_corners()), reference: bool = False) -> dict:
     """Extraction of the rest + the post-layout benches of the whole block.
     lna_signoff: the LNA sign-off's folder (checked before anything runs),
     or a function returning it, called after the rest's extraction.
@@ -219,7 +219,7 @@ def post_layout(lna_sz: dict, att_sz: dict, lna_signoff, cdl: Path, out: Path,
     return r
 
 
-def run(lna_sz, att_sz, lna_signoff, out=BUILD, corners=tuple(conditions.named_brief()),
+def run(lna_sz, att_sz, lna_signoff, out=BUILD, corners=tuple(conditions.named_spec_corners()),
         reference: bool = False) -> dict:
     """register, block, post-layout.  lna_signoff: the LNA sign-off's folder,
     or a function that returns it, called only when the post-layout benches

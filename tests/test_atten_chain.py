@@ -1,5 +1,5 @@
 """Stepped attenuator after the LNA (issue 5): the chain LNA + attenuator at
-CI's conditions (orla/conditions.yaml: the brief's corners and each row's
+CI's conditions (orla/conditions.yaml: the specification's corners and each row's
 worst condition of the main job) and a short mismatch Monte Carlo (at tt and
 at each row's worst condition) meets atten/spec.yaml (every step
 within +-1 dB of 6k dB over 5.15-5.35 GHz, S11 < -10 dB at every setting),

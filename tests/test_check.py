@@ -18,7 +18,7 @@ GOOD = {"s11": -20.0, "gain": 14.0, "nf": 1.8, "s12": -35.0, "iip3": 0.0, "suppl
 
 
 def results(**over):
-    """A results file of the job "primary" (the brief's corners), without
+    """A results file of the job "primary" (the specification's corners), without
     Monte Carlo (stated: mc_not_run)."""
     conds = []
     for n in ("tt", "ff", "ss"):

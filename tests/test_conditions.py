@@ -27,7 +27,7 @@ def test_the_file_holds_the_condition_space():
     assert conditions.temperatures() == [-40.0, 27.0, 85.0] and conditions.temp_nominal() == 27.0
     sp = conditions.space()
     assert len(sp) == 5 * 3 * 3 * 3 * 3 == len({c["name"] for c in sp})
-    assert [c["name"] for c in sp[:3]] == ["tt", "ff", "ss"] == conditions.named_brief()
+    assert [c["name"] for c in sp[:3]] == ["tt", "ff", "ss"] == conditions.named_spec_corners()
     assert d["crossing"]["rule"] == "full" and "separate process" in d["crossing"]["reason"]
     for c in sp:                                       # names and conditions are one-to-one
         assert conditions.parse_name(c["name"]) == c
@@ -101,13 +101,13 @@ def _mutated(tmp_path, fn) -> Path:
     ("main without tt", lambda d: d["extraction"]["reduction_check"]["main"].remove("tt"),
      "reduction_check.main must hold tt"),
     ("CI beyond main", lambda d: d["extraction"]["reduction_check"]["ci"].append("fs"),
-     "reduction_check.ci must hold every brief corner"),
+     "reduction_check.ci must hold every corner of the specification"),
     ("CI without tt", lambda d: d["extraction"]["reduction_check"]["ci"].remove("tt"),
-     "reduction_check.ci must hold every brief corner"),
+     "reduction_check.ci must hold every corner of the specification"),
     ("CI without ff", lambda d: d["extraction"]["reduction_check"]["ci"].remove("ff"),
-     "reduction_check.ci must hold every brief corner"),
+     "reduction_check.ci must hold every corner of the specification"),
     ("CI without ss", lambda d: d["extraction"]["reduction_check"]["ci"].remove("ss"),
-     "reduction_check.ci must hold every brief corner"),
+     "reduction_check.ci must hold every corner of the specification"),
     ("a condition off the file", lambda d: d["extraction"]["reduction_check"]["main"].append(
         "ff_bcs_bcs_-55C_1.26V"), "reduction_check.main"),
     ("a condition twice", lambda d: d["extraction"]["reduction_check"]["main"].append("tt"),
@@ -155,7 +155,7 @@ def test_the_extraction_section_reads():
         ("ff", "bcs", "bcs", min(conditions.temperatures()), max(conditions.supplies()))
     main, ci = conditions.reduction_check("main"), conditions.reduction_check("ci")
     assert [c["name"] for c in main["conditions"]] == ["tt", "ff", "ss", slow["name"], fast["name"]]
-    assert [c["name"] for c in ci["conditions"]] == ["tt", "ff", "ss"] == conditions.named_brief()
+    assert [c["name"] for c in ci["conditions"]] == ["tt", "ff", "ss"] == conditions.named_spec_corners()
     assert main["mc"] == ci["mc"] and main["mc"]["seeds"] == conditions.seeds("lna", "signoff_ci")[:1]
     with pytest.raises(SetupError):
         conditions.reduction_check("primary")
@@ -317,7 +317,7 @@ def test_limits_checked_against_the_spec():
 
 # ---------------------------------------------------------------- CI's subset
 def test_ci_subset_holds_every_worst_condition_of_the_main_job():
-    """CI runs the brief's corners and ci_conditions; the main job's
+    """CI runs the specification's corners and ci_conditions; the main job's
     committed results (the whole space) name each row's worst condition,
     where P1dB (LNA) and IIP3 (chain) were measured: all are in CI's subset."""
     lna = json.loads((ROOT / "lna/datasheet_results.json").read_text())

@@ -107,7 +107,7 @@ def test_limit_change_needs_reason(tmp_path):
 
 def test_committed_spec_is_valid_and_fixed():
     rows = load_spec()
-    assert {r: rows[r]["brief"] for r in rows} == {
+    assert {r: rows[r]["requested"] for r in rows} == {
         "s11": -10, "gain": 12, "nf": 3.5, "s12": -30, "iip3": -10, "supply_current": 5, "area": 0.15}
 
 

@@ -51,7 +51,7 @@ WORST_AT = "ss_bcs_wcs_-40C_1.26V"       # a CI condition of the chain (orla/con
 def results(mode: str = "primary", mc: bool = False) -> dict:
     """A complete results dict of a job; with mc, three samples at tt and two
     at one row's worst condition."""
-    names = [c["name"] for c in bench.conditions(mode)] if mode != "post-layout" else conditions.named_brief()
+    names = [c["name"] for c in bench.conditions(mode)] if mode != "post-layout" else conditions.named_spec_corners()
     res = {"mode": mode, "conditions": [cond(n) for n in names], "mc": None, "mc_worst": {}}
     if mc:
         res["worst"] = {"step_error": WORST_AT, "s11": "tt"}
@@ -220,7 +220,7 @@ def test_one_monte_carlo_sample_alone_past_a_limit_fails(where):
             assert c["rows"][row]["worst_at"] == f"{where}, setting 1"
 
 
-@pytest.mark.parametrize("corner", conditions.named_brief())
+@pytest.mark.parametrize("corner", conditions.named_spec_corners())
 @pytest.mark.parametrize("k", SETTINGS)
 def test_rx_in_s11_one_corner_one_setting_alone_at_the_limit_fails(corner, k):
     """rx_in's S11 (post-layout results): -10.00 dB is not below -10 dB
@@ -567,14 +567,14 @@ def test_max_abs_diff_over_the_band():
 # ------------------------------------------------------------------ noise cascade (rx_in): S21 and S11 terms
 def rx_conds(over=None):
     conds = [{"name": n, "figures": {k: {"cascade_diff_db": {"s21": 0.01, "s11": 0.02}} for k in SETTINGS}}
-             for n in conditions.named_brief()]
+             for n in conditions.named_spec_corners()]
     for (n, k, term), v in (over or {}).items():
         next(c for c in conds if c["name"] == n)["figures"][k]["cascade_diff_db"][term] = v
     return conds
 
 
 @pytest.mark.parametrize("term", list(rx_bench.CASCADE_TERMS))
-@pytest.mark.parametrize("corner", conditions.named_brief())
+@pytest.mark.parametrize("corner", conditions.named_spec_corners())
 @pytest.mark.parametrize("k", SETTINGS)
 def test_rx_cascade_one_term_alone_past_its_gate_fails(term, corner, k):
     lim = gate("rx_cascade_db").limit
@@ -603,13 +603,13 @@ def test_rx_cascade_in_both_orders_and_broken_input():
 
 # ------------------------------------------------------------------ layout estimate
 def steps(over=None):
-    d = {c: {k: 6.0 * k - 0.2 for k in (1, 2, 3)} for c in conditions.named_brief()}
+    d = {c: {k: 6.0 * k - 0.2 for k in (1, 2, 3)} for c in conditions.named_spec_corners()}
     for (c, k), v in (over or {}).items():
         d[c][k] = v
     return d
 
 
-@pytest.mark.parametrize("corner", conditions.named_brief())
+@pytest.mark.parametrize("corner", conditions.named_spec_corners())
 @pytest.mark.parametrize("k", [1, 2, 3])
 @pytest.mark.parametrize("sign", [1, -1])
 def test_layout_estimate_one_row_alone_past_its_gate_fails(corner, k, sign):

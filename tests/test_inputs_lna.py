@@ -36,7 +36,7 @@ MC_ROWS = [r for r in LIMS if r not in benches.MC_NOT_JUDGED]          # every r
 GOOD = {"s11": -20.0, "gain": 14.0, "nf": 1.8, "s12": -35.0, "iip3": 0.0, "supply_current": 4.2,
         "rollett_k_min": 3.0, "delta_max": 0.5, "vds_margin": 0.3, "im3_slope": 3.0, "stability_mu": 1.5}
 AREA = {"mm2": 0.02}
-BRIEF = conditions.named_brief()                          # tt, ff, ss: the job "primary"
+SPEC_CORNERS = conditions.named_spec_corners()                          # tt, ff, ss: the job "primary"
 SEED0 = 1000
 
 
@@ -45,10 +45,10 @@ def samples(n=6, seed0=SEED0, **over):
 
 
 def results(n_tt=6, n_w=3):
-    """A complete results file of the job "primary": the brief's corners,
+    """A complete results file of the job "primary": the specification's corners,
     gain worst at ss (the other rows tie, worst at tt: the first in the
     space), Monte Carlo at tt and at ss (where gain is worst)."""
-    conds = [{"name": n, "figures": dict(GOOD)} for n in BRIEF]
+    conds = [{"name": n, "figures": dict(GOOD)} for n in SPEC_CORNERS]
     conds[2]["figures"]["gain"] = 13.5
     worst = benches.worst_conditions(conds, {k: v for k, v in LIMS.items() if k != "area"})
     assert worst["gain"] == "ss" and set(worst.values()) == {"tt", "ss"}
@@ -246,11 +246,11 @@ def test_only_tt_present_fails_naming_the_conditions():
     assert "condition ss: not in the results file (the job runs it)" in e["missing"]
 
 
-def test_a_ci_file_with_the_brief_corners_alone_fails_naming_each_condition():
+def test_a_ci_file_with_the_spec_corners_alone_fails_naming_each_condition():
     res = results()
     res["mode"] = "ci"
     e = ev(res)
-    want = [c["name"] for c in conditions.ci_subset("lna") if c["name"] not in BRIEF]
+    want = [c["name"] for c in conditions.ci_subset("lna") if c["name"] not in SPEC_CORNERS]
     assert not e["pass"] and [m.split(":")[0] for m in e["missing"] if m.startswith("condition ")] == \
         [f"condition {n}" for n in want]
 
@@ -261,7 +261,7 @@ def test_a_file_without_its_job_fails(mode):
     res["mode"] = mode
     e = ev(res)
     assert not e["pass"] and any("states no job in 'mode'" in m for m in e["missing"])
-    assert ev(res, expected=BRIEF)["pass"]                   # the caller says what it expects
+    assert ev(res, expected=SPEC_CORNERS)["pass"]                   # the caller says what it expects
 
 
 def test_conditions_broken():
@@ -394,7 +394,7 @@ def test_monte_carlo_at_a_worst_condition_broken_fails_by_name():
 
 
 def test_post_layout_file_with_iip3_not_judged():
-    """A post-layout results file (mode post-layout: the brief's corners;
+    """A post-layout results file (mode post-layout: the specification's corners;
     its Monte Carlo at tt alone) whose samples have no two-tone: iip3 is
     stated not judged, the check passes, and the table says so."""
     res = results()
@@ -429,7 +429,7 @@ def test_one_row_at_one_condition(row, v, ok, at):
         assert e["pass"], (row, v, at)
     else:
         assert failed_rows(e) == [row] and not e["pass"] and e["mc_fail"] == [] and e["missing"] == []
-        assert next(r for r in e["rows"] if r["row"] == row)["worst_at"] == BRIEF[at]
+        assert next(r for r in e["rows"] if r["row"] == row)["worst_at"] == SPEC_CORNERS[at]
 
 
 @pytest.mark.parametrize("row,v,ok", ROW_CASES, ids=[f"{r}={v:g}" for r, v, _ in ROW_CASES])
@@ -470,15 +470,15 @@ OTHERS = ["ss_bcs_wcs_-40C_1.26V", "tt_wcs_bcs_+85C_1.14V", "ff_typ_bcs_+85C_1.2
 def test_table_other_conditions_cell_in_either_order(row, vals, worst, at):
     rest = [x for x in vals if x != worst]
     order = [worst] + rest if at == "first" else rest + [worst]
-    conds = [{"name": n, "figures": dict(GOOD)} for n in BRIEF + OTHERS]
+    conds = [{"name": n, "figures": dict(GOOD)} for n in SPEC_CORNERS + OTHERS]
     for c, x in zip(conds[3:], order):
         c["figures"][row] = x
-    e = ev({"conditions": conds}, expected=BRIEF + OTHERS, mc_not_run="synthetic")
+    e = ev({"conditions": conds}, expected=SPEC_CORNERS + OTHERS, mc_not_run="synthetic")
     r = next(r for r in e["rows"] if r["row"] == row)
     assert check.others_worst(r, OTHERS) == worst
     line = next(l for l in check.table(e).splitlines() if l.startswith(f"| {row} |"))
     cells = [x.strip() for x in line.split("|")[1:-1]]
-    assert cells[4 + len(BRIEF)] == f"{worst:.2f}"
+    assert cells[4 + len(SPEC_CORNERS)] == f"{worst:.2f}"
     assert check.others_worst(r, ["nowhere"]) is None
 
 
@@ -679,7 +679,7 @@ def test_worst_conditions_in_either_order(row, worse, better, at):
 
 
 def test_worst_conditions_refuse_a_missing_figure():
-    conds = [{"name": n, "figures": dict(GOOD)} for n in BRIEF]
+    conds = [{"name": n, "figures": dict(GOOD)} for n in SPEC_CORNERS]
     lims = {k: v for k, v in LIMS.items() if k != "area"}
     del conds[1]["figures"]["iip3"]
     with pytest.raises(InputError, match="row 'iip3' has no finite figure at ff"):
@@ -695,9 +695,9 @@ def test_worst_conditions_refuse_a_missing_figure():
 
 @pytest.mark.parametrize("at", ["first", "last"])
 def test_p1db_conditions_in_either_order(at):
-    """Where P1dB is measured beyond the brief's corners: the least IIP3 and
+    """Where P1dB is measured beyond the specification's corners: the least IIP3 and
     the greatest gain (a swap of min and max picks the other condition)."""
-    names = BRIEF + OTHERS
+    names = SPEC_CORNERS + OTHERS
     iip3 = [0.0, 0.0, 0.0, -5.0, -2.0, 1.0]
     gain = [14.0, 14.0, 14.0, 13.0, 15.0, 16.0]
     if at == "last":
@@ -705,11 +705,11 @@ def test_p1db_conditions_in_either_order(at):
         gain = gain[:3] + [16.0, 15.0, 13.0]
     conds = [{"name": n, "figures": dict(GOOD, iip3=i, gain=g)} for n, i, g in zip(names, iip3, gain)]
     lo, hi = names[iip3.index(-5.0)], names[gain.index(16.0)]
-    assert benches.p1db_conditions(conds) == BRIEF + [lo, hi]
+    assert benches.p1db_conditions(conds) == SPEC_CORNERS + [lo, hi]
 
 
 def test_p1db_conditions_refuse_a_missing_figure():
-    conds = [{"name": n, "figures": dict(GOOD)} for n in BRIEF + OTHERS]
+    conds = [{"name": n, "figures": dict(GOOD)} for n in SPEC_CORNERS + OTHERS]
     conds[4]["figures"]["iip3"] = math.nan
     with pytest.raises(InputError, match=re.escape(f"P1dB conditions: IIP3: not a finite number at {OTHERS[1]}: nan")):
         benches.p1db_conditions(conds)

@@ -1,5 +1,5 @@
 """Benches on the committed design (lna/sizes.json + lna/xschem/lna.sch):
-CI's conditions (orla/conditions.yaml: the brief's corners and each row's
+CI's conditions (orla/conditions.yaml: the specification's corners and each row's
 worst condition of the main job's whole space), Monte Carlo at tt and at
 each row's worst condition, the specification check, and that the committed
 datasheet's figures are what this run measures."""
@@ -61,7 +61,7 @@ def test_iip3_slopes_and_p1db(run):
     for c in run["res"]["conditions"]:
         assert gate("im3_slope").passes(c["figures"]["im3_slope"]), c["name"]
     at = run["res"]["p1db_at"]
-    assert at[:3] == conditions.named_brief() and len(at) >= 3
+    assert at[:3] == conditions.named_spec_corners() and len(at) >= 3
     p1 = {c["name"]: c["figures"] for c in run["res"]["conditions"] if c["name"] in at}
     assert set(p1) == set(at)
     for n, f in p1.items():

@@ -379,6 +379,6 @@ def test_the_rx_decks_run_what_the_conditions_file_says(rx):
     r = conformance.check_tree(rx["out"])
     assert r["errors"] == []
     k = r["kinds"]
-    writes = len(conditions.named_brief()) * 4
+    writes = len(conditions.named_spec_corners()) * 4
     assert k["serial"] == writes and k["condition"] >= 3 * writes
     assert k["register_bench"] == 1 and k["kpex"] >= 1 and k["netlist"] >= 2 and k["monte_carlo"] == 0

@@ -184,7 +184,7 @@ def test_sign_off_ran_what_the_conditions_file_says(signoff):
     n_red = len(conditions.reduction_check("ci")["mc"]["seeds"])
     assert r["kinds"]["monte_carlo"] == conditions.mc("lna", "signoff_ci")[1] + 2 * n_red
     assert r["kinds"]["reduced_view"] == 2          # the benches' view and the view with wiring inductance
-    assert r["kinds"]["condition"] >= len(conditions.brief())
+    assert r["kinds"]["condition"] >= len(conditions.spec_corners())
     assert signoff["r"]["pex"]["mode"] == mode
     assert signoff["r"]["pex"]["runner"] == conditions.pex_runner()
     assert "pex_reference" not in signoff["r"]          # the reference extraction is the main job's
@@ -224,7 +224,7 @@ def test_benches_ran_on_the_reduced_view_and_it_agrees(signoff):
     """Every post-layout deck of the sign-off includes the reduced view
     (orla/reduce.py), which states the conditions file's reduction; the
     reduced view agrees with the unreduced one within the gates where the
-    conditions file says for CI (extraction.reduction_check: the brief's
+    conditions file says for CI (extraction.reduction_check: the specification's
     corners, with the stability sweep past 40 GHz, and a Monte Carlo sample with the same
     seed on both views; orla/conformance.py check_reduction_compare holds
     the record against the file) or misses only where UNMET lists it, and

@@ -1,5 +1,5 @@
-"""The UNMET list (UNMET) is the only place an item of the brief may be
-left unchecked: every item of orla/brief.yaml is exercised by a test CI runs
+"""The UNMET list (UNMET) is the only place an item of the requirements may be
+left unchecked: every item of orla/requirements.yaml is exercised by a test CI runs
 (its `covers` marker) or listed there, never both; the list is well formed
 and printed by .ci/run; and no test anywhere ends without a verdict."""
 import json
@@ -30,7 +30,7 @@ def covered(tmp_path_factory):
     return json.loads(out.read_text())
 
 
-def test_every_brief_item_is_exercised_or_unmet(covered):
+def test_every_required_item_is_exercised_or_unmet(covered):
     listed = {e["id"] for e in unmet.load()}
     missing = unmet.coverage(unmet.required(), covered, listed)["neither"]
     assert not missing, f"neither exercised by a test (covers marker) nor in UNMET: {missing}"
@@ -41,13 +41,13 @@ def test_nothing_unmet_is_exercised(covered):
     assert not both, f"exercised by CI but still in UNMET (remove them): {both} -> {[covered[b] for b in both]}"
 
 
-def test_covers_markers_name_brief_items(covered):
-    """A covers marker names an item of the brief (a typo would cover nothing)."""
+def test_covers_markers_name_required_items(covered):
+    """A covers marker names an item of the requirements (a typo would cover nothing)."""
     unknown = unmet.coverage(unmet.required(), covered, set())["unknown"]
     assert not unknown, unknown
 
 
-def test_required_items_are_the_brief(covered):
+def test_required_items_are_the_requirements(covered):
     req = unmet.required()
     # every spec row at both views (area: post-layout only), every setting at both views
     assert "spec:lna:gain:post_layout" in req and "spec:lna:gain:schematic" in req
@@ -104,41 +104,41 @@ def test_malformed_unmet_is_an_error_naming_it(tmp_path, text, why):
         unmet.load(f)
 
 
-def test_unmet_ids_are_brief_items_or_named_free_items(tmp_path):
-    """An id is an item of the brief, or a figure:/block:/condition:/check:
+def test_unmet_ids_are_required_items_or_named_free_items(tmp_path):
+    """An id is an item of the requirements, or a figure:/block:/condition:/check:
     id with a name after the prefix; anything else (a typo of an item, an
     unknown prefix) is an error naming the entry."""
     ok = ["fault:net_opened", "spec:lna:gain:post_layout", "figure:lna:p1db", "block:pads", "condition:x",
           "check:y"]
     assert [e["id"] for e in unmet.load(_unmet(tmp_path, *ok))] == ok
     for bad in ("fault:net_open", "spec:lna:gain:layout", "figure:", "gate:x", "mc:lna:post"):
-        with pytest.raises(SetupError, match=f"entry 1 id '{bad}' is neither an item of the brief"):
+        with pytest.raises(SetupError, match=f"entry 1 id '{bad}' is neither an item of the requirements"):
             unmet.load(_unmet(tmp_path, "fault:net_opened", bad))
     with pytest.raises(SetupError, match="'fault:net_opened' is listed twice"):
         unmet.load(_unmet(tmp_path, "fault:net_opened", "check:y", "fault:net_opened"))
     assert unmet.load(_unmet(tmp_path, "x:1"), items={"x:1"})[0]["id"] == "x:1"       # the items given
 
 
-def test_missing_brief_or_spec_file_is_an_error_naming_it(tmp_path):
-    with pytest.raises(SetupError, match=r"brief .*nope\.yaml: cannot read"):
-        unmet.required(brief_path=tmp_path / "nope.yaml")
-    b = yaml.safe_load(unmet.BRIEF_PATH.read_text())
-    for key in unmet.BRIEF_KEYS:
+def test_missing_requirements_or_spec_file_is_an_error_naming_it(tmp_path):
+    with pytest.raises(SetupError, match=r"requirements .*nope\.yaml: cannot read"):
+        unmet.required(requirements_path=tmp_path / "nope.yaml")
+    b = yaml.safe_load(unmet.REQUIREMENTS_PATH.read_text())
+    for key in unmet.REQUIREMENTS_KEYS:
         less = {k: v for k, v in b.items() if k != key}
-        f = planted.write_copy(tmp_path / f"brief_{key}.yaml", yaml.safe_dump(less), f"orla/brief.yaml without {key}")
+        f = planted.write_copy(tmp_path / f"requirements_{key}.yaml", yaml.safe_dump(less), f"orla/requirements.yaml without {key}")
         with pytest.raises(SetupError, match=f"no '{key}'"):
-            unmet.required(brief_path=f)
-    f = planted.write_copy(tmp_path / "brief.yaml",
+            unmet.required(requirements_path=f)
+    f = planted.write_copy(tmp_path / "requirements.yaml",
                            yaml.safe_dump({**b, "specs": {**b["specs"], "atten": "atten/nope.yaml"}}),
-                           "orla/brief.yaml naming a spec file that is not there")
+                           "orla/requirements.yaml naming a spec file that is not there")
     with pytest.raises(SetupError, match=r"spec file of atten .*atten/nope\.yaml: cannot read"):
-        unmet.required(brief_path=f)
+        unmet.required(requirements_path=f)
     (tmp_path / "lna").mkdir()
     (tmp_path / "lna" / "spec.yaml").write_text("rows: [\n")
     planted.write_copy(f, yaml.safe_dump({**b, "specs": {"lna": "lna/spec.yaml"}}),
-                       "orla/brief.yaml naming an unreadable spec file")
+                       "orla/requirements.yaml naming an unreadable spec file")
     with pytest.raises(SetupError, match="spec file of lna .*spec.yaml: cannot read"):
-        unmet.required(root=tmp_path, brief_path=f)
+        unmet.required(root=tmp_path, requirements_path=f)
 
 
 def test_coverage_one_item_alone():

@@ -24,7 +24,7 @@ make all     # main job: characterise M1, Pucel fit, size, first cut, schematic,
              # register cells + layout, block layout, DRC, LVS, extraction,
              # post-layout step/S11 checks at tt/ff/ss, datasheet -> rx/; then every deck
              # it ran is checked against the conditions file (orla/conformance.py)
-make test    # the tests (CI runs this through .ci/run): CI's conditions (the brief's corners
+make test    # the tests (CI runs this through .ci/run): CI's conditions (the specification's corners
              # and each row's worst condition of the main job), Monte Carlo,
              # spec check, sign-off and post-layout benches, planted faults,
              # register (Icarus), co-simulation (Verilator + d_cosim), chain benches,
@@ -77,7 +77,7 @@ restates a value: `tests/test_conditions.py` greps for them): the band and its
 centre; the supply, 1.2 V ± 5 %; the temperatures −40/27/85 °C; the MOS,
 MIM-capacitor and rppd-resistor corners and the rule that crosses them (all
 combinations: the three are separate process modules; the reason is in the
-file); the brief's named corners (tt, ff, ss = MOS corner with cap/res corners
+file); the specification's named corners (tt, ff, ss = MOS corner with cap/res corners
 in the same direction); which conditions CI runs; Monte Carlo seeds (one base,
 1000, for every block and condition) and sample counts for CI and the main job;
 the extraction (kpex 2.5D, the kit's one typical stack, one thread, and what it
@@ -226,10 +226,10 @@ stage "chip environment".
   design current for the schematic view, the schematic view's own op for an
   extracted view); otherwise the run is an error naming the condition
   (`orla/opcheck.py`).
-* **`UNMET`** (the file at the repository root, YAML) lists every figure not met and every item of the brief not
+* **`UNMET`** (the file at the repository root, YAML) lists every figure not met and every item of the requirements not
   built, with why and what closes it; `.ci/run` prints it on every run
   ("UNMET: none" when empty).  `tests/test_unmet.py` holds that every item
-  of `orla/brief.yaml` (each spec row at each view, each attenuator setting,
+  of `orla/requirements.yaml` (each spec row at each view, each attenuator setting,
   each Monte Carlo run, each planted fault, each sign-off step of each block)
   is either exercised by a test CI runs (its `covers` marker) or listed, and
   never both.  No test may end without a verdict: a missing tool fails with
@@ -276,9 +276,9 @@ stage "chip environment".
 | path | what |
 |---|---|
 | `orla/spec.py`, `orla/gates.yaml` | the one specification checker and the internal gates |
-| `UNMET`, `orla/brief.yaml`, `orla/unmet.py` | the list of what is not met or not built, and the brief's items it is held against |
+| `UNMET`, `orla/requirements.yaml`, `orla/unmet.py` | the list of what is not met or not built, and the items of the requirements it is held against |
 | `orla/` | shared Python: tool/kit checks, ngspice runner and raw reader, two-port maths, noise-correlation cascade (`noise.py`), Pucel fit, spiral model from the drawn path (`spiral.py`, partial inductance `partial_l.py`, the kit's stack read in `process.py`), FOM, sign-off tool wrappers |
-| `lna/spec.yaml` | the LNA specification (fixed at milestone 1, brief's figure beside every limit) |
+| `lna/spec.yaml` | the LNA specification (fixed at milestone 1, the requested figure beside every limit) |
 | `lna/characterise.py` | width × bias sweep of M1: g_m, C_gs, C_gd, f_T, NF_min, R_n, Z_opt; cold-FET R_g, R_s |
 | `lna/fit.py` | the paper's plot, K_g and K_r, held-out validation |
 | `lna/sizing.py` | every sizing equation beside its number, then simulation trims |

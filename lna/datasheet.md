@@ -20,9 +20,9 @@ Test conditions: 50 Ω ports; NF referred to T0 = 290 K; IIP3 from two tones at 
 
 Band 5.15–5.35 GHz.  Supply 1.2 V ± 5 % (1.14, 1.20, 1.26 V).  Temperatures -40, 27, 85 °C.  Process corners: MOS tt, ff, ss, sf, fs × MIM capacitor typ, bcs, wcs × rppd resistor typ, bcs, wcs, crossed (full): The MOS front end, the MIM dielectric and the rppd poly are separate process modules with separate monitors: a wafer can be ff in its transistors and res_wcs in its poly.  No measured correlation between them is available for this kit, so the crossed extremes are part of the space.  Measured on the LNA's schematic view (2026-12-17): a crossed combination is the worst of the whole space for S11 (ss_bcs_wcs, 2.0 dB less margin than the worst of the tied corners), gain and NF (ss_bcs_bcs), S12, IIP3 and |delta|.  An argument that removes a combination must be measured and written here.  The whole space: 405 conditions; the main job ran 405.
 
-CI runs 12 of them (the brief's corners and each row's worst condition of the main job): tt, ff, ss, ss_bcs_wcs_-40C_1.26V, tt_wcs_bcs_+85C_1.14V, ss_wcs_bcs_+85C_1.14V, ss_bcs_wcs_-40C_1.14V, ff_bcs_wcs_-40C_1.26V, ff_typ_bcs_+85C_1.26V, ff_bcs_wcs_+85C_1.14V, ss_typ_wcs_-40C_1.14V, ss_typ_wcs_-40C_1.26V.
+CI runs 12 of them (the specification's corners and each row's worst condition of the main job): tt, ff, ss, ss_bcs_wcs_-40C_1.26V, tt_wcs_bcs_+85C_1.14V, ss_wcs_bcs_+85C_1.14V, ss_bcs_wcs_-40C_1.14V, ff_bcs_wcs_-40C_1.26V, ff_typ_bcs_+85C_1.26V, ff_bcs_wcs_+85C_1.14V, ss_typ_wcs_-40C_1.14V, ss_typ_wcs_-40C_1.26V.
 
-Brief's corner names: tt = MOS tt, cap typ, res typ at 27 °C, 1.2 V; ff = MOS ff, cap bcs, res bcs at 27 °C, 1.2 V; ss = MOS ss, cap wcs, res wcs at 27 °C, 1.2 V.  Source: `orla/conditions.yaml`.
+The specification's corner names: tt = MOS tt, cap typ, res typ at 27 °C, 1.2 V; ff = MOS ff, cap bcs, res bcs at 27 °C, 1.2 V; ss = MOS ss, cap wcs, res wcs at 27 °C, 1.2 V.  Source: `orla/conditions.yaml`.
 
 ## Worst condition of every row (schematic view, the whole space)
 
@@ -41,9 +41,9 @@ Brief's corner names: tt = MOS tt, cap typ, res typ at 27 °C, 1.2 V; ff = MOS f
 
 ![condition space](figures/condition_space.png)
 
-## Specification check (405 conditions; the brief's corners tt/ff/ss in their own columns)
+## Specification check (405 conditions; the specification's corners tt/ff/ss in their own columns)
 
-| row | unit | brief | pass rule | tt | ff | ss | other conditions (worst) | worst | margin | pass |
+| row | unit | requested | pass rule | tt | ff | ss | other conditions (worst) | worst | margin | pass |
 |---|---|---|---|---|---|---|---|---|---|---|
 | s11 | dB | -10 | < -10 dB | -14.73 | -15.02 | -14.24 | -12.89 | -12.89 (ss_bcs_wcs_-40C_1.26V) | 2.89 | PASS |
 | gain | dB | 12 | >= 12 dB | 14.58 | 14.40 | 14.79 | 13.61 | 13.61 (tt_wcs_bcs_+85C_1.14V) | 1.61 | PASS |
@@ -89,9 +89,9 @@ Monte Carlo samples outside a limit: supply_current@ff_bcs_wcs_-40C_1.26V, suppl
 
 ![Monte Carlo](figures/mc_hist.png)
 
-## The brief's corners and the worst conditions
+## The specification's corners and the worst conditions
 
-Every one of the 405 conditions is in `lna/datasheet_results.json`; here the brief's corners, each row's worst condition and where P1dB was measured (tt, ff, ss, ff_bcs_wcs_-40C_1.26V, ss_typ_wcs_-40C_1.26V: the brief's corners, where IIP3 is lowest and where gain is highest).
+Every one of the 405 conditions is in `lna/datasheet_results.json`; here the specification's corners, each row's worst condition and where P1dB was measured (tt, ff, ss, ff_bcs_wcs_-40C_1.26V, ss_typ_wcs_-40C_1.26V: the specification's corners, where IIP3 is lowest and where gain is highest).
 
 | condition | S11 | gain | NF | S12 | S22 | IIP3 (slope) | P1dB in | I [mA] | K min | V_DS margin [V] |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -253,7 +253,7 @@ Run: `python -m lna.signoff_flow --sizes build/lna/sizes.json --sch build/lna/xs
 
 Post-layout specification check (the run's figures against the specification as it stands, by the sign-off's own gate).  IIP3 post-layout from two tones at -40 and -30 dBm (slope-checked): at -50 dBm the extracted netlist's IM3 sits on the transient's numerical floor.
 
-| row | unit | brief | pass rule | tt | ff | ss | worst | margin | pass |
+| row | unit | requested | pass rule | tt | ff | ss | worst | margin | pass |
 |---|---|---|---|---|---|---|---|---|---|
 | s11 | dB | -10 | < -10 dB | -15.09 | -14.80 | -14.53 | -14.53 (ss) | 4.53 | PASS |
 | gain | dB | 12 | >= 12 dB | 13.88 | 13.75 | 14.24 | 13.75 (ff) | 1.75 | PASS |

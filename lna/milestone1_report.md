@@ -63,11 +63,11 @@ All three spirals forced to one Q (series R scaled), tt:
 
 ![first cut](figures/first_cut_sparams.png)
 
-| row | equation | inputs | hand | tt | ff | ss | brief | limit | decision |
+| row | equation | inputs | hand | tt | ff | ss | requested | limit | decision |
 |---|---|---|---|---|---|---|---|---|---|
 | s11 [dB] | Re Z_in = ω_T,eff L_s + R_g + R_s + R_Lg + R_Ls (R_L = ωL/Q); Im Z_in = 0 (L_g) | Re Z_in = 66.9 Ω | -16.80 | -14.73 | -15.02 | -14.24 | -10 | -10 | confirmed at milestone 1: hand Re Z_in ~64 ohm gives -18 dB and the first cut is below -21 dB at tt/ff/ss; -10 dB leaves room for the pad, ESD and layout parasitics still to come |
 | gain [dB] | G_T = G_m² R_p R_0, G_m = ω_T,eff/(2 R_0 ω) | R_p set by R_D | 17.00 | 14.58 | 14.40 | 14.79 | 12 | 12 | confirmed at milestone 1: 17 dB by hand, 14.1-14.4 dB first cut; R_D sets the gain ~2.5 dB above 12 dB on purpose (IIP3 and S12 use the rest) |
-| nf [dB] | F = 1 + (R_Lg+R_Ls+R_g+R_s)/R_0, R_L = ωL/Q, + γ g_m R_0 (ω/ω_T,eff)² | γ = 1 (γ = 2: 1.73 dB) | 1.51 | 1.98 | 1.97 | 1.98 | 3.5 | 2.5 | revised at milestone 1 (tightened): hand estimate 1.5 dB with a pessimistic gamma = 2 (first cut 1.8 dB), plus 1 dB for spiral Q below the model (Q = 8 costs 0.35 dB), layout routing and the optimistic PSP channel noise. The brief's 3.5 dB would accept an LNA that has lost its noise match: M1 at half width still gives 2.7 dB, so 3.5 dB would not verify the Pucel sizing this block is built on |
+| nf [dB] | F = 1 + (R_Lg+R_Ls+R_g+R_s)/R_0, R_L = ωL/Q, + γ g_m R_0 (ω/ω_T,eff)² | γ = 1 (γ = 2: 1.73 dB) | 1.51 | 1.98 | 1.97 | 1.98 | 3.5 | 2.5 | revised at milestone 1 (tightened): hand estimate 1.5 dB with a pessimistic gamma = 2 (first cut 1.8 dB), plus 1 dB for spiral Q below the model (Q = 8 costs 0.35 dB), layout routing and the optimistic PSP channel noise. The requested 3.5 dB would accept an LNA that has lost its noise match: M1 at half width still gives 2.7 dB, so 3.5 dB would not verify the Pucel sizing this block is built on |
 | s12 [dB] | \|S12\| ≈ 2 ω C_gd1 R_0 / (g_m2 r_o2) | g_m2 r_o2 = 17.1 | -38.72 | -34.78 | -35.57 | -33.50 | -30 | -30 | confirmed at milestone 1: hand -39 dB, first cut below -34 dB (cascode) |
 | iip3 [dBm] | A_IIP3 = √(4/3 · g_m/g_m3) at the gate; V_s = A_IIP3 · 2 R_0 ω C_eff | A_IIP3 = 366 mV | -7.29 | -0.47 | -1.93 | -1.43 | -10 | -10 | confirmed at milestone 1: hand -7 dBm (g_m3 of M1 alone), first cut above -1 dBm with the cascode at 2 x W1 |
 | supply_current [mA] | I_D1 + I_BIAS |  | 4.23 | 4.23 | 4.44 | 4.06 | 5 | 5 | confirmed at milestone 1: sized for I_D1 + I_BIAS = 4.24 mA at tt |
