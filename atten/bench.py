@@ -95,17 +95,29 @@ def with_estimate(sim: Path, out: Path, est: dict) -> Path:
     resistance (everything between a shunt switch's source fingers and the
     VSS pin: source straps, guard ring, columns, riser; harness resistors
     Rest_*) in series with each shunt switch's source.  Only the simulation
-    view carries it; the signed-off block has no such element."""
+    view carries it; the signed-off block has no such element.  Each is a
+    metal resistance: written through the kit's model (orla/metals.py
+    element: Rparasitic, so it follows the analysis temperature and the
+    Monte Carlo metal spread as the wiring it stands for does).  A zero
+    estimate writes no element (the switch's source stays on VSS): a short
+    is no resistor (orla/metals.py says why)."""
+    from orla import metals
     lines, done = [], set()
+    zero = {k for k in ESTIMATE_KEYS if est[k] == 0}
     for l in Path(sim).read_text().splitlines():
         tok = l.split()
         for key, dev in ESTIMATE_KEYS.items():
             if tok and tok[0].upper() == dev and len(tok) > 4 and tok[3].upper() == "VSS":
-                tok[3] = f"nest_{key}"
-                l = " ".join(tok)
+                if key not in zero:
+                    tok[3] = f"nest_{key}"
+                    l = " ".join(tok)
                 done.add(key)
         if l.lower().startswith(".ends"):
-            lines += [f"Rest_{k} nest_{k} VSS {est[k]:.6g}" for k in ESTIMATE_KEYS]
+            try:
+                lines += [metals.element(f"Rest_{k}", f"nest_{k}", "VSS", float(f"{est[k]:.6g}"))
+                          for k in ESTIMATE_KEYS if k not in zero]
+            except metals.InputError as e:
+                raise SimulationError(f"layout estimate {est}: {e}") from e
         lines.append(l)
     if done != set(ESTIMATE_KEYS):
         raise SimulationError(f"{sim}: no shunt switch source at VSS for {sorted(set(ESTIMATE_KEYS) - done)}")

@@ -327,8 +327,9 @@ def signoff_md(so: dict, post: dict, res: dict) -> str:
 
 
 SPIRAL_LABEL = {"lg": "L_g", "ls": "L_s", "ld": "L_D"}
-BEFORE_PATH = HERE / "spiral_model_before.json"
-BEFORE_ROWS = ("s11", "gain", "nf", "s12", "s22", "iip3", "supply_current", "rollett_k_min", "delta_max")
+BEFORE_PATH = HERE / "metals_before.json"
+BEFORE_ROWS = ("s11", "gain", "nf", "s12", "s22", "iip3", "supply_current", "rollett_k_min", "delta_max",
+               "vds_margin")
 
 
 def spiral_figures(sz: dict) -> dict:
@@ -385,6 +386,33 @@ def spiral_plot(sz: dict, png: Path):
     plt.close(fig)
 
 
+def measured_md() -> str:
+    """The spiral model against IHP's measured SG13G2 2 nH octagon
+    (orla/spiral_measured.py): the fitted constants and every row of the
+    comparison, before the fit and now."""
+    from orla import spiral as sp_mod
+    from orla import spiral_measured as meas
+    cal = sp_mod.calibration()
+    rows = meas.compare()
+    bad = meas.verdict(rows)
+    L = ["\n### The model against a measured SG13G2 spiral\n",
+         "IHP's measured 2 nH octagon (`../shared/measured`: two dies, 2-port and differential, each file checked "
+         "against its SHA-256) is `inductor2` w = 12 µm, s = 3 µm, d = 200 µm, two turns by outline.  The model's "
+         "three fitted constants (`orla/spiral_calibration.yaml`, each with its basis there) are fitted on die "
+         f"{meas.fit_die()}'s 2-port data alone: k_rsh = {cal['k_rsh']:.4f} (the winding's DC resistance over the "
+         f"drawn path's at the stack file's sheet resistance), k_crowd = {cal['k_crowd']:.4f} (the share of the "
+         f"filament solution's current crowding the coil shows), k_rho_sub = {cal['k_rho_sub']:.4f} (the substrate's "
+         "resistivity under the coil over the process's).  The other die and both differential files are the check.  "
+         "Gates: L within 3 %, Q within 10 %, self-resonance within 5 % (`orla/gates.yaml` spiral_measured_*); "
+         + ("every row within them." if not bad else f"{len(bad)} rows outside: " + "; ".join(bad)) + "\n",
+         meas.table(meas.compare({k: 1.0 for k in sp_mod.CAL_KEYS}), rows), "",
+         "Range: one measured geometry; the constants are applied to every spiral of the designs (other widths, "
+         "turns and diameters) as an extrapolation.  The winding's resistors go through the kit's `Rparasitic` "
+         "(TC1 of the kit; `res_rpara`'s Monte Carlo spread of its statistical library), so every figure below is at "
+         "its condition's temperature.\n"]
+    return "\n".join(L)
+
+
 def spiral_md(sz: dict, comp: dict, spf: dict) -> str:
     """The spirals' section: the model's figures, the closed-form model it
     replaced, the coupling, and the LNA's rows before and after."""
@@ -428,13 +456,15 @@ def spiral_md(sz: dict, comp: dict, spf: dict) -> str:
     for pair, c in spf["coupling"].items():
         x, y = pair.split("-")
         a(f"| {SPIRAL_LABEL[x]} – {SPIRAL_LABEL[y]} | {c['m_ph']:+.2f} | {c['k']:+.4f} |")
+    a(measured_md())
     if BEFORE_PATH.exists():
         before = json.loads(BEFORE_PATH.read_text())
-        a(f"\nThe LNA's rows before (the closed-form spiral model, no coupling: {before['run']}) and after "
-          "(this run: the model above, coupling included, the LNA re-sized and re-trimmed with it):\n")
+        a(f"\nThe LNA's rows before ({before['run']}) and after (this run: the spiral model fitted on the measured "
+          "coil, every spiral's winding and every extracted wiring resistor through the kit's Rparasitic, so at the "
+          "analysis temperature; the LNA re-trimmed by the flow with it, not re-designed):\n")
         a("| row | schematic worst over the space, before | after | post-layout worst of tt/ff/ss, before | after "
-          "| post-layout at the row's worst condition, after |")
-        a("|---|---|---|---|---|---|")
+          "| post-layout at the row's worst condition, before | after |")
+        a("|---|---|---|---|---|---|---|")
         post = comp.get("post_layout", {}).get("conditions", {})
         pw = comp.get("post_worst")
         lims = {**load_spec(), **load_checks()}
@@ -449,9 +479,12 @@ def spiral_md(sz: dict, comp: dict, spf: dict) -> str:
             ap = [post[c][r] for c in PRIMARY if c in post and r in post[c]]
             worst = lambda xs: lim.worst(dict(enumerate(xs)))[1] if xs else None
             fmt = lambda x: "–" if x is None else f"{x:.3f}"
-            apw = pw["conditions"].get(pw["worst"].get(r), {}).get(r) if pw else None
+            bpw = before.get("post_worst", {}).get(r, {})
+            apc = pw["worst"].get(r) if pw else None
+            apw = pw["conditions"].get(apc, {}).get(r) if pw else None
             a(f"| {r} | {fmt(bw.get('value'))} ({bw.get('condition', '–')}) | {fmt(after_w)} ({aw or '–'}) | "
-              f"{fmt(worst(bp))} | {fmt(worst(ap))} | {fmt(apw)} |")
+              f"{fmt(worst(bp))} | {fmt(worst(ap))} | {fmt(bpw.get('value'))} ({bpw.get('condition', '–')}) | "
+              f"{fmt(apw)} ({apc or '–'}) |")
     return "\n".join(L) + "\n"
 
 

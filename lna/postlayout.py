@@ -26,6 +26,15 @@ spirals' lumped models at the spiral terminals (the end of their leads on
 the IND marker edge).  The benches run on that netlist reduced by TICER
 (orla/reduce.py); the unreduced one is kept beside it and the sign-off
 holds the two against each other (lna/signoff_flow.py reduction_compare).
+Every resistor of the extracted core is written as the kit's metal
+resistance model Rparasitic (orla/metals.py; metal_view), so that the
+wiring follows the analysis temperature and the Monte Carlo metal spread;
+that mapping is the only change to the netlist the extraction wrote.
+Stated approximation: kpex's network also holds the salicided gate poly's
+and the contacts' resistance (on the LNA core 662 of 12282 resistors touch
+a GatPoly node, 1332 an nSD node), and TICER merges them with the metal's:
+they take the metal's TC1 (3.53e-3/K) and spread; the kit's salicided poly
+resistor (rsil) has TC1 3.1e-3/K.
 
 A second view from the same extraction, the view with wiring inductance
 (lna_postlayout_wl.spice): each route of kpex's resistor network on the
@@ -302,13 +311,31 @@ def core_files(sz: dict, lvs_netlist: Path, out: Path) -> tuple[Path, Path]:
     return gds, core_cdl(lvs_netlist, out / "lna_core.cdl")
 
 
+def metal_view(text: str) -> str:
+    """A view's netlist as the benches run it: the text the extraction wrote
+    (reduced or not, with or without the wiring model) with the extracted
+    core's resistors through the kit's metal model (orla/metals.py map_text:
+    each `R` line of lna_core becomes an instance of Rparasitic with the same
+    nodes and value, so it follows the analysis temperature and the Monte
+    Carlo metal spread).  The mapping is the only change; TICER and the
+    wiring model run on the extraction's plain resistors before it."""
+    from orla import metals
+    try:
+        return metals.map_text(text, "lna_core")[0]
+    except metals.InputError as e:
+        raise signoff.SignoffError(f"the extracted LNA core's metal resistors not mapped: {e}") from e
+
+
 def extract(sz: dict, lvs_netlist: Path, out: Path, kpex: Path, mode: str | None = None,
             runner: str | None = None, core: tuple[Path, Path] | None = None) -> dict:
     """Core layout -> kpex -> post-layout netlist file (subckt `lna`).
     The benches' view ("netlist", lna_postlayout.spice) is the extracted
     one reduced by TICER (orla/reduce.py, the conditions file's
     extraction.reduction); "netlist_full" (lna_postlayout_full.spice) is
-    the same view unreduced, "reduction" the reduction's statistics.
+    the same view unreduced, "reduction" the reduction's statistics.  Every
+    view file written here is what the extraction (and TICER, and the
+    wiring model) wrote, with one change: the core's resistors through the
+    kit's metal model (metal_view).
     mode "merged": kpex R and CC side by side (two threads, each run holds
     one machine slot), joined by orla/pex.py merge_r_c; "RC": kpex's full RC
     mode.  Default: the CI job's mode (orla/conditions.yaml
@@ -329,11 +356,11 @@ def extract(sz: dict, lvs_netlist: Path, out: Path, kpex: Path, mode: str | None
     text, n_fix = as_drawn_fingers(text, sz)
     whole = text + "\n" + wrapper(sz, ports)
     full = out / "lna_postlayout_full.spice"
-    full.write_text(whole)
+    full.write_text(metal_view(whole))
     red = conditions.pex_reduction()
     reduced, stats = reduce.ticer(whole, "lna_core", red["tau_s"], red["max_degree"])
     net = out / "lna_postlayout.spice"
-    net.write_text(reduced)
+    net.write_text(metal_view(reduced))
     # the view with wiring inductance: the supply, ground and RF nets' wires
     # (orla/wiring.py), the spirals' supply and ground leads attached where
     # they end in the extracted wiring; reduced the same way
@@ -347,10 +374,10 @@ def extract(sz: dict, lvs_netlist: Path, out: Path, kpex: Path, mode: str | None
     (out / "wiring_model.json").write_text(json.dumps(wrec, indent=1))
     whole_wl = text_wl + "\n" + wrapper(sz, ports_wl, leads=True)
     full_wl = out / "lna_postlayout_wl_full.spice"
-    full_wl.write_text(whole_wl)
+    full_wl.write_text(metal_view(whole_wl))
     reduced_wl, stats_wl = reduce.ticer(whole_wl, "lna_core", red["tau_s"], red["max_degree"])
     net_wl = out / "lna_postlayout_wl.spice"
-    net_wl.write_text(reduced_wl)
+    net_wl.write_text(metal_view(reduced_wl))
     n_r = len(re.findall(r"^R", text, re.M))
     n_c = len(re.findall(r"^C", text, re.M))
     caps = {k: round(v, 2) for k, v in list(net_caps(text).items())[:12]}

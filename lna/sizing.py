@@ -20,6 +20,30 @@ R0_OHM = 50.0
 VDD_V = conditions.vdd_nominal()               # sized at the nominal supply
 
 
+# Each spiral's family (conductor width, turns), as laid out and signed off:
+# the search over every family of the PCell (orla/spiral.py design: widths
+# 4-15 um, one to five turns) picked these with the spiral model taken from
+# the drawn path alone.  With the model's three constants fitted on the
+# measured SG13G2 spiral (orla/spiral_calibration.yaml) the same search picks
+# L_g 8 um wide with three turns at the hand inductance (Q 12.2 at 5.25 GHz
+# against 12.0 for the family below); the input trim's bracket then asks it
+# for 0.6 x its inductance, below its smallest opening, and the trim's
+# fallback search over every family (set_spiral) went on with L_g 4 um wide
+# with four turns (Q 10.3 after the trim), which the layout generator draws
+# with VSS shorted to nd (LVS: the netlists don't match).  The families stay
+# as signed off while the models change, so that the figures measured on the
+# fitted model are of the same design; the trims set every opening, within
+# the family.  L_g is re-chosen on the fitted model (its width, turns and
+# loss) as a design step of its own.
+SPIRAL_FAMILY = {"lg": {"w_um": 6, "nr": 3}, "ls": {"w_um": 15, "nr": 1}, "ld": {"w_um": 6, "nr": 2}}
+
+
+def family(key: str) -> dict:
+    """spiral.design's options for one spiral: its SPIRAL_FAMILY alone."""
+    f = SPIRAL_FAMILY[key]
+    return {"w_options_um": (f["w_um"],), "nr_options": (f["nr"],)}
+
+
 def per_um_curves(rows):
     """g_m/W, C_gs/W, C_gd/W and V_GS against current density, tt, V_DS=0.6 V.
     Every finger is 2 um wide, so these curves hold for any finger count."""
@@ -143,9 +167,10 @@ def size(rows, fit, spec, w1_override_um: float | None = None, id1_override_ma: 
     s["rd"] = {"r_ohm": rd_ohm, "w_um": rd_w, "l_um": round(rd_ohm / 260.0 * rd_w, 2)}
 
     # --- 7. spirals (geometry of the kit's inductor2) -----------------------
-    s["spirals"] = {"lg": spiral.design(lg_nh).summary(),
-                    "ls": spiral.design(ls_nh).summary(),
-                    "ld": spiral.design(ld_nh).summary()}
+    # The highest-Q inner opening within each spiral's family (SPIRAL_FAMILY:
+    # conductor width and turns), the opening then set by the trims below.
+    s["spirals"] = {k: spiral.design(l_nh, **family(k)).summary()
+                    for k, l_nh in (("lg", lg_nh), ("ls", ls_nh), ("ld", ld_nh))}
 
     # --- 8. passives --------------------------------------------------------
     s["cin"] = mim(cin_pf * 1e3)
@@ -225,7 +250,7 @@ def trim(s: dict, workdir) -> dict:
     def set_spiral(key, l_nh):
         g = s["spirals"][key]
         sp = spiral.solve_d(l_nh, g["w_um"], g["nr_r"], g["s_um"])       # keep w, turns if possible
-        s["spirals"][key] = (sp or spiral.design(l_nh, f_hz=None)).summary()   # l_nh: the DC inductance
+        s["spirals"][key] = (sp or spiral.design(l_nh, f_hz=None, **family(key))).summary()   # l_nh: the DC inductance
 
     # 1. bias
     def id_err(ib):

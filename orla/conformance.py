@@ -10,6 +10,16 @@ was checked against.  What it cannot read is an error, never skipped:
   extracted (its first line says so: `* Extracted by KLayout`).  A file that
   is not text, a deck without its `.end`, a `.control` without `.endc`, a
   card or a line this check does not know: an error.
+* Metal resistances follow the analysis temperature and the process
+  spread through the kit's model (orla/metals.py): every file a deck
+  `.include`s is read (each once), and a metal resistor written plain in
+  it (an extracted subcircuit's resistor, a spiral model's winding
+  resistor, the attenuator's layout estimate) or an instance of the kit's
+  Rparasitic with its own TC1/TC2 or no positive R is an error naming the
+  file and the line; an include that cannot be read is an error.  A Monte
+  Carlo deck holds the kit's statistical metal spread after its resistor
+  section (orla/metals.py spread_lines, resistors_stat.lib's lines); any
+  other deck none of it.
 * A deck holds the kit's models: one section each of cornerMOSlv.lib,
   cornerCAP.lib and cornerRES.lib and one `.temp`, the condition's (the
   nearest folder above it named as a condition, orla/conditions.py) with
@@ -88,6 +98,7 @@ import sys
 from pathlib import Path
 
 from . import conditions as cond_mod
+from . import metals
 from .env import SetupError
 
 _KIND = {"cornermoslv.lib": "mos", "cornercap.lib": "cap", "cornerres.lib": "res"}
@@ -337,7 +348,7 @@ def parse_deck(text: str) -> dict:
     `.control`."""
     p = {"libs": {}, "temps": [], "instances": [], "devices": [],
          "sources": [], "analyses": [], "seeds": [], "mc_source": False, "alters": [], "models": {},
-         "errors": [], "ended": False, "klu": False}
+         "errors": [], "ended": False, "klu": False, "params": [], "includes": [], "lib_lines": {}}
     err = p["errors"]
     try:
         lines = _lines(text)
@@ -397,6 +408,16 @@ def parse_deck(text: str) -> dict:
                 if kind is None:
                     raise DeckError(f"`{s}`: not a corner library of the kit ({', '.join(_KIND)})")
                 p["libs"].setdefault(kind, []).append(tok[2].lower())
+                p["lib_lines"].setdefault(kind, []).append(n)
+            elif head in (".include", ".inc"):
+                if len(tok) != 2:
+                    raise DeckError(f"`{s}`: {head} needs one file")
+                p["includes"].append((n, tok[1].strip("'\"")))
+            elif head == ".param" and not subckt:
+                names = re.findall(r"(\w+)\s*=", s.split(None, 1)[1] if len(tok) > 1 else "")
+                if not names:
+                    raise DeckError(f"`{s}`: .param names no parameter")
+                p["params"].append((n, s, [x.lower() for x in names]))
             elif head == ".temp":
                 if len(tok) != 2:
                     raise DeckError(f"`{s}`: .temp needs one temperature")
@@ -475,17 +496,18 @@ def block_of(p: dict, folders=()) -> str | None:
 
 
 def check_deck(text: str, bench: str, cond: dict | None = None, seed: int | None = None, seeds_allowed=None,
-               doc=None, folders=()) -> list[str]:
+               doc=None, folders=(), base=None) -> list[str]:
     """Disagreements of one deck (the text of `<bench>.cir`) with its
     condition (None: any condition of the file) and its Monte Carlo seed
-    (None: not a Monte Carlo deck); folders: the folders above it (block_of).
+    (None: not a Monte Carlo deck); folders: the folders above it (block_of);
+    base: the deck's folder (a relative `.include` is read from there).
     A deck of an unknown bench, without the kit's models (but the
     register's co-simulation alone), or with a line it cannot parse is an
     error, never skipped."""
-    return _judge(text, bench, cond, seed, seeds_allowed, doc or cond_mod.load(), folders)["errors"]
+    return _judge(text, bench, cond, seed, seeds_allowed, doc or cond_mod.load(), folders, base)["errors"]
 
 
-def _judge(text, bench, cond, seed, seeds_allowed, d, folders=()) -> dict:
+def _judge(text, bench, cond, seed, seeds_allowed, d, folders=(), base=None, cache=None) -> dict:
     """check_deck's verdict with the deck's class and whether its serial
     timing was measured: {"errors", "class", "serial"}."""
     if bench not in BENCHES:
@@ -500,6 +522,8 @@ def _judge(text, bench, cond, seed, seeds_allowed, d, folders=()) -> dict:
                    "co-simulation alone (a d_cosim model, no subcircuit or transistor instance)")
     if cls == "kit":
         err += _check_models(p, cond, mismatch, d)
+        err += _check_metal_spread(p, mismatch)
+    err += _check_includes(p, base, {} if cache is None else cache)
     if cls == "kit" or p["temps"]:
         err += _check_temp(p, cond, d)
     block = block_of(p, folders)
@@ -525,6 +549,56 @@ def _judge(text, bench, cond, seed, seeds_allowed, d, folders=()) -> dict:
     elif p["seeds"]:
         err.append(f"setseed {p['seeds']} outside a Monte Carlo folder")
     return {"errors": err, "class": cls, "serial": measured}
+
+
+def _norm(line: str) -> str:
+    return " ".join(line.split()).lower()
+
+
+def _check_metal_spread(p, mismatch) -> list[str]:
+    """A Monte Carlo deck's metal spread: after its cornerRES section, the
+    lines orla/metals.py spread_lines gives for that section (the kit's
+    statistical res_rpara, as resistors_stat.lib writes it), in order, and
+    no other definition of their parameters; a deck of no Monte Carlo
+    sample defines none of them (its metals stay at the corner's
+    res_rpara)."""
+    names = set(metals.SPREAD_PARAMS)
+    got = [(n, _norm(s)) for n, s, defs in p["params"] if names & set(defs)]
+    if not mismatch:
+        return [f"line {n}: the metal spread ({s}) in a deck of no Monte Carlo sample" for n, s in got[:1]]
+    secs, at = p["libs"].get("res", []), p["lib_lines"].get("res", [])
+    if len(secs) != 1:
+        return []                                   # named by _check_models
+    try:
+        want = [_norm(x) for x in metals.spread_lines(secs[0]) if not x.lstrip().startswith("*")]
+    except SetupError as e:
+        return [f"metal spread of resistor section {secs[0]} not known: {e}"]
+    if [s for _, s in got] != want or any(n < at[0] for n, _ in got):
+        return ["Monte Carlo deck without the kit's metal spread after its resistor section (orla/metals.py "
+                f"spread_lines: {' | '.join(want)}); it has: {' | '.join(s for _, s in got) or 'none'}"]
+    return []
+
+
+def _check_includes(p, base, cache) -> list[str]:
+    """Every file the deck includes, read once per check (cache: its
+    errors by path): its metal resistors through the kit's model
+    (orla/metals.py unmapped).  A file that cannot be read is an error."""
+    err = []
+    for n, name in p["includes"]:
+        path = Path(name)
+        if not path.is_absolute():
+            path = Path(base or ".") / path
+        key = str(path.resolve())
+        if key not in cache:
+            try:
+                cache[key] = [f"metal resistance: {e}" for e in metals.unmapped(read_text(path))]
+            except DeckError as e:
+                cache[key] = [f"not read ({e})"]
+        bad = cache[key]
+        if bad:
+            more = f" (and {len(bad) - 3} more)" if len(bad) > 3 else ""
+            err.append(f"line {n}: included {name}: " + "; ".join(bad[:3]) + more)
+    return err
 
 
 def _check_models(p, cond, mismatch, d) -> list[str]:
@@ -874,6 +948,7 @@ def check_tree(root, doc=None) -> dict:
     if not root.is_dir():
         return {"decks": 0, "kinds": kinds, "errors": [f"{root}: not a folder"]}
     files = _files(root)
+    included: dict = {}             # every included file's verdict, read once
     for path in files["*.cir"]:
         rel = path.relative_to(root)
         try:
@@ -889,7 +964,7 @@ def check_tree(root, doc=None) -> dict:
             continue
         cond, seed = _context(path, root, d)
         decks += 1
-        j = _judge(text, path.stem, cond, seed, allowed, d, rel.parts[:-1])
+        j = _judge(text, path.stem, cond, seed, allowed, d, rel.parts[:-1], path.parent, included)
         if j["class"] == "digital":
             kinds["digital"] += 1
         else:

@@ -36,9 +36,12 @@ def models(corner: str, mismatch: bool = False, temp_c: float | None = None) -> 
     """Model library sections of a corner key (orla/conditions.py: a named
     corner such as tt, or mos_cap_res such as ff_bcs_wcs) and the deck's
     temperature (default: the nominal one); mismatch=True picks the kit's
-    *_mismatch sections (local variation, for Monte Carlo).  Every deck gets
-    its model sections and its temperature here, once."""
-    from . import conditions
+    *_mismatch sections (local variation, for Monte Carlo) and, after the
+    resistor section, the kit's statistical draw of the metal resistance
+    (orla/metals.py spread_lines: res_rpara of resistors_stat.lib, which the
+    *_mismatch sections hold at 1.0).  Every deck gets its model sections
+    and its temperature here, once."""
+    from . import conditions, metals
     try:
         mos, cap, res = conditions.corner_sections(corner)
     except env.SetupError as e:
@@ -46,7 +49,11 @@ def models(corner: str, mismatch: bool = False, temp_c: float | None = None) -> 
     if mismatch:
         mos, cap, res = mos + "_mismatch", cap + "_mismatch", res + "_mismatch"
     temp = conditions.temp_or_nominal(temp_c)
-    return MODELS_HEADER.format(mos=mos, cap=cap, res=res, temp=temp)
+    head = MODELS_HEADER.format(mos=mos, cap=cap, res=res, temp=temp)
+    if not mismatch:
+        return head
+    lib = f".lib cornerRES.lib {res}\n"
+    return head.replace(lib, lib + metals.spread_text(res))
 
 
 # What bounds a run is counted, never timed (orla/env.py): every deck gets

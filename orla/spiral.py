@@ -49,11 +49,31 @@ held against the closed forms and the drawn layout by tests/test_spiral.py).
    plus the outline's fringe (Sakurai and Tamaru's single line) in the kit's
    dielectric stack, half at each port behind the substrate's R_si || C_si
    (C. P. Yue and S. S. Wong, "Physical modeling of spiral inductors on
-   silicon", IEEE Trans. ED 47(3), 2000; effective substrate depth
-   H_EFF_SUB_UM, a stated assumption).
+   silicon", IEEE Trans. ED 47(3), 2000), under an effective substrate depth.
+6. Three fitted constants (orla/spiral_calibration.yaml, fitted and held by
+   orla/spiral_measured.py on IHP's measured SG13G2 2 nH octagon in
+   ../shared/measured: fitted on one die's single-ended data, checked on the
+   other die and on both dies' differential data): k_rsh scales the winding's
+   DC resistance (the conductivity of the drawn TopMetal against the stack
+   file's sheet resistance), k_crowd scales the part of the winding's
+   impedance that the current's distribution over the cross-section makes,
+   R(f) + j w L(f) - (R_dc + j w L0) (skin and proximity effect, and the
+   internal inductance the crowding removes; L0 the inductance left at high
+   frequency), and k_rho_sub scales the substrate's resistivity under the
+   coil (R_si; the effective depth H_EFF_SUB_UM stays the stated
+   assumption).  The netlist's ladder is the PEEC ladder transformed
+   exactly by these constants: R0 times k_rsh, every section's R and L
+   times k_crowd, L0 as it is.  The winding's
+   resistors are written through the kit's Rparasitic, so that they follow
+   the analysis temperature and the metal spread (orla/metals.py).
+   Range: the measured coil is one geometry (w 12 um, two turns, 254 um
+   across); the constants are applied to every inductor2 the designs use
+   (w 4-15 um, one to five turns) at 27 C, 0.1-10 GHz: an extrapolation in
+   geometry, stated.
    Left out: eddy currents in the substrate (50 ohm cm under the PCell's
-   PWell block), the dielectric's loss, the distributed (transmission-line)
-   nature of the winding above its first resonance.
+   PWell block), the dielectric's loss, the substrate's own temperature
+   coefficient, the distributed (transmission-line) nature of the winding
+   above its first resonance.
 
 Subcircuit pins LA LB SUB W: the winding inductance L0 is drawn outside the
 subcircuit, between LA and W, so that coupling elements (K) between spirals
@@ -64,6 +84,7 @@ from __future__ import annotations
 
 import functools
 import math
+from pathlib import Path
 from dataclasses import dataclass, replace
 
 import numpy as np
@@ -73,7 +94,9 @@ from .spec import InputError, extreme, finite_items, gate
 
 MU0 = 4e-7 * math.pi
 EPS0 = 8.854e-12
-H_EFF_SUB_UM = 20.0         # effective depth of substrate current under the coil (stated assumption)
+H_EFF_SUB_UM = 20.0         # effective depth of substrate current under the coil (a stated assumption;
+                            # the substrate's resistivity under it is the process's times k_rho_sub)
+CALIBRATION_PATH = Path(__file__).with_name("spiral_calibration.yaml")
 F_EVAL_HZ = conditions.f0_hz()      # the band centre (orla/conditions.yaml)
 F_MIN_HZ, F_MAX_HZ = 0.1e9, 40e9    # where the model is fitted and held
 F_REPORT_HZ = (1e9, F_EVAL_HZ, 10e9)     # where the datasheet states L and Q
@@ -668,9 +691,64 @@ def first_down_zero(f, x) -> float:
 FIT_F_HZ = np.unique(np.concatenate([np.logspace(np.log10(F_MIN_HZ), np.log10(F_MAX_HZ), N_FIT), [F_EVAL_HZ]]))
 
 
+CAL_KEYS = ("k_rsh", "k_crowd", "k_rho_sub")
+
+
+def calibration(path=None) -> dict:
+    """The model's fitted constants {k_rsh, k_crowd, k_rho_sub}
+    (orla/spiral_calibration.yaml).  A missing file, key or value, or a value
+    that is not a positive finite number, is an InputError naming it."""
+    if path is None:
+        return dict(_calibration_file())
+    return _read_calibration(Path(path))
+
+
+@functools.lru_cache(maxsize=1)
+def _calibration_file() -> tuple:
+    return tuple(_read_calibration(CALIBRATION_PATH).items())
+
+
+def _read_calibration(path: Path) -> dict:
+    import yaml
+    try:
+        doc = yaml.safe_load(path.read_text())
+    except (OSError, yaml.YAMLError) as e:
+        raise InputError(f"spiral calibration {path.name}: cannot read ({e})") from None
+    const = (doc or {}).get("constants") if isinstance(doc, dict) else None
+    if not isinstance(const, dict):
+        raise InputError(f"spiral calibration {path.name}: no section 'constants'")
+    out = {}
+    for k in CAL_KEYS:
+        v = const.get(k, {}).get("value") if isinstance(const.get(k), dict) else None
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
+            raise InputError(f"spiral calibration {path.name}: constants.{k}.value is {v!r}, not a positive number")
+        out[k] = float(v)
+    return out
+
+
+def substrate(area_m2: float, k_rho_sub: float = 1.0) -> tuple[float, float]:
+    """C_si and R_si of one end (half the plate) over the effective depth
+    H_EFF_SUB_UM, the substrate's resistivity the process's times k_rho_sub."""
+    csi = area_m2 * process.EPS_SI * EPS0 / (H_EFF_SUB_UM * 1e-6) / 2
+    rsi = 2.0 / (area_m2 / (k_rho_sub * process.RHO_SUB_OHM_CM * 1e-2 * H_EFF_SUB_UM * 1e-6))
+    return csi, rsi
+
+
+def calibrated_ladder(lad: dict, k_rsh: float, k_crowd: float) -> dict:
+    """The PEEC ladder with the winding constants applied: the impedance
+    k_rsh R_dc + j w L0 + k_crowd (Z(f) - R_dc - j w L0), exactly (R0 times
+    k_rsh, each section's R and L times k_crowd)."""
+    out = dict(lad)
+    out.update(r0_ohm=k_rsh * lad["r0_ohm"], r_ohm=[k_crowd * r for r in lad["r_ohm"]],
+               l_h=[k_crowd * x for x in lad["l_h"]])
+    return out
+
+
 @functools.lru_cache(maxsize=256)
-def _elements(w_um: float, s_um: float, d_um: float, nr: int) -> dict:
-    """Every element of one spiral's model (SI units), from its drawn path."""
+def _elements_drawn(w_um: float, s_um: float, d_um: float, nr: int) -> dict:
+    """The model's elements from the drawn path alone (SI units): the PEEC
+    ladder at the stack file's sheet resistance, the capacitances, the
+    plate area; no fitted constant."""
     d = drawn(w_um, s_um, d_um, nr)
     p = peec(d, FIT_F_HZ)
     bad = [f for f, z in zip(p.f_hz, p.z_ohm) if not np.isfinite(z)]
@@ -684,13 +762,39 @@ def _elements(w_um: float, s_um: float, d_um: float, nr: int) -> dict:
                             f"({gate('spiral_ladder_fit').text()})")
     c = capacitances(d, s_um)
     st = process.stack()
-    csub = process.EPS_SI * EPS0 / (H_EFF_SUB_UM * 1e-6)            # F/m^2 under the plate
-    gsub = 1.0 / (process.RHO_SUB_OHM_CM * 1e-2 * H_EFF_SUB_UM * 1e-6)   # S/m^2
-    area = d.plate_um2 * 1e-12
-    return {"drawn": d, "peec": p, "ladder": lad, "cap": c,
+    return {"drawn": d, "peec": p, "ladder_drawn": lad, "cap": c,
             "c_p": c["c_p"], "c_ox": c["c_ox"] / 2,                   # per end
-            "c_si": area * csub / 2, "r_si": 2.0 / (area * gsub),
+            "area_m2": d.plate_um2 * 1e-12,
             "r_via": sum(st["vias"]["TopVia2"]["rpv_ohm"] / n for _, n, _ in d.vias)}
+
+
+def elements_with(raw: dict, cal: dict) -> dict:
+    """The model's elements: the drawn ones with the fitted constants."""
+    c_si, r_si = substrate(raw["area_m2"], cal["k_rho_sub"])
+    return {**raw, "ladder": calibrated_ladder(raw["ladder_drawn"], cal["k_rsh"], cal["k_crowd"]),
+            "c_si": c_si, "r_si": r_si, "calibration": dict(cal)}
+
+
+@functools.lru_cache(maxsize=256)
+def _elements(w_um: float, s_um: float, d_um: float, nr: int) -> dict:
+    """Every element of one spiral's model (SI units), from its drawn path
+    and the fitted constants."""
+    return elements_with(_elements_drawn(w_um, s_um, d_um, nr), calibration())
+
+
+def y_matrix_of(e: dict, f_hz, r_scale: float = 1.0) -> np.ndarray:
+    """Two-port admittance (LA, LB; SUB grounded) of a model's elements, (n, 2, 2)."""
+    f = np.atleast_1d(np.asarray(f_hz, float))
+    w = 2 * math.pi * f
+    lad = dict(e["ladder"])
+    k = r_scale
+    lad.update(r0_ohm=k * lad["r0_ohm"], r_ohm=[k * r for r in lad["r_ohm"]], l_h=[k * x for x in lad["l_h"]])
+    ys = 1 / ladder_z(lad, f) + 1j * w * e["c_p"]
+    zsh = 1 / (1j * w * e["c_ox"]) + 1 / (1 / e["r_si"] + 1j * w * e["c_si"])
+    y = np.empty((len(f), 2, 2), complex)
+    y[:, 0, 0] = y[:, 1, 1] = ys + 1 / zsh
+    y[:, 0, 1] = y[:, 1, 0] = -ys
+    return y
 
 
 @functools.lru_cache(maxsize=1024)
@@ -703,15 +807,20 @@ def _l_dc_h(w_um: float, s_um: float, d_um: float, nr: int, refine: float | None
 @functools.lru_cache(maxsize=2048)
 def _zin_direct(w_um: float, s_um: float, d_um: float, nr: int, f_hz: float) -> complex:
     """One-port impedance at LA (LB and SUB grounded) at one frequency from
-    the PEEC solution itself (no ladder): the quick figure with which the
-    design search picks and sizes candidate geometries."""
+    the PEEC solution itself (no ladder), with the fitted constants: the
+    quick figure with which the design search picks and sizes candidate
+    geometries."""
     d = drawn(w_um, s_um, d_um, nr)
-    z = peec(d, [f_hz], f_top_hz=f_hz).z_ohm[0]       # filaments for f_hz alone
-    c = capacitances(d, s_um)
-    area = d.plate_um2 * 1e-12
+    # filaments for f_hz alone; the inductance left at high frequency (the
+    # ladder's L0) read at F_MAX_HZ on the same filaments
+    p = peec(d, [f_hz, F_MAX_HZ], f_top_hz=f_hz)
+    cal = calibration()
     w = 2 * math.pi * f_hz
-    csi = area * process.EPS_SI * EPS0 / (H_EFF_SUB_UM * 1e-6) / 2
-    rsi = 2.0 / (area / (process.RHO_SUB_OHM_CM * 1e-2 * H_EFF_SUB_UM * 1e-6))
+    l_hf = p.z_ohm[1].imag / (2 * math.pi * F_MAX_HZ)
+    z_base = complex(p.r_dc_ohm, w * l_hf)
+    z = cal["k_rsh"] * p.r_dc_ohm + 1j * w * l_hf + cal["k_crowd"] * (p.z_ohm[0] - z_base)
+    c = capacitances(d, s_um)
+    csi, rsi = substrate(d.plate_um2 * 1e-12, cal["k_rho_sub"])
     zsh = 1 / (1j * w * c["c_ox"] / 2) + 1 / (1 / rsi + 1j * w * csi)
     return complex(1 / (1 / z + 1j * w * c["c_p"] + 1 / zsh))
 
@@ -772,6 +881,13 @@ class Spiral:
     def r_dc_ohm(self) -> float:
         return self.r_scale * self.e["ladder"]["r0_ohm"]
 
+    @property
+    def r_dc_drawn_ohm(self) -> float:
+        """DC resistance of the drawn path at the stack file's sheet
+        resistances (before the fitted k_rsh): what an extraction of the
+        drawn metal gives."""
+        return self.r_scale * self.e["ladder_drawn"]["r0_ohm"]
+
     def z_series(self, f_hz) -> np.ndarray:
         """R(f) + j w L(f) of the winding as the netlist's ladder gives it."""
         lad = dict(self.e["ladder"])
@@ -801,14 +917,7 @@ class Spiral:
     # --- figures ----------------------------------------------------------
     def y_matrix(self, f_hz) -> np.ndarray:
         """Two-port admittance (LA, LB; SUB grounded) of the model, (n, 2, 2)."""
-        f = np.atleast_1d(np.asarray(f_hz, float))
-        w = 2 * math.pi * f
-        ys = 1 / self.z_series(f) + 1j * w * self.e["c_p"]
-        zsh = 1 / (1j * w * self.e["c_ox"]) + 1 / (1 / self.e["r_si"] + 1j * w * self.e["c_si"])
-        y = np.empty((len(f), 2, 2), complex)
-        y[:, 0, 0] = y[:, 1, 1] = ys + 1 / zsh
-        y[:, 0, 1] = y[:, 1, 0] = -ys
-        return y
+        return y_matrix_of(self.e, f_hz, self.r_scale)
 
     def z_oneport(self, f_hz: float = F_EVAL_HZ) -> complex:
         """Impedance at LA with LB (and SUB) grounded."""
@@ -853,22 +962,27 @@ class Spiral:
     def subckt(self, name: str) -> str:
         """ngspice subcircuit (pins LA LB SUB W) of this spiral's model
         without its winding inductance L0, which the block holds between LA
-        and W (winding_line) so that it can be coupled to other spirals."""
+        and W (winding_line) so that it can be coupled to other spirals.
+        The winding's series resistances (R0 and the ladder's Rk<i>) are
+        the kit's metal resistance model (orla/metals.py: Rparasitic, its
+        temperature coefficient and Monte Carlo spread); the ladder's
+        inductors and the substrate network are plain elements.  A ladder
+        without sections ends R0 on LB (no zero-ohm link)."""
+        from orla import metals
         lad = self.e["ladder"]
         k = self.r_scale
+        n_sec = len(lad["r_ohm"])
         lines = [f"* {name}: inductor2 w={self.w_um}u s={self.s_um}u d={self.d_um}u nr_r={self.nr} "
                  f"(orla/spiral.py: drawn path, PEEC, ladder)",
                  f"* L_dc={self.l_nh:.4f} nH L0={self.l0_nh:.4f} nH R_dc={self.r_dc_ohm:.4f} ohm "
                  f"Q(5.25GHz)={self.q():.2f} SRF={self.srf_hz / 1e9:.1f} GHz",
                  f".subckt {name} LA LB SUB W",
-                 f"R0 W n0 {k * lad['r0_ohm']:.6g}"]
+                 metals.element("R0", "W", "n0" if n_sec else "LB", float(f"{k * lad['r0_ohm']:.6g}"))]
         node = "n0"
         for i, (r, l) in enumerate(zip(lad["r_ohm"], lad["l_h"])):
-            nxt = "LB" if i == len(lad["r_ohm"]) - 1 else f"n{i + 1}"
-            lines += [f"Rk{i} {node} {nxt} {k * r:.6g}", f"Lk{i} {node} {nxt} {k * l:.6g}"]
+            nxt = "LB" if i == n_sec - 1 else f"n{i + 1}"
+            lines += [metals.element(f"Rk{i}", node, nxt, float(f"{k * r:.6g}")), f"Lk{i} {node} {nxt} {k * l:.6g}"]
             node = nxt
-        if node != "LB":
-            lines.append(f"Rlb {node} LB 0")
         e = self.e
         lines += [f"Cp LA LB {e['c_p']:.6g}",
                   f"Cox1 LA s1 {e['c_ox']:.6g}", f"Rsi1 s1 SUB {e['r_si']:.6g}", f"Csi1 s1 SUB {e['c_si']:.6g}",

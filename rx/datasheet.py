@@ -82,6 +82,44 @@ def environment_lines() -> list[str]:
             "and rx_in's rest has not been measured in it.", ""]
 
 
+def extremes_lines(po: dict) -> list[str]:
+    """The post-layout benches at the chain's step-error extremes (rx/flow.py
+    extremes_record, the main job): the conditions and why, the table per
+    condition and setting, atten/spec.yaml's rows over them and tt/ff/ss
+    (the attenuator's checker), and where the NF is not computed.  A run
+    without them (CI's) says so."""
+    L = ["## Post-layout at the chain's step-error extremes", ""]
+    xr = po.get("extremes")
+    if not xr:
+        return L + ["Not run in this run (the main job runs them; CI runs tt/ff/ss only).", ""]
+    chk = xr["check"]
+    L += ["The same benches (serial write into the extracted register, then the S-parameters of the extracted "
+          "chain) at the conditions of `orla/conditions.yaml` ci_conditions.chain where the schematic chain's "
+          "step error is least and greatest over the whole space (`rx/bench.py` step_extremes, from "
+          "`atten/datasheet_results.json`): " + ", ".join(f"{n} ({conditions.describe(conditions.parse_name(n))})"
+                                                        for n in xr["conditions"])
+          + ".  The metal resistances (extracted wiring, spiral windings) follow the analysis temperature "
+          "through the kit's Rparasitic.  Step at 5.25 GHz; step error = worst signed (step - 6k dB) over "
+          f"{conditions.band_text()}; S11/S22 max over the band; each figure against its row of "
+          "`atten/spec.yaml`.", "",
+          bench.conditions_table(xr["bench"], xr["conditions"]), "",
+          "atten/spec.yaml's rows over every post-layout condition of this run ("
+          + ", ".join(conditions.named_spec_corners() + list(xr["conditions"])) + "; `atten/bench.py` check):", "",
+          "| row | pass rule | worst | at | margin | result |", "|---|---|---|---|---|---|"]
+    for name, r in chk["rows"].items():
+        w = "--" if r["worst"] is None else f"{r['worst']:.3f}"
+        m = "--" if r["margin"] is None else f"{r['margin']:.3f}"
+        L.append(f"| {name} | {att_bench.load_spec()[name].text()} | {w} | {r['worst_at']} | {m} | "
+                 f"{'PASS' if r['pass'] else 'FAIL'}"
+                 + (f" (missing: {'; '.join(map(str, r['missing']))})" if r["missing"] else "") + " |")
+    no_nf = {n: v for n, v in xr["nf"].items() if v != "computed"}
+    if no_nf:
+        L += ["", "**NF** is not computed at " + ", ".join(no_nf) + ": the noise cascade needs the extracted "
+              "LNA's noise parameters at the same condition, and the LNA's sign-off runs its post-layout noise "
+              "at the specification's corners (tt/ff/ss) only; the steps and return losses above need none."]
+    return L + [""]
+
+
 def write(res: dict, out: Path, build: Path = BUILD) -> Path:
     out = Path(out)
     fig = out / "figures"
@@ -176,8 +214,9 @@ def write(res: dict, out: Path, build: Path = BUILD) -> Path:
     for name, r in chk["rows"].items():
         L.append(f"| {name} | {att_bench.load_spec()[name].text()} | {r['worst']:.3f} | {r['worst_at']} | {r['margin']:.3f} | "
                  f"{'PASS' if r['pass'] else 'FAIL'} |")
+    L += ["", *extremes_lines(po)]
     es = po["estimate"]
-    L += ["", "## Layout estimate in the schematic view", "",
+    L += ["## Layout estimate in the schematic view", "",
           "The attenuator is trimmed (`atten/sizing.py`) on its schematic with a lumped resistance in series "
           "with each shunt switch's source (`atten/layout_parasitics.json`), the layout's effective shunt-leg "
           "resistance (`rx/estimate.py` says why).  This run checks it: the schematic chain with the committed "
@@ -196,7 +235,8 @@ def write(res: dict, out: Path, build: Path = BUILD) -> Path:
           f"Estimate check: **{estimate.verdict(es)}**"
           + (" (the refit lands on the committed estimate; the rows marked FAIL above are what two shunt-leg "
              "resistances do not describe)" if estimate.verdict(es) == "FAIL" else "") + ".", ""]
-    L += ["", f"Overall: **{'PASS' if chk['pass'] and res['pass'] else 'FAIL'}**.", "",
+    L += ["", f"Overall: **{'PASS' if chk['pass'] and res['pass'] else 'FAIL'}**"
+          + (" (the rows over the step-error extremes included)" if po.get("extremes") else "") + ".", "",
           "## How the post-layout view is built", "", HOW, "",
           "Run times of this run:", "", "| stage | seconds |", "|---|---|"]
     for part in ("register", "block", "post"):
@@ -211,7 +251,16 @@ def write(res: dict, out: Path, build: Path = BUILD) -> Path:
          "post": {"step_errors": b["step_errors"], "check": chk, "cascade": b["cascade"],
                   "estimate": {"committed_ohm": es["estimate"], "fitted_ohm": es["fitted"]["r_ohm"],
                                "worst_diff_db": es["worst_diff_db"], "pass": es["pass"]},
-                  "figures": {c["name"]: c["figures"] for c in conds}}}, indent=1) + "\n")
+                  "figures": {c["name"]: c["figures"] for c in conds},
+                  # the main job's second extraction of the rest by the reference runner, run for run
+                  **({"pex_reference": {k: po["pex_reference"][k] for k in
+                                        ("runner", "kpex_s", "view_runner", "view_kpex_s", "same", "diff")}}
+                     if po.get("pex_reference") else {}),
+                  **({"extremes": {"conditions": po["extremes"]["conditions"], "check": po["extremes"]["check"],
+                                   "nf": po["extremes"]["nf"],
+                                   "step_errors": po["extremes"]["bench"]["step_errors"],
+                                   "figures": {c["name"]: c["figures"] for c in po["extremes"]["bench"]["conditions"]}}}
+                     if po.get("extremes") else {})}}, indent=1) + "\n")
     return md
 
 

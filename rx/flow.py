@@ -13,7 +13,12 @@
              (rx/bench.py), checked against atten/spec.yaml; the main job
              extracts the rest once more with the reference runner
              (orla/conditions.yaml extraction.reference) beside the benches,
-             and kpex's netlists must be the same, run for run
+             and kpex's netlists must be the same, run for run, and runs the
+             same benches at the chain's two step-error extremes
+             (rx/bench.py step_extremes: of orla/conditions.yaml's
+             ci_conditions.chain, where the schematic chain's step error is
+             least and greatest), atten/spec.yaml's rows judged over them and
+             tt/ff/ss together (CI runs tt/ff/ss only)
   datasheet  rx/datasheet.md, its figures, rx/datasheet_results.json and the
              post-layout Touchstone files rx/s2p/rx_in_<corner>_set<k>.s2p
 
@@ -154,17 +159,36 @@ def reference_record(ex: dict, ref: dict, runner: str, mode: str) -> dict:
             "view_runner": ex["runner"], "view_kpex_s": ex["kpex_s"], "same": not diff, "diff": diff}
 
 
-def post_verdict(r: dict, reference: bool) -> bool:
+def post_verdict(r: dict, reference: bool, extremes: bool = False) -> bool:
     """The post-layout part passes when the benches' check, the noise
     cascade and the layout estimate pass and, where the rest was extracted
     again by the reference runner (reference: the main job), the two
     extractions are the same; a reference record missing there, or
-    without its verdict, fails."""
+    without its verdict, fails.  extremes (the main job): the spec rows
+    over tt/ff/ss and the chain's step-error extremes (the record's
+    "extremes" check) must pass too; the record missing, or its check
+    without a verdict, fails."""
     ok = bool(r["bench"]["check"]["pass"] and r["bench"]["cascade"]["pass"] and r["estimate"]["pass"])
     if reference:
         ref = r.get("pex_reference")
         ok = ok and isinstance(ref, dict) and ref.get("same") is True
+    if extremes:
+        ex = r.get("extremes")
+        chk = ex.get("check") if isinstance(ex, dict) else None
+        ok = ok and isinstance(chk, dict) and chk.get("pass") is True
     return bool(ok)
+
+
+def extremes_record(lna_net, ex: dict, lna_post, res: dict, out: Path, names=None) -> dict:
+    """The post-layout benches (rx/bench.py run) at the chain's step-error
+    extremes (names, default bench.step_extremes()) on the views of the
+    specification's corners' run, and atten/spec.yaml's rows over both runs
+    (bench.check_over).  {"conditions", "bench", "check", "nf"}: "nf" per
+    condition, "computed" or why it is not."""
+    names = list(names if names is not None else bench.step_extremes())
+    rx_ = bench.run(lna_net, ex["netlist"], ex["ports"], out, ex["netlist_c"], ex["ports_c"], lna_post, corners=names)
+    return {"conditions": names, "bench": rx_, "check": bench.check_over([res, rx_], names),
+            "nf": {c["name"]: c.get("nf_not_computed", "computed") for c in rx_["conditions"]}}
 
 
 def post_layout(lna_sz: dict, att_sz: dict, lna_signoff, cdl: Path, out: Path,
@@ -204,6 +228,12 @@ def post_layout(lna_sz: dict, att_sz: dict, lna_signoff, cdl: Path, out: Path,
     r["bench"] = res
     r["s2p"] = [str(f) for f in bench.write_s2p(res, out / "s2p")]
     t["post-layout benches"] = time.time() - t0
+    if reference:
+        # the main job: the same benches at the chain's step-error extremes
+        # (orla/conditions.yaml ci_conditions.chain, rx/bench.py step_extremes)
+        t0 = time.time()
+        r["extremes"] = extremes_record(lna_net.resolve(), ex, lna_post, res, out / "bench_extremes")
+        t["post-layout benches at the step-error extremes"] = time.time() - t0
     # the schematic view's layout estimate (atten/layout_parasitics.json)
     # against these post-layout steps; a fitted one is written beside it
     t0 = time.time()
@@ -215,7 +245,7 @@ def post_layout(lna_sz: dict, att_sz: dict, lna_signoff, cdl: Path, out: Path,
         t[f"reference extraction (rest), {ref['runner']} runner (waited for)"] = time.time() - t0
     bg.shutdown()
     r["timing_s"] = t
-    r["pass"] = post_verdict(r, reference)
+    r["pass"] = post_verdict(r, reference, extremes=reference)
     return r
 
 
@@ -252,6 +282,20 @@ def publish(out=BUILD):
         shutil.copy(p, HERE / "s2p" / p.name)
 
 
+def extremes_summary(xr: dict) -> list[str]:
+    """The summary's lines of the benches at the step-error extremes
+    (extremes_record): the table, each spec row over tt/ff/ss and the
+    extremes with its verdict, where the NF is not computed."""
+    lines = [f"post-layout at the chain's step-error extremes ({', '.join(xr['conditions'])}):",
+             bench.conditions_table(xr["bench"], xr["conditions"]), ""]
+    for n, r in xr["check"]["rows"].items():
+        lines.append(f"{n} over tt/ff/ss and the extremes: worst "
+                     + (f"{r['worst']:.3f} at {r['worst_at']}" if r["worst"] is not None else "none")
+                     + f", limit {r['limit']} -> {'PASS' if r['pass'] else 'FAIL'}"
+                     + (f" (missing: {'; '.join(map(str, r['missing']))})" if r["missing"] else ""))
+    return lines + [v for v in xr["nf"].values() if v != "computed"]
+
+
 def summary(res: dict) -> str:
     rg, bl, po = res["register"], res["block"], res["post"]
     table = bench.table
@@ -275,6 +319,8 @@ def summary(res: dict) -> str:
         lines.append(f"extraction (rest): {pr['view_runner']} runner {pr['view_kpex_s']} s, {pr['runner']} runner "
                      f"{pr['kpex_s']} s: " + ("the same netlists" if pr["same"] else
                                                "DIFFERENT netlists: " + "; ".join(pr["diff"])))
+    if po.get("extremes"):
+        lines += ["", *extremes_summary(po["extremes"])]
     ca = po["bench"]["cascade"]
     lines.append(f"noise cascade: LNA + rest S21/S11 within {ca['worst_db']:.4f} dB of the simulated chain "
                  f"(limit {ca['tol_db']}) -> {'PASS' if ca['pass'] else 'FAIL'}")

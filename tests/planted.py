@@ -27,7 +27,8 @@ ngspice raw file; library name of a GDS).
   `run` and `layout` run the copy in a fresh interpreter, ahead of the
   repository on the path.
 * Netlists: `netlist_param` (one device parameter), `swap_ports` (two ports
-  of a `.subckt` line).
+  of a `.subckt` line), `metals_without_tc` (an extracted view's metal
+  resistors without their temperature coefficient).
 * Schematics and sizes: `m1_width_halved`, `shrunk_switch`, `sch_param`.
 * LVS run folders: `lvs_run` (a copy of a finished run with files left out
   or changed, judged by orla.signoff.judge_lvs_run)."""
@@ -358,6 +359,32 @@ def swap_ports(cdl: Path, dst: Path, subckt: str, a: str, b: str) -> Path:
     tok[ia], tok[ib] = b, a
     lines[hit[0]] = " ".join(tok)
     return write_copy(dst, "\n".join(lines) + "\n", f".subckt {subckt}: ports {a} and {b} swapped")
+
+
+def metals_without_tc(view: Path, dst: Path, cell: str, how: str = "tc1_0") -> Path:
+    """Copy of an extracted view whose metal resistors (`.SUBCKT cell`,
+    written through the kit's Rparasitic by orla/metals.py) lose their
+    temperature coefficient: how "tc1_0", each instance with TC1=0 (and
+    TC2=0); "plain", each written back as a plain R at its 27 C value
+    (orla/metals.py plain_text).  Marked; dst written."""
+    from orla import metals
+    text = Path(view).read_text()
+    if how == "plain":
+        new, n = metals.plain_text(text, cell)
+    elif how == "tc1_0":
+        lines = text.split("\n")
+        i0, i1 = metals._subckt_span(lines, cell)
+        n = 0
+        for i in range(i0 + 1, i1):
+            new_l, k = re.subn(rf"\b{metals.MODEL} R=", f"{metals.MODEL} TC1=0 TC2=0 R=", lines[i])
+            lines[i], n = new_l, n + k
+        new = "\n".join(lines)
+    else:
+        raise PlantError(f"metals_without_tc: how {how!r} (tc1_0 or plain)")
+    if n == 0:
+        raise PlantError(f"{Path(view).name}: no metal resistor of .SUBCKT {cell} through {metals.MODEL}")
+    return write_copy(dst, new, f"{n} metal resistors of .SUBCKT {cell} without their temperature coefficient "
+                                f"({how})")
 
 
 def sch_param(sch: Path, dst: Path, device: str, param: str, factor: float) -> Path:

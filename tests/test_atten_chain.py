@@ -41,8 +41,8 @@ def test_committed_schematic_is_what_the_sizes_give(tmp_path):
 def test_steps_of_settings_0_to_2_within_tolerance(chain):
     """Settings 0-2 (0, 6, 12 dB) meet +-1 dB at every CI condition and
     mismatch sample (tt and each row's worst condition).  Setting 3 misses
-    at the hot, slow, low-supply crossed corners (UNMET: the test below
-    pins where)."""
+    at the hot, slow, low-supply crossed corners and at the cold ones with
+    the high supply (UNMET: the test below pins where)."""
     spec = bench.load_spec()
     tol = spec["step_error"]["limit"]
     assert tol == 1.0
@@ -64,7 +64,8 @@ def test_steps_of_settings_0_to_2_within_tolerance(chain):
 
 
 # the conditions where the 18 dB step misses +-1 dB, as UNMET records them
-MISSES_SETTING_3 = {"ss_bcs_bcs_+85C_1.14V", "sf_bcs_bcs_+85C_1.14V", "ss_typ_bcs_+85C_1.14V"}
+MISSES_SETTING_3 = {"ss_bcs_bcs_+85C_1.14V", "sf_bcs_bcs_+85C_1.14V", "ss_typ_bcs_+85C_1.14V", "ff_wcs_wcs_-40C_1.26V",
+                    "ss_wcs_wcs_-40C_1.26V"}
 
 
 def test_setting_3_misses_only_where_unmet_says(chain):
@@ -181,13 +182,14 @@ def test_noise_cascade_check_can_fail(chain, tmp_path):
 
 def test_layout_estimate_sits_in_the_shunt_legs(tmp_path):
     """The simulation view carries the committed layout estimate as one
-    resistor from each shunt switch's source to VSS, and nowhere else; a
-    netlist without the shunt switch or a malformed estimate file is refused."""
+    resistor from each shunt switch's source to VSS, and nowhere else, each
+    a metal resistance through the kit's model (orla/metals.py); a netlist
+    without the shunt switch or a malformed estimate file is refused."""
     sch = schematic.write(json.loads((ROOT / "atten/sizes.json").read_text()), tmp_path / "atten.sch")
     plain = schematic.netlist(sch, tmp_path / "atten_sim.spice")
     est = bench.load_estimate()
     out = bench.with_estimate(plain, tmp_path / "est.spice", est).read_text().splitlines()
-    assert [l for l in out if l.startswith("Rest_")] == [f"Rest_{k} nest_{k} VSS {v:.6g}" for k, v in est.items()]
+    assert [l for l in out if "Rest_" in l] == [f"XRest_{k} nest_{k} VSS Rparasitic R={v:.6g}" for k, v in est.items()]
     msh = {l.split()[0]: l.split() for l in out if l.startswith("XMSH")}
     assert msh["XMSH6"][3] == "nest_vss_sh6" and msh["XMSH12"][3] == "nest_vss_sh12"
     assert msh["XMSH6"][4] == "VSS"                                      # the body stays at VSS

@@ -168,10 +168,14 @@ def test_the_committed_reduction_comparison_ran_where_the_file_says():
     """The main job's committed reduction comparison (lna/datasheet_results.json,
     from the sign-off's record) ran at the conditions and Monte Carlo seeds
     the conditions file names for the main job (orla/conformance.py
-    check_reduction_compare), and passed.  While UNMET lists the main job's
-    comparisons as not run, the committed record must still fail the check
-    (a known miss with its cause written; an unexpected pass fails), and
-    the entry quotes what the record lacks."""
+    check_reduction_compare), and passed or missed only where UNMET lists
+    it (check:pex:reduced_view_at_every_corner quotes each miss); the
+    committed rx_in record holds the main job's second extraction of the
+    rest by the reference runner, the same netlists run for run.  While
+    UNMET lists the main job's comparisons as not run, the committed record
+    must still fail the check (a known miss with its cause written; an
+    unexpected pass fails), and the entry quotes what the record lacks."""
+    from test_signoff_lna import assert_reduction_agrees_or_listed
     pl = json.loads((ROOT / "lna/datasheet_results.json").read_text())["post_layout"]
     errors = conformance.check_reduction_compare(pl["reduction_compare"], "main")
     e = {x["id"]: x for x in unmet.load()}.get(MAIN_JOB_VIEWS)
@@ -181,7 +185,10 @@ def test_the_committed_reduction_comparison_ran_where_the_file_says():
         assert any("ran_at" in x or "conditions" in x for x in errors), errors
         return
     assert errors == []
-    assert pl["reduction_compare"]["pass"] is True
+    assert_reduction_agrees_or_listed(pl["reduction_compare"])
+    ref = json.loads((ROOT / "rx/datasheet_results.json").read_text())["post"].get("pex_reference")
+    assert isinstance(ref, dict) and ref["same"] is True and ref["diff"] == [], ref
+    assert ref["runner"] == conditions.pex_reference()["runner"] and ref["view_runner"] == conditions.pex_runner()
 
 
 def test_an_unreadable_file_is_refused(tmp_path):

@@ -87,6 +87,9 @@ def _errors(tmp_path, rel: str, text: str) -> list[str]:
     condition), written as a planted copy (tests/planted.py)."""
     root = tmp_path / "one"
     shutil.rmtree(root, ignore_errors=True)
+    src = GOOD / Path(rel).parent
+    if src.is_dir():            # the made-up files the good deck there includes, beside the copy
+        shutil.copytree(src, root / Path(rel).parent, ignore=shutil.ignore_patterns("*.cir"))
     planted.write_copy(root / rel, text, f"{rel} as a test of the check wrote it (a planted deck or a variant it passes)")
     return conformance.check_tree(root)["errors"]
 
@@ -130,6 +133,10 @@ PLANTED = [
     ("no_mismatch", "mc/tt/s1003/mc.cir", "needs mos_tt_mismatch"),
     ("off_file", "noise/lna/sp.cir", ".temp 25 is not a temperature of the file"),
     ("klu_noise", "tt/sp/sp.cir", "KLU solver with a noise analysis (line 17)"),
+    ("plain_metal", "tt/sp/sp.cir", "included lna_post.spice: metal resistance: line 6: a metal resistor of "
+     ".SUBCKT lna_core written plain"),
+    ("metal_own_tc", "ff_bcs_wcs_-40C_1.14V/ymat/ymat.cir", "Rparasitic with its own TC1"),
+    ("no_metal_spread", "mc/tt/s1003/mc.cir", "Monte Carlo deck without the kit's metal spread"),
 ]
 
 
@@ -213,6 +220,8 @@ def test_a_deck_of_no_known_bench_is_an_error(tmp_path):
     (".lib cornerRES.lib res_typ\n", ".lib cornerRES.lib res_typ\n.lib other.lib x\n",
      "not a corner library of the kit"),
     (".lib cornerRES.lib res_typ\n", ".lib cornerRES.lib\n", ".lib needs a file and a section"),
+    (".temp 27.0\n", ".temp 27.0\n.include\n", ".include needs one file"),
+    (".temp 27.0\n", ".temp 27.0\n.param\n", ".param names no parameter"),
     ("VDD vdd 0 dc 1.2\n", "VDD vdd 0 dc\n", "supply source VDD not read as a DC source (dc without a value)"),
     ("VDD vdd 0 dc 1.2\n", "VDD vdd 0 pwl(0 0 1n 1.2)\n", "supply source VDD not read as a DC source (a pwl"),
     ("VDD vdd 0 dc 1.2\n", "VDD vdd 0 dc one\n", "supply source VDD not read as a DC source"),
@@ -542,6 +551,94 @@ def test_seeds(tmp_path):
         assert ok or any(f"seed {seed} is not one of the file's seeds" in e for e in errs)
 
 
+# ---------------------------------------------------------------- metal resistances (orla/metals.py)
+MC_REL = "mc/ss_wcs_typ_+85C_1.26V/s1003/mc.cir"
+MC = (GOOD / MC_REL).read_text()
+
+
+def test_the_metal_spread_is_the_kits_after_the_resistor_section(tmp_path):
+    """A Monte Carlo deck holds the kit's statistical res_rpara lines after
+    its resistor section (spacing aside, the kit's own text): as written
+    it passes; the kit's sigma one digit off, a line left out, the lines
+    before the section, or the spread in a deck of no Monte Carlo sample
+    fails."""
+    from orla import metals
+    k = metals.kit_spread()
+    assert k["mc_res_rpara"] in MC
+    assert _errors(tmp_path, MC_REL, MC) == []
+    assert _errors(tmp_path, MC_REL, MC.replace(k["mc_res_rpara"], " ".join(k["mc_res_rpara"].split()))) == []
+    sig = repr(k["sigma"])
+    off = [MC.replace(k["mc_res_rpara"], k["mc_res_rpara"].replace(sig, sig + "1")),
+           MC.replace(k["num_sigmas"] + "\n", ""),
+           MC.replace(k["res_rpara"] + "\n", ""),
+           MC.replace(".lib cornerRES.lib res_typ_mismatch\n", "").replace(
+               ".temp 85.0\n", ".temp 85.0\n.lib cornerRES.lib res_typ_mismatch\n"),
+           MC.replace(k["res_rpara"] + "\n", k["res_rpara"] + "\n.param res_rpara = 1.0\n")]
+    for i, text in enumerate(off):
+        assert text != MC, i
+        errs = _errors(tmp_path, MC_REL, text)
+        assert any("without the kit's metal spread" in e for e in errs), (i, errs)
+    spread = "".join(l + "\n" for l in metals.spread_lines("res_typ"))
+    errs = _errors(tmp_path, "tt/sp/sp.cir", TT_SP.replace(".temp 27.0\n", spread + ".temp 27.0\n"))
+    assert errs and all("in a deck of no Monte Carlo sample" in e for e in errs), errs
+
+
+VIEW = (GOOD / "tt" / "set1" / "sp" / "lna_post.spice").read_text()
+MODELS = (GOOD / "tt" / "set1" / "sp" / "xs" / "lna_models.spice").read_text()
+ATT_VIEW = (GOOD / "noise_cascade" / "atten" / "xs" / "atten_sim_est.spice").read_text()
+
+
+@pytest.mark.parametrize("name,text,match", [
+    ("view", VIEW, None),
+    ("view", VIEW.replace("XRred1 RFIN nlg Rparasitic R=", "Rred1 RFIN nlg "),
+     "a metal resistor of .SUBCKT lna_core written plain"),
+    ("view", VIEW.replace("Rparasitic R=0.252718810989", "Rparasitic R=0"), "0 ohm; a metal resistance is positive"),
+    ("view", VIEW.replace("Rparasitic R=0.252718810989", "Rparasitic"), "value '' is not a number"),
+    ("view", VIEW.replace("Rparasitic R=0.252718810989", "Rparasitic R=0.25 TC2=0"), "with its own TC2"),
+    ("models", MODELS, None),
+    ("models", MODELS.replace("XR0 W n0 Rparasitic R=", "R0 W n0 "), "a metal resistor of .SUBCKT ind_lg"),
+    ("models", MODELS.replace("XRk0 n0 LB Rparasitic R=0.104871", "XRk0 n0 LB Rparasitic R=0.104871 TC1=0"),
+     "with its own TC1"),
+    ("models", MODELS.replace("Rsi1 s1 SUB", "XRsi1 s1 SUB Rparasitic R=1545.51 TC1=0\nRsi9 s1 SUB"),
+     "with its own TC1"),
+    ("atten", ATT_VIEW, None),
+    ("atten", ATT_VIEW.replace("XRest_vss_sh6 nest_vss_sh6 VSS Rparasitic R=", "Rest_vss_sh6 nest_vss_sh6 VSS "),
+     "a metal resistor of .SUBCKT atten written plain"),
+])
+def test_an_included_view_holds_its_metals_through_the_kits_model(tmp_path, name, text, match):
+    """Each kind of file a bench includes (an extracted view, the spirals'
+    models, the attenuator with its layout estimate) passes as written;
+    one metal resistor written plain, an Rparasitic with its own TC or with
+    no positive R fails, naming the file and its line.  Resistors that are
+    not metal stay plain (a spiral's substrate Rsi, a transistor's gate
+    resistor in its model)."""
+    deck = TT_SP.replace(".temp 27.0\n", f".temp 27.0\n.include {name}.spice\n")
+    _one(tmp_path / "one" / "tt" / "sp", f"{name}.spice", text)
+    planted.write_copy(tmp_path / "one" / "tt" / "sp" / "sp.cir", deck, f"a deck including {name}.spice")
+    errs = conformance.check_tree(tmp_path / "one")["errors"]
+    if match is None:
+        assert errs == []
+    else:
+        assert len(errs) == 1 and f"included {name}.spice: metal resistance: line" in errs[0] and match in errs[0], \
+            errs
+
+
+@pytest.mark.parametrize("what,data,match", [
+    ("missing", None, "not read (cannot read"),
+    ("binary", bytes(range(256)) * 4, "not a text file (NUL bytes)"),
+    ("not UTF-8", b"* view\n\xff\xfe\n", "not a text file (byte"),
+])
+def test_an_included_file_that_cannot_be_read_is_an_error(tmp_path, what, data, match):
+    root = tmp_path / "one" / "tt" / "sp"
+    if data is not None:
+        root.mkdir(parents=True)
+        (root / "view.spice").write_bytes(data)
+    planted.write_copy(root / "sp.cir", TT_SP.replace(".temp 27.0\n", ".temp 27.0\n.include view.spice\n"),
+                       f"a deck including a {what} file")
+    errs = conformance.check_tree(tmp_path / "one")["errors"]
+    assert len(errs) == 1 and "included view.spice: not read" in errs[0] and match in errs[0], (what, errs)
+
+
 # ---------------------------------------------------------------- band sweeps
 def test_band_points_by_the_block_a_deck_runs(tmp_path):
     """The LNA sweeps the band with the LNA's points, the chain (the LNA
@@ -768,7 +865,7 @@ def test_the_pwl_writers_drive_the_file_timing(tmp_path):
     from rx import bench as rx_bench
     ports = ["lna_out", "rfout", "vss", "vddd", "clk", "rst_n", "sdata", "load"]
     for k in range(4):
-        deck, _ = rx_bench.write_deck("rest_c.spice", ports, "tt", k)
+        deck, _ = rx_bench.write_deck(GOOD / "tt" / "set1" / "write" / "rest_c.spice", ports, "tt", k)
         assert _errors(tmp_path, f"tt/set{k}/write/write.cir", deck) == [], k
     seq = cosim.write_sequence([1, 2, 3, 0])
     head, _, rest = COSIM.partition("* serial-write harness")

@@ -151,14 +151,16 @@ def test_the_decks_run_what_the_conditions_file_says(run):
 
 
 # Monte Carlo samples of the main job outside a limit, as UNMET (mc:lna:schematic) records them
-MC_MISSES = {("ff_typ_bcs_+85C_1.26V", "supply_current"): 3, ("ff_bcs_wcs_-40C_1.26V", "supply_current"): 1}
+MC_MISSES = {("ff_typ_bcs_+85C_1.26V", "supply_current"): 1, ("ss_bcs_wcs_-40C_1.14V", "s12"): 1,
+             ("ss_bcs_wcs_-40C_1.26V", "s12"): 1, ("ss_typ_wcs_-40C_1.14V", "s12"): 1}
 
 
 def test_monte_carlo_misses_only_where_unmet_says(run):
     """The main job's Monte Carlo (the committed results: 500 at tt, 50 at
-    each row's worst condition) misses the supply-current limit in a few
-    samples at the hot fast corners and nowhere else; UNMET holds the item
-    with its worst figure.  CI's samples (the first of the same seeds) lie
+    each row's worst condition) misses the supply-current limit in one
+    sample at the hot fast corner and S12's in one sample at each cold slow
+    condition, and nowhere else; UNMET holds the item with its worst
+    figures.  CI's samples (the first of the same seeds) lie
     inside every limit.  When a re-bias meets it, this fails and the UNMET
     entry must go."""
     from orla import spec as spec_mod, unmet
@@ -175,6 +177,10 @@ def test_monte_carlo_misses_only_where_unmet_says(run):
     assert misses == MC_MISSES
     entry = {e["id"]: e for e in unmet.load()}["mc:lna:schematic"]
     assert f"worst {worst:.2f} mA" in entry["why"]
+    for (cond, row), n in MC_MISSES.items():
+        if row == "s12":
+            v = max(s[row] for s in ds["mc_worst"][cond]["samples"].values())
+            assert f"{v:.2f} dB" in entry["why"], (cond, v)
     for blk in [run["res"]["mc"]] + list(run["res"]["mc_worst"].values()):
         assert all(spec_mod.mc_table(lim, blk["samples"])[k]["n_fail"] == 0 for k in lim if k in blk["samples"][0]["figures"])
 

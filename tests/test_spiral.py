@@ -208,7 +208,9 @@ def test_dc_resistance_is_the_paths_squares_and_vias(key):
     d = sp.drawn
     r = sum(st["conductors"][s.layer]["rsh_ohm"] * s.length_um / s.w_um for s in d.segments)
     r += sum(st["vias"]["TopVia2"]["rpv_ohm"] / n for _, n, _ in d.vias)
-    assert r * 0.99 < sp.r_dc_ohm < r
+    assert r * 0.99 < sp.r_dc_drawn_ohm < r
+    # the netlist's winding: the drawn one times the fitted k_rsh (orla/spiral_calibration.yaml)
+    assert sp.r_dc_ohm == pytest.approx(S.calibration()["k_rsh"] * sp.r_dc_drawn_ohm, rel=1e-12)
     assert sp.r_ohm(1e6) == pytest.approx(sp.r_dc_ohm, rel=1e-3)
 
 
@@ -269,7 +271,7 @@ def test_skin_effect_of_a_straight_bar():
 @pytest.mark.parametrize("key", ["lg", "ls", "ld"])
 def test_ladder_holds_the_peec_solution(key):
     sp = Spiral(*LNA[key])
-    lad = sp.e["ladder"]
+    lad = sp.e["ladder_drawn"]          # before the fitted constants (their transform: test_spiral_measured.py)
     assert S.ladder_holds(lad)
     assert lad["r0_ohm"] > 0 and lad["l0_h"] > 0 and all(r > 0 for r in lad["r_ohm"]) and all(l > 0 for l in lad["l_h"])
     # in between the fitted frequencies, too
@@ -328,7 +330,8 @@ def test_netlist_against_the_model_in_ngspice(key, tmp_path):
     from orla import ngspice
     sp = Spiral(*LNA[key])
     f = np.array([1e9, 5.25e9, 10e9, 40e9])
-    deck = ("* spiral model in ngspice\n" + sp.subckt("ind_x") + "\nX1 la lb 0 1_w ind_x\n" +
+    # the kit's models at the nominal temperature: the winding's resistors are its Rparasitic (orla/metals.py)
+    deck = ("* spiral model in ngspice\n" + ngspice.models("tt") + sp.subckt("ind_x") + "\nX1 la lb 0 1_w ind_x\n" +
             S.winding_lines("1", "la", sp) + "\n" +
             "V1 la 0 dc 0 ac 1 portnum 1 z0 50\nV2 lb 0 dc 0 ac 1 portnum 2 z0 50\n"
             ".control\n" + "".join(f"sp lin 1 {x} {x}\nwrite sp{i}.raw\n" for i, x in enumerate(f)) +

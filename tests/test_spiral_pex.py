@@ -56,14 +56,15 @@ def extracted(tmp_path_factory):
 
 
 def test_r_dc_against_the_tesselation(extracted):
-    """R_dc LA to LB: the model against KLayout's tesselation of the drawn
-    metal, each spiral within the gate."""
+    """R_dc LA to LB: the model's drawn path (at the stack file's sheet
+    resistance, before the fitted k_rsh) against KLayout's tesselation of
+    the drawn metal, each spiral within the gate."""
     g = gate("spiral_r_dc_extracted")
     print(f"\n{'spiral':6} {'w s d nr':>22} {'model':>8} {'tess':>8} {'ratio':>6}  ohm ({g.text()})")
     bad = []
     for k, geo in SPIRALS.items():
         r = extracted[("spiral", k)]
-        m = Spiral(*_geo(geo)).r_dc_ohm
+        m = Spiral(*_geo(geo)).r_dc_drawn_ohm
         print(f"{k:6} {str(_geo(geo)):>22} {m:8.4f} {r['r_dc_ohm']:8.4f} {r['r_dc_ohm'] / m:6.3f}")
         if not g.passes(m, r["r_dc_ohm"]):
             bad.append(f"{k}: model {m:.4f} ohm, tesselation {r['r_dc_ohm']:.4f} ohm")

@@ -56,12 +56,12 @@ def test_required_items_are_the_requirements(covered):
     assert {f"setting:atten:{k}:post_layout" for k in range(4)} <= req
     assert {f"fault:{f}" for f in ("m1_width_halved", "atten_switch_shrunk", "atten_switch_quarter_width",
                                    "guard_ring_deleted", "key_device_missized", "net_shorted", "net_opened",
-                                   "spacing_cut", "decap_ground_cut")} <= req
+                                   "spacing_cut", "decap_ground_cut", "metals_without_tc")} <= req
     assert {f"signoff:{b}:{s}" for b in ("lna", "atten", "atten_reg", "rx_in")
             for s in ("drc", "lvs", "extraction", "post_layout")} <= req
     # LNA: 6 rows x 2 views + area x 1 + 3 checks x 2 views; attenuator: 2 rows x 2 views;
-    # 4 settings x 2 views; 4 Monte Carlo runs; 9 faults; 4 blocks x 4 sign-off steps
-    assert len(req) == (6 * 2 + 1 + 3 * 2) + 2 * 2 + 4 * 2 + 4 + 9 + 4 * 4 == 60
+    # 4 settings x 2 views; 4 Monte Carlo runs; 10 faults; 4 blocks x 4 sign-off steps
+    assert len(req) == (6 * 2 + 1 + 3 * 2) + 2 * 2 + 4 * 2 + 4 + 10 + 4 * 4 == 61
 
 
 def test_unmet_entries_are_complete(tmp_path):

@@ -3,6 +3,11 @@
 .lib cornerMOSlv.lib mos_tt_mismatch
 .lib cornerCAP.lib cap_typ_mismatch
 .lib cornerRES.lib res_typ_mismatch
+* metal spread: res_rpara of the kit's resistors_stat.lib (orla/metals.py)
+.param num_sigmas=1
+.param res_rpara_norm = 1.0
+.param  mc_res_rpara = 'gauss(res_rpara_norm, 0.067,  num_sigmas)'
+.param  res_rpara = mc_res_rpara
 .temp 27.0
 XDUT rfin rfout vdd 0 ibias lna
 VDD vdd 0 dc 1.2

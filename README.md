@@ -22,7 +22,9 @@ make all     # main job: characterise M1, Pucel fit, size, first cut, schematic,
              # space + Monte Carlo), co-simulation, datasheet -> atten/
              # then the whole receive input rx_in (LNA + attenuator + register):
              # register cells + layout, block layout, DRC, LVS, extraction,
-             # post-layout step/S11 checks at tt/ff/ss, datasheet -> rx/; then every deck
+             # post-layout step/S11 checks at tt/ff/ss and at the chain's two
+             # step-error extremes (orla/conditions.yaml ci_conditions.chain),
+             # datasheet -> rx/; then every deck
              # it ran is checked against the conditions file (orla/conformance.py)
 make test    # the tests (CI runs this through .ci/run): CI's conditions (the specification's corners
              # and each row's worst condition of the main job), Monte Carlo,
@@ -31,16 +33,18 @@ make test    # the tests (CI runs this through .ci/run): CI's conditions (the sp
              # register cells/layout, rx_in DRC/LVS/extraction/post-layout
 ```
 
-`make all` took 164.8 min here at 8748c21 (the clone on a machine of 8 cores, 4 machine-wide
-tool slots, not pinned, 2026-12-20, with a `.ci/run` of the same commit pinned to two of the
-cores beside it for its first 94 min, and the tool runs of both sharing the cores): lna.flow 9033 s (the
-schematic benches over the 405 conditions 3158 s, the Monte Carlo 1230 s, the sign-off with the
-chip environment on both views and the reference extraction 6298 s of kpex alone, the
-post-layout benches at each row's worst condition), atten.flow 142 s, rx.flow 687 s, the
-conformance check 27 s (4967 decks).  Alone on the same machine at d98f26c it took 53.8 min
-(lna.flow 2930 s).  The attenuator's layout estimate it ran with was rx_in's refit from the
-run before; rx.flow found it current (its refit within 1 %).  It ends with
-its time per flow; every flow prints its own stages.
+`make all` on the working tree of 9a57a20 with the spiral model fitted on the measured spiral and the
+metals through the kit's model (2026-12-21, a machine of 8 cores, 4 machine-wide tool slots per
+job, beside test runs on the other cores): lna.flow 8450 s (the schematic benches over the 405
+conditions 3222 s and their Monte Carlo 1307 s beside the sign-off, whose reference extraction
+took 2770 s of kpex; the benches and sign-off stage 5894 s, the post-layout benches at each row's
+worst condition 1824 s, the chip environment 463 s); atten.flow 282 s and rx.flow 881 s (with its
+benches at the chain's step-error extremes 183 s) ran in a second clone of the same tree on
+lna.flow's published results and sign-off, started when the sign-off had finished; the
+conformance check then read the three flows' decks together (5001 decks, 17 s).  At 8748c21
+`make all` took 164.8 min in one run (lna.flow 9033 s); alone on the same machine at d98f26c,
+53.8 min (lna.flow 2930 s, before the reference extraction).  It ends with its time per flow;
+every flow prints its own stages.
 
 `make test` took 82.4 min on 2 cores here (1406 tests, 4942 s; `.ci/run` 83.2 min in all, 143
 CPU-minutes, on a clean clone of 4fd3c16 beside `../shared`, `taskset -c 0,1`, `HOME` empty,
@@ -277,7 +281,7 @@ stage "chip environment".
 |---|---|
 | `orla/spec.py`, `orla/gates.yaml` | the one specification checker and the internal gates |
 | `UNMET`, `orla/requirements.yaml`, `orla/unmet.py` | the list of what is not met or not built, and the items of the requirements it is held against |
-| `orla/` | shared Python: tool/kit checks, ngspice runner and raw reader, two-port maths, noise-correlation cascade (`noise.py`), Pucel fit, spiral model from the drawn path (`spiral.py`, partial inductance `partial_l.py`, the kit's stack read in `process.py`), FOM, sign-off tool wrappers |
+| `orla/` | shared Python: tool/kit checks, ngspice runner and raw reader, metal resistances through the kit's model (`metals.py`), two-port maths, noise-correlation cascade (`noise.py`), Pucel fit, spiral model from the drawn path (`spiral.py`, partial inductance `partial_l.py`, the kit's stack read in `process.py`), its three constants fitted on and held against the measured SG13G2 spiral (`spiral_measured.py`, `spiral_calibration.yaml`), metal resistances through the kit's `Rparasitic` (`metals.py`), FOM, sign-off tool wrappers |
 | `lna/spec.yaml` | the LNA specification (fixed at milestone 1, the requested figure beside every limit) |
 | `lna/characterise.py` | width × bias sweep of M1: g_m, C_gs, C_gd, f_T, NF_min, R_n, Z_opt; cold-FET R_g, R_s |
 | `lna/fit.py` | the paper's plot, K_g and K_r, held-out validation |
@@ -285,6 +289,7 @@ stage "chip environment".
 | `lna/schematic.py`, `lna/xschem/` | the xschem schematic written from the sizes (kit symbols + own spiral symbol) and its sim/LVS netlisting by xschem |
 | `orla/conditions.yaml`, `orla/conditions.py`, `orla/conformance.py` | the one conditions file, its loader, and the check of what the benches and the extraction actually ran against it |
 | `lna/bench.py`, `lna/benches.py` | benches: S-parameters + NF, stability 0.1-20 GHz, two-tone IIP3 (slope-checked), P1dB, DC margins; the condition space and Monte Carlo |
+| `lna/noise_bench.py` | the NF by ngspice's noise analysis (noisy 50-ohm source, noiseless 50-ohm load: total output noise over the source's share, referred to 290 K as the S-parameter NF is), held against the S-parameter NF at every band point (gate `nf_noise_vs_sp_db`) at the NF row's worst condition and tt, schematic view (`tests/test_nf_independent.py`) and the sign-off's extracted view (`tests/test_signoff_nf_independent.py`) |
 | `lna/check.py` | the LNA's specification check through `orla/spec.py` (exit 1 on a failure, 2 on a missing figure) |
 | `lna/datasheet.md`, `lna/s2p/` | generated datasheet, Touchstone files at tt/ff/ss: schematic (`lna_<corner>.s2p`) and post-layout with the in-band noise parameters (`lna_post_<corner>.s2p`) |
 | `lna/layout.py` | the whole block from SG13_dev PCells (nmos, cmim, rppd, inductor2, via_stack), wired with klayout.db |
@@ -299,7 +304,8 @@ stage "chip environment".
 | `atten/reg_layout.py` | the register's layout: kit cells placed by reference in one row, wired on Metal2/Metal3 |
 | `rx/layout.py` | the whole receive input `rx_in`: the LNA and attenuator generators pasted flat, the register, RF strip, VSS trunk, control lanes, pins |
 | `rx/schematic.py`, `rx/xschem/` | `rx_in.sch` with generated symbols of the three blocks; xschem netlists it hierarchically |
-| `rx/postlayout.py`, `rx/bench.py` | post-layout view (the LNA's own extraction + the rest extracted R-only and C-only, merged) and its benches: each setting written serially into the extracted register, then the chain's S-parameters, the rest's alone, and the NF by the noise cascade |
+| `rx/postlayout.py`, `rx/bench.py` | post-layout view (the LNA's own extraction + the rest extracted R-only and C-only, merged) and its benches at any condition of the conditions file: each setting written serially into the extracted register, then the chain's S-parameters, the rest's alone, and the NF by the noise cascade (where the LNA's post-layout noise parameters exist: tt/ff/ss) |
+| `rx/metals_compare.py` | for the record, not in CI or the main job: the post-layout benches with the metal resistances through the kit's Rparasitic against the same views with them plain at their 27 C value |
 | `rx/flow.py`, `rx/datasheet.py`, `rx/datasheet.md`, `rx/s2p/` | the whole block's main job, its datasheet, and its post-layout Touchstone views per corner and setting (S-parameters + noise parameters, 5.15-5.35 GHz) |
 | `lna/milestone1_report.md` | generated report: fit, sizes, spirals, spec decision row by row, FOM |
 | `lna/sizes.json`, `lna/xschem/lna.sch` | the design as generated (CI checks they are what the code gives) |
@@ -332,7 +338,23 @@ stage "chip environment".
   1 %); sheet resistances, heights and the TopVia2 resistance come from the
   kit's stack file; turn-to-turn and crossing capacitance by the energy method,
   to the substrate as the drawn metal's plate and outline fringe, behind the
-  substrate's R || C (h_eff = 20 µm stated).  The spirals' mutual inductances
+  substrate's R || C (h_eff = 20 µm stated).  Three constants are fitted on
+  IHP's measured SG13G2 2 nH octagon (`../shared/measured`, each file checked
+  against its SHA-256; `orla/spiral_measured.py`, `orla/spiral_calibration.yaml`
+  with each constant's basis): on one die's 2-port data alone, k_rsh (the
+  winding's DC resistance over the drawn path's at the stack file's sheet
+  resistance, 0.892) and k_crowd (the share of the filament solution's
+  current crowding the coil shows, 0.672) on the series branch's resistance
+  at 0.1-6 GHz, then k_rho_sub (the substrate's resistivity under the coil
+  over the process's 50 ohm cm, 1.273) on the single-ended Q at 0.8-9 GHz.
+  The other die and both dies' differential data are the check: L within
+  3 %, Q within 10 % at 1, 2.4, 5.25 and 8 GHz, self-resonance within 5 %
+  (`tests/test_spiral_measured.py`; before the fit Q was 12-24 % low at every
+  one of them).  The netlist's ladder is the PEEC ladder transformed exactly
+  by them (R0 times k_rsh, each section's R and L times k_crowd).  Range: one
+  measured geometry (w 12 µm, two turns, 254 µm across); the designs' other
+  spirals take the same constants, an extrapolation stated in the datasheet.
+  The spirals' mutual inductances
   at the places the layout generator draws them (`lna/layout.spiral_places`,
   which both read) are K elements beside each spiral's winding inductance in
   the schematic and post-layout views (ngspice couples inductors of one
@@ -347,13 +369,38 @@ stage "chip environment".
   against its refinement, the ladder against the PEEC solution, the netlist
   against ngspice, the coupling against the far-field limit and the layout's
   own placement; the datasheet tabulates L, Q and SRF per spiral against the
-  closed-form model it replaced.
+  closed-form model it replaced, and the model against the measured coil.
 * **NF** is referred to T0 = 290 K (ngspice refers it to the analysis
   temperature) through T_e = (F_T − 1)·T.
 * **Monte Carlo** uses the kit's `*_mismatch` sections of the condition's
   corners, reseeded per sample with `setseed` + `mc_source` (seeds 1000…, one
   base for every block and condition), at tt and at each row's worst condition;
   CI's samples are the first of the main job's and must reproduce them.
+  The `*_mismatch` sections hold the metal's `res_rpara` at 1.0: every
+  Monte Carlo deck also takes the kit's statistical draw of it, the lines
+  of `resistors_stat.lib` copied after the resistor section
+  (`orla/metals.py` spread_lines; a later `.param res_rpara` overrides the
+  section's, the same lines before it do not), without the poly resistors'
+  global draw.  One draw per sample scales every metal resistance of the
+  sample; a seed gives the same draw again.
+* **Metal resistances** follow the analysis temperature and the metal
+  spread through the kit's own model, `Rparasitic` of `resistors_mod.lib`
+  (TC1 3.53e-3/K, scaled by `res_rpara`): a plain `R` keeps its 27 C value
+  everywhere.  `orla/metals.py` writes each extracted resistor of the LNA
+  core and of rx_in's rest (kpex's, after TICER and the wiring model) as an
+  instance of it with the same nodes and value: the views the benches run
+  are the files the extraction wrote plus this mapping, nothing else.  The
+  spirals' winding resistors (`Spiral.subckt`) and the attenuator's
+  layout-estimate resistors are written the same way.  A zero-ohm
+  resistor is refused (ngspice makes it 1e-12 ohm with a warning, not a
+  short).  `orla/conformance.py` reads every file a deck includes and fails
+  a metal resistor written plain or an `Rparasitic` with its own TC, and a
+  Monte Carlo deck without the spread.  Measured on the LNA's reduced view
+  of the main job (8163 resistors), op + band sp with noise at tt, one
+  core: 12.7 s plain, 13.7 s through `Rparasitic`; the same figures at
+  27 C (S-parameters within 3e-8).  At ss_wcs_bcs, 85 C, 1.14 V the view's
+  metals alone (spirals through the model in both) move S21 by 0.15 dB and
+  NF by 0.04 dB (`tests/test_metals.py`).
 * Only ideal elements in test harnesses: ports, supplies, the reference
   current source.  The block is kit devices and spiral models (a model's
   elements, named as the model of the drawn spiral).

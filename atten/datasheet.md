@@ -14,8 +14,8 @@ The specification's corner names: tt = MOS tt, cap typ, res typ at 27 °C, 1.2 V
 
 | row | pass rule | worst condition | MOS | cap | res | T [°C] | VDD [V] | value | margin | pass |
 |---|---|---|---|---|---|---|---|---|---|---|
-| step_error | within ±1 dB | ss_bcs_bcs_+85C_1.14V (setting 3) | ss | bcs | bcs | 85 | 1.14 | -1.19 | -0.19 | FAIL |
-| s11 | < -10 dB | ss_bcs_wcs_-40C_1.26V (setting 0) | ss | bcs | wcs | -40 | 1.26 | -12.80 | 2.80 | PASS |
+| step_error | within ±1 dB | ss_bcs_bcs_+85C_1.14V (setting 3) | ss | bcs | bcs | 85 | 1.14 | -1.46 | -0.46 | FAIL |
+| s11 | < -10 dB | ss_bcs_wcs_-40C_1.26V (setting 0) | ss | bcs | wcs | -40 | 1.26 | -10.95 | 0.95 | PASS |
 
 ## Topology
 
@@ -36,8 +36,8 @@ Bodies at VSS. RBL (rhigh) ties the RF nodes to VSS so every RF node sits at 0 V
 
 | section | R0a/R0b (ohm) | R1 bridge (ohm) | R2 shunt res. (ohm) | bypass switch W (um) / ng | shunt switch W (um) / ng |
 |---|---|---|---|---|---|
-| 6 dB | 49.96 | 60.89 | 24.63 | 142 / 71 | 40 / 20 |
-| 12 dB | 49.96 | 189.33 | 7.69 | 142 / 71 | 120 / 60 |
+| 6 dB | 49.96 | 60.66 | 24.72 | 142 / 71 | 40 / 20 |
+| 12 dB | 49.96 | 189.33 | 7.71 | 142 / 71 | 120 / 60 |
 
 Switches sg13_lv_nmos, L = 0.13 um; gate resistors 10.0 kohm (rhigh), bleed 20.0 kohm (rhigh).
 
@@ -49,10 +49,10 @@ Steps at 5.25 GHz relative to setting 0 at the specification's corners; worst st
 
 | setting | nominal dB | step tt | step ff | step ss | worst err (corners) | worst err (MC) | S11 max | S22 max | gain tt 5.15/5.25/5.35 | NF tt | NF ff | NF ss | IIP3 tt | IIP3 ff | IIP3 ss |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 0 | 0.00 | 0.00 | 0.00 | +0.00 | +0.00 | -12.8 | -7.7 | 13.57/13.71/13.71 | 2.00 | 1.99 | 2.00 | -1.3 (3.00) | -2.6 (3.01) | -2.2 (2.99) |
-| 1 | 6 | 6.00 | 5.80 | 6.19 | -0.61 | +0.14 | -13.0 | -12.7 | 7.66/7.71/7.62 | 2.35 | 2.35 | 2.33 | -0.5 (2.99) | -2.2 (3.01) | -1.4 (2.99) |
-| 2 | 12 | 12.01 | 11.80 | 12.17 | -0.69 | +0.16 | -13.0 | -20.4 | 1.60/1.71/1.67 | 3.51 | 3.58 | 3.43 | -0.8 (2.99) | -2.4 (3.01) | -1.7 (2.99) |
-| 3 | 18 | 18.04 | 17.67 | 18.33 | -1.19 | +0.27 | -13.1 | -20.9 | -4.37/-4.32/-4.42 | 6.43 | 6.48 | 6.35 | -0.5 (2.99) | -2.2 (3.00) | -1.2 (2.99) |
+| 0 | 0 | 0.00 | 0.00 | 0.00 | +0.00 | +0.00 | -10.9 | -7.5 | 14.19/14.36/14.36 | 1.81 | 1.80 | 1.80 | -2.2 (3.00) | -3.5 (3.02) | -3.0 (2.99) |
+| 1 | 6 | 6.00 | 5.79 | 6.20 | -0.70 | +0.22 | -11.1 | -12.6 | 8.29/8.36/8.27 | 2.12 | 2.12 | 2.10 | -1.4 (3.00) | -3.1 (3.01) | -2.1 (2.99) |
+| 2 | 12 | 12.01 | 11.80 | 12.18 | -0.87 | +0.30 | -11.2 | -20.0 | 2.22/2.35/2.32 | 3.19 | 3.27 | 3.11 | -1.7 (3.00) | -3.3 (3.02) | -2.5 (2.99) |
+| 3 | 18 | 18.03 | 17.66 | 18.34 | -1.46 | +0.51 | -11.1 | -20.5 | -3.73/-3.67/-3.77 | 5.96 | 6.03 | 5.87 | -1.3 (2.99) | -3.1 (3.01) | -1.9 (2.99) |
 
 ![chain S21, S11, NF per setting](figures/atten_chain_band.png)
 
@@ -62,10 +62,10 @@ Steps at 5.25 GHz relative to setting 0 at the specification's corners; worst st
 
 | setting | chain NF simulated (max, dB) | chain NF cascaded (max, dB) | worst difference | attenuator NF simulated (max, dB) | Twiss (max, dB) | worst difference |
 |---|---|---|---|---|---|---|
-| 0 | 2.000 | 2.000 | 0.0004 | 0.864 | 0.849 | 0.0153 |
-| 1 | 2.349 | 2.347 | 0.0017 | 7.028 | 7.012 | 0.0162 |
-| 2 | 3.514 | 3.512 | 0.0023 | 13.144 | 13.137 | 0.0070 |
-| 3 | 6.435 | 6.430 | 0.0047 | 19.191 | 19.184 | 0.0071 |
+| 0 | 1.808 | 1.808 | 0.0004 | 0.864 | 0.849 | 0.0153 |
+| 1 | 2.123 | 2.122 | 0.0015 | 7.016 | 6.999 | 0.0162 |
+| 2 | 3.192 | 3.190 | 0.0021 | 13.140 | 13.133 | 0.0070 |
+| 3 | 5.956 | 5.952 | 0.0045 | 19.175 | 19.168 | 0.0071 |
 
 Noise cascade check: **PASS** (worst 0.0162 dB).
 
@@ -75,8 +75,8 @@ Every row over every setting, condition and Monte Carlo sample (at tt and at eac
 
 | row | pass rule | worst | at | margin | result |
 |---|---|---|---|---|---|
-| step_error | within ±1 dB | -1.216 | mc1033@ss_bcs_bcs_+85C_1.14V, setting 3 | -0.216 | FAIL |
-| s11 | < -10 dB | -12.261 | mc1021@ss_bcs_wcs_-40C_1.26V, setting 0 | 2.261 | PASS |
+| step_error | within ±1 dB | -1.625 | mc1005@ss_bcs_bcs_+85C_1.14V, setting 3 | -0.625 | FAIL |
+| s11 | < -10 dB | -10.417 | mc1001@ss_bcs_wcs_-40C_1.26V, setting 0 | 0.417 | PASS |
 
 Overall: **FAIL**.
 
@@ -85,26 +85,26 @@ Monte Carlo (mismatch, tt, n = 100, seeds 1000...): yield and Cpk per row and se
 | row, setting | pass rule | mean | σ | worst | yield | Cpk |
 |---|---|---|---|---|---|---|
 | step_error, setting 0 | within ±1 dB | 0.000 | 0.000 | 0.000 | 100.0 % | – |
-| step_error, setting 1 | within ±1 dB | 0.041 | 0.095 | 0.138 | 100.0 % | 3.38 |
-| step_error, setting 2 | within ±1 dB | 0.048 | 0.057 | 0.159 | 100.0 % | 5.60 |
-| step_error, setting 3 | within ±1 dB | 0.158 | 0.055 | 0.275 | 100.0 % | 5.11 |
-| s11, setting 0 | < -10 dB | -14.490 | 0.178 | -14.034 | 100.0 % | 8.43 |
-| s11, setting 1 | < -10 dB | -14.681 | 0.165 | -14.233 | 100.0 % | 9.43 |
-| s11, setting 2 | < -10 dB | -14.649 | 0.177 | -14.185 | 100.0 % | 8.76 |
-| s11, setting 3 | < -10 dB | -14.716 | 0.164 | -14.268 | 100.0 % | 9.56 |
+| step_error, setting 1 | within ±1 dB | 0.036 | 0.119 | 0.225 | 100.0 % | 2.70 |
+| step_error, setting 2 | within ±1 dB | 0.051 | 0.094 | 0.297 | 100.0 % | 3.35 |
+| step_error, setting 3 | within ±1 dB | 0.137 | 0.159 | 0.507 | 100.0 % | 1.81 |
+| s11, setting 0 | < -10 dB | -13.027 | 0.267 | -12.261 | 100.0 % | 3.78 |
+| s11, setting 1 | < -10 dB | -13.189 | 0.273 | -12.371 | 100.0 % | 3.89 |
+| s11, setting 2 | < -10 dB | -13.175 | 0.272 | -12.392 | 100.0 % | 3.89 |
+| s11, setting 3 | < -10 dB | -13.221 | 0.275 | -12.395 | 100.0 % | 3.90 |
 
 Monte Carlo (mismatch) at each row's worst condition (same seeds), the rows worst there:
 
 | condition | worst for | n | row, setting | mean | σ | worst | yield | Cpk |
 |---|---|---|---|---|---|---|---|---|
 | ss_bcs_bcs_+85C_1.14V | step_error | 50 | step_error, setting 0 | 0.000 | 0.000 | 0.000 | 100.0 % | – |
-| ss_bcs_bcs_+85C_1.14V | step_error | 50 | step_error, setting 1 | -0.602 | 0.021 | -0.653 | 100.0 % | 6.46 |
-| ss_bcs_bcs_+85C_1.14V | step_error | 50 | step_error, setting 2 | -0.657 | 0.038 | -0.716 | 100.0 % | 2.97 |
-| ss_bcs_bcs_+85C_1.14V | step_error | 50 | step_error, setting 3 | -1.145 | 0.044 | -1.216 | 0.0 % | -1.10 |
-| ss_bcs_wcs_-40C_1.26V | s11 | 50 | s11, setting 0 | -12.766 | 0.216 | -12.261 | 100.0 % | 4.26 |
-| ss_bcs_wcs_-40C_1.26V | s11 | 50 | s11, setting 1 | -13.009 | 0.213 | -12.508 | 100.0 % | 4.71 |
-| ss_bcs_wcs_-40C_1.26V | s11 | 50 | s11, setting 2 | -13.027 | 0.222 | -12.506 | 100.0 % | 4.54 |
-| ss_bcs_wcs_-40C_1.26V | s11 | 50 | s11, setting 3 | -13.071 | 0.214 | -12.567 | 100.0 % | 4.78 |
+| ss_bcs_bcs_+85C_1.14V | step_error | 50 | step_error, setting 1 | -0.688 | 0.029 | -0.752 | 100.0 % | 3.57 |
+| ss_bcs_bcs_+85C_1.14V | step_error | 50 | step_error, setting 2 | -0.839 | 0.073 | -0.987 | 100.0 % | 0.73 |
+| ss_bcs_bcs_+85C_1.14V | step_error | 50 | step_error, setting 3 | -1.413 | 0.098 | -1.625 | 0.0 % | -1.41 |
+| ss_bcs_wcs_-40C_1.26V | s11 | 50 | s11, setting 0 | -10.896 | 0.206 | -10.417 | 100.0 % | 1.45 |
+| ss_bcs_wcs_-40C_1.26V | s11 | 50 | s11, setting 1 | -11.040 | 0.210 | -10.590 | 100.0 % | 1.65 |
+| ss_bcs_wcs_-40C_1.26V | s11 | 50 | s11, setting 2 | -11.118 | 0.210 | -10.646 | 100.0 % | 1.77 |
+| ss_bcs_wcs_-40C_1.26V | s11 | 50 | s11, setting 3 | -11.089 | 0.211 | -10.642 | 100.0 % | 1.72 |
 
 ## Co-simulation: register writes switching the chain
 
@@ -112,13 +112,13 @@ One ngspice transient (tt): the serial register `atten/rtl/atten_reg.v` (Verilat
 
 | window | code | load edge (ns) | window (ns) | gain co-sim (dB) | S21 sp (dB) | diff | step co-sim | step sp | step diff | nominal | pass |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 0 | reset | 55.0-63.0 | 13.725 | 13.714 | +0.010 | 0.000 | 0.000 | +0.000 | 0 | yes |
-| 1 | 1 | 65.0 | 105.0-113.0 | 7.719 | 7.712 | +0.007 | 6.006 | 6.002 | +0.003 | 6 | yes |
-| 2 | 2 | 115.0 | 155.0-163.0 | 1.715 | 1.707 | +0.008 | 12.009 | 12.007 | +0.002 | 12 | yes |
-| 3 | 3 | 165.0 | 205.0-213.0 | -4.319 | -4.324 | +0.005 | 18.043 | 18.038 | +0.005 | 18 | yes |
-| 4 | 0 | 215.0 | 230.0-238.0 | 13.723 | 13.714 | +0.009 | 0.001 | 0.000 | +0.001 | 0 | yes |
+| 0 | 0 | reset | 55.0-63.0 | 14.374 | 14.362 | +0.013 | 0.000 | 0.000 | +0.000 | 0 | yes |
+| 1 | 1 | 65.0 | 105.0-113.0 | 8.370 | 8.362 | +0.008 | 6.004 | 6.000 | +0.004 | 6 | yes |
+| 2 | 2 | 115.0 | 155.0-163.0 | 2.361 | 2.351 | +0.010 | 12.013 | 12.010 | +0.003 | 12 | yes |
+| 3 | 3 | 165.0 | 205.0-213.0 | -3.666 | -3.673 | +0.007 | 18.040 | 18.034 | +0.006 | 18 | yes |
+| 4 | 0 | 215.0 | 230.0-238.0 | 14.373 | 14.362 | +0.012 | 0.001 | 0.000 | +0.001 | 0 | yes |
 
-Co-simulation result (every window, and the control levels after every write within register_level_v): **PASS**; largest |gain diff| 0.010 dB, largest |half-window gain difference| (settling) 0.0014 dB; transient 240 ns simulated in 30 s.
+Co-simulation result (every window, and the control levels after every write within register_level_v): **PASS**; largest |gain diff| 0.013 dB, largest |half-window gain difference| (settling) 0.0013 dB; transient 240 ns simulated in 53 s.
 
 ![co-simulation trace](figures/atten_cosim_trace.png)
 
@@ -133,6 +133,6 @@ Co-simulation result (every window, and the control levels after every write wit
 | DRC, density/fill (finished tile only, not applicable) | 8 hits |
 | LVS vs xschem LVS netlist | match |
 | switch ng/W/L in the GDS | as sized |
-| area (bounding box of devices and rings) | 0.00521 mm² (94.8 × 54.9 µm) |
+| area (bounding box of devices and rings) | 0.00520 mm² (94.7 × 54.9 µm) |
 
 The register's layout, the whole receive input (LNA + attenuator + register) as one block with its DRC/LVS, and the post-layout step and S11 checks at tt/ff/ss (each setting written serially into the extracted register) are in `rx/datasheet.md`.

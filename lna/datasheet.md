@@ -8,7 +8,7 @@
 | RFOUT | 50 Ω output (DC blocked on chip) |
 | VDD | 1.2 V supply |
 | VSS | ground, substrate |
-| IBIAS | reference current **232.3 µA** into the pin (diode-connected mirror, 1:18) |
+| IBIAS | reference current **231.8 µA** into the pin (diode-connected mirror, 1:18) |
 
 Test conditions: 50 Ω ports; NF referred to T0 = 290 K; IIP3 from two tones at 5.20/5.30 GHz at −50 and −40 dBm (IM3 slope checked); the reference current is ideal and constant over temperature and supply; supply current counts I(VDD) + I(IBIAS).  Area: layout: bounding box of all devices except the spirals (guard rings included).
 
@@ -28,14 +28,14 @@ The specification's corner names: tt = MOS tt, cap typ, res typ at 27 °C, 1.2 V
 
 | row | pass rule | worst condition | MOS | cap | res | T [°C] | VDD [V] | value | margin | pass |
 |---|---|---|---|---|---|---|---|---|---|---|
-| s11 | < -10 dB | ss_bcs_wcs_-40C_1.26V | ss | bcs | wcs | -40 | 1.26 | -12.89 | 2.89 | PASS |
-| gain | >= 12 dB | tt_wcs_bcs_+85C_1.14V | tt | wcs | bcs | 85 | 1.14 | 13.61 | 1.61 | PASS |
-| nf | <= 2.5 dB | ss_wcs_bcs_+85C_1.14V | ss | wcs | bcs | 85 | 1.14 | 2.39 | 0.11 | PASS |
-| s12 | < -30 dB | ss_bcs_wcs_-40C_1.14V | ss | bcs | wcs | -40 | 1.14 | -31.81 | 1.81 | PASS |
-| iip3 | >= -10 dBm | ff_bcs_wcs_-40C_1.26V | ff | bcs | wcs | -40 | 1.26 | -3.44 | 6.56 | PASS |
-| supply_current | <= 5 mA | ff_typ_bcs_+85C_1.26V | ff | typ | bcs | 85 | 1.26 | 4.67 | 0.33 | PASS |
-| rollett_k_min | > 1 | ss_bcs_wcs_-40C_1.26V | ss | bcs | wcs | -40 | 1.26 | 3.19 | 2.19 | PASS |
-| delta_max | < 1 | ff_bcs_wcs_+85C_1.14V | ff | bcs | wcs | 85 | 1.14 | 0.99 | 0.00627 | PASS |
+| s11 | < -10 dB | ss_bcs_wcs_-40C_1.26V | ss | bcs | wcs | -40 | 1.26 | -10.89 | 0.89 | PASS |
+| gain | >= 12 dB | tt_wcs_bcs_+85C_1.14V | tt | wcs | bcs | 85 | 1.14 | 13.82 | 1.82 | PASS |
+| nf | <= 2.5 dB | ss_wcs_bcs_+85C_1.14V | ss | wcs | bcs | 85 | 1.14 | 2.28 | 0.22 | PASS |
+| s12 | < -30 dB | ss_bcs_wcs_-40C_1.14V | ss | bcs | wcs | -40 | 1.14 | -30.29 | 0.29 | PASS |
+| iip3 | >= -10 dBm | ff_bcs_wcs_-40C_1.26V | ff | bcs | wcs | -40 | 1.26 | -4.90 | 5.10 | PASS |
+| supply_current | <= 5 mA | ff_typ_bcs_+85C_1.26V | ff | typ | bcs | 85 | 1.26 | 4.66 | 0.34 | PASS |
+| rollett_k_min | > 1 | ss_bcs_wcs_-40C_1.26V | ss | bcs | wcs | -40 | 1.26 | 2.29 | 1.29 | PASS |
+| delta_max | < 1 | ff_bcs_wcs_+85C_1.14V | ff | bcs | wcs | 85 | 1.14 | 0.99 | 0.00633 | PASS |
 | vds_margin | >= 0.05 V | ss_typ_wcs_-40C_1.14V | ss | typ | wcs | -40 | 1.14 | 0.27 | 0.22 | PASS |
 
 
@@ -45,47 +45,47 @@ The specification's corner names: tt = MOS tt, cap typ, res typ at 27 °C, 1.2 V
 
 | row | unit | requested | pass rule | tt | ff | ss | other conditions (worst) | worst | margin | pass |
 |---|---|---|---|---|---|---|---|---|---|---|
-| s11 | dB | -10 | < -10 dB | -14.73 | -15.02 | -14.24 | -12.89 | -12.89 (ss_bcs_wcs_-40C_1.26V) | 2.89 | PASS |
-| gain | dB | 12 | >= 12 dB | 14.58 | 14.40 | 14.79 | 13.61 | 13.61 (tt_wcs_bcs_+85C_1.14V) | 1.61 | PASS |
-| nf | dB | 3.5 | <= 2.5 dB | 1.98 | 1.97 | 1.98 | 2.39 | 2.39 (ss_wcs_bcs_+85C_1.14V) | 0.11 | PASS |
-| s12 | dB | -30 | < -30 dB | -34.78 | -35.57 | -33.50 | -31.81 | -31.81 (ss_bcs_wcs_-40C_1.14V) | 1.81 | PASS |
-| iip3 | dBm | -10 | >= -10 dBm | -0.47 | -1.93 | -1.43 | -3.44 | -3.44 (ff_bcs_wcs_-40C_1.26V) | 6.56 | PASS |
-| supply_current | mA | 5 | <= 5 mA | 4.23 | 4.44 | 4.06 | 4.67 | 4.67 (ff_typ_bcs_+85C_1.26V) | 0.33 | PASS |
-| area | mm2 | 0.15 | < 0.15 mm2 | 0.0707 | 0.0707 | 0.0707 | 0.0707 | 0.0707 (tt) | 0.0793 | PASS |
-| rollett_k_min |  | – | > 1 | 4.87 | 5.40 | 3.99 | 3.19 | 3.19 (ss_bcs_wcs_-40C_1.26V) | 2.19 | PASS |
-| delta_max |  | – | < 1 | 0.99 | 0.99 | 0.99 | 0.99 | 0.99 (ff_bcs_wcs_+85C_1.14V) | 0.00627 | PASS |
+| s11 | dB | -10 | < -10 dB | -13.24 | -13.54 | -12.77 | -10.89 | -10.89 (ss_bcs_wcs_-40C_1.26V) | 0.89 | PASS |
+| gain | dB | 12 | >= 12 dB | 15.20 | 14.99 | 15.42 | 13.82 | 13.82 (tt_wcs_bcs_+85C_1.14V) | 1.82 | PASS |
+| nf | dB | 3.5 | <= 2.5 dB | 1.79 | 1.78 | 1.79 | 2.28 | 2.28 (ss_wcs_bcs_+85C_1.14V) | 0.22 | PASS |
+| s12 | dB | -30 | < -30 dB | -33.85 | -34.62 | -32.59 | -30.29 | -30.29 (ss_bcs_wcs_-40C_1.14V) | 0.29 | PASS |
+| iip3 | dBm | -10 | >= -10 dBm | -1.19 | -2.92 | -1.96 | -4.90 | -4.90 (ff_bcs_wcs_-40C_1.26V) | 5.10 | PASS |
+| supply_current | mA | 5 | <= 5 mA | 4.23 | 4.44 | 4.05 | 4.66 | 4.66 (ff_typ_bcs_+85C_1.26V) | 0.34 | PASS |
+| area | mm2 | 0.15 | < 0.15 mm2 | 0.0708 | 0.0708 | 0.0708 | 0.0708 | 0.0708 (tt) | 0.0792 | PASS |
+| rollett_k_min |  | – | > 1 | 4.02 | 4.48 | 3.27 | 2.29 | 2.29 (ss_bcs_wcs_-40C_1.26V) | 1.29 | PASS |
+| delta_max |  | – | < 1 | 0.99 | 0.99 | 0.99 | 0.99 | 0.99 (ff_bcs_wcs_+85C_1.14V) | 0.00633 | PASS |
 | vds_margin | V | – | >= 0.05 V | 0.38 | 0.39 | 0.34 | 0.27 | 0.27 (ss_typ_wcs_-40C_1.14V) | 0.22 | PASS |
 
 Monte Carlo (mismatch, tt, n = 500): yield and Cpk per row (Cpk = distance from the mean to the limit / 3σ):
 
 | row | pass rule | mean | σ | worst | yield | Cpk |
 |---|---|---|---|---|---|---|
-| s11 | < -10 dB | -14.711 | 0.131 | -14.279 | 100.0 % | 11.98 |
-| gain | >= 12 dB | 14.594 | 0.172 | 14.084 | 100.0 % | 5.02 |
-| nf | <= 2.5 dB | 1.982 | 0.020 | 2.047 | 100.0 % | 8.64 |
-| s12 | < -30 dB | -34.779 | 0.112 | -34.456 | 100.0 % | 14.17 |
-| iip3 | >= -10 dBm | -0.409 | 0.817 | -2.402 | 100.0 % | 3.91 |
-| supply_current | <= 5 mA | 4.240 | 0.169 | 4.837 | 100.0 % | 1.50 |
-| rollett_k_min | > 1 | 4.861 | 0.129 | 4.463 | 100.0 % | 9.94 |
-| delta_max | < 1 | 0.993 | 0.000 | 0.993 | 100.0 % | 56.73 |
-| vds_margin | >= 0.05 V | 0.376 | 0.006 | 0.357 | 100.0 % | 18.58 |
+| s11 | < -10 dB | -13.202 | 0.275 | -12.335 | 100.0 % | 3.88 |
+| gain | >= 12 dB | 15.214 | 0.218 | 14.279 | 100.0 % | 4.91 |
+| nf | <= 2.5 dB | 1.791 | 0.036 | 1.943 | 100.0 % | 6.49 |
+| s12 | < -30 dB | -33.829 | 0.192 | -33.184 | 100.0 % | 6.64 |
+| iip3 | >= -10 dBm | -1.107 | 0.878 | -2.930 | 100.0 % | 3.37 |
+| supply_current | <= 5 mA | 4.233 | 0.174 | 4.797 | 100.0 % | 1.47 |
+| rollett_k_min | > 1 | 4.009 | 0.166 | 3.595 | 100.0 % | 6.05 |
+| delta_max | < 1 | 0.993 | 0.000 | 0.993 | 100.0 % | 56.21 |
+| vds_margin | >= 0.05 V | 0.377 | 0.006 | 0.357 | 100.0 % | 17.57 |
 | area | not judged by the Monte Carlo: a layout figure: mismatch does not move it (judged once, from the layout) | – | – | – | – | – |
 
 Monte Carlo (mismatch) at each row's worst condition: yield and Cpk of the rows that are worst there:
 
 | condition | worst for | n | row | mean | σ | worst | yield | Cpk |
 |---|---|---|---|---|---|---|---|---|
-| ss_bcs_wcs_-40C_1.26V | rollett_k_min, s11 | 50 | rollett_k_min | 3.191 | 0.076 | 3.002 | 100.0 % | 9.57 |
-| ss_bcs_wcs_-40C_1.26V | rollett_k_min, s11 | 50 | s11 | -12.861 | 0.198 | -12.383 | 100.0 % | 4.81 |
-| tt_wcs_bcs_+85C_1.14V | gain | 50 | gain | 13.613 | 0.181 | 13.237 | 100.0 % | 2.97 |
-| ss_wcs_bcs_+85C_1.14V | nf | 50 | nf | 2.388 | 0.025 | 2.444 | 100.0 % | 1.51 |
-| ss_bcs_wcs_-40C_1.14V | s12 | 50 | s12 | -31.804 | 0.059 | -31.654 | 100.0 % | 10.19 |
-| ff_bcs_wcs_-40C_1.26V | iip3 | 50 | iip3 | -3.373 | 0.434 | -4.390 | 100.0 % | 5.09 |
-| ff_typ_bcs_+85C_1.26V | supply_current | 50 | supply_current | 4.661 | 0.193 | 5.182 | 94.0 % | 0.59 |
-| ff_bcs_wcs_+85C_1.14V | delta_max | 50 | delta_max | 0.994 | 0.000 | 0.994 | 100.0 % | 50.53 |
-| ss_typ_wcs_-40C_1.14V | vds_margin | 50 | vds_margin | 0.271 | 0.007 | 0.254 | 100.0 % | 10.79 |
+| ss_bcs_wcs_-40C_1.26V | rollett_k_min, s11 | 50 | rollett_k_min | 2.288 | 0.079 | 2.080 | 100.0 % | 5.45 |
+| ss_bcs_wcs_-40C_1.26V | rollett_k_min, s11 | 50 | s11 | -10.841 | 0.202 | -10.425 | 100.0 % | 1.39 |
+| tt_wcs_bcs_+85C_1.14V | gain | 50 | gain | 13.852 | 0.221 | 13.325 | 100.0 % | 2.80 |
+| ss_wcs_bcs_+85C_1.14V | nf | 50 | nf | 2.274 | 0.045 | 2.358 | 100.0 % | 1.68 |
+| ss_bcs_wcs_-40C_1.14V | s12 | 50 | s12 | -30.295 | 0.138 | -29.776 | 98.0 % | 0.71 |
+| ff_bcs_wcs_-40C_1.26V | iip3 | 50 | iip3 | -4.877 | 0.444 | -5.641 | 100.0 % | 3.85 |
+| ff_typ_bcs_+85C_1.26V | supply_current | 50 | supply_current | 4.664 | 0.189 | 5.008 | 98.0 % | 0.59 |
+| ff_bcs_wcs_+85C_1.14V | delta_max | 50 | delta_max | 0.994 | 0.000 | 0.994 | 100.0 % | 55.04 |
+| ss_typ_wcs_-40C_1.14V | vds_margin | 50 | vds_margin | 0.271 | 0.007 | 0.257 | 100.0 % | 10.46 |
 
-Monte Carlo samples outside a limit: supply_current@ff_bcs_wcs_-40C_1.26V, supply_current@ff_typ_bcs_+85C_1.26V
+Monte Carlo samples outside a limit: s12@ss_bcs_wcs_-40C_1.26V, s12@ss_bcs_wcs_-40C_1.14V, supply_current@ff_typ_bcs_+85C_1.26V, s12@ss_typ_wcs_-40C_1.14V
 
 ![Monte Carlo](figures/mc_hist.png)
 
@@ -95,25 +95,25 @@ Every one of the 405 conditions is in `lna/datasheet_results.json`; here the spe
 
 | condition | S11 | gain | NF | S12 | S22 | IIP3 (slope) | P1dB in | I [mA] | K min | V_DS margin [V] |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -14.7 | 14.58 | 1.98 | -34.8 | -18.3 | -0.5 (2.96) | -14.8 | 4.23 | 4.87 | 0.376 |
-| ff | -15.0 | 14.40 | 1.97 | -35.6 | -11.5 | -1.9 (2.99) | -16.0 | 4.44 | 5.40 | 0.387 |
-| ss | -14.2 | 14.79 | 1.98 | -33.5 | -14.0 | -1.4 (2.95) | -13.9 | 4.06 | 3.99 | 0.339 |
-| ss_bcs_wcs_-40C_1.26V | -12.9 | 15.26 | 1.56 | -31.9 | -10.5 | -3.4 (2.97) | – | 4.07 | 3.19 | 0.377 |
-| tt_wcs_bcs_+85C_1.14V | -15.3 | 13.61 | 2.36 | -36.7 | -14.2 | 1.7 (2.87) | – | 4.23 | 6.54 | 0.333 |
-| ss_wcs_bcs_+85C_1.14V | -14.6 | 13.68 | 2.39 | -35.3 | -14.7 | 0.1 (2.91) | – | 4.03 | 5.60 | 0.295 |
-| ss_bcs_wcs_-40C_1.14V | -13.0 | 15.01 | 1.59 | -31.8 | -10.9 | -3.4 (2.98) | – | 3.88 | 3.25 | 0.271 |
-| ff_bcs_wcs_-40C_1.26V | -14.5 | 15.31 | 1.55 | -33.3 | -11.6 | -3.4 (2.99) | -16.7 | 4.41 | 3.78 | 0.437 |
-| ff_typ_bcs_+85C_1.26V | -15.7 | 14.12 | 2.29 | -37.5 | -16.6 | -0.5 (2.95) | – | 4.67 | 6.81 | 0.350 |
-| ff_bcs_wcs_+85C_1.14V | -14.6 | 14.30 | 2.28 | -36.9 | -12.6 | -1.9 (3.00) | – | 4.45 | 6.16 | 0.339 |
-| ss_typ_wcs_-40C_1.14V | -13.6 | 15.22 | 1.59 | -31.8 | -16.2 | -3.0 (2.97) | – | 3.88 | 3.25 | 0.271 |
-| ss_typ_wcs_-40C_1.26V | -13.5 | 15.53 | 1.57 | -32.0 | -15.6 | -2.9 (2.97) | -14.9 | 4.07 | 3.19 | 0.377 |
+| tt | -13.2 | 15.20 | 1.79 | -33.8 | -18.2 | -1.2 (2.98) | -15.8 | 4.23 | 4.02 | 0.377 |
+| ff | -13.5 | 14.99 | 1.78 | -34.6 | -11.4 | -2.9 (2.98) | -17.0 | 4.44 | 4.48 | 0.388 |
+| ss | -12.8 | 15.42 | 1.79 | -32.6 | -13.1 | -2.0 (2.98) | -14.9 | 4.05 | 3.27 | 0.340 |
+| ss_bcs_wcs_-40C_1.26V | -10.9 | 16.35 | 1.31 | -30.4 | -9.5 | -4.6 (2.98) | – | 4.09 | 2.29 | 0.378 |
+| tt_wcs_bcs_+85C_1.14V | -14.5 | 13.82 | 2.25 | -36.3 | -13.7 | 1.4 (2.91) | – | 4.21 | 5.93 | 0.333 |
+| ss_wcs_bcs_+85C_1.14V | -13.9 | 13.91 | 2.28 | -34.9 | -14.2 | -0.3 (2.91) | – | 4.02 | 5.09 | 0.295 |
+| ss_bcs_wcs_-40C_1.14V | -10.9 | 16.11 | 1.33 | -30.3 | -9.8 | -4.7 (2.97) | – | 3.89 | 2.33 | 0.271 |
+| ff_bcs_wcs_-40C_1.26V | -12.1 | 16.42 | 1.29 | -31.7 | -10.8 | -4.9 (2.99) | -18.2 | 4.43 | 2.74 | 0.442 |
+| ff_typ_bcs_+85C_1.26V | -15.0 | 14.32 | 2.18 | -37.1 | -15.7 | -1.0 (2.98) | – | 4.66 | 6.15 | 0.349 |
+| ff_bcs_wcs_+85C_1.14V | -14.0 | 14.53 | 2.17 | -36.4 | -12.4 | -2.6 (3.00) | – | 4.43 | 5.54 | 0.338 |
+| ss_typ_wcs_-40C_1.14V | -11.3 | 16.40 | 1.34 | -30.4 | -13.8 | -4.2 (2.97) | – | 3.89 | 2.33 | 0.271 |
+| ss_typ_wcs_-40C_1.26V | -11.3 | 16.69 | 1.31 | -30.5 | -13.4 | -4.1 (2.97) | -16.4 | 4.09 | 2.29 | 0.378 |
 
 ## Operating point (tt, 27 °C, 1.2 V)
 
 | device | V_GS [V] | V_DS [V] | V_DSsat [V] | margin [V] |
 |---|---|---|---|---|
-| M1 | 0.630 | 0.578 | 0.202 | 0.376 |
-| M2 | 0.620 | 0.606 | 0.168 | 0.438 |
+| M1 | 0.630 | 0.579 | 0.202 | 0.377 |
+| M2 | 0.620 | 0.607 | 0.168 | 0.440 |
 
 I(VDD) = 4.000 mA, I(IBIAS) = 0.232 mA.
 
@@ -123,9 +123,9 @@ Touchstone files (0.1–20 GHz, schematic): `lna/s2p/lna_tt.s2p`, `lna_ff.s2p`, 
 
 | bench | seconds |
 |---|---|
-| conditions | 3157.7 |
-| p1db | 38.3 |
-| monte_carlo | 1230.2 |
+| conditions | 3221.7 |
+| p1db | 40.8 |
+| monte_carlo | 1306.6 |
 
 ## Layout and sign-off
 
@@ -139,10 +139,10 @@ Touchstone files (0.1–20 GHz, schematic): `lna/s2p/lna_tt.s2p`, `lna_ff.s2p`, 
 | LVS vs xschem LVS netlist | match |
 | LVS of the block placed by position in its port order (RFIN RFOUT VDD VSS IBIAS) | match |
 | M1 guard ring | closed p+ ring on VSS |
-| active area excluding spirals | 0.0707 mm² (layout: bounding box of all devices except the spirals (guard rings included); device footprints alone 0.0172 mm²) |
-| extraction | kpex 2.5D RC: 12282 R, 27553 C (MIM plates included); spiral models attached at the spiral terminals (lna/postlayout.py) |
+| active area excluding spirals | 0.0708 mm² (layout: bounding box of all devices except the spirals (guard rings included); device footprints alone 0.0172 mm²) |
+| extraction | kpex 2.5D RC: 12282 R, 27552 C (MIM plates included); spiral models attached at the spiral terminals (lna/postlayout.py) |
 
-Largest extracted capacitances between nets (fF): VSS-n_2 20061.0, RFIN-nlg 2003.6, VDD-VSS 1117.6, IBIAS-VSS 1032.8, VSS-VSS 248.0, RFOUT-nd 236.3, VSS-nd 30.7, RFIN-VSS 29.9, nc-nd 28.7, VSS-g1 24.8, VSS-nc 21.6, VSS-ns 19.7
+Largest extracted capacitances between nets (fF): VSS-n_2 20061.0, RFIN-nlg 2003.6, VDD-VSS 1117.6, IBIAS-VSS 1032.8, VSS-VSS 248.2, RFOUT-nd 228.9, VSS-nd 31.2, RFIN-VSS 29.9, nc-nd 28.7, VSS-g1 24.8, VSS-nc 21.6, VSS-ns 19.7
 
 How the extracted view is built: kpex writes every transistor finger as its own one-finger device; the kit model is not additive over fingers (outer fringe cfrw/ng, end-strip diffusion on every ng = 1 device), so each of the 220 fingers is written as 1/ng of its drawn device at its own extracted terminals (lna/postlayout.py).
 
@@ -152,12 +152,12 @@ The schematic view carries the layout's wiring capacitance as an estimate (test-
 |---|---|---|
 | RFIN-VSS | 29.87 | 29.87 |
 | RFOUT-VDD | 3.62 | 3.12 |
-| RFOUT-VSS | 9.19 | 9.59 |
+| RFOUT-VSS | 9.19 | 9.30 |
 | VDD-nc | 8.28 | 8.28 |
 | VDD-nd | 15.20 | 15.20 |
 | VSS-g1 | 24.82 | 24.82 |
 | VSS-nc | 21.63 | 21.63 |
-| VSS-nd | 30.86 | 30.72 |
+| VSS-nd | 30.86 | 31.20 |
 | VSS-nlg | 5.91 | 5.91 |
 | VSS-ns | 19.73 | 19.73 |
 | g1-nc | 7.06 | 7.06 |
@@ -169,39 +169,39 @@ Schematic (with the estimate) vs post-layout (worst in band):
 
 | corner | view | s11 | gain | nf | s12 | s22 | iip3 | supply_current | rollett_k_min |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | schematic | -14.73 | 14.58 | 1.98 | -34.78 | -18.32 | -0.47 | 4.23 | 4.87 |
-| tt | post-layout | -15.09 | 13.88 | 2.14 | -34.75 | -17.07 | -0.85 | 4.22 | 5.27 |
-| ff | schematic | -15.02 | 14.40 | 1.97 | -35.57 | -11.50 | -1.93 | 4.44 | 5.40 |
-| ff | post-layout | -14.80 | 13.75 | 2.13 | -35.42 | -16.02 | -1.56 | 4.42 | 5.73 |
-| ss | schematic | -14.24 | 14.79 | 1.98 | -33.50 | -13.99 | -1.43 | 4.06 | 3.99 |
-| ss | post-layout | -14.53 | 14.24 | 2.13 | -33.46 | -18.45 | -2.02 | 4.05 | 4.40 |
+| tt | schematic | -13.24 | 15.20 | 1.79 | -33.85 | -18.21 | -1.19 | 4.23 | 4.02 |
+| tt | post-layout | -13.53 | 14.48 | 1.95 | -33.86 | -16.54 | -1.59 | 4.22 | 4.40 |
+| ff | schematic | -13.54 | 14.99 | 1.78 | -34.62 | -11.40 | -2.92 | 4.44 | 4.48 |
+| ff | post-layout | -13.37 | 14.32 | 1.94 | -34.55 | -15.66 | -2.34 | 4.42 | 4.81 |
+| ss | schematic | -12.77 | 15.42 | 1.79 | -32.59 | -13.09 | -1.96 | 4.05 | 3.27 |
+| ss | post-layout | -13.01 | 14.86 | 1.94 | -32.57 | -17.51 | -2.71 | 4.05 | 3.65 |
 
 ### Faster extraction: R-only + C-only merged, against full RC
 
 kpex's RC mode distributes every net's capacitance over its resistor network's nodes (Python, single-threaded: the slow part).  Its R-only and C-only runs, merged with each net's capacitance lumped at the node carrying the net's name (`orla/pex.py`), are an order of magnitude faster and serve the rest of rx_in (0.013 dB from RC on the attenuator).  On this block they are compared every main-job run at tt and at the slow extreme:
 
-merged view vs full RC (kpex runs, s: RC 452, R 104, CC 92): DISAGREE
+merged view vs full RC (kpex runs, s: RC 341, R 102, CC 85): DISAGREE
 
 | condition | figure | merged | RC | difference | gate | pass |
 |---|---|---|---|---|---|---|
-| tt | s11 | -14.49 | -15.13 | 0.877 | <= 0.5 dB | NO |
-| tt | s21 | 14.2 | 13.85 | 0.347 | <= 0.1 dB | NO |
-| tt | s12 | -34.36 | -34.78 | 0.422 | <= 0.1 dB | NO |
-| tt | s22 | -17.57 | -16.94 | 4.05 | <= 0.5 dB | NO |
-| tt | nf | 2.059 | 2.139 | 0.0803 | <= 0.05 dB | NO |
-| tt | supply_current | 4.22 | 4.22 | -3.56e-07 | abs(a - b) <= max(1 %) | yes |
-| tt | vds_margin | 0.366 | 0.366 | 6.15e-08 | abs(a - b) <= max(0.005 V) | yes |
-| tt | rollett_k_min | 4.862 | 5.288 | -0.0804 | abs(a - b) <= max(2 %) | NO |
-| tt | stability_mu | 1 | 1 | -2.86e-06 | abs(a - b) <= max(2 %) | yes |
-| ss_wcs_wcs_+85C_1.14V | s11 | -13.84 | -14.61 | 0.844 | <= 0.5 dB | NO |
-| ss_wcs_wcs_+85C_1.14V | s21 | 13.84 | 13.5 | 0.349 | <= 0.1 dB | NO |
-| ss_wcs_wcs_+85C_1.14V | s12 | -34.42 | -34.85 | 0.433 | <= 0.1 dB | NO |
-| ss_wcs_wcs_+85C_1.14V | s22 | -17.25 | -16.85 | 6.03 | <= 0.5 dB | NO |
-| ss_wcs_wcs_+85C_1.14V | nf | 2.431 | 2.521 | 0.09 | <= 0.05 dB | NO |
-| ss_wcs_wcs_+85C_1.14V | supply_current | 4.021 | 4.021 | -4.02e-07 | abs(a - b) <= max(1 %) | yes |
-| ss_wcs_wcs_+85C_1.14V | vds_margin | 0.2853 | 0.2853 | 6.83e-08 | abs(a - b) <= max(0.005 V) | yes |
-| ss_wcs_wcs_+85C_1.14V | rollett_k_min | 5.079 | 5.52 | -0.08 | abs(a - b) <= max(2 %) | NO |
-| ss_wcs_wcs_+85C_1.14V | stability_mu | 1 | 1 | -2.86e-06 | abs(a - b) <= max(2 %) | yes |
+| tt | s11 | -12.95 | -13.56 | 0.785 | <= 0.5 dB | NO |
+| tt | s21 | 14.8 | 14.45 | 0.361 | <= 0.1 dB | NO |
+| tt | s12 | -33.47 | -33.89 | 0.433 | <= 0.1 dB | NO |
+| tt | s22 | -16.8 | -16.43 | 5.96 | <= 0.5 dB | NO |
+| tt | nf | 1.869 | 1.951 | 0.0821 | <= 0.05 dB | NO |
+| tt | supply_current | 4.219 | 4.219 | -1.91e-07 | abs(a - b) <= max(1 %) | yes |
+| tt | vds_margin | 0.3662 | 0.3662 | 3.26e-08 | abs(a - b) <= max(0.005 V) | yes |
+| tt | rollett_k_min | 4.041 | 4.418 | -0.0854 | abs(a - b) <= max(2 %) | NO |
+| tt | stability_mu | 1 | 1 | -2.66e-06 | abs(a - b) <= max(2 %) | yes |
+| ss_wcs_wcs_+85C_1.14V | s11 | -13.23 | -14.15 | 0.983 | <= 0.5 dB | NO |
+| ss_wcs_wcs_+85C_1.14V | s21 | 13.97 | 13.56 | 0.427 | <= 0.1 dB | NO |
+| ss_wcs_wcs_+85C_1.14V | s12 | -33.93 | -34.46 | 0.54 | <= 0.1 dB | NO |
+| ss_wcs_wcs_+85C_1.14V | s22 | -15.96 | -15.47 | 4.81 | <= 0.5 dB | NO |
+| ss_wcs_wcs_+85C_1.14V | nf | 2.35 | 2.459 | 0.109 | <= 0.05 dB | NO |
+| ss_wcs_wcs_+85C_1.14V | supply_current | 4.007 | 4.007 | 9.27e-08 | abs(a - b) <= max(1 %) | yes |
+| ss_wcs_wcs_+85C_1.14V | vds_margin | 0.2835 | 0.2835 | -1.79e-08 | abs(a - b) <= max(0.005 V) | yes |
+| ss_wcs_wcs_+85C_1.14V | rollett_k_min | 4.649 | 5.159 | -0.0989 | abs(a - b) <= max(2 %) | NO |
+| ss_wcs_wcs_+85C_1.14V | stability_mu | 1 | 1 | -3.21e-06 | abs(a - b) <= max(2 %) | yes |
 
 The signed-off view is full RC: the merged view does not agree (series resistance of the MIM plates and leads and the distribution along the 72-finger drain wiring are lost by lumping).
 
@@ -210,31 +210,71 @@ The signed-off view is full RC: the merged view does not agree (series resistanc
 
 Every post-layout bench above runs on the extracted view reduced by TICER (`orla/reduce.py`, parameters from `orla/conditions.yaml` extraction.reduction): nodes whose time constant is at most tau are eliminated by the star-mesh transform (exact at DC, the capacitance between nets conserved).  The sign-off holds it against the unreduced view (stability sweep 0.1-44.7 GHz, past 40 GHz):
 
-reduced view (TICER tau = 0.1 ps, at most 5 resistors per eliminated node: 7409 -> 2515 nodes, 12282 -> 8163 R, 27553 -> 28650 C) vs unreduced: agree
+reduced view (TICER tau = 0.1 ps, at most 5 resistors per eliminated node: 7409 -> 2515 nodes, 12282 -> 8163 R, 27552 -> 28638 C) vs unreduced: DISAGREE
 
 | condition | figure | reduced | unreduced | difference | gate | pass |
 |---|---|---|---|---|---|---|
-| tt | s11 | -15.09 | -15.13 | 0.0453 | <= 0.5 dB | yes |
-| tt | s21 | 13.88 | 13.85 | 0.0317 | <= 0.1 dB | yes |
-| tt | s12 | -34.75 | -34.78 | 0.0316 | <= 0.1 dB | yes |
-| tt | s22 | -17.07 | -16.94 | 0.347 | <= 0.5 dB | yes |
-| tt | nf | 2.136 | 2.139 | 0.00362 | <= 0.05 dB | yes |
-| tt | supply_current | 4.22 | 4.22 | -4.6e-07 | abs(a - b) <= max(1 %) | yes |
-| tt | vds_margin | 0.366 | 0.366 | 7.86e-08 | abs(a - b) <= max(0.005 V) | yes |
-| tt | rollett_k_min | 5.265 | 5.288 | -0.00423 | abs(a - b) <= max(2 %) | yes |
-| tt | stability_mu | 1 | 1 | -6.75e-07 | abs(a - b) <= max(2 %) | yes |
-| tt | iip3 | -0.8501 | -0.8267 | 0.0234 | <= 0.1 dB | yes |
-| tt | worst abs. difference of S11/S21/S12/S22 in dB, 0.1-44.6684 GHz | | | 0.0281/0.0323/0.0344/0.0648 | reported | |
-| ss_wcs_wcs_+85C_1.14V | s11 | -14.57 | -14.61 | 0.0423 | <= 0.5 dB | yes |
-| ss_wcs_wcs_+85C_1.14V | s21 | 13.52 | 13.5 | 0.0321 | <= 0.1 dB | yes |
-| ss_wcs_wcs_+85C_1.14V | s12 | -34.82 | -34.85 | 0.032 | <= 0.1 dB | yes |
-| ss_wcs_wcs_+85C_1.14V | s22 | -16.97 | -16.85 | 0.479 | <= 0.5 dB | yes |
-| ss_wcs_wcs_+85C_1.14V | nf | 2.518 | 2.521 | 0.0041 | <= 0.05 dB | yes |
-| ss_wcs_wcs_+85C_1.14V | supply_current | 4.021 | 4.021 | -5.19e-07 | abs(a - b) <= max(1 %) | yes |
-| ss_wcs_wcs_+85C_1.14V | vds_margin | 0.2853 | 0.2853 | 8.74e-08 | abs(a - b) <= max(0.005 V) | yes |
-| ss_wcs_wcs_+85C_1.14V | rollett_k_min | 5.506 | 5.52 | -0.00251 | abs(a - b) <= max(2 %) | yes |
-| ss_wcs_wcs_+85C_1.14V | stability_mu | 1 | 1 | -6.75e-07 | abs(a - b) <= max(2 %) | yes |
-| ss_wcs_wcs_+85C_1.14V | worst abs. difference of S11/S21/S12/S22 in dB, 0.1-44.6684 GHz | | | 0.0239/0.0325/0.0344/0.0648 | reported | |
+| tt | s11 | -13.53 | -13.56 | 0.041 | <= 0.5 dB | yes |
+| tt | s21 | 14.48 | 14.45 | 0.0323 | <= 0.1 dB | yes |
+| tt | s12 | -33.86 | -33.89 | 0.0322 | <= 0.1 dB | yes |
+| tt | s22 | -16.54 | -16.43 | 0.455 | <= 0.5 dB | yes |
+| tt | nf | 1.948 | 1.951 | 0.00364 | <= 0.05 dB | yes |
+| tt | supply_current | 4.219 | 4.219 | -4.31e-07 | abs(a - b) <= max(1 %) | yes |
+| tt | vds_margin | 0.3662 | 0.3662 | 7.22e-08 | abs(a - b) <= max(0.005 V) | yes |
+| tt | rollett_k_min | 4.396 | 4.418 | -0.00496 | abs(a - b) <= max(2 %) | yes |
+| tt | stability_mu | 1 | 1 | -6.34e-07 | abs(a - b) <= max(2 %) | yes |
+| tt | iip3 | -1.586 | -1.562 | 0.0243 | <= 0.1 dB | yes |
+| tt | worst abs. difference of S11/S21/S12/S22 in dB, 0.1-44.6684 GHz | | | 0.0284/0.0327/0.0343/0.0644 | reported | |
+| ff | s11 | -13.37 | -13.4 | 0.041 | <= 0.5 dB | yes |
+| ff | s21 | 14.32 | 14.29 | 0.0314 | <= 0.1 dB | yes |
+| ff | s12 | -34.55 | -34.58 | 0.0312 | <= 0.1 dB | yes |
+| ff | s22 | -15.66 | -15.55 | 0.253 | <= 0.5 dB | yes |
+| ff | nf | 1.939 | 1.943 | 0.00361 | <= 0.05 dB | yes |
+| ff | supply_current | 4.424 | 4.424 | -3.19e-07 | abs(a - b) <= max(1 %) | yes |
+| ff | vds_margin | 0.3721 | 0.3721 | -3.65e-09 | abs(a - b) <= max(0.005 V) | yes |
+| ff | rollett_k_min | 4.81 | 4.833 | -0.0047 | abs(a - b) <= max(2 %) | yes |
+| ff | stability_mu | 1 | 1 | -6.34e-07 | abs(a - b) <= max(2 %) | yes |
+| ff | worst abs. difference of S11/S21/S12/S22 in dB, 0.1-44.6684 GHz | | | 0.0307/0.0323/0.0344/0.0645 | reported | |
+| ss | s11 | -13.01 | -13.05 | 0.0419 | <= 0.5 dB | yes |
+| ss | s21 | 14.86 | 14.83 | 0.0337 | <= 0.1 dB | yes |
+| ss | s12 | -32.57 | -32.6 | 0.0336 | <= 0.1 dB | yes |
+| ss | s22 | -17.51 | -17.44 | 3.32 | <= 0.5 dB | NO |
+| ss | nf | 1.941 | 1.945 | 0.00365 | <= 0.05 dB | yes |
+| ss | supply_current | 4.046 | 4.046 | -5e-07 | abs(a - b) <= max(1 %) | yes |
+| ss | vds_margin | 0.3297 | 0.3297 | 8e-08 | abs(a - b) <= max(0.005 V) | yes |
+| ss | rollett_k_min | 3.651 | 3.67 | -0.00539 | abs(a - b) <= max(2 %) | yes |
+| ss | stability_mu | 1 | 1 | -6.34e-07 | abs(a - b) <= max(2 %) | yes |
+| ss | worst abs. difference of S11/S21/S12/S22 in dB, 0.1-44.6684 GHz | | | 0.0268/0.0338/0.0341/0.0754 | reported | |
+| ss_wcs_wcs_+85C_1.14V | s11 | -14.11 | -14.15 | 0.0487 | <= 0.5 dB | yes |
+| ss_wcs_wcs_+85C_1.14V | s21 | 13.59 | 13.56 | 0.0381 | <= 0.1 dB | yes |
+| ss_wcs_wcs_+85C_1.14V | s12 | -34.43 | -34.46 | 0.0379 | <= 0.1 dB | yes |
+| ss_wcs_wcs_+85C_1.14V | s22 | -15.59 | -15.47 | 0.386 | <= 0.5 dB | yes |
+| ss_wcs_wcs_+85C_1.14V | nf | 2.455 | 2.459 | 0.0049 | <= 0.05 dB | yes |
+| ss_wcs_wcs_+85C_1.14V | supply_current | 4.007 | 4.007 | 1.02e-07 | abs(a - b) <= max(1 %) | yes |
+| ss_wcs_wcs_+85C_1.14V | vds_margin | 0.2835 | 0.2835 | -1.89e-08 | abs(a - b) <= max(0.005 V) | yes |
+| ss_wcs_wcs_+85C_1.14V | rollett_k_min | 5.145 | 5.159 | -0.00289 | abs(a - b) <= max(2 %) | yes |
+| ss_wcs_wcs_+85C_1.14V | stability_mu | 1 | 1 | -7.64e-07 | abs(a - b) <= max(2 %) | yes |
+| ss_wcs_wcs_+85C_1.14V | worst abs. difference of S11/S21/S12/S22 in dB, 0.1-44.6684 GHz | | | 0.0296/0.0386/0.0403/0.0775 | reported | |
+| ff_bcs_bcs_-40C_1.26V | s11 | -12.1 | -12.13 | 0.0322 | <= 0.5 dB | yes |
+| ff_bcs_bcs_-40C_1.26V | s21 | 15.48 | 15.45 | 0.0258 | <= 0.1 dB | yes |
+| ff_bcs_bcs_-40C_1.26V | s12 | -32.36 | -32.38 | 0.0258 | <= 0.1 dB | yes |
+| ff_bcs_bcs_-40C_1.26V | s22 | -18 | -17.93 | 1.71 | <= 0.5 dB | NO |
+| ff_bcs_bcs_-40C_1.26V | nf | 1.419 | 1.422 | 0.00234 | <= 0.05 dB | yes |
+| ff_bcs_bcs_-40C_1.26V | supply_current | 4.417 | 4.417 | 4.79e-07 | abs(a - b) <= max(1 %) | yes |
+| ff_bcs_bcs_-40C_1.26V | vds_margin | 0.4296 | 0.4296 | 4.97e-09 | abs(a - b) <= max(0.005 V) | yes |
+| ff_bcs_bcs_-40C_1.26V | rollett_k_min | 3.316 | 3.33 | -0.00414 | abs(a - b) <= max(2 %) | yes |
+| ff_bcs_bcs_-40C_1.26V | stability_mu | 1 | 1 | -4.84e-07 | abs(a - b) <= max(2 %) | yes |
+| ff_bcs_bcs_-40C_1.26V | worst abs. difference of S11/S21/S12/S22 in dB, 0.1-44.6684 GHz | | | 0.0253/0.0259/0.0268/0.0565 | reported | |
+| tt, Monte Carlo seed 1000 | s11 | -13.36 | -13.4 | 0.0393 | <= 0.5 dB | yes |
+| tt, Monte Carlo seed 1000 | s21 | 14.6 | 14.57 | 0.0314 | <= 0.1 dB | yes |
+| tt, Monte Carlo seed 1000 | s12 | -33.75 | -33.78 | 0.0313 | <= 0.1 dB | yes |
+| tt, Monte Carlo seed 1000 | s22 | -16.71 | -16.61 | 0.521 | <= 0.5 dB | NO |
+| tt, Monte Carlo seed 1000 | nf | 1.921 | 1.924 | 0.00351 | <= 0.05 dB | yes |
+| tt, Monte Carlo seed 1000 | supply_current | 4.256 | 4.256 | 1.27e-07 | abs(a - b) <= max(1 %) | yes |
+| tt, Monte Carlo seed 1000 | vds_margin | 0.3692 | 0.3692 | -1.52e-08 | abs(a - b) <= max(0.005 V) | yes |
+| tt, Monte Carlo seed 1000 | rollett_k_min | 4.276 | 4.297 | -0.00484 | abs(a - b) <= max(2 %) | yes |
+| tt, Monte Carlo seed 1000 | stability_mu | 1 | 1 | -6.12e-07 | abs(a - b) <= max(2 %) | yes |
+| tt, Monte Carlo seed 1000 | worst abs. difference of S11/S21/S12/S22 in dB, 0.1-19.9526 GHz | | | 0.0275/0.0317/0.0316/0.0588 | reported | |
 
 
 ### Full RC through orla/kpex_fast.py, against kpex's own entry point
@@ -243,27 +283,27 @@ kpex's RC mode distributes the capacitance three times per run and clips each ar
 
 | runner | kpex run, s (one thread) |
 |---|---|
-| fast (the signed-off view) | 452 |
-| kpex (reference) | 6298 |
+| fast (the signed-off view) | 341 |
+| kpex (reference) | 5792 |
 
 Netlists: the same, line for line, but for kpex's date line.
 
-Run: `python -m lna.signoff_flow --sizes build/lna/sizes.json --sch build/lna/xschem/lna.sch --out build/lna/signoff --compare-rc` at 8748c21+changes, 8 cores, 2026-12-20 (each kpex run single-threaded, beside the sign-off's other runs).
+Run: `python -m lna.signoff_flow --sizes build/lna/sizes.json --sch build/lna/xschem/lna.sch --out build/lna/signoff --compare-rc` at 9a57a20+changes, 8 cores, 2026-12-21 (each kpex run single-threaded, beside the sign-off's other runs).
 
 
 Post-layout specification check (the run's figures against the specification as it stands, by the sign-off's own gate).  IIP3 post-layout from two tones at -40 and -30 dBm (slope-checked): at -50 dBm the extracted netlist's IM3 sits on the transient's numerical floor.
 
 | row | unit | requested | pass rule | tt | ff | ss | worst | margin | pass |
 |---|---|---|---|---|---|---|---|---|---|
-| s11 | dB | -10 | < -10 dB | -15.09 | -14.80 | -14.53 | -14.53 (ss) | 4.53 | PASS |
-| gain | dB | 12 | >= 12 dB | 13.88 | 13.75 | 14.24 | 13.75 (ff) | 1.75 | PASS |
-| nf | dB | 3.5 | <= 2.5 dB | 2.14 | 2.13 | 2.13 | 2.14 (tt) | 0.36 | PASS |
-| s12 | dB | -30 | < -30 dB | -34.75 | -35.42 | -33.46 | -33.46 (ss) | 3.46 | PASS |
-| iip3 | dBm | -10 | >= -10 dBm | -0.85 | -1.56 | -2.02 | -2.02 (ss) | 7.98 | PASS |
+| s11 | dB | -10 | < -10 dB | -13.53 | -13.37 | -13.01 | -13.01 (ss) | 3.01 | PASS |
+| gain | dB | 12 | >= 12 dB | 14.48 | 14.32 | 14.86 | 14.32 (ff) | 2.32 | PASS |
+| nf | dB | 3.5 | <= 2.5 dB | 1.95 | 1.94 | 1.94 | 1.95 (tt) | 0.55 | PASS |
+| s12 | dB | -30 | < -30 dB | -33.86 | -34.55 | -32.57 | -32.57 (ss) | 2.57 | PASS |
+| iip3 | dBm | -10 | >= -10 dBm | -1.59 | -2.34 | -2.71 | -2.71 (ss) | 7.29 | PASS |
 | supply_current | mA | 5 | <= 5 mA | 4.22 | 4.42 | 4.05 | 4.42 (ff) | 0.58 | PASS |
-| area | mm2 | 0.15 | < 0.15 mm2 | 0.0707 | 0.0707 | 0.0707 | 0.0707 (tt) | 0.0793 | PASS |
-| rollett_k_min |  | – | > 1 | 5.27 | 5.73 | 4.40 | 4.40 (ss) | 3.40 | PASS |
-| delta_max |  | – | < 1 | 0.99 | 0.99 | 0.99 | 0.99 (ss) | 0.00655 | PASS |
+| area | mm2 | 0.15 | < 0.15 mm2 | 0.0708 | 0.0708 | 0.0708 | 0.0708 (tt) | 0.0792 | PASS |
+| rollett_k_min |  | – | > 1 | 4.40 | 4.81 | 3.65 | 3.65 (ss) | 2.65 | PASS |
+| delta_max |  | – | < 1 | 0.99 | 0.99 | 0.99 | 0.99 (ss) | 0.00661 | PASS |
 | vds_margin | V | – | >= 0.05 V | 0.37 | 0.37 | 0.33 | 0.33 (ss) | 0.28 | PASS |
 
 Monte Carlo at the rows' worst conditions not run: the extracted view's Monte Carlo runs at tt only (lna/signoff_flow.py); the rows' worst conditions are re-checked without mismatch (post_worst)
@@ -272,14 +312,14 @@ Monte Carlo (mismatch, tt, n = 20): yield and Cpk per row (Cpk = distance from t
 
 | row | pass rule | mean | σ | worst | yield | Cpk |
 |---|---|---|---|---|---|---|
-| s11 | < -10 dB | -15.099 | 0.080 | -14.922 | 100.0 % | 21.18 |
-| gain | >= 12 dB | 13.920 | 0.128 | 13.576 | 100.0 % | 4.99 |
-| nf | <= 2.5 dB | 2.132 | 0.016 | 2.175 | 100.0 % | 7.79 |
-| s12 | < -30 dB | -34.725 | 0.043 | -34.664 | 100.0 % | 36.76 |
-| supply_current | <= 5 mA | 4.257 | 0.115 | 4.414 | 100.0 % | 2.15 |
-| rollett_k_min | > 1 | 5.233 | 0.096 | 5.106 | 100.0 % | 14.68 |
-| delta_max | < 1 | 0.993 | 0.000 | 0.993 | 100.0 % | 56.10 |
-| vds_margin | >= 0.05 V | 0.363 | 0.006 | 0.354 | 100.0 % | 18.47 |
+| s11 | < -10 dB | -13.518 | 0.283 | -13.076 | 100.0 % | 4.14 |
+| gain | >= 12 dB | 14.419 | 0.183 | 14.159 | 100.0 % | 4.40 |
+| nf | <= 2.5 dB | 1.957 | 0.039 | 2.013 | 100.0 % | 4.59 |
+| s12 | < -30 dB | -33.880 | 0.150 | -33.571 | 100.0 % | 8.60 |
+| supply_current | <= 5 mA | 4.176 | 0.128 | 4.472 | 100.0 % | 2.15 |
+| rollett_k_min | > 1 | 4.432 | 0.159 | 4.037 | 100.0 % | 7.19 |
+| delta_max | < 1 | 0.993 | 0.000 | 0.993 | 100.0 % | 76.42 |
+| vds_margin | >= 0.05 V | 0.368 | 0.007 | 0.355 | 100.0 % | 15.13 |
 | area | not judged by the Monte Carlo: a layout figure: mismatch does not move it (judged once, from the layout) | – | – | – | – | – |
 | iip3 | not judged by the Monte Carlo: no two-tone on the extracted view's Monte Carlo samples (mc_sample_sp: a transient of the extracted netlist per sample takes minutes) | – | – | – | – | – |
 
@@ -289,16 +329,16 @@ The extracted view (the sign-off's reduced RC view) run at the condition where t
 
 | condition | worst for | s11 | gain | nf | s12 | iip3 | supply_current | rollett_k_min | delta_max | vds_margin |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_wcs_bcs_+85C_1.14V | gain | -15.414 | 13.028 | 2.532 **FAIL** | -36.487 | 0.594 | 4.214 | 6.940 | 0.992 | 0.322 |
-| ff_typ_bcs_+85C_1.26V | supply_current | -15.591 | 13.426 | 2.461 | -37.166 | -0.913 | 4.653 | 7.089 | 0.992 | 0.334 |
-| ff_bcs_wcs_-40C_1.26V | iip3 | -14.040 | 14.648 | 1.682 | -33.370 | -2.766 | 4.397 | 4.123 | 0.993 | 0.421 |
-| ff_bcs_wcs_+85C_1.14V | delta_max | -14.768 | 13.526 | 2.458 | -36.630 | -1.530 | 4.430 | 6.556 | 0.994 | 0.323 |
-| ss_typ_wcs_-40C_1.14V | vds_margin | -14.204 | 14.514 | 1.723 | -32.015 | -3.106 | 3.869 | 3.614 | 0.993 | 0.261 |
-| ss_bcs_wcs_-40C_1.14V | s12 | -14.204 | 14.514 | 1.723 | -32.015 | -3.106 | 3.869 | 3.614 | 0.993 | 0.261 |
-| ss_bcs_wcs_-40C_1.26V | s11, rollett_k_min | -14.388 | 14.832 | 1.694 | -32.105 | -2.903 | 4.067 | 3.542 | 0.993 | 0.367 |
-| ss_wcs_bcs_+85C_1.14V | nf | -14.927 | 13.123 | 2.555 **FAIL** | -35.213 | -0.545 | 4.021 | 6.056 | 0.992 | 0.285 |
+| tt_wcs_bcs_+85C_1.14V | gain | -14.695 | 13.068 | 2.470 | -36.078 | -0.005 | 4.199 | 6.473 | 0.992 | 0.321 |
+| ff_typ_bcs_+85C_1.26V | supply_current | -14.842 | 13.457 | 2.399 | -36.737 | -1.547 | 4.635 | 6.599 | 0.992 | 0.329 |
+| ff_bcs_wcs_-40C_1.26V | iip3 | -11.812 | 15.943 | 1.391 | -31.897 | -4.020 | 4.417 | 2.949 | 0.993 | 0.430 |
+| ff_bcs_wcs_+85C_1.14V | delta_max | -14.068 | 13.558 | 2.396 | -36.199 | -2.148 | 4.414 | 6.104 | 0.993 | 0.318 |
+| ss_typ_wcs_-40C_1.14V | vds_margin | -11.635 | 15.834 | 1.431 | -30.534 | -4.147 | 3.883 | 2.552 | 0.993 | 0.264 |
+| ss_bcs_wcs_-40C_1.14V | s12 | -11.635 | 15.834 | 1.431 | -30.534 | -4.147 | 3.883 | 2.552 | 0.993 | 0.264 |
+| ss_bcs_wcs_-40C_1.26V | s11, rollett_k_min | -11.720 | 16.152 | 1.404 | -30.629 | -4.008 | 4.083 | 2.506 | 0.993 | 0.370 |
+| ss_wcs_bcs_+85C_1.14V | nf | -14.468 | 13.182 | 2.493 | -34.830 | -1.006 | 4.007 | 5.671 | 0.992 | 0.283 |
 
-Verdict: FAIL.
+Verdict: PASS.
 
 
 ## Spirals: the model from the drawn geometry
@@ -309,65 +349,112 @@ Each spiral is modelled from the kit PCell's own drawn path (`orla/spiral.py`): 
 
 | spiral | w / s / d [µm], turns | model | L DC [nH] | L 1 GHz [nH] | L 5.25 GHz [nH] | L 10 GHz [nH] | Q 1 GHz | Q 5.25 GHz | Q 10 GHz | SRF [GHz] | R DC [Ω] | R 5.25 GHz [Ω] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| L_g | 6 / 2.1 / 190.26, 3 | drawn path | 3.692 | 3.714 | 4.384 | 9.057 | 4.5 | 9.6 | 4.0 | 12.7 | 4.91 | 6.93 |
-| | | closed form (replaced) | 3.944 | 3.953 | 4.217 | 5.122 | 2.4 | 10.2 | 11.6 | 20.8 | – | 10.44 (all f) |
-| L_s | 15 / 2.1 / 143.72, 1 | drawn path | 0.318 | 0.315 | 0.305 | 0.306 | 4.2 | 13.6 | 18.7 | 72.3 | 0.43 | 0.72 |
-| | | closed form (replaced) | 0.336 | 0.336 | 0.338 | 0.341 | 1.9 | 9.7 | 18.0 | 79.5 | – | 1.13 (all f) |
-| L_D | 6 / 2.1 / 213.33, 2 | drawn path | 2.050 | 2.051 | 2.153 | 2.579 | 3.5 | 11.3 | 10.9 | 21.1 | 3.52 | 4.62 |
-| | | closed form (replaced) | 2.108 | 2.109 | 2.161 | 2.312 | 1.8 | 8.6 | 13.8 | 33.7 | – | 7.53 (all f) |
+| L_g | 6 / 2.1 / 192.19, 3 | drawn path | 3.737 | 3.696 | 4.393 | 9.394 | 5.0 | 11.6 | 5.0 | 12.6 | 4.41 | 5.78 |
+| | | closed form (replaced) | 3.989 | 3.998 | 4.271 | 5.212 | 2.4 | 10.1 | 11.5 | 20.6 | – | 10.53 (all f) |
+| L_s | 15 / 2.1 / 144.97, 1 | drawn path | 0.322 | 0.309 | 0.303 | 0.305 | 4.7 | 16.7 | 23.9 | 71.8 | 0.38 | 0.58 |
+| | | closed form (replaced) | 0.339 | 0.339 | 0.341 | 0.345 | 1.9 | 9.8 | 18.0 | 78.9 | – | 1.13 (all f) |
+| L_D | 6 / 2.1 / 217.87, 2 | drawn path | 2.102 | 2.069 | 2.186 | 2.649 | 4.0 | 13.5 | 13.3 | 20.7 | 3.19 | 3.94 |
+| | | closed form (replaced) | 2.158 | 2.159 | 2.214 | 2.376 | 1.8 | 8.7 | 13.7 | 33.0 | – | 7.67 (all f) |
 
 The drawn path's L against the published closed forms (S. S. Mohan et al., IEEE JSSC 34(10), 1999, octagon), and the model's capacitances:
 
 | spiral | drawn path L DC [nH] | modified Wheeler | current sheet | monomial | C_p [fF] | C to substrate [fF] | ladder vs PEEC, worst |
 |---|---|---|---|---|---|---|---|
-| L_g | 3.692 | 3.943 | 3.971 | 4.011 | 22.6 | 107.7 | 0.06 % |
-| L_s | 0.318 | 0.336 | 0.340 | 0.358 | 2.4 | 74.8 | 0.03 % |
-| L_D | 2.050 | 2.108 | 2.208 | 2.248 | 12.3 | 94.8 | 0.05 % |
+| L_g | 3.737 | 3.989 | 4.018 | 4.060 | 22.8 | 108.6 | 0.06 % |
+| L_s | 0.322 | 0.339 | 0.344 | 0.362 | 2.4 | 75.4 | 0.03 % |
+| L_D | 2.102 | 2.158 | 2.264 | 2.306 | 12.5 | 96.7 | 0.05 % |
 
 Coupling between the spirals at their layout places (currents entering at LA; L_D is drawn mirrored, the winding sense in which its coupling back to L_g opposes the feedback through M1's C_gd):
 
 | pair | M [pH] | k |
 |---|---|---|
-| L_D – L_g | +45.18 | +0.0173 |
-| L_D – L_s | +1.59 | +0.0021 |
-| L_g – L_s | -2.46 | -0.0024 |
+| L_D – L_g | +46.58 | +0.0175 |
+| L_D – L_s | +1.64 | +0.0022 |
+| L_g – L_s | -2.56 | -0.0025 |
 
-The LNA's rows before (the closed-form spiral model, no coupling: python -m lna.flow (make all) at 963e427, 4 cores, 2026-12-17: the committed lna/datasheet_results.json before the spiral model from the drawn geometry) and after (this run: the model above, coupling included, the LNA re-sized and re-trimmed with it):
+### The model against a measured SG13G2 spiral
 
-| row | schematic worst over the space, before | after | post-layout worst of tt/ff/ss, before | after | post-layout at the row's worst condition, after |
-|---|---|---|---|---|---|
-| s11 | -16.454 (ss_bcs_wcs_+85C_1.14V) | -12.892 (ss_bcs_wcs_-40C_1.26V) | -19.426 | -14.526 | -14.388 |
-| gain | 12.853 (ss_bcs_bcs_+85C_1.14V) | 13.614 (tt_wcs_bcs_+85C_1.14V) | 12.986 | 13.751 | 13.028 |
-| nf | 2.278 (ss_bcs_bcs_+85C_1.14V) | 2.386 (ss_wcs_bcs_+85C_1.14V) | 2.030 | 2.136 | 2.555 |
-| s12 | -32.279 (ff_typ_wcs_+85C_1.20V) | -31.805 (ss_bcs_wcs_-40C_1.14V) | -33.704 | -33.460 | -32.015 |
-| iip3 | -1.651 (ss_bcs_wcs_-40C_1.14V) | -3.442 (ff_bcs_wcs_-40C_1.26V) | -0.788 | -2.016 | -2.766 |
-| supply_current | 4.670 (ff_typ_bcs_+85C_1.26V) | 4.670 (ff_typ_bcs_+85C_1.26V) | 4.435 | 4.424 | 4.653 |
-| rollett_k_min | 3.831 (ss_wcs_wcs_-40C_1.26V) | 3.191 (ss_bcs_wcs_-40C_1.26V) | 5.305 | 4.400 | 3.542 |
-| delta_max | 0.994 (ff_bcs_wcs_+85C_1.14V) | 0.994 (ff_bcs_wcs_+85C_1.14V) | 0.993 | 0.993 | 0.994 |
+IHP's measured 2 nH octagon (`../shared/measured`: two dies, 2-port and differential, each file checked against its SHA-256) is `inductor2` w = 12 µm, s = 3 µm, d = 200 µm, two turns by outline.  The model's three fitted constants (`orla/spiral_calibration.yaml`, each with its basis there) are fitted on die x2y7's 2-port data alone: k_rsh = 0.8920 (the winding's DC resistance over the drawn path's at the stack file's sheet resistance), k_crowd = 0.6718 (the share of the filament solution's current crowding the coil shows), k_rho_sub = 1.2731 (the substrate's resistivity under the coil over the process's).  The other die and both differential files are the check.  Gates: L within 3 %, Q within 10 %, self-resonance within 5 % (`orla/gates.yaml` spiral_measured_*); every row within them.
+
+| die | view | figure | f (GHz) | measured | model before | error | model now | error |
+|---|---|---|---|---|---|---|---|---|
+| x2y7 | single-ended | L (nH) | 1 | 1.676 | 1.703 | +1.6 % | 1.670 | -0.4 % |
+| x2y7 | single-ended | Q | 1 | 6.491 | 5.690 | -12.3 % | 6.408 | -1.3 % |
+| x2y7 | single-ended | L (nH) | 2.4 | 1.680 | 1.701 | +1.2 % | 1.675 | -0.3 % |
+| x2y7 | single-ended | Q | 2.4 | 12.464 | 10.555 | -15.3 % | 12.414 | -0.4 % |
+| x2y7 | single-ended | L (nH) | 5.25 | 1.754 | 1.776 | +1.2 % | 1.754 | -0.0 % |
+| x2y7 | single-ended | Q | 5.25 | 17.609 | 14.127 | -19.8 % | 17.479 | -0.7 % |
+| x2y7 | single-ended | L (nH) | 8 | 1.914 | 1.949 | +1.8 % | 1.927 | +0.7 % |
+| x2y7 | single-ended | Q | 8 | 16.900 | 13.378 | -20.8 % | 16.968 | +0.4 % |
+| x2y7 | single-ended | SRF (GHz) |  | 20.620 | 20.360 | -1.3 % | 20.438 | -0.9 % |
+| x2y7 | differential | L (nH) | 1 | 1.674 | 1.700 | +1.5 % | 1.668 | -0.4 % |
+| x2y7 | differential | Q | 1 | 6.520 | 5.720 | -12.3 % | 6.444 | -1.2 % |
+| x2y7 | differential | L (nH) | 2.4 | 1.671 | 1.690 | +1.1 % | 1.665 | -0.4 % |
+| x2y7 | differential | Q | 2.4 | 12.889 | 10.978 | -14.8 % | 12.901 | +0.1 % |
+| x2y7 | differential | L (nH) | 5.25 | 1.712 | 1.728 | +0.9 % | 1.708 | -0.2 % |
+| x2y7 | differential | Q | 5.25 | 20.458 | 16.486 | -19.4 % | 20.322 | -0.7 % |
+| x2y7 | differential | L (nH) | 8 | 1.806 | 1.823 | +0.9 % | 1.804 | -0.1 % |
+| x2y7 | differential | Q | 8 | 23.256 | 17.779 | -23.6 % | 22.474 | -3.4 % |
+| x2y7 | differential | SRF (GHz) |  | 25.478 | 25.828 | +1.4 % | 25.905 | +1.7 % |
+| x5y8 | single-ended | L (nH) | 1 | 1.674 | 1.703 | +1.7 % | 1.670 | -0.2 % |
+| x5y8 | single-ended | Q | 1 | 6.559 | 5.690 | -13.3 % | 6.408 | -2.3 % |
+| x5y8 | single-ended | L (nH) | 2.4 | 1.678 | 1.701 | +1.3 % | 1.675 | -0.2 % |
+| x5y8 | single-ended | Q | 2.4 | 12.532 | 10.555 | -15.8 % | 12.414 | -0.9 % |
+| x5y8 | single-ended | L (nH) | 5.25 | 1.755 | 1.776 | +1.2 % | 1.754 | -0.0 % |
+| x5y8 | single-ended | Q | 5.25 | 17.108 | 14.127 | -17.4 % | 17.479 | +2.2 % |
+| x5y8 | single-ended | L (nH) | 8 | 1.915 | 1.949 | +1.8 % | 1.927 | +0.6 % |
+| x5y8 | single-ended | Q | 8 | 15.768 | 13.378 | -15.2 % | 16.968 | +7.6 % |
+| x5y8 | single-ended | SRF (GHz) |  | 20.560 | 20.360 | -1.0 % | 20.438 | -0.6 % |
+| x5y8 | differential | L (nH) | 1 | 1.672 | 1.700 | +1.7 % | 1.668 | -0.2 % |
+| x5y8 | differential | Q | 1 | 6.588 | 5.720 | -13.2 % | 6.444 | -2.2 % |
+| x5y8 | differential | L (nH) | 2.4 | 1.668 | 1.690 | +1.3 % | 1.665 | -0.2 % |
+| x5y8 | differential | Q | 2.4 | 13.023 | 10.978 | -15.7 % | 12.901 | -0.9 % |
+| x5y8 | differential | L (nH) | 5.25 | 1.710 | 1.728 | +1.0 % | 1.708 | -0.1 % |
+| x5y8 | differential | Q | 5.25 | 20.496 | 16.486 | -19.6 % | 20.322 | -0.8 % |
+| x5y8 | differential | L (nH) | 8 | 1.806 | 1.823 | +0.9 % | 1.804 | -0.1 % |
+| x5y8 | differential | Q | 8 | 22.912 | 17.779 | -22.4 % | 22.474 | -1.9 % |
+| x5y8 | differential | SRF (GHz) |  | 25.329 | 25.828 | +2.0 % | 25.905 | +2.3 % |
+
+Range: one measured geometry; the constants are applied to every spiral of the designs (other widths, turns and diameters) as an extrapolation.  The winding's resistors go through the kit's `Rparasitic` (TC1 of the kit; `res_rpara`'s Monte Carlo spread of its statistical library), so every figure below is at its condition's temperature.
+
+
+The LNA's rows before (python -m lna.flow (make all) at 8748c21, 8 cores, 2026-12-20: the committed lna/datasheet_results.json (at 9a57a20) before the spiral model was fitted on the measured coil and before the metals went through the kit's Rparasitic (every metal at its 27 C value)) and after (this run: the spiral model fitted on the measured coil, every spiral's winding and every extracted wiring resistor through the kit's Rparasitic, so at the analysis temperature; the LNA re-trimmed by the flow with it, not re-designed):
+
+| row | schematic worst over the space, before | after | post-layout worst of tt/ff/ss, before | after | post-layout at the row's worst condition, before | after |
+|---|---|---|---|---|---|---|
+| s11 | -12.892 (ss_bcs_wcs_-40C_1.26V) | -10.887 (ss_bcs_wcs_-40C_1.26V) | -14.526 | -13.009 | -14.388 (ss_bcs_wcs_-40C_1.26V) | -11.720 (ss_bcs_wcs_-40C_1.26V) |
+| gain | 13.614 (tt_wcs_bcs_+85C_1.14V) | 13.825 (tt_wcs_bcs_+85C_1.14V) | 13.751 | 14.320 | 13.028 (tt_wcs_bcs_+85C_1.14V) | 13.068 (tt_wcs_bcs_+85C_1.14V) |
+| nf | 2.386 (ss_wcs_bcs_+85C_1.14V) | 2.278 (ss_wcs_bcs_+85C_1.14V) | 2.135 | 1.948 | 2.555 (ss_wcs_bcs_+85C_1.14V) | 2.493 (ss_wcs_bcs_+85C_1.14V) |
+| s12 | -31.805 (ss_bcs_wcs_-40C_1.14V) | -30.292 (ss_bcs_wcs_-40C_1.14V) | -33.460 | -32.574 | -32.015 (ss_bcs_wcs_-40C_1.14V) | -30.534 (ss_bcs_wcs_-40C_1.14V) |
+| iip3 | -3.442 (ff_bcs_wcs_-40C_1.26V) | -4.897 (ff_bcs_wcs_-40C_1.26V) | -2.016 | -2.711 | -2.766 (ff_bcs_wcs_-40C_1.26V) | -4.020 (ff_bcs_wcs_-40C_1.26V) |
+| supply_current | 4.670 (ff_typ_bcs_+85C_1.26V) | 4.655 (ff_typ_bcs_+85C_1.26V) | 4.424 | 4.424 | 4.653 (ff_typ_bcs_+85C_1.26V) | 4.635 (ff_typ_bcs_+85C_1.26V) |
+| rollett_k_min | 3.191 (ss_bcs_wcs_-40C_1.26V) | 2.293 (ss_bcs_wcs_-40C_1.26V) | 4.399 | 3.651 | 3.542 (ss_bcs_wcs_-40C_1.26V) | 2.506 (ss_bcs_wcs_-40C_1.26V) |
+| delta_max | 0.994 (ff_bcs_wcs_+85C_1.14V) | 0.994 (ff_bcs_wcs_+85C_1.14V) | 0.993 | 0.993 | 0.994 (ff_bcs_wcs_+85C_1.14V) | 0.993 (ff_bcs_wcs_+85C_1.14V) |
+| vds_margin | 0.271 (ss_typ_wcs_-40C_1.14V) | 0.271 (ss_typ_wcs_-40C_1.14V) | 0.329 | 0.330 | 0.261 (ss_typ_wcs_-40C_1.14V) | 0.264 (ss_typ_wcs_-40C_1.14V) |
 
 ## Chip environment: supply, ground and wiring inductance
 
 How the block meets a chip (orla/conditions.yaml `environment`; harness models, swept by lna/environment.py): VDD from an off-chip source through one bondwire onto its pad, 0–2 nH (0.05 ohm per nH, the DC resistance: the least damping), pad 80 fF to VSS, no off-chip decoupling; VSS to the ground the RF ports are referred to through a common inductance of 0–0.2 nH (an ideal plane; the chip's ground grid to GSG probe pads beside the RF pads, tens of pH; a packaged die's exposed paddle through several downbonds in parallel, 0.1–0.2 nH); IBIAS a high-impedance reference with 80 fF to VSS; RF ports 50 Ω at the block's pins.  The RF pads and their ESD protection are a later block (UNMET block:pads_esd): about 50-100 fF of pad and 100-200 fF of diode capacitance at RFIN and RFOUT (an estimate, in no bench), which the input match (L_g) and the output match will have to absorb.  Nominal point: 1 nH supply, 0.05 nH ground (a probe station).
 
-The extracted view with wiring inductance (lna/postlayout.py, orla/wiring.py): beside kpex's resistors of the supply, ground and RF nets, each route's partial inductance from its drawn length, width, thickness and layer (Greenhouse sum of Grover's bar and filament terms), 30 routes and 233 mutual couplings between routes on different conductors (|k| >= 0.01); the spirals' supply and ground leads attached where they end in the extracted wiring (L_s at VSS._10506.TopMetal2, L_D at VDD._10334.TopMetal1), not at the pins.  Inductance per net (pH, summed over its routes): RFIN 134, RFOUT 55, VDD 362, VSS 321, g1 46, nd 217, nlg 21.  Left out: 4170 resistors shorter than 10 µm and 51 across plates (MIM plates, wide straps: kpex's resistance there is not a wire's).  The longest routes:
+The extracted view with wiring inductance (lna/postlayout.py, orla/wiring.py): beside kpex's resistors of the supply, ground and RF nets, each route's partial inductance from its drawn length, width, thickness and layer (Greenhouse sum of Grover's bar and filament terms), 30 routes and 233 mutual couplings between routes on different conductors (|k| >= 0.01); the spirals' supply and ground leads attached where they end in the extracted wiring (L_s at VSS._10506.TopMetal2, L_D at VDD._10334.TopMetal1), not at the pins.  Inductance per net (pH, summed over its routes): RFIN 134, RFOUT 53, VDD 362, VSS 321, g1 46, nd 223, nlg 21.  Left out: 4170 resistors shorter than 10 µm and 51 across plates (MIM plates, wide straps: kpex's resistance there is not a wire's).  The longest routes:
 
 | net | layer | length (µm) | R kpex (Ω) | R drawn (Ω) | L (pH) |
 |---|---|---|---|---|---|
 | VDD | TopMetal1 | 228 | 0.875 | 0.946 | 182 |
-| nd | TopMetal2 | 185 | 0.664 | 0.672 | 168 |
+| nd | TopMetal2 | 188 | 0.676 | 0.684 | 171 |
 | RFIN | TopMetal1 | 152 | 0.678 | 0.682 | 134 |
 
 The sections above (sign-off, post-layout figures) are on the extracted view without wiring inductance (R and C: the signed-off view).  With it, and in the environment, the figures below hold; every point that is not stable and every row that fails is a listed miss in UNMET.
 
 Grid: supply 0/0.25/0.5/1/1.5/2 nH x ground 0/0.025/0.05/0.1/0.2 nH.  Stability: mu (input) and mu' (output) over 0.1-40 GHz (100 points per decade), limit > 1.  Each cell: the least of mu and mu' (a prime marks mu') @ its frequency in GHz.
 
-Run: `python -m lna.environment --sizes build/lna/sizes.json --signoff build/lna/signoff --out build/lna/environment` at 8748c21+changes, 8 cores, 2026-12-20.
+Run: `python -m lna.environment --sizes build/lna/sizes.json --signoff build/lna/signoff --out build/lna/environment` at 9a57a20+changes, 8 cores, 2026-12-21.
 
 ![least mu and mu' per point of the environment](figures/environment_mu.png)
 
 ### schematic view
 
-21 conditions x 30 environment points: every point stable; least mu = 1.000 at 0.10 GHz (ff_bcs_bcs_-40C_1.26V, 0 nH supply, 0 nH ground).
+21 conditions x 30 environment points: 7 of 630 points NOT stable; least mu' = 0.988 at 8.71 GHz (ss_wcs_wcs_-40C_1.26V, 2 nH supply, 0.2 nH ground).
 
 | condition | points not stable | least mu or mu' (f GHz) | where (supply / ground nH) |
 |---|---|---|---|
@@ -380,8 +467,8 @@ Run: `python -m lna.environment --sizes build/lna/sizes.json --signoff build/lna
 | ff_bcs_bcs_-40C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
 | ff_bcs_bcs_+85C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
 | ff_bcs_bcs_+85C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
-| ss_wcs_wcs_-40C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
-| ss_wcs_wcs_-40C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| ss_wcs_wcs_-40C_1.14V | 3 of 30 | 0.992' @ 8.71 | 2 / 0.2 |
+| ss_wcs_wcs_-40C_1.26V | 4 of 30 | 0.988' @ 8.71 | 2 / 0.2 |
 | ss_wcs_wcs_+85C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
 | ss_wcs_wcs_+85C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
 | sf_typ_typ_-40C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
@@ -404,73 +491,73 @@ At tt:
 | 1.5 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
 | 2 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
 
-At ff_bcs_bcs_-40C_1.14V (the least mu or mu' over the grid of the other conditions):
+At ss_wcs_wcs_-40C_1.26V (the least mu or mu' over the grid of the other conditions):
 
 | L_VDD \ L_gnd (nH) | 0 | 0.025 | 0.05 | 0.1 | 0.2 |
 |---|---|---|---|---|---|
 | 0 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
-| 0.25 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
+| 0.25 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 0.991' @ 29.51 |
 | 0.5 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
-| 1 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
-| 1.5 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
-| 2 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
+| 1 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 0.998' @ 8.71 |
+| 1.5 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 0.991' @ 8.71 |
+| 2 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 0.988' @ 8.71 |
 
-Stable at every condition: 0 nH supply / 0 nH ground, 0 nH supply / 0.025 nH ground, 0 nH supply / 0.05 nH ground, 0 nH supply / 0.1 nH ground, 0 nH supply / 0.2 nH ground, 0.25 nH supply / 0 nH ground, 0.25 nH supply / 0.025 nH ground, 0.25 nH supply / 0.05 nH ground, 0.25 nH supply / 0.1 nH ground, 0.25 nH supply / 0.2 nH ground, 0.5 nH supply / 0 nH ground, 0.5 nH supply / 0.025 nH ground, 0.5 nH supply / 0.05 nH ground, 0.5 nH supply / 0.1 nH ground, 0.5 nH supply / 0.2 nH ground, 1 nH supply / 0 nH ground, 1 nH supply / 0.025 nH ground, 1 nH supply / 0.05 nH ground, 1 nH supply / 0.1 nH ground, 1 nH supply / 0.2 nH ground, 1.5 nH supply / 0 nH ground, 1.5 nH supply / 0.025 nH ground, 1.5 nH supply / 0.05 nH ground, 1.5 nH supply / 0.1 nH ground, 1.5 nH supply / 0.2 nH ground, 2 nH supply / 0 nH ground, 2 nH supply / 0.025 nH ground, 2 nH supply / 0.05 nH ground, 2 nH supply / 0.1 nH ground, 2 nH supply / 0.2 nH ground.
+Stable at every condition: 0 nH supply / 0 nH ground, 0 nH supply / 0.025 nH ground, 0 nH supply / 0.05 nH ground, 0 nH supply / 0.1 nH ground, 0 nH supply / 0.2 nH ground, 0.25 nH supply / 0 nH ground, 0.25 nH supply / 0.025 nH ground, 0.25 nH supply / 0.05 nH ground, 0.25 nH supply / 0.1 nH ground, 0.5 nH supply / 0 nH ground, 0.5 nH supply / 0.025 nH ground, 0.5 nH supply / 0.05 nH ground, 0.5 nH supply / 0.1 nH ground, 0.5 nH supply / 0.2 nH ground, 1 nH supply / 0 nH ground, 1 nH supply / 0.025 nH ground, 1 nH supply / 0.05 nH ground, 1 nH supply / 0.1 nH ground, 1.5 nH supply / 0 nH ground, 1.5 nH supply / 0.025 nH ground, 1.5 nH supply / 0.05 nH ground, 1.5 nH supply / 0.1 nH ground, 2 nH supply / 0 nH ground, 2 nH supply / 0.025 nH ground, 2 nH supply / 0.05 nH ground, 2 nH supply / 0.1 nH ground.
 
 The spec's S-parameter rows at every condition and point of the grid (the embedding, 21 points in band):
 
 | row | limit | worst | where (condition, supply / ground nH) | points failing |
 |---|---|---|---|---|
-| gain | >= 12 dB | 11.21 | tt_typ_typ_+85C_1.14V, 2 / 0.2 | 47 of 630 |
-| s11 | < -10 dB | -9.18 | sf_typ_typ_-40C_1.26V, 0 / 0.2 | 13 of 630 |
-| s12 | < -30 dB | -27.54 | fs_typ_typ_+85C_1.14V, 2 / 0.2 | 131 of 630 |
+| gain | >= 12 dB | 11.38 | ff_bcs_bcs_+85C_1.14V, 2 / 0.2 | 30 of 630 |
+| s11 | < -10 dB | -7.34 | sf_typ_typ_-40C_1.26V, 0 / 0.2 | 23 of 630 |
+| s12 | < -30 dB | -26.51 | ss_wcs_wcs_-40C_1.14V, 0 / 0.2 | 146 of 630 |
 
 | direct bench vs embedding | condition | figure | embedded | direct | f (GHz) | gate | pass |
 |---|---|---|---|---|---|---|---|
 | vdd1nH_gnd0.05nH | tt | mu | 1.0000 | 1.0000 | 0.10 / 0.10 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
 | vdd1nH_gnd0.05nH | tt | mu' | 1.0072 | 1.0072 | 0.10 / 0.10 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd1nH_gnd0.05nH | tt | |S21| dB | 13.1616 | 13.1612 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd1nH_gnd0.05nH | tt | |S11| dB | -25.2657 | -25.2619 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd0nH_gnd0nH | ff_bcs_bcs_-40C_1.26V | mu | 1.0000 | 1.0000 | 0.10 / 0.10 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd0nH_gnd0nH | ff_bcs_bcs_-40C_1.26V | mu' | 1.0076 | 1.0076 | 0.10 / 0.10 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd0nH_gnd0nH | ff_bcs_bcs_-40C_1.26V | |S21| dB | 14.9620 | 14.9620 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd0nH_gnd0nH | ff_bcs_bcs_-40C_1.26V | |S11| dB | -15.7383 | -15.7383 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd1nH_gnd0.05nH | tt | |S21| dB | 13.7120 | 13.7116 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd1nH_gnd0.05nH | tt | |S11| dB | -22.6227 | -22.6199 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd2nH_gnd0.2nH | ss_wcs_wcs_-40C_1.26V | mu | 0.9944 | 0.9944 | 8.71 / 8.71 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd2nH_gnd0.2nH | ss_wcs_wcs_-40C_1.26V | mu' | 0.9876 | 0.9876 | 8.71 / 8.71 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd2nH_gnd0.2nH | ss_wcs_wcs_-40C_1.26V | |S21| dB | 13.2095 | 13.2088 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd2nH_gnd0.2nH | ss_wcs_wcs_-40C_1.26V | |S11| dB | -13.9578 | -13.9579 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
 
 Spec rows, ideal supply and ground vs the nominal point (vdd1nH_gnd0.05nH):
 
 | corner | s11 ideal | s11 env. | gain ideal | gain env. | nf ideal | nf env. | s12 ideal | s12 env. | s22 ideal | s22 env. | supply_current ideal | supply_current env. | stability_mu ideal | stability_mu env. |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -14.731 | -20.304 | 14.581 | 13.080 | 1.982 | 2.041 | -34.784 | -46.947 | -18.321 | -14.490 | 4.232 | 4.232 | 1.000 | 1.000 |
-| ff | -15.017 | -20.019 | 14.401 | 12.882 | 1.970 | 2.024 | -35.570 | -45.798 | -11.498 | -10.102 | 4.438 | 4.438 | 1.000 | 1.000 |
-| ss | -14.244 | -21.198 | 14.789 | 13.248 | 1.978 | 2.043 | -33.502 | -46.725 | -13.985 | -16.318 | 4.055 | 4.055 | 1.000 | 1.000 |
+| tt | -13.238 | -19.129 | 15.204 | 13.631 | 1.792 | 1.851 | -33.846 | -45.865 | -18.214 | -14.645 | 4.232 | 4.232 | 1.000 | 1.000 |
+| ff | -13.541 | -18.941 | 14.991 | 13.399 | 1.780 | 1.835 | -34.622 | -45.153 | -11.399 | -10.062 | 4.438 | 4.438 | 1.000 | 1.000 |
+| ss | -12.767 | -19.781 | 15.420 | 13.805 | 1.787 | 1.852 | -32.587 | -44.822 | -13.087 | -16.042 | 4.054 | 4.054 | 1.000 | 1.000 |
 
 Spec check of these conditions (delta_max, gain, nf, rollett_k_min, s11, s12, supply_current, vds_margin): ideal PASS; nominal environment PASS.
 
 ### post-layout view
 
-21 conditions x 30 environment points: every point stable; least mu = 1.000 at 0.10 GHz (ff_bcs_bcs_+85C_1.26V, 0 nH supply, 0 nH ground).
+21 conditions x 30 environment points: 111 of 630 points NOT stable; least mu' = 0.882 at 7.59 GHz (ss_wcs_wcs_-40C_1.26V, 2 nH supply, 0.2 nH ground).
 
 | condition | points not stable | least mu or mu' (f GHz) | where (supply / ground nH) |
 |---|---|---|---|
 | tt | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
-| tt_typ_typ_-40C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
-| tt_typ_typ_-40C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| tt_typ_typ_-40C_1.14V | 11 of 30 | 0.934' @ 7.59 | 2 / 0.2 |
+| tt_typ_typ_-40C_1.26V | 12 of 30 | 0.925' @ 7.59 | 2 / 0.2 |
 | tt_typ_typ_+85C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
 | tt_typ_typ_+85C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
-| ff_bcs_bcs_-40C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
-| ff_bcs_bcs_-40C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| ff_bcs_bcs_-40C_1.14V | 6 of 30 | 0.950' @ 7.59 | 2 / 0.2 |
+| ff_bcs_bcs_-40C_1.26V | 6 of 30 | 0.942' @ 7.59 | 2 / 0.2 |
 | ff_bcs_bcs_+85C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
 | ff_bcs_bcs_+85C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
-| ss_wcs_wcs_-40C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
-| ss_wcs_wcs_-40C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| ss_wcs_wcs_-40C_1.14V | 13 of 30 | 0.894' @ 7.59 | 2 / 0.2 |
+| ss_wcs_wcs_-40C_1.26V | 15 of 30 | 0.882' @ 7.59 | 2 / 0.2 |
 | ss_wcs_wcs_+85C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
 | ss_wcs_wcs_+85C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
-| sf_typ_typ_-40C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
-| sf_typ_typ_-40C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| sf_typ_typ_-40C_1.14V | 12 of 30 | 0.924' @ 7.59 | 2 / 0.2 |
+| sf_typ_typ_-40C_1.26V | 12 of 30 | 0.914' @ 7.59 | 2 / 0.2 |
 | sf_typ_typ_+85C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
 | sf_typ_typ_+85C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
-| fs_typ_typ_-40C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
-| fs_typ_typ_-40C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
+| fs_typ_typ_-40C_1.14V | 12 of 30 | 0.934' @ 7.59 | 2 / 0.2 |
+| fs_typ_typ_-40C_1.26V | 12 of 30 | 0.925' @ 7.59 | 2 / 0.2 |
 | fs_typ_typ_+85C_1.14V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
 | fs_typ_typ_+85C_1.26V | 0 of 30 | 1.000 @ 0.10 | 0 / 0 |
 
@@ -485,49 +572,49 @@ At tt:
 | 1.5 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
 | 2 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
 
-At tt_typ_typ_-40C_1.14V (the least mu or mu' over the grid of the other conditions):
+At ss_wcs_wcs_-40C_1.26V (the least mu or mu' over the grid of the other conditions):
 
 | L_VDD \ L_gnd (nH) | 0 | 0.025 | 0.05 | 0.1 | 0.2 |
 |---|---|---|---|---|---|
-| 0 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
-| 0.25 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
-| 0.5 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
-| 1 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
-| 1.5 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
-| 2 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 |
+| 0 | 1.000 @ 0.10 | 0.999' @ 7.59 | 0.993' @ 7.59 | 0.975' @ 7.59 | 0.944' @ 7.41 |
+| 0.25 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000' @ 7.59 | 0.969' @ 7.59 | 0.913' @ 7.59 |
+| 0.5 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 0.969' @ 7.59 | 0.900' @ 7.59 |
+| 1 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 0.968' @ 7.59 | 0.889' @ 7.59 |
+| 1.5 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 0.968' @ 7.59 | 0.884' @ 7.59 |
+| 2 | 1.000 @ 0.10 | 1.000 @ 0.10 | 1.000 @ 0.10 | 0.968' @ 7.59 | 0.882' @ 7.59 |
 
-Stable at every condition: 0 nH supply / 0 nH ground, 0 nH supply / 0.025 nH ground, 0 nH supply / 0.05 nH ground, 0 nH supply / 0.1 nH ground, 0 nH supply / 0.2 nH ground, 0.25 nH supply / 0 nH ground, 0.25 nH supply / 0.025 nH ground, 0.25 nH supply / 0.05 nH ground, 0.25 nH supply / 0.1 nH ground, 0.25 nH supply / 0.2 nH ground, 0.5 nH supply / 0 nH ground, 0.5 nH supply / 0.025 nH ground, 0.5 nH supply / 0.05 nH ground, 0.5 nH supply / 0.1 nH ground, 0.5 nH supply / 0.2 nH ground, 1 nH supply / 0 nH ground, 1 nH supply / 0.025 nH ground, 1 nH supply / 0.05 nH ground, 1 nH supply / 0.1 nH ground, 1 nH supply / 0.2 nH ground, 1.5 nH supply / 0 nH ground, 1.5 nH supply / 0.025 nH ground, 1.5 nH supply / 0.05 nH ground, 1.5 nH supply / 0.1 nH ground, 1.5 nH supply / 0.2 nH ground, 2 nH supply / 0 nH ground, 2 nH supply / 0.025 nH ground, 2 nH supply / 0.05 nH ground, 2 nH supply / 0.1 nH ground, 2 nH supply / 0.2 nH ground.
+Stable at every condition: 0 nH supply / 0 nH ground, 0.25 nH supply / 0 nH ground, 0.25 nH supply / 0.025 nH ground, 0.5 nH supply / 0 nH ground, 0.5 nH supply / 0.025 nH ground, 0.5 nH supply / 0.05 nH ground, 1 nH supply / 0 nH ground, 1 nH supply / 0.025 nH ground, 1 nH supply / 0.05 nH ground, 1.5 nH supply / 0 nH ground, 1.5 nH supply / 0.025 nH ground, 1.5 nH supply / 0.05 nH ground, 2 nH supply / 0 nH ground, 2 nH supply / 0.025 nH ground, 2 nH supply / 0.05 nH ground.
 
 The spec's S-parameter rows at every condition and point of the grid (the embedding, 21 points in band):
 
 | row | limit | worst | where (condition, supply / ground nH) | points failing |
 |---|---|---|---|---|
-| gain | >= 12 dB | 10.95 | ff_bcs_bcs_+85C_1.14V, 2 / 0.2 | 75 of 630 |
-| s11 | < -10 dB | -9.52 | ff_bcs_bcs_-40C_1.14V, 0 / 0 | 6 of 630 |
-| s12 | < -30 dB | -28.93 | ss_wcs_wcs_-40C_1.14V, 0 / 0.2 | 8 of 630 |
+| gain | >= 12 dB | 10.95 | ff_bcs_bcs_+85C_1.14V, 2 / 0.2 | 52 of 630 |
+| s11 | < -10 dB | -8.07 | ff_bcs_bcs_-40C_1.14V, 0 / 0 | 51 of 630 |
+| s12 | < -30 dB | -27.54 | ss_wcs_wcs_-40C_1.14V, 0 / 0.2 | 29 of 630 |
 
 | direct bench vs embedding | condition | figure | embedded | direct | f (GHz) | gate | pass |
 |---|---|---|---|---|---|---|---|
 | vdd1nH_gnd0.05nH | tt | mu | 1.0000 | 1.0000 | 0.10 / 0.10 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
 | vdd1nH_gnd0.05nH | tt | mu' | 1.0071 | 1.0071 | 0.10 / 0.10 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd1nH_gnd0.05nH | tt | |S21| dB | 12.9834 | 12.9830 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd1nH_gnd0.05nH | tt | |S11| dB | -19.7376 | -19.7355 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd0nH_gnd0nH | ff_bcs_bcs_+85C_1.26V | mu | 1.0000 | 1.0000 | 0.10 / 0.10 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd0nH_gnd0nH | ff_bcs_bcs_+85C_1.26V | mu' | 1.0077 | 1.0077 | 0.10 / 0.10 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd0nH_gnd0nH | ff_bcs_bcs_+85C_1.26V | |S21| dB | 14.1173 | 14.1173 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
-| vdd0nH_gnd0nH | ff_bcs_bcs_+85C_1.26V | |S11| dB | -12.5141 | -12.5141 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd1nH_gnd0.05nH | tt | |S21| dB | 13.5446 | 13.5441 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd1nH_gnd0.05nH | tt | |S11| dB | -18.5402 | -18.5383 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd2nH_gnd0.2nH | ss_wcs_wcs_-40C_1.26V | mu | 0.9551 | 0.9551 | 7.76 / 7.76 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd2nH_gnd0.2nH | ss_wcs_wcs_-40C_1.26V | mu' | 0.8817 | 0.8818 | 7.59 / 7.59 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd2nH_gnd0.2nH | ss_wcs_wcs_-40C_1.26V | |S21| dB | 13.3185 | 13.3178 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
+| vdd2nH_gnd0.2nH | ss_wcs_wcs_-40C_1.26V | |S11| dB | -14.2021 | -14.2017 | 5.25 / 5.25 | mu: abs(a - b) <= max(0.02); dB: abs(a - b) <= max(0.05 dB) | yes |
 
 Spec rows, ideal supply and ground vs the nominal point (vdd1nH_gnd0.05nH):
 
 | corner | s11 ideal | s11 env. | gain ideal | gain env. | nf ideal | nf env. | s12 ideal | s12 env. | s22 ideal | s22 env. | supply_current ideal | supply_current env. | stability_mu ideal | stability_mu env. |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -10.796 | -16.204 | 14.248 | 12.869 | 2.172 | 2.261 | -35.836 | -43.387 | -12.769 | -13.450 | 4.213 | 4.212 | 1.000 | 1.000 |
-| ff | -10.426 | -15.047 | 14.150 | 12.858 | 2.167 | 2.247 | -36.080 | -45.585 | -12.425 | -12.638 | 4.417 | 4.416 | 1.000 | 1.000 |
-| ss | -11.048 | -17.743 | 14.584 | 13.063 | 2.163 | 2.262 | -34.759 | -40.378 | -13.242 | -14.764 | 4.040 | 4.040 | 1.000 | 1.000 |
+| tt | -9.741 | -15.416 | 14.844 | 13.426 | 1.986 | 2.076 | -34.634 | -41.480 | -12.246 | -13.380 | 4.213 | 4.212 | 1.000 | 1.000 |
+| ff | -9.445 | -14.374 | 14.725 | 13.398 | 1.982 | 2.063 | -34.902 | -43.192 | -11.966 | -12.521 | 4.417 | 4.416 | 1.000 | 1.000 |
+| ss | -9.887 | -16.731 | 15.212 | 13.644 | 1.977 | 2.076 | -33.576 | -38.851 | -12.599 | -14.789 | 4.039 | 4.039 | 1.000 | 1.000 |
 
-Spec check of these conditions (delta_max, gain, nf, rollett_k_min, s11, s12, supply_current, vds_margin): ideal PASS; nominal environment PASS.
+Spec check of these conditions (delta_max, gain, nf, rollett_k_min, s11, s12, supply_current, vds_margin): ideal FAIL (s11 -9.741 at tt, -9.445 at ff, -9.887 at ss); nominal environment PASS.
 
-Reduced view against its unreduced netlist at tt (abs(a - b) <= max(0.02)): vdd0nH_gnd0nH mu 1.0000 / 1.0000; vdd0nH_gnd0nH mu' 1.0071 / 1.0071; vdd1nH_gnd0.05nH mu 1.0000 / 1.0000; vdd1nH_gnd0.05nH mu' 1.0071 / 1.0071 - agree.
+Reduced view against its unreduced netlist at tt (abs(a - b) <= max(0.02)): vdd0nH_gnd0nH mu 1.0000 / 1.0000; vdd0nH_gnd0nH mu' 1.0072 / 1.0072; vdd1nH_gnd0.05nH mu 1.0000 / 1.0000; vdd1nH_gnd0.05nH mu' 1.0071 / 1.0071 - agree.
 
 
 ### Before and after
@@ -537,24 +624,24 @@ Before: the design at b8608bf (5 pF of undamped decoupling at the far end of a 2
 | condition | schematic before | schematic after | post-layout before | post-layout after |
 |---|---|---|---|---|
 | tt | -1.252 @ 5.01 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.033' @ 19.05 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
-| tt_typ_typ_-40C_1.14V | -1.256 @ 5.01 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.034' @ 18.62 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
-| tt_typ_typ_-40C_1.26V | -1.275 @ 5.13 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.034' @ 19.05 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
+| tt_typ_typ_-40C_1.14V | -1.256 @ 5.01 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.034' @ 18.62 (0 / 0) | 0.934' @ 7.59 (2 / 0.2) |
+| tt_typ_typ_-40C_1.26V | -1.275 @ 5.13 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.034' @ 19.05 (0 / 0) | 0.925' @ 7.59 (2 / 0.2) |
 | tt_typ_typ_+85C_1.14V | -1.221 @ 5.01 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.031' @ 19.05 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
 | tt_typ_typ_+85C_1.26V | -1.241 @ 5.01 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.030' @ 19.05 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
-| ff_bcs_bcs_-40C_1.14V | -1.392 @ 5.37 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -0.964' @ 19.05 (0 / 0.025) | 1.000 @ 0.10 (0 / 0) |
-| ff_bcs_bcs_-40C_1.26V | -1.429 @ 5.37 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -0.986' @ 19.05 (0 / 0.025) | 1.000 @ 0.10 (0 / 0) |
+| ff_bcs_bcs_-40C_1.14V | -1.392 @ 5.37 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -0.964' @ 19.05 (0 / 0.025) | 0.950' @ 7.59 (2 / 0.2) |
+| ff_bcs_bcs_-40C_1.26V | -1.429 @ 5.37 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -0.986' @ 19.05 (0 / 0.025) | 0.942' @ 7.59 (2 / 0.2) |
 | ff_bcs_bcs_+85C_1.14V | -1.316 @ 5.37 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -0.636 @ 1.15 (2 / 0) | 1.000 @ 0.10 (0 / 0) |
 | ff_bcs_bcs_+85C_1.26V | -1.357 @ 5.37 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -0.728 @ 1.15 (2 / 0) | 1.000 @ 0.10 (0 / 0) |
-| ss_wcs_wcs_-40C_1.14V | -1.212 @ 4.79 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.037' @ 17.78 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
-| ss_wcs_wcs_-40C_1.26V | -1.225 @ 4.79 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.037' @ 17.78 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
+| ss_wcs_wcs_-40C_1.14V | -1.212 @ 4.79 (0 / 0.2) | 0.992' @ 8.71 (2 / 0.2) | -1.037' @ 17.78 (0 / 0) | 0.894' @ 7.59 (2 / 0.2) |
+| ss_wcs_wcs_-40C_1.26V | -1.225 @ 4.79 (0 / 0.2) | 0.988' @ 8.71 (2 / 0.2) | -1.037' @ 17.78 (0 / 0) | 0.882' @ 7.59 (2 / 0.2) |
 | ss_wcs_wcs_+85C_1.14V | -1.181 @ 4.79 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.036' @ 18.62 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
 | ss_wcs_wcs_+85C_1.26V | -1.196 @ 4.79 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.036' @ 18.62 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
-| sf_typ_typ_-40C_1.14V | -1.243 @ 5.01 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.036' @ 18.20 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
-| sf_typ_typ_-40C_1.26V | -1.260 @ 5.01 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.036' @ 18.62 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
+| sf_typ_typ_-40C_1.14V | -1.243 @ 5.01 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.036' @ 18.20 (0 / 0) | 0.924' @ 7.59 (2 / 0.2) |
+| sf_typ_typ_-40C_1.26V | -1.260 @ 5.01 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.036' @ 18.62 (0 / 0) | 0.914' @ 7.59 (2 / 0.2) |
 | sf_typ_typ_+85C_1.14V | -1.205 @ 5.01 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.034' @ 19.05 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
 | sf_typ_typ_+85C_1.26V | -1.225 @ 5.01 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.034' @ 19.05 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
-| fs_typ_typ_-40C_1.14V | -1.279 @ 5.13 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.029' @ 19.05 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
-| fs_typ_typ_-40C_1.26V | -1.304 @ 5.13 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.029' @ 19.05 (0 / 0) | 1.000 @ 0.10 (0 / 0) |
+| fs_typ_typ_-40C_1.14V | -1.279 @ 5.13 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.029' @ 19.05 (0 / 0) | 0.934' @ 7.59 (2 / 0.2) |
+| fs_typ_typ_-40C_1.26V | -1.304 @ 5.13 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.029' @ 19.05 (0 / 0) | 0.925' @ 7.59 (2 / 0.2) |
 | fs_typ_typ_+85C_1.14V | -1.241 @ 5.01 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.002' @ 19.05 (0 / 0.025) | 1.000 @ 0.10 (0 / 0) |
 | fs_typ_typ_+85C_1.26V | -1.261 @ 5.01 (0 / 0.2) | 1.000 @ 0.10 (0 / 0) | -1.008' @ 19.05 (0 / 0.025) | 1.000 @ 0.10 (0 / 0) |
 
@@ -595,36 +682,36 @@ post-layout view at ss_wcs_wcs_-40C_1.14V, each point before / after:
 
 | L_VDD \ L_gnd (nH) | 0 | 0.025 | 0.05 | 0.1 | 0.2 |
 |---|---|---|---|---|---|
-| 0 | -1.037' @ 17.78 / 1.000 @ 0.10 | -1.033' @ 18.62 / 1.000 @ 0.10 | -1.003' @ 18.20 / 1.000 @ 0.10 | 0.606' @ 17.38 / 1.000 @ 0.10 | 1.000 @ 0.10 / 1.000 @ 0.10 |
-| 0.25 | 0.965' @ 11.75 / 1.000 @ 0.10 | 0.971 @ 12.59 / 1.000 @ 0.10 | 0.976 @ 12.88 / 1.000 @ 0.10 | 0.994 @ 12.88 / 1.000 @ 0.10 | 1.000 @ 0.10 / 1.000 @ 0.10 |
-| 0.5 | 0.907 @ 11.48 / 1.000 @ 0.10 | 0.912 @ 11.48 / 1.000 @ 0.10 | 0.920 @ 11.48 / 1.000 @ 0.10 | 0.937 @ 11.22 / 1.000 @ 0.10 | 0.982' @ 9.33 / 1.000 @ 0.10 |
-| 1 | 0.835 @ 10.47 / 1.000 @ 0.10 | 0.842 @ 10.47 / 1.000 @ 0.10 | 0.850 @ 10.47 / 1.000 @ 0.10 | 0.865 @ 10.23 / 1.000 @ 0.10 | 0.897' @ 9.55 / 1.000 @ 0.10 |
-| 1.5 | 0.803 @ 10.00 / 1.000 @ 0.10 | 0.809 @ 10.00 / 1.000 @ 0.10 | 0.815 @ 10.00 / 1.000 @ 0.10 | 0.829 @ 9.77 / 1.000 @ 0.10 | 0.851 @ 9.77 / 1.000 @ 0.10 |
-| 2 | -0.785 @ 1.15 / 1.000 @ 0.10 | -0.530 @ 1.15 / 1.000 @ 0.10 | 0.801 @ 9.77 / 1.000 @ 0.10 | 0.809 @ 9.55 / 1.000 @ 0.10 | 0.822 @ 9.55 / 1.000 @ 0.10 |
+| 0 | -1.037' @ 17.78 / 1.000 @ 0.10 | -1.033' @ 18.62 / 1.000 @ 0.10 | -1.003' @ 18.20 / 0.998' @ 7.59 | 0.606' @ 17.38 / 0.981' @ 7.59 | 1.000 @ 0.10 / 0.953' @ 7.41 |
+| 0.25 | 0.965' @ 11.75 / 1.000 @ 0.10 | 0.971 @ 12.59 / 1.000 @ 0.10 | 0.976 @ 12.88 / 1.000 @ 0.10 | 0.994 @ 12.88 / 0.976' @ 7.59 | 1.000 @ 0.10 / 0.923' @ 7.59 |
+| 0.5 | 0.907 @ 11.48 / 1.000 @ 0.10 | 0.912 @ 11.48 / 1.000 @ 0.10 | 0.920 @ 11.48 / 1.000 @ 0.10 | 0.937 @ 11.22 / 0.975' @ 7.59 | 0.982' @ 9.33 / 0.911' @ 7.59 |
+| 1 | 0.835 @ 10.47 / 1.000 @ 0.10 | 0.842 @ 10.47 / 1.000 @ 0.10 | 0.850 @ 10.47 / 1.000 @ 0.10 | 0.865 @ 10.23 / 0.975' @ 7.59 | 0.897' @ 9.55 / 0.901' @ 7.59 |
+| 1.5 | 0.803 @ 10.00 / 1.000 @ 0.10 | 0.809 @ 10.00 / 1.000 @ 0.10 | 0.815 @ 10.00 / 1.000 @ 0.10 | 0.829 @ 9.77 / 0.975' @ 7.59 | 0.851 @ 9.77 / 0.896' @ 7.59 |
+| 2 | -0.785 @ 1.15 / 1.000 @ 0.10 | -0.530 @ 1.15 / 1.000 @ 0.10 | 0.801 @ 9.77 / 1.000 @ 0.10 | 0.809 @ 9.55 / 0.975' @ 7.59 | 0.822 @ 9.55 / 0.894' @ 7.59 |
 
 schematic view: spec rows before / after (margin to the limit in brackets), ideal supply and ground and at the nominal point (vdd1nH_gnd0.05nH):
 
 | corner | environment | gain (>= 12 dB) | s11 (< -10 dB) | nf (<= 2.5 dB) | s12 (< -30 dB) |
 |---|---|---|---|---|---|
-| tt | ideal | 14.61 (+2.61) / 14.58 (+2.58) | -14.57 (+4.57) / -14.73 (+4.73) | 1.98 (+0.52) / 1.98 (+0.52) | -34.79 (+4.79) / -34.78 (+4.78) |
-| ff | ideal | 14.42 (+2.42) / 14.40 (+2.40) | -14.86 (+4.86) / -15.02 (+5.02) | 1.96 (+0.54) / 1.97 (+0.53) | -35.58 (+5.58) / -35.57 (+5.57) |
-| ss | ideal | 14.82 (+2.82) / 14.79 (+2.79) | -14.09 (+4.09) / -14.24 (+4.24) | 1.97 (+0.53) / 1.98 (+0.52) | -33.50 (+3.50) / -33.50 (+3.50) |
-| tt | nominal | 14.13 (+2.13) / 13.08 (+1.08) | -17.93 (+7.93) / -20.30 (+10.30) | 2.02 (+0.48) / 2.04 (+0.46) | -34.39 (+4.39) / -46.95 (+16.95) |
-| ff | nominal | 13.54 (+1.54) / 12.88 (+0.88) | -18.00 (+8.00) / -20.02 (+10.02) | 2.01 (+0.49) / 2.02 (+0.48) | -34.79 (+4.79) / -45.80 (+15.80) |
-| ss | nominal | 14.54 (+2.54) / 13.25 (+1.25) | -17.44 (+7.44) / -21.20 (+11.20) | 2.01 (+0.49) / 2.04 (+0.46) | -33.53 (+3.53) / -46.72 (+16.72) |
+| tt | ideal | 14.61 (+2.61) / 15.20 (+3.20) | -14.57 (+4.57) / -13.24 (+3.24) | 1.98 (+0.52) / 1.79 (+0.71) | -34.79 (+4.79) / -33.85 (+3.85) |
+| ff | ideal | 14.42 (+2.42) / 14.99 (+2.99) | -14.86 (+4.86) / -13.54 (+3.54) | 1.96 (+0.54) / 1.78 (+0.72) | -35.58 (+5.58) / -34.62 (+4.62) |
+| ss | ideal | 14.82 (+2.82) / 15.42 (+3.42) | -14.09 (+4.09) / -12.77 (+2.77) | 1.97 (+0.53) / 1.79 (+0.71) | -33.50 (+3.50) / -32.59 (+2.59) |
+| tt | nominal | 14.13 (+2.13) / 13.63 (+1.63) | -17.93 (+7.93) / -19.13 (+9.13) | 2.02 (+0.48) / 1.85 (+0.65) | -34.39 (+4.39) / -45.87 (+15.87) |
+| ff | nominal | 13.54 (+1.54) / 13.40 (+1.40) | -18.00 (+8.00) / -18.94 (+8.94) | 2.01 (+0.49) / 1.84 (+0.66) | -34.79 (+4.79) / -45.15 (+15.15) |
+| ss | nominal | 14.54 (+2.54) / 13.81 (+1.81) | -17.44 (+7.44) / -19.78 (+9.78) | 2.01 (+0.49) / 1.85 (+0.65) | -33.53 (+3.53) / -44.82 (+14.82) |
 
 post-layout view: spec rows before / after (margin to the limit in brackets), ideal supply and ground and at the nominal point (vdd1nH_gnd0.05nH):
 
 | corner | environment | gain (>= 12 dB) | s11 (< -10 dB) | nf (<= 2.5 dB) | s12 (< -30 dB) |
 |---|---|---|---|---|---|
-| tt | ideal | 13.21 (+1.21) / 14.25 (+2.25) | -18.05 (+8.05) / -10.80 (+0.80) | 2.18 (+0.32) / 2.17 (+0.33) | -35.17 (+5.17) / -35.84 (+5.84) |
-| ff | ideal | 13.09 (+1.09) / 14.15 (+2.15) | -19.14 (+9.14) / -10.43 (+0.43) | 2.18 (+0.32) / 2.17 (+0.33) | -35.64 (+5.64) / -36.08 (+6.08) |
-| ss | ideal | 13.55 (+1.55) / 14.58 (+2.58) | -16.48 (+6.48) / -11.05 (+1.05) | 2.18 (+0.32) / 2.16 (+0.34) | -34.04 (+4.04) / -34.76 (+4.76) |
-| tt | nominal | 11.14 (-0.86) / 12.87 (+0.87) | -17.25 (+7.25) / -16.20 (+6.20) | 2.14 (+0.36) / 2.26 (+0.24) | -31.03 (+1.03) / -43.39 (+13.39) |
-| ff | nominal | 11.13 (-0.87) / 12.86 (+0.86) | -16.40 (+6.40) / -15.05 (+5.05) | 2.13 (+0.37) / 2.25 (+0.25) | -30.89 (+0.89) / -45.58 (+15.58) |
-| ss | nominal | 11.32 (-0.68) / 13.06 (+1.06) | -18.32 (+8.32) / -17.74 (+7.74) | 2.13 (+0.37) / 2.26 (+0.24) | -31.36 (+1.36) / -40.38 (+10.38) |
+| tt | ideal | 13.21 (+1.21) / 14.84 (+2.84) | -18.05 (+8.05) / -9.74 (-0.26) | 2.18 (+0.32) / 1.99 (+0.51) | -35.17 (+5.17) / -34.63 (+4.63) |
+| ff | ideal | 13.09 (+1.09) / 14.73 (+2.73) | -19.14 (+9.14) / -9.45 (-0.55) | 2.18 (+0.32) / 1.98 (+0.52) | -35.64 (+5.64) / -34.90 (+4.90) |
+| ss | ideal | 13.55 (+1.55) / 15.21 (+3.21) | -16.48 (+6.48) / -9.89 (-0.11) | 2.18 (+0.32) / 1.98 (+0.52) | -34.04 (+4.04) / -33.58 (+3.58) |
+| tt | nominal | 11.14 (-0.86) / 13.43 (+1.43) | -17.25 (+7.25) / -15.42 (+5.42) | 2.14 (+0.36) / 2.08 (+0.42) | -31.03 (+1.03) / -41.48 (+11.48) |
+| ff | nominal | 11.13 (-0.87) / 13.40 (+1.40) | -16.40 (+6.40) / -14.37 (+4.37) | 2.13 (+0.37) / 2.06 (+0.44) | -30.89 (+0.89) / -43.19 (+13.19) |
+| ss | nominal | 11.32 (-0.68) / 13.64 (+1.64) | -18.32 (+8.32) / -16.73 (+6.73) | 2.13 (+0.37) / 2.08 (+0.42) | -31.36 (+1.36) / -38.85 (+8.85) |
 
 ![mu and mu' against frequency at the ends of the ranges, before and after](figures/environment_mu_f.png)
 
-Area (active, excluding spirals): 0.0716 mm² before, 0.0707 mm² after (limit < 0.15 mm2).
+Area (active, excluding spirals): 0.0716 mm² before, 0.0708 mm² after (limit < 0.15 mm2).
 

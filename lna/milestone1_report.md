@@ -33,11 +33,11 @@ The simulated NF_min sits with Fukui's expression, which holds only R_g + R_s no
 | R_opt of M1 | eq. (1) | 50.2 Ω |
 | M2 (cascode) | 2 × W1 (IIP3, see below) | 288 µm = 144 fingers |
 | M3 (mirror) | same fingers, 1 : 18 | 8 µm |
-| I_BIAS | trimmed for I_D1 at tt | 232.3 µA |
+| I_BIAS | trimmed for I_D1 at tt | 231.8 µA |
 | L_s (paper) | ω_T L_s = 50 Ω, ω_T = g_m/C_gs (f_T 49.8 GHz) | 0.160 nH |
 | L_s (used) | ω_T,eff L_s = 50 Ω, ω_T,eff = g_m/(C_gs + C_gd(1+g_m1/g_m2)) (f_T,eff 26.1 GHz) | 0.305 nH |
-| L_g | 1/(ω² C_series) − L_s (hand) → Im Z_in = 0 (trim); L at 5.25 GHz | 4.211 → 4.384 nH |
-| L_D, C_out | L-match of R_p to 50 Ω (hand) → S22 = 0 (trim); L at 5.25 GHz | 2.092 → 2.153 nH, 227 → 235 fF |
+| L_g | 1/(ω² C_series) − L_s (hand) → Im Z_in = 0 (trim); L at 5.25 GHz | 4.211 → 4.393 nH |
+| L_D, C_out | L-match of R_p to 50 Ω (hand) → S22 = 0 (trim); L at 5.25 GHz | 2.092 → 2.186 nH, 227 → 227 fF |
 | R_D (rppd) | sets R_p for a hand gain of 17 dB | 699 Ω (2.0 × 5.38 µm) |
 | C_in, C_b, C_dec (cmim) | DC block / mirror gate / cascode gate (VDD), local | 2.0, 1.0, 1.0 pF |
 | C_dmp + R_dmp (cmim, rppd) | damped supply decoupling: R ≈ √(L/C) of the bondwire and ground loop | 3 × 6.67 pF + 4.5 Ω |
@@ -47,17 +47,17 @@ The simulated NF_min sits with Fukui's expression, which holds only R_g + R_s no
 
 | spiral | w / s / d [µm] | turns | d_out [µm] | L DC [nH] | L 5.25 GHz [nH] | R DC [Ω] | R 5.25 GHz [Ω] | Q series | Q | SRF [GHz] |
 |---|---|---|---|---|---|---|---|---|---|---|
-| L_g | 6 / 2.1 / 190.26 | 3 | 234.7 | 3.692 | 4.384 | 4.91 | 6.93 | 17.3 | 9.6 | 12.7 |
-| L_s | 15 / 2.1 / 143.72 | 1 | 173.7 | 0.318 | 0.305 | 0.43 | 0.72 | 14.0 | 13.6 | 72.3 |
-| L_d | 6 / 2.1 / 213.33 | 2 | 241.6 | 2.050 | 2.153 | 3.52 | 4.62 | 14.4 | 11.3 | 21.1 |
+| L_g | 6 / 2.1 / 192.19 | 3 | 236.6 | 3.737 | 4.393 | 4.41 | 5.78 | 20.7 | 11.6 | 12.6 |
+| L_s | 15 / 2.1 / 144.97 | 1 | 175.0 | 0.322 | 0.303 | 0.38 | 0.58 | 17.2 | 16.7 | 71.8 |
+| L_d | 6 / 2.1 / 217.87 | 2 | 246.1 | 2.102 | 2.186 | 3.19 | 3.94 | 17.1 | 13.5 | 20.7 |
 
 All three spirals forced to one Q (series R scaled), tt:
 
 | Q | NF [dB] | gain [dB] | S11 [dB] |
 |---|---|---|---|
-| 8 | 2.23 | 13.29 | -17.5 |
-| 10 | 1.96 | 14.26 | -14.6 |
-| 15 | 1.60 | 15.64 | -11.5 |
+| 8 | 2.23 | 13.26 | -17.7 |
+| 10 | 1.96 | 14.24 | -14.8 |
+| 15 | 1.60 | 15.63 | -11.8 |
 
 ## 4. Specification, row by row (the milestone's decision)
 
@@ -65,13 +65,13 @@ All three spirals forced to one Q (series R scaled), tt:
 
 | row | equation | inputs | hand | tt | ff | ss | requested | limit | decision |
 |---|---|---|---|---|---|---|---|---|---|
-| s11 [dB] | Re Z_in = ω_T,eff L_s + R_g + R_s + R_Lg + R_Ls (R_L = ωL/Q); Im Z_in = 0 (L_g) | Re Z_in = 66.9 Ω | -16.80 | -14.73 | -15.02 | -14.24 | -10 | -10 | confirmed at milestone 1: hand Re Z_in ~64 ohm gives -18 dB and the first cut is below -21 dB at tt/ff/ss; -10 dB leaves room for the pad, ESD and layout parasitics still to come |
-| gain [dB] | G_T = G_m² R_p R_0, G_m = ω_T,eff/(2 R_0 ω) | R_p set by R_D | 17.00 | 14.58 | 14.40 | 14.79 | 12 | 12 | confirmed at milestone 1: 17 dB by hand, 14.1-14.4 dB first cut; R_D sets the gain ~2.5 dB above 12 dB on purpose (IIP3 and S12 use the rest) |
-| nf [dB] | F = 1 + (R_Lg+R_Ls+R_g+R_s)/R_0, R_L = ωL/Q, + γ g_m R_0 (ω/ω_T,eff)² | γ = 1 (γ = 2: 1.73 dB) | 1.51 | 1.98 | 1.97 | 1.98 | 3.5 | 2.5 | revised at milestone 1 (tightened): hand estimate 1.5 dB with a pessimistic gamma = 2 (first cut 1.8 dB), plus 1 dB for spiral Q below the model (Q = 8 costs 0.35 dB), layout routing and the optimistic PSP channel noise. The requested 3.5 dB would accept an LNA that has lost its noise match: M1 at half width still gives 2.7 dB, so 3.5 dB would not verify the Pucel sizing this block is built on |
-| s12 [dB] | \|S12\| ≈ 2 ω C_gd1 R_0 / (g_m2 r_o2) | g_m2 r_o2 = 17.1 | -38.72 | -34.78 | -35.57 | -33.50 | -30 | -30 | confirmed at milestone 1: hand -39 dB, first cut below -34 dB (cascode) |
-| iip3 [dBm] | A_IIP3 = √(4/3 · g_m/g_m3) at the gate; V_s = A_IIP3 · 2 R_0 ω C_eff | A_IIP3 = 366 mV | -7.29 | -0.47 | -1.93 | -1.43 | -10 | -10 | confirmed at milestone 1: hand -7 dBm (g_m3 of M1 alone), first cut above -1 dBm with the cascode at 2 x W1 |
-| supply_current [mA] | I_D1 + I_BIAS |  | 4.23 | 4.23 | 4.44 | 4.06 | 5 | 5 | confirmed at milestone 1: sized for I_D1 + I_BIAS = 4.24 mA at tt |
-| area [mm2] | 3 × Σ device areas (M1–M3, MIMs, rppd) | Σ = 17290 µm² | 0.052 | – | – | – | 0.15 | 0.15 | confirmed at milestone 1: hand estimate 0.019 mm2 (device areas x 3); the layout measures it |
+| s11 [dB] | Re Z_in = ω_T,eff L_s + R_g + R_s + R_Lg + R_Ls (R_L = ωL/Q); Im Z_in = 0 (L_g) | Re Z_in = 63.9 Ω | -18.29 | -13.24 | -13.54 | -12.77 | -10 | -10 | confirmed at milestone 1: hand Re Z_in ~64 ohm gives -18 dB and the first cut is below -21 dB at tt/ff/ss; -10 dB leaves room for the pad, ESD and layout parasitics still to come |
+| gain [dB] | G_T = G_m² R_p R_0, G_m = ω_T,eff/(2 R_0 ω) | R_p set by R_D | 17.00 | 15.20 | 14.99 | 15.42 | 12 | 12 | confirmed at milestone 1: 17 dB by hand, 14.1-14.4 dB first cut; R_D sets the gain ~2.5 dB above 12 dB on purpose (IIP3 and S12 use the rest) |
+| nf [dB] | F = 1 + (R_Lg+R_Ls+R_g+R_s)/R_0, R_L = ωL/Q, + γ g_m R_0 (ω/ω_T,eff)² | γ = 1 (γ = 2: 1.57 dB) | 1.33 | 1.79 | 1.78 | 1.79 | 3.5 | 2.5 | revised at milestone 1 (tightened): hand estimate 1.5 dB with a pessimistic gamma = 2 (first cut 1.8 dB), plus 1 dB for spiral Q below the model (Q = 8 costs 0.35 dB), layout routing and the optimistic PSP channel noise. The requested 3.5 dB would accept an LNA that has lost its noise match: M1 at half width still gives 2.7 dB, so 3.5 dB would not verify the Pucel sizing this block is built on |
+| s12 [dB] | \|S12\| ≈ 2 ω C_gd1 R_0 / (g_m2 r_o2) | g_m2 r_o2 = 17.1 | -38.72 | -33.85 | -34.62 | -32.59 | -30 | -30 | confirmed at milestone 1: hand -39 dB, first cut below -34 dB (cascode) |
+| iip3 [dBm] | A_IIP3 = √(4/3 · g_m/g_m3) at the gate; V_s = A_IIP3 · 2 R_0 ω C_eff | A_IIP3 = 365 mV | -7.29 | -1.19 | -2.92 | -1.96 | -10 | -10 | confirmed at milestone 1: hand -7 dBm (g_m3 of M1 alone), first cut above -1 dBm with the cascode at 2 x W1 |
+| supply_current [mA] | I_D1 + I_BIAS |  | 4.23 | 4.23 | 4.44 | 4.05 | 5 | 5 | confirmed at milestone 1: sized for I_D1 + I_BIAS = 4.24 mA at tt |
+| area [mm2] | 3 × Σ device areas (M1–M3, MIMs, rppd) | Σ = 17285 µm² | 0.052 | – | – | – | 0.15 | 0.15 | confirmed at milestone 1: hand estimate 0.019 mm2 (device areas x 3); the layout measures it |
 
 Area is a hand estimate at this milestone; the layout (issue 4) measures it.
 
@@ -88,4 +88,4 @@ Area is a hand estimate at this milestone; the layout (issue 4) measures it.
 | CMOS [6] | 5.0 | 5.5 | 3.6 | 18.0 | – | – | – | – |
 | CMOS [7] | 5.0 | 3.5 | 12.0 | 9.72 | -1.5 | 0.73 | 0.73 | 2.23 |
 | CMOS [8] | 5.0 | 5.3 | 6.0 | 5.4 | -3.5 | 0.29 | 0.29 | 0.54 |
-| **ORLA LNA (tt, first cut)** | 5.25 | 1.98 | 5.08 | 14.58 | -0.5 | – | 8.60 | 46.10 |
+| **ORLA LNA (tt, first cut)** | 5.25 | 1.79 | 5.08 | 15.20 | -1.2 | – | 8.86 | 51.02 |

@@ -19,7 +19,7 @@ rx_in is specified in the LNA's environment (orla/conditions.yaml `environment`,
 
 ## Layout
 
-Block 799.8 x 626.6 um (0.5011 mm2, spirals included).
+Block 805.3 x 631.1 um (0.5082 mm2, spirals included).
 
 ![rx_in layout](figures/rx_layout.png)
 
@@ -51,14 +51,14 @@ The extracted LNA (its own sign-off's extraction, spirals as lumped models) and 
 
 | setting | nominal dB | step tt | step ff | step ss | worst err | S11 max | S22 max | gain tt 5.15/5.25/5.35 | NF tt | NF ff | NF ss |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 0 | 0.00 | 0.00 | 0.00 | +0.00 | -13.7 | -8.3 | 12.19/12.30/12.24 | 2.17 | 2.16 | 2.16 |
-| 1 | 6 | 6.09 | 6.02 | 6.17 | +0.24 | -14.4 | -10.9 | 6.20/6.21/6.07 | 2.63 | 2.63 | 2.59 |
-| 2 | 12 | 12.09 | 12.00 | 12.15 | +0.15 | -14.2 | -18.5 | 0.12/0.21/0.15 | 4.12 | 4.15 | 4.03 |
-| 3 | 18 | 17.96 | 17.77 | 18.08 | -0.33 | -14.5 | -18.6 | -5.67/-5.66/-5.78 | 7.38 | 7.37 | 7.20 |
+| 0 | 0 | 0.00 | 0.00 | 0.00 | +0.00 | -12.3 | -8.5 | 12.81/12.95/12.88 | 1.98 | 1.97 | 1.97 |
+| 1 | 6 | 6.11 | 6.02 | 6.18 | +0.27 | -12.9 | -10.9 | 6.83/6.84/6.69 | 2.39 | 2.40 | 2.35 |
+| 2 | 12 | 12.10 | 12.00 | 12.17 | +0.17 | -12.7 | -18.5 | 0.74/0.85/0.78 | 3.77 | 3.81 | 3.69 |
+| 3 | 18 | 17.97 | 17.77 | 18.10 | -0.34 | -13.0 | -18.6 | -5.04/-5.02/-5.16 | 6.89 | 6.90 | 6.69 |
 
 ![post-layout S21, S11, S22, NF](figures/rx_post_band.png)
 
-**NF** is the noise-correlation cascade (`orla/noise.py`) of the extracted LNA's noise parameters (NF_min, R_n, Gamma_opt from its own sign-off, ngspice Sparse) with the S-parameters of the extracted rest alone (the same held levels, KLU), the rest being passive at thermal equilibrium (Twiss).  ngspice's own NF of the 24k-node chain is not used: Sparse takes minutes per noise run of it, and KLU's noise on the extracted LNA alone disagreed with Sparse's (README: KLU vs Sparse).  On the schematic view the same cascade reproduces the simulated chain NF (`atten/datasheet.md`, noise cascade); here the cascade's S21 and S11 agree with the simulated chain within 0.0049 dB (limit 0.05 dB): **PASS**.
+**NF** is the noise-correlation cascade (`orla/noise.py`) of the extracted LNA's noise parameters (NF_min, R_n, Gamma_opt from its own sign-off, ngspice Sparse) with the S-parameters of the extracted rest alone (the same held levels, KLU), the rest being passive at thermal equilibrium (Twiss).  ngspice's own NF of the 24k-node chain is not used: Sparse takes minutes per noise run of it, and KLU's noise on the extracted LNA alone disagreed with Sparse's (README: KLU vs Sparse).  On the schematic view the same cascade reproduces the simulated chain NF (`atten/datasheet.md`, noise cascade); here the cascade's S21 and S11 agree with the simulated chain within 0.0047 dB (limit 0.05 dB): **PASS**.
 
 Touchstone views (5.15-5.35 GHz, S-parameters of the extracted block with the cascade's noise parameters, T0 = 290 K): `rx/s2p/rx_in_<corner>_set<k>.s2p` for tt/ff/ss and settings 0-3.
 
@@ -76,8 +76,32 @@ Control-net levels written by the serial transient (V, sw6_on / sw6_off / sw12_o
 
 | row | pass rule | worst | at | margin | result |
 |---|---|---|---|---|---|
-| step_error | within ±1 dB | -0.330 | ff, setting 3 | 0.670 | PASS |
-| s11 | < -10 dB | -13.702 | ss, setting 0 | 3.702 | PASS |
+| step_error | within ±1 dB | -0.340 | ff, setting 3 | 0.660 | PASS |
+| s11 | < -10 dB | -12.260 | ss, setting 0 | 2.260 | PASS |
+
+## Post-layout at the chain's step-error extremes
+
+The same benches (serial write into the extracted register, then the S-parameters of the extracted chain) at the conditions of `orla/conditions.yaml` ci_conditions.chain where the schematic chain's step error is least and greatest over the whole space (`rx/bench.py` step_extremes, from `atten/datasheet_results.json`): ss_bcs_bcs_+85C_1.14V (MOS ss, cap bcs, res bcs, 85 C, 1.14 V), ff_wcs_wcs_-40C_1.26V (MOS ff, cap wcs, res wcs, -40 C, 1.26 V).  The metal resistances (extracted wiring, spiral windings) follow the analysis temperature through the kit's Rparasitic.  Step at 5.25 GHz; step error = worst signed (step - 6k dB) over 5.15-5.35 GHz; S11/S22 max over the band; each figure against its row of `atten/spec.yaml`.
+
+| condition | T (C) | VDD (V) | setting | nominal dB | step 5.25 GHz | step error | S11 max | S22 max |
+|---|---|---|---|---|---|---|---|---|
+| ss_bcs_bcs_+85C_1.14V | 85 | 1.14 | 0 | 0 | 0.00 | +0.00 PASS | -13.8 PASS | -8.0 |
+| ss_bcs_bcs_+85C_1.14V | 85 | 1.14 | 1 | 6 | 5.62 | -0.48 PASS | -14.2 PASS | -10.9 |
+| ss_bcs_bcs_+85C_1.14V | 85 | 1.14 | 2 | 12 | 11.42 | -0.61 PASS | -14.1 PASS | -20.0 |
+| ss_bcs_bcs_+85C_1.14V | 85 | 1.14 | 3 | 18 | 16.80 | -1.30 FAIL | -14.3 PASS | -20.4 |
+| ff_wcs_wcs_-40C_1.26V | -40 | 1.26 | 0 | 0 | 0.00 | +0.00 PASS | -11.1 PASS | -9.7 |
+| ff_wcs_wcs_-40C_1.26V | -40 | 1.26 | 1 | 6 | 6.54 | +0.64 PASS | -11.8 PASS | -11.6 |
+| ff_wcs_wcs_-40C_1.26V | -40 | 1.26 | 2 | 12 | 12.67 | +0.67 PASS | -11.7 PASS | -19.6 |
+| ff_wcs_wcs_-40C_1.26V | -40 | 1.26 | 3 | 18 | 18.97 | +1.05 FAIL | -11.9 PASS | -19.5 |
+
+atten/spec.yaml's rows over every post-layout condition of this run (tt, ff, ss, ss_bcs_bcs_+85C_1.14V, ff_wcs_wcs_-40C_1.26V; `atten/bench.py` check):
+
+| row | pass rule | worst | at | margin | result |
+|---|---|---|---|---|---|
+| step_error | within ±1 dB | -1.303 | ss_bcs_bcs_+85C_1.14V, setting 3 | -0.303 | FAIL |
+| s11 | < -10 dB | -11.148 | ff_wcs_wcs_-40C_1.26V, setting 0 | 1.148 | PASS |
+
+**NF** is not computed at ss_bcs_bcs_+85C_1.14V, ff_wcs_wcs_-40C_1.26V: the noise cascade needs the extracted LNA's noise parameters at the same condition, and the LNA's sign-off runs its post-layout noise at the specification's corners (tt/ff/ss) only; the steps and return losses above need none.
 
 ## Layout estimate in the schematic view
 
@@ -85,27 +109,27 @@ The attenuator is trimmed (`atten/sizing.py`) on its schematic with a lumped res
 
 | corner | setting | post-layout step (dB) | schematic + estimate (dB) | difference | limit | result |
 |---|---|---|---|---|---|---|
-| tt | 1 | 6.087 | 6.000 | -0.087 | 0.1 | PASS |
-| tt | 2 | 12.083 | 12.005 | -0.077 | 0.1 | PASS |
-| tt | 3 | 17.951 | 18.036 | +0.085 | 0.1 | PASS |
-| ff | 1 | 6.014 | 5.805 | -0.209 | 0.25 | PASS |
-| ff | 2 | 11.997 | 11.804 | -0.193 | 0.25 | PASS |
-| ff | 3 | 17.766 | 17.675 | -0.092 | 0.25 | PASS |
-| ss | 1 | 6.158 | 6.187 | +0.030 | 0.25 | PASS |
-| ss | 2 | 12.148 | 12.163 | +0.015 | 0.25 | PASS |
-| ss | 3 | 18.069 | 18.328 | +0.259 | 0.25 | FAIL |
+| tt | 1 | 6.100 | 5.998 | -0.102 | 0.1 | FAIL |
+| tt | 2 | 12.095 | 12.008 | -0.087 | 0.1 | PASS |
+| tt | 3 | 17.958 | 18.032 | +0.074 | 0.1 | PASS |
+| ff | 1 | 6.019 | 5.794 | -0.225 | 0.25 | PASS |
+| ff | 2 | 11.997 | 11.801 | -0.196 | 0.25 | PASS |
+| ff | 3 | 17.768 | 17.660 | -0.108 | 0.25 | PASS |
+| ss | 1 | 6.174 | 6.195 | +0.020 | 0.25 | PASS |
+| ss | 2 | 12.166 | 12.172 | +0.006 | 0.25 | PASS |
+| ss | 3 | 18.090 | 18.335 | +0.245 | 0.25 | PASS |
 
 The limit is tighter at tt, where the estimate was fitted (three steps, two resistances), than at ff/ss, where a fixed resistor does not follow the switches' corners exactly.
 
 | estimate | committed (ohm) | refit by this run (ohm) |
 |---|---|---|
-| vss_sh6 | 9.330 | 9.248 |
-| vss_sh12 | 4.641 | 4.666 |
+| vss_sh6 | 9.330 | 9.005 |
+| vss_sh12 | 4.641 | 4.641 |
 
 Refit within 10 % or 0.5 ohm of the committed values: yes.  Estimate check: **FAIL** (the refit lands on the committed estimate; the rows marked FAIL above are what two shunt-leg resistances do not describe).
 
 
-Overall: **FAIL**.
+Overall: **FAIL** (the rows over the step-error extremes included).
 
 ## How the post-layout view is built
 
@@ -126,12 +150,15 @@ Run times of this run:
 
 | stage | seconds |
 |---|---|
-| register: gate-level bench | 0.2 |
-| register: drc | 19.7 |
-| register: lvs | 10.0 |
-| block: layout + pictures + netlist | 3.2 |
-| block: drc | 47.1 |
-| block: lvs | 16.8 |
-| post: extraction (rest) | 241.1 |
-| post: post-layout benches | 341.2 |
-| post: layout estimate check + fit | 2.7 |
+| register: gate-level bench | 0.1 |
+| register: drc | 37.6 |
+| register: lvs | 18.7 |
+| block: layout + pictures + netlist | 5.3 |
+| block: drc | 86.9 |
+| block: lvs | 32.4 |
+| block: device sizes | 0.4 |
+| post: extraction (rest) | 222.9 |
+| post: post-layout benches | 284.6 |
+| post: post-layout benches at the step-error extremes | 183.2 |
+| post: layout estimate check + fit | 2.6 |
+| post: reference extraction (rest), kpex runner (waited for) | 0.0 |
