@@ -27,7 +27,7 @@ the IND marker edge).  The benches run on that netlist reduced by TICER
 (orla/reduce.py); the unreduced one is kept beside it and the sign-off
 holds the two against each other (lna/signoff_flow.py reduction_compare).
 Every resistor of the extracted core is written as the kit's metal
-resistance model Rparasitic (orla/metals.py; metal_view), so that the
+resistance model Rparasitic (orla/metals.py view), so that the
 wiring follows the analysis temperature and the Monte Carlo metal spread;
 that mapping is the only change to the netlist the extraction wrote.
 Stated approximation: kpex's network also holds the salicided gate poly's
@@ -58,7 +58,7 @@ from pathlib import Path
 
 import numpy as np
 
-from orla import conditions, pex, reduce, signoff, wiring
+from orla import conditions, metals, pex, reduce, signoff, wiring
 from orla.env import SetupError
 from lna import layout, schematic
 
@@ -311,21 +311,6 @@ def core_files(sz: dict, lvs_netlist: Path, out: Path) -> tuple[Path, Path]:
     return gds, core_cdl(lvs_netlist, out / "lna_core.cdl")
 
 
-def metal_view(text: str) -> str:
-    """A view's netlist as the benches run it: the text the extraction wrote
-    (reduced or not, with or without the wiring model) with the extracted
-    core's resistors through the kit's metal model (orla/metals.py map_text:
-    each `R` line of lna_core becomes an instance of Rparasitic with the same
-    nodes and value, so it follows the analysis temperature and the Monte
-    Carlo metal spread).  The mapping is the only change; TICER and the
-    wiring model run on the extraction's plain resistors before it."""
-    from orla import metals
-    try:
-        return metals.map_text(text, "lna_core")[0]
-    except metals.InputError as e:
-        raise signoff.SignoffError(f"the extracted LNA core's metal resistors not mapped: {e}") from e
-
-
 def extract(sz: dict, lvs_netlist: Path, out: Path, kpex: Path, mode: str | None = None,
             runner: str | None = None, core: tuple[Path, Path] | None = None) -> dict:
     """Core layout -> kpex -> post-layout netlist file (subckt `lna`).
@@ -335,7 +320,7 @@ def extract(sz: dict, lvs_netlist: Path, out: Path, kpex: Path, mode: str | None
     the same view unreduced, "reduction" the reduction's statistics.  Every
     view file written here is what the extraction (and TICER, and the
     wiring model) wrote, with one change: the core's resistors through the
-    kit's metal model (metal_view).
+    kit's metal model (orla/metals.py view).
     mode "merged": kpex R and CC side by side (two threads, each run holds
     one machine slot), joined by orla/pex.py merge_r_c; "RC": kpex's full RC
     mode.  Default: the CI job's mode (orla/conditions.yaml
@@ -356,11 +341,11 @@ def extract(sz: dict, lvs_netlist: Path, out: Path, kpex: Path, mode: str | None
     text, n_fix = as_drawn_fingers(text, sz)
     whole = text + "\n" + wrapper(sz, ports)
     full = out / "lna_postlayout_full.spice"
-    full.write_text(metal_view(whole))
+    full.write_text(metals.view(whole, "lna_core"))
     red = conditions.pex_reduction()
     reduced, stats = reduce.ticer(whole, "lna_core", red["tau_s"], red["max_degree"])
     net = out / "lna_postlayout.spice"
-    net.write_text(metal_view(reduced))
+    net.write_text(metals.view(reduced, "lna_core"))
     # the view with wiring inductance: the supply, ground and RF nets' wires
     # (orla/wiring.py), the spirals' supply and ground leads attached where
     # they end in the extracted wiring; reduced the same way
@@ -374,10 +359,10 @@ def extract(sz: dict, lvs_netlist: Path, out: Path, kpex: Path, mode: str | None
     (out / "wiring_model.json").write_text(json.dumps(wrec, indent=1))
     whole_wl = text_wl + "\n" + wrapper(sz, ports_wl, leads=True)
     full_wl = out / "lna_postlayout_wl_full.spice"
-    full_wl.write_text(metal_view(whole_wl))
+    full_wl.write_text(metals.view(whole_wl, "lna_core"))
     reduced_wl, stats_wl = reduce.ticer(whole_wl, "lna_core", red["tau_s"], red["max_degree"])
     net_wl = out / "lna_postlayout_wl.spice"
-    net_wl.write_text(metal_view(reduced_wl))
+    net_wl.write_text(metals.view(reduced_wl, "lna_core"))
     n_r = len(re.findall(r"^R", text, re.M))
     n_c = len(re.findall(r"^C", text, re.M))
     caps = {k: round(v, 2) for k, v in list(net_caps(text).items())[:12]}

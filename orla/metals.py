@@ -60,9 +60,6 @@ SPIRAL_PREFIX = "ind_"              # a spiral's model (orla/spiral.py): every R
 SPIRAL_SUBSTRATE = re.compile(r"^rsi\d*$", re.I)
 ESTIMATE_CELL, ESTIMATE_PREFIX = "atten", "rest_"   # the attenuator's layout estimate (atten/bench.py)
 
-_NUM = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?$", re.I)
-_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-          "f": 1e-15, "a": 1e-18}
 _MAPPED = re.compile(rf"^X(R\S*)\s+(\S+)\s+(\S+)\s+{MODEL}\s+R=(\S+)\s*$", re.I)
 
 
@@ -145,14 +142,16 @@ def spread_text(section: str) -> str:
 
 # ---------------------------------------------------------------- the mapping
 def ohms(token: str, what: str = "resistor") -> float:
-    """A resistor line's value (a SPICE number) in ohm; not a number, not
-    finite, zero or negative: an InputError naming `what`."""
-    m = _NUM.match(token.strip())
-    if not m:
-        raise InputError(f"{what}: value {token!r} is not a number")
-    v = float(m.group(1)) * (_SCALE[m.group(2).lower()] if m.group(2) else 1.0)
-    if not math.isfinite(v):
-        raise InputError(f"{what}: value {token!r} is not a finite number")
+    """A resistor line's value (a SPICE number, read by orla/reduce.py
+    value) in ohm; not a number, not finite, zero or negative: an
+    InputError naming `what`."""
+    from .reduce import value
+    from .signoff import SignoffError
+    try:
+        v = value(token)
+    except SignoffError as e:
+        kind = "a number" if str(e).startswith("not a SPICE number") else "a finite number"
+        raise InputError(f"{what}: value {token!r} is not {kind}") from None
     if v <= 0:
         raise InputError(f"{what}: {v:g} ohm; a metal resistance is positive (a short is no resistor: "
                          "ngspice would make it 1e-12 ohm)")
@@ -220,6 +219,20 @@ def map_text(text: str, cell: str) -> tuple[str, int]:
                 raise InputError(f"{l.split()[0]}: the mapped name X{l.split()[0]} is taken in .SUBCKT {cell}")
             n += 1
     return "\n".join(lines), n
+
+
+def view(text: str, cell: str) -> str:
+    """A view's netlist as the benches run it: the text the extraction wrote
+    (reduced or not, with or without a wiring model) with every resistor of
+    the extracted `.SUBCKT cell` through the kit's model (map_text), the
+    only change; the reduction and the wiring model run on the plain
+    resistors before it.  What map_text cannot read is the sign-off's
+    SignoffError, naming the cell."""
+    from .signoff import SignoffError
+    try:
+        return map_text(text, cell)[0]
+    except InputError as e:
+        raise SignoffError(f"the extracted {cell}'s metal resistors not mapped: {e}") from e
 
 
 def plain_text(text: str, cell: str) -> tuple[str, int]:

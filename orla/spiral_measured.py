@@ -32,7 +32,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spiral
+from . import spiral, twoport
 from .spec import InputError, gate
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -86,29 +86,16 @@ def parse(text: str, name: str) -> tuple[np.ndarray, np.ndarray]:
     Anything else (no or a second option line, another format or
     reference, a row of other length, a word, a NaN, frequencies that do
     not rise, no row) is an InputError naming the file and line."""
-    fmt, rows = None, []
-    for i, raw in enumerate(text.splitlines(), 1):
-        line = raw.split("!")[0].strip()
+    def option(tok, line, where):
+        tok = [x.upper() for x in tok]
+        if len(tok) != 5 or tok[0] != "HZ" or tok[1] != "S" or tok[2] not in ("RI", "MA") or tok[3] != "R" \
+                or tok[4] not in ("50", "50.0"):
+            raise InputError(f"{where}: option line {line!r} is not '# HZ S RI|MA R 50'")
+        return tok[2]
+    fmt, lines = twoport.touchstone_rows(text, f"measured spiral {name}", option)
+    rows = []
+    for i, row in lines:
         where = f"measured spiral {name} line {i}"
-        if not line:
-            continue
-        if line.startswith("#"):
-            tok = [x.upper() for x in line[1:].split()]
-            if fmt is not None:
-                raise InputError(f"{where}: a second option line {line!r}")
-            if len(tok) != 5 or tok[0] != "HZ" or tok[1] != "S" or tok[2] not in ("RI", "MA") or tok[3] != "R" \
-                    or tok[4] not in ("50", "50.0"):
-                raise InputError(f"{where}: option line {line!r} is not '# HZ S RI|MA R 50'")
-            fmt = tok[2]
-            continue
-        if fmt is None:
-            raise InputError(f"{where}: data before the option line")
-        try:
-            row = [float(x) for x in line.split()]
-        except ValueError:
-            raise InputError(f"{where}: not a row of numbers: {line!r}") from None
-        if not all(math.isfinite(x) for x in row):
-            raise InputError(f"{where}: a NaN or infinity: {line!r}")
         if len(row) not in (3, 9) or (rows and len(row) != len(rows[0])):
             raise InputError(f"{where}: {len(row)} numbers; a 1-port row has 3, a 2-port row 9, one kind per file")
         if rows and row[0] <= rows[-1][0]:
@@ -123,8 +110,7 @@ def parse(text: str, name: str) -> tuple[np.ndarray, np.ndarray]:
         c = a[:, 1::2] * np.exp(1j * np.radians(a[:, 2::2]))
     if a.shape[1] == 3:
         return a[:, 0], c[:, 0]
-    s = np.stack([np.stack([c[:, 0], c[:, 2]], -1), np.stack([c[:, 1], c[:, 3]], -1)], -2)
-    return a[:, 0], s
+    return a[:, 0], twoport.s_of_columns(c)
 
 
 def read(die: str, kind: str, folder: Path | None = None) -> tuple[np.ndarray, np.ndarray]:
@@ -141,17 +127,12 @@ def read(die: str, kind: str, folder: Path | None = None) -> tuple[np.ndarray, n
 
 
 # ===================================================================== impedances
-def y_of_s(s: np.ndarray, z0: float = Z0) -> np.ndarray:
-    eye = np.eye(2)
-    return np.array([(eye - x) @ np.linalg.inv(eye + x) / z0 for x in s])
-
-
 def impedances_measured(die: str, folder: Path | None = None) -> dict:
     """{"se": (f, Z), "series": (f, Z), "diff": (f, Z)} of one die."""
     f, s = read(die, "2port", folder)
-    y = y_of_s(s)
+    y = twoport.s2y(s, Z0)
     fd, sd = read(die, "differential", folder)
-    return {"se": (f, 1 / y[:, 0, 0]), "series": (f, -1 / y[:, 1, 0]), "diff": (fd, Z0 * (1 + sd) / (1 - sd))}
+    return {"se": (f, 1 / y[:, 0, 0]), "series": (f, -1 / y[:, 1, 0]), "diff": (fd, twoport.gamma2z(sd, Z0))}
 
 
 def impedances_model(e: dict, f_hz) -> dict:
@@ -182,27 +163,27 @@ def srf_hz(f, z) -> float:
 
 
 # ===================================================================== geometry, fit
-def geometry(path: Path | None = None) -> dict:
-    """The measured coil's inductor2 parameters (orla/spiral_calibration.yaml)."""
+def _measured(key: str, path: Path | None):
+    """measured.<key> of the calibration file; unreadable: an InputError."""
     import yaml
     path = Path(path or spiral.CALIBRATION_PATH)
     try:
-        doc = yaml.safe_load(path.read_text())
-        g = doc["measured"]["geometry"]
-        out = {k: float(g[k]) for k in ("w_um", "s_um", "d_um")}
-        out["nr"] = int(g["nr"])
-    except (OSError, yaml.YAMLError, KeyError, TypeError, ValueError) as e:
+        return yaml.safe_load(path.read_text())["measured"][key], path
+    except (OSError, yaml.YAMLError, KeyError, TypeError) as e:
+        raise InputError(f"spiral calibration {path.name}: measured.{key} unreadable ({e!r})") from None
+
+
+def geometry(path: Path | None = None) -> dict:
+    """The measured coil's inductor2 parameters (orla/spiral_calibration.yaml)."""
+    g, path = _measured("geometry", path)
+    try:
+        return {**{k: float(g[k]) for k in ("w_um", "s_um", "d_um")}, "nr": int(g["nr"])}
+    except (KeyError, TypeError, ValueError) as e:
         raise InputError(f"spiral calibration {path.name}: measured.geometry unreadable ({e!r})") from None
-    return out
 
 
 def fit_die(path: Path | None = None) -> str:
-    import yaml
-    path = Path(path or spiral.CALIBRATION_PATH)
-    try:
-        die = yaml.safe_load(path.read_text())["measured"]["fit_die"]
-    except (OSError, yaml.YAMLError, KeyError, TypeError) as e:
-        raise InputError(f"spiral calibration {path.name}: measured.fit_die unreadable ({e!r})") from None
+    die, path = _measured("fit_die", path)
     if die not in DIES:
         raise InputError(f"spiral calibration {path.name}: fit_die {die!r} is not one of {DIES}")
     return die

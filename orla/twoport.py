@@ -116,6 +116,44 @@ def write_touchstone(path, f_hz, s: np.ndarray, comment: str, noise: dict | None
     return Path(path)
 
 
+def touchstone_rows(text: str, what: str, option, before: str = "") -> tuple:
+    """The option and the data rows of a Touchstone text: (what option()
+    returned, [(line number, numbers)]).  option(tokens, line, where) checks
+    the one option line (raising InputError) and returns what the caller
+    keeps of it (not None).  Comments ('!') and blank lines are passed over;
+    a second option line, data before the option line (`before` names the
+    line expected), a row that is not numbers or holds a NaN or infinity is
+    an InputError naming `what` and the line.  The rows' width and order are
+    the caller's to judge."""
+    opt, rows = None, []
+    for i, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("!")[0].strip()
+        where = f"{what} line {i}"
+        if not line:
+            continue
+        if line.startswith("#"):
+            if opt is not None:
+                raise InputError(f"{where}: a second option line {line!r}")
+            opt = option(line[1:].split(), line, where)
+            continue
+        if opt is None:
+            raise InputError(f"{where}: data before the option line{before}")
+        try:
+            row = [float(x) for x in line.split()]
+        except ValueError:
+            raise InputError(f"{where}: not a row of numbers: {line!r}") from None
+        if not all(math.isfinite(x) for x in row):
+            raise InputError(f"{where}: a NaN or infinity: {line!r}")
+        rows.append((i, row))
+    return opt, rows
+
+
+def s_of_columns(c: np.ndarray) -> np.ndarray:
+    """(n, 2, 2) S from a two-port row's complex columns in Touchstone order
+    S11, S21, S12, S22, (n, 4)."""
+    return np.stack([np.stack([c[:, 0], c[:, 2]], -1), np.stack([c[:, 1], c[:, 3]], -1)], -2)
+
+
 def read_touchstone(path) -> dict:
     """The inverse of write_touchstone (RI format): f_hz, s and, when the
     file has a noise block, the noise parameters.  Broken input is an
@@ -132,34 +170,21 @@ def read_touchstone(path) -> dict:
         raise InputError(f"Touchstone {path}: cannot read ({e})") from None
     if text and not text.endswith("\n"):
         raise InputError(f"Touchstone {path}: line {len(text.splitlines())} has no end of line: the file is cut off")
-    sp, nz, z0 = [], [], None
-    for i, raw in enumerate(text.splitlines(), 1):
-        line = raw.split("!")[0].strip()
-        where = f"Touchstone {path} line {i}"
-        if not line:
-            continue
-        if line.startswith("#"):
-            tok = line[1:].split()
-            if z0 is not None:
-                raise InputError(f"{where}: a second option line {line!r}")
-            if len(tok) != 5 or [x.upper() for x in tok[:4]] != ["GHZ", "S", "RI", "R"]:
-                raise InputError(f"{where}: only GHZ S RI Touchstone ('# GHZ S RI R <z0>') is read here, "
-                                 f"not {line!r}")
-            try:
-                z0 = float(tok[4])
-            except ValueError:
-                z0 = math.nan
-            if not (math.isfinite(z0) and z0 > 0):
-                raise InputError(f"{where}: reference impedance {tok[4]!r} is not a positive number")
-            continue
-        if z0 is None:
-            raise InputError(f"{where}: data before the option line '# GHZ S RI R <z0>'")
+    def option(tok, line, where):
+        if len(tok) != 5 or [x.upper() for x in tok[:4]] != ["GHZ", "S", "RI", "R"]:
+            raise InputError(f"{where}: only GHZ S RI Touchstone ('# GHZ S RI R <z0>') is read here, "
+                             f"not {line!r}")
         try:
-            row = [float(x) for x in line.split()]
+            z0 = float(tok[4])
         except ValueError:
-            raise InputError(f"{where}: not a row of numbers: {line!r}") from None
-        if not all(math.isfinite(x) for x in row):
-            raise InputError(f"{where}: a NaN or infinity: {line!r}")
+            z0 = math.nan
+        if not (math.isfinite(z0) and z0 > 0):
+            raise InputError(f"{where}: reference impedance {tok[4]!r} is not a positive number")
+        return z0
+    z0, rows = touchstone_rows(text, f"Touchstone {path}", option, " '# GHZ S RI R <z0>'")
+    sp, nz = [], []
+    for i, row in rows:
+        where = f"Touchstone {path} line {i}"
         if len(row) == 9:
             if nz:
                 raise InputError(f"{where}: an S-parameter row after the noise block")
@@ -180,8 +205,7 @@ def read_touchstone(path) -> dict:
     if NOISE_MARK in text and not nz:
         raise InputError(f"Touchstone {path}: a noise block is announced but holds no row (the file is cut off)")
     a = np.array(sp)
-    c = a[:, 1::2] + 1j * a[:, 2::2]
-    s = np.stack([np.stack([c[:, 0], c[:, 2]], -1), np.stack([c[:, 1], c[:, 3]], -1)], -2)
+    s = s_of_columns(a[:, 1::2] + 1j * a[:, 2::2])
     out = {"f_hz": a[:, 0] * 1e9, "s": s, "z0": z0}
     if nz:
         n = np.array(nz)

@@ -24,7 +24,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from orla import conditions, reduce, signoff
+from orla import conditions, metals, reduce, signoff
 from orla.pex import extract_view, sanitize
 from rx import layout, schematic
 
@@ -113,27 +113,13 @@ def rest_files(lna_sz: dict, att_sz: dict, rx_lvs: Path, out: Path) -> tuple[Pat
     return gds, schematic.rest_netlist(rx_lvs, out / f"{REST}.cdl")
 
 
-def metal_view(text: str) -> str:
-    """A netlist of the rest as the benches run it: the text the extraction
-    wrote (reduced or not, or the C-only one) with every resistor of
-    rx_rest through the kit's metal model (orla/metals.py map_text), so
-    that the wiring follows the analysis temperature and the Monte Carlo
-    metal spread.  The mapping is the only change; the reduction runs on
-    the extraction's plain resistors before it."""
-    from orla import metals
-    try:
-        return metals.map_text(text, REST)[0]
-    except metals.InputError as e:
-        raise signoff.SignoffError(f"the extracted rest's metal resistors not mapped: {e}") from e
-
-
 def extract_rest(lna_sz: dict, att_sz: dict, rx_lvs: Path, out: Path, kpex: Path,
                  files: tuple[Path, Path] | None = None) -> dict:
     """rx_rest layout (cells flattened) -> kpex 2.5D in the conditions
     file's extraction.rest_mode (merged: R and C runs) -> post-layout
     netlist, reduced by extraction.rest_reduction (orla/reduce.py; its
     first line states it); every file written with its resistors through
-    the kit's metal model (metal_view), the only change to what the
+    the kit's metal model (orla/metals.py view), the only change to what the
     extraction and the reduction wrote.  files: rest_files' (GDS, CDL),
     when already written (default: written under out).  Returns the netlists and the
     extraction's figures, "raw" (kpex's netlist per run), "kpex_s" and
@@ -150,7 +136,7 @@ def extract_rest(lna_sz: dict, att_sz: dict, rx_lvs: Path, out: Path, kpex: Path
         raise signoff.SignoffError(f"extracted {REST} lacks ports {missing} (ports {ports})")
     text, n_reg = without_register(text)
     full = out / f"{REST}_postlayout_full.spice"
-    full.write_text(metal_view(text))
+    full.write_text(metals.view(text, REST))
     n_r, n_c = len(re.findall(r"^R", text, re.M)), len(re.findall(r"^C", text, re.M))
     # the merged view's resistor networks carry their capacitance at the nets'
     # labels only: the nodes without capacitance are eliminated exactly
@@ -159,12 +145,12 @@ def extract_rest(lna_sz: dict, att_sz: dict, rx_lvs: Path, out: Path, kpex: Path
     red = conditions.rest_reduction()
     text, stats = reduce.ticer(text, REST, red["tau_s"], red["max_degree"])
     net = out / f"{REST}_postlayout.spice"
-    net.write_text(metal_view(text))
+    net.write_text(metals.view(text, REST))
     # the C-only view alone: the register's serial-write transient runs on it
     text_c, ports_c = sanitize(view["raw"]["CC"], REST)
     text_c, _ = switches_as_drawn(text_c, att_sz)
     net_c = out / f"{REST}_c.spice"
-    net_c.write_text(metal_view(text_c))
+    net_c.write_text(metals.view(text_c, REST))
     return {"netlist": net, "netlist_full": full, "reduction": stats, "ports": ports, "netlist_c": net_c,
             "ports_c": ports_c, "fingers": n_fix,
             "register_mos_removed": n_reg,

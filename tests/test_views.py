@@ -190,12 +190,11 @@ def planted_reduction(lna_signoff, tmp_path_factory):
     red = conditions.pex_reduction()
     tau = PLANT_FACTOR * red["tau_s"]
     # the unreduced view as the extraction wrote it (its metals plain, orla/metals.py plain_text), reduced,
-    # and written as the benches run a view (lna/postlayout.py metal_view)
+    # and written as the benches run a view (orla/metals.py view)
     from orla import metals
-    from lna import postlayout
     full = metals.plain_text(Path(r["pex"]["netlist_full"]).read_text(), "lna_core")[0]
     text, stats = reduce.ticer(full, "lna_core", tau, red["max_degree"])
-    text = postlayout.metal_view(text)
+    text = metals.view(text, "lna_core")
     view = planted.write_copy(wd / "pex" / "lna_postlayout.spice", text,
                               f"the LNA's view reduced with TICER tau {tau:g} s, {PLANT_FACTOR} x the conditions "
                               f"file's {red['tau_s']:g} s")
